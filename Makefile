@@ -1,0 +1,34 @@
+# initap: make lane (the typical lane with its plots), make test (tests, then the sign-off)
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all lane test pytest signoff pending tables channel clean
+
+all: lane
+
+lane:
+	$(PYTHON) bench/lane.py --corner $(CORNER)
+
+# the sign-off's verdict decides; the pending list is printed either way
+test: pytest
+	@status=0; signoff run signoff/initap.toml || status=$$?; \
+	echo "signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/initap.toml
+
+pending:
+	@echo "signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+tables:
+	$(PYTHON) -m initap.sizing --out tables
+
+channel:
+	$(PYTHON) -m initap.channel
+
+clean:
+	rm -rf build runs

@@ -1,0 +1,227 @@
+"""ngspice runs for the benches: header, run folder, log checks and figure parsing."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "initap.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+MODEL_FILES = {p: PDK_ROOT / "asap7" / "models" / "ngspice" / f"7nm_{p.upper()}.pm" for p in ("tt", "ss", "ff")}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)")
+
+# log lines that void a run even when ngspice exits 0
+FATAL = [
+    re.compile(p, re.IGNORECASE)
+    for p in (
+        r"simulation\(s\) aborted",
+        r"timestep too small",
+        r"^\s*error\b",
+        r"\berror:",
+        r"singular matrix",
+        r"no such (file|model|subcircuit)",
+        r"unknown (subckt|model|device)",
+        r"could not find",
+        r"fatal",
+    )
+]
+# harmless lines that match the patterns above
+BENIGN = [
+    re.compile(p, re.IGNORECASE)
+    for p in (r"^\s*warning", r"gmin stepping", r"source stepping", r"^\s*error: measure\s", r"^\s*\.meas.*failed!")
+]
+
+
+class SimError(RuntimeError):
+    """A simulation that failed, or whose output can't be read."""
+
+
+def corners():
+    """Corner name -> dict(process, vdd, temp, params) from the locked limits."""
+    if not LIMITS.exists():
+        raise SimError(f"missing {LIMITS}")
+    with open(LIMITS, "rb") as handle:
+        data = tomllib.load(handle)
+    return {c["name"]: c for c in data["corner"]}
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise SimError(f"unknown corner '{name}' (known: {', '.join(table)})")
+    return table[name]
+
+
+def header_text(name, overrides=None):
+    """The same lines that signoff's $SIGNOFF_HEADER holds, for runs outside signoff."""
+    entry = corner(name)
+    params = dict(entry.get("params", {}))
+    params.update(overrides or {})
+    lines = [
+        f"* {name}",
+        f".include {MODEL_FILES[entry['process']]}",
+        ".option seed=1",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def environment_corner():
+    """Corner name, header path and netlist path when running under signoff, else None."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        return None
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    name = os.environ.get("SIGNOFF_CORNER")
+    for label, value in (("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", folder), ("SIGNOFF_CORNER", name)):
+        if not value:
+            raise SimError(f"{label} is not set beside SIGNOFF_HEADER")
+    for path in (header, netlist):
+        if not Path(path).exists():
+            raise SimError(f"missing {path}")
+    return {"corner": name, "header": Path(header), "netlist": Path(netlist), "dir": Path(folder)}
+
+
+def header_value(header_path, key):
+    """A .param value from a header file."""
+    text = Path(header_path).read_text()
+    match = re.search(rf"^\.param\s+{re.escape(key)}\s*=\s*({NUMBER})", text, re.MULTILINE)
+    if not match:
+        raise SimError(f"no .param {key} in {header_path}")
+    return float(match.group(1))
+
+
+def cells_netlist(cells, path):
+    """Concatenate spice/CELL.sp for runs outside signoff, as $SIGNOFF_NETLIST does."""
+    parts = []
+    for cell in cells:
+        source = ROOT / "spice" / f"{cell}.sp"
+        if not source.exists():
+            raise SimError(f"no schematic for cell {cell}: {source}")
+        parts.append(f"* {cell}\n" + source.read_text())
+    Path(path).write_text("\n".join(parts))
+    return Path(path)
+
+
+def write_spiceinit(folder):
+    if not OSDI.exists():
+        raise SimError(f"missing BSIM-CMG model {OSDI}")
+    text = f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n"
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def check_log(text, deck="deck"):
+    for line in text.splitlines():
+        if any(p.search(line) for p in BENIGN):
+            continue
+        for pattern in FATAL:
+            if pattern.search(line):
+                raise SimError(f"{deck}: ngspice reported '{line.strip()}'")
+
+
+def parse_figures(text, required=(), may_fail=()):
+    """name = number lines; a failed .meas of a required name is an error."""
+    figures = {}
+    failed = set()
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+            continue
+        stripped = line.strip()
+        fail = re.match(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=?\s*failed", stripped, re.IGNORECASE)
+        if fail:
+            failed.add(fail.group(1).lower())
+        fail = re.match(r"^Error: measure\s+([A-Za-z_][A-Za-z0-9_]*)", stripped, re.IGNORECASE)
+        if fail:
+            failed.add(fail.group(1).lower())
+    for name in required:
+        key = name.lower()
+        if key in failed and key not in {m.lower() for m in may_fail}:
+            raise SimError(f"measure {name} failed")
+        if key not in figures and key not in {m.lower() for m in may_fail}:
+            raise SimError(f"no value for {name}")
+    for key in failed:
+        figures.pop(key, None)
+    return figures
+
+
+def run(deck_text, folder, name="deck", required=(), may_fail=(), timeout=3600):
+    """Write DECK into FOLDER, run ngspice in batch mode, check the log, return figures and log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            capture_output=True,
+            text=True,
+            timeout=timeout,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    except FileNotFoundError as error:
+        raise SimError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimError(f"{name}: ngspice took longer than {timeout} s") from error
+    text = result.stdout + "\n" + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimError(f"{name}: ngspice exited {result.returncode}; see {log}")
+    check_log(text, name)
+    return parse_figures(text, required, may_fail), text
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file (time and value pairs): returns time and a list of arrays."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"missing waveform file {path}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise SimError(f"{path}: expected {2 * columns} columns, found {data.shape}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def bench_context(bench, cells, argv=None):
+    """Where a bench runs: under signoff from its variables, else from --corner into runs/BENCH/CORNER.
+
+    Returns dict(corner, header, netlist, dir, vdd, params)."""
+    import argparse
+
+    found = environment_corner()
+    if found is None:
+        parser = argparse.ArgumentParser(description=f"{bench} bench outside signoff")
+        parser.add_argument("--corner", default="tt")
+        parser.add_argument("--dir", default=None)
+        args, _ = parser.parse_known_args(argv)
+        entry = corner(args.corner)
+        folder = Path(args.dir).resolve() if args.dir else ROOT / "runs" / bench / args.corner
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(header_text(args.corner))
+        netlist = cells_netlist(cells, folder / "cells.spice")
+        found = {"corner": args.corner, "header": header, "netlist": netlist, "dir": folder}
+    else:
+        entry = corner(found["corner"])
+    params = dict(entry.get("params", {}))
+    for key in params:
+        params[key] = header_value(found["header"], key)
+    found["vdd"] = header_value(found["header"], "vdd")
+    found["params"] = params
+    found["process"] = entry["process"]
+    found["temp"] = entry["temp"]
+    return found

@@ -1,0 +1,75 @@
+import pytest
+
+from initap import spice
+
+LOG = """
+Circuit: lane
+tpd                 =  5.742922e-12 targ=  1.755280e-10 trig=  1.697851e-10
+gain_ps_per_v = 81.5
+Error: measure  late  trig(TRIG) : out of interval
+ .meas tran late trig v(n1) val=3 rise=2 targ v(n3) val=0.33 rise=2 failed!
+"""
+
+
+def test_figures_parsed():
+    figures = spice.parse_figures(LOG, required=["tpd", "gain_ps_per_v"], may_fail=["late"])
+    assert figures["tpd"] == pytest.approx(5.742922e-12)
+    assert figures["gain_ps_per_v"] == pytest.approx(81.5)
+    assert "late" not in figures
+
+
+def test_failed_measure_is_an_error():
+    with pytest.raises(spice.SimError, match="late"):
+        spice.parse_figures(LOG, required=["tpd", "late"])
+
+
+def test_missing_figure_is_an_error():
+    with pytest.raises(spice.SimError, match="energy"):
+        spice.parse_figures(LOG, required=["energy"])
+
+
+def test_old_value_of_a_failed_measure_is_dropped():
+    log = "late = 1.0e-12\nError: measure  late  trig(TRIG) : out of interval\n"
+    assert "late" not in spice.parse_figures(log, may_fail=["late"])
+
+
+def test_aborted_run_is_an_error():
+    with pytest.raises(spice.SimError):
+        spice.check_log("doAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted\n")
+    spice.check_log("Warning: Model issue on line 99 :\n")
+
+
+def test_unknown_corner():
+    with pytest.raises(spice.SimError, match="nokit"):
+        spice.corner("nokit")
+
+
+def test_header_matches_corner():
+    text = spice.header_text("ss")
+    assert "7nm_SS.pm" in text and ".temp 105" in text and ".param vdd=0.665" in text
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        spice.cells_netlist(["nokit_cell"], tmp_path / "cells.spice")
+
+
+def test_ngspice_runs_a_known_divider(tmp_path):
+    deck = """divider
+v1 a 0 1.0
+r1 a b 1k
+r2 b 0 3k
+.control
+op
+echo "vb = $&v(b)"
+.endc
+.end
+"""
+    figures, _ = spice.run(deck, tmp_path, "divider", required=["vb"])
+    assert figures["vb"] == pytest.approx(0.75, rel=1e-6)
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = "broken\nx1 a b nosuchcell\n.tran 1p 10p\n.end\n"
+    with pytest.raises(spice.SimError):
+        spice.run(deck, tmp_path, "broken")

@@ -1,0 +1,134 @@
+import math
+
+import pytest
+
+from initap import tapmeasure
+
+
+def test_threshold_time_is_line_less_buffer():
+    assert tapmeasure.threshold_time(70.0, 66.5) == pytest.approx(3.5)
+    assert tapmeasure.threshold_time(66.5, 70.0) == pytest.approx(-3.5)
+
+
+def test_swing_is_low_state_less_high_state():
+    # previous symbol high: line faster, threshold time lower
+    assert tapmeasure.swing(high_ps=-4.0, low_ps=4.5) == pytest.approx(8.5)
+    assert tapmeasure.swing(high_ps=4.5, low_ps=-4.0) == pytest.approx(-8.5)
+
+
+def test_monotonic_rising_code():
+    assert tapmeasure.monotonic([0.0, 0.3, 0.6, 0.9, 1.2]) == 1
+
+
+def test_monotonic_catches_one_falling_step():
+    values = [0.3 * k for k in range(32)]
+    values[16] = values[15] - 0.01
+    assert tapmeasure.monotonic(values) == 0
+
+
+def test_monotonic_catches_a_flat_step():
+    assert tapmeasure.monotonic([0.0, 0.3, 0.3, 0.9]) == 0
+
+
+def test_lsb_is_mean_step():
+    assert tapmeasure.lsb([0.0, 0.25, 0.5, 0.75, 1.0]) == pytest.approx(0.25)
+    assert tapmeasure.lsb([1.0, 0.5]) == pytest.approx(-0.5)
+
+
+def test_worst_in_both_orders():
+    assert tapmeasure.worst([1.0, -3.0, 2.0]) == -3.0
+    assert tapmeasure.worst([2.0, -3.0, 1.0]) == -3.0
+    assert tapmeasure.worst([-1.0, 4.0]) == 4.0
+    assert tapmeasure.worst([4.0, -1.0]) == 4.0
+
+
+def test_mean_shift():
+    pairs = [(70.0, 72.0), (72.0, 70.0), (71.5, 70.0)]
+    assert tapmeasure.mean_shift(pairs) == pytest.approx(0.25)
+
+
+def test_symmetry_zero_when_shifts_mirror():
+    zero = [0.5] * 3
+    assert tapmeasure.symmetry(zero, [0.5, -1.5, -3.5], [0.5, 2.5, 4.5]) == pytest.approx(0.0)
+
+
+def test_symmetry_worst_in_both_orders():
+    zero = [0.0, 0.0]
+    assert tapmeasure.symmetry(zero, [-2.0, -4.0], [2.3, 3.6]) == pytest.approx(-0.4)
+    assert tapmeasure.symmetry(zero, [-4.0, -2.0], [3.6, 2.3]) == pytest.approx(-0.4)
+
+
+def test_tau_from_two_resolve_times():
+    # t = t0 + tau ln(1/dt): tau 4 ps, dt 0.1 and 0.01 ps
+    late = 20.0 + 4.0 * math.log(1 / 0.01)
+    early = 20.0 + 4.0 * math.log(1 / 0.1)
+    assert tapmeasure.tau(late, early, 10.0) == pytest.approx(4.0)
+
+
+def test_tau_rejects_swapped_times():
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.tau(30.0, 40.0, 10.0)
+
+
+def test_flip_is_midpoint_of_bracket():
+    points = [(-0.75, 0), (-0.45, 0), (-0.15, 0), (0.15, 1), (0.45, 1), (0.75, 1)]
+    assert tapmeasure.flip(points) == pytest.approx(0.0)
+    shuffled = [points[4], points[0], points[3], points[1], points[5], points[2]]
+    assert tapmeasure.flip(shuffled) == pytest.approx(0.0)
+    assert tapmeasure.flip([(1.0, 1), (2.0, 0)]) == pytest.approx(1.5)
+
+
+def test_flip_without_change_or_with_two_raises():
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.flip([(0.0, 1), (1.0, 1)])
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.flip([(0.0, 0), (1.0, 1), (2.0, 0)])
+
+
+def test_flip_refuses_an_unresolved_decision():
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.flip([(0.0, 0), (0.3, None), (0.6, 1)])
+
+
+def test_settled_time():
+    times = [10.0, 20.0, 30.0, 40.0]
+    delays = [60.0, 61.5, 61.95, 62.0]
+    assert tapmeasure.settled(times, delays, 62.0, 0.1) == 30.0
+    assert tapmeasure.settled(list(reversed(times)), list(reversed(delays)), 62.0, 0.1) == 30.0
+
+
+def test_settled_needs_a_settled_last_point():
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.settled([10.0, 20.0], [60.0, 61.0], 62.0, 0.1)
+
+
+def test_trim_code_cancels_offset():
+    shifts = [0.3 * (code - 16) for code in range(32)]
+    # the line is 0.9 ps fast: lengthen it by three steps
+    assert tapmeasure.trim_code(0.9, shifts) == 19
+    assert tapmeasure.trim_code(-1.25, shifts) == 12
+    assert tapmeasure.trim_code(0.0, shifts) == 16
+
+
+def test_to_mv():
+    assert tapmeasure.to_mv(0.8, 80.0) == pytest.approx(10.0)
+    assert tapmeasure.to_mv(-0.4, 80.0) == pytest.approx(-5.0)
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.to_mv(0.4, 0.0)
+
+
+@pytest.mark.parametrize("bad", [None, [], ["a", 1.0], [float("nan"), 1.0], "12"])
+def test_missing_or_garbled_input_raises(bad):
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.monotonic(bad)
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.worst(bad if bad != [] else None)
+
+
+def test_garbled_pairs_raise():
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.mean_shift([])
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.mean_shift([(1.0,)])
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.symmetry([0.0], [1.0, 2.0], [1.0])

@@ -1,0 +1,76 @@
+import pytest
+
+from initap.txmeasure import decode, rlm
+
+
+def test_equal_spacing_is_one():
+    assert rlm([175, 291.667, 408.333, 525]) == pytest.approx(1.0, abs=1e-5)
+    assert rlm([0, 1, 2, 3]) == pytest.approx(1.0)
+
+
+def test_compressed_top_by_hand():
+    # vmid 1.5; es1 = -0.5 / -1.5 = 1/3; es2 = 0.4 / 1.5; 3 es2 = 0.8
+    assert rlm([0, 1, 1.9, 3]) == pytest.approx(0.8)
+
+
+def test_expanded_inner_by_hand():
+    # es1 = -0.6 / -1.5 = 0.4; 2 - 3 es1 = 0.8 is the worst
+    assert rlm([0, 0.9, 2, 3]) == pytest.approx(0.8)
+
+
+def test_either_order_gives_the_same_worst():
+    levels = [175, 280, 410, 525]
+    assert rlm(levels) == pytest.approx(rlm(levels[::-1]))
+    # vmid 350; es1 = 70/175, es2 = 60/175; worst is 3 es2 = 180/175 ... or 2 - 3 es1 = 2 - 210/175
+    assert rlm(levels) == pytest.approx(min(180 / 175, 2 - 210 / 175, 210 / 175, 2 - 180 / 175))
+
+
+@pytest.mark.parametrize("bad", [None, "0123", [0, 1, 2], [0, 1, 2, 3, 4], [0, "x", 2, 3], [0, 2, 1, 3],
+                                 [0, 1, 1, 3], [0, float("nan"), 2, 3]])
+def test_missing_or_garbled_raises(bad):
+    with pytest.raises(ValueError):
+        rlm(bad)
+
+
+def test_decode_by_midpoints():
+    assert decode([170, 300, 400, 530, 240], [175, 292, 408, 525]) == [0, 1, 2, 3, 1]
+
+
+def _bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "bench" / "tx.py"
+    spec = importlib.util.spec_from_file_location("tx_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_pattern_is_whole_words_of_known_parts():
+    bench = _bench()
+    seq, parts = bench.symbols()
+    assert len(seq) % 8 == 0
+    assert all(seq[parts["level"] + 8 * k + j] == level for k, level in enumerate(bench.LEVEL_WORDS) for j in range(8))
+    assert list(seq[parts["alternate"]:parts["alternate"] + 4]) == [0, 3, 0, 3]
+    assert parts["end"] - parts["prbs"] == bench.PRBS_SYMBOLS
+    with pytest.raises(ValueError):
+        bench.symbols(12)
+
+
+def test_bench_sources_change_at_the_falling_edge_of_ck15():
+    bench = _bench()
+    text = bench.pwl([0, 1], 0.7).split()
+    times = [float(x) for x in text[0::2]]
+    middle = (times[1] + times[2]) / 2
+    assert middle == pytest.approx(bench.T0 + 0.5 * bench.WORD)
+
+
+def test_crossings_interpolate():
+    import numpy as np
+
+    bench = _bench()
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    assert list(bench.crossings(t, v, 0.5, 1)) == [0.5, 2.5]
+    assert list(bench.crossings(t, v, 0.5, -1)) == [1.5]

@@ -1,0 +1,100 @@
+# Design failures
+
+Each failure met while building the first lane, with its cause and fix. Figures are from schematic
+(transistor) runs unless a line says otherwise.
+
+## Sizing tables
+
+- The starved-inverter sweep as 72 parallel copies in one transient ran for over 10 minutes, because
+  nanosecond delays shared picosecond steps. Fixed with one small circuit per flavour, stepped with
+  `alter`, each run's length and step scaled from the previous point's delay.
+- `tran 0.2p` made 0.2 ps the largest step, so long starved runs took about 30 000 steps. The step is
+  now the run length over 1000.
+
+## Channel
+
+- The coupled victim checked against an uncoupled reference differed by 4 dB at 18 GHz, because the
+  crosstalk power is large against the little power that gets through. The coupling was set to the
+  specified FEXT and the reference became a coupled three-line distributed solution.
+- The pulse transient took over 9 minutes and 2.5 GB, because every node was saved under the Sparse
+  solver. Only the probes are saved now, with KLU, and the loss sits in every second cell.
+- Dielectric fits with fixed, evenly spaced poles left 0.5 dB of S21 error. The poles and values are
+  now fitted by least squares on the loss in dB.
+- A skin model Rdc sqrt(1 + jf/fs) with fs forced by the 6 GHz resistance put the onset at 1.5 to
+  3 MHz, giving microhenries per metre of internal inductance and a cursor tail longer than the record.
+  The model is now Rdc + K (sqrt(1 + jf/fo) - 1) with a physical onset fo.
+- Counting internal inductance on top of the nominal inductance gave a package Z0 of 53 ohm at 6 GHz.
+  The external inductance was reduced so that |Z0| is 50 ohm at 6 GHz.
+
+## Transmitter
+
+- The bench's transient operating point failed with the latches at full supply. The supplies now ramp
+  from 0 over 100 ps, with two settling words.
+- The first pre-driver, skewed inverters, crossed pu and pd within 1 ps. It became a NAND/NOR pair with
+  gate sensors (break before make).
+- That NAND/NOR was slow: the late input sat at the bottom of the stack and the sensors had 2 fins, so pu
+  dipped to 0.61 V and turn-on lagged by over 20 ps. The late input moved to the top and the sensors to
+  8 to 10 fins.
+- The 6 GHz 2:1 had 3.5 ps of duty error at ss (4.7 ps in the full run) with equal P and N. The select
+  PMOS is now 7 fins against 6 NMOS and the second inverter 13/12; 0.97 ps at ss.
+- The clock buffer had -1.9 ps of duty error at ss with an equal P/N output stage; 44/28 fins now.
+- The pre-driver edge was 20.7 ps at ss with an rvt final stage. lvt turn-off devices of 38/28 fins give
+  17.8 ps, still over 15 ps; wider devices made the turn-on stacks the limit and were reverted. Open.
+- The whole transmitter at 0.5 ps steps took 3.4 minutes per simulated ns. Its bench uses a 2 ps largest
+  step and a shorter pattern.
+
+## Converter and termination
+
+- An input pair with a switch as its tail sat in triode at a 350 mV common mode, so the pair did not
+  steer and the gain fell about six times towards +120 mV. Replaced by two starved lines pushed opposite
+  ways.
+- Starved lines with equal NMOS and PMOS shares moved dT by 4.8 ps at +70 mV for a settled 35 mV supply
+  step, because the PMOS drive is vdd - vin. Most of the gain now sits on the vss-referenced NMOS, with a
+  wide 12-fin PMOS; the settled shift is 0.25 to 0.45 ps.
+- Lines reading vin directly had a 27 to 34 ps aperture, because vin acts through two stages. A
+  track-and-hold at the input, opened by en, gives 15 to 20 ps (4-fin switches; 2 fins gave 25.5 ps at
+  ss).
+- At ss and vin = vref - 120 mV the P edge missed the launch pulse, because the starving NMOS was too weak
+  at 230 mV and 105 C. An lvt floor NMOS on vref bounds the delay.
+- One launch buffer driving 25 converter copies gave a slow en edge that distorted gain and aperture. Each
+  copy now has its own two-inverter buffer.
+- At ff the supply deck stopped at 12 ps with "timestep too small" under the default integration; Gear
+  integration fixed it.
+- A supply step that lands between the two lines' edges moves one line and not the other, so the shift
+  is about the later stages' supply sensitivity times |dT|: 1.66 ps at tt against 0.5 ps. Open.
+
+## Clock receiver, buffers and demux
+
+- rx_ckrx is a balanced latch with no input, so its operating point did not converge. Benches set
+  `.ic v(ck)=0 v(ckb)=vdd` or start from initial conditions.
+- Starting wck at its peak charged the coupling capacitors wrongly and ck missed cycles for about 1 ns.
+  wck now starts at its mean.
+- A 1:2 cross-coupled pair at stage 2 latched and ck missed edges; cross-coupling is kept at stages 3 and
+  4 only, at 1:4.
+- At seed 1 the duty error was +2.0/-2.4 ps and the even/odd skew 3.2 ps, from stage-2 mismatch behind
+  stage 1. Stage 2 is now AC-coupled and self-biased too.
+- The jitter estimate was 0.37 ps with 2-fin stage-1 inverters, too little node capacitance. 16 fins give
+  0.107 ps at tt and 0.138 ps at ss (small-signal estimate).
+- The NOR-based launch pulse stretched to 144 ps at ss through its series PMOS. A NAND of the inverted
+  clock gives 131 ps.
+- ck3 and ck15 true/complement skew was -2.3 and -5.1 ps, the pass gate being faster than the inverter
+  under 2:1 loads. A 1-fin pass gate and 6/3-fin outputs give 1.5 and 0.0 ps.
+- The duty error read about 1 ps off because the coupling capacitors settle for about 1.5 ns and a 1 ps
+  step was too coarse. Clock figures are taken from 3 ns on, at 0.5 ps.
+
+## Lane
+
+- The lane's operating point did not converge in minutes: the receiver's latches and arbiters sit
+  metastable at DC and the clock receiver is a balanced latch. The lane starts from initial conditions
+  (`uic`) with the die supplies and vref set, and settles for about 1 ns before the first compared symbol.
+- Under `uic` vref started at 0 V and its 2.5 kohm, 2 pF divider took 5 ns to settle, so every threshold
+  sat 70 mV off in the first scan. vref is now given its initial value.
+- A net named `ne` was read by ngspice's expression parser as the operator "not equal". The converter's
+  output nets are now tpe, tne, tpo and tno.
+- ngspice keeps the first `.option seed` it reads, so the lane's own seed, written after the corner
+  header, was ignored. The seed line now comes before the header.
+- The hold latch settles about 180 ps after its launch at tt, later than the next launch, so reading it
+  just after the next launch gave the previous cycle's decision; an interleaved threshold scan showed
+  the odd thresholds inverted. Decisions are now read from the arbiters' grants.
+- A full receiver deck with Sparse 1.3 advanced about 1 ns of simulated time a minute. KLU and
+  free time steps help by about 15 % at most: the BSIM-CMG device evaluations dominate.

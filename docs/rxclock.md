@@ -1,0 +1,103 @@
+# Receiver clock path and demux
+
+## Blocks
+
+| block | ports | function |
+|---|---|---|
+| rx_ckrx | wckp wckn ck ckb vdd vss | forwarded 6 GHz clock to CMOS rails: two stages of ac-coupled, self-biased inverters per leg, then two inverter stages with weak cross-coupling between the legs |
+| rx_ckbuf | ck ckb ck3 ck15 en_e en_o ck3o ck3ob ck15o ck15ob vdd vss | launch pulses en_e (from ck) and en_o (from ckb); true and complement of the bench's 3 and 1.5 GHz clocks |
+| rx_dmx | d ck q vdd vss | static master-slave flip-flop with transmission gates, taking d on the rising edge of ck |
+
+### Forwarded clock input
+
+Each leg is ac-coupled (100 fF), so the common mode at the pins is free between the rails. The lane
+terminates each leg with 100 ohm to vdd and 100 ohm to vss, 50 ohm at vdd/2. The receiver is sized
+for a swing of 150 mV peak to peak on each leg (300 mV differential) at 6 GHz. Each of the first two
+inverters sits at its own trip point through its feedback resistor, so neither the trip points of
+the corner nor the mismatch of the second stage move the crossing; the two cross-coupled pairs behind
+them align ck with ckb. A deck that simulates rx_ckrx starts wck at its mean value (so that the coupling
+capacitors start charged to it) and gives ck and ckb a starting state with `.ic v(ck)=0 v(ckb)=vdd`:
+with no input the receiver's operating point is a balanced latch that Newton iteration does not find.
+
+### Launch pulses
+
+en_e = NAND(ck inverted, ck inverted and delayed by four inverters): it rises one gate after ck rises
+and falls a delay line after ck falls, about 115 ps wide at tt. en_o is the same circuit on ckb. The
+pulse widens at ss (the table below), which shortens the converters' reset time to about 36 ps there.
+Each en is loaded in the bench with 6 fF + {cwire}; the gates that rx_dvtc (8 of 2 fins) and three
+rx_pd (2 fins each) put on it are about 0.9 fF, the rest is wire.
+
+### Demux tree, one decision stream (9 flops; 6 streams: even and odd, H M L)
+
+    f1a  d    ck3o   q1a        f2a  q1a ck15o  w0        f2c  q1r ck15o  w2
+    f1b  d    ck3ob  q1b        f2b  q1a ck15ob p1        f2d  q1r ck15ob p3
+    f1r  q1b  ck3o   q1r        f2br p1  ck15o  w1        f2dr p3  ck15o  w3
+
+All four outputs change together, one clock-to-q after ck15o rises. In time order the word is
+w3, w1, w2, w0 (w0 the newest symbol); which symbol starts a word is set by the bench's ck15 phase and
+is found by the logic's word alignment. ck3o drives 12 flop clock pins, ck3ob 6, ck15o 24, ck15ob 12.
+
+## Clock phase rule (the lane bench uses it)
+
+The even and odd decision streams change 83.3 ps apart, so every ck3o and ck3ob edge must fall in the
+window from an even change to the next odd change (or the one after it; both windows are alike):
+
+- ck3 rises at the rx_ckbuf pin `ck3_phase_ps` after a rising edge of the receiver's ck (crossings at
+  vdd/2); `ck3_phase_wck_ps` gives the same edge after the rising zero crossing of wckp - wckn at the
+  receiver pins.
+- ck15 rises at its pin `ck15_phase_ck3_ps` after a rising edge of ck3. Its window is wide (about
+  +-140 ps at tt), so one value serves every corner.
+- ck3 and ck15 are the bench's sources through 50 ohm with 15 ps edges, as in this bench.
+
+The rule assumes that each decision stream changes 15 ps after its own launch pulse rises (the
+rx_pd retiming flop's clock-to-q); a later change moves ck3 by the same amount.
+
+## Figures
+
+Schematic (transistor) runs of `python3 bench/rxclock.py --corner C`, run folders runs/rxclock/C.
+The clock path and the tree carry mismatch at the deck's seed (1); the worst of seeds 1 to 6 is given
+for the clock path (clock path alone, tree clock pins as their first stages); the flop sweep is
+nominal. Clock figures are taken from 3 ns on: the coupling capacitors of rx_ckrx settle from the
+start over about 1.5 ns.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| duty_error_ps (ck / ckb), seed 1 | 0.59 / -1.30 | 0.05 / -1.69 | 0.92 / -1.05 | <= 2 |
+| duty_error_worst_ps, 6 seeds | -1.33 | -1.85 | -0.96 | <= 2 |
+| skew_eo_ps, seed 1 | 0.96 | 1.34 | 0.94 | <= 2 |
+| skew_eo_worst_ps, 6 seeds | -2.05 | -3.45 | -1.54 | <= 2 |
+| en_width_ps (e / o) | 115.1 / 113.5 | 130.9 / 129.3 | 108.1 / 106.3 | about 115 at tt |
+| ckrx_delay_ps (wck crossing to ck) | 42.2 | 52.3 | 32.8 | |
+| ckrx_rj_ps (estimate) / bound | 0.107 / 0.239 | 0.138 / 0.325 | 0.093 / 0.213 | <= 0.15 |
+| ck3_skew_ps / ck15_skew_ps (true to complement) | 1.48 / 0.01 | 2.50 / 0.29 | 0.90 / -0.10 | |
+| dmx_setup_ps / dmx_hold_ps | 26 / -4 | 38 / -8 | 18 / -2 | |
+| clk_to_q_ps | 48.6 | 69.7 | 37.3 | |
+| dmx_setup_slack_ps / dmx_hold_slack_ps | 29.8 / 28.4 | 25.1 / 23.1 | 32.7 / 31.9 | >= 15 |
+| ck3_phase_ps (after ck rising) | 72.8 | 80.7 | 65.5 | |
+| ck3_phase_wck_ps (after wck rising) | 115.0 | 133.1 | 98.3 | |
+| ck15_phase_ck3_ps | 227.4 | 255.5 | 211.7 | |
+| dmx_errors (bits compared) | 0 (52) | 0 (52) | 0 (52) | 0 |
+
+The tree runs both shown streams (even H, odd H) on a PRBS-7 stream each for 6 words of 1.5 GHz;
+the other four streams load the clocks with the first stage of each of their flops.
+
+For the lane, one value serves every corner: ck3 rising 73 ps after ck rising (the tt optimum) moves
+the sampling point by -7.7 ps at ss and +7.5 ps at ff from their optima, which leaves a worst slack of
+17 ps (ss setup) by the printed slacks (arithmetic, not a run). ck15 rising 230 ps after ck3 rising
+serves all three corners (its window is about +-140 ps).
+
+`ckrx_rj_ps` is a small-signal estimate: the integrated output noise (1 MHz to 100 GHz, .noise at the
+balanced operating point, mismatch at seed 1) of the first stage's differential output over its slope
+at the crossing in the clock run. Referred at the second stage's output it reads higher
+(`ckrx_rj_bound_ps`), because the second stage's small-signal gain exceeds the gain it has on the
+large clock swing; that figure is an upper bound.
+
+Setup and hold are the flop's own: data timing swept in 2 ps steps against one clock edge until the
+flop takes the wrong value, its clock-to-q grows by more than 10 %, or q glitches.
+
+## Open
+
+- The even/odd skew is within 2 ps at the deck's seed at every corner, but not at every seed (worst
+  -3.5 ps at ss over six seeds): a trim of the launch pulses (a switched load on en_e and en_o) would
+  hold it.
+- The launch pulse widens to about 130 ps at ss, leaving the converters about 36 ps of reset.
