@@ -80,7 +80,7 @@ def deck(context, body, measures, stop_ps):
 
 
 def stop_time(context):
-    return {"tt": 200, "ss": 260, "ff": 180}.get(context["process"], 260)
+    return {"tt": 125, "ss": 165, "ff": 110}.get(context["process"], 165)
 
 
 def delays(context, cases, name):

@@ -44,6 +44,7 @@ checked here against the design as it now stands.
      - The trim row can pass at half an LSB with the pad at Vref while H and L, placed by an untrimmed
        coarse delay, miss their voltages by up to 13 mV.
      - Medium
-     - The coarse step is held to 0.5 ps or less, and the lane's code finder measures every threshold
-       at the pad at its operating codes (a pad scan after trim and placement).
-     - Lane bench threshold scans; trim bench (pad-level residual pending).
+     - The coarse step is held to 6 mV or less at the pad, as the trim step is, because the
+       converter's gain changes across the range; the lane's code finder measures each H and L
+       threshold at the pad at a coarse code near its target and takes that line's own step.
+     - Lane bench threshold scans; the pad-level trim bench over seeds is pending.

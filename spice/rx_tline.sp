@@ -11,30 +11,30 @@ Nin_n n1 in vss vss nmos_lvt l=20n nfin=3
 * full gate drive on both edges and a bit whose code is 0 never moves with its select
 Ncoarse_p n2 n1 vdd vdd pmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: coarse bank of 22 fF in all, step 0.88 ps at tt (delay table lvt n4 fo4 9.4 ps tt, twice the fins)
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: coarse bank of 11 fF in all, step 0.76 ps at ss (delay table lvt n4 fo4 9.4 ps tt, twice the fins)
 Ncoarse_n n2 n1 vss vss nmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: coarse bank of 22 fF in all, step 0.88 ps at tt (delay table lvt n4 fo4 9.4 ps tt, twice the fins)
-Cco0 n2 xco0 {0.862f*cspread} $ bit 0, sized up for the cwire on xco0
-Nco0 xco0 c_0 vss vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: coarse bank of 11 fF in all, step 0.76 ps at ss (delay table lvt n4 fo4 9.4 ps tt, twice the fins)
+Cco0 n2 xco0 {0.431f*cspread} $ bit 0, sized up for the cwire on xco0
+Nco0 xco0 c_0 vss vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: coarse bit 0, scaled with its cap so the bits stay binary
+Cco1 n2 xco1 {0.773f*cspread} $ bit 1, sized up for the cwire on xco1
+Nco1 xco1 c_1 vss vss nmos_rvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: coarse bit 0, scaled with its cap so the bits stay binary
-Cco1 n2 xco1 {1.546f*cspread} $ bit 1, sized up for the cwire on xco1
-Nco1 xco1 c_1 vss vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: coarse bit 1, scaled with its cap so the bits stay binary
+Cco2 n2 xco2 {1.445f*cspread} $ bit 2, sized up for the cwire on xco2
+Nco2 xco2 c_2 vss vss nmos_rvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: coarse bit 1, scaled with its cap so the bits stay binary
-Cco2 n2 xco2 {2.890f*cspread} $ bit 2, sized up for the cwire on xco2
-Nco2 xco2 c_2 vss vss nmos_rvt l=20n nfin=8
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: coarse bit 2, scaled with its cap so the bits stay binary
+Cco3 n2 xco3 {2.779f*cspread} $ bit 3, sized up for the cwire on xco3
+Nco3 xco3 c_3 vss vss nmos_rvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: coarse bit 2, scaled with its cap so the bits stay binary
-Cco3 n2 xco3 {5.558f*cspread} $ bit 3, sized up for the cwire on xco3
-Nco3 xco3 c_3 vss vss nmos_rvt l=20n nfin=16
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: coarse bit 3, scaled with its cap so the bits stay binary
+Cco4 n2 xco4 {5.440f*cspread} $ bit 4, sized up for the cwire on xco4
+Nco4 xco4 c_4 vss vss nmos_rvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: coarse bit 3, scaled with its cap so the bits stay binary
-Cco4 n2 xco4 {10.880f*cspread} $ bit 4, sized up for the cwire on xco4
-Nco4 xco4 c_4 vss vss nmos_rvt l=20n nfin=32
-+ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 32 fins: coarse bit 4, scaled with its cap so the bits stay binary
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: coarse bit 4, scaled with its cap so the bits stay binary
 Nmid_p n3 n2 vdd vdd pmos_lvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: restores the slow coarse edge, fo4 into the tap-2 driver (delay table lvt n4 fo4 9.4 ps tt)
@@ -44,247 +44,247 @@ Nmid_n n3 n2 vss vss nmos_lvt l=20n nfin=4
 * tap-2 and trim
 Ntaptwo_p n4 n3 vdd vdd pmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: three tap-2 banks and the trim bank, up to 23 fF; trim step 0.5 ps at tt
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: three tap-2 banks and the trim bank, up to 13 fF; trim step 0.25 ps at tt
 Ntaptwo_n n4 n3 vss vss nmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: three tap-2 banks and the trim bank, up to 23 fF; trim step 0.5 ps at tt
-Cw2h0 n4 xw2h0 {0.147f*cspread} $ bit 0, sized up for the cwire on xw2h0
-Nw2hc0 xw2h0 w2_0 yw2h0 vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: three tap-2 banks and the trim bank, up to 13 fF; trim step 0.25 ps at tt
+Cw2h0 n4 xw2h0 {0.098f*cspread} $ bit 0, sized up for the cwire on xw2h0
+Nw2hc0 xw2h0 w2_0 yw2h0 vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-2 bit 0 code, scaled with its cap so the series rc stays under 5 ps
+Nw2hs0 yw2h0 s2h vss vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-2 bit 0 select, matches the code switch
+Cw2h1 n4 xw2h1 {0.168f*cspread} $ bit 1, sized up for the cwire on xw2h1
+Nw2hc1 xw2h1 w2_1 yw2h1 vss nmos_rvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 0 code, scaled with its cap so the series rc stays under 5 ps
-Nw2hs0 yw2h0 s2h vss vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 1 code, scaled with its cap so the series rc stays under 5 ps
+Nw2hs1 yw2h1 s2h vss vss nmos_rvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 0 select, matches the code switch
-Cw2h1 n4 xw2h1 {0.252f*cspread} $ bit 1, sized up for the cwire on xw2h1
-Nw2hc1 xw2h1 w2_1 yw2h1 vss nmos_rvt l=20n nfin=3
-+ asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 3 fins: tap-2 bit 1 code, scaled with its cap so the series rc stays under 5 ps
-Nw2hs1 yw2h1 s2h vss vss nmos_rvt l=20n nfin=3
-+ asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 3 fins: tap-2 bit 1 select, matches the code switch
-Cw2h2 n4 xw2h2 {0.459f*cspread} $ bit 2, sized up for the cwire on xw2h2
-Nw2hc2 xw2h2 w2_2 yw2h2 vss nmos_rvt l=20n nfin=6
-+ asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 6 fins: tap-2 bit 2 code, scaled with its cap so the series rc stays under 5 ps
-Nw2hs2 yw2h2 s2h vss vss nmos_rvt l=20n nfin=6
-+ asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 6 fins: tap-2 bit 2 select, matches the code switch
-Cw2h3 n4 xw2h3 {0.867f*cspread} $ bit 3, sized up for the cwire on xw2h3
-Nw2hc3 xw2h3 w2_3 yw2h3 vss nmos_rvt l=20n nfin=12
-+ asej={12*1.458e-15} adej={12*1.458e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 12 fins: tap-2 bit 3 code, scaled with its cap so the series rc stays under 5 ps
-Nw2hs3 yw2h3 s2h vss vss nmos_rvt l=20n nfin=12
-+ asej={12*1.458e-15} adej={12*1.458e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 12 fins: tap-2 bit 3 select, matches the code switch
-Cw2h4 n4 xw2h4 {1.680f*cspread} $ bit 4, sized up for the cwire on xw2h4
-Nw2hc4 xw2h4 w2_4 yw2h4 vss nmos_rvt l=20n nfin=24
-+ asej={24*1.458e-15} adej={24*1.458e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 24 fins: tap-2 bit 4 code, scaled with its cap so the series rc stays under 5 ps
-Nw2hs4 yw2h4 s2h vss vss nmos_rvt l=20n nfin=24
-+ asej={24*1.458e-15} adej={24*1.458e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 24 fins: tap-2 bit 4 select, matches the code switch
-Cw2m0 n4 xw2m0 {0.147f*cspread} $ bit 0, sized up for the cwire on xw2m0
-Nw2mc0 xw2m0 w2_0 yw2m0 vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 0 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ms0 yw2m0 s2m vss vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 0 select, matches the code switch
-Cw2m1 n4 xw2m1 {0.252f*cspread} $ bit 1, sized up for the cwire on xw2m1
-Nw2mc1 xw2m1 w2_1 yw2m1 vss nmos_rvt l=20n nfin=3
-+ asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 3 fins: tap-2 bit 1 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ms1 yw2m1 s2m vss vss nmos_rvt l=20n nfin=3
-+ asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 3 fins: tap-2 bit 1 select, matches the code switch
-Cw2m2 n4 xw2m2 {0.459f*cspread} $ bit 2, sized up for the cwire on xw2m2
-Nw2mc2 xw2m2 w2_2 yw2m2 vss nmos_rvt l=20n nfin=6
-+ asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 6 fins: tap-2 bit 2 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ms2 yw2m2 s2m vss vss nmos_rvt l=20n nfin=6
-+ asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 6 fins: tap-2 bit 2 select, matches the code switch
-Cw2m3 n4 xw2m3 {0.867f*cspread} $ bit 3, sized up for the cwire on xw2m3
-Nw2mc3 xw2m3 w2_3 yw2m3 vss nmos_rvt l=20n nfin=12
-+ asej={12*1.458e-15} adej={12*1.458e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 12 fins: tap-2 bit 3 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ms3 yw2m3 s2m vss vss nmos_rvt l=20n nfin=12
-+ asej={12*1.458e-15} adej={12*1.458e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 12 fins: tap-2 bit 3 select, matches the code switch
-Cw2m4 n4 xw2m4 {1.680f*cspread} $ bit 4, sized up for the cwire on xw2m4
-Nw2mc4 xw2m4 w2_4 yw2m4 vss nmos_rvt l=20n nfin=24
-+ asej={24*1.458e-15} adej={24*1.458e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 24 fins: tap-2 bit 4 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ms4 yw2m4 s2m vss vss nmos_rvt l=20n nfin=24
-+ asej={24*1.458e-15} adej={24*1.458e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 24 fins: tap-2 bit 4 select, matches the code switch
-Cw2l0 n4 xw2l0 {0.147f*cspread} $ bit 0, sized up for the cwire on xw2l0
-Nw2lc0 xw2l0 w2_0 yw2l0 vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 0 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ls0 yw2l0 s2l vss vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 0 select, matches the code switch
-Cw2l1 n4 xw2l1 {0.252f*cspread} $ bit 1, sized up for the cwire on xw2l1
-Nw2lc1 xw2l1 w2_1 yw2l1 vss nmos_rvt l=20n nfin=3
-+ asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 3 fins: tap-2 bit 1 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ls1 yw2l1 s2l vss vss nmos_rvt l=20n nfin=3
-+ asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 3 fins: tap-2 bit 1 select, matches the code switch
-Cw2l2 n4 xw2l2 {0.459f*cspread} $ bit 2, sized up for the cwire on xw2l2
-Nw2lc2 xw2l2 w2_2 yw2l2 vss nmos_rvt l=20n nfin=6
-+ asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 6 fins: tap-2 bit 2 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ls2 yw2l2 s2l vss vss nmos_rvt l=20n nfin=6
-+ asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 6 fins: tap-2 bit 2 select, matches the code switch
-Cw2l3 n4 xw2l3 {0.867f*cspread} $ bit 3, sized up for the cwire on xw2l3
-Nw2lc3 xw2l3 w2_3 yw2l3 vss nmos_rvt l=20n nfin=12
-+ asej={12*1.458e-15} adej={12*1.458e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 12 fins: tap-2 bit 3 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ls3 yw2l3 s2l vss vss nmos_rvt l=20n nfin=12
-+ asej={12*1.458e-15} adej={12*1.458e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 12 fins: tap-2 bit 3 select, matches the code switch
-Cw2l4 n4 xw2l4 {1.680f*cspread} $ bit 4, sized up for the cwire on xw2l4
-Nw2lc4 xw2l4 w2_4 yw2l4 vss nmos_rvt l=20n nfin=24
-+ asej={24*1.458e-15} adej={24*1.458e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 24 fins: tap-2 bit 4 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ls4 yw2l4 s2l vss vss nmos_rvt l=20n nfin=24
-+ asej={24*1.458e-15} adej={24*1.458e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 24 fins: tap-2 bit 4 select, matches the code switch
-Ctr0 n4 xtr0 {0.550f*cspread} $ bit 0, sized up for the cwire on xtr0
-Ntr0 xtr0 t_0 vss vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: trim bit 0, scaled with its cap so the bits stay binary
-Ctr1 n4 xtr1 {0.958f*cspread} $ bit 1, sized up for the cwire on xtr1
-Ntr1 xtr1 t_1 vss vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 1 select, matches the code switch
+Cw2h2 n4 xw2h2 {0.306f*cspread} $ bit 2, sized up for the cwire on xw2h2
+Nw2hc2 xw2h2 w2_2 yw2h2 vss nmos_rvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: trim bit 1, scaled with its cap so the bits stay binary
-Ctr2 n4 xtr2 {1.746f*cspread} $ bit 2, sized up for the cwire on xtr2
-Ntr2 xtr2 t_2 vss vss nmos_rvt l=20n nfin=8
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-2 bit 2 code, scaled with its cap so the series rc stays under 5 ps
+Nw2hs2 yw2h2 s2h vss vss nmos_rvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-2 bit 2 select, matches the code switch
+Cw2h3 n4 xw2h3 {0.578f*cspread} $ bit 3, sized up for the cwire on xw2h3
+Nw2hc3 xw2h3 w2_3 yw2h3 vss nmos_rvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: trim bit 2, scaled with its cap so the bits stay binary
-Ctr3 n4 xtr3 {3.302f*cspread} $ bit 3, sized up for the cwire on xtr3
-Ntr3 xtr3 t_3 vss vss nmos_rvt l=20n nfin=16
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-2 bit 3 code, scaled with its cap so the series rc stays under 5 ps
+Nw2hs3 yw2h3 s2h vss vss nmos_rvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-2 bit 3 select, matches the code switch
+Cw2h4 n4 xw2h4 {1.120f*cspread} $ bit 4, sized up for the cwire on xw2h4
+Nw2hc4 xw2h4 w2_4 yw2h4 vss nmos_rvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: trim bit 3, scaled with its cap so the bits stay binary
-Ctr4 n4 xtr4 {6.400f*cspread} $ bit 4, sized up for the cwire on xtr4
-Ntr4 xtr4 t_4 vss vss nmos_rvt l=20n nfin=32
-+ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 32 fins: trim bit 4, scaled with its cap so the bits stay binary
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-2 bit 4 code, scaled with its cap so the series rc stays under 5 ps
+Nw2hs4 yw2h4 s2h vss vss nmos_rvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-2 bit 4 select, matches the code switch
+Cw2m0 n4 xw2m0 {0.098f*cspread} $ bit 0, sized up for the cwire on xw2m0
+Nw2mc0 xw2m0 w2_0 yw2m0 vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-2 bit 0 code, scaled with its cap so the series rc stays under 5 ps
+Nw2ms0 yw2m0 s2m vss vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-2 bit 0 select, matches the code switch
+Cw2m1 n4 xw2m1 {0.168f*cspread} $ bit 1, sized up for the cwire on xw2m1
+Nw2mc1 xw2m1 w2_1 yw2m1 vss nmos_rvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 1 code, scaled with its cap so the series rc stays under 5 ps
+Nw2ms1 yw2m1 s2m vss vss nmos_rvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 1 select, matches the code switch
+Cw2m2 n4 xw2m2 {0.306f*cspread} $ bit 2, sized up for the cwire on xw2m2
+Nw2mc2 xw2m2 w2_2 yw2m2 vss nmos_rvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-2 bit 2 code, scaled with its cap so the series rc stays under 5 ps
+Nw2ms2 yw2m2 s2m vss vss nmos_rvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-2 bit 2 select, matches the code switch
+Cw2m3 n4 xw2m3 {0.578f*cspread} $ bit 3, sized up for the cwire on xw2m3
+Nw2mc3 xw2m3 w2_3 yw2m3 vss nmos_rvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-2 bit 3 code, scaled with its cap so the series rc stays under 5 ps
+Nw2ms3 yw2m3 s2m vss vss nmos_rvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-2 bit 3 select, matches the code switch
+Cw2m4 n4 xw2m4 {1.120f*cspread} $ bit 4, sized up for the cwire on xw2m4
+Nw2mc4 xw2m4 w2_4 yw2m4 vss nmos_rvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-2 bit 4 code, scaled with its cap so the series rc stays under 5 ps
+Nw2ms4 yw2m4 s2m vss vss nmos_rvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-2 bit 4 select, matches the code switch
+Cw2l0 n4 xw2l0 {0.098f*cspread} $ bit 0, sized up for the cwire on xw2l0
+Nw2lc0 xw2l0 w2_0 yw2l0 vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-2 bit 0 code, scaled with its cap so the series rc stays under 5 ps
+Nw2ls0 yw2l0 s2l vss vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-2 bit 0 select, matches the code switch
+Cw2l1 n4 xw2l1 {0.168f*cspread} $ bit 1, sized up for the cwire on xw2l1
+Nw2lc1 xw2l1 w2_1 yw2l1 vss nmos_rvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 1 code, scaled with its cap so the series rc stays under 5 ps
+Nw2ls1 yw2l1 s2l vss vss nmos_rvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 1 select, matches the code switch
+Cw2l2 n4 xw2l2 {0.306f*cspread} $ bit 2, sized up for the cwire on xw2l2
+Nw2lc2 xw2l2 w2_2 yw2l2 vss nmos_rvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-2 bit 2 code, scaled with its cap so the series rc stays under 5 ps
+Nw2ls2 yw2l2 s2l vss vss nmos_rvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-2 bit 2 select, matches the code switch
+Cw2l3 n4 xw2l3 {0.578f*cspread} $ bit 3, sized up for the cwire on xw2l3
+Nw2lc3 xw2l3 w2_3 yw2l3 vss nmos_rvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-2 bit 3 code, scaled with its cap so the series rc stays under 5 ps
+Nw2ls3 yw2l3 s2l vss vss nmos_rvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-2 bit 3 select, matches the code switch
+Cw2l4 n4 xw2l4 {1.120f*cspread} $ bit 4, sized up for the cwire on xw2l4
+Nw2lc4 xw2l4 w2_4 yw2l4 vss nmos_rvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-2 bit 4 code, scaled with its cap so the series rc stays under 5 ps
+Nw2ls4 yw2l4 s2l vss vss nmos_rvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-2 bit 4 select, matches the code switch
+Ctr0 n4 xtr0 {0.275f*cspread} $ bit 0, sized up for the cwire on xtr0
+Ntr0 xtr0 t_0 vss vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: trim bit 0, scaled with its cap so the bits stay binary
+Ctr1 n4 xtr1 {0.479f*cspread} $ bit 1, sized up for the cwire on xtr1
+Ntr1 xtr1 t_1 vss vss nmos_rvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: trim bit 1, scaled with its cap so the bits stay binary
+Ctr2 n4 xtr2 {0.873f*cspread} $ bit 2, sized up for the cwire on xtr2
+Ntr2 xtr2 t_2 vss vss nmos_rvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: trim bit 2, scaled with its cap so the bits stay binary
+Ctr3 n4 xtr3 {1.651f*cspread} $ bit 3, sized up for the cwire on xtr3
+Ntr3 xtr3 t_3 vss vss nmos_rvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: trim bit 3, scaled with its cap so the bits stay binary
+Ctr4 n4 xtr4 {3.200f*cspread} $ bit 4, sized up for the cwire on xtr4
+Ntr4 xtr4 t_4 vss vss nmos_rvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: trim bit 4, scaled with its cap so the bits stay binary
 * tap-1, last stage
 Ntapone_p n5 n4 vdd vdd pmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: three tap-1 banks of up to 19 fF, full swing 14 ps at tt (delay table lvt n4 fo4 12.3 ps ss)
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: three tap-1 banks of up to 10 fF, full swing 12.4 ps at ss (delay table lvt n4 fo4 12.3 ps ss)
 Ntapone_n n5 n4 vss vss nmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: three tap-1 banks of up to 19 fF, full swing 14 ps at tt (delay table lvt n4 fo4 12.3 ps ss)
-Cw1h0 n5 xw1h0 {0.272f*cspread} $ bit 0, sized up for the cwire on xw1h0
-Nw1hc0 xw1h0 w1_0 yw1h0 vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: three tap-1 banks of up to 10 fF, full swing 12.4 ps at ss (delay table lvt n4 fo4 12.3 ps ss)
+Cw1h0 n5 xw1h0 {0.136f*cspread} $ bit 0, sized up for the cwire on xw1h0
+Nw1hc0 xw1h0 w1_0 yw1h0 vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-1 bit 0 code, scaled with its cap so the series rc stays under 5 ps
+Nw1hs0 yw1h0 s1h vss vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-1 bit 0 select, matches the code switch
+Cw1h1 n5 xw1h1 {0.237f*cspread} $ bit 1, sized up for the cwire on xw1h1
+Nw1hc1 xw1h1 w1_1 yw1h1 vss nmos_rvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 0 code, scaled with its cap so the series rc stays under 5 ps
-Nw1hs0 yw1h0 s1h vss vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 1 code, scaled with its cap so the series rc stays under 5 ps
+Nw1hs1 yw1h1 s1h vss vss nmos_rvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 0 select, matches the code switch
-Cw1h1 n5 xw1h1 {0.474f*cspread} $ bit 1, sized up for the cwire on xw1h1
-Nw1hc1 xw1h1 w1_1 yw1h1 vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 1 select, matches the code switch
+Cw1h2 n5 xw1h2 {0.434f*cspread} $ bit 2, sized up for the cwire on xw1h2
+Nw1hc2 xw1h2 w1_2 yw1h2 vss nmos_rvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 1 code, scaled with its cap so the series rc stays under 5 ps
-Nw1hs1 yw1h1 s1h vss vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 2 code, scaled with its cap so the series rc stays under 5 ps
+Nw1hs2 yw1h2 s1h vss vss nmos_rvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 1 select, matches the code switch
-Cw1h2 n5 xw1h2 {0.868f*cspread} $ bit 2, sized up for the cwire on xw1h2
-Nw1hc2 xw1h2 w1_2 yw1h2 vss nmos_rvt l=20n nfin=8
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 2 select, matches the code switch
+Cw1h3 n5 xw1h3 {0.823f*cspread} $ bit 3, sized up for the cwire on xw1h3
+Nw1hc3 xw1h3 w1_3 yw1h3 vss nmos_rvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 2 code, scaled with its cap so the series rc stays under 5 ps
-Nw1hs2 yw1h2 s1h vss vss nmos_rvt l=20n nfin=8
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 3 code, scaled with its cap so the series rc stays under 5 ps
+Nw1hs3 yw1h3 s1h vss vss nmos_rvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 2 select, matches the code switch
-Cw1h3 n5 xw1h3 {1.646f*cspread} $ bit 3, sized up for the cwire on xw1h3
-Nw1hc3 xw1h3 w1_3 yw1h3 vss nmos_rvt l=20n nfin=16
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 3 select, matches the code switch
+Cw1h4 n5 xw1h4 {1.600f*cspread} $ bit 4, sized up for the cwire on xw1h4
+Nw1hc4 xw1h4 w1_4 yw1h4 vss nmos_rvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 3 code, scaled with its cap so the series rc stays under 5 ps
-Nw1hs3 yw1h3 s1h vss vss nmos_rvt l=20n nfin=16
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 4 code, scaled with its cap so the series rc stays under 5 ps
+Nw1hs4 yw1h4 s1h vss vss nmos_rvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 3 select, matches the code switch
-Cw1h4 n5 xw1h4 {3.200f*cspread} $ bit 4, sized up for the cwire on xw1h4
-Nw1hc4 xw1h4 w1_4 yw1h4 vss nmos_rvt l=20n nfin=32
-+ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 32 fins: tap-1 bit 4 code, scaled with its cap so the series rc stays under 5 ps
-Nw1hs4 yw1h4 s1h vss vss nmos_rvt l=20n nfin=32
-+ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 32 fins: tap-1 bit 4 select, matches the code switch
-Cw1m0 n5 xw1m0 {0.272f*cspread} $ bit 0, sized up for the cwire on xw1m0
-Nw1mc0 xw1m0 w1_0 yw1m0 vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 4 select, matches the code switch
+Cw1m0 n5 xw1m0 {0.136f*cspread} $ bit 0, sized up for the cwire on xw1m0
+Nw1mc0 xw1m0 w1_0 yw1m0 vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-1 bit 0 code, scaled with its cap so the series rc stays under 5 ps
+Nw1ms0 yw1m0 s1m vss vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-1 bit 0 select, matches the code switch
+Cw1m1 n5 xw1m1 {0.237f*cspread} $ bit 1, sized up for the cwire on xw1m1
+Nw1mc1 xw1m1 w1_1 yw1m1 vss nmos_rvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 0 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ms0 yw1m0 s1m vss vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 1 code, scaled with its cap so the series rc stays under 5 ps
+Nw1ms1 yw1m1 s1m vss vss nmos_rvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 0 select, matches the code switch
-Cw1m1 n5 xw1m1 {0.474f*cspread} $ bit 1, sized up for the cwire on xw1m1
-Nw1mc1 xw1m1 w1_1 yw1m1 vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 1 select, matches the code switch
+Cw1m2 n5 xw1m2 {0.434f*cspread} $ bit 2, sized up for the cwire on xw1m2
+Nw1mc2 xw1m2 w1_2 yw1m2 vss nmos_rvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 1 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ms1 yw1m1 s1m vss vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 2 code, scaled with its cap so the series rc stays under 5 ps
+Nw1ms2 yw1m2 s1m vss vss nmos_rvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 1 select, matches the code switch
-Cw1m2 n5 xw1m2 {0.868f*cspread} $ bit 2, sized up for the cwire on xw1m2
-Nw1mc2 xw1m2 w1_2 yw1m2 vss nmos_rvt l=20n nfin=8
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 2 select, matches the code switch
+Cw1m3 n5 xw1m3 {0.823f*cspread} $ bit 3, sized up for the cwire on xw1m3
+Nw1mc3 xw1m3 w1_3 yw1m3 vss nmos_rvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 2 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ms2 yw1m2 s1m vss vss nmos_rvt l=20n nfin=8
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 3 code, scaled with its cap so the series rc stays under 5 ps
+Nw1ms3 yw1m3 s1m vss vss nmos_rvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 2 select, matches the code switch
-Cw1m3 n5 xw1m3 {1.646f*cspread} $ bit 3, sized up for the cwire on xw1m3
-Nw1mc3 xw1m3 w1_3 yw1m3 vss nmos_rvt l=20n nfin=16
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 3 select, matches the code switch
+Cw1m4 n5 xw1m4 {1.600f*cspread} $ bit 4, sized up for the cwire on xw1m4
+Nw1mc4 xw1m4 w1_4 yw1m4 vss nmos_rvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 3 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ms3 yw1m3 s1m vss vss nmos_rvt l=20n nfin=16
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 4 code, scaled with its cap so the series rc stays under 5 ps
+Nw1ms4 yw1m4 s1m vss vss nmos_rvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 3 select, matches the code switch
-Cw1m4 n5 xw1m4 {3.200f*cspread} $ bit 4, sized up for the cwire on xw1m4
-Nw1mc4 xw1m4 w1_4 yw1m4 vss nmos_rvt l=20n nfin=32
-+ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 32 fins: tap-1 bit 4 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ms4 yw1m4 s1m vss vss nmos_rvt l=20n nfin=32
-+ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 32 fins: tap-1 bit 4 select, matches the code switch
-Cw1l0 n5 xw1l0 {0.272f*cspread} $ bit 0, sized up for the cwire on xw1l0
-Nw1lc0 xw1l0 w1_0 yw1l0 vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 4 select, matches the code switch
+Cw1l0 n5 xw1l0 {0.136f*cspread} $ bit 0, sized up for the cwire on xw1l0
+Nw1lc0 xw1l0 w1_0 yw1l0 vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-1 bit 0 code, scaled with its cap so the series rc stays under 5 ps
+Nw1ls0 yw1l0 s1l vss vss nmos_rvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-1 bit 0 select, matches the code switch
+Cw1l1 n5 xw1l1 {0.237f*cspread} $ bit 1, sized up for the cwire on xw1l1
+Nw1lc1 xw1l1 w1_1 yw1l1 vss nmos_rvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 0 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ls0 yw1l0 s1l vss vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 1 code, scaled with its cap so the series rc stays under 5 ps
+Nw1ls1 yw1l1 s1l vss vss nmos_rvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 0 select, matches the code switch
-Cw1l1 n5 xw1l1 {0.474f*cspread} $ bit 1, sized up for the cwire on xw1l1
-Nw1lc1 xw1l1 w1_1 yw1l1 vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 1 select, matches the code switch
+Cw1l2 n5 xw1l2 {0.434f*cspread} $ bit 2, sized up for the cwire on xw1l2
+Nw1lc2 xw1l2 w1_2 yw1l2 vss nmos_rvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 1 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ls1 yw1l1 s1l vss vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 2 code, scaled with its cap so the series rc stays under 5 ps
+Nw1ls2 yw1l2 s1l vss vss nmos_rvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 1 select, matches the code switch
-Cw1l2 n5 xw1l2 {0.868f*cspread} $ bit 2, sized up for the cwire on xw1l2
-Nw1lc2 xw1l2 w1_2 yw1l2 vss nmos_rvt l=20n nfin=8
++ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 2 select, matches the code switch
+Cw1l3 n5 xw1l3 {0.823f*cspread} $ bit 3, sized up for the cwire on xw1l3
+Nw1lc3 xw1l3 w1_3 yw1l3 vss nmos_rvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 2 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ls2 yw1l2 s1l vss vss nmos_rvt l=20n nfin=8
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 3 code, scaled with its cap so the series rc stays under 5 ps
+Nw1ls3 yw1l3 s1l vss vss nmos_rvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 2 select, matches the code switch
-Cw1l3 n5 xw1l3 {1.646f*cspread} $ bit 3, sized up for the cwire on xw1l3
-Nw1lc3 xw1l3 w1_3 yw1l3 vss nmos_rvt l=20n nfin=16
++ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 3 select, matches the code switch
+Cw1l4 n5 xw1l4 {1.600f*cspread} $ bit 4, sized up for the cwire on xw1l4
+Nw1lc4 xw1l4 w1_4 yw1l4 vss nmos_rvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 3 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ls3 yw1l3 s1l vss vss nmos_rvt l=20n nfin=16
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 4 code, scaled with its cap so the series rc stays under 5 ps
+Nw1ls4 yw1l4 s1l vss vss nmos_rvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 3 select, matches the code switch
-Cw1l4 n5 xw1l4 {3.200f*cspread} $ bit 4, sized up for the cwire on xw1l4
-Nw1lc4 xw1l4 w1_4 yw1l4 vss nmos_rvt l=20n nfin=32
-+ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 32 fins: tap-1 bit 4 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ls4 yw1l4 s1l vss vss nmos_rvt l=20n nfin=32
-+ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 32 fins: tap-1 bit 4 select, matches the code switch
++ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 4 select, matches the code switch
 * output
 Nout_p out n5 vdd vdd pmos_lvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}

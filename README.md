@@ -21,7 +21,31 @@ in ngspice.
 
 ## Results
 
-RESULTS
+The lane runs at tt only so far, and it does not yet carry the PRBS without error. Every figure below is
+from a schematic (transistor) run, except the channel's, which come from the project's own ladder model
+of package and board. A short run proves no low error rate: the lane compares 127 symbols (254 bits).
+
+| figure | value | limit | run |
+|---|---|---|---|
+| PRBS-7 symbols compared, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench, first run (runs/lane/tt), schematic |
+| symbol errors | 33 | 0: not met | the same run; the codes reached their ends (Design failures, Lane) |
+| energy, every IP supply over the compared symbols | 0.29 pJ/bit (TX 0.11, RX 0.18) | <= 0.9 (stretch 0.6) | the same run |
+| transmit / receive VDDQ bounce, eight pins | 14.0 / 13.0 mV p-p | 20 mV target | the same run |
+| supply term at the pad | 7.2 mV | 8 mV budgeted | the same run |
+| tap-1 loop setup / hold margin | 20.3 / 31.4 ps | > 0 | the same run |
+| cursors at the pad, transistor driver through the ladder (h0, h1, h2 per level step) | 74.3, 20.3, 8.4 mV | | lane bench pad run, tt |
+| level mismatch ratio | 0.989 ss, 0.974 tt, 0.965 ff | >= 0.90 | `bench/tx.py` |
+| converter gain, smallest over +-120 mV | 122 ps/V ss, 85.7 tt, 67.0 ff | >= 60 | `bench/dvtc.py` |
+| converter shift for a 35 mV supply step | 1.66 ps tt | <= 0.5: not met | `bench/dvtc_supply.py` |
+| tap-1 range at ss, monotonic | 12.4 ps, yes | >= 8 | `bench/tap.py` |
+| channel loss at 6 GHz, fit to 18 GHz, pulse error | 7.26 dB, 0.26 dB, 0.13 % | 7.0 to 7.5, 0.5, 5 | `bench/channel.py`, model |
+| FEXT of each neighbour at 6 GHz | -29.7 / -31.0 dB | -33 to -27 | `bench/channel.py`, model |
+| ISI-limited sub-eye, two DFE taps, ideal driver | 28.3 mV | | `bench/channel.py`, model (peak distortion, no noise) |
+
+The sign-off's own run gives the figures of record; the table above names the runs that made the values
+shown. What is not met or not built is listed, with its reason, in `signoff/pending`.
+
+![receiver pad, lane at tt](docs/plots/eye_tt.png)
 
 ## Set-up
 

@@ -98,3 +98,19 @@ Each failure met while building the first lane, with its cause and fix. Figures 
   the odd thresholds inverted. Decisions are now read from the arbiters' grants.
 - A full receiver deck with Sparse 1.3 advanced about 1 ns of simulated time a minute. KLU and
   free time steps help by about 15 % at most: the BSIM-CMG device evaluations dominate.
+- The first lane at tt (run folder runs/lane/tt, codes clipped) made 33 symbol errors in 127: the
+  converter's gain near vref, about 260 ps/V at the pad, is three times the 80 ps/V that the line's banks
+  were sized for, so coarse, trim and taps reached a third of the millivolts they need. Open.
+- Banks three times larger slowed the line to 123 ps, and its edges swallowed the 56 ps low phase that
+  the converter leaves when the pad is high: the buffer's output stuck high and its detector decided
+  nothing. Banks twice larger (tap-2 1.5 times) gave a 91 ps line that passed both phases at tt from
+  vref - 125 mV to vref + 125 mV, but at ss the tap bench's buffer swallowed a phase again and its
+  detector test found no second edge. The banks went back to their first size, which the tap bench
+  passes at ss; a wider range needs a faster line or a converter of lower gain.
+- The converter's transfer is steeper below vref than above it, so the same coarse code moves an L
+  threshold by fewer millivolts than an H threshold (2.8 against 4.6 to 5.5 mV a code at tt, seed 11),
+  and the coarse range cannot reach the L threshold at -74 mV. Open: the converter needs a straighter
+  transfer, or the line an asymmetric coarse range.
+- The wide threshold scan stepped the pad from 30 to 120 mV on each side and left a gap between -30 and
+  +30 mV. A threshold that the coarse code moved into the gap was read as its midpoint, 0 mV. Open: the
+  scan must be contiguous and the reading must refuse a flip inside a gap.

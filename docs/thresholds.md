@@ -107,6 +107,11 @@ Decisions and the tap-1 loop (bench/tap.py --parts decisions, nominal devices):
 
 The loop is found on a grid of about 4 ps of arrival times, so it is an upper bound by up to one step.
 
+The first lane found the converter's gain near vref about three times the 80 ps/V that the banks were
+sized for, so every bank reaches about a third of the millivolts it needs at the pad (lane bench, tt,
+seed 11: coarse 1.7 mV, trim 1.0 mV and tap-1 full swing 0.8 mV a code). Enlarged banks were tried and
+reverted (Design failures, Lane).
+
 ## Open points
 
 - The arbiter resolves 0.1 ps in more than 35 ps at ss; the loop closes with the margin above.
