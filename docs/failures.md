@@ -105,7 +105,8 @@ Each failure met while building the first lane, with its cause and fix. Figures 
   the converter leaves when the pad is high: the buffer's output stuck high and its detector decided
   nothing. Banks twice larger (tap-2 1.5 times) gave a 91 ps line that passed both phases at tt from
   vref - 125 mV to vref + 125 mV, but at ss the tap bench's buffer swallowed a phase again and its
-  detector test found no second edge. The banks went back to their first size, which the tap bench
+  detector test found no second edge; in the lane at tt (sign-off run of that version) the even H
+  detector made no decision near an odd edge and the bench stopped. The banks went back to their first size, which the tap bench
   passes at ss; a wider range needs a faster line or a converter of lower gain.
 - The converter's transfer is steeper below vref than above it, so the same coarse code moves an L
   threshold by fewer millivolts than an H threshold (2.8 against 4.6 to 5.5 mV a code at tt, seed 11),

@@ -49,11 +49,12 @@ input.
 | event | time after CK6 rises at the receiver |
 |---|---|
 | en_e rises; the converter launches | 0 |
-| edges reach the phase detectors (D) | about 70 ps |
-| arbiter grants, up or dn valid | D + 15 to 35 ps |
+| edges reach the phase detectors (D) | about 130 ps (converter 55 ps, line 64 ps) |
+| arbiter grants, up or dn valid | D + 15 to 40 ps |
 | odd edges enter their tap-1 stages | 83.3 + D - tap-1 stage |
 | en_e falls; lines reset | about 115 ps |
 | grants released | about 115 + D |
-| rck_e (next en_e) retimes q into d | 166.7 ps |
+| hold latch q settles | about 180 ps, after the next launch |
+| rck_e (next en_e) retimes q into d | 166.7 ps, 13 ps before q settles: d carries the decision of two cycles back |
 
 The tap-1 loop must close within one UI: arbiter + select driver + tap-1 stage + setup <= 73 ps at ss.
