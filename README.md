@@ -27,8 +27,8 @@ of package and board. A short run proves no low error rate: the lane compares 12
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS-7 symbols compared, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench, first run (runs/lane/tt), schematic |
-| symbol errors | 33 | 0: not met | the same run; the codes reached their ends (Design failures, Lane) |
+| PRBS-7 symbols compared, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt (`make lane`, and the sign-off run of this version), schematic |
+| symbol errors | 33 | 0: not met | the same runs; the codes reached their ends (Design failures, Lane) |
 | energy, every IP supply over the compared symbols | 0.29 pJ/bit (TX 0.11, RX 0.18) | <= 0.9 (stretch 0.6) | the same run |
 | transmit / receive VDDQ bounce, eight pins | 14.0 / 13.0 mV p-p | 20 mV target | the same run |
 | supply term at the pad | 7.2 mV | 8 mV budgeted | the same run |
@@ -42,8 +42,8 @@ of package and board. A short run proves no low error rate: the lane compares 12
 | FEXT of each neighbour at 6 GHz | -29.7 / -31.0 dB | -33 to -27 | `bench/channel.py`, model |
 | ISI-limited sub-eye, two DFE taps, ideal driver | 28.3 mV | | `bench/channel.py`, model (peak distortion, no noise) |
 
-The sign-off's own run gives the figures of record; the table above names the runs that made the values
-shown. What is not met or not built is listed, with its reason, in `signoff/pending`.
+The sign-off's own run gives the figures of record; its run of this version gave the lane figures above.
+A clean clone's `.ci/run` took 46 minutes on 8 cores and ended SIGNOFF OPEN. What is not met or not built is listed, with its reason, in `signoff/pending`.
 
 ![receiver pad, lane at tt](docs/plots/eye_tt.png)
 
