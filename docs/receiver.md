@@ -54,7 +54,7 @@ input.
 | odd edges enter their tap-1 stages | 83.3 + D - tap-1 stage |
 | en_e falls; lines reset | about 115 ps |
 | grants released | about 115 + D |
-| hold latch q settles | about 180 ps, after the next launch |
-| rck_e (next en_e) retimes q into d | 166.7 ps, 13 ps before q settles: d carries the decision of two cycles back |
+| hold latch q settles | about 180 ps, after the next launch (a one-line test deck at tt, nominal devices, not kept) |
+| rck_e (next en_e) retimes q into d | 166.7 ps, about 13 ps before q settles in that deck: d carries the decision of two cycles back |
 
 The tap-1 loop must close within one UI: arbiter + select driver + tap-1 stage + setup <= 73 ps at ss.

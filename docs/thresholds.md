@@ -109,7 +109,7 @@ The loop is found on a grid of about 4 ps of arrival times, so it is an upper bo
 
 The first lane found the converter's gain near vref about three times the 80 ps/V that the banks were
 sized for, so every bank reaches about a third of the millivolts it needs at the pad (lane bench, tt,
-seed 11: coarse 1.7 mV, trim 1.0 mV and tap-1 full swing 0.8 mV a code). Enlarged banks were tried and
+seed 11, sign-off run: coarse 1.6 mV, trim 0.93 mV and tap-1 full swing 0.81 mV a code). Enlarged banks were tried and
 reverted (Design failures, Lane).
 
 ## Open points
