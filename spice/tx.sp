@@ -42,7 +42,7 @@ Xs5 pu5 pd5 pad vddq vss tx_sst
 Xs6 pu6 pd6 pad vddq vss tx_sst
 Xs7 pu7 pd7 pad vddq vss tx_sst
 Xs8 pu8 pd8 pad vddq vss tx_sst
-Cpad pad vss {cpad*cspread}
+Cpad pad vss {cpad*cspread} $ pad and esd capacitance of the sending end
 Cw_c6 c6 vss {cwire}
 Cw_c6b c6b vss {cwire}
 Cw_c3 c3 vss {cwire}
