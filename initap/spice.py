@@ -154,13 +154,33 @@ def parse_figures(text, required=(), may_fail=()):
     return figures
 
 
+GROUND_ALIAS = re.compile(r"^v\w*\s+vss\s+0\s+(?:dc\s+)?0\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def ground_vss(deck_text):
+    """A deck that ties its vss to ground through a 0 V source gets vss as the ground node itself.
+
+    The source's branch current carries the sum of every device current, and ngspice's convergence
+    test on it took the transmitter bench from 3 to 13 Newton iterations a time point; the circuit is
+    the same either way. Included files are left as they are (their subcircuits take vss as a port)."""
+    if not GROUND_ALIAS.search(deck_text):
+        return deck_text
+    lines = []
+    for line in GROUND_ALIAS.sub("", deck_text).splitlines():
+        if line.lstrip().startswith((".include", ".lib", "*")):
+            lines.append(line)
+        else:
+            lines.append(re.sub(r"(?<![\w.#])vss(?![\w.#])", "0", line))
+    return "\n".join(lines) + "\n"
+
+
 def run(deck_text, folder, name="deck", required=(), may_fail=(), timeout=3600):
     """Write DECK into FOLDER, run ngspice in batch mode, check the log, return figures and log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
+    deck.write_text(ground_vss(deck_text))
     log = folder / f"{name}.log"
     try:
         result = subprocess.run(

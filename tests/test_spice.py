@@ -73,3 +73,12 @@ def test_ngspice_error_fails(tmp_path):
     deck = "broken\nx1 a b nosuchcell\n.tran 1p 10p\n.end\n"
     with pytest.raises(spice.SimError):
         spice.run(deck, tmp_path, "broken")
+
+
+def test_ground_alias_becomes_the_ground_node():
+    deck = ("title\n.include /lib/vss.sp\nVss vss 0 0\nXa a b vss cell\nR1 a vss 10\n"
+            "C1 x.vss vss_1 1f\n.meas tran y find v(vss) at=1n\n")
+    text = spice.ground_vss(deck)
+    assert "Vss vss" not in text and "Xa a b 0 cell" in text and "R1 a 0 10" in text
+    assert ".include /lib/vss.sp" in text and "C1 x.vss vss_1 1f" in text
+    assert spice.ground_vss("title\nR1 a vss 10\n") == "title\nR1 a vss 10\n"
