@@ -1,4 +1,4 @@
-"""DVTC bench: transfer dT(vin) over +-120 mV around vref, aperture, input capacitance, delay and energy."""
+"""DVTC bench: transfer dT(vin) over +-120 mV around vref, aperture, input capacitance, delay, energy and noise."""
 
 import math
 import sys
@@ -12,15 +12,34 @@ PERIOD = 166.667e-12
 EDGE = 18e-12
 EN_WIDTH = 115e-12
 EN_DELAY = 40e-12
-CYCLE = 2
-STOP = 3 * PERIOD + EN_DELAY
+# the first launch after the reset operating point is measured; the run stops once late falls would show
+CYCLE = 1
+# least time an output stays low between conversions: the lines' banked nodes reset in it
+LOW_MIN = 40e-12
+STOP = EN_DELAY + PERIOD + 90e-12
 STEP = 0.2e-12
 SWEEP_MV = list(range(-120, 121, 10))
 APERTURE_MV = 30
 APERTURE_EDGE = 15e-12
-APERTURE_TIMES = [k * 5e-12 for k in range(-8, 19)]
+# step centres against the launch source's edge (en crosses half supply about 30 ps after it): 5 ps apart
+# through the window at every corner, 20 ps apart on the two plateaus
+APERTURE_TIMES = [k * 1e-12 for k in (-20, 0, 20, *range(30, 121, 5), 140)]
 SOURCE_OHMS = 50
 AC_FREQUENCY = 1e9
+SYMMETRY_MV = 70
+SPAN_MV = 20
+# converter nets: trigger and node of each stage. A stage integrates its noise from the moment its switch turns
+# on (the trigger a quarter of the supply away from the switch's source rail: an slvt threshold) until its node
+# crosses half supply
+STAGES = {"p1": ("en2", "ap", "rise", "fall"), "p2": ("ap", "bp", "fall", "rise"),
+          "n1": ("en2", "an", "rise", "fall"), "n2": ("an", "bn", "fall", "rise")}
+SWITCH_ON = 0.25
+NOISE_FREQUENCIES = "dec 10 1e8 1e12"
+NOISE_WHITE = (1e9, 1e10)
+NOISE_COPIES = 10
+NOISE_CYCLES = 8
+NOISE_SEED = 7
+NOISE_STEP = 1e-12
 
 
 def common(ctx):
@@ -40,13 +59,13 @@ def common(ctx):
 
 
 def loads(name, supply="vdd"):
-    """Three 2-fin rvt inverter inputs of the threshold lines and buffers on one output."""
+    """Four 3-fin lvt inverter inputs (H, M, L and the monitor) and their wires on one output."""
     lines = []
-    for k in range(3):
+    for k in range(4):
         for polarity, rail in (("p", supply), ("n", "vss")):
             lines.append(
-                f"Nload_{name}_{k}{polarity} load_{name}_{k} {name} {rail} {rail} {polarity}mos_rvt l=20n nfin=2 "
-                "asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}")
+                f"Nload_{name}_{k}{polarity} load_{name}_{k} {name} {rail} {rail} {polarity}mos_lvt l=20n nfin=3 "
+                "asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}")
         lines.append(f"Cw_load_{name}_{k} load_{name}_{k} vss {{cwire}}")
     return "\n".join(lines)
 
@@ -79,24 +98,35 @@ def converter(tag, vin, supply="vdd"):
     ])
 
 
-def edge_measures(tag, half):
-    return [
+def edge_measures(tag, half, falls=False):
+    lines = [
         f".meas tran tp_{tag} when v(outp_{tag})={half} rise={CYCLE}",
         f".meas tran tn_{tag} when v(outn_{tag})={half} rise={CYCLE}",
     ]
+    if falls:
+        lines += [f".meas tran fp_{tag} when v(outp_{tag})={half} fall={CYCLE}",
+                  f".meas tran fn_{tag} when v(outn_{tag})={half} fall={CYCLE}"]
+    return lines
 
 
 def transfer_deck(ctx):
     half = ctx["vdd"] / 2
     lines = [common(ctx), f"vdut vdut 0 {ctx['vdd']}"]
-    measures = [f".meas tran launch when v(en_g1000)={half} rise={CYCLE}"]
+    measures = [f".meas tran launch when v(en_g1000)={half} rise={CYCLE}",
+                f".meas tran reset when v(en_g1000)={half} fall={CYCLE}"]
+    # stage windows of the centre copy, for the noise arithmetic
+    vdd = ctx["vdd"]
+    for stage, (trigger, node, way, node_way) in STAGES.items():
+        on = SWITCH_ON * vdd if way == "rise" else (1 - SWITCH_ON) * vdd
+        measures += [f".meas tran start_{stage} when v(xdvtc_g1000.{trigger})={on:.4f} {way}={CYCLE}",
+                     f".meas tran end_{stage} when v(xdvtc_g1000.{node})={half} {node_way}={CYCLE}"]
     for mv in SWEEP_MV:
         tag = f"g{mv + 1000}"
         supply = "vdut" if mv == 0 else "vdd"
         lines.append(f"vsig_{tag} sig_{tag} 0 {source_for(ctx, mv / 1000):.6f}")
         lines.append(f"rsig_{tag} sig_{tag} pad_{tag} {SOURCE_OHMS}")
         lines.append(converter(tag, f"pad_{tag}", supply))
-        measures += edge_measures(tag, half)
+        measures += edge_measures(tag, half, falls=True)
         at = EN_DELAY + (CYCLE - 1) * PERIOD
         measures.append(f".meas tran vp_{tag} find v(pad_{tag}) at={at}")
         measures.append(f".meas tran vr_{tag} find v(vref_{tag}) at={at}")
@@ -155,23 +185,131 @@ def capacitance_deck(ctx):
     return "\n".join(lines)
 
 
+def noise_deck(ctx):
+    """.noise of each starving stage at its trip: the stage node held at half supply by a source whose current,
+    turned into a voltage, is the output. Copy a holds the first stages' nodes; copy b has its first stages
+    done and holds the second stages' nodes. vin and vref are ideal, so that only the converter's devices and
+    resistors count (the pad's own noise belongs to the channel)."""
+    vdd = ctx["vdd"]
+    half = vdd / 2
+    lines = [
+        f".include {ctx['header']}",
+        f".include {ctx['netlist']}",
+        ".param mism=0",
+        f"vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        f"ven en 0 {vdd}",
+        f"vin vin 0 dc {half} ac 1",
+        f"vreference vref 0 {half}",
+        "Xa vin vref en outp_a outn_a vdd vss rx_dvtc",
+        "Xb vin vref en outp_b outn_b vdd vss rx_dvtc",
+        loads("outp_a"), loads("outn_a"), loads("outp_b"), loads("outn_b"),
+    ]
+    held = {"p1": ("a", "ap", half), "n1": ("a", "an", half), "p2": ("b", "bp", half), "n2": ("b", "bn", half)}
+    done = [("b", "ap", 0.0), ("b", "an", 0.0)]
+    for copy, node, level in list(held.values()) + done:
+        lines.append(f"vhold_{copy}{node} hold_{copy}{node} 0 {level}")
+        lines.append(f"vsense_{copy}{node} x{copy}.{node} hold_{copy}{node} 0")
+    for stage, (copy, node, _) in held.items():
+        lines.append(f"Hout_{stage} out_{stage} 0 vsense_{copy}{node} 1")
+    # KLU breaks .noise (signoff notes): the sparse solver
+    lines += [".options sparse", ".control", "op"]
+    for stage, (copy, node, _) in held.items():
+        lines += [f"let current_{stage} = abs(i(vsense_{copy}{node}))", f"print current_{stage}"]
+    for stage in held:
+        lines += [f"noise v(out_{stage}) vin {NOISE_FREQUENCIES}", "setplot previous",
+                  f"wrdata noise_{stage}.txt onoise_spectrum"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_transient_deck(ctx, sigmas):
+    """Copies at vin = vref with a seeded trrandom current (sigma per stage, amps) on each stage node, where the
+    .noise run measured it; a reset device holds the node until its stage starts. One quiet copy's dT takes out
+    the integration's own error cycle by cycle."""
+    half = ctx["vdd"] / 2
+    lines = [f".option seed={NOISE_SEED}", common(ctx), f"vreference vref_ideal 0 {half}"]
+    measures = []
+    for k in range(NOISE_COPIES + 1):
+        tag = f"z{k}"
+        lines += [launch_buffer(tag),
+                  f"Xdvtc_{tag} vref_ideal vref_ideal en_{tag} outp_{tag} outn_{tag} vdd vss rx_dvtc",
+                  loads(f"outp_{tag}"), loads(f"outn_{tag}")]
+        if k > 0:
+            for stage in STAGES:
+                lines.append(f"inoise_{tag}_{stage} xdvtc_{tag}.{STAGES[stage][1]} vss dc 0 "
+                             f"trrandom(2 {NOISE_STEP} 0 {sigmas[stage]:.6e} 0)")
+        for cycle in range(1, NOISE_CYCLES + 1):
+            measures += [f".meas tran tp_{tag}_{cycle} when v(outp_{tag})={half} rise={cycle}",
+                         f".meas tran tn_{tag}_{cycle} when v(outn_{tag})={half} rise={cycle}"]
+    stop = EN_DELAY + NOISE_CYCLES * PERIOD - 10e-12
+    lines += measures + [f".tran {STEP} {stop}", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_figures(ctx, folder, figures, gain):
+    """noise_mv from .noise and the stage windows of the transfer run; noise_tran_mv from a seeded transient."""
+    required = [f"current_{stage}" for stage in STAGES]
+    figures_n, _ = spice.run(noise_deck(ctx), folder, "dvtc_noise", required=required)
+    sigmas_t, sources = {}, {}
+    for stage, (trigger, node, _, _) in STAGES.items():
+        window = dvtcmeasure.figure(figures, f"end_{stage}") - dvtcmeasure.figure(figures, f"start_{stage}")
+        if not 0 < window < EN_WIDTH:
+            raise dvtcmeasure.MeasureError(f"stage {stage} window {window * 1e12:.1f} ps is not inside the pulse")
+        freqs, (density,) = spice.read_wrdata(Path(folder) / f"noise_{stage}.txt", 1)
+        current = dvtcmeasure.figure(figures_n, f"current_{stage}")
+        sigmas_t[stage] = dvtcmeasure.timing_sigma(freqs, density, window, current)
+        white = density[(freqs >= NOISE_WHITE[0]) & (freqs <= NOISE_WHITE[1])]
+        if white.size == 0:
+            raise dvtcmeasure.MeasureError("no noise density in the white band")
+        sources[stage] = dvtcmeasure.trrandom_sigma(float(white.mean()), NOISE_STEP)
+        print(f"# stage {stage}: window {window * 1e12:.1f} ps, current {current * 1e3:.3f} mA, "
+              f"density {white.mean():.3e} A/rtHz, sigma {sigmas_t[stage] * 1e15:.1f} fs")
+    noise = dvtcmeasure.pad_sigma_mv(list(sigmas_t.values()), gain)
+
+    tags = [f"z{k}" for k in range(NOISE_COPIES + 1)]
+    cycles = range(1, NOISE_CYCLES + 1)
+    required = [f"{kind}_{t}_{c}" for t in tags for kind in ("tp", "tn") for c in cycles]
+    figures_t, _ = spice.run(noise_transient_deck(ctx, sources), folder, "dvtc_noise_tran", required=required)
+
+    def dt(tag, cycle):
+        return dvtcmeasure.figure(figures_t, f"tp_{tag}_{cycle}") - dvtcmeasure.figure(figures_t, f"tn_{tag}_{cycle}")
+
+    samples = [(dt(t, c) - dt("z0", c)) * 1e12 for t in tags[1:] for c in cycles]
+    noise_tran = dvtcmeasure.sample_sigma(samples) / gain * 1e3
+    return noise, noise_tran, sigmas_t
+
+
 def main(argv):
     ctx = spice.bench_context("dvtc", ["rx_term", "rx_dvtc"], argv)
     folder = ctx["dir"]
     tags = [f"g{mv + 1000}" for mv in SWEEP_MV]
-    required = ["launch", "charge"] + [f"{kind}_{t}" for t in tags for kind in ("tp", "tn", "vp", "vr")]
+    windows = [f"{edge}_{stage}" for stage in STAGES for edge in ("start", "end")]
+    required = (["launch", "reset", "charge"] + windows
+                + [f"{kind}_{t}" for t in tags for kind in ("tp", "tn", "fp", "fn", "vp", "vr")])
     figures, _ = spice.run(transfer_deck(ctx), folder, "dvtc_transfer", required=required)
     launch = dvtcmeasure.figure(figures, "launch")
+    reset = dvtcmeasure.figure(figures, "reset")
     dv = [dvtcmeasure.figure(figures, f"vp_{t}") - dvtcmeasure.figure(figures, f"vr_{t}") for t in tags]
     dt = [(dvtcmeasure.figure(figures, f"tp_{t}") - dvtcmeasure.figure(figures, f"tn_{t}")) * 1e12 for t in tags]
+    earliest = min(min(figures[f"tp_{t}"], figures[f"tn_{t}"]) for t in tags) - launch
     for t in tags:
         for kind in ("tp", "tn"):
             late = dvtcmeasure.figure(figures, f"{kind}_{t}") - launch
-            if not 0 < late < EN_WIDTH:
+            if not 0 < late < reset - launch:
                 raise dvtcmeasure.MeasureError(f"{kind}_{t} arrives {late * 1e12:.1f} ps after launch, outside the pulse")
+        # an output must be low for LOW_MIN before the next conversion's earliest edge, so the lines reset
+        for kind in ("fp", "fn"):
+            fall = dvtcmeasure.figure(figures, f"{kind}_{t}")
+            if not reset < fall < launch + PERIOD + earliest - LOW_MIN:
+                raise dvtcmeasure.MeasureError(f"{kind}_{t} falls {(fall - reset) * 1e12:.1f} ps after en, "
+                                               "too late for the lines to reset before the next conversion")
     centre = tags[SWEEP_MV.index(0)]
     tpd = 0.5 * (figures[f"tp_{centre}"] + figures[f"tn_{centre}"]) - launch
+    slowest_fall = max(max(figures[f"fp_{t}"], figures[f"fn_{t}"]) - reset for t in tags)
+    low_least = launch + PERIOD + earliest - (reset + slowest_fall)
     energy = -dvtcmeasure.figure(figures, "charge") * ctx["vdd"]
+    gain_centre = dvtcmeasure.gain_over(dv, dt, 0.0, SPAN_MV / 1000)
 
     tags_a = [f"a{k}" for k in range(len(APERTURE_TIMES))]
     figures_a, _ = spice.run(aperture_deck(ctx), folder, "dvtc_aperture",
@@ -187,6 +325,8 @@ def main(argv):
                              required=["cin_reset", "cin_launched"])
     cin = max(dvtcmeasure.figure(figures_c, "cin_reset"), dvtcmeasure.figure(figures_c, "cin_launched"))
 
+    noise, noise_tran, _ = noise_figures(ctx, folder, figures, gain_centre)
+
     with open(Path(folder) / "dvtc_transfer.csv", "w") as handle:
         handle.write("dv_mv,dt_ps\n")
         handle.writelines(f"{a * 1000:.3f},{b:.4f}\n" for a, b in zip(dv, dt))
@@ -198,6 +338,9 @@ def main(argv):
     print(f"gain_ps_per_v = {dvtcmeasure.smallest_gain(dv, dt):.2f}")
     print(f"gain_mean_ps_per_v = {dvtcmeasure.mean_gain(dv, dt):.2f}")
     print(f"gain_largest_ps_per_v = {max(dvtcmeasure.local_gains(dv, dt)):.2f}")
+    print(f"gain_centre_ps_per_v = {gain_centre:.2f}")
+    print(f"gain_ratio = {dvtcmeasure.gain_ratio(dv, dt):.3f}")
+    print(f"gain_symmetry = {dvtcmeasure.gain_symmetry(dv, dt, SYMMETRY_MV / 1000, SPAN_MV / 1000):.3f}")
     print(f"dt0_ps = {dvtcmeasure.value_at(dv, dt, 0.0):.3f}")
     print(f"dt_range_ps = {dt[0] - dt[-1]:.2f}")
     print(f"aperture_ps = {width:.2f}")
@@ -206,7 +349,12 @@ def main(argv):
     print(f"input_cap_ff = {cin * 1e15:.3f}")
     print(f"tpd_ps = {tpd * 1e12:.2f}")
     print(f"tpd_slowest_ps = {max(max(figures[f'tp_{t}'], figures[f'tn_{t}']) - launch for t in tags) * 1e12:.2f}")
+    print(f"fall_slowest_ps = {slowest_fall * 1e12:.2f}")
+    print(f"low_least_ps = {low_least * 1e12:.2f}")
     print(f"energy_fj = {energy * 1e15:.2f}")
+    print(f"noise_mv = {noise:.3f}")
+    print(f"noise_tran_mv = {noise_tran:.3f}")
+    print(f"noise_agreement_pct = {100 * abs(noise_tran - noise) / noise:.1f}")
 
 
 if __name__ == "__main__":

@@ -6,14 +6,18 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from initap import dvtcmeasure, spice  # noqa: E402
-from bench.dvtc import CYCLE, EN_DELAY, PERIOD, SOURCE_OHMS, STEP, common, converter, source_for  # noqa: E402
+from bench.dvtc import EN_DELAY, EN_WIDTH, PERIOD, SOURCE_OHMS, STEP, common, converter, source_for  # noqa: E402
 
 THRESHOLDS = {"l": -0.070, "m": 0.0, "h": 0.070}
 # step times against the launch edge of the measured cycle: settled before it, at it, and through the
 # conversion up to the slowest edge; the next cycle sees every step settled
-STEP_OFFSETS = (-60e-12, -10e-12, 0.0, 10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 60e-12, 70e-12, 80e-12, 100e-12)
-CYCLES = (CYCLE, CYCLE + 1)
-STOP = (CYCLE + 1) * PERIOD + EN_DELAY + 20e-12
+STEP_OFFSETS = (-60e-12, 0.0, 20e-12, 30e-12, 40e-12, 50e-12, 60e-12, 80e-12)
+# the step lands around the launch of cycle 2; cycle 3 sees it settled (the converter has no supply filter, so
+# one period is many time constants of its own nodes)
+CYCLE = 2
+SETTLED = CYCLE + 1
+CYCLES = (CYCLE, SETTLED)
+STOP = EN_DELAY + SETTLED * PERIOD - 10e-12
 
 
 def deck(ctx):
@@ -61,7 +65,8 @@ def main(argv):
                 shifts[f"{offset * 1e12:+.0f}ps_cycle{cycle}"] = dt(f"{name}_s{k}", cycle) - dt(f"{name}_quiet", cycle)
         where, value = dvtcmeasure.worst_shift(shifts)
         worst[name] = value
-        _, settled[name] = dvtcmeasure.worst_shift({key: shift for key, shift in shifts.items() if "cycle3" in key})
+        _, settled[name] = dvtcmeasure.worst_shift(
+            {key: shift for key, shift in shifts.items() if key.endswith(f"cycle{SETTLED}")})
         print(f"shift_{name}_ps = {value:.3f}")
         print(f"shift_settled_{name}_ps = {settled[name]:.3f}")
         print(f"# {name}: worst with the step at {where}")

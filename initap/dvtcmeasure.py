@@ -106,3 +106,78 @@ def figure(figures, name):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     return value
+
+
+def gain_over(dv_volts, dt_ps, centre, span=0.020):
+    """Gain -d(dT)/d(vin) over a span centred at one input, from dT interpolated at its two ends, ps/V."""
+    x, y = _pair(dv_volts, dt_ps)
+    low, high = centre - span / 2, centre + span / 2
+    if span <= 0 or low < x[0] or high > x[-1]:
+        raise MeasureError(f"{low} .. {high} lies outside {x[0]} .. {x[-1]}")
+    return float(-(np.interp(high, x, y) - np.interp(low, x, y)) / span)
+
+
+def gain_ratio(dv_volts, dt_ps):
+    """Largest over smallest local gain; a gain that changes sign or vanishes has no ratio."""
+    gains = local_gains(dv_volts, dt_ps)
+    if np.min(gains) <= 0:
+        raise MeasureError("a local gain is not positive")
+    return float(np.max(gains) / np.min(gains))
+
+
+def gain_symmetry(dv_volts, dt_ps, at=0.070, span=0.020):
+    """G(-at) / G(+at), each a gain over span centred there."""
+    low = gain_over(dv_volts, dt_ps, -at, span)
+    high = gain_over(dv_volts, dt_ps, at, span)
+    if low <= 0 or high <= 0:
+        raise MeasureError("a gain at +-at is not positive")
+    return low / high
+
+
+def window_charge_variance(freqs_hz, density, window_s):
+    """Variance of the charge that a current noise of one-sided density (A/rtHz) puts on a node over a window.
+
+    The window is a boxcar of length T: var(Q) = integral of S(f) (sin(pi f T) / (pi f))^2 df, which for a white
+    S is S T / 2. The spectrum is taken as flat below its first point and the integral stops at its last."""
+    f = _series(freqs_hz, "frequencies", least=2)
+    s = _series(density, "density", least=2)
+    if f.size != s.size:
+        raise MeasureError(f"{f.size} frequencies against {s.size} densities")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("frequencies must be positive and rise strictly")
+    if not (math.isfinite(window_s) and window_s > 0):
+        raise MeasureError("the window must be positive")
+    power = s ** 2
+    weight = (np.sin(np.pi * f * window_s) / (np.pi * f)) ** 2
+    below = power[0] * window_s ** 2 * f[0]
+    y = power * weight
+    return float(below + np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(f)))
+
+
+def timing_sigma(freqs_hz, density, window_s, current_a):
+    """Sigma of a stage's delay: the window's charge noise over the current that crosses the trip."""
+    if not (math.isfinite(current_a) and current_a > 0):
+        raise MeasureError("the stage current must be positive")
+    return math.sqrt(window_charge_variance(freqs_hz, density, window_s)) / current_a
+
+
+def trrandom_sigma(density, step_s):
+    """Standard deviation of a trrandom source that holds each value for step_s, for a white one-sided
+    density (A/rtHz): a held value of variance s^2 puts s^2 step_s T on a window T, as S T / 2 does."""
+    if not (math.isfinite(density) and density > 0 and math.isfinite(step_s) and step_s > 0):
+        raise MeasureError("density and step must be positive")
+    return density / math.sqrt(2 * step_s)
+
+
+def pad_sigma_mv(sigmas_s, gain_ps_per_v):
+    """Pad-referred sigma in mV of a dT whose stage sigmas (s) add in power, at a gain in ps/V."""
+    values = _series(sigmas_s, "sigmas", least=1)
+    if not (math.isfinite(gain_ps_per_v) and gain_ps_per_v > 0):
+        raise MeasureError("the gain must be positive")
+    return float(math.sqrt(np.sum(values ** 2)) / (gain_ps_per_v * 1e-12) * 1e3)
+
+
+def sample_sigma(samples, least=10):
+    """Sample standard deviation (n - 1) of at least `least` values."""
+    values = _series(samples, "samples", least=least)
+    return float(np.std(values, ddof=1))

@@ -88,3 +88,77 @@ def test_missing_figure_raises():
 def test_value_outside_the_range_raises():
     with pytest.raises(dvtcmeasure.MeasureError):
         dvtcmeasure.value_at([0.0, 0.1], [1.0, 0.0], 0.2)
+
+
+def test_gain_ratio_and_symmetry_of_a_cubic_transfer():
+    # dT = -(100 x + 1000 x^3): local gain 100 + 3000 x^2, symmetric about 0
+    dv = np.arange(-0.12, 0.1201, 0.01)
+    dt = -(100.0 * dv + 1000.0 * dv ** 3)
+    gains = dvtcmeasure.local_gains(dv, dt)
+    assert dvtcmeasure.gain_ratio(dv, dt) == pytest.approx(gains.max() / gains.min())
+    top = 100 + 1000 * (0.12 ** 3 - 0.11 ** 3) / 0.01
+    bottom = 100 + 1000 * 0.01 ** 3 / 0.01
+    assert dvtcmeasure.gain_ratio(dv, dt) == pytest.approx(top / bottom)
+    assert dvtcmeasure.gain_symmetry(dv, dt) == pytest.approx(1.0)
+
+
+def test_gain_symmetry_of_a_quadratic_transfer():
+    # dT = -(100 x + 500 x^2): gain 100 + 1000 x, 30 at -70 mV and 170 at +70 mV
+    dv = np.arange(-0.12, 0.1201, 0.01)
+    dt = -(100.0 * dv + 500.0 * dv ** 2)
+    assert dvtcmeasure.gain_over(dv, dt, -0.07) == pytest.approx(30.0)
+    assert dvtcmeasure.gain_over(dv, dt, 0.07) == pytest.approx(170.0)
+    assert dvtcmeasure.gain_symmetry(dv, dt) == pytest.approx(30.0 / 170.0)
+
+
+def test_gain_over_outside_the_range_raises():
+    with pytest.raises(dvtcmeasure.MeasureError):
+        dvtcmeasure.gain_over([0.0, 0.05], [1.0, 0.0], 0.05)
+
+
+def test_gain_ratio_of_a_transfer_that_turns_raises():
+    with pytest.raises(dvtcmeasure.MeasureError):
+        dvtcmeasure.gain_ratio([0.0, 0.1, 0.2], [0.0, -1.0, 0.0])
+
+
+def test_white_density_over_a_window():
+    # white 2e-11 A/rtHz over 20 ps: var(Q) = S T / 2
+    f = np.logspace(6, 13, 1401)
+    s = np.full(f.size, 2e-11)
+    assert dvtcmeasure.window_charge_variance(f, s, 20e-12) == pytest.approx(4e-22 * 20e-12 / 2, rel=0.01)
+    # twice the window, twice the variance; sigma over 1 mA
+    assert dvtcmeasure.window_charge_variance(f, s, 40e-12) == pytest.approx(4e-22 * 40e-12 / 2, rel=0.01)
+    assert dvtcmeasure.timing_sigma(f, s, 20e-12, 1e-3) == pytest.approx(math.sqrt(4e-22 * 10e-12) / 1e-3, rel=0.01)
+
+
+def test_trrandom_sigma_matches_the_density():
+    # a held value of sigma s for 1 ps puts s^2 1e-12 T on a window, as S T / 2 does
+    assert dvtcmeasure.trrandom_sigma(1e-11, 1e-12) == pytest.approx(1e-11 / math.sqrt(2e-12))
+
+
+def test_pad_sigma_adds_stages_in_power():
+    # four stages of 20 fs: 40 fs, at 80 ps/V 0.5 mV
+    assert dvtcmeasure.pad_sigma_mv([20e-15] * 4, 80.0) == pytest.approx(0.5)
+    assert dvtcmeasure.pad_sigma_mv([30e-15, 40e-15], 100.0) == pytest.approx(0.5)
+
+
+def test_sample_sigma_of_a_known_set():
+    values = [1.0, -1.0] * 10
+    assert dvtcmeasure.sample_sigma(values) == pytest.approx(math.sqrt(20 / 19))
+
+
+@pytest.mark.parametrize("call", [
+    lambda: dvtcmeasure.window_charge_variance([1e9, 1e8], [1.0, 1.0], 1e-11),
+    lambda: dvtcmeasure.window_charge_variance([1e8, 1e9], [1.0], 1e-11),
+    lambda: dvtcmeasure.window_charge_variance([1e8, 1e9], [1.0, float("nan")], 1e-11),
+    lambda: dvtcmeasure.window_charge_variance([1e8, 1e9], [1.0, 1.0], 0.0),
+    lambda: dvtcmeasure.timing_sigma([1e8, 1e9], [1.0, 1.0], 1e-11, 0.0),
+    lambda: dvtcmeasure.trrandom_sigma(-1.0, 1e-12),
+    lambda: dvtcmeasure.pad_sigma_mv([], 80.0),
+    lambda: dvtcmeasure.pad_sigma_mv([1e-15], 0.0),
+    lambda: dvtcmeasure.sample_sigma([1.0, 2.0]),
+    lambda: dvtcmeasure.sample_sigma(None),
+])
+def test_garbled_noise_inputs_raise(call):
+    with pytest.raises(dvtcmeasure.MeasureError):
+        call()

@@ -3,7 +3,7 @@
 | block | ports | function |
 |---|---|---|
 | rx_term | pad vref vddq vss | 100 ohm pad to vddq and to vss, pad capacitance {cpad*cspread}; vref from a 5k/5k divider, decoupled 0.5 pF to vddq and 1.5 pF to vss |
-| rx_dvtc | vin vref en outp outn vdd vss | samples vin and vref when en rises; two starved lines, pushed opposite ways by the held samples, launch rising edges on outp and outn; en falling resets both low and tracks again |
+| rx_dvtc | vin vref en outp outn vdd vss | en rising launches two starved lines, pushed opposite ways by the pad and vref, which put rising edges on outp and outn; en falling resets both low |
 
 ## rx_term
 
@@ -15,93 +15,158 @@ other {cpad} at the receive pad.
 
 ## rx_dvtc
 
-While en is low, two CMOS switches (slvt, 4 fins each side) track vin and vref onto 1 fF hold
-capacitors; as en rises they open, so that the converter sees the input over a short window only
-(aperture, design review R8) however long its lines are. Each line is then
+Two identical lines, each a falling stage starved by nmos and a rising stage starved by pmos, then two
+inverters. The pad and vref trade places between them (the reference's differential converter, Chiu and
+Kim, ISSCC 2020, paper 22.4):
 
-1. a falling stage starved by an nmos (lvt, 1 fin) in parallel with a floor nmos (lvt, 1 fin) on the
-   unsampled vref; the stage's node carries 0.15 fF to vdd,
-2. a rising stage starved by a wide pmos (slvt, 12 fins),
-3. two inverters that drive three 2-fin inputs and the wire.
+| line | falling stage (nmos) | rising stage (pmos) |
+|---|---|---|
+| p | pad | vref |
+| n | vref | pad |
 
-In the P line the held pad voltage starves stage 1 and the held vref stage 2; in the N line the
-reverse. A higher pad speeds the P line's fall and slows the N line's rise, so dT = T(outp) - T(outn)
-falls as the pad rises. Most of the gain sits on the nmos of stage 1, which is referenced to vss; the
-pmos of stage 2 takes a small share, enough to straighten the transfer at the top of the range, small
-enough that a supply step does not move dT much once it has settled. The floor nmos bounds the P
-line's delay at the bottom of the range so that its edge beats the reset at ss. Reset is not starved.
+so that dT = T(outp) - T(outn) = [Dn(pad) - Dp(pad)] - [Dn(vref) - Dp(vref)]. A higher pad speeds the p
+line's falling stage and slows the n line's rising stage, so dT falls as the pad rises. Each stage's
+delay is convex in its input, but Dn falls and Dp rises with it, so their even-order terms cancel in
+the difference; with the lines identical, dT at vin = vref is zero at every corner and a shared supply
+step cancels there whenever it lands. Nothing is sampled: the pad and vref drive the signal gates
+directly, and the aperture is the time over which the pad's two stages conduct (L3: no kT/C).
 
-At vin = vref the two lines are equal, so a shared supply step cancels. Away from it, the lines'
-edges pass each stage at times |dT| apart, and a step that lands between them moves one line and not
-the other: the shift of a step inside the conversion is about the supply sensitivity of the later
-stages times |dT|, several times the shift of a settled step (see the figures).
+Each stage is an en-launched switch onto a node that a signal device (slvt, gate on the pad or vref)
+and a fixed device (slvt, gate at the far rail) discharge or charge in parallel:
+
+- signal nmos 140 fins, signal pmos 194 fins: about 0.8 mA each at 0.35 V of drive (gm/id table, slvt
+  tt 11.4 and 8.3 uA a fin); at 0.35 V the slvt devices sit at gm/id 8 to 9, between weak and strong
+  inversion. Their fin count is set by noise (below) and bounded by the input capacitance: 19.4 fF at tt;
+- fixed nmos 24 fins, fixed pmos 30 fins: about as much current again, from a gate at the rail (gm/id
+  1.4). Half the stage current moving with the pad makes the exponential bend of the signal current and
+  the 1/I bend of the delay oppose: over +-120 mV the local gain of dT moves by 1.25 (tt) instead of 5
+  to 6 with the signal devices alone. A resistor in the source (tried first) linearises as well, but
+  with the gate at 0.35 V it leaves about 0.13 V across the device, 2 to 4 uA a fin, and about five
+  times the noise for the same gain;
+- 54 fF on each stage node (the falling node to vdd, so that it and the trip of the next stage's pmos
+  switch, vdd - |vtp|, move together; the rising node to vss): 14 to 19 ps a stage at tt, which gives
+  the gain, with about 2.2 mA through each stage at its trip, which the noise needs;
+- switches (nmos 130, pmos 172 fins slvt) act as cascodes; the rising stage's switch gates on the
+  falling node itself, so no inverter sits between the stages;
+- resets 80 fins lvt: the falling nodes recharge on en2, the rising nodes discharge on rst (one
+  inverter after en2); a 16-fin clear pmos on en lifts each output inverter's input as en falls, so
+  the outputs fall two inverter delays after en (13 ps at tt, 17 ps at ss) whatever the stage nodes
+  still hold;
+- an internal launch buffer (24 and 96 fins lvt) carries en onto about 20 fF of switch and reset gates;
+- outputs: 4 and 8 fins lvt, onto four 3-fin lvt inputs (H, M, L, monitor) and the wire.
 
 ## Benches
 
-`python3 bench/dvtc.py --corner CORNER` (run folder runs/dvtc/CORNER):
+`python3 bench/dvtc.py --corner CORNER` (run folder runs/dvtc/CORNER), the first conversion after the
+reset operating point:
 
 - transfer: 25 copies, each with its own rx_term, fed from a bench source through 50 ohm (25 ohm
   Thevenin at the pad) at vref - 120 mV to vref + 120 mV in 10 mV steps, each with its own two-inverter
   launch buffer after a common 50 ohm, 18 ps edge pulse source (115 ps wide, 6 GHz), each output loaded
-  by three 2-fin rvt inverters and {cwire}. The pad offset is read from the run (v(pad) - v(vref) at
+  by four 3-fin lvt inverters and {cwire}. The pad offset is read from the run (v(pad) - v(vref) at
   launch). Figures: `gain_ps_per_v` (smallest local gain between neighbouring points),
-  `gain_mean_ps_per_v` (least-squares slope), `gain_largest_ps_per_v`, `dt0_ps` (dT at vin = vref),
-  `dt_range_ps`, `tpd_ps` (launch at en 50 % to the mean output 50 % at vin = vref), `tpd_slowest_ps`
-  (latest edge over the range; the bench fails when an edge misses the launch pulse), `energy_fj`
-  (vdd charge of one converter over one cycle times vdd).
-- aperture: 27 copies whose vin steps from vref - 30 mV to vref + 30 mV with a 15 ps ramp through 25
-  ohm, the step centred from 40 ps before to 90 ps after the launch edge. `aperture_ps` is the 10-90 %
-  width of dT against the step time, the 15 ps ramp of the source included (an upper bound on the
-  converter's own window).
-- input capacitance: .ac at 1 GHz with en held low (tracking) and high (holding); `input_cap_ff` is
-  the larger.
+  `gain_mean_ps_per_v` (least-squares slope), `gain_largest_ps_per_v`, `gain_ratio` (largest over
+  smallest local gain), `gain_symmetry` (G(-70 mV)/G(+70 mV), each over a 20 mV span centred there, dT
+  interpolated), `gain_centre_ps_per_v` (over +-10 mV), `dt0_ps`, `dt_range_ps`, `tpd_ps` (en at 50 %
+  to the mean output 50 % at vin = vref), `tpd_slowest_ps`, `fall_slowest_ps` (latest output fall after
+  en falls), `energy_fj` (vdd charge of one converter over one cycle times vdd). The bench fails when an
+  edge rises outside en's high phase or falls outside its low phase.
+- aperture: 23 copies whose vin steps from vref - 30 mV to vref + 30 mV with a 15 ps ramp through 25
+  ohm, the step centred from 20 ps before to 140 ps after the launch source's edge (5 ps apart from 30
+  to 120 ps, which covers the window at every corner). `aperture_ps` is the 10-90 % width of dT
+  against the step time, the 15 ps ramp of the
+  source included.
+- input capacitance: .ac at 1 GHz with en held low and high; `input_cap_ff` is the larger.
+- noise (`noise_mv`): a .noise run (sparse solver, the corner's temperature) on two copies with en held
+  high and vin = vref from ideal sources, so that only the converter's own devices count (the pad's and
+  termination's noise belong to the channel). In copy a the two falling-stage nodes are held at half
+  supply by sources, in copy b the falling nodes are held at 0 (their stage done, the rising stages'
+  switches on) and the rising-stage nodes at half supply; the current of each holding source, made a
+  voltage by a unity CCVS, is the output. That is each stage's operating point at its trip, where its
+  noise turns into time. The output density S(f) (A/rtHz) of stage i is integrated over its window
+  T_i: var(Q_i) = integral S(f) (sin(pi f T_i) / (pi f))^2 df (S T / 2 for white noise), and
+  sigma_t,i = sqrt(var(Q_i)) / I_i with I_i the held current. T_i runs from the moment the stage's
+  switch turns on (its trigger a quarter of the supply from the switch's source rail) to the node's
+  half-supply crossing, both read from the centre copy of the transfer run. The four stages add in
+  power, and noise_mv = sigma(dT) / G with G the centre gain. This is the right reading for a switched
+  circuit because each stage is a current integrating onto a capacitor for a finite window: the
+  small-signal density at the trip-point operating point is the density of the current that is being
+  integrated, and the boxcar window, not a bandwidth, sets how much of it reaches the crossing time.
+  Noise before a stage starts is held off by its reset device and noise after its crossing no longer
+  moves it.
+- noise transient (`noise_tran_mv`): one run at `.option seed=7`, ten copies at vin = vref with a
+  trrandom current source on each stage node (held 1 ps, sigma = S / sqrt(2 x 1 ps) from the white
+  part of the .noise density, 1 to 10 GHz) and one quiet copy; eight conversions each, 80 samples of
+  dT minus the quiet copy's dT in the same conversion (which takes out the integration's own error),
+  their sigma over the centre gain. With 80 samples the sigma itself is known to about 8 %.
 
 `python3 bench/dvtc_supply.py --corner CORNER` (run folder runs/dvtc_supply/CORNER): at vin = vref
-(M) and vref +- 70 mV (H, L), one copy on a quiet vdd and twelve on a vdd that steps by {vstep} with
-a {tstep} edge, centred 60 ps and 10 ps before the launch source's edge and 0 to 100 ps after it; the
-launch buffer stays on the quiet supply. `shift_ps` is the worst |dT shift| over thresholds, step times, the cycle
-of the step and the next one (settled); `shift_settled_ps` is the worst over the next cycle alone.
+(M) and vref +- 70 mV (H, L), one copy on a quiet vdd and eight on a vdd that steps by {vstep} with a
+{tstep} edge, centred 60 ps before the launch source's edge and 0 to 80 ps after it (the conversion
+runs to about 63 ps); the launch buffer stays on the quiet supply. `shift_ps` is the worst |dT shift|
+over thresholds, step times, the cycle of the step and the next one; `shift_settled_ps` is the worst
+over the next cycle alone. The converter has no supply filter, so one period is many time constants
+of anything it holds.
 
 Measurement arithmetic is in `initap/dvtcmeasure.py`, tested by `tests/test_dvtc.py`.
 
+CPU (one core, `/usr/bin/time -v`, user + system): ss dvtc 253 s and dvtc_supply 88 s (5.7 min);
+tt 212 s and 95 s (5.1 min); ff 208 s and 119 s (5.5 min). The noise transient takes about 40 % of
+the dvtc bench.
+
 ## Figures (schematic, mism = 0)
 
-From runs/dvtc/CORNER and runs/dvtc_supply/CORNER, 20 December 2026.
+From runs/dvtc/CORNER and runs/dvtc_supply/CORNER, 21 December 2026.
 
-| figure | tt | ss | ff | requirement |
+| figure | ss | tt | ff | requirement |
 |---|---|---|---|---|
-| smallest local gain over +-120 mV, ps/V | 85.7 | 122.1 | 67.0 | >= 80 tt, >= 60 every corner |
-| mean gain (least squares), ps/V | 158.5 | 181.3 | 104.5 | |
-| largest local gain, ps/V | 199.0 | 223.4 | 131.5 | |
-| dT range over +-120 mV, ps | 35.9 | 41.1 | 24.1 | |
-| dT at vin = vref, ps | -0.01 | -0.01 | -0.01 | |
-| aperture, 10-90 % of the step response with the 15 ps ramp, ps | 17.1 | 20.1 | 15.5 | <= 25 |
-| input capacitance at vin, fF | 3.16 | 3.13 | 3.28 | <= 10 |
-| delay, launch to output at vin = vref, ps | 54.8 | 72.7 | 39.5 | |
-| latest edge over the range, ps | 73.7 | 94.7 | 52.4 | < 115 (launch pulse) |
-| energy a conversion, fJ | 3.76 | 3.25 | 4.45 | |
-| supply shift, worst step time, ps | 1.663 | 1.709 | 1.006 | <= 0.5 at tt |
-| supply shift, settled step, ps | 0.446 | 0.245 | 0.315 | |
+| smallest local gain over +-120 mV, ps/V | 118.3 | 91.7 | 57.0 | >= 60 every corner; 80 to 120 at tt |
+| mean gain (least squares), ps/V | 129.0 | 100.5 | 64.1 |  |
+| largest local gain, ps/V | 153.0 | 114.9 | 77.9 |  |
+| gain ratio, largest over smallest local gain | 1.293 | 1.253 | 1.367 | <= 1.3 |
+| gain symmetry, G(-70 mV)/G(+70 mV) | 1.031 | 0.964 | 0.909 | 0.87 to 1.15 |
+| centre gain (+-10 mV), ps/V | 118.8 | 91.8 | 57.3 |  |
+| dT range over +-120 mV, ps | 31.9 | 24.8 | 16.0 |  |
+| dT at vin = vref, ps | 0.027 | 0.032 | 0.031 |  |
+| aperture, 10-90 % with the 15 ps ramp, ps | 34.6 | 24.8 | 18.7 | <= 25 |
+| input capacitance, fF | 16.43 | 19.39 | 23.76 | <= 20 |
+| delay, en to outputs at vin = vref, ps | 85.9 | 60.8 | 44.4 | about 60 or less at tt |
+| latest rising edge after en, ps | 97.7 | 70.6 | 51.1 | < 115 (bench pulse) |
+| latest fall after en falls, ps | 17.4 | 12.8 | 9.9 | < 52 tt, < 36 ss (lane) |
+| energy a conversion, fJ | 146.6 | 152.6 | 164.9 | about 60 (budget share) |
+| noise, pad-referred, from .noise, mV rms | 0.488 | 0.395 | 0.415 | <= 0.5 at ss |
+| noise, seeded transient, mV rms | 0.477 | 0.356 | 0.358 | within 20 % of the above |
+| supply shift, worst step time, ps | 1.536 | 1.462 | 0.994 | <= 0.5 at tt |
+| supply shift, settled, ps | 1.303 | 1.424 | 0.988 |  |
+| supply shift at M (vin = vref), ps | 0.017 | 0.025 | 0.024 |  |
 
-The transfer is not straight: the local gain peaks near vref - 70 mV and falls towards both ends,
-lowest at vref - 120 mV, where the floor current takes over the P line's fall (tt run). The supply
-shift at vin = vref is under 0.01 ps at every corner; the worst case is always at L or H with the step
-landing 40 to 80 ps after the launch, between the two lines' edges.
+sigma of each stage at ss (noise run): 28.9 fs for the falling stages (21.2 ps window, 1.57 mA),
+29.0 fs for the rising stages (28.2 ps, 1.49 mA); 58 fs in all at 118.8 ps/V.
 
-## Noise
+## Not met
 
-Not simulated. ngspice's .noise gives the small-signal noise of one operating point, while the
-converter is a sampled, switching circuit, and KLU breaks .noise; a seeded transient-noise run
-(trrandom sized from a .noise of the starving devices) is the route and is not built. Hand estimates
-show that noise (design review R9) is the converter's open problem:
-
-- kT/C of each hold node (1 fF and about 0.7 fF of gates and junctions): about 1.6 mV rms at 25 C,
-  2.2 mV rms between the two held nodes;
-- each line's starving nmos integrates its thermal noise over its fall: sigma = sqrt(2 k T gamma /
-  (gm T)), with gm about 80 uS (gmid table, nmos lvt tt vgs 0.35) and T about 15 ps: about 2.5 mV rms
-  a line.
-
-Against the converter's share of the budget (40 fs, 0.5 mV at 80 ps/V) this is about ten times too
-much. Both terms fall as the square root of the capacitance: a hold capacitance of about 40 fF a node
-would bring kT/C to 0.3 mV, but the input capacitance limit (10 fF) forbids it at vin; the starving
-devices and their node would have to grow about 30 times at equal delay (a few fJ more a conversion).
+- Supply (dvtc_supply row, <= 0.5 ps at tt): 1.46 ps at tt. dT at vin = vref does not move (0.02 ps),
+  as the identical lines promise, but at H and L a settled 35 mV step moves dT by 0.8 to 1.4 ps: the
+  gain falls by about 15 % for +5 % of supply (L and H move in opposite directions, with an even part
+  of about 0.3 ps). The step inside the conversion adds little (1.46 against 1.42 ps settled), so a
+  supply filter would not help: the sensitivity is in the structure. Stepping only the rising stages'
+  sources gives about -20 % of gain and stepping everything else about +5.5 % (exploration runs on the
+  same circuit with smaller devices, runs/dvtc-exp/dA_supply and dB_supply). The rising stages' pmos
+  see vdd - v, so a supply step is a 35 mV input step on the two rising stages only; the even-order
+  cancellation holds for the pair of stage types, not for one, and one stage alone is strongly curved
+  (its local gain moves about 11 % a 10 mV). The fixed devices' currents also follow vdd (gm/id 1.4, 5 %).
+  Gating the fixed devices on vref (runs/dvtc-exp/s11_supply, 1.01 ps) and skewing the output trip
+  towards vdd (runs/dvtc-exp/sA_supply, 1.41 ps) did not help. Meeting 0.5 ps needs rising stages whose
+  drive does not follow vdd, or stages that are straight on their own (about 4 % a 10 mV), which brings
+  back degeneration and its noise cost.
+- Aperture at ss: 34.6 ps against 25 (tt 24.8). Nothing is sampled, so the window is the time the pad's
+  two stages conduct, about 21 + 28 ps at ss. Shorter stages need more current modulation per stage
+  (the gain is the stage time times the current's relative slope) and bend the transfer.
+- ff: smallest gain 57 ps/V (>= 60), gain ratio 1.37 (<= 1.3) and input capacitance 23.8 fF (<= 20).
+  At ff the signal devices carry a larger share of the stage current at 0 C, so the exponential bend
+  wins over the 1/I bend; the fixed share that straightens ff (about 30 % more) costs gain and noise at
+  ss. The input capacitance is the signal devices' (334 fins of slvt gate on the pad), sized for noise.
+- Energy: 147 to 165 fJ a conversion against about 60 fJ. Noise sets it: sigma = sqrt(2 k T n / (I T k^2))
+  at the pad, with k the current's relative slope (about 3 /V, limited by the transfer's straightness)
+  and n its noise per current (about 5 /V with the fixed share), needs I T of about 35 fC a stage at
+  ss for 0.5 mV; four stages and nodes that swing the full supply give about 150 fJ.
