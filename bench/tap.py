@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Tap bench: tap-1 and tap-2 swings, coarse and trim steps, sign and symmetry, arbiter and tap-1 loop."""
+"""Tap bench: tap-1 and tap-2 swings, coarse and trim steps, switched fractions, converter gain, tap-1 loop."""
 
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,14 +16,19 @@ WIDTH = 115.0
 EDGE = 18.0
 LAUNCH = 20.0
 UI = 83.3
-SPREAD = 10.0
-OUT_LOAD = "0.5f"       # pd input: arbiter and hold gates
-IN_LOAD = "0.7f"        # two more lines on the converter output
-SELECT_LOAD = "5.5f"    # three banks' select switches, 31 fins each
-SELECT_WIRE = "1f"      # select route across three lines
+STEP = "1p"             # largest time step; steps of 0.01 ps agree with 0.1p runs
+OUT_LOAD = "0.5f"       # pd input
+IN_LOAD = "0.7f"        # the other lines and buffers on the converter output
+SELECT_WIRE = "1f"      # select route across three cells
 SETTLE_PS = 0.1
 RESOLVE_DT = 0.1
-TAU_DT = 0.01
+CALIBRATIONS = 4
+N_SHARE = 0.5           # share of the converter's dT carried by its N edge (complementary converter)
+GAIN_PADS_MV = (-60.0, 0.0, 60.0)
+SOURCE_OHMS = 50
+AC_HZ = 1e9
+# code changes, ps after the cycle's input edge, while the node that the bank loads is low at every corner
+CHANGE = {"n2": 0.0, "n4": 20.0, "n6": 30.0}
 
 
 def bench_device(name, drain, gate, source, bulk, model, fins):
@@ -42,258 +48,520 @@ def chain(tag, start_ps, out):
             + f"cin_{tag} {out} vss {IN_LOAD}\n")
 
 
-def bits(value):
-    if not 0 <= value <= 31:
-        raise spice.SimError(f"code {value} outside 0..31")
-    return ["vdd" if (value >> k) & 1 else "vss" for k in range(5)]
+def bits(value, width):
+    if not 0 <= value < 2 ** width:
+        raise spice.SimError(f"code {value} outside 0..{2 ** width - 1}")
+    return [(value >> k) & 1 for k in range(width)]
 
 
-def level(on):
-    if isinstance(on, str):
-        return on
-    return "vdd" if on else "vss"
+def bus(tag, name, codes, width, change, start):
+    """Nets of one code bus: rails for a fixed code, else one pwl source a bit stepping each cycle."""
+    if isinstance(codes, int):
+        return ["vdd" if b else "vss" for b in bits(codes, width)], ""
+    nets, text = [], ""
+    for k in range(width):
+        net = f"{name}{k}_{tag}"
+        points = [f"0 {{vdd*{bits(codes[0], width)[k]}}}"]
+        for j in range(1, len(codes)):
+            at = start + j * PERIOD + change
+            points += [f"{at - 1:.3f}p {{vdd*{bits(codes[j - 1], width)[k]}}}",
+                       f"{at + 1:.3f}p {{vdd*{bits(codes[j], width)[k]}}}"]
+        text += f"v{net} {net} vss pwl({' '.join(points)})\n"
+        nets.append(net)
+    return nets, text
 
 
-def line(tag, coarse=16, trim=16, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0), start=LAUNCH):
+def selects(tag, name, levels, change, start):
+    """Three select nets: a level (0/1), a net name, or a list of levels a cycle for the first bank."""
+    nets, text = [], ""
+    for k, level in enumerate(levels):
+        if isinstance(level, str):
+            nets.append(level)
+        elif isinstance(level, int):
+            nets.append("vdd" if level else "vss")
+        else:
+            found, part = bus(f"{tag}{k}", name, list(level), 1, change, start)
+            nets += found
+            text += part
+    return nets, text
+
+
+def cell(kind, tag, code=None, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0), start=LAUNCH, probe=False):
+    """A line (code = trim, 5 bits) or a buffer (code = coarse, 6 bits) behind a bench source."""
+    width, mid, subckt = (5, 16, "rx_tline") if kind == "line" else (6, 32, "rx_tbuf")
+    code = mid if code is None else code
     text = chain(tag, start, f"in_{tag}")
-    nodes = bits(coarse) + bits(trim) + bits(w2) + bits(w1) + [level(s) for s in s2] + [level(s) for s in s1]
-    text += f"Xline_{tag} in_{tag} out_{tag} {' '.join(nodes)} vdd vss rx_tline\n"
+    nets, part = bus(tag, "code", code, width, CHANGE["n2"], start)
+    text += part
+    for name, value, node in (("wtwo", w2, "n4"), ("wone", w1, "n6")):
+        found, part = bus(tag, name, value, 5, CHANGE[node], start)
+        nets += found
+        text += part
+    for name, levels, node in (("stwo", s2, "n4"), ("sone", s1, "n6")):
+        found, part = selects(tag, name, levels, CHANGE[node], start)
+        nets += found
+        text += part
+    text += f"X{tag} in_{tag} out_{tag} {' '.join(nets)} vdd vss {subckt}\n"
     return text + f"cout_{tag} out_{tag} vss {OUT_LOAD}\n"
 
 
-def buffer(tag, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0), start=LAUNCH):
-    text = chain(tag, start, f"in_{tag}")
-    nodes = bits(w2) + bits(w1) + [level(s) for s in s2] + [level(s) for s in s1]
-    text += f"Xbuf_{tag} in_{tag} out_{tag} {' '.join(nodes)} vdd vss rx_tbuf\n"
-    return text + f"cout_{tag} out_{tag} vss {OUT_LOAD}\n"
-
-
-def delay_measure(tag):
-    return (f".meas tran delay_{tag} trig v(in_{tag}) val={{vdd/2}} rise=1 "
-            f"targ v(out_{tag}) val={{vdd/2}} rise=1\n")
+def delay_measures(tag, cycles, node=None):
+    target = f"x{tag}.{node}" if node else f"out_{tag}"
+    name = f"t1_{tag}" if node else f"d_{tag}"
+    return "".join(f".meas tran {name}_{j} trig v(in_{tag}) val={{vdd/2}} rise={j + 1} "
+                   f"targ v({target}) val={{vdd/2}} rise={j + 1}\n" for j in range(cycles))
 
 
 def deck(context, body, measures, stop_ps):
     return (f"* tap bench {context['corner']}\n.include {context['header']}\n.include {context['netlist']}\n"
             ".param mism=0\nvss vss 0 0\nvdd vdd vss {vdd}\n" + body + measures
-            + f".tran 0.1p {stop_ps}p\n.option maxstep=0.5p\n.end\n")
+            + f".tran {STEP} {stop_ps:.1f}p\n.option maxstep={STEP}\n.end\n")
 
 
-def stop_time(context):
-    return {"tt": 125, "ss": 165, "ff": 110}.get(context["process"], 165)
+def run_cycles(context, name, instances, cycles, t1_tags=()):
+    """Delays in ps of every instance at every cycle but the first, which starts from rest rather than from
+    the last reset: {tag: [delay...]}, and T1-node arrivals."""
+    body = "".join(text for _, text in instances)
+    measures = "".join(delay_measures(tag, cycles) for tag, _ in instances)
+    measures += "".join(delay_measures(tag, cycles, "n6") for tag in t1_tags)
+    required = [f"d_{tag}_{j}" for tag, _ in instances for j in range(cycles)]
+    required += [f"t1_{tag}_{j}" for tag in t1_tags for j in range(cycles)]
+    stop = LAUNCH + (cycles - 1) * PERIOD + WIDTH + 60
+    figures, _ = spice.run(deck(context, body, measures, stop), context["dir"], name, required=required)
+    delays = {tag: [figures[f"d_{tag}_{j}"] * 1e12 for j in range(1, cycles)] for tag, _ in instances}
+    arrivals = {tag: [figures[f"t1_{tag}_{j}"] * 1e12 for j in range(1, cycles)] for tag in t1_tags}
+    return delays, arrivals
 
 
-def delays(context, cases, name):
-    """Delay in ps of each (tag, text) case, all in one deck."""
-    body = "".join(text for _, text in cases)
-    measures = "".join(delay_measure(tag) for tag, _ in cases)
-    required = [f"delay_{tag}" for tag, _ in cases]
-    figures, _ = spice.run(deck(context, body, measures, stop_time(context)), context["dir"], name,
-                           required=required)
-    return {tag: figures[f"delay_{tag}"] * 1e12 for tag, _ in cases}
+CODES = list(range(32))
 
 
-HIGH = (0, 1)   # previous symbol above the threshold: line select (dn) low, buffer select (up) high
-LOW = (1, 0)
+def tap_deck(tap, kind):
+    """The two decision states of one path over every weight code: all three banks selected and none."""
+    instances = []
+    for state in (1, 0):
+        tag = f"{kind}{tap}{'on' if state else 'off'}"
+        weights = {"w1": 0, "w2": 0, f"w{tap}": CODES[:1] + CODES}
+        sel = {"s1": (0, 0, 0), "s2": (0, 0, 0), f"s{tap}": (state,) * 3}
+        instances.append((tag, cell(kind, tag, w2=weights["w2"], w1=weights["w1"], s2=sel["s2"], s1=sel["s1"])))
+    return (f"tap{tap}_{kind}", instances, len(CODES) + 1, ())
 
 
-def tap_cases(tap, code):
-    """Line and buffer in both decision states with every bank of one tap selected alike."""
-    cases = []
-    for state, (line_select, buffer_select) in (("high", HIGH), ("low", LOW)):
-        for part, select in (("line", line_select), ("buf", buffer_select)):
-            selects = {"s1": (0, 0, 0), "s2": (0, 0, 0)}
-            selects[tap] = (select,) * 3
-            weights = {"w1": 0, "w2": 0}
-            weights["w" + tap[1]] = code
-            tag = f"{tap}_{code}_{state}_{part}"
-            if part == "line":
-                text = line(tag, w2=weights["w2"], w1=weights["w1"], s2=selects["s2"], s1=selects["s1"])
-            else:
-                text = buffer(tag, w2=weights["w2"], w1=weights["w1"], s2=selects["s2"], s1=selects["s1"])
-            cases.append((tag, text))
-    return cases
+TRIM_STEPS = [16, 0, 15, 17, 31]
+COARSE_STEPS = [32, 0, 31, 33, 63]
+# each victim reference follows a cycle at the same trim code: the line keeps a little of the previous
+# edge, more at ss, so a code change from one cycle to the next would move the reference
+VICTIM_TRIMS = [0, 0, 31, 31, 31]
+VICTIM_SELECTS = [1, 0, 0, 1, 0]
 
 
-def threshold(values, tap, code, state):
-    return tapmeasure.threshold_time(values[f"{tap}_{code}_{state}_line"], values[f"{tap}_{code}_{state}_buf"])
-
-
-def pd_deck(context, dts, name, selects=None, extra="", measures_extra="", stop=None, launch=LAUNCH):
-    """Arbiters with the P edge (a) ahead of the N edge (b) by each dt; grants loaded like the selects."""
-    body, measures = "", ""
-    for k, dt in enumerate(dts):
-        tag = f"pd{k}"
-        body += chain(f"{tag}a", launch, f"a_{tag}") + chain(f"{tag}b", launch + dt, f"b_{tag}")
-        up = f"up_{tag}" if not selects else selects
-        body += (f"Xpd_{tag} a_{tag} b_{tag} rck_{tag} {up} dn_{tag} q_{tag} qb_{tag} d_{tag} vdd vss rx_pd\n"
-                 f"vrck_{tag} rck_{tag} vss 0\n")
-        for port in ("dn", "q", "qb"):
-            body += f"cload_{port}_{tag} {port}_{tag} vss {SELECT_LOAD}\n"
-        if not selects:
-            body += f"cload_up_{tag} up_{tag} vss {SELECT_LOAD}\n"
-        measures += (f".meas tran grant_{tag} trig v(b_{tag}) val={{vdd/2}} rise=1 "
-                     f"targ v({up}) val={{vdd/2}} rise=1\n")
-    return deck(context, body + extra, measures + measures_extra, stop or stop_time(context) + 60)
-
-
-def arbiter(context):
-    dts = [RESOLVE_DT, TAU_DT]
-    required = [f"grant_pd{k}" for k in range(len(dts))]
-    figures, _ = spice.run(pd_deck(context, dts, "arbiter"), context["dir"], "arbiter", required=required)
-    resolve = figures["grant_pd0"] * 1e12
-    slow = figures["grant_pd1"] * 1e12
-    return resolve, tapmeasure.tau(slow, resolve, RESOLVE_DT / TAU_DT)
-
-
-def loop_points(context, offsets, name, final):
-    """Tap-1 delay of three buffers whose edges reach their outputs OFFSETS ps after the deciding arbiter's
-    later input; the arbiter's up drives their s1h selects, as it drives the other phase's buffers."""
-    # the deciding arbiter launches late enough that every buffer edge starts after time zero
-    launch = LAUNCH + final["delay"]
-    body, measures = "", ""
-    for k, offset in enumerate(offsets):
-        tag = f"late{k}"
-        body += buffer(tag, w1=31, s1=("up_sel", 0, 0), start=launch + offset - final["delay"])
-        measures += delay_measure(tag)
-        measures += (f".meas tran arrive_{tag} trig v(b_pd0) val={{vdd/2}} rise=1 "
-                     f"targ v(out_{tag}) val={{vdd/2}} rise=1\n")
-    required = ["grant_pd0"] + [f"delay_late{k}" for k in range(len(offsets))] + \
-        [f"arrive_late{k}" for k in range(len(offsets))]
-    body += f"cwire_sel up_sel vss {SELECT_WIRE}\n"
-    text = pd_deck(context, [RESOLVE_DT], name, selects="up_sel", extra=body, measures_extra=measures,
-                   stop=launch + stop_time(context) + max(offsets), launch=launch)
-    figures, _ = spice.run(text, context["dir"], name, required=required)
-    return [(figures[f"arrive_late{k}"] * 1e12, figures[f"delay_late{k}"] * 1e12) for k in range(len(offsets))]
+def statics_deck():
+    instances = [("trim", cell("line", "trim", code=TRIM_STEPS[:1] + TRIM_STEPS)),
+                 ("coarse", cell("buf", "coarse", code=COARSE_STEPS[:1] + COARSE_STEPS)),
+                 ("vic", cell("line", "vic", code=VICTIM_TRIMS[:1] + VICTIM_TRIMS,
+                              w1=31, s1=(VICTIM_SELECTS[:1] + VICTIM_SELECTS, 0, 0))),
+                 ("check", cell("line", "check", w1=31, s1=(1, 1, 1)))]
+    return ("statics", instances, len(TRIM_STEPS) + 1, ("trim", "coarse"))
 
 
 def sweeps(context, jobs_allowed):
-    """Delays of lines and buffers over the tap-1 code and decision states, and the static cases."""
-    jobs = []
-    groups = [list(range(0, 8)), list(range(8, 16)), list(range(16, 24)), list(range(24, 32))]
-    for number, codes in enumerate(groups):
-        cases = [case for code in codes for case in tap_cases("s1", code)]
-        jobs.append((f"tap1_{number}", cases))
-    statics = [(f"coarse_{c}", line(f"coarse_{c}", coarse=c)) for c in (0, 15, 16, 17, 31)]
-    statics += [(f"trim_{t}", line(f"trim_{t}", trim=t)) for t in (0, 15, 17, 31)]
-    statics += tap_cases("s2", 31)
-    statics += [("idle_line", line("idle_line", w1=31)), ("idle_buf", buffer("idle_buf", w1=31))]
-    jobs.append(("statics", statics))
+    jobs = [tap_deck("1", "line"), tap_deck("1", "buf"), tap_deck("2", "line"), tap_deck("2", "buf"),
+            statics_deck()]
+    values, arrivals = {}, {}
+    with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
+        for future in [pool.submit(run_cycles, context, *job) for job in jobs]:
+            found, t1 = future.result()
+            values.update(found)
+            arrivals.update(t1)
+
+    figures, notes = {}, []
+    for tap in ("1", "2"):
+        line_on, line_off = values[f"line{tap}on"], values[f"line{tap}off"]
+        buf_on, buf_off = values[f"buf{tap}on"], values[f"buf{tap}off"]
+        high = [tapmeasure.threshold_time(lo, bo) for lo, bo in zip(line_off, buf_on)]
+        low = [tapmeasure.threshold_time(lo, bo) for lo, bo in zip(line_on, buf_off)]
+        swings = [tapmeasure.swing(h, lw) for h, lw in zip(high, low)]
+        zero = (high[0] + low[0]) / 2
+        figures[f"tap{tap}_range_ps"] = swings[-1]
+        figures[f"tap{tap}_monotonic"] = tapmeasure.monotonic(swings)
+        figures[f"tap{tap}_lsb_ps"] = tapmeasure.lsb(swings)
+        figures[f"tap{tap}_min_step_ps"] = min(tapmeasure.steps(swings))
+        figures[f"tap{tap}_zero_code_ps"] = swings[0]
+        figures[f"tap{tap}_mean_shift_ps"] = tapmeasure.worst(
+            [tapmeasure.mean_shift([(a, b), (c, d)]) for a, b, c, d in zip(line_on, buf_off, line_off, buf_on)])
+        figures[f"tap{tap}_sign_ok"] = int(high[-1] < zero < low[-1])
+        figures[f"tap{tap}_symmetry_ps"] = tapmeasure.symmetry([zero] * len(CODES), high, low)
+        notes.append(f"# tap{tap} swing by code (ps): " + " ".join(f"{s:.3f}" for s in swings))
+    figures["mean_shift_ps"] = tapmeasure.worst([figures["tap1_mean_shift_ps"], figures["tap2_mean_shift_ps"]])
+    figures["sign_ok"] = int(figures["tap1_sign_ok"] and figures["tap2_sign_ok"])
+    figures["symmetry_ps"] = tapmeasure.worst([figures["tap1_symmetry_ps"], figures["tap2_symmetry_ps"]])
+
+    trim = dict(zip(TRIM_STEPS, values["trim"]))
+    coarse = dict(zip(COARSE_STEPS, values["coarse"]))
+    figures.update({
+        "coarse_lsb_ps": (coarse[63] - coarse[0]) / 63,
+        "coarse_low_ps": coarse[0] - coarse[32],
+        "coarse_high_ps": coarse[63] - coarse[32],
+        "coarse_max_step_ps": max(coarse[32] - coarse[31], coarse[33] - coarse[32]),
+        "trim_lsb_ps": (trim[31] - trim[0]) / 31,
+        "trim_low_ps": trim[0] - trim[16],
+        "trim_high_ps": trim[31] - trim[16],
+        "trim_max_step_ps": max(trim[16] - trim[15], trim[17] - trim[16]),
+        "line_delay_ps": trim[16],
+        "buffer_delay_ps": coarse[32],
+        "track_ps": coarse[32] - trim[16],
+    })
+    # tap-1 node arrival of the buffer against the line's, by coarse code: from the same input (bench view)
+    # and at the buffer's threshold, where its input leads by its excess delay (the view that the loop sees)
+    t1_line = arrivals["trim"][0]
+    t1_buf = dict(zip(COARSE_STEPS, arrivals["coarse"]))
+    bench_view = [t1_buf[c] - t1_line for c in (0, 32, 63)]
+    threshold_view = [t1_buf[c] - (coarse[c] - trim[16]) - t1_line for c in (0, 32, 63)]
+    figures["coarse_t1_input_ps"] = max(bench_view) - min(bench_view)
+    figures["coarse_t1_threshold_ps"] = tapmeasure.worst(threshold_view)
+    check = values["check"][-1] - values["line1on"][31]
+    if abs(check) > 0.05:
+        raise spice.SimError(f"stepped tap-1 code 31 differs from a fixed code by {check:.3f} ps")
+    victim = {(t, s): d for t, s, d in zip(VICTIM_TRIMS, VICTIM_SELECTS, values["vic"])}
+    notes.append("# t1 arrival less the line's, coarse 0/32/63: bench " + " ".join(f"{v:.2f}" for v in bench_view)
+                 + ", at threshold " + " ".join(f"{v:.2f}" for v in threshold_view))
+    context["static"] = {"line": trim[16], "buf0": coarse[0], "buf32": coarse[32], "buf63": coarse[63],
+                         "victim": victim}
+    return figures, notes
+
+
+def lane_steps(context, jobs_allowed=2):
+    """Coarse, trim and full-swing tap steps in ps for the lane's code finder: the ends of each code, each
+    measured on an edge that follows a reset."""
+    statics = [("trim", cell("line", "trim", code=[16, 0, 31])), ("coarse", cell("buf", "coarse", code=[32, 0, 63]))]
+    taps = []
+    for tap in ("1", "2"):
+        for kind in ("line", "buf"):
+            for state in (1, 0):
+                weights = {"w1": 0, "w2": 0, f"w{tap}": 31}
+                sel = {"s1": (0, 0, 0), "s2": (0, 0, 0), f"s{tap}": (state,) * 3}
+                tag = f"{kind}{tap}{'on' if state else 'off'}"
+                taps.append((tag, cell(kind, tag, w2=weights["w2"], w1=weights["w1"], s2=sel["s2"], s1=sel["s1"])))
+    jobs = [("steps_codes", statics, 3, ()), ("steps_taps", taps, 2, ())]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
-        for future in [pool.submit(delays, context, cases, name) for name, cases in jobs]:
-            values.update(future.result())
-
-    codes = range(32)
-    high = [threshold(values, "s1", c, "high") for c in codes]
-    low = [threshold(values, "s1", c, "low") for c in codes]
-    swings = [tapmeasure.swing(h, l) for h, l in zip(high, low)]
-    zero = (high[0] + low[0]) / 2
-    tap2 = tapmeasure.swing(threshold(values, "s2", 31, "high"), threshold(values, "s2", 31, "low"))
-    coarse = [values[f"coarse_{c}"] for c in (0, 15, 16, 17, 31)]
-    trim = [values[f"trim_{t}"] for t in (0, 15)] + [values["coarse_16"]] + [values[f"trim_{t}"] for t in (17, 31)]
-    pairs = {tap: [(values[f"{tap}_31_{s}_line"], values[f"{tap}_31_{s}_buf"]) for s in ("high", "low")]
-             for tap in ("s1", "s2")}
-    idle = (values["idle_line"] + values["idle_buf"]) / 2
-    figures = {
-        "tap1_range_ps": swings[31],
-        "tap1_monotonic": tapmeasure.monotonic(swings),
-        "tap1_lsb_ps": tapmeasure.lsb(swings),
-        "tap1_min_step_ps": min(tapmeasure.steps(swings)),
-        "tap1_zero_code_ps": swings[0],
-        "tap2_range_ps": tap2,
-        "coarse_lsb_ps": (coarse[4] - coarse[0]) / 31,
-        "coarse_range_ps": coarse[4] - coarse[0],
-        "coarse_low_ps": coarse[0] - coarse[2],
-        "coarse_high_ps": coarse[4] - coarse[2],
-        "coarse_max_step_ps": max(coarse[2] - coarse[1], coarse[3] - coarse[2]),
-        "trim_lsb_ps": (trim[4] - trim[0]) / 31,
-        "trim_range_ps": trim[4] - trim[0],
-        "trim_max_step_ps": max(trim[2] - trim[1], trim[3] - trim[2]),
-        "line_delay_ps": values["coarse_16"],
-        "mean_shift_ps": tapmeasure.worst([tapmeasure.mean_shift(p) for p in pairs.values()]),
-        "idle_shift_ps": idle - sum(pairs["s1"][0]) / 2,
-        "sign_ok": int(high[31] < zero < low[31]),
-        "symmetry_ps": tapmeasure.symmetry([zero] * 32, high, low),
-    }
-    notes = ["# tap1 swing by code (ps): " + " ".join(f"{s:.3f}" for s in swings)]
-    return figures, notes
+        for future in [pool.submit(run_cycles, context, *job) for job in jobs]:
+            values.update(future.result()[0])
+    steps = {"trim_lsb_ps": (values["trim"][1] - values["trim"][0]) / 31,
+             "coarse_lsb_ps": (values["coarse"][1] - values["coarse"][0]) / 63}
+    for tap in ("1", "2"):
+        swing = tapmeasure.swing(
+            tapmeasure.threshold_time(values[f"line{tap}off"][0], values[f"buf{tap}on"][0]),
+            tapmeasure.threshold_time(values[f"line{tap}on"][0], values[f"buf{tap}off"][0]))
+        steps[f"tap{tap}_swing_lsb_ps"] = swing / 31
+    return steps
 
 
-def pulses(tag, starts, out):
-    """Bench source with one rising edge at each start (ps), through 50 ohm and two inverters."""
-    points = ["0 0"]
-    for start in starts:
-        points += [f"{start:.4f}p 0", f"{start + EDGE:.4f}p {{vdd}}", f"{start + WIDTH:.4f}p {{vdd}}",
-                   f"{start + WIDTH + EDGE:.4f}p 0"]
-    return chain(tag, LAUNCH, out).replace(
-        f"pulse(0 {{vdd}} {LAUNCH:.4f}p {EDGE}p {EDGE}p {WIDTH - EDGE}p {PERIOD}p)", f"pwl({' '.join(points)})")
+def node_probe(tag, node):
+    return f"vp_{tag} x{tag}.{node} vss dc 0 ac 1\n"
 
 
-def alternating(context):
-    """1 when a line, buffer and detector follow winners that alternate at 0.1 ps over three cycles,
-    so that the arbiter resets in the time that its inputs stay low."""
-    starts = [LAUNCH + k * PERIOD for k in range(4)]
-    signs = (1, -1, 1, 1)
-    body = pulses("altbuf", starts, "in_altbuf") + pulses(
-        "altline", [t + s * RESOLVE_DT for t, s in zip(starts, signs)], "in_altline")
-    body += (f"Xline_alt in_altline out_altline {' '.join(bits(16) + bits(16) + ['vss'] * 16)} vdd vss rx_tline\n"
-             f"Xbuf_alt in_altbuf out_altbuf {' '.join(['vss'] * 16)} vdd vss rx_tbuf\n"
-             "Xpd_alt out_altbuf out_altline vss up_alt dn_alt q_alt qb_alt d_alt vdd vss rx_pd\n")
-    body += "".join(f"cload_{p}_alt {p}_alt vss {SELECT_LOAD}\n" for p in ("up", "dn", "q", "qb"))
-    # each decision is read as the next cycle's P edge reaches the detector, the last moment it must hold
-    measures = "".join(f".meas tran q_alt{k} find v(q_alt) when v(out_altbuf)={{vdd/2}} rise={k + 2}\n"
-                       for k in range(3))
-    required = [f"q_alt{k}" for k in range(3)]
-    figures, _ = spice.run(deck(context, body, measures, starts[-1] + stop_time(context)), context["dir"],
-                           "alternating", required=required)
-    vdd = context["vdd"]
-    got = [figures[f"q_alt{k}"] for k in range(3)]
-    wanted = [vdd if s > 0 else 0.0 for s in signs[:3]]
-    return int(all(abs(g - w) < 0.25 * vdd for g, w in zip(got, wanted))), got
+def fixed_cell(kind, tag, code, w2, w1, s2, s1):
+    """A cell at rest (input low, every banked node at 0 V) with fixed codes and selects."""
+    width, subckt = (5, "rx_tline") if kind == "line" else (6, "rx_tbuf")
+    nets = ["vdd" if b else "vss" for b in bits(code, width) + bits(w2, 5) + bits(w1, 5)]
+    nets += [s if isinstance(s, str) else ("vdd" if s else "vss") for s in s2 + s1]
+    return f"X{tag} vss out_{tag} {' '.join(nets)} vdd vss {subckt}\n"
 
 
-def decisions(context, jobs_allowed):
-    """Arbiter resolve time and tau, and the tap-1 loop closed through a real select load."""
-    resolve, tau = arbiter(context)
-    reset_ok, levels = alternating(context)
-    final = {"delay": delays(context, [("loopref", buffer("loopref", w1=31, s1=(1, 0, 0)))], "loopref")["loopref"]}
-    offsets = [resolve + k for k in (6, 10, 14, 18, 22, 40)]
-    points = []
+def lone_switch(tag, netlist, instance):
+    """A copy of a cell's switch at the probe: drain on the probe, gate and source grounded."""
+    match = re.search(rf"^N{instance}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+l=20n\s+nfin=(\d+)", netlist,
+                      re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise spice.SimError(f"no device N{instance} in the cells")
+    return bench_device(f"lone_{tag}", f"p_{tag}", "vss", "vss", "vss", match.group(1), int(match.group(2))) + \
+        f"vp_{tag} p_{tag} vss dc 0 ac 1\n"
+
+
+def fractions(context):
+    """Switched fraction of every bank's bits and the select load, from node capacitance at 1 GHz."""
+    netlist = Path(context["netlist"]).read_text()
+    body, probes = "", {}
+
+    def add(tag, kind, node, code=0, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0)):
+        nonlocal body
+        body += fixed_cell(kind, tag, code, w2, w1, s2, s1) + node_probe(tag, node)
+        probes[tag] = f"vp_{tag}"
+
+    banks = {}
+    add("troff", "line", "n2", code=0)
+    add("cooff", "buf", "n2", code=0)
+    for k in range(5):
+        add(f"tr{k}", "line", "n2", code=1 << k)
+        body += lone_switch(f"ltr{k}", netlist, f"tr{k}")
+        banks.setdefault("trim", []).append((f"ltr{k}", f"tr{k}", "troff"))
+    for k in range(6):
+        add(f"co{k}", "buf", "n2", code=1 << k)
+        body += lone_switch(f"lco{k}", netlist, f"co{k}")
+        banks.setdefault("coarse", []).append((f"lco{k}", f"co{k}", "cooff"))
+    for tap, node in (("1", "n6"), ("2", "n4")):
+        add(f"w{tap}off", "line", node, 16)
+        for k in range(5):
+            w = {"w1": 0, "w2": 0}
+            w[f"w{tap}"] = 1 << k
+            s_all = {"s1": (0, 0, 0), "s2": (0, 0, 0)}
+            s_all[f"s{tap}"] = (1, 1, 1)
+            s_one = {"s1": (0, 0, 0), "s2": (0, 0, 0)}
+            s_one[f"s{tap}"] = (1, 0, 0)
+            add(f"w{tap}all{k}", "line", node, 16, w["w2"], w["w1"], s_all["s2"], s_all["s1"])
+            add(f"w{tap}one{k}", "line", node, 16, w["w2"], w["w1"], s_one["s2"], s_one["s1"])
+            add(f"w{tap}none{k}", "line", node, 16, w["w2"], w["w1"], ("vss",) * 3, ("vss",) * 3)
+            body += lone_switch(f"lw{tap}c{k}", netlist, f"w{tap}c{k}")
+            body += lone_switch(f"lw{tap}s{k}", netlist, f"w{tap}h{k}")
+            banks.setdefault(f"tap{tap}_code", []).append((f"lw{tap}c{k}", f"w{tap}all{k}", f"w{tap}off"))
+            banks.setdefault(f"tap{tap}_select", []).append((f"lw{tap}s{k}", f"w{tap}one{k}", f"w{tap}none{k}"))
+    # select load: the s1h gate of one cell with every tap-1 bit on, selected and not
+    for state in (0, 1):
+        tag = f"sel{state}"
+        body += fixed_cell("line", tag, 16, 0, 31, (0, 0, 0), (f"sp_{tag}", 0, 0))
+        body += f"vp_{tag} sp_{tag} vss dc {{vdd*{state}}} ac 1\n"
+        probes[tag] = f"vp_{tag}"
+    for bank in banks.values():
+        for lone, _, _ in bank:
+            probes[lone] = f"vp_{lone}"
+    lets = "".join(f"let c_{t} = abs(imag({v}#branch))/(2*pi*{AC_HZ})\nprint c_{t}\n" for t, v in probes.items())
+    text = (f"* tap bench fractions {context['corner']}\n.include {context['header']}\n.include {context['netlist']}\n"
+            ".param mism=0\nvss vss 0 0\nvdd vdd vss {vdd}\n" + body
+            + f".control\nop\nac lin 1 {AC_HZ} {AC_HZ}\n" + lets + ".endc\n.end\n")
+    figures, _ = spice.run(text, context["dir"], "fractions", required=[f"c_{t}" for t in probes])
+    c = {t: figures[f"c_{t}"] * 1e15 for t in probes}
+    found, notes = {}, []
+    for name, bank in banks.items():
+        values = [tapmeasure.switched_fraction(c[lone], c[on], c[off]) for lone, on, off in bank]
+        found[f"frac_{name}"] = max(values)
+        notes.append(f"# switched fraction {name} by bit: " + " ".join(f"{v:.3f}" for v in values))
+    found["frac_max"] = max(found.values())
+    found["select_load_ff"] = max(c["sel0"], c["sel1"])
+    return found, notes
+
+
+def converter(tag, context, mv):
+    """rx_term and rx_dvtc with the pad at vddq/2 + mv through 50 ohm, three line and three buffer inputs
+    on each output; launch from its own two-inverter buffer."""
+    r = 100 * context["params"]["rspread"]
+    source = context["vdd"] / 2 + mv / 1000 * (1 + SOURCE_OHMS / (r / 2))
+    text = f"vsig_{tag} sig_{tag} vss {source:.6f}\nrsig_{tag} sig_{tag} pad_{tag} {SOURCE_OHMS}\n"
+    for stage, a, y, fins in ((1, "en_in", f"enm_{tag}", 2), (2, f"enm_{tag}", f"en_{tag}", 6)):
+        text += bench_device(f"en{stage}p_{tag}", y, a, "vdd", "vdd", "pmos_rvt", fins)
+        text += bench_device(f"en{stage}n_{tag}", y, a, "vss", "vss", "nmos_rvt", fins)
+    text += (f"Xterm_{tag} pad_{tag} vref_{tag} vdd vss rx_term\n"
+             f"Xdvtc_{tag} pad_{tag} vref_{tag} en_{tag} outp_{tag} outn_{tag} vdd vss rx_dvtc\n")
+    for out in (f"outp_{tag}", f"outn_{tag}"):
+        for k in range(3):
+            text += bench_device(f"ldp{k}_{out}", f"ld{k}_{out}", out, "vdd", "vdd", "pmos_lvt", 3)
+            text += bench_device(f"ldn{k}_{out}", f"ld{k}_{out}", out, "vss", "vss", "nmos_lvt", 3)
+    return text
+
+
+def converter_gain(context):
+    """Gain in ps/V near vref: dT = T(outp) - T(outn) at three pad offsets, second launch."""
+    body = f"ven en_src vss pulse(0 {{vdd}} 40p {EDGE}p {EDGE}p {WIDTH - EDGE}p {PERIOD}p)\nren en_src en_in 50\n"
+    measures = ""
+    for k, mv in enumerate(GAIN_PADS_MV):
+        tag = f"g{k}"
+        body += converter(tag, context, mv)
+        measures += (f".meas tran tp_{tag} when v(outp_{tag})={{vdd/2}} rise=2\n"
+                     f".meas tran tn_{tag} when v(outn_{tag})={{vdd/2}} rise=2\n"
+                     f".meas tran vp_{tag} find v(pad_{tag}) at={40 + PERIOD}p\n"
+                     f".meas tran vr_{tag} find v(vref_{tag}) at={40 + PERIOD}p\n")
+    required = [f"{m}_g{k}" for k in range(len(GAIN_PADS_MV)) for m in ("tp", "tn", "vp", "vr")]
+    netlist = Path(context["netlist"])
+    if not re.search(r"^\.subckt\s+rx_dvtc\s", netlist.read_text(), re.MULTILINE | re.IGNORECASE):
+        # the bench's cell list carries the lines and detectors only: take the converter from spice/
+        netlist = spice.cells_netlist(["rx_term", "rx_dvtc"], Path(context["dir"]) / "gain_cells.spice")
+    text = (f"* tap bench converter gain {context['corner']}\n.include {context['header']}\n.include {netlist}\n"
+            ".param mism=0\nvss vss 0 0\nvdd vdd vss {vdd}\n" + body + measures
+            + f".tran 0.2p {40 + 2 * PERIOD:.1f}p\n.end\n")
+    figures, _ = spice.run(text, context["dir"], "gain", required=required)
+    pads = [(figures[f"vp_g{k}"] - figures[f"vr_g{k}"]) * 1000 for k in range(len(GAIN_PADS_MV))]
+    dts = [(figures[f"tp_g{k}"] - figures[f"tn_g{k}"]) * 1e12 for k in range(len(GAIN_PADS_MV))]
+    return tapmeasure.gain(pads, dts), pads, dts
+
+
+def pd_ports(context):
+    """The rx_pd ports from the netlist, so that a reworked detector (rck dropped) needs no edit here."""
+    match = re.search(r"^\.subckt\s+rx_pd\s+([^\n]*)", Path(context["netlist"]).read_text(),
+                      re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise spice.SimError("no rx_pd in the cells")
+    return match.group(1).split()
+
+
+def pd(context, tag, a, b, up, dn, q, qb):
+    """One phase detector; an rck port, where there is one, is held low (no retiming in this deck)."""
+    known = {"a": a, "b": b, "up": up, "dn": dn, "q": q, "qb": qb, "d": f"d_{tag}", "vdd": "vdd", "vss": "vss",
+             "rck": "vss"}
+    ports = pd_ports(context)
+    if any(p.lower() not in known for p in ports):
+        raise spice.SimError(f"rx_pd has ports this bench does not know: {ports}")
+    return f"Xpd_{tag} {' '.join(known[p.lower()] for p in ports)} rx_pd\n"
+
+
+def loop_deck(context, name, mode, offsets, correction=0.0):
+    """One detector decides at 0.1 ps, N first, so its dn connects the s1h bank of three victim lines.
+
+    setup: deciding buffer at coarse 63, victims at trim 0; hold: coarse 0 and trim 31. The decider's
+    inputs sit at its threshold: the buffer's excess delay split between the edges by N_SHARE. Victims
+    start UI later at their own threshold (trim shift split alike), moved by each offset."""
+    static = context["static"]
+    coarse, trim = (63, 0) if mode == "setup" else (0, 31)
+    t0 = LAUNCH + PERIOD
+    excess = static[f"buf{coarse}"] - static["line"] - RESOLVE_DT
+    start_n = t0 + N_SHARE * excess
+    start_p = t0 - (1 - N_SHARE) * excess + correction
+    # the decider starts from rest, so that no earlier grant of its own is up (its first-edge delays are
+    # taken into the calibration); the victims run one cycle ahead, so that their measured edge follows a reset
+    body = cell("line", "decn", start=start_n) + cell("buf", "decp", code=coarse, start=start_p)
+    body += pd(context, "dec", "out_decp", "out_decn", "up_dec", "dn_dec", "q_dec", "qb_dec")
+    select_lump = f"{3 * 2.0 + 1.0}f"
+    body += "".join(f"cload_{p} {p}_dec vss {select_lump}\n" for p in ("up", "q", "qb"))
+    body += f"cwire_dn dn_dec vss {SELECT_WIRE}\n"
+    victim_excess = static["buf32"] - static["victim"][(trim, 1)]
+    measures = ""
+    for k, offset in enumerate(offsets):
+        tag = f"vic{k}"
+        start = t0 + UI + N_SHARE * victim_excess + offset
+        body += cell("line", tag, code=trim, w1=31, s1=("dn_dec", 0, 0), start=start - PERIOD)
+        measures += delay_measures(tag, 2)
+    measures += (f".meas tran grant trig v(out_decn) val={{vdd/2}} td={t0:.1f}p rise=1 "
+                 f"targ v(dn_dec) val={{vdd/2}} td={t0:.1f}p rise=1\n")
+    measures += (f".meas tran arrive_n when v(out_decn)={{vdd/2}} td={t0:.1f}p rise=1\n"
+                 f".meas tran arrive_p when v(out_decp)={{vdd/2}} td={t0:.1f}p rise=1\n")
+    if not offsets:
+        figures, _ = spice.run(deck(context, body, measures, t0 + 2 * static["line"]), context["dir"], name,
+                               required=["arrive_n", "arrive_p"])
+        return (figures["arrive_p"] - figures["arrive_n"]) * 1e12
+    required = ["grant"] + [f"d_vic{k}_1" for k in range(len(offsets))]
+    stop = t0 + UI + max(offsets, default=0) + 2 * static["line"] + 40
+    text = deck(context, body, measures, stop)
+    figures, _ = spice.run(text, context["dir"], name, required=required)
+    return [figures[f"d_vic{k}_1"] * 1e12 for k in range(len(offsets))], figures["grant"] * 1e12
+
+
+def settled_errors(context, delays, units, key):
+    """Victim delays less that of the safest victim (select long settled), which must sit nearer the static
+    delay of the victim with its bank connected than a quarter of the way to that with the bank out (the
+    line keeps a little of the previous edge, so the static cycle, which follows another code, differs)."""
+    safest = min(zip(units, delays))[1]
+    static = context["static"]["victim"][key]
+    out = context["static"]["victim"][(key[0], 0)]
+    if abs(safest - static) > 0.25 * abs(static - out):
+        raise tapmeasure.MeasureError(f"loop: safest victim {safest:.2f} ps against {static:.2f} ps static")
+    context.setdefault("loop_reference", {})[key] = safest - static
+    return [d - safest for d in delays]
+
+
+def loop(context, jobs_allowed):
+    # setup: offsets move the victim earlier (unsafe); hold: later
+    setup_offsets = [-30.0, -15.0, 0.0, 15.0, 30.0, 45.0]
+    hold_offsets = [0.0, 15.0, 30.0, 45.0, 60.0, 75.0]
+    # the detector's inputs load the decider's outputs unlike the static decks: a short run without
+    # victims measures the P less N arrival there, and the buffer's start is corrected to 0.1 ps
+    # (the detector's kickback moves the arrivals with the winner, so the correction is repeated, at most
+    # CALIBRATIONS times, until N leads by 0.05 to 0.2 ps)
+    correction = {"setup": 0.0, "hold": 0.0}
+    settled = set()
+    for count in range(CALIBRATIONS):
+        modes = [m for m in ("setup", "hold") if m not in settled]
+        if not modes:
+            break
+        with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
+            found = {m: pool.submit(loop_deck, context, f"{m}_cal{count}", m, [], correction[m]) for m in modes}
+            for m in modes:
+                lead = found[m].result()
+                if 0.05 <= lead <= 0.2:
+                    settled.add(m)
+                else:
+                    correction[m] += RESOLVE_DT - lead
+    if len(settled) < 2:
+        raise tapmeasure.MeasureError(f"loop: the decider's lead did not reach 0.1 ps in {CALIBRATIONS} runs")
     with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
-        parts = [pool.submit(loop_points, context, offsets[k::2], f"loop{k}", final) for k in (0, 1)]
-        for part in parts:
-            points += part.result()
-    loop = tapmeasure.settled([p[0] for p in points], [p[1] for p in points], final["delay"], SETTLE_PS)
-    figures = {"pd_resolve_ps": resolve, "pd_tau_ps": tau, "pd_reset_ok": reset_ok, "loop_ps": loop,
-               "loop_setup_margin_ps": UI - SPREAD - loop}
-    notes = ["# loop points (arrival ps, delay ps): " + " ".join(f"{a:.1f}:{d:.3f}" for a, d in sorted(points))
-             + f" settled delay {final['delay']:.3f}",
-             "# alternating decisions, q at each sample (V): " + " ".join(f"{v:.3f}" for v in levels)]
-    return figures, notes
+        parts = [pool.submit(loop_deck, context, f"setup{k}", "setup", [-o for o in setup_offsets[k::2]],
+                             correction["setup"]) for k in (0, 1)]
+        results = [p.result() for p in parts]
+    units = setup_offsets[0::2] + setup_offsets[1::2]
+    errors = settled_errors(context, results[0][0] + results[1][0], units, (0, 1))
+    setup = tapmeasure.margin(units, errors, SETTLE_PS)
+    grant = results[0][1]
+    context["loop_partial"] = {"loop_setup_margin_ps": setup}
+    start = max(0.0, -setup + 4.0)
+    hold_offsets = [start + o for o in hold_offsets]
+    with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
+        parts = [pool.submit(loop_deck, context, f"hold{k}", "hold", hold_offsets[k::2], correction["hold"])
+                 for k in (0, 1)]
+        hold_results = [p.result() for p in parts]
+    hold_units = hold_offsets[0::2] + hold_offsets[1::2]
+    hold_errors = settled_errors(context, hold_results[0][0] + hold_results[1][0], hold_units, (31, 1))
+    hold = tapmeasure.margin(hold_units, hold_errors, SETTLE_PS)
+    notes = ["# loop setup (offset earlier ps: error ps) " + " ".join(f"{u:.0f}:{e:.3f}" for u, e in sorted(zip(units, errors))),
+             "# loop hold (offset later ps: error ps) " + " ".join(
+                 f"{u:.0f}:{e:.3f}" for u, e in sorted(zip(hold_offsets[0::2] + hold_offsets[1::2], hold_errors))),
+             f"# decider: N at the detector to dn at 50 % {grant:.1f} ps; P less N at the detector corrected by "
+             f"{correction['setup']:.2f} (setup) and {correction['hold']:.2f} ps (hold) to {RESOLVE_DT} ps; "
+             f"converter dT split {N_SHARE} on the N edge; safest victim less static (ps): "
+             + " ".join(f"{v:.2f}" for v in context["loop_reference"].values())]
+    return {"loop_setup_margin_ps": setup, "loop_hold_margin_ps": hold, "loop_grant_ps": grant}, notes
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(add_help=False)
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--parts", default="sweeps,decisions")
+    parser.add_argument("--parts", default="sweeps,fractions,gain,loop")
     known = parser.parse_known_args(argv)[0]
     jobs_allowed = max(1, min(2, known.jobs))
     parts = known.parts.split(",")
     try:
-        if not parts or any(p not in ("sweeps", "decisions") for p in parts):
-            raise spice.SimError(f"unknown part in '{known.parts}' (sweeps, decisions)")
+        allowed = ("sweeps", "fractions", "gain", "loop")
+        if not parts or any(p not in allowed for p in parts):
+            raise spice.SimError(f"unknown part in '{known.parts}' ({', '.join(allowed)})")
+        if "loop" in parts and "sweeps" not in parts:
+            raise spice.SimError("the loop part needs the sweeps part's static delays")
         context = spice.bench_context("tap", ["rx_tline", "rx_tbuf", "rx_pd"], argv)
         figures, notes = {}, []
-        for part, function in (("sweeps", sweeps), ("decisions", decisions)):
-            if part in parts:
-                found, lines = function(context, jobs_allowed)
+        if "sweeps" in parts:
+            found, lines = sweeps(context, jobs_allowed)
+            figures.update(found)
+            notes += lines
+        if "fractions" in parts:
+            found, lines = fractions(context)
+            figures.update(found)
+            notes += lines
+        if "gain" in parts:
+            gain, pads, dts = converter_gain(context)
+            figures["gain_ps_per_v"] = gain
+            notes.append("# converter: pad less vref (mV), dT (ps): " + " ".join(
+                f"{p:.1f}:{t:.2f}" for p, t in zip(pads, dts)))
+            if "sweeps" in parts:
+                for key in ("tap1_range", "tap2_range", "coarse_lsb", "coarse_low", "coarse_high",
+                            "coarse_max_step", "trim_lsb", "trim_low", "trim_high", "trim_max_step", "tap1_lsb"):
+                    figures[f"{key}_mv"] = tapmeasure.to_mv(figures[f"{key}_ps"], gain)
+                # the reach below the middle code, as a positive figure
+                figures["trim_down_mv"] = -figures["trim_low_mv"]
+                figures["coarse_down_mv"] = -figures["coarse_low_mv"]
+        failure = None
+        if "loop" in parts:
+            try:
+                found, lines = loop(context, jobs_allowed)
                 figures.update(found)
                 notes += lines
+            except tapmeasure.MeasureError as error:
+                # the other figures stand
+                figures.update(context.get("loop_partial", {}))
+                failure = error
+        print(f"# corner {context['corner']}, schematic, nominal devices, run folder {context['dir']}")
         for key, value in figures.items():
             print(f"{key} = {value:.4g}")
         for line_text in notes:
             print(line_text)
+        if failure:
+            # the loop rows then have no figure and fail; the block rows above stand on their own decks
+            print(f"# loop: no margin measured: {failure}")
     except (spice.SimError, tapmeasure.MeasureError, KeyError) as error:
         print(f"tap: {error}", file=sys.stderr)
         return 1

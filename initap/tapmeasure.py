@@ -1,4 +1,5 @@
-"""Arithmetic of the tap and trim benches: swings, monotonicity, worst cases, decision flips, trim choice."""
+"""Arithmetic of the tap and trim benches: swings, monotonicity, worst cases, decision flips, trim choice,
+switched fractions, converter gain and loop margins."""
 
 import math
 
@@ -141,3 +142,54 @@ def to_mv(ps, gain_ps_per_v):
     if not gain_ps_per_v > 0:
         raise MeasureError("gain must be positive")
     return value / gain_ps_per_v * 1000
+
+
+def switched_fraction(left_f, on_f, off_f):
+    """Fraction of a bit's capacitance left on the node when the bit is off.
+
+    ON_F and OFF_F are the node's capacitance with the bit on and off; LEFT_F is the capacitance that the
+    bit's node-side device keeps on the node when off. The bit's capacitance is LEFT_F plus what it
+    switches (ON_F - OFF_F)."""
+    left, on, off = _numbers([left_f, on_f, off_f], "capacitances", 3)
+    switched = on - off
+    if left < 0 or switched <= 0:
+        raise MeasureError("switched fraction: the bit must add capacitance when on and leave none negative")
+    return left / (left + switched)
+
+
+def gain(pad_mv, dt_ps):
+    """Converter gain in ps/V from dT at pad offsets: the least-squares slope, sign made positive because
+    dT falls as the pad rises."""
+    pads = _numbers(pad_mv, "pad offsets", 2)
+    times = _numbers(dt_ps, "dT", 2)
+    if len(pads) != len(times):
+        raise MeasureError("gain: lists of unequal length")
+    mean_v = sum(pads) / len(pads)
+    mean_t = sum(times) / len(times)
+    spread = sum((v - mean_v) ** 2 for v in pads)
+    if spread == 0:
+        raise MeasureError("gain: pad offsets are all equal")
+    slope = sum((v - mean_v) * (t - mean_t) for v, t in zip(pads, times)) / spread
+    if not slope < 0:
+        raise MeasureError("gain: dT does not fall as the pad rises")
+    return -slope * 1000
+
+
+def margin(offsets, errors, tolerance):
+    """Largest offset at which ERRORS (delay less its settled value, in ps) still stay within TOLERANCE.
+
+    OFFSETS move the victim's edge away from the safe side: errors grow with them. The margin is the
+    offset where |error| crosses TOLERANCE, interpolated between the two points that bracket it."""
+    offsets = _numbers(offsets, "offsets", 2)
+    errors = _numbers(errors, "errors", 2)
+    if len(offsets) != len(errors):
+        raise MeasureError("margin: lists of unequal length")
+    ordered = sorted(zip(offsets, (abs(e) for e in errors)))
+    if ordered[0][1] > tolerance:
+        raise MeasureError("margin: the safest point is not settled; widen the offsets")
+    if ordered[-1][1] <= tolerance:
+        raise MeasureError("margin: every point is settled; widen the offsets")
+    for (o1, e1), (o2, e2) in zip(ordered, ordered[1:]):
+        if e1 <= tolerance < e2:
+            return o1 + (tolerance - e1) / (e2 - e1) * (o2 - o1)
+    raise MeasureError("margin: no bracket")

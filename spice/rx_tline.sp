@@ -1,341 +1,307 @@
-.subckt rx_tline in out c_0 c_1 c_2 c_3 c_4 t_0 t_1 t_2 t_3 t_4 w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4 s2h s2m s2l s1h s1m s1l vdd vss
+.subckt rx_tline in out t_0 t_1 t_2 t_3 t_4 w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
++ s2h s2m s2l s1h s1m s1l vdd vss
 * input stage
+* 3 fins a polarity: the converter output drives three lines and three buffers (delay table lvt n3)
 Nin_p n1 in vdd vdd pmos_lvt l=20n nfin=3
 + asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 3 fins: light load on the converter output, which drives three of these, fo3 into the coarse driver (delay table lvt n3 fo4 9.5 ps tt)
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nin_n n1 in vss vss nmos_lvt l=20n nfin=3
 + asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 3 fins: light load on the converter output, which drives three of these, fo3 into the coarse driver (delay table lvt n3 fo4 9.5 ps tt)
-* coarse threshold
-* each bank bit is a cap from the node whose far plate the switches ground, so the switches keep
-* full gate drive on both edges and a bit whose code is 0 never moves with its select
-Ncoarse_p n2 n1 vdd vdd pmos_lvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: coarse bank of 11 fF in all, step 0.76 ps at ss (delay table lvt n4 fo4 9.4 ps tt, twice the fins)
-Ncoarse_n n2 n1 vss vss nmos_lvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: coarse bank of 11 fF in all, step 0.76 ps at ss (delay table lvt n4 fo4 9.4 ps tt, twice the fins)
-Cco0 n2 xco0 {0.431f*cspread} $ bit 0, sized up for the cwire on xco0
-Nco0 xco0 c_0 vss vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+* threshold node
+* pmos 11 fins: about 1.2 ps/fF on n2, so a 0.365 fF unit is a 0.43 ps coarse step and a 0.44 fF unit a 0.51 ps trim step at tt;
+* nmos 33 fins: pulls the 28 fF node down within the converter's low phase (11 fins left 5 ps of the last edge)
+Nthr_p n2 n1 vdd vdd pmos_lvt l=20n nfin=11
++ asej={11*1.458e-15} adej={11*1.458e-15} psej={11*1.08e-7} pdej={11*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nthr_n n2 n1 vss vss nmos_lvt l=20n nfin=33
++ asej={33*1.458e-15} adej={33*1.458e-15} psej={33*1.08e-7} pdej={33*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* trim
+* slvt switch beside the node, 2^k fins for bit k; its cap makes the switched net 2^k units with wire and junction, so an off bit leaves its node-side junction only (about 15 %)
+Ntr0 n2 t_0 tr0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: coarse bit 0, scaled with its cap so the bits stay binary
-Cco1 n2 xco1 {0.773f*cspread} $ bit 1, sized up for the cwire on xco1
-Nco1 xco1 c_1 vss vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ctr0 tr0 vss {0.231f*cspread}
+Ntr1 n2 t_1 tr1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: coarse bit 1, scaled with its cap so the bits stay binary
-Cco2 n2 xco2 {1.445f*cspread} $ bit 2, sized up for the cwire on xco2
-Nco2 xco2 c_2 vss vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ctr1 tr1 vss {0.612f*cspread}
+Ntr2 n2 t_2 tr2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: coarse bit 2, scaled with its cap so the bits stay binary
-Cco3 n2 xco3 {2.779f*cspread} $ bit 3, sized up for the cwire on xco3
-Nco3 xco3 c_3 vss vss nmos_rvt l=20n nfin=8
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ctr2 tr2 vss {1.374f*cspread}
+Ntr3 n2 t_3 tr3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: coarse bit 3, scaled with its cap so the bits stay binary
-Cco4 n2 xco4 {5.440f*cspread} $ bit 4, sized up for the cwire on xco4
-Nco4 xco4 c_4 vss vss nmos_rvt l=20n nfin=16
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ctr3 tr3 vss {2.898f*cspread}
+Ntr4 n2 t_4 tr4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: coarse bit 4, scaled with its cap so the bits stay binary
-Nmid_p n3 n2 vdd vdd pmos_lvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: restores the slow coarse edge, fo4 into the tap-2 driver (delay table lvt n4 fo4 9.4 ps tt)
-Nmid_n n3 n2 vss vss nmos_lvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: restores the slow coarse edge, fo4 into the tap-2 driver (delay table lvt n4 fo4 9.4 ps tt)
-* tap-2 and trim
-Ntaptwo_p n4 n3 vdd vdd pmos_lvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: three tap-2 banks and the trim bank, up to 13 fF; trim step 0.25 ps at tt
-Ntaptwo_n n4 n3 vss vss nmos_lvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: three tap-2 banks and the trim bank, up to 13 fF; trim step 0.25 ps at tt
-Cw2h0 n4 xw2h0 {0.098f*cspread} $ bit 0, sized up for the cwire on xw2h0
-Nw2hc0 xw2h0 w2_0 yw2h0 vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ctr4 tr4 vss {5.946f*cspread}
+* coarse of the buffer at code 32
+* the buffer's bit 5 tied on, its other bits' junctions as one tied-off switch, so line and buffer track over corners
+Ncm5 n2 vdd cm5 vss nmos_slvt l=20n nfin=32
++ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ccm5 cm5 vss {9.578f*cspread}
+Ncmoff n2 vss cmoff vss nmos_slvt l=20n nfin=31
++ asej={31*1.458e-15} adej={31*1.458e-15} psej={31*1.08e-7} pdej={31*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* restore
+* 16 fins: fo5 into the tap-2 driver, restores the slow threshold-node edge (delay table lvt n4 fo4)
+Nr1_p n3 n2 vdd vdd pmos_lvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nr1_n n3 n2 vss vss nmos_lvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* tap-2 node
+* 44 fins: about 0.23 ps/fF, so a 0.28 fF tap unit moves the path by about 0.08 ps
+Nt2_p n4 n3 vdd vdd pmos_lvt l=20n nfin=44
++ asej={44*1.458e-15} adej={44*1.458e-15} psej={44*1.08e-7} pdej={44*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nt2_n n4 n3 vss vss nmos_lvt l=20n nfin=44
++ asej={44*1.458e-15} adej={44*1.458e-15} psej={44*1.08e-7} pdej={44*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* tap-2 banks
+* code switch beside the node for bit k (2 fins a unit, shared by the three banks), a select switch (1 fin a unit) behind it for each bank in front of a grounded cap that makes 2^k units of 0.28 fF; an off select leaves its x-side junction (about 18 %)
+Nw2c0 n4 w2_0 xw20 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw2h0 xw20 s2h w2h0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-2 bit 0 code, scaled with its cap so the series rc stays under 5 ps
-Nw2hs0 yw2h0 s2h vss vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2h0 w2h0 vss {0.069f*cspread}
+Nw2m0 xw20 s2m w2m0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-2 bit 0 select, matches the code switch
-Cw2h1 n4 xw2h1 {0.168f*cspread} $ bit 1, sized up for the cwire on xw2h1
-Nw2hc1 xw2h1 w2_1 yw2h1 vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 1 code, scaled with its cap so the series rc stays under 5 ps
-Nw2hs1 yw2h1 s2h vss vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 1 select, matches the code switch
-Cw2h2 n4 xw2h2 {0.306f*cspread} $ bit 2, sized up for the cwire on xw2h2
-Nw2hc2 xw2h2 w2_2 yw2h2 vss nmos_rvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-2 bit 2 code, scaled with its cap so the series rc stays under 5 ps
-Nw2hs2 yw2h2 s2h vss vss nmos_rvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-2 bit 2 select, matches the code switch
-Cw2h3 n4 xw2h3 {0.578f*cspread} $ bit 3, sized up for the cwire on xw2h3
-Nw2hc3 xw2h3 w2_3 yw2h3 vss nmos_rvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-2 bit 3 code, scaled with its cap so the series rc stays under 5 ps
-Nw2hs3 yw2h3 s2h vss vss nmos_rvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-2 bit 3 select, matches the code switch
-Cw2h4 n4 xw2h4 {1.120f*cspread} $ bit 4, sized up for the cwire on xw2h4
-Nw2hc4 xw2h4 w2_4 yw2h4 vss nmos_rvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-2 bit 4 code, scaled with its cap so the series rc stays under 5 ps
-Nw2hs4 yw2h4 s2h vss vss nmos_rvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-2 bit 4 select, matches the code switch
-Cw2m0 n4 xw2m0 {0.098f*cspread} $ bit 0, sized up for the cwire on xw2m0
-Nw2mc0 xw2m0 w2_0 yw2m0 vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2m0 w2m0 vss {0.069f*cspread}
+Nw2l0 xw20 s2l w2l0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-2 bit 0 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ms0 yw2m0 s2m vss vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2l0 w2l0 vss {0.069f*cspread}
+Nw2c1 n4 w2_1 xw21 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw2h1 xw21 s2h w2h1 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2h1 w2h1 vss {0.288f*cspread}
+Nw2m1 xw21 s2m w2m1 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2m1 w2m1 vss {0.288f*cspread}
+Nw2l1 xw21 s2l w2l1 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2l1 w2l1 vss {0.288f*cspread}
+Nw2c2 n4 w2_2 xw22 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw2h2 xw22 s2h w2h2 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2h2 w2h2 vss {0.726f*cspread}
+Nw2m2 xw22 s2m w2m2 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2m2 w2m2 vss {0.726f*cspread}
+Nw2l2 xw22 s2l w2l2 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2l2 w2l2 vss {0.726f*cspread}
+Nw2c3 n4 w2_3 xw23 vss nmos_slvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw2h3 xw23 s2h w2h3 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2h3 w2h3 vss {1.602f*cspread}
+Nw2m3 xw23 s2m w2m3 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2m3 w2m3 vss {1.602f*cspread}
+Nw2l3 xw23 s2l w2l3 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2l3 w2l3 vss {1.602f*cspread}
+Nw2c4 n4 w2_4 xw24 vss nmos_slvt l=20n nfin=32
++ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw2h4 xw24 s2h w2h4 vss nmos_slvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2h4 w2h4 vss {3.354f*cspread}
+Nw2m4 xw24 s2m w2m4 vss nmos_slvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2m4 w2m4 vss {3.354f*cspread}
+Nw2l4 xw24 s2l w2l4 vss nmos_slvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw2l4 w2l4 vss {3.354f*cspread}
+* restore
+* 16 fins: fo5 into the tap-1 driver
+Nr2_p n5 n4 vdd vdd pmos_lvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nr2_n n5 n4 vss vss nmos_lvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* tap-1 node, last before the output
+* 44 fins: as the tap-2 node
+Nt1_p n6 n5 vdd vdd pmos_lvt l=20n nfin=44
++ asej={44*1.458e-15} adej={44*1.458e-15} psej={44*1.08e-7} pdej={44*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nt1_n n6 n5 vss vss nmos_lvt l=20n nfin=44
++ asej={44*1.458e-15} adej={44*1.458e-15} psej={44*1.08e-7} pdej={44*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* tap-1 banks
+* as the tap-2 banks
+Nw1c0 n6 w1_0 xw10 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h0 xw10 s1h w1h0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-2 bit 0 select, matches the code switch
-Cw2m1 n4 xw2m1 {0.168f*cspread} $ bit 1, sized up for the cwire on xw2m1
-Nw2mc1 xw2m1 w2_1 yw2m1 vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 1 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ms1 yw2m1 s2m vss vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 1 select, matches the code switch
-Cw2m2 n4 xw2m2 {0.306f*cspread} $ bit 2, sized up for the cwire on xw2m2
-Nw2mc2 xw2m2 w2_2 yw2m2 vss nmos_rvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-2 bit 2 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ms2 yw2m2 s2m vss vss nmos_rvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-2 bit 2 select, matches the code switch
-Cw2m3 n4 xw2m3 {0.578f*cspread} $ bit 3, sized up for the cwire on xw2m3
-Nw2mc3 xw2m3 w2_3 yw2m3 vss nmos_rvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-2 bit 3 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ms3 yw2m3 s2m vss vss nmos_rvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-2 bit 3 select, matches the code switch
-Cw2m4 n4 xw2m4 {1.120f*cspread} $ bit 4, sized up for the cwire on xw2m4
-Nw2mc4 xw2m4 w2_4 yw2m4 vss nmos_rvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-2 bit 4 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ms4 yw2m4 s2m vss vss nmos_rvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-2 bit 4 select, matches the code switch
-Cw2l0 n4 xw2l0 {0.098f*cspread} $ bit 0, sized up for the cwire on xw2l0
-Nw2lc0 xw2l0 w2_0 yw2l0 vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1h0 w1h0 vss {0.069f*cspread}
+Nw1m0 xw10 s1m w1m0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-2 bit 0 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ls0 yw2l0 s2l vss vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1m0 w1m0 vss {0.069f*cspread}
+Nw1l0 xw10 s1l w1l0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-2 bit 0 select, matches the code switch
-Cw2l1 n4 xw2l1 {0.168f*cspread} $ bit 1, sized up for the cwire on xw2l1
-Nw2lc1 xw2l1 w2_1 yw2l1 vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 1 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ls1 yw2l1 s2l vss vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-2 bit 1 select, matches the code switch
-Cw2l2 n4 xw2l2 {0.306f*cspread} $ bit 2, sized up for the cwire on xw2l2
-Nw2lc2 xw2l2 w2_2 yw2l2 vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1l0 w1l0 vss {0.069f*cspread}
+Nw1c1 n6 w1_1 xw11 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-2 bit 2 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ls2 yw2l2 s2l vss vss nmos_rvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-2 bit 2 select, matches the code switch
-Cw2l3 n4 xw2l3 {0.578f*cspread} $ bit 3, sized up for the cwire on xw2l3
-Nw2lc3 xw2l3 w2_3 yw2l3 vss nmos_rvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-2 bit 3 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ls3 yw2l3 s2l vss vss nmos_rvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-2 bit 3 select, matches the code switch
-Cw2l4 n4 xw2l4 {1.120f*cspread} $ bit 4, sized up for the cwire on xw2l4
-Nw2lc4 xw2l4 w2_4 yw2l4 vss nmos_rvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-2 bit 4 code, scaled with its cap so the series rc stays under 5 ps
-Nw2ls4 yw2l4 s2l vss vss nmos_rvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-2 bit 4 select, matches the code switch
-Ctr0 n4 xtr0 {0.275f*cspread} $ bit 0, sized up for the cwire on xtr0
-Ntr0 xtr0 t_0 vss vss nmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: trim bit 0, scaled with its cap so the bits stay binary
-Ctr1 n4 xtr1 {0.479f*cspread} $ bit 1, sized up for the cwire on xtr1
-Ntr1 xtr1 t_1 vss vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h1 xw11 s1h w1h1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: trim bit 1, scaled with its cap so the bits stay binary
-Ctr2 n4 xtr2 {0.873f*cspread} $ bit 2, sized up for the cwire on xtr2
-Ntr2 xtr2 t_2 vss vss nmos_rvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: trim bit 2, scaled with its cap so the bits stay binary
-Ctr3 n4 xtr3 {1.651f*cspread} $ bit 3, sized up for the cwire on xtr3
-Ntr3 xtr3 t_3 vss vss nmos_rvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: trim bit 3, scaled with its cap so the bits stay binary
-Ctr4 n4 xtr4 {3.200f*cspread} $ bit 4, sized up for the cwire on xtr4
-Ntr4 xtr4 t_4 vss vss nmos_rvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: trim bit 4, scaled with its cap so the bits stay binary
-* tap-1, last stage
-Ntapone_p n5 n4 vdd vdd pmos_lvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: three tap-1 banks of up to 10 fF, full swing 12.4 ps at ss (delay table lvt n4 fo4 12.3 ps ss)
-Ntapone_n n5 n4 vss vss nmos_lvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: three tap-1 banks of up to 10 fF, full swing 12.4 ps at ss (delay table lvt n4 fo4 12.3 ps ss)
-Cw1h0 n5 xw1h0 {0.136f*cspread} $ bit 0, sized up for the cwire on xw1h0
-Nw1hc0 xw1h0 w1_0 yw1h0 vss nmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-1 bit 0 code, scaled with its cap so the series rc stays under 5 ps
-Nw1hs0 yw1h0 s1h vss vss nmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-1 bit 0 select, matches the code switch
-Cw1h1 n5 xw1h1 {0.237f*cspread} $ bit 1, sized up for the cwire on xw1h1
-Nw1hc1 xw1h1 w1_1 yw1h1 vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1h1 w1h1 vss {0.288f*cspread}
+Nw1m1 xw11 s1m w1m1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 1 code, scaled with its cap so the series rc stays under 5 ps
-Nw1hs1 yw1h1 s1h vss vss nmos_rvt l=20n nfin=2
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1m1 w1m1 vss {0.288f*cspread}
+Nw1l1 xw11 s1l w1l1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 1 select, matches the code switch
-Cw1h2 n5 xw1h2 {0.434f*cspread} $ bit 2, sized up for the cwire on xw1h2
-Nw1hc2 xw1h2 w1_2 yw1h2 vss nmos_rvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 2 code, scaled with its cap so the series rc stays under 5 ps
-Nw1hs2 yw1h2 s1h vss vss nmos_rvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 2 select, matches the code switch
-Cw1h3 n5 xw1h3 {0.823f*cspread} $ bit 3, sized up for the cwire on xw1h3
-Nw1hc3 xw1h3 w1_3 yw1h3 vss nmos_rvt l=20n nfin=8
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1l1 w1l1 vss {0.288f*cspread}
+Nw1c2 n6 w1_2 xw12 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 3 code, scaled with its cap so the series rc stays under 5 ps
-Nw1hs3 yw1h3 s1h vss vss nmos_rvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 3 select, matches the code switch
-Cw1h4 n5 xw1h4 {1.600f*cspread} $ bit 4, sized up for the cwire on xw1h4
-Nw1hc4 xw1h4 w1_4 yw1h4 vss nmos_rvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 4 code, scaled with its cap so the series rc stays under 5 ps
-Nw1hs4 yw1h4 s1h vss vss nmos_rvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 4 select, matches the code switch
-Cw1m0 n5 xw1m0 {0.136f*cspread} $ bit 0, sized up for the cwire on xw1m0
-Nw1mc0 xw1m0 w1_0 yw1m0 vss nmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-1 bit 0 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ms0 yw1m0 s1m vss vss nmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-1 bit 0 select, matches the code switch
-Cw1m1 n5 xw1m1 {0.237f*cspread} $ bit 1, sized up for the cwire on xw1m1
-Nw1mc1 xw1m1 w1_1 yw1m1 vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 1 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ms1 yw1m1 s1m vss vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 1 select, matches the code switch
-Cw1m2 n5 xw1m2 {0.434f*cspread} $ bit 2, sized up for the cwire on xw1m2
-Nw1mc2 xw1m2 w1_2 yw1m2 vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h2 xw12 s1h w1h2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 2 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ms2 yw1m2 s1m vss vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1h2 w1h2 vss {0.726f*cspread}
+Nw1m2 xw12 s1m w1m2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 2 select, matches the code switch
-Cw1m3 n5 xw1m3 {0.823f*cspread} $ bit 3, sized up for the cwire on xw1m3
-Nw1mc3 xw1m3 w1_3 yw1m3 vss nmos_rvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 3 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ms3 yw1m3 s1m vss vss nmos_rvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 3 select, matches the code switch
-Cw1m4 n5 xw1m4 {1.600f*cspread} $ bit 4, sized up for the cwire on xw1m4
-Nw1mc4 xw1m4 w1_4 yw1m4 vss nmos_rvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 4 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ms4 yw1m4 s1m vss vss nmos_rvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 4 select, matches the code switch
-Cw1l0 n5 xw1l0 {0.136f*cspread} $ bit 0, sized up for the cwire on xw1l0
-Nw1lc0 xw1l0 w1_0 yw1l0 vss nmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-1 bit 0 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ls0 yw1l0 s1l vss vss nmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: tap-1 bit 0 select, matches the code switch
-Cw1l1 n5 xw1l1 {0.237f*cspread} $ bit 1, sized up for the cwire on xw1l1
-Nw1lc1 xw1l1 w1_1 yw1l1 vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 1 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ls1 yw1l1 s1l vss vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: tap-1 bit 1 select, matches the code switch
-Cw1l2 n5 xw1l2 {0.434f*cspread} $ bit 2, sized up for the cwire on xw1l2
-Nw1lc2 xw1l2 w1_2 yw1l2 vss nmos_rvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1m2 w1m2 vss {0.726f*cspread}
+Nw1l2 xw12 s1l w1l2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 2 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ls2 yw1l2 s1l vss vss nmos_rvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: tap-1 bit 2 select, matches the code switch
-Cw1l3 n5 xw1l3 {0.823f*cspread} $ bit 3, sized up for the cwire on xw1l3
-Nw1lc3 xw1l3 w1_3 yw1l3 vss nmos_rvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 3 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ls3 yw1l3 s1l vss vss nmos_rvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 8 fins: tap-1 bit 3 select, matches the code switch
-Cw1l4 n5 xw1l4 {1.600f*cspread} $ bit 4, sized up for the cwire on xw1l4
-Nw1lc4 xw1l4 w1_4 yw1l4 vss nmos_rvt l=20n nfin=16
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1l2 w1l2 vss {0.726f*cspread}
+Nw1c3 n6 w1_3 xw13 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 4 code, scaled with its cap so the series rc stays under 5 ps
-Nw1ls4 yw1l4 s1l vss vss nmos_rvt l=20n nfin=16
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h3 xw13 s1h w1h3 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1h3 w1h3 vss {1.602f*cspread}
+Nw1m3 xw13 s1m w1m3 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1m3 w1m3 vss {1.602f*cspread}
+Nw1l3 xw13 s1l w1l3 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1l3 w1l3 vss {1.602f*cspread}
+Nw1c4 n6 w1_4 xw14 vss nmos_slvt l=20n nfin=32
++ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h4 xw14 s1h w1h4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 16 fins: tap-1 bit 4 select, matches the code switch
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1h4 w1h4 vss {3.354f*cspread}
+Nw1m4 xw14 s1m w1m4 vss nmos_slvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1m4 w1m4 vss {3.354f*cspread}
+Nw1l4 xw14 s1l w1l4 vss nmos_slvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw1l4 w1l4 vss {3.354f*cspread}
 * output
-Nout_p out n5 vdd vdd pmos_lvt l=20n nfin=4
+* 4 fins: fo2 edges into the phase detector input, the least delay after the tap-1 node (delay table lvt n4 fo1 4.7 ps tt)
+No1_p n7 n6 vdd vdd pmos_lvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: pd input gates 0.5 fF and wire, fo1 edge (delay table lvt n4 fo1 4.7 ps tt)
-Nout_n out n5 vss vss nmos_lvt l=20n nfin=4
++ delvtrand={mism*agauss(0,sigvt,1)}
+No1_n n7 n6 vss vss nmos_lvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 4 fins: pd input gates 0.5 fF and wire, fo1 edge (delay table lvt n4 fo1 4.7 ps tt)
++ delvtrand={mism*agauss(0,sigvt,1)}
+No2_p out n7 vdd vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+No2_n out n7 vss vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* wire
 Cw_n1 n1 vss {cwire}
 Cw_n2 n2 vss {cwire}
 Cw_n3 n3 vss {cwire}
 Cw_n4 n4 vss {cwire}
 Cw_n5 n5 vss {cwire}
+Cw_n6 n6 vss {cwire}
+Cw_n7 n7 vss {cwire}
 Cw_out out vss {cwire}
-Cw_xco0 xco0 vss {cwire}
-Cw_xco1 xco1 vss {cwire}
-Cw_xco2 xco2 vss {cwire}
-Cw_xco3 xco3 vss {cwire}
-Cw_xco4 xco4 vss {cwire}
-Cw_xtr0 xtr0 vss {cwire}
-Cw_xtr1 xtr1 vss {cwire}
-Cw_xtr2 xtr2 vss {cwire}
-Cw_xtr3 xtr3 vss {cwire}
-Cw_xtr4 xtr4 vss {cwire}
-Cw_xw2h0 xw2h0 vss {cwire}
-Cw_xw2h1 xw2h1 vss {cwire}
-Cw_xw2h2 xw2h2 vss {cwire}
-Cw_xw2h3 xw2h3 vss {cwire}
-Cw_xw2h4 xw2h4 vss {cwire}
-Cw_xw2m0 xw2m0 vss {cwire}
-Cw_xw2m1 xw2m1 vss {cwire}
-Cw_xw2m2 xw2m2 vss {cwire}
-Cw_xw2m3 xw2m3 vss {cwire}
-Cw_xw2m4 xw2m4 vss {cwire}
-Cw_xw2l0 xw2l0 vss {cwire}
-Cw_xw2l1 xw2l1 vss {cwire}
-Cw_xw2l2 xw2l2 vss {cwire}
-Cw_xw2l3 xw2l3 vss {cwire}
-Cw_xw2l4 xw2l4 vss {cwire}
-Cw_xw1h0 xw1h0 vss {cwire}
-Cw_xw1h1 xw1h1 vss {cwire}
-Cw_xw1h2 xw1h2 vss {cwire}
-Cw_xw1h3 xw1h3 vss {cwire}
-Cw_xw1h4 xw1h4 vss {cwire}
-Cw_xw1m0 xw1m0 vss {cwire}
-Cw_xw1m1 xw1m1 vss {cwire}
-Cw_xw1m2 xw1m2 vss {cwire}
-Cw_xw1m3 xw1m3 vss {cwire}
-Cw_xw1m4 xw1m4 vss {cwire}
-Cw_xw1l0 xw1l0 vss {cwire}
-Cw_xw1l1 xw1l1 vss {cwire}
-Cw_xw1l2 xw1l2 vss {cwire}
-Cw_xw1l3 xw1l3 vss {cwire}
-Cw_xw1l4 xw1l4 vss {cwire}
+Cw_tr0 tr0 vss {cwire}
+Cw_tr1 tr1 vss {cwire}
+Cw_tr2 tr2 vss {cwire}
+Cw_tr3 tr3 vss {cwire}
+Cw_tr4 tr4 vss {cwire}
+Cw_cm5 cm5 vss {cwire}
+Cw_cmoff cmoff vss {cwire}
+Cw_xw20 xw20 vss {cwire}
+Cw_w2h0 w2h0 vss {cwire}
+Cw_w2m0 w2m0 vss {cwire}
+Cw_w2l0 w2l0 vss {cwire}
+Cw_xw21 xw21 vss {cwire}
+Cw_w2h1 w2h1 vss {cwire}
+Cw_w2m1 w2m1 vss {cwire}
+Cw_w2l1 w2l1 vss {cwire}
+Cw_xw22 xw22 vss {cwire}
+Cw_w2h2 w2h2 vss {cwire}
+Cw_w2m2 w2m2 vss {cwire}
+Cw_w2l2 w2l2 vss {cwire}
+Cw_xw23 xw23 vss {cwire}
+Cw_w2h3 w2h3 vss {cwire}
+Cw_w2m3 w2m3 vss {cwire}
+Cw_w2l3 w2l3 vss {cwire}
+Cw_xw24 xw24 vss {cwire}
+Cw_w2h4 w2h4 vss {cwire}
+Cw_w2m4 w2m4 vss {cwire}
+Cw_w2l4 w2l4 vss {cwire}
+Cw_xw10 xw10 vss {cwire}
+Cw_w1h0 w1h0 vss {cwire}
+Cw_w1m0 w1m0 vss {cwire}
+Cw_w1l0 w1l0 vss {cwire}
+Cw_xw11 xw11 vss {cwire}
+Cw_w1h1 w1h1 vss {cwire}
+Cw_w1m1 w1m1 vss {cwire}
+Cw_w1l1 w1l1 vss {cwire}
+Cw_xw12 xw12 vss {cwire}
+Cw_w1h2 w1h2 vss {cwire}
+Cw_w1m2 w1m2 vss {cwire}
+Cw_w1l2 w1l2 vss {cwire}
+Cw_xw13 xw13 vss {cwire}
+Cw_w1h3 w1h3 vss {cwire}
+Cw_w1m3 w1m3 vss {cwire}
+Cw_w1l3 w1l3 vss {cwire}
+Cw_xw14 xw14 vss {cwire}
+Cw_w1h4 w1h4 vss {cwire}
+Cw_w1m4 w1m4 vss {cwire}
+Cw_w1l4 w1l4 vss {cwire}
 .ends rx_tline

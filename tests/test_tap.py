@@ -132,3 +132,49 @@ def test_garbled_pairs_raise():
         tapmeasure.mean_shift([(1.0,)])
     with pytest.raises(tapmeasure.MeasureError):
         tapmeasure.symmetry([0.0], [1.0, 2.0], [1.0])
+
+
+def test_switched_fraction_of_a_node_side_switch():
+    # 0.06 fF of switch junction left, 0.24 fF switched: a fifth of the bit's 0.30 fF
+    assert tapmeasure.switched_fraction(0.06, 10.24, 10.0) == pytest.approx(0.2)
+    # the landed line's floating plate: 1.36 fF in series with 4.3 fF left 1.03 fF of 1.36 fF on the node
+    assert tapmeasure.switched_fraction(1.03, 11.36, 11.03) == pytest.approx(1.03 / 1.36, rel=1e-3)
+
+
+def test_switched_fraction_refuses_a_bit_that_adds_nothing():
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.switched_fraction(0.06, 10.0, 10.0)
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.switched_fraction(0.06, 10.0, 10.2)
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.switched_fraction(None, 10.2, 10.0)
+
+
+def test_gain_is_the_falling_slope_in_ps_per_volt():
+    # dT falls 10 ps over +100 mV: 100 ps/V, whatever the offset
+    assert tapmeasure.gain([-50.0, 0.0, 50.0], [5.3, 0.3, -4.7]) == pytest.approx(100.0)
+    assert tapmeasure.gain([50.0, -50.0], [-6.0, 6.0]) == pytest.approx(120.0)
+
+
+def test_gain_refuses_a_rising_transfer_or_a_single_pad():
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.gain([-50.0, 50.0], [-5.0, 5.0])
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.gain([10.0, 10.0], [1.0, 2.0])
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.gain([-50.0, 0.0], [1.0])
+
+
+def test_margin_interpolates_the_crossing():
+    # errors grow past 0.1 ps between 0 and 8 ps: 0.05 at 0, 0.25 at 8 -> 2 ps
+    offsets = [-16.0, -8.0, 0.0, 8.0, 16.0]
+    errors = [0.0, -0.01, -0.05, -0.25, -1.2]
+    assert tapmeasure.margin(offsets, errors, 0.1) == pytest.approx(2.0)
+    assert tapmeasure.margin(list(reversed(offsets)), list(reversed(errors)), 0.1) == pytest.approx(2.0)
+
+
+def test_margin_needs_a_settled_and_an_unsettled_point():
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.margin([0.0, 8.0], [0.3, 0.9], 0.1)
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.margin([0.0, 8.0], [0.0, 0.05], 0.1)

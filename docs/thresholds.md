@@ -1,67 +1,95 @@
-# Threshold lines and phase detectors
+# Threshold lines and buffers
 
 Each threshold of a phase is a line (rx_tline, the N path from the converter's outn), a matched buffer
-(rx_tbuf, the P path from outp) and a phase detector (rx_pd) that decides which edge arrived first.
+(rx_tbuf, the P path from outp) and a phase detector (rx_pd, in Phase detector and retiming) that
+decides which edge arrived first.
 
 ## Blocks
 
 | block | ports | function |
 |---|---|---|
-| rx_tline | in out c_0..c_4 t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | six inverters: input stage, coarse node, restore, tap-2 and trim node, tap-1 node (last), output stage; rising in gives rising out |
-| rx_tbuf | in out w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | the same line with coarse and trim held at code 16 |
-| rx_pd | a b rck up dn q qb d vdd vss | arbiter with metastability filter, select drivers, hold latch, retiming flop |
+| rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | N path, eight inverters: input stage, threshold node (trim, and the buffer's coarse at code 32 as a fixed load), restore, tap-2 node, restore, tap-1 node, two output inverters; rising in gives rising out; no coarse |
+| rx_tbuf | in out c_0..c_5 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | P path, the same chain: coarse (6 bits) on its threshold node with the line's trim at code 16 as a fixed load, and the other halves of the tap pairs |
 
 ## Line and buffer
 
-The line is a chain of six inverters. The banks hang on the outputs of the second (coarse), fourth
-(three tap-2 banks and the trim) and fifth (three tap-1 banks) inverters, so that the tap-1 node is the
-last before the output stage. Every bank bit is a capacitor from the node whose far plate two NMOS
-switches in series ground: the code switch next to the capacitor and the select switch next to ground.
-The switches see full gate drive on either edge, and a bit whose code is 0 is cut off from its select,
-so a weight code of 0 gives no tap. The coarse and trim bits have the code switch only. The switches of
-bit k have 2^k fins and the capacitors are sized up over 2^k units to make up for the fixed wire load on
-their far plates (cwire and the switch junctions), which keeps the bits binary.
+Line and buffer are one chain of eight lvt inverters, so that every bank sits on a node whose measured
+edge rises: in (3 fins a polarity, the converter's load) -> n1 -> n2, the threshold node (pmos 11 fins,
+about 1.2 ps/fF; nmos 33 fins so that the node resets within the converter's low phase) -> n3 (16) ->
+n4, the tap-2 node (44 fins, about 0.23 ps/fF) -> n5 (16) -> n6, the tap-1 node (44) -> n7 (4) ->
+out (4). The tap-1 node is the last banked node; two small inverters (about 9 ps at tt) follow it.
 
-The buffer is the same netlist with the coarse and trim gates tied to code 16, so that it equals the
-line at code 16/16 at every corner and under the same wire load. Its tap banks are the other halves of
-the tap pairs.
+Every bank bit is a slvt nmos beside its node in front of a grounded capacitor (L1). On a rising node
+the cap is discharged through the switch while the node is low, so it carries no charge from one cycle
+to the next and joins the edge from 0 V, and a bit that is off leaves only its switch's node-side
+junction and overlap on the node. Each switched net carries its wire ({cwire}, 0.15 fF) and the switch's
+far junction, so an explicit cap tops each bit up to 2^k units: 0.44 fF a trim unit, 0.365 fF a coarse
+unit, 0.28 fF a tap unit, with a 1-fin switch a unit (the unit is the least that keeps an off bit
+under 20 %: 0.061 fF of junction a fin). The tap banks share one code switch a bit (2 fins a unit,
+gate w_k) beside the node; behind it the three banks' select switches (1 fin a unit, gates s_h, s_m,
+s_l) each connect their own grounded cap. A code of 0 leaves only the code switches' junctions, the
+same in line and buffer, so a weight of 0 gives no tap.
+
+The buffer carries the coarse on its threshold node and the line the trim on its own; each path carries
+the other's bank at its middle code as a fixed load (the on bit as a switch tied on with its cap, the
+off bits as one tied-off switch of their fins), so that line and buffer are one netlist at codes 16/32
+and track at every corner. The coarse sits before the tap-1 node. With the same input edge the
+buffer's tap-1 node moves with the coarse code (-13.6 to +12.6 ps at tt), but at the buffer's own
+threshold its input leads by the buffer's excess delay, so there its edge reaches the tap-1 node with
+the line's whatever the code (0.02 ps at tt); behind the tap-1 node the coarse would move it by the
+whole excess at the threshold and would add its middle-code delay (12.5 ps) after the tap-1 node of
+every line. Tap-2, trim and tap-1 are on the line as in the architecture.
 
 | code | bits | zero | direction |
 |---|---|---|---|
-| coarse c | 5, offset binary | 16 | a lower code shortens the line and raises the threshold |
-| trim t | 5, offset binary | 16 | as coarse, for offset only |
+| coarse c (buffer) | 6, offset binary | 32 | a higher code lengthens the buffer and raises the threshold |
+| trim t (line) | 5, offset binary | 16 | a higher code lengthens the line and lowers the threshold |
 | tap-2 w2, tap-1 w1 | 5, binary | 0 | weight of the three banks of each tap |
 | s2x, s1x | one a bank | | high connects the bank |
 
-The top level drives the line's selects from dn and the buffer's from up of the deciding phase
-detector (q and qb for tap-2), so a previous symbol above a threshold shortens the line against the
-buffer and raises every threshold of the next symbol, while the mean of the two delays stays put.
-
-## Phase detector
-
-The arbiter is a cross-coupled NAND2 pair in slvt. In each NAND the input device sits at the bottom of
-the NMOS stack and its PMOS has one fin, so the resolving nodes carry little more than the cross pair.
-The metastability filter passes a grant only once the two nodes have split by a threshold voltage, so
-up and dn are both low while the arbiter is idle or undecided. Two inverters (4 and 16 fins) drive each
-grant into the select gates of three banks (93 fins and wire). The hold latch is a NAND set-reset pair
-whose set and reset gates take a, b and the grant, so that it is written only while both inputs are
-high; when an input falls the gates close before the grant that the falling inputs leave behind can
-arrive. The retiming flop is a static master-slave flop that takes the latch on the rising edge of rck.
+The line's tap-1 selects take dn of the other phase's detectors and its tap-2 selects qb of its own
+phase; the buffer's take up and q. A previous symbol above a threshold shortens the line against the
+buffer and raises every threshold, and the mean of line and buffer delay does not move with the
+decisions (R3). One cell has 63 (line) or 64 (buffer) devices.
 
 ## Benches
 
-`bench/tap.py` measures nominal devices at one corner. Line and buffer inputs come from a bench pulse
-(18 ps edges, 115 ps wide, once every 166.7 ps) through 50 ohm and two inverters, with 0.7 fF for the
-other lines on the converter output and 0.5 fF of phase-detector input on every output. Selects and
-codes are static. It prints the tap-1 full swing between all tap-1 selects at the previous-high state
-(line selects low, buffer selects high) and at the previous-low state, for every w1 code, and from these
-the range, the monotonic flag and the smallest step; tap-2 swing at w2 = 31; coarse and trim steps;
-the movement of the mean of line and buffer delay between decision states; the sign and the symmetry
-of the taps about the code-0 threshold. The arbiter is driven with the P edge 0.1 ps and 0.01 ps ahead
-(tau from the two resolve times). The loop deck lets one arbiter, deciding at 0.1 ps, drive the tap-1
-selects of three buffers through its own select driver; the buffers' edges arrive at their outputs at
-several times after the arbiter's later input, and `loop_ps` is the earliest arrival whose delay is
-within 0.1 ps of the settled one. `--parts sweeps` or `--parts decisions` runs one half.
+`bench/tap.py` measures nominal devices at one corner; `--parts sweeps,fractions,gain,loop` chooses
+parts (the loop needs the sweeps). Line and buffer inputs come from a bench pulse (18 ps edges, 115 ps
+wide, once every 166.7 ps) through 50 ohm and two inverters, with 0.7 fF for the other cells on the
+converter output and 0.5 fF of detector input on every output. Codes and selects step from one cycle
+to the next (a pwl source a bit, switched while the node that the bank loads is low at every corner),
+so one cell gives one code a cycle; the first cycle, which starts from rest rather than from a reset, is
+dropped, and a line held at w1 = 31 checks the stepped code 31 to 0.05 ps. Transient steps are 1 ps
+at most (steps of 0.01 ps agree with runs at 0.1 ps).
+
+- sweeps: line and buffer with all three banks of one tap selected and none, over the 32 weight codes
+  of tap 1 and of tap 2; the full swing (threshold time line less buffer at the previous-low state less
+  that at the previous-high state) by code gives `tapN_range_ps`, `tapN_monotonic`, `tapN_lsb_ps` (mean
+  step) and the smallest step; the mean of line and buffer delay between the two states
+  (`mean_shift_ps`), the sign and the symmetry about the code-0 threshold (`sign_ok`, `symmetry_ps`);
+  trim codes 0, 15, 16, 17, 31 and coarse codes 0, 31, 32, 33, 63 give steps, ranges about the middle
+  code and the carry steps; `track_ps` is buffer less line at 32/16; the tap-1 node arrival of the
+  buffer against the line's by coarse code, from the same input (`coarse_t1_input_ps`) and at the
+  buffer's threshold (`coarse_t1_threshold_ps`).
+- fractions: node capacitance at 1 GHz (ac, node at 0 V, input low) of cells at rest with one bit on
+  and off; the bit's capacitance is what it switches (on less off) plus what its node-side device
+  keeps when off, the latter measured on a lone copy of that switch (drain at the node's bias, gate and
+  source grounded); the fraction left is the latter over the former (`frac_trim`, `frac_coarse`,
+  `frac_tapN_code` with all three selects on, `frac_tapN_select` for one bank behind an on code
+  switch), the worst bit of each bank. `select_load_ff` is the capacitance at one s1h port of one
+  cell at w1 = 31.
+- gain: rx_term and rx_dvtc with the pad 60 mV below, at and above vref, three line and three buffer
+  inputs on each output; the least-squares slope of dT gives `gain_ps_per_v` and every `_mv` figure.
+- loop (R1, L4): one rx_pd (its ports read from the netlist; an rck port is held low) decides with N
+  0.1 ps ahead, so its own dn drives the s1h selects of three victim lines at w1 = 31 (up, q and qb
+  carry 7 fF each). Setup: deciding buffer at coarse 63, victims at trim 0; hold: coarse 0, trim 31.
+  The decider's inputs sit at its threshold with the buffer's excess delay split evenly between the
+  converter's edges, and short runs without victims correct the buffer's start until the lead at the
+  detector is 0.05 to 0.2 ps; the victims start one interval later at their own threshold (the trim
+  shift split alike), each moved by an offset. A victim's delay less that of the safest one is its
+  error; `loop_setup_margin_ps` and `loop_hold_margin_ps` are the offsets where the error reaches
+  0.1 ps, interpolated on a 15 ps grid.
 
 `bench/trim.py` loops over fixed seeds (101, 102, 103) with `.param mism=1`. For each seed it builds
 the H, M and L sets (coarse 3, 16, 29) with the trim at 16, finds the input time difference at which
@@ -72,54 +100,54 @@ measured by its own bench; the flip is found to within 0.15 ps (1.9 mV).
 
 ## Figures
 
-Schematic (transistor) figures. Each bench writes its decks and logs under runs/BENCH/CORNER.
+Schematic (transistor) figures of bench/tap.py, nominal devices, one run a corner under runs/tap/CORNER
+(runs/tap/tt, runs/tap/ss, runs/tap/ff). The millivolt figures use the gain measured in the same run
+from the converter netlist of that day, which another helper was reworking; the right-hand columns
+use the gains the lines were sized for (100 ps/V tt, 120 ss, 85 ff).
 
-Tap bench at ss (run runs/tap/ss_sweeps: the delay-sweep decks of the first full run of bench/tap.py at
-ss, nominal devices, whose line and buffer netlists equal those committed; the mean shift is taken
-from its logs with the arithmetic now in the bench, which compares decision states at the same codes):
+| figure | tt | ss | ff | target |
+|---|---|---|---|---|
+| tap1_range_ps (w1 = 31), tap1_monotonic | 10.37, 1 | 16.34, 1 | 6.99, 1 | >= 8 at ss, monotonic |
+| tap1_range_mv, measured gain / sized gain | 120.5 / 103.7 | 157.6 / 136.2 | 128.4 / 82.2 | >= 61 |
+| tap1_lsb_ps, smallest step | 0.335, 0.133 | 0.527, 0.214 | 0.226, 0.087 | |
+| tap2_range_ps, tap2_monotonic | 11.45, 1 | 17.73, 1 | 7.93, 1 | >= 4 and 25 mV |
+| coarse_lsb_ps, carry step 31 to 32 | 0.416, 0.409 | 0.529, 0.338 | 0.285, 0.292 | |
+| coarse_lsb_mv at sized gain | 4.16 | 4.41 | 3.35 | <= 6 |
+| coarse range about code 32, ps | -13.65, +12.58 | -19.60, +13.70 | -9.18, +8.75 | |
+| coarse range at sized gain, mV | -137, +126 | -163, +114 | -108, +103 | +-96 |
+| trim_lsb_ps, carry step 15 to 16 | 0.487, 0.481 | 0.621, 0.430 | 0.331, 0.336 | |
+| trim_lsb_mv at sized gain | 4.87 | 5.18 | 3.89 | <= 6 |
+| trim range about code 16, ps | -7.90, +7.21 | -10.97, +8.28 | -5.29, +4.96 | |
+| trim range at sized gain, mV | -79, +72 | -91, +69 | -62, +58 | +-60 |
+| line_delay_ps at 16/32, w = 0 (track_ps) | 82.2 (0.000) | 113.1 (0.008) | 62.6 (0.000) | about 65 at tt (1 ps) |
+| coarse_t1_input_ps, coarse_t1_threshold_ps | 26.2, 0.02 | 33.3, -0.01 | 17.9, -0.01 | about 0 at the threshold |
+| frac_trim, frac_coarse | 0.118, 0.137 | 0.113, 0.133 | 0.129, 0.147 | <= 0.2 |
+| frac_tap_code, frac_tap_select (tap 1 and 2 alike) | 0.085, 0.169 | 0.087, 0.220 | 0.087, 0.175 | <= 0.2 |
+| select_load_ff (one s1h port of one cell) | 2.09 | 1.73 | 2.61 | about 1.7 |
+| mean_shift_ps, sign_ok, symmetry_ps | 0.000, 1, -0.001 | 0.000, 1, -0.009 | 0.000, 1, -0.000 | 0, 1, 0 |
+| gain_ps_per_v (converter netlist of the day) | 86.1 | 103.7 | 54.5 | |
+| loop_setup_margin_ps | 4.9 | -21.3 | 24.2 | >= 0 |
+| loop_hold_margin_ps | 16.4 | window closed | 23.3 | >= 0 |
+| bench CPU (/usr/bin/time -v, user) | 118 s | 117 s | 135 s | about 360 s |
 
-| figure | ss | target |
-|---|---|---|
-| tap1_range_ps | 12.37 | >= 8 (specification, slow corner) |
-| tap1_monotonic | 1 | 1 |
-| tap1_lsb_ps, smallest step | 0.399, 0.198 (carry 15 to 16) | |
-| tap-1 swing at w1 = 0 | 0.001 ps | 0 |
-| tap2_range_ps | 9.44 | >= 4 |
-| coarse_lsb_ps, range | 0.76, -12.2 to +11.4 ps | <= 0.5 ps, about +-7 ps at tt |
-| trim_lsb_ps, range | 0.45, 14.0 ps | <= 6 mV at the pad |
-| line delay at code 16/16 | 95.1 ps | |
-| mean_shift_ps | 0.000 | about 0 |
-| idle state against a decision state | -3.09 ps on both paths | common to line and buffer |
-| sign_ok, symmetry_ps | 1, 0.000 | 1, about 0 |
-
-The trim curve at tt (run runs/trim/tt, trimcurve deck, nominal devices) gives 0.254 ps a step, -4.09 to
-+3.78 ps (-51 to +47 mV at 80 ps/V), and a line delay of 64.1 ps at code 16/16.
-
-Decisions and the tap-1 loop (bench/tap.py --parts decisions, nominal devices):
-
-| figure | tt (run runs/tap/tt) | ss (run runs/tap/ss) | target at ss |
-|---|---|---|---|
-| pd_resolve_ps (0.1 ps, later input to up at 50 %) | 37.6 | 52.5 | <= 35 |
-| pd_tau_ps | 1.81 | 2.66 | <= 4 |
-| pd_reset_ok (winners alternating at 0.1 ps) | 1 | 1 | 1 |
-| loop_ps (later input to a settled tap-1 edge at the output) | 49.3 | 71.7 | |
-| loop_setup_margin_ps (83.3 - 10 - loop) | 24.0 | 1.6 | >= 0 |
-
-The loop is found on a grid of about 4 ps of arrival times, so it is an upper bound by up to one step.
-
-The first lane found the converter's gain near vref about three times the 80 ps/V that the banks were
-sized for, so every bank reaches about a third of the millivolts it needs at the pad (lane bench, tt,
-seed 11, sign-off run: coarse 1.6 mV, trim 0.93 mV and tap-1 full swing 0.81 mV a code). Enlarged banks were tried and
-reverted (Design failures, Lane).
+At ss the trim and coarse ranges are lopsided, because each code in those rows follows a cycle at
+another code, and at ss the line keeps part of the previous edge (below). At ss no victim offset
+settles for hold: setup needs the victim 21 ps later than its nominal time, and 25 ps later the bank is
+already leaving with the decider's reset, so the loop does not close at ss.
 
 ## Open points
 
-- The arbiter resolves 0.1 ps in more than 35 ps at ss; the loop closes with the margin above.
-- The coarse step at ss is 0.76 ps, above 0.5 ps; the placement step at the pad depends on the
-  converter's gain at ss, which is measured elsewhere.
-- At ff the tap-1 decks of a bench run stopped before its static and decision decks (runs/tap/ff) give a
-  full swing of 3.58 ps, monotonic, with 0.075 ps left at w1 = 0; the drop from 12.4 ps at ss is not
-  understood yet and must be explained before the ff figures are used.
-- The tt delay sweeps and the trim residual over the seeds have not been run to the end.
+- The N line takes 82 ps at tt (113 at ss) against about 65 ps. The middle-code loads of trim and coarse
+  alone take about 20 ps at tt on the threshold node, and the 0.15 fF wire on every switched net forces
+  tap units of 0.28 fF, which need 44-fin drivers on the tap nodes and restore stages ahead of them.
+- The line does not fully reset within the bench's 51.7 ps low phase: an edge after a reset is 0.4 ps
+  faster than one from rest at tt and about 3 ps at ss, so a cycle's delay depends on the previous one
+  (lopsided ss ranges above; a data-dependent term in the lane). The converter's low phase at ss is
+  about 36 ps.
+- The tap-1 loop closes at tt (4.9 ps setup) and ff but not at ss (setup -21 ps, window closed).
+- Select load per bank and cell is 2.1 fF at tt and 2.6 fF at ff, above about 1.7 fF; the off select
+  leaves 22 % at ss (20 % allowed).
+- The trim reaches +58 mV at ff at the sized 85 ps/V (60 needed); the converter's gain over corners is
+  still being settled, and with the gains measured on the day every range is met.
 - A stalled select (arbiter still undecided) leaves both halves of a tap pair out, which moves line and
-  buffer together by about 3 ps at ss and leaves the threshold where the code-0 tap puts it.
+  buffer together and leaves the threshold where the code-0 tap puts it.
