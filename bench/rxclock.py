@@ -13,7 +13,10 @@ from initap.spice import SimError  # noqa: E402
 CELLS = ["rx_ckrx", "rx_ckbuf", "rx_dmx"]
 PERIOD = 1 / 6e9
 EDGE = 15e-12
-DATA_AFTER_EN = 15e-12
+# rx_pd's d changes this long after its own launch pulse rises, with the edges at the detector about
+# 120 ps after the launch (pd bench, runs/pd/CORNER): earliest (d rising after a 10 ps decision) and
+# latest (d falling after a 0.1 ps decision)
+DATA_AFTER_EN = {"tt": (143.2e-12, 167.8e-12), "ss": (159.4e-12, 187.5e-12), "ff": (140.9e-12, 159.7e-12)}
 STREAMS = ["eh", "em", "el", "oh", "om", "ol"]
 SHOWN = ["eh", "oh"]
 SETUP_OFFSETS = np.arange(-4, 41, 2) * 1e-12
@@ -328,6 +331,8 @@ def flop_deck(context, vdd):
             wave = " ".join(f"{p[0]:.4e} {p[1] * vdd:.4f}" for p in points)
             text += f"Vd_{name} sd_{name} 0 pwl({wave})\nRd_{name} sd_{name} d_{name} 50\n"
             text += f"X{name} d_{name} fck q_{name} vdd 0 rx_dmx\n"
+            # the clocked-CMOS slave leaves q floating at the operating point (ck low): start it at the first value
+            text += f".ic v(q_{name})={first * vdd:.4f}\n"
             text += load_inverter(f"l_{name}", f"q_{name}")
             names.append(name)
     vectors = ["v(fck)"] + [f"v(q_{n})" for n in names]
@@ -487,9 +492,11 @@ def main(argv=None):
     en_o = fig["en_o"][fig["en_o"] >= SETTLE / 2]
     start = en_e[0]
     setup, hold, tcq = flop["setup"], flop["hold"], flop["clk_to_q"]
+    d_early, d_late = DATA_AFTER_EN[context["process"]]
+    launches_eo = np.concatenate([en_e, en_o])
     # the window from the even change to the odd one; the other half-period is as good
-    phase1, _, _ = best_phase(np.concatenate([en_e, en_o]) + DATA_AFTER_EN, PERIOD, setup, hold,
-                              start=en_e[0] + DATA_AFTER_EN, span=PERIOD / 2)
+    phase1, _, _ = best_phase(np.concatenate([launches_eo + d_early, launches_eo + d_late]), PERIOD, setup, hold,
+                              start=en_e[0] + d_late, span=PERIOD / 2)
     # ck3o rising at phase1 (mod 166.7 ps), then ck15o mid-way through the 3 GHz words
     target3 = start + np.mod(phase1 - start, PERIOD) + 2 * PERIOD
     phase2, _, _ = best_phase(np.array([target3 + tcq]), 2 * PERIOD, setup, hold)
@@ -503,8 +510,9 @@ def main(argv=None):
     for index, s in enumerate(SHOWN):
         launches = (en_e if s[0] == "e" else en_o)
         first = launches[launches >= start - 1e-15][0]
-        changes = first + DATA_AFTER_EN + PERIOD * np.arange(symbols)
         bits = prbs7(symbols, skip=17 * index)
+        # d rises early (a set of the hold latch) and falls late (a reset)
+        changes = first + PERIOD * np.arange(symbols) + np.where(np.array(bits) == 1, d_early, d_late)
         plans[s] = (changes, bits)
         data_sources[s] = f"Vd_{s} sd_{s} 0 pwl({pwl(changes, bits, vdd)})\nRd_{s} sd_{s} d_{s} 50\n"
     extra = [f"v(w{k}_{s})" for s in SHOWN for k in range(4)] + [f"v(d_{s})" for s in SHOWN]

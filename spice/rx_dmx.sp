@@ -1,89 +1,52 @@
 .subckt rx_dmx d ck q vdd vss
-* local clocks
-Nclock_invert_p clock_invert ck vdd vdd pmos_rvt l=20n nfin=1
+* local clocks: 2-fin clock pin as before, 12 to 24 pins a tree clock
+* (delay table rvt tt n1 fo4 13.5 ps)
+Nckn_p ckn ck vdd vdd pmos_rvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: 2-fin clock pin, 12 pins a ck3o (delay tt rvt n1 fo4 13.5 ps)
-Nclock_invert_n clock_invert ck vss vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckn_n ckn ck vss vss nmos_rvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: 2-fin clock pin, 12 pins a ck3o (delay tt rvt n1 fo4 13.5 ps)
-Nclock_buffer_p clock_buffer clock_invert vdd vdd pmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckp_p ckp ckn vdd vdd pmos_rvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: 4 tg gates, fo3 (delay tt rvt n1 fo4 13.5 ps)
-Nclock_buffer_n clock_buffer clock_invert vss vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckp_n ckp ckn vss vss nmos_rvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: 4 tg gates, fo3 (delay tt rvt n1 fo4 13.5 ps)
-* input
-Ndata_invert_p data_invert d vdd vdd pmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+* master, clocked inverter open while ck is low; clock devices beside the node
+* so that a data edge while closed shares no charge with it
+Nm_pd mp d vdd vdd pmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: isolates the master from the driver, 2-fin d pin
-Ndata_invert_n data_invert d vss vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nm_pc m ckp mp vdd pmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: isolates the master from the driver, 2-fin d pin
-* master, open while ck is low
-Nmaster_pass_n master clock_invert data_invert vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nm_nc m ckn mn vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: writes the master against the 1-fin keeper
-Nmaster_pass_p master clock_buffer data_invert vdd pmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nm_nd mn d vss vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: writes the master against the 1-fin keeper
-Nmaster_out_p master_out master vdd vdd pmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+* slave, clocked inverter open while ck is high, drives q: one next d pin and wire;
+* lvt stacks, dynamic for at most 333 ps (ck15 low), leakage about 2 mV at ss
+Ns_pd sp m vdd vdd pmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: keeper and slave tg only (delay tt rvt n1 fo1 7.8 ps)
-Nmaster_out_n master_out master vss vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns_pc q ckn sp vdd pmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: keeper and slave tg only (delay tt rvt n1 fo1 7.8 ps)
-Nmaster_keep_p master_keep master_out vdd vdd pmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns_nc q ckp sn vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: keeper, minimum
-Nmaster_keep_n master_keep master_out vss vss nmos_rvt l=20n nfin=1
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns_nd sn m vss vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: keeper, minimum
-Nmaster_keep_pass_n master clock_buffer master_keep vss nmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: keeper tg, minimum
-Nmaster_keep_pass_p master clock_invert master_keep vdd pmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: keeper tg, minimum
-* slave, open while ck is high
-Nslave_pass_n slave clock_buffer master_out vss nmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: writes the slave against the 1-fin keeper
-Nslave_pass_p slave clock_invert master_out vdd pmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: writes the slave against the 1-fin keeper
-Nslave_out_p slave_out slave vdd vdd pmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: keeper and output stage (delay tt rvt n1 fo1 7.8 ps)
-Nslave_out_n slave_out slave vss vss nmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: keeper and output stage (delay tt rvt n1 fo1 7.8 ps)
-Nslave_keep_p slave_keep slave_out vdd vdd pmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: keeper, minimum
-Nslave_keep_n slave_keep slave_out vss vss nmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: keeper, minimum
-Nslave_keep_pass_n slave clock_invert slave_keep vss nmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: keeper tg, minimum
-Nslave_keep_pass_p slave clock_buffer slave_keep vdd pmos_rvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 1 fin: keeper tg, minimum
-* output
-Nq_p q slave_out vdd vdd pmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: next flop's 2-fin d pin and wire (delay tt rvt n2 fo1 6.4 ps)
-Nq_n q slave_out vss vss nmos_rvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)} $ 2 fins: next flop's 2-fin d pin and wire (delay tt rvt n2 fo1 6.4 ps)
-Cw_clock_invert clock_invert vss {cwire}
-Cw_clock_buffer clock_buffer vss {cwire}
-Cw_data_invert data_invert vss {cwire}
-Cw_master master vss {cwire}
-Cw_master_out master_out vss {cwire}
-Cw_master_keep master_keep vss {cwire}
-Cw_slave slave vss {cwire}
-Cw_slave_out slave_out vss {cwire}
-Cw_slave_keep slave_keep vss {cwire}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw_ckn ckn vss {cwire}
+Cw_ckp ckp vss {cwire}
+Cw_mp mp vss {cwire}
+Cw_m m vss {cwire}
+Cw_mn mn vss {cwire}
+Cw_sp sp vss {cwire}
+Cw_sn sn vss {cwire}
 Cw_q q vss {cwire}
 .ends rx_dmx

@@ -24,8 +24,8 @@ with no input the receiver's operating point is a balanced latch that Newton ite
 en_e = NAND(ck inverted, ck inverted and delayed by four inverters): it rises one gate after ck rises
 and falls a delay line after ck falls, about 115 ps wide at tt. en_o is the same circuit on ckb. The
 pulse widens at ss (the table below), which shortens the converters' reset time to about 36 ps there.
-Each en is loaded in the bench with 6 fF + {cwire}; the gates that rx_dvtc (8 of 2 fins) and three
-rx_pd (2 fins each) put on it are about 0.9 fF, the rest is wire.
+Each en is loaded in the bench with 6 fF + {cwire}; the gates that rx_dvtc (8 of 2 fins) put on it
+are about 0.5 fF, the rest is wire (rx_pd no longer takes a clock).
 
 ### Demux tree, one decision stream (9 flops; 6 streams: even and odd, H M L)
 
@@ -49,8 +49,12 @@ window from an even change to the next odd change (or the one after it; both win
   +-140 ps at tt), so one value serves every corner.
 - ck3 and ck15 are the bench's sources through 50 ohm with 15 ps edges, as in this bench.
 
-The rule assumes that each decision stream changes 15 ps after its own launch pulse rises (the
-rx_pd retiming flop's clock-to-q); a later change moves ck3 by the same amount.
+The rule takes each decision stream's changes from the phase-detector bench: d rises (a 10 ps
+decision) `d_change_min_ps` and falls (a 0.1 ps decision) `d_change_max_ps` after its own launch pulse
+rises, with the edges at the detector about 120 ps after the launch: 143.2 and 167.8 ps at tt, 159.4
+and 187.5 ps at ss, 140.9 and 159.7 ps at ff (runs/pd/C; `DATA_AFTER_EN` in the bench). A later arrival
+of the edges moves ck3 by the same amount. The windows of d at each corner and the arithmetic of one
+phase for all corners are on the phase-detector page (Demux clock rule).
 
 ## Figures
 
@@ -72,19 +76,22 @@ start over about 1.5 ns.
 | ck3_skew_ps / ck15_skew_ps (true to complement) | 1.48 / 0.01 | 2.50 / 0.29 | 0.90 / -0.10 | |
 | dmx_setup_ps / dmx_hold_ps | 26 / -4 | 38 / -8 | 18 / -2 | |
 | clk_to_q_ps | 48.6 | 69.7 | 37.3 | |
-| dmx_setup_slack_ps / dmx_hold_slack_ps | 29.8 / 28.4 | 25.1 / 23.1 | 32.7 / 31.9 | >= 15 |
-| ck3_phase_ps (after ck rising) | 72.8 | 80.7 | 65.5 | |
-| ck3_phase_wck_ps (after wck rising) | 115.0 | 133.1 | 98.3 | |
+| dmx_setup_slack_ps / dmx_hold_slack_ps | 17.5 / 16.2 | 11.1 / 9.0 | 23.3 / 22.6 | >= 15 |
+| ck3_phase_ps (after ck rising) | 46.6 | 72.6 | 34.1 | |
+| ck3_phase_wck_ps (after wck rising) | 88.8 | 124.9 | 67.0 | |
 | ck15_phase_ck3_ps | 227.4 | 255.5 | 211.7 | |
+| CPU, `/usr/bin/time -v` user | 409 s | 491 s | 558 s | |
 | dmx_errors (bits compared) | 0 (52) | 0 (52) | 0 (52) | 0 |
 
 The tree runs both shown streams (even H, odd H) on a PRBS-7 stream each for 6 words of 1.5 GHz;
 the other four streams load the clocks with the first stage of each of their flops.
 
-For the lane, one value serves every corner: ck3 rising 73 ps after ck rising (the tt optimum) moves
-the sampling point by -7.7 ps at ss and +7.5 ps at ff from their optima, which leaves a worst slack of
-17 ps (ss setup) by the printed slacks (arithmetic, not a run). ck15 rising 230 ps after ck3 rising
-serves all three corners (its window is about +-140 ps).
+The demux rows come from the runs of 2026-12-21 with d's changes taken from the phase-detector bench
+(each stream's d changes 19 to 28 ps apart over a corner's decisions); the clock rows equal the earlier
+runs. For the lane, no single ck3 phase keeps 15 ps of slack at every corner: the best, ck3 rising
+59 ps after ck rising, leaves -2.4 ps (ss setup and ff hold), by the printed slacks (arithmetic, not a
+run); ss alone leaves 11.1 / 9.0 ps at its own phase. ck15 rising 230 ps after ck3 rising serves all
+three corners (its window is about +-140 ps).
 
 `ckrx_rj_ps` is a small-signal estimate: the integrated output noise (1 MHz to 100 GHz, .noise at the
 balanced operating point, mismatch at seed 1) of the first stage's differential output over its slope
@@ -101,3 +108,7 @@ flop takes the wrong value, its clock-to-q grows by more than 10 %, or q glitche
   -3.5 ps at ss over six seeds): a trim of the launch pulses (a switched load on en_e and en_o) would
   hold it.
 - The launch pulse widens to about 130 ps at ss, leaving the converters about 36 ps of reset.
+- The demux slack at ss (11.1 / 9.0 ps) and one ck3 phase for every corner are not met: even and odd
+  streams share ck3o and ck3ob edges 83.3 ps apart while d spreads by up to 28 ps and drifts by about
+  30 ps against ck between ss and ff. A ck3 in quadrature for the odd trees would leave about 40 ps
+  (phase-detector page, Demux clock rule).

@@ -1,0 +1,156 @@
+# Phase detector, hold latch, retimed output and demux flop
+
+One rx_pd per threshold and phase decides which of its two edges came first, drives the other phase's
+tap-1 selects with the grant, holds the decision for the own phase's tap-2 selects, and hands the
+demux a retimed decision d. rx_dmx is the flip-flop of the 2:8 demux tree behind d.
+
+| block | ports | function |
+|---|---|---|
+| rx_pd | a b up dn q qb d vdd vss | arbiter with equaliser and metastability filter, select drivers, hold latch, retimed output; no clock |
+| rx_dmx | d ck q vdd vss | positive-edge flip-flop of the demux tree |
+
+a is the P edge (from rx_tbuf), b the N edge (from rx_tline). up rises when a wins (q = 1, the pad above
+the threshold), dn when b wins; both are low while the detector is idle. The arbiter resets when its
+inputs fall, which they do with the launch pulse (about 115 ps wide at tt, 131 ps at ss, 108 ps at ff),
+so the inputs stay low for only about 36 ps at ss between cycles.
+
+## rx_pd (38 devices)
+
+- Arbiter: a cross-coupled NAND pair in slvt, the input device at the foot of each stack and the
+  cross device's drain on the node. The NMOS (cross 12 fins, input 24 fins) is wide against the cross
+  PMOS (6 fins), so that both nodes fall to the balance point quickly once both edges are up; the
+  reset PMOS has 3 fins.
+- Equaliser: two series PMOS (2 fins) join the nodes ga and gb while both inputs are low. Without it
+  a reset left short by the 36 ps of low inputs at ss biases the next decision toward the last winner
+  (design failure below).
+- Metastability filter, dynamic: fub is precharged while a is low and falls through a 4-fin NMOS
+  whose gate is gb and whose source is ga, that is only once gb exceeds ga by a threshold; fdb alike.
+- Select drivers: one 20-fin slvt pull-up per grant into three cells' selects (about 5.1 fF of gate
+  and 1 fF of wire), with a 2-fin pull-down that holds the select low while idle. The grant is
+  released by a 12-fin NMOS driven by the input's own inverse (an, bn; 2-fin inverters), so the
+  release does not wait for the filter's precharge.
+- Hold latch: two lvt inverters (2-fin pull-up, 1-fin pull-down) set through a 6-fin stack of up and b
+  and reset through a 6-fin stack of dn and a. A grant is written only while both inputs are high: a
+  grant that the falling inputs leave behind always belongs to the input still high, while its stack
+  holds the input that has fallen. q and qb drive the own phase's tap-2 selects through two 6-fin
+  inverters (qb from the latch, q from qb).
+- Retimed output d: a 2-fin inverter from the latch. The strobe is the hold latch's own write, which
+  follows each decision's own timing: d changes once per cycle at most, holds until the next write
+  (about a CK6 period), and carries the same cycle's decision about one CK6 period after its launch
+  at every corner. A late decision shows as a late d; a decision still open when the inputs fall is
+  not written, so d keeps the previous decision (a wrong d; the bench's decisions all resolve in time). No
+  clock is needed, so the rck port is gone.
+
+The input load is about 43 fins of gate on each of a and b (the arbiter input 24 + 3 + 2, the filter
+precharge 4, the release inverter 4, the hold latch stack 6), about 2 fF: the line and buffer output
+stages (4 fins) drive it.
+
+## rx_dmx (12 devices)
+
+A clocked-CMOS flip-flop: a local two-inverter clock (1 fin), a clocked-inverter master open while ck
+is low and a clocked-inverter slave open while ck is high, every device 1 fin lvt with the clock
+devices beside the output node, so that a data edge while the stage is closed shares no charge with
+it. The slave's output is dynamic while ck is low, for at most 333 ps (ck15); its leakage moves it by
+about 2 mV at ss. Measured on its own (flop deck, runs/pd-exp, schematic): setup 20 ps, hold 6 ps and
+clock-to-q 27 ps at tt; 28, 8 and 36 ps at ss. The demux tree has 54 of them, and the 24-device static
+flop it replaces cost about 3.6 CPU minutes of the lane's 19 (lane runs at tt, runs/lane and
+runs/lane-c2). The receiver clock bench's flop deck finds no operating point at ff with this flop,
+because its output floats at DC (signoff/pending).
+
+## Bench
+
+`python3 bench/pd.py --corner C` writes runs/pd/C. Nominal devices (`mism=0`). Each input is a bench
+pulse through 50 ohm and two inverters (2 and 4 fins, the second as the line's output stage); every
+grant and q, qb carries three cells' select gates (87 fins of rvt NMOS gate, 1.7 fF a bank) and 1 fF of
+wire; d carries two demux flops. The decks run with `method=gear rshunt=1e12 reltol=3e-4` (the lane's
+options and a tighter tolerance: at the default tolerance ngspice stopped with a time step too small
+at source breakpoints 0.1 ps apart).
+
+- Arbiter deck: a ahead of b by 0.1 ps and by 0.01 ps; `pd_resolve_ps` from b (the later input) at
+  50 % to up at 50 %; `pd_tau_ps` = (t(0.01 ps) - t(0.1 ps)) / ln 10. A dn that rises fails the run.
+- Latency deck: a launch pulse (the corner's width) and, 120 ps later at tt, the edges a and b, with
+  ten cycles of input differences +10, -0.1, +10, -10, +0.1, -0.1, +10, -0.1, +0.1, -10 ps. The signs
+  alternate, so every cycle must change d once; cycle 0 sets the state. The k-th change of d after
+  cycle 1's edges arrive carries cycle k: the bench prints for each cycle the time from the launch
+  (en at 50 %) to d's change, the level it carries and the launch-to-change time in whole CK6
+  periods (rounded), and `d_latency_cycles`, which fails the run when it differs between cycles, when
+  a change carries the wrong level, or when the changes and cycles differ in number. `d_window_*` is
+  where d is stable relative to its launch: from the latest change to the earliest change plus one
+  period. `idle_grant_max_v` is the higher grant as the next edges cross a quarter of vdd, which must
+  stay under 0.3 vdd (below the lvt write gates and rvt select switches).
+
+Measurement arithmetic: initap/pdmeasure.py, tests/test_pd.py.
+
+## Figures
+
+Schematic (transistor) runs of `python3 bench/pd.py --corner C`, nominal devices, run folders
+runs/pd/tt, runs/pd/ss, runs/pd/ff. Times after the launch are from en at 50 %; the edges reach the
+detector `input_arrival_ps` after it.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| pd_resolve_ps (0.1 ps, later input to grant, 6.1 fF select load) | 24.11 | 34.06 | 18.41 | <= 35 at ss |
+| pd_tau_ps (0.1 and 0.01 ps) | 2.73 | 3.96 | 2.11 | <= 4 at ss |
+| d_latency_cycles (every cycle, rounded periods) | 1 | 1 | 1 | one value |
+| d_change_min_ps / d_change_max_ps (launch to d) | 143.2 / 167.8 | 159.4 / 187.5 | 140.9 / 159.7 | |
+| d_change_spread_ps | 24.5 | 28.1 | 18.8 | |
+| d_after_input_ps (mean, later input to d) | 37.0 | 45.6 | 28.5 | |
+| d_window_start_ps / end (d stable, after the launch) | 167.8 / 309.9 | 187.5 / 326.1 | 159.7 / 307.6 | |
+| input_arrival_ps | 120.0 | 126.2 | 123.2 | about 120 |
+| idle_grant_max_v (next edges at vdd/4) | 0.001 | 0.179 | 0.001 | <= 0.3 vdd |
+| CPU, `/usr/bin/time -v` user | 95 s | 83 s | 50 s | about 180 s |
+
+Launch to d by cycle (ps); d carries the same cycle's decision in every cycle at every corner:
+
+| cycle, dt | 1, -0.1 | 2, +10 | 3, -10 | 4, +0.1 | 5, -0.1 | 6, +10 | 7, -0.1 | 8, +0.1 | 9, -10 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 167.8 | 143.2 | 154.6 | 156.5 | 167.5 | 143.2 | 167.8 | 156.2 | 154.5 |
+| ss | 181.4 | 159.4 | 173.1 | 166.3 | 187.5 | 159.4 | 181.4 | 172.4 | 174.5 |
+| ff | 159.7 | 140.9 | 149.9 | 150.7 | 159.7 | 140.9 | 159.7 | 150.8 | 149.9 |
+
+d rises (a set, written directly on the latch node) 10 to 25 ps earlier than it falls (a reset,
+which waits for the latch to flip), and a 0.1 ps decision comes about 9 ps (tt) to 15 ps (ss) after a
+10 ps one of the same sign. At ss the resolve time leaves 0.9 ps and tau 0.04 ps of margin.
+
+Where the 34.1 ps go at ss (arbiter deck, 0.1 ps; run runs/pd/ss with the nodes written out): 7.2 ps
+from the later input at 50 % until the mean of ga and gb falls to 0.55 vdd, 9.6 ps of regeneration
+until the split reaches 0.3 vdd, 10.5 ps until the filter output is at 50 %, 6.7 ps for the driver to
+swing the 6.1 fF selects to 50 %. The landed cell took 52.5 ps with three stages behind the pair
+(filter, 4-fin and 16-fin inverters) and an 8-fin input device.
+
+## Demux clock rule
+
+d of one stream is stable, relative to its own launch pulse's rising edge, from the latest change to
+the earliest change of the next cycle (pd bench, edges at the detector about 120 ps after the launch):
+
+| corner | d changes (after the launch) | d stable | width |
+|---|---|---|---|
+| tt | 143.2 to 167.8 ps | 167.8 to 309.9 ps | 142.2 ps |
+| ss | 159.4 to 187.5 ps | 187.5 to 326.1 ps | 138.6 ps |
+| ff | 140.9 to 159.7 ps | 159.7 to 307.6 ps | 147.9 ps |
+
+With the real converter and lines, d moves one-for-one with the arrival of the edges
+(`d_after_input_ps`: 37.0, 45.6 and 28.5 ps after the later input at tt, ss and ff).
+
+The tree samples every stream with the same ck3o and ck3ob edges, and the even and odd streams change
+83.3 ps apart, so each edge must sit in the 83.3 ps from an even stream's latest change to an odd
+stream's earliest one, less the spread of d (19 to 28 ps) and the flop's setup and hold. The receiver
+clock bench (runs/rxclock/C, the rise of d taken at d_change_min and its fall at d_change_max) gives
+each corner's best phase:
+
+| corner | ck3_phase_ps (after ck rising) | ck3_phase_wck_ps | ck15_phase_ck3_ps | setup / hold slack |
+|---|---|---|---|---|
+| tt | 46.6 | 88.8 | 227.4 | 17.5 / 16.2 ps |
+| ss | 72.6 | 124.9 | 255.5 | 11.1 / 9.0 ps |
+| ff | 34.1 | 67.0 | 211.7 | 23.3 / 22.6 ps |
+
+A later ck3 edge adds to setup slack what it takes from hold slack, so one phase for all three corners
+has at best -2.4 ps of slack: ck3 rising 59 ps after ck rising (ss setup and ff hold, arithmetic on the
+rows above, not a run). ck15 rising 230 ps after ck3 rising serves every corner (its window is about
++-140 ps). Not met: 15 ps of slack at every corner with one phase, and 15 ps at ss even with its own
+phase. The drift of d between ss and ff (the arbiter, the hold latch and the launch path, about 30 ps
+against ck) does not fit a window shared by two streams 83.3 ps apart; clocking the odd trees a
+quarter of a 3 GHz period after the even ones (a ck3 in quadrature from rx_ckbuf) would give each
+stream the middle of its own window: half-windows of 60, 54 and 66 ps (width less setup and hold) at
+tt, ss and ff against a drift of 38.5 ps between the ss and ff phases leave about 40 ps of slack at
+every corner with one phase (arithmetic, not a run).
