@@ -2,11 +2,15 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all lane test pytest signoff pending tables channel clean
+.PHONY: all deps lane test pytest signoff pending tables channel clean
 
 all: lane
 
-lane:
+# the python packages the benches and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+lane: deps
 	$(PYTHON) bench/lane.py --corner $(CORNER)
 
 # the sign-off's verdict decides; the pending list is printed either way
@@ -14,7 +18,7 @@ test: pytest
 	@status=0; signoff run signoff/initap.toml || status=$$?; \
 	echo "signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:

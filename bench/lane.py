@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""The transistor lane: block runs, first-cut codes, then PRBS-7 through pads and channel."""
+"""The transistor lane: block runs at the lane's seed, first-cut codes, then PRBS-7 through pads and
+channel, compared at the receiver's 1.5 GHz demux words."""
 
 import argparse
 import json
+import resource
 import sys
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,22 +24,60 @@ CELLS = [
 SEED = 11
 LINES = ["he", "me", "le", "ho", "mo", "lo"]
 PERIOD = 2 * lane.UI
-LEVEL_STEP = 0.7 / 6
 COMPARED = 127
 CLOSED_CORNERS = ["tt"]
-GRANT_EARLIEST = 130e-12
+WORKERS = 4
+
+# trapezoidal integration puts the ladder's far-end edges within 0.2 ps of a 0.1 ps run where Gear at
+# the same step misses by 0.8 ps; 1.5 ps is the largest step the detector edges allow (docs: Lane, CPU)
+OPTIONS = ".option method=trap rshunt=1e12 klu"
+TRAN = "tran 0.5p {stop:.4e} 0 1.5p uic"
+
+# receiver timing run: pad settings held two CK6 periods each, read in the second
+TIMING_MV = [-111.0, -74.0, -37.0, 0.0, 37.0, 74.0, 111.0]
+TIMING_START = 1.0e-9
+TIMING_HOLD = 2 * PERIOD
+TIMING_GUARD = 60e-12
+
+# detector run: the P edge leads the N edge by each of these, one CK6 period each
+FLIP_PS = np.arange(-1.5, 1.501, 0.25)
+FLIP_START = 0.5e-9
+
+# timing of the receive path (docs: Phase detector, Retiming; Receiver clock path, Clock phase rule).
+# The converter samples the pad about 30 ps after its launch at tt (the middle of its aperture, dvtc
+# bench: 18 to 42 ps after en), so the launch is placed that much ahead of a symbol's centre.
+SAMPLE_AFTER_LAUNCH = {"tt": 30e-12, "ss": 40e-12, "ff": 24e-12}
+D_CHANGE = {"tt": 190e-12, "ss": 230e-12, "ff": 160e-12}
+CK3_AFTER_LAUNCH = {"tt": 260e-12, "ss": 260e-12, "ff": 260e-12}
+CK15_AFTER_CK3 = 230e-12
+SELECT_LOAD = "6f"
+WORD_LOAD_FINS = 2
 
 
-# the receiver instance comes first in every deck, so that its mismatch draws are the same in all
+def progress(name, start=None):
+    """One line as a run starts and one as it ends, so that a user sees where the minutes go."""
+    if start is None:
+        sys.stdout.write(f"# run {name}: started\n")
+        sys.stdout.flush()
+        return (clock.time(),)
+    sys.stdout.write(f"# run {name}: done in {clock.time() - start:.0f} s\n")
+    sys.stdout.flush()
 
-def rx_lines(pad, wckp, wckn, ck3, ck15, code_set, vdd_node="vdd_r", vddq_node="vddq_r"):
-    """The receiver instance and its code bits as static sources from the core supply."""
-    ports = [pad, wckp, wckn, ck3, ck15]
-    sources = []
+
+def run_logged(name, job, *args):
+    start = progress(name)
+    try:
+        return job(*args)
+    finally:
+        progress(name, *start)
+
+
+def code_sources(code_set):
+    """The receiver's code ports, in its port order, as static sources from the core supply."""
+    ports, sources = [], []
     for line in LINES:
-        for field in ("c", "t"):
-            value = code_set[field + line]
-            for index, bit in enumerate(codes.bits(value)):
+        for field, width in (("t", 5), ("c", 6)):
+            for index, bit in enumerate(codes.bits(code_set[field + line], width)):
                 node = f"{field}{line}_{index}"
                 ports.append(node)
                 sources.append(f"Vcd_{node} {node} 0 {{{bit}*vdd}}")
@@ -45,10 +86,26 @@ def rx_lines(pad, wckp, wckn, ck3, ck15, code_set, vdd_node="vdd_r", vddq_node="
             node = f"{field}_{index}"
             ports.append(node)
             sources.append(f"Vcd_{node} {node} 0 {{{bit}*vdd}}")
-    ports += [f"d{line}" for line in LINES]
-    ports += [vdd_node, vddq_node, "0"]
-    instance = "xrx " + " ".join(ports) + " rx"
-    return [instance] + sources
+    return ports, sources
+
+
+def word_nodes():
+    return [f"w{k}{line}" for line in LINES for k in range(4)]
+
+
+def rx_lines(pad, wckp, wckn, ck3, ck15, code_set, vdd_node="vdd_r", vddq_node="vddq_r", word_load=False):
+    """The receiver instance, its code sources and, in the lane, the logic's input on every word."""
+    ports, sources = code_sources(code_set)
+    words = word_nodes()
+    instance = " ".join(["xrx", pad, wckp, wckn, ck3, ck15] + ports + words + [vdd_node, vddq_node, "0", "rx"])
+    lines = [instance] + sources
+    if word_load:
+        for node in words:
+            for polarity, rail in (("p", vdd_node), ("n", "0")):
+                lines.append(f"Nld{polarity}_{node} ld_{node} {node} {rail} {rail} {polarity}mos_rvt l=20n "
+                             f"nfin={WORD_LOAD_FINS} asej={{{WORD_LOAD_FINS}*1.458e-15}} adej={{{WORD_LOAD_FINS}*1.458e-15}} "
+                             f"psej={{{WORD_LOAD_FINS}*1.08e-7}} pdej={{{WORD_LOAD_FINS}*1.08e-7}}")
+    return lines
 
 
 def rx_supply_lines(vdd):
@@ -57,137 +114,200 @@ def rx_supply_lines(vdd):
     return lines + [f".ic v(vdd_r)={vdd} v(vddq_r)={vdd} v(vdd_r_esr)=0 v(vddq_r_esr)=0 v(xrx.vref)={vdd / 2}"]
 
 
-def clock_lines(delay, vdd, vddq_node="vddq_r", ladder=True):
+def clock_lines(delay, vdd, stop, vddq_node="vddq_r", ladder=True):
     """Forwarded clock: differential 6 GHz from the bench through the two ladder copies.
 
-    Without the ladder (threshold scans, where the phase does not matter) the bench drives the pins."""
+    Without the ladder (the timing run, where the phase does not matter) the bench drives the pins."""
     half = PERIOD / 2
     edge = lane.EDGE if ladder else 30e-12
     wave_p = f"PULSE(0 {vdd} {delay:.4e} {edge:.3e} {edge:.3e} {half - edge:.4e} {PERIOD:.5e})"
     wave_n = f"PULSE({vdd} 0 {delay:.4e} {edge:.3e} {edge:.3e} {half - edge:.4e} {PERIOD:.5e})"
     if ladder:
-        lines = lane.source_lines("wckp", "wck_txp", wave_p) + lane.source_lines("wckn", "wck_txn", wave_n)
+        lines = lane.source_lines("wckp", "wck_txp", wave_p, stop=stop)
+        lines += lane.source_lines("wckn", "wck_txn", wave_n, stop=stop)
         lines += ["xwck wck_txp wck_txn wckp wckn 0 channel_clock"]
     else:
-        lines = lane.source_lines("wckp", "wckp", wave_p) + lane.source_lines("wckn", "wckn", wave_n)
+        lines = lane.source_lines("wckp", "wckp", wave_p, stop=stop)
+        lines += lane.source_lines("wckn", "wckn", wave_n, stop=stop)
     lines += lane.termination_lines("wckp", "wckp", vddq_node) + lane.termination_lines("wckn", "wckn", vddq_node)
     return lines
 
 
-def deck_head(ctx, title):
-    return [
-        title,
-        f".option seed={SEED}",
-        f".include {ctx['header']}",
-        f".include {ctx['netlist']}",
-        f".include {ROOT / 'spice' / 'rx.sp'}",
-        f".include {ROOT / 'bench' / 'channel_clock.sp'}",
-        ".param mism=1",
-        ".option method=gear rshunt=1e12 klu",
-    ]
+def demux_clock_lines(first_ck3, vdd, stop):
+    """ck3 and ck15 from the bench through 50 ohm with real edges; ck3 rises at FIRST_CK3."""
+    lines = []
+    for name, period, first in (("ck3", 2 * PERIOD, first_ck3), ("ck15", 4 * PERIOD, first_ck3 + CK15_AFTER_CK3)):
+        start = first - lane.EDGE / 2
+        while start - period > 0:
+            start -= period
+        wave = (f"PULSE(0 {vdd} {start:.5e} {lane.EDGE:.3e} {lane.EDGE:.3e} "
+                f"{period / 2 - lane.EDGE:.5e} {period:.5e})")
+        lines += lane.source_lines(name, name, wave, stop=stop)
+    return lines
 
 
-def scan_deck(ctx, code_set, volts, clock_delay):
-    """Receiver alone with the pad stepped through VOLTS (relative to vddq/2), two CK6 periods a step."""
-    start = 1.0e-9
-    hold = 2 * PERIOD
-    vddq = ctx["vdd"]
-    # thevenin of the termination is vddq/2 behind 50 ohm, so a 50 ohm source at vddq/2 + 2v puts v on the pad
-    source = vddq / 2 + 2 * np.concatenate([[volts[0]], volts])
-    wave = lane.pwl(source, hold, start - hold, edge=lane.EDGE)
-    stop = start + hold * len(volts) + PERIOD
-    lines = deck_head(ctx, "receiver threshold scan")
-    lines += rx_lines("pad", "wckp", "wckn", "ck3", "ck15", code_set)
-    lines += rx_supply_lines(ctx['vdd'])
-    lines += lane.source_lines("pad", "pad", wave)
-    lines += clock_lines(clock_delay, vddq, ladder=False)
-    lines += ["Vck3 ck3 0 0", "Vck15 ck15 0 0"]
-    probes = ["v(pad)", "v(xrx.vref)", "v(xrx.en_e)", "v(xrx.en_o)"]
-    probes += [f"v(xrx.up{line})" for line in LINES] + [f"v(xrx.dn{line})" for line in LINES]
-    lines += [
-        ".control",
-        f"save {' '.join(probes)}",
-        f"tran 0.5p {stop:.4e} 0 1p uic",
-        f"wrdata scan.dat {' '.join(probes)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", start, hold, probes
-
-
-def grant_decisions(time, up, dn, launches, vdd):
-    """The arbiter's decision for each launch: 1 when up rises first in the launch's window, 0 when dn
-    does, -1 when neither does (no decision). The window is one CK6 period from GRANT_EARLIEST after the
-    launch, which holds the grant at every corner and neither neighbouring cycle's."""
-    up_rises = lane.crossings(time, up, vdd / 2, rising=True)
-    dn_rises = lane.crossings(time, dn, vdd / 2, rising=True)
-    result = []
-    for launch in launches:
-        low, high = launch + GRANT_EARLIEST, launch + GRANT_EARLIEST + PERIOD
-        first_up = up_rises[(up_rises > low) & (up_rises < high)]
-        first_dn = dn_rises[(dn_rises > low) & (dn_rises < high)]
-        if first_up.size and (not first_dn.size or first_up[0] < first_dn[0]):
-            result.append(1)
-        elif first_dn.size:
-            result.append(0)
-        else:
-            result.append(-1)
-    return np.array(result)
-
-
-def decisions_per_step(time, waves, volts, start, hold, vdd):
-    """Each line's decision at each pad step, from the launch farthest from the step's edges."""
-    en_e, en_o = waves[2], waves[3]
-    count = len(LINES)
-    result = {}
-    for index, line in enumerate(LINES):
-        launches = lane.crossings(time, en_e if line.endswith("e") else en_o, vdd / 2, rising=True)
-        chosen = []
-        for step in range(len(volts)):
-            left, right = start + step * hold, start + (step + 1) * hold
-            inside = launches[(launches > left) & (launches < right)]
-            if inside.size == 0:
-                raise lane.LaneError(f"no launch of line {line} inside step {step}")
-            distance = np.minimum(inside - left, right - inside)
-            chosen.append(inside[int(np.argmax(distance))])
-        values = grant_decisions(time, waves[4 + index], waves[4 + count + index], chosen, vdd)
-        if np.any(values < 0):
-            raise lane.LaneError(f"line {line} made no decision at a step")
-        result[line] = values
-    return result
-
-
-def run_scan(ctx, code_set, volts, name, lines=LINES, clock_delay=0.0):
-    """Thresholds of LINES at the pad, in V from vddq/2, from one stepped-pad run."""
-    text, start, hold, probes = scan_deck(ctx, code_set, volts, clock_delay)
-    spice.run(text, ctx["dir"] / name, name)
-    time, waves = spice.read_wrdata(ctx["dir"] / name / "scan.dat", len(probes))
-    decided = decisions_per_step(time, waves, volts, start, hold, ctx["vdd"])
-    thresholds = {}
-    for line in lines:
-        try:
-            thresholds[line] = codes.threshold_from_scan(volts, decided[line])
-        except codes.CodeError as error:
-            raise lane.LaneError(f"line {line}: {error}") from error
-    return thresholds, decided
+def deck_head(ctx, title, includes=("rx.sp",)):
+    """The lane's seed comes first: ngspice keeps the first .option seed it reads."""
+    lines = [title, f".option seed={SEED}", f".include {ctx['header']}", f".include {ctx['netlist']}"]
+    lines += [f".include {ROOT / 'spice' / name}" for name in includes]
+    return lines + [".param mism=1", OPTIONS]
 
 
 def zero_codes():
     code_set = {"w1": 0, "w2": 0}
     for line in LINES:
-        code_set["c" + line] = codes.CODE_MID
-        code_set["t" + line] = codes.CODE_MID
+        code_set["c" + line] = codes.COARSE_MID
+        code_set["t" + line] = codes.TRIM_MID
     return code_set
 
 
-# transmitter timing: the three bench clocks rise together at T0 and the 1.5 GHz stage takes word n
-# at T0 + n WORD; its first symbol reaches the pad one latency later (docs: Transmitter, serialisation)
+# ---------------------------------------------------------------- receiver timing run at the seed
+
+def timing_deck(ctx):
+    """The receiver at the lane's seed, codes at their middles and taps off, with the pad held at each
+    of TIMING_MV (from the termination's midpoint) for two CK6 periods."""
+    vdd = ctx["vdd"]
+    volts = np.array(TIMING_MV) / 1e3
+    # thevenin of the termination is vddq/2 behind 50 ohm, so a 50 ohm source at vddq/2 + 2v puts
+    # about v on the pad; the run reads the pad itself
+    source = vdd / 2 + 2 * np.concatenate([[volts[0]], volts])
+    wave = lane.pwl(source, TIMING_HOLD, TIMING_START - TIMING_HOLD)
+    stop = TIMING_START + TIMING_HOLD * len(volts) + 0.3e-9
+    lines = deck_head(ctx, "receiver timing at the lane's seed")
+    lines += rx_lines("pad", "wckp", "wckn", "ck3", "ck15", zero_codes())
+    lines += rx_supply_lines(vdd)
+    lines += lane.source_lines("pad", "pad", wave, stop=stop)
+    lines += clock_lines(0.0, vdd, stop, ladder=False)
+    lines += ["Vck3 ck3 0 0", "Vck15 ck15 0 0"]
+    probes = ["v(pad)", "v(xrx.vref)", "v(xrx.en_e)", "v(xrx.en_o)"]
+    probes += [f"v(xrx.p{line})" for line in LINES] + [f"v(xrx.n{line})" for line in LINES]
+    lines += [".control", f"save {' '.join(probes)}", TRAN.format(stop=stop),
+              f"wrdata timing.dat {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def first_after(edges, start, within):
+    later = edges[(edges > start) & (edges < start + within)]
+    if later.size == 0:
+        raise lane.LaneError("an edge is missing after a launch")
+    return later[0]
+
+
+def run_timing(ctx):
+    """Each line pair's arrival difference t(N) - t(P) at its detector against the pad, in ps and mV."""
+    text, probes = timing_deck(ctx)
+    spice.run(text, ctx["dir"] / "timing", "timing")
+    time, waves = spice.read_wrdata(ctx["dir"] / "timing" / "timing.dat", len(probes))
+    half = ctx["vdd"] / 2
+    pad = waves[0] - waves[1]
+    result = {line: {"mv": [], "ps": []} for line in LINES}
+    for line in LINES:
+        en = waves[2] if line.endswith("e") else waves[3]
+        launches = lane.crossings(time, en, half, rising=True)
+        p_edges = lane.crossings(time, column(probes, waves, f"v(xrx.p{line})"), half, rising=True)
+        n_edges = lane.crossings(time, column(probes, waves, f"v(xrx.n{line})"), half, rising=True)
+        for step in range(len(TIMING_MV)):
+            # a launch that neither the pad's step before it nor the one after it disturbs
+            left = TIMING_START + step * TIMING_HOLD
+            inside = launches[(launches > left + TIMING_GUARD) & (launches < left + TIMING_HOLD - TIMING_GUARD)]
+            if inside.size == 0:
+                raise lane.LaneError(f"line {line}: no launch inside step {step}")
+            launch = inside[np.argmin(np.abs(inside - left - TIMING_HOLD / 2))]
+            skew = first_after(n_edges, launch, PERIOD) - first_after(p_edges, launch, PERIOD)
+            result[line]["mv"].append(float(np.interp(launch, time, pad)) * 1e3)
+            result[line]["ps"].append(skew * 1e12)
+    return result
+
+
+# ---------------------------------------------------------------- detector offsets at the seed
+
+def chain(tag, edges, out, vdd):
+    """A bench edge source through 50 ohm and two inverters, as a line's output stage delivers it."""
+    points = [(0.0, 0.0)]
+    for rise, fall in edges:
+        points += [(rise - lane.EDGE / 2, 0.0), (rise + lane.EDGE / 2, vdd),
+                   (fall - lane.EDGE / 2, vdd), (fall + lane.EDGE / 2, 0.0)]
+    wave = "PWL(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
+    lines = [f"V{tag} src_{tag} 0 {wave}", f"R{tag} src_{tag} in_{tag} 50"]
+    for stage, node_in, node_out, fins in ((1, f"in_{tag}", f"mid_{tag}", 2), (2, f"mid_{tag}", out, 4)):
+        for polarity, rail in (("p", "vdd"), ("n", "0")):
+            lines.append(f"Nch{stage}{polarity}_{tag} {node_out} {node_in} {rail} {rail} {polarity}mos_lvt l=20n "
+                         f"nfin={fins} asej={{{fins}*1.458e-15}} adej={{{fins}*1.458e-15}} "
+                         f"psej={{{fins}*1.08e-7}} pdej={{{fins}*1.08e-7}}")
+    return lines
+
+
+def flip_deck(ctx):
+    """The six detectors first, in the receiver's order, so that they draw the lane's mismatch; each
+    sees its P edge lead its N edge by each of FLIP_PS in turn."""
+    vdd = ctx["vdd"]
+    lines = deck_head(ctx, "detector offsets at the lane's seed", includes=())
+    for line in LINES:
+        lines.append(f"xpd{line} a_{line} b_{line} up_{line} dn_{line} q_{line} qb_{line} d_{line} vdd 0 rx_pd")
+    lines += ["Vdd vdd 0 {vdd}"]
+    width = 115e-12
+    for line in LINES:
+        starts = FLIP_START + np.arange(len(FLIP_PS)) * PERIOD
+        lines += chain(f"a{line}", [(s, s + width) for s in starts], f"a_{line}", vdd)
+        lines += chain(f"b{line}", [(s + dt * 1e-12, s + width) for s, dt in zip(starts, FLIP_PS)], f"b_{line}", vdd)
+        for port in ("up", "dn", "q", "qb"):
+            lines.append(f"Cld_{port}_{line} {port}_{line} 0 {SELECT_LOAD}")
+    stop = FLIP_START + len(FLIP_PS) * PERIOD
+    probes = []
+    for line in LINES:
+        probes += [f"v(a_{line})", f"v(b_{line})", f"v(up_{line})", f"v(dn_{line})"]
+    lines += [".control", f"save {' '.join(probes)}", f"tran 0.5p {stop:.4e} 0 1p",
+              f"wrdata flip.dat {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def run_flips(ctx):
+    """Each detector's flip point: the lead of P over N (ps) at which its decision turns from dn to up."""
+    text, probes = flip_deck(ctx)
+    spice.run(text, ctx["dir"] / "flip", "flip")
+    time, waves = spice.read_wrdata(ctx["dir"] / "flip" / "flip.dat", len(probes))
+    half = ctx["vdd"] / 2
+    flips = {}
+    for index, line in enumerate(LINES):
+        a, b, up, dn = waves[4 * index:4 * index + 4]
+        a_rise = lane.crossings(time, a, half, rising=True)
+        b_rise = lane.crossings(time, b, half, rising=True)
+        up_rise = lane.crossings(time, up, half, rising=True)
+        dn_rise = lane.crossings(time, dn, half, rising=True)
+        leads, decided = [], []
+        for cycle in range(len(FLIP_PS)):
+            left = FLIP_START + cycle * PERIOD - PERIOD / 4
+            ta = first_after(a_rise, left, PERIOD / 2)
+            tb = first_after(b_rise, left, PERIOD / 2)
+            later = max(ta, tb)
+            ups = up_rise[(up_rise > later - 5e-12) & (up_rise < left + PERIOD)]
+            dns = dn_rise[(dn_rise > later - 5e-12) & (dn_rise < left + PERIOD)]
+            if ups.size and (not dns.size or ups[0] < dns[0]):
+                decided.append(1)
+            elif dns.size:
+                decided.append(0)
+            else:
+                raise lane.LaneError(f"detector {line} made no decision at a lead of {FLIP_PS[cycle]:.2f} ps")
+            leads.append((tb - ta) * 1e12)
+        flips[line] = codes.flip_point(leads, decided)
+    return flips
+
+
+def column(probes, waves, name):
+    return waves[probes.index(name)]
+
+
+# ---------------------------------------------------------------- transmitter, channel and clock
+
+# the three bench clocks rise together at T0 and the 1.5 GHz stage takes word n at T0 + n WORD; its
+# first symbol reaches the pad one latency later (docs: Transmitter, serialisation)
 T0 = 0.5e-9
 WORD = 8 * lane.UI
 TX_LATENCY = {"tt": 362e-12, "ss": 399e-12, "ff": 338e-12}
+PAD_SYMBOLS = 48
 
 
-def tx_source_lines(levels, vdd):
+def tx_source_lines(levels, vdd, stop):
     """Bench data (changing at the falling edges of ck15) and the three clocks for the transmitter."""
     if len(levels) % 8:
         raise lane.LaneError("the transmitter takes whole words of eight symbols")
@@ -196,35 +316,34 @@ def tx_source_lines(levels, vdd):
     for plane, bits in (("dm", msb), ("dl", lsb)):
         for k in range(8):
             wave = lane.pwl(bits[k::8], WORD, T0 - WORD / 2, low=0.0, high=vdd)
-            lines += lane.source_lines(f"{plane}_{k}", f"{plane}_{k}", wave)
-    for name, period in (("ck6", WORD / 4), ("ck3", WORD / 2), ("ck15", WORD)):
+            lines += lane.source_lines(f"{plane}_{k}", f"{plane}_{k}", wave, stop=stop)
+    for name, period in (("ck6", WORD / 4), ("tck3", WORD / 2), ("tck15", WORD)):
         start = T0 - lane.EDGE / 2
         while start - period > 0:
             start -= period
         wave = (f"PULSE(0 {vdd} {start:.5e} {lane.EDGE:.3e} {lane.EDGE:.3e} "
                 f"{period / 2 - lane.EDGE:.5e} {period:.5e})")
-        lines += lane.source_lines(name, name, wave)
+        lines += lane.source_lines(name, name, wave, stop=stop)
     return lines
 
 
 def tx_instance(pad, vdd_node, vddq_node):
     ports = [f"dm_{k}" for k in range(8)] + [f"dl_{k}" for k in range(8)]
-    return [f"xtx {' '.join(ports)} ck6 ck3 ck15 {pad} {vdd_node} {vddq_node} 0 tx"]
+    return [f"xtx {' '.join(ports)} ck6 tck3 tck15 {pad} {vdd_node} {vddq_node} 0 tx"]
 
 
-def neighbour_lines(count_symbols, switching=True):
+def neighbour_lines(count_symbols, corner, stop, switching=True):
     """Seven neighbours at each end: the two nearest drive the coupled lines."""
     lines = []
-    start = T0 + TX_LATENCY["tt"] - lane.UI / 2
+    start = T0 + TX_LATENCY[corner] - lane.UI / 2
     for index in range(7):
         levels = lane.neighbour_levels(100 + index, count_symbols) if switching else np.full(count_symbols, 1)
         name = f"nt{index}"
         if index < 2:
-            pad = f"agt{index}"
-            lines += lane.sst_model_lines(name, pad, "vddq_t", levels, start)
+            lines += lane.sst_model_lines(name, f"agt{index}", "vddq_t", levels, start, stop=stop)
         else:
             pad = f"pad_{name}"
-            lines += lane.sst_model_lines(name, pad, "vddq_t", levels, start)
+            lines += lane.sst_model_lines(name, pad, "vddq_t", levels, start, stop=stop)
             lines += [f"Rld_{name} {pad} far_{name} 50", f"Vfar_{name} far_{name} 0 {{vdd/2}}"]
     for index in range(7):
         name = f"nr{index}"
@@ -233,7 +352,7 @@ def neighbour_lines(count_symbols, switching=True):
         else:
             levels = lane.neighbour_levels(200 + index, count_symbols) if switching else np.full(count_symbols, 1)
             wave = lane.pwl(levels / 3.0, lane.UI, start + 0.5e-9)
-            lines += [f"Vrm_{name} rm_{name} 0 {wave}", f"Brm_{name} src_{name} 0 V=v(rm_{name})*v(vddq_t)",
+            lines += [lane.level_source(f"lvl_{name}", f"rm_{name}", wave, stop), f"Brm_{name} src_{name} 0 V=v(rm_{name})*v(vddq_t)",
                       f"Rrm_{name} src_{name} pad_{name} 50"]
             lines += lane.termination_lines(name, f"pad_{name}", "vddq_r")
     lines += ["xch agt0 pad_tx agt1 agr0 pad agr1 0 channel_data"]
@@ -254,25 +373,24 @@ def supply_all_lines(vdd):
 def pad_deck(ctx, levels):
     """Transmitter, channel and the receiver's termination: the pad waveform for cursors and phase."""
     vdd = ctx["vdd"]
-    stop = T0 + len(levels) / 8 * WORD + TX_LATENCY["ss"] + 1.0e-9
-    lines = [
-        "pad waveform", f".option seed={SEED}", f".include {ctx['header']}", f".include {ctx['netlist']}",
-        f".include {ROOT / 'spice' / 'tx.sp'}", f".include {ROOT / 'bench' / 'channel_data.sp'}",
-        ".param mism=1", ".option method=gear rshunt=1e12 klu",
-        "xterm pad vref vddq_rx 0 rx_term",
-    ]
+    stop = T0 + len(levels) / 8 * WORD + TX_LATENCY[ctx["corner"]] + 1.0e-9
+    lines = deck_head(ctx, "pad waveform", includes=("tx.sp",))
+    lines.insert(5, f".include {ROOT / 'bench' / 'channel_data.sp'}")
+    lines += ["xterm pad vref vddq_rx 0 rx_term"]
     lines += tx_instance("pad_tx", "vdd_tx", "vddq_tx")
     lines += supply_all_lines(vdd)
     lines += [f".ic v(vref)={vdd / 2}"]
-    lines += tx_source_lines(levels, vdd)
-    lines += neighbour_lines(len(levels) + 40, switching=False)
+    lines += tx_source_lines(levels, vdd, stop)
+    lines += neighbour_lines(len(levels) + 40, ctx["corner"], stop, switching=False)
     probes = ["v(pad)", "v(vref)", "v(pad_tx)"]
-    lines += [".control", f"save {' '.join(probes)}", f"tran 1p {stop:.4e} uic",
+    lines += [".control", f"save {' '.join(probes)}", TRAN.format(stop=stop),
               f"wrdata pad.dat {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
 def run_pad(ctx, levels):
+    """Cursors (mV a level step) and the mid level at the pad, at the sampling instant that opens the
+    ISI-limited eye most, from the transistor transmitter through the ladder."""
     text, probes = pad_deck(ctx, levels)
     spice.run(text, ctx["dir"] / "pad", "pad")
     time, waves = spice.read_wrdata(ctx["dir"] / "pad" / "pad.dat", len(probes))
@@ -280,7 +398,7 @@ def run_pad(ctx, levels):
     differential = pad - vref
     best = None
     first = 4
-    base = T0 + TX_LATENCY.get(ctx["corner"], TX_LATENCY["tt"])
+    base = T0 + TX_LATENCY[ctx["corner"]]
     for delay in np.arange(0.2e-9, 0.9e-9, 2e-12):
         instants = base + delay + (np.arange(len(levels)) + 0.5) * lane.UI
         if instants[-1] > time[-1]:
@@ -293,29 +411,29 @@ def run_pad(ctx, levels):
     if best is None:
         raise lane.LaneError("no sampling instant fits the pad run")
     eye, delay, values, mid, residual = best
-    return {"delay": delay, "cursors": values, "mid": mid, "residual": residual, "eye": eye,
-            "time": time, "pad": pad, "vref": vref}
+    return {"delay": delay, "cursors": values, "mid": mid, "residual": residual, "eye": eye}
 
 
 def clock_deck(ctx):
     vdd = ctx["vdd"]
     lines = [
         "clock path", f".include {ctx['header']}", f".include {ctx['netlist']}",
-        f".include {ROOT / 'bench' / 'channel_clock.sp'}", ".param mism=0", ".option method=gear rshunt=1e12 klu",
+        f".include {ROOT / 'bench' / 'channel_clock.sp'}", ".param mism=0", OPTIONS,
         "xckrx wckp wckn ck ckb vdd_r 0 rx_ckrx",
         "xckbuf ck ckb 0 0 en_e en_o ck3o ck3ob ck15o ck15ob vdd_r 0 rx_ckbuf",
         "Cld_e en_e 0 6f", "Cld_o en_o 0 6f",
     ]
     lines += lane.supply_lines("vdd_r", "vdd_r", {}) + lane.supply_lines("vddq_r", "vddq_r", {})
     lines += [f".ic v(vdd_r)={vdd} v(vddq_r)={vdd} v(vdd_r_esr)=0 v(vddq_r_esr)=0"]
-    lines += clock_lines(0.0, vdd)
+    lines += clock_lines(0.0, vdd, 4e-9)
     probes = ["v(en_e)", "v(en_o)"]
-    lines += [".control", f"save {' '.join(probes)}", "tran 1p 4n uic", f"wrdata clock.dat {' '.join(probes)}",
+    lines += [".control", f"save {' '.join(probes)}", TRAN.format(stop=4e-9), f"wrdata clock.dat {' '.join(probes)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
 def run_clock(ctx):
+    """Phase of the even launch pulse (mod one CK6 period) for a bench clock at phase 0."""
     text, probes = clock_deck(ctx)
     spice.run(text, ctx["dir"] / "clock", "clock")
     time, waves = spice.read_wrdata(ctx["dir"] / "clock" / "clock.dat", len(probes))
@@ -327,91 +445,174 @@ def run_clock(ctx):
     if np.max(np.abs(periods - PERIOD)) > 2e-12:
         raise lane.LaneError("the launch pulse is not periodic at 6 GHz")
     return float(np.mod(rises[-1], PERIOD))
-def lane_deck(ctx, levels, code_set, clock_delay):
+
+
+# ---------------------------------------------------------------- steps of the line and buffer
+
+def load_tap_bench():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("tap_bench", ROOT / "bench" / "tap.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_steps(ctx):
+    """Coarse, trim and full-swing tap steps of a line and its buffer at this corner, in ps (block runs,
+    nominal devices)."""
+    tap = load_tap_bench()
+    context = dict(ctx)
+    context["dir"] = ctx["dir"] / "steps"
+    context["dir"].mkdir(parents=True, exist_ok=True)
+    return tap.lane_steps(context)
+
+
+# ---------------------------------------------------------------- code finder
+
+TARGETS = {"h": +1.0, "m": 0.0, "l": -1.0}
+
+
+def find_codes(timing, flips, steps, pad_info):
+    """Codes from block runs: each line pair's transfer and each detector's flip at the seed, the
+    nominal steps, and the cursors at the pad. Returns codes, figures and the codes that clipped."""
+    code_set = zero_codes()
+    found = {}
+    problems = []
+    h0 = pad_info["cursors"][0] * 1e3
+    mid = pad_info["mid"] * 1e3
+    gains = []
+    for line in LINES:
+        target = mid + TARGETS[line[0]] * h0
+        coarse = steps["coarse_lsb_ps"] if line[0] != "m" else None
+        placed = codes.place(timing[line]["mv"], timing[line]["ps"], flips[line], target, steps["trim_lsb_ps"], coarse)
+        code_set["t" + line] = placed["trim"]
+        code_set["c" + line] = placed["coarse"]
+        gains.append(placed["gain_ps_per_mv"])
+        found[f"offset_{line}_mv"] = -codes.arrival_at(timing[line]["mv"], timing[line]["ps"], 0.0) \
+            / codes.gain_at(timing[line]["mv"], timing[line]["ps"], 0.0)
+        found[f"flip_{line}_ps"] = flips[line]
+        found[f"trim_{line}_wanted"] = placed["trim_wanted"]
+        found[f"coarse_{line}_wanted"] = placed["coarse_wanted"]
+        found[f"placement_{line}_mv"] = placed["residual_mv"]
+        if codes.clipped(placed["trim"], codes.TRIM_MAX):
+            problems.append(f"trim of {line} wants {placed['trim_wanted']:.1f}")
+        if codes.clipped(placed["coarse"], codes.COARSE_MAX):
+            problems.append(f"coarse of {line} wants {placed['coarse_wanted']:.1f}")
+    gain = float(np.mean(gains))
+    for tap_index, key in ((1, "tap1_swing_lsb_ps"), (2, "tap2_swing_lsb_ps")):
+        cursor_mv = pad_info["cursors"][tap_index] * 1e3
+        code, wanted = codes.tap_code(cursor_mv, gain, steps[key])
+        code_set[f"w{tap_index}"] = code
+        found[f"w{tap_index}_wanted"] = wanted
+        if codes.clipped(code, codes.TAP_MAX):
+            problems.append(f"tap {tap_index} wants {wanted:.1f}")
+    found.update({"mid_mv": mid, "h0_mv": h0, "h1_mv": pad_info["cursors"][1] * 1e3,
+                  "h2_mv": pad_info["cursors"][2] * 1e3, "gain_ps_per_mv": gain})
+    return code_set, found, problems
+
+
+# ---------------------------------------------------------------- the lane
+
+TAP1_NODE = "n6"
+
+
+def symbol_centre(ctx, pad_info):
+    """Time at which the centre of symbol 0 reaches the receiver's pad."""
+    return T0 + TX_LATENCY[ctx["corner"]] + pad_info["delay"] + 0.5 * lane.UI
+
+
+def lane_deck(ctx, levels, code_set, clock_delay, first_ck3):
     """The whole transistor lane: receiver first, then transmitter, channel, neighbours and supplies."""
     vdd = ctx["vdd"]
-    stop = T0 + len(levels) / 8 * WORD + TX_LATENCY["ss"] + 1.2e-9
-    lines = deck_head(ctx, "lane")
-    lines.insert(5, f".include {ROOT / 'spice' / 'tx.sp'}")
+    stop = T0 + TX_LATENCY[ctx["corner"]] + 0.6e-9 + len(levels) * lane.UI + D_CHANGE[ctx["corner"]] + 0.9e-9
+    lines = deck_head(ctx, "lane", includes=("rx.sp", "tx.sp"))
     lines.insert(6, f".include {ROOT / 'bench' / 'channel_data.sp'}")
-    lines += rx_lines("pad", "wckp", "wckn", "rck3", "rck15", code_set, "vdd_rx", "vddq_rx")
+    lines.insert(7, f".include {ROOT / 'bench' / 'channel_clock.sp'}")
+    lines += rx_lines("pad", "wckp", "wckn", "ck3", "ck15", code_set, "vdd_rx", "vddq_rx", word_load=True)
     lines += tx_instance("pad_tx", "vdd_tx", "vddq_tx")
     lines += supply_all_lines(vdd)
     lines += [f".ic v(xrx.vref)={vdd / 2}"]
-    lines += tx_source_lines(levels, vdd)
-    lines += neighbour_lines(len(levels) + 40, switching=True)
-    lines += clock_lines(clock_delay, vdd)
-    lines += ["Vrck3 rck3 0 0", "Vrck15 rck15 0 0"]
+    lines += tx_source_lines(levels, vdd, stop)
+    lines += neighbour_lines(len(levels) + 40, ctx["corner"], stop, switching=True)
+    lines += clock_lines(clock_delay, vdd, stop)
+    lines += demux_clock_lines(first_ck3, vdd, stop)
     probes = ["v(pad)", "v(xrx.vref)", "v(pad_tx)", "v(xrx.en_e)", "v(xrx.en_o)"]
-    probes += [f"v(xrx.q{line})" for line in LINES]
+    probes += ["v(xrx.ck3o)", "v(xrx.ck3ob)", "v(xrx.ck15o)", "v(xrx.ck15ob)"]
     probes += [f"v(xrx.p{line})" for line in LINES] + [f"v(xrx.n{line})" for line in LINES]
     probes += [f"v(xrx.up{line})" for line in LINES] + [f"v(xrx.dn{line})" for line in LINES]
-    probes += [f"v(xrx.xl{line}.n5)" for line in LINES]
-    probes += [f"v(d{line})" for line in LINES]
+    probes += [f"v(xrx.xl{line}.{TAP1_NODE})" for line in LINES]
+    probes += [f"v(xrx.d{line})" for line in LINES]
+    probes += [f"v({node})" for node in word_nodes()]
     supplies = ["vdd_rx", "vddq_rx", "vdd_tx", "vddq_tx"]
     probes += [f"i(vam_{name})" for name in supplies]
     probes += ["v(vdd_r)", "v(vddq_r)", "v(vdd_t)", "v(vddq_t)"]
-    lines += [".control", f"save {' '.join(probes)}", f"tran 1p {stop:.4e} uic",
+    lines += [".control", f"save {' '.join(probes)}", TRAN.format(stop=stop),
               f"wrdata lane.dat {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
-def column(probes, waves, name):
-    return waves[probes.index(name)]
-
-
-def lane_decisions(time, probes, waves, vdd, phase):
-    """Each phase's H, M, L decisions, cycle by cycle, from the arbiters' grants."""
-    en = column(probes, waves, f"v(xrx.en_{phase})")
-    launches = lane.crossings(time, en, vdd / 2, rising=True)
-    launches = launches[launches + GRANT_EARLIEST + PERIOD < time[-1]]
-    decided = {}
-    for level in "hml":
-        decided[level] = grant_decisions(time, column(probes, waves, f"v(xrx.up{level}{phase})"),
-                                         column(probes, waves, f"v(xrx.dn{level}{phase})"), launches, vdd)
-    return launches, decided
-
-
-def analyse(ctx, levels, preamble, probes, time, waves, pad_info, code_set):
+def compare(ctx, levels, preamble, probes, time, waves, centre0):
+    """Words read at the demux outputs against the words that the symbols sent must give, at the one
+    latency that the receive path's timing fixes: launch k of a phase samples the symbol whose centre
+    its converter meets, its detector's d carries that decision from D_CHANGE after the launch, and the tree
+    passes it on at the clock edges of the run."""
     vdd = ctx["vdd"]
+    half = vdd / 2
+    edges = [lane.crossings(time, column(probes, waves, f"v(xrx.{name})"), half, rising=True)
+             for name in ("ck3o", "ck3ob", "ck15o", "ck15ob")]
+    ck15o = edges[2]
+    readable = ck15o[ck15o + 2 * PERIOD < time[-1]]
     figures = {}
-    received = []
+    carried, bits, bit_errors = {t: [] for t in "hml"}, {t: [] for t in "hml"}, 0
+    compared = range(preamble, preamble + COMPARED)
     for phase in "eo":
-        launches, decided = lane_decisions(time, probes, waves, vdd, phase)
-        level = prbs.thermometer_to_level(decided["h"], decided["m"], decided["l"])
-        level = np.where((decided["h"] < 0) | (decided["m"] < 0) | (decided["l"] < 0), -1, level)
-        for when, value in zip(launches, level):
-            received.append((when, int(value), phase))
-    received.sort()
-    times = np.array([r[0] for r in received])
-    values = np.array([r[1] for r in received])
-    phases = [r[2] for r in received]
-
-    # symbol n is sampled near its centre at the receiver pad
-    centre0 = T0 + TX_LATENCY.get(ctx["corner"], TX_LATENCY["tt"]) + pad_info["delay"] + 0.5 * lane.UI
-    index = np.rint((times - centre0) / lane.UI).astype(int)
-    stream = np.full(len(levels) + 8, -2)
-    for n, value in zip(index, values):
-        if 0 <= n < len(stream):
-            stream[n] = value
-    compared = levels[preamble:preamble + COMPARED]
-    offset, errors, runner_up = lane.align(compared, stream, range(preamble - 2, preamble + 3))
-    figures["symbol_errors"] = errors
+        launches = lane.crossings(time, column(probes, waves, f"v(xrx.en_{phase})"), half, rising=True)
+        position = (launches + SAMPLE_AFTER_LAUNCH[ctx["corner"]] - centre0) / lane.UI
+        symbol = np.rint(position).astype(int)
+        inside = (symbol >= 0) & (symbol < len(levels))
+        if np.any(np.abs(position - symbol)[inside] > 0.25):
+            raise lane.LaneError(f"the {phase} conversions miss the symbol centres by more than a quarter UI")
+        index = lane.tree_words(launches + D_CHANGE[ctx["corner"]], symbol, edges[0], edges[1],
+                                edges[2][:readable.size], edges[3])
+        keep = (index >= preamble) & (index < preamble + COMPARED)
+        for threshold in "hml":
+            line = threshold + phase
+            read = np.array([lane.sample(time, column(probes, waves, f"v(w{k}{line})"),
+                                         readable + 2 * PERIOD, half) for k in range(4)])
+            expected = lane.decision_bits(levels[np.clip(index, 0, len(levels) - 1)], threshold)
+            bit_errors += lane.compare_words(read[keep], expected[keep])
+            carried[threshold].append(index[keep] - preamble)
+            bits[threshold].append(read[keep])
+        if phase == "e":
+            whole = np.all(keep, axis=0)
+            newest = index[0, whole]
+            figures["latency_ui"] = float(np.mean((readable[whole] - (centre0 + newest * lane.UI)) / lane.UI))
+    for threshold in "hml":
+        carried[threshold] = np.concatenate([np.ravel(c) for c in carried[threshold]])
+        bits[threshold] = np.concatenate([np.ravel(b) for b in bits[threshold]])
+    sent = levels[preamble:preamble + COMPARED]
+    figures["symbol_errors"] = lane.symbol_errors(sent, carried, bits)
     figures["symbols"] = len(compared)
-    figures["alignment_offset_symbols"] = offset - preamble
-    figures["runner_up_errors"] = runner_up
-    window = (centre0 + (offset - 0.5) * lane.UI, centre0 + (offset + len(compared) - 0.5) * lane.UI)
+    figures["bit_errors"] = bit_errors
+    return figures
+
+
+def analyse(ctx, levels, preamble, probes, time, waves, centre0):
+    vdd = ctx["vdd"]
+    figures = compare(ctx, levels, preamble, probes, time, waves, centre0)
+    window = (centre0 + (preamble - 0.5) * lane.UI, centre0 + (preamble + COMPARED - 0.5) * lane.UI)
 
     # energy of every IP supply over the compared symbols
     currents = {name: column(probes, waves, f"i(vam_{name})") for name in ("vdd_rx", "vddq_rx", "vdd_tx", "vddq_tx")}
     volts = {"vdd_rx": column(probes, waves, "v(vdd_r)"), "vddq_rx": column(probes, waves, "v(vddq_r)"),
              "vdd_tx": column(probes, waves, "v(vdd_t)"), "vddq_tx": column(probes, waves, "v(vddq_t)")}
-    latency = TX_LATENCY.get(ctx["corner"], TX_LATENCY["tt"])
-    tx_window = (T0 + latency + offset * lane.UI, T0 + latency + (offset + len(compared)) * lane.UI)
+    latency = TX_LATENCY[ctx["corner"]]
+    tx_window = (T0 + latency + preamble * lane.UI, T0 + latency + (preamble + COMPARED) * lane.UI)
     rx_energy = lane.energy_per_bit(time, {k: currents[k] for k in ("vdd_rx", "vddq_rx")},
-                                    volts, window[0], window[1], 2 * len(compared))
+                                    volts, window[0], window[1], 2 * COMPARED)
     tx_energy = lane.energy_per_bit(time, {k: currents[k] for k in ("vdd_tx", "vddq_tx")},
-                                    volts, tx_window[0], tx_window[1], 2 * len(compared))
+                                    volts, tx_window[0], tx_window[1], 2 * COMPARED)
     figures["energy_pj_per_bit"] = rx_energy + tx_energy
     figures["energy_rx_pj_per_bit"] = rx_energy
     figures["energy_tx_pj_per_bit"] = tx_energy
@@ -429,7 +630,7 @@ def analyse(ctx, levels, preamble, probes, time, waves, pad_info, code_set):
     figures["vref_ripple_mv"] = float(np.ptp(vref)) * 1e3
     figures["pad_supply_term_mv"] = 0.5 * figures["vddq_t_bounce_mv"] + float(np.ptp(receive)) * 1e3
 
-    # phase detector margins: the P edge must win when the pad is above the threshold
+    # phase detector margins: the edges' smallest separation at each detector
     margins = {}
     for line in LINES:
         a = lane.crossings(time, column(probes, waves, f"v(xrx.p{line})"), vdd / 2, rising=True)
@@ -453,7 +654,7 @@ def analyse(ctx, levels, preamble, probes, time, waves, pad_info, code_set):
     setup, hold = [], []
     for line in LINES:
         other = "o" if line.endswith("e") else "e"
-        edges = lane.crossings(time, column(probes, waves, f"v(xrx.xl{line}.n5)"), vdd / 2, rising=False)
+        edges = lane.crossings(time, column(probes, waves, f"v(xrx.xl{line}.{TAP1_NODE})"), vdd / 2, rising=True)
         edges = edges[(edges >= window[0]) & (edges <= window[1])]
         for threshold in "hml":
             grants = []
@@ -487,7 +688,6 @@ def eye_plot(ctx, time, pad, vref, centre0, path):
     span = 2 * lane.UI
     inside = time > centre0 + 16 * lane.UI
     phase = np.mod(time[inside] - centre0 + lane.UI, span)
-    order = np.argsort(phase)
     fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(phase * 1e12, (pad[inside] - vref[inside]) * 1e3, ",", color="tab:blue", alpha=0.5)
     axis.axvline(lane.UI * 1e12, color="gray", lw=0.5)
@@ -497,82 +697,6 @@ def eye_plot(ctx, time, pad, vref, centre0, path):
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
-
-
-def load_tap_bench():
-    import importlib.util
-
-    spec = importlib.util.spec_from_file_location("tap_bench", ROOT / "bench" / "tap.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def run_tap_steps(ctx):
-    """Coarse, trim and tap steps of a line and its buffer at this corner, in ps (block runs)."""
-    tap = load_tap_bench()
-    context = dict(ctx)
-    context["dir"] = ctx["dir"] / "tap"
-    context["dir"].mkdir(parents=True, exist_ok=True)
-    cases = [(f"coarse_{c}", tap.line(f"coarse_{c}", coarse=c)) for c in (0, 16, 31)]
-    cases += [(f"trim_{t}", tap.line(f"trim_{t}", trim=t)) for t in (0, 31)]
-    cases += tap.tap_cases("s1", 31) + tap.tap_cases("s2", 31)
-    values = tap.delays(context, cases, "steps")
-    swing1 = tap.threshold(values, "s1", 31, "low") - tap.threshold(values, "s1", 31, "high")
-    swing2 = tap.threshold(values, "s2", 31, "low") - tap.threshold(values, "s2", 31, "high")
-    return {
-        "coarse_lsb_ps": (values["coarse_31"] - values["coarse_0"]) / 31,
-        "trim_lsb_ps": (values["trim_31"] - values["trim_0"]) / 31,
-        "tap1_swing_lsb_ps": swing1 / 31,
-        "tap2_swing_lsb_ps": swing2 / 31,
-    }
-
-
-COARSE_GUESS = 14
-TARGET_LINES = {"h": +1.0, "m": 0.0, "l": -1.0}
-
-
-def find_codes(ctx, pad_info, steps, zero, wide):
-    """Trim, coarse and tap codes from the scans, the pad run's cursors and the block steps.
-
-    The converter's gain is not constant, so each H and L line's coarse step is taken from its own
-    threshold moved by COARSE_GUESS codes towards its target, and the trim and tap steps from the
-    coarse step near the middle."""
-    code_set = zero_codes()
-    flags = []
-    local = {}
-    for line in LINES:
-        if line[0] in "hl":
-            guess = COARSE_GUESS if line[0] == "h" else -COARSE_GUESS
-            local[line] = (wide[line] - zero[line]) / guess * 1e3
-    coarse_mv = float(np.median(list(local.values())))
-    if min(local.values()) <= 0:
-        raise lane.LaneError("a coarse code moves its threshold the wrong way")
-    mv_per_ps = coarse_mv / steps["coarse_lsb_ps"]
-    trim_mv = steps["trim_lsb_ps"] * mv_per_ps
-    g0 = pad_info["cursors"][0] * 1e3
-    mid = pad_info["mid"] * 1e3
-    for line in LINES:
-        code, flag = codes.trim_code(zero[line] * 1e3 - mid, trim_mv)
-        code_set["t" + line] = code
-        if flag:
-            flags.append(f"trim of {line} at its end")
-        target = TARGET_LINES[line[0]] * g0
-        code, flag = codes.coarse_code(target, local.get(line, coarse_mv))
-        code_set["c" + line] = code
-        if flag:
-            flags.append(f"coarse of {line} at its end")
-    for tap_index, key in ((1, "tap1_swing_lsb_ps"), (2, "tap2_swing_lsb_ps")):
-        cursor_mv = pad_info["cursors"][tap_index] * 1e3
-        code, flag = codes.tap_code(cursor_mv, 1.0, steps[key] * mv_per_ps)
-        code_set[f"w{tap_index}"] = code
-        if flag:
-            flags.append(f"tap {tap_index} past its range")
-    found = {"mid_mv": mid, "coarse_lsb_mv": coarse_mv, "trim_lsb_mv": trim_mv, "mv_per_ps": mv_per_ps,
-             "g0_mv": g0, "g1_mv": pad_info["cursors"][1] * 1e3, "g2_mv": pad_info["cursors"][2] * 1e3}
-    for line, value in local.items():
-        found[f"coarse_lsb_{line}_mv"] = value
-    return code_set, found, flags
 
 
 def main(argv=None):
@@ -590,64 +714,48 @@ def main(argv=None):
     levels = np.concatenate([levels, levels[preamble:preamble + 1]])
     if args.reuse:
         saved = json.loads(Path(args.reuse).read_text())
-        code_set = saved["codes"]
-        pad_info = {"delay": saved["pad"]["delay"], "mid": saved["pad"]["mid"],
-                    "cursors": {int(k): v for k, v in saved["pad"]["cursors"].items()}}
-        clock_delay = saved["clock_delay"]
         print(f"# codes reused from {args.reuse}")
-        return run_lane(ctx, args, levels, preamble, code_set, pad_info, clock_delay)
-
-    # block runs, side by side
-    guess = zero_codes()
-    for line in LINES:
-        if line[0] == "h":
-            guess["c" + line] = codes.CODE_MID - COARSE_GUESS
-        if line[0] == "l":
-            guess["c" + line] = codes.CODE_MID + COARSE_GUESS
-    near = np.arange(-0.024, 0.0241, 0.004)
-    far = np.arange(0.030, 0.1201, 0.006)
-    far = np.ravel(np.column_stack([far, -far]))
-    with ThreadPoolExecutor(max_workers=5) as pool:
-        zero_job = pool.submit(run_scan, ctx, zero_codes(), near, "scan_zero")
-        wide_job = pool.submit(run_scan, ctx, guess, far, "scan_wide", [l for l in LINES if l[0] != "m"])
-        pad_job = pool.submit(run_pad, ctx, levels[:64])
-        clock_job = pool.submit(run_clock, ctx)
-        steps_job = pool.submit(run_tap_steps, ctx)
-        zero, _ = zero_job.result()
-        wide, _ = wide_job.result()
-        pad_info = pad_job.result()
-        launch_phase = clock_job.result()
-        steps = steps_job.result()
-
-    code_set, found, flags = find_codes(ctx, pad_info, steps, zero, wide)
-    for line in LINES:
-        print(f"offset_{line}_mv = {zero[line] * 1e3:.2f}")
-    for key, value in {**steps, **found}.items():
-        print(f"{key} = {value:.4g}")
-    print("# codes: " + json.dumps(code_set))
-    for flag in flags:
-        print(f"# code finder: {flag}")
-    # sample the even phase on symbol centres: the launch lands where the pad run's eye is widest
-    centre0 = T0 + TX_LATENCY.get(ctx["corner"], TX_LATENCY["tt"]) + pad_info["delay"] + 0.5 * lane.UI
-    clock_delay = float(np.mod(centre0 - launch_phase, PERIOD))
-    print(f"clock_delay_ps = {clock_delay * 1e12:.2f}")
-    saved = {"codes": code_set, "found": found, "flags": flags, "clock_delay": clock_delay,
-             "pad": {"delay": pad_info["delay"], "mid": pad_info["mid"], "cursors": pad_info["cursors"]}}
-    (ctx["dir"] / "codes.json").write_text(json.dumps(saved, indent=1))
-    if args.stage == "codes":
-        return 0
-    return run_lane(ctx, args, levels, preamble, code_set, pad_info, clock_delay)
-
-
-def run_lane(ctx, args, levels, preamble, code_set, pad_info, clock_delay):
-    centre0 = T0 + TX_LATENCY.get(ctx["corner"], TX_LATENCY["tt"]) + pad_info["delay"] + 0.5 * lane.UI
-
-    text, probes = lane_deck(ctx, levels, code_set, clock_delay)
+    else:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = {
+                "timing": pool.submit(run_logged, "timing", run_timing, ctx),
+                "pad": pool.submit(run_logged, "pad", run_pad, ctx, levels[:PAD_SYMBOLS]),
+                "flip": pool.submit(run_logged, "flip", run_flips, ctx),
+                "steps": pool.submit(run_logged, "steps", run_steps, ctx),
+                "clock": pool.submit(run_logged, "clock", run_clock, ctx),
+            }
+            results = {name: job.result() for name, job in jobs.items()}
+        pad_info = results["pad"]
+        code_set, found, problems = find_codes(results["timing"], results["flip"], results["steps"], pad_info)
+        for key, value in {**results["steps"], **found}.items():
+            print(f"{key} = {value:.4g}")
+        print("# codes: " + json.dumps(code_set))
+        centre0 = symbol_centre(ctx, pad_info)
+        clock_delay = float(np.mod(centre0 - SAMPLE_AFTER_LAUNCH[ctx["corner"]] - results["clock"], PERIOD))
+        print(f"clock_delay_ps = {clock_delay * 1e12:.2f}")
+        saved = {"codes": code_set, "found": found, "problems": problems, "clock_delay": clock_delay,
+                 "launch_phase": results["clock"],
+                 "pad": {"delay": pad_info["delay"], "mid": pad_info["mid"], "cursors": pad_info["cursors"]},
+                 "timing": results["timing"]}
+        (ctx["dir"] / "codes.json").write_text(json.dumps(saved, indent=1))
+        if problems:
+            raise lane.LaneError("the code finder clipped: " + "; ".join(problems))
+        if args.stage == "codes":
+            return 0
+    pad_info = {"delay": saved["pad"]["delay"], "mid": saved["pad"]["mid"],
+                "cursors": {int(k): v for k, v in saved["pad"]["cursors"].items()}}
+    centre0 = symbol_centre(ctx, pad_info)
+    first_ck3 = saved["clock_delay"] + saved["launch_phase"] + CK3_AFTER_LAUNCH[ctx["corner"]]
+    text, probes = lane_deck(ctx, levels, saved["codes"], saved["clock_delay"], first_ck3)
+    start = progress("lane")
     spice.run(text, ctx["dir"] / "lane", "lane")
+    progress("lane", *start)
     time, waves = spice.read_wrdata(ctx["dir"] / "lane" / "lane.dat", len(probes))
-    figures = analyse(ctx, levels, preamble, probes, time, waves, pad_info, code_set)
+    figures = analyse(ctx, levels, preamble, probes, time, waves, centre0)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     plot = Path(args.plot) if args.plot else ctx["dir"] / "eye.png"
     eye_plot(ctx, time, column(probes, waves, "v(pad)"), column(probes, waves, "v(xrx.vref)"), centre0, plot)
     return 0

@@ -37,9 +37,53 @@ def pwl(values, period, start, edge=EDGE, low=0.0, high=None):
     return f"PWL({text})"
 
 
-def source_lines(name, node, wave, resistance=50.0):
-    """A bench source with a real source impedance."""
-    return [f"V{name} {name}_src 0 {wave}", f"R{name} {name}_src {node} {resistance}"]
+def wave_points(wave, stop):
+    """Corner points of a PWL(...) or PULSE(...) source, a pulse train expanded up to STOP."""
+    text = wave.strip()
+    kind, _, body = text.partition("(")
+    numbers = [float(x) for x in body.rstrip(")").replace(",", " ").split()]
+    kind = kind.strip().lower()
+    if kind == "pwl":
+        if len(numbers) < 2 or len(numbers) % 2:
+            raise LaneError(f"a PWL wave needs time and value pairs: {wave[:40]}")
+        return list(zip(numbers[0::2], numbers[1::2]))
+    if kind == "pulse" and len(numbers) == 7:
+        low, high, delay, rise, fall, width, period = numbers
+        if min(rise, fall, width) < 0 or period < rise + width + fall or period <= 0:
+            raise LaneError(f"a pulse that does not fit its period: {wave[:40]}")
+        points = [(0.0, low)]
+        start = delay
+        while start < stop:
+            if start > points[-1][0]:
+                points.append((start, low))
+            points += [(start + rise, high), (start + rise + width, high), (start + rise + width + fall, low)]
+            start += period
+        return points
+    raise LaneError(f"not a PWL or PULSE wave: {wave[:40]}")
+
+
+def source_lines(name, node, wave, resistance=50.0, stop=None):
+    """A bench source with a real source impedance.
+
+    Given STOP, the source is a B source following the same points as a function of time, so that its
+    corners do not force time points on the whole lane (a quarter of its steps with V sources)."""
+    if stop is None:
+        return [f"V{name} {name}_src 0 {wave}", f"R{name} {name}_src {node} {resistance}"]
+    return [f"B{name} {name}_src 0 V={time_function(name, wave, stop)}", f"R{name} {name}_src {node} {resistance}"]
+
+
+def time_function(name, wave, stop):
+    """The B-source expression of a PWL or PULSE wave: pwl(time, ...), or a constant."""
+    points = wave_points(wave, stop)
+    if points[0][0] > 0:
+        points.insert(0, (0.0, points[0][1]))
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise LaneError(f"source {name}: its times do not rise")
+    if len(points) == 1:
+        return f"{points[0][1]:.5g}"
+    # pwl() carries its last slope on past its last point: hold the last value to beyond the stop
+    points.append((max(stop, points[-1][0]) + 1e-9, points[-1][1]))
+    return "pwl(time, " + ", ".join(f"{t:.5e}, {v:.5g}" for t, v in points) + ")"
 
 
 def supply_lines(name, die, ip_pins):
@@ -63,13 +107,21 @@ def neighbour_levels(seed, count):
     return np.random.default_rng(seed).integers(0, 4, count)
 
 
-def sst_model_lines(name, pad, vddq, levels, start, cpad="{cpad*cspread}"):
+def level_source(name, node, wave, stop=None):
+    """A bench level that no current is drawn from: a V source, or given STOP a B source of the same
+    points (no forced time points)."""
+    if stop is None:
+        return f"V{name} {node} 0 {wave}"
+    return f"B{name} {node} 0 V={time_function(name, wave, stop)}"
+
+
+def sst_model_lines(name, pad, vddq, levels, start, cpad="{cpad*cspread}", stop=None):
     """A neighbour's driver as switched conductances: k/3 of 50 ohm to vddq, the rest to vss.
 
     The level arrives as a PWL voltage (0 to 3) so that the conductances move with real edges."""
     wave = pwl(levels, UI, start)
     return [
-        f"Vlv_{name} lv_{name} 0 {wave}",
+        level_source(f"lv_{name}", f"lv_{name}", wave, stop),
         f"Bup_{name} {vddq} {pad} I=v(lv_{name})/150*(v({vddq})-v({pad}))",
         f"Bdn_{name} {pad} 0 I=(3-v(lv_{name}))/150*v({pad})",
         f"Cpad_{name} {pad} 0 {cpad}",
@@ -110,24 +162,6 @@ def sample(time, wave, instants, threshold):
     return (np.interp(instants, time, wave) > threshold).astype(int)
 
 
-def align(sent, received, offsets):
-    """The offset within OFFSETS at which RECEIVED[i + offset] best matches SENT[i].
-
-    Returns (offset, errors at that offset, errors at the next best offset)."""
-    sent = np.asarray(sent)
-    received = np.asarray(received)
-    scores = []
-    for offset in offsets:
-        if offset < 0 or offset + len(sent) > len(received):
-            continue
-        scores.append((int(np.count_nonzero(received[offset:offset + len(sent)] != sent)), offset))
-    if not scores:
-        raise LaneError("no offset fits the received stream")
-    scores.sort()
-    runner_up = scores[1][0] if len(scores) > 1 else len(sent)
-    return scores[0][1], scores[0][0], runner_up
-
-
 def energy_per_bit(time, currents, volts, start, stop, bits):
     """Energy drawn from the supplies between START and STOP, per bit, in pJ.
 
@@ -146,3 +180,80 @@ def energy_per_bit(time, currents, volts, start, stop, bits):
         charge = np.concatenate([[0.0], np.cumsum(0.5 * (power[1:] + power[:-1]) * np.diff(time))])
         total += np.interp(stop, time, charge) - np.interp(start, time, charge)
     return total / bits * 1e12
+
+
+# receive path: decisions, demux tree and the comparison with the symbols sent
+
+THRESHOLD_LEVEL = {"h": 3, "m": 2, "l": 1}
+
+
+def decision_bits(levels, threshold):
+    """A detector's decisions for the levels sent: 1 when the level is at or above its threshold's upper
+    level (H decides level 3, M levels 2 and 3, L levels 1 to 3)."""
+    if threshold not in THRESHOLD_LEVEL:
+        raise LaneError(f"no threshold {threshold}")
+    return (np.asarray(levels) >= THRESHOLD_LEVEL[threshold]).astype(int)
+
+
+def held_at(times, values, instants, before=-1):
+    """The value that a stepwise stream (VALUES[k] from TIMES[k] on) holds just before each instant, as a
+    flop clocked there takes it; BEFORE ahead of the first step."""
+    times = np.asarray(times, dtype=float)
+    if times.size and np.any(np.diff(times) <= 0):
+        raise LaneError("stream times must rise")
+    index = np.searchsorted(times, np.asarray(instants, dtype=float), side="left") - 1
+    values = np.asarray(values)
+    return np.where(index >= 0, values[np.clip(index, 0, None)], before)
+
+
+def tree_words(change_times, values, ck3o, ck3ob, ck15o, ck15ob):
+    """Ideal logic of one stream's 2:8 demux tree at the given clock edges (each a rising edge at the
+    flop's clock pin): the four outputs w0 .. w3 after each ck15o edge, as an array (4, edges).
+
+    f1a and f1b take the stream on ck3o and ck3ob, f1r retimes f1b on ck3o; f2a, f2c take q1a and q1r
+    on ck15o, f2b, f2d on ck15ob, retimed on ck15o. In time order a word is w3, w1, w2, w0."""
+    for name, edges in (("ck3o", ck3o), ("ck3ob", ck3ob), ("ck15o", ck15o), ("ck15ob", ck15ob)):
+        if len(edges) == 0:
+            raise LaneError(f"no {name} edge")
+    q1a = held_at(ck3o, held_at(change_times, values, ck3o), ck15o)
+    q1a_b = held_at(ck3o, held_at(change_times, values, ck3o), ck15ob)
+    q1b = held_at(ck3ob, held_at(change_times, values, ck3ob), ck3o)
+    q1r_15 = held_at(ck3o, q1b, ck15o)
+    q1r_15b = held_at(ck3o, q1b, ck15ob)
+    w1 = held_at(ck15ob, q1a_b, ck15o)
+    w3 = held_at(ck15ob, q1r_15b, ck15o)
+    return np.array([q1a, w1, q1r_15, w3])
+
+
+def compare_words(words, expected):
+    """Bit errors between the demux words read from the run and those expected, shape (4, words)."""
+    words = np.asarray(words)
+    expected = np.asarray(expected)
+    if words.shape != expected.shape or words.size == 0:
+        raise LaneError("the words read and expected differ in shape")
+    if np.any(expected < 0):
+        raise LaneError("an expected bit falls before the stream starts")
+    return int(np.count_nonzero(words != expected))
+
+
+def symbol_errors(sent, carried, bits):
+    """Symbols whose H, M and L bits (read from the words) do not decode to the level sent.
+
+    carried[t] holds, for threshold t in 'hml', the symbol index each word bit carries (an array of any
+    shape) and bits[t] the bit read there. Every symbol of SENT must be carried once by each threshold;
+    a symbol that is missing or carried twice is an error of the comparison, not of the lane."""
+    from initap import prbs
+
+    decided = {}
+    for threshold in "hml":
+        index = np.ravel(carried[threshold])
+        value = np.ravel(bits[threshold])
+        if index.shape != value.shape:
+            raise LaneError("one symbol index a bit")
+        for n in range(len(sent)):
+            found = value[index == n]
+            if found.size != 1:
+                raise LaneError(f"symbol {n} is carried {found.size} times by the {threshold} words")
+            decided.setdefault(threshold, []).append(int(found[0]))
+    level = prbs.thermometer_to_level(decided["h"], decided["m"], decided["l"])
+    return int(np.count_nonzero(level != np.asarray(sent)))

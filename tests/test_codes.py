@@ -39,51 +39,77 @@ def test_best_phase_is_the_anchor():
 
 
 def test_tap_code_from_cursor():
-    # h1 0.2 of a 116.7 mV spacing over three steps is 70 mV of swing; at 2.5 mV a code that is 28
-    code, flag = codes.tap_code(0.2, 116.67, 2.5)
-    assert code == 28 and not flag
-    code, flag = codes.tap_code(0.4, 116.67, 2.5)
-    assert code == 31 and flag
-    assert codes.tap_code(-0.1, 116.67, 2.5) == (0, False)
+    # h1 20 mV a level step is 60 mV of full swing; at 0.1 ps/mV and 0.3 ps a code that is 20 codes
+    assert codes.tap_code(20.0, 0.1, 0.3) == (20, pytest.approx(20.0))
+    assert codes.tap_code(20.0, 0.2, 0.3)[0] == 40
+    assert codes.tap_code(-5.0, 0.1, 0.3) == (0, 0.0)
 
 
-def test_trim_sign_and_ends():
-    # a threshold 9 mV high with a 3 mV step needs the line 3 codes longer
-    assert codes.trim_code(9.0, 3.0) == (19, False)
-    assert codes.trim_code(-9.0, 3.0) == (13, False)
-    assert codes.trim_code(90.0, 3.0) == (31, True)
-    assert codes.trim_code(-90.0, 3.0) == (0, True)
+# a line pair whose t(N) - t(P) rises 0.1 ps a mV, 2 ps high at the termination's midpoint
+VOLTS = np.array([-111.0, -74.0, -37.0, 0.0, 37.0, 74.0, 111.0])
+SKEW = 2.0 + 0.1 * VOLTS
 
 
-def test_coarse_sign():
-    # the H threshold sits above the crossing, so its line is shortened: a lower code
-    assert codes.coarse_code(72.0, 6.0) == (4, False)
-    assert codes.coarse_code(-72.0, 6.0) == (28, False)
+def test_arrival_and_gain_of_a_known_transfer_in_both_orders():
+    assert codes.arrival_at(VOLTS, SKEW, 50.0) == pytest.approx(7.0)
+    assert codes.arrival_at(VOLTS[::-1], SKEW[::-1], -50.0) == pytest.approx(-3.0)
+    assert codes.gain_at(VOLTS, SKEW, 74.0) == pytest.approx(0.1)
+    bent = 2.0 + 0.1 * VOLTS + 2e-4 * VOLTS ** 2
+    assert codes.gain_at(VOLTS, bent, 90.0) > codes.gain_at(VOLTS, bent, -90.0)
 
 
-def test_threshold_scan_known_and_both_orders():
-    volts = np.arange(-20, 21, 2.0)
-    decisions = (volts > 5).astype(int)
-    assert codes.threshold_from_scan(volts, decisions) == pytest.approx(5.0)
-    assert codes.threshold_from_scan(volts[::-1], decisions[::-1]) == pytest.approx(5.0)
+def test_trim_cancels_the_offset_with_the_right_sign():
+    # 2 ps of N late at 0 mV: the line must be shortened by 2 ps, 4 codes of 0.5 ps
+    placed = codes.place(VOLTS, SKEW, 0.0, 0.0, 0.5)
+    assert placed["trim"] == 12 and placed["trim_wanted"] == pytest.approx(12.0)
+    assert placed["coarse"] == codes.COARSE_MID
+    # a detector that flips at +1 ps needs 2 codes less shortening
+    assert codes.place(VOLTS, SKEW, 1.0, 0.0, 0.5)["trim"] == 14
+    assert codes.place(VOLTS, -SKEW[::-1] + 4.0, 0.0, 0.0, 0.5)["trim"] == 12
 
 
-def test_threshold_scan_one_stray_decision():
-    volts = np.arange(-20, 21, 2.0)
-    decisions = (volts > 5).astype(int)
-    decisions[2] = 1
-    assert abs(codes.threshold_from_scan(volts, decisions) - 5.0) <= 2.0
+def test_coarse_places_h_above_and_l_below():
+    # after the trim, the pair crosses at 0 mV; H at +74 mV needs the buffer 7.4 ps longer
+    high = codes.place(VOLTS, SKEW, 0.0, 74.0, 0.5, 0.4)
+    low = codes.place(VOLTS, SKEW, 0.0, -74.0, 0.5, 0.4)
+    assert high["coarse_wanted"] == pytest.approx(32 + 7.4 / 0.4)
+    assert low["coarse_wanted"] == pytest.approx(32 - 7.4 / 0.4)
+    assert high["coarse"] == 50 and low["coarse"] == 14
+    assert abs(high["residual_mv"]) <= 0.5 * 0.4 / 0.1 + 1e-9
+
+
+def test_clipping_is_seen():
+    placed = codes.place(VOLTS, SKEW + 20.0, 0.0, 74.0, 0.5, 0.4)
+    assert codes.clipped(placed["trim"], codes.TRIM_MAX)
+    assert not codes.clipped(31, codes.TRIM_MAX) and codes.clipped(64, codes.COARSE_MAX)
+
+
+def test_flip_point_in_both_orders():
+    leads = np.arange(-1.0, 1.01, 0.25)
+    decided = (leads > 0.3).astype(int)
+    assert codes.flip_point(leads, decided) == pytest.approx(0.375)
+    assert codes.flip_point(leads[::-1], decided[::-1]) == pytest.approx(0.375)
+    with pytest.raises(codes.CodeError):
+        codes.flip_point(leads, np.ones_like(decided))
+    stray = decided.copy()
+    stray[0] = 1
+    with pytest.raises(codes.CodeError):
+        codes.flip_point(leads, stray)
 
 
 def test_bad_input_fails():
     with pytest.raises(codes.CodeError):
-        codes.threshold_from_scan([0, 1, 2], [1, 1, 1])
+        codes.arrival_at(VOLTS, SKEW, 150.0)
     with pytest.raises(codes.CodeError):
-        codes.threshold_from_scan([0, 1, 2], [0, 2, 1])
+        codes.arrival_at(VOLTS, -SKEW, 0.0)
+    with pytest.raises(codes.CodeError):
+        codes.arrival_at(VOLTS[:3], SKEW, 0.0)
+    with pytest.raises(codes.CodeError):
+        codes.place(VOLTS, SKEW, 0.0, 74.0, 0.0, 0.4)
     with pytest.raises(codes.CodeError):
         codes.cursors([0, 1], [0, float("nan")], UI, 0.5)
     with pytest.raises(codes.CodeError):
-        codes.trim_code(1.0, 0.0)
+        codes.tap_code(20.0, 0.1, 0.0)
     with pytest.raises(codes.CodeError):
         codes.bits(32)
 

@@ -27,21 +27,6 @@ def test_crossings_of_a_known_ramp():
     assert falling == pytest.approx([0.15e-9, 0.65e-9], abs=1e-13)
 
 
-def test_align_finds_a_known_latency():
-    rng = np.random.default_rng(3)
-    sent = rng.integers(0, 4, 127)
-    received = np.concatenate([rng.integers(0, 4, 5), sent, rng.integers(0, 4, 9)])
-    offset, errors, runner_up = lane.align(sent, received, range(0, 14))
-    assert (offset, errors) == (5, 0) and runner_up > 60
-    received[20] = (received[20] + 1) % 4
-    assert lane.align(sent, received, range(0, 14))[:2] == (5, 1)
-
-
-def test_align_without_room_fails():
-    with pytest.raises(lane.LaneError):
-        lane.align(np.zeros(10), np.zeros(5), range(3))
-
-
 def test_energy_of_a_known_load():
     # 1 mA from 0.7 V for 10 ns over 100 bits: 70 fJ a bit
     time = np.linspace(0, 20e-9, 2001)
@@ -56,3 +41,80 @@ def test_energy_of_a_known_load():
 def test_sample_outside_fails():
     with pytest.raises(lane.LaneError):
         lane.sample([0, 1], [0, 1], [2], 0.5)
+
+
+PERIOD = 2 * lane.UI
+
+
+def clocks(count, phase3=70e-12, phase15=300e-12):
+    """Rising edges of ck3o, ck3ob (3 GHz) and ck15o, ck15ob (1.5 GHz) over COUNT 1.5 GHz periods."""
+    ck3o = phase3 + np.arange(2 * count) * 2 * PERIOD
+    ck15o = phase15 + np.arange(count) * 4 * PERIOD
+    return ck3o, ck3o + PERIOD, ck15o, ck15o + 2 * PERIOD
+
+
+def test_tree_puts_four_decisions_in_time_order():
+    # a stream whose decision k changes 20 ps after launch k; launch k at k periods
+    count = 6
+    changes = np.arange(4 * count + 4) * PERIOD + 20e-12
+    index = np.arange(changes.size)
+    words = lane.tree_words(changes, index, *clocks(count))[:, 1:]
+    newest = words[0]
+    assert np.all(np.diff(newest) == 4)
+    # w3, w1, w2, w0 are four consecutive decisions, w0 the newest
+    assert np.all(words[2] == newest - 1) and np.all(words[1] == newest - 2) and np.all(words[3] == newest - 3)
+
+
+def test_wrong_latency_and_swapped_bits_fail():
+    rng = np.random.default_rng(7)
+    levels = rng.integers(0, 4, 60)
+    count = 6
+    changes = np.arange(levels.size) * PERIOD + 20e-12
+    carried = lane.tree_words(changes, np.arange(levels.size), *clocks(count))
+    ok = carried[:, 1:]
+    expected = lane.decision_bits(levels[ok], "m")
+    assert lane.compare_words(expected, expected) == 0
+    late = lane.decision_bits(levels[ok - 1], "m")
+    assert lane.compare_words(late, expected) > 0
+    swapped = expected[[0, 2, 1, 3]]
+    assert lane.compare_words(swapped, expected) > 0
+
+
+def test_symbol_errors_decode_the_thermometer():
+    sent = np.array([0, 1, 2, 3, 2, 1])
+    carried = {t: np.arange(6) for t in "hml"}
+    bits = {t: lane.decision_bits(sent, t) for t in "hml"}
+    assert lane.symbol_errors(sent, carried, bits) == 0
+    bits["m"] = bits["m"].copy()
+    bits["m"][3] = 0
+    assert lane.symbol_errors(sent, carried, bits) == 1
+    carried["l"] = np.array([0, 1, 2, 3, 4, 4])
+    with pytest.raises(lane.LaneError):
+        lane.symbol_errors(sent, carried, bits)
+
+
+def test_decision_bits_and_bad_input():
+    assert list(lane.decision_bits([0, 1, 2, 3], "h")) == [0, 0, 0, 1]
+    assert list(lane.decision_bits([0, 1, 2, 3], "l")) == [0, 1, 1, 1]
+    with pytest.raises(lane.LaneError):
+        lane.decision_bits([0], "x")
+    with pytest.raises(lane.LaneError):
+        lane.tree_words([0.0], [1], [], [1.0], [1.0], [1.0])
+    with pytest.raises(lane.LaneError):
+        lane.compare_words(np.zeros((4, 2)), np.zeros((4, 3)))
+
+
+def test_wave_points_of_pwl_and_pulse():
+    assert lane.wave_points("PWL(0 0 1e-9 0.7)", 2e-9) == [(0.0, 0.0), (1e-9, 0.7)]
+    points = lane.wave_points("PULSE(0 0.7 1e-10 2e-11 2e-11 6e-11 1.6e-10)", 4e-10)
+    assert points[1:5] == [(1e-10, 0.0), (1.2e-10, 0.7), (1.8e-10, 0.7), (2e-10, 0.0)]
+    assert points[5][0] == pytest.approx(2.6e-10) and len(points) == 9
+    with pytest.raises(lane.LaneError):
+        lane.wave_points("SIN(0 1 1e9)", 1e-9)
+    with pytest.raises(lane.LaneError):
+        lane.wave_points("PWL(0 0 1e-9)", 1e-9)
+    lines = lane.source_lines("ck", "ck", "PULSE(0 0.7 1e-10 2e-11 2e-11 6e-11 1.6e-10)", stop=4e-10)
+    assert lines[0].startswith("Bck ck_src 0 V=pwl(time, 0.00000e+00, 0") and lines[1] == "Rck ck_src ck 50.0"
+    # the last value is held past the stop, since pwl() would carry the last slope on
+    assert lines[0].endswith("1.40000e-09, 0)")
+    assert lane.time_function("x", "PWL(0 0.3)", 1e-9) == "0.3"

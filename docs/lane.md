@@ -1,0 +1,94 @@
+# Lane bench
+
+`python3 bench/lane.py --corner tt` (run folder runs/lane/CORNER, or $SIGNOFF_DIR under the sign-off)
+measures the blocks it needs at the lane's mismatch seed, finds the codes, then runs the whole
+transistor lane and compares the receiver's 1.5 GHz demux words with the symbols sent. Every run
+prints a line as it starts and as it ends, and the bench prints `cpu_minutes` for all its runs.
+
+## Block runs
+
+The five runs below go side by side (four at once). Each deck writes the lane's seed (`.option
+seed=11`) ahead of the corner header, so that ngspice keeps it, and sets `.param mism=1`.
+
+| run | deck | gives |
+|---|---|---|
+| timing | the receiver alone, codes at their middles, taps off, its pins driven by the bench's forwarded clock; the pad held at -111, -74, -37, 0, +37, +74 and +111 mV from the termination's midpoint for two CK6 periods each | each line pair's arrival difference t(N) - t(P) at its detector against the pad voltage read in the run, from the launch of its phase farthest from both pad steps |
+| flip | the six detectors alone, fed edge pairs whose P edge leads by -1.5 to +1.5 ps in 0.25 ps steps, one lead a CK6 period | each detector's flip point: the lead at which its decision turns from dn to up |
+| steps | the tap bench's step decks (nominal devices) | trim and coarse steps and the tap-1 and tap-2 full-swing steps, in ps |
+| pad | transmitter, ladder and the receiver's termination, 48 symbols of the lane's pattern | the cursors a level step and the mid level at the sampling instant that opens the ISI-limited eye most |
+| clock | the forwarded clock through its ladder copies into the clock receiver and buffers | the phase of the even launch pulse |
+
+The detectors are the first instances in spice/rx.sp, and the receiver is the first instance in the
+timing and lane decks, so the flip run's six detectors draw the same mismatch as the lane's: ngspice
+draws `agauss` in the order of the flattened netlist, whatever the hierarchy or the node names.
+
+## Code finder
+
+The codes follow the training sequence that the logic will run (initap/codes.py, place):
+
+1. trim: with the pad at the termination's midpoint, the line's trim code that brings its pair's
+   arrival difference to its detector's flip point (a higher trim code lengthens the N line by one
+   trim step);
+2. coarse, H and L only: with that trim, the buffer's coarse code that moves the threshold to
+   mid +- h0 (the pad run's mid level and main cursor; a higher code lengthens the P buffer by one
+   coarse step). M keeps the coarse at its middle;
+3. taps: w = 3 h x G / swing step, with h the post-cursor in mV a level step, G the mean local gain of
+   the six pairs at their thresholds in ps/mV, and the swing step the full swing of one code.
+
+It prints each code it wanted before rounding (`trim_he_wanted`, `coarse_he_wanted`, `w1_wanted` and
+so on), each threshold's offset at the pad at middle codes and its placement error after rounding, and
+stops with an error when any code falls outside its range. The codes are saved in codes.json, which
+`--reuse` replays.
+
+## The lane deck
+
+The receiver instance first, then the transmitter, the ladder (bench/channel_data.sp) from the
+transmitter's pad to the receiver's, the forwarded clock through bench/channel_clock.sp, seven
+neighbours at each end (the two nearest on the coupled lines), the package supply networks of both
+ends shared by eight pins, the bench's ck3 and ck15 into the receiver's clock buffers, and a 2-fin
+inverter on every demux word as the logic's input. The transmitter sends PRBS-7 through the level map:
+16 symbols of preamble, then the 127 symbols of one period, which are compared.
+
+The forwarded clock is delayed so that each conversion samples a symbol's centre at the pad: the
+converter samples the pad about 30 ps after its launch at tt (the middle of its aperture, 18 to 42 ps
+after en in the converter's bench), so the launch comes that much ahead of the centre. The first lane
+placed the launch itself on the centre; the repaired converter then sampled 24 ps late, and a fit of
+the detectors' arrival differences against the pad showed it (0.9 ps of residual with the pad read
+30 ps after the launch, 2.2 ps with it read at the launch). ck3 rises 260 ps after an even launch (the
+demux clock rule) and ck15 230 ps after ck3.
+
+## Comparison
+
+Launch k of a phase samples the symbol whose centre its conversion meets at the pad; the bench fails
+when a conversion misses a centre by more than a quarter UI. The symbol's decision appears on the detector's d one CK6
+period after its launch (d changes about 185 ps after the launch at tt) and stays until the next
+decision of that phase. The ideal logic of the 2:8 tree, clocked by the ck3o, ck3ob, ck15o and ck15ob
+edges of the run itself, then gives for every demux word which symbol each of its four bits carries.
+That mapping is the lane's one latency: it comes from the receive path's timing and the run's clock
+edges, never from the data, and the bench prints it (`latency_ui`, from a symbol's centre at the pad to
+the ck15o edge that outputs it). Each word is read half a 1.5 GHz period after its ck15o edge and
+compared bit by bit with the decision that its symbol should give (`bit_errors`); the H, M and L bits
+of each compared symbol are decoded and compared with the level sent (`symbol_errors`). Every compared
+symbol must be carried exactly once by each threshold's words, or the comparison fails. A late or
+metastable decision that misses its demux edge shows as an error. tests/test_lane.py shows that a
+latency one decision off, or two swapped word bits, fail the comparison.
+
+## Other figures
+
+`energy_pj_per_bit` (every IP supply over the compared symbols, receive and transmit windows apart),
+each end's supply bounce, `pad_supply_term_mv` (half the transmit VDDQ bounce and a quarter of the
+receive one less what vref follows), each detector's smallest edge separation (`pd_margin_*_ps`), and
+the tap-1 loop's setup and hold margins in the run (the other phase's grant against each edge at the
+line's tap-1 node).
+
+## Numerics and CPU
+
+Every lane deck runs `tran 0.5p STOP 0 1.5p uic` with `.option method=trap rshunt=1e12 klu`. A profile
+of the lane's decks over 1.8 to 2.2 ns windows (the first lane's circuits, runs outside the project)
+found device evaluation about 89 % of the CPU, about 3.1 Newton iterations a time point, and the
+bench's PWL and PULSE sources forcing about a quarter of the time points at their corners. The bench
+sources are therefore B sources that follow the same points as a function of time (no forced time
+points). Gear at a 1 ps step put the detector edges up to 0.7 ps off a tight reference after start-up,
+most of it from integrating the LC ladders; trapezoidal integration at 1 ps was within 0.17 ps, and at
+1.5 ps within 0.45 ps (0.10 ps on the P less N difference that the detectors decide on) at 40 % fewer
+iterations than the old setting.
