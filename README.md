@@ -13,37 +13,47 @@ in ngspice.
  16 x 1.5 GBd -> 8:2 mux tree -> 2:1 @ 6 GHz -> pre-drivers -> 9 SST slices -> pad -- pkg + 40 mm + pkg -- pad -> 100/100 ohm, vref
                  1.5 / 3 GHz     MSB and LSB    break-before    2x / 1x units   200 fF  coupled to two         200 fF
                                                 make                                    neighbours
- even: en_e -> DVTC -+- P edge -> 3 threshold buffers ----------------------------> 3 arbiters -> up/dn -> odd tap-1
-                     +- N edge -> 3 threshold lines: coarse | tap-2 + trim | tap-1 ->           -> hold latch -> tap-2, retiming
- odd:  en_o -> DVTC -> the same, its grants feeding the even tap-1
- WCK 6 GHz differential -- two ladder copies -- clock receiver -> launch pulses en_e, en_o (115 ps)
+ even: en_e -> DVTC -+- P edge -> 3 threshold buffers: coarse | tap-2 | tap-1 ----> 3 detectors -> up/dn -> odd tap-1
+                     +- N edge -> 3 threshold lines:   trim   | tap-2 | tap-1 ---->             -> hold latch -> tap-2, d
+ odd:  en_o -> DVTC -> the same, its grants feeding the even tap-1                                 d -> 2:8 demux -> 1.5 GHz words
+ WCK 6 GHz differential -- two ladder copies -- clock receiver -> launch pulses en_e, en_o (115 ps); ck3, ck15 from the bench
 ```
 
 ## Results
 
-The lane runs at tt only so far, and it does not yet carry the PRBS without error. Every figure below is
-from a schematic (transistor) run, except the channel's, which come from the project's own ladder model
-of package and board. A short run proves no low error rate: the lane compares 127 symbols (254 bits).
+The lane runs at tt only so far. On the repaired receiver it carries one period of PRBS-7 through the
+channel with no symbol error, compared at the receiver's 1.5 GHz demux words. Every figure below is from
+a schematic (transistor) run, except the channel's, which come from the project's own ladder model. A
+short run proves no low error rate: the lane compares 127 symbols (254 bits), with nominal devices in
+every block but the named mismatch seed 11, and ngspice's devices are silent in transient.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS-7 symbols compared, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt (`make lane`, and the sign-off run of this version), schematic |
-| symbol errors | 33 | 0: not met | the same runs; the codes reached their ends (Design failures, Lane) |
-| energy, every IP supply over the compared symbols | 0.29 pJ/bit (TX 0.11, RX 0.18) | <= 0.9 (stretch 0.6) | the same run |
+| PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt (`make lane`, runs/lane/tt), schematic |
+| symbol errors, bit errors | 0, 0 | 0 | the same run |
+| latency, symbol centre at the pad to the ck15o edge that outputs it | 5.78 UI | one, printed | the same run |
+| energy, every IP supply over the compared symbols | 0.47 pJ/bit (TX 0.11, RX 0.36) | <= 0.9 (stretch 0.6) | the same run |
 | transmit / receive VDDQ bounce, eight pins | 14.0 / 13.0 mV p-p | 20 mV target | the same run |
-| supply term at the pad | 7.2 mV | 8 mV budgeted | the same run |
-| tap-1 loop setup / hold margin | 20.3 / 31.4 ps | > 0 | the same run |
-| cursors at the pad, transistor driver through the ladder (h0, h1, h2 per level step) | 74.3, 20.3, 8.4 mV | | lane bench pad run, tt |
+| supply term at the pad | 9.8 mV | 4 mV budgeted (not met, no levelling yet) | the same run |
+| tap-1 loop setup / hold margin in the lane | 38.5 / 9.9 ps | > 0 | the same run |
+| smallest detector edge separation | 0.36 ps | | the same run |
+| cursors at the pad, transistor driver through the ladder (h0, h1, h2 a level step) | 74.1, 20.1, 8.3 mV | | the same run's pad run |
+| converter gain, smallest local over +-120 mV | 118.3 ss, 87.3 tt, 57.0 ff ps/V | >= 60 (ss locked) | `bench/dvtc.py` (runs/dvtc) |
+| converter gain ratio, symmetry | 1.29 / 1.03 ss, 1.24 / 1.02 tt, 1.37 / 0.91 ff | <= 1.3, 0.87 to 1.15 | the same |
+| converter noise at the pad, .noise / seeded transient | 0.49 / 0.48 mV ss, 0.42 / 0.37 mV tt | <= 0.5 | the same |
+| converter shift for a 35 mV supply step | 1.46 ps tt | <= 0.5: not met | `bench/dvtc_supply.py` (runs/dvtc_supply/tt) |
+| tap-1 full swing at ss, monotonic | 16.3 ps, yes | >= 8 | `bench/tap.py` (runs/tap/ss) |
+| coarse and trim step at the pad, tt | 4.5 and 5.6 mV | <= 6 | `bench/tap.py` (runs/tap/tt) |
+| largest share of an off bank bit | 0.22 ss, 0.17 tt, 0.18 ff | <= 0.2 | the same |
+| detector resolving 0.1 ps at ss, latency | 34.1 ps, one CK6 period at every corner | <= 35 | `bench/pd.py` (runs/pd) |
 | level mismatch ratio | 0.989 ss, 0.974 tt, 0.965 ff | >= 0.90 | `bench/tx.py` |
-| converter gain, smallest over +-120 mV | 122 ps/V ss, 85.7 tt, 67.0 ff | >= 60 | `bench/dvtc.py` |
-| converter shift for a 35 mV supply step | 1.66 ps tt | <= 0.5: not met | `bench/dvtc_supply.py` |
-| tap-1 range at ss, monotonic | 12.4 ps, yes | >= 8 | `bench/tap.py` |
 | channel loss at 6 GHz, fit to 18 GHz, pulse error | 7.26 dB, 0.26 dB, 0.13 % | 7.0 to 7.5, 0.5, 5 | `bench/channel.py`, model |
-| FEXT of each neighbour at 6 GHz | -29.7 / -31.0 dB | -33 to -27 | `bench/channel.py`, model |
 | ISI-limited sub-eye, two DFE taps, ideal driver | 28.3 mV | | `bench/channel.py`, model (peak distortion, no noise) |
 
-The sign-off's own run gives the figures of record; its run of this version gave the lane figures above.
-A clean clone's `.ci/run` took 46 minutes on 8 cores and ended SIGNOFF OPEN. What is not met or not built is listed, with its reason, in `signoff/pending`.
+The converter rows at ss and ff come from runs of the converter with its output clear device, which
+this version removes (it changes only when the outputs fall; the tt row is of this version); the
+sign-off's own run gives the figures of record at every corner. What is not met or not built is listed,
+with its reason, in `signoff/pending`. CI time: see Set-up.
 
 ![receiver pad, lane at tt](docs/plots/eye_tt.png)
 
@@ -55,7 +65,9 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, the 
     make lane     # the typical lane: block runs, codes, PRBS-7 through the transistors, eye plot
     make test     # the tests, then the sign-off, then the pending list
 
-`make test` is what CI runs (`.ci/run` installs the Python packages first). The project needs the
+Each installs the Python packages of requirements.txt first. `make lane` prints a line as each of its
+runs starts and ends (about 15 minutes on one core at tt, most of it the lane's transient). `make test`
+is what CI runs. The project needs the
 sign-off command `signoff`, which judges every row of the specification from the benches' printed
 figures. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`, which CI prints.
@@ -65,7 +77,7 @@ everything that failed is on the pending list, `signoff/pending`, which CI print
 | path | contents |
 |---|---|
 | `spice/` | one block a file; `tx.sp` and `rx.sp` are the levels above |
-| `bench/` | the benches: `lane.py`, `tx.py`, `dvtc.py`, `dvtc_supply.py`, `tap.py`, `trim.py`, `rxclock.py`, `channel.py`; the channel netlists (generated) |
+| `bench/` | the benches: `lane.py`, `tx.py`, `dvtc.py`, `dvtc_supply.py`, `tap.py`, `pd.py`, `rxclock.py`, `channel.py`; the channel netlists (generated) |
 | `initap/` | ngspice runner, PRBS and level map, channel generator, code finder, measurements, sizing tables |
 | `tables/` | gm/ID, delay and starved-inverter tables (generated by `python3 -m initap.sizing`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

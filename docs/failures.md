@@ -1,7 +1,9 @@
 # Design failures
 
-Each failure met while building the first lane, with its cause and fix. Figures are from schematic
-(transistor) runs unless a line says otherwise.
+Each failure met while building the lane, with its cause and fix. Figures are from schematic
+(transistor) runs unless a line says otherwise. The sections up to Lane cover the first lane; the
+sections from Converter, second design on cover the repairs after its review, whose converter, lines,
+buffers and detector replaced the first ones.
 
 ## Sizing tables
 
@@ -115,3 +117,94 @@ Each failure met while building the first lane, with its cause and fix. Figures 
 - The wide threshold scan stepped the pad from 30 to 120 mV on each side and left a gap between -30 and
   +30 mV. A threshold that the coarse code moved into the gap was read as its midpoint, 0 mV. Open: the
   scan must be contiguous and the reading must refuse a flip inside a gap.
+
+## Converter, second design
+
+- Source-degenerated signal devices, with the gate at 0.35 V, kept about 0.13 V across the device, 2 to
+  4 uA a fin, and about five times the noise for the same gain. The signal devices are now undegenerated
+  slvt with an equal fixed share beside them, whose current bends the other way.
+- With the pad on the first stage of both lines (complementary lines), dT at vin = vref moved from +2 ps
+  at tt to +8.8 ps at ss, because the two second stages triggered off different ramps. The two lines are
+  now identical, the pad driving the falling stage of one and the rising stage of the other: 0.03 ps at
+  every corner.
+- Two inverters between the stages added 20 ps, and a low-threshold trigger pushed the second stage out
+  to 83 ps. The rising stage's switch now triggers directly on the falling node.
+- The outputs fell 68 ps after en at ss, outside en's low phase, because the reset ran through three
+  loaded inverters. A 16-fin clear pmos on en gives 17 ps.
+- Resetting the rising stages from the first launch inverter loaded it and slowed the launch edge
+  (aperture 30 ps). Reverted to a separate reset inverter.
+- The noise window taken from the trigger's half-supply point read 0.44 mV against 0.54 to 0.61 mV in the
+  transient, because the switch conducts earlier; the window now starts at switch turn-on.
+- trrandom sources gated through a B source stopped the transient at the launch edge (time step too
+  small), and sources on the shared source node read 23 % low; plain sources on the stage nodes now.
+- Bench stop times too short at ss left the late falls and the last noise conversion unmeasured; each
+  run now goes to the next launch or past it. Aperture step times 20 ps apart over-read the aperture;
+  now 5 ps apart.
+- A settled 35 mV supply step lowers the gain about 15 %, about 1 ps at H and L (1.46 ps at tt against
+  0.5 ps): the rising stages' pmos see vdd - v, so the step acts as an input step on one stage type.
+  Fixed devices gated on vref (1.01 ps) and a skewed output trip (1.41 ps) did not reach it. Open.
+
+## Threshold lines and buffers, second design
+
+- The 0.15 fF wire on every switched net sets a least bank unit (0.28 fF to keep an off bit under
+  20 %), which forces about 0.2 ps/fF nodes (44-fin drivers) for 0.05 ps tap steps. Varactor banks were
+  measured first: an off pmos keeps 34 % and was dropped.
+- An 8-fin threshold node gave an 82 ps line with steps 25 % too large; 11 fins now.
+- An 11-fin nmos on the threshold node left the next edge 5 ps fast: the 28 fF node did not reset in
+  the 52 ps low phase. 33 fins leave 0.4 ps at tt; at ss about 3 ps remain (open).
+- A wider restore pmos (32 fins) made the line slower (85 ps); reverted.
+- `.tran 0.1p` fixed the step at 0.1 ps, 7.6 times the CPU of 1 ps for the same steps.
+- The first edge from rest is 0.4 ps slow at tt; sweeps and victims now prime one cycle.
+- With static references the detector's input load and kickback let up win in the loop deck; the
+  decider is now calibrated in place. A primed decider also left a stale dn at ss, so it starts from
+  rest.
+- The ss sweep stopped too early for a 123 ps line, and the ff setup margin fell outside the offset
+  grid; longer stop and a 15 ps grid.
+- Static victim references taken after a code change carried the reset memory (0.5 ps at tt, several
+  ps at ss); the references now follow a cycle at the same code.
+
+## Phase detector and demux, second design
+
+- The landed topology with a dynamic filter resolved in 45 to 50 ps at ss: the drivers were slow to
+  swing the selects from a filter that also drove their pull-downs. A skewed driver (20-fin pull-up,
+  2-fin pull-down) and a wider pair (ncross 12, nin 24) give 34 ps.
+- A retiming latch open while both inputs are low never wrote d at ss, where the inputs are low for
+  about 36 ps. Dropped: the hold latch's write is the strobe.
+- A ratioed hold latch with 1-fin inverters took 60 to 85 ps to flip. 2-fin pull-ups, 1-fin pull-downs,
+  the grant device at the top of each stack and q taken from qb fixed it.
+- Grants at 0.35 to 0.67 V when the next edges arrived at ss: the release waited for the filter's
+  precharge. A 12-fin pull-down driven by the input's own inverse now releases them.
+- After a 0.1 ps decision the next opposite one went to the last winner at ss: 36 ps of low inputs left
+  the arbiter's nodes unequal. A series pmos equaliser fixed it.
+- Asymmetric loads on a and b biased the arbiter at the 0.01 ps scale (tau read 5.1 ps, once a false
+  1.5 ps). Every gate on a has its mirror on b at the same place.
+- The latency deck stopped with a time step too small at source breakpoints 0.1 ps apart; it runs with
+  `method=gear rshunt=1e12 reltol=3e-4`, and duplicate time points are dropped before crossings.
+- A clocked-CMOS demux flop of 12 devices met its timing at tt and ss, but its q floats while the
+  slave is closed, and the flop deck's operating point failed at ff with `rshunt=1e12`. The static
+  24-device flop was kept at first; the lane's CPU (the 54 flops are 40 % of the receiver's devices)
+  then brought the clocked-CMOS flop in, and the flop deck's operating point at ff is open.
+
+## Lane, second build
+
+- Every bench tied vss to ground through a 0 V source. The source's branch current carries the sum of
+  all device currents, and ngspice's convergence test on it took the transmitter bench from 3 to 13
+  Newton iterations a time point (540 s against 131 s at tt, figures equal to 0.1 %). The runner now
+  makes vss the ground node of a deck that ties it so (`initap/spice.py`, ground_vss).
+- Bench sources became B sources of the same points, so that their corners force no time points; but
+  ngspice's pwl() carries the last slope past the last point, and the timing run's pad ran away to
+  1.25 V. The last value is now held past the stop.
+- A constant neighbour level as a one-point pwl() stopped ngspice; a constant is written as a value.
+- Two B sources named from the same neighbour clashed (device already exists); renamed.
+- The timing run read the launch in the second period of each pad step, and at tt the odd launch fell
+  17 ps before the next pad step, inside the converter's window; it now takes the launch farthest from
+  both steps, at least 60 ps from each.
+- The first repaired lane at tt (runs/lane-c2, 12-device demux flop) made 37 symbol errors in 127,
+  with the demux faithful (38 bit errors, all of them already on the detectors' d). The detectors'
+  inputs were high for only 26 to 47 ps: the converter's outputs fell 13 ps after en through a clear
+  device, while its rising edge and the line's took about 150 ps, so the pulse shrank by the difference
+  of rise and fall latency. A buffer at a long coarse code lost its pulse altogether, the hold latch
+  had too little time with both inputs high to be written, and the grants fell before the other
+  phase's edges had left their tap-1 nodes. Without the clear the outputs fall when the rising stage
+  resets, about 45 ps after en at tt, and the pulses at the detectors are 74 to 90 ps wide (timing run
+  at tt).

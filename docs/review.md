@@ -1,17 +1,25 @@
 # Review table
 
-Each finding of the design review of the plan, the test or run of the project that would fail if the
-fault came back, and its status in this version. The cases of the second review (S1 to S4) are in the
-design review record, with their fixes.
+Each finding of the design reviews, the test or run of the project that would fail if the fault came
+back, and its status in this version. R1 to R9 are the review of the plan, L1 to L7 the review of the
+first lane; the cases of the second review of the plan (S1 to S4) are in the design review record,
+with their fixes. Figures are schematic (transistor) runs unless a row says otherwise.
 
 | id | finding | test or run | status |
 |---|---|---|---|
-| R1 | tap-1 loop too long for one UI at ss | `bench/tap.py` prints `loop_ps` and `loop_setup_margin_ps` (arbiter at 0.1 ps, select driver, tap-1 stage); the lane prints `loop_setup_margin_ps` and `loop_hold_margin_ps` from its own waveforms | partly met: the loop closes at tt in the lane (20.3 ps setup, 31.4 ps hold, first run) and at ss in the tap bench with 1.6 ps to spare, while the arbiter misses its 35 ps budget at ss (52.5 ps) |
-| R2 | a PD reset from a clock phase erases the decision before its users read it | the arbiter resets only when its inputs fall, after the stretched launch pulse; the lane prints `loop_hold_margin_ps` (grant held past the other phase's tap-1 edge) | met at tt: the grants hold 31.4 ps past the other phase's tap-1 edge in the lane (first run); other corners not run |
-| R3 | DFE sign inverted through the converter; one-sided taps move every threshold | `bench/tap.py`: `sign_ok`, `symmetry_ps`, `mean_shift_ps` | met in the tap bench at ss: sign_ok 1, symmetry 0.000 ps, mean shift 0.000 ps |
-| R4 | one trim cannot both place and cancel | coarse element for H and L, trim for offset only; the lane's code finder measures every threshold at the pad (stepped-pad scans at zero codes and at a coarse code near the target) and prints the coarse and trim steps in mV at the pad | open: the structure is in place, but the coarse range reaches about a third of the H and L settings at the converter's gain (lane, tt); the trim row's pad-level bench is not finished |
-| R5 | codes trained on a model that lacks the lane's mismatch | the lane runs at the named seed 11 with the receiver instance first in every deck, so its threshold scans see the same devices as the lane; the agreement row waits for the model | in place for the lane; the model and the agreement row are not built |
-| R6 | VDDQ bounce reaches the pad | the lane drives eight pins from one package network (seven neighbours as switched conductances with the driver's own level currents) and prints each end's bounce and `pad_supply_term_mv`; `bench/tx.py` prints the level currents `iq0_ma` to `iq3_ma` and `vddq_pp_mv` | at tt the lane shows 14.0 mV p-p at the transmit VDDQ and 13.0 mV at the receive VDDQ with eight pins switching, and a 7.2 mV supply term at the pad (first run); the single-pin transmitter bench with 20 pF shows 39.5 mV; the levelling legs are not built |
-| R7 | Gray coding and the binary SST disagree on the top levels | `tests/test_prbs.py`: each symbol once, pad levels in order, decode back; `bench/tx.py` decodes the pad | met: the tests pass and the transmitter decodes 128 PRBS symbols with no error at each corner (schematic) |
-| R8 | residual ISI against the main cursor | `bench/channel.py` prints the ladder's cursors and the ISI-limited sub-eye (`isi_subeye_mv`); the lane's pad run fits the cursors of the transistor transmitter through the ladder | measured: the ladder gives an ISI-limited sub-eye of 28.3 mV with two taps (channel bench, model); the transistor driver through the ladder gives h0 74.3, h1 20.3, h2 8.4 mV a level step (lane pad run); the model's budget is not built |
-| R9 | random-noise allowance | `.noise` of the converter and a seeded transient-noise run | open: not simulated; a hand estimate puts the converter's kT/C at about 2.2 mV rms against 0.7 mV (Converter and termination, Noise) |
+| R1 | tap-1 loop too long for one UI at ss | tap bench loop deck (`loop_setup_margin_ps`, `loop_hold_margin_ps`: the deciding detector at 0.1 ps drives real cells' tap-1 selects through its own driver); the lane prints both margins from its own waveforms | open: the loop closes at tt (4.9 ps setup, 16.4 ps hold) and ff (24.2, 23.3) in the tap bench, not at ss (setup -21.3 ps, no hold window); the arbiter meets its 35 ps at ss (34.1 ps, detector bench) |
+| R2 | a detector reset from a clock phase erases the decision before its users read it | the arbiter resets when its inputs fall; the hold latch is written only while both inputs are high; detector bench `d_latency_cycles`; the lane's `loop_hold_margin_ps` | met in the detector bench at ss, tt and ff (one latency every cycle); the lane's figures are in the README |
+| R3 | DFE sign inverted through the converter; one-sided taps move every threshold | tap bench: `sign_ok`, `symmetry_ps`, `mean_shift_ps` | met at ss, tt and ff: sign_ok 1, symmetry within 0.01 ps, mean shift 0.000 ps |
+| R4 | one trim cannot both place and cancel | coarse threshold on the buffer for H and L, trim for offset only; tap bench `coarse_lsb_mv`, `trim_lsb_mv`, their reaches; the lane's code finder prints each code it wanted | met in the tap bench at tt (coarse 4.5 mV, trim 5.3 mV a step); at ss and ff see the sign-off run; the trim row's seeded bench is not built |
+| R5 | codes trained on a model that lacks the lane's mismatch | the lane's timing and flip runs at seed 11 with the receiver's and the detectors' draws in the lane's order | in place; the model and the agreement row are not built |
+| R6 | VDDQ bounce reaches the pad | the lane prints each end's bounce and `pad_supply_term_mv` with eight pins switching | measured (README); the levelling legs are not built |
+| R7 | Gray coding and the binary SST disagree on the top levels | `tests/test_prbs.py`; `bench/tx.py` decodes the pad | met |
+| R8 | residual ISI against the main cursor | `bench/channel.py` (`isi_subeye_mv`), the lane's pad run (cursors of the transistor driver) | measured: 28.3 mV ISI-limited with two taps (channel bench, model); the model's budget is not built |
+| R9 | random-noise allowance | converter .noise and a seeded transient (`noise_mv`, `noise_tran_mv`) | the converter meets 0.5 mV at ss (0.488 mV, dvtc bench); line, buffer and detector noise is not simulated yet |
+| L1 | an off bank bit keeps most of its capacitance | tap bench `frac_*` (node capacitance with the bit on, off, and a lone switch), `tap1_range_mv` at every corner | met at tt and ff (largest 0.17, 0.18); the tap select leaves 0.22 at ss; tap-1 full swing 10.4 ps tt, 16.3 ps ss, 7.0 ps ff |
+| L2 | the converter's transfer is steep and bent | dvtc bench `gain_ps_per_v`, `gain_ratio`, `gain_symmetry`, rows of the project's configuration | met at ss and tt (ratio 1.29 and 1.24, symmetry 1.03 and 1.02); at ff the smallest gain is 57 ps/V and the ratio 1.37 |
+| L3 | kT/C of the hold capacitors closes the sub-eye | dvtc bench `noise_mv` (.noise without KLU) and `noise_tran_mv` (seeded trrandom), `input_cap_ff` | met: nothing is sampled; 0.488 mV at ss, the transient within 20 %; the input is 19.4 fF at tt and 23.8 fF at ff (20 fF allowed) |
+| L4 | the loop's timing depends on the threshold codes | the coarse sits on the buffer; tap bench loop deck with the deciding buffer at its longest coarse code and the victim line at its shortest trim | the victim's tap-1 arrival moves 0.02 ps over the coarse code at tt; the loop still misses at ss (R1) |
+| L5 | the lane judges grants in a fixed window | the detector's d is strobed by its own hold latch; detector bench `d_latency_cycles`; the lane compares the 2:8 demux words at one latency from the run's own clock edges, with no search; `tests/test_lane.py` (a latency one off and swapped bits fail) | met: one latency at ss, tt and ff in the detector bench; the lane's comparison in the README |
+| L6 | two taps leave little sub-eye | the model's budget | not built: the model is the next issue; the lane prints the supply term at the pad |
+| L7 | the trim cannot reach the seeded offsets | tap bench `trim_high_mv`, `trim_down_mv`; the lane prints each threshold's offset and the trim code it wanted | met in the lane at tt (every trim inside its range, README); the seeded trim bench is not built |
