@@ -137,13 +137,17 @@ def demux_clock_lines(first_ck3, vdd, stop):
     """ck3 and ck15 from the bench through 50 ohm with real edges; ck3 rises at FIRST_CK3."""
     lines = []
     for name, period, first in (("ck3", 2 * PERIOD, first_ck3), ("ck15", 4 * PERIOD, first_ck3 + CK15_AFTER_CK3)):
-        start = first - lane.EDGE / 2
-        while start - period > 0:
-            start -= period
-        wave = (f"PULSE(0 {vdd} {start:.5e} {lane.EDGE:.3e} {lane.EDGE:.3e} "
-                f"{period / 2 - lane.EDGE:.5e} {period:.5e})")
-        lines += lane.source_lines(name, name, wave, stop=stop)
+        lines += lane.source_lines(name, name, clock_wave(first, period, vdd), stop=stop)
     return lines
+
+
+def clock_wave(first, period, vdd):
+    """A bench clock of PERIOD whose rising edge crosses half supply at FIRST (and a period apart)."""
+    start = first - lane.EDGE / 2
+    while start - period > 0:
+        start -= period
+    return (f"PULSE(0 {vdd} {start:.5e} {lane.EDGE:.3e} {lane.EDGE:.3e} "
+            f"{period / 2 - lane.EDGE:.5e} {period:.5e})")
 
 
 def deck_head(ctx, title, includes=("rx.sp",)):
@@ -318,12 +322,7 @@ def tx_source_lines(levels, vdd, stop):
             wave = lane.pwl(bits[k::8], WORD, T0 - WORD / 2, low=0.0, high=vdd)
             lines += lane.source_lines(f"{plane}_{k}", f"{plane}_{k}", wave, stop=stop)
     for name, period in (("ck6", WORD / 4), ("tck3", WORD / 2), ("tck15", WORD)):
-        start = T0 - lane.EDGE / 2
-        while start - period > 0:
-            start -= period
-        wave = (f"PULSE(0 {vdd} {start:.5e} {lane.EDGE:.3e} {lane.EDGE:.3e} "
-                f"{period / 2 - lane.EDGE:.5e} {period:.5e})")
-        lines += lane.source_lines(name, name, wave, stop=stop)
+        lines += lane.source_lines(name, name, clock_wave(T0, period, vdd), stop=stop)
     return lines
 
 

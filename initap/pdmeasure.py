@@ -2,25 +2,7 @@
 
 import math
 
-
-class MeasureError(ValueError):
-    """Input that the arithmetic can't use."""
-
-
-def _numbers(values, name, least=1):
-    if values is None:
-        raise MeasureError(f"{name}: missing")
-    if isinstance(values, (str, bytes)):
-        raise MeasureError(f"{name}: text where numbers were expected")
-    try:
-        out = [float(v) for v in values]
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name}: not a list of numbers") from error
-    if len(out) < least:
-        raise MeasureError(f"{name}: {len(out)} values, need at least {least}")
-    if not all(math.isfinite(v) for v in out):
-        raise MeasureError(f"{name}: non-finite value")
-    return out
+from initap.tapmeasure import MeasureError, _numbers  # noqa: F401 (shared with the tap arithmetic)
 
 
 def tau(slow_ps, fast_ps, ratio):
