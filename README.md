@@ -29,31 +29,32 @@ every block but the named mismatch seed 11, and ngspice's devices are silent in 
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt (`make lane`, runs/lane/tt), schematic |
-| symbol errors, bit errors | 0, 0 | 0 | the same run |
-| latency, symbol centre at the pad to the ck15o edge that outputs it | 5.78 UI | one, printed | the same run |
-| energy, every IP supply over the compared symbols | 0.47 pJ/bit (TX 0.11, RX 0.36) | <= 0.9 (stretch 0.6) | the same run |
-| transmit / receive VDDQ bounce, eight pins | 14.0 / 13.0 mV p-p | 20 mV target | the same run |
-| supply term at the pad | 9.8 mV | 4 mV budgeted (not met, no levelling yet) | the same run |
-| tap-1 loop setup / hold margin in the lane | 38.5 / 9.9 ps | > 0 | the same run |
-| smallest detector edge separation | 0.36 ps | | the same run |
-| cursors at the pad, transistor driver through the ladder (h0, h1, h2 a level step) | 74.1, 20.1, 8.3 mV | | the same run's pad run |
-| converter gain, smallest local over +-120 mV | 118.3 ss, 87.3 tt, 57.0 ff ps/V | >= 60 (ss locked) | `bench/dvtc.py` (runs/dvtc) |
-| converter gain ratio, symmetry | 1.29 / 1.03 ss, 1.24 / 1.02 tt, 1.37 / 0.91 ff | <= 1.3, 0.87 to 1.15 | the same |
-| converter noise at the pad, .noise / seeded transient | 0.49 / 0.48 mV ss, 0.42 / 0.37 mV tt | <= 0.5 | the same |
-| converter shift for a 35 mV supply step | 1.46 ps tt | <= 0.5: not met | `bench/dvtc_supply.py` (runs/dvtc_supply/tt) |
-| tap-1 full swing at ss, monotonic | 16.3 ps, yes | >= 8 | `bench/tap.py` (runs/tap/ss) |
-| coarse and trim step at the pad, tt | 4.5 and 5.6 mV | <= 6 | `bench/tap.py` (runs/tap/tt) |
+| PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt (the sign-off run of this version, and `make lane`), schematic |
+| symbol errors, bit errors | 0, 0 | 0 | the same runs |
+| latency, symbol centre at the pad to the ck15o edge that outputs it | 5.78 UI | one, printed | the same runs |
+| energy, every IP supply over the compared symbols | 0.47 pJ/bit (TX 0.11, RX 0.36) | <= 0.9 (stretch 0.6) | the same runs |
+| transmit / receive VDDQ bounce, eight pins | 14.0 / 13.0 mV p-p | 20 mV target | the same runs |
+| supply term at the pad | 9.8 mV | 4 mV budgeted (no levelling yet) | the same runs |
+| tap-1 loop setup / hold margin in the lane | 38.5 / 9.9 ps | > 0 | the same runs |
+| smallest detector edge separation | 0.36 ps | | the same runs |
+| cursors at the pad, transistor driver through the ladder (h0, h1, h2 a level step) | 74.1, 20.1, 8.3 mV | | the same runs' pad run |
+| converter gain, smallest local over +-120 mV | 112.2 ss, 87.3 tt, 54.3 ff ps/V | >= 60 (ss locked) | dvtc bench, sign-off run |
+| converter gain ratio / symmetry | 1.26 / 1.08 ss, 1.24 / 1.02 tt, 1.33 / 0.97 ff | <= 1.3, 0.87 to 1.15 | the same |
+| converter noise at the pad, .noise / seeded transient | 0.51 / 0.47 ss, 0.42 / 0.37 tt, 0.44 / 0.41 ff mV | <= 0.5 | the same |
+| converter aperture, input capacitance | 32.6 ps, 16.4 fF ss; 23.8 ps, 19.4 fF tt; 18.0 ps, 23.8 fF ff | <= 25 ps, <= 20 fF | the same |
+| converter shift for a 35 mV supply step | 1.33 ps tt | <= 0.5: not met | dvtc_supply bench, sign-off run |
+| tap-1 full swing, monotonic | 16.3 ps ss, 10.4 ps tt, 7.0 ps ff (153, 114, 122 mV) | >= 8 ps at ss, >= 61 mV | tap bench, sign-off run |
+| coarse / trim step at the pad | 4.9 / 5.8 ss, 4.6 / 5.4 tt, 5.0 / 5.8 ff mV | <= 6 | the same |
 | largest share of an off bank bit | 0.22 ss, 0.17 tt, 0.18 ff | <= 0.2 | the same |
+| tap-1 loop setup / hold margin, loop deck | -21.3 / none ss, 4.9 / 16.3 tt, 24.2 / 22.9 ff ps | >= 0 | the same |
 | detector resolving 0.1 ps at ss, latency | 34.1 ps, one CK6 period at every corner | <= 35 | `bench/pd.py` (runs/pd) |
-| level mismatch ratio | 0.989 ss, 0.974 tt, 0.965 ff | >= 0.90 | `bench/tx.py` |
+| level mismatch ratio | 0.989 ss, 0.974 tt, 0.965 ff | >= 0.90 | tx bench, sign-off run |
 | channel loss at 6 GHz, fit to 18 GHz, pulse error | 7.26 dB, 0.26 dB, 0.13 % | 7.0 to 7.5, 0.5, 5 | `bench/channel.py`, model |
 | ISI-limited sub-eye, two DFE taps, ideal driver | 28.3 mV | | `bench/channel.py`, model (peak distortion, no noise) |
 
-The converter rows at ss and ff come from runs of the converter with its output clear device, which
-this version removes (it changes only when the outputs fall; the tt row is of this version); the
-sign-off's own run gives the figures of record at every corner. What is not met or not built is listed,
-with its reason, in `signoff/pending`. CI time: see Set-up.
+The sign-off's own run gives the figures of record. What is not met or not built is listed, with its
+reason, in `signoff/pending`. A clean clone's `.ci/run` took 19 minutes on 8 cores and 49 core-minutes
+of CPU (`/usr/bin/time -v`), the lane's transient at tt being most of the wall time.
 
 ![receiver pad, lane at tt](docs/plots/eye_tt.png)
 

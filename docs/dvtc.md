@@ -49,9 +49,11 @@ and a fixed device (slvt, gate at the far rail) discharge or charge in parallel:
 - switches (nmos 130, pmos 172 fins slvt) act as cascodes; the rising stage's switch gates on the
   falling node itself, so no inverter sits between the stages;
 - resets 80 fins lvt: the falling nodes recharge on en2, the rising nodes discharge on rst (one
-  inverter after en2); a 16-fin clear pmos on en lifts each output inverter's input as en falls, so
-  the outputs fall two inverter delays after en (13 ps at tt, 17 ps at ss) whatever the stage nodes
-  still hold;
+  inverter after en2), and the outputs fall when the rising nodes have emptied, about 49 ps after en
+  at tt and 69 ps at ss. The outputs stay high that long on purpose: the lines lose the difference of
+  their rise and fall latencies, and a fall 13 ps after en (a clear device on the output inverters,
+  tried first) left the detectors' inputs high for only 26 to 47 ps in the lane. The bench requires an
+  output to be low for 40 ps before the next conversion's earliest edge (`low_least_ps`);
 - an internal launch buffer (24 and 96 fins lvt) carries en onto about 20 fF of switch and reset gates;
 - outputs: 4 and 8 fins lvt, onto four 3-fin lvt inputs (H, M, L, monitor) and the wire.
 
@@ -116,7 +118,9 @@ the dvtc bench.
 
 ## Figures (schematic, mism = 0)
 
-From runs/dvtc/CORNER and runs/dvtc_supply/CORNER, 21 December 2026.
+From runs/dvtc/CORNER and runs/dvtc_supply/CORNER, 21 December 2026, of the converter with its output
+clear device; the sign-off run of the version without it, which moves only the outputs' fall, is
+summarised below the table.
 
 | figure | ss | tt | ff | requirement |
 |---|---|---|---|---|
@@ -139,6 +143,12 @@ From runs/dvtc/CORNER and runs/dvtc_supply/CORNER, 21 December 2026.
 | supply shift, worst step time, ps | 1.536 | 1.462 | 0.994 | <= 0.5 at tt |
 | supply shift, settled, ps | 1.303 | 1.424 | 0.988 |  |
 | supply shift at M (vin = vref), ps | 0.017 | 0.025 | 0.024 |  |
+
+Sign-off run of this version (dvtc and dvtc_supply benches, schematic): smallest gain 112.2, 87.3 and
+54.3 ps/V at ss, tt and ff; gain ratio 1.264, 1.236, 1.333; symmetry 1.083, 1.022, 0.969; aperture
+32.6, 23.8, 18.0 ps; noise 0.510, 0.415, 0.437 mV (.noise) and 0.472, 0.371, 0.409 mV (transient);
+latest fall after en 69.3, 49.4, 37.8 ps with at least 51.9 ps low before the next conversion; energy
+146, 152, 165 fJ; supply shift at tt 1.325 ps (1.277 ps settled).
 
 sigma of each stage at ss (noise run): 28.9 fs for the falling stages (21.2 ps window, 1.57 mA),
 29.0 fs for the rising stages (28.2 ps, 1.49 mA); 58 fs in all at 118.8 ps/V.
