@@ -32,6 +32,10 @@ load by one parameter.
 
 ## Supplies and ports
 
+A bench deck that ties its own vss to ground with a 0 V source (`Vss vss 0 0`) has that source
+removed and vss made the ground node by the runner (`initap/spice.py`, ground_vss), because ngspice's
+convergence test on that source's branch current tripled the Newton iterations of whole blocks.
+
 Supplies are ports and come last: `vdd` (core), `vddq` (pad side) where used, then `vss`. Both supplies
 sit at the corner's `vdd`. Code buses are separate ports with the bit index after an underscore, least
 significant bit first (`w1_0 ... w1_4`). A select or code that connects a load when it is high is named

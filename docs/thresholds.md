@@ -91,12 +91,7 @@ at most (steps of 0.01 ps agree with runs at 0.1 ps).
   error; `loop_setup_margin_ps` and `loop_hold_margin_ps` are the offsets where the error reaches
   0.1 ps, interpolated on a 15 ps grid.
 
-`bench/trim.py` loops over fixed seeds (101, 102, 103) with `.param mism=1`. For each seed it builds
-the H, M and L sets (coarse 3, 16, 29) with the trim at 16, finds the input time difference at which
-each decision flips by stepping it by 0.3 ps from one cycle to the next, chooses the trim code from the
-nominal trim curve, and finds the flip again. The offset is the flip less that of nominal devices. The
-pad figures use a constant converter gain of 80 ps/V, the typical figure, because the converter is
-measured by its own bench; the flip is found to within 0.15 ps (1.9 mV).
+The trim row's own bench, which loops over fixed seeds, is not built yet (signoff/pending).
 
 ## Figures
 
