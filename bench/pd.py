@@ -59,6 +59,8 @@ def detector(tag, starts_a, starts_b, width):
     text += f"Xpd_{tag} {' '.join(nodes[p] for p in ('a', 'b', 'up', 'dn', 'q', 'qb', 'd'))} vdd vss rx_pd\n"
     text += "".join(select_load(nodes[p]) for p in ("up", "dn", "q", "qb"))
     text += "".join(f"Xdmx{k}_{tag} {nodes['d']} vss dq{k}_{tag} vdd vss rx_dmx\n" for k in (0, 1))
+    # with its clock held low the flop's slave is closed and its output floats: give the operating point a value
+    text += "".join(f".ic v(dq{k}_{tag})=0\n" for k in (0, 1))
     return text
 
 

@@ -47,7 +47,7 @@ every block but the named mismatch seed 11, and ngspice's devices are silent in 
 | coarse / trim step at the pad | 4.9 / 5.8 ss, 4.6 / 5.4 tt, 5.0 / 5.8 ff mV | <= 6 | the same |
 | largest share of an off bank bit | 0.22 ss, 0.17 tt, 0.18 ff | <= 0.2 | the same |
 | tap-1 loop setup / hold margin, loop deck | -21.3 / none ss, 4.9 / 16.3 tt, 24.2 / 22.9 ff ps | >= 0 | the same |
-| detector resolving 0.1 ps at ss, latency | 34.1 ps, one CK6 period at every corner | <= 35 | `bench/pd.py` (runs/pd) |
+| detector resolving 0.1 ps at ss, latency | 34.1 ps, one CK6 period at every corner | <= 35 | pd bench, `signoff sim` at each corner |
 | level mismatch ratio | 0.989 ss, 0.974 tt, 0.965 ff | >= 0.90 | tx bench, sign-off run |
 | channel loss at 6 GHz, fit to 18 GHz, pulse error | 7.26 dB, 0.26 dB, 0.13 % | 7.0 to 7.5, 0.5, 5 | `bench/channel.py`, model |
 | ISI-limited sub-eye, two DFE taps, ideal driver | 28.3 mV | | `bench/channel.py`, model (peak distortion, no noise) |

@@ -208,3 +208,6 @@ buffers and detector replaced the first ones.
   phase's edges had left their tap-1 nodes. Without the clear the outputs fall when the rising stage
   resets, about 45 ps after en at tt, and the pulses at the detectors are 74 to 90 ps wide (timing run
   at tt).
+- The detector bench loads d with two demux flops whose clock is held low; with the clocked-CMOS flop
+  their outputs float, and the bench's operating point failed at ff in the sign-off run. The flops'
+  outputs now start at 0 V (.ic).
