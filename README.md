@@ -53,8 +53,8 @@ every block but the named mismatch seed 11, and ngspice's devices are silent in 
 | ISI-limited sub-eye, two DFE taps, ideal driver | 28.3 mV | | `bench/channel.py`, model (peak distortion, no noise) |
 
 The sign-off's own run gives the figures of record. What is not met or not built is listed, with its
-reason, in `signoff/pending`. A clean clone's `.ci/run` took 19 minutes on 8 cores and 49 core-minutes
-of CPU (`/usr/bin/time -v`), the lane's transient at tt being most of the wall time.
+reason, in `signoff/pending`. A clean clone's `.ci/run` (empty HOME) took 21 minutes on 8 cores and 55 core-minutes
+of CPU (`/usr/bin/time -v`) and ended SIGNOFF OPEN; the lane's transient at tt is most of the wall time.
 
 ![receiver pad, lane at tt](docs/plots/eye_tt.png)
 
