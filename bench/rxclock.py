@@ -7,7 +7,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from initap import spice  # noqa: E402
+from initap import lane, spice  # noqa: E402
 from initap.spice import SimError  # noqa: E402
 
 CELLS = ["rx_ckrx", "rx_ckbuf", "rx_dmx"]
@@ -167,18 +167,9 @@ def prbs7(count, skip=0):
 
 
 def tree_model(changes, bits, ck3o, ck3ob, ck15o, ck15ob):
-    """Ideal logic of one stream's tree at the measured clock edges: (edge times, 4 outputs) per word."""
-    x = -1
-    q1a = sample(changes, bits, ck3o, x)
-    q1b = sample(changes, bits, ck3ob, x)
-    q1r = sample(ck3ob, q1b, ck3o, x)
-    w0 = sample(ck3o, q1a, ck15o, x)
-    p1 = sample(ck3o, q1a, ck15ob, x)
-    w1 = sample(ck15ob, p1, ck15o, x)
-    w2 = sample(ck3o, q1r, ck15o, x)
-    p3 = sample(ck3o, q1r, ck15ob, x)
-    w3 = sample(ck15ob, p3, ck15o, x)
-    return np.array([w0, w1, w2, w3])
+    """Ideal logic of one stream's tree at the measured clock edges: the 4 outputs per word (the lane's
+    comparison uses the same model)."""
+    return lane.tree_words(changes, bits, ck3o, ck3ob, ck15o, ck15ob)
 
 
 def pwl(times, values, high):

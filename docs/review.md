@@ -23,3 +23,7 @@ with their fixes. Figures are schematic (transistor) runs unless a row says othe
 | L5 | the lane judges grants in a fixed window | the detector's d is strobed by its own hold latch; detector bench `d_latency_cycles`; the lane compares the 2:8 demux words at one latency from the run's own clock edges, with no search; `tests/test_lane.py` (a latency one off and swapped bits fail) | met: one latency at ss, tt and ff in the detector bench; the lane's comparison in the README |
 | L6 | two taps leave little sub-eye | the model's budget | not built: the model is the next issue; the lane prints the supply term at the pad |
 | L7 | the trim cannot reach the seeded offsets | tap bench `trim_high_mv`, `trim_down_mv`; the lane prints each threshold's offset and the trim code it wanted | met in the lane at tt (every trim inside its range, README); the seeded trim bench is not built |
+| S1 | training files monitor samples under the wrong symbol when the word arrives at another offset | logic bench at all 16 offsets | open: the logic is not built (signoff/pending, logic_word_alignment) |
+| S2 | eight unlevelled drivers move the shared VDDQ past 20 mV | the lane's neighbours draw a driver's unlevelled current from the shared package network; it prints each end's bounce and the supply term | measured at tt: 14.0 mV p-p at the transmit VDDQ, 9.8 mV supply term at the pad (sign-off run); the levelling legs are not built |
+| S3 | the tap-1 loop sums past one UI at ss | tap bench loop deck at ss; the lane's loop margins | open: 38.5 ps of setup in the lane at tt, but -21.3 ps in the loop deck at ss (R1) |
+| S4 | the trim row can pass while H and L miss their voltages | coarse step held at 6 mV or less at the pad (tap bench, 4.6 to 5.0 mV); the lane's code finder places H and L on each pair's own transfer at the seed and prints each placement error (within 2 mV at tt) | partly met: the seeded trim bench that checks H and L at the pad is not built |
