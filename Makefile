@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps lane test pytest signoff pending tables channel clean
+.PHONY: all deps lane model-inputs test pytest signoff pending tables channel clean
 
 all: lane
 
@@ -12,6 +12,12 @@ deps:
 
 lane: deps
 	$(PYTHON) bench/lane.py --corner $(CORNER)
+
+# the model's inputs at each corner from the block runs, for the logic bench (tests/cases)
+model-inputs: deps
+	for corner in tt ss ff; do \
+	  $(PYTHON) bench/lane.py --bench model --corner $$corner --params-out tests/cases/model_$$corner.json || exit 1; \
+	done
 
 # the sign-off's verdict decides; the pending list is printed either way
 test: pytest

@@ -247,8 +247,9 @@ def noise_transient_deck(ctx, sigmas):
     return "\n".join(lines)
 
 
-def noise_figures(ctx, folder, figures, gain):
-    """noise_mv from .noise and the stage windows of the transfer run; noise_tran_mv from a seeded transient."""
+def noise_analysis(ctx, folder, figures, gain):
+    """noise_mv from .noise and the stage windows of the transfer run, with each stage's timing sigma and
+    the white current density that a seeded transient would inject."""
     required = [f"current_{stage}" for stage in STAGES]
     figures_n, _ = spice.run(noise_deck(ctx), folder, "dvtc_noise", required=required)
     sigmas_t, sources = {}, {}
@@ -265,7 +266,12 @@ def noise_figures(ctx, folder, figures, gain):
         sources[stage] = dvtcmeasure.trrandom_sigma(float(white.mean()), NOISE_STEP)
         print(f"# stage {stage}: window {window * 1e12:.1f} ps, current {current * 1e3:.3f} mA, "
               f"density {white.mean():.3e} A/rtHz, sigma {sigmas_t[stage] * 1e15:.1f} fs")
-    noise = dvtcmeasure.pad_sigma_mv(list(sigmas_t.values()), gain)
+    return dvtcmeasure.pad_sigma_mv(list(sigmas_t.values()), gain), sigmas_t, sources
+
+
+def noise_figures(ctx, folder, figures, gain):
+    """noise_mv from .noise; noise_tran_mv from a seeded transient."""
+    noise, sigmas_t, sources = noise_analysis(ctx, folder, figures, gain)
 
     tags = [f"z{k}" for k in range(NOISE_COPIES + 1)]
     cycles = range(1, NOISE_CYCLES + 1)
@@ -278,6 +284,34 @@ def noise_figures(ctx, folder, figures, gain):
     samples = [(dt(t, c) - dt("z0", c)) * 1e12 for t in tags[1:] for c in cycles]
     noise_tran = dvtcmeasure.sample_sigma(samples) / gain * 1e3
     return noise, noise_tran, sigmas_t
+
+
+def model_inputs(ctx):
+    """The converter's small-signal gain at 0 V, aperture and pad-referred noise (.noise) for the model,
+    from the transfer, aperture and noise decks of this bench."""
+    folder = ctx["dir"]
+    tags = [f"g{mv + 1000}" for mv in SWEEP_MV]
+    windows = [f"{edge}_{stage}" for stage in STAGES for edge in ("start", "end")]
+    required = windows + [f"{kind}_{t}" for t in tags for kind in ("tp", "tn", "vp", "vr")]
+    figures, _ = spice.run(transfer_deck(ctx), folder, "dvtc_transfer", required=required)
+    dv = [dvtcmeasure.figure(figures, f"vp_{t}") - dvtcmeasure.figure(figures, f"vr_{t}") for t in tags]
+    dt = [(dvtcmeasure.figure(figures, f"tp_{t}") - dvtcmeasure.figure(figures, f"tn_{t}")) * 1e12 for t in tags]
+    gain = dvtcmeasure.gain_over(dv, dt, 0.0, SPAN_MV / 1000)
+
+    tags_a = [f"a{k}" for k in range(len(APERTURE_TIMES))]
+    figures_a, _ = spice.run(aperture_deck(ctx), folder, "dvtc_aperture",
+                             required=["launch"] + [f"{kind}_{t}" for t in tags_a for kind in ("tp", "tn")])
+    launch_a = dvtcmeasure.figure(figures_a, "launch")
+    edge = EN_DELAY + (CYCLE - 1) * PERIOD
+    times = [(edge + offset - launch_a) * 1e12 for offset in APERTURE_TIMES]
+    dt_a = [(dvtcmeasure.figure(figures_a, f"tp_{t}") - dvtcmeasure.figure(figures_a, f"tn_{t}")) * 1e12
+            for t in tags_a]
+    width, _, _ = dvtcmeasure.aperture(times, dt_a)
+    centroid = dvtcmeasure.aperture_centroid(times, dt_a)
+
+    noise, _, _ = noise_analysis(ctx, folder, figures, gain)
+    return {"gain_s_per_v": gain * 1e-12, "aperture_s": width * 1e-12, "noise_v": noise * 1e-3,
+            "centroid_s": centroid * 1e-12}
 
 
 def main(argv):

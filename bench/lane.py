@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""The transistor lane: block runs at the lane's seed, first-cut codes, then PRBS-7 through pads and
-channel, compared at the receiver's 1.5 GHz demux words."""
+"""The transistor lane: block runs at the lane's seed, the model's inputs, the codes that the training
+logic finds on the model, then PRBS-7 through pads and channel, compared at the receiver's 1.5 GHz demux
+words, and the model's margins against the transistors'. With --bench model it stops after the model."""
 
 import argparse
 import json
@@ -16,6 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from initap import codes, lane, prbs, spice  # noqa: E402
+from initap import dvtcmeasure  # noqa: E402
+from initap.model import params as modelparams, pin  # noqa: E402
 
 CELLS = [
     "tx_mux2", "tx_mux2hr", "tx_predrv", "tx_sst", "tx_ckbuf",
@@ -331,10 +334,12 @@ def tx_instance(pad, vdd_node, vddq_node):
     return [f"xtx {' '.join(ports)} ck6 tck3 tck15 {pad} {vdd_node} {vddq_node} 0 tx"]
 
 
-def neighbour_lines(count_symbols, corner, stop, switching=True):
-    """Seven neighbours at each end: the two nearest drive the coupled lines."""
+def neighbour_lines(count_symbols, corner, stop, switching=True, align=0.0):
+    """Seven neighbours at each end: the two nearest drive the coupled lines. Their edges leave the
+    transmit end ALIGN after the nominal latency, where the pad run found the victim's own edges, so
+    that the byte switches together as one clock launches it."""
     lines = []
-    start = T0 + TX_LATENCY[corner] - lane.UI / 2
+    start = T0 + TX_LATENCY[corner] - lane.UI / 2 + align
     for index in range(7):
         levels = lane.neighbour_levels(100 + index, count_symbols) if switching else np.full(count_symbols, 1)
         name = f"nt{index}"
@@ -410,7 +415,144 @@ def run_pad(ctx, levels):
     if best is None:
         raise lane.LaneError("no sampling instant fits the pad run")
     eye, delay, values, mid, residual = best
-    return {"delay": delay, "cursors": values, "mid": mid, "residual": residual, "eye": eye}
+    table = pulse_table(time, differential, base + delay, levels, first)
+    align = edge_alignment(time, waves[2], levels, T0 + TX_LATENCY[ctx["corner"]] - lane.UI / 2)
+    return {"delay": delay, "cursors": values, "mid": mid, "residual": residual, "eye": eye, "align": align,
+            **table}
+
+
+def edge_alignment(time, pad_tx, levels, start):
+    """Shift of the transmitter's pad edges against bench edges that start at START: the shift whose
+    straight-edged level wave, scaled by least squares, fits the transmit pad best."""
+    window = (time > start + 2 * lane.UI) & (time < start + (len(levels) - 2) * lane.UI)
+    best = None
+    for shift in np.arange(-40e-12, 80.01e-12, 0.5e-12):
+        steps = start + shift + np.arange(1, len(levels)) * lane.UI
+        index = np.searchsorted(steps, time[window])
+        ideal = np.asarray(levels, dtype=float)[index]
+        matrix = np.vstack([np.ones(ideal.size), ideal]).T
+        solution, *_ = np.linalg.lstsq(matrix, pad_tx[window], rcond=None)
+        error = float(np.sum((matrix @ solution - pad_tx[window]) ** 2))
+        if best is None or error < best[0]:
+            best = (error, shift)
+    if best[1] in (-40e-12, 80e-12):
+        raise lane.LaneError("the transmitter's edges lie outside the alignment search")
+    return float(best[1])
+
+
+# ---------------------------------------------------------------- pulse responses for the model
+
+# sampling offsets of the model's tables about the symbol centre, past half a UI each side so that the
+# converter's aperture and the eye's width fit inside
+MODEL_PHASES = np.linspace(-0.6, 0.6, 25) * lane.UI
+VICTIM_CURSORS = (-1, 6)
+NEIGHBOUR_CURSORS = (-2, 6)
+
+
+def fit_rows(samples, sources, spans):
+    """Least squares of pad samples on a constant and each source's centred levels at its cursors:
+    v[n] = mid + sum_s sum_k g_s[k] (level_s[n - k] - 1.5). Returns mid, one cursor list a source and the
+    residual at each sample."""
+    lead = max(span[1] for span in spans)
+    lag = max(-span[0] for span in spans)
+    rows = np.arange(lead, len(samples) - lag)
+    matrix = [np.ones(rows.size)]
+    for levels, (low, high) in zip(sources, spans):
+        centred = np.asarray(levels, dtype=float) - 1.5
+        matrix += [centred[rows - k] for k in range(low, high + 1)]
+    matrix = np.array(matrix).T
+    solution, *_ = np.linalg.lstsq(matrix, samples[rows], rcond=None)
+    residual = samples[rows] - matrix @ solution
+    cursors, column = [], 1
+    for low, high in spans:
+        cursors.append(solution[column:column + high - low + 1].tolist())
+        column += high - low + 1
+    return float(solution[0]), cursors, rows, residual
+
+
+def pulse_table(time, differential, centre0_less_half, levels, first):
+    """The victim's cursors at each of MODEL_PHASES about the symbol centre, and each level's settled
+    error against the straight line, at the centre."""
+    rows, mids = [], []
+    for phase in MODEL_PHASES:
+        instants = centre0_less_half + (np.arange(len(levels)) + 0.5) * lane.UI + phase
+        samples = np.interp(instants, time, differential)
+        mid, (cursors,), fitted_rows, residual = fit_rows(samples[first:], [levels[first:]], [VICTIM_CURSORS])
+        rows.append(cursors)
+        mids.append(mid)
+        if phase == 0.0 or abs(phase) < 1e-15:
+            current = np.asarray(levels[first:])[fitted_rows]
+            error = [float(np.mean(residual[current == k])) if np.any(current == k) else 0.0 for k in range(4)]
+    return {"table_mid": mids[len(mids) // 2], "table": rows, "level_error": error}
+
+
+def crosstalk_deck(ctx, levels, align):
+    """The victim as a bench driver model sending the lane's symbols, the neighbours as in the lane: the
+    coupled cursors of the two nearest and the supply term of the byte's switching."""
+    vdd = ctx["vdd"]
+    corner = ctx["corner"]
+    stop = T0 + TX_LATENCY[corner] + len(levels) * lane.UI + 1.0e-9
+    lines = deck_head(ctx, "crosstalk and supply", includes=())
+    lines.insert(5, f".include {ROOT / 'bench' / 'channel_data.sp'}")
+    lines += ["xterm pad vref vddq_rx 0 rx_term"]
+    lines += lane.sst_model_lines("victim", "pad_tx", "vddq_tx", levels,
+                                  T0 + TX_LATENCY[corner] - lane.UI / 2 + align, stop=stop)
+    lines += supply_all_lines(vdd)
+    lines += [f".ic v(vref)={vdd / 2}"]
+    lines += neighbour_lines(len(levels) + 40, corner, stop, switching=True, align=align)
+    probes = ["v(pad)", "v(vref)", "v(vddq_t)", "v(vddq_r)"]
+    lines += [".control", f"save {' '.join(probes)}", TRAN.format(stop=stop),
+              f"wrdata crosstalk.dat {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def run_crosstalk(ctx, levels, align):
+    text, probes = crosstalk_deck(ctx, levels, align)
+    spice.run(text, ctx["dir"] / "crosstalk", "crosstalk")
+    time, waves = spice.read_wrdata(ctx["dir"] / "crosstalk" / "crosstalk.dat", len(probes))
+    return {"time": time, "waves": waves}
+
+
+def crosstalk_table(ctx, run, levels, delay):
+    """Each coupled neighbour's cursors at MODEL_PHASES (a joint fit with the victim's model driver) and
+    the peak-to-peak supply term at the pad over the sequence."""
+    time, (pad, vref, vddq_t, vddq_r) = run["time"], run["waves"]
+    differential = pad - vref
+    count = len(levels) + 40
+    neighbours = [lane.neighbour_levels(100 + index, count)[:len(levels)] for index in range(2)]
+    base = T0 + TX_LATENCY[ctx["corner"]] + delay
+    tables = [[], []]
+    for phase in MODEL_PHASES:
+        instants = base + (np.arange(len(levels)) + 0.5) * lane.UI + phase
+        samples = np.interp(instants, time, differential)
+        _, cursors, _, _ = fit_rows(samples, [levels] + neighbours, [VICTIM_CURSORS] + [NEIGHBOUR_CURSORS] * 2)
+        for index in range(2):
+            tables[index].append(cursors[1 + index])
+    inside = (time >= base) & (time <= base + len(levels) * lane.UI)
+    receive = 0.25 * (vddq_r[inside] - vddq_r[inside].mean()) - (vref[inside] - vref[inside].mean())
+    supply = 0.5 * float(np.ptp(vddq_t[inside])) + float(np.ptp(receive))
+    return tables, supply
+
+
+def run_converter(ctx):
+    """Gain, aperture and .noise of the converter at this corner (the converter bench's decks)."""
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("dvtc_bench", ROOT / "bench" / "dvtc.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    context = dict(ctx)
+    context["dir"] = ctx["dir"] / "converter"
+    context["dir"].mkdir(parents=True, exist_ok=True)
+    return module.model_inputs(context)
+
+
+# noise of the lines, buffers and detectors is not simulated (signoff/pending, receiver_noise): the
+# model takes their budget shares, 25 + 15 + 15 fs in power, at each corner's converter gain. The
+# sampling jitter is the clock receiver's small-signal estimate (0.11 to 0.14 ps) with room for the
+# buffers and the forwarded clock's uncorrelated part.
+REST_NOISE_S = float(np.sqrt(25e-15 ** 2 + 15e-15 ** 2 + 15e-15 ** 2))
+JITTER_ASSUMED_S = 0.3e-12
 
 
 def clock_deck(ctx):
@@ -467,48 +609,112 @@ def run_steps(ctx):
     return tap.lane_steps(context)
 
 
-# ---------------------------------------------------------------- code finder
+# ---------------------------------------------------------------- the model's inputs
 
-TARGETS = {"h": +1.0, "m": 0.0, "l": -1.0}
+def model_params(ctx, results, levels):
+    """The model's inputs at this corner and the lane's seed, from the block runs (initap/model/params.py)."""
+    pad_info, timing, flips, steps = results["pad"], results["timing"], results["flip"], results["steps"]
+    converter = results["converter"]
+    tables, supply = crosstalk_table(ctx, results["crosstalk"], levels, pad_info["delay"])
+    noise = float(np.hypot(converter["noise_v"], REST_NOISE_S / converter["gain_s_per_v"]))
+    lines, missing = None, None
+    if isinstance(timing, str) or isinstance(flips, str):
+        missing = "; ".join(item for item in (timing, flips) if isinstance(item, str))
+    else:
+        lines = {}
+        for line in LINES:
+            lines[line] = {"pad_v": [v / 1e3 for v in timing[line]["mv"]],
+                           "skew_s": [v * 1e-12 for v in timing[line]["ps"]],
+                           "flip_s": flips[line] * 1e-12, "measured": True}
+        # no monitor line is built (signoff/pending, monitor_lines): each phase's M line stands in
+        lines["mone"] = dict(lines["me"], measured=False)
+        lines["mono"] = dict(lines["mo"], measured=False)
+    phases = MODEL_PHASES.tolist()
+    data = {
+        "corner": ctx["corner"], "seed": SEED, "ui_s": lane.UI,
+        "generated_by": "bench/lane.py --bench model (make model-inputs writes tests/cases/model_CORNER.json)",
+        "pulse": {"mid_v": pad_info["table_mid"], "level_error_v": pad_info["level_error"], "first": VICTIM_CURSORS[0],
+                  "phase_s": phases, "cursors_v": pad_info["table"]},
+        "crosstalk": [{"name": name, "first": NEIGHBOUR_CURSORS[0], "phase_s": phases, "cursors_v": table}
+                      for name, table in zip(("lower", "upper"), tables)],
+        "supply_term_v": supply,
+        "converter": converter,
+        "noise_v": noise,
+        "jitter_s": JITTER_ASSUMED_S,
+        "lines": lines,
+        "lines_missing": missing,
+        "steps": {"trim_s": steps["trim_lsb_ps"] * 1e-12, "coarse_s": steps["coarse_lsb_ps"] * 1e-12,
+                  "tap1_swing_s": steps["tap1_swing_lsb_ps"] * 1e-12, "tap2_swing_s": steps["tap2_swing_lsb_ps"] * 1e-12,
+                  **{f"{name}_table_s": [value * 1e-12 for value in steps[f"{name}_table_ps"]]
+                     for name in ("trim", "coarse", "tap1", "tap2")}},
+        "sources": {
+            "pulse": f"pad run: transistor transmitter, ladder and termination, {PAD_SYMBOLS} PRBS-7 symbols, "
+                     "cursors fitted at each phase",
+            "crosstalk": "crosstalk run: the victim as a bench driver model, the lane's neighbours; joint fit",
+            "supply_term_v": "crosstalk run: half the transmit VDDQ bounce and the receive end's share at the pad",
+            "converter": "converter bench decks: transfer (gain at 0 V), aperture, .noise",
+            "noise_v": "converter .noise in power with the budget shares of lines, buffers, detectors and "
+                       "clock (25, 15 and 15 fs, not simulated) at the converter's gain",
+            "jitter_s": "assumed: clock receiver small-signal estimate 0.11 to 0.14 ps with room for the "
+                        "buffers and the forwarded clock",
+            "lines": "receiver timing run at the seed (transistors) and the detector flip run; monitor "
+                     "lines are the M lines of their phase (not built)",
+            "steps": "tap bench cells at every code, nominal devices, each code on an edge after a reset",
+        },
+    }
+    return modelparams.validate(data), data
 
 
-def find_codes(timing, flips, steps, pad_info):
-    """Codes from block runs: each line pair's transfer and each detector's flip at the seed, the
-    nominal steps, and the cursors at the pad. Returns codes, figures and the codes that clipped."""
-    code_set = zero_codes()
-    found = {}
-    problems = []
-    h0 = pad_info["cursors"][0] * 1e3
-    mid = pad_info["mid"] * 1e3
-    gains = []
+def model_figures(params, codes_found=None, plot=None):
+    """The statistical eye, and how far each tap's full code reaches against the cursor it cancels at
+    the receiver's phase (3 h1 at the pad for tap 1, a full swing of the previous level)."""
+    from initap.model import eye
+
+    figures = eye.figures(params, codes_found)
+    if params["lines"] is None:
+        return figures
+    gain = eye.line_gain(params)
+    cursors = pin.sampled_cursors(params, params["pulse"], 0.0)
+    for tap in (1, 2):
+        reach = params["steps"][f"tap{tap}_table_s"][codes.TAP_MAX] / gain
+        cursor = cursors[tap - params["pulse"]["first"]]
+        figures[f"tap{tap}_reach_mv"] = reach * 1e3
+        figures[f"tap{tap}_cover"] = reach / (3 * cursor) if cursor > 0 else float("inf")
+    if plot is not None:
+        eye.plot_bathtub(params, plot)
+    return figures
+
+
+# ---------------------------------------------------------------- codes from the logic
+
+TRAIN_LATENCY = 23
+TRAIN_SEED = 1
+
+
+def train_codes(ctx, params_path):
+    """The codes that the training logic finds in Verilator on the model at this corner and seed."""
+    import subprocess
+
+    out = ctx["dir"] / "codes_logic.json"
+    command = [sys.executable, str(ROOT / "bench" / "logic.py"), "--train", str(params_path),
+               "--latency", str(TRAIN_LATENCY), "--seed", str(TRAIN_SEED), "--order", "2", "--out", str(out)]
+    start = progress("training")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env={**__import__("os").environ, "SIGNOFF_DIR": str(ctx["dir"] / "training")})
+    progress("training", *start)
+    (ctx["dir"] / "training.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not out.is_file():
+        raise lane.LaneError(f"training on the model failed (exit {done.returncode}): "
+                             f"{(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+    found = json.loads(out.read_text())
+    code_set = {"w1": found["w1"], "w2": found["w2"]}
     for line in LINES:
-        target = mid + TARGETS[line[0]] * h0
-        coarse = steps["coarse_lsb_ps"] if line[0] != "m" else None
-        placed = codes.place(timing[line]["mv"], timing[line]["ps"], flips[line], target, steps["trim_lsb_ps"], coarse)
-        code_set["t" + line] = placed["trim"]
-        code_set["c" + line] = placed["coarse"]
-        gains.append(placed["gain_ps_per_mv"])
-        found[f"offset_{line}_mv"] = -codes.arrival_at(timing[line]["mv"], timing[line]["ps"], 0.0) \
-            / codes.gain_at(timing[line]["mv"], timing[line]["ps"], 0.0)
-        found[f"flip_{line}_ps"] = flips[line]
-        found[f"trim_{line}_wanted"] = placed["trim_wanted"]
-        found[f"coarse_{line}_wanted"] = placed["coarse_wanted"]
-        found[f"placement_{line}_mv"] = placed["residual_mv"]
-        if codes.clipped(placed["trim"], codes.TRIM_MAX):
-            problems.append(f"trim of {line} wants {placed['trim_wanted']:.1f}")
-        if codes.clipped(placed["coarse"], codes.COARSE_MAX):
-            problems.append(f"coarse of {line} wants {placed['coarse_wanted']:.1f}")
-    gain = float(np.mean(gains))
-    for tap_index, key in ((1, "tap1_swing_lsb_ps"), (2, "tap2_swing_lsb_ps")):
-        cursor_mv = pad_info["cursors"][tap_index] * 1e3
-        code, wanted = codes.tap_code(cursor_mv, gain, steps[key])
-        code_set[f"w{tap_index}"] = code
-        found[f"w{tap_index}_wanted"] = wanted
-        if codes.clipped(code, codes.TAP_MAX):
-            problems.append(f"tap {tap_index} wants {wanted:.1f}")
-    found.update({"mid_mv": mid, "h0_mv": h0, "h1_mv": pad_info["cursors"][1] * 1e3,
-                  "h2_mv": pad_info["cursors"][2] * 1e3, "gain_ps_per_mv": gain})
-    return code_set, found, problems
+        code_set["t" + line] = found["t" + line]
+        code_set["c" + line] = found["c" + line]
+    for phase in "eo":
+        code_set[f"tmon{phase}"] = found[f"tmon{phase}"]
+        code_set[f"cmon{phase}"] = found[f"cmon{phase}"]
+    return code_set
 
 
 # ---------------------------------------------------------------- the lane
@@ -521,7 +727,7 @@ def symbol_centre(ctx, pad_info):
     return T0 + TX_LATENCY[ctx["corner"]] + pad_info["delay"] + 0.5 * lane.UI
 
 
-def lane_deck(ctx, levels, code_set, clock_delay, first_ck3):
+def lane_deck(ctx, levels, code_set, clock_delay, first_ck3, align):
     """The whole transistor lane: receiver first, then transmitter, channel, neighbours and supplies."""
     vdd = ctx["vdd"]
     stop = T0 + TX_LATENCY[ctx["corner"]] + 0.6e-9 + len(levels) * lane.UI + D_CHANGE[ctx["corner"]] + 0.9e-9
@@ -533,7 +739,7 @@ def lane_deck(ctx, levels, code_set, clock_delay, first_ck3):
     lines += supply_all_lines(vdd)
     lines += [f".ic v(xrx.vref)={vdd / 2}"]
     lines += tx_source_lines(levels, vdd, stop)
-    lines += neighbour_lines(len(levels) + 40, ctx["corner"], stop, switching=True)
+    lines += neighbour_lines(len(levels) + 40, ctx["corner"], stop, switching=True, align=align)
     lines += clock_lines(clock_delay, vdd, stop)
     lines += demux_clock_lines(first_ck3, vdd, stop)
     probes = ["v(pad)", "v(xrx.vref)", "v(pad_tx)", "v(xrx.en_e)", "v(xrx.en_o)"]
@@ -551,6 +757,17 @@ def lane_deck(ctx, levels, code_set, clock_delay, first_ck3):
     return "\n".join(lines) + "\n", probes
 
 
+def launch_symbols(ctx, probes, time, waves, centre0, phase, count):
+    """A phase's launches and the symbol that each converts: the one whose centre its converter meets."""
+    launches = lane.crossings(time, column(probes, waves, f"v(xrx.en_{phase})"), ctx["vdd"] / 2, rising=True)
+    position = (launches + SAMPLE_AFTER_LAUNCH[ctx["corner"]] - centre0) / lane.UI
+    symbol = np.rint(position).astype(int)
+    inside = (symbol >= 0) & (symbol < count)
+    if np.any(np.abs(position - symbol)[inside] > 0.25):
+        raise lane.LaneError(f"the {phase} conversions miss the symbol centres by more than a quarter UI")
+    return launches, symbol
+
+
 def compare(ctx, levels, preamble, probes, time, waves, centre0):
     """Words read at the demux outputs against the words that the symbols sent must give, at the one
     latency that the receive path's timing fixes: launch k of a phase samples the symbol whose centre
@@ -566,12 +783,9 @@ def compare(ctx, levels, preamble, probes, time, waves, centre0):
     carried, bits, bit_errors = {t: [] for t in "hml"}, {t: [] for t in "hml"}, 0
     compared = range(preamble, preamble + COMPARED)
     for phase in "eo":
-        launches = lane.crossings(time, column(probes, waves, f"v(xrx.en_{phase})"), half, rising=True)
-        position = (launches + SAMPLE_AFTER_LAUNCH[ctx["corner"]] - centre0) / lane.UI
-        symbol = np.rint(position).astype(int)
-        inside = (symbol >= 0) & (symbol < len(levels))
-        if np.any(np.abs(position - symbol)[inside] > 0.25):
-            raise lane.LaneError(f"the {phase} conversions miss the symbol centres by more than a quarter UI")
+        launches, symbol = launch_symbols(ctx, probes, time, waves, centre0, phase, len(levels))
+        if phase == "e":
+            figures["even_symbol_parity"] = int(symbol[(symbol >= 0) & (symbol < len(levels))][0] % 2)
         index = lane.tree_words(launches + D_CHANGE[ctx["corner"]], symbol, edges[0], edges[1],
                                 edges[2][:readable.size], edges[3])
         keep = (index >= preamble) & (index < preamble + COMPARED)
@@ -629,25 +843,27 @@ def analyse(ctx, levels, preamble, probes, time, waves, centre0):
     figures["vref_ripple_mv"] = float(np.ptp(vref)) * 1e3
     figures["pad_supply_term_mv"] = 0.5 * figures["vddq_t_bounce_mv"] + float(np.ptp(receive)) * 1e3
 
-    # phase detector margins: the edges' smallest separation at each detector
+    # phase detector margins: each compared symbol's edge separation at its detector
     margins = {}
+    for phase in "eo":
+        launches, symbol = launch_symbols(ctx, probes, time, waves, centre0, phase, len(levels))
+        inside = (symbol >= preamble) & (symbol < preamble + COMPARED)
+        figures[f"launch_offset_{phase}_ps"] = float(np.mean(launches[inside] - centre0 - symbol[inside] * lane.UI)) * 1e12
     for line in LINES:
+        launches, symbol = launch_symbols(ctx, probes, time, waves, centre0, line[-1], len(levels))
         a = lane.crossings(time, column(probes, waves, f"v(xrx.p{line})"), vdd / 2, rising=True)
         b = lane.crossings(time, column(probes, waves, f"v(xrx.n{line})"), vdd / 2, rising=True)
-        smallest = None
-        for ta in a:
-            if not window[0] <= ta <= window[1] + 0.2e-9:
+        gaps = {}
+        for launch, index in zip(launches, symbol):
+            if not preamble <= index < preamble + COMPARED:
                 continue
-            nearest = b[np.argmin(np.abs(b - ta))]
-            if abs(nearest - ta) > PERIOD / 2:
-                continue
-            gap = abs(nearest - ta)
-            smallest = gap if smallest is None else min(smallest, gap)
-        if smallest is None:
-            raise lane.LaneError(f"no phase detector edges of line {line} in the window")
-        margins[line] = smallest
-        figures[f"pd_margin_{line}_ps"] = smallest * 1e12
-    figures["pd_margin_min_ps"] = min(margins.values()) * 1e12
+            gaps[int(index)] = abs(first_after(b, launch, PERIOD) - first_after(a, launch, PERIOD)) * 1e12
+        if not gaps:
+            raise lane.LaneError(f"no phase detector edges of line {line} for the compared symbols")
+        margins[line] = gaps
+        figures[f"pd_margin_{line}_ps"] = min(gaps.values())
+    figures["pd_margin_min_ps"] = min(min(gaps.values()) for gaps in margins.values())
+    (ctx["dir"] / "pd_margins.json").write_text(json.dumps(margins))
 
     # tap-1 loop: the other phase's grant must rise before an edge reaches the tap-1 node and fall after it
     setup, hold = [], []
@@ -679,6 +895,43 @@ def analyse(ctx, levels, preamble, probes, time, waves, centre0):
     return figures
 
 
+def agreement(ctx, params, levels, preamble, code_set, figures):
+    """The model on the lane's own sequence, neighbours and codes: each detector's smallest time margin
+    over the compared symbols against the transistors' (the edge separation at the detector)."""
+    full = dict(code_set)
+    for phase in "eo":
+        full.setdefault(f"tmon{phase}", full[f"tm{phase}"])
+        full.setdefault(f"cmon{phase}", codes.COARSE_MID)
+    neighbours = [lane.neighbour_levels(100 + index, len(levels) + 40)[:len(levels)] for index in range(2)]
+    # each phase samples where its launches in the lane fell, the converter's mean sampling instant after
+    first_phase = "e" if figures["even_symbol_parity"] == 0 else "o"
+    after = params["converter"].get("centroid_s", SAMPLE_AFTER_LAUNCH[ctx["corner"]])
+    pad_v = np.zeros(len(levels))
+    for phase in "eo":
+        instant = figures[f"launch_offset_{phase}_ps"] * 1e-12 + after
+        own = 0 if phase == first_phase else 1
+        pad_v[own::2] = pin.pad_samples(params, levels, neighbours, phase_s=instant)[own::2]
+        out_phase = f"model_phase_{phase}_ps"
+        figures[out_phase] = instant * 1e12
+    result = pin.decide(params, pad_v, full, first_phase=first_phase, lines=LINES)
+    compared = slice(preamble, preamble + COMPARED)
+    smallest = pin.smallest_margins(result, compared)
+    transistors = json.loads((ctx["dir"] / "pd_margins.json").read_text())
+    out, errors, differences = {}, [], []
+    for line in LINES:
+        model = smallest[line] * 1e12
+        out[f"model_margin_{line}_ps"] = model
+        errors.append(100 * abs(model - figures[f"pd_margin_{line}_ps"]) / figures[f"pd_margin_{line}_ps"])
+        for index, gap in transistors[line].items():
+            differences.append(abs(result["lines"][line]["skew_s"][int(index)]) * 1e12 - gap)
+    out.update({key: figures[key] for key in ("model_phase_e_ps", "model_phase_o_ps")})
+    out["model_symbol_errors"] = int(np.count_nonzero(result["levels"][compared] != levels[compared]))
+    out["model_margin_min_ps"] = min(smallest[line] for line in LINES) * 1e12
+    out["margin_rms_difference_ps"] = float(np.sqrt(np.mean(np.square(differences))))
+    out["margin_error_pct"] = max(errors)
+    return out
+
+
 def eye_plot(ctx, time, pad, vref, centre0, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -698,61 +951,97 @@ def eye_plot(ctx, time, pad, vref, centre0, path):
     plt.close(fig)
 
 
+def block_runs(ctx, levels, lane_bench):
+    """Every block run of the model's inputs, and for the lane the clock phase, side by side."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {
+            "timing": pool.submit(run_logged, "timing", run_timing, ctx),
+            "pad": pool.submit(run_logged, "pad", run_pad, ctx, levels[:PAD_SYMBOLS]),
+            "flip": pool.submit(run_logged, "flip", run_flips, ctx),
+            "steps": pool.submit(run_logged, "steps", run_steps, ctx),
+            "converter": pool.submit(run_logged, "converter", run_converter, ctx),
+        }
+        if lane_bench:
+            jobs["clock"] = pool.submit(run_logged, "clock", run_clock, ctx)
+        align = jobs["pad"].result()["align"]
+        jobs["crosstalk"] = pool.submit(run_logged, "crosstalk", run_crosstalk, ctx, levels, align)
+        results = {}
+        for name, job in jobs.items():
+            try:
+                results[name] = job.result()
+            except (lane.LaneError, codes.CodeError) as error:
+                # the sub-eye at the pad needs no line; the model bench goes on without them and says why
+                if name not in ("timing", "flip") or lane_bench:
+                    raise
+                print(f"# {name} run: {error}; the model has no line transfers at {ctx['corner']}")
+                results[name] = f"the receiver's {name} run failed at {ctx['corner']}: {error}"
+        return results
+
+
+def print_figures(figures, digits=6):
+    for key, value in figures.items():
+        print(f"{key} = {value:.{digits}g}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="transistor lane")
+    parser = argparse.ArgumentParser(description="transistor lane, or the model's block runs and eye")
+    parser.add_argument("--bench", default="lane", choices=["lane", "model"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stage", default="all", choices=["codes", "all"])
     parser.add_argument("--plot", default=None)
+    parser.add_argument("--params-out", default=None, help="also write the model's inputs here")
     parser.add_argument("--reuse", default=None, help="codes.json of an earlier run at this corner")
     args, _ = parser.parse_known_args(argv)
-    ctx = spice.bench_context("lane", CELLS, argv)
-    if ctx["corner"] not in CLOSED_CORNERS:
+    ctx = spice.bench_context(args.bench, CELLS, argv)
+    lane_bench = args.bench == "lane"
+    if lane_bench and ctx["corner"] not in CLOSED_CORNERS:
         raise lane.LaneError(f"the lane is closed at {', '.join(CLOSED_CORNERS)} only; at {ctx['corner']} its clock "
                              "phase and code plan are not worked out yet, so it prints no figure")
     levels, preamble = prbs.lane_pattern()
     levels = np.concatenate([levels, levels[preamble:preamble + 1]])
     if args.reuse:
         saved = json.loads(Path(args.reuse).read_text())
-        print(f"# codes reused from {args.reuse}")
+        params = modelparams.validate(saved["params"])
+        print(f"# codes and model inputs reused from {args.reuse}")
     else:
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = {
-                "timing": pool.submit(run_logged, "timing", run_timing, ctx),
-                "pad": pool.submit(run_logged, "pad", run_pad, ctx, levels[:PAD_SYMBOLS]),
-                "flip": pool.submit(run_logged, "flip", run_flips, ctx),
-                "steps": pool.submit(run_logged, "steps", run_steps, ctx),
-                "clock": pool.submit(run_logged, "clock", run_clock, ctx),
-            }
-            results = {name: job.result() for name, job in jobs.items()}
+        results = block_runs(ctx, levels, lane_bench)
+        params, data = model_params(ctx, results, levels)
+        modelparams.save(params, ctx["dir"] / "params.json")
+        if args.params_out:
+            modelparams.save(params, args.params_out)
+        print(f"# model inputs: {ctx['dir'] / 'params.json'}")
+        print_figures(model_figures(params, plot=ctx["dir"] / "bathtub.png"))
+        if not lane_bench:
+            cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+            print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+            return 0
         pad_info = results["pad"]
-        code_set, found, problems = find_codes(results["timing"], results["flip"], results["steps"], pad_info)
-        for key, value in {**results["steps"], **found}.items():
-            print(f"{key} = {value:.4g}")
-        print("# codes: " + json.dumps(code_set))
+        code_set = train_codes(ctx, ctx["dir"] / "params.json")
+        print("# codes the logic found on the model: " + json.dumps(code_set))
+        print_figures({f"code_{key}": value for key, value in code_set.items()})
         centre0 = symbol_centre(ctx, pad_info)
         clock_delay = float(np.mod(centre0 - SAMPLE_AFTER_LAUNCH[ctx["corner"]] - results["clock"], PERIOD))
         print(f"clock_delay_ps = {clock_delay * 1e12:.2f}")
-        saved = {"codes": code_set, "found": found, "problems": problems, "clock_delay": clock_delay,
+        saved = {"codes": code_set, "clock_delay": clock_delay,
                  "launch_phase": results["clock"],
-                 "pad": {"delay": pad_info["delay"], "mid": pad_info["mid"], "cursors": pad_info["cursors"]},
-                 "timing": results["timing"]}
+                 "pad": {"delay": pad_info["delay"], "mid": pad_info["mid"], "cursors": pad_info["cursors"],
+                         "align": pad_info["align"]},
+                 "timing": results["timing"], "params": data}
         (ctx["dir"] / "codes.json").write_text(json.dumps(saved, indent=1))
-        if problems:
-            raise lane.LaneError("the code finder clipped: " + "; ".join(problems))
         if args.stage == "codes":
             return 0
     pad_info = {"delay": saved["pad"]["delay"], "mid": saved["pad"]["mid"],
                 "cursors": {int(k): v for k, v in saved["pad"]["cursors"].items()}}
     centre0 = symbol_centre(ctx, pad_info)
     first_ck3 = saved["clock_delay"] + saved["launch_phase"] + CK3_AFTER_LAUNCH[ctx["corner"]]
-    text, probes = lane_deck(ctx, levels, saved["codes"], saved["clock_delay"], first_ck3)
+    text, probes = lane_deck(ctx, levels, saved["codes"], saved["clock_delay"], first_ck3, saved["pad"]["align"])
     start = progress("lane")
     spice.run(text, ctx["dir"] / "lane", "lane")
     progress("lane", *start)
     time, waves = spice.read_wrdata(ctx["dir"] / "lane" / "lane.dat", len(probes))
     figures = analyse(ctx, levels, preamble, probes, time, waves, centre0)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    figures.update(agreement(ctx, params, levels, preamble, saved["codes"], figures))
+    print_figures(figures)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     plot = Path(args.plot) if args.plot else ctx["dir"] / "eye.png"
@@ -763,6 +1052,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimError, lane.LaneError, codes.CodeError) as error:
+    except (spice.SimError, lane.LaneError, codes.CodeError, modelparams.ParamsError,
+            dvtcmeasure.MeasureError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

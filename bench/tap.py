@@ -231,29 +231,25 @@ def sweeps(context, jobs_allowed):
 
 
 def lane_steps(context, jobs_allowed=2):
-    """Coarse, trim and full-swing tap steps in ps for the lane's code finder: the ends of each code, each
-    measured on an edge that follows a reset."""
-    statics = [("trim", cell("line", "trim", code=[16, 0, 31])), ("coarse", cell("buf", "coarse", code=[32, 0, 63]))]
-    taps = []
-    for tap in ("1", "2"):
-        for kind in ("line", "buf"):
-            for state in (1, 0):
-                weights = {"w1": 0, "w2": 0, f"w{tap}": 31}
-                sel = {"s1": (0, 0, 0), "s2": (0, 0, 0), f"s{tap}": (state,) * 3}
-                tag = f"{kind}{tap}{'on' if state else 'off'}"
-                taps.append((tag, cell(kind, tag, w2=weights["w2"], w1=weights["w1"], s2=sel["s2"], s1=sel["s1"])))
-    jobs = [("steps_codes", statics, 3, ()), ("steps_taps", taps, 2, ())]
+    """Code tables in ps for the model: each trim and coarse code's delay against the middle code, and
+    each tap code's full swing, every code measured on an edge that follows a reset. The banks are not
+    binary (each bit's switch adds its own load), so the model takes every code, not a step."""
+    statics = [("steps_trim", [("trim", cell("line", "trim", code=[16] + list(range(32))))], 33, ()),
+               ("steps_coarse", [("coarse", cell("buf", "coarse", code=[32] + list(range(64))))], 65, ())]
+    jobs = statics + [tap_deck("1", "line"), tap_deck("1", "buf"), tap_deck("2", "line"), tap_deck("2", "buf")]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
         for future in [pool.submit(run_cycles, context, *job) for job in jobs]:
             values.update(future.result()[0])
-    steps = {"trim_lsb_ps": (values["trim"][1] - values["trim"][0]) / 31,
-             "coarse_lsb_ps": (values["coarse"][1] - values["coarse"][0]) / 63}
+    trim, coarse = values["trim"], values["coarse"]
+    steps = {"trim_table_ps": [t - trim[16] for t in trim], "coarse_table_ps": [c - coarse[32] for c in coarse],
+             "trim_lsb_ps": (trim[31] - trim[0]) / 31, "coarse_lsb_ps": (coarse[63] - coarse[0]) / 63}
     for tap in ("1", "2"):
-        swing = tapmeasure.swing(
-            tapmeasure.threshold_time(values[f"line{tap}off"][0], values[f"buf{tap}on"][0]),
-            tapmeasure.threshold_time(values[f"line{tap}on"][0], values[f"buf{tap}off"][0]))
-        steps[f"tap{tap}_swing_lsb_ps"] = swing / 31
+        high = [tapmeasure.threshold_time(lo, bo) for lo, bo in zip(values[f"line{tap}off"], values[f"buf{tap}on"])]
+        low = [tapmeasure.threshold_time(lo, bo) for lo, bo in zip(values[f"line{tap}on"], values[f"buf{tap}off"])]
+        swings = [tapmeasure.swing(h, lw) for h, lw in zip(high, low)]
+        steps[f"tap{tap}_table_ps"] = swings
+        steps[f"tap{tap}_swing_lsb_ps"] = swings[-1] / 31
     return steps
 
 

@@ -81,6 +81,18 @@ def aperture(step_times_ps, dt_ps, low=0.1, high=0.9, least_change_ps=0.5):
     return float(end - start), float(start), float(end)
 
 
+def aperture_centroid(step_times_ps, dt_ps):
+    """Time after the launch at which the converter samples, in the mean: the centroid of the weight
+    that each instant of the input has on dT (the fall of dT's share against the step time)."""
+    t, y = _pair(step_times_ps, dt_ps, least=4)
+    change = y[0] - y[-1]
+    if abs(change) < 0.5:
+        raise MeasureError(f"the step moves dT by {change:.3f} ps only")
+    share = (y - y[-1]) / change
+    weight = -np.diff(share)
+    return float(np.sum(weight * 0.5 * (t[1:] + t[:-1])) / np.sum(weight))
+
+
 def worst_shift(shifts):
     """Largest magnitude among named shifts; returns (name, value)."""
     if not shifts:

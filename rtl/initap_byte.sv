@@ -1,0 +1,164 @@
+module initap_byte #(
+    parameter int SETTLE_WORDS    = 6,
+    parameter int CAL_BATCH_WORDS = 8,
+    parameter int SCAN_SAMPLES    = 64,
+    parameter int SCAN_START_CODE = 10,
+    parameter int SCAN_SPACING    = 15,
+    parameter int LMS_WINDOW      = 16,
+    parameter int LMS_FINE_WINDOW = 64,
+    parameter int LMS_UPDATES     = 112,
+    parameter int LMS_FINE        = 48,
+    parameter int LMS_PUSH        = 8,
+    parameter int LMS_AVERAGE     = 32,
+    parameter int CHECK_WORDS     = 256,
+    parameter int LOCK_WORDS      = 8,
+    parameter int TIMEOUT_OFFSET  = 640,
+    parameter int TIMEOUT_ALIGN   = 256,
+    parameter int TIMEOUT_SCAN    = 1536,
+    parameter int TIMEOUT_PLACE   = 4,
+    parameter int TIMEOUT_LMS     = 2048,
+    parameter int TIMEOUT_REFINE  = 768,
+    parameter int TIMEOUT_CHECK   = 512
+) (
+    input  logic                 clk_word,
+    input  logic                 clk_half,
+    input  logic                 rst_n,
+    output logic [7:0][7:0]      tx_msb,
+    output logic [7:0][7:0]      tx_lsb,
+    output logic [7:0]           tx_hiz,
+    input  logic [7:0][7:0]      rx_h,
+    input  logic [7:0][7:0]      rx_m,
+    input  logic [7:0][7:0]      rx_l,
+    input  logic [7:0][7:0]      rx_mon,
+    output logic [7:0]           mon_en,
+    output logic [7:0][3:0][4:0] trim_even,
+    output logic [7:0][3:0][4:0] trim_odd,
+    output logic [7:0][3:0][5:0] coarse_even,
+    output logic [7:0][3:0][5:0] coarse_odd,
+    output logic [7:0][4:0]      tap1,
+    output logic [7:0][4:0]      tap2,
+    input  logic [7:0][31:0]     data_word,
+    output logic [7:0][31:0]     rx_word,
+    input  logic [7:0]           reg_addr,
+    input  logic [31:0]          reg_wdata,
+    input  logic                 reg_write,
+    output logic [31:0]          reg_rdata
+);
+
+    logic                 rst_word_n;
+    logic [7:0]           train_start;
+    logic [1:0]           prbs_order;
+    logic                 prbs_en;
+    logic                 mission;
+    logic [7:0]           done;
+    logic [7:0]           busy;
+    logic [7:0]           flag_trim;
+    logic [7:0]           flag_tap;
+    logic [7:0]           flag_timeout;
+    logic [7:0]           checker_lock;
+    logic [7:0][3:0]      state;
+    logic [7:0][3:0]      word_offset;
+    logic [7:0][4:0]      word_latency;
+    logic [7:0][3:0]      timeout_state;
+    logic [7:0][31:0]     error_count;
+    logic [7:0][3:0][5:0] level_even;
+    logic [7:0][3:0][5:0] level_odd;
+
+    initap_reset_sync sync_word (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
+
+    for (genvar p = 0; p < 8; p++) begin : pin
+        initap_pin #(
+            .SETTLE_WORDS(SETTLE_WORDS),
+            .CAL_BATCH_WORDS(CAL_BATCH_WORDS),
+            .SCAN_SAMPLES(SCAN_SAMPLES),
+            .SCAN_START_CODE(SCAN_START_CODE),
+            .SCAN_SPACING(SCAN_SPACING),
+            .LMS_WINDOW(LMS_WINDOW),
+            .LMS_FINE_WINDOW(LMS_FINE_WINDOW),
+            .LMS_UPDATES(LMS_UPDATES),
+            .LMS_FINE(LMS_FINE),
+            .LMS_PUSH(LMS_PUSH),
+            .LMS_AVERAGE(LMS_AVERAGE),
+            .CHECK_WORDS(CHECK_WORDS),
+            .LOCK_WORDS(LOCK_WORDS),
+            .TIMEOUT_OFFSET(TIMEOUT_OFFSET),
+            .TIMEOUT_ALIGN(TIMEOUT_ALIGN),
+            .TIMEOUT_SCAN(TIMEOUT_SCAN),
+            .TIMEOUT_PLACE(TIMEOUT_PLACE),
+            .TIMEOUT_LMS(TIMEOUT_LMS),
+            .TIMEOUT_REFINE(TIMEOUT_REFINE),
+            .TIMEOUT_CHECK(TIMEOUT_CHECK)
+        ) slice (
+            .clk_word(clk_word),
+            .clk_half(clk_half),
+            .rst_n(rst_n),
+            .tx_msb(tx_msb[p]),
+            .tx_lsb(tx_lsb[p]),
+            .tx_hiz(tx_hiz[p]),
+            .rx_h(rx_h[p]),
+            .rx_m(rx_m[p]),
+            .rx_l(rx_l[p]),
+            .rx_mon(rx_mon[p]),
+            .mon_en(mon_en[p]),
+            .trim_even(trim_even[p]),
+            .trim_odd(trim_odd[p]),
+            .coarse_even(coarse_even[p]),
+            .coarse_odd(coarse_odd[p]),
+            .tap1(tap1[p]),
+            .tap2(tap2[p]),
+            .train_start(train_start[p]),
+            .prbs_order(prbs_order),
+            .data_word(data_word[p]),
+            .prbs_en(prbs_en),
+            .mission(mission),
+            .rx_word(rx_word[p]),
+            .done(done[p]),
+            .busy(busy[p]),
+            .flag_trim(flag_trim[p]),
+            .flag_tap(flag_tap[p]),
+            .flag_timeout(flag_timeout[p]),
+            .state(state[p]),
+            .error_count(error_count[p]),
+            .checker_lock(checker_lock[p]),
+            .word_offset(word_offset[p]),
+            .word_latency(word_latency[p]),
+            .timeout_state(timeout_state[p]),
+            .level_even(level_even[p]),
+            .level_odd(level_odd[p])
+        );
+    end
+
+    initap_regs regs (
+        .clk(clk_word),
+        .rst_n(rst_word_n),
+        .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata),
+        .reg_write(reg_write),
+        .reg_rdata(reg_rdata),
+        .train_start(train_start),
+        .prbs_order(prbs_order),
+        .prbs_en(prbs_en),
+        .mission(mission),
+        .done(done),
+        .busy(busy),
+        .flag_trim(flag_trim),
+        .flag_tap(flag_tap),
+        .flag_timeout(flag_timeout),
+        .checker_lock(checker_lock),
+        .state(state),
+        .word_offset(word_offset),
+        .word_latency(word_latency),
+        .timeout_state(timeout_state),
+        .error_count(error_count),
+        .rx_word(rx_word),
+        .trim_even(trim_even),
+        .trim_odd(trim_odd),
+        .coarse_even(coarse_even),
+        .coarse_odd(coarse_odd),
+        .level_even(level_even),
+        .level_odd(level_odd),
+        .tap1(tap1),
+        .tap2(tap2)
+    );
+
+endmodule

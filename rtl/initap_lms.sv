@@ -1,0 +1,261 @@
+module initap_lms #(
+    parameter int WINDOW       = 16,
+    parameter int FINE_WINDOW  = 64,
+    parameter int UPDATES      = 112,
+    parameter int FINE_UPDATES = 48,
+    parameter int SETTLE_WORDS = 6,
+    parameter int PUSH         = 8,
+    parameter int AVERAGE      = 32
+) (
+    input  logic            clk,
+    input  logic            rst_n,
+    input  logic            start,
+    input  logic            active,
+    input  logic            parity,
+    input  logic [15:0]     h,
+    input  logic [15:0]     m,
+    input  logic [15:0]     l,
+    input  logic [15:0]     mon,
+    input  logic [3:0][5:0] levels_even,
+    input  logic [3:0][5:0] levels_odd,
+    output logic [4:0]      w1,
+    output logic [4:0]      w2,
+    output logic [5:0]      mon_even,
+    output logic [5:0]      mon_odd,
+    output logic            done,
+    output logic            flag_tap
+);
+
+    localparam int WIDTH = $clog2(FINE_WINDOW + 17) + 1;
+    localparam logic [WIDTH-1:0] COARSE = WIDTH'(WINDOW);
+    localparam logic [WIDTH-1:0] FINE = WIDTH'(FINE_WINDOW);
+    localparam int TIMER = $clog2(SETTLE_WORDS + 1);
+    localparam logic [TIMER-1:0] SETTLED = TIMER'(SETTLE_WORDS);
+    localparam int COUNT = $clog2(UPDATES + 1);
+    localparam logic [COUNT-1:0] LAST = COUNT'(UPDATES - 1);
+    localparam int RUN = $clog2(PUSH + 1);
+    localparam logic [RUN-1:0] RUN_FULL = RUN'(PUSH);
+    localparam int SHIFT = $clog2(AVERAGE);
+    localparam logic [COUNT-1:0] FIRST_KEPT = COUNT'(UPDATES - AVERAGE);
+    localparam logic [COUNT-1:0] FIRST_FINE = COUNT'(UPDATES - FINE_UPDATES);
+
+    logic [1:0]       tail;
+    logic [16:0]      m_history;
+    logic [15:0]      first_back;
+    logic [15:0]      second_back;
+    logic [1:0]       target;
+    logic [3:0][15:0] decided;
+    logic [15:0]      chosen;
+    logic [15:0]      even_mask;
+    logic [3:0][5:0]  codes_even;
+    logic [3:0][5:0]  codes_odd;
+    logic [TIMER-1:0] timer;
+    logic [COUNT-1:0] updates;
+    logic [RUN-1:0]   push1;
+    logic [RUN-1:0]   push2;
+    logic [WIDTH-1:0] seen;
+    logic [WIDTH-1:0] agree1;
+    logic [WIDTH-1:0] agree2;
+    logic [WIDTH-1:0] seen_even;
+    logic [WIDTH-1:0] ones_even;
+    logic [WIDTH-1:0] seen_odd;
+    logic [WIDTH-1:0] ones_odd;
+    logic [WIDTH-1:0] seen_total;
+    logic [WIDTH-1:0] agree1_total;
+    logic [WIDTH-1:0] agree2_total;
+    logic [WIDTH-1:0] seen_even_total;
+    logic [WIDTH-1:0] ones_even_total;
+    logic [WIDTH-1:0] seen_odd_total;
+    logic [WIDTH-1:0] ones_odd_total;
+    logic [1:0]       vote1;
+    logic [1:0]       vote2;
+    logic [1:0]       vote_even;
+    logic [1:0]       vote_odd;
+    logic             kept;
+    logic             fine;
+    logic [WIDTH-1:0] enough;
+    logic             top_seen;
+    logic [SHIFT+5:0] sum_w1;
+    logic [SHIFT+5:0] sum_w2;
+    logic [SHIFT+5:0] sum_even;
+    logic [SHIFT+5:0] sum_odd;
+    logic [SHIFT+5:0] sum_w1_total;
+    logic [SHIFT+5:0] sum_w2_total;
+    logic [SHIFT+5:0] sum_even_total;
+    logic [SHIFT+5:0] sum_odd_total;
+
+    // vote: 1 up, 2 down, 0 hold
+    function automatic logic [1:0] vote(input logic [WIDTH-1:0] agreed, input logic [WIDTH-1:0] total);
+        logic [WIDTH:0] twice;
+        twice = {agreed, 1'b0};
+        if (twice > {1'b0, total}) return 2'd1;
+        if (twice < {1'b0, total}) return 2'd2;
+        return 2'd0;
+    endfunction
+
+    function automatic logic [4:0] step_tap(input logic [4:0] tap, input logic [1:0] direction);
+        if (direction == 2'd1 && tap != 5'd31) return tap + 5'd1;
+        if (direction == 2'd2 && tap != 5'd0) return tap - 5'd1;
+        return tap;
+    endfunction
+
+    function automatic logic [5:0] step_code(input logic [5:0] code, input logic [1:0] direction);
+        if (direction == 2'd1 && code != 6'd63) return code + 6'd1;
+        if (direction == 2'd2 && code != 6'd0) return code - 6'd1;
+        return code;
+    endfunction
+
+    // sum over 2^shift codes to the nearest code, ties to even
+    function automatic logic [5:0] mean_of(input logic [SHIFT+5:0] sum, input int shift);
+        logic [SHIFT+5:0] whole;
+        logic [SHIFT+5:0] rest;
+        logic [SHIFT+5:0] half;
+        whole = sum >> shift;
+        rest  = sum - (whole << shift);
+        half  = (SHIFT+6)'(1) << (shift - 1);
+        if (rest > half || (rest == half && whole[0])) whole = whole + 1'b1;
+        return whole[5:0];
+    endfunction
+
+    function automatic logic [RUN-1:0] pushed(input logic [RUN-1:0] run, input logic [4:0] tap, input logic [1:0] direction);
+        if ((direction == 2'd1 && tap == 5'd31) || (direction == 2'd2 && tap == 5'd0)) begin
+            return (run == RUN_FULL) ? run : run + 1'b1;
+        end
+        return '0;
+    endfunction
+
+    // level 3 first; in the fine updates levels 3, 2, 1, 0 in turn
+    assign target = fine ? 2'd3 - updates[1:0] : 2'd3;
+
+    // M of the symbols one and two back; symbols decided at the target level
+    assign m_history   = {m[14:0], tail};
+    assign first_back  = m_history[16:1];
+    assign second_back = m_history[15:0];
+    assign decided     = {h & m & l, ~h & m & l, ~h & ~m & l, ~h & ~m & ~l};
+    assign chosen      = decided[target];
+    assign even_mask   = parity ? 16'haaaa : 16'h5555;
+    assign mon_even    = codes_even[target];
+    assign mon_odd     = codes_odd[target];
+
+    assign seen_total      = seen + WIDTH'($countones(chosen));
+    assign agree1_total    = agree1 + WIDTH'($countones(chosen & ~(mon ^ first_back)));
+    assign agree2_total    = agree2 + WIDTH'($countones(chosen & ~(mon ^ second_back)));
+    assign seen_even_total = seen_even + WIDTH'($countones(chosen & even_mask));
+    assign ones_even_total = ones_even + WIDTH'($countones(chosen & even_mask & mon));
+    assign seen_odd_total  = seen_odd + WIDTH'($countones(chosen & ~even_mask));
+    assign ones_odd_total  = ones_odd + WIDTH'($countones(chosen & ~even_mask & mon));
+
+    assign vote1     = vote(agree1_total, seen_total);
+    assign vote2     = vote(agree2_total, seen_total);
+    assign vote_even = vote(ones_even_total, seen_even_total);
+    assign vote_odd  = vote(ones_odd_total, seen_odd_total);
+
+    // fine windows longer; codes in force over the last AVERAGE, the monitor's over its level 3 windows
+    assign fine           = updates >= FIRST_FINE;
+    assign kept           = updates >= FIRST_KEPT;
+    assign enough         = fine ? FINE : COARSE;
+    assign sum_w1_total   = sum_w1 + (SHIFT+6)'(w1);
+    assign sum_w2_total   = sum_w2 + (SHIFT+6)'(w2);
+    assign sum_even_total = sum_even + (SHIFT+6)'(codes_even[3]);
+    assign sum_odd_total  = sum_odd + (SHIFT+6)'(codes_odd[3]);
+
+    assign flag_tap = done && (top_seen || push1 == RUN_FULL || push2 == RUN_FULL);
+
+    // sign-sign steps, then the means
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tail       <= '0;
+            timer      <= '0;
+            updates    <= '0;
+            push1      <= '0;
+            push2      <= '0;
+            seen       <= '0;
+            agree1     <= '0;
+            agree2     <= '0;
+            seen_even  <= '0;
+            ones_even  <= '0;
+            seen_odd   <= '0;
+            ones_odd   <= '0;
+            w1         <= '0;
+            w2         <= '0;
+            codes_even <= {4{6'd32}};
+            codes_odd  <= {4{6'd32}};
+            sum_w1     <= '0;
+            sum_w2     <= '0;
+            sum_even   <= '0;
+            sum_odd    <= '0;
+            top_seen   <= 1'b0;
+            done       <= 1'b0;
+        end else begin
+            tail <= m[15:14];
+            if (start) begin
+                timer      <= '0;
+                updates    <= '0;
+                push1      <= '0;
+                push2      <= '0;
+                seen       <= '0;
+                agree1     <= '0;
+                agree2     <= '0;
+                seen_even  <= '0;
+                ones_even  <= '0;
+                seen_odd   <= '0;
+                ones_odd   <= '0;
+                w1         <= '0;
+                w2         <= '0;
+                codes_even <= levels_even;
+                codes_odd  <= levels_odd;
+                sum_w1     <= '0;
+                sum_w2     <= '0;
+                sum_even   <= '0;
+                sum_odd    <= '0;
+                top_seen   <= 1'b0;
+                done       <= 1'b0;
+            end else if (active && !done) begin
+                if (timer != SETTLED) begin
+                    timer <= timer + 1'b1;
+                end else if (seen_total < enough) begin
+                    seen      <= seen_total;
+                    agree1    <= agree1_total;
+                    agree2    <= agree2_total;
+                    seen_even <= seen_even_total;
+                    ones_even <= ones_even_total;
+                    seen_odd  <= seen_odd_total;
+                    ones_odd  <= ones_odd_total;
+                end else begin
+                    seen               <= '0;
+                    agree1             <= '0;
+                    agree2             <= '0;
+                    seen_even          <= '0;
+                    ones_even          <= '0;
+                    seen_odd           <= '0;
+                    ones_odd           <= '0;
+                    timer              <= '0;
+                    w1                 <= step_tap(w1, vote1);
+                    w2                 <= step_tap(w2, vote2);
+                    push1              <= pushed(push1, w1, vote1);
+                    push2              <= pushed(push2, w2, vote2);
+                    codes_even[target] <= step_code(codes_even[target], vote_even);
+                    codes_odd[target]  <= step_code(codes_odd[target], vote_odd);
+                    updates            <= updates + 1'b1;
+                    if (fine && (w1 == 5'd31 || w2 == 5'd31)) top_seen <= 1'b1;
+                    if (kept) begin
+                        sum_w1 <= sum_w1_total;
+                        sum_w2 <= sum_w2_total;
+                        if (target == 2'd3) begin
+                            sum_even <= sum_even_total;
+                            sum_odd  <= sum_odd_total;
+                        end
+                    end
+                    if (updates == LAST) begin
+                        w1            <= 5'(mean_of(sum_w1_total, SHIFT));
+                        w2            <= 5'(mean_of(sum_w2_total, SHIFT));
+                        codes_even[3] <= mean_of(sum_even, SHIFT - 2);
+                        codes_odd[3]  <= mean_of(sum_odd, SHIFT - 2);
+                        done          <= 1'b1;
+                    end
+                end
+            end
+        end
+    end
+
+endmodule

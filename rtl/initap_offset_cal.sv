@@ -1,0 +1,108 @@
+module initap_offset_cal #(
+    parameter int BATCH_WORDS  = 8,
+    parameter int SETTLE_WORDS = 6
+) (
+    input  logic            clk,
+    input  logic            rst_n,
+    input  logic            start,
+    input  logic            active,
+    input  logic [15:0]     raw_h,
+    input  logic [15:0]     raw_m,
+    input  logic [15:0]     raw_l,
+    input  logic [15:0]     raw_mon,
+    output logic [3:0][4:0] trim_even,
+    output logic [3:0][4:0] trim_odd,
+    output logic            done,
+    output logic            flag_trim
+);
+
+    localparam int SAMPLES = 8 * BATCH_WORDS;
+    localparam int WIDTH = $clog2(SAMPLES + 1);
+    localparam logic [WIDTH-1:0] HALF = WIDTH'(SAMPLES / 2);
+    localparam int TIMER = $clog2(SETTLE_WORDS + BATCH_WORDS + 1);
+    localparam logic [TIMER-1:0] LAST_WORD = TIMER'(SETTLE_WORDS + BATCH_WORDS - 1);
+    localparam logic [TIMER-1:0] FIRST_BATCH = TIMER'(SETTLE_WORDS);
+    localparam logic [1:0] UP = 2'd1;
+    localparam logic [1:0] DOWN = 2'd2;
+
+    logic [TIMER-1:0]            timer;
+    logic [7:0][4:0]             trim;
+    logic [7:0][1:0]             direction;
+    logic [7:0][WIDTH-1:0]       count;
+    logic [7:0][WIDTH-1:0]       last_count;
+    logic [7:0]                  line_done;
+    logic [7:0][15:0]            decisions;
+    logic [7:0][WIDTH-1:0]       total;
+
+    function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] ones);
+        return (ones > HALF) ? ones - HALF : HALF - ones;
+    endfunction
+
+    // lines 0..3 even H M L mon, 4..7 odd
+    assign decisions = {raw_mon, raw_l, raw_m, raw_h, raw_mon, raw_l, raw_m, raw_h};
+
+    for (genvar n = 0; n < 8; n++) begin : line
+        logic [7:0] picked;
+        for (genvar i = 0; i < 8; i++) begin : symbol
+            assign picked[i] = decisions[n][2 * i + n / 4];
+        end
+        assign total[n] = count[n] + WIDTH'($countones(picked));
+    end
+
+    assign trim_even = trim[3:0];
+    assign trim_odd  = trim[7:4];
+    assign done      = &line_done;
+
+    // a higher trim lowers the threshold: too many ones step it down
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            timer      <= '0;
+            trim       <= {8{5'd16}};
+            direction  <= '0;
+            count      <= '0;
+            last_count <= '0;
+            line_done  <= '0;
+            flag_trim  <= 1'b0;
+        end else if (start) begin
+            timer      <= '0;
+            trim       <= {8{5'd16}};
+            direction  <= '0;
+            count      <= '0;
+            last_count <= '0;
+            line_done  <= '0;
+            flag_trim  <= 1'b0;
+        end else if (active && !done) begin
+            if (timer < FIRST_BATCH) begin
+                timer <= timer + 1'b1;
+            end else if (timer != LAST_WORD) begin
+                timer <= timer + 1'b1;
+                count <= total;
+            end else begin
+                timer <= '0;
+                count <= '0;
+                for (int n = 0; n < 8; n++) begin
+                    if (!line_done[n]) begin
+                        if (total[n] == HALF) begin
+                            line_done[n] <= 1'b1;
+                        end else if ((total[n] < HALF && direction[n] == DOWN) ||
+                                     (total[n] > HALF && direction[n] == UP)) begin
+                            line_done[n] <= 1'b1;
+                            if (distance(last_count[n]) < distance(total[n])) begin
+                                trim[n] <= (direction[n] == UP) ? trim[n] - 5'd1 : trim[n] + 5'd1;
+                            end
+                        end else if ((total[n] < HALF && trim[n] == 5'd31) ||
+                                     (total[n] > HALF && trim[n] == 5'd0)) begin
+                            line_done[n] <= 1'b1;
+                            flag_trim    <= 1'b1;
+                        end else begin
+                            trim[n]       <= (total[n] < HALF) ? trim[n] + 5'd1 : trim[n] - 5'd1;
+                            direction[n]  <= (total[n] < HALF) ? UP : DOWN;
+                            last_count[n] <= total[n];
+                        end
+                    end
+                end
+            end
+        end
+    end
+
+endmodule

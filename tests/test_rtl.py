@@ -1,0 +1,135 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from initap import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+SOURCES = sorted(RTL.glob("*.sv"))
+MODULES = [path.stem for path in SOURCES]
+PRBS_WORDS = 48
+PRBS_SEED = 0x5A0F3C96      # the generators' load value
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def run(command, cwd=None, timeout=900):
+    return subprocess.run([str(part) for part in command], capture_output=True, text=True, cwd=cwd, timeout=timeout)
+
+
+def test_sources_present():
+    assert {"initap_pin", "initap_byte"} <= set(MODULES)
+    for path in SOURCES:
+        declared = re.findall(r"^\s*module\s+(\w+)", path.read_text(), re.MULTILINE)
+        assert declared == [path.stem], f"{path.name} must hold the one module {path.stem}"
+
+
+@pytest.mark.parametrize("module", MODULES)
+def test_lint(module):
+    result = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", module] + SOURCES)
+    text = result.stdout + result.stderr
+    assert result.returncode == 0, text
+    assert "%Warning" not in text and "%Error" not in text, text
+
+
+def test_synthesis_has_no_latches(tmp_path):
+    sources = " ".join(str(path) for path in SOURCES)
+    script = (f"read_slang {sources} --top initap_byte; synth -top initap_byte; check -assert; "
+              "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*; stat")
+    result = run([tool("yosys"), "-q", "-l", tmp_path / "synth.log", "-p", script], cwd=tmp_path)
+    log = (tmp_path / "synth.log").read_text() if (tmp_path / "synth.log").exists() else ""
+    assert result.returncode == 0, result.stdout + result.stderr + log[-4000:]
+    assert "$_DFF" in log, "the netlist holds no flops"
+    assert not re.search(r"^ERROR", log, re.MULTILINE)
+
+
+PRBS_BENCH = """
+`timescale 1ps/1ps
+module tb_prbs;
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic load = 1'b0;
+    logic [31:0] bits7, bits15, bits31;
+    initap_prbs_gen gen7 (.clk(clk), .rst_n(rst_n), .load(load), .order(2'd0), .bits(bits7));
+    initap_prbs_gen gen15 (.clk(clk), .rst_n(rst_n), .load(load), .order(2'd1), .bits(bits15));
+    initap_prbs_gen gen31 (.clk(clk), .rst_n(rst_n), .load(load), .order(2'd2), .bits(bits31));
+    always #500 clk = ~clk;
+    initial begin
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (5) @(negedge clk);
+        load = 1'b1;
+        @(negedge clk);
+        load = 1'b0;
+        repeat (WORDS) begin
+            $display("word %h %h %h", bits7, bits15, bits31);
+            @(negedge clk);
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_prbs_generators_match_polynomials(tmp_path):
+    bench = tmp_path / "tb_prbs.sv"
+    bench.write_text(PRBS_BENCH.replace("WORDS", str(PRBS_WORDS)))
+    image = tmp_path / "prbs.vvp"
+    compiled = run([tool("iverilog"), "-g2012", "-s", "tb_prbs", "-o", image, bench, RTL / "initap_prbs_gen.sv"])
+    assert compiled.returncode == 0, compiled.stderr
+    simulated = run([tool("vvp"), "-n", image], cwd=tmp_path)
+    assert simulated.returncode == 0, simulated.stderr
+    words = re.findall(r"^word ([0-9a-f]{8}) ([0-9a-f]{8}) ([0-9a-f]{8})$", simulated.stdout, re.MULTILINE)
+    assert len(words) == PRBS_WORDS, simulated.stdout
+    for column, order in enumerate((7, 15, 31)):
+        got = np.array([(int(word[column], 16) >> k) & 1 for word in words for k in range(32)], dtype=np.uint8)
+        want = prbs.prbs(order, 32 * PRBS_WORDS, seed=PRBS_SEED)
+        assert np.array_equal(got, want), f"PRBS-{order} differs from bit {int(np.argmax(got != want))}"
+
+
+def reset_bench(*arguments):
+    tool("iverilog")
+    tool("vvp")
+    return run([sys.executable, ROOT / "bench" / "reset.py", *arguments], cwd=ROOT)
+
+
+def unknown_outputs(result):
+    found = re.findall(r"^unknown_outputs = (\d+)$", result.stdout, re.MULTILINE)
+    assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
+    return int(found[0])
+
+
+def test_reset_bench_all_outputs_known(tmp_path):
+    assert unknown_outputs(reset_bench("--dir", tmp_path)) == 0
+
+
+def test_reset_bench_sees_a_flop_without_reset(tmp_path):
+    fault = tmp_path / "rtl"
+    shutil.copytree(RTL, fault)
+    pin = fault / "initap_pin.sv"
+    text = pin.read_text()
+    line = "            tap1          <= '0;\n"
+    assert line in text
+    pin.write_text(text.replace(line, "", 1))
+    assert unknown_outputs(reset_bench("--dir", tmp_path / "run", "--rtl", fault)) == 8 * 5
+
+
+def test_reset_bench_fails_on_broken_source(tmp_path):
+    fault = tmp_path / "rtl"
+    shutil.copytree(RTL, fault)
+    (fault / "initap_regs.sv").write_text("module initap_regs (\n")
+    result = reset_bench("--dir", tmp_path / "run", "--rtl", fault)
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
+    assert "iverilog failed" in result.stderr

@@ -21,23 +21,31 @@ in ngspice.
 
 ## Results
 
-The lane runs at tt only so far. On the repaired receiver it carries one period of PRBS-7 through the
-channel with no symbol error, compared at the receiver's 1.5 GHz demux words. Every figure below is from
-a schematic (transistor) run, except the channel's, which come from the project's own ladder model. A
-short run proves no low error rate: the lane compares 127 symbols (254 bits), with nominal devices in
-every block but the named mismatch seed 11, and ngspice's devices are silent in transient.
+The lane runs at tt only so far. On the codes that the training logic found on the model, it carries
+one period of PRBS-7 through the channel with no symbol error, compared at the receiver's 1.5 GHz demux
+words. Lane figures are from schematic (transistor) runs, the channel's from the project's own ladder
+model, and the sub-eye and budget from the link model (estimates at 1e-12, with the noise and jitter
+they state). A short run proves no low error rate: the lane compares 127 symbols (254 bits), with
+nominal devices in every block but the named mismatch seed 11, and ngspice's devices are silent in
+transient.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt (the sign-off run of this version, and `make lane`), schematic |
+| PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt, schematic |
 | symbol errors, bit errors | 0, 0 | 0 | the same runs |
+| codes found by the logic on the model at tt | w1 20, w2 8; H coarse 50 / 48, L coarse 16 / 16 | | the same runs (training in Verilator) |
 | latency, symbol centre at the pad to the ck15o edge that outputs it | 5.78 UI | one, printed | the same runs |
-| energy, every IP supply over the compared symbols | 0.47 pJ/bit (TX 0.11, RX 0.36) | <= 0.9 (stretch 0.6) | the same runs |
-| transmit / receive VDDQ bounce, eight pins | 14.0 / 13.0 mV p-p | 20 mV target | the same runs |
-| supply term at the pad | 9.8 mV | 4 mV budgeted (no levelling yet) | the same runs |
-| tap-1 loop setup / hold margin in the lane | 38.5 / 9.9 ps | > 0 | the same runs |
-| smallest detector edge separation | 0.36 ps | | the same runs |
-| cursors at the pad, transistor driver through the ladder (h0, h1, h2 a level step) | 74.1, 20.1, 8.3 mV | | the same runs' pad run |
+| energy, every IP supply over the compared symbols | 0.48 pJ/bit (TX 0.11, RX 0.37) | <= 0.9 (stretch 0.6) | the same runs |
+| transmit / receive VDDQ bounce, eight pins | 15.0 / 12.9 mV p-p | 20 mV target | the same runs |
+| supply term at the pad | 10.3 mV | 4 mV budgeted (no levelling yet) | the same runs |
+| tap-1 loop setup / hold margin in the lane | 41.9 / 9.6 ps | > 0 | the same runs |
+| smallest detector edge separation | 0.92 ps | | the same runs |
+| model against transistors, smallest margin per detector | 155 % apart at worst (0.62 ps rms a symbol) | <= 20 %: not met | the same runs |
+| smallest sub-eye at 1e-12, two taps | 2.1 ss, 14.2 tt, 18.7 ff mV | >= 15: not met at ss, tt | model bench, 0.56 to 0.75 mV rms noise and 0.30 ps rms jitter assumed |
+| the same with DFE taps 3 and 4 (a mode not built) | 27.7 ss, 37.2 tt, 40.2 ff mV | | model bench |
+| narrowest eye width at 1e-12 | 0.05 ss, 0.19 tt, 0.23 ff UI | stretch 0.25 | model bench |
+| logic bench: cases, failed checks | 9, 0 | >= 6, 0 | `bench/logic.py`, eight pins around the model at tt, ss and ff |
+| outputs unknown after reset | 0 | 0 | `bench/reset.py`, Icarus |
 | converter gain, smallest local over +-120 mV | 112.2 ss, 87.3 tt, 54.3 ff ps/V | >= 60 (ss locked) | dvtc bench, sign-off run |
 | converter gain ratio / symmetry | 1.26 / 1.08 ss, 1.24 / 1.02 tt, 1.33 / 0.97 ff | <= 1.3, 0.87 to 1.15 | the same |
 | converter noise at the pad, .noise / seeded transient | 0.51 / 0.47 ss, 0.42 / 0.37 tt, 0.44 / 0.41 ff mV | <= 0.5 | the same |
@@ -50,7 +58,23 @@ every block but the named mismatch seed 11, and ngspice's devices are silent in 
 | detector resolving 0.1 ps at ss, latency | 34.1 ps, one CK6 period at every corner | <= 35 | pd bench, `signoff sim` at each corner |
 | level mismatch ratio | 0.989 ss, 0.974 tt, 0.965 ff | >= 0.90 | tx bench, sign-off run |
 | channel loss at 6 GHz, fit to 18 GHz, pulse error | 7.26 dB, 0.26 dB, 0.13 % | 7.0 to 7.5, 0.5, 5 | `bench/channel.py`, model |
-| ISI-limited sub-eye, two DFE taps, ideal driver | 28.3 mV | | `bench/channel.py`, model (peak distortion, no noise) |
+
+The model bench's budget of the smallest sub-eye at the receiver's sampling phase (mV, model estimates
+at 1e-12; in brackets with DFE taps 3 and 4, a mode that is not built):
+
+| term | ss | tt | ff |
+|---|---|---|---|
+| main cursor | 64.8 | 73.1 | 77.9 |
+| level errors | -2.0 | -2.9 | -3.1 |
+| residual ISI | -42.5 (-16.2) | -37.8 (-14.3) | -35.5 (-13.3) |
+| random noise and jitter | -7.3 (-7.8) | -6.9 (-7.4) | -9.1 (-9.8) |
+| crosstalk, two neighbours | -4.8 (-5.0) | -4.0 (-4.2) | -2.8 (-2.9) |
+| supply term | -6.2 | -7.2 | -8.7 |
+| smallest sub-eye (limit 15) | 2.1 (27.7) | 14.2 (37.2) | 18.7 (40.2) |
+
+With the specified two taps the sub-eye misses 15 mV at ss and tt; taps 3 and 4 are a later decision
+(design review L6). At ss the receiver's lines do not run yet, so the model there has the pad and the
+converter but no line transfers (signoff/pending, model_lines_ss).
 
 The sign-off's own run gives the figures of record. What is not met or not built is listed, with its
 reason, in `signoff/pending`. A clean clone's `.ci/run` (empty HOME) took 21 minutes on 8 cores and 55 core-minutes
@@ -61,9 +85,9 @@ of CPU (`/usr/bin/time -v`) and ended SIGNOFF OPEN; the lane's transient at tt i
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45, the ASAP7 kit under
-`$PDK_ROOT`, Python 3.11 and the sign-off command `signoff` are on it):
+`$PDK_ROOT`, Verilator, Icarus Verilog, Yosys, Python 3.11 and the sign-off command `signoff` are on it):
 
-    make lane     # the typical lane: block runs, codes, PRBS-7 through the transistors, eye plot
+    make lane     # the typical lane: block runs, the model, training in Verilator, PRBS-7 through the transistors
     make test     # the tests, then the sign-off, then the pending list
 
 Each installs the Python packages of requirements.txt first. `make lane` prints a line as each of its
@@ -78,12 +102,14 @@ everything that failed is on the pending list, `signoff/pending`, which CI print
 | path | contents |
 |---|---|
 | `spice/` | one block a file; `tx.sp` and `rx.sp` are the levels above |
-| `bench/` | the benches: `lane.py`, `tx.py`, `dvtc.py`, `dvtc_supply.py`, `tap.py`, `pd.py`, `rxclock.py`, `channel.py`; the channel netlists (generated) |
-| `initap/` | ngspice runner, PRBS and level map, channel generator, code finder, measurements, sizing tables |
+| `rtl/` | the training and data logic of a pin and of the byte, SystemVerilog, one module a file |
+| `bench/` | the benches: `lane.py` (also the model bench), `logic.py` (cocotb and Verilator around the model), `reset.py` (Icarus), `tx.py`, `dvtc.py`, `dvtc_supply.py`, `tap.py`, `pd.py`, `rxclock.py`, `channel.py`; the channel netlists (generated) |
+| `initap/` | ngspice runner, PRBS and level map, channel generator, code conventions, measurements, sizing tables |
+| `initap/model/` | the link model: its inputs, the statistical eye, the code-domain pin and the byte's analog side for the logic bench |
 | `tables/` | gm/ID, delay and starved-inverter tables (generated by `python3 -m initap.sizing`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `docs/` | reference pages of the blocks, the review table and the design failures |
-| `tests/` | pytest cases with known answers |
+| `tests/` | pytest cases with known answers; `tests/cases/` the model's inputs at tt, ss and ff (generated by `make model-inputs`); `tests/cocotb/` the logic bench's top; `tests/faults/` the planted slips |
 
 Designers size from `tables/*.csv`; the delays there include junction areas and the estimated wire
 load, so an FO4 there is slower than a bare-device figure.

@@ -211,3 +211,49 @@ buffers and detector replaced the first ones.
 - The detector bench loads d with two demux flops whose clock is held low; with the clocked-CMOS flop
   their outputs float, and the bench's operating point failed at ff in the sign-off run. The flops'
   outputs now start at 0 V (.ic).
+
+## Model and training logic
+
+- The lane's neighbours switched 35 ps (0.42 UI) ahead of the victim: their bench drivers started at
+  the nominal transmit latency, which the transistor transmitter's pad edges follow by 35 ps at tt. Far-end
+  crosstalk, which peaks at the aggressors' edges, then landed on the victim's sampling instant, and the
+  model's crosstalk term read 32.9 mV. The pad run now measures the transmitter's edge offset and the
+  neighbours of the crosstalk run and the lane switch with it: the term is 4.0 mV (model bench, tt).
+- The model took the tap and code steps as the end-to-end swing over 31 or 63 codes, but the banks are
+  not binary: each bit's switch adds its own load, and tap-1 code 18 gives 4.9 ps where 18/31 of the
+  full swing is 6.0 ps (tap bench sweep, tt). The model put the lane's taps about 20 % too strong and the
+  logic trained on it under-equalised; the lane's detector margins followed the previous symbols by 0.2
+  to 0.3 ps a level that the model did not have. The model now takes every code's delay from the cells
+  (trim, coarse and both taps) and the logic trains on those tables.
+- At ss the model bench's receiver timing run found the even lines stuck high after their first edge:
+  the launch pulse is 131 ps wide at ss and leaves about 35 ps for the converter and lines to reset, and
+  the odd lines barely reset. The detector flip run at ss also decides by the previous cycle near the
+  flip point. Open (signoff/pending, model_lines_ss): the sub-eye at the pad is computed at ss, the
+  code-domain pin is not.
+- Icarus 13 computed `$countones(f(x))` wrongly when the argument was a function call (18 and 10 where
+  8 and 0 were right; Verilator was right), and offset calibration sent the trims to the rails. The count
+  is now taken of a named vector built with generate assigns.
+- The reset testbench first indexed the multi-dimensional packed ports bit by bit (1144 false unknowns),
+  then used `$bits` in a wire range, which Icarus 12 turns into z. It now takes numeric widths from the
+  port ranges.
+- With one kind of marker, word alignment gave a false result for latencies of 18 words or more. Short
+  and long markers now alternate, so a latency the frame cannot resolve times out instead.
+- A checker that locked only on error-free words never locked on a pin whose trim had flagged. It now
+  locks on eight words in a row with at most four bit errors each.
+- PRBS restarted from all ones biased the level scan: the first thousands of bits are one-sided, so the
+  level-0 walk stopped low and L sat 2 to 4 codes low on every pin (logic bench, tt). Both generators now
+  load the seed 0x5A0F3C96.
+- H and L were placed from the monitor's codes, but each line maps codes to the pad through its own
+  transfer and offset, and the midpoint rounded up: the odd H sat 1.5 to 2.6 codes high. Each of H, M
+  and L now walks its own two levels and goes to its own midpoint, rounded to nearest.
+- With the taps at 0 the first post-cursor (27 % of the main cursor) blurs each level's 50 % point by
+  one to two codes. A REFINE state walks H, M and L again with the trained taps, counting only symbols
+  whose two previous symbols were decided at their reference levels (a walking line decides half its
+  level's symbols wrong and would bias the DFE).
+- M stood at coarse code 32 on its trim alone and caused errors at ss; it is now walked and placed like
+  H and L.
+- The taps ended wherever their sign-sign dither was (w1 within +-2 codes). The last 48 updates use
+  64-symbol windows, visit levels 3, 2, 1 and 0 in turn (the lines are about 7 % steeper at the outer
+  levels), and the taps freeze at the mean of the last 32. Acquisition stays on level 3 for the first 64
+  updates, or a closed eye (h1 x 2.8) stalls w1 near 20; flag_tap is set if w1 or w2 reaches 31 in any
+  fine update.

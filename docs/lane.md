@@ -1,44 +1,40 @@
 # Lane bench
 
 `python3 bench/lane.py --corner tt` (run folder runs/lane/CORNER, or $SIGNOFF_DIR under the sign-off)
-measures the blocks it needs at the lane's mismatch seed, finds the codes, then runs the whole
-transistor lane and compares the receiver's 1.5 GHz demux words with the symbols sent. Every run
-prints a line as it starts and as it ends, and the bench prints `cpu_minutes` for all its runs.
+measures the blocks at the lane's mismatch seed, writes the model's inputs, trains the logic on the
+model in Verilator, then runs the whole transistor lane on the logic's codes and compares the receiver's
+1.5 GHz demux words with the symbols sent. Every run prints a line as it starts and as it ends, and the
+bench prints `cpu_minutes` for all its runs. `--bench model` stops after the model's figures; the
+sign-off runs it as the model bench at every corner (Link model).
 
 ## Block runs
 
-The five runs below go side by side (four at once). Each deck writes the lane's seed (`.option
-seed=11`) ahead of the corner header, so that ngspice keeps it, and sets `.param mism=1`.
+The runs below go side by side (four at once); the crosstalk run waits for the pad run's edge offset.
+Each deck writes the lane's seed (`.option seed=11`) ahead of the corner header, so that ngspice keeps
+it, and sets `.param mism=1`.
 
 | run | deck | gives |
 |---|---|---|
 | timing | the receiver alone, codes at their middles, taps off, its pins driven by the bench's forwarded clock; the pad held at -111, -74, -37, 0, +37, +74 and +111 mV from the termination's midpoint for two CK6 periods each | each line pair's arrival difference t(N) - t(P) at its detector against the pad voltage read in the run, from the launch of its phase farthest from both pad steps |
 | flip | the six detectors alone, fed edge pairs whose P edge leads by -1.5 to +1.5 ps in 0.25 ps steps, one lead a CK6 period | each detector's flip point: the lead at which its decision turns from dn to up |
-| steps | the tap bench's step decks (nominal devices) | trim and coarse steps and the tap-1 and tap-2 full-swing steps, in ps |
-| pad | transmitter, ladder and the receiver's termination, 48 symbols of the lane's pattern | the cursors a level step and the mid level at the sampling instant that opens the ISI-limited eye most |
+| steps | the tap bench's cells (nominal devices), every code on an edge after a reset | the trim, coarse and both taps' tables by code, in ps |
+| pad | transmitter, ladder and the receiver's termination, 48 symbols of the lane's pattern | the cursors a level step against phase, the mid level and the level errors; the transmitter's edge offset, which the neighbours follow |
+| crosstalk | the victim as a bench driver model, the neighbours as in the lane | the two coupled neighbours' cursors against phase, and the supply term at the pad |
+| converter | the converter bench's transfer, aperture and .noise decks | gain, aperture and its centroid, noise |
 | clock | the forwarded clock through its ladder copies into the clock receiver and buffers | the phase of the even launch pulse |
 
 The detectors are the first instances in spice/rx.sp, and the receiver is the first instance in the
 timing and lane decks, so the flip run's six detectors draw the same mismatch as the lane's: ngspice
 draws `agauss` in the order of the flattened netlist, whatever the hierarchy or the node names.
 
-## Code finder
+## Codes
 
-The codes follow the training sequence that the logic will run (initap/codes.py, place):
-
-1. trim: with the pad at the termination's midpoint, the line's trim code that brings its pair's
-   arrival difference to its detector's flip point (a higher trim code lengthens the N line by one
-   trim step);
-2. coarse, H and L only: with that trim, the buffer's coarse code that moves the threshold to
-   mid +- h0 (the pad run's mid level and main cursor; a higher code lengthens the P buffer by one
-   coarse step). M keeps the coarse at its middle;
-3. taps: w = 3 h x G / swing step, with h the post-cursor in mV a level step, G the mean local gain of
-   the six pairs at their thresholds in ps/mV, and the swing step the full swing of one code.
-
-It prints each code it wanted before rounding (`trim_he_wanted`, `coarse_he_wanted`, `w1_wanted` and
-so on), each threshold's offset at the pad at middle codes and its placement error after rounding, and
-stops with an error when any code falls outside its range. The codes are saved in codes.json, which
-`--reuse` replays.
+`bench/logic.py --train` runs one pin of the logic in Verilator on the model's inputs of this corner
+(PRBS-31, a fixed noise seed, 23 symbols of analog latency) and writes the codes that its training
+ends with (offset calibration, word alignment, level scan, placement, LMS, refinement; Training and
+data logic). The bench stops with an error if training ends with a flag or without done. It prints
+every code as a figure (`code_w1`, `code_che` and so on); the monitors' codes are printed too, though
+the transistor receiver has no monitor line yet.
 
 ## The lane deck
 
@@ -77,9 +73,18 @@ latency one decision off, or two swapped word bits, fail the comparison.
 
 `energy_pj_per_bit` (every IP supply over the compared symbols, receive and transmit windows apart),
 each end's supply bounce, `pad_supply_term_mv` (half the transmit VDDQ bounce and a quarter of the
-receive one less what vref follows), each detector's smallest edge separation (`pd_margin_*_ps`), and
-the tap-1 loop's setup and hold margins in the run (the other phase's grant against each edge at the
-line's tap-1 node).
+receive one less what vref follows), each detector's smallest edge separation over the compared
+symbols (`pd_margin_*_ps`, each symbol's P and N edges after its own launch), each phase's launch
+against the symbol centres (`launch_offset_*_ps`), and the tap-1 loop's setup and hold margins in the
+run (the other phase's grant against each edge at the line's tap-1 node).
+
+## Agreement with the model
+
+The model's code-domain pin runs on the lane's own sequence, the neighbours' sequences and the codes,
+sampling each phase at its launches in the lane plus the converter's centroid. It prints each
+detector's smallest time margin over the compared symbols (`model_margin_*_ps`) beside the
+transistors', the rms of the symbol-by-symbol difference (`margin_rms_difference_ps`), and the largest
+relative difference of the per-detector smallest margins (`margin_error_pct`, the agreement row).
 
 ## Numerics and CPU
 

@@ -1,0 +1,334 @@
+# Training and data logic
+
+The logic of one pin (initap_pin) carries the pin's mission data and trains its receiver: it
+serialises 16-symbol words into two half-words for the transmitter, deserialises and aligns the
+receiver's decisions, generates and checks PRBS, and runs the training sequence that sets the trims,
+coarse codes and DFE taps of the receiver. initap_byte holds eight pins and a register block. All of
+it is synthesisable SystemVerilog in `rtl/`, one module a file.
+
+| module | function |
+|---|---|
+| initap_byte | eight initap_pin, the register block and the word-domain reset synchroniser of the block |
+| initap_pin | one pin: the modules below and the codes, flags and transmit selection |
+| initap_sequencer | training states, one time-out a state, flag_timeout |
+| initap_tx_serial | 16:8, word to two half-words at clk_half |
+| initap_rx_deserial | 8:16, two half-words of H, M, L and monitor decisions to a word |
+| initap_aligner | rotation of the received words by word_offset symbols |
+| initap_word_align | marker frames and the rotation and latency found from them |
+| initap_prbs_gen | PRBS-7, -15 or -31, 32 bits a word; one transmits, one is the reference |
+| initap_offset_cal | the eight trims of a pin |
+| initap_level_walk | the level codes of one line in one phase: the monitor's four, or two of H, M or L |
+| initap_lms | sign-sign LMS on w1, w2 and both monitors' level codes, the taps averaged at the end |
+| initap_checker | bit errors of the received words against the reference |
+| initap_regs | the register block of the byte |
+| initap_reset_sync | asynchronous assertion, synchronous release |
+
+## Clocks, reset and data layout
+
+clk_word (750 MHz) carries a word of 16 symbols, clk_half (1.5 GHz) a half-word of 8. A clk_word
+rising edge coincides with every second clk_half rising edge; on that edge the transmitter gets
+symbols 0 to 7 of a word, on the next clk_half edge symbols 8 to 15. The half-clock domain finds
+which edge is which from a clk_word toggle flop, so the two clocks need no fixed phase at reset. rst_n
+resets every flop at once and is released through a two-flop synchroniser in each domain; every
+output is 0 or 1 from the start of reset.
+
+Symbol i of a word is bit i of the plane outputs and inputs (bit 0 first in time); in the receiver,
+even bits come from the even phase. Level k = 2 MSB + LSB, 0 being the lowest pad level. Words at the
+data ports hold 16 symbols as Gray pairs, bits [2i+1:2i] for symbol i, bit 2i+1 being g1; the
+transmitter sends MSB = g1 and LSB = g1 xor g0. A PRBS gives two bits a symbol, the first of each pair
+being g1. The receiver decodes MSB = M and LSB = H where M is 1 and L where M is 0, then g1 = MSB and
+g0 = MSB xor LSB. This decode trusts M, the decision with the widest eye, over a bubble in H, M and L.
+
+## Mission mode
+
+Outside training (states IDLE and DONE) the transmitter follows prbs_en and mission:
+
+| prbs_en | mission | transmitter | tx_hiz |
+|---|---|---|---|
+| 1 | either | PRBS of the order last taken | 0 |
+| 0 | 1 | data_word | 0 |
+| 0 | 0 | level 0 | 1 |
+
+During training (busy = 1) the sequencer owns the transmitter and both inputs are ignored. rx_word
+always carries the received word, decoded and rotated by word_offset. In the pin's own loop,
+transmitter to receiver, a data_word taken on one clk_word edge appears on rx_word word_latency
+edges later. After a training the transmit
+and reference generators keep running in step, so the checker stays locked while prbs_en is 1. A new
+prbs_order in IDLE or DONE restarts both generators in step, the reference one latency later, and
+the checker locks again. The PRBS order is taken at train_start and held through training; order 3
+runs as PRBS-31. The generators are in Fibonacci form, x^7+x^6+1, x^15+x^14+1 and x^31+x^28+1, and
+load the seed 0x5A0F3C96 (its low 7, 15 or 31 bits; state bit j is the bit j + 1 symbols back). From
+all ones a register puts out one-sided bits for thousands of bits (PRBS-31: P(LSB = 0) about 0.8 at
+word position 0 over the first hundreds of words), which biased the level scan; from this seed the
+level shares and neighbour means of the first 100 words are within their sampling spread.
+
+The word in which train_start arrives already sends level 0 at high impedance, so writing CONTROL
+with prbs_en and a train_start together sends no PRBS word before offset calibration.
+
+## Training sequence
+
+A one-cycle train_start starts training at OFFSET from any state, and a reset in the middle of
+training leaves the pin in IDLE. Each state after a code change waits SETTLE_WORDS words before it
+counts decisions, so that the decisions it counts were made at the new code. Every state ends by its
+own time-out if it does not finish: the sequencer then goes to DONE at once with flag_timeout = 1,
+timeout_state = the state that timed out, and every code frozen as it was; later states do not run.
+Training always ends in DONE (done = 1) with the codes frozen, mon_en = 0 and the flags showing how
+it went.
+
+| state | code | transmitter | what it does | ends when | time-out (words) |
+|---|---|---|---|---|---|
+| IDLE | 0 | mission | after reset, before any training | train_start | none |
+| OFFSET | 1 | high impedance | offset calibration of the eight trims; taps 0, coarse codes 32 | every trim done | 640 |
+| ALIGN | 2 | level 0 and markers | word alignment on M decisions | two frames agree | 256 |
+| SCAN | 3 | PRBS | level scan of each phase's monitor, and of H, M and L on their own two levels | every walk has its level codes | 1536 |
+| PLACE | 4 | PRBS | H, M and L coarse codes placed, the monitor at level 3 | second word | 4 |
+| LMS | 5 | PRBS | sign-sign LMS on w1, w2 and the monitor codes, the taps averaged | LMS_UPDATES updates | 2048 |
+| REFINE | 6 | PRBS | H, M and L walked again with the taps on, then placed | every line walk has its codes | 768 |
+| CHECK | 7 | PRBS | the checker locks and counts errors | CHECK_WORDS words counted while locked | 512 |
+| DONE | 8 | mission | training over, codes frozen | train_start | none |
+
+busy is 1 in states 1 to 7 and done is 1 in state 8; mon_en equals busy. The time-outs sum to 5764
+words, so no training lasts longer; on the model's inputs a training takes 3200 to 3600 words.
+
+### Offset calibration (OFFSET)
+
+The transmitter is in high impedance, so the pad rests at Vref; w1 = w2 = 0 and every coarse code is
+32. The eight trims (H, M, L and monitor of each phase) start at 16 and walk in parallel, one step a
+batch of CAL_BATCH_WORDS words (8 decisions a word for each line). A line with more ones than half
+its batch steps its trim down (a higher trim lowers the threshold), one with fewer steps it up. A
+line is done when its batch is exactly half ones or when its direction reverses; on a reversal it
+keeps, of the last two codes, the one whose count was nearer half. A trim that wants below 0 or
+above 31 stays at its end, is done, and sets flag_trim; training goes on. A monitor stuck at 0 runs
+its trim to 31 here, so it sets flag_trim before it ends in SCAN's time-out (flag_timeout): both
+flags are true of it.
+
+The trims of H, L and the monitors only bring each line near its middle, since the walks below set
+their coarse codes with the trim in place; the M trim is what this state leaves for M's coarse walk
+to start from.
+
+### Word alignment (ALIGN)
+
+The transmitter drives level 0 for one frame of 16 words, then sends frames of 16 words whose first
+word is a marker of levels 3 and 0 only; short and long markers alternate. The short marker is eight
+symbols of level 3 then eight of level 0, the long one sixteen of level 3. On M decisions alone, the
+first ones after a received word of zeros give the rotation (the position of the first one, 0 to 15)
+and the latency (words from the marker's transmit register to the aligned word). Two words later the
+aligned M word must read the marker last sent: eight ones then eight zeros, or sixteen ones. Two
+frames in a row with the same rotation and latency end the state; word_offset and word_latency keep
+them, and from then on the receive reference generator starts one latency after the transmit
+generator, so its word matches the aligned received word.
+
+A latency of up to 17 words is found, which with this logic's own pipeline is an analog latency of up
+to about 215 symbols. A latency of 18 to 33 words brings back the other kind of marker, fails the
+check and ends in the time-out; longer latencies would alias to a shorter one, far beyond the pin's
+(about 6 symbols in the lane bench).
+
+### Level scan (SCAN)
+
+The transmitter sends PRBS and the reference generator gives the level of every aligned symbol. Each
+phase's monitor, at its calibrated trim, walks its coarse code for level 0, then 1, 2 and 3. The walk
+for level 0 starts at code SCAN_START_CODE and each later level starts SCAN_SPACING codes above the
+code found for the level below. A step is decided on SCAN_SAMPLES symbols of that level in that
+phase: more ones than half steps the code up (a higher coarse code raises the threshold), fewer steps
+it down, and the level's code is found when the direction reverses (the code nearer half is kept) or
+the count is exactly half. A walk that wants past code 0 or 63 stays at the end and keeps
+measuring, so a stuck monitor ends in the state's time-out, never in a level code.
+
+In the same words each phase's H, M and L lines walk their own coarse codes the same way on their
+own decisions: H on levels 2 and 3 (first start SCAN_START_CODE + 2 SCAN_SPACING), M on levels 1
+and 2 (+ SCAN_SPACING), L on levels 0 and 1 (SCAN_START_CODE). Each line maps codes to pad voltage
+through its own transfer and offset, so each is placed from its own codes, not from the monitor's.
+The state ends when all ten walks of the pin have their codes.
+
+### Threshold placement (PLACE)
+
+For each phase and line, the coarse code goes to the midpoint of the line's own two level codes,
+rounded to the nearest code with ties to the even code (no bias); the monitor goes to its level 3
+code. The taps are still 0 here, so these codes only start the LMS; REFINE places the lines again.
+
+### Sign-sign LMS (LMS)
+
+w1 and w2 start at 0; each monitor keeps a code for each level, starting at its scan codes. An update
+has a target level: 3 for the first LMS_UPDATES - LMS_FINE updates, then 3, 2, 1, 0 in turn. On
+every aligned symbol decided at the target level (H, M and L say 1, 1, 1 for 3; 0, 1, 1 for 2;
+0, 0, 1 for 1; 0, 0, 0 for 0), with the monitor at that level's code, e is the monitor's decision.
+The sign of the previous decided level minus 1.5 is the previous symbol's M decision. After a window
+of at least LMS_WINDOW such symbols (LMS_FINE_WINDOW in the last LMS_FINE updates), w1 steps up when
+e agreed with the previous symbol's M in more than half of them and down when in less than half; w2
+likewise with the symbol two back; each phase's monitor code of the target level steps up when more
+than half of its own e were 1 and down when fewer. Taps stay within 0 to 31, monitor codes within 0
+to 63.
+
+Level 3 alone acquires the taps even through a closed eye: the symbols above H are decided right
+whatever the inner levels do. The lines' transfers are steeper at the outer levels than at the
+thresholds (about 7 % on the model's tt inputs), so taps learnt at level 3 alone land about one code
+high; over the four levels in turn they come within about 2 % of the thresholds' own worth.
+
+After LMS_UPDATES updates w1 and w2 go to the mean of the codes in force over the last LMS_AVERAGE
+windows, and each monitor to the mean of its level 3 code over its level 3 windows among them, each
+rounded to the nearest code, ties to even; the state ends. It sets flag_tap if w1 or w2 was 31 in
+any of the last LMS_FINE updates, or if either is 0 and the last LMS_PUSH updates all wanted it
+lower.
+
+### Refined placement (REFINE)
+
+With the taps on, each phase's H, M and L walk their two levels again, each level starting at the
+code the scan found for it. A walking line decides half of its level's symbols wrong, and the DFE
+feeds those decisions back into the next two symbols' thresholds, so a step counts only symbols
+whose two previous symbols were decided at their reference levels. When all six walks have their
+codes, each line goes to the midpoint of its two, as in PLACE, and the state ends. The monitors and
+taps stay as the LMS left them.
+
+### Check (CHECK)
+
+The checker compares the decoded aligned word with the reference word, 32 bits a word. It locks
+after LOCK_WORDS words in a row with at most 4 bit errors each, clears error_count at lock and from
+then adds each word's errors, saturating at 2^32 - 1. It loses lock after 8 words in a row with more
+than 8 errors, and whenever it is not enabled (outside CHECK, and in DONE while prbs_en is 0).
+CHECK ends after CHECK_WORDS words counted while locked.
+
+## Parameters
+
+Each pin module, and initap_byte, takes these parameters; the defaults are shown.
+
+| parameter | default | meaning |
+|---|---|---|
+| SETTLE_WORDS | 6 | words skipped after each code change |
+| CAL_BATCH_WORDS | 8 | words a batch of offset calibration |
+| SCAN_SAMPLES | 64 | symbols of one level and phase a scan step |
+| SCAN_START_CODE | 10 | monitor code where the level 0 walk starts |
+| SCAN_SPACING | 15 | codes from one level's code to the next walk's start |
+| LMS_WINDOW | 16 | decided symbols of the target level an LMS update |
+| LMS_FINE_WINDOW | 64 | the same in the fine updates |
+| LMS_UPDATES | 112 | LMS updates |
+| LMS_FINE | 48 | fine updates at the end, over the four levels in turn |
+| LMS_AVERAGE | 32 | last updates whose codes are averaged (a power of two, a multiple of 4, at most LMS_FINE) |
+| LMS_PUSH | 8 | updates at 0 wanting lower that set flag_tap |
+| CHECK_WORDS | 256 | words counted while locked in CHECK |
+| LOCK_WORDS | 8 | good words in a row to lock the checker |
+| TIMEOUT_OFFSET, _ALIGN, _SCAN, _PLACE, _LMS, _REFINE, _CHECK | 640, 256, 1536, 4, 2048, 768, 512 | words a state may last |
+
+## initap_pin ports
+
+| port | dir | width | domain | meaning |
+|---|---|---|---|---|
+| clk_word | in | 1 | | word clock, 750 MHz |
+| clk_half | in | 1 | | half-word clock, 1.5 GHz |
+| rst_n | in | 1 | | reset, active low, asynchronous assertion |
+| tx_msb, tx_lsb | out | [7:0] | clk_half | level planes of 8 symbols, bit i the i-th symbol in time |
+| tx_hiz | out | 1 | clk_word | transmitter high impedance |
+| rx_h, rx_m, rx_l, rx_mon | in | [7:0] | clk_half | decisions of 8 symbols, even bits from the even phase |
+| mon_en | out | 1 | clk_word | monitor detectors clocked; 1 during training |
+| trim_even, trim_odd | out | [3:0][4:0] | clk_word | trims, index 0 H, 1 M, 2 L, 3 monitor |
+| coarse_even, coarse_odd | out | [3:0][5:0] | clk_word | coarse codes, same index |
+| tap1, tap2 | out | [4:0] | clk_word | w1, w2 |
+| train_start | in | 1 | clk_word | one-cycle pulse: start training at OFFSET |
+| prbs_order | in | [1:0] | clk_word | 0 PRBS-7, 1 PRBS-15, 2 (and 3) PRBS-31 |
+| data_word | in | [31:0] | clk_word | mission data, bits [2i+1:2i] symbol i, bit 2i+1 = g1 |
+| prbs_en | in | 1 | clk_word | send PRBS outside training |
+| mission | in | 1 | clk_word | send data_word outside training when prbs_en is 0 |
+| rx_word | out | [31:0] | clk_word | received word, aligned and decoded, same layout |
+| done | out | 1 | clk_word | training over (state DONE), codes frozen |
+| busy | out | 1 | clk_word | training running |
+| flag_trim | out | 1 | clk_word | a trim wanted past 0 or 31 in OFFSET |
+| flag_tap | out | 1 | clk_word | w1 or w2 at 31 in the fine LMS updates, or held at 0 wanting lower |
+| flag_timeout | out | 1 | clk_word | a state ended by its time-out |
+| state | out | [3:0] | clk_word | sequencer state, codes in the state table |
+| error_count | out | [31:0] | clk_word | bit errors since the checker locked, saturating |
+| checker_lock | out | 1 | clk_word | the checker is in step with the received words |
+| word_offset | out | [3:0] | clk_word | rotation found by word alignment, symbols |
+| word_latency | out | [4:0] | clk_word | latency found by word alignment, words |
+| timeout_state | out | [3:0] | clk_word | the state that timed out, 0 if none |
+| level_even, level_odd | out | [3:0][5:0] | clk_word | monitor codes of levels 0 to 3 found by the scan |
+
+Outputs in the clk_word domain change on clk_word edges only; tx_msb and tx_lsb change on clk_half
+edges. The flags and timeout_state clear at train_start.
+
+## initap_byte ports
+
+Index p is the pin (0 to 7); each array carries the pin ports of the same name.
+
+| port | dir | width | domain | meaning |
+|---|---|---|---|---|
+| clk_word, clk_half, rst_n | in | 1 | | shared by all pins |
+| tx_msb, tx_lsb | out | [7:0][7:0] | clk_half | [p] as in initap_pin |
+| tx_hiz | out | [7:0] | clk_word | [p] |
+| rx_h, rx_m, rx_l, rx_mon | in | [7:0][7:0] | clk_half | [p] |
+| mon_en | out | [7:0] | clk_word | [p] |
+| trim_even, trim_odd | out | [7:0][3:0][4:0] | clk_word | [p][line] |
+| coarse_even, coarse_odd | out | [7:0][3:0][5:0] | clk_word | [p][line] |
+| tap1, tap2 | out | [7:0][4:0] | clk_word | [p] |
+| data_word | in | [7:0][31:0] | clk_word | [p] mission data |
+| rx_word | out | [7:0][31:0] | clk_word | [p] received word |
+| reg_addr | in | [7:0] | clk_word | register address |
+| reg_wdata | in | [31:0] | clk_word | write data |
+| reg_write | in | 1 | clk_word | write reg_wdata to reg_addr on this edge |
+| reg_rdata | out | [31:0] | clk_word | read data of the address presented on the last edge |
+
+The bus is synchronous to clk_word. A write takes effect on the edge where reg_write is 1. Read data
+is registered: reg_rdata after an edge holds the register at the reg_addr of that edge. Addresses
+not in the map read 0 and ignore writes.
+
+## Register map
+
+| address | name | access | reset | contents |
+|---|---|---|---|---|
+| 0x00 | CONTROL | rw | 0 | [7:0] train_start of pin p (write 1: one-cycle pulse, reads 0), [8] train_start of all pins (reads 0), [13:12] prbs_order, [16] prbs_en, [17] mission |
+| 0x01 | SUMMARY | r | | [7:0] done, [15:8] busy, [23:16] checker_lock, [31:24] any flag, bit p for pin p |
+| 0x02 | VERSION | r | 0x00010000 | version 1.0 of this map |
+| 0x10 + p | STATUS p | r | | [0] done, [1] busy, [2] flag_trim, [3] flag_tap, [4] flag_timeout, [5] checker_lock, [11:8] state, [15:12] word_offset, [20:16] word_latency, [27:24] timeout_state |
+| 0x18 + p | ERRORS p | r | | error_count |
+| 0x20 + 8p | TRIM_EVEN p | r | | [4:0] H, [12:8] M, [20:16] L, [28:24] monitor |
+| 0x21 + 8p | TRIM_ODD p | r | | as TRIM_EVEN |
+| 0x22 + 8p | COARSE_EVEN p | r | | [5:0] H, [13:8] M, [21:16] L, [29:24] monitor |
+| 0x23 + 8p | COARSE_ODD p | r | | as COARSE_EVEN |
+| 0x24 + 8p | TAPS p | r | | [4:0] w1, [12:8] w2 |
+| 0x25 + 8p | LEVELS_EVEN p | r | | [5:0] level 0, [13:8] level 1, [21:16] level 2, [29:24] level 3 (monitor codes) |
+| 0x26 + 8p | LEVELS_ODD p | r | | as LEVELS_EVEN |
+| 0x60 + p | RX_WORD p | r | | rx_word of pin p |
+
+Unnamed bits read 0. Writing CONTROL writes prbs_order, prbs_en and mission together and pulses the
+train_start of every pin whose bit, or bit 8, is 1. data_word stays a port of the byte.
+
+## Checks
+
+`tests/test_rtl.py` lints every module with `verilator --lint-only -Wall` (each module as top, no
+warning; one waiver in initap_regs, for the write bits CONTROL leaves unassigned), synthesises
+initap_byte with Yosys (`read_slang`, `synth -top initap_byte`, `check -assert`) and asserts that the
+netlist has no latch, compares 48 words of each PRBS generator in Icarus, from its seed, with the
+project's PRBS model, and runs the reset bench, also on a copy of the sources with one reset
+removed (it must count those 40 bits) and on a copy that does not compile (it must fail).
+
+`bench/reset.py` is the sign-off's reset test: Icarus, both clocks running, inputs at 0, reset held
+8 words and released between clock edges, every output bit of initap_byte read 8 words later; it
+prints `unknown_outputs = N`. In this version's runs of `python3 bench/reset.py` and
+`python3 -m pytest -q tests/test_rtl.py`, N was 0 and every test passed.
+
+`bench/logic.py` trains the byte in Verilator under cocotb with each pin's loop closed around the
+model of its analog side, on the model's inputs from block runs at tt, ss and ff (seed 11). At ss the
+receiver's lines do not run yet, so the bench gives ss the tt line transfers scaled by the ratio of
+the converter gains (1.298), flip points as at tt, and says so. Each pin draws its cursors (3 %) and
+line offsets (15 mV rms) from the case's seed. A nominal pin must end done without a flag, with the
+checker locked and no bit error over 2048 PRBS words after done, its trims within 1 code, H, M and L
+coarse within 2 codes of the level midpoints, the monitor within 2 codes of level 3 and the taps
+within 3 codes of the model's own; every pin's register codes must equal its port codes.
+
+| case | inputs | PRBS | what | checks | result | longest training, words |
+|---|---|---|---|---|---|---|
+| nominal_tt | tt | 31 | eight drawn pins | 64 | pass | 3281 |
+| nominal_ss | ss | 15 | eight drawn pins | 64 | pass | 3593 |
+| nominal_ff | ff | 7 | eight drawn pins | 64 | pass | 3177 |
+| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 32 | pass | 3257 |
+| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 32 | pass | 3305 |
+| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 24 | pass | 3369 |
+| trim_range | tt | 31 | +-150 mV on two lines: flag_trim | 24 | pass | 3393 |
+| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 24 | pass | 3305 |
+| reset_mid | tt | 31 | reset 600 words into training, then again | 64 | pass | 3409 |
+
+In this version's run `failures = 0`, `cases = 9`, 1.9 CPU minutes with the build. The planted test
+bug that inverts the sign of the w2 update (the tests/faults patch of that name) gives 145 misses.
+`python3 bench/logic.py --train tests/cases/model_tt.json --latency 23 --out CODES` trains one pin
+on exactly the tt inputs on PRBS-31 and gives w1 17, w2 6, trims he 18 me 14 le 23 mone 15 ho 13
+mo 17 lo 13 mono 17, coarse he 49 me 32 le 17 mone 58 ho 48 mo 32 lo 16 mono 56 (the model's own:
+w1 17.2, w2 6.4, coarse he 48.9 me 32.0 le 16.9 ho 47.0 mo 32.7 lo 16.9, trim me 14.8, lo 13.6).
+No timing flow has been run on the logic.

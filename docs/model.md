@@ -1,0 +1,118 @@
+# Link model
+
+The link model is a statistical eye of one pin, built from pulse responses that transistor block runs
+give at one corner and the lane's mismatch seed (11). It estimates the three sub-eyes at the receiver's
+pad at 1e-12, the eye width and the bathtub, and splits the smallest sub-eye into a budget term by term
+(design review L6). The same inputs drive a code-domain pin that gives each detector's decision and time
+margin symbol by symbol; the training logic is closed around that pin in the logic bench, and the lane
+bench compares its margins with the transistors'. Every rate the model gives is an estimate, with the
+noise and jitter that it states.
+
+The model bench (`python3 bench/lane.py --bench model`) makes the block runs, writes the inputs as JSON
+(params.json in its run folder) and prints the figures. The lane bench makes the same block runs, trains
+the logic on the model at its corner and replays the logic's codes on transistors.
+
+## Inputs
+
+| input | block run | what it is |
+|---|---|---|
+| victim cursors against phase | pad run: the transistor transmitter, ladder and termination, 48 PRBS-7 symbols | cursors -1 to 6 fitted by least squares at 25 phases from -0.6 to +0.6 UI about the symbol centre; phase 0 is the receiver's sampling instant |
+| level errors | pad run | each level's settled pad less the straight line through the middle level and the main cursor |
+| crosstalk cursors | crosstalk run: the victim as a bench driver model, the lane's seven neighbours at each end | the two coupled neighbours' cursors -2 to 6, fitted jointly with the victim; the neighbours switch with the victim's own transmit edges |
+| supply term | crosstalk run | half the transmit VDDQ bounce and the receive end's share at the pad, peak to peak |
+| converter gain, aperture, noise | the converter bench's transfer, aperture and .noise decks | gain at 0 V, aperture width and its centroid after the launch, pad-referred noise |
+| line transfers and flip points | receiver timing run at the seed (pad held at seven levels), detector flip run | arrival difference t(N) - t(P) at each detector against the pad; each detector's flip point |
+| code tables | the tap bench's cells at the corner, every code on an edge after a reset | each trim and coarse code's delay against its middle code, each tap code's full swing (the banks are not binary, so every code is measured) |
+
+No monitor line is built yet (signoff/pending, monitor_lines), so each phase's M line stands in for its
+monitor. The lines, buffers and detectors have no noise run yet (receiver_noise), so the model adds their
+budget shares (25, 15 and 15 fs in power at the detector) at the corner's converter gain to the
+converter's own .noise figure.
+
+## Equations
+
+At a sampling phase the pad for a symbol at level k is the middle level, the level error of k, the main
+cursor times (k - 1.5), every other cursor times the centred level of its symbol, each neighbour's
+cursors times its own centred levels, and a Gaussian term. Levels are independent and uniform. Taps 1
+and 2 cancel their cursors (ideal weights are the cursors at phase 0, held over the bathtub; with codes,
+each code's swing over the line gain). The converter's aperture averages the cursors over a flat window
+of its measured width. The Gaussian sigma is the assumed random noise and the assumed sampling jitter
+times the rms slope of the signal at that phase.
+
+The residual and crosstalk terms form a discrete distribution on a 1 uV grid, and each level's contours
+at 1e-12 follow from that distribution convolved with the Gaussian. A sub-eye's height is the upper
+level's lower contour less the lower level's upper contour, less the supply term (peak to peak, taken
+whole). The eye width is the span of phases about the best one where the height stays positive. Known
+answers (tests/test_model.py): one cursor gives h0; Gaussian noise takes 14.07 sigma; one residual
+cursor h closes 3|h| (peak distortion).
+
+## Assumptions
+
+| quantity | tt | where it comes from |
+|---|---|---|
+| random noise at the pad, rms | 0.56 mV | converter .noise 0.42 mV with 33 fs of lines, buffers, detectors and clock at 87 ps/V |
+| random sampling jitter, rms | 0.30 ps | the clock receiver's small-signal estimate (0.11 ps tt, 0.14 ps ss) with room for the buffers and the forwarded clock |
+| aperture | 23.8 ps | converter bench |
+
+## Results
+
+Model bench runs of this version (schematic block runs, estimates at 1e-12):
+
+| figure | ss | tt | ff |
+|---|---|---|---|
+| smallest sub-eye, 2 taps, mV (limit 15) | 2.1 | 14.2 | 18.7 |
+| smallest sub-eye, taps 3 and 4 added, mV | 27.7 | 37.2 | 40.2 |
+| narrowest eye width, UI | 0.05 | 0.19 | 0.23 |
+| noise assumed, mV rms | 0.59 | 0.56 | 0.75 |
+| jitter assumed, ps rms | 0.30 | 0.30 | 0.30 |
+| tap-1 reach over 3 h1 | no lines | 1.91 | 2.17 |
+
+Budget at the sampling phase, 2 taps (taps 3 and 4 added in brackets), mV:
+
+| term | ss | tt | ff |
+|---|---|---|---|
+| main cursor | 64.8 | 73.1 | 77.9 |
+| level errors | -2.0 | -2.9 | -3.1 |
+| residual ISI | -42.5 (-16.2) | -37.8 (-14.3) | -35.5 (-13.3) |
+| random noise and jitter | -7.3 (-7.8) | -6.9 (-7.4) | -9.1 (-9.8) |
+| crosstalk, two neighbours | -4.8 (-5.0) | -4.0 (-4.2) | -2.8 (-2.9) |
+| supply term | -6.2 | -7.2 | -8.7 |
+| smallest sub-eye | 2.1 (27.7) | 14.2 (37.2) | 18.7 (40.2) |
+
+With the specified two taps the sub-eye misses 15 mV at ss and tt. Residual ISI is the largest term: the
+pre-cursor and cursors 3 to 6 as the converter's 24 to 33 ps aperture sees them. DFE taps 3 and 4 on
+retimed decisions (the equalisation mode of design review L6) would open every corner past 15 mV; they
+are a later decision, and the row subeye stays pending with these figures. At ss the receiver's own
+lines do not run yet (the timing and flip runs fail there), so the model at ss has no line transfers:
+its sub-eye at the pad stands, and the code-domain pin does not.
+
+![bathtub at tt](plots/bathtub_tt.png)
+
+## Code-domain pin
+
+For a sequence and a set of codes the pin gives every detector's arrival difference symbol by symbol:
+the line's transfer at the sampled pad, the trim and coarse tables at the line's codes, and the taps'
+tables at w1 and w2 times the decided levels one and two symbols back. A detector decides up where the
+difference exceeds its flip point, and its time margin is the difference's distance from zero, as the
+lane measures the edge separation at the detector's inputs. The logic bench runs the eight pins of the
+byte on this pin, each pin with its own drawn cursors, offsets, latency, neighbours and noise.
+
+## Agreement with the transistors
+
+The lane bench runs the code-domain pin on its own sequence, neighbours and codes at tt and compares
+each detector's smallest time margin over the 127 compared symbols with the lane's (Lane bench,
+Agreement with the model). On the logic's codes (lane bench run of this version, schematic):
+
+| detector | he | me | le | ho | mo | lo |
+|---|---|---|---|---|---|---|
+| lane, ps | 1.00 | 2.02 | 0.92 | 2.50 | 1.50 | 1.00 |
+| model, ps | 0.59 | 2.04 | 2.34 | 1.69 | 1.26 | 2.48 |
+
+The largest difference is 155 % (le), against the 20 % of the agreement row, and the symbol-by-symbol
+rms difference is 0.62 ps, about 6.6 mV at the pad. The model's pad at the symbol centres differs from
+the lane's by 4.4 mV rms (2.6 mV in the mean); fed the lane's own pad through the converter's measured
+weighting, the model's lines still leave 0.53 ps rms. A fit of that remainder shows the receiver's own
+dependence on the previous and next symbols (0.1 to 0.2 ps a level) and on the receive supply, which
+the static line transfers of the timing run do not hold. The first model, with linear code steps and
+the nominal sampling phase, missed by 223 %; the code tables and the lane's own sampling instants
+brought the rms from 0.96 to 0.62 ps. The row stays pending (signoff/pending, agreement).
