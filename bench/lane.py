@@ -29,7 +29,7 @@ LINES = ["he", "me", "le", "ho", "mo", "lo"]
 PERIOD = 2 * lane.UI
 COMPARED = 127
 CLOSED_CORNERS = ["tt"]
-WORKERS = 4
+WORKERS = 5
 
 # trapezoidal integration puts the ladder's far-end edges within 0.2 ps of a 0.1 ps run where Gear at
 # the same step misses by 0.8 ps; 1.5 ps is the largest step the detector edges allow (docs: Lane, CPU)
@@ -170,11 +170,11 @@ def zero_codes():
 
 # ---------------------------------------------------------------- receiver timing run at the seed
 
-def timing_deck(ctx):
+def timing_deck(ctx, levels_mv):
     """The receiver at the lane's seed, codes at their middles and taps off, with the pad held at each
-    of TIMING_MV (from the termination's midpoint) for two CK6 periods."""
+    of LEVELS_MV (from the termination's midpoint) for two CK6 periods."""
     vdd = ctx["vdd"]
-    volts = np.array(TIMING_MV) / 1e3
+    volts = np.array(levels_mv) / 1e3
     # thevenin of the termination is vddq/2 behind 50 ohm, so a 50 ohm source at vddq/2 + 2v puts
     # about v on the pad; the run reads the pad itself
     source = vdd / 2 + 2 * np.concatenate([[volts[0]], volts])
@@ -202,7 +202,7 @@ def first_after(edges, start, within):
 
 def run_timing(ctx):
     """Each line pair's arrival difference t(N) - t(P) at its detector against the pad, in ps and mV."""
-    text, probes = timing_deck(ctx)
+    text, probes = timing_deck(ctx, TIMING_MV)
     spice.run(text, ctx["dir"] / "timing", "timing")
     time, waves = spice.read_wrdata(ctx["dir"] / "timing" / "timing.dat", len(probes))
     half = ctx["vdd"] / 2
@@ -671,6 +671,9 @@ def model_figures(params, codes_found=None, plot=None):
     from initap.model import eye
 
     figures = eye.figures(params, codes_found)
+    steps = params["steps"]
+    figures["code_step_back_ps"] = max(0.0, -float(min(np.min(np.diff(steps["trim_table_s"])),
+                                                       np.min(np.diff(steps["coarse_table_s"]))))) * 1e12
     if params["lines"] is None:
         return figures
     gain = eye.line_gain(params)
@@ -955,11 +958,11 @@ def block_runs(ctx, levels, lane_bench):
     """Every block run of the model's inputs, and for the lane the clock phase, side by side."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {
-            "timing": pool.submit(run_logged, "timing", run_timing, ctx),
             "pad": pool.submit(run_logged, "pad", run_pad, ctx, levels[:PAD_SYMBOLS]),
+            "timing": pool.submit(run_logged, "timing", run_timing, ctx),
+            "converter": pool.submit(run_logged, "converter", run_converter, ctx),
             "flip": pool.submit(run_logged, "flip", run_flips, ctx),
             "steps": pool.submit(run_logged, "steps", run_steps, ctx),
-            "converter": pool.submit(run_logged, "converter", run_converter, ctx),
         }
         if lane_bench:
             jobs["clock"] = pool.submit(run_logged, "clock", run_clock, ctx)
@@ -975,7 +978,7 @@ def block_runs(ctx, levels, lane_bench):
                     raise
                 print(f"# {name} run: {error}; the model has no line transfers at {ctx['corner']}")
                 results[name] = f"the receiver's {name} run failed at {ctx['corner']}: {error}"
-        return results
+    return results
 
 
 def print_figures(figures, digits=6):
@@ -1036,7 +1039,7 @@ def main(argv=None):
     first_ck3 = saved["clock_delay"] + saved["launch_phase"] + CK3_AFTER_LAUNCH[ctx["corner"]]
     text, probes = lane_deck(ctx, levels, saved["codes"], saved["clock_delay"], first_ck3, saved["pad"]["align"])
     start = progress("lane")
-    spice.run(text, ctx["dir"] / "lane", "lane")
+    spice.run(text, ctx["dir"] / "lane", "lane", nice=0)
     progress("lane", *start)
     time, waves = spice.read_wrdata(ctx["dir"] / "lane" / "lane.dat", len(probes))
     figures = analyse(ctx, levels, preamble, probes, time, waves, centre0)

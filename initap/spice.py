@@ -174,7 +174,12 @@ def ground_vss(deck_text):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, folder, name="deck", required=(), may_fail=(), timeout=3600):
+# every block run yields to the lane's transient, the longest run of the sign-off, when the cores are
+# all busy; the lane's transient alone runs at the normal priority
+NICE = 5
+
+
+def run(deck_text, folder, name="deck", required=(), may_fail=(), timeout=3600, nice=NICE):
     """Write DECK into FOLDER, run ngspice in batch mode, check the log, return figures and log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -190,6 +195,7 @@ def run(deck_text, folder, name="deck", required=(), may_fail=(), timeout=3600):
             text=True,
             timeout=timeout,
             env={**os.environ, "OMP_NUM_THREADS": "1"},
+            preexec_fn=(lambda: os.nice(nice)) if nice else None,
         )
     except FileNotFoundError as error:
         raise SimError("ngspice is not installed") from error

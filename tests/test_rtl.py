@@ -43,15 +43,30 @@ def test_lint(module):
     assert "%Warning" not in text and "%Error" not in text, text
 
 
-def test_synthesis_has_no_latches(tmp_path):
-    sources = " ".join(str(path) for path in SOURCES)
-    script = (f"read_slang {sources} --top initap_byte; synth -top initap_byte; check -assert; "
-              "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*; stat")
-    result = run([tool("yosys"), "-q", "-l", tmp_path / "synth.log", "-p", script], cwd=tmp_path)
-    log = (tmp_path / "synth.log").read_text() if (tmp_path / "synth.log").exists() else ""
+LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*"
+
+
+def yosys(tmp_path, name, script):
+    result = run([tool("yosys"), "-q", "-l", tmp_path / f"{name}.log", "-p", script], cwd=tmp_path)
+    log = (tmp_path / f"{name}.log").read_text() if (tmp_path / f"{name}.log").exists() else ""
     assert result.returncode == 0, result.stdout + result.stderr + log[-4000:]
-    assert "$_DFF" in log, "the netlist holds no flops"
     assert not re.search(r"^ERROR", log, re.MULTILINE)
+    return log
+
+
+def test_byte_elaborates_without_latches(tmp_path):
+    # every process of the whole byte turned into logic; the full byte's synthesis is the flow's
+    sources = " ".join(str(path) for path in SOURCES)
+    yosys(tmp_path, "byte", f"read_slang {sources} --top initap_byte; hierarchy -top initap_byte; proc; "
+                            f"check -assert; select -assert-none {LATCHES}")
+
+
+@pytest.mark.parametrize("top", ["initap_pin", "initap_regs"])
+def test_synthesis_has_no_latches(tmp_path, top):
+    sources = " ".join(str(path) for path in SOURCES)
+    log = yosys(tmp_path, top, f"read_slang {sources} --top {top}; synth -top {top}; check -assert; "
+                               f"select -assert-none {LATCHES}; stat")
+    assert "$_DFF" in log, "the netlist holds no flops"
 
 
 PRBS_BENCH = """

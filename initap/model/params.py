@@ -46,7 +46,6 @@ COARSE_MID = 32
 COARSE_MAX = 63
 TAP_MAX = 31
 CORNERS = ("tt", "ss", "ff")
-STEP_BACK_S = 0.1e-12
 
 
 class ParamsError(ValueError):
@@ -192,10 +191,10 @@ def validate(data):
             table = _vector(f"steps.{key}", steps[key], minimum=size)
             if table.size != size or abs(table[middle]) > 1e-15 or np.any(np.abs(table) > 100e-12):
                 raise ParamsError(f"steps.{key} needs {size} entries, 0 at code {middle}, under 100 ps")
-            # a code may stand still or step back a little (the cell keeps a trace of the last edge), but
-            # a trim or coarse table must rise over its codes
-            if rising and (np.any(np.diff(table) < -STEP_BACK_S) or table[-1] <= table[0]):
-                raise ParamsError(f"steps.{key} falls by more than {STEP_BACK_S * 1e12:.2f} ps at a code")
+            # a code may stand still or step back (a bank that is not monotonic is a state the model must
+            # show), but a trim or coarse table must rise over its codes
+            if rising and table[-1] <= table[0]:
+                raise ParamsError(f"steps.{key} does not rise over its codes")
         else:
             table = (np.arange(size) - middle) * params["steps"][step]
         params["steps"][key] = table

@@ -257,3 +257,8 @@ buffers and detector replaced the first ones.
   levels), and the taps freeze at the mean of the last 32. Acquisition stays on level 3 for the first 64
   updates, or a closed eye (h1 x 2.8) stalls w1 near 20; flag_tap is set if w1 or w2 reaches 31 in any
   fine update.
+- The lane's L lines decide a level-0 symbol after a level-3 symbol with 0.9 to 1.1 ps of margin where
+  the model, fed the tap bench's swing tables, gives 2.3 to 2.7 ps (lane bench at tt on the logic's
+  codes). Tap 1 moves the L threshold less in the receiver than in the cell bench, whose input edges
+  are the bench's; trim and coarse codes do not change the cell's swing (0.02 ps). Open: the tap's
+  strength depends on the edges that the converter gives at a low pad.

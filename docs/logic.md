@@ -293,9 +293,10 @@ train_start of every pin whose bit, or bit 8, is 1. data_word stays a port of th
 ## Checks
 
 `tests/test_rtl.py` lints every module with `verilator --lint-only -Wall` (each module as top, no
-warning; one waiver in initap_regs, for the write bits CONTROL leaves unassigned), synthesises
-initap_byte with Yosys (`read_slang`, `synth -top initap_byte`, `check -assert`) and asserts that the
-netlist has no latch, compares 48 words of each PRBS generator in Icarus, from its seed, with the
+warning; one waiver in initap_regs, for the write bits CONTROL leaves unassigned), elaborates
+initap_byte with Yosys (`read_slang`, `proc` on the whole hierarchy, `check -assert`) and synthesises
+initap_pin and initap_regs (`synth`), asserting that no latch is inferred (the byte's full synthesis
+belongs to the flow), compares 48 words of each PRBS generator in Icarus, from its seed, with the
 project's PRBS model, and runs the reset bench, also on a copy of the sources with one reset
 removed (it must count those 40 bits) and on a copy that does not compile (it must fail).
 
@@ -315,20 +316,22 @@ within 3 codes of the model's own; every pin's register codes must equal its por
 
 | case | inputs | PRBS | what | checks | result | longest training, words |
 |---|---|---|---|---|---|---|
-| nominal_tt | tt | 31 | eight drawn pins | 64 | pass | 3281 |
-| nominal_ss | ss | 15 | eight drawn pins | 64 | pass | 3593 |
-| nominal_ff | ff | 7 | eight drawn pins | 64 | pass | 3177 |
-| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 32 | pass | 3257 |
-| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 32 | pass | 3305 |
-| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 24 | pass | 3369 |
-| trim_range | tt | 31 | +-150 mV on two lines: flag_trim | 24 | pass | 3393 |
-| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 24 | pass | 3305 |
-| reset_mid | tt | 31 | reset 600 words into training, then again | 64 | pass | 3409 |
+| nominal_tt | tt | 31 | eight drawn pins | 64 | pass | 3305 |
+| nominal_ss | ss | 15 | eight drawn pins | 64 | pass | 3345 |
+| nominal_ff | ff | 7 | eight drawn pins | 64 | pass | 3161 |
+| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 32 | pass | 3393 |
+| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 32 | pass | 3449 |
+| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 24 | pass | 3353 |
+| trim_range | tt | 31 | +-150 mV on two lines: flag_trim | 24 | pass | 3521 |
+| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 24 | pass | 3401 |
+| reset_mid | tt | 31 | reset 600 words into training, then again | 64 | pass | 3329 |
 
-In this version's run `failures = 0`, `cases = 9`, 1.9 CPU minutes with the build. The planted test
-bug that inverts the sign of the w2 update (the tests/faults patch of that name) gives 145 misses.
-`python3 bench/logic.py --train tests/cases/model_tt.json --latency 23 --out CODES` trains one pin
-on exactly the tt inputs on PRBS-31 and gives w1 17, w2 6, trims he 18 me 14 le 23 mone 15 ho 13
-mo 17 lo 13 mono 17, coarse he 49 me 32 le 17 mone 58 ho 48 mo 32 lo 16 mono 56 (the model's own:
-w1 17.2, w2 6.4, coarse he 48.9 me 32.0 le 16.9 ho 47.0 mo 32.7 lo 16.9, trim me 14.8, lo 13.6).
-No timing flow has been run on the logic.
+In this version's run (the model's inputs with the cells' code tables) `failures = 0`, `cases = 9`,
+0.9 CPU minutes on a built model and about 1.9 with the Verilator build. The planted test bug that
+inverts the sign of the w2 update (the tests/faults patch of that name) gives 145 misses.
+`python3 bench/logic.py --train tests/cases/model_tt.json --latency 23 --out CODES` trains one pin on
+exactly the tt inputs on PRBS-31; the lane bench runs it on its own inputs at tt and replays the codes
+it gives: w1 20, w2 8, trims he 18 me 14 le 23 mone 15 ho 13 mo 17 lo 13 mono 17, coarse he 50 me 32
+le 16 mone 60 ho 48 mo 32 lo 16 mono 57. No timing flow has been run on the logic.
+
+![training trace, pin 0, model, typical inputs](plots/training_trace.png)

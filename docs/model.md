@@ -115,4 +115,17 @@ weighting, the model's lines still leave 0.53 ps rms. A fit of that remainder sh
 dependence on the previous and next symbols (0.1 to 0.2 ps a level) and on the receive supply, which
 the static line transfers of the timing run do not hold. The first model, with linear code steps and
 the nominal sampling phase, missed by 223 %; the code tables and the lane's own sampling instants
-brought the rms from 0.96 to 0.62 ps. The row stays pending (signoff/pending, agreement).
+brought the rms from 0.96 to 0.62 ps. The worst symbols are level-0 symbols after a level-3 symbol
+on the L lines (le symbols 80 and 108, lo symbol 125): the lane's margin there is 0.9 to 1.1 ps where
+the model gives 2.3 to 2.7 ps, so tap 1 moves the L threshold by about 1.5 ps less in the lane than in
+the cells of the tap bench. A cell run at trims 8, 16 and 23 and coarse codes 16, 32 and 48 gives the
+same swing within 0.02 ps, so the difference comes from the receiver's own edges (the converter's output
+at a low pad), which the cells' bench edges do not have. A fit of the lane's detector skews on the model without taps and the previous two decided levels
+gives tap 1 at 1.63 to 1.83 ps a level in the receiver against 1.89 ps in the cells' table, tap 2 as
+the table (0.71 to 0.77 against 0.74 ps), and an offset of each line at its placed coarse code: +0.65
+and +0.45 ps on le and lo (coarse 16), -0.27 and -0.24 ps on he and ho (coarse 50 and 48), near 0 on
+the M lines (coarse 32, where the timing run measures). The coarse and tap tables come from cells with
+nominal devices and bench edges; in the receiver the coarse element has its mismatch at the seed and
+the converter's own edges. The row stays pending (signoff/pending, agreement); the third attempt is a
+timing run of the receiver at the seed with H and L at far coarse codes and the taps on, so that the
+model takes each line's own coarse and tap steps.
