@@ -9,7 +9,7 @@ sign-off runs it as the model bench at every corner (Link model).
 
 ## Block runs
 
-The runs below go side by side (four at once); the crosstalk run waits for the pad run's edge offset.
+The runs below go side by side (five at once); the crosstalk run waits for the pad run's edge offset.
 Each deck writes the lane's seed (`.option seed=11`) ahead of the corner header, so that ngspice keeps
 it, and sets `.param mism=1`.
 
@@ -97,3 +97,6 @@ points). Gear at a 1 ps step put the detector edges up to 0.7 ps off a tight ref
 most of it from integrating the LC ladders; trapezoidal integration at 1 ps was within 0.17 ps, and at
 1.5 ps within 0.45 ps (0.10 ps on the P less N difference that the detectors decide on) at 40 % fewer
 iterations than the old setting.
+
+Every block run of every bench runs ngspice at nice 5 and the lane's transient at the normal priority,
+so that the sign-off's longest run keeps its core while the shorter benches share the rest.
