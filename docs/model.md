@@ -126,6 +126,10 @@ the table (0.71 to 0.77 against 0.74 ps), and an offset of each line at its plac
 and +0.45 ps on le and lo (coarse 16), -0.27 and -0.24 ps on he and ho (coarse 50 and 48), near 0 on
 the M lines (coarse 32, where the timing run measures). The coarse and tap tables come from cells with
 nominal devices and bench edges; in the receiver the coarse element has its mismatch at the seed and
-the converter's own edges. The row stays pending (signoff/pending, agreement); the third attempt is a
-timing run of the receiver at the seed with H and L at far coarse codes and the taps on, so that the
-model takes each line's own coarse and tap steps.
+the converter's own edges. Even with each line's offset and both tap weights fitted to the lane itself, the model's smallest
+margins stay 8 to 87 % from the lane's (he 0.24 against 1.00 ps, lo 1.87 against 1.00 ps): after any
+such correction 0.35 to 0.6 ps rms a symbol remains, as large as the smallest margins themselves, so
+no static correction of the inputs brings every detector within 20 %. The row stays pending
+(signoff/pending, agreement) at its second attempt; a third needs the receiver's own response to a
+symbol sequence at the seed (a receiver sequence run with the trained codes), whose cost in the
+lane bench is about 8 CPU minutes.
