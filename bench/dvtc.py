@@ -286,46 +286,52 @@ def noise_figures(ctx, folder, figures, gain):
     return noise, noise_tran, sigmas_t
 
 
-def model_inputs(ctx):
-    """The converter's small-signal gain at 0 V, aperture and pad-referred noise (.noise) for the model,
-    from the transfer, aperture and noise decks of this bench."""
-    folder = ctx["dir"]
-    tags = [f"g{mv + 1000}" for mv in SWEEP_MV]
-    windows = [f"{edge}_{stage}" for stage in STAGES for edge in ("start", "end")]
-    required = windows + [f"{kind}_{t}" for t in tags for kind in ("tp", "tn", "vp", "vr")]
-    figures, _ = spice.run(transfer_deck(ctx), folder, "dvtc_transfer", required=required)
-    dv = [dvtcmeasure.figure(figures, f"vp_{t}") - dvtcmeasure.figure(figures, f"vr_{t}") for t in tags]
-    dt = [(dvtcmeasure.figure(figures, f"tp_{t}") - dvtcmeasure.figure(figures, f"tn_{t}")) * 1e12 for t in tags]
-    gain = dvtcmeasure.gain_over(dv, dt, 0.0, SPAN_MV / 1000)
+TRANSFER_TAGS = [f"g{mv + 1000}" for mv in SWEEP_MV]
+WINDOWS = [f"{edge}_{stage}" for stage in STAGES for edge in ("start", "end")]
 
-    tags_a = [f"a{k}" for k in range(len(APERTURE_TIMES))]
-    figures_a, _ = spice.run(aperture_deck(ctx), folder, "dvtc_aperture",
-                             required=["launch"] + [f"{kind}_{t}" for t in tags_a for kind in ("tp", "tn")])
-    launch_a = dvtcmeasure.figure(figures_a, "launch")
+
+def run_transfer(ctx, extra=()):
+    """The transfer deck: its figures, and dv (V) and dT (ps) at each point of SWEEP_MV."""
+    required = list(extra) + WINDOWS + [f"{kind}_{t}" for t in TRANSFER_TAGS for kind in ("tp", "tn", "vp", "vr")]
+    figures, _ = spice.run(transfer_deck(ctx), ctx["dir"], "dvtc_transfer", required=required)
+    dv = [dvtcmeasure.figure(figures, f"vp_{t}") - dvtcmeasure.figure(figures, f"vr_{t}") for t in TRANSFER_TAGS]
+    dt = [(dvtcmeasure.figure(figures, f"tp_{t}") - dvtcmeasure.figure(figures, f"tn_{t}")) * 1e12
+          for t in TRANSFER_TAGS]
+    return figures, dv, dt
+
+
+def run_aperture(ctx):
+    """The aperture deck: step times after the launch (ps) and dT (ps) at each."""
+    tags = [f"a{k}" for k in range(len(APERTURE_TIMES))]
+    figures, _ = spice.run(aperture_deck(ctx), ctx["dir"], "dvtc_aperture",
+                           required=["launch"] + [f"{kind}_{t}" for t in tags for kind in ("tp", "tn")])
+    launch = dvtcmeasure.figure(figures, "launch")
     edge = EN_DELAY + (CYCLE - 1) * PERIOD
-    times = [(edge + offset - launch_a) * 1e12 for offset in APERTURE_TIMES]
-    dt_a = [(dvtcmeasure.figure(figures_a, f"tp_{t}") - dvtcmeasure.figure(figures_a, f"tn_{t}")) * 1e12
-            for t in tags_a]
-    width, _, _ = dvtcmeasure.aperture(times, dt_a)
-    centroid = dvtcmeasure.aperture_centroid(times, dt_a)
+    times = [(edge + offset - launch) * 1e12 for offset in APERTURE_TIMES]
+    dt = [(dvtcmeasure.figure(figures, f"tp_{t}") - dvtcmeasure.figure(figures, f"tn_{t}")) * 1e12 for t in tags]
+    return times, dt
 
-    noise, _, _ = noise_analysis(ctx, folder, figures, gain)
+
+def model_inputs(ctx):
+    """The converter's small-signal gain at 0 V, aperture with its centroid, and pad-referred noise
+    (.noise) for the model, from the transfer, aperture and noise decks of this bench."""
+    figures, dv, dt = run_transfer(ctx)
+    gain = dvtcmeasure.gain_over(dv, dt, 0.0, SPAN_MV / 1000)
+    times, dt_a = run_aperture(ctx)
+    width, _, _ = dvtcmeasure.aperture(times, dt_a)
+    noise, _, _ = noise_analysis(ctx, ctx["dir"], figures, gain)
     return {"gain_s_per_v": gain * 1e-12, "aperture_s": width * 1e-12, "noise_v": noise * 1e-3,
-            "centroid_s": centroid * 1e-12}
+            "centroid_s": dvtcmeasure.aperture_centroid(times, dt_a) * 1e-12}
 
 
 def main(argv):
     ctx = spice.bench_context("dvtc", ["rx_term", "rx_dvtc"], argv)
     folder = ctx["dir"]
-    tags = [f"g{mv + 1000}" for mv in SWEEP_MV]
-    windows = [f"{edge}_{stage}" for stage in STAGES for edge in ("start", "end")]
-    required = (["launch", "reset", "charge"] + windows
-                + [f"{kind}_{t}" for t in tags for kind in ("tp", "tn", "fp", "fn", "vp", "vr")])
-    figures, _ = spice.run(transfer_deck(ctx), folder, "dvtc_transfer", required=required)
+    tags = TRANSFER_TAGS
+    figures, dv, dt = run_transfer(ctx, ["launch", "reset", "charge"]
+                                   + [f"{kind}_{t}" for t in tags for kind in ("fp", "fn")])
     launch = dvtcmeasure.figure(figures, "launch")
     reset = dvtcmeasure.figure(figures, "reset")
-    dv = [dvtcmeasure.figure(figures, f"vp_{t}") - dvtcmeasure.figure(figures, f"vr_{t}") for t in tags]
-    dt = [(dvtcmeasure.figure(figures, f"tp_{t}") - dvtcmeasure.figure(figures, f"tn_{t}")) * 1e12 for t in tags]
     earliest = min(min(figures[f"tp_{t}"], figures[f"tn_{t}"]) for t in tags) - launch
     for t in tags:
         for kind in ("tp", "tn"):
@@ -345,14 +351,7 @@ def main(argv):
     energy = -dvtcmeasure.figure(figures, "charge") * ctx["vdd"]
     gain_centre = dvtcmeasure.gain_over(dv, dt, 0.0, SPAN_MV / 1000)
 
-    tags_a = [f"a{k}" for k in range(len(APERTURE_TIMES))]
-    figures_a, _ = spice.run(aperture_deck(ctx), folder, "dvtc_aperture",
-                             required=["launch"] + [f"{kind}_{t}" for t in tags_a for kind in ("tp", "tn")])
-    launch_a = dvtcmeasure.figure(figures_a, "launch")
-    edge = EN_DELAY + (CYCLE - 1) * PERIOD
-    times = [(edge + offset - launch_a) * 1e12 for offset in APERTURE_TIMES]
-    dt_a = [(dvtcmeasure.figure(figures_a, f"tp_{t}") - dvtcmeasure.figure(figures_a, f"tn_{t}")) * 1e12
-            for t in tags_a]
+    times, dt_a = run_aperture(ctx)
     width, start, end = dvtcmeasure.aperture(times, dt_a)
 
     figures_c, _ = spice.run(capacitance_deck(ctx), folder, "dvtc_capacitance",

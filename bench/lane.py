@@ -5,6 +5,7 @@ words, and the model's margins against the transistors'. With --bench model it s
 
 import argparse
 import json
+import os
 import resource
 import sys
 import time as clock
@@ -170,11 +171,11 @@ def zero_codes():
 
 # ---------------------------------------------------------------- receiver timing run at the seed
 
-def timing_deck(ctx, levels_mv):
+def timing_deck(ctx):
     """The receiver at the lane's seed, codes at their middles and taps off, with the pad held at each
-    of LEVELS_MV (from the termination's midpoint) for two CK6 periods."""
+    of TIMING_MV (from the termination's midpoint) for two CK6 periods."""
     vdd = ctx["vdd"]
-    volts = np.array(levels_mv) / 1e3
+    volts = np.array(TIMING_MV) / 1e3
     # thevenin of the termination is vddq/2 behind 50 ohm, so a 50 ohm source at vddq/2 + 2v puts
     # about v on the pad; the run reads the pad itself
     source = vdd / 2 + 2 * np.concatenate([[volts[0]], volts])
@@ -202,7 +203,7 @@ def first_after(edges, start, within):
 
 def run_timing(ctx):
     """Each line pair's arrival difference t(N) - t(P) at its detector against the pad, in ps and mV."""
-    text, probes = timing_deck(ctx, TIMING_MV)
+    text, probes = timing_deck(ctx)
     spice.run(text, ctx["dir"] / "timing", "timing")
     time, waves = spice.read_wrdata(ctx["dir"] / "timing" / "timing.dat", len(probes))
     half = ctx["vdd"] / 2
@@ -334,6 +335,11 @@ def tx_instance(pad, vdd_node, vddq_node):
     return [f"xtx {' '.join(ports)} ck6 tck3 tck15 {pad} {vdd_node} {vddq_node} 0 tx"]
 
 
+def coupled_neighbours(count):
+    """The levels of the two neighbours on the coupled lines, as neighbour_lines sends them."""
+    return [lane.neighbour_levels(100 + index, count + 40)[:count] for index in range(2)]
+
+
 def neighbour_lines(count_symbols, corner, stop, switching=True, align=0.0):
     """Seven neighbours at each end: the two nearest drive the coupled lines. Their edges leave the
     transmit end ALIGN after the nominal latency, where the pad run found the victim's own edges, so
@@ -449,27 +455,6 @@ VICTIM_CURSORS = (-1, 6)
 NEIGHBOUR_CURSORS = (-2, 6)
 
 
-def fit_rows(samples, sources, spans):
-    """Least squares of pad samples on a constant and each source's centred levels at its cursors:
-    v[n] = mid + sum_s sum_k g_s[k] (level_s[n - k] - 1.5). Returns mid, one cursor list a source and the
-    residual at each sample."""
-    lead = max(span[1] for span in spans)
-    lag = max(-span[0] for span in spans)
-    rows = np.arange(lead, len(samples) - lag)
-    matrix = [np.ones(rows.size)]
-    for levels, (low, high) in zip(sources, spans):
-        centred = np.asarray(levels, dtype=float) - 1.5
-        matrix += [centred[rows - k] for k in range(low, high + 1)]
-    matrix = np.array(matrix).T
-    solution, *_ = np.linalg.lstsq(matrix, samples[rows], rcond=None)
-    residual = samples[rows] - matrix @ solution
-    cursors, column = [], 1
-    for low, high in spans:
-        cursors.append(solution[column:column + high - low + 1].tolist())
-        column += high - low + 1
-    return float(solution[0]), cursors, rows, residual
-
-
 def pulse_table(time, differential, centre0_less_half, levels, first):
     """The victim's cursors at each of MODEL_PHASES about the symbol centre, and each level's settled
     error against the straight line, at the centre."""
@@ -477,11 +462,11 @@ def pulse_table(time, differential, centre0_less_half, levels, first):
     for phase in MODEL_PHASES:
         instants = centre0_less_half + (np.arange(len(levels)) + 0.5) * lane.UI + phase
         samples = np.interp(instants, time, differential)
-        mid, (cursors,), fitted_rows, residual = fit_rows(samples[first:], [levels[first:]], [VICTIM_CURSORS])
-        rows.append(cursors)
+        mid, (cursors,), fitted, residual = codes.fit_sources(samples[first:], [levels[first:]], [VICTIM_CURSORS])
+        rows.append(list(cursors.values()))
         mids.append(mid)
-        if phase == 0.0 or abs(phase) < 1e-15:
-            current = np.asarray(levels[first:])[fitted_rows]
+        if abs(phase) < 1e-15:
+            current = np.asarray(levels[first:])[fitted]
             error = [float(np.mean(residual[current == k])) if np.any(current == k) else 0.0 for k in range(4)]
     return {"table_mid": mids[len(mids) // 2], "table": rows, "level_error": error}
 
@@ -518,16 +503,15 @@ def crosstalk_table(ctx, run, levels, delay):
     the peak-to-peak supply term at the pad over the sequence."""
     time, (pad, vref, vddq_t, vddq_r) = run["time"], run["waves"]
     differential = pad - vref
-    count = len(levels) + 40
-    neighbours = [lane.neighbour_levels(100 + index, count)[:len(levels)] for index in range(2)]
+    neighbours = coupled_neighbours(len(levels))
     base = T0 + TX_LATENCY[ctx["corner"]] + delay
     tables = [[], []]
     for phase in MODEL_PHASES:
         instants = base + (np.arange(len(levels)) + 0.5) * lane.UI + phase
         samples = np.interp(instants, time, differential)
-        _, cursors, _, _ = fit_rows(samples, [levels] + neighbours, [VICTIM_CURSORS] + [NEIGHBOUR_CURSORS] * 2)
+        _, cursors, _, _ = codes.fit_sources(samples, [levels] + neighbours, [VICTIM_CURSORS] + [NEIGHBOUR_CURSORS] * 2)
         for index in range(2):
-            tables[index].append(cursors[1 + index])
+            tables[index].append(list(cursors[1 + index].values()))
     inside = (time >= base) & (time <= base + len(levels) * lane.UI)
     receive = 0.25 * (vddq_r[inside] - vddq_r[inside].mean()) - (vref[inside] - vref[inside].mean())
     supply = 0.5 * float(np.ptp(vddq_t[inside])) + float(np.ptp(receive))
@@ -703,7 +687,7 @@ def train_codes(ctx, params_path):
                "--latency", str(TRAIN_LATENCY), "--seed", str(TRAIN_SEED), "--order", "2", "--out", str(out)]
     start = progress("training")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                          env={**__import__("os").environ, "SIGNOFF_DIR": str(ctx["dir"] / "training")})
+                          env={**os.environ, "SIGNOFF_DIR": str(ctx["dir"] / "training")})
     progress("training", *start)
     (ctx["dir"] / "training.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not out.is_file():
@@ -847,13 +831,13 @@ def analyse(ctx, levels, preamble, probes, time, waves, centre0):
     figures["pad_supply_term_mv"] = 0.5 * figures["vddq_t_bounce_mv"] + float(np.ptp(receive)) * 1e3
 
     # phase detector margins: each compared symbol's edge separation at its detector
-    margins = {}
+    margins, converted = {}, {}
     for phase in "eo":
-        launches, symbol = launch_symbols(ctx, probes, time, waves, centre0, phase, len(levels))
+        launches, symbol = converted[phase] = launch_symbols(ctx, probes, time, waves, centre0, phase, len(levels))
         inside = (symbol >= preamble) & (symbol < preamble + COMPARED)
         figures[f"launch_offset_{phase}_ps"] = float(np.mean(launches[inside] - centre0 - symbol[inside] * lane.UI)) * 1e12
     for line in LINES:
-        launches, symbol = launch_symbols(ctx, probes, time, waves, centre0, line[-1], len(levels))
+        launches, symbol = converted[line[-1]]
         a = lane.crossings(time, column(probes, waves, f"v(xrx.p{line})"), vdd / 2, rising=True)
         b = lane.crossings(time, column(probes, waves, f"v(xrx.n{line})"), vdd / 2, rising=True)
         gaps = {}
@@ -901,33 +885,27 @@ def analyse(ctx, levels, preamble, probes, time, waves, centre0):
 def agreement(ctx, params, levels, preamble, code_set, figures):
     """The model on the lane's own sequence, neighbours and codes: each detector's smallest time margin
     over the compared symbols against the transistors' (the edge separation at the detector)."""
-    full = dict(code_set)
-    for phase in "eo":
-        full.setdefault(f"tmon{phase}", full[f"tm{phase}"])
-        full.setdefault(f"cmon{phase}", codes.COARSE_MID)
-    neighbours = [lane.neighbour_levels(100 + index, len(levels) + 40)[:len(levels)] for index in range(2)]
+    neighbours = coupled_neighbours(len(levels))
     # each phase samples where its launches in the lane fell, the converter's mean sampling instant after
     first_phase = "e" if figures["even_symbol_parity"] == 0 else "o"
     after = params["converter"].get("centroid_s", SAMPLE_AFTER_LAUNCH[ctx["corner"]])
+    out, errors, differences = {}, [], []
     pad_v = np.zeros(len(levels))
     for phase in "eo":
         instant = figures[f"launch_offset_{phase}_ps"] * 1e-12 + after
         own = 0 if phase == first_phase else 1
         pad_v[own::2] = pin.pad_samples(params, levels, neighbours, phase_s=instant)[own::2]
-        out_phase = f"model_phase_{phase}_ps"
-        figures[out_phase] = instant * 1e12
-    result = pin.decide(params, pad_v, full, first_phase=first_phase, lines=LINES)
+        out[f"model_phase_{phase}_ps"] = instant * 1e12
+    result = pin.decide(params, pad_v, code_set, first_phase=first_phase, lines=LINES)
     compared = slice(preamble, preamble + COMPARED)
     smallest = pin.smallest_margins(result, compared)
     transistors = json.loads((ctx["dir"] / "pd_margins.json").read_text())
-    out, errors, differences = {}, [], []
     for line in LINES:
         model = smallest[line] * 1e12
         out[f"model_margin_{line}_ps"] = model
         errors.append(100 * abs(model - figures[f"pd_margin_{line}_ps"]) / figures[f"pd_margin_{line}_ps"])
         for index, gap in transistors[line].items():
             differences.append(abs(result["lines"][line]["skew_s"][int(index)]) * 1e12 - gap)
-    out.update({key: figures[key] for key in ("model_phase_e_ps", "model_phase_o_ps")})
     out["model_symbol_errors"] = int(np.count_nonzero(result["levels"][compared] != levels[compared]))
     out["model_margin_min_ps"] = min(smallest[line] for line in LINES) * 1e12
     out["margin_rms_difference_ps"] = float(np.sqrt(np.mean(np.square(differences))))

@@ -50,23 +50,39 @@ def bits(code, width=5):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def fit_cursors(levels, samples, before=1, after=4):
-    """Least-squares cursors of a sampled PAM-4 waveform: V per level step, and the mid level.
-
-    samples[n] is the pad sampled for symbol n; levels[n] is the level sent (0 to 3). The model is
-    v[n] = mid + sum_k g[k] (level[n-k] - 1.5); the first `after` and last `before` symbols serve only
-    as history."""
-    levels = np.asarray(levels, dtype=float)
+def fit_sources(samples, sources, spans):
+    """Least squares of sampled pad voltages on a constant and each source's centred levels:
+    v[n] = mid + sum_s sum_k g_s[k] (level_s[n - k] - 1.5), k over each source's span (first, last).
+    The first and last symbols serve only as history. Returns mid, one {k: g} a source, the rows
+    fitted and the residual at each."""
     samples = _finite("samples", samples)
-    if levels.shape != samples.shape:
-        raise CodeError("one sample a symbol")
-    centred = levels - 1.5
-    rows = range(after, len(levels) - before)
-    if len(rows) < 4 * (before + after + 2):
+    centred = []
+    for levels in sources:
+        levels = np.asarray(levels, dtype=float)
+        if levels.shape != samples.shape:
+            raise CodeError("one sample a symbol of every source")
+        centred.append(levels - 1.5)
+    lead = max(last for _, last in spans)
+    lag = max(-first for first, _ in spans)
+    rows = np.arange(max(lead, 0), len(samples) - max(lag, 0))
+    unknowns = 1 + sum(last - first + 1 for first, last in spans)
+    if rows.size < 4 * unknowns:
         raise CodeError("too few symbols for the cursors asked")
-    matrix = np.array([[1.0] + [centred[n - k] for k in range(-before, after + 1)] for n in rows])
-    solution, *_ = np.linalg.lstsq(matrix, samples[list(rows)], rcond=None)
-    fitted = matrix @ solution
-    residual = float(np.sqrt(np.mean((fitted - samples[list(rows)]) ** 2)))
-    values = dict(zip(range(-before, after + 1), solution[1:].tolist()))
-    return values, float(solution[0]), residual
+    matrix = [np.ones(rows.size)]
+    for levels, (first, last) in zip(centred, spans):
+        matrix += [levels[rows - k] for k in range(first, last + 1)]
+    matrix = np.array(matrix).T
+    solution, *_ = np.linalg.lstsq(matrix, samples[rows], rcond=None)
+    residual = samples[rows] - matrix @ solution
+    cursors, column = [], 1
+    for first, last in spans:
+        cursors.append(dict(zip(range(first, last + 1), solution[column:column + last - first + 1].tolist())))
+        column += last - first + 1
+    return float(solution[0]), cursors, rows, residual
+
+
+def fit_cursors(levels, samples, before=1, after=4):
+    """Least-squares cursors of one sampled PAM-4 waveform: V per level step (cursors -before to
+    after), the mid level and the rms residual."""
+    mid, (values,), _, residual = fit_sources(samples, [levels], [(-before, after)])
+    return values, mid, float(np.sqrt(np.mean(residual ** 2)))

@@ -245,7 +245,7 @@ class Byte:
             for phase in PHASES:
                 name = pin.line_name(threshold, phase)
                 line = own["lines"][name]
-                trimmed = float(np.interp(trim["t" + name], np.arange(TRIM_MID * 2), steps["trim_table_s"]))
+                trimmed = float(np.interp(trim["t" + name], np.arange(steps["trim_table_s"].size), steps["trim_table_s"]))
                 shift = float(pin.arrival(line, pad_v)) - line["flip_s"] + trimmed
                 codes["c" + name] = pin.code_for(steps["coarse_table_s"], shift)
         # the taps' worth at the lines' slope between the levels

@@ -9,7 +9,7 @@ a higher previous level raises every threshold by w x swing / 3 a level.
 
 import numpy as np
 
-from initap.model.params import LINES, ParamsError
+from initap.model.params import COARSE_MAX, LINES, TAP_MAX, TRIM_MAX, ParamsError
 
 APERTURE_POINTS = 9
 THRESHOLDS = ("h", "m", "l", "mon")
@@ -106,11 +106,11 @@ def code_for(table, shift):
 
 
 def check_codes(codes):
-    for key, top in (("w1", 31), ("w2", 31)):
+    for key, top in (("w1", TAP_MAX), ("w2", TAP_MAX)):
         if key not in codes or not 0 <= codes[key] <= top:
             raise ParamsError(f"code {key} is missing or outside 0..{top}")
     for name in LINES:
-        for prefix, top in (("t", 31), ("c", 63)):
+        for prefix, top in (("t", TRIM_MAX), ("c", COARSE_MAX)):
             key = prefix + name
             if key not in codes or not 0 <= codes[key] <= top:
                 raise ParamsError(f"code {key} is missing or outside 0..{top}")
