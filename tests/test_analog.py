@@ -16,7 +16,7 @@ def inputs(cursors=(0.002, 0.074, 0.020, 0.008), noise_v=0.6e-3):
     return validate({
         "corner": "tt", "seed": 1, "ui_s": UI,
         "pulse": {"mid_v": 0.0, "first": -1, "phase_s": [-UI / 2, 0.0, UI / 2], "cursors_v": [row] * 3},
-        "crosstalk": [{"name": "lower", "first": -1, "phase_s": [0.0], "cursors_v": [[0.0005, 0.002, 0.001]]}],
+        "crosstalk": [{"name": "lower", "first": -1, "phase_s": [-UI / 2, 0.0, UI / 2], "cursors_v": [[0.0005, 0.002, 0.001]] * 3}],
         "supply_term_v": 0.0,
         "converter": {"aperture_s": 0.0, "noise_v": 0.0, "gain_s_per_v": SLOPE},
         "noise_v": noise_v, "jitter_s": 0.0, "lines": lines,

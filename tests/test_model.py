@@ -204,3 +204,11 @@ def test_prbs15_period_and_start():
     assert bits[:14].tolist() == [0] * 14 and bits[14] == 1
     assert np.array_equal(bits[:32767], bits[32767:]) and int(bits[:32767].sum()) == 16384
     assert not np.array_equal(bits[:32767], np.roll(bits[:32767], 1))
+
+
+def test_a_crosstalk_table_narrower_than_the_victims_fails():
+    data = inputs([0.0, 0.07], first=-1, phases=(-UI / 2, 0.0, UI / 2), neighbours=[(-1, [0.001, 0.002])])
+    data["crosstalk"][0]["phase_s"] = [0.0]
+    data["crosstalk"][0]["cursors_v"] = [[0.001, 0.002]]
+    with pytest.raises(ParamsError):
+        validate(data)

@@ -128,6 +128,9 @@ def validate(data):
     params["crosstalk"] = []
     for index, entry in enumerate(data["crosstalk"]):
         neighbour = _pulse(f"crosstalk[{index}]", entry, ui)
+        # the aperture's window clips to a table's ends, so a neighbour's table must span the victim's
+        if neighbour["phase_s"][0] > pulse["phase_s"][0] or neighbour["phase_s"][-1] < pulse["phase_s"][-1]:
+            raise ParamsError(f"crosstalk[{index}].phase_s does not span the victim's phases")
         neighbour["name"] = str(entry.get("name", index))
         params["crosstalk"].append(neighbour)
 
