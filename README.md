@@ -79,7 +79,7 @@ converter but no line transfers (signoff/pending, model_lines_ss).
 The sign-off's own run gives the figures of record; the lane's and the model's figures above are those
 of the sign-off run of this version, whose lane figures equal the lane bench run alone. What is not met
 or not built is listed, with its reason, in `signoff/pending`. A clean clone's `.ci/run` (empty HOME)
-took 25.6 minutes on 8 cores and 123 core-minutes of CPU (`/usr/bin/time -v`) and ended SIGNOFF OPEN,
+took 24.0 minutes on 8 cores and 110 core-minutes of CPU (`/usr/bin/time -v`) and ended SIGNOFF OPEN,
 with both planted faults caught; the lane at tt (block runs, training and its transient, about 22
 minutes) is most of the wall time.
 
