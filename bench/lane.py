@@ -882,9 +882,10 @@ def analyse(ctx, levels, preamble, probes, time, waves, centre0):
     return figures
 
 
-def agreement(ctx, params, levels, preamble, code_set, figures):
+def agreement(ctx, params, levels, preamble, code_set, figures, receiver=None):
     """The model on the lane's own sequence, neighbours and codes: each detector's smallest time margin
-    over the compared symbols against the transistors' (the edge separation at the detector)."""
+    over the compared symbols against the transistors' (the edge separation at the detector). With
+    RECEIVER, each line carries its own terms from the sequence run."""
     neighbours = coupled_neighbours(len(levels))
     # each phase samples where its launches in the lane fell, the converter's mean sampling instant after
     first_phase = "e" if figures["even_symbol_parity"] == 0 else "o"
@@ -896,7 +897,7 @@ def agreement(ctx, params, levels, preamble, code_set, figures):
         own = 0 if phase == first_phase else 1
         pad_v[own::2] = pin.pad_samples(params, levels, neighbours, phase_s=instant)[own::2]
         out[f"model_phase_{phase}_ps"] = instant * 1e12
-    result = pin.decide(params, pad_v, code_set, first_phase=first_phase, lines=LINES)
+    result = pin.decide(params, pad_v, code_set, first_phase=first_phase, lines=LINES, receiver=receiver)
     compared = slice(preamble, preamble + COMPARED)
     smallest = pin.smallest_margins(result, compared)
     transistors = json.loads((ctx["dir"] / "pd_margins.json").read_text())
@@ -911,6 +912,104 @@ def agreement(ctx, params, levels, preamble, code_set, figures):
     out["margin_rms_difference_ps"] = float(np.sqrt(np.mean(np.square(differences))))
     out["margin_error_pct"] = max(errors)
     return out
+
+
+# ---------------------------------------------------------------- receiver sequence run
+
+# the receiver at the lane's seed, clock phase and trained codes, its pad driven from the bench with a
+# sequence of its own shaped by the victim's measured pulse response (the pad run), so that each line
+# sees the channel's edges; it gives each line's own response to the symbols around a conversion
+SEQUENCE_SEED = 300
+SEQUENCE_SYMBOLS = 136
+SEQUENCE_WARM = 8
+SEQUENCE_POINTS = 12
+
+
+def sequence_wave(params, centre0):
+    """Sent levels and the pad (less Vref) of the sequence run as time and voltage points: at each of
+    SEQUENCE_POINTS offsets a symbol, the mid level, the level's settled error and the cursors there."""
+    levels = np.random.default_rng(SEQUENCE_SEED).integers(0, 4, SEQUENCE_SYMBOLS)
+    pulse = params["pulse"]
+    times, volts = [], []
+    for offset in (np.arange(SEQUENCE_POINTS) / SEQUENCE_POINTS - 0.5) * lane.UI:
+        cursors = pin.cursors_at(pulse, offset)
+        samples = pulse["mid_v"] + pin._isi(cursors, pulse["first"], levels) + pulse["level_error_v"][levels]
+        times.append(centre0 + np.arange(levels.size) * lane.UI + offset)
+        volts.append(samples)
+    order = np.argsort(np.ravel(times))
+    return levels, np.ravel(times)[order], np.ravel(volts)[order]
+
+
+def sequence_deck(ctx, times, volts, code_set, clock_delay, first_ck3):
+    vdd = ctx["vdd"]
+    stop = times[-1] + D_CHANGE[ctx["corner"]] + 0.3e-9
+    # a 50 ohm source at vddq/2 + 2v puts about v on the terminated pad (as in the timing run)
+    points = [(0.0, volts[0])] + list(zip(times, volts))
+    wave = "PWL(" + " ".join(f"{t:.5e} {vdd / 2 + 2 * v:.5g}" for t, v in points) + ")"
+    lines = deck_head(ctx, "receiver sequence at the lane's seed and codes")
+    lines.insert(6, f".include {ROOT / 'bench' / 'channel_clock.sp'}")
+    lines += rx_lines("pad", "wckp", "wckn", "ck3", "ck15", code_set, word_load=True)
+    lines += rx_supply_lines(vdd)
+    lines += lane.source_lines("pad", "pad", wave, stop=stop)
+    lines += clock_lines(clock_delay, vdd, stop)
+    lines += demux_clock_lines(first_ck3, vdd, stop)
+    probes = ["v(pad)", "v(xrx.vref)", "v(xrx.en_e)", "v(xrx.en_o)"]
+    probes += [f"v(xrx.p{line})" for line in LINES] + [f"v(xrx.n{line})" for line in LINES]
+    lines += [".control", f"save {' '.join(probes)}", TRAN.format(stop=stop),
+              f"wrdata sequence.dat {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def run_sequence(ctx, params, code_set, clock_delay, first_ck3, centre0):
+    """Each line's own terms (pin.RECEIVER_TERMS) fitted to the arrival differences of the sequence run,
+    less the line's static transfer, its code tables and the tap tables at the receiver's decisions."""
+    levels, times, volts = sequence_wave(params, centre0)
+    text, probes = sequence_deck(ctx, times, volts, code_set, clock_delay, first_ck3)
+    spice.run(text, ctx["dir"] / "sequence", "sequence")
+    time, waves = spice.read_wrdata(ctx["dir"] / "sequence" / "sequence.dat", len(probes))
+    return sequence_terms(ctx, params, code_set, levels, probes, time, waves, centre0)
+
+
+def sequence_terms(ctx, params, code_set, levels, probes, time, waves, centre0):
+    half = ctx["vdd"] / 2
+    difference = column(probes, waves, "v(pad)") - column(probes, waves, "v(xrx.vref)")
+    aperture = params["converter"]["aperture_s"]
+    after = params["converter"].get("centroid_s", SAMPLE_AFTER_LAUNCH[ctx["corner"]])
+    window = np.linspace(-aperture / 2, aperture / 2, pin.APERTURE_POINTS)
+    count = len(levels)
+    pad_v = np.full(count, np.nan)
+    skews = {line: np.full(count, np.nan) for line in LINES}
+    for phase in "eo":
+        launches, symbol = launch_symbols(ctx, probes, time, waves, centre0, phase, count)
+        for line in (f"h{phase}", f"m{phase}", f"l{phase}"):
+            p_edges = lane.crossings(time, column(probes, waves, f"v(xrx.p{line})"), half, rising=True)
+            n_edges = lane.crossings(time, column(probes, waves, f"v(xrx.n{line})"), half, rising=True)
+            for launch, index in zip(launches, symbol):
+                if SEQUENCE_WARM <= index < count and launch + PERIOD < time[-1]:
+                    skews[line][index] = first_after(n_edges, launch, PERIOD) - first_after(p_edges, launch, PERIOD)
+                    pad_v[index] = float(np.mean(np.interp(launch + after + window, time, difference)))
+    measured = np.arange(SEQUENCE_WARM, count - 1)
+    if np.any(np.isnan(pad_v[measured])):
+        raise lane.LaneError("the sequence run left a symbol without a conversion")
+    decided = np.zeros(count, dtype=int)
+    for index in measured:
+        phase = "e" if not np.isnan(skews["me"][index]) else "o"
+        decided[index] = sum(int(skews[t + phase][index] > params["lines"][t + phase]["flip_s"]) for t in "hml")
+    fitted = measured[2:]
+    receiver, figures = {}, {}
+    sent_errors = int(np.count_nonzero(decided[measured] != levels[measured]))
+    for line in LINES:
+        own = fitted[~np.isnan(skews[line][fitted])]
+        static = np.array([pin.arrival(params["lines"][line], pad_v[k]) + pin.code_shift(params, code_set, line)
+                           + pin.tap_shift(params, code_set, decided[k - 1], decided[k - 2]) for k in own])
+        left = skews[line][own] - static
+        receiver[line], rms = pin.fit_receiver(pad_v, decided, left, own)
+        figures[f"sequence_static_rms_{line}_ps"] = float(np.sqrt(np.mean(left ** 2))) * 1e12
+        figures[f"sequence_fit_rms_{line}_ps"] = rms * 1e12
+    figures["sequence_symbols"] = int(measured.size)
+    figures["sequence_level_misses"] = sent_errors
+    (ctx["dir"] / "receiver.json").write_text(json.dumps(receiver, indent=1))
+    return receiver, figures
 
 
 def eye_plot(ctx, time, pad, vref, centre0, path):
@@ -1016,12 +1115,20 @@ def main(argv=None):
     centre0 = symbol_centre(ctx, pad_info)
     first_ck3 = saved["clock_delay"] + saved["launch_phase"] + CK3_AFTER_LAUNCH[ctx["corner"]]
     text, probes = lane_deck(ctx, levels, saved["codes"], saved["clock_delay"], first_ck3, saved["pad"]["align"])
-    start = progress("lane")
-    spice.run(text, ctx["dir"] / "lane", "lane", nice=0)
-    progress("lane", *start)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sequence = pool.submit(run_logged, "sequence", run_sequence, ctx, params, saved["codes"],
+                               saved["clock_delay"], first_ck3, centre0)
+        start = progress("lane")
+        spice.run(text, ctx["dir"] / "lane", "lane", nice=0)
+        progress("lane", *start)
+        receiver, sequence_figures = sequence.result()
     time, waves = spice.read_wrdata(ctx["dir"] / "lane" / "lane.dat", len(probes))
     figures = analyse(ctx, levels, preamble, probes, time, waves, centre0)
-    figures.update(agreement(ctx, params, levels, preamble, saved["codes"], figures))
+    figures.update(sequence_figures)
+    static = agreement(ctx, params, levels, preamble, saved["codes"], figures)
+    figures["margin_error_static_pct"] = static["margin_error_pct"]
+    figures["margin_rms_difference_static_ps"] = static["margin_rms_difference_ps"]
+    figures.update(agreement(ctx, params, levels, preamble, saved["codes"], figures, receiver))
     print_figures(figures)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")

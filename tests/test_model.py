@@ -8,6 +8,7 @@ from scipy.stats import norm
 from initap import prbs
 from initap.model import eye
 from initap.model.params import LINES, ParamsError, load, validate
+from initap.model import pin
 from initap.model.pin import sampled_cursors
 
 UI = 83.333e-12
@@ -212,3 +213,55 @@ def test_a_crosstalk_table_narrower_than_the_victims_fails():
     data["crosstalk"][0]["cursors_v"] = [[0.001, 0.002]]
     with pytest.raises(ParamsError):
         validate(data)
+
+
+def test_receiver_terms_known_answer():
+    rng = np.random.default_rng(3)
+    pad = rng.uniform(-0.1, 0.1, 80)
+    decided = rng.integers(0, 4, 80)
+    truth = {"offset_s": 0.4e-12, "previous_s": -0.2e-12, "before_s": 0.05e-12,
+             "next_s_per_v": 1.5e-12, "own_s_per_v": -2e-12}
+    symbols = np.arange(2, 79)
+    residual = np.array([pin.receiver_correction(truth, pad, decided[k - 1], decided[k - 2], k) for k in symbols])
+    terms, rms = pin.fit_receiver(pad, decided, residual, symbols)
+    assert rms < 1e-18
+    for name, value in truth.items():
+        assert terms[name] == pytest.approx(value, rel=1e-6, abs=1e-18)
+    doubled, _ = pin.fit_receiver(pad, decided, 2 * residual, symbols)
+    assert doubled["previous_s"] == pytest.approx(-0.4e-12, rel=1e-6, abs=1e-18)
+    flipped, _ = pin.fit_receiver(pad, decided[::-1].copy(), residual, symbols)
+    assert abs(flipped["previous_s"] - truth["previous_s"]) > 0.1e-12
+
+
+@pytest.mark.parametrize("spoil", ["nan", "few", "edge", "shape"])
+def test_receiver_fit_bad_input(spoil):
+    pad = np.linspace(-0.1, 0.1, 60)
+    decided = np.arange(60) % 4
+    symbols = np.arange(2, 59)
+    residual = np.zeros(symbols.size)
+    if spoil == "nan":
+        residual[5] = np.nan
+    elif spoil == "few":
+        symbols, residual = symbols[:10], residual[:10]
+    elif spoil == "edge":
+        symbols = np.arange(1, 58)
+    else:
+        decided = decided[:-1]
+    with pytest.raises(ParamsError):
+        pin.fit_receiver(pad, decided, residual, symbols)
+
+
+def test_receiver_terms_move_the_decision():
+    params = validate(inputs([0.05]))
+    codes = {"w1": 0, "w2": 0, **{f"t{n}": 16 for n in LINES}, **{f"c{n}": 32 for n in LINES}}
+    params["steps"]["trim_table_s"] = np.zeros(32)
+    params["steps"]["coarse_table_s"] = np.zeros(64)
+    params["steps"]["tap1_table_s"] = np.zeros(32)
+    params["steps"]["tap2_table_s"] = np.zeros(32)
+    pad = np.full(6, 0.002)
+    plain = pin.decide(params, pad, codes)
+    shift = {name: {"offset_s": -0.5e-12, "previous_s": 0.0, "before_s": 0.0, "next_s_per_v": 0.0,
+                    "own_s_per_v": 0.0} for name in LINES}
+    moved = pin.decide(params, pad, codes, receiver=shift)
+    assert np.allclose(moved["lines"]["me"]["skew_s"] - plain["lines"]["me"]["skew_s"], -0.5e-12)
+    assert plain["lines"]["me"]["decision"][0] == 1 and moved["lines"]["me"]["decision"][0] == 0

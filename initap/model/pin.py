@@ -116,9 +116,50 @@ def check_codes(codes):
                 raise ParamsError(f"code {key} is missing or outside 0..{top}")
 
 
-def decide(params, pad_v, codes, first_phase="e", noise=None, start=(1.5, 1.5), lines=LINES):
+RECEIVER_TERMS = ("offset_s", "previous_s", "before_s", "next_s_per_v", "own_s_per_v")
+
+
+def receiver_regressors(pad_v, previous, before, index):
+    """The terms of the receiver's own response at symbol INDEX: a constant, the decided levels one and
+    two symbols back, the next symbol's pad and the pad of the line's own previous conversion."""
+    following = pad_v[index + 1] if index + 1 < pad_v.size else 0.0
+    own = pad_v[index - 2] if index >= 2 else 0.0
+    return np.array([1.0, previous - 1.5, before - 1.5, following, own])
+
+
+def receiver_correction(terms, pad_v, previous, before, index):
+    values = np.array([terms[name] for name in RECEIVER_TERMS])
+    return float(values @ receiver_regressors(pad_v, previous, before, index))
+
+
+def fit_receiver(pad_v, decided, residual_s, symbols):
+    """Least squares of a line's arrival difference less its static transfer, codes and tap tables, on
+    the receiver's own terms (RECEIVER_TERMS), over SYMBOLS of a sequence run. Returns the terms and the
+    rms left."""
+    pad_v = np.asarray(pad_v, dtype=float)
+    decided = np.asarray(decided)
+    residual_s = np.asarray(residual_s, dtype=float)
+    symbols = np.asarray(symbols, dtype=int)
+    if pad_v.shape != decided.shape or residual_s.shape != symbols.shape:
+        raise ParamsError("one pad sample and one decision a symbol, and one residual a fitted symbol")
+    if np.any(symbols < 2) or np.any(symbols + 1 >= pad_v.size):
+        raise ParamsError("a fitted symbol needs two symbols before it and one after")
+    used = np.unique(np.concatenate([symbols - 2, symbols - 1, symbols, symbols + 1]))
+    if not (np.all(np.isfinite(pad_v[used])) and np.all(np.isfinite(residual_s))):
+        raise ParamsError("a receiver sequence sample is not finite")
+    if symbols.size < 4 * len(RECEIVER_TERMS):
+        raise ParamsError("too few symbols for the receiver's terms")
+    matrix = np.array([receiver_regressors(pad_v, decided[k - 1], decided[k - 2], k) for k in symbols])
+    solution, *_ = np.linalg.lstsq(matrix, residual_s, rcond=None)
+    left = residual_s - matrix @ solution
+    terms = dict(zip(RECEIVER_TERMS, solution.tolist()))
+    return terms, float(np.sqrt(np.mean(left ** 2)))
+
+
+def decide(params, pad_v, codes, first_phase="e", noise=None, start=(1.5, 1.5), lines=LINES, receiver=None):
     """Decisions of every detector over a sequence of pad samples, with the taps fed by the decided
-    levels as the receiver feeds them. noise, if given, maps a line to one pad-referred draw a symbol.
+    levels as the receiver feeds them. noise, if given, maps a line to one pad-referred draw a symbol;
+    receiver, if given, maps a line to its own terms from a sequence run at these codes.
 
     Returns per line the arrival difference at the detector (skew_s, codes and taps in), its margin
     over the flip point (margin_s, positive for up), the decision, and the decided levels."""
@@ -148,6 +189,8 @@ def decide(params, pad_v, codes, first_phase="e", noise=None, start=(1.5, 1.5), 
                 continue
             entry = result[name]
             entry["skew_s"][index] += shift
+            if receiver is not None and name in receiver:
+                entry["skew_s"][index] += receiver_correction(receiver[name], pad_v, previous, before, index)
             if threshold != "mon" and entry["skew_s"][index] > entry["flip_s"]:
                 level += 1
         levels[index] = level

@@ -40,7 +40,7 @@ transient.
 | supply term at the pad | 10.3 mV | 4 mV budgeted (no levelling yet) | the same runs |
 | tap-1 loop setup / hold margin in the lane | 41.9 / 9.6 ps | > 0 | the same runs |
 | smallest detector edge separation | 0.92 ps | | the same runs |
-| model against transistors, smallest margin per detector | 155 % apart at worst (0.62 ps rms a symbol) | <= 20 %: not met | the same runs |
+| model against transistors, smallest margin per detector | 91 % apart at worst (0.55 ps rms a symbol; 155 % without the receiver's own terms) | <= 20 %: not met after three attempts | the same runs |
 | smallest sub-eye at 1e-12, two taps | 2.1 ss, 14.2 tt, 18.7 ff mV | >= 15: not met at ss, tt | model bench, 0.56 to 0.75 mV rms noise and 0.30 ps rms jitter assumed |
 | the same with DFE taps 3 and 4 (a mode not built) | 27.7 ss, 37.2 tt, 40.2 ff mV | | model bench |
 | narrowest eye width at 1e-12 | 0.05 ss, 0.19 tt, 0.23 ff UI | stretch 0.25 | model bench |

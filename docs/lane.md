@@ -86,6 +86,17 @@ detector's smallest time margin over the compared symbols (`model_margin_*_ps`) 
 transistors', the rms of the symbol-by-symbol difference (`margin_rms_difference_ps`), and the largest
 relative difference of the per-detector smallest margins (`margin_error_pct`, the agreement row).
 
+Each line also carries its own response to the symbols around a conversion, from a receiver sequence
+run made beside the lane's transient: the receiver at the lane's seed, clock phase and trained codes,
+its pad driven through 50 ohm by a sequence of its own (136 seeded symbols, seed 300) shaped by the
+victim's pulse response from the pad run. For each line the arrival difference less its static
+transfer, its code tables and the tap tables at the receiver's own decisions is fitted on five terms
+(a constant, the decided levels one and two symbols back, the next symbol's pad and the pad of the
+line's own previous conversion; `RECEIVER_TERMS` in the model's pin). The bench prints the rms before
+and after the fit for each line (`sequence_static_rms_*_ps`, `sequence_fit_rms_*_ps`) and the
+agreement without the terms (`margin_error_static_pct`, `margin_rms_difference_static_ps`) beside the
+row's figure, which has them. The sequence run took 7.4 CPU minutes on its own core beside the 14-minute transient (lane bench run of this version).
+
 ## Numerics and CPU
 
 Every lane deck runs `tran 0.5p STOP 0 1.5p uic` with `.option method=trap rshunt=1e12 klu`. A profile

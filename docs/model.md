@@ -107,6 +107,7 @@ Agreement with the model). On the logic's codes (lane bench run of this version,
 |---|---|---|---|---|---|---|
 | lane, ps | 1.00 | 2.02 | 0.92 | 2.50 | 1.50 | 1.00 |
 | model, ps | 0.59 | 2.04 | 2.34 | 1.69 | 1.26 | 2.48 |
+| model with the receiver's terms, ps | 0.28 | 1.74 | 1.75 | 1.76 | 1.12 | 1.79 |
 
 The largest difference is 155 % (le), against the 20 % of the agreement row, and the symbol-by-symbol
 rms difference is 0.62 ps, about 6.6 mV at the pad. The model's pad at the symbol centres differs from
@@ -129,7 +130,26 @@ nominal devices and bench edges; in the receiver the coarse element has its mism
 the converter's own edges. Even with each line's offset and both tap weights fitted to the lane itself, the model's smallest
 margins stay 8 to 87 % from the lane's (he 0.24 against 1.00 ps, lo 1.87 against 1.00 ps): after any
 such correction 0.35 to 0.6 ps rms a symbol remains, as large as the smallest margins themselves, so
-no static correction of the inputs brings every detector within 20 %. The row stays pending
-(signoff/pending, agreement) at its second attempt; a third needs the receiver's own response to a
-symbol sequence at the seed (a receiver sequence run with the trained codes), whose cost in the
-lane bench is about 8 CPU minutes.
+no static correction of the inputs brings every detector within 20 %.
+
+The third attempt gives each line its own response to the symbols around a conversion, measured in a
+receiver sequence run at the lane's seed, clock phase and trained codes (Lane bench, Agreement with
+the model) and applied in the code-domain pin (`decide` with `receiver`). The run's pad carries a
+sequence of its own shaped by the victim's pulse response, so the terms are fitted on other symbols
+than the ones compared. The fit finds the L lines' in-situ offsets again (+0.85 ps on le and +0.68
+ps on lo, against +0.65 and +0.45 ps fitted on the lane), but little of the weaker tap 1 that the lane
+shows on them (-0.11 and +0.02 ps a level). It takes each line's rms in the run from 0.29 to 0.91 ps
+down to 0.22 to 0.51 ps. On the lane the largest difference falls from 155 to 91 % and the rms from
+0.62 to 0.55 ps (lane bench run of this version, schematic, 127 compared symbols). A first form of the
+run, with flat symbols dithered by up to 0.35 of a level step, gave 95 % and 0.50 ps.
+
+The row is out of reach for a model of this kind at the present margins. The detectors' smallest
+margins in the lane are 0.92 to 2.50 ps, so 20 % asks for 0.18 to 0.5 ps at each detector's one
+worst symbol. In the sequence run itself, with the same receiver, seed, phase and codes, the five
+terms fitted in-sample leave 0.22 to 0.51 ps rms a line, and on the lane's own pad six terms fitted to
+the lane leave 0.24 to 0.46 ps. The model's pad also differs from the lane's by 4.4 mV rms, about 0.4
+ps at the converter, and the lane's integration holds the P less N difference to about 0.1 ps. Each
+of these is as large as the allowance on its own. The row becomes reachable when the margins grow
+(at 2.5 ps a 0.5 ps error is 20 %), which is the sub-eye's matter (taps 3 and 4, design review L6)
+rather than the model's. The row stays in signoff/pending after three attempts, with 91 % as its
+best figure.

@@ -11,7 +11,7 @@ with their fixes. Figures are schematic (transistor) runs unless a row says othe
 | R2 | a detector reset from a clock phase erases the decision before its users read it | the arbiter resets when its inputs fall; the hold latch is written only while both inputs are high; detector bench `d_latency_cycles`; the lane's `loop_hold_margin_ps` | met in the detector bench at ss, tt and ff (one latency every cycle); the lane's figures are in the README |
 | R3 | DFE sign inverted through the converter; one-sided taps move every threshold | tap bench: `sign_ok`, `symmetry_ps`, `mean_shift_ps` | met at ss, tt and ff: sign_ok 1, symmetry within 0.01 ps, mean shift 0.000 ps |
 | R4 | one trim cannot both place and cancel | coarse threshold on the buffer for H and L, trim for offset only; tap bench `coarse_lsb_mv`, `trim_lsb_mv`, their reaches; the logic bench's case whose offset needs the trim's end (`trim_range`, flag_trim) | met in the tap bench at every corner (coarse 4.6 to 5.0 mV, trim 5.4 to 5.8 mV a step, sign-off run); the logic flags an offset past the trim's reach (logic bench); the trim row's seeded bench is not built |
-| R5 | codes trained on a model that lacks the lane's mismatch | the model's inputs come from block runs at seed 11 (the receiver's timing run and the detectors' flip run, with the lane's draws); the logic trains on them and the lane replays its codes; the lane prints each detector's margin beside the model's (`model_margin_*_ps`) and `margin_error_pct` | in place at tt; the agreement row is not met (signoff/pending) |
+| R5 | codes trained on a model that lacks the lane's mismatch | the model's inputs come from block runs at seed 11 (the receiver's timing run and the detectors' flip run, with the lane's draws); the logic trains on them and the lane replays its codes; the lane prints each detector's margin beside the model's (`model_margin_*_ps`) and `margin_error_pct` | in place at tt; each line also carries its own terms from a receiver sequence run at the trained codes; the agreement row stays unmet after three attempts (91 % at best, signoff/pending) |
 | R6 | VDDQ bounce reaches the pad | the lane prints each end's bounce and `pad_supply_term_mv` with eight pins switching | measured (README); the levelling legs are not built |
 | R7 | Gray coding and the binary SST disagree on the top levels | `tests/test_prbs.py`; `bench/tx.py` decodes the pad | met |
 | R8 | residual ISI against the main cursor | model bench: the budget term by term at each corner; tests/test_model.py (peak distortion of a short pulse, 14.07 sigma) | measured: with two taps the model's sub-eye is 2.1, 14.2 and 18.7 mV at ss, tt and ff, residual ISI taking 42.5, 37.8 and 35.5 mV (model bench); taps 3 and 4 would give 27.7, 37.2 and 40.2 mV |
