@@ -33,7 +33,7 @@ CLOSED_CORNERS = ["tt"]
 WORKERS = 5
 
 # trapezoidal integration puts the ladder's far-end edges within 0.2 ps of a 0.1 ps run where Gear at
-# the same step misses by 0.8 ps; 1.5 ps is the largest step the detector edges allow (docs: Lane, CPU)
+# the same step misses by 0.8 ps; 1.5 ps is the largest step the detector edges allow (doc: Lane, CPU)
 OPTIONS = ".option method=trap rshunt=1e12 klu"
 TRAN = "tran 0.5p {stop:.4e} 0 1.5p uic"
 
@@ -47,7 +47,7 @@ TIMING_GUARD = 60e-12
 FLIP_PS = np.arange(-1.5, 1.501, 0.25)
 FLIP_START = 0.5e-9
 
-# timing of the receive path (docs: Phase detector, Retiming; Receiver clock path, Clock phase rule).
+# timing of the receive path (doc: Phase detector, Retiming; Receiver clock path, Clock phase rule).
 # The converter samples the pad about 30 ps after its launch at tt (the middle of its aperture, dvtc
 # bench: 18 to 42 ps after en), so the launch is placed that much ahead of a symbol's centre.
 SAMPLE_AFTER_LAUNCH = {"tt": 30e-12, "ss": 40e-12, "ff": 24e-12}
@@ -308,7 +308,7 @@ def column(probes, waves, name):
 # ---------------------------------------------------------------- transmitter, channel and clock
 
 # the three bench clocks rise together at T0 and the 1.5 GHz stage takes word n at T0 + n WORD; its
-# first symbol reaches the pad one latency later (docs: Transmitter, serialisation)
+# first symbol reaches the pad one latency later (doc: Transmitter, serialisation)
 T0 = 0.5e-9
 WORD = 8 * lane.UI
 TX_LATENCY = {"tt": 362e-12, "ss": 399e-12, "ff": 338e-12}

@@ -1,28 +1,145 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. The first round's findings (R1 to R9) and the test or
-run that covers each are kept, with their status, in the project's review table (Review table, in the
-docs). This page keeps the second round: cases found by reading the plan and the specification, each
-checked here against the design as it now stands.
+The plan was reviewed twice before design work, and the first lane once more. Each finding is kept
+here with the test or run that would fail if the fault came back and its status in this version.
+Figures are schematic (transistor) runs unless a row says otherwise; the figures of each run are in
+the block pages and the README.
+
+Plan and first lane
+-------------------
+
+R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 22 37 37
+
+   * - Case
+     - Finding
+     - Test or run
+     - Status
+   * - R1
+     - tap-1 loop too long for one UI at ss
+     - tap bench loop deck (``loop_setup_margin_ps``, ``loop_hold_margin_ps``: the deciding detector at
+       0.1 ps drives real cells' tap-1 selects through its own driver); the lane prints both margins
+       from its own waveforms
+     - open: the loop closes at tt (4.9 ps setup, 16.4 ps hold) and ff (24.2, 23.3) in the tap bench,
+       not at ss (setup -21.3 ps, no hold window); the arbiter meets its 35 ps at ss (34.1 ps, detector
+       bench)
+   * - R2
+     - a detector reset from a clock phase erases the decision before its users read it
+     - the arbiter resets when its inputs fall; the hold latch is written only while both inputs are
+       high; detector bench ``d_latency_cycles``; the lane's ``loop_hold_margin_ps``
+     - met in the detector bench at ss, tt and ff (one latency every cycle); the lane's figures are in
+       the README
+   * - R3
+     - DFE sign inverted through the converter; one-sided taps move every threshold
+     - tap bench: ``sign_ok``, ``symmetry_ps``, ``mean_shift_ps``
+     - met at ss, tt and ff: sign_ok 1, symmetry within 0.01 ps, mean shift 0.000 ps
+   * - R4
+     - one trim cannot both place and cancel
+     - coarse threshold on the buffer for H and L, trim for offset only; tap bench ``coarse_lsb_mv``,
+       ``trim_lsb_mv``, their reaches; the logic bench's case whose offset needs the trim's end
+       (``trim_range``, flag_trim)
+     - met in the tap bench at every corner (coarse 4.6 to 5.0 mV, trim 5.4 to 5.8 mV a step, sign-off
+       run); the logic flags an offset past the trim's reach (logic bench); the trim row's seeded bench
+       is not built
+   * - R5
+     - codes trained on a model that lacks the lane's mismatch
+     - the model's inputs come from block runs at seed 11 (the receiver's timing run and the detectors'
+       flip run, with the lane's draws); the logic trains on them and the lane replays its codes; the
+       lane prints each detector's margin beside the model's (``model_margin_*_ps``) and
+       ``margin_error_pct``
+     - in place at tt; each line also carries its own terms from a receiver sequence run at the trained
+       codes; the agreement row stays unmet after three attempts (91 % at best, signoff/pending)
+   * - R6
+     - VDDQ bounce reaches the pad
+     - the lane prints each end's bounce and ``pad_supply_term_mv`` with eight pins switching
+     - measured (README); the levelling legs are not built
+   * - R7
+     - Gray coding and the binary SST disagree on the top levels
+     - ``tests/test_prbs.py``; ``bench/tx.py`` decodes the pad
+     - met
+   * - R8
+     - residual ISI against the main cursor
+     - model bench: the budget term by term at each corner; tests/test_model.py (peak distortion of a
+       short pulse, 14.07 sigma)
+     - measured: with two taps the model's sub-eye is 2.1, 14.2 and 18.7 mV at ss, tt and ff, residual
+       ISI taking 42.5, 37.8 and 35.5 mV (model bench); taps 3 and 4 would give 27.7, 37.2 and 40.2 mV
+   * - R9
+     - random-noise allowance
+     - converter .noise and a seeded transient (``noise_mv``, ``noise_tran_mv``)
+     - the converter reads 0.51 mV at ss against 0.5 (0.42 tt, 0.44 ff, sign-off run); line, buffer and
+       detector noise is not simulated yet
+   * - L1
+     - an off bank bit keeps most of its capacitance
+     - tap bench ``frac_*`` (node capacitance with the bit on, off, and a lone switch),
+       ``tap1_range_mv`` at every corner
+     - met at tt and ff (largest 0.17, 0.18); the tap select leaves 0.22 at ss; tap-1 full swing 10.4
+       ps tt, 16.3 ps ss, 7.0 ps ff (114, 153, 122 mV)
+   * - L2
+     - the converter's transfer is steep and bent
+     - dvtc bench ``gain_ps_per_v``, ``gain_ratio``, ``gain_symmetry``, rows of the project's
+       configuration
+     - met at ss and tt (ratio 1.26 and 1.24, symmetry 1.08 and 1.02, sign-off run); at ff the smallest
+       gain is 54 ps/V and the ratio 1.33
+   * - L3
+     - kT/C of the hold capacitors closes the sub-eye
+     - dvtc bench ``noise_mv`` (.noise without KLU) and ``noise_tran_mv`` (seeded trrandom),
+       ``input_cap_ff``
+     - nothing is sampled; 0.51 mV at ss against 0.5, the transient within 8 %; the input is 19.4 fF at
+       tt and 23.8 fF at ff (20 fF allowed)
+   * - L4
+     - the loop's timing depends on the threshold codes
+     - the coarse sits on the buffer; tap bench loop deck with the deciding buffer at its longest
+       coarse code and the victim line at its shortest trim
+     - the victim's tap-1 arrival moves 0.02 ps over the coarse code at tt; the loop still misses at ss
+       (R1)
+   * - L5
+     - the lane judges grants in a fixed window
+     - the detector's d is strobed by its own hold latch; detector bench ``d_latency_cycles``; the lane
+       compares the 2:8 demux words at one latency from the run's own clock edges, with no search;
+       ``tests/test_lane.py`` (a latency one off and swapped bits fail)
+     - met: one latency at ss, tt and ff in the detector bench; the lane's comparison in the README
+   * - L6
+     - two taps leave little sub-eye
+     - the model bench's budget at each corner (main cursor, level errors, residual ISI, noise and
+       jitter, crosstalk, supply)
+     - not met at ss and tt with two taps (2.1 and 14.2 mV against 15; 18.7 at ff, model bench);
+       crosstalk 4.0 mV and the supply term 7.2 mV at tt; taps 3 and 4 are a later decision
+       (signoff/pending, subeye)
+   * - L7
+     - the trim cannot reach the seeded offsets
+     - tap bench ``trim_high_mv``, ``trim_down_mv``; offset calibration in the logic trains every trim
+       on the model at the seed, and the lane replays them
+     - met in the lane at tt (every trim inside its range); the seeded trim bench is not built
+
+Second review of the plan
+-------------------------
+
+Cases found by reading the plan and the specification, each checked against the design as it now
+stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 28 35
 
    * - Case
      - Failing case
      - Severity
      - Fix, or the reason for none
-     - Test or run
+     - Test or run, and status
    * - S1
      - Training files each monitor sample under the symbol sent, but the received 16-symbol word can
        arrive at any of 16 offsets. Three symbols late, every level mean lands near Vref and H and L
        are placed almost on M, while no flag is raised.
      - High
-     - The sequencer gets a word-alignment state ahead of the level scan: it finds the offset from a
-       marker of levels 0 and 3 on M decisions alone and flags a failure. The logic is not built yet.
-     - Logic bench at all 16 offsets (pending with the logic).
+     - The sequencer has a word-alignment state ahead of the level scan: it finds the offset from a
+       marker of levels 0 and 3 on M decisions alone, and flags a failure by its time-out.
+     - Logic bench cases ``offsets_low`` and ``offsets_high``: eight pins each, latencies covering all
+       16 word offsets, the offset checked and the PRBS checked error-free after training. Met (0
+       failures).
    * - S2
      - The driver's VDDQ current is 0, 2.7, 3.9 and 3.5 mA at levels 0 to 3, so eight pins stepping
        together move the shared VDDQ by about 25 mV, over the 20 mV budget, while a bench whose
@@ -31,7 +148,9 @@ checked here against the design as it now stands.
      - The lane's neighbours draw the unlevelled current of a driver (switched conductances from the
        same package network), so the lane shows the bounce of eight unlevelled pins. A levelling leg
        in the driver is not built yet.
-     - Lane bench: each end's VDDQ bounce and the pad-referred supply term.
+     - Lane bench: each end's VDDQ bounce and the pad-referred supply term. Measured at tt: 15.0 mV
+       p-p at the transmit VDDQ and a 10.3 mV supply term at the pad (lane bench run of this
+       version); open (signoff/pending, tx_levelling).
    * - S3
      - At ss the tap-1 loop (arbiter, SR latch, select driver, tap-1 stage, setup) sums to about
        87 ps against an 83.3 ps UI.
@@ -39,12 +158,15 @@ checked here against the design as it now stands.
      - The arbiter's grants drive the tap-1 selects directly, and the SR latch serves only tap 2 and
        retiming. The arbiter resets when its inputs fall, which the stretched launch pulse delays past
        the other phase's tap-1 window.
-     - Tap bench: loop time and setup margin at ss.
+     - Tap bench loop deck at ss, and the lane's loop margins. Open: 41.9 ps of setup in the lane at
+       tt, but the loop deck at ss needs the victim 21 ps later (signoff/pending, loop_setup).
    * - S4
      - The trim row can pass at half an LSB with the pad at Vref while H and L, placed by an untrimmed
        coarse delay, miss their voltages by up to 13 mV.
      - Medium
      - The coarse step is held to 6 mV or less at the pad, as the trim step is, because the
-       converter's gain changes across the range; the lane's code finder measures each H and L
-       threshold at the pad at a coarse code near its target and takes that line's own step.
-     - Lane bench threshold scans; the pad-level trim bench over seeds is pending.
+       converter's gain changes across the range; the logic places H, M and L each on its own two
+       levels' codes.
+     - Tap bench (coarse step 4.6 to 5.0 mV at the pad); the logic bench checks every coarse code
+       against the model's midpoint. Partly met: the seeded trim bench that checks H and L at the pad
+       is not built (signoff/pending, trim_residual).

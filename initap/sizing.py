@@ -41,7 +41,7 @@ class SizingError(spice.SimError):
 
 
 def device(name, drain, gate, source, bulk, model, fins, reason):
-    """One FinFET line after its reason, with junction areas and mismatch of docs/conventions.md."""
+    """One FinFET line after its reason, with junction areas and mismatch of the conventions page (doc)."""
     return (
         f"* {reason}\n"
         f"N{name} {drain} {gate} {source} {bulk} {model} l=20n nfin={fins} "

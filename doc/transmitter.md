@@ -95,7 +95,7 @@ A longer pattern, `python3 bench/tx.py --corner C --symbols 128` (run folders ru
 ss and ff): 128 PRBS-7 symbols, 168 symbols in all, none decoded wrong at the pad at any corner; the
 other figures as in the table. This shows the tree's order and timing, not an error rate.
 
-![pad at tt](tx_pad_tt.png)
+![pad at tt](plots/tx_pad_tt.png)
 
 The pad trace (tt) shows a short glitch on 1 <-> 2 transitions: break before make leaves the MSB unit
 off for about 13 ps while the LSB unit has already turned on.
