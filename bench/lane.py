@@ -46,6 +46,9 @@ TIMING_GUARD = 60e-12
 # detector run: the P edge leads the N edge by each of these, one CK6 period each
 FLIP_PS = np.arange(-1.5, 1.501, 0.25)
 FLIP_START = 0.5e-9
+# the lines' outputs stay high about 72 ps of each 167 ps at tt and ss (receiver timing run), so the
+# detector gets the rest of the period to reset, as it does in the receiver
+FLIP_WIDTH = 75e-12
 
 # timing of the receive path (doc: Phase detector, Retiming; Receiver clock path, Clock phase rule).
 # The converter samples the pad about 30 ps after its launch at tt (the middle of its aperture, dvtc
@@ -253,7 +256,7 @@ def flip_deck(ctx):
     for line in LINES:
         lines.append(f"xpd{line} a_{line} b_{line} up_{line} dn_{line} q_{line} qb_{line} d_{line} vdd 0 rx_pd")
     lines += ["Vdd vdd 0 {vdd}"]
-    width = 115e-12
+    width = FLIP_WIDTH
     for line in LINES:
         starts = FLIP_START + np.arange(len(FLIP_PS)) * PERIOD
         lines += chain(f"a{line}", [(s, s + width) for s in starts], f"a_{line}", vdd)
