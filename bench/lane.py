@@ -22,7 +22,7 @@ from initap import dvtcmeasure  # noqa: E402
 from initap.model import params as modelparams, pin  # noqa: E402
 
 CELLS = [
-    "tx_mux2", "tx_mux2hr", "tx_predrv", "tx_sst", "tx_ckbuf",
+    "tx_mux2", "tx_mux2hr", "tx_predrv", "tx_sst", "tx_level", "tx_ckbuf",
     "rx_term", "rx_dvtc", "rx_tline", "rx_tbuf", "rx_pd", "rx_dmx", "rx_ckrx", "rx_ckbuf",
 ]
 SEED = 11

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from initap import prbs, spice, txmeasure  # noqa: E402
 
-CELLS = ["tx_mux2", "tx_mux2hr", "tx_predrv", "tx_sst", "tx_ckbuf"]
+CELLS = ["tx_mux2", "tx_mux2hr", "tx_predrv", "tx_sst", "tx_level", "tx_ckbuf"]
 UI = 1e-12 * 1000 / 12          # 83.33 ps
 WORD = 8 * UI                   # one ck15 period
 T0 = 200e-12                    # first rising edge of all three clocks
@@ -77,11 +77,13 @@ def deck(context, seq):
             lines.append(f"V{plane}_{k} src_{plane}_{k} vss pwl({pwl(values, vdd)})")
             lines.append(f"R{plane}_{k} src_{plane}_{k} {plane}_{k} 50")
             ports.append(f"{plane}_{k}")
-    lines.append(f"Xtx {' '.join(ports)} ck6 ck3 ck15 pad vdd vddq vss tx")
+    lines.append("* ammeter at the transmitter's vddq pin, on the die side of the supply network")
+    lines.append("Vmq vddq vddq_tx 0")
+    lines.append(f"Xtx {' '.join(ports)} ck6 ck3 ck15 pad vdd vddq_tx vss tx")
     stop = T0 + (words + 1) * WORD
     probes = ["v(pad)", "i(vvddq)", "i(vvdd)", "v(xtx.msb)", "v(xtx.lsb)", "v(xtx.pu0)", "v(xtx.pd0)",
               "v(xtx.pu8)", "v(xtx.pd8)", "v(xtx.xs0.up)", "v(xtx.xs0.dn)", "v(vddq)", "v(xtx.c6)",
-              "v(xtx.c3)", "v(xtx.c15)", "v(ck15)"]
+              "v(xtx.c3)", "v(xtx.c15)", "v(ck15)", "i(vmq)"]
     lines += [f".tran 2p {stop:.4e} 0 2p", ".options method=gear reltol=1e-3",
               ".control", "run", f"wrdata tx_wave.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
@@ -121,7 +123,7 @@ def edge_time(t, v, low, high, start, stop):
             if len(later) and later[0] - x < 60e-12:
                 worst = max(worst, later[0] - x)
     if worst == 0.0:
-        raise spice.SimError("no pre-driver edge found")
+        raise spice.SimError("no edge found")
     return worst
 
 
@@ -130,7 +132,7 @@ def measure(context, seq, parts, data):
     col = lambda k: data[:, 2 * k + 1]
     pad, iq, idd, msb, lsb = col(0), -col(1), -col(2), col(3), col(4)
     pu0, pd0, pu8, pd8, up0, dn0, vddq = col(5), col(6), col(7), col(8), col(9), col(10), col(11)
-    c6, c3, c15, ck15 = col(12), col(13), col(14), col(15)
+    c6, c3, c15, ck15, iqpin = col(12), col(13), col(14), col(15), col(16)
     vdd = context["vdd"]
     rspread = context["params"]["rspread"]
     # latency: the level-1 word's first 50 % crossing between levels 0 and 1
@@ -147,12 +149,13 @@ def measure(context, seq, parts, data):
     def centre(n):
         return word_start + latency + (n - first + 0.5) * UI
 
-    levels, share_p, share_n, currents = [], [], [], []
+    levels, share_p, share_n, currents, pin = [], [], [], [], []
     for k in range(4):
         n0 = parts["level"] + 8 * LEVEL_WORDS.index(k)
         a, b = centre(n0 + 2) - UI / 2, centre(n0 + 7)
         levels.append(window_mean(t, pad, a, b))
         currents.append(window_mean(t, iq, a, b))
+        pin.append(window_mean(t, iqpin, a, b))
         vq, vpad = window_mean(t, vddq, a, b), levels[-1]
         if k == 3:
             up = window_mean(t, up0, a, b)
@@ -169,6 +172,10 @@ def measure(context, seq, parts, data):
         fig[f"v{k}_mv"] = levels[k] * 1e3
         fig[f"iq{k}_ma"] = currents[k] * 1e3
     fig["iq_ripple_ma"] = (max(currents) - min(currents)) * 1e3
+    for k in range(4):
+        fig[f"vddq_level_ma_{k}"] = pin[k] * 1e3
+    # driver's output resistance from the swing into the bench's 50 ohm Thevenin termination
+    fig["rout_ohm"] = 50 * (vdd / (levels[3] - levels[0]) - 1)
     fig["ron_share_pct"] = 100 * max(share_p + share_n)
     fig["ron_share_p_pct"] = 100 * share_p[0]
     fig["ron_share_n_pct"] = 100 * share_n[0]
@@ -203,7 +210,12 @@ def measure(context, seq, parts, data):
     # pre-driver edges at the sst gates over the alternate and prbs parts
     e0 = T0 + (parts["alternate"] // 8) * WORD
     e1 = T0 + (parts["end"] // 8 + 1) * WORD
-    fig["predrv_edge_ps"] = 1e12 * max(edge_time(t, w, 0.0, vdd, e0, e1) for w in (pu0, pd0, pu8, pd8))
+    fig["predrv_edge_pu_ps"] = 1e12 * max(edge_time(t, w, 0.0, vdd, e0, e1) for w in (pu0, pu8))
+    fig["predrv_edge_pd_ps"] = 1e12 * max(edge_time(t, w, 0.0, vdd, e0, e1) for w in (pd0, pd8))
+    fig["predrv_edge_ps"] = max(fig["predrv_edge_pu_ps"], fig["predrv_edge_pd_ps"])
+    # pad edges between levels 0 and 3 over the alternate word
+    p0 = T0 + (parts["alternate"] // 8) * WORD + latency - UI / 2
+    fig["pad_edge_ps"] = 1e12 * edge_time(t, pad, levels[0], levels[3], p0, p0 + ALTERNATE_WORDS * WORD)
     # prbs: sample the pad at each symbol centre, decode by the measured levels
     sent = seq[parts["prbs"]:parts["end"]]
     got = txmeasure.decode([float(np.interp(centre(n), t, pad)) for n in range(parts["prbs"], parts["end"])], levels)
@@ -216,6 +228,16 @@ def measure(context, seq, parts, data):
     fig["vddq_pp_mv"] = float(np.ptp(vddq[pmask])) * 1e3
     span = t[pmask][-1] - t[pmask][0]
     fig["energy_pj_per_symbol"] = float(np.trapezoid((iq + idd)[pmask], t[pmask])) * vdd / (span / UI) * 1e12
+    # the driver's vddq pin over the prbs part: peak-to-peak as drawn and over a one-UI running mean
+    p0, p1 = t[pmask][0], t[pmask][-1]
+    fig["vddq_ripple_ma"] = txmeasure.ripple(t, iqpin, p0, p1) * 1e3
+    fig["vddq_ripple_ui_ma"] = txmeasure.ripple(t, iqpin, p0, p1, width=UI) * 1e3
+    fig["vddq_mean_ma"] = float(np.trapezoid(iqpin[pmask], t[pmask])) / span * 1e3
+    if fig["vddq_mean_ma"] <= 0:
+        raise spice.SimError("the vddq pin current comes out negative: the ammeter is reversed")
+    # two bits a symbol
+    fig["vddq_energy_pj_per_bit"] = fig["vddq_mean_ma"] * 1e-3 * vdd * UI / 2 * 1e12
+    fig["energy_pj_per_bit"] = fig["energy_pj_per_symbol"] / 2
     return fig
 
 

@@ -1,6 +1,8 @@
-"""Level mismatch ratio of four PAM-4 levels (IEEE 802.3 style) and level decoding at the pad."""
+"""PAM-4 level mismatch ratio (IEEE 802.3 style), level decoding at the pad, supply-current ripple."""
 
 import math
+
+import numpy as np
 
 
 def rlm(levels):
@@ -37,3 +39,33 @@ def decode(samples, levels):
         raise ValueError("decode needs four levels")
     edges = [(ordered[k] + ordered[k + 1]) / 2 for k in range(3)]
     return [sum(1 for e in edges if float(s) > e) for s in samples]
+
+
+def running_mean(t, v, width, step=0.1e-12):
+    """V averaged over a sliding window of WIDTH seconds, on a uniform grid of STEP from t[0].
+
+    Returns (grid, mean); the first WIDTH of the grid is left out, where the window is not full."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("running_mean needs matching time and value arrays of two points or more")
+    if not (width > 0 and step > 0) or t[-1] - t[0] <= width:
+        raise ValueError(f"window {width} does not fit in {t[-1] - t[0]}")
+    grid = np.arange(t[0], t[-1], step)
+    n = int(round(width / step))
+    mean = np.convolve(np.interp(grid, t, v), np.ones(n) / n, mode="valid")
+    return grid[n - 1:], mean
+
+
+def ripple(t, i, start, stop, width=0.0):
+    """Peak-to-peak of I between START and STOP; with WIDTH > 0, of its running mean over WIDTH."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if t.ndim != 1 or t.shape != i.shape:
+        raise ValueError("ripple needs matching time and current arrays")
+    if width > 0:
+        t, i = running_mean(t, i, width)
+    mask = (t >= start) & (t <= stop)
+    if mask.sum() < 3:
+        raise ValueError(f"no samples between {start:.3e} and {stop:.3e}")
+    return float(np.ptp(i[mask]))

@@ -42,6 +42,8 @@ Xs5 pu5 pd5 pad vddq vss tx_sst
 Xs6 pu6 pd6 pad vddq vss tx_sst
 Xs7 pu7 pd7 pad vddq vss tx_sst
 Xs8 pu8 pd8 pad vddq vss tx_sst
+* levelling legs: vddq current the same at every level
+Xlv pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 vddq vss tx_level
 Cpad pad vss {cpad*cspread} $ pad and esd capacitance of the sending end
 Cw_c6 c6 vss {cwire}
 Cw_c6b c6b vss {cwire}

@@ -1,6 +1,6 @@
 import pytest
 
-from initap.txmeasure import decode, rlm
+from initap.txmeasure import decode, ripple, rlm, running_mean
 
 
 def test_equal_spacing_is_one():
@@ -74,3 +74,40 @@ def test_crossings_interpolate():
     v = np.array([0.0, 1.0, 0.0, 1.0])
     assert list(bench.crossings(t, v, 0.5, 1)) == [0.5, 2.5]
     assert list(bench.crossings(t, v, 0.5, -1)) == [1.5]
+
+
+def test_ripple_of_a_sine_is_twice_its_amplitude():
+    import numpy as np
+
+    t = np.linspace(0, 1e-9, 4001)
+    i = 2e-3 + 1.5e-3 * np.sin(2 * np.pi * t / 100e-12)
+    # twice the amplitude, not the amplitude; the sign does not matter here (the running mean keeps it)
+    assert ripple(t, i, 0, 1e-9) == pytest.approx(3e-3, rel=1e-3)
+    assert ripple(t, -i, 0, 1e-9) == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_running_mean_keeps_the_level_and_the_sign():
+    import numpy as np
+
+    # a square wave of 1 and 3 mA, one UI each: the mean over two UI is 2 mA; over 1.5 UI it swings between
+    # (1 + 1.5) / 1.5 and (3 + 0.5) / 1.5 mA, 2/3 mA peak-to-peak
+    ui = 80e-12
+    t = np.linspace(0, 1.6e-9, 16001)
+    i = np.where((t // ui) % 2 == 0, 1e-3, 3e-3)
+    grid, mean = running_mean(t, i, 2 * ui)
+    assert np.all(np.abs(mean - 2e-3) < 2e-5)
+    assert np.all(running_mean(t, -i, 2 * ui)[1] < 0)
+    assert ripple(t, i, 0.2e-9, 1.4e-9, width=2 * ui) < 4e-5
+    assert ripple(t, i, 0.2e-9, 1.4e-9, width=1.5 * ui) == pytest.approx(2e-3 / 3, rel=0.01)
+
+
+@pytest.mark.parametrize("args", [([], [], 0, 1), ([0, 1e-9], [1, 2, 3], 0, 1e-9),
+                                  ([0, 1e-12, 2e-12], [1, 2, 3], 5e-9, 6e-9)])
+def test_ripple_without_samples_raises(args):
+    with pytest.raises(ValueError):
+        ripple(*args)
+
+
+def test_running_mean_longer_than_the_record_raises():
+    with pytest.raises(ValueError):
+        running_mean([0, 1e-10], [1, 1], 2e-10)

@@ -44,6 +44,27 @@ buffers and detector replaced the first ones.
   17.8 ps, still over 15 ps; wider devices made the turn-on stacks the limit and were reverted. Open.
 - The whole transmitter at 0.5 ps steps took 3.4 minutes per simulated ns. Its bench uses a 2 ps largest
   step and a shorter pattern.
+- The bench's level currents, taken at the supply source, read 0.13 mA at level 0 and 2.58 mA at
+  level 1 at tt, while the pin drew 0.00 and 2.84: the 20 pF decoupling still rang after each level
+  step. An ammeter at the transmitter's vddq pin now gives the level currents.
+- VDDQ levelling: one leg per slice, on while its pull-up is off, adds a current linear in the level,
+  while the driver draws 0, 2.84, 4.03 and 3.60 mA (tt); such legs leave about 2.9 mA of spread (hand
+  estimate). The legs are decoded from both planes instead: MSB off, MSB and LSB off, MSB and LSB on.
+- The first decoded legs had no level-3 leg and left levels 2 and 3 apart, 0.45 mA at tt and 1.0 mA at
+  ff. A two-PMOS stack on the MSB and LSB pu, on at level 3 only, brought the spread to 0.20 and 0.56.
+- ngspice refused that stack while its devices were named P...: the OSDI devices are N instances, as
+  everywhere in the project.
+- The levelling's first ripple figure, the pin current's peak-to-peak, did not move (8.56 mA before,
+  8.31 mA with the first legs, tt): the pad's own charge on 0 to 3 edges, about 9 mA for 10 ps, sets it.
+  The bench also prints the peak-to-peak of a one-UI running mean: 4.27 mA before, 1.40 mA now (tt).
+- The first legs shared each 35-fin MSB device between the level-1 leg (3.7 kohm) and the level-0
+  stack, to save fins. After turn-off that device's drain recharged through 3.7 kohm, so the leg's
+  current lingered with a 20 ps time constant on every 0 to 3 edge. Separate 6-fin level-1 legs at
+  2.8 kohm (29 fins left under the stack) end the tail: VDDQ bounce 12.1 to 10.5 mV at tt, 11.0 to
+  9.3 mV at ss, 15.5 to 13.9 mV at ff (tx bench).
+- The level-0 stack draws 2.77 mA at ss where level 2 draws 3.18: its LSB device takes 0.3 V of the 0.7 at
+  tt and falls faster than the driver at ss and 105 C. More fins would bring the pu edge past the pd
+  edge at ss (17.6 against 17.9 ps). Open.
 
 ## Converter and termination
 
