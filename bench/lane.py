@@ -352,11 +352,13 @@ def neighbour_lines(count_symbols, corner, stop, switching=True, align=0.0):
     for index in range(7):
         levels = lane.neighbour_levels(100 + index, count_symbols) if switching else np.full(count_symbols, 1)
         name = f"nt{index}"
+        levelling = lane.LEVELLING_MA[corner]
         if index < 2:
-            lines += lane.sst_model_lines(name, f"agt{index}", "vddq_t", levels, start, stop=stop)
+            lines += lane.sst_model_lines(name, f"agt{index}", "vddq_t", levels, start, stop=stop,
+                                          levelling_ma=levelling)
         else:
             pad = f"pad_{name}"
-            lines += lane.sst_model_lines(name, pad, "vddq_t", levels, start, stop=stop)
+            lines += lane.sst_model_lines(name, pad, "vddq_t", levels, start, stop=stop, levelling_ma=levelling)
             lines += [f"Rld_{name} {pad} far_{name} 50", f"Vfar_{name} far_{name} 0 {{vdd/2}}"]
     for index in range(7):
         name = f"nr{index}"
@@ -484,7 +486,8 @@ def crosstalk_deck(ctx, levels, align):
     lines.insert(5, f".include {ROOT / 'bench' / 'channel_data.sp'}")
     lines += ["xterm pad vref vddq_rx 0 rx_term"]
     lines += lane.sst_model_lines("victim", "pad_tx", "vddq_tx", levels,
-                                  T0 + TX_LATENCY[corner] - lane.UI / 2 + align, stop=stop)
+                                  T0 + TX_LATENCY[corner] - lane.UI / 2 + align, stop=stop,
+                                  levelling_ma=lane.LEVELLING_MA[corner])
     lines += supply_all_lines(vdd)
     lines += [f".ic v(vref)={vdd / 2}"]
     lines += neighbour_lines(len(levels) + 40, corner, stop, switching=True, align=align)

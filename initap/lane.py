@@ -115,17 +115,29 @@ def level_source(name, node, wave, stop=None):
     return f"B{name} {node} 0 V={time_function(name, wave, stop)}"
 
 
-def sst_model_lines(name, pad, vddq, levels, start, cpad="{cpad*cspread}", stop=None):
-    """A neighbour's driver as switched conductances: k/3 of 50 ohm to vddq, the rest to vss.
+# the levelling legs' VDDQ current at levels 0 to 3, mA (tx bench, transistors): what a driver draws
+# besides its pull-ups, so that its VDDQ current hardly follows the level
+LEVELLING_MA = {"tt": (3.87, 1.06, 0.0, 0.35), "ss": (2.77, 0.81, 0.0, 0.23), "ff": (5.16, 1.35, 0.0, 0.53)}
+
+
+def sst_model_lines(name, pad, vddq, levels, start, cpad="{cpad*cspread}", stop=None, levelling_ma=None):
+    """A neighbour's driver as switched conductances: k/3 of 50 ohm to vddq, the rest to vss, and with
+    LEVELLING_MA the levelling legs' current from vddq to vss at each level.
 
     The level arrives as a PWL voltage (0 to 3) so that the conductances move with real edges."""
     wave = pwl(levels, UI, start)
-    return [
+    lines = [
         level_source(f"lv_{name}", f"lv_{name}", wave, stop),
         f"Bup_{name} {vddq} {pad} I=v(lv_{name})/150*(v({vddq})-v({pad}))",
         f"Bdn_{name} {pad} 0 I=(3-v(lv_{name}))/150*v({pad})",
         f"Cpad_{name} {pad} 0 {cpad}",
     ]
+    if levelling_ma is not None:
+        if len(levelling_ma) != 4 or min(levelling_ma) < 0:
+            raise LaneError("the levelling current needs four values of at least 0 mA, one a level")
+        table = ", ".join(f"{level}, {current * 1e-3:.4e}" for level, current in enumerate(levelling_ma))
+        lines.append(f"Blev_{name} {vddq} 0 I=pwl(v(lv_{name}), {table})")
+    return lines
 
 
 def termination_lines(name, pad, vddq, cpad="{cpad*cspread}"):

@@ -118,3 +118,14 @@ def test_wave_points_of_pwl_and_pulse():
     # the last value is held past the stop, since pwl() would carry the last slope on
     assert lines[0].endswith("1.40000e-09, 0)")
     assert lane.time_function("x", "PWL(0 0.3)", 1e-9) == "0.3"
+
+
+def test_levelling_current_follows_the_level_table():
+    lines = lane.sst_model_lines("n0", "pad_n0", "vddq_t", np.array([0, 3, 1]), 1e-9, levelling_ma=(3.87, 1.06, 0.0, 0.35))
+    source = [line for line in lines if line.startswith("Blev_n0")]
+    assert source == ["Blev_n0 vddq_t 0 I=pwl(v(lv_n0), 0, 3.8700e-03, 1, 1.0600e-03, 2, 0.0000e+00, 3, 3.5000e-04)"]
+    assert not any(line.startswith("Blev") for line in lane.sst_model_lines("n1", "p", "vddq_t", np.array([1]), 0.0))
+    with pytest.raises(lane.LaneError):
+        lane.sst_model_lines("n2", "p", "vddq_t", np.array([1]), 0.0, levelling_ma=(1.0, 2.0, 3.0))
+    with pytest.raises(lane.LaneError):
+        lane.sst_model_lines("n3", "p", "vddq_t", np.array([1]), 0.0, levelling_ma=(1.0, -2.0, 3.0, 0.0))
