@@ -155,8 +155,9 @@ def clock_wave(first, period, vdd):
 
 
 def deck_head(ctx, title, includes=("rx.sp",)):
-    """The lane's seed comes first: ngspice keeps the first .option seed it reads."""
-    lines = [title, f".option seed={SEED}", f".include {ctx['header']}", f".include {ctx['netlist']}"]
+    """The lane's seed (or the context's own, as the trim bench gives it) comes first: ngspice keeps the
+    first .option seed it reads."""
+    lines = [title, f".option seed={ctx.get('seed', SEED)}", f".include {ctx['header']}", f".include {ctx['netlist']}"]
     lines += [f".include {ROOT / 'spice' / name}" for name in includes]
     return lines + [".param mism=1", OPTIONS]
 
@@ -171,18 +172,18 @@ def zero_codes():
 
 # ---------------------------------------------------------------- receiver timing run at the seed
 
-def timing_deck(ctx):
-    """The receiver at the lane's seed, codes at their middles and taps off, with the pad held at each
-    of TIMING_MV (from the termination's midpoint) for two CK6 periods."""
+def timing_deck(ctx, code_set=None, pad_mv=TIMING_MV):
+    """The receiver at the lane's seed, codes at their middles (or CODE_SET) and taps off, with the pad
+    held at each of PAD_MV (from the termination's midpoint) for two CK6 periods."""
     vdd = ctx["vdd"]
-    volts = np.array(TIMING_MV) / 1e3
+    volts = np.array(pad_mv) / 1e3
     # thevenin of the termination is vddq/2 behind 50 ohm, so a 50 ohm source at vddq/2 + 2v puts
     # about v on the pad; the run reads the pad itself
     source = vdd / 2 + 2 * np.concatenate([[volts[0]], volts])
     wave = lane.pwl(source, TIMING_HOLD, TIMING_START - TIMING_HOLD)
     stop = TIMING_START + TIMING_HOLD * len(volts) + 0.3e-9
     lines = deck_head(ctx, "receiver timing at the lane's seed")
-    lines += rx_lines("pad", "wckp", "wckn", "ck3", "ck15", zero_codes())
+    lines += rx_lines("pad", "wckp", "wckn", "ck3", "ck15", code_set or zero_codes())
     lines += rx_supply_lines(vdd)
     lines += lane.source_lines("pad", "pad", wave, stop=stop)
     lines += clock_lines(0.0, vdd, stop, ladder=False)
@@ -201,11 +202,11 @@ def first_after(edges, start, within):
     return later[0]
 
 
-def run_timing(ctx):
+def run_timing(ctx, code_set=None, pad_mv=TIMING_MV, name="timing"):
     """Each line pair's arrival difference t(N) - t(P) at its detector against the pad, in ps and mV."""
-    text, probes = timing_deck(ctx)
-    spice.run(text, ctx["dir"] / "timing", "timing")
-    time, waves = spice.read_wrdata(ctx["dir"] / "timing" / "timing.dat", len(probes))
+    text, probes = timing_deck(ctx, code_set, pad_mv)
+    spice.run(text, ctx["dir"] / name, "timing")
+    time, waves = spice.read_wrdata(ctx["dir"] / name / "timing.dat", len(probes))
     half = ctx["vdd"] / 2
     pad = waves[0] - waves[1]
     result = {line: {"mv": [], "ps": []} for line in LINES}
@@ -214,7 +215,7 @@ def run_timing(ctx):
         launches = lane.crossings(time, en, half, rising=True)
         p_edges = lane.crossings(time, column(probes, waves, f"v(xrx.p{line})"), half, rising=True)
         n_edges = lane.crossings(time, column(probes, waves, f"v(xrx.n{line})"), half, rising=True)
-        for step in range(len(TIMING_MV)):
+        for step in range(len(pad_mv)):
             # a launch that neither the pad's step before it nor the one after it disturbs
             left = TIMING_START + step * TIMING_HOLD
             inside = launches[(launches > left + TIMING_GUARD) & (launches < left + TIMING_HOLD - TIMING_GUARD)]

@@ -230,20 +230,27 @@ def sweeps(context, jobs_allowed):
     return figures, notes
 
 
+CODE_TABLE_JOBS = [("steps_trim", [("trim", cell("line", "trim", code=[16] + list(range(32))))], 33, ()),
+                   ("steps_coarse", [("coarse", cell("buf", "coarse", code=[32] + list(range(64))))], 65, ())]
+
+
+def code_tables(values):
+    """Each trim and coarse code's delay against the middle code, from the two static runs' delays."""
+    trim, coarse = values["trim"], values["coarse"]
+    return {"trim_table_ps": [t - trim[16] for t in trim], "coarse_table_ps": [c - coarse[32] for c in coarse],
+            "trim_lsb_ps": (trim[31] - trim[0]) / 31, "coarse_lsb_ps": (coarse[63] - coarse[0]) / 63}
+
+
 def lane_steps(context, jobs_allowed=2):
     """Code tables in ps for the model: each trim and coarse code's delay against the middle code, and
     each tap code's full swing, every code measured on an edge that follows a reset. The banks are not
     binary (each bit's switch adds its own load), so the model takes every code, not a step."""
-    statics = [("steps_trim", [("trim", cell("line", "trim", code=[16] + list(range(32))))], 33, ()),
-               ("steps_coarse", [("coarse", cell("buf", "coarse", code=[32] + list(range(64))))], 65, ())]
-    jobs = statics + [tap_deck("1", "line"), tap_deck("1", "buf"), tap_deck("2", "line"), tap_deck("2", "buf")]
+    jobs = CODE_TABLE_JOBS + [tap_deck("1", "line"), tap_deck("1", "buf"), tap_deck("2", "line"), tap_deck("2", "buf")]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
         for future in [pool.submit(run_cycles, context, *job) for job in jobs]:
             values.update(future.result()[0])
-    trim, coarse = values["trim"], values["coarse"]
-    steps = {"trim_table_ps": [t - trim[16] for t in trim], "coarse_table_ps": [c - coarse[32] for c in coarse],
-             "trim_lsb_ps": (trim[31] - trim[0]) / 31, "coarse_lsb_ps": (coarse[63] - coarse[0]) / 63}
+    steps = code_tables(values)
     for tap in ("1", "2"):
         high = [tapmeasure.threshold_time(lo, bo) for lo, bo in zip(values[f"line{tap}off"], values[f"buf{tap}on"])]
         low = [tapmeasure.threshold_time(lo, bo) for lo, bo in zip(values[f"line{tap}on"], values[f"buf{tap}off"])]

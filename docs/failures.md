@@ -262,3 +262,19 @@ buffers and detector replaced the first ones.
   codes). Tap 1 moves the L threshold less in the receiver than in the cell bench, whose input edges
   are the bench's; trim and coarse codes do not change the cell's swing (0.02 ps). Open: the tap's
   strength depends on the edges that the converter gives at a low pad.
+
+## Trim bench
+
+- The first build planned every line's codes from a receiver run at the middle codes (trim 16, coarse
+  32) and the tap bench's trim and coarse tables, with M left at coarse 32 on its trim. The check run
+  at those codes put H 0 to 7 mV above its target and L 3 to 11 mV below it: `residual_mv` 10.8 mV at
+  tt (seed 21, line le; first trim run at tt, schematic). Cause: in the receiver each code moves the
+  threshold 0 to 21 % (about 7 % on average) more than the cell bench's tables say, always the same
+  way, and the plan bridged 15 to 20 coarse codes with them. Fix: the first run sets each line's
+  coarse code near where it will work, and M is placed by its coarse code like H and L, as the logic
+  places it (Training and data logic, Threshold placement).
+- With that fix the figure is 11.5 mV (seed 23, ho; sign-off run at tt): the trim's walk of up to 13
+  codes is still bridged by the trim table, whose error stays in H, M and L. Fix, not yet the bench's
+  figure: a second check run with each line at the coarse code nearest its aim (one step of a walk on
+  the line's own decisions) leaves 2.8 mV at worst (`--refine`, second checks at tt); it costs one
+  more receiver run a seed.

@@ -91,7 +91,71 @@ at most (steps of 0.01 ps agree with runs at 0.1 ps).
   error; `loop_setup_margin_ps` and `loop_hold_margin_ps` are the offsets where the error reaches
   0.1 ps, interpolated on a 15 ps grid.
 
-The trim row's own bench, which loops over fixed seeds, is not built yet (signoff/pending).
+### Trim bench (draft)
+
+`bench/trim.py` gives the trim row (`trim.residual_mv`, at most 8 mV) at one corner over the fixed
+seeds 21 to 25 (delvtrand with sigma sigvt; each deck names its seed before the corner header and sets
+`mism=1`). It reuses the lane bench's receiver timing run and detector flip run with the seed in place
+of the lane's, and the tap bench's two static code-table runs (trim and coarse, nominal devices). The
+intended thresholds are the midpoints of neighbouring level means at the pad, each mean being the mid
+level, the main cursor as the converter samples it (over its aperture, at the symbol centre) times the
+level less 1.5, and the level's settled error, from the model's inputs of that corner
+(`tests/cases/model_CORNER.json`): at tt 75.0, 3.8 and -70.5 mV. For each seed, two receiver runs in
+transistors (three with `--refine`), at most two ngspice runs at a time:
+
+1. first run: trims at 16, each line's coarse where the converter's nominal gain and the coarse table
+   put its intended threshold (48, 33, 17 at tt), taps at 0, the pad held at the lane's seven voltages
+   from -111 to +111 mV; with the flip run, each line's transfer near where it will work.
+2. offset calibration as the logic does it (Training and data logic, Offset calibration): pad at Vref, coarse
+   at 32, the trim stepped one code a 64-symbol batch from 16 toward half ones, stopping where the count
+   crosses half and keeping the code nearer half; the counts are the expected ones with the model's
+   pad-referred noise (0.56 mV at tt), so with a step of about 5 mV the walk mostly keeps the code
+   past the crossing, as the logic would.
+3. placement as the logic does it (the same page, Threshold placement and Refined placement): each line's coarse
+   code for each of its two level means is the code whose threshold lies nearest the mean, and the line
+   goes to their midpoint, ties to the even code. Codes are predicted from the first run's transfer and
+   the tables, which bridge the trim's steps and a few coarse codes.
+4. check run: the receiver at those codes, the pad held at each intended threshold and 8 mV either side
+   (nine voltages, one run); each line's threshold is where its arrival difference, interpolated over
+   the three points about its own threshold, meets its detector's flip point.
+5. with `--refine`: each line moved to the coarse code nearest its aim within three codes, bridged from
+   the check run by the table's local steps (`residual_near_mv`, an estimate), and a second check run
+   there (`residual_refined_mv`); `--reuse FOLDER` takes the seeds' first runs and checks from an
+   earlier run and runs only the second checks.
+
+The residual of a line is its found threshold less the intended one; a seed's figure is the worst of
+its six lines, and `residual_mv` the worst seed. The bench also prints each seed's figure, the sigma of
+the untrimmed offsets (trim 16, coarse 32) over the seeds and lines (`offset_sigma_mv`; the H and L
+offsets reach coarse 32 through the table, `offset_sigma_m_mv` is the M lines' alone), how far the
+check run's threshold lies from the predicted one (`plan_error_mv`), the count of trims left at an end
+(`trim_flags`) and its CPU. `tests/test_trim.py` checks the residual arithmetic on a known answer.
+
+Figures (schematic, transistors; `signoff sim signoff/initap.toml trim --corner tt -j 2`, runs/trim_tt):
+
+| figure | tt | target |
+|---|---|---|
+| `residual_mv`, codes planned from the first run (sign-off run) | 11.5 (seed 23, ho) | <= 8 |
+| per seed 21, 22, 23, 24, 25 | 5.3, 8.4, 11.5, 8.5, 3.7 | |
+| `plan_error_mv`: check run less prediction, worst line | 8.4 | |
+| `residual_near_mv`: each line at the coarse code nearest its aim, bridged from the check run (estimate) | 2.1 | |
+| `residual_refined_mv`: second check run at those codes (`--refine`, here `--reuse` of the sign-off run's seeds into runs/trim_tt_refine) | 2.8 (seed 22, me) | <= 8 |
+| per seed 21 to 25, second check | 1.4, 2.8, 2.1, 2.1, 1.6 | |
+| `offset_sigma_mv` over 30 lines (mean, largest) | 29.1 (-7.5, 66.3) | trim reach 4 sigma |
+| `offset_sigma_m_mv` (M lines alone) | 31.4 | |
+| `trim_flags` | 0 | 0 |
+| intended H, M, L; main cursor | 75.0, 3.8, -70.5; 73.1 mV | |
+| CPU: sign-off run (two receiver runs a seed); second checks | 28.0; 12.8 core-minutes | about 15 |
+
+The residual at the codes planned from the first run misses because the plan bridges the trim's walk
+(up to 13 codes at these seeds) with the cell bench's trim table, and in the receiver every trim and
+coarse code moves the threshold 0 to 21 % more than the tables say, always the same way: ho at seed
+23 walked 11 trim codes and landed 8.2 mV above its prediction, mo at seed 24 walked 13 and landed 8.4
+mV above. The logic walks each line on its own decisions and does not carry that error; one step of
+such a walk, taken from the check run and checked in a second receiver run, leaves 2.8 mV at worst,
+of which the coarse step (4.1 mV at the sized gain) and the midpoint's rounding take most. The
+untrimmed offsets have a sigma of about 29 mV, twice the 15 mV that the trim's +-60 mV reach was sized
+for (four sigma); no trim reached an end at these seeds, and the largest offset, 66 mV, is past the
+60 mV asked of the trim but inside its reach at tt (-79 and +72 mV at the sized gain).
 
 ## Figures
 
@@ -132,6 +196,15 @@ already leaving with the decider's reset, so the loop does not close at ss.
 
 ## Open points
 
+- Trim bench: the sign-off figure plans codes open-loop from the cell bench's tables and misses (11.5
+  mV at tt); the planned fix is to make the second check (`--refine`, one more receiver run a seed)
+  the bench's figure, which puts the bench at about 41 core-minutes at tt against about 15, or to walk
+  the trims and coarse codes in the receiver with stepped code sources. The receiver's code shifts are
+  up to 21 % larger than the tables, which the model's code shift also uses. At ss the bench stops in
+  its first run (sign-off run at ss: "an edge is missing after a launch"), because the lines do not
+  reset there, as in the model bench's timing run; ff is not run yet.
+- The untrimmed offset sigma is about 29 mV at tt (trim bench), against the 15 mV the trim's reach was
+  sized for.
 - The N line takes 82 ps at tt (113 at ss) against about 65 ps. The middle-code loads of trim and coarse
   alone take about 20 ps at tt on the threshold node, and the 0.15 fF wire on every switched net forces
   tap units of 0.28 fF, which need 44-fin drivers on the tap nodes and restore stages ahead of them.
