@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps lane model-inputs test pytest signoff pending tables channel clean
+.PHONY: all deps lane model-inputs trim wire2x crossed test pytest signoff pending tables channel clean
 
 all: lane
 
@@ -18,6 +18,22 @@ model-inputs: deps
 	for corner in tt ss ff; do \
 	  $(PYTHON) bench/lane.py --bench model --corner $$corner --params-out tests/cases/model_$$corner.json || exit 1; \
 	done
+
+# the seeded trim bench at the pad, outside the sign-off until its cost fits (signoff/pending, trim_residual)
+trim: deps
+	$(PYTHON) bench/trim.py --corner $(CORNER)
+
+# every block bench and the lane at tt with every estimated wire load doubled (doc: Corners and wire load)
+BLOCK_BENCHES = tx dvtc dvtc_supply tap pd
+wire2x: deps
+	signoff sim signoff/initap.toml $(BLOCK_BENCHES) model lane --corner tt --at cwire=3e-16 --out build/wire2x
+
+# each block bench once at the crossings that the ranges allow and the locked corners do not cover
+crossed: deps
+	signoff sim signoff/initap.toml $(BLOCK_BENCHES) --corner ss --at temp=0 --out build/crossed/slow_cold
+	signoff sim signoff/initap.toml $(BLOCK_BENCHES) --corner ff --at temp=105 --at vdd=0.665 --out build/crossed/fast_hot_low
+	signoff sim signoff/initap.toml $(BLOCK_BENCHES) --corner ss --at rspread=0.85 --at cspread=0.85 --out build/crossed/ss_passives_low
+	signoff sim signoff/initap.toml $(BLOCK_BENCHES) --corner ff --at rspread=1.15 --at cspread=1.15 --out build/crossed/ff_passives_high
 
 # the sign-off's verdict decides; the pending list is printed either way
 test: pytest

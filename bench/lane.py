@@ -205,6 +205,13 @@ def first_after(edges, start, within):
     return later[0]
 
 
+def converted_edge(edges, launch):
+    """The edge that a launch's conversion puts on a detector input. It arrives 140 to 170 ps after the
+    launch at tt and about 206 ps at ss, so the previous conversion's edge can follow a launch by 40 ps;
+    a conversion's own edge is looked for from half a period to one and a half periods after it."""
+    return first_after(edges, launch + PERIOD / 2, PERIOD)
+
+
 def run_timing(ctx, code_set=None, pad_mv=TIMING_MV, name="timing"):
     """Each line pair's arrival difference t(N) - t(P) at its detector against the pad, in ps and mV."""
     text, probes = timing_deck(ctx, code_set, pad_mv)
@@ -225,7 +232,7 @@ def run_timing(ctx, code_set=None, pad_mv=TIMING_MV, name="timing"):
             if inside.size == 0:
                 raise lane.LaneError(f"line {line}: no launch inside step {step}")
             launch = inside[np.argmin(np.abs(inside - left - TIMING_HOLD / 2))]
-            skew = first_after(n_edges, launch, PERIOD) - first_after(p_edges, launch, PERIOD)
+            skew = converted_edge(n_edges, launch) - converted_edge(p_edges, launch)
             result[line]["mv"].append(float(np.interp(launch, time, pad)) * 1e3)
             result[line]["ps"].append(skew * 1e12)
     return result
@@ -851,7 +858,7 @@ def analyse(ctx, levels, preamble, probes, time, waves, centre0):
         for launch, index in zip(launches, symbol):
             if not preamble <= index < preamble + COMPARED:
                 continue
-            gaps[int(index)] = abs(first_after(b, launch, PERIOD) - first_after(a, launch, PERIOD)) * 1e12
+            gaps[int(index)] = abs(converted_edge(b, launch) - converted_edge(a, launch)) * 1e12
         if not gaps:
             raise lane.LaneError(f"no phase detector edges of line {line} for the compared symbols")
         margins[line] = gaps
@@ -992,8 +999,8 @@ def sequence_terms(ctx, params, code_set, levels, probes, time, waves, centre0):
             p_edges = lane.crossings(time, column(probes, waves, f"v(xrx.p{line})"), half, rising=True)
             n_edges = lane.crossings(time, column(probes, waves, f"v(xrx.n{line})"), half, rising=True)
             for launch, index in zip(launches, symbol):
-                if SEQUENCE_WARM <= index < count and launch + PERIOD < time[-1]:
-                    skews[line][index] = first_after(n_edges, launch, PERIOD) - first_after(p_edges, launch, PERIOD)
+                if SEQUENCE_WARM <= index < count and launch + 1.5 * PERIOD < time[-1]:
+                    skews[line][index] = converted_edge(n_edges, launch) - converted_edge(p_edges, launch)
                     pad_v[index] = float(np.mean(np.interp(launch + after + window, time, difference)))
     measured = np.arange(SEQUENCE_WARM, count - 1)
     if np.any(np.isnan(pad_v[measured])):

@@ -4,9 +4,10 @@
 Cases: nominal training on the tt, ss and ff inputs; all sixteen word offsets over two runs of eight
 pins; a first post-cursor beyond the tap range (flag_tap); an offset beyond the trim range (flag_trim);
 a stuck monitor (flag_timeout); reset in the middle of training. Prints one line a case, then
-failures = N (failed checks over all cases) and cases = N. A missing tool or input, a failed build or a
-case that could not run ends it non-zero. Inputs whose lines are null (ss, where the receiver's lines do
-not run yet) take the tt line transfers scaled by the converter gain ratio, flip points as at tt; the
+failures = N (failed checks over all cases), failures_tt_ff = N (the same over the cases on the tt
+and ff inputs) and cases = N. A missing tool or input, a failed build or a
+case that could not run ends it non-zero. Inputs whose lines are null (a corner where the receiver's timing
+run failed) take the tt line transfers scaled by the converter gain ratio, flip points as at tt; the
 bench says so in one line and writes that copy to its run folder, never to the inputs file.
 
     python3 bench/logic.py [--tt P] [--ss P] [--ff P] [--plot PNG] [--only CASE] [--rtl DIR]
@@ -317,7 +318,7 @@ def bench(args):
     work = [(spec, kind) for spec, kind in cases(run, inputs) if not args.only or spec["name"] in args.only]
     with ThreadPoolExecutor(JOBS) as pool:
         outcomes = list(pool.map(launch, [spec for spec, _ in work]))
-    failures, ran, broken = 0, 0, []
+    failures, failures_tt_ff, ran, broken = 0, 0, 0, []
     for (spec, kind), (name, result, error) in zip(work, outcomes):
         if error:
             broken.append(error)
@@ -326,6 +327,8 @@ def bench(args):
         ran += 1
         misses, checks = judge(kind, spec, result)
         failures += len(misses)
+        if spec["params"] != str(inputs["ss"]):
+            failures_tt_ff += len(misses)
         longest = max((pin["done_word"] or 0) for pin in result["pins"])
         verdict = "pass" if not misses else f"{len(misses)} miss{'es' if len(misses) > 1 else ''}"
         print(f"case {name}: {verdict} of {checks} checks, trained in {longest} words")
@@ -337,6 +340,7 @@ def bench(args):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     print(f"failures = {failures}")
+    print(f"failures_tt_ff = {failures_tt_ff}")
     print(f"cases = {ran}")
     print(f"cpu_minutes = {cpu / 60:.2f}")
     if broken:

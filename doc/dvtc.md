@@ -48,13 +48,15 @@ and a fixed device (slvt, gate at the far rail) discharge or charge in parallel:
   the gain, with about 2.2 mA through each stage at its trip, which the noise needs;
 - switches (nmos 130, pmos 172 fins slvt) act as cascodes; the rising stage's switch gates on the
   falling node itself, so no inverter sits between the stages;
-- resets 80 fins lvt: the falling nodes recharge on en2, the rising nodes discharge on rst (one
-  inverter after en2), and the outputs fall when the rising nodes have emptied, about 49 ps after en
-  at tt and 69 ps at ss. The outputs stay high that long on purpose: the lines lose the difference of
+- resets 160 fins lvt on the falling nodes, which recharge on en2, and 120 on the rising nodes, which
+  discharge on rst (one inverter after en2): at ss en is low for only 31 ps of each period, and with 80
+  fins the falling node came back to 0.45 V of 0.665 V, so every line stopped resetting (design
+  failures, Lane). The outputs fall when the rising nodes have emptied, about 46 ps after en at tt
+  and 64 ps at ss. The outputs stay high that long on purpose: the lines lose the difference of
   their rise and fall latencies, and a fall 13 ps after en (a clear device on the output inverters,
   tried first) left the detectors' inputs high for only 26 to 47 ps in the lane. The bench requires an
   output to be low for 40 ps before the next conversion's earliest edge (`low_least_ps`);
-- an internal launch buffer (24 and 96 fins lvt) carries en onto about 20 fF of switch and reset gates;
+- an internal launch buffer (24 and 96 fins lvt) carries en onto about 30 fF of switch and reset gates;
 - outputs: 4 and 8 fins lvt, onto four 3-fin lvt inputs (H, M, L, monitor) and the wire.
 
 ## Benches

@@ -246,11 +246,29 @@ buffers and detector replaced the first ones.
   logic trained on it under-equalised; the lane's detector margins followed the previous symbols by 0.2
   to 0.3 ps a level that the model did not have. The model now takes every code's delay from the cells
   (trim, coarse and both taps) and the logic trains on those tables.
-- At ss the model bench's receiver timing run found the even lines stuck high after their first edge:
-  the launch pulse is 131 ps wide at ss and leaves about 35 ps for the converter and lines to reset, and
-  the odd lines barely reset. The detector flip run at ss also decides by the previous cycle near the
-  flip point. Open (signoff/pending, model_lines_ss): the sub-eye at the pad is computed at ss, the
-  code-domain pin is not.
+- At ss the model bench's receiver timing run found the even lines stuck high after their first edge.
+  The launch pulse is 131 ps wide at ss (127 ps on the odd phase), so en2 inside the converter is low
+  for only 31 ps. With 80-fin resets the falling stage node came back to 0.45 V of 0.665 V and the
+  rising node stayed at 0.18 V, so each conversion started part-way and ended early; the converter's
+  low output pulse shrank to 20 ps (9 ps on N), and the lines' first stages swallowed it (a timing run
+  probing every stage, runs outside the project). The falling-stage resets are now 160 fins and the
+  rising-stage resets 120: the nodes come back to 94 % and 96 % (even phase) and every line resets at
+  ss. The output still falls about 3 ps earlier after en at tt, and the gain ratio at ff rose from
+  1.33 to 1.39 with the larger drains on the falling node. A 128-fin slvt reset gave the same reset
+  with a ratio of 1.37 at ff, but its noise at ss read 0.500 mV and its .noise and transient disagreed
+  by 21 % at ff, so the lvt devices stay.
+- The benches took a detector's edges as the first after each launch within one period. At ss a
+  conversion's edges reach the detectors about 206 ps after its launch, so the receiver timing run
+  paired each launch with the previous conversion; its pad is held for two periods, so both had seen
+  the same voltage and the transfers did not change when this was mended. At tt the H line at coarse 52
+  put some P edges 167 to 169 ps after their launch once the converter's larger resets had slowed it by
+  about 4 ps, and the lane bench stopped with an edge missing (the lane itself made no error). Edges
+  are now looked for from half a period to one and a half periods after their launch.
+- The detector flip run at ss decided by the previous cycle near the flip point (one decision turned
+  twice over the leads). Its bench edges stayed high 115 ps of each 167 ps, the old launch pulse, where
+  the lines' outputs in the receiver stay high about 72 ps at tt and ss; 51 ps low was too short for
+  the detector to reset at ss. The edges are now 75 ps wide and the decisions turn once at every
+  corner.
 - Icarus 13 computed `$countones(f(x))` wrongly when the argument was a function call (18 and 10 where
   8 and 0 were right; Verilator was right), and offset calibration sent the trims to the rails. The count
   is now taken of a named vector built with generate assigns.

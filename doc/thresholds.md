@@ -91,7 +91,7 @@ at most (steps of 0.01 ps agree with runs at 0.1 ps).
   error; `loop_setup_margin_ps` and `loop_hold_margin_ps` are the offsets where the error reaches
   0.1 ps, interpolated on a 15 ps grid.
 
-### Trim bench (draft)
+### Trim bench
 
 `bench/trim.py` gives the trim row (`trim.residual_mv`, at most 8 mV) at one corner over the fixed
 seeds 21 to 25 (delvtrand with sigma sigvt; each deck names its seed before the corner header and sets
@@ -130,7 +130,10 @@ offsets reach coarse 32 through the table, `offset_sigma_m_mv` is the M lines' a
 check run's threshold lies from the predicted one (`plan_error_mv`), the count of trims left at an end
 (`trim_flags`) and its CPU. `tests/test_trim.py` checks the residual arithmetic on a known answer.
 
-Figures (schematic, transistors; `signoff sim signoff/initap.toml trim --corner tt -j 2`, runs/trim_tt):
+The bench runs with `make trim` (CORNER=tt by default) and is not yet part of the sign-off: five seeds
+cost about 16 core-minutes a corner run alone, more than the CI's budget holds beside the lane and the
+model (signoff/pending, trim_residual). Figures (schematic, transistors; a `signoff sim` run at tt of
+the version before the converter's larger resets, runs/trim_tt):
 
 | figure | tt | target |
 |---|---|---|
@@ -156,6 +159,10 @@ of which the coarse step (4.1 mV at the sized gain) and the midpoint's rounding 
 untrimmed offsets have a sigma of about 29 mV, twice the 15 mV that the trim's +-60 mV reach was sized
 for (four sigma); no trim reached an end at these seeds, and the largest offset, 66 mV, is past the
 60 mV asked of the trim but inside its reach at tt (-79 and +72 mV at the sized gain).
+
+At ss (run of this version, runs/trim_ss) the bench stops before its first seed's placement: the top
+level's mean, 98.5 mV, lies beyond the coarse reach of 93.9 mV at the pad, the same shortfall that
+ends the logic bench's ss training by its time-out.
 
 ## Figures
 
