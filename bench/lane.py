@@ -758,12 +758,15 @@ def lane_deck(ctx, levels, code_set, clock_delay, first_ck3, align):
     return "\n".join(lines) + "\n", probes
 
 
-def launch_symbols(ctx, probes, time, waves, centre0, phase, count):
-    """A phase's launches and the symbol that each converts: the one whose centre its converter meets."""
+def launch_symbols(ctx, probes, time, waves, centre0, phase, count, settled=0):
+    """A phase's launches and the symbol that each converts: the one whose centre its converter meets.
+
+    Launches before symbol SETTLED are not held to a quarter UI: the clock receiver's coupling
+    capacitors settle over the first nanosecond and a half."""
     launches = lane.crossings(time, column(probes, waves, f"v(xrx.en_{phase})"), ctx["vdd"] / 2, rising=True)
     position = (launches + SAMPLE_AFTER_LAUNCH[ctx["corner"]] - centre0) / lane.UI
     symbol = np.rint(position).astype(int)
-    inside = (symbol >= 0) & (symbol < count)
+    inside = (symbol >= settled) & (symbol < count)
     if np.any(np.abs(position - symbol)[inside] > 0.25):
         raise lane.LaneError(f"the {phase} conversions miss the symbol centres by more than a quarter UI")
     return launches, symbol
@@ -784,7 +787,7 @@ def compare(ctx, levels, preamble, probes, time, waves, centre0):
     carried, bits, bit_errors = {t: [] for t in "hml"}, {t: [] for t in "hml"}, 0
     compared = range(preamble, preamble + COMPARED)
     for phase in "eo":
-        launches, symbol = launch_symbols(ctx, probes, time, waves, centre0, phase, len(levels))
+        launches, symbol = launch_symbols(ctx, probes, time, waves, centre0, phase, len(levels), preamble)
         if phase == "e":
             figures["even_symbol_parity"] = int(symbol[(symbol >= 0) & (symbol < len(levels))][0] % 2)
         index = lane.tree_words(launches + D_CHANGE[ctx["corner"]], symbol, edges[0], edges[1],
@@ -847,7 +850,8 @@ def analyse(ctx, levels, preamble, probes, time, waves, centre0):
     # phase detector margins: each compared symbol's edge separation at its detector
     margins, converted = {}, {}
     for phase in "eo":
-        launches, symbol = converted[phase] = launch_symbols(ctx, probes, time, waves, centre0, phase, len(levels))
+        launches, symbol = converted[phase] = launch_symbols(ctx, probes, time, waves, centre0, phase, len(levels),
+                                                                 preamble)
         inside = (symbol >= preamble) & (symbol < preamble + COMPARED)
         figures[f"launch_offset_{phase}_ps"] = float(np.mean(launches[inside] - centre0 - symbol[inside] * lane.UI)) * 1e12
     for line in LINES:
@@ -994,7 +998,7 @@ def sequence_terms(ctx, params, code_set, levels, probes, time, waves, centre0):
     pad_v = np.full(count, np.nan)
     skews = {line: np.full(count, np.nan) for line in LINES}
     for phase in "eo":
-        launches, symbol = launch_symbols(ctx, probes, time, waves, centre0, phase, count)
+        launches, symbol = launch_symbols(ctx, probes, time, waves, centre0, phase, count, SEQUENCE_WARM)
         for line in (f"h{phase}", f"m{phase}", f"l{phase}"):
             p_edges = lane.crossings(time, column(probes, waves, f"v(xrx.p{line})"), half, rising=True)
             n_edges = lane.crossings(time, column(probes, waves, f"v(xrx.n{line})"), half, rising=True)

@@ -43,8 +43,9 @@ R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane
        ``trim_lsb_mv``, their reaches; the logic bench's case whose offset needs the trim's end
        (``trim_range``, flag_trim)
      - met in the tap bench at every corner (coarse 4.6 to 5.0 mV, trim 5.4 to 5.8 mV a step, sign-off
-       run); the logic flags an offset past the trim's reach (logic bench); the trim row's seeded bench
-       is not built
+       run); the logic flags an offset past the trim's reach (logic bench); the seeded trim bench at the
+       pad (``make trim``) gives 11.5 mV at tt against 8 and is not in the sign-off yet
+       (signoff/pending, trim_residual)
    * - R5
      - codes trained on a model that lacks the lane's mismatch
      - the model's inputs come from block runs at seed 11 (the receiver's timing run and the detectors'
@@ -52,11 +53,14 @@ R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane
        lane prints each detector's margin beside the model's (``model_margin_*_ps``) and
        ``margin_error_pct``
      - in place at tt; each line also carries its own terms from a receiver sequence run at the trained
-       codes; the agreement row stays unmet after three attempts (91 % at best, signoff/pending)
+       codes; the agreement row stays unmet after three attempts (68 % on this version, signoff/pending)
    * - R6
      - VDDQ bounce reaches the pad
      - the lane prints each end's bounce and ``pad_supply_term_mv`` with eight pins switching
-     - measured (README); the levelling legs are not built
+     - levelling legs built (``tx_level``): the driver's VDDQ current spreads 0.17 to 0.52 mA over the
+       levels (4.0 mA without them, tx bench) and the lane at tt shows 4.5 mV p-p at the transmit VDDQ;
+       the supply term at the pad is 5.0 mV against 4, the receive end's share now the larger
+       (signoff/pending, pad_supply_term)
    * - R7
      - Gray coding and the binary SST disagree on the top levels
      - ``tests/test_prbs.py``; ``bench/tx.py`` decodes the pad
@@ -70,8 +74,8 @@ R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane
    * - R9
      - random-noise allowance
      - converter .noise and a seeded transient (``noise_mv``, ``noise_tran_mv``)
-     - the converter reads 0.51 mV at ss against 0.5 (0.42 tt, 0.44 ff, sign-off run); line, buffer and
-       detector noise is not simulated yet
+     - the converter reads 0.50 mV at ss against 0.5 with its larger resets (0.40 tt, 0.44 ff, dvtc
+       bench); line, buffer and detector noise is not simulated yet
    * - L1
      - an off bank bit keeps most of its capacitance
      - tap bench ``frac_*`` (node capacitance with the bit on, off, and a lone switch),
@@ -82,13 +86,13 @@ R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane
      - the converter's transfer is steep and bent
      - dvtc bench ``gain_ps_per_v``, ``gain_ratio``, ``gain_symmetry``, rows of the project's
        configuration
-     - met at ss and tt (ratio 1.26 and 1.24, symmetry 1.08 and 1.02, sign-off run); at ff the smallest
-       gain is 54 ps/V and the ratio 1.33
+     - met at ss and tt (ratio 1.28 and 1.28, symmetry 1.12 and 1.06, dvtc bench); at ff the smallest
+       gain is 58 ps/V and the ratio 1.39 (signoff/pending, dvtc_linearity)
    * - L3
      - kT/C of the hold capacitors closes the sub-eye
      - dvtc bench ``noise_mv`` (.noise without KLU) and ``noise_tran_mv`` (seeded trrandom),
        ``input_cap_ff``
-     - nothing is sampled; 0.51 mV at ss against 0.5, the transient within 8 %; the input is 19.4 fF at
+     - nothing is sampled; 0.50 mV at ss against 0.5, the transient within 9 %; the input is 19.4 fF at
        tt and 23.8 fF at ff (20 fF allowed)
    * - L4
      - the loop's timing depends on the threshold codes
@@ -106,14 +110,15 @@ R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane
      - two taps leave little sub-eye
      - the model bench's budget at each corner (main cursor, level errors, residual ISI, noise and
        jitter, crosstalk, supply)
-     - not met at ss and tt with two taps (2.1 and 14.2 mV against 15; 18.7 at ff, model bench);
-       crosstalk 4.0 mV and the supply term 7.2 mV at tt; taps 3 and 4 are a later decision
-       (signoff/pending, subeye)
+     - met at tt and ff with two taps (18.6 and 23.9 mV), not at ss (4.2 mV, model bench); the
+       levelling legs took the supply term at tt from 7.2 to 2.6 mV; taps 3 and 4 are a later
+       decision (signoff/pending, subeye)
    * - L7
      - the trim cannot reach the seeded offsets
      - tap bench ``trim_high_mv``, ``trim_down_mv``; offset calibration in the logic trains every trim
        on the model at the seed, and the lane replays them
-     - met in the lane at tt (every trim inside its range); the seeded trim bench is not built
+     - met in the lane at tt (every trim inside its range); no trim reached an end over seeds 21 to 25
+       in the seeded trim bench at tt, whose untrimmed offsets are 29 mV rms
 
 Second review of the plan
 -------------------------
@@ -145,12 +150,13 @@ stands.
        together move the shared VDDQ by about 25 mV, over the 20 mV budget, while a bench whose
        neighbours draw a levelled current hides it.
      - High
-     - The lane's neighbours draw the unlevelled current of a driver (switched conductances from the
-       same package network), so the lane shows the bounce of eight unlevelled pins. A levelling leg
-       in the driver is not built yet.
-     - Lane bench: each end's VDDQ bounce and the pad-referred supply term. Measured at tt: 15.0 mV
-       p-p at the transmit VDDQ and a 10.3 mV supply term at the pad (lane bench run of this
-       version); open (signoff/pending, tx_levelling).
+     - Levelling legs from VDDQ to VSS, gated by the slices' own pull-up controls and decoded for
+       levels 0, 0 and 1, and 3, draw what the pull-ups do not, so the driver's VDDQ current hardly
+       follows the level. The lane's neighbours draw the same legs' current by level.
+     - Lane bench: each end's VDDQ bounce and the pad-referred supply term; tx bench: the VDDQ current
+       at each level. With the levelling legs (``tx_level``) and the neighbours drawing their current,
+       the lane at tt shows 4.5 mV p-p at the transmit VDDQ (15.0 before) and a 5.0 mV supply term
+       at the pad (10.3 before); the term is still over its 4 mV (signoff/pending, pad_supply_term).
    * - S3
      - At ss the tap-1 loop (arbiter, SR latch, select driver, tap-1 stage, setup) sums to about
        87 ps against an 83.3 ps UI.
@@ -168,5 +174,6 @@ stands.
        converter's gain changes across the range; the logic places H, M and L each on its own two
        levels' codes.
      - Tap bench (coarse step 4.6 to 5.0 mV at the pad); the logic bench checks every coarse code
-       against the model's midpoint. Partly met: the seeded trim bench that checks H and L at the pad
-       is not built (signoff/pending, trim_residual).
+       against the model's midpoint; the seeded trim bench (``make trim``) measures H, M and L at the
+       pad after calibration and placement. Not met: 11.5 mV at tt against 8 over seeds 21 to 25, and
+       2.8 mV after a second check run (signoff/pending, trim_residual).

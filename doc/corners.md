@@ -17,60 +17,70 @@ use `signoff sim` with `--at`, which sets a temperature, a supply or a parameter
 | ff devices with slow passives | ff, rspread = cspread = 1.15 | `--corner ff --at rspread=1.15 --at cspread=1.15` |
 
 Each block bench (tx, dvtc, dvtc_supply, tap, pd) ran once at each crossing, schematic, outside CI.
-The rows that miss there, against the same bench at the locked corner:
+The converter and transmitter figures are of this version (runs/cross2/SET_BENCH); the tap and
+detector figures are of the version before the converter's larger resets and the levelling legs
+(runs/cross/SET_BENCH), whose line, buffer and detector cells are the present ones (the tap bench's
+millivolt figures use the converter's gain of that version). The rows that miss there, against the same
+bench at the locked corner:
 
 | crossing | bench | row, figure at the crossing (locked corner) |
 |---|---|---|
-| slow and cold | dvtc, dvtc_supply | no figure from the transfer, capacitance and noise decks: the operating point fails (timestep too small at the launch input, every node NaN); single devices of each type converge there, and a 1 Tohm shunt on every node let the earlier converter through but not the present one; dvtc_supply 2.65 ps (ss 1.39) |
+| slow and cold | dvtc | no figure from the transfer deck: the operating point fails (timestep too small at the launch input, every node NaN); single devices of each type converge there, and a 1 Tohm shunt on every node let the earlier converter through but not the present one |
+| slow and cold | dvtc_supply | 2.65 ps (ss 1.39) |
 | slow and cold | tap | coarse_reach_high 89.6 mV (min 96), trim_reach_high 52.6 mV (min 60), loop_setup -12.0 ps (ss -21.3) |
-| fast and hot at low supply | dvtc | dvtc_gain 54.2 ps/V (ff 54.3), dvtc_linearity 1.339 (ff 1.333), dvtc_noise 0.63 mV (ff 0.44) |
-| fast and hot at low supply | dvtc_supply | 0.74 ps (ff 0.89) |
+| fast and hot at low supply | dvtc | dvtc_gain 57.6 ps/V (ff 57.7), dvtc_linearity 1.337 (ff 1.387), dvtc_noise 0.62 mV (ff 0.44), noise check 22.9 % (max 20) |
+| fast and hot at low supply | dvtc_supply | 0.78 ps (max 0.5) |
 | fast and hot at low supply | tap | bank_switching 0.284 (ff 0.175), coarse_step 6.02 mV (max 6), trim_step 7.00 mV (max 6) |
-| ss with fast passives | dvtc, dvtc_supply | dvtc_noise 0.59 mV (ss 0.51), dvtc_supply 1.17 ps (ss 1.39) |
+| ss with fast passives | dvtc, dvtc_supply | dvtc_noise 0.57 mV (ss 0.50), dvtc_supply 1.22 ps |
 | ss with fast passives | tap | bank_switching 0.227 (ss 0.220), trim_step 6.20 mV (max 6), loop_setup -16.9 ps (ss -21.3) |
-| ff with slow passives | dvtc, dvtc_supply | dvtc_linearity 1.325 (ff 1.333), dvtc_supply 1.10 ps (ff 0.89) |
+| ff with slow passives | dvtc, dvtc_supply | dvtc_linearity 1.366 (ff 1.387), dvtc_supply 1.13 ps |
 
-tx and pd met every row at every crossing. At slow and cold the converter's gain is 169 ps/V against
-107 at ss, so the threshold banks' reach at the pad falls by a third. At fast and hot the converter's
-noise rises 44 % over ff; the cause is not analysed yet.
-
-These are the runs runs/cross/SET_BENCH of the version before the converter's larger resets and the
-transmitter's levelling legs (schematic), except the slow-and-cold converter runs, which are of this
-version (runs/cross2/A_dvtc). Every miss is listed in signoff/pending (crossed_corners).
+tx and pd met every row at every crossing (RLM 0.972 to 0.980, transmit VDDQ bounce in the bench 9.5
+to 14.2 mV). At slow and cold the converter's gain is 169 ps/V against 107 at ss (version before), so
+the threshold banks' reach at the pad falls by a third. At fast and hot the converter's noise rises by
+about 40 % over ff; the cause is not analysed yet. Every miss is listed in signoff/pending
+(crossed_corners).
 
 ## Every wire load doubled
 
 `make wire2x` reruns every block bench, the model bench and the lane at tt with cwire = 0.3 fF. The
-table gives each margin at 2x against tt, converter first (runs/cross/E_BENCH and runs/cross/Ltt_BENCH,
-schematic, the same version as above; the lane has not been run at 2x yet).
+table gives each margin at 2x against tt, converter first. The converter, transmitter and model rows
+are of this version (runs/cross2/E_BENCH against the sign-off run at tt); the line, buffer and detector
+rows are of the version before (runs/cross/E_BENCH against runs/cross/Ltt_BENCH), whose cells are the
+present ones; all schematic.
 
 | block | figure | 2x | tt |
 |---|---|---|---|
-| converter | smallest local gain, ps/V | 88.2 | 87.3 |
-| converter | gain ratio | 1.228 | 1.236 |
-| converter | gain symmetry | 1.013 | 1.022 |
-| converter | noise, mV rms | 0.412 | 0.415 |
-| converter | aperture, ps | 23.6 | 23.8 |
-| converter | delay, en to outputs, ps | 56.8 | 55.5 |
-| converter | supply shift, ps | 1.343 | 1.325 |
-| line and buffer | tap-1 range, ps (mV at the pad) | 11.1 (121) | 10.4 (114) |
+| converter | smallest local gain, ps/V | 93.5 | 92.4 |
+| converter | gain ratio | 1.263 | 1.275 |
+| converter | gain symmetry | 1.048 | 1.059 |
+| converter | noise, mV rms | 0.401 | 0.404 |
+| converter | aperture, ps | 25.0 | 24.3 |
+| converter | delay, en to outputs, ps | 59.9 | 58.7 |
+| converter | supply shift, ps | 1.394 | 1.370 |
+| line and buffer | tap-1 range, ps | 11.1 | 10.4 |
 | line and buffer | largest off-bit fraction | 0.163 | 0.169 |
-| line and buffer | coarse step / reach up / down, mV | 4.65 / 143 / 150 | 4.58 / 138 / 150 |
-| line and buffer | trim step / reach up / down, mV | 5.51 / 83.6 / 87.2 | 5.36 / 79.3 / 86.8 |
+| line and buffer | coarse step / reach up / down, mV (gain of the version before) | 4.65 / 143 / 150 | 4.58 / 138 / 150 |
+| line and buffer | trim step / reach up / down, mV (the same) | 5.51 / 83.6 / 87.2 | 5.36 / 79.3 / 86.8 |
 | line and buffer | tap-1 loop setup / hold margin, ps | 2.3 / 18.0 | 4.9 / 16.3 |
 | line and buffer | line delay, ps | 84.7 | 82.2 |
 | detector | resolution time, ps | 25.5 | 24.1 |
 | detector | tau, ps | 2.85 | 2.73 |
 | detector | decision window, ps | 140.2 | 142.2 |
-| transmitter | RLM | 0.974 | 0.974 |
-| transmitter | pre-driver edge, ps | 13.6 | 13.2 |
+| transmitter | RLM | 0.976 | 0.976 |
+| transmitter | pre-driver edge, ps | 13.7 | 13.2 |
 | transmitter | clock buffer delay, ps | 28.5 | 27.5 |
-| transmitter | duty error, ps | 0.56 | 0.44 |
-| model | smallest sub-eye at 1e-12, mV | 13.6 | 14.2 |
-| model | eye width, UI | 0.188 | 0.193 |
-| model | tap-1 cover | 1.95 | 1.91 |
+| transmitter | transmit VDDQ bounce in the bench, mV | 10.6 | 10.5 |
+| model | smallest sub-eye at 1e-12, mV | 17.4 | 18.6 |
+| model | eye width, UI | 0.221 | 0.231 |
+| model | tap-1 cover | 1.87 | 1.81 |
+| lane | symbol errors of 127, smallest detector margin, energy | 13, 1.46 ps, 0.53 pJ/bit | 0, 1.28 ps, 0.53 pJ/bit |
 
-The tap-1 loop's setup margin moves most: it loses 2.6 ps of its 4.9 ps, while the line's delay
-grows by 2.5 ps and the detector's resolution time by 1.4 ps. Nothing else breaks at 2x. The
-stretch row dvtc_gain_wire2x (ss) reads 113.4 ps/V (runs/cross/Lss_dvtc). The lane at 2x, and these
-figures for the present converter and transmitter, are listed in signoff/pending (wire_table).
+The lane breaks at 2x: 13 of its 127 symbols arrive wrong in the demux words (lane bench at tt with
+cwire doubled, runs/lane_wire2x, schematic). Every detector's decision is right from 230 ps after its
+launch (d settles up to 194 ps after it, against about 185 ps at 1x), so the words lose them in the
+2:8 demux, whose clock phase is fixed for the corner with a few ps of slack (signoff/pending,
+demux_clock_rule); it is not analysed further yet. Among the blocks the tap-1 loop's setup margin
+moves most: it loses 2.6 ps of its 4.9 ps in the loop deck, while the line's delay grows by 2.5 ps and
+the detector's resolution time by 1.4 ps. The
+stretch row dvtc_gain_wire2x (ss) reads 113.4 ps/V in the version before (runs/cross/Lss_dvtc).

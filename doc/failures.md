@@ -264,6 +264,10 @@ buffers and detector replaced the first ones.
   put some P edges 167 to 169 ps after their launch once the converter's larger resets had slowed it by
   about 4 ps, and the lane bench stopped with an edge missing (the lane itself made no error). Edges
   are now looked for from half a period to one and a half periods after their launch.
+- With every wire load doubled the lane bench stopped at its first check: the clock receiver's coupling
+  capacitors settle more slowly, and a start-up launch in the preamble missed its symbol centre by 0.28
+  UI. Only launches from the end of the preamble on are now held to a quarter UI. The lane at 2x
+  then makes 13 symbol errors in 127, lost in the demux capture (Corners and wire load); open.
 - The detector flip run at ss decided by the previous cycle near the flip point (one decision turned
   twice over the leads). Its bench edges stayed high 115 ps of each 167 ps, the old launch pulse, where
   the lines' outputs in the receiver stay high about 72 ps at tt and ss; 51 ps low was too short for

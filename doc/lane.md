@@ -95,7 +95,8 @@ transfer, its code tables and the tap tables at the receiver's own decisions is 
 line's own previous conversion; `RECEIVER_TERMS` in the model's pin). The bench prints the rms before
 and after the fit for each line (`sequence_static_rms_*_ps`, `sequence_fit_rms_*_ps`) and the
 agreement without the terms (`margin_error_static_pct`, `margin_rms_difference_static_ps`) beside the
-row's figure, which has them. The sequence run took 7.4 CPU minutes on its own core beside the 14-minute transient (lane bench run of this version).
+row's figure, which has them. The sequence run took 7.4 CPU minutes on its own core beside the
+14-minute transient (lane bench run of the version before the levelling legs).
 
 ## Numerics and CPU
 

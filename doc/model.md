@@ -101,7 +101,8 @@ byte on this pin, each pin with its own drawn cursors, offsets, latency, neighbo
 
 The lane bench runs the code-domain pin on its own sequence, neighbours and codes at tt and compares
 each detector's smallest time margin over the 127 compared symbols with the lane's (Lane bench,
-Agreement with the model). On the logic's codes (lane bench run of this version, schematic):
+Agreement with the model). On the logic's codes (lane bench run of the version before the levelling
+legs and the converter's larger resets, schematic):
 
 | detector | he | me | le | ho | mo | lo |
 |---|---|---|---|---|---|---|
@@ -140,16 +141,21 @@ than the ones compared. The fit finds the L lines' in-situ offsets again (+0.85 
 ps on lo, against +0.65 and +0.45 ps fitted on the lane), but little of the weaker tap 1 that the lane
 shows on them (-0.11 and +0.02 ps a level). It takes each line's rms in the run from 0.29 to 0.91 ps
 down to 0.22 to 0.51 ps. On the lane the largest difference falls from 155 to 91 % and the rms from
-0.62 to 0.55 ps (lane bench run of this version, schematic, 127 compared symbols). A first form of the
+0.62 to 0.55 ps (lane bench run of that version, schematic, 127 compared symbols). A first form of the
 run, with flat symbols dithered by up to 0.35 of a level step, gave 95 % and 0.50 ps.
 
+On this version (the transmitter's levelling legs and the converter's larger resets, codes w1 21 and
+w2 9) the lane's smallest margins are 1.28 to 2.40 ps and the same terms give 68 %, the model
+putting he at 0.41 ps against the lane's 1.28 ps, with 0.56 ps rms a symbol (97 % without the
+terms; the lane's transient of this version analysed again by the lane bench's code).
+
 The row is out of reach for a model of this kind at the present margins. The detectors' smallest
-margins in the lane are 0.92 to 2.50 ps, so 20 % asks for 0.18 to 0.5 ps at each detector's one
+margins in the lane are 1.28 to 2.40 ps, so 20 % asks for 0.26 to 0.48 ps at each detector's one
 worst symbol. In the sequence run itself, with the same receiver, seed, phase and codes, the five
-terms fitted in-sample leave 0.22 to 0.51 ps rms a line, and on the lane's own pad six terms fitted to
+terms fitted in-sample leave 0.25 to 0.46 ps rms a line, and on the lane's own pad six terms fitted to
 the lane leave 0.24 to 0.46 ps. The model's pad also differs from the lane's by 4.4 mV rms, about 0.4
 ps at the converter, and the lane's integration holds the P less N difference to about 0.1 ps. Each
 of these is as large as the allowance on its own. The row becomes reachable when the margins grow
 (at 2.5 ps a 0.5 ps error is 20 %), which is the sub-eye's matter (taps 3 and 4, design review L6)
-rather than the model's. The row stays in signoff/pending after three attempts, with 91 % as its
+rather than the model's. The row stays in signoff/pending after three attempts, with 68 % as its
 best figure.
