@@ -265,3 +265,24 @@ def test_receiver_terms_move_the_decision():
     moved = pin.decide(params, pad, codes, receiver=shift)
     assert np.allclose(moved["lines"]["me"]["skew_s"] - plain["lines"]["me"]["skew_s"], -0.5e-12)
     assert plain["lines"]["me"]["decision"][0] == 1 and moved["lines"]["me"]["decision"][0] == 0
+
+
+@pytest.mark.parametrize("key, index, value, accepted", [
+    ("tap2_table_s", 0, 1.4e-15, True),
+    ("tap2_table_s", 0, 0.2e-12, False),
+    ("tap1_table_s", 0, -0.2e-12, False),
+    ("trim_table_s", 16, 1.4e-15, False),
+    ("coarse_table_s", 32, -1.4e-15, False),
+])
+def test_code_tables_at_their_zero_code(key, index, value, accepted):
+    data = inputs([0.05])
+    size = 64 if key == "coarse_table_s" else 32
+    middle = {"trim_table_s": 16, "coarse_table_s": 32}.get(key, 0)
+    table = (np.arange(size) - middle) * 0.3e-12
+    table[index] = value
+    data["steps"][key] = table.tolist()
+    if accepted:
+        assert validate(data)["steps"][key][index] == value
+    else:
+        with pytest.raises(ParamsError):
+            validate(data)

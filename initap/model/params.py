@@ -186,13 +186,16 @@ def validate(data):
     # a tap that does nothing or pulls the wrong way is a state the model must show, not refuse
     params["steps"].update({key: _number(f"steps.{key}", steps.get(key), low=-5e-12, high=5e-12)
                             for key in ("tap1_swing_s", "tap2_swing_s")})
-    for key, size, middle, step, rising in (("trim_table_s", TRIM_MAX + 1, TRIM_MID, "trim_s", True),
-                                            ("coarse_table_s", COARSE_MAX + 1, COARSE_MID, "coarse_s", True),
-                                            ("tap1_table_s", TAP_MAX + 1, 0, "tap1_swing_s", False),
-                                            ("tap2_table_s", TAP_MAX + 1, 0, "tap2_swing_s", False)):
+    # a trim or coarse entry is a delay less the middle code's, 0 there by construction; a tap's entry
+    # at code 0 is the difference of two runs with the bank off, a few fs where the bank leaks
+    for key, size, middle, step, rising, zero in (
+            ("trim_table_s", TRIM_MAX + 1, TRIM_MID, "trim_s", True, 1e-15),
+            ("coarse_table_s", COARSE_MAX + 1, COARSE_MID, "coarse_s", True, 1e-15),
+            ("tap1_table_s", TAP_MAX + 1, 0, "tap1_swing_s", False, 0.05e-12),
+            ("tap2_table_s", TAP_MAX + 1, 0, "tap2_swing_s", False, 0.05e-12)):
         if key in steps:
             table = _vector(f"steps.{key}", steps[key], minimum=size)
-            if table.size != size or abs(table[middle]) > 1e-15 or np.any(np.abs(table) > 100e-12):
+            if table.size != size or abs(table[middle]) > zero or np.any(np.abs(table) > 100e-12):
                 raise ParamsError(f"steps.{key} needs {size} entries, 0 at code {middle}, under 100 ps")
             # a code may stand still or step back (a bank that is not monotonic is a state the model must
             # show), but a trim or coarse table must rise over its codes
