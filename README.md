@@ -33,30 +33,31 @@ transient.
 |---|---|---|---|
 | PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt, schematic |
 | symbol errors, bit errors | 0, 0 | 0 | the same runs |
-| codes found by the logic on the model at tt | w1 20, w2 8; H coarse 50 / 48, L coarse 16 / 16 | | the same runs (training in Verilator) |
+| codes found by the logic on the model at tt | w1 21, w2 9; H coarse 52 / 49, L coarse 15 / 16 | | the same runs (training in Verilator) |
 | latency, symbol centre at the pad to the ck15o edge that outputs it | 5.78 UI | one, printed | the same runs |
-| energy, every IP supply over the compared symbols | 0.48 pJ/bit (TX 0.11, RX 0.37) | <= 0.9 (stretch 0.6) | the same runs |
-| transmit / receive VDDQ bounce, eight pins | 15.0 / 12.9 mV p-p | 20 mV target | the same runs |
-| supply term at the pad | 10.3 mV | 4 mV budgeted (no levelling yet) | the same runs |
-| tap-1 loop setup / hold margin in the lane | 41.9 / 9.6 ps | > 0 | the same runs |
-| smallest detector edge separation | 0.92 ps | | the same runs |
-| model against transistors, smallest margin per detector | 91 % apart at worst (0.55 ps rms a symbol; 155 % without the receiver's own terms) | <= 20 %: not met after three attempts | the same runs |
-| smallest sub-eye at 1e-12, two taps | 2.1 ss, 14.2 tt, 18.7 ff mV | >= 15: not met at ss, tt | model bench, 0.56 to 0.75 mV rms noise and 0.30 ps rms jitter assumed |
-| the same with DFE taps 3 and 4 (a mode not built) | 27.7 ss, 37.2 tt, 40.2 ff mV | | model bench |
-| narrowest eye width at 1e-12 | 0.05 ss, 0.19 tt, 0.23 ff UI | stretch 0.25 | model bench |
-| logic bench: cases, failed checks | 9, 0 | >= 6, 0 | `bench/logic.py`, eight pins around the model at tt, ss and ff |
+| energy, every IP supply over the compared symbols | 0.53 pJ/bit (TX 0.15, RX 0.37) | <= 0.9 (stretch 0.6) | the same runs |
+| transmit / receive VDDQ bounce, eight pins, levelled drivers | 4.5 / 12.8 mV p-p | 20 mV target | the same runs |
+| supply term at the pad | 5.0 mV | 4 mV budgeted: not met | the same runs |
+| tap-1 loop setup / hold margin in the lane | 41.4 / 3.0 ps | > 0 | the same runs |
+| smallest detector edge separation | 1.28 ps | | the same runs |
+| model against transistors, smallest margin per detector | 68 % apart at worst (0.56 ps rms a symbol; 97 % without the receiver's own terms) | <= 20 %: out of reach after three attempts | the same runs |
+| smallest sub-eye at 1e-12, two taps | 4.2 ss, 18.6 tt, 23.9 ff mV | >= 15: not met at ss | model bench, 0.54 to 0.72 mV rms noise and 0.30 ps rms jitter assumed |
+| the same with DFE taps 3 and 4 (a mode not built) | 30.1 ss, 41.6 tt, 45.2 ff mV | | model bench |
+| narrowest eye width at 1e-12 | 0.08 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
+| logic bench: cases, failed checks (all cases; those on the tt and ff inputs) | 9, 31; 0 | >= 6, 0: not met at ss | `bench/logic.py`, eight pins around the model at tt, ss and ff |
 | outputs unknown after reset | 0 | 0 | `bench/reset.py`, Icarus |
-| converter gain, smallest local over +-120 mV | 112.2 ss, 87.3 tt, 54.3 ff ps/V | >= 60 (ss locked) | dvtc bench, sign-off run |
-| converter gain ratio / symmetry | 1.26 / 1.08 ss, 1.24 / 1.02 tt, 1.33 / 0.97 ff | <= 1.3, 0.87 to 1.15 | the same |
-| converter noise at the pad, .noise / seeded transient | 0.51 / 0.47 ss, 0.42 / 0.37 tt, 0.44 / 0.41 ff mV | <= 0.5 | the same |
-| converter aperture, input capacitance | 32.6 ps, 16.4 fF ss; 23.8 ps, 19.4 fF tt; 18.0 ps, 23.8 fF ff | <= 25 ps, <= 20 fF | the same |
-| converter shift for a 35 mV supply step | 1.33 ps tt | <= 0.5: not met | dvtc_supply bench, sign-off run |
-| tap-1 full swing, monotonic | 16.3 ps ss, 10.4 ps tt, 7.0 ps ff (153, 114, 122 mV) | >= 8 ps at ss, >= 61 mV | tap bench, sign-off run |
-| coarse / trim step at the pad | 4.9 / 5.8 ss, 4.6 / 5.4 tt, 5.0 / 5.8 ff mV | <= 6 | the same |
+| converter gain, smallest local over +-120 mV | 118.3 ss, 92.4 tt, 57.7 ff ps/V | >= 60 (ss locked) | dvtc bench, sign-off run |
+| converter gain ratio / symmetry | 1.28 / 1.12 ss, 1.28 / 1.06 tt, 1.39 / 1.01 ff | <= 1.3 (not met at ff), 0.87 to 1.15 | the same |
+| converter noise at the pad, .noise / seeded transient | 0.497 / 0.45 ss, 0.40 / 0.36 tt, 0.44 / 0.36 ff mV | <= 0.5 | the same |
+| converter aperture, input capacitance | 34.4 ps, 16.4 fF ss; 24.3 ps, 19.4 fF tt; 18.5 ps, 23.8 fF ff | <= 25 ps, <= 20 fF | the same |
+| converter shift for a 35 mV supply step | 1.37 ps tt | <= 0.5: not met | dvtc_supply bench, sign-off run |
+| tap-1 full swing, monotonic | 16.3 ps ss, 10.4 ps tt, 7.0 ps ff (131, 107, 114 mV) | >= 8 ps at ss, >= 61 mV | tap bench, sign-off run |
+| coarse / trim step at the pad | 4.2 / 5.0 ss, 4.3 / 5.0 tt, 4.7 / 5.4 ff mV | <= 6 | the same |
 | largest share of an off bank bit | 0.22 ss, 0.17 tt, 0.18 ff | <= 0.2 | the same |
 | tap-1 loop setup / hold margin, loop deck | -21.3 / none ss, 4.9 / 16.3 tt, 24.2 / 22.9 ff ps | >= 0 | the same |
 | detector resolving 0.1 ps at ss, latency | 34.1 ps, one CK6 period at every corner | <= 35 | pd bench, `signoff sim` at each corner |
-| level mismatch ratio | 0.989 ss, 0.974 tt, 0.965 ff | >= 0.90 | tx bench, sign-off run |
+| level mismatch ratio | 0.989 ss, 0.976 tt, 0.967 ff | >= 0.90 | tx bench, sign-off run |
+| driver's VDDQ current over the four levels, spread | 0.52 ss, 0.17 tt, 0.51 ff mA (4.0 mA at tt without the levelling legs) | | tx bench |
 | channel loss at 6 GHz, fit to 18 GHz, pulse error | 7.26 dB, 0.26 dB, 0.13 % | 7.0 to 7.5, 0.5, 5 | `bench/channel.py`, model |
 
 The model bench's budget of the smallest sub-eye at the receiver's sampling phase (mV, model estimates
@@ -64,17 +65,17 @@ at 1e-12; in brackets with DFE taps 3 and 4, a mode that is not built):
 
 | term | ss | tt | ff |
 |---|---|---|---|
-| main cursor | 64.8 | 73.1 | 77.9 |
-| level errors | -2.0 | -2.9 | -3.1 |
-| residual ISI | -42.5 (-16.2) | -37.8 (-14.3) | -35.5 (-13.3) |
-| random noise and jitter | -7.3 (-7.8) | -6.9 (-7.4) | -9.1 (-9.8) |
-| crosstalk, two neighbours | -4.8 (-5.0) | -4.0 (-4.2) | -2.8 (-2.9) |
-| supply term | -6.2 | -7.2 | -8.7 |
-| smallest sub-eye (limit 15) | 2.1 (27.7) | 14.2 (37.2) | 18.7 (40.2) |
+| main cursor | 64.4 | 72.9 | 77.7 |
+| level errors | -1.9 | -2.8 | -3.1 |
+| residual ISI | -42.8 (-16.3) | -37.6 (-14.0) | -35.1 (-12.9) |
+| random noise and jitter | -7.1 (-7.6) | -6.7 (-7.2) | -8.8 (-9.4) |
+| crosstalk, two neighbours | -5.7 (-5.9) | -4.6 (-4.7) | -3.6 (-3.8) |
+| supply term | -2.7 | -2.6 | -3.2 |
+| smallest sub-eye (limit 15) | 4.2 (30.1) | 18.6 (41.6) | 23.9 (45.2) |
 
-With the specified two taps the sub-eye misses 15 mV at ss and tt; taps 3 and 4 are a later decision
-(design review L6). At ss the receiver's lines do not run yet, so the model there has the pad and the
-converter but no line transfers (signoff/pending, model_lines_ss).
+With the specified two taps the sub-eye meets 15 mV at tt and ff and misses it at ss, where residual
+ISI takes most of the main cursor through the converter's 34 ps aperture; taps 3 and 4 are a later
+decision (design review L6). The levelling legs took the supply term at tt from 7.2 to 2.6 mV.
 
 The sign-off's own run gives the figures of record; the lane's and the model's figures above are those
 of the sign-off run of this version, whose lane figures equal the lane bench run alone. What is not met
@@ -99,6 +100,11 @@ is what CI runs. The project needs the
 sign-off command `signoff`, which judges every row of the specification from the benches' printed
 figures. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`, which CI prints.
+
+Longer runs outside CI are make targets whose results are recorded in the docs: `make model-inputs`
+(the model's inputs at each corner for the logic bench), `make trim` (the seeded trim bench at
+CORNER), `make wire2x` (every block bench, the model and the lane with every wire load doubled) and
+`make crossed` (each block bench at the crossings of the corners' ranges).
 
 ## Layout
 

@@ -306,9 +306,10 @@ prints `unknown_outputs = N`. In this version's runs of `python3 bench/reset.py`
 `python3 -m pytest -q tests/test_rtl.py`, N was 0 and every test passed.
 
 `bench/logic.py` trains the byte in Verilator under cocotb with each pin's loop closed around the
-model of its analog side, on the model's inputs from block runs at tt, ss and ff (seed 11). At ss the
-receiver's lines do not run yet, so the bench gives ss the tt line transfers scaled by the ratio of
-the converter gains (1.298), flip points as at tt, and says so. Each pin draws its cursors (3 %) and
+model of its analog side, on the model's inputs from block runs at tt, ss and ff (seed 11). Inputs
+without line transfers (a corner whose receiver timing run failed) would take the tt transfers scaled
+by the ratio of the converter gains, flip points as at tt, and the bench says so; every corner has its
+own transfers in this version. Each pin draws its cursors (3 %) and
 line offsets (15 mV rms) from the case's seed. A nominal pin must end done without a flag, with the
 checker locked and no bit error over 2048 PRBS words after done, its trims within 1 code, H, M and L
 coarse within 2 codes of the level midpoints, the monitor within 2 codes of level 3 and the taps
@@ -316,22 +317,27 @@ within 3 codes of the model's own; every pin's register codes must equal its por
 
 | case | inputs | PRBS | what | checks | result | longest training, words |
 |---|---|---|---|---|---|---|
-| nominal_tt | tt | 31 | eight drawn pins | 64 | pass | 3305 |
-| nominal_ss | ss | 15 | eight drawn pins | 64 | pass | 3345 |
-| nominal_ff | ff | 7 | eight drawn pins | 64 | pass | 3161 |
-| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 32 | pass | 3393 |
-| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 32 | pass | 3449 |
-| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 24 | pass | 3353 |
-| trim_range | tt | 31 | +-150 mV on two lines: flag_trim | 24 | pass | 3521 |
-| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 24 | pass | 3401 |
-| reset_mid | tt | 31 | reset 600 words into training, then again | 64 | pass | 3329 |
+| nominal_tt | tt | 31 | eight drawn pins | 64 | pass | 3345 |
+| nominal_ss | ss | 15 | eight drawn pins | 64 | 31 misses | 3753 |
+| nominal_ff | ff | 7 | eight drawn pins | 64 | pass | 3193 |
+| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 32 | pass | 3641 |
+| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 32 | pass | 3913 |
+| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 24 | pass | 3553 |
+| trim_range | tt | 31 | +-150 mV on two lines: flag_trim | 24 | pass | 3769 |
+| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 24 | pass | 3657 |
+| reset_mid | tt | 31 | reset 600 words into training, then again | 64 | pass | 3473 |
 
-In this version's run (the model's inputs with the cells' code tables) `failures = 0`, `cases = 9`,
-0.9 CPU minutes on a built model and about 1.9 with the Verilator build. The planted test bug that
-inverts the sign of the w2 update (the tests/faults patch of that name) gives 145 misses.
+In this version's run `failures = 31`, all in nominal_ss, `failures_tt_ff = 0` and `cases = 9`, about
+1 CPU minute on a built model and about 2 with the Verilator build. At ss the receiver's lines turn a
+picosecond of converter output into about 1.5 at the detector, so the monitor's and H's coarse codes
+reach only about 88 mV above Vref; the top level's mean needs code 65.5 of 63, the level walk never
+turns and training ends by its time-out (signoff/pending, logic_bench). The earlier pass at ss was on
+the tt transfers scaled to the ss converter gain. The project row logic_tt_ff holds the other cases
+at 0 meanwhile. The planted test bug that inverts the sign of the w2 update (the tests/faults patch of
+that name) gives 160 misses, 123 of them on the tt and ff inputs.
 `python3 bench/logic.py --train tests/cases/model_tt.json --latency 23 --out CODES` trains one pin on
 exactly the tt inputs on PRBS-31; the lane bench runs it on its own inputs at tt and replays the codes
-it gives: w1 20, w2 8, trims he 18 me 14 le 23 mone 15 ho 13 mo 17 lo 13 mono 17, coarse he 50 me 32
-le 16 mone 60 ho 48 mo 32 lo 16 mono 57. No timing flow has been run on the logic.
+it gives: w1 21, w2 9, trims he 19 me 14 le 23 mone 15 ho 13 mo 17 lo 13 mono 17, coarse he 52 me 32
+le 15 mone 60 ho 49 mo 33 lo 16 mono 58. No timing flow has been run on the logic.
 
 ![training trace, pin 0, model, typical inputs](plots/training_trace.png)
