@@ -938,7 +938,7 @@ def agreement(ctx, params, levels, preamble, code_set, figures, receiver=None):
 # sequence of its own shaped by the victim's measured pulse response (the pad run), so that each line
 # sees the channel's edges; it gives each line's own response to the symbols around a conversion
 SEQUENCE_SEED = 300
-SEQUENCE_SYMBOLS = 136
+SEQUENCE_SYMBOLS = 72
 SEQUENCE_WARM = 8
 SEQUENCE_POINTS = 12
 

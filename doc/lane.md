@@ -88,7 +88,7 @@ relative difference of the per-detector smallest margins (`margin_error_pct`, th
 
 Each line also carries its own response to the symbols around a conversion, from a receiver sequence
 run made beside the lane's transient: the receiver at the lane's seed, clock phase and trained codes,
-its pad driven through 50 ohm by a sequence of its own (136 seeded symbols, seed 300) shaped by the
+its pad driven through 50 ohm by a sequence of its own (72 seeded symbols, seed 300) shaped by the
 victim's pulse response from the pad run. For each line the arrival difference less its static
 transfer, its code tables and the tap tables at the receiver's own decisions is fitted on five terms
 (a constant, the decided levels one and two symbols back, the next symbol's pad and the pad of the

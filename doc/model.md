@@ -50,9 +50,9 @@ cursor h closes 3|h| (peak distortion).
 
 | quantity | tt | where it comes from |
 |---|---|---|
-| random noise at the pad, rms | 0.56 mV | converter .noise 0.42 mV with 33 fs of lines, buffers, detectors and clock at 87 ps/V |
+| random noise at the pad, rms | 0.54 mV | converter .noise 0.40 mV with 33 fs of lines, buffers, detectors and clock at 93 ps/V |
 | random sampling jitter, rms | 0.30 ps | the clock receiver's small-signal estimate (0.11 ps tt, 0.14 ps ss) with room for the buffers and the forwarded clock |
-| aperture | 23.8 ps | converter bench |
+| aperture | 24.3 ps | converter bench |
 
 ## Results
 
@@ -60,31 +60,30 @@ Model bench runs of this version (schematic block runs, estimates at 1e-12):
 
 | figure | ss | tt | ff |
 |---|---|---|---|
-| smallest sub-eye, 2 taps, mV (limit 15) | 2.1 | 14.2 | 18.7 |
-| smallest sub-eye, taps 3 and 4 added, mV | 27.7 | 37.2 | 40.2 |
-| narrowest eye width, UI | 0.05 | 0.19 | 0.23 |
-| noise assumed, mV rms | 0.59 | 0.56 | 0.75 |
+| smallest sub-eye, 2 taps, mV (limit 15) | 4.2 | 18.6 | 23.9 |
+| smallest sub-eye, taps 3 and 4 added, mV | 30.1 | 41.6 | 45.2 |
+| narrowest eye width, UI | 0.08 | 0.23 | 0.27 |
+| noise assumed, mV rms | 0.57 | 0.54 | 0.72 |
 | jitter assumed, ps rms | 0.30 | 0.30 | 0.30 |
-| tap-1 reach over 3 h1 | no lines | 1.91 | 2.17 |
+| tap-1 reach over 3 h1 | 1.60 | 1.81 | 2.04 |
 
 Budget at the sampling phase, 2 taps (taps 3 and 4 added in brackets), mV:
 
 | term | ss | tt | ff |
 |---|---|---|---|
-| main cursor | 64.8 | 73.1 | 77.9 |
-| level errors | -2.0 | -2.9 | -3.1 |
-| residual ISI | -42.5 (-16.2) | -37.8 (-14.3) | -35.5 (-13.3) |
-| random noise and jitter | -7.3 (-7.8) | -6.9 (-7.4) | -9.1 (-9.8) |
-| crosstalk, two neighbours | -4.8 (-5.0) | -4.0 (-4.2) | -2.8 (-2.9) |
-| supply term | -6.2 | -7.2 | -8.7 |
-| smallest sub-eye | 2.1 (27.7) | 14.2 (37.2) | 18.7 (40.2) |
+| main cursor | 64.4 | 72.9 | 77.7 |
+| level errors | -1.9 | -2.8 | -3.1 |
+| residual ISI | -42.8 (-16.3) | -37.6 (-14.0) | -35.1 (-12.9) |
+| random noise and jitter | -7.1 (-7.6) | -6.7 (-7.2) | -8.8 (-9.4) |
+| crosstalk, two neighbours | -5.7 (-5.9) | -4.6 (-4.7) | -3.6 (-3.8) |
+| supply term | -2.7 | -2.6 | -3.2 |
+| smallest sub-eye | 4.2 (30.1) | 18.6 (41.6) | 23.9 (45.2) |
 
-With the specified two taps the sub-eye misses 15 mV at ss and tt. Residual ISI is the largest term: the
-pre-cursor and cursors 3 to 6 as the converter's 24 to 33 ps aperture sees them. DFE taps 3 and 4 on
-retimed decisions (the equalisation mode of design review L6) would open every corner past 15 mV; they
-are a later decision, and the row subeye stays pending with these figures. At ss the receiver's own
-lines do not run yet (the timing and flip runs fail there), so the model at ss has no line transfers:
-its sub-eye at the pad stands, and the code-domain pin does not.
+With the specified two taps the sub-eye meets 15 mV at tt and ff and misses it at ss. Residual ISI is
+the largest term: the pre-cursor and cursors 3 to 6 as the converter's 18 to 34 ps aperture sees them.
+DFE taps 3 and 4 on retimed decisions (the equalisation mode of design review L6) would open ss past
+15 mV; they are a later decision, and the row subeye stays pending with these figures. The
+transmitter's levelling legs took the supply term from 6.2 to 8.7 mV down to 2.6 to 3.2 mV.
 
 ![bathtub at tt](plots/bathtub_tt.png)
 
