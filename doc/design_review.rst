@@ -53,7 +53,7 @@ R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane
        lane prints each detector's margin beside the model's (``model_margin_*_ps``) and
        ``margin_error_pct``
      - in place at tt; each line also carries its own terms from a receiver sequence run at the trained
-       codes; the agreement row stays unmet after three attempts (68 % on this version, signoff/pending)
+       codes; the agreement row stays unmet after three attempts (66 % on this version, signoff/pending)
    * - R6
      - VDDQ bounce reaches the pad
      - the lane prints each end's bounce and ``pad_supply_term_mv`` with eight pins switching

@@ -40,7 +40,7 @@ transient.
 | supply term at the pad | 5.0 mV | 4 mV budgeted: not met | the same runs |
 | tap-1 loop setup / hold margin in the lane | 41.4 / 3.0 ps | > 0 | the same runs |
 | smallest detector edge separation | 1.28 ps | | the same runs |
-| model against transistors, smallest margin per detector | 68 % apart at worst (0.56 ps rms a symbol; 97 % without the receiver's own terms) | <= 20 %: out of reach after three attempts | the same runs |
+| model against transistors, smallest margin per detector | 66 % apart at worst (0.59 ps rms a symbol; 97 % without the receiver's own terms) | <= 20 %: out of reach after three attempts | the same runs |
 | smallest sub-eye at 1e-12, two taps | 4.2 ss, 18.6 tt, 23.9 ff mV | >= 15: not met at ss | model bench, 0.54 to 0.72 mV rms noise and 0.30 ps rms jitter assumed |
 | the same with DFE taps 3 and 4 (a mode not built) | 30.1 ss, 41.6 tt, 45.2 ff mV | | model bench |
 | narrowest eye width at 1e-12 | 0.08 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
@@ -79,10 +79,11 @@ decision (design review L6). The levelling legs took the supply term at tt from 
 
 The sign-off's own run gives the figures of record; the lane's and the model's figures above are those
 of the sign-off run of this version, whose lane figures equal the lane bench run alone. What is not met
-or not built is listed, with its reason, in `signoff/pending`. A clean clone's `.ci/run` (empty HOME)
-took 24.0 minutes on 8 cores and 110 core-minutes of CPU (`/usr/bin/time -v`) and ended SIGNOFF OPEN,
-with both planted faults caught; the lane at tt (block runs, training and its transient, about 22
-minutes) is most of the wall time.
+or not built is listed, with its reason, in `signoff/pending`. A clean clone's `.ci/run` (empty HOME) of this version took 30.4 minutes on 8 cores and 162
+core-minutes of CPU (`/usr/bin/time -v`) and ended SIGNOFF OPEN, with both planted faults caught. That
+is over the 30-minute and 150 core-minute aims: two runs just before it of nearly the same work took
+27.6 and 28.1 minutes and 149 and 150 core-minutes (signoff/pending, ci_budget). The lane at tt is
+most of the wall time, and the model bench runs seven times (four points, three under the tap-1 fault).
 
 ![receiver pad, lane at tt](doc/plots/eye_tt.png)
 
