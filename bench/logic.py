@@ -3,7 +3,9 @@
 
 Cases: nominal training on the tt, ss and ff inputs; all sixteen word offsets over two runs of eight
 pins; a first post-cursor beyond the tap range (flag_tap); an offset beyond the trim range (flag_trim);
-a stuck monitor (flag_timeout); reset in the middle of training. Prints one line a case, then
+a stuck monitor (flag_timeout); reset in the middle of training; the H lines 40 mV high at ff. Every
+case runs with taps 3 and 4 off, their reset state, and checks that every pin drives w3 = w4 = 0.
+Prints one line a case, then
 failures = N (failed checks over all cases), failures_tt_ff = N (the same over the cases on the tt
 and ff inputs) and cases = N. A missing tool or input, a failed build or a
 case that could not run ends it non-zero. Inputs whose lines are null (a corner where the receiver's timing
@@ -44,6 +46,7 @@ WORD_PIPELINE = 8            # word_offset = latency + 8 mod 16: transmit regist
 TRIM_CODES = 1
 COARSE_CODES = 2
 TAP_CODES = 3
+H_OFFSET_V = 0.04            # h_offset_ff: every H line this far above its drawn offset
 TRACE_PIN = 0
 
 
@@ -157,6 +160,9 @@ def cases(run, inputs):
         (spec_of(run, "trim_range", inputs["tt"], 27, 2, line_offset_v={"1:me": 0.15, "6:lo": -0.15}), "flags"),
         (spec_of(run, "stuck_monitor", inputs["tt"], 28, 2, stuck_monitor=[3]), "flags"),
         (spec_of(run, "reset_mid", inputs["tt"], 29, 2, reset_at=600), "nominal"),
+        (spec_of(run, "h_offset_ff", inputs["ff"], 30, 2,
+                 line_offset_v={f"{index}:{line}": H_OFFSET_V for index in range(PINS) for line in ("he", "ho")}),
+         "nominal"),
     ]
 
 
@@ -200,13 +206,20 @@ def agree(pin):
     return ([f"pin {pin['pin']} registers differ from the ports in {' '.join(off)}"] if off else []), 1
 
 
+def two_taps(pin):
+    """Taps 3 and 4 off at the ports, as their mode bit's reset value leaves them."""
+    on = [f"{name} {pin['ports'][name]}" for name in ("tap3", "tap4") if pin["ports"][name] != 0]
+    return ([f"pin {pin['pin']} in two-tap mode drives {', '.join(on)}"] if on else []), 1
+
+
 def judge(kind, spec, result):
     misses, checks = [], 0
     for pin in result["pins"]:
         index = pin["pin"]
-        found, count = agree(pin)
-        misses += found
-        checks += count
+        for check in (agree, two_taps):
+            found, count = check(pin)
+            misses += found
+            checks += count
         if kind == "nominal":
             for check in (clean, near):
                 found, count = check(pin)

@@ -37,6 +37,8 @@ module initap_byte #(
     output logic [7:0][3:0][5:0] coarse_odd,
     output logic [7:0][4:0]      tap1,
     output logic [7:0][4:0]      tap2,
+    output logic [7:0][2:0]      tap3,
+    output logic [7:0][2:0]      tap4,
     input  logic [7:0][31:0]     data_word,
     output logic [7:0][31:0]     rx_word,
     input  logic [7:0]           reg_addr,
@@ -50,6 +52,9 @@ module initap_byte #(
     logic [1:0]           prbs_order;
     logic                 prbs_en;
     logic                 mission;
+    logic                 taps34;
+    logic [2:0]           reg_w3;
+    logic [2:0]           reg_w4;
     logic [7:0]           done;
     logic [7:0]           busy;
     logic [7:0]           flag_trim;
@@ -106,11 +111,16 @@ module initap_byte #(
             .coarse_odd(coarse_odd[p]),
             .tap1(tap1[p]),
             .tap2(tap2[p]),
+            .tap3(tap3[p]),
+            .tap4(tap4[p]),
             .train_start(train_start[p]),
             .prbs_order(prbs_order),
             .data_word(data_word[p]),
             .prbs_en(prbs_en),
             .mission(mission),
+            .taps34(taps34),
+            .reg_w3(reg_w3),
+            .reg_w4(reg_w4),
             .rx_word(rx_word[p]),
             .done(done[p]),
             .busy(busy[p]),
@@ -139,6 +149,9 @@ module initap_byte #(
         .prbs_order(prbs_order),
         .prbs_en(prbs_en),
         .mission(mission),
+        .taps34(taps34),
+        .reg_w3(reg_w3),
+        .reg_w4(reg_w4),
         .done(done),
         .busy(busy),
         .flag_trim(flag_trim),
@@ -158,7 +171,9 @@ module initap_byte #(
         .level_even(level_even),
         .level_odd(level_odd),
         .tap1(tap1),
-        .tap2(tap2)
+        .tap2(tap2),
+        .tap3(tap3),
+        .tap4(tap4)
     );
 
 endmodule

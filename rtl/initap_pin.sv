@@ -37,11 +37,16 @@ module initap_pin #(
     output logic [3:0][5:0] coarse_odd,
     output logic [4:0]      tap1,
     output logic [4:0]      tap2,
+    output logic [2:0]      tap3,
+    output logic [2:0]      tap4,
     input  logic            train_start,
     input  logic [1:0]      prbs_order,
     input  logic [31:0]     data_word,
     input  logic            prbs_en,
     input  logic            mission,
+    input  logic            taps34,
+    input  logic [2:0]      reg_w3,
+    input  logic [2:0]      reg_w4,
     output logic [31:0]     rx_word,
     output logic            done,
     output logic            busy,
@@ -594,6 +599,10 @@ module initap_pin #(
             endcase
         end
     end
+
+    // taps 3 and 4 from the register block, off while the pad rests at vref
+    assign tap3 = (taps34 && state != OFFSET) ? reg_w3 : '0;
+    assign tap4 = (taps34 && state != OFFSET) ? reg_w4 : '0;
 
     assign coarse_even = {mon_code_even, line_even[2], line_even[1], line_even[0]};
     assign coarse_odd  = {mon_code_odd, line_odd[2], line_odd[1], line_odd[0]};

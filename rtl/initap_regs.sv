@@ -3,7 +3,7 @@ module initap_regs (
     input  logic                 rst_n,
     input  logic [7:0]           reg_addr,
     /* verilator lint_off UNUSEDSIGNAL */
-    // the control register leaves the other write bits unassigned
+    // the control and dfe registers leave the other write bits unassigned
     input  logic [31:0]          reg_wdata,
     /* verilator lint_on UNUSEDSIGNAL */
     input  logic                 reg_write,
@@ -12,6 +12,9 @@ module initap_regs (
     output logic [1:0]           prbs_order,
     output logic                 prbs_en,
     output logic                 mission,
+    output logic                 taps34,
+    output logic [2:0]           reg_w3,
+    output logic [2:0]           reg_w4,
     input  logic [7:0]           done,
     input  logic [7:0]           busy,
     input  logic [7:0]           flag_trim,
@@ -31,13 +34,16 @@ module initap_regs (
     input  logic [7:0][3:0][5:0] level_even,
     input  logic [7:0][3:0][5:0] level_odd,
     input  logic [7:0][4:0]      tap1,
-    input  logic [7:0][4:0]      tap2
+    input  logic [7:0][4:0]      tap2,
+    input  logic [7:0][2:0]      tap3,
+    input  logic [7:0][2:0]      tap4
 );
 
     localparam logic [7:0] CONTROL = 8'h00;
     localparam logic [7:0] SUMMARY = 8'h01;
     localparam logic [7:0] VERSION = 8'h02;
-    localparam logic [31:0] VERSION_VALUE = 32'h0001_0000;
+    localparam logic [7:0] DFE = 8'h03;
+    localparam logic [31:0] VERSION_VALUE = 32'h0001_0100;
 
     logic [31:0] read_value;
     logic [2:0]  pin;
@@ -65,6 +71,8 @@ module initap_regs (
             read_value = {flag_trim | flag_tap | flag_timeout, checker_lock, busy, done};
         end else if (reg_addr == VERSION) begin
             read_value = VERSION_VALUE;
+        end else if (reg_addr == DFE) begin
+            read_value = {5'd0, reg_w4, 5'd0, reg_w3, 15'd0, taps34};
         end else if (reg_addr[7:3] == 5'h02) begin
             read_value = {4'd0, timeout_state[pin], 3'd0, word_latency[pin], word_offset[pin], state[pin],
                           2'd0, checker_lock[pin], flag_timeout[pin], flag_tap[pin], flag_trim[pin], busy[pin], done[pin]};
@@ -76,7 +84,8 @@ module initap_regs (
                 3'd1:    read_value = fives(trim_odd[code_pin]);
                 3'd2:    read_value = sixes(coarse_even[code_pin]);
                 3'd3:    read_value = sixes(coarse_odd[code_pin]);
-                3'd4:    read_value = {19'd0, tap2[code_pin], 3'd0, tap1[code_pin]};
+                3'd4:    read_value = {5'd0, tap4[code_pin], 5'd0, tap3[code_pin], 3'd0, tap2[code_pin], 3'd0,
+                                       tap1[code_pin]};
                 3'd5:    read_value = sixes(level_even[code_pin]);
                 3'd6:    read_value = sixes(level_odd[code_pin]);
                 default: read_value = '0;
@@ -93,6 +102,9 @@ module initap_regs (
             prbs_order  <= '0;
             prbs_en     <= 1'b0;
             mission     <= 1'b0;
+            taps34      <= 1'b0;
+            reg_w3      <= '0;
+            reg_w4      <= '0;
         end else begin
             reg_rdata   <= read_value;
             train_start <= '0;
@@ -101,6 +113,11 @@ module initap_regs (
                 prbs_order  <= reg_wdata[13:12];
                 prbs_en     <= reg_wdata[16];
                 mission     <= reg_wdata[17];
+            end
+            if (reg_write && reg_addr == DFE) begin
+                taps34 <= reg_wdata[0];
+                reg_w3 <= reg_wdata[18:16];
+                reg_w4 <= reg_wdata[26:24];
             end
         end
     end

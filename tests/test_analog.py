@@ -126,3 +126,18 @@ def test_cases_move_the_expected_codes():
     with pytest.raises(ParamsError):
         analog.Byte(params, latency=[0] * 8)
 
+
+
+def test_taps_3_and_4_add_nothing_without_tables():
+    byte = quiet(inputs(), latency=4)
+    trim, coarse = np.full((analog.PINS, 2, 4), 16), np.full((analog.PINS, 2, 4), 32)
+    w1, w2 = np.full(analog.PINS, 17), np.full(analog.PINS, 7)
+    byte.codes(trim, coarse, w1, w2)
+    two_taps = byte.threshold.copy()
+    byte.codes(trim, coarse, w1, w2, np.full(analog.PINS, 7), np.full(analog.PINS, 5))
+    assert np.array_equal(byte.threshold, two_taps)
+    codes = analog.pin_codes(trim, coarse, w1, w2, 3, np.full(analog.PINS, 7), np.full(analog.PINS, 5))
+    assert (codes["w3"], codes["w4"]) == (7, 5)
+    assert "w3" not in analog.pin_codes(trim, coarse, w1, w2, 3)
+    with pytest.raises(ParamsError):
+        byte.codes(trim, coarse, w1, w2, np.full(analog.PINS, 8), 0)

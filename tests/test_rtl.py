@@ -113,6 +113,107 @@ def test_prbs_generators_match_polynomials(tmp_path):
         assert np.array_equal(got, want), f"PRBS-{order} differs from bit {int(np.argmax(got != want))}"
 
 
+DFE_BENCH = """
+`timescale 1ps/1ps
+module tb_dfe;
+    logic clk_word = 1'b0;
+    logic clk_half = 1'b0;
+    logic rst_n = 1'b0;
+    logic [7:0][7:0] tx_msb, tx_lsb, rx_h, rx_m, rx_l, rx_mon;
+    logic [7:0] tx_hiz, mon_en;
+    logic [7:0][3:0][4:0] trim_even, trim_odd;
+    logic [7:0][3:0][5:0] coarse_even, coarse_odd;
+    logic [7:0][4:0] tap1, tap2;
+    logic [7:0][2:0] tap3, tap4;
+    logic [7:0][31:0] data_word, rx_word;
+    logic [7:0] reg_addr = '0;
+    logic [31:0] reg_wdata = '0;
+    logic reg_write = 1'b0;
+    logic [31:0] reg_rdata;
+    logic [31:0] value;
+    initap_byte dut (.*);
+    always begin
+        #333 clk_half = 1'b1;
+        clk_word = !clk_word;
+        #333 clk_half = 1'b0;
+    end
+    task automatic write(input logic [7:0] address, input logic [31:0] data);
+        @(negedge clk_word);
+        reg_addr = address;
+        reg_wdata = data;
+        reg_write = 1'b1;
+        @(negedge clk_word);
+        reg_write = 1'b0;
+    endtask
+    task automatic read(input logic [7:0] address, input string label);
+        @(negedge clk_word);
+        reg_addr = address;
+        @(negedge clk_word);
+        $display("%s %h", label, reg_rdata);
+    endtask
+    task automatic show(input string label);
+        $write("%s taps", label);
+        for (int p = 0; p < 8; p++) $write(" %0d/%0d", tap3[p], tap4[p]);
+        $write(" trims");
+        for (int k = 0; k < 4; k++) $write(" %0d/%0d", trim_even[2][k], trim_odd[2][k]);
+        $display("");
+    endtask
+    initial begin
+        {rx_h, rx_m, rx_l, rx_mon, data_word} = '0;
+        repeat (4) @(posedge clk_word);
+        @(negedge clk_word) rst_n = 1'b1;
+        repeat (4) @(posedge clk_word);
+        show("reset");
+        read(8'h02, "version");
+        read(8'h03, "dfe");
+        write(8'h03, 32'h0305_0001);
+        show("on");
+        read(8'h03, "dfe");
+        read(8'h34, "taps2");
+        write(8'h00, 32'h0000_0004);
+        repeat (2) @(negedge clk_word);
+        show("offset");
+        repeat (40) @(negedge clk_word);
+        show("calibrated");
+        read(8'h12, "status2");
+        write(8'h03, 32'h0305_0000);
+        show("off");
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_taps_3_and_4_mode(tmp_path):
+    bench = tmp_path / "tb_dfe.sv"
+    bench.write_text(DFE_BENCH)
+    image = tmp_path / "dfe.vvp"
+    compiled = run([tool("iverilog"), "-g2012", "-s", "tb_dfe", "-o", image, bench] + SOURCES)
+    assert compiled.returncode == 0, compiled.stderr
+    simulated = run([tool("vvp"), "-n", image], cwd=tmp_path)
+    assert simulated.returncode == 0, simulated.stderr
+    lines = {line.split()[0]: line.split()[1:] for line in simulated.stdout.splitlines() if line.strip()}
+    assert set(lines) >= {"reset", "version", "dfe", "on", "taps2", "offset", "calibrated", "status2", "off"}, \
+        simulated.stdout
+    def taps(label):
+        return lines[label][1:9]
+    def trims(label):
+        return [tuple(int(code) for code in pair.split("/")) for pair in lines[label][10:14]]
+    # two-tap mode at reset, then w3 = 5 and w4 = 3 from the dfe register at every pin
+    assert taps("reset") == ["0/0"] * 8
+    assert lines["version"] == ["00010100"]
+    assert lines["dfe"] == ["03050001"]
+    assert taps("on") == ["5/3"] * 8
+    assert lines["taps2"] == ["03050000"]
+    # pin 2 in offset calibration has taps 3 and 4 off; the others keep them
+    assert taps("offset") == ["5/3"] * 2 + ["0/0"] + ["5/3"] * 5
+    assert int(lines["status2"][0], 16) >> 8 & 15 == 1
+    # with every decision 0 every trim walks up from the middle
+    assert trims("offset") == [(16, 16)] * 4
+    assert len(set(trims("calibrated"))) == 1 and trims("calibrated")[0][0] > 16
+    assert taps("off") == ["0/0"] * 8
+
+
 def reset_bench(*arguments):
     tool("iverilog")
     tool("vvp")

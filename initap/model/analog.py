@@ -14,7 +14,9 @@ the receiver's pad at rx time s + N, N the pin's latency in symbols:
     d(t)    = up(H) + up(M) + up(L) of the symbol's phase
 
 Even symbols of a half-word are the even phase's, odd symbols the odd phase's; the decided levels
-d(t - 1), d(t - 2) of the DFE carry over from one half-word to the next.
+d(t - 1), d(t - 2) of the DFE carry over from one half-word to the next. The codes w3 and w4 of taps 3
+and 4 are taken and range-checked, but the inputs hold no table for those banks yet, so they add
+nothing to a threshold: the model is the two-tap receiver whatever they are.
 """
 
 import copy
@@ -23,7 +25,7 @@ import numpy as np
 
 from initap import prbs
 from initap.model import pin
-from initap.model.params import COARSE_MID, LINES, TRIM_MID, ParamsError
+from initap.model.params import COARSE_MID, LINES, TAP34_MAX, TRIM_MID, ParamsError
 
 PINS = 8
 SYMBOLS = 8
@@ -161,10 +163,14 @@ class Byte:
         self.state_before = np.arange(STATES) // 4
         self.codes(np.full((PINS, 2, 4), TRIM_MID), np.full((PINS, 2, 4), COARSE_MID), np.zeros(PINS), np.zeros(PINS))
 
-    def codes(self, trim, coarse, w1, w2):
+    def codes(self, trim, coarse, w1, w2, w3=0, w4=0):
         """Set every pin's codes: trim (pins, phase e o, threshold h m l mon) 0..31, coarse likewise
-        0..63, w1 and w2 a code a pin. Each detector's threshold is found at the pad, for every pair of
+        0..63, w1 and w2 a code a pin, w3 and w4 (0..7) a code a pin or one for all, which add nothing
+        (no tables for taps 3 and 4). Each detector's threshold is found at the pad, for every pair of
         previous decided levels, by inverting its line's transfer."""
+        for name, code in (("w3", w3), ("w4", w4)):
+            if np.any((np.asarray(code) < 0) | (np.asarray(code) > TAP34_MAX)):
+                raise ParamsError(f"code {name} lies outside 0..{TAP34_MAX}")
         trim, coarse = np.asarray(trim, dtype=int), np.asarray(coarse, dtype=int)
         taps = np.stack([self.tap_tables[0][np.asarray(w1, dtype=int)], self.tap_tables[1][np.asarray(w2, dtype=int)]],
                         axis=1)
@@ -258,9 +264,11 @@ class Byte:
         return codes
 
 
-def pin_codes(trim, coarse, w1, w2, index):
-    """One pin's codes as pin.decide takes them, from the arrays that Byte.codes takes."""
+def pin_codes(trim, coarse, w1, w2, index, w3=None, w4=None):
+    """One pin's codes as pin.decide takes them, from the arrays that Byte.codes takes; w3 and w4 as
+    well where given."""
     codes = {"w1": int(w1[index]), "w2": int(w2[index])}
+    codes.update({key: int(value[index]) for key, value in (("w3", w3), ("w4", w4)) if value is not None})
     for p, phase in enumerate(PHASES):
         for k, threshold in enumerate(THRESHOLDS):
             name = pin.line_name(threshold, phase)

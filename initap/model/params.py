@@ -45,6 +45,7 @@ TRIM_MAX = 31
 COARSE_MID = 32
 COARSE_MAX = 63
 TAP_MAX = 31
+TAP34_MAX = 7
 CORNERS = ("tt", "ss", "ff")
 
 

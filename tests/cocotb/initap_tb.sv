@@ -19,8 +19,10 @@ module initap_tb;
     logic [7:0][3:0][5:0] coarse_odd;
     logic [7:0][4:0]      tap1;
     logic [7:0][4:0]      tap2;
+    logic [7:0][2:0]      tap3;
+    logic [7:0][2:0]      tap4;
     logic [255:0]         rx_all;
-    logic [927:0]         analog_out;
+    logic [975:0]         analog_out;
 
     // data and the register bus
     logic [7:0][31:0]     data_word;
@@ -42,7 +44,7 @@ module initap_tb;
         #(HALF_PS) clk_half = 1'b0;
     end
 
-    assign analog_out = {tap2, tap1, coarse_odd, coarse_even, trim_odd, trim_even, mon_en, tx_hiz, tx_lsb, tx_msb};
+    assign analog_out = {tap4, tap3, tap2, tap1, coarse_odd, coarse_even, trim_odd, trim_even, mon_en, tx_hiz, tx_lsb, tx_msb};
 
     initap_byte byte_under_test (
         .clk_word     (clk_word),
@@ -58,6 +60,8 @@ module initap_tb;
         .coarse_odd   (coarse_odd),
         .tap1         (tap1),
         .tap2         (tap2),
+        .tap3         (tap3),
+        .tap4         (tap4),
         .rx_h         (rx_all[63:0]),
         .rx_m         (rx_all[127:64]),
         .rx_l         (rx_all[191:128]),

@@ -16,15 +16,15 @@ from initap.model import analog, params as model_params
 
 PINS = analog.PINS
 TX_BYTES = 18                              # tx_msb, tx_lsb, tx_hiz, mon_en
-CODE_BYTES = 98                            # trims, coarse codes, taps
+CODE_BYTES = 104                           # trims, coarse codes, taps
 BIT_FLAGS = np.unpackbits(np.arange(256, dtype=np.uint8)[:, None], axis=1, bitorder="little").astype(bool)
 FIELDS = (("trim_even", 4, 5), ("trim_odd", 4, 5), ("coarse_even", 4, 6), ("coarse_odd", 4, 6), ("tap1", 1, 5),
-          ("tap2", 1, 5))
+          ("tap2", 1, 5), ("tap3", 1, 3), ("tap4", 1, 3))
 POLL_WORDS = 8
 
 
 def decode_codes(value):
-    """Codes of every pin from the packed code bits: trim and coarse (pins, phase, threshold), w1, w2."""
+    """Codes of every pin from the packed code bits: trim and coarse (pins, phase, threshold), w1 to w4."""
     bits = np.unpackbits(np.frombuffer(value.to_bytes(CODE_BYTES, "little"), dtype=np.uint8), bitorder="little")
     fields, start = {}, 0
     for name, count, width in FIELDS:
@@ -34,7 +34,7 @@ def decode_codes(value):
         start += size
     trim = np.stack([fields["trim_even"], fields["trim_odd"]], axis=1)
     coarse = np.stack([fields["coarse_even"], fields["coarse_odd"]], axis=1)
-    return trim, coarse, fields["tap1"][:, 0], fields["tap2"][:, 0]
+    return trim, coarse, fields["tap1"][:, 0], fields["tap2"][:, 0], fields["tap3"][:, 0], fields["tap4"][:, 0]
 
 
 class Registers:
@@ -68,6 +68,7 @@ class Registers:
         split = [[word >> 8 * k & 63 for k in range(4)] for word in words]
         entry["registers"] = {"trim_even": split[0], "trim_odd": split[1], "coarse_even": split[2],
                               "coarse_odd": split[3], "tap1": words[4] & 31, "tap2": words[4] >> 8 & 31,
+                              "tap3": words[4] >> 16 & 7, "tap4": words[4] >> 24 & 7,
                               "level_even": split[5], "level_odd": split[6]}
         return entry
 
@@ -94,9 +95,9 @@ class Loop:
             codes = value >> 8 * TX_BYTES
             if codes != self.codes:
                 self.codes = codes
-                trim, coarse, w1, w2 = decode_codes(codes)
-                self.byte.codes(trim, coarse, w1, w2)
-                self.trace.append([self.cycles, analog.pin_codes(trim, coarse, w1, w2, self.traced)])
+                trim, coarse, w1, w2, w3, w4 = decode_codes(codes)
+                self.byte.codes(trim, coarse, w1, w2, w3, w4)
+                self.trace.append([self.cycles, analog.pin_codes(trim, coarse, w1, w2, self.traced, w3, w4)])
             tx = np.frombuffer((value & mask).to_bytes(TX_BYTES, "little"), dtype=np.uint8)
             rx = self.byte.step(tx[0:8], tx[8:16], BIT_FLAGS[tx[16]], BIT_FLAGS[tx[17]])
             sink.value = int.from_bytes(np.ascontiguousarray(rx, dtype=np.uint8).tobytes(), "little")
@@ -157,17 +158,18 @@ async def case(dut):
     ended = loop.cycles
     await ClockCycles(dut.clk_word, spec["after_words"])
 
-    trim, coarse, w1, w2 = decode_codes(loop.codes)
+    trim, coarse, w1, w2, w3, w4 = decode_codes(loop.codes)
     pins = []
     for index in range(PINS):
         entry = await registers.status(index)
-        codes = analog.pin_codes(trim, coarse, w1, w2, index)
+        codes = analog.pin_codes(trim, coarse, w1, w2, index, w3, w4)
         found_trims = {key: value for key, value in codes.items() if key.startswith("t")}
         entry.update(pin=index, trained=index in spec["pins"], done_word=finished.get(index),
                      latency=int(byte.latency[index]), codes=codes, model=byte.expected(index, found_trims),
                      ports={"trim_even": trim[index, 0].tolist(), "trim_odd": trim[index, 1].tolist(),
                             "coarse_even": coarse[index, 0].tolist(), "coarse_odd": coarse[index, 1].tolist(),
-                            "tap1": int(w1[index]), "tap2": int(w2[index])})
+                            "tap1": int(w1[index]), "tap2": int(w2[index]), "tap3": int(w3[index]),
+                            "tap4": int(w4[index])})
         pins.append(entry)
     result = {"case": spec["name"], "version": version, "pins": pins, "words": (ended - started) // 2,
               "after_words": spec["after_words"], "trace_pin": spec["trace_pin"],

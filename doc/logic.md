@@ -92,15 +92,15 @@ words, so no training lasts longer; on the model's inputs a training takes 3200 
 
 ### Offset calibration (OFFSET)
 
-The transmitter is in high impedance, so the pad rests at Vref; w1 = w2 = 0 and every coarse code is
-32. The eight trims (H, M, L and monitor of each phase) start at 16 and walk in parallel, one step a
-batch of CAL_BATCH_WORDS words (8 decisions a word for each line). A line with more ones than half
-its batch steps its trim down (a higher trim lowers the threshold), one with fewer steps it up. A
-line is done when its batch is exactly half ones or when its direction reverses; on a reversal it
-keeps, of the last two codes, the one whose count was nearer half. A trim that wants below 0 or
-above 31 stays at its end, is done, and sets flag_trim; training goes on. A monitor stuck at 0 runs
-its trim to 31 here, so it sets flag_trim before it ends in SCAN's time-out (flag_timeout): both
-flags are true of it.
+The transmitter is in high impedance, so the pad rests at Vref; every tap is 0 (w1, w2, and w3 and w4
+whatever their mode) and every coarse code is 32. The eight trims (H, M, L and monitor of each phase)
+start at 16 and walk in parallel, one step a batch of CAL_BATCH_WORDS words (8 decisions a word for
+each line). A line with more ones than half its batch steps its trim down (a higher trim lowers the
+threshold), one with fewer steps it up. A line is done when its batch is exactly half ones or when its
+direction reverses; on a reversal it keeps, of the last two codes, the one whose count was nearer half.
+A trim that wants below 0 or above 31 stays at its end, is done, and sets flag_trim; training goes on.
+A monitor stuck at 0 runs its trim to 31 here, so it sets flag_trim before it ends in SCAN's time-out
+(flag_timeout): both flags are true of it.
 
 The trims of H, L and the monitors only bring each line near its middle, since the walks below set
 their coarse codes with the trim in place; the M trim is what this state leaves for M's coarse walk
@@ -172,12 +172,24 @@ lower.
 
 ### Refined placement (REFINE)
 
-With the taps on, each phase's H, M and L walk their two levels again, each level starting at the
-code the scan found for it. A walking line decides half of its level's symbols wrong, and the DFE
-feeds those decisions back into the next two symbols' thresholds, so a step counts only symbols
-whose two previous symbols were decided at their reference levels. When all six walks have their
-codes, each line goes to the midpoint of its two, as in PLACE, and the state ends. The monitors and
-taps stay as the LMS left them.
+With the taps on, each phase's H, M and L walk their two levels again, each level starting at the code
+the scan found for it. A walking line decides half of its level's symbols wrong, and the DFE feeds
+those decisions back into the next two symbols' thresholds, so a step counts only symbols whose two
+previous symbols were decided at their reference levels. With taps 3 and 4 on the filter stays at two
+symbols: four would keep about 0.15 of the symbols against 0.39, and in a trial on the model REFINE
+ended in its time-out on 15 of the 16 pins of nominal_tt and nominal_ff, while a symbol 3 or 4 back
+decided wrong moves a threshold by only w3's or w4's worth. When all six walks have their codes, each
+line goes to the midpoint of its two, as in PLACE, and the state ends. The monitors and taps stay as
+the LMS left them.
+
+### Taps 3 and 4
+
+DFE taps 3 and 4 (design review record, row C5) act on the decisions 3 and 4 UI back, with three-bit
+weight codes w3 and w4 (0 to 7, binary; code 0 leaves no tap). Bit taps34 of the DFE register turns
+them on. At its reset value 0 the receiver is the specification's two-tap receiver and every pin
+drives tap3 = tap4 = 0. With taps34 at 1 every pin drives the register's w3 and w4, except in OFFSET,
+where they are 0 as w1 and w2 are. They follow the register at once, in DONE too; training does not
+set them.
 
 ### Check (CHECK)
 
@@ -222,11 +234,14 @@ Each pin module, and initap_byte, takes these parameters; the defaults are shown
 | trim_even, trim_odd | out | [3:0][4:0] | clk_word | trims, index 0 H, 1 M, 2 L, 3 monitor |
 | coarse_even, coarse_odd | out | [3:0][5:0] | clk_word | coarse codes, same index |
 | tap1, tap2 | out | [4:0] | clk_word | w1, w2 |
+| tap3, tap4 | out | [2:0] | clk_word | w3, w4: reg_w3, reg_w4 while taps34 is 1 outside OFFSET, else 0 |
 | train_start | in | 1 | clk_word | one-cycle pulse: start training at OFFSET |
 | prbs_order | in | [1:0] | clk_word | 0 PRBS-7, 1 PRBS-15, 2 (and 3) PRBS-31 |
 | data_word | in | [31:0] | clk_word | mission data, bits [2i+1:2i] symbol i, bit 2i+1 = g1 |
 | prbs_en | in | 1 | clk_word | send PRBS outside training |
 | mission | in | 1 | clk_word | send data_word outside training when prbs_en is 0 |
+| taps34 | in | 1 | clk_word | taps 3 and 4 on |
+| reg_w3, reg_w4 | in | [2:0] | clk_word | w3, w4 of the register block |
 | rx_word | out | [31:0] | clk_word | received word, aligned and decoded, same layout |
 | done | out | 1 | clk_word | training over (state DONE), codes frozen |
 | busy | out | 1 | clk_word | training running |
@@ -258,6 +273,7 @@ Index p is the pin (0 to 7); each array carries the pin ports of the same name.
 | trim_even, trim_odd | out | [7:0][3:0][4:0] | clk_word | [p][line] |
 | coarse_even, coarse_odd | out | [7:0][3:0][5:0] | clk_word | [p][line] |
 | tap1, tap2 | out | [7:0][4:0] | clk_word | [p] |
+| tap3, tap4 | out | [7:0][2:0] | clk_word | [p] |
 | data_word | in | [7:0][31:0] | clk_word | [p] mission data |
 | rx_word | out | [7:0][31:0] | clk_word | [p] received word |
 | reg_addr | in | [7:0] | clk_word | register address |
@@ -275,30 +291,34 @@ not in the map read 0 and ignore writes.
 |---|---|---|---|---|
 | 0x00 | CONTROL | rw | 0 | [7:0] train_start of pin p (write 1: one-cycle pulse, reads 0), [8] train_start of all pins (reads 0), [13:12] prbs_order, [16] prbs_en, [17] mission |
 | 0x01 | SUMMARY | r | | [7:0] done, [15:8] busy, [23:16] checker_lock, [31:24] any flag, bit p for pin p |
-| 0x02 | VERSION | r | 0x00010000 | version 1.0 of this map |
+| 0x02 | VERSION | r | 0x00010100 | version 1.1 of this map |
+| 0x03 | DFE | rw | 0 | [0] taps34 (taps 3 and 4 on), [18:16] w3, [26:24] w4 |
 | 0x10 + p | STATUS p | r | | [0] done, [1] busy, [2] flag_trim, [3] flag_tap, [4] flag_timeout, [5] checker_lock, [11:8] state, [15:12] word_offset, [20:16] word_latency, [27:24] timeout_state |
 | 0x18 + p | ERRORS p | r | | error_count |
 | 0x20 + 8p | TRIM_EVEN p | r | | [4:0] H, [12:8] M, [20:16] L, [28:24] monitor |
 | 0x21 + 8p | TRIM_ODD p | r | | as TRIM_EVEN |
 | 0x22 + 8p | COARSE_EVEN p | r | | [5:0] H, [13:8] M, [21:16] L, [29:24] monitor |
 | 0x23 + 8p | COARSE_ODD p | r | | as COARSE_EVEN |
-| 0x24 + 8p | TAPS p | r | | [4:0] w1, [12:8] w2 |
+| 0x24 + 8p | TAPS p | r | | [4:0] w1, [12:8] w2, [18:16] w3, [26:24] w4, as at the ports |
 | 0x25 + 8p | LEVELS_EVEN p | r | | [5:0] level 0, [13:8] level 1, [21:16] level 2, [29:24] level 3 (monitor codes) |
 | 0x26 + 8p | LEVELS_ODD p | r | | as LEVELS_EVEN |
 | 0x60 + p | RX_WORD p | r | | rx_word of pin p |
 
 Unnamed bits read 0. Writing CONTROL writes prbs_order, prbs_en and mission together and pulses the
-train_start of every pin whose bit, or bit 8, is 1. data_word stays a port of the byte.
+train_start of every pin whose bit, or bit 8, is 1. Writing DFE writes taps34, w3 and w4 together, for
+every pin. data_word stays a port of the byte.
 
 ## Checks
 
 `tests/test_rtl.py` lints every module with `verilator --lint-only -Wall` (each module as top, no
-warning; one waiver in initap_regs, for the write bits CONTROL leaves unassigned), elaborates
+warning; one waiver in initap_regs, for the write bits CONTROL and DFE leave unassigned), elaborates
 initap_byte with Yosys (`read_slang`, `proc` on the whole hierarchy, `check -assert`) and synthesises
 initap_pin and initap_regs (`synth`), asserting that no latch is inferred (the byte's full synthesis
 belongs to the flow), compares 48 words of each PRBS generator in Icarus, from its seed, with the
-project's PRBS model, and runs the reset bench, also on a copy of the sources with one reset
-removed (it must count those 40 bits) and on a copy that does not compile (it must fail).
+project's PRBS model, runs a short Icarus bench of the byte that writes the DFE register and reads
+taps 3 and 4 at every pin's ports and in TAPS, before, during and after a pin's OFFSET, and runs the
+reset bench, also on a copy of the sources with one reset removed (it must count those 40 bits) and
+on a copy that does not compile (it must fail).
 
 `bench/reset.py` is the sign-off's reset test: Icarus, both clocks running, inputs at 0, reset held
 8 words and released between clock edges, every output bit of initap_byte read 8 words later; it
@@ -313,28 +333,31 @@ own transfers in this version. Each pin draws its cursors (3 %) and
 line offsets (15 mV rms) from the case's seed. A nominal pin must end done without a flag, with the
 checker locked and no bit error over 2048 PRBS words after done, its trims within 1 code, H, M and L
 coarse within 2 codes of the level midpoints, the monitor within 2 codes of level 3 and the taps
-within 3 codes of the model's own; every pin's register codes must equal its port codes.
+within 3 codes of the model's own; every pin's register codes must equal its port codes, and every
+pin must drive w3 = w4 = 0, since the bench leaves taps 3 and 4 at their reset value, off. The model
+takes w3 and w4 but its inputs hold no tables for taps 3 and 4 yet, so they would add nothing.
 
 | case | inputs | PRBS | what | checks | result | longest training, words |
 |---|---|---|---|---|---|---|
-| nominal_tt | tt | 31 | eight drawn pins | 64 | pass | 3345 |
-| nominal_ss | ss | 15 | eight drawn pins | 64 | 31 misses | 3753 |
-| nominal_ff | ff | 7 | eight drawn pins | 64 | pass | 3193 |
-| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 32 | pass | 3641 |
-| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 32 | pass | 3913 |
-| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 24 | pass | 3553 |
-| trim_range | tt | 31 | +-150 mV on two lines: flag_trim | 24 | pass | 3769 |
-| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 24 | pass | 3657 |
-| reset_mid | tt | 31 | reset 600 words into training, then again | 64 | pass | 3473 |
+| nominal_tt | tt | 31 | eight drawn pins | 72 | pass | 3345 |
+| nominal_ss | ss | 15 | eight drawn pins | 72 | 31 misses | 3753 |
+| nominal_ff | ff | 7 | eight drawn pins | 72 | pass | 3193 |
+| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 40 | pass | 3641 |
+| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 40 | pass | 3913 |
+| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 32 | pass | 3553 |
+| trim_range | tt | 31 | +-150 mV on two lines: flag_trim | 32 | pass | 3769 |
+| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 32 | pass | 3657 |
+| reset_mid | tt | 31 | reset 600 words into training, then again | 72 | pass | 3473 |
+| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | pass | 3761 |
 
-In this version's run `failures = 31`, all in nominal_ss, `failures_tt_ff = 0` and `cases = 9`, about
-1 CPU minute on a built model and about 2 with the Verilator build. At ss the receiver's lines turn a
-picosecond of converter output into about 1.5 at the detector, so the monitor's and H's coarse codes
-reach only about 88 mV above Vref; the top level's mean needs code 65.5 of 63, the level walk never
-turns and training ends by its time-out (signoff/pending, logic_bench). The earlier pass at ss was on
-the tt transfers scaled to the ss converter gain. The project row logic_tt_ff holds the other cases
-at 0 meanwhile. The planted test bug that inverts the sign of the w2 update (the tests/faults patch of
-that name) gives 160 misses, 123 of them on the tt and ff inputs.
+In this version's run `failures = 31`, all in nominal_ss, `failures_tt_ff = 0` and `cases = 10`, about
+3.3 CPU minutes with the Verilator build. At ss the receiver's lines turn a picosecond of converter
+output into about 1.5 at the detector, so the monitor's and H's coarse codes reach only about 88 mV
+above Vref; the top level's mean needs code 65.5 of 63, the level walk never turns and training ends by
+its time-out (signoff/pending, logic_bench). The earlier pass at ss was on the tt transfers scaled to
+the ss converter gain. The project row logic_tt_ff holds the other cases at 0 meanwhile. The planted
+test bug that inverts the sign of the w2 update (the tests/faults patch of that name) gives 177 misses,
+140 of them on the tt and ff inputs.
 `python3 bench/logic.py --train tests/cases/model_tt.json --latency 23 --out CODES` trains one pin on
 exactly the tt inputs on PRBS-31; the lane bench runs it on its own inputs at tt and replays the codes
 it gives: w1 21, w2 9, trims he 19 me 14 le 23 mone 15 ho 13 mo 17 lo 13 mono 17, coarse he 52 me 32
