@@ -136,6 +136,7 @@ module initap_pin #(
     logic [5:0]  mon_code_even;
     logic [5:0]  mon_code_odd;
     logic        order_change;
+    logic        taps34_on;
 
     // midpoint to nearest, ties to even
     function automatic logic [5:0] middle_of(input logic [5:0] lower, input logic [5:0] upper);
@@ -601,8 +602,13 @@ module initap_pin #(
     end
 
     // taps 3 and 4 from the register block, off while the pad rests at vref
-    assign tap3 = (taps34 && state != OFFSET) ? reg_w3 : '0;
-    assign tap4 = (taps34 && state != OFFSET) ? reg_w4 : '0;
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) taps34_on <= 1'b0;
+        else taps34_on <= taps34 && !train_start && state != OFFSET;
+    end
+
+    assign tap3 = taps34_on ? reg_w3 : '0;
+    assign tap4 = taps34_on ? reg_w4 : '0;
 
     assign coarse_even = {mon_code_even, line_even[2], line_even[1], line_even[0]};
     assign coarse_odd  = {mon_code_odd, line_odd[2], line_odd[1], line_odd[0]};

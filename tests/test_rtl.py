@@ -167,6 +167,7 @@ module tb_dfe;
         read(8'h02, "version");
         read(8'h03, "dfe");
         write(8'h03, 32'h0305_0001);
+        @(negedge clk_word);
         show("on");
         read(8'h03, "dfe");
         read(8'h34, "taps2");
@@ -177,6 +178,7 @@ module tb_dfe;
         show("calibrated");
         read(8'h12, "status2");
         write(8'h03, 32'h0305_0000);
+        @(negedge clk_word);
         show("off");
         $finish;
     end
@@ -199,7 +201,7 @@ def test_taps_3_and_4_mode(tmp_path):
         return lines[label][1:9]
     def trims(label):
         return [tuple(int(code) for code in pair.split("/")) for pair in lines[label][10:14]]
-    # two-tap mode at reset, then w3 = 5 and w4 = 3 from the dfe register at every pin
+    # two-tap mode at reset, then w3 = 5 and w4 = 3 from the dfe register at every pin, a word after the write
     assert taps("reset") == ["0/0"] * 8
     assert lines["version"] == ["00010100"]
     assert lines["dfe"] == ["03050001"]

@@ -186,10 +186,12 @@ the LMS left them.
 
 DFE taps 3 and 4 (design review record, row C5) act on the decisions 3 and 4 UI back, with three-bit
 weight codes w3 and w4 (0 to 7, binary; code 0 leaves no tap). Bit taps34 of the DFE register turns
-them on. At its reset value 0 the receiver is the specification's two-tap receiver and every pin
-drives tap3 = tap4 = 0. With taps34 at 1 every pin drives the register's w3 and w4, except in OFFSET,
-where they are 0 as w1 and w2 are. They follow the register at once, in DONE too; training does not
-set them.
+them on. At its reset value 0 the receiver is the specification's two-tap receiver and every pin drives
+tap3 = tap4 = 0. With taps34 at 1 every pin drives the register's w3 and w4, except in OFFSET, where
+they are 0 as w1 and w2 are. A pin's enable of the two taps is a flop, so the codes change only on
+clk_word edges and never pass through the state decode: it follows taps34 one word after a write and
+drops on the edge that starts OFFSET. w3 and w4 follow the register at once, in DONE too; training does
+not set them.
 
 ### Check (CHECK)
 
@@ -234,7 +236,7 @@ Each pin module, and initap_byte, takes these parameters; the defaults are shown
 | trim_even, trim_odd | out | [3:0][4:0] | clk_word | trims, index 0 H, 1 M, 2 L, 3 monitor |
 | coarse_even, coarse_odd | out | [3:0][5:0] | clk_word | coarse codes, same index |
 | tap1, tap2 | out | [4:0] | clk_word | w1, w2 |
-| tap3, tap4 | out | [2:0] | clk_word | w3, w4: reg_w3, reg_w4 while taps34 is 1 outside OFFSET, else 0 |
+| tap3, tap4 | out | [2:0] | clk_word | w3, w4: reg_w3, reg_w4 while taps34 is 1 outside OFFSET (a word after a write), else 0 |
 | train_start | in | 1 | clk_word | one-cycle pulse: start training at OFFSET |
 | prbs_order | in | [1:0] | clk_word | 0 PRBS-7, 1 PRBS-15, 2 (and 3) PRBS-31 |
 | data_word | in | [31:0] | clk_word | mission data, bits [2i+1:2i] symbol i, bit 2i+1 = g1 |
