@@ -58,15 +58,22 @@ def common(ctx):
     ])
 
 
-def loads(name, supply="vdd"):
-    """Four 3-fin lvt inverter inputs (H, M, L and the monitor) and their wires on one output."""
+# every device of a threshold line whose gate is its input (input stage and reset inverter)
+CELL_INPUT = spice.gate_devices((Path(__file__).resolve().parent.parent / "spice" / "rx_tline.sp").read_text(),
+                                "rx_tline", "in")
+
+
+def loads(name, supply="vdd", cells=4):
+    """The inputs of four cells (H, M, L and the monitor) on one output and their wires, each input device
+    of the cell as one device of the cells' fins together (the same gate load, fewer devices to solve)."""
     lines = []
-    for k in range(4):
-        for polarity, rail in (("p", supply), ("n", "vss")):
-            lines.append(
-                f"Nload_{name}_{k}{polarity} load_{name}_{k} {name} {rail} {rail} {polarity}mos_lvt l=20n nfin=3 "
-                "asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}")
-        lines.append(f"Cw_load_{name}_{k} load_{name}_{k} vss {{cwire}}")
+    for device, model, fins, rail in CELL_INPUT:
+        rail = supply if rail == "vdd" else rail
+        total = cells * fins
+        lines.append(
+            f"Nload_{name}_{device} load_{name}_{device} {name} {rail} {rail} {model} l=20n nfin={total} "
+            f"asej={{{total}*1.458e-15}} adej={{{total}*1.458e-15}} psej={{{total}*1.08e-7}} pdej={{{total}*1.08e-7}}")
+        lines.append(f"Cw_load_{name}_{device} load_{name}_{device} vss {{{cells}*cwire}}")
     return "\n".join(lines)
 
 

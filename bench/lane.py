@@ -57,7 +57,8 @@ SAMPLE_AFTER_LAUNCH = {"tt": 30e-12, "ss": 40e-12, "ff": 24e-12}
 D_CHANGE = {"tt": 190e-12, "ss": 230e-12, "ff": 160e-12}
 CK3_AFTER_LAUNCH = {"tt": 260e-12, "ss": 260e-12, "ff": 260e-12}
 CK15_AFTER_CK3 = 230e-12
-SELECT_LOAD = "6f"
+# a grant carries three cells' tap-1 select buffers and the route, q and qb three cells' tap-2 selects
+SELECT_LOAD = {"up": "3.4f", "dn": "3.4f", "q": "7.2f", "qb": "7.2f"}
 WORD_LOAD_FINS = 2
 
 
@@ -270,7 +271,7 @@ def flip_deck(ctx):
         lines += chain(f"a{line}", [(s, s + width) for s in starts], f"a_{line}", vdd)
         lines += chain(f"b{line}", [(s + dt * 1e-12, s + width) for s, dt in zip(starts, FLIP_PS)], f"b_{line}", vdd)
         for port in ("up", "dn", "q", "qb"):
-            lines.append(f"Cld_{port}_{line} {port}_{line} 0 {SELECT_LOAD}")
+            lines.append(f"Cld_{port}_{line} {port}_{line} 0 {SELECT_LOAD[port]}")
     stop = FLIP_START + len(FLIP_PS) * PERIOD
     probes = []
     for line in LINES:
@@ -280,8 +281,12 @@ def flip_deck(ctx):
     return "\n".join(lines) + "\n", probes
 
 
+FLIP_READ = 100e-12     # a decision is read this long after the later edge, from the latched grants
+
+
 def run_flips(ctx):
-    """Each detector's flip point: the lead of P over N (ps) at which its decision turns from dn to up."""
+    """Each detector's flip point: the lead of P over N (ps) at which its decision turns from dn to up.
+    The grants are latched, so each cycle's decision is the higher grant FLIP_READ after its later edge."""
     text, probes = flip_deck(ctx)
     spice.run(text, ctx["dir"] / "flip", "flip")
     time, waves = spice.read_wrdata(ctx["dir"] / "flip" / "flip.dat", len(probes))
@@ -291,22 +296,16 @@ def run_flips(ctx):
         a, b, up, dn = waves[4 * index:4 * index + 4]
         a_rise = lane.crossings(time, a, half, rising=True)
         b_rise = lane.crossings(time, b, half, rising=True)
-        up_rise = lane.crossings(time, up, half, rising=True)
-        dn_rise = lane.crossings(time, dn, half, rising=True)
         leads, decided = [], []
         for cycle in range(len(FLIP_PS)):
             left = FLIP_START + cycle * PERIOD - PERIOD / 4
             ta = first_after(a_rise, left, PERIOD / 2)
             tb = first_after(b_rise, left, PERIOD / 2)
-            later = max(ta, tb)
-            ups = up_rise[(up_rise > later - 5e-12) & (up_rise < left + PERIOD)]
-            dns = dn_rise[(dn_rise > later - 5e-12) & (dn_rise < left + PERIOD)]
-            if ups.size and (not dns.size or ups[0] < dns[0]):
-                decided.append(1)
-            elif dns.size:
-                decided.append(0)
-            else:
+            at = min(np.searchsorted(time, max(ta, tb) + FLIP_READ), len(time) - 1)
+            high, low = max(up[at], dn[at]), min(up[at], dn[at])
+            if high < 0.7 * ctx["vdd"] or low > 0.3 * ctx["vdd"]:
                 raise lane.LaneError(f"detector {line} made no decision at a lead of {FLIP_PS[cycle]:.2f} ps")
+            decided.append(int(up[at] > dn[at]))
             leads.append((tb - ta) * 1e12)
         flips[line] = codes.flip_point(leads, decided)
     return flips
@@ -720,9 +719,6 @@ def train_codes(ctx, params_path):
 
 # ---------------------------------------------------------------- the lane
 
-TAP1_NODE = "n6"
-
-
 def symbol_centre(ctx, pad_info):
     """Time at which the centre of symbol 0 reaches the receiver's pad."""
     return T0 + TX_LATENCY[ctx["corner"]] + pad_info["delay"] + 0.5 * lane.UI
@@ -747,7 +743,6 @@ def lane_deck(ctx, levels, code_set, clock_delay, first_ck3, align):
     probes += ["v(xrx.ck3o)", "v(xrx.ck3ob)", "v(xrx.ck15o)", "v(xrx.ck15ob)"]
     probes += [f"v(xrx.p{line})" for line in LINES] + [f"v(xrx.n{line})" for line in LINES]
     probes += [f"v(xrx.up{line})" for line in LINES] + [f"v(xrx.dn{line})" for line in LINES]
-    probes += [f"v(xrx.xl{line}.{TAP1_NODE})" for line in LINES]
     probes += [f"v(xrx.d{line})" for line in LINES]
     probes += [f"v({node})" for node in word_nodes()]
     supplies = ["vdd_rx", "vddq_rx", "vdd_tx", "vddq_tx"]
@@ -870,29 +865,26 @@ def analyse(ctx, levels, preamble, probes, time, waves, centre0):
     figures["pd_margin_min_ps"] = min(min(gaps.values()) for gaps in margins.values())
     (ctx["dir"] / "pd_margins.json").write_text(json.dumps(margins))
 
-    # tap-1 loop: the other phase's grant must rise before an edge reaches the tap-1 node and fall after it
+    # tap-1 loop: the other phase's grants are latched, so every change of one must come before an edge
+    # reaches the tap-1 node (the line's output) and the next change after it
     setup, hold = [], []
     for line in LINES:
         other = "o" if line.endswith("e") else "e"
-        edges = lane.crossings(time, column(probes, waves, f"v(xrx.xl{line}.{TAP1_NODE})"), vdd / 2, rising=True)
+        edges = lane.crossings(time, column(probes, waves, f"v(xrx.n{line})"), vdd / 2, rising=True)
         edges = edges[(edges >= window[0]) & (edges <= window[1])]
+        changes = []
         for threshold in "hml":
-            grants = []
             for grant in ("up", "dn"):
                 wave = column(probes, waves, f"v(xrx.{grant}{threshold}{other})")
-                grants.append((lane.crossings(time, wave, vdd / 2, rising=True),
-                               lane.crossings(time, wave, vdd / 2, rising=False)))
-            for edge in edges:
-                found = None
-                for rises, falls in grants:
-                    near = rises[(rises > edge - lane.UI) & (rises < edge + lane.UI)]
-                    if near.size and (found is None or near[0] < found[0]):
-                        later = falls[falls > near[0]]
-                        found = (near[0], later[0] if later.size else time[-1])
-                if found is None:
-                    raise lane.LaneError(f"no grant of {threshold}{other} near an edge of line {line}")
-                setup.append(edge - found[0])
-                hold.append(found[1] - edge)
+                changes += [lane.crossings(time, wave, vdd / 2, rising=True),
+                            lane.crossings(time, wave, vdd / 2, rising=False)]
+        changes = np.sort(np.concatenate(changes))
+        for edge in edges:
+            before, after = changes[changes < edge], changes[changes > edge]
+            if not before.size:
+                raise lane.LaneError(f"no grant of phase {other} changed before an edge of line {line}")
+            setup.append(edge - before[-1])
+            hold.append((after[0] if after.size else time[-1]) - edge)
     if not setup:
         raise lane.LaneError("no tap-1 edge inside the compared window")
     figures["loop_setup_margin_ps"] = min(setup) * 1e12

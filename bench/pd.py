@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Phase-detector bench: arbiter resolve time and tau at the real select load, and the latency of the
-retimed output d over alternating 0.1 ps and 10 ps decisions."""
+retimed output d over alternating 0.1 ps and 10 ps decisions; each input comes from a threshold line."""
 
 import argparse
 import sys
@@ -14,13 +14,18 @@ from initap import pdmeasure, spice  # noqa: E402
 PERIOD = 166.7          # CK6, one phase's launches
 EDGE = 18.0             # bench source edges
 LAUNCH = 20.0           # first launch at the source
-ARRIVAL = 127.5         # source offset: the edges reach the detector about 120 ps after the launch at tt
+ARRIVAL = 20.0          # source offset: with the line the edges reach the detector 80 to 130 ps after the launch
 WIDTH = {"tt": 115.0, "ss": 131.0, "ff": 108.0}   # launch pulse width, rxclock bench en_width_ps
+# the converter output's pulse at that launch width (tap bench, input_pulse_ps): each line's input
+PULSE = {"tt": 103.0, "ss": 123.0, "ff": 101.0}
 RESOLVE_DT = 0.1
 TAU_DT = 0.01
-SELECT_FINS = 87        # three banks' select gates, 1.7 fF each (gmid table rvt tt cgg 0.058 fF a fin)
-SELECT_WIRE = "1f"      # select route across three cells
-IDLE_LIMIT = 0.3        # of vdd, a grant as the next edges arrive
+SELECT_BUFFER_FINS = (4, 8)   # a cell's tap-1 select buffer input (slvt), four cells on each grant
+TAP2_SELECT_FINS = 4 * 31    # q and qb: four cells' tap-2 select switches (slvt)
+SELECT_WIRE = "1f"      # select route across four cells
+# the line's trim 16, tap-2 code 0, tap-1 code 15 with its first bank selected
+LINE_PORTS = "vss vss vss vss vdd  vss vss vss vss vss  vdd vdd vdd vdd vss  vss vss vss vdd vss vss"
+GRANT_LIMIT = 0.3       # of vdd: the grant that does not carry the decision, as the next edges arrive
 # cycle 0 sets the state; the rest alternate in sign and mix 0.1 ps and 10 ps decisions
 CYCLE_DT = [10.0, -0.1, 10.0, -10.0, 0.1, -0.1, 10.0, -0.1, 0.1, -10.0]
 
@@ -31,8 +36,9 @@ def device(name, drain, gate, source, bulk, model, fins):
 
 
 def chain(tag, starts, width, out):
-    """Bench source, a high pulse from each start (ps), through 50 ohm and two inverters; the second
-    is the 4-fin output stage of a line or buffer."""
+    """Bench source, a high pulse from each start (ps), through 50 ohm and two inverters like the
+    converter's output stage, and a threshold line (trim 16, tap-1 code 15 with one bank selected, the
+    other cells' inputs beside it), whose tap-1 node is the detector's input."""
     points = ["0 0"]
     for start in starts:
         points += [f"{start:.4f}p 0", f"{start + EDGE:.4f}p {{vdd}}", f"{start + width:.4f}p {{vdd}}",
@@ -40,24 +46,48 @@ def chain(tag, starts, width, out):
     src, mid = f"src_{tag}", f"mid_{tag}"
     return (f"v{tag} {src} vss pwl({' '.join(points)})\n"
             f"r{tag} {src} {src}r 50\n"
-            + device(f"{tag}1p", mid, f"{src}r", "vdd", "vdd", "pmos_lvt", 2)
-            + device(f"{tag}1n", mid, f"{src}r", "vss", "vss", "nmos_lvt", 2)
-            + device(f"{tag}2p", out, mid, "vdd", "vdd", "pmos_lvt", 4)
-            + device(f"{tag}2n", out, mid, "vss", "vss", "nmos_lvt", 4))
+            + device(f"{tag}1p", mid, f"{src}r", "vdd", "vdd", "pmos_lvt", 4)
+            + device(f"{tag}1n", mid, f"{src}r", "vss", "vss", "nmos_lvt", 4)
+            + device(f"{tag}2p", f"in_{tag}", mid, "vdd", "vdd", "pmos_lvt", 8)
+            + device(f"{tag}2n", f"in_{tag}", mid, "vss", "vss", "nmos_lvt", 8)
+            + f"cin_{tag} in_{tag} vss 6.4f\n"
+            + f"Xline_{tag} in_{tag} {out} {LINE_PORTS} vdd vss rx_tline\n")
 
 
-def select_load(node):
-    """Select gates of three cells and their route."""
-    return (device(f"sel_{node}", "vss", node, "vss", "vss", "nmos_rvt", SELECT_FINS)
-            + f"cwire_{node} {node} vss {SELECT_WIRE}\n")
+def en_chain(starts, width):
+    """The launch pulse, from a bench source through 50 ohm and two inverters."""
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:.4f}p 0", f"{start + EDGE:.4f}p {{vdd}}", f"{start + width:.4f}p {{vdd}}",
+                   f"{start + width + EDGE:.4f}p 0"]
+    return (f"ven src_en vss pwl({' '.join(points)})\nren src_en src_enr 50\n"
+            + device("en1p", "mid_en", "src_enr", "vdd", "vdd", "pmos_lvt", 4)
+            + device("en1n", "mid_en", "src_enr", "vss", "vss", "nmos_lvt", 4)
+            + device("en2p", "en", "mid_en", "vdd", "vdd", "pmos_lvt", 8)
+            + device("en2n", "en", "mid_en", "vss", "vss", "nmos_lvt", 8)
+            + "cen en vss 6f\n")
 
 
-def detector(tag, starts_a, starts_b, width):
-    """One detector with its inputs, its real loads, and two demux flops on d (clock held low)."""
+def select_load(node, buffers):
+    """Four cells' tap-1 select buffers on a grant, or four cells' tap-2 select switches, and the route."""
+    if buffers:
+        p, n = SELECT_BUFFER_FINS
+        text = "".join(device(f"sb{k}p_{node}", f"sb{k}_{node}", node, "vdd", "vdd", "pmos_slvt", p)
+                       + device(f"sb{k}n_{node}", f"sb{k}_{node}", node, "vss", "vss", "nmos_slvt", n)
+                       for k in range(4))
+    else:
+        text = device(f"sel_{node}", "vss", node, "vss", "vss", "nmos_slvt", TAP2_SELECT_FINS)
+    return text + f"cwire_{node} {node} vss {SELECT_WIRE}\n"
+
+
+def detector(tag, starts_a, starts_b, width, vdd):
+    """One detector with its inputs, its real loads, and two demux flops on d (clock held low). Its
+    select latch starts at dn, so that the first decision (a first) is a change."""
     nodes = {p: f"{p}_{tag}" for p in ("a", "b", "up", "dn", "q", "qb", "d")}
     text = chain(f"{tag}a", starts_a, width, nodes["a"]) + chain(f"{tag}b", starts_b, width, nodes["b"])
     text += f"Xpd_{tag} {' '.join(nodes[p] for p in ('a', 'b', 'up', 'dn', 'q', 'qb', 'd'))} vdd vss rx_pd\n"
-    text += "".join(select_load(nodes[p]) for p in ("up", "dn", "q", "qb"))
+    text += f".ic v({nodes['up']})=0 v({nodes['dn']})={vdd}\n"
+    text += "".join(select_load(nodes[p], p in ("up", "dn")) for p in ("up", "dn", "q", "qb"))
     text += "".join(f"Xdmx{k}_{tag} {nodes['d']} vss dq{k}_{tag} vdd vss rx_dmx\n" for k in (0, 1))
     # with its clock held low the flop's slave is closed and its output floats: give the operating point a value
     text += "".join(f".ic v(dq{k}_{tag})=0\n" for k in (0, 1))
@@ -74,19 +104,23 @@ def width(context):
     return WIDTH.get(context["process"], WIDTH["tt"])
 
 
+def pulse(context):
+    return PULSE.get(context["process"], PULSE["tt"])
+
+
 def arbiter(context):
     """The P edge (a) ahead of the N edge (b) by 0.1 ps and by 0.01 ps: later input to up, 50 % to 50 %."""
     body, measures = "", ""
     for tag, dt in (("r", RESOLVE_DT), ("t", TAU_DT)):
-        body += detector(tag, [LAUNCH], [LAUNCH + dt], width(context))
+        body += detector(tag, [LAUNCH], [LAUNCH + dt], pulse(context), context["vdd"])
         measures += (f".meas tran grant_{tag} trig v(b_{tag}) val={{vdd/2}} rise=1 "
                      f"targ v(up_{tag}) val={{vdd/2}} rise=1\n"
-                     f".meas tran wrong_{tag} max v(dn_{tag}) from=0 to={LAUNCH + 150}p\n")
+                     f".meas tran wrong_{tag} find v(dn_{tag}) at={LAUNCH + ARRIVAL + 240}p\n")
     required = ["grant_r", "grant_t", "wrong_r", "wrong_t"]
-    figures, _ = spice.run(deck(context, "arbiter", body + measures, LAUNCH + 200), context["dir"], "arbiter",
+    figures, _ = spice.run(deck(context, "arbiter", body + measures, LAUNCH + ARRIVAL + 250), context["dir"], "arbiter",
                            required=required)
     if max(figures["wrong_r"], figures["wrong_t"]) > 0.5 * context["vdd"]:
-        raise spice.SimError("arbiter: dn rose although a led")
+        raise spice.SimError("arbiter: dn still high although a led")
     resolve = figures["grant_r"] * 1e12
     slow = figures["grant_t"] * 1e12
     return {"pd_resolve_ps": resolve, "pd_resolve_tau_dt_ps": slow,
@@ -99,7 +133,7 @@ def latency(context):
     w = width(context)
     starts_a = [t + ARRIVAL - dt / 2 for t, dt in zip(launches, CYCLE_DT)]
     starts_b = [t + ARRIVAL + dt / 2 for t, dt in zip(launches, CYCLE_DT)]
-    body = chain("en", launches, w, "en") + "cen en vss 6f\n" + detector("l", starts_a, starts_b, w)
+    body = en_chain(launches, w) + detector("l", starts_a, starts_b, pulse(context), context["vdd"])
     vectors = ["v(en)", "v(a_l)", "v(b_l)", "v(up_l)", "v(dn_l)", "v(q_l)", "v(d_l)"]
     stop = launches[-1] + ARRIVAL + w + 200
     control = f".control\nrun\nwrdata latency.txt {' '.join(vectors)}\n.endc\n"
@@ -113,8 +147,8 @@ def latency(context):
         raise spice.SimError(f"{len(en)} launch pulses found, {len(launches)} sent")
     later = []
     for n in range(len(launches)):
-        rises = [max(c for c, level in pdmeasure.crossings(times, wave[v], half)
-                     if level == 1 and c < en[n] + ARRIVAL + 40) for v in ("v(a_l)", "v(b_l)")]
+        rises = [min(c for c, level in pdmeasure.crossings(times, wave[v], half)
+                     if level == 1 and c > en[n]) for v in ("v(a_l)", "v(b_l)")]
         later.append(max(rises))
     decisions = [pdmeasure.decision(dt) for dt in CYCLE_DT]
     changes = pdmeasure.crossings(times, wave["v(d_l)"], half)
@@ -123,13 +157,17 @@ def latency(context):
     if (before > half) != bool(decisions[0]):
         raise spice.SimError("d does not hold cycle 0's decision when cycle 1's edges arrive")
     rows, cycles = pdmeasure.latency(en, changes, decisions, start, PERIOD)
-    # both grants low when the next edges arrive: sampled as the earlier input crosses a quarter of vdd
-    idle = []
-    for n in range(len(launches)):
-        at = min(max(c for c, level in pdmeasure.crossings(times, wave[v], context["vdd"] / 4)
-                     if level == 1 and c < en[n] + ARRIVAL + 40) for v in ("v(a_l)", "v(b_l)"))
+    # the grants hold the last decision when the next edges arrive, one high and one low: sampled as the
+    # earlier input crosses a quarter of vdd
+    held = []
+    for n in range(1, len(launches)):
+        at = min(min(c for c, level in pdmeasure.crossings(times, wave[v], context["vdd"] / 4)
+                     if level == 1 and c > en[n]) for v in ("v(a_l)", "v(b_l)"))
         k = max(i for i, x in enumerate(times) if x <= at)
-        idle.append(max(wave["v(up_l)"][k], wave["v(dn_l)"][k]))
+        up, dn = wave["v(up_l)"][k], wave["v(dn_l)"][k]
+        held.append(dn if decisions[n - 1] else up)
+        if (up > dn) != bool(decisions[n - 1]):
+            raise spice.SimError(f"the grants do not hold cycle {n - 1}'s decision when cycle {n}'s edges arrive")
     delays = [row[1] for row in rows]
     start_ps, end_ps, span = pdmeasure.window(delays, PERIOD)
     after_input = [row[1] - (later[row[0]] - en[row[0]]) for row in rows]
@@ -143,11 +181,11 @@ def latency(context):
         "d_window_end_ps": end_ps,
         "d_window_ps": span,
         "input_arrival_ps": sum(later[n] - en[n] for n in range(len(en))) / len(en),
-        "idle_grant_max_v": max(idle),
+        "held_grant_low_max_v": max(held),
     }
-    # below the write gates' and select switches' thresholds (lvt and rvt)
-    if max(idle) > IDLE_LIMIT * context["vdd"]:
-        raise spice.SimError(f"a grant is high while the detector is idle ({max(idle):.3f} V)")
+    # the other grant below the select buffers' threshold
+    if max(held) > GRANT_LIMIT * context["vdd"]:
+        raise spice.SimError(f"the grant that lost is at {max(held):.3f} V as the next edges arrive")
     notes = ["# cycle dt_ps launch_to_d_ps d carries_cycle periods"]
     notes += [f"# {n} {CYCLE_DT[n]:+.2f} {delay:.2f} {level} {n} {periods}" for n, delay, level, periods in rows]
     return figures, notes
@@ -161,7 +199,7 @@ def main(argv=None):
     try:
         if not parts or any(p not in ("arbiter", "latency") for p in parts):
             raise spice.SimError(f"unknown part in '{known.parts}' (arbiter, latency)")
-        context = spice.bench_context("pd", ["rx_pd", "rx_dmx"], argv)
+        context = spice.bench_context("pd", ["rx_pd", "rx_dmx", "rx_tline"], argv)
         figures, notes = {}, []
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = []

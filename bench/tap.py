@@ -12,14 +12,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from initap import spice, tapmeasure  # noqa: E402
 
 PERIOD = 166.7
-WIDTH = 115.0
 EDGE = 18.0
 LAUNCH = 20.0
 UI = 83.3
 STEP = "1p"             # largest time step; steps of 0.01 ps agree with 0.1p runs
-OUT_LOAD = "0.5f"       # pd input
-IN_LOAD = "0.7f"        # the other lines and buffers on the converter output
-SELECT_WIRE = "1f"      # select route across three cells
+# the model's code tables are differences of delays: at 2 ps steps the tap-1 swings at ss stay within
+# 0.03 ps of those at 1 ps (single delays move up to 0.13 ps), in two thirds of the time
+TABLE_STEP = "2p"
+OUT_LOAD = "2f"         # detector input, 33 fins of gate
+OTHER_CELLS = 5         # cells beside a bench cell on a converter output (three lines or buffers a phase,
+                        # the other polarity's three on the other output, less the cell itself)
+SELECT_WIRE = "1f"      # select route across four cells
+# launch pulse width by corner (receiver clock bench, en_width_ps): the converter in the gain deck runs at
+# it, and the width of its output's pulse is every line input's in the bench
+LAUNCH_WIDTH = {"tt": 115.0, "ss": 131.0, "ff": 108.0}
+# worst even/odd launch skew over the clock bench's seeds (Receiver clock, skew_eo_worst_ps), taken
+# against the loop: victims that much earlier for setup and later for hold
+LAUNCH_SKEW = {"tt": 2.05, "ss": 3.45, "ff": 1.54}
+# the other three cells' tap-1 select buffers (4p/8n slvt) on a grant, as gates; q and qb carry the
+# tap-2 selects of four cells (31 fins each)
+SELECT_BUFFER_FINS = (4, 8)
+TAP2_SELECT_FINS = 4 * 31
 SETTLE_PS = 0.1
 RESOLVE_DT = 0.1
 CALIBRATIONS = 4
@@ -28,7 +41,7 @@ GAIN_PADS_MV = (-60.0, 0.0, 60.0)
 SOURCE_OHMS = 50
 AC_HZ = 1e9
 # code changes, ps after the cycle's input edge, while the node that the bank loads is low at every corner
-CHANGE = {"n2": 0.0, "n4": 20.0, "n6": 30.0}
+CHANGE = {"n2": 0.0, "n4": 20.0, "out": 30.0}
 
 
 def bench_device(name, drain, gate, source, bulk, model, fins):
@@ -36,16 +49,40 @@ def bench_device(name, drain, gate, source, bulk, model, fins):
             f"asej={{{fins}*1.458e-15}} adej={{{fins}*1.458e-15}} psej={{{fins}*1.08e-7}} pdej={{{fins}*1.08e-7}}\n")
 
 
-def chain(tag, start_ps, out):
-    """Bench source through 50 ohm and two inverters, the edge that the converter gives a line."""
+def chain(tag, start_ps, out, width, shift=None):
+    """Bench source through 50 ohm and two inverters as the converter's output stage (4 and 8 fins), the
+    edge that the converter gives a line; WIDTH is
+    the converter output's pulse width at the corner. With SHIFT, two pulses only, the second SHIFT ps
+    later than a period after the first."""
     src, mid = f"src_{tag}", f"mid_{tag}"
-    return (f"v{tag} {src} vss pulse(0 {{vdd}} {start_ps:.4f}p {EDGE}p {EDGE}p {WIDTH - EDGE}p {PERIOD}p)\n"
-            f"rsrc_{tag} {src} {src}r 50\n"
-            + bench_device(f"chain1p_{tag}", mid, f"{src}r", "vdd", "vdd", "pmos_lvt", 2)
-            + bench_device(f"chain1n_{tag}", mid, f"{src}r", "vss", "vss", "nmos_lvt", 2)
-            + bench_device(f"chain2p_{tag}", out, mid, "vdd", "vdd", "pmos_lvt", 4)
-            + bench_device(f"chain2n_{tag}", out, mid, "vss", "vss", "nmos_lvt", 4)
-            + f"cin_{tag} {out} vss {IN_LOAD}\n")
+    if shift is not None:
+        points = ["0 0"]
+        for start in (start_ps, start_ps + PERIOD + shift):
+            points += [f"{start:.4f}p 0", f"{start + EDGE:.4f}p {{vdd}}", f"{start + width:.4f}p {{vdd}}",
+                       f"{start + width + EDGE:.4f}p 0"]
+        source = f"v{tag} {src} vss pwl({' '.join(points)})\n"
+    else:
+        source = f"v{tag} {src} vss pulse(0 {{vdd}} {start_ps:.4f}p {EDGE}p {EDGE}p {width - EDGE:.2f}p {PERIOD}p)\n"
+    return (source
+            + f"rsrc_{tag} {src} {src}r 50\n"
+            + bench_device(f"chain1p_{tag}", mid, f"{src}r", "vdd", "vdd", "pmos_lvt", 4)
+            + bench_device(f"chain1n_{tag}", mid, f"{src}r", "vss", "vss", "nmos_lvt", 4)
+            + bench_device(f"chain2p_{tag}", out, mid, "vdd", "vdd", "pmos_lvt", 8)
+            + bench_device(f"chain2n_{tag}", out, mid, "vss", "vss", "nmos_lvt", 8)
+            + cell_inputs(f"oc_{tag}", out, OTHER_CELLS))
+
+
+def cell_inputs(tag, net, count):
+    """COUNT cells' input devices on NET, as they load a converter output: every device of rx_tline whose
+    gate is its input, with its rail as in the cell, as one device of the cells' fins together."""
+    if not count:
+        return ""
+    return "".join(bench_device(f"{tag}{name}", f"{tag}{name}_d", net, rail, rail, model, count * fins)
+                   for name, model, fins, rail in INPUT_DEVICES)
+
+
+INPUT_DEVICES = spice.gate_devices((Path(__file__).resolve().parent.parent / "spice" / "rx_tline.sp").read_text(),
+                                   "rx_tline", "in")
 
 
 def bits(value, width):
@@ -86,65 +123,70 @@ def selects(tag, name, levels, change, start):
     return nets, text
 
 
-def cell(kind, tag, code=None, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0), start=LAUNCH, probe=False):
-    """A line (code = trim, 5 bits) or a buffer (code = coarse, 6 bits) behind a bench source."""
+def cell(kind, tag, pulse, code=None, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0), start=LAUNCH, shift=None):
+    """A line (code = trim, 5 bits) or a buffer (code = coarse, 6 bits) behind a bench source whose
+    pulse is PULSE ps wide."""
+    return (chain(tag, start, f"in_{tag}", pulse, shift)
+            + cell_body(kind, tag, f"in_{tag}", code, w2, w1, s2, s1, start, CHANGE))
+
+
+def cell_body(kind, tag, net_in, code, w2, w1, s2, s1, start, change):
+    """A line or buffer on NET_IN with its code and select sources (stepping at START + a period a cycle
+    + CHANGE[node]) and the detector's input as load."""
     width, mid, subckt = (5, 16, "rx_tline") if kind == "line" else (6, 32, "rx_tbuf")
     code = mid if code is None else code
-    text = chain(tag, start, f"in_{tag}")
-    nets, part = bus(tag, "code", code, width, CHANGE["n2"], start)
-    text += part
-    for name, value, node in (("wtwo", w2, "n4"), ("wone", w1, "n6")):
-        found, part = bus(tag, name, value, 5, CHANGE[node], start)
+    nets, text = bus(tag, "code", code, width, change["n2"], start)
+    for name, value, node in (("wtwo", w2, "n4"), ("wone", w1, "out")):
+        found, part = bus(tag, name, value, 5, change[node], start)
         nets += found
         text += part
-    for name, levels, node in (("stwo", s2, "n4"), ("sone", s1, "n6")):
-        found, part = selects(tag, name, levels, CHANGE[node], start)
+    for name, levels, node in (("stwo", s2, "n4"), ("sone", s1, "out")):
+        found, part = selects(tag, name, levels, change[node], start)
         nets += found
         text += part
-    text += f"X{tag} in_{tag} out_{tag} {' '.join(nets)} vdd vss {subckt}\n"
+    text += f"X{tag} {net_in} out_{tag} {' '.join(nets)} vdd vss {subckt}\n"
     return text + f"cout_{tag} out_{tag} vss {OUT_LOAD}\n"
 
 
-def delay_measures(tag, cycles, node=None):
-    target = f"x{tag}.{node}" if node else f"out_{tag}"
-    name = f"t1_{tag}" if node else f"d_{tag}"
-    return "".join(f".meas tran {name}_{j} trig v(in_{tag}) val={{vdd/2}} rise={j + 1} "
-                   f"targ v({target}) val={{vdd/2}} rise={j + 1}\n" for j in range(cycles))
+def delay_measures(tag, cycles):
+    return "".join(f".meas tran d_{tag}_{j} trig v(in_{tag}) val={{vdd/2}} rise={j + 1} "
+                   f"targ v(out_{tag}) val={{vdd/2}} rise={j + 1}\n" for j in range(cycles))
 
 
-def deck(context, body, measures, stop_ps):
+def deck(context, body, measures, stop_ps, step=STEP):
     return (f"* tap bench {context['corner']}\n.include {context['header']}\n.include {context['netlist']}\n"
             ".param mism=0\nvss vss 0 0\nvdd vdd vss {vdd}\n" + body + measures
-            + f".tran {STEP} {stop_ps:.1f}p\n.option maxstep={STEP}\n.end\n")
+            + f".tran {step} {stop_ps:.1f}p\n.option maxstep={step}\n.end\n")
 
 
-def run_cycles(context, name, instances, cycles, t1_tags=()):
-    """Delays in ps of every instance at every cycle but the first, which starts from rest rather than from
-    the last reset: {tag: [delay...]}, and T1-node arrivals."""
+def run_cycles(context, name, instances, cycles, keep_first=False, step=STEP):
+    """Delays in ps of every instance at every cycle: {tag: [delay...]}. The first cycle starts from rest
+    rather than from the last reset and is dropped unless KEEP_FIRST."""
     body = "".join(text for _, text in instances)
     measures = "".join(delay_measures(tag, cycles) for tag, _ in instances)
-    measures += "".join(delay_measures(tag, cycles, "n6") for tag in t1_tags)
     required = [f"d_{tag}_{j}" for tag, _ in instances for j in range(cycles)]
-    required += [f"t1_{tag}_{j}" for tag in t1_tags for j in range(cycles)]
-    stop = LAUNCH + (cycles - 1) * PERIOD + WIDTH + 60
-    figures, _ = spice.run(deck(context, body, measures, stop), context["dir"], name, required=required)
-    delays = {tag: [figures[f"d_{tag}_{j}"] * 1e12 for j in range(1, cycles)] for tag, _ in instances}
-    arrivals = {tag: [figures[f"t1_{tag}_{j}"] * 1e12 for j in range(1, cycles)] for tag in t1_tags}
-    return delays, arrivals
+    stop = LAUNCH + cycles * PERIOD + 60
+    figures, _ = spice.run(deck(context, body, measures, stop, step), context["dir"], name, required=required)
+    first = 0 if keep_first else 1
+    return {tag: [figures[f"d_{tag}_{j}"] * 1e12 for j in range(first, cycles)] for tag, _ in instances}
 
 
 CODES = list(range(32))
+# tap 2 has no row of its own: the bench checks its sign, symmetry and mean shift at a few codes, and the
+# model's table of every code comes from the lane bench's own run
+TAP2_CODES = [0, 1, 2, 15, 16, 31]
 
 
-def tap_deck(tap, kind):
-    """The two decision states of one path over every weight code: all three banks selected and none."""
+def tap_deck(tap, kind, pulse, codes=CODES):
+    """The two decision states of one path over CODES: all three banks selected and none."""
     instances = []
     for state in (1, 0):
         tag = f"{kind}{tap}{'on' if state else 'off'}"
-        weights = {"w1": 0, "w2": 0, f"w{tap}": CODES[:1] + CODES}
+        weights = {"w1": 0, "w2": 0, f"w{tap}": codes[:1] + codes}
         sel = {"s1": (0, 0, 0), "s2": (0, 0, 0), f"s{tap}": (state,) * 3}
-        instances.append((tag, cell(kind, tag, w2=weights["w2"], w1=weights["w1"], s2=sel["s2"], s1=sel["s1"])))
-    return (f"tap{tap}_{kind}", instances, len(CODES) + 1, ())
+        instances.append((tag, cell(kind, tag, pulse, w2=weights["w2"], w1=weights["w1"], s2=sel["s2"],
+                                    s1=sel["s1"])))
+    return (f"tap{tap}_{kind}", instances, len(codes) + 1)
 
 
 TRIM_STEPS = [16, 0, 15, 17, 31]
@@ -155,24 +197,34 @@ VICTIM_TRIMS = [0, 0, 31, 31, 31]
 VICTIM_SELECTS = [1, 0, 0, 1, 0]
 
 
-def statics_deck():
-    instances = [("trim", cell("line", "trim", code=TRIM_STEPS[:1] + TRIM_STEPS)),
-                 ("coarse", cell("buf", "coarse", code=COARSE_STEPS[:1] + COARSE_STEPS)),
-                 ("vic", cell("line", "vic", code=VICTIM_TRIMS[:1] + VICTIM_TRIMS,
+def statics_deck(pulse):
+    instances = [("trim", cell("line", "trim", pulse, code=TRIM_STEPS[:1] + TRIM_STEPS)),
+                 ("coarse", cell("buf", "coarse", pulse, code=COARSE_STEPS[:1] + COARSE_STEPS)),
+                 ("vic", cell("line", "vic", pulse, code=VICTIM_TRIMS[:1] + VICTIM_TRIMS,
                               w1=31, s1=(VICTIM_SELECTS[:1] + VICTIM_SELECTS, 0, 0))),
-                 ("check", cell("line", "check", w1=31, s1=(1, 1, 1)))]
-    return ("statics", instances, len(TRIM_STEPS) + 1, ("trim", "coarse"))
+                 ("check", cell("line", "check", pulse, w1=31, s1=(1, 1, 1)))]
+    return ("statics", instances, len(TRIM_STEPS) + 1)
+
+
+RESET_CYCLES = 4
+
+
+def reset_deck(pulse):
+    """Line and buffer at their longest codes with every bank of both taps selected, the heaviest nodes to
+    empty between edges: the first edge from rest, the others after a reset of the corner's width."""
+    instances = [("rline", cell("line", "rline", pulse, code=31, w2=31, w1=31, s2=(1, 1, 1), s1=(1, 1, 1))),
+                 ("rbuf", cell("buf", "rbuf", pulse, code=63, w2=31, w1=31, s2=(1, 1, 1), s1=(1, 1, 1)))]
+    return ("reset", instances, RESET_CYCLES, True)
 
 
 def sweeps(context, jobs_allowed):
-    jobs = [tap_deck("1", "line"), tap_deck("1", "buf"), tap_deck("2", "line"), tap_deck("2", "buf"),
-            statics_deck()]
-    values, arrivals = {}, {}
+    pulse = context["pulse_ps"]
+    jobs = [tap_deck("1", "line", pulse), tap_deck("1", "buf", pulse), tap_deck("2", "line", pulse, TAP2_CODES),
+            tap_deck("2", "buf", pulse, TAP2_CODES), statics_deck(pulse), reset_deck(pulse)]
+    values = {}
     with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
         for future in [pool.submit(run_cycles, context, *job) for job in jobs]:
-            found, t1 = future.result()
-            values.update(found)
-            arrivals.update(t1)
+            values.update(future.result())
 
     figures, notes = {}, []
     for tap in ("1", "2"):
@@ -182,6 +234,7 @@ def sweeps(context, jobs_allowed):
         low = [tapmeasure.threshold_time(lo, bo) for lo, bo in zip(line_on, buf_off)]
         swings = [tapmeasure.swing(h, lw) for h, lw in zip(high, low)]
         zero = (high[0] + low[0]) / 2
+        codes = CODES if tap == "1" else TAP2_CODES
         figures[f"tap{tap}_range_ps"] = swings[-1]
         figures[f"tap{tap}_monotonic"] = tapmeasure.monotonic(swings)
         figures[f"tap{tap}_lsb_ps"] = tapmeasure.lsb(swings)
@@ -190,8 +243,8 @@ def sweeps(context, jobs_allowed):
         figures[f"tap{tap}_mean_shift_ps"] = tapmeasure.worst(
             [tapmeasure.mean_shift([(a, b), (c, d)]) for a, b, c, d in zip(line_on, buf_off, line_off, buf_on)])
         figures[f"tap{tap}_sign_ok"] = int(high[-1] < zero < low[-1])
-        figures[f"tap{tap}_symmetry_ps"] = tapmeasure.symmetry([zero] * len(CODES), high, low)
-        notes.append(f"# tap{tap} swing by code (ps): " + " ".join(f"{s:.3f}" for s in swings))
+        figures[f"tap{tap}_symmetry_ps"] = tapmeasure.symmetry([zero] * len(codes), high, low)
+        notes.append(f"# tap{tap} swing by code (ps): " + " ".join(f"{c}:{s:.3f}" for c, s in zip(codes, swings)))
     figures["mean_shift_ps"] = tapmeasure.worst([figures["tap1_mean_shift_ps"], figures["tap2_mean_shift_ps"]])
     figures["sign_ok"] = int(figures["tap1_sign_ok"] and figures["tap2_sign_ok"])
     figures["symmetry_ps"] = tapmeasure.worst([figures["tap1_symmetry_ps"], figures["tap2_symmetry_ps"]])
@@ -211,27 +264,25 @@ def sweeps(context, jobs_allowed):
         "buffer_delay_ps": coarse[32],
         "track_ps": coarse[32] - trim[16],
     })
-    # tap-1 node arrival of the buffer against the line's, by coarse code: from the same input (bench view)
-    # and at the buffer's threshold, where its input leads by its excess delay (the view that the loop sees)
-    t1_line = arrivals["trim"][0]
-    t1_buf = dict(zip(COARSE_STEPS, arrivals["coarse"]))
-    bench_view = [t1_buf[c] - t1_line for c in (0, 32, 63)]
-    threshold_view = [t1_buf[c] - (coarse[c] - trim[16]) - t1_line for c in (0, 32, 63)]
-    figures["coarse_t1_input_ps"] = max(bench_view) - min(bench_view)
-    figures["coarse_t1_threshold_ps"] = tapmeasure.worst(threshold_view)
+    # an edge after a reset less one from rest, the worst of line and buffer, as a magnitude (the sign
+    # is in the note: an edge that comes early after a reset is a node that did not empty)
+    reset = tapmeasure.worst(
+        [tapmeasure.worst([d - values[tag][0] for d in values[tag][1:]]) for tag in ("rline", "rbuf")])
+    figures["line_reset_ps"] = abs(reset)
     check = values["check"][-1] - values["line1on"][31]
     if abs(check) > 0.05:
         raise spice.SimError(f"stepped tap-1 code 31 differs from a fixed code by {check:.3f} ps")
     victim = {(t, s): d for t, s, d in zip(VICTIM_TRIMS, VICTIM_SELECTS, values["vic"])}
-    notes.append("# t1 arrival less the line's, coarse 0/32/63: bench " + " ".join(f"{v:.2f}" for v in bench_view)
-                 + ", at threshold " + " ".join(f"{v:.2f}" for v in threshold_view))
+    notes.append(f"# reset: worst edge after a reset less the first from rest {reset:+.3f} ps; line and buffer "
+                 "delays by cycle (ps): " + "; ".join(" ".join(f"{d:.2f}" for d in values[tag]) for tag in ("rline", "rbuf")))
     context["static"] = {"line": trim[16], "buf0": coarse[0], "buf32": coarse[32], "buf63": coarse[63],
                          "victim": victim}
     return figures, notes
 
 
-CODE_TABLE_JOBS = [("steps_trim", [("trim", cell("line", "trim", code=[16] + list(range(32))))], 33, ()),
-                   ("steps_coarse", [("coarse", cell("buf", "coarse", code=[32] + list(range(64))))], 65, ())]
+def code_table_jobs(pulse):
+    return [("steps_trim", [("trim", cell("line", "trim", pulse, code=[16] + list(range(32))))], 33),
+            ("steps_coarse", [("coarse", cell("buf", "coarse", pulse, code=[32] + list(range(64))))], 65)]
 
 
 def code_tables(values):
@@ -245,11 +296,13 @@ def lane_steps(context, jobs_allowed=2):
     """Code tables in ps for the model: each trim and coarse code's delay against the middle code, and
     each tap code's full swing, every code measured on an edge that follows a reset. The banks are not
     binary (each bit's switch adds its own load), so the model takes every code, not a step."""
-    jobs = CODE_TABLE_JOBS + [tap_deck("1", "line"), tap_deck("1", "buf"), tap_deck("2", "line"), tap_deck("2", "buf")]
+    pulse = converter_run(context)["pulse_ps"]
+    jobs = code_table_jobs(pulse) + [tap_deck("1", "line", pulse), tap_deck("1", "buf", pulse),
+                                     tap_deck("2", "line", pulse), tap_deck("2", "buf", pulse)]
     values = {}
     with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
-        for future in [pool.submit(run_cycles, context, *job) for job in jobs]:
-            values.update(future.result()[0])
+        for future in [pool.submit(run_cycles, context, *job, step=TABLE_STEP) for job in jobs]:
+            values.update(future.result())
     steps = code_tables(values)
     for tap in ("1", "2"):
         high = [tapmeasure.threshold_time(lo, bo) for lo, bo in zip(values[f"line{tap}off"], values[f"buf{tap}on"])]
@@ -261,15 +314,17 @@ def lane_steps(context, jobs_allowed=2):
 
 
 def node_probe(tag, node):
-    return f"vp_{tag} x{tag}.{node} vss dc 0 ac 1\n"
+    net = f"out_{tag}" if node == "out" else f"x{tag}.{node}"
+    return f"vp_{tag} {net} vss dc 0 ac 1\n"
 
 
 def fixed_cell(kind, tag, code, w2, w1, s2, s1):
-    """A cell at rest (input low, every banked node at 0 V) with fixed codes and selects."""
+    """A cell with fixed codes and selects and its input high, as while an edge passes, so that the reset
+    devices are off; the probe's source holds the banked node at 0 V against its pull-up."""
     width, subckt = (5, "rx_tline") if kind == "line" else (6, "rx_tbuf")
     nets = ["vdd" if b else "vss" for b in bits(code, width) + bits(w2, 5) + bits(w1, 5)]
     nets += [s if isinstance(s, str) else ("vdd" if s else "vss") for s in s2 + s1]
-    return f"X{tag} vss out_{tag} {' '.join(nets)} vdd vss {subckt}\n"
+    return f"X{tag} vdd out_{tag} {' '.join(nets)} vdd vss {subckt}\n"
 
 
 def lone_switch(tag, netlist, instance):
@@ -303,7 +358,7 @@ def fractions(context):
         add(f"co{k}", "buf", "n2", code=1 << k)
         body += lone_switch(f"lco{k}", netlist, f"co{k}")
         banks.setdefault("coarse", []).append((f"lco{k}", f"co{k}", "cooff"))
-    for tap, node in (("1", "n6"), ("2", "n4")):
+    for tap, node in (("1", "out"), ("2", "n4")):
         add(f"w{tap}off", "line", node, 16)
         for k in range(5):
             w = {"w1": 0, "w2": 0}
@@ -331,7 +386,8 @@ def fractions(context):
     lets = "".join(f"let c_{t} = abs(imag({v}#branch))/(2*pi*{AC_HZ})\nprint c_{t}\n" for t, v in probes.items())
     text = (f"* tap bench fractions {context['corner']}\n.include {context['header']}\n.include {context['netlist']}\n"
             ".param mism=0\nvss vss 0 0\nvdd vdd vss {vdd}\n" + body
-            + f".control\nop\nac lin 1 {AC_HZ} {AC_HZ}\n" + lets + ".endc\n.end\n")
+            # KLU: the operating point of fifty cells held against their pull-ups took 7 CPU minutes without it
+            + f".option klu\n.control\nop\nac lin 1 {AC_HZ} {AC_HZ}\n" + lets + ".endc\n.end\n")
     figures, _ = spice.run(text, context["dir"], "fractions", required=[f"c_{t}" for t in probes])
     c = {t: figures[f"c_{t}"] * 1e15 for t in probes}
     found, notes = {}, []
@@ -344,9 +400,9 @@ def fractions(context):
     return found, notes
 
 
-def converter(tag, context, mv):
-    """rx_term and rx_dvtc with the pad at vddq/2 + mv through 50 ohm, three line and three buffer inputs
-    on each output; launch from its own two-inverter buffer."""
+def converter(tag, context, mv, loads=3):
+    """rx_term and rx_dvtc with the pad at vddq/2 + mv through 50 ohm, the inputs of LOADS cells on each
+    output; launch from its own two-inverter buffer."""
     r = 100 * context["params"]["rspread"]
     source = context["vdd"] / 2 + mv / 1000 * (1 + SOURCE_OHMS / (r / 2))
     text = f"vsig_{tag} sig_{tag} vss {source:.6f}\nrsig_{tag} sig_{tag} pad_{tag} {SOURCE_OHMS}\n"
@@ -356,15 +412,27 @@ def converter(tag, context, mv):
     text += (f"Xterm_{tag} pad_{tag} vref_{tag} vdd vss rx_term\n"
              f"Xdvtc_{tag} pad_{tag} vref_{tag} en_{tag} outp_{tag} outn_{tag} vdd vss rx_dvtc\n")
     for out in (f"outp_{tag}", f"outn_{tag}"):
-        for k in range(3):
-            text += bench_device(f"ldp{k}_{out}", f"ld{k}_{out}", out, "vdd", "vdd", "pmos_lvt", 3)
-            text += bench_device(f"ldn{k}_{out}", f"ld{k}_{out}", out, "vss", "vss", "nmos_lvt", 3)
+        text += cell_inputs(f"ld_{out}", out, loads)
     return text
 
 
-def converter_gain(context):
-    """Gain in ps/V near vref: dT = T(outp) - T(outn) at three pad offsets, second launch."""
-    body = f"ven en_src vss pulse(0 {{vdd}} 40p {EDGE}p {EDGE}p {WIDTH - EDGE}p {PERIOD}p)\nren en_src en_in 50\n"
+def converter_netlist(context):
+    """The converter's netlist: the bench's cell list carries the lines and detectors only, so it is taken
+    from spice/ unless the cells include it."""
+    netlist = Path(context["netlist"])
+    if re.search(r"^\.subckt\s+rx_dvtc\s", netlist.read_text(), re.MULTILINE | re.IGNORECASE):
+        return netlist
+    return spice.cells_netlist(["rx_term", "rx_dvtc"], Path(context["dir"]) / "gain_cells.spice")
+
+
+def converter_run(context):
+    """The converter at the corner's launch width, run once a bench: gain in ps/V near vref (dT = T(outp)
+    - T(outn) at three pad offsets, second launch) and the width of its outputs' pulses at vref, which
+    every line input of the bench takes."""
+    if "converter" in context:
+        return context["converter"]
+    width = LAUNCH_WIDTH[context["process"]]
+    body = f"ven en_src vss pulse(0 {{vdd}} 40p {EDGE}p {EDGE}p {width - EDGE}p {PERIOD}p)\nren en_src en_in 50\n"
     measures = ""
     for k, mv in enumerate(GAIN_PADS_MV):
         tag = f"g{k}"
@@ -373,18 +441,103 @@ def converter_gain(context):
                      f".meas tran tn_{tag} when v(outn_{tag})={{vdd/2}} rise=2\n"
                      f".meas tran vp_{tag} find v(pad_{tag}) at={40 + PERIOD}p\n"
                      f".meas tran vr_{tag} find v(vref_{tag}) at={40 + PERIOD}p\n")
+    measures += (".meas tran fp_g1 when v(outp_g1)={vdd/2} fall=2\n"
+                 ".meas tran fn_g1 when v(outn_g1)={vdd/2} fall=2\n")
     required = [f"{m}_g{k}" for k in range(len(GAIN_PADS_MV)) for m in ("tp", "tn", "vp", "vr")]
-    netlist = Path(context["netlist"])
-    if not re.search(r"^\.subckt\s+rx_dvtc\s", netlist.read_text(), re.MULTILINE | re.IGNORECASE):
-        # the bench's cell list carries the lines and detectors only: take the converter from spice/
-        netlist = spice.cells_netlist(["rx_term", "rx_dvtc"], Path(context["dir"]) / "gain_cells.spice")
-    text = (f"* tap bench converter gain {context['corner']}\n.include {context['header']}\n.include {netlist}\n"
+    required += ["fp_g1", "fn_g1"]
+    netlist = converter_netlist(context)
+    text = (f"* tap bench converter {context['corner']}\n.include {context['header']}\n.include {netlist}\n"
             ".param mism=0\nvss vss 0 0\nvdd vdd vss {vdd}\n" + body + measures
-            + f".tran 0.2p {40 + 2 * PERIOD:.1f}p\n.end\n")
+            + f".tran 0.2p {40 + 2 * PERIOD + width:.1f}p\n.end\n")
     figures, _ = spice.run(text, context["dir"], "gain", required=required)
     pads = [(figures[f"vp_g{k}"] - figures[f"vr_g{k}"]) * 1000 for k in range(len(GAIN_PADS_MV))]
     dts = [(figures[f"tp_g{k}"] - figures[f"tn_g{k}"]) * 1e12 for k in range(len(GAIN_PADS_MV))]
-    return tapmeasure.gain(pads, dts), pads, dts
+    pulse = ((figures["fp_g1"] - figures["tp_g1"]) + (figures["fn_g1"] - figures["tn_g1"])) / 2 * 1e12
+    if not 0.3 * PERIOD < pulse < PERIOD:
+        raise spice.SimError(f"converter output pulse {pulse:.1f} ps wide at a {PERIOD} ps period")
+    rise = (figures["tp_g1"] + figures["tn_g1"]) / 2 * 1e12 - (40 + PERIOD)
+    context["converter"] = {"gain": tapmeasure.gain(pads, dts), "pads": pads, "dts": dts, "pulse_ps": pulse,
+                            "rise_ps": rise}
+    return context["converter"]
+
+
+# reach and steps through the receiver's own transfer: one converter a pad offset, each output carrying
+# three cells as in the receiver (a coarse pair, a trim pair and a tap-1 pair), codes stepping a cycle
+TRANSFER_PADS_MV = (-200.0, -100.0, 0.0, 100.0, 200.0)
+TRANSFER_COARSE = [32, 0, 63]
+TRANSFER_TRIM = [16, 0, 31]
+TAP1_STATES = [1, 0, 1]             # 1: previous symbol low (line banks in, buffer banks out)
+TRANSFER_LAUNCH = 40.0
+
+
+def transfer_deck(context, k, mv):
+    """The converter at pad offset MV and its three pairs; codes change CHANGE before the converter's
+    outputs rise, when every cell has reset at every corner."""
+    width = LAUNCH_WIDTH[context["process"]]
+    ahead = context["converter"]["rise_ps"] - 15.0
+    change = {"n2": ahead, "n4": ahead, "out": ahead}
+    tag = f"x{k}"
+    body = (f"ven en_src vss pulse(0 {{vdd}} {TRANSFER_LAUNCH}p {EDGE}p {EDGE}p {width - EDGE}p {PERIOD}p)\n"
+            "ren en_src en_in 50\n" + converter(tag, context, mv, loads=0))
+    n, p = f"outn_{tag}", f"outp_{tag}"
+    states = TAP1_STATES[:1] + TAP1_STATES
+    pairs = {
+        "coarse": (("line", None, {}), ("buf", TRANSFER_COARSE[:1] + TRANSFER_COARSE, {})),
+        "trim": (("line", TRANSFER_TRIM[:1] + TRANSFER_TRIM, {}), ("buf", None, {})),
+        "tap1": (("line", None, {"w1": 31, "s1": (states, states, states)}),
+                 ("buf", None, {"w1": 31, "s1": tuple([1 - x for x in states] for _ in range(3))})),
+    }
+    measures = ""
+    for name, ((lkind, lcode, lopts), (bkind, bcode, bopts)) in pairs.items():
+        for side, kind, net, code, opts in (("n", lkind, n, lcode, lopts), ("p", bkind, p, bcode, bopts)):
+            cell_tag = f"{name}{side}_{tag}"
+            body += cell_body(kind, cell_tag, net, code, 0, opts.get("w1", 0), (0, 0, 0), opts.get("s1", (0, 0, 0)),
+                              TRANSFER_LAUNCH, change)
+            measures += "".join(f".meas tran t_{cell_tag}_{j} when v(out_{cell_tag})={{vdd/2}} rise={j + 1}\n"
+                                for j in range(len(TAP1_STATES) + 1))
+    netlist = converter_netlist(context)
+    extra = f".include {netlist}\n" if Path(netlist) != Path(context["netlist"]) else ""
+    text = (f"* tap bench transfer {context['corner']} {mv:+.0f} mV\n.include {context['header']}\n"
+            f".include {context['netlist']}\n{extra}.param mism=0\nvss vss 0 0\nvdd vdd vss {{vdd}}\n"
+            + body + measures + f".tran {STEP} {TRANSFER_LAUNCH + (len(TAP1_STATES) + 2) * PERIOD:.1f}p\n"
+            f".option maxstep={STEP}\n.end\n")
+    required = [f"t_{name}{side}_{tag}_{j}" for name in pairs for side in "np" for j in range(len(TAP1_STATES) + 1)]
+    figures, _ = spice.run(text, context["dir"], f"transfer{k}", required=required)
+    # threshold time of each pair at each measured cycle (the first, from rest, dropped): N less P
+    return {name: [(figures[f"t_{name}n_{tag}_{j}"] - figures[f"t_{name}p_{tag}_{j}"]) * 1e12
+                   for j in range(1, len(TAP1_STATES) + 1)] for name in pairs}
+
+
+def transfer(context, jobs_allowed):
+    """Each code's threshold at the pad, where its pair's threshold time meets the detector's flip point
+    (0 ps at nominal devices), across the pad offsets."""
+    with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
+        runs = list(pool.map(lambda item: transfer_deck(context, *item), enumerate(TRANSFER_PADS_MV)))
+    pads = list(TRANSFER_PADS_MV)
+
+    def threshold(name, cycle):
+        return tapmeasure.crossing_mv(pads, [run[name][cycle] for run in runs])
+
+    coarse = {code: threshold("coarse", j) for j, code in enumerate(TRANSFER_COARSE)}
+    trim = {code: threshold("trim", j) for j, code in enumerate(TRANSFER_TRIM)}
+    tap1 = {}
+    for j, state in enumerate(TAP1_STATES):
+        tap1.setdefault(state, []).append(threshold("tap1", j))
+    figures = {
+        "coarse_lsb_mv": (coarse[63] - coarse[0]) / 63,
+        "coarse_high_mv": coarse[63] - coarse[32],
+        "coarse_down_mv": coarse[32] - coarse[0],
+        "trim_lsb_mv": (trim[0] - trim[31]) / 31,
+        "trim_high_mv": trim[16] - trim[31],
+        "trim_down_mv": trim[0] - trim[16],
+        "tap1_range_mv": min(tap1[0]) - max(tap1[1]),
+        "threshold_mid_mv": coarse[32],
+    }
+    notes = ["# thresholds at the pad through the receiver's transfer (mV): coarse "
+             + " ".join(f"{c}:{v:.1f}" for c, v in sorted(coarse.items())) + "; trim "
+             + " ".join(f"{c}:{v:.1f}" for c, v in sorted(trim.items())) + "; tap-1 full code, previous low "
+             + " ".join(f"{v:.1f}" for v in tap1[1]) + ", previous high " + " ".join(f"{v:.1f}" for v in tap1[0])]
+    return figures, notes
 
 
 def pd_ports(context):
@@ -406,31 +559,48 @@ def pd(context, tag, a, b, up, dn, q, qb):
     return f"Xpd_{tag} {' '.join(known[p.lower()] for p in ports)} rx_pd\n"
 
 
+def select_loads(node, buffers):
+    """Gates on a detector output: BUFFERS cells' tap-1 select buffers, or four cells' tap-2 selects."""
+    if buffers:
+        p, n = SELECT_BUFFER_FINS
+        text = "".join(bench_device(f"sb{k}p_{node}", f"sb{k}_{node}", node, "vdd", "vdd", "pmos_slvt", p)
+                       + bench_device(f"sb{k}n_{node}", f"sb{k}_{node}", node, "vss", "vss", "nmos_slvt", n)
+                       for k in range(buffers))
+    else:
+        text = bench_device(f"sel_{node}", "vss", node, "vss", "vss", "nmos_slvt", TAP2_SELECT_FINS)
+    return text + f"cwire_{node} {node} vss {SELECT_WIRE}\n"
+
+
 def loop_deck(context, name, mode, offsets, correction=0.0):
-    """One detector decides at 0.1 ps, N first, so its dn connects the s1h bank of three victim lines.
+    """One detector decides at 0.1 ps, N first, so its dn connects the s1h bank of three victim lines,
+    and a period later decides P first by 10 ps, which releases them.
 
     setup: deciding buffer at coarse 63, victims at trim 0; hold: coarse 0 and trim 31. The decider's
     inputs sit at its threshold: the buffer's excess delay split between the edges by N_SHARE. Victims
-    start UI later at their own threshold (trim shift split alike), moved by each offset."""
+    start UI later at their own threshold (trim shift split alike), moved by each offset and by the
+    launch skew against them. Every input pulse is the converter output's at the corner."""
     static = context["static"]
+    pulse = context["pulse_ps"]
     coarse, trim = (63, 0) if mode == "setup" else (0, 31)
+    skew = LAUNCH_SKEW[context["process"]] * (-1 if mode == "setup" else 1)
     t0 = LAUNCH + PERIOD
     excess = static[f"buf{coarse}"] - static["line"] - RESOLVE_DT
     start_n = t0 + N_SHARE * excess
     start_p = t0 - (1 - N_SHARE) * excess + correction
-    # the decider starts from rest, so that no earlier grant of its own is up (its first-edge delays are
-    # taken into the calibration); the victims run one cycle ahead, so that their measured edge follows a reset
-    body = cell("line", "decn", start=start_n) + cell("buf", "decp", code=coarse, start=start_p)
+    # the decider starts from rest with its latch at up (the previous decision), so that its dn is a
+    # change; the victims run one cycle ahead, so that their measured edge follows a reset
+    body = (cell("line", "decn", pulse, start=start_n, shift=10.0)
+            + cell("buf", "decp", pulse, code=coarse, start=start_p, shift=0.0))
     body += pd(context, "dec", "out_decp", "out_decn", "up_dec", "dn_dec", "q_dec", "qb_dec")
-    select_lump = f"{3 * 2.0 + 1.0}f"
-    body += "".join(f"cload_{p} {p}_dec vss {select_lump}\n" for p in ("up", "q", "qb"))
-    body += f"cwire_dn dn_dec vss {SELECT_WIRE}\n"
+    body += f".ic v(up_dec)={context['vdd']} v(dn_dec)=0\n"
+    body += select_loads("up_dec", 4) + select_loads("dn_dec", 1)
+    body += select_loads("q_dec", 0) + select_loads("qb_dec", 0)
     victim_excess = static["buf32"] - static["victim"][(trim, 1)]
     measures = ""
     for k, offset in enumerate(offsets):
         tag = f"vic{k}"
-        start = t0 + UI + N_SHARE * victim_excess + offset
-        body += cell("line", tag, code=trim, w1=31, s1=("dn_dec", 0, 0), start=start - PERIOD)
+        start = t0 + UI + N_SHARE * victim_excess + offset + skew
+        body += cell("line", tag, pulse, code=trim, w1=31, s1=("dn_dec", 0, 0), start=start - PERIOD)
         measures += delay_measures(tag, 2)
     measures += (f".meas tran grant trig v(out_decn) val={{vdd/2}} td={t0:.1f}p rise=1 "
                  f"targ v(dn_dec) val={{vdd/2}} td={t0:.1f}p rise=1\n")
@@ -461,9 +631,10 @@ def settled_errors(context, delays, units, key):
 
 
 def loop(context, jobs_allowed):
-    # setup: offsets move the victim earlier (unsafe); hold: later
-    setup_offsets = [-30.0, -15.0, 0.0, 15.0, 30.0, 45.0]
-    hold_offsets = [0.0, 15.0, 30.0, 45.0, 60.0, 75.0]
+    # setup: offsets move the victim earlier (unsafe); hold: later, up to the decider's next decision,
+    # which is what releases a latched grant
+    setup_offsets = [-20.0, 0.0, 5.0, 10.0, 20.0, 45.0]
+    hold_offsets = [0.0, 60.0, 120.0, 150.0]
     # the detector's inputs load the decider's outputs unlike the static decks: a short run without
     # victims measures the P less N arrival there, and the buffer's start is corrected to 0.1 ps
     # (the detector's kickback moves the arrivals with the winner, so the correction is repeated, at most
@@ -507,7 +678,8 @@ def loop(context, jobs_allowed):
                  f"{u:.0f}:{e:.3f}" for u, e in sorted(zip(hold_offsets[0::2] + hold_offsets[1::2], hold_errors))),
              f"# decider: N at the detector to dn at 50 % {grant:.1f} ps; P less N at the detector corrected by "
              f"{correction['setup']:.2f} (setup) and {correction['hold']:.2f} ps (hold) to {RESOLVE_DT} ps; "
-             f"converter dT split {N_SHARE} on the N edge; safest victim less static (ps): "
+             f"converter dT split {N_SHARE} on the N edge; input pulses {context['pulse_ps']:.1f} ps wide; launch "
+             f"skew {LAUNCH_SKEW[context['process']]} ps against the victims; safest victim less static (ps): "
              + " ".join(f"{v:.2f}" for v in context["loop_reference"].values())]
     return {"loop_setup_margin_ps": setup, "loop_hold_margin_ps": hold, "loop_grant_ps": grant}, notes
 
@@ -515,18 +687,21 @@ def loop(context, jobs_allowed):
 def main(argv=None):
     parser = argparse.ArgumentParser(add_help=False)
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--parts", default="sweeps,fractions,gain,loop")
+    parser.add_argument("--parts", default="sweeps,fractions,transfer,loop")
     known = parser.parse_known_args(argv)[0]
     jobs_allowed = max(1, min(2, known.jobs))
     parts = known.parts.split(",")
     try:
-        allowed = ("sweeps", "fractions", "gain", "loop")
+        allowed = ("sweeps", "fractions", "transfer", "loop")
         if not parts or any(p not in allowed for p in parts):
             raise spice.SimError(f"unknown part in '{known.parts}' ({', '.join(allowed)})")
         if "loop" in parts and "sweeps" not in parts:
             raise spice.SimError("the loop part needs the sweeps part's static delays")
         context = spice.bench_context("tap", ["rx_tline", "rx_tbuf", "rx_pd"], argv)
         figures, notes = {}, []
+        converter = converter_run(context)
+        context["pulse_ps"] = converter["pulse_ps"]
+        figures["input_pulse_ps"] = converter["pulse_ps"]
         if "sweeps" in parts:
             found, lines = sweeps(context, jobs_allowed)
             figures.update(found)
@@ -535,18 +710,13 @@ def main(argv=None):
             found, lines = fractions(context)
             figures.update(found)
             notes += lines
-        if "gain" in parts:
-            gain, pads, dts = converter_gain(context)
-            figures["gain_ps_per_v"] = gain
-            notes.append("# converter: pad less vref (mV), dT (ps): " + " ".join(
-                f"{p:.1f}:{t:.2f}" for p, t in zip(pads, dts)))
-            if "sweeps" in parts:
-                for key in ("tap1_range", "tap2_range", "coarse_lsb", "coarse_low", "coarse_high",
-                            "coarse_max_step", "trim_lsb", "trim_low", "trim_high", "trim_max_step", "tap1_lsb"):
-                    figures[f"{key}_mv"] = tapmeasure.to_mv(figures[f"{key}_ps"], gain)
-                # the reach below the middle code, as a positive figure
-                figures["trim_down_mv"] = -figures["trim_low_mv"]
-                figures["coarse_down_mv"] = -figures["coarse_low_mv"]
+        figures["gain_ps_per_v"] = converter["gain"]
+        notes.append("# converter: pad less vref (mV), dT (ps): " + " ".join(
+            f"{p:.1f}:{t:.2f}" for p, t in zip(converter["pads"], converter["dts"])))
+        if "transfer" in parts:
+            found, lines = transfer(context, jobs_allowed)
+            figures.update(found)
+            notes += lines
         failure = None
         if "loop" in parts:
             try:

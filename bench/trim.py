@@ -240,8 +240,9 @@ def code_tables(ctx, tap_bench):
     context = dict(ctx, dir=ctx["dir"] / "steps")
     context["dir"].mkdir(parents=True, exist_ok=True)
     values = {}
-    for job in tap_bench.CODE_TABLE_JOBS:
-        values.update(tap_bench.run_cycles(context, *job)[0])
+    pulse = tap_bench.converter_run(context)["pulse_ps"]
+    for job in tap_bench.code_table_jobs(pulse):
+        values.update(tap_bench.run_cycles(context, *job))
     return tap_bench.code_tables(values)
 
 

@@ -251,3 +251,18 @@ def bench_context(bench, cells, argv=None):
     found["process"] = entry["process"]
     found["temp"] = entry["temp"]
     return found
+
+
+def gate_devices(netlist_text, subckt, net):
+    """(name, model, fins, source) of every device of SUBCKT whose gate is its port NET: what that port
+    loads its driver with."""
+    body = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s.*?^\.ends", netlist_text,
+                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise SimError(f"no subcircuit {subckt} in the netlist")
+    found = [(m.group(1), m.group(4), int(m.group(5)), m.group(3)) for m in re.finditer(
+        rf"^N(\w+)\s+(\S+)\s+{re.escape(net)}\s+(\S+)\s+\S+\s+(\w+)\s+l=20n\s+nfin=(\d+)", body.group(0),
+        re.MULTILINE | re.IGNORECASE)]
+    if not found:
+        raise SimError(f"{subckt}: no device has its gate on {net}")
+    return found

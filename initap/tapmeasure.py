@@ -193,3 +193,47 @@ def margin(offsets, errors, tolerance):
         if e1 <= tolerance < e2:
             return o1 + (tolerance - e1) / (e2 - e1) * (o2 - o1)
     raise MeasureError("margin: no bracket")
+
+
+def crossing_mv(pad_mv, values_ps, flip_ps=0.0):
+    """Pad voltage at which VALUES (a threshold time at each pad offset, rising with the pad) meet FLIP_PS:
+    the cubic through the four points nearest the bracketing pair (the two alone when there are only
+    two), solved by bisection inside the bracket."""
+    pads = _numbers(pad_mv, "pad offsets", 2)
+    values = _numbers(values_ps, "threshold times", 2)
+    if len(pads) != len(values):
+        raise MeasureError("crossing: lists of unequal length")
+    points = sorted(zip(pads, values))
+    if any(b[0] == a[0] for a, b in zip(points, points[1:])):
+        raise MeasureError("crossing: two values at one pad offset")
+    if not all(b[1] > a[1] for a, b in zip(points, points[1:])):
+        raise MeasureError("crossing: the threshold time does not rise with the pad")
+    if not points[0][1] <= flip_ps <= points[-1][1]:
+        raise MeasureError(f"crossing: {flip_ps} ps lies outside the pad range "
+                           f"{points[0][0]:.0f} to {points[-1][0]:.0f} mV")
+    k = next(i for i in range(len(points) - 1) if points[i][1] <= flip_ps <= points[i + 1][1])
+    first = min(max(k - 1, 0), max(len(points) - 4, 0))
+    near = points[first:first + 4]
+
+    def curve(x):
+        total = 0.0
+        for i, (xi, yi) in enumerate(near):
+            term = yi
+            for j, (xj, _) in enumerate(near):
+                if j != i:
+                    term *= (x - xj) / (xi - xj)
+            total += term
+        return total - flip_ps
+
+    low, high = points[k][0], points[k + 1][0]
+    if curve(low) > 0 or curve(high) < 0:
+        # the cubic bends out of the bracket: take the straight line
+        (x0, y0), (x1, y1) = points[k], points[k + 1]
+        return x0 + (flip_ps - y0) / (y1 - y0) * (x1 - x0)
+    for _ in range(60):
+        middle = (low + high) / 2
+        if curve(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2

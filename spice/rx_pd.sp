@@ -48,87 +48,55 @@ Nfd_n fdb ga gb vss nmos_slvt l=20n nfin=4
 Nfd_p fdb b vdd vdd pmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-* select drivers
-* 20-fin pull-up into three cells' selects (6.1 fF), 7 ps at ss; 2-fin hold-low
-Nup_p up fub vdd vdd pmos_slvt l=20n nfin=20
+* select latch
+* two NANDs: a filter output that falls sets its grant through a pmos of the select driver's size and
+* resets the other through the nmos stack, so each grant holds the decision until the next opposite one
+* and stays on through the other phase's tap-1 window at every launch width; 20-fin pull-up into four
+* cells' select buffers (48 fins of gate) and the wire, the stack 4 fins (more load on the filter output cost 2 ps at ss), the holding pmos 2
+Nup_set up fub vdd vdd pmos_slvt l=20n nfin=20
 + asej={20*1.458e-15} adej={20*1.458e-15} psej={20*1.08e-7} pdej={20*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nup_n up fub vss vss nmos_slvt l=20n nfin=2
+Nup_hold up dn vdd vdd pmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ndn_p dn fdb vdd vdd pmos_slvt l=20n nfin=20
+Nup_clr up dn mup vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nup_clrf mup fub vss vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ndn_set dn fdb vdd vdd pmos_slvt l=20n nfin=20
 + asej={20*1.458e-15} adej={20*1.458e-15} psej={20*1.08e-7} pdej={20*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ndn_n dn fdb vss vss nmos_slvt l=20n nfin=2
+Ndn_hold dn up vdd vdd pmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-* grant release
-* 12 fins pull a select below 0.2 V before the next edges at ss
-Nan_p an a vdd vdd pmos_slvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Ndn_clr dn up mdn vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nan_n an a vss vss nmos_slvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nbn_p bn b vdd vdd pmos_slvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nbn_n bn b vss vss nmos_slvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nuprel up an vss vss nmos_slvt l=20n nfin=12
-+ asej={12*1.458e-15} adej={12*1.458e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Ndnrel dn bn vss vss nmos_slvt l=20n nfin=12
-+ asej={12*1.458e-15} adej={12*1.458e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-* hold latch
-* written only while both inputs are high: a grant left by falling inputs meets a low input;
-* 6-fin stacks overpower the 2-fin pull-ups
-Nset_up qib up ms vss nmos_lvt l=20n nfin=6
-+ asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nset_b ms b vss vss nmos_lvt l=20n nfin=6
-+ asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nrst_dn qi dn mr vss nmos_lvt l=20n nfin=6
-+ asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nrst_a mr a vss vss nmos_lvt l=20n nfin=6
-+ asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nhq_p qi qib vdd vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nhq_n qi qib vss vss nmos_lvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nhqb_p qib qi vdd vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nhqb_n qib qi vss vss nmos_lvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ndn_clrf mdn fdb vss vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * tap-2 select outputs
-* three cells' selects each, not timing critical (delay table lvt ss n4 fo4 12.3 ps)
-Nqb_p qb qi vdd vdd pmos_lvt l=20n nfin=6
+* q follows up and qb follows dn; four cells' selects each, not timing critical (delay table lvt ss n4 fo4 12.3 ps)
+Nqb_p qb up vdd vdd pmos_lvt l=20n nfin=6
 + asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nqb_n qb qi vss vss nmos_lvt l=20n nfin=6
+Nqb_n qb up vss vss nmos_lvt l=20n nfin=6
 + asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nq_p q qb vdd vdd pmos_lvt l=20n nfin=6
+Nq_p q dn vdd vdd pmos_lvt l=20n nfin=6
 + asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nq_n q qb vss vss nmos_lvt l=20n nfin=6
+Nq_n q dn vss vss nmos_lvt l=20n nfin=6
 + asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * retimed output
-* the hold latch's write is the strobe; two demux d pins and wire
-Nd_p d qib vdd vdd pmos_lvt l=20n nfin=2
+* the latch's own set is the strobe; two demux d pins and wire
+Nd_p d dn vdd vdd pmos_lvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nd_n d qib vss vss nmos_lvt l=20n nfin=2
+Nd_n d dn vss vss nmos_lvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw_ga ga vss {cwire}
@@ -140,12 +108,8 @@ Cw_fub fub vss {cwire}
 Cw_fdb fdb vss {cwire}
 Cw_up up vss {cwire}
 Cw_dn dn vss {cwire}
-Cw_an an vss {cwire}
-Cw_bn bn vss {cwire}
-Cw_qi qi vss {cwire}
-Cw_qib qib vss {cwire}
-Cw_ms ms vss {cwire}
-Cw_mr mr vss {cwire}
+Cw_mup mup vss {cwire}
+Cw_mdn mdn vss {cwire}
 Cw_qb qb vss {cwire}
 Cw_q q vss {cwire}
 Cw_d d vss {cwire}

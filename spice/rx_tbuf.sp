@@ -8,47 +8,82 @@ Nin_p n1 in vdd vdd pmos_lvt l=20n nfin=3
 Nin_n n1 in vss vss nmos_lvt l=20n nfin=3
 + asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-* threshold node
-* pmos 11 fins: about 1.2 ps/fF on n2, so a 0.365 fF unit is a 0.43 ps coarse step and a 0.44 fF unit a 0.51 ps trim step at tt;
-* nmos 33 fins: pulls the 28 fF node down within the converter's low phase (11 fins left 5 ps of the last edge)
-Nthr_p n2 n1 vdd vdd pmos_lvt l=20n nfin=11
-+ asej={11*1.458e-15} adej={11*1.458e-15} psej={11*1.08e-7} pdej={11*1.08e-7}
+* threshold node reset
+* a falling input reaches n2 through an inverter of its own, 16/12 fins into a 64-fin pull-down, and
+* empties the bank caps beside it: at ss the converter's output is low for about 44 ps, and a reset
+* through n1 alone left 10 ps of the last edge
+Nrinv_p rr in vdd vdd pmos_lvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nthr_n n2 n1 vss vss nmos_lvt l=20n nfin=33
-+ asej={33*1.458e-15} adej={33*1.458e-15} psej={33*1.08e-7} pdej={33*1.08e-7}
+Nrinv_n rr in vss vss nmos_lvt l=20n nfin=12
++ asej={12*1.458e-15} adej={12*1.458e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nrst n2 rr vss vss nmos_lvt l=20n nfin=64
++ asej={64*1.458e-15} adej={64*1.458e-15} psej={64*1.08e-7} pdej={64*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* threshold node
+* pmos 13 fins: about 1.0 ps/fF on n2, so a 0.40 fF coarse unit is a 0.40 ps step and a 0.42 fF trim unit a 0.42 ps step at tt;
+* nmos 8 fins: the node's own pull-down, the reset device above does the rest
+Nthr_p n2 n1 vdd vdd pmos_lvt l=20n nfin=13
++ asej={13*1.458e-15} adej={13*1.458e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nthr_n n2 n1 vss vss nmos_lvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * coarse
-* slvt switch beside the node, 2^k fins for bit k; its cap makes the switched net 2^k units with wire and junction, so an off bit leaves its node-side junction only (about 16 %)
+* slvt switch beside the node, 2^k fins for bit k; its cap makes the switched net 2^k units of 0.40 fF with wire and junctions, so an off bit leaves its node-side junction only (about 12 %);
+* each cap is emptied by the reset, 2^k/2 fins
 Nco0 n2 c_0 co0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco0 co0 vss {0.154f*cspread}
+Cco0 co0 vss {0.189f*cspread}
+Nco0r co0 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nco1 n2 c_1 co1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco1 co1 vss {0.458f*cspread}
+Cco1 co1 vss {0.528f*cspread}
+Nco1r co1 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nco2 n2 c_2 co2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco2 co2 vss {1.066f*cspread}
+Cco2 co2 vss {1.206f*cspread}
+Nco2r co2 rr vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nco3 n2 c_3 co3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco3 co3 vss {2.282f*cspread}
+Cco3 co3 vss {2.562f*cspread}
+Nco3r co3 rr vss vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nco4 n2 c_4 co4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco4 co4 vss {4.714f*cspread}
+Cco4 co4 vss {5.274f*cspread}
+Nco4r co4 rr vss vss nmos_lvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nco5 n2 c_5 co5 vss nmos_slvt l=20n nfin=32
 + asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco5 co5 vss {9.578f*cspread}
+Cco5 co5 vss {10.698f*cspread}
+Nco5r co5 rr vss vss nmos_lvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 * trim of the line at code 16
 * the line's bit 4 tied on, its other bits' junctions as one tied-off switch, so line and buffer track over corners
 Ntm4 n2 vdd tm4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ctm4 tm4 vss {5.946f*cspread}
+Ctm4 tm4 vss {5.594f*cspread}
+Ntm4r tm4 rr vss vss nmos_lvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Ntmoff n2 vss tmoff vss nmos_slvt l=20n nfin=15
 + asej={15*1.458e-15} adej={15*1.458e-15} psej={15*1.08e-7} pdej={15*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -61,7 +96,7 @@ Nr1_n n3 n2 vss vss nmos_lvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * tap-2 node
-* 44 fins: about 0.23 ps/fF, so a 0.28 fF tap unit moves the path by about 0.08 ps
+* 44 fins: about 0.23 ps/fF, so a 0.35 fF tap unit moves the path by about 0.08 ps
 Nt2_p n4 n3 vdd vdd pmos_lvt l=20n nfin=44
 + asej={44*1.458e-15} adej={44*1.458e-15} psej={44*1.08e-7} pdej={44*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -69,82 +104,127 @@ Nt2_n n4 n3 vss vss nmos_lvt l=20n nfin=44
 + asej={44*1.458e-15} adej={44*1.458e-15} psej={44*1.08e-7} pdej={44*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * tap-2 banks
-* code switch beside the node for bit k (2 fins a unit, shared by the three banks), a select switch (1 fin a unit) behind it for each bank in front of a grounded cap that makes 2^k units of 0.28 fF; an off select leaves its x-side junction (about 18 %)
+* code switch beside the node for bit k (2 fins a unit, shared by the three banks), a select switch (1 fin a unit) behind it for each bank in front of a grounded cap that makes 2^k units of 0.35 fF; an off select leaves its x-side junction (about 15 %); n3, high while n4 resets, empties each cap through 1 to 4 fins
 Nw2c0 n4 w2_0 xw20 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw2h0 xw20 s2h w2h0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2h0 w2h0 vss {0.069f*cspread}
+Cw2h0 w2h0 vss {0.139f*cspread}
+Nw2h0r w2h0 n3 vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2m0 xw20 s2m w2m0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2m0 w2m0 vss {0.069f*cspread}
+Cw2m0 w2m0 vss {0.139f*cspread}
+Nw2m0r w2m0 n3 vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2l0 xw20 s2l w2l0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2l0 w2l0 vss {0.069f*cspread}
+Cw2l0 w2l0 vss {0.139f*cspread}
+Nw2l0r w2l0 n3 vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2c1 n4 w2_1 xw21 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw2h1 xw21 s2h w2h1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2h1 w2h1 vss {0.288f*cspread}
+Cw2h1 w2h1 vss {0.428f*cspread}
+Nw2h1r w2h1 n3 vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2m1 xw21 s2m w2m1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2m1 w2m1 vss {0.288f*cspread}
+Cw2m1 w2m1 vss {0.428f*cspread}
+Nw2m1r w2m1 n3 vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2l1 xw21 s2l w2l1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2l1 w2l1 vss {0.288f*cspread}
+Cw2l1 w2l1 vss {0.428f*cspread}
+Nw2l1r w2l1 n3 vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2c2 n4 w2_2 xw22 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw2h2 xw22 s2h w2h2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2h2 w2h2 vss {0.726f*cspread}
+Cw2h2 w2h2 vss {1.006f*cspread}
+Nw2h2r w2h2 n3 vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2m2 xw22 s2m w2m2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2m2 w2m2 vss {0.726f*cspread}
+Cw2m2 w2m2 vss {1.006f*cspread}
+Nw2m2r w2m2 n3 vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2l2 xw22 s2l w2l2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2l2 w2l2 vss {0.726f*cspread}
+Cw2l2 w2l2 vss {1.006f*cspread}
+Nw2l2r w2l2 n3 vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2c3 n4 w2_3 xw23 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw2h3 xw23 s2h w2h3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2h3 w2h3 vss {1.602f*cspread}
+Cw2h3 w2h3 vss {2.162f*cspread}
+Nw2h3r w2h3 n3 vss vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2m3 xw23 s2m w2m3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2m3 w2m3 vss {1.602f*cspread}
+Cw2m3 w2m3 vss {2.162f*cspread}
+Nw2m3r w2m3 n3 vss vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2l3 xw23 s2l w2l3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2l3 w2l3 vss {1.602f*cspread}
+Cw2l3 w2l3 vss {2.162f*cspread}
+Nw2l3r w2l3 n3 vss vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2c4 n4 w2_4 xw24 vss nmos_slvt l=20n nfin=32
 + asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw2h4 xw24 s2h w2h4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2h4 w2h4 vss {3.354f*cspread}
+Cw2h4 w2h4 vss {4.474f*cspread}
+Nw2h4r w2h4 n3 vss vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2m4 xw24 s2m w2m4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2m4 w2m4 vss {3.354f*cspread}
+Cw2m4 w2m4 vss {4.474f*cspread}
+Nw2m4r w2m4 n3 vss vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw2l4 xw24 s2l w2l4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw2l4 w2l4 vss {3.354f*cspread}
+Cw2l4 w2l4 vss {4.474f*cspread}
+Nw2l4r w2l4 n3 vss vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 * restore
 * 16 fins: fo5 into the tap-1 driver
 Nr2_p n5 n4 vdd vdd pmos_lvt l=20n nfin=16
@@ -153,114 +233,229 @@ Nr2_p n5 n4 vdd vdd pmos_lvt l=20n nfin=16
 Nr2_n n5 n4 vss vss nmos_lvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-* tap-1 node, last before the output
-* 44 fins: as the tap-2 node
-Nt1_p n6 n5 vdd vdd pmos_lvt l=20n nfin=44
+* tap-1 node, the detector's input
+* 44 fins: as the tap-2 node; the detector's input (about 2 fF) sits here with no buffer behind it
+Nt1_p out n5 vdd vdd pmos_lvt l=20n nfin=44
 + asej={44*1.458e-15} adej={44*1.458e-15} psej={44*1.08e-7} pdej={44*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nt1_n n6 n5 vss vss nmos_lvt l=20n nfin=44
+Nt1_n out n5 vss vss nmos_lvt l=20n nfin=44
 + asej={44*1.458e-15} adej={44*1.458e-15} psej={44*1.08e-7} pdej={44*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* tap-1 select buffers
+* each bank's select is buffered in the cell: the first inverter gives the complement that drives the
+* cancelling devices and falls about 4 ps before the second one's output turns the select switches on
+* (8 fins into 31 fins of gate and the next inverter, 3 ps at ss)
+Ns1hb_p s1hb s1h vdd vdd pmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns1hb_n s1hb s1h vss vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns1hg_p s1hg s1hb vdd vdd pmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns1hg_n s1hg s1hb vss vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns1mb_p s1mb s1m vdd vdd pmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns1mb_n s1mb s1m vss vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns1mg_p s1mg s1mb vdd vdd pmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns1mg_n s1mg s1mb vss vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns1lb_p s1lb s1l vdd vdd pmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns1lb_n s1lb s1l vss vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns1lg_p s1lg s1lb vdd vdd pmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns1lg_n s1lg s1lb vss vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * tap-1 banks
-* as the tap-2 banks
-Nw1c0 n6 w1_0 xw10 vss nmos_slvt l=20n nfin=2
+* as the tap-2 banks, and behind each select switch a device of its size with source and drain on the cap,
+* gated by the complement: it takes back the charge that the switch injects as it turns on, which at ss took
+* about 25 ps to die away through the switches; the cap is grounded through 1 to 4 fins while its bank is
+* off, so that a bank left charged by a node still high carries nothing into the next edge; both sit on
+* the cap side and add about 0.13 fF a fin, so the unit is about 0.41 fF
+Nw1c0 out w1_0 xw10 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h0 xw10 s1h w1h0 vss nmos_slvt l=20n nfin=1
+Nw1h0 xw10 s1hg w1h0 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h0d w1h0 s1hb w1h0 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h0r w1h0 s1hb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw1h0 w1h0 vss {0.069f*cspread}
-Nw1m0 xw10 s1m w1m0 vss nmos_slvt l=20n nfin=1
+Nw1m0 xw10 s1mg w1m0 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1m0d w1m0 s1mb w1m0 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1m0r w1m0 s1mb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw1m0 w1m0 vss {0.069f*cspread}
-Nw1l0 xw10 s1l w1l0 vss nmos_slvt l=20n nfin=1
+Nw1l0 xw10 s1lg w1l0 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1l0d w1l0 s1lb w1l0 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1l0r w1l0 s1lb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw1l0 w1l0 vss {0.069f*cspread}
-Nw1c1 n6 w1_1 xw11 vss nmos_slvt l=20n nfin=4
+Nw1c1 out w1_1 xw11 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h1 xw11 s1h w1h1 vss nmos_slvt l=20n nfin=2
+Nw1h1 xw11 s1hg w1h1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h1d w1h1 s1hb w1h1 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h1r w1h1 s1hb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw1h1 w1h1 vss {0.288f*cspread}
-Nw1m1 xw11 s1m w1m1 vss nmos_slvt l=20n nfin=2
+Nw1m1 xw11 s1mg w1m1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1m1d w1m1 s1mb w1m1 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1m1r w1m1 s1mb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw1m1 w1m1 vss {0.288f*cspread}
-Nw1l1 xw11 s1l w1l1 vss nmos_slvt l=20n nfin=2
+Nw1l1 xw11 s1lg w1l1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
+Nw1l1d w1l1 s1lb w1l1 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1l1r w1l1 s1lb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Cw1l1 w1l1 vss {0.288f*cspread}
-Nw1c2 n6 w1_2 xw12 vss nmos_slvt l=20n nfin=8
+Nw1c2 out w1_2 xw12 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h2 xw12 s1h w1h2 vss nmos_slvt l=20n nfin=4
+Nw1h2 xw12 s1hg w1h2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h2d w1h2 s1hb w1h2 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h2r w1h2 s1hb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw1h2 w1h2 vss {0.726f*cspread}
-Nw1m2 xw12 s1m w1m2 vss nmos_slvt l=20n nfin=4
+Nw1m2 xw12 s1mg w1m2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1m2d w1m2 s1mb w1m2 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1m2r w1m2 s1mb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw1m2 w1m2 vss {0.726f*cspread}
-Nw1l2 xw12 s1l w1l2 vss nmos_slvt l=20n nfin=4
+Nw1l2 xw12 s1lg w1l2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1l2d w1l2 s1lb w1l2 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1l2r w1l2 s1lb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw1l2 w1l2 vss {0.726f*cspread}
-Nw1c3 n6 w1_3 xw13 vss nmos_slvt l=20n nfin=16
+Nw1c3 out w1_3 xw13 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h3 xw13 s1h w1h3 vss nmos_slvt l=20n nfin=8
+Nw1h3 xw13 s1hg w1h3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h3d w1h3 s1hb w1h3 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h3r w1h3 s1hb vss vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw1h3 w1h3 vss {1.602f*cspread}
-Nw1m3 xw13 s1m w1m3 vss nmos_slvt l=20n nfin=8
+Nw1m3 xw13 s1mg w1m3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1m3d w1m3 s1mb w1m3 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1m3r w1m3 s1mb vss vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw1m3 w1m3 vss {1.602f*cspread}
-Nw1l3 xw13 s1l w1l3 vss nmos_slvt l=20n nfin=8
+Nw1l3 xw13 s1lg w1l3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
+Nw1l3d w1l3 s1lb w1l3 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1l3r w1l3 s1lb vss vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Cw1l3 w1l3 vss {1.602f*cspread}
-Nw1c4 n6 w1_4 xw14 vss nmos_slvt l=20n nfin=32
+Nw1c4 out w1_4 xw14 vss nmos_slvt l=20n nfin=32
 + asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h4 xw14 s1h w1h4 vss nmos_slvt l=20n nfin=16
+Nw1h4 xw14 s1hg w1h4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h4d w1h4 s1hb w1h4 vss nmos_slvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1h4r w1h4 s1hb vss vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw1h4 w1h4 vss {3.354f*cspread}
-Nw1m4 xw14 s1m w1m4 vss nmos_slvt l=20n nfin=16
+Nw1m4 xw14 s1mg w1m4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1m4d w1m4 s1mb w1m4 vss nmos_slvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1m4r w1m4 s1mb vss vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Cw1m4 w1m4 vss {3.354f*cspread}
-Nw1l4 xw14 s1l w1l4 vss nmos_slvt l=20n nfin=16
+Nw1l4 xw14 s1lg w1l4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
+Nw1l4d w1l4 s1lb w1l4 vss nmos_slvt l=20n nfin=16
++ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw1l4r w1l4 s1lb vss vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Cw1l4 w1l4 vss {3.354f*cspread}
-* output
-* 4 fins: fo2 edges into the phase detector input, the least delay after the tap-1 node (delay table lvt n4 fo1 4.7 ps tt)
-No1_p n7 n6 vdd vdd pmos_lvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-No1_n n7 n6 vss vss nmos_lvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-No2_p out n7 vdd vdd pmos_lvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-No2_n out n7 vss vss nmos_lvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
 * wire
 Cw_n1 n1 vss {cwire}
+Cw_rr rr vss {cwire}
 Cw_n2 n2 vss {cwire}
-Cw_n3 n3 vss {cwire}
-Cw_n4 n4 vss {cwire}
-Cw_n5 n5 vss {cwire}
-Cw_n6 n6 vss {cwire}
-Cw_n7 n7 vss {cwire}
-Cw_out out vss {cwire}
 Cw_co0 co0 vss {cwire}
 Cw_co1 co1 vss {cwire}
 Cw_co2 co2 vss {cwire}
@@ -269,6 +464,8 @@ Cw_co4 co4 vss {cwire}
 Cw_co5 co5 vss {cwire}
 Cw_tm4 tm4 vss {cwire}
 Cw_tmoff tmoff vss {cwire}
+Cw_n3 n3 vss {cwire}
+Cw_n4 n4 vss {cwire}
 Cw_xw20 xw20 vss {cwire}
 Cw_w2h0 w2h0 vss {cwire}
 Cw_w2m0 w2m0 vss {cwire}
@@ -289,6 +486,14 @@ Cw_xw24 xw24 vss {cwire}
 Cw_w2h4 w2h4 vss {cwire}
 Cw_w2m4 w2m4 vss {cwire}
 Cw_w2l4 w2l4 vss {cwire}
+Cw_n5 n5 vss {cwire}
+Cw_out out vss {cwire}
+Cw_s1hb s1hb vss {cwire}
+Cw_s1hg s1hg vss {cwire}
+Cw_s1mb s1mb vss {cwire}
+Cw_s1mg s1mg vss {cwire}
+Cw_s1lb s1lb vss {cwire}
+Cw_s1lg s1lg vss {cwire}
 Cw_xw10 xw10 vss {cwire}
 Cw_w1h0 w1h0 vss {cwire}
 Cw_w1m0 w1m0 vss {cwire}

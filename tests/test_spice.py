@@ -82,3 +82,29 @@ def test_ground_alias_becomes_the_ground_node():
     assert "Vss vss" not in text and "Xa a b 0 cell" in text and "R1 a 0 10" in text
     assert ".include /lib/vss.sp" in text and "C1 x.vss vss_1 1f" in text
     assert spice.ground_vss("title\nR1 a vss 10\n") == "title\nR1 a vss 10\n"
+
+
+GATES_NETLIST = """.subckt cellx in out vdd vss
+Nin_p n1 in vdd vdd pmos_lvt l=20n nfin=3
++ asej={3*1.458e-15}
+Nin_n n1 in vss vss nmos_lvt l=20n nfin=3
+Nother out n1 vss vss nmos_lvt l=20n nfin=8
+Nr_p rr in vdd vdd pmos_lvt l=20n nfin=16
+.ends cellx
+.subckt celly in out vdd vss
+Ny out in vss vss nmos_slvt l=20n nfin=5
+.ends celly
+"""
+
+
+def test_gate_devices_lists_only_the_port_gates_of_that_cell():
+    found = spice.gate_devices(GATES_NETLIST, "cellx", "in")
+    assert found == [("in_p", "pmos_lvt", 3, "vdd"), ("in_n", "nmos_lvt", 3, "vss"), ("r_p", "pmos_lvt", 16, "vdd")]
+    assert spice.gate_devices(GATES_NETLIST, "celly", "in") == [("y", "nmos_slvt", 5, "vss")]
+
+
+def test_gate_devices_refuses_a_missing_cell_or_port():
+    with pytest.raises(spice.SimError):
+        spice.gate_devices(GATES_NETLIST, "cellz", "in")
+    with pytest.raises(spice.SimError):
+        spice.gate_devices(GATES_NETLIST, "cellx", "nosuch")

@@ -178,3 +178,32 @@ def test_margin_needs_a_settled_and_an_unsettled_point():
         tapmeasure.margin([0.0, 8.0], [0.3, 0.9], 0.1)
     with pytest.raises(tapmeasure.MeasureError):
         tapmeasure.margin([0.0, 8.0], [0.0, 0.05], 0.1)
+
+
+def test_crossing_on_a_straight_transfer():
+    assert tapmeasure.crossing_mv([-100, 0, 100, 200], [-10, 0, 10, 20], 5) == pytest.approx(50.0)
+    assert tapmeasure.crossing_mv([200, -100, 100, 0], [20, -10, 10, 0], -2.5) == pytest.approx(-25.0)
+
+
+def test_crossing_follows_a_bent_transfer():
+    def bent(v):
+        return 0.1 * v + 2e-6 * v ** 3
+
+    pads = [-200, -100, 0, 100, 200]
+    for aim in (-150.0, -37.0, 12.0, 160.0):
+        assert tapmeasure.crossing_mv(pads, [bent(p) for p in pads], bent(aim)) == pytest.approx(aim, abs=1.5)
+    # twice as steep moves the crossing by half
+    assert tapmeasure.crossing_mv(pads, [2 * bent(p) for p in pads], bent(40.0)) == pytest.approx(20.0, abs=1.0)
+
+
+def test_crossing_refuses_no_bracket_a_falling_transfer_or_garbled_input():
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.crossing_mv([-100, 0, 100], [-10, 0, 10], 11)
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.crossing_mv([-100, 0, 100], [10, 0, -10], 0)
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.crossing_mv([-100, 0, 100], [-10, 0], 0)
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.crossing_mv([-100, 0, "x"], [-10, 0, 10], 0)
+    with pytest.raises(tapmeasure.MeasureError):
+        tapmeasure.crossing_mv([0, 0, 100], [-10, 0, 10], 0)

@@ -1,4 +1,4 @@
-# Phase detector, hold latch, retimed output and demux flop
+# Phase detector, select latch, retimed output and demux flop
 
 One rx_pd per threshold and phase decides which of its two edges came first, drives the other phase's
 tap-1 selects with the grant, holds the decision for the own phase's tap-2 selects, and hands the
@@ -6,44 +6,43 @@ demux a retimed decision d. rx_dmx is the flip-flop of the 2:8 demux tree behind
 
 | block | ports | function |
 |---|---|---|
-| rx_pd | a b up dn q qb d vdd vss | arbiter with equaliser and metastability filter, select drivers, hold latch, retimed output; no clock |
+| rx_pd | a b up dn q qb d vdd vss | arbiter with equaliser and metastability filter, select latch, tap-2 select drivers, retimed output; no clock |
 | rx_dmx | d ck q vdd vss | positive-edge flip-flop of the demux tree |
 
-a is the P edge (from rx_tbuf), b the N edge (from rx_tline). up rises when a wins (q = 1, the pad above
-the threshold), dn when b wins; both are low while the detector is idle. The arbiter resets when its
-inputs fall, which they do with the launch pulse (about 115 ps wide at tt, 131 ps at ss, 108 ps at ff),
-so the inputs stay low for only about 36 ps at ss between cycles.
+a is the P edge (from rx_tbuf), b the N edge (from rx_tline); each is the tap-1 node of its cell, with no
+buffer between. up is high after a won (q = 1, the pad above the threshold), dn after b won, and
+exactly one of them is high from the first decision on. The arbiter resets when its inputs fall, which
+they do with the launch pulse (115 ps wide at tt, 131 ps at ss, 108 ps at ff).
 
-## rx_pd (38 devices)
+## rx_pd (28 devices)
 
 - Arbiter: a cross-coupled NAND pair in slvt, the input device at the foot of each stack and the
   cross device's drain on the node. The NMOS (cross 12 fins, input 24 fins) is wide against the cross
   PMOS (6 fins), so that both nodes fall to the balance point quickly once both edges are up; the
   reset PMOS has 3 fins.
 - Equaliser: two series PMOS (2 fins) join the nodes ga and gb while both inputs are low. Without it
-  a reset left short by the 36 ps of low inputs at ss biases the next decision toward the last winner
-  (design failure below).
+  a reset left short by the low inputs at ss biases the next decision toward the last winner (design
+  failure below).
 - Metastability filter, dynamic: fub is precharged while a is low and falls through a 4-fin NMOS
   whose gate is gb and whose source is ga, that is only once gb exceeds ga by a threshold; fdb alike.
-- Select drivers: one 20-fin slvt pull-up per grant into three cells' selects (about 5.1 fF of gate
-  and 1 fF of wire), with a 2-fin pull-down that holds the select low while idle. The grant is
-  released by a 12-fin NMOS driven by the input's own inverse (an, bn; 2-fin inverters), so the
-  release does not wait for the filter's precharge.
-- Hold latch: two lvt inverters (2-fin pull-up, 1-fin pull-down) set through a 6-fin stack of up and b
-  and reset through a 6-fin stack of dn and a. A grant is written only while both inputs are high: a
-  grant that the falling inputs leave behind always belongs to the input still high, while its stack
-  holds the input that has fallen. q and qb drive the own phase's tap-2 selects through two 6-fin
-  inverters (qb from the latch, q from qb).
-- Retimed output d: a 2-fin inverter from the latch. The strobe is the hold latch's own write, which
-  follows each decision's own timing: d changes once per cycle at most, holds until the next write
-  (about a CK6 period), and carries the same cycle's decision about one CK6 period after its launch
-  at every corner. A late decision shows as a late d; a decision still open when the inputs fall is
-  not written, so d keeps the previous decision (a wrong d; the bench's decisions all resolve in time). No
-  clock is needed, so the rck port is gone.
+- Select latch: two NAND gates. A falling fub pulls up high through a 20-fin slvt PMOS (one gate
+  from the decision, into four cells' select buffers and the route), and up clears dn through a
+  4-fin series stack of up and fdb; a falling fdb sets dn and clears up alike. A 2-fin PMOS gated by
+  the other grant holds a grant high. Each grant therefore holds its decision until the next opposite
+  decision of the same detector, one CK6 period later, and never releases when the inputs fall: the
+  other phase's edges pass their tap-1 nodes about one UI after the decision, inside that hold at every
+  launch width (design review C10). An 8-fin stack cost 2 ps of resolve time at ss, because the filter
+  output drives it.
+- Tap-2 selects: q from dn and qb from up through 6-fin lvt inverters into four cells' selects, not
+  timing critical.
+- Retimed output d: a 2-fin inverter from dn. Its strobe is the latch's own set, which follows each
+  decision's own timing: d changes once per cycle at most, holds until the next opposite decision,
+  and carries the same cycle's decision about one CK6 period after its launch at every corner. A late
+  decision shows as a late d; a decision still open when the inputs fall is not written, so d keeps
+  the previous decision (a wrong d).
 
-The input load is about 43 fins of gate on each of a and b (the arbiter input 24 + 3 + 2, the filter
-precharge 4, the release inverter 4, the hold latch stack 6), about 2 fF: the line and buffer output
-stages (4 fins) drive it.
+The input load is about 33 fins of gate on each of a and b (the arbiter input 24 + 3 + 2, the filter
+precharge 4), about 2 fF on the tap-1 node.
 
 ## rx_dmx (12 devices)
 
@@ -60,24 +59,28 @@ because its output floats at DC (signoff/pending).
 ## Bench
 
 `python3 bench/pd.py --corner C` writes runs/pd/C. Nominal devices (`mism=0`). Each input is a bench
-pulse through 50 ohm and two inverters (2 and 4 fins, the second as the line's output stage); every
-grant and q, qb carries three cells' select gates (87 fins of rvt NMOS gate, 1.7 fF a bank) and 1 fF of
-wire; d carries two demux flops. The decks run with `method=gear rshunt=1e12 reltol=3e-4` (the lane's
-options and a tighter tolerance: at the default tolerance ngspice stopped with a time step too small
-at source breakpoints 0.1 ps apart).
+pulse through 50 ohm and two inverters like the converter's output stage (4 and 8 fins, five other
+cells' inputs beside it) and a threshold line (trim 16, tap-1 code 15 with one bank selected), whose
+tap-1 node is the detector's input, as in the receiver. Each grant carries four cells' tap-1 select
+buffers (4/8-fin slvt inputs) and q, qb four cells' tap-2 selects (124 fins of slvt gate), each with 1
+fF of route; d carries two demux flops. The select latch starts at the decision opposite the first
+one. The decks run with `method=gear rshunt=1e12 reltol=3e-4` (the lane's options and a tighter
+tolerance: at the default tolerance ngspice stopped with a time step too small at source breakpoints
+0.1 ps apart).
 
 - Arbiter deck: a ahead of b by 0.1 ps and by 0.01 ps; `pd_resolve_ps` from b (the later input) at
-  50 % to up at 50 %; `pd_tau_ps` = (t(0.01 ps) - t(0.1 ps)) / ln 10. A dn that rises fails the run.
-- Latency deck: a launch pulse (the corner's width) and, 120 ps later at tt, the edges a and b, with
-  ten cycles of input differences +10, -0.1, +10, -10, +0.1, -0.1, +10, -0.1, +0.1, -10 ps. The signs
-  alternate, so every cycle must change d once; cycle 0 sets the state. The k-th change of d after
-  cycle 1's edges arrive carries cycle k: the bench prints for each cycle the time from the launch
-  (en at 50 %) to d's change, the level it carries and the launch-to-change time in whole CK6
+  50 % to up at 50 %; `pd_tau_ps` = (t(0.01 ps) - t(0.1 ps)) / ln 10. A dn still high after the
+  decision fails the run.
+- Latency deck: a launch pulse (the corner's width) and, 20 ps later at the sources, the edges a and
+  b, with ten cycles of input differences +10, -0.1, +10, -10, +0.1, -0.1, +10, -0.1, +0.1, -10 ps.
+  The signs alternate, so every cycle must change d once; cycle 0 sets the state. The k-th change of d
+  after cycle 1's edges arrive carries cycle k: the bench prints for each cycle the time from the
+  launch (en at 50 %) to d's change, the level it carries and the launch-to-change time in whole CK6
   periods (rounded), and `d_latency_cycles`, which fails the run when it differs between cycles, when
   a change carries the wrong level, or when the changes and cycles differ in number. `d_window_*` is
   where d is stable relative to its launch: from the latest change to the earliest change plus one
-  period. `idle_grant_max_v` is the higher grant as the next edges cross a quarter of vdd, which must
-  stay under 0.3 vdd (below the lvt write gates and rvt select switches).
+  period. `held_grant_low_max_v` is the grant that did not carry the last decision as the next edges
+  cross a quarter of vdd, which must stay under 0.3 vdd; the other grant must be the higher.
 
 Measurement arithmetic: initap/pdmeasure.py, tests/test_pd.py.
 

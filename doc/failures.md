@@ -321,3 +321,54 @@ buffers and detector replaced the first ones.
   figure: a second check run with each line at the coarse code nearest its aim (one step of a walk on
   the line's own decisions) leaves 2.8 mV at worst (`--refine`, second checks at tt); it costs one
   more receiver run a seed.
+
+## Lines, buffers and detector for the slow corner
+
+- The tap-1 loop missed its setup by 21 ps at ss. A deck of a select stepping under a victim line showed
+  the select had to lead the victim's tap-1 node by 37 ps before the delay was within 0.1 ps, with an
+  ideal 10 ps select edge as with the detector's driver: the select switch's charge left the bank cap
+  above 0 V and died through the switches with a time constant of about 10 ps. A device of the switch's
+  size beside the cap, gated by the complement 4 ps early, cut the lead to about 12 ps; 4 ps late it
+  left 0.12 to 0.15 ps at 17 to 27 ps, a device of half the size 0.2 ps at 22 ps, and a grounding device
+  in its place did nothing (its charge goes to ground). The complement comes from a buffer in each cell.
+- With the output inverters gone and the launch pulse at its width, a grant released when its inputs
+  fall would leave the other phase's edge too little hold (16 ps less at tt than the lane's 3 ps). The
+  grants became the two outputs of a set-reset latch that holds each decision until the next opposite
+  one.
+- The latch's clear stack of 8 fins loaded the filter outputs and took the resolve time at ss to 36.9 ps
+  against 35; 4 fins give 34.4 ps. A larger set device did nothing (24 and 32 fins: 36.2, 36.3 ps).
+- An edge after a reset came 23 ps early at ss against one from rest with the converter's 131 ps
+  launch (about 44 ps of low time at the line's input): the threshold node and its caps did not empty
+  through n1 and its pull-down. A second input inverter into a 64-fin pull-down on the node and 2^k/2
+  fins on each trim and coarse cap gives 0.44 ps at ss with every bank of both taps selected.
+- The stronger reset fought the threshold node's rise and took the coarse and trim steps at ss to 6.1
+  and 7.2 mV against 6. The node's pmos went from 11 to 13 fins, the reset inverter's nmos from 6 to
+  12 so that it lets go sooner, and the trim unit from 0.44 to 0.40 fF: 5.2 and 5.5 mV.
+- Grounding the tap-1 caps from n5 at every reset took the history out of the tap-1 threshold (2.7 mV
+  at ss between a select that changed and one that did not), but the grounding devices, on while the
+  select switched, took the cancelling charge to ground: setup at ss fell to -7.1 ps. They are gated by
+  the complement again; the 2.7 mV stays within the reset figure.
+- The tap-2 select left 22 % of its bit at ss; the unit went from 0.28 to 0.35 fF (15 % now).
+- The bench's switched fractions, measured at rest, read 0.31 once reset devices hung on the caps: at
+  rest they are on and ground the bank. The cells are now measured with their input high, as while an
+  edge passes, and the node held at 0 V by the probe. That operating point took 7 CPU minutes without
+  KLU and 46 s with it, the capacitances within 0.4 %.
+- The detector bench's inputs, now through a line, were pulses of the launch width: at ss that left the
+  line 18 ps of low time and it never reset, so the decisions came out of order. They take the
+  converter output's width at the corner.
+- The transfer deck stopped before the last edge of a buffer at coarse 63 with the pad 200 mV low at ss;
+  it runs a period longer.
+- The transfer part with four pad offsets 120 mV apart put the middle code's threshold 2.6 mV off and
+  the trim's reach 7 mV off at ss against five offsets 100 mV apart with one at 0 mV; it runs five.
+- On the model's inputs of the rebuilt cells the logic bench's nominal_ff case timed out with the
+  monitor's and H's coarse at code 63: the cells draw a new mismatch at the lane's seed (the devices are
+  drawn in order, and a line has twice the devices), which puts the even phase's three lines 22 to 26
+  mV high, and the coarse reached 128 to 134 mV at tt and ff. The coarse unit went from 0.365 to 0.40 fF
+  (5.6 mV a step at ss, 136 to 140 mV of reach at tt and ff) and the trim's from 0.40 to 0.42 fF; the
+  nominal cases pass, but ten checks on the tt and ff inputs still end with a trim at its end, a reach
+  that the trim's 6 mV step at ss bounds (signoff/pending, logic_tt_ff).
+- The larger coarse unit took the reset figure at ss from 0.44 to 1.86 ps, a buffer at coarse 63 being
+  the heaviest node. A 96-fin reset device, or reset caps twice as strong, stalled that buffer's edge
+  outright (the reset still on as the edge rose), and a reset inverter with a 24-fin nmos, which lets
+  go sooner, slowed the converter's output edge under its load and left 3.6 ps. Open (signoff/pending,
+  line_reset).

@@ -16,7 +16,7 @@ it, and sets `.param mism=1`.
 | run | deck | gives |
 |---|---|---|
 | timing | the receiver alone, codes at their middles, taps off, its pins driven by the bench's forwarded clock; the pad held at -111, -74, -37, 0, +37, +74 and +111 mV from the termination's midpoint for two CK6 periods each | each line pair's arrival difference t(N) - t(P) at its detector against the pad voltage read in the run, from the launch of its phase farthest from both pad steps |
-| flip | the six detectors alone, fed edge pairs whose P edge leads by -1.5 to +1.5 ps in 0.25 ps steps, one lead a CK6 period | each detector's flip point: the lead at which its decision turns from dn to up |
+| flip | the six detectors alone, fed edge pairs whose P edge leads by -1.5 to +1.5 ps in 0.25 ps steps, one lead a CK6 period | each detector's flip point: the lead at which its decision turns from dn to up, read from the latched grants 100 ps after the later edge |
 | steps | the tap bench's cells (nominal devices), every code on an edge after a reset | the trim, coarse and both taps' tables by code, in ps |
 | pad | transmitter, ladder and the receiver's termination, 48 symbols of the lane's pattern | the cursors a level step against phase, the mid level and the level errors; the transmitter's edge offset, which the neighbours follow |
 | crosstalk | the victim as a bench driver model, the neighbours as in the lane | the two coupled neighbours' cursors against phase, and the supply term at the pad |
@@ -76,7 +76,9 @@ each end's supply bounce, `pad_supply_term_mv` (half the transmit VDDQ bounce an
 receive one less what vref follows), each detector's smallest edge separation over the compared
 symbols (`pd_margin_*_ps`, each symbol's P and N edges after its own launch), each phase's launch
 against the symbol centres (`launch_offset_*_ps`), and the tap-1 loop's setup and hold margins in the
-run (the other phase's grant against each edge at the line's tap-1 node).
+run: the grants are latched, so for each edge at a line's tap-1 node (its output) the setup margin is
+the time since the last change of any of the other phase's six grants and the hold margin the time to
+the next one.
 
 ## Agreement with the model
 

@@ -28,9 +28,9 @@ Code buses are binary, least significant bit first.
 |---|---|---|
 | rx_term | pad vref vddq vss | 100 ohm to vddq and 100 ohm to vss at the pad; vref from a 1:1 divider, decoupled 1:3 to vddq and vss so that it follows a quarter of the vddq bounce, as the pad does |
 | rx_dvtc | vin vref en outp outn vdd vss | en rising launches a rising edge on outp and outn; en falling resets both low. dT = T(outp) - T(outn) falls as vin rises (Converter and termination) |
-| rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | N path: trim, tap-2, tap-1 as the last banked node; rising in gives rising out (Threshold lines and buffers) |
+| rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | N path: trim, tap-2, and tap-1 on the output node, which is the detector's input; rising in gives rising out (Threshold lines and buffers) |
 | rx_tbuf | in out c_0..c_5 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | P path: the coarse threshold and the other halves of the tap pairs |
-| rx_pd | a b up dn q qb d vdd vss | a from rx_tbuf (P), b from rx_tline (N); arbiter, select drivers, hold latch, retimed output (Phase detector and retiming) |
+| rx_pd | a b up dn q qb d vdd vss | a from rx_tbuf (P), b from rx_tline (N); arbiter, select latch, tap-2 select drivers, retimed output (Phase detector and retiming) |
 | rx_ckrx | wckp wckn ck ckb vdd vss | forwarded-clock receiver to CMOS rails |
 | rx_ckbuf | ck ckb ck3 ck15 en_e en_o ck3o ck3ob ck15o ck15ob vdd vss | launch pulses and demux clocks |
 | rx_dmx | d ck q vdd vss | positive-edge flip-flop of the demux tree |
@@ -52,12 +52,14 @@ symbol, while the mean delay of line and buffer does not move with the decisions
 
 ## Decisions and retiming
 
-The arbiter's grants drive the other phase's tap-1 selects directly: up is high when the P edge won, dn
-when the N edge won, both low while the detector is idle. The arbiter resets when its inputs fall with
-the launch pulse. Behind it a set-reset latch, written only while both inputs are high, holds the
-decision (q, qb) for the own phase's tap-2 selects until that phase's next decision. The retimed output
-d follows the latch: its strobe is the latch's own write, so d changes at most once a cycle, one CK6
-period after the launch whose decision it carries, at every corner, with no clock.
+The grants drive the other phase's tap-1 selects directly: up is high when the P edge won, dn when the
+N edge won. They are the two outputs of a set-reset latch that the arbiter's filter sets, so each grant
+rises one gate after the decision and holds it until the next opposite decision of the same detector, a
+CK6 period later; the other phase's edges pass their tap-1 nodes about one UI after the decision, well
+inside that hold. The arbiter itself resets when its inputs fall with the launch pulse. The same latch
+holds the decision (q, qb) for the own phase's tap-2 selects, and the retimed output d follows it: its
+strobe is the latch's own set, so d changes at most once a cycle, one CK6 period after the launch whose
+decision it carries, at every corner, with no clock.
 
 ## Timing of one even cycle (tt)
 

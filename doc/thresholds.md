@@ -8,37 +8,56 @@ decides which edge arrived first.
 
 | block | ports | function |
 |---|---|---|
-| rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | N path, eight inverters: input stage, threshold node (trim, and the buffer's coarse at code 32 as a fixed load), restore, tap-2 node, restore, tap-1 node, two output inverters; rising in gives rising out; no coarse |
+| rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | N path, six inverters: input stage, threshold node (trim, and the buffer's coarse at code 32 as a fixed load), restore, tap-2 node, restore, tap-1 node, which is the output and the detector's input; rising in gives rising out; no coarse |
 | rx_tbuf | in out c_0..c_5 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | P path, the same chain: coarse (6 bits) on its threshold node with the line's trim at code 16 as a fixed load, and the other halves of the tap pairs |
 
 ## Line and buffer
 
-Line and buffer are one chain of eight lvt inverters, so that every bank sits on a node whose measured
-edge rises: in (3 fins a polarity, the converter's load) -> n1 -> n2, the threshold node (pmos 11 fins,
-about 1.2 ps/fF; nmos 33 fins so that the node resets within the converter's low phase) -> n3 (16) ->
-n4, the tap-2 node (44 fins, about 0.23 ps/fF) -> n5 (16) -> n6, the tap-1 node (44) -> n7 (4) ->
-out (4). The tap-1 node is the last banked node; two small inverters (about 9 ps at tt) follow it.
+Line and buffer are one chain of six lvt inverters, so that every bank sits on a node whose edge rises:
+in (3 fins a polarity) -> n1 -> n2, the threshold node (pmos 13 fins, about 1.0 ps/fF; nmos 8 fins) ->
+n3 (16) -> n4, the tap-2 node (44 fins, about 0.23 ps/fF) -> n5 (16) -> out, the tap-1 node (44 fins).
+The detector takes the tap-1 node itself: its input devices restore the edge, and no buffer chain sits
+in the tap-1 loop (the two output inverters of the earlier cell took 19.5 ps of it at ss).
+
+A second inverter on the input (16/12 fins) drives a 64-fin pull-down on the threshold node and, through
+2^k/2 fins each, the trim and coarse caps. At ss the converter's output is low for only about 44 ps
+between conversions, and a reset through n1 and the node's own pull-down left the node and its caps up
+to 10 ps of the last edge, so that each edge depended on the one before (design review C4). The reset
+devices are off while an edge rises; as they let go they slow the node a little, which the steps and
+reaches below include. The tap-2 caps are emptied alike through 1 to 4 fins gated by n3, which is high
+while n4 resets.
 
 Every bank bit is a slvt nmos beside its node in front of a grounded capacitor (L1). On a rising node
 the cap is discharged through the switch while the node is low, so it carries no charge from one cycle
 to the next and joins the edge from 0 V, and a bit that is off leaves only its switch's node-side
 junction and overlap on the node. Each switched net carries its wire ({cwire}, 0.15 fF) and the switch's
-far junction, so an explicit cap tops each bit up to 2^k units: 0.44 fF a trim unit, 0.365 fF a coarse
-unit, 0.28 fF a tap unit, with a 1-fin switch a unit (the unit is the least that keeps an off bit
-under 20 %: 0.061 fF of junction a fin). The tap banks share one code switch a bit (2 fins a unit,
-gate w_k) beside the node; behind it the three banks' select switches (1 fin a unit, gates s_h, s_m,
-s_l) each connect their own grounded cap. A code of 0 leaves only the code switches' junctions, the
-same in line and buffer, so a weight of 0 gives no tap.
+far junction, so an explicit cap tops each bit up to 2^k units: 0.42 fF a trim unit, 0.40 fF a coarse
+unit, 0.35 fF a tap-2 unit and about 0.41 fF a tap-1 unit, with a 1-fin switch a unit. The tap banks
+share one code switch a bit (2 fins a unit, gate w_k) beside the node; behind it the three banks'
+select switches (1 fin a unit, gates s_h, s_m, s_l) each connect their own grounded cap. A code of 0
+leaves only the code switches' junctions, the same in line and buffer, so a weight of 0 gives no tap.
+
+### Tap-1 selects
+
+The tap-1 select of each bank is buffered inside the cell by two slvt inverters (4/8 fins, then 8/4).
+The first gives the complement, which drives a device of the select switch's size beside each of the
+bank's caps, with source and drain on the cap: as the select switch turns on, its channel and overlap
+charge would otherwise leave the cap above 0 V and die away through the switches with a time constant
+of 7 to 10 ps at ss, which made the select lead the edge by about 37 ps before a victim's delay was
+within 0.1 ps (design review C1). The complement falls about 4 ps before the second inverter turns the
+switches on; in an experiment of the select alone at ss, a cancelling device 4 ps late left errors of
+0.12 to 0.15 ps from 17 to 27 ps after the select, and one 4 ps early none over 0.03 ps. A device of
+half the switch's size left 0.2 ps 22 ps after the select. The same complement grounds each cap through
+1 to 4 fins while its bank is off, so that a bank left charged by a node that was still high when its
+select changed carries nothing into its next edge. The cancelling and grounding devices add about 0.13
+fF a fin to the cap side, which makes the tap-1 unit about 0.41 fF and keeps an off select at 13 % of
+its bit. The detector's grant now drives the 12-fin inputs of four cells' buffers instead of four
+banks' 31 fins of select.
 
 The buffer carries the coarse on its threshold node and the line the trim on its own; each path carries
-the other's bank at its middle code as a fixed load (the on bit as a switch tied on with its cap, the
-off bits as one tied-off switch of their fins), so that line and buffer are one netlist at codes 16/32
-and track at every corner. The coarse sits before the tap-1 node. With the same input edge the
-buffer's tap-1 node moves with the coarse code (-13.6 to +12.6 ps at tt), but at the buffer's own
-threshold its input leads by the buffer's excess delay, so there its edge reaches the tap-1 node with
-the line's whatever the code (0.02 ps at tt); behind the tap-1 node the coarse would move it by the
-whole excess at the threshold and would add its middle-code delay (12.5 ps) after the tap-1 node of
-every line. Tap-2, trim and tap-1 are on the line as in the architecture.
+the other's bank at its middle code as a fixed load (the on bit as a switch tied on with its cap and its
+reset device, the off bits as one tied-off switch of their fins), so that line and buffer are one netlist
+at codes 16/32 and track at every corner. Tap-2, trim and tap-1 are on the line as in the architecture.
 
 | code | bits | zero | direction |
 |---|---|---|---|
@@ -50,48 +69,67 @@ every line. Tap-2, trim and tap-1 are on the line as in the architecture.
 The line's tap-1 selects take dn of the other phase's detectors and its tap-2 selects qb of its own
 phase; the buffer's take up and q. A previous symbol above a threshold shortens the line against the
 buffer and raises every threshold, and the mean of line and buffer delay does not move with the
-decisions (R3). One cell has 63 (line) or 64 (buffer) devices.
+decisions (R3). A line has 125 devices and a buffer 127 (63 and 64 before the changes of design review C1 and C4).
 
 ## Benches
 
-`bench/tap.py` measures nominal devices at one corner; `--parts sweeps,fractions,gain,loop` chooses
-parts (the loop needs the sweeps). Line and buffer inputs come from a bench pulse (18 ps edges, 115 ps
-wide, once every 166.7 ps) through 50 ohm and two inverters, with 0.7 fF for the other cells on the
-converter output and 0.5 fF of detector input on every output. Codes and selects step from one cycle
-to the next (a pwl source a bit, switched while the node that the bank loads is low at every corner),
-so one cell gives one code a cycle; the first cycle, which starts from rest rather than from a reset, is
-dropped, and a line held at w1 = 31 checks the stepped code 31 to 0.05 ps. Transient steps are 1 ps
-at most (steps of 0.01 ps agree with runs at 0.1 ps).
+`bench/tap.py` measures nominal devices at one corner; `--parts sweeps,fractions,transfer,loop` chooses
+parts (the loop needs the sweeps). It first runs the converter (rx_term and rx_dvtc) at the corner's
+launch width (115 ps tt, 131 ps ss, 108 ps ff), which gives its gain near vref and the width of its
+output pulses (103, 123 and 101 ps); every line and buffer input of the bench is then a bench pulse of
+that width through 50 ohm and two inverters like the converter's output stage (4 and 8 fins), with the
+input devices of five other cells beside it, once every 166.7 ps. Every output carries 2 fF of detector
+input. Codes and selects step from one cycle to the next (a pwl source a bit, switched while the node
+that the bank loads is low at every corner), so one cell gives one code a cycle; the first cycle, which
+starts from rest rather than from a reset, is dropped, and a line held at w1 = 31 checks the stepped
+code 31 to 0.05 ps. Transient steps are 1 ps at most.
 
 - sweeps: line and buffer with all three banks of one tap selected and none, over the 32 weight codes
-  of tap 1 and of tap 2; the full swing (threshold time line less buffer at the previous-low state less
-  that at the previous-high state) by code gives `tapN_range_ps`, `tapN_monotonic`, `tapN_lsb_ps` (mean
-  step) and the smallest step; the mean of line and buffer delay between the two states
-  (`mean_shift_ps`), the sign and the symmetry about the code-0 threshold (`sign_ok`, `symmetry_ps`);
-  trim codes 0, 15, 16, 17, 31 and coarse codes 0, 31, 32, 33, 63 give steps, ranges about the middle
-  code and the carry steps; `track_ps` is buffer less line at 32/16; the tap-1 node arrival of the
-  buffer against the line's by coarse code, from the same input (`coarse_t1_input_ps`) and at the
-  buffer's threshold (`coarse_t1_threshold_ps`).
-- fractions: node capacitance at 1 GHz (ac, node at 0 V, input low) of cells at rest with one bit on
-  and off; the bit's capacitance is what it switches (on less off) plus what its node-side device
-  keeps when off, the latter measured on a lone copy of that switch (drain at the node's bias, gate and
-  source grounded); the fraction left is the latter over the former (`frac_trim`, `frac_coarse`,
-  `frac_tapN_code` with all three selects on, `frac_tapN_select` for one bank behind an on code
-  switch), the worst bit of each bank. `select_load_ff` is the capacitance at one s1h port of one
-  cell at w1 = 31.
-- gain: rx_term and rx_dvtc with the pad 60 mV below, at and above vref, three line and three buffer
-  inputs on each output; the least-squares slope of dT gives `gain_ps_per_v` and every `_mv` figure.
-- loop (R1, L4): one rx_pd (its ports read from the netlist; an rck port is held low) decides with N
-  0.1 ps ahead, so its own dn drives the s1h selects of three victim lines at w1 = 31 (up, q and qb
-  carry 7 fF each). Setup: deciding buffer at coarse 63, victims at trim 0; hold: coarse 0, trim 31.
+  of tap 1 and codes 0, 1, 2, 15, 16 and 31 of tap 2 (the model's table of every tap-2 code comes from
+  the lane bench's own run); the full swing (threshold time line less buffer at the previous-low state
+  less that at the previous-high state) by code gives `tapN_range_ps`, `tapN_monotonic`, `tapN_lsb_ps`
+  and the smallest step; the mean of line and buffer delay between the two states (`mean_shift_ps`),
+  the sign and the symmetry about the code-0 threshold (`sign_ok`, `symmetry_ps`); trim codes 0, 15,
+  16, 17, 31 and coarse codes 0, 31, 32, 33, 63 give steps in ps and the carry steps; `track_ps` is
+  buffer less line at 32/16. `line_reset_ps`: a line at trim 31 and a buffer at coarse 63, both with
+  both taps at code 31 and every bank selected (the heaviest nodes to empty), the edges after a reset
+  less the first from rest, the worst of both as a magnitude (row line_reset, at most 0.5 ps).
+- fractions: node capacitance at 1 GHz (ac, KLU) of cells with the input high, as while an edge passes,
+  so that every reset device is off, and the banked node held at 0 V by the probe, with one bit on and
+  off; the bit's capacitance is what it switches (on less off) plus what its node-side device keeps
+  when off, the latter measured on a lone copy of that switch; the fraction left is the latter over the
+  former (`frac_trim`, `frac_coarse`, `frac_tapN_code` with all three selects on, `frac_tapN_select`
+  for one bank behind an on code switch), the worst bit of each bank. `select_load_ff` is the
+  capacitance at one s1h port of one cell at w1 = 31.
+- transfer: every reach and step at the pad through the receiver's own transfer (design review C4).
+  One converter a pad offset (-200, -100, 0, +100 and +200 mV), each output carrying three cells as in
+  the receiver: a coarse pair (buffer at coarse 32, 0, 63, line at 16), a trim pair (line at trim 16,
+  0, 31) and a tap-1 pair (w1 = 31, the line's banks in and the buffer's out for a previous low, and
+  the other way). Codes change 15 ps before the converter's outputs rise. Each code's threshold is the
+  pad offset where its pair's N less P time meets 0 (the nominal detector's flip point), the cubic
+  through the four nearest offsets solved inside the bracket (`initap.tapmeasure.crossing_mv`). This
+  gives `coarse_lsb_mv`, `coarse_high_mv` (code 63 less 32), `coarse_down_mv` (32 less 0), the same for
+  the trim, and `tap1_range_mv` (the smallest previous-high threshold less the largest previous-low
+  one). `gain_ps_per_v` is printed for reference and converts nothing.
+- loop (R1, L4, C1, C8, C10): one rx_pd (its ports read from the netlist) decides with N 0.1 ps ahead,
+  so its own dn drives the s1h selects of the victim lines at w1 = 31, and a period later decides P
+  first by 10 ps, which releases them. Its latch starts at up, so the first decision is a change. Its
+  grants carry four cells' select buffers (three victims and gate loads for the rest), q and qb four
+  cells' tap-2 selects. Setup: deciding buffer at coarse 63, victims at trim 0; hold: coarse 0, trim 31.
   The decider's inputs sit at its threshold with the buffer's excess delay split evenly between the
   converter's edges, and short runs without victims correct the buffer's start until the lead at the
   detector is 0.05 to 0.2 ps; the victims start one interval later at their own threshold (the trim
-  shift split alike), each moved by an offset. A victim's delay less that of the safest one is its
-  error; `loop_setup_margin_ps` and `loop_hold_margin_ps` are the offsets where the error reaches
-  0.1 ps, interpolated on a 15 ps grid.
+  shift split alike), moved by each offset and by the worst even/odd launch skew of the clock bench's
+  seeds (2.05, 3.45 and 1.54 ps at tt, ss and ff) toward failing. A victim's delay less that of the
+  safest one is its error; `loop_setup_margin_ps` and `loop_hold_margin_ps` are the offsets where the
+  error reaches 0.1 ps, interpolated on the offsets' grid (-20, 0, 5, 10, 20 and 45 ps for setup; 0,
+  60, 120 and 150 ps for hold), so a margin between grid points reads low. The grant holds until the
+  decider's next opposite decision, so the hold margin is about a UI less the settling of the release.
 
 ### Trim bench
+
+The figures of this section are runs of the cells before the changes for the slow corner (output
+inverters, no reset devices, the earlier select and latch); the bench has not run on the present cells.
 
 `bench/trim.py` gives the trim row (`trim.residual_mv`, at most 8 mV) at one corner over the fixed
 seeds 21 to 25 (delvtrand with sigma sigvt; each deck names its seed before the corner header and sets
@@ -166,63 +204,51 @@ ends the logic bench's ss training by its time-out.
 
 ## Figures
 
-Schematic (transistor) figures of bench/tap.py, nominal devices, one run a corner under runs/tap/CORNER
-(runs/tap/tt, runs/tap/ss, runs/tap/ff). The millivolt figures use the gain measured in the same run
-from the converter netlist of that day, which another helper was reworking; the right-hand columns
-use the gains the lines were sized for (100 ps/V tt, 120 ss, 85 ff).
+Schematic (transistor) figures of bench/tap.py, nominal devices, one run a corner (runs of this version
+under /tmp, `python3 bench/tap.py --corner C`; the sign-off run's figures are in the README). The
+millivolt figures are thresholds at the pad through the receiver's transfer (transfer part).
 
-| figure | tt | ss | ff | target |
+| figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| tap1_range_ps (w1 = 31), tap1_monotonic | 10.37, 1 | 16.34, 1 | 6.99, 1 | >= 8 at ss, monotonic |
-| tap1_range_mv, measured gain / sized gain | 120.5 / 103.7 | 157.6 / 136.2 | 128.4 / 82.2 | >= 61 |
-| tap1_lsb_ps, smallest step | 0.335, 0.133 | 0.527, 0.214 | 0.226, 0.087 | |
-| tap2_range_ps, tap2_monotonic | 11.45, 1 | 17.73, 1 | 7.93, 1 | >= 4 and 25 mV |
-| coarse_lsb_ps, carry step 31 to 32 | 0.416, 0.409 | 0.529, 0.338 | 0.285, 0.292 | |
-| coarse_lsb_mv at sized gain | 4.16 | 4.41 | 3.35 | <= 6 |
-| coarse range about code 32, ps | -13.65, +12.58 | -19.60, +13.70 | -9.18, +8.75 | |
-| coarse range at sized gain, mV | -137, +126 | -163, +114 | -108, +103 | +-96 |
-| trim_lsb_ps, carry step 15 to 16 | 0.487, 0.481 | 0.621, 0.430 | 0.331, 0.336 | |
-| trim_lsb_mv at sized gain | 4.87 | 5.18 | 3.89 | <= 6 |
-| trim range about code 16, ps | -7.90, +7.21 | -10.97, +8.28 | -5.29, +4.96 | |
-| trim range at sized gain, mV | -79, +72 | -91, +69 | -62, +58 | +-60 |
-| line_delay_ps at 16/32, w = 0 (track_ps) | 82.2 (0.000) | 113.1 (0.008) | 62.6 (0.000) | about 65 at tt (1 ps) |
-| coarse_t1_input_ps, coarse_t1_threshold_ps | 26.2, 0.02 | 33.3, -0.01 | 17.9, -0.01 | about 0 at the threshold |
-| frac_trim, frac_coarse | 0.118, 0.137 | 0.113, 0.133 | 0.129, 0.147 | <= 0.2 |
-| frac_tap_code, frac_tap_select (tap 1 and 2 alike) | 0.085, 0.169 | 0.087, 0.220 | 0.087, 0.175 | <= 0.2 |
-| select_load_ff (one s1h port of one cell) | 2.09 | 1.73 | 2.61 | about 1.7 |
-| mean_shift_ps, sign_ok, symmetry_ps | 0.000, 1, -0.001 | 0.000, 1, -0.009 | 0.000, 1, -0.000 | 0, 1, 0 |
-| gain_ps_per_v (converter netlist of the day) | 86.1 | 103.7 | 54.5 | |
-| loop_setup_margin_ps | 4.9 | -21.3 | 24.2 | >= 0 |
-| loop_hold_margin_ps | 16.4 | window closed | 23.3 | >= 0 |
-| bench CPU (/usr/bin/time -v, user) | 118 s | 117 s | 135 s | about 360 s |
+| input_pulse_ps, the converter's output pulse | 102.7 | 122.5 | 100.8 | |
+| tap1_range_ps (w1 = 31), tap1_monotonic | 9.38, 1 | 14.33, 1 | 6.23, 1 | >= 8 at ss, monotonic |
+| tap1_range_mv through the transfer | TAP1MV | | | >= 61 |
+| tap1_lsb_ps, smallest step | 0.303, 0.061 | 0.462, 0.106 | 0.201, 0.041 | |
+| tap2_range_ps (codes 0, 1, 2, 15, 16, 31) | 14.46 | 23.03 | 9.84 | |
+| coarse_lsb_mv, coarse_high_mv, coarse_down_mv | COARSE | | | <= 6, >= 96, >= 96 |
+| trim_lsb_mv, trim_high_mv, trim_down_mv | TRIM | | | <= 6, >= 60, >= 60 |
+| line_delay_ps at 16/32, w = 0; track_ps | 73.1; 0.11 | 103.7; 0.11 | 55.3; 0.15 | about 65 at tt |
+| line_reset_ps, heaviest codes (edge after a reset less from rest) | 0.01 (-) | 0.44 (-) | 0.00 (+) | <= 0.5 |
+| frac_trim, frac_coarse | 0.120, 0.128 | 0.114, 0.122 | 0.129, 0.137 | <= 0.2 |
+| frac_tap1_code, frac_tap1_select | 0.066, 0.122 | 0.066, 0.139 | 0.067, 0.126 | <= 0.2 |
+| frac_tap2_code, frac_tap2_select | 0.073, 0.136 | 0.070, 0.148 | 0.075, 0.145 | <= 0.2 |
+| select_load_ff (one s1h port of one cell: its select buffer) | 0.63 | 0.53 | 0.77 | |
+| mean_shift_ps, sign_ok, symmetry_ps | 0.003, 1, -0.006 | 0.005, 1, -0.017 | 0.005, 1, 0.017 | 0, 1, 0 |
+| gain_ps_per_v (reference only) | 97.5 | 109.9 | 61.4 | |
+| loop_setup_margin_ps (on the offsets' grid) | 20.8 | 7.1 | 39.9 | >= 0, aim 10 at ss |
+| loop_hold_margin_ps | 120.4 | 122.0 | 121.4 | >= 0 |
+| loop_grant_ps (N at the detector to dn at 50 %) | 24.7 | 33.3 | 19.4 | |
+| bench CPU (/usr/bin/time, user) | 507 s | 533 s | 522 s | |
 
-At ss the trim and coarse ranges are lopsided, because each code in those rows follows a cycle at
-another code, and at ss the line keeps part of the previous edge (below). At ss no victim offset
-settles for hold: setup needs the victim 21 ps later than its nominal time, and 25 ps later the bank is
-already leaving with the decider's reset, so the loop does not close at ss.
+Before the changes for the slow corner (sign-off run of the earlier version): loop setup -21.3 ps and no
+hold window at ss, 4.9 and 16.4 ps at tt; an off tap select left 22 % at ss; an edge after a reset
+came 3 ps early at ss with the bench's 51.7 ps of low time, and 23 ps early with the converter's.
+
+At ss the setup error is 0.05 ps with the victim 5 ps earlier than nominal and 0.17 ps at 10 ps: the
+cancelled injection leaves a sharp edge, and what is left of the lead is the select buffers and the
+bank's own charging. The hold error stays under 0.01 ps until the decider's next opposite decision
+approaches, 120 ps later. A tap-1 bank selected for two cycles running puts the threshold 2.7 mV
+(about 0.3 ps) from one freshly selected at ss, because a selected bank's cap empties through its
+switches alone; that is inside the reset figure.
 
 ## Open points
 
-- Trim bench: the sign-off figure plans codes open-loop from the cell bench's tables and misses (11.5
-  mV at tt); the planned fix is to make the second check (`--refine`, one more receiver run a seed)
-  the bench's figure, which puts the bench at about 41 core-minutes at tt against about 15, or to walk
-  the trims and coarse codes in the receiver with stepped code sources. The receiver's code shifts are
-  up to 21 % larger than the tables, which the model's code shift also uses. At ss the bench stops in
-  its first run (sign-off run at ss: "an edge is missing after a launch"), because the lines do not
-  reset there, as in the model bench's timing run; ff is not run yet.
-- The untrimmed offset sigma is about 29 mV at tt (trim bench), against the 15 mV the trim's reach was
-  sized for.
-- The N line takes 82 ps at tt (113 at ss) against about 65 ps. The middle-code loads of trim and coarse
-  alone take about 20 ps at tt on the threshold node, and the 0.15 fF wire on every switched net forces
-  tap units of 0.28 fF, which need 44-fin drivers on the tap nodes and restore stages ahead of them.
-- The line does not fully reset within the bench's 51.7 ps low phase: an edge after a reset is 0.4 ps
-  faster than one from rest at tt and about 3 ps at ss, so a cycle's delay depends on the previous one
-  (lopsided ss ranges above; a data-dependent term in the lane). The converter's low phase at ss is
-  about 36 ps.
-- The tap-1 loop closes at tt (4.9 ps setup) and ff but not at ss (setup -21 ps, window closed).
-- Select load per bank and cell is 2.1 fF at tt and 2.6 fF at ff, above about 1.7 fF; the off select
-  leaves 22 % at ss (20 % allowed).
-- The trim reaches +58 mV at ff at the sized 85 ps/V (60 needed); the converter's gain over corners is
-  still being settled, and with the gains measured on the day every range is met.
-- A stalled select (arbiter still undecided) leaves both halves of a tap pair out, which moves line and
-  buffer together and leaves the threshold where the code-0 tap puts it.
+- DFE taps 3 and 4 (design review C5, C11): the register block carries the mode bit and the 3-bit
+  codes; the banks, on the tap-2 node, and the copies of the decisions 3 and 4 UI back that select them
+  are not built (signoff/pending, taps34).
+- Each line's coarse is centred on Vref, not on its own threshold, so offset calibration still trims H
+  and L at Vref (design review C9; signoff/pending, coarse_centring and offset_cal_m_mon).
+- The trim bench has not run on these cells; the figures of its section are of the earlier cells.
+- The N line takes 73 ps at tt (82 before) against about 65 ps.
+- The tap bench costs about 9 CPU minutes a corner (2 before): the cells have twice the devices and
+  the transfer part runs five converters.
