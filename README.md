@@ -41,27 +41,30 @@ transient.
 | tap-1 loop setup / hold margin in the lane | 41.4 / 3.0 ps | > 0 | the same runs |
 | smallest detector edge separation | 1.28 ps | | the same runs |
 | model against transistors, smallest margin per detector | 66 % apart at worst (0.59 ps rms a symbol; 97 % without the receiver's own terms) | <= 20 %: out of reach after three attempts | the same runs |
-| smallest sub-eye at 1e-12, two taps | 4.2 ss, 18.6 tt, 23.9 ff mV | >= 15: not met at ss | model bench, 0.54 to 0.72 mV rms noise and 0.30 ps rms jitter assumed |
-| the same with DFE taps 3 and 4 (a mode not built) | 30.1 ss, 41.6 tt, 45.2 ff mV | | model bench |
+| smallest sub-eye at 1e-12, two taps | 4.1 ss, 18.6 tt, 23.9 ff mV | >= 15: not met at ss | model bench, 0.54 to 0.71 mV rms noise and 0.30 ps rms jitter assumed |
+| the same with DFE taps 3 and 4 (the register mode is built, the banks are not) | 30.0 ss, 41.6 tt, 45.3 ff mV | | model bench |
 | narrowest eye width at 1e-12 | 0.08 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
-| logic bench: cases, failed checks (all cases; those on the tt and ff inputs) | 9, 31; 0 | >= 6, 0: not met at ss | `bench/logic.py`, eight pins around the model at tt, ss and ff |
+| logic bench: cases, failed checks (all cases; on the tt and ff inputs; nominal tt and ff) | 10, 13; 10; 0 | >= 6, 0: not met | `bench/logic.py`, eight pins around the model at tt, ss and ff |
 | outputs unknown after reset | 0 | 0 | `bench/reset.py`, Icarus |
-| converter gain, smallest local over +-120 mV | 118.3 ss, 92.4 tt, 57.7 ff ps/V | >= 60 (ss locked) | dvtc bench, sign-off run |
-| converter gain ratio / symmetry | 1.28 / 1.12 ss, 1.28 / 1.06 tt, 1.39 / 1.01 ff | <= 1.3 (not met at ff), 0.87 to 1.15 | the same |
-| converter noise at the pad, .noise / seeded transient | 0.497 / 0.45 ss, 0.40 / 0.36 tt, 0.44 / 0.36 ff mV | <= 0.5 | the same |
-| converter aperture, input capacitance | 34.4 ps, 16.4 fF ss; 24.3 ps, 19.4 fF tt; 18.5 ps, 23.8 fF ff | <= 25 ps, <= 20 fF | the same |
-| converter shift for a 35 mV supply step | 1.37 ps tt | <= 0.5: not met | dvtc_supply bench, sign-off run |
-| tap-1 full swing, monotonic | 16.3 ps ss, 10.4 ps tt, 7.0 ps ff (131, 107, 114 mV) | >= 8 ps at ss, >= 61 mV | tap bench, sign-off run |
-| coarse / trim step at the pad | 4.2 / 5.0 ss, 4.3 / 5.0 tt, 4.7 / 5.4 ff mV | <= 6 | the same |
-| largest share of an off bank bit | 0.22 ss, 0.17 tt, 0.18 ff | <= 0.2 | the same |
-| tap-1 loop setup / hold margin, loop deck | -21.3 / none ss, 4.9 / 16.3 tt, 24.2 / 22.9 ff ps | >= 0 | the same |
-| detector resolving 0.1 ps at ss, latency | 34.1 ps, one CK6 period at every corner | <= 35 | pd bench, `signoff sim` at each corner |
+| converter gain, smallest local over +-120 mV | 118.8 ss, 92.8 tt, 57.9 ff ps/V | >= 60 (ss locked) | dvtc bench, sign-off run |
+| converter gain ratio / symmetry | 1.27 / 1.11 ss, 1.27 / 1.05 tt, 1.38 / 1.00 ff | <= 1.3 (not met at ff), 0.87 to 1.15 | the same |
+| converter noise at the pad, .noise / seeded transient | 0.496 / 0.45 ss, 0.40 / 0.35 tt, 0.44 / 0.35 ff mV | <= 0.5 | the same |
+| converter aperture, input capacitance | 34.6 ps, 16.4 fF ss; 24.4 ps, 19.4 fF tt; 18.5 ps, 23.8 fF ff | <= 25 ps, <= 20 fF | the same |
+| converter shift for a 35 mV supply step | 1.38 ps tt | <= 0.5: not met | dvtc_supply bench, sign-off run |
+| tap-1 full swing, monotonic | 14.4 ps ss, 9.4 ps tt, 6.2 ps ff (116, 89, 94 mV through the receiver's transfer) | >= 8 ps at ss, >= 61 mV | tap bench, sign-off run |
+| coarse / trim step at the pad, through the receiver's transfer | 5.6 / 5.7 ss, 4.3 / 4.3 tt, 4.4 / 4.6 ff mV | <= 6 | the same |
+| coarse / trim reach about the middle code, up / down | 169 / 187, 83 / 95 ss; 136 / 136, 64 / 71 tt; 139 / 141, 69 / 73 ff mV | >= 96, >= 60 | the same |
+| largest share of an off bank bit | 0.15 ss, 0.14 tt, 0.14 ff | <= 0.2 | the same |
+| an edge after a reset less one from rest, heaviest codes | 1.86 ss, 0.01 tt, 0.00 ff ps | <= 0.5: not met at ss | the same |
+| tap-1 loop setup / hold margin, loop deck (corner's pulses, worst launch skew) | 6.2 / 121 ss, 20.7 / 120 tt, 36.1 / 122 ff ps | >= 0, aim 10 at ss | the same |
+| detector resolving 0.1 ps at ss, latency | 34.4 ps at four cells' select load, one CK6 period at every corner | <= 35 | pd bench, the same |
 | level mismatch ratio | 0.989 ss, 0.976 tt, 0.967 ff | >= 0.90 | tx bench, sign-off run |
 | driver's VDDQ current over the four levels, spread | 0.52 ss, 0.17 tt, 0.51 ff mA (4.0 mA at tt without the levelling legs) | | tx bench |
 | channel loss at 6 GHz, fit to 18 GHz, pulse error | 7.26 dB, 0.26 dB, 0.13 % | 7.0 to 7.5, 0.5, 5 | `bench/channel.py`, model |
 
 The model bench's budget of the smallest sub-eye at the receiver's sampling phase (mV, model estimates
-at 1e-12; in brackets with DFE taps 3 and 4, a mode that is not built):
+at 1e-12 of the version before this one's rebuilt lines, whose sub-eye figures above are within 0.1 mV
+of them; in brackets with DFE taps 3 and 4, whose banks are not built):
 
 | term | ss | tt | ff |
 |---|---|---|---|

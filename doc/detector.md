@@ -86,40 +86,43 @@ Measurement arithmetic: initap/pdmeasure.py, tests/test_pd.py.
 
 ## Figures
 
-Schematic (transistor) runs of `python3 bench/pd.py --corner C`, nominal devices, run folders
-runs/pd/tt, runs/pd/ss, runs/pd/ff. Times after the launch are from en at 50 %; the edges reach the
-detector `input_arrival_ps` after it.
+Schematic (transistor) runs of `python3 bench/pd.py --corner C`, nominal devices, this version's
+detector with the lines before their last change of coarse and trim units (their trim at 16 and tap-1
+node do not depend on them). Times after the launch are from en at 50 %; the edges reach the detector
+`input_arrival_ps` after it.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| pd_resolve_ps (0.1 ps, later input to grant, 6.1 fF select load) | 24.11 | 34.06 | 18.41 | <= 35 at ss |
-| pd_tau_ps (0.1 and 0.01 ps) | 2.73 | 3.96 | 2.11 | <= 4 at ss |
+| pd_resolve_ps (0.1 ps, later input to grant, four cells' select buffers) | 24.56 | 34.45 | 19.13 | <= 35 at ss |
+| pd_tau_ps (0.1 and 0.01 ps) | 2.74 | 3.98 | 2.12 | <= 4 at ss |
 | d_latency_cycles (every cycle, rounded periods) | 1 | 1 | 1 | one value |
-| d_change_min_ps / d_change_max_ps (launch to d) | 143.2 / 167.8 | 159.4 / 187.5 | 140.9 / 159.7 | |
-| d_change_spread_ps | 24.5 | 28.1 | 18.8 | |
-| d_after_input_ps (mean, later input to d) | 37.0 | 45.6 | 28.5 | |
-| d_window_start_ps / end (d stable, after the launch) | 167.8 / 309.9 | 187.5 / 326.1 | 159.7 / 307.6 | |
-| input_arrival_ps | 120.0 | 126.2 | 123.2 | about 120 |
-| idle_grant_max_v (next edges at vdd/4) | 0.001 | 0.179 | 0.001 | <= 0.3 vdd |
-| CPU, `/usr/bin/time -v` user | 95 s | 83 s | 50 s | about 180 s |
+| d_change_min_ps / d_change_max_ps (launch to d) | 113.5 / 156.2 | 145.4 / 205.9 | 90.5 / 126.4 | |
+| d_change_spread_ps | 42.8 | 60.5 | 35.8 | |
+| d_after_input_ps (mean, later input to d) | 35.1 | 41.0 | 27.8 | |
+| d_window_start_ps / end (d stable, after the launch) | 156.2 / 280.2 | 205.9 / 312.1 | 126.4 / 257.2 | |
+| input_arrival_ps | 98.9 | 131.3 | 80.1 | |
+| held_grant_low_max_v (the losing grant as the next edges cross vdd/4) | 0.001 | 0.008 | 0.001 | <= 0.3 vdd |
+| CPU, `/usr/bin/time` user | 275 s | about 290 s | 265 s | |
 
 Launch to d by cycle (ps); d carries the same cycle's decision in every cycle at every corner:
 
 | cycle, dt | 1, -0.1 | 2, +10 | 3, -10 | 4, +0.1 | 5, -0.1 | 6, +10 | 7, -0.1 | 8, +0.1 | 9, -10 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 167.8 | 143.2 | 154.6 | 156.5 | 167.5 | 143.2 | 167.8 | 156.2 | 154.5 |
-| ss | 181.4 | 159.4 | 173.1 | 166.3 | 187.5 | 159.4 | 181.4 | 172.4 | 174.5 |
-| ff | 159.7 | 140.9 | 149.9 | 150.7 | 159.7 | 140.9 | 159.7 | 150.8 | 149.9 |
+| tt | 125.8 | 143.1 | 113.5 | 155.6 | 126.5 | 143.1 | 125.8 | 156.3 | 113.5 |
+| ss | 155.8 | 187.2 | 145.4 | 193.1 | 168.5 | 187.1 | 155.8 | 205.9 | 150.1 |
+| ff | 101.1 | 115.7 | 90.5 | 126.3 | 101.1 | 115.7 | 101.1 | 126.4 | 90.5 |
 
-d rises (a set, written directly on the latch node) 10 to 25 ps earlier than it falls (a reset,
-which waits for the latch to flip), and a 0.1 ps decision comes about 9 ps (tt) to 15 ps (ss) after a
-10 ps one of the same sign. At ss the resolve time leaves 0.9 ps and tau 0.04 ps of margin.
+d falls (dn set, one gate from the decision) 20 to 40 ps before it rises (up set, then dn cleared
+through the 4-fin stack), so the spread of d's changes is 60 ps at ss against 28 ps for the earlier
+hold latch, and d is stable for 106 ps at ss. A 0.1 ps decision comes about 12 ps (tt) to 18 ps (ss)
+after a 10 ps one of the same sign. At ss the resolve time leaves 0.55 ps and tau 0.02 ps of margin.
+The bench's CPU grew threefold, because each input now comes through a line.
 
-Where the 34.1 ps go at ss (arbiter deck, 0.1 ps; run runs/pd/ss with the nodes written out): 7.2 ps
-from the later input at 50 % until the mean of ga and gb falls to 0.55 vdd, 9.6 ps of regeneration
-until the split reaches 0.3 vdd, 10.5 ps until the filter output is at 50 %, 6.7 ps for the driver to
-swing the 6.1 fF selects to 50 %. The landed cell took 52.5 ps with three stages behind the pair
-(filter, 4-fin and 16-fin inverters) and an 8-fin input device.
+Where the 36.9 ps went at ss with an 8-fin clear stack and a 16-fin set device (arbiter deck, 0.1 ps,
+the nodes written out): 7.0 ps from the later input at 50 % until the mean of ga and gb falls to 0.55
+vdd, 9.4 ps of regeneration until the split reaches 0.3 vdd, 11.3 ps until the filter output is at
+50 %, 9.2 ps for the latch's set to bring the grant to 50 %. The 4-fin stack and 20-fin set device
+took 2.4 ps of it. The first cell took 52.5 ps with three stages behind the pair.
 
 ## Demux clock rule
 

@@ -204,37 +204,40 @@ ends the logic bench's ss training by its time-out.
 
 ## Figures
 
-Schematic (transistor) figures of bench/tap.py, nominal devices, one run a corner (runs of this version
-under /tmp, `python3 bench/tap.py --corner C`; the sign-off run's figures are in the README). The
-millivolt figures are thresholds at the pad through the receiver's transfer (transfer part).
+Schematic (transistor) figures of bench/tap.py, nominal devices, one run a corner of this version
+(`python3 bench/tap.py --corner C`; the sign-off run's figures are in the README). The millivolt
+figures are thresholds at the pad through the receiver's transfer (transfer part).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | input_pulse_ps, the converter's output pulse | 102.7 | 122.5 | 100.8 | |
-| tap1_range_ps (w1 = 31), tap1_monotonic | 9.38, 1 | 14.33, 1 | 6.23, 1 | >= 8 at ss, monotonic |
-| tap1_range_mv through the transfer | TAP1MV | | | >= 61 |
-| tap1_lsb_ps, smallest step | 0.303, 0.061 | 0.462, 0.106 | 0.201, 0.041 | |
-| tap2_range_ps (codes 0, 1, 2, 15, 16, 31) | 14.46 | 23.03 | 9.84 | |
-| coarse_lsb_mv, coarse_high_mv, coarse_down_mv | COARSE | | | <= 6, >= 96, >= 96 |
-| trim_lsb_mv, trim_high_mv, trim_down_mv | TRIM | | | <= 6, >= 60, >= 60 |
-| line_delay_ps at 16/32, w = 0; track_ps | 73.1; 0.11 | 103.7; 0.11 | 55.3; 0.15 | about 65 at tt |
-| line_reset_ps, heaviest codes (edge after a reset less from rest) | 0.01 (-) | 0.44 (-) | 0.00 (+) | <= 0.5 |
-| frac_trim, frac_coarse | 0.120, 0.128 | 0.114, 0.122 | 0.129, 0.137 | <= 0.2 |
+| tap1_range_ps (w1 = 31), tap1_monotonic | 9.38, 1 | 14.43, 1 | 6.23, 1 | >= 8 at ss, monotonic |
+| tap1_range_mv through the transfer | 89.4 | 116.4 | 94.0 | >= 61 |
+| tap1_lsb_ps, smallest step | 0.303, 0.060 | 0.465, 0.104 | 0.201, 0.040 | |
+| tap2_range_ps (codes 0, 1, 2, 15, 16, 31) | 14.46 | 23.04 | 9.85 | |
+| coarse_lsb_mv, coarse_high_mv, coarse_down_mv | 4.32, 136.4, 135.6 | 5.65, 168.9, 186.8 | 4.45, 139.4, 140.8 | <= 6, >= 96, >= 96 |
+| trim_lsb_mv, trim_high_mv, trim_down_mv | 4.35, 63.9, 70.9 | 5.74, 83.2, 94.7 | 4.59, 69.4, 72.9 | <= 6, >= 60, >= 60 |
+| coarse and trim carry steps (31 to 32, 15 to 16), ps | 0.466, 0.476 | 0.728, 0.739 | 0.337, 0.343 | |
+| line_delay_ps at 16/32, w = 0; track_ps | 74.3; 0.11 | 105.7; 0.11 | 56.0; 0.14 | about 65 at tt |
+| line_reset_ps, heaviest codes (sign: after a reset less from rest) | 0.01 (-) | 1.86 (-) | 0.00 (+) | <= 0.5 |
+| frac_trim, frac_coarse | 0.116, 0.120 | 0.109, 0.114 | 0.125, 0.129 | <= 0.2 |
 | frac_tap1_code, frac_tap1_select | 0.066, 0.122 | 0.066, 0.139 | 0.067, 0.126 | <= 0.2 |
 | frac_tap2_code, frac_tap2_select | 0.073, 0.136 | 0.070, 0.148 | 0.075, 0.145 | <= 0.2 |
 | select_load_ff (one s1h port of one cell: its select buffer) | 0.63 | 0.53 | 0.77 | |
-| mean_shift_ps, sign_ok, symmetry_ps | 0.003, 1, -0.006 | 0.005, 1, -0.017 | 0.005, 1, 0.017 | 0, 1, 0 |
+| mean_shift_ps, sign_ok, symmetry_ps | 0.003, 1, -0.008 | 0.004, 1, -0.022 | 0.005, 1, -0.019 | 0, 1, 0 |
 | gain_ps_per_v (reference only) | 97.5 | 109.9 | 61.4 | |
-| loop_setup_margin_ps (on the offsets' grid) | 20.8 | 7.1 | 39.9 | >= 0, aim 10 at ss |
-| loop_hold_margin_ps | 120.4 | 122.0 | 121.4 | >= 0 |
-| loop_grant_ps (N at the detector to dn at 50 %) | 24.7 | 33.3 | 19.4 | |
-| bench CPU (/usr/bin/time, user) | 507 s | 533 s | 522 s | |
+| loop_setup_margin_ps (on the offsets' grid) | 20.7 | 6.2 | 36.1 | >= 0, aim 10 at ss |
+| loop_hold_margin_ps | 120.4 | 121.4 | 121.5 | >= 0 |
+| loop_grant_ps (N at the detector to dn at 50 %) | 24.7 | 33.0 | 19.3 | |
+| bench CPU (/usr/bin/time, user) | 534 s | 592 s | 535 s | |
 
 Before the changes for the slow corner (sign-off run of the earlier version): loop setup -21.3 ps and no
 hold window at ss, 4.9 and 16.4 ps at tt; an off tap select left 22 % at ss; an edge after a reset
-came 3 ps early at ss with the bench's 51.7 ps of low time, and 23 ps early with the converter's.
+came 3 ps early at ss with the bench's 51.7 ps of low time, and 23 ps early with the converter's. With
+the coarse unit at 0.365 fF the reset figure was 0.44 ps at ss; the 0.40 fF unit that the logic bench's
+coarse reach asks for takes the buffer at coarse 63 to 1.86 ps (signoff/pending, line_reset).
 
-At ss the setup error is 0.05 ps with the victim 5 ps earlier than nominal and 0.17 ps at 10 ps: the
+At ss the setup error is 0.05 ps with the victim 5 ps earlier than nominal and about 0.2 ps at 10 ps: the
 cancelled injection leaves a sharp edge, and what is left of the lead is the select buffers and the
 bank's own charging. The hold error stays under 0.01 ps until the decider's next opposite decision
 approaches, 120 ps later. A tap-1 bank selected for two cycles running puts the threshold 2.7 mV
@@ -252,3 +255,6 @@ switches alone; that is inside the reset figure.
 - The N line takes 73 ps at tt (82 before) against about 65 ps.
 - The tap bench costs about 9 CPU minutes a corner (2 before): the cells have twice the devices and
   the transfer part runs five converters.
+- An edge after a reset at ss, buffer at coarse 63: 1.86 ps against 0.5 (signoff/pending, line_reset).
+- The trim reaches about 70 mV at ff, bounded by its 6 mV step at ss (5.7 mV now); ten checks of the
+  logic bench on the tt and ff inputs end with a trim at its end (signoff/pending, logic_tt_ff).
