@@ -25,7 +25,7 @@ R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane
        0.1 ps drives real cells' tap-1 selects through its own driver); the lane prints both margins
        from its own waveforms
      - met in the tap bench at ss, tt and ff with the corner's pulses and the clock bench's worst
-       even/odd skew (setup 7.1, 20.8 and 39.9 ps on the offsets' grid, hold 122, 120 and 121 ps); the
+       even/odd skew (setup 6.2, 20.7 and 36.1 ps on the offsets' grid, hold 121, 120 and 122 ps); the
        arbiter resolves 0.1 ps in 34.4 ps at ss at the select load of four cells (detector bench)
    * - R2
      - a detector reset from a clock phase erases the decision before its users read it
@@ -168,7 +168,7 @@ stands.
        the other phase's tap-1 window.
      - Tap bench loop deck at ss, and the lane's loop margins. Met in the loop deck at every corner
        once the output inverters went and the select's charge injection was cancelled (design review
-       C1): 7.1 ps of setup at ss.
+       C1): 6.2 ps of setup at ss.
    * - S4
      - The trim row can pass at half an LSB with the pad at Vref while H and L, placed by an untrimmed
        coarse delay, miss their voltages by up to 13 mV.
@@ -200,7 +200,8 @@ version. Figures are schematic runs of the named bench.
      - the tap-1 loop is about 23 ps longer than a UI at ss
      - tap bench loop deck (``loop_setup_margin_ps``) at ss, tt and ff
      - met: the detector takes the tap-1 node itself and each tap-1 select's charge injection is
-       cancelled in the cell; setup 5.9 ps at ss (aim 10), 30.4 at tt, 33.0 at ff (-21.3 at ss before)
+       cancelled in the cell; setup 6.2 ps at ss (aim 10), 20.7 at tt, 36.1 at ff on the offsets' grid
+       (-21.3 at ss before)
    * - C2
      - the converter's aperture at ss is the sum of its two pad stages
      - dvtc bench ``aperture_ps`` at ss, tt and ff
@@ -246,8 +247,8 @@ version. Figures are schematic runs of the named bench.
    * - C10
      - with C1 and a narrower pulse the tap-1 hold fails
      - tap bench ``loop_hold_margin_ps`` at ss, tt and ff; the lane's hold margin
-     - met: the grants are a latch's outputs and hold until the next opposite decision; hold 129 ps at
-       ss, 121 at tt and ff in the loop deck (no hold window at ss before)
+     - met: the grants are a latch's outputs and hold until the next opposite decision; hold 121 ps at
+       ss, 120 at tt, 122 at ff in the loop deck (no hold window at ss before)
    * - C11
      - no simple copy of the hold latches serves taps 3 and 4 at ss and ff
      - a select deck with the earliest and latest decisions at ss, tt and ff

@@ -21,7 +21,9 @@ in ngspice.
 
 ## Results
 
-The lane runs at tt only so far. On the codes that the training logic found on the model, it carries
+The lane runs at tt only so far. The threshold lines and detectors were rebuilt for the slow corner:
+the tap-1 loop now closes at ss, tt and ff in the tap bench, and the lane at tt runs on the rebuilt
+cells. On the codes that the training logic found on the model, it carries
 one period of PRBS-7 through the channel with no symbol error, compared at the receiver's 1.5 GHz demux
 words. Lane figures are from schematic (transistor) runs, the channel's from the project's own ladder
 model, and the sub-eye and budget from the link model (estimates at 1e-12, with the noise and jitter
@@ -33,14 +35,14 @@ transient.
 |---|---|---|---|
 | PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt, schematic |
 | symbol errors, bit errors | 0, 0 | 0 | the same runs |
-| codes found by the logic on the model at tt | w1 21, w2 9; H coarse 52 / 49, L coarse 15 / 16 | | the same runs (training in Verilator) |
-| latency, symbol centre at the pad to the ck15o edge that outputs it | 5.78 UI | one, printed | the same runs |
-| energy, every IP supply over the compared symbols | 0.53 pJ/bit (TX 0.15, RX 0.37) | <= 0.9 (stretch 0.6) | the same runs |
+| codes found by the logic on the model at tt | w1 26, w2 8; H coarse 50 / 48, L coarse 14 / 17 | | the same runs (training in Verilator) |
+| latency, symbol centre at the pad to the ck15o edge that outputs it | 6.06 UI | one, printed | the same runs |
+| energy, every IP supply over the compared symbols | 0.56 pJ/bit (TX 0.15, RX 0.40) | <= 0.9 (stretch 0.6) | the same runs |
 | transmit / receive VDDQ bounce, eight pins, levelled drivers | 4.5 / 12.8 mV p-p | 20 mV target | the same runs |
-| supply term at the pad | 5.0 mV | 4 mV budgeted: not met | the same runs |
-| tap-1 loop setup / hold margin in the lane | 41.4 / 3.0 ps | > 0 | the same runs |
-| smallest detector edge separation | 1.28 ps | | the same runs |
-| model against transistors, smallest margin per detector | 66 % apart at worst (0.59 ps rms a symbol; 97 % without the receiver's own terms) | <= 20 %: out of reach after three attempts | the same runs |
+| supply term at the pad | 5.1 mV | 4 mV budgeted: not met | the same runs |
+| tap-1 loop setup / hold margin in the lane (latched grants) | 34.1 / 81.2 ps | > 0 | the same runs |
+| smallest detector edge separation | 1.25 ps | | the same runs |
+| model against transistors, smallest margin per detector | 44.5 % apart at worst (0.56 ps rms a symbol) | <= 20 %: out of reach after three attempts | the same runs |
 | smallest sub-eye at 1e-12, two taps | 4.1 ss, 18.6 tt, 23.9 ff mV | >= 15: not met at ss | model bench, 0.54 to 0.71 mV rms noise and 0.30 ps rms jitter assumed |
 | the same with DFE taps 3 and 4 (the register mode is built, the banks are not) | 30.0 ss, 41.6 tt, 45.3 ff mV | | model bench |
 | narrowest eye width at 1e-12 | 0.08 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
@@ -77,16 +79,23 @@ of them; in brackets with DFE taps 3 and 4, whose banks are not built):
 | smallest sub-eye (limit 15) | 4.2 (30.1) | 18.6 (41.6) | 23.9 (45.2) |
 
 With the specified two taps the sub-eye meets 15 mV at tt and ff and misses it at ss, where residual
-ISI takes most of the main cursor through the converter's 34 ps aperture; taps 3 and 4 are a later
-decision (design review L6). The levelling legs took the supply term at tt from 7.2 to 2.6 mV.
+ISI takes most of the main cursor through the converter's 34 ps aperture; DFE taps 3 and 4 are a mode of
+the register block whose banks are not built yet (design review C5). The levelling legs took the supply
+term at tt from 7.2 to 2.6 mV.
 
-The sign-off's own run gives the figures of record; the lane's and the model's figures above are those
-of the sign-off run of this version, whose lane figures equal the lane bench run alone. What is not met
-or not built is listed, with its reason, in `signoff/pending`. A clean clone's `.ci/run` (empty HOME) of this version took 30.4 minutes on 8 cores and 162
-core-minutes of CPU (`/usr/bin/time -v`) and ended SIGNOFF OPEN, with both planted faults caught. That
-is over the 30-minute and 150 core-minute aims: two runs just before it of nearly the same work took
-27.6 and 28.1 minutes and 149 and 150 core-minutes (signoff/pending, ci_budget). The lane at tt is
-most of the wall time, and the model bench runs seven times (four points, three under the tap-1 fault).
+The rebuilt lines and detector close the tap-1 loop at every corner and meet the block rows of the
+lines, but the logic bench now misses ten checks on its tt and ff inputs (trims at their end) and the
+reset of the heaviest buffer at ss misses 0.5 ps; both wait for calibration of M and the monitor alone
+with coarse ranges centred on each line's threshold (signoff/pending).
+
+The sign-off's own run gives the figures of record; the lane's, the blocks' and the model's figures
+above are those of the sign-off run of this version. What is not met or not built is listed, with its
+reason, in `signoff/pending`. A clean clone's `.ci/run` (empty HOME) of this version took 46.9 minutes
+on 8 cores and 254 core-minutes of CPU (`/usr/bin/time -v`) and ended SIGNOFF OPEN, with both planted
+faults caught. That is far over the 30-minute and 150 core-minute aims (signoff/pending, ci_budget): the
+rebuilt cells have twice the devices of the earlier ones, so the lane at tt took 55 core-minutes, each of
+the model bench's seven runs (four points, three under the tap-1 fault) about 17, the tap bench about 9
+and the detector bench about 4.5 a corner.
 
 ![receiver pad, lane at tt](doc/plots/eye_tt.png)
 

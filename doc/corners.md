@@ -76,6 +76,9 @@ present ones; all schematic.
 | model | tap-1 cover | 1.87 | 1.81 |
 | lane | symbol errors of 127, smallest detector margin, energy | 13, 1.46 ps, 0.53 pJ/bit | 0, 1.28 ps, 0.53 pJ/bit |
 
+The figures of this page are runs of the cells before the lines and detectors were rebuilt for the
+slow corner; the crossed corners and the doubled wire loads have not run on the rebuilt cells.
+
 The lane breaks at 2x: 13 of its 127 symbols arrive wrong in the demux words (lane bench at tt with
 cwire doubled, runs/lane_wire2x, schematic). Every detector's decision is right from 230 ps after its
 launch (d settles up to 194 ps after it, against about 185 ps at 1x), so the words lose them in the

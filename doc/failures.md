@@ -372,3 +372,9 @@ buffers and detector replaced the first ones.
   outright (the reset still on as the edge rose), and a reset inverter with a 24-fin nmos, which lets
   go sooner, slowed the converter's output edge under its load and left 3.6 ps. Open (signoff/pending,
   line_reset).
+- The first sign-off run of these cells lost two symbols of 127 in the lane at tt, though every detector
+  decided right: the odd stream's demux flops sampled d 8 ps after it changed. With the grants latched,
+  d follows dn, and a decision for up reaches d only once dn has been cleared through the latch's 4-fin
+  stack, so d changed up to 194 ps after its launch against 168 before. The bench's ck3 at tt moved from
+  260 to 282 ps after the launch, which leaves the odd stream 30 ps of setup and the even one 16 ps of
+  hold (signoff/pending, demux_clock_rule).
