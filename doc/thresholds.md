@@ -237,6 +237,14 @@ came 3 ps early at ss with the bench's 51.7 ps of low time, and 23 ps early with
 the coarse unit at 0.365 fF the reset figure was 0.44 ps at ss; the 0.40 fF unit that the logic bench's
 coarse reach asks for takes the buffer at coarse 63 to 1.86 ps (signoff/pending, line_reset).
 
+The loop deck's waveforms at ss (setup, victim at its nominal time, the sign-off run's deck rerun with
+the nodes written out), in ps from the decider's N edge at its detector: dn crosses half vdd at +33.0,
+the victim's complement s1hb falls through it at +40.5 and the select gates s1hg rise through it at
++46.1; up, the grant that is cleared, falls only at +62.6, through the latch's 4-fin stack. As the
+complement falls, the cancelling devices pull the bank cap of bit 4 to -36 mV while its switch is still
+off; the switch then returns it to 0 V, and it is at 13 mV when the victim's tap-1 node starts to rise
+at about +48. The victim's tap-1 node crosses half vdd at +58.0, 12 ps after the select.
+
 At ss the setup error is 0.05 ps with the victim 5 ps earlier than nominal and about 0.2 ps at 10 ps: the
 cancelled injection leaves a sharp edge, and what is left of the lead is the select buffers and the
 bank's own charging. The hold error stays under 0.01 ps until the decider's next opposite decision
