@@ -3,6 +3,7 @@
 retimed output d over alternating 0.1 ps and 10 ps decisions; each input comes from a threshold line."""
 
 import argparse
+import importlib.util
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,13 +16,10 @@ PERIOD = 166.7          # CK6, one phase's launches
 EDGE = 18.0             # bench source edges
 LAUNCH = 20.0           # first launch at the source
 ARRIVAL = 20.0          # source offset: with the line the edges reach the detector 80 to 130 ps after the launch
-WIDTH = {"tt": 115.0, "ss": 131.0, "ff": 108.0}   # launch pulse width, rxclock bench en_width_ps
-# the converter output's pulse at that launch width (tap bench, input_pulse_ps): each line's input
-PULSE = {"tt": 103.0, "ss": 123.0, "ff": 101.0}
+
 RESOLVE_DT = 0.1
 TAU_DT = 0.01
-SELECT_BUFFER_FINS = (4, 8)   # a cell's tap-1 select buffer input (slvt), four cells on each grant
-TAP2_SELECT_FINS = 4 * 31    # q and qb: four cells' tap-2 select switches (slvt)
+SELECT_CELLS = 4        # the three lines or buffers of the other phase (or of the own) and the monitor's
 SELECT_WIRE = "1f"      # select route across four cells
 # the line's trim 16, tap-2 code 0, tap-1 code 15 with its first bank selected
 LINE_PORTS = "vss vss vss vss vdd  vss vss vss vss vss  vdd vdd vdd vdd vss  vss vss vss vdd vss vss"
@@ -68,26 +66,22 @@ def en_chain(starts, width):
             + "cen en vss 6f\n")
 
 
-def select_load(node, buffers):
-    """Four cells' tap-1 select buffers on a grant, or four cells' tap-2 select switches, and the route."""
-    if buffers:
-        p, n = SELECT_BUFFER_FINS
-        text = "".join(device(f"sb{k}p_{node}", f"sb{k}_{node}", node, "vdd", "vdd", "pmos_slvt", p)
-                       + device(f"sb{k}n_{node}", f"sb{k}_{node}", node, "vss", "vss", "nmos_slvt", n)
-                       for k in range(4))
-    else:
-        text = device(f"sel_{node}", "vss", node, "vss", "vss", "nmos_slvt", TAP2_SELECT_FINS)
-    return text + f"cwire_{node} {node} vss {SELECT_WIRE}\n"
+def select_load(netlist, node, port):
+    """Four cells' selects on a detector output, taken through their PORT from the netlist (s1h, a tap-1
+    select buffer, on a grant; s2h, the tap-2 select switches, on q and qb), and the route."""
+    return spice.port_load(netlist, "rx_tline", port, f"ld_{node}_", node, SELECT_CELLS) + \
+        f"cwire_{node} {node} vss {SELECT_WIRE}\n"
 
 
-def detector(tag, starts_a, starts_b, width, vdd):
+def detector(context, tag, starts_a, starts_b, width):
     """One detector with its inputs, its real loads, and two demux flops on d (clock held low). Its
     select latch starts at dn, so that the first decision (a first) is a change."""
     nodes = {p: f"{p}_{tag}" for p in ("a", "b", "up", "dn", "q", "qb", "d")}
     text = chain(f"{tag}a", starts_a, width, nodes["a"]) + chain(f"{tag}b", starts_b, width, nodes["b"])
     text += f"Xpd_{tag} {' '.join(nodes[p] for p in ('a', 'b', 'up', 'dn', 'q', 'qb', 'd'))} vdd vss rx_pd\n"
-    text += f".ic v({nodes['up']})=0 v({nodes['dn']})={vdd}\n"
-    text += "".join(select_load(nodes[p], p in ("up", "dn")) for p in ("up", "dn", "q", "qb"))
+    text += f".ic v({nodes['up']})=0 v({nodes['dn']})={context['vdd']}\n"
+    netlist = Path(context["netlist"]).read_text()
+    text += "".join(select_load(netlist, nodes[p], "s1h" if p in ("up", "dn") else "s2h") for p in ("up", "dn", "q", "qb"))
     text += "".join(f"Xdmx{k}_{tag} {nodes['d']} vss dq{k}_{tag} vdd vss rx_dmx\n" for k in (0, 1))
     # with its clock held low the flop's slave is closed and its output floats: give the operating point a value
     text += "".join(f".ic v(dq{k}_{tag})=0\n" for k in (0, 1))
@@ -100,19 +94,29 @@ def deck(context, title, body, stop_ps, control=""):
             + f".tran 0.1p {stop_ps:.1f}p\n.option maxstep=0.5p method=gear rshunt=1e12 reltol=3e-4\n" + control + ".end\n")
 
 
+def tap_bench():
+    spec = importlib.util.spec_from_file_location("tap_bench", Path(__file__).resolve().parent / "tap.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def width(context):
-    return WIDTH.get(context["process"], WIDTH["tt"])
+    """The corner's launch pulse width, as the tap bench takes it."""
+    return context["launch_ps"]
 
 
 def pulse(context):
-    return PULSE.get(context["process"], PULSE["tt"])
+    """The converter output's pulse at that launch width, each line input's (the tap bench's converter
+    run, made once before the decks)."""
+    return context["pulse_ps"]
 
 
 def arbiter(context):
     """The P edge (a) ahead of the N edge (b) by 0.1 ps and by 0.01 ps: later input to up, 50 % to 50 %."""
     body, measures = "", ""
     for tag, dt in (("r", RESOLVE_DT), ("t", TAU_DT)):
-        body += detector(tag, [LAUNCH], [LAUNCH + dt], pulse(context), context["vdd"])
+        body += detector(context, tag, [LAUNCH], [LAUNCH + dt], pulse(context))
         measures += (f".meas tran grant_{tag} trig v(b_{tag}) val={{vdd/2}} rise=1 "
                      f"targ v(up_{tag}) val={{vdd/2}} rise=1\n"
                      f".meas tran wrong_{tag} find v(dn_{tag}) at={LAUNCH + ARRIVAL + 240}p\n")
@@ -133,7 +137,7 @@ def latency(context):
     w = width(context)
     starts_a = [t + ARRIVAL - dt / 2 for t, dt in zip(launches, CYCLE_DT)]
     starts_b = [t + ARRIVAL + dt / 2 for t, dt in zip(launches, CYCLE_DT)]
-    body = en_chain(launches, w) + detector("l", starts_a, starts_b, pulse(context), context["vdd"])
+    body = en_chain(launches, w) + detector(context, "l", starts_a, starts_b, pulse(context))
     vectors = ["v(en)", "v(a_l)", "v(b_l)", "v(up_l)", "v(dn_l)", "v(q_l)", "v(d_l)"]
     stop = launches[-1] + ARRIVAL + w + 200
     control = f".control\nrun\nwrdata latency.txt {' '.join(vectors)}\n.endc\n"
@@ -200,6 +204,9 @@ def main(argv=None):
         if not parts or any(p not in ("arbiter", "latency") for p in parts):
             raise spice.SimError(f"unknown part in '{known.parts}' (arbiter, latency)")
         context = spice.bench_context("pd", ["rx_pd", "rx_dmx", "rx_tline"], argv)
+        tap = tap_bench()
+        context["launch_ps"] = tap.LAUNCH_WIDTH[context["process"]]
+        context["pulse_ps"] = tap.converter_run(context)["pulse_ps"]
         figures, notes = {}, []
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = []

@@ -29,10 +29,6 @@ LAUNCH_WIDTH = {"tt": 115.0, "ss": 131.0, "ff": 108.0}
 # worst even/odd launch skew over the clock bench's seeds (Receiver clock, skew_eo_worst_ps), taken
 # against the loop: victims that much earlier for setup and later for hold
 LAUNCH_SKEW = {"tt": 2.05, "ss": 3.45, "ff": 1.54}
-# the other three cells' tap-1 select buffers (4p/8n slvt) on a grant, as gates; q and qb carry the
-# tap-2 selects of four cells (31 fins each)
-SELECT_BUFFER_FINS = (4, 8)
-TAP2_SELECT_FINS = 4 * 31
 SETTLE_PS = 0.1
 RESOLVE_DT = 0.1
 CALIBRATIONS = 4
@@ -50,10 +46,10 @@ def bench_device(name, drain, gate, source, bulk, model, fins):
 
 
 def chain(tag, start_ps, out, width, shift=None):
-    """Bench source through 50 ohm and two inverters as the converter's output stage (4 and 8 fins), the
-    edge that the converter gives a line; WIDTH is
-    the converter output's pulse width at the corner. With SHIFT, two pulses only, the second SHIFT ps
-    later than a period after the first."""
+    """Bench source through 50 ohm and two inverters like the converter's output stage (4 and 8 fins),
+    the edge that the converter gives a line, WIDTH ps wide (the converter output's at the corner), with
+    the inputs of the other cells on that output. With SHIFT, two pulses only, the second SHIFT ps later
+    than a period after the first."""
     src, mid = f"src_{tag}", f"mid_{tag}"
     if shift is not None:
         points = ["0 0"]
@@ -559,16 +555,12 @@ def pd(context, tag, a, b, up, dn, q, qb):
     return f"Xpd_{tag} {' '.join(known[p.lower()] for p in ports)} rx_pd\n"
 
 
-def select_loads(node, buffers):
-    """Gates on a detector output: BUFFERS cells' tap-1 select buffers, or four cells' tap-2 selects."""
-    if buffers:
-        p, n = SELECT_BUFFER_FINS
-        text = "".join(bench_device(f"sb{k}p_{node}", f"sb{k}_{node}", node, "vdd", "vdd", "pmos_slvt", p)
-                       + bench_device(f"sb{k}n_{node}", f"sb{k}_{node}", node, "vss", "vss", "nmos_slvt", n)
-                       for k in range(buffers))
-    else:
-        text = bench_device(f"sel_{node}", "vss", node, "vss", "vss", "nmos_slvt", TAP2_SELECT_FINS)
-    return text + f"cwire_{node} {node} vss {SELECT_WIRE}\n"
+def select_loads(context, node, port, cells):
+    """The selects of CELLS threshold lines on a detector output, taken through their PORT from the
+    netlist (s1h: a tap-1 select buffer; s2h: the tap-2 select switches), and the route."""
+    netlist = Path(context["netlist"]).read_text()
+    return spice.port_load(netlist, "rx_tline", port, f"ld_{node}_", node, cells) + \
+        f"cwire_{node} {node} vss {SELECT_WIRE}\n"
 
 
 def loop_deck(context, name, mode, offsets, correction=0.0):
@@ -593,8 +585,9 @@ def loop_deck(context, name, mode, offsets, correction=0.0):
             + cell("buf", "decp", pulse, code=coarse, start=start_p, shift=0.0))
     body += pd(context, "dec", "out_decp", "out_decn", "up_dec", "dn_dec", "q_dec", "qb_dec")
     body += f".ic v(up_dec)={context['vdd']} v(dn_dec)=0\n"
-    body += select_loads("up_dec", 4) + select_loads("dn_dec", 1)
-    body += select_loads("q_dec", 0) + select_loads("qb_dec", 0)
+    # four cells on each output: three victims carry dn's, a gate load the fourth
+    body += select_loads(context, "up_dec", "s1h", 4) + select_loads(context, "dn_dec", "s1h", 1)
+    body += select_loads(context, "q_dec", "s2h", 4) + select_loads(context, "qb_dec", "s2h", 4)
     victim_excess = static["buf32"] - static["victim"][(trim, 1)]
     measures = ""
     for k, offset in enumerate(offsets):

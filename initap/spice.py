@@ -266,3 +266,17 @@ def gate_devices(netlist_text, subckt, net):
     if not found:
         raise SimError(f"{subckt}: no device has its gate on {net}")
     return found
+
+
+def port_load(netlist_text, subckt, port, tag, net, cells):
+    """The gate load that CELLS instances of SUBCKT put on NET through their PORT: each device whose gate is
+    the port, as one device of the cells' fins together, its source on its rail (a switch's on vss) and
+    its drain on a node of its own."""
+    lines = []
+    for name, model, fins, source in gate_devices(netlist_text, subckt, port):
+        rail = source if source in ("vdd", "vss") else "vss"
+        total = cells * fins
+        lines.append(f"N{tag}{name} {tag}{name}_d {net} {rail} {rail} {model} l=20n nfin={total} "
+                     f"asej={{{total}*1.458e-15}} adej={{{total}*1.458e-15}} psej={{{total}*1.08e-7}} "
+                     f"pdej={{{total}*1.08e-7}}\n")
+    return "".join(lines)

@@ -97,14 +97,20 @@ endmodule
 """
 
 
-def test_prbs_generators_match_polynomials(tmp_path):
-    bench = tmp_path / "tb_prbs.sv"
-    bench.write_text(PRBS_BENCH.replace("WORDS", str(PRBS_WORDS)))
-    image = tmp_path / "prbs.vvp"
-    compiled = run([tool("iverilog"), "-g2012", "-s", "tb_prbs", "-o", image, bench, RTL / "initap_prbs_gen.sv"])
+def icarus(tmp_path, top, text, sources):
+    """Compile the bench TEXT (module TOP) with SOURCES in Icarus, run it and return its output."""
+    bench = tmp_path / f"{top}.sv"
+    bench.write_text(text)
+    image = tmp_path / f"{top}.vvp"
+    compiled = run([tool("iverilog"), "-g2012", "-s", top, "-o", image, bench] + list(sources))
     assert compiled.returncode == 0, compiled.stderr
     simulated = run([tool("vvp"), "-n", image], cwd=tmp_path)
     assert simulated.returncode == 0, simulated.stderr
+    return simulated
+
+
+def test_prbs_generators_match_polynomials(tmp_path):
+    simulated = icarus(tmp_path, "tb_prbs", PRBS_BENCH.replace("WORDS", str(PRBS_WORDS)), [RTL / "initap_prbs_gen.sv"])
     words = re.findall(r"^word ([0-9a-f]{8}) ([0-9a-f]{8}) ([0-9a-f]{8})$", simulated.stdout, re.MULTILINE)
     assert len(words) == PRBS_WORDS, simulated.stdout
     for column, order in enumerate((7, 15, 31)):
@@ -187,13 +193,7 @@ endmodule
 
 
 def test_taps_3_and_4_mode(tmp_path):
-    bench = tmp_path / "tb_dfe.sv"
-    bench.write_text(DFE_BENCH)
-    image = tmp_path / "dfe.vvp"
-    compiled = run([tool("iverilog"), "-g2012", "-s", "tb_dfe", "-o", image, bench] + SOURCES)
-    assert compiled.returncode == 0, compiled.stderr
-    simulated = run([tool("vvp"), "-n", image], cwd=tmp_path)
-    assert simulated.returncode == 0, simulated.stderr
+    simulated = icarus(tmp_path, "tb_dfe", DFE_BENCH, SOURCES)
     lines = {line.split()[0]: line.split()[1:] for line in simulated.stdout.splitlines() if line.strip()}
     assert set(lines) >= {"reset", "version", "dfe", "on", "taps2", "offset", "calibrated", "status2", "off"}, \
         simulated.stdout

@@ -108,3 +108,14 @@ def test_gate_devices_refuses_a_missing_cell_or_port():
         spice.gate_devices(GATES_NETLIST, "cellz", "in")
     with pytest.raises(spice.SimError):
         spice.gate_devices(GATES_NETLIST, "cellx", "nosuch")
+
+
+def test_port_load_takes_every_gate_on_the_port_times_the_cells():
+    text = spice.port_load(GATES_NETLIST, "cellx", "in", "ld_", "net", 4)
+    assert "Nld_in_p ld_in_p_d net vdd vdd pmos_lvt l=20n nfin=12 " in text
+    assert "Nld_in_n ld_in_n_d net vss vss nmos_lvt l=20n nfin=12 " in text
+    assert "Nld_r_p ld_r_p_d net vdd vdd pmos_lvt l=20n nfin=64 " in text
+    assert text.count("\n") == 3
+    # a switch's source is a node of the cell: its load goes to vss
+    switch = ".subckt cellw s xa cap vdd vss\nNsw xa s cap vss nmos_slvt l=20n nfin=3\n.ends cellw\n"
+    assert "Nld_sw ld_sw_d net vss vss nmos_slvt l=20n nfin=6 " in spice.port_load(switch, "cellw", "s", "ld_", "net", 2)
