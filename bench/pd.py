@@ -22,6 +22,11 @@ TAU_DT = 0.01
 SELECT_CELLS = 4        # the three lines or buffers of the other phase (or of the own) and the monitor's
 SELECT_WIRE = "1f"      # select route across four cells
 # the line's trim 16, tap-2 code 0, tap-1 code 15 with its first bank selected
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+OUT_STAGE = tuple(spice.device_fins((SPICE / "rx_dvtc.sp").read_text(), "rx_dvtc", name)
+                  for name in ("trip_p_p", "drive_p_p"))
+LINE_TEXT = (SPICE / "rx_tline.sp").read_text()
+OTHER_CELLS = 3                     # the other two lines of a phase and the monitor's on the output
 LINE_PORTS = "vss vss vss vss vdd  vss vss vss vss vss  vdd vdd vdd vdd vss  vss vss vss vdd vss vss"
 GRANT_LIMIT = 0.3       # of vdd: the grant that does not carry the decision, as the next edges arrive
 # cycle 0 sets the state; the rest alternate in sign and mix 0.1 ps and 10 ps decisions
@@ -34,9 +39,10 @@ def device(name, drain, gate, source, bulk, model, fins):
 
 
 def chain(tag, starts, width, out):
-    """Bench source, a high pulse from each start (ps), through 50 ohm and two inverters like the
-    converter's output stage, and a threshold line (trim 16, tap-1 code 15 with one bank selected, the
-    other cells' inputs beside it), whose tap-1 node is the detector's input."""
+    """Bench source, a high pulse from each start (ps), through 50 ohm and two inverters of the
+    converter's output stage's sizes, the inputs of the three other cells on that output, and a
+    threshold line (trim 16, tap-1 code 15 with one bank selected), whose tap-1 node is the detector's
+    input."""
     points = ["0 0"]
     for start in starts:
         points += [f"{start:.4f}p 0", f"{start + EDGE:.4f}p {{vdd}}", f"{start + width:.4f}p {{vdd}}",
@@ -44,11 +50,11 @@ def chain(tag, starts, width, out):
     src, mid = f"src_{tag}", f"mid_{tag}"
     return (f"v{tag} {src} vss pwl({' '.join(points)})\n"
             f"r{tag} {src} {src}r 50\n"
-            + device(f"{tag}1p", mid, f"{src}r", "vdd", "vdd", "pmos_lvt", 4)
-            + device(f"{tag}1n", mid, f"{src}r", "vss", "vss", "nmos_lvt", 4)
-            + device(f"{tag}2p", f"in_{tag}", mid, "vdd", "vdd", "pmos_lvt", 8)
-            + device(f"{tag}2n", f"in_{tag}", mid, "vss", "vss", "nmos_lvt", 8)
-            + f"cin_{tag} in_{tag} vss 6.4f\n"
+            + device(f"{tag}1p", mid, f"{src}r", "vdd", "vdd", "pmos_lvt", OUT_STAGE[0])
+            + device(f"{tag}1n", mid, f"{src}r", "vss", "vss", "nmos_lvt", OUT_STAGE[0])
+            + device(f"{tag}2p", f"in_{tag}", mid, "vdd", "vdd", "pmos_lvt", OUT_STAGE[1])
+            + device(f"{tag}2n", f"in_{tag}", mid, "vss", "vss", "nmos_lvt", OUT_STAGE[1])
+            + spice.port_load(LINE_TEXT, "rx_tline", "in", f"oc_{tag}_", f"in_{tag}", OTHER_CELLS)
             + f"Xline_{tag} in_{tag} {out} {LINE_PORTS} vdd vss rx_tline\n")
 
 

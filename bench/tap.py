@@ -20,8 +20,8 @@ STEP = "1p"             # largest time step; steps of 0.01 ps agree with 0.1p ru
 # 0.03 ps of those at 1 ps (single delays move up to 0.13 ps), in two thirds of the time
 TABLE_STEP = "2p"
 OUT_LOAD = "2f"         # detector input, 33 fins of gate
-OTHER_CELLS = 5         # cells beside a bench cell on a converter output (three lines or buffers a phase,
-                        # the other polarity's three on the other output, less the cell itself)
+OTHER_CELLS = 3         # cells beside a bench cell on a converter output: the other two lines (or buffers)
+                        # of its phase and the monitor's, as the converter bench loads an output
 SELECT_WIRE = "1f"      # select route across four cells
 # launch pulse width by corner (receiver clock bench, en_width_ps): the converter in the gain deck runs at
 # it, and the width of its output's pulse is every line input's in the bench
@@ -46,7 +46,7 @@ def bench_device(name, drain, gate, source, bulk, model, fins):
 
 
 def chain(tag, start_ps, out, width, shift=None):
-    """Bench source through 50 ohm and two inverters like the converter's output stage (4 and 8 fins),
+    """Bench source through 50 ohm and two inverters of the converter's output stage's sizes (OUT_STAGE),
     the edge that the converter gives a line, WIDTH ps wide (the converter output's at the corner), with
     the inputs of the other cells on that output. With SHIFT, two pulses only, the second SHIFT ps later
     than a period after the first."""
@@ -61,10 +61,10 @@ def chain(tag, start_ps, out, width, shift=None):
         source = f"v{tag} {src} vss pulse(0 {{vdd}} {start_ps:.4f}p {EDGE}p {EDGE}p {width - EDGE:.2f}p {PERIOD}p)\n"
     return (source
             + f"rsrc_{tag} {src} {src}r 50\n"
-            + bench_device(f"chain1p_{tag}", mid, f"{src}r", "vdd", "vdd", "pmos_lvt", 4)
-            + bench_device(f"chain1n_{tag}", mid, f"{src}r", "vss", "vss", "nmos_lvt", 4)
-            + bench_device(f"chain2p_{tag}", out, mid, "vdd", "vdd", "pmos_lvt", 8)
-            + bench_device(f"chain2n_{tag}", out, mid, "vss", "vss", "nmos_lvt", 8)
+            + bench_device(f"chain1p_{tag}", mid, f"{src}r", "vdd", "vdd", "pmos_lvt", OUT_STAGE[0])
+            + bench_device(f"chain1n_{tag}", mid, f"{src}r", "vss", "vss", "nmos_lvt", OUT_STAGE[0])
+            + bench_device(f"chain2p_{tag}", out, mid, "vdd", "vdd", "pmos_lvt", OUT_STAGE[1])
+            + bench_device(f"chain2n_{tag}", out, mid, "vss", "vss", "nmos_lvt", OUT_STAGE[1])
             + cell_inputs(f"oc_{tag}", out, OTHER_CELLS))
 
 
@@ -76,6 +76,9 @@ def cell_inputs(tag, net, count):
     return "".join(bench_device(f"{tag}{name}", f"{tag}{name}_d", net, rail, rail, model, count * fins)
                    for name, model, fins, rail in INPUT_DEVICES)
 
+
+OUT_STAGE = tuple(spice.device_fins((Path(__file__).resolve().parent.parent / "spice" / "rx_dvtc.sp").read_text(),
+                                     "rx_dvtc", name) for name in ("trip_p_p", "drive_p_p"))
 
 INPUT_DEVICES = spice.gate_devices((Path(__file__).resolve().parent.parent / "spice" / "rx_tline.sp").read_text(),
                                    "rx_tline", "in")

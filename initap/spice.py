@@ -268,6 +268,20 @@ def gate_devices(netlist_text, subckt, net):
     return found
 
 
+def device_fins(netlist_text, subckt, name):
+    """Fins of the device NAME (without its leading N) of SUBCKT: a bench that mimics a stage of a cell
+    takes its sizes from the cell."""
+    body = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s.*?^\.ends", netlist_text,
+                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise SimError(f"no subcircuit {subckt} in the netlist")
+    found = re.search(rf"^N{re.escape(name)}\s+\S+\s+\S+\s+\S+\s+\S+\s+\w+\s+l=20n\s+nfin=(\d+)",
+                      body.group(0), re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise SimError(f"{subckt}: no device N{name}")
+    return int(found.group(1))
+
+
 def port_load(netlist_text, subckt, port, tag, net, cells):
     """The gate load that CELLS instances of SUBCKT put on NET through their PORT: each device whose gate is
     the port, as one device of the cells' fins together, its source on its rail (a switch's on vss) and

@@ -29,13 +29,14 @@ Nfixed2_p m2p vss vdd vdd pmos_slvt l=20n nfin=30 asej={30*1.458e-15} adej={30*1
 Nsignal2_p m2p vref vdd vdd pmos_slvt l=20n nfin=194 asej={194*1.458e-15} adej={194*1.458e-15} psej={194*1.08e-7} pdej={194*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
 Cstage2_p bp vss {54f*cspread}
 * p line: output
-* lvt 4 then 8 fins: fanout 2 onto the driver, then four 3-fin inputs and the wire; the output
-* falls when rst has emptied the rising stage, about 45 ps after en at tt, so that the lines
-* carry pulses about 80 ps wide to the detectors and the grants hold through the other phase's tap-1 window
+* lvt 4 then 16 fins: the trip stage as small as the 54 fF node allows, fanout 4 onto the driver, then
+* about 200 fins of six cells' inputs and resets; its fall starts each line's reset, which at ss has
+* 44 ps of low time (8 fins left a buffer's threshold node 1.8 ps short, 16 leave 0.2 ps); the output falls when rst has emptied the rising stage, so that the
+* lines carry pulses about 80 ps wide to the detectors and the grants hold through the other phase's tap-1 window
 Ntrip_p_p cp bp vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
 Ntrip_p_n cp bp vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
-Ndrive_p_p outp cp vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
-Ndrive_p_n outp cp vss vss nmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
+Ndrive_p_p outp cp vdd vdd pmos_lvt l=20n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
+Ndrive_p_n outp cp vss vss nmos_lvt l=20n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
 * n line: falling stage on vref
 Nreset1_n an en2 vdd vdd pmos_lvt l=20n nfin=160 asej={160*1.458e-15} adej={160*1.458e-15} psej={160*1.08e-7} pdej={160*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
 Nswitch1_n an en2 m1n vss nmos_slvt l=20n nfin=130 asej={130*1.458e-15} adej={130*1.458e-15} psej={130*1.08e-7} pdej={130*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
@@ -51,8 +52,8 @@ Cstage2_n bn vss {54f*cspread}
 * n line: output
 Ntrip_n_p cn bn vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
 Ntrip_n_n cn bn vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
-Ndrive_n_p outn cn vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
-Ndrive_n_n outn cn vss vss nmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
+Ndrive_n_p outn cn vdd vdd pmos_lvt l=20n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
+Ndrive_n_n outn cn vss vss nmos_lvt l=20n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7} delvtrand={mism*agauss(0,sigvt,1)}
 Cw_enb enb vss {cwire}
 Cw_en2 en2 vss {cwire}
 Cw_rst rst vss {cwire}

@@ -119,3 +119,15 @@ def test_port_load_takes_every_gate_on_the_port_times_the_cells():
     # a switch's source is a node of the cell: its load goes to vss
     switch = ".subckt cellw s xa cap vdd vss\nNsw xa s cap vss nmos_slvt l=20n nfin=3\n.ends cellw\n"
     assert "Nld_sw ld_sw_d net vss vss nmos_slvt l=20n nfin=6 " in spice.port_load(switch, "cellw", "s", "ld_", "net", 2)
+
+
+def test_device_fins_read_from_a_cell():
+    text = (".subckt inv a y vdd vss\n"
+            "Nup y a vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.458e-15}\n"
+            "Ndn y a vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15}\n.ends\n")
+    assert spice.device_fins(text, "inv", "up") == 6
+    assert spice.device_fins(text, "inv", "dn") == 4
+    with pytest.raises(spice.SimError):
+        spice.device_fins(text, "inv", "mid")
+    with pytest.raises(spice.SimError):
+        spice.device_fins(text, "buf", "up")

@@ -60,14 +60,15 @@ because its output floats at DC (signoff/pending).
 
 `python3 bench/pd.py --corner C` writes runs/pd/C. Nominal devices (`mism=0`). Each input is a bench
 pulse, as wide as the converter's output pulse in the tap bench's converter run at the corner's launch
-width, through 50 ohm and two inverters like the converter's output stage (4 and 8 fins) and a threshold
-line (trim 16, tap-1 code 15 with one bank selected), whose tap-1 node is the detector's input, as in
-the receiver. Each grant carries the s1h inputs of four cells (their tap-1 select buffers) and q, qb
-the s2h inputs of four cells (their tap-2 select switches), read from the line's netlist, each with 1
-fF of route; d carries two demux flops. The select latch starts at the decision opposite the first
-one. The decks run with `method=gear rshunt=1e12 reltol=3e-4` (the lane's options and a tighter
-tolerance: at the default tolerance ngspice stopped with a time step too small at source breakpoints
-0.1 ps apart).
+width, through 50 ohm and two inverters of the converter's output stage's sizes (read from its netlist:
+4 and 16 fins), the input devices of the three other cells on that output (two lines and the monitor's,
+read from the line's netlist) and a threshold line (trim 16, tap-1 code 15 with one bank selected),
+whose tap-1 node is the detector's input, as in the receiver. Each grant carries the s1h inputs of four
+cells (their tap-1 select buffers) and q, qb the s2h inputs of four cells (their tap-2 select switches),
+read from the line's netlist, each with 1 fF of route; d carries two demux flops. The select latch
+starts at the decision opposite the first one. The decks run with `method=gear rshunt=1e12 reltol=3e-4`
+(the lane's options and a tighter tolerance: at the default tolerance ngspice stopped with a time step
+too small at source breakpoints 0.1 ps apart).
 
 - Arbiter deck: a ahead of b by 0.1 ps and by 0.01 ps; `pd_resolve_ps` from b (the later input) at
   50 % to up at 50 %; `pd_tau_ps` = (t(0.01 ps) - t(0.1 ps)) / ln 10. A dn still high after the

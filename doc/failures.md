@@ -370,8 +370,17 @@ buffers and detector replaced the first ones.
 - The larger coarse unit took the reset figure at ss from 0.44 to 1.86 ps, a buffer at coarse 63 being
   the heaviest node. A 96-fin reset device, or reset caps twice as strong, stalled that buffer's edge
   outright (the reset still on as the edge rose), and a reset inverter with a 24-fin nmos, which lets
-  go sooner, slowed the converter's output edge under its load and left 3.6 ps. Open (signoff/pending,
-  line_reset).
+  go sooner, slowed the converter's output edge under its load and left 3.6 ps. The cause was the
+  converter's 8-fin output driver, at a fanout of about 25 onto its cells' inputs and resets: its slow
+  fall started each reset late. A 16-fin driver behind the same 4-fin trip stage leaves 0.31 ps at ss
+  (tap bench at ss; 0.29 ps for the same stage in a reset deck alone, 0.32 with 24 fins) and the loop's
+  setup at ss goes from 6.2 to 10.0 ps; it moves the converter's aperture at tt from 24.4 to 25.2 ps
+  and its energy from 165 to 166 fJ (dvtc bench at tt), and a 6-fin trip stage with a 24-fin driver
+  gave 25.1 ps. A driver stronger for the fall only (nmos 16, pmos 8) cut the converter's output pulse
+  at ss from 123 to 116 ps, which the tap-1 hold needs, and was dropped. The tap and detector benches
+  had also loaded each line input with five other cells' inputs, though an output carries the other
+  two lines of its phase and the monitor's: three others now, and the output stage's sizes are read
+  from the converter's netlist.
 - The first sign-off run of these cells lost two symbols of 127 in the lane at tt, though every detector
   decided right: the odd stream's demux flops sampled d 8 ps after it changed. With the grants latched,
   d follows dn, and a decision for up reaches d only once dn has been cleared through the latch's 4-fin

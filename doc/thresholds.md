@@ -77,8 +77,9 @@ decisions (R3). A line has 125 devices and a buffer 127 (63 and 64 before the ch
 parts (the loop needs the sweeps). It first runs the converter (rx_term and rx_dvtc) at the corner's
 launch width (115 ps tt, 131 ps ss, 108 ps ff), which gives its gain near vref and the width of its
 output pulses (103, 123 and 101 ps); every line and buffer input of the bench is then a bench pulse of
-that width through 50 ohm and two inverters like the converter's output stage (4 and 8 fins), with the
-input devices of five other cells beside it, once every 166.7 ps. Every output carries 2 fF of detector
+that width through 50 ohm and two inverters of the converter's output stage's sizes (read from its
+netlist: 4 and 16 fins), with the input devices of three other cells beside it (the other two lines or
+buffers of the phase and the monitor's), once every 166.7 ps. Every output carries 2 fF of detector
 input. Codes and selects step from one cycle to the next (a pwl source a bit, switched while the node
 that the bank loads is low at every corner), so one cell gives one code a cycle; the first cycle, which
 starts from rest rather than from a reset, is dropped, and a line held at w1 = 31 checks the stepped
