@@ -23,7 +23,7 @@ from initap.model import params as modelparams, pin  # noqa: E402
 
 CELLS = [
     "tx_mux2", "tx_mux2hr", "tx_predrv", "tx_sst", "tx_level", "tx_ckbuf",
-    "rx_term", "rx_dvtc", "rx_tline", "rx_tbuf", "rx_pd", "rx_dmx", "rx_ckrx", "rx_ckbuf",
+    "rx_term", "rx_dvtc", "rx_tline", "rx_tbuf", "rx_pd", "rx_dcopy", "rx_dmx", "rx_ckrx", "rx_ckbuf",
 ]
 SEED = 11
 LINES = ["he", "me", "le", "ho", "mo", "lo"]
@@ -109,8 +109,10 @@ def rx_lines(pad, wckp, wckn, ck3, ck15, code_set, vdd_node="vdd_r", vddq_node="
     """The receiver instance, its code sources and, in the lane, the logic's input on every word."""
     ports, sources = code_sources(code_set)
     words = word_nodes()
-    instance = " ".join(["xrx", pad, wckp, wckn, ck3, ck15] + ports + words + [vdd_node, vddq_node, "0", "rx"])
-    lines = [instance] + sources
+    # taps 3 and 4 off: mode bit and codes w3, w4 at 0 (the specification's two-tap receiver)
+    taps34 = [f"w{tap}_{k}" for tap in (3, 4) for k in range(3)] + ["taps34"]
+    instance = " ".join(["xrx", pad, wckp, wckn, ck3, ck15] + ports + words + [vdd_node, vddq_node, "0"] + taps34 + ["rx"])
+    lines = [instance] + sources + [f"Vcd_{node} {node} 0 0" for node in taps34]
     if word_load:
         for node in words:
             for polarity, rail in (("p", vdd_node), ("n", "0")):

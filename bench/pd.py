@@ -21,8 +21,10 @@ RESOLVE_DT = 0.1
 TAU_DT = 0.01
 SELECT_CELLS = 4        # the three lines or buffers of the other phase (or of the own) and the monitor's
 SELECT_WIRE = "1f"      # select route across four cells
-# the line's trim 16, tap-2 code 0, tap-1 code 15 with its first bank selected
-LINE_PORTS = "vss vss vss vss vdd  vss vss vss vss vss  vdd vdd vdd vdd vss  vss vss vss vdd vss vss"
+# the line's trim 16, tap-2 code 0, tap-1 code 15 with its first bank selected, taps 3 and 4 at code 0
+# with their selects low
+LINE_PORTS = ("vss vss vss vss vdd  vss vss vss vss vss  vdd vdd vdd vdd vss  vss vss vss vdd vss vss"
+              "  vss vss vss vss vss vss  vss vss vss vss vss vss")
 GRANT_LIMIT = 0.3       # of vdd: the grant that does not carry the decision, as the next edges arrive
 # cycle 0 sets the state; the rest alternate in sign and mix 0.1 ps and 10 ps decisions
 CYCLE_DT = [10.0, -0.1, 10.0, -10.0, 0.1, -0.1, 10.0, -0.1, 0.1, -10.0]
@@ -82,6 +84,8 @@ def detector(context, tag, starts_a, starts_b, width):
     text += f".ic v({nodes['up']})=0 v({nodes['dn']})={context['vdd']}\n"
     netlist = Path(context["netlist"]).read_text()
     text += "".join(select_load(netlist, nodes[p], "s1h" if p in ("up", "dn") else "s2h") for p in ("up", "dn", "q", "qb"))
+    # q also feeds the other phase's copy of this decision for tap 3 (rx_dcopy, its master's input)
+    text += spice.port_load(netlist, "rx_dcopy", "d_h", f"ld_{nodes['q']}_copy_", nodes["q"], 1)
     text += "".join(f"Xdmx{k}_{tag} {nodes['d']} vss dq{k}_{tag} vdd vss rx_dmx\n" for k in (0, 1))
     # with its clock held low the flop's slave is closed and its output floats: give the operating point a value
     text += "".join(f".ic v(dq{k}_{tag})=0\n" for k in (0, 1))
@@ -203,7 +207,7 @@ def main(argv=None):
     try:
         if not parts or any(p not in ("arbiter", "latency") for p in parts):
             raise spice.SimError(f"unknown part in '{known.parts}' (arbiter, latency)")
-        context = spice.bench_context("pd", ["rx_pd", "rx_dmx", "rx_tline"], argv)
+        context = spice.bench_context("pd", ["rx_pd", "rx_dmx", "rx_tline", "rx_dcopy"], argv)
         tap = tap_bench()
         context["launch_ps"] = tap.LAUNCH_WIDTH[context["process"]]
         context["pulse_ps"] = tap.converter_run(context)["pulse_ps"]

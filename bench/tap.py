@@ -119,16 +119,17 @@ def selects(tag, name, levels, change, start):
     return nets, text
 
 
-def cell(kind, tag, pulse, code=None, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0), start=LAUNCH, shift=None):
+def cell(kind, tag, pulse, code=None, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0), start=LAUNCH, shift=None,
+         **taps34):
     """A line (code = trim, 5 bits) or a buffer (code = coarse, 6 bits) behind a bench source whose
-    pulse is PULSE ps wide."""
+    pulse is PULSE ps wide; TAPS34 may give w3, w4 (3 bits) and s3, s4 (three selects each)."""
     return (chain(tag, start, f"in_{tag}", pulse, shift)
-            + cell_body(kind, tag, f"in_{tag}", code, w2, w1, s2, s1, start, CHANGE))
+            + cell_body(kind, tag, f"in_{tag}", code, w2, w1, s2, s1, start, CHANGE, **taps34))
 
 
-def cell_body(kind, tag, net_in, code, w2, w1, s2, s1, start, change):
+def cell_body(kind, tag, net_in, code, w2, w1, s2, s1, start, change, w3=0, w4=0, s3=(0, 0, 0), s4=(0, 0, 0)):
     """A line or buffer on NET_IN with its code and select sources (stepping at START + a period a cycle
-    + CHANGE[node]) and the detector's input as load."""
+    + CHANGE[node]) and the detector's input as load. Taps 3 and 4 sit on the tap-2 node."""
     width, mid, subckt = (5, 16, "rx_tline") if kind == "line" else (6, 32, "rx_tbuf")
     code = mid if code is None else code
     nets, text = bus(tag, "code", code, width, change["n2"], start)
@@ -138,6 +139,14 @@ def cell_body(kind, tag, net_in, code, w2, w1, s2, s1, start, change):
         text += part
     for name, levels, node in (("stwo", s2, "n4"), ("sone", s1, "out")):
         found, part = selects(tag, name, levels, change[node], start)
+        nets += found
+        text += part
+    for name, value in (("wthree", w3), ("wfour", w4)):
+        found, part = bus(tag, name, value, TAP34_BITS, change["n4"], start)
+        nets += found
+        text += part
+    for name, levels in (("sthree", s3), ("sfour", s4)):
+        found, part = selects(tag, name, levels, change["n4"], start)
         nets += found
         text += part
     text += f"X{tag} {net_in} out_{tag} {' '.join(nets)} vdd vss {subckt}\n"
@@ -168,6 +177,8 @@ def run_cycles(context, name, instances, cycles, keep_first=False, step=STEP):
 
 
 CODES = list(range(32))
+TAP34_BITS = 3
+TAP34_CODES = list(range(2 ** TAP34_BITS))
 # tap 2 has no row of its own: the bench checks its sign, symmetry and mean shift at a few codes, and the
 # model's table of every code comes from the lane bench's own run
 TAP2_CODES = [0, 1, 2, 15, 16, 31]
@@ -178,10 +189,7 @@ def tap_deck(tap, kind, pulse, codes=CODES):
     instances = []
     for state in (1, 0):
         tag = f"{kind}{tap}{'on' if state else 'off'}"
-        weights = {"w1": 0, "w2": 0, f"w{tap}": codes[:1] + codes}
-        sel = {"s1": (0, 0, 0), "s2": (0, 0, 0), f"s{tap}": (state,) * 3}
-        instances.append((tag, cell(kind, tag, pulse, w2=weights["w2"], w1=weights["w1"], s2=sel["s2"],
-                                    s1=sel["s1"])))
+        instances.append((tag, cell(kind, tag, pulse, **{f"w{tap}": codes[:1] + codes, f"s{tap}": (state,) * 3})))
     return (f"tap{tap}_{kind}", instances, len(codes) + 1)
 
 
@@ -203,34 +211,43 @@ def statics_deck(pulse):
 
 
 RESET_CYCLES = 4
+RESET_W2 = 8
 
 
-def reset_deck(pulse):
+def reset_decks(pulse):
     """Line and buffer at their longest codes with every bank of both taps selected, the heaviest nodes to
-    empty between edges: the first edge from rest, the others after a reset of the corner's width."""
-    instances = [("rline", cell("line", "rline", pulse, code=31, w2=31, w1=31, s2=(1, 1, 1), s1=(1, 1, 1))),
-                 ("rbuf", cell("buf", "rbuf", pulse, code=63, w2=31, w1=31, s2=(1, 1, 1), s1=(1, 1, 1)))]
-    return ("reset", instances, RESET_CYCLES, True)
+    empty between edges: the first edge from rest, the others after a reset of the corner's width. One
+    deck a cell, so that a cell whose edge does not come through leaves the others' figures.
+    rline34, rbuf34: taps 3 and 4 at their full code and selected as well, tap 2 at code RESET_W2 (the
+    model's tap 2 asks for about 5 at ss)."""
+    full = {"w3": 7, "w4": 7, "s3": (1, 1, 1), "s4": (1, 1, 1)}
+    cells = {"rline": ("line", 31, 31, {}), "rbuf": ("buf", 63, 31, {}),
+             "rline34": ("line", 31, RESET_W2, full), "rbuf34": ("buf", 63, RESET_W2, full)}
+    return [(f"reset_{tag}", [(tag, cell(kind, tag, pulse, code=code, w2=w2, w1=31, s2=(1, 1, 1), s1=(1, 1, 1),
+                                         **extra))], RESET_CYCLES, True)
+            for tag, (kind, code, w2, extra) in cells.items()]
 
 
-def sweeps(context, jobs_allowed):
-    pulse = context["pulse_ps"]
-    jobs = [tap_deck("1", "line", pulse), tap_deck("1", "buf", pulse), tap_deck("2", "line", pulse, TAP2_CODES),
-            tap_deck("2", "buf", pulse, TAP2_CODES), statics_deck(pulse), reset_deck(pulse)]
-    values = {}
-    with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
-        for future in [pool.submit(run_cycles, context, *job) for job in jobs]:
-            values.update(future.result())
+def reset_run(context, name, instances, cycles, keep_first):
+    """A reset deck's delays, or None where the cell's output makes no edge to measure."""
+    try:
+        return run_cycles(context, name, instances, cycles, keep_first)
+    except spice.SimError:
+        return {tag: None for tag, _ in instances}
 
+
+def tap_swings(values, taps):
+    """Per tap: full swing by code (threshold time line less buffer, previous low less previous high),
+    monotonicity, steps, the code-0 swing, the mean shift, sign and symmetry, from the tap decks' delays."""
     figures, notes = {}, []
-    for tap in ("1", "2"):
+    for tap in taps:
         line_on, line_off = values[f"line{tap}on"], values[f"line{tap}off"]
         buf_on, buf_off = values[f"buf{tap}on"], values[f"buf{tap}off"]
         high = [tapmeasure.threshold_time(lo, bo) for lo, bo in zip(line_off, buf_on)]
         low = [tapmeasure.threshold_time(lo, bo) for lo, bo in zip(line_on, buf_off)]
         swings = [tapmeasure.swing(h, lw) for h, lw in zip(high, low)]
         zero = (high[0] + low[0]) / 2
-        codes = CODES if tap == "1" else TAP2_CODES
+        codes = {"1": CODES, "2": TAP2_CODES}.get(tap, TAP34_CODES)
         figures[f"tap{tap}_range_ps"] = swings[-1]
         figures[f"tap{tap}_monotonic"] = tapmeasure.monotonic(swings)
         figures[f"tap{tap}_lsb_ps"] = tapmeasure.lsb(swings)
@@ -241,6 +258,25 @@ def sweeps(context, jobs_allowed):
         figures[f"tap{tap}_sign_ok"] = int(high[-1] < zero < low[-1])
         figures[f"tap{tap}_symmetry_ps"] = tapmeasure.symmetry([zero] * len(codes), high, low)
         notes.append(f"# tap{tap} swing by code (ps): " + " ".join(f"{c}:{s:.3f}" for c, s in zip(codes, swings)))
+        if tap in ("3", "4"):
+            # the line's own delay at the tap's full code with its selects low, less at code 0: the codes of
+            # a tap that is not selected leave the line's timing to the tap-1 stage alone (L4)
+            figures[f"tap{tap}_code_shift_ps"] = line_off[-1] - line_off[0]
+    return figures, notes
+
+
+def sweeps(context, jobs_allowed):
+    pulse = context["pulse_ps"]
+    jobs = [tap_deck("1", "line", pulse), tap_deck("1", "buf", pulse), tap_deck("2", "line", pulse, TAP2_CODES),
+            tap_deck("2", "buf", pulse, TAP2_CODES), statics_deck(pulse)]
+    values = {}
+    with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
+        futures = [pool.submit(run_cycles, context, *job) for job in jobs]
+        futures += [pool.submit(reset_run, context, *job) for job in reset_decks(pulse)]
+        for future in futures:
+            values.update(future.result())
+
+    figures, notes = tap_swings(values, ("1", "2"))
     figures["mean_shift_ps"] = tapmeasure.worst([figures["tap1_mean_shift_ps"], figures["tap2_mean_shift_ps"]])
     figures["sign_ok"] = int(figures["tap1_sign_ok"] and figures["tap2_sign_ok"])
     figures["symmetry_ps"] = tapmeasure.worst([figures["tap1_symmetry_ps"], figures["tap2_symmetry_ps"]])
@@ -262,15 +298,34 @@ def sweeps(context, jobs_allowed):
     })
     # an edge after a reset less one from rest, the worst of line and buffer, as a magnitude (the sign
     # is in the note: an edge that comes early after a reset is a node that did not empty)
-    reset = tapmeasure.worst(
-        [tapmeasure.worst([d - values[tag][0] for d in values[tag][1:]]) for tag in ("rline", "rbuf")])
-    figures["line_reset_ps"] = abs(reset)
+    # a cell with no edge at its output (its pulse collapsed on the way) leaves the figure out, so the
+    # row fails for want of it, and says so in the notes
+    missing = [tag for tag in ("rline", "rbuf", "rline34", "rbuf34") if values[tag] is None]
+
+    def reset_of(tags):
+        if any(values[tag] is None for tag in tags):
+            return None
+        return tapmeasure.worst([tapmeasure.worst([d - values[tag][0] for d in values[tag][1:]]) for tag in tags])
+
+    reset, reset34 = reset_of(("rline", "rbuf")), reset_of(("rline34", "rbuf34"))
+    if reset is not None:
+        figures["line_reset_ps"] = abs(reset)
+    if reset34 is not None:
+        figures["line_reset34_ps"] = abs(reset34)
     check = values["check"][-1] - values["line1on"][31]
     if abs(check) > 0.05:
         raise spice.SimError(f"stepped tap-1 code 31 differs from a fixed code by {check:.3f} ps")
     victim = {(t, s): d for t, s, d in zip(VICTIM_TRIMS, VICTIM_SELECTS, values["vic"])}
-    notes.append(f"# reset: worst edge after a reset less the first from rest {reset:+.3f} ps; line and buffer "
-                 "delays by cycle (ps): " + "; ".join(" ".join(f"{d:.2f}" for d in values[tag]) for tag in ("rline", "rbuf")))
+    for label, tags, worst in (("reset", ("rline", "rbuf"), reset),
+                               (f"reset with taps 3 and 4 full and selected, tap 2 at {RESET_W2}", ("rline34", "rbuf34"),
+                                reset34)):
+        text = "; ".join(" ".join(f"{d:.2f}" for d in values[tag]) if values[tag] is not None else f"{tag}: no edge"
+                         for tag in tags)
+        head = f"worst edge after a reset less the first from rest {worst:+.3f} ps" if worst is not None else "no figure"
+        notes.append(f"# {label}: {head}; line and buffer delays by cycle (ps): {text}")
+    if missing:
+        notes.append("# reset: no edge at the output of " + ", ".join(missing)
+                     + " (its pulse collapses before the tap-1 node: the converter's pulse is shorter than the cell's delay)")
     context["static"] = {"line": trim[16], "buf0": coarse[0], "buf32": coarse[32], "buf63": coarse[63],
                          "victim": victim}
     return figures, notes
@@ -314,12 +369,14 @@ def node_probe(tag, node):
     return f"vp_{tag} {net} vss dc 0 ac 1\n"
 
 
-def fixed_cell(kind, tag, code, w2, w1, s2, s1):
+def fixed_cell(kind, tag, code, w2, w1, s2, s1, w3=0, w4=0, s3=(0, 0, 0), s4=(0, 0, 0)):
     """A cell with fixed codes and selects and its input high, as while an edge passes, so that the reset
     devices are off; the probe's source holds the banked node at 0 V against its pull-up."""
     width, subckt = (5, "rx_tline") if kind == "line" else (6, "rx_tbuf")
     nets = ["vdd" if b else "vss" for b in bits(code, width) + bits(w2, 5) + bits(w1, 5)]
     nets += [s if isinstance(s, str) else ("vdd" if s else "vss") for s in s2 + s1]
+    nets += ["vdd" if b else "vss" for b in bits(w3, TAP34_BITS) + bits(w4, TAP34_BITS)]
+    nets += [s if isinstance(s, str) else ("vdd" if s else "vss") for s in s3 + s4]
     return f"X{tag} vdd out_{tag} {' '.join(nets)} vdd vss {subckt}\n"
 
 
@@ -338,9 +395,9 @@ def fractions(context):
     netlist = Path(context["netlist"]).read_text()
     body, probes = "", {}
 
-    def add(tag, kind, node, code=0, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0)):
+    def add(tag, kind, node, code=0, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0), **taps34):
         nonlocal body
-        body += fixed_cell(kind, tag, code, w2, w1, s2, s1) + node_probe(tag, node)
+        body += fixed_cell(kind, tag, code, w2, w1, s2, s1, **taps34) + node_probe(tag, node)
         probes[tag] = f"vp_{tag}"
 
     banks = {}
@@ -354,18 +411,12 @@ def fractions(context):
         add(f"co{k}", "buf", "n2", code=1 << k)
         body += lone_switch(f"lco{k}", netlist, f"co{k}")
         banks.setdefault("coarse", []).append((f"lco{k}", f"co{k}", "cooff"))
-    for tap, node in (("1", "out"), ("2", "n4")):
+    for tap, node, width in (("1", "out", 5), ("2", "n4", 5), ("3", "n4", TAP34_BITS), ("4", "n4", TAP34_BITS)):
         add(f"w{tap}off", "line", node, 16)
-        for k in range(5):
-            w = {"w1": 0, "w2": 0}
-            w[f"w{tap}"] = 1 << k
-            s_all = {"s1": (0, 0, 0), "s2": (0, 0, 0)}
-            s_all[f"s{tap}"] = (1, 1, 1)
-            s_one = {"s1": (0, 0, 0), "s2": (0, 0, 0)}
-            s_one[f"s{tap}"] = (1, 0, 0)
-            add(f"w{tap}all{k}", "line", node, 16, w["w2"], w["w1"], s_all["s2"], s_all["s1"])
-            add(f"w{tap}one{k}", "line", node, 16, w["w2"], w["w1"], s_one["s2"], s_one["s1"])
-            add(f"w{tap}none{k}", "line", node, 16, w["w2"], w["w1"], ("vss",) * 3, ("vss",) * 3)
+        for k in range(width):
+            add(f"w{tap}all{k}", "line", node, 16, **{f"w{tap}": 1 << k, f"s{tap}": (1, 1, 1)})
+            add(f"w{tap}one{k}", "line", node, 16, **{f"w{tap}": 1 << k, f"s{tap}": (1, 0, 0)})
+            add(f"w{tap}none{k}", "line", node, 16, **{f"w{tap}": 1 << k})
             body += lone_switch(f"lw{tap}c{k}", netlist, f"w{tap}c{k}")
             body += lone_switch(f"lw{tap}s{k}", netlist, f"w{tap}h{k}")
             banks.setdefault(f"tap{tap}_code", []).append((f"lw{tap}c{k}", f"w{tap}all{k}", f"w{tap}off"))
@@ -466,13 +517,15 @@ TAP1_STATES = [1, 0, 1]             # 1: previous symbol low (line banks in, buf
 TRANSFER_LAUNCH = 40.0
 
 
-def transfer_deck(context, k, mv):
+def transfer_deck(context, k, mv, group="main"):
     """The converter at pad offset MV and its three pairs; codes change CHANGE before the converter's
-    outputs rise, when every cell has reset at every corner."""
+    outputs rise, when every cell has reset at every corner. GROUP main: coarse, trim and tap-1 pairs;
+    taps34: tap-3 and tap-4 pairs at their full code and a pair at the middle codes, three cells an
+    output as in the receiver."""
     width = LAUNCH_WIDTH[context["process"]]
     ahead = context["converter"]["rise_ps"] - 15.0
     change = {"n2": ahead, "n4": ahead, "out": ahead}
-    tag = f"x{k}"
+    tag = f"x{k}" if group == "main" else f"y{k}"
     body = (f"ven en_src vss pulse(0 {{vdd}} {TRANSFER_LAUNCH}p {EDGE}p {EDGE}p {width - EDGE}p {PERIOD}p)\n"
             "ren en_src en_in 50\n" + converter(tag, context, mv, loads=0))
     n, p = f"outn_{tag}", f"outp_{tag}"
@@ -483,12 +536,20 @@ def transfer_deck(context, k, mv):
         "tap1": (("line", None, {"w1": 31, "s1": (states, states, states)}),
                  ("buf", None, {"w1": 31, "s1": tuple([1 - x for x in states] for _ in range(3))})),
     }
+    if group == "taps34":
+        full = 2 ** TAP34_BITS - 1
+        pairs = {f"tap{tap}": (("line", None, {f"w{tap}": full, f"s{tap}": (states, states, states)}),
+                               ("buf", None, {f"w{tap}": full,
+                                              f"s{tap}": tuple([1 - x for x in states] for _ in range(3))}))
+                 for tap in ("3", "4")}
+        pairs["ref"] = (("line", None, {}), ("buf", None, {}))
     measures = ""
     for name, ((lkind, lcode, lopts), (bkind, bcode, bopts)) in pairs.items():
         for side, kind, net, code, opts in (("n", lkind, n, lcode, lopts), ("p", bkind, p, bcode, bopts)):
             cell_tag = f"{name}{side}_{tag}"
             body += cell_body(kind, cell_tag, net, code, 0, opts.get("w1", 0), (0, 0, 0), opts.get("s1", (0, 0, 0)),
-                              TRANSFER_LAUNCH, change)
+                              TRANSFER_LAUNCH, change, **{key: value for key, value in opts.items()
+                                                          if key in ("w3", "w4", "s3", "s4")})
             measures += "".join(f".meas tran t_{cell_tag}_{j} when v(out_{cell_tag})={{vdd/2}} rise={j + 1}\n"
                                 for j in range(len(TAP1_STATES) + 1))
     netlist = converter_netlist(context)
@@ -498,7 +559,8 @@ def transfer_deck(context, k, mv):
             + body + measures + f".tran {STEP} {TRANSFER_LAUNCH + (len(TAP1_STATES) + 2) * PERIOD:.1f}p\n"
             f".option maxstep={STEP}\n.end\n")
     required = [f"t_{name}{side}_{tag}_{j}" for name in pairs for side in "np" for j in range(len(TAP1_STATES) + 1)]
-    figures, _ = spice.run(text, context["dir"], f"transfer{k}", required=required)
+    figures, _ = spice.run(text, context["dir"], f"transfer{k}" if group == "main" else f"transfer34_{k}",
+                           required=required)
     # threshold time of each pair at each measured cycle (the first, from rest, dropped): N less P
     return {name: [(figures[f"t_{name}n_{tag}_{j}"] - figures[f"t_{name}p_{tag}_{j}"]) * 1e12
                    for j in range(1, len(TAP1_STATES) + 1)] for name in pairs}
@@ -533,6 +595,45 @@ def transfer(context, jobs_allowed):
              + " ".join(f"{c}:{v:.1f}" for c, v in sorted(coarse.items())) + "; trim "
              + " ".join(f"{c}:{v:.1f}" for c, v in sorted(trim.items())) + "; tap-1 full code, previous low "
              + " ".join(f"{v:.1f}" for v in tap1[1]) + ", previous high " + " ".join(f"{v:.1f}" for v in tap1[0])]
+    return figures, notes
+
+
+# taps 3 and 4 (design review C5): the pad offsets of their transfer decks, closer than the main part's
+# because their thresholds lie within about 20 mV of the middle
+TAP34_PADS_MV = (-100.0, -50.0, 0.0, 50.0, 100.0)
+
+
+def taps34(context, jobs_allowed):
+    """Taps 3 and 4: each code's full swing in ps on line and buffer decks (monotonic, code 0, the line's
+    delay at a code with its selects low), and each tap's full-code reach at the pad through the
+    receiver's own transfer (a converter a pad offset, three pairs an output)."""
+    pulse = context["pulse_ps"]
+    jobs = [tap_deck(tap, kind, pulse, TAP34_CODES) for tap in ("3", "4") for kind in ("line", "buf")]
+    values = {}
+    with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
+        found = [pool.submit(run_cycles, context, *job) for job in jobs]
+        decks = list(pool.map(lambda item: transfer_deck(context, item[0], item[1], "taps34"),
+                              enumerate(TAP34_PADS_MV)))
+        for future in found:
+            values.update(future.result())
+    figures, notes = tap_swings(values, ("3", "4"))
+    figures["tap34_mean_shift_ps"] = tapmeasure.worst([figures["tap3_mean_shift_ps"], figures["tap4_mean_shift_ps"]])
+    figures["tap34_sign_ok"] = int(figures["tap3_sign_ok"] and figures["tap4_sign_ok"])
+    figures["tap34_monotonic"] = int(figures["tap3_monotonic"] and figures["tap4_monotonic"])
+    figures["tap34_code_shift_ps"] = tapmeasure.worst([figures["tap3_code_shift_ps"], figures["tap4_code_shift_ps"]])
+    figures["tap34_zero_code_ps"] = max(abs(figures["tap3_zero_code_ps"]), abs(figures["tap4_zero_code_ps"]))
+    pads = list(TAP34_PADS_MV)
+    parts = []
+    for tap in ("3", "4"):
+        levels = {}
+        for j, state in enumerate(TAP1_STATES):
+            levels.setdefault(state, []).append(tapmeasure.crossing_mv(pads, [run[f"tap{tap}"][j] for run in decks]))
+        figures[f"tap{tap}_range_mv"] = min(levels[0]) - max(levels[1])
+        parts.append(f"tap-{tap} previous low " + " ".join(f"{v:.2f}" for v in levels[1])
+                     + ", previous high " + " ".join(f"{v:.2f}" for v in levels[0]))
+    reference = [tapmeasure.crossing_mv(pads, [run["ref"][j] for run in decks]) for j in range(len(TAP1_STATES))]
+    notes.append("# taps 3 and 4 at full code, thresholds at the pad through the receiver's transfer (mV): "
+                 + "; ".join(parts) + "; the middle pair by cycle " + " ".join(f"{v:.2f}" for v in reference))
     return figures, notes
 
 
@@ -680,12 +781,12 @@ def loop(context, jobs_allowed):
 def main(argv=None):
     parser = argparse.ArgumentParser(add_help=False)
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--parts", default="sweeps,fractions,transfer,loop")
+    parser.add_argument("--parts", default="sweeps,fractions,transfer,taps34,loop")
     known = parser.parse_known_args(argv)[0]
     jobs_allowed = max(1, min(2, known.jobs))
     parts = known.parts.split(",")
     try:
-        allowed = ("sweeps", "fractions", "transfer", "loop")
+        allowed = ("sweeps", "fractions", "transfer", "taps34", "loop")
         if not parts or any(p not in allowed for p in parts):
             raise spice.SimError(f"unknown part in '{known.parts}' ({', '.join(allowed)})")
         if "loop" in parts and "sweeps" not in parts:
@@ -708,6 +809,10 @@ def main(argv=None):
             f"{p:.1f}:{t:.2f}" for p, t in zip(converter["pads"], converter["dts"])))
         if "transfer" in parts:
             found, lines = transfer(context, jobs_allowed)
+            figures.update(found)
+            notes += lines
+        if "taps34" in parts:
+            found, lines = taps34(context, jobs_allowed)
             figures.update(found)
             notes += lines
         failure = None

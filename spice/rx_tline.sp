@@ -1,5 +1,5 @@
 .subckt rx_tline in out t_0 t_1 t_2 t_3 t_4 w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
-+ s2h s2m s2l s1h s1m s1l vdd vss
++ s2h s2m s2l s1h s1m s1l w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3h s3m s3l s4h s4m s4l vdd vss
 * input stage
 * 3 fins a polarity: the converter output drives three lines and three buffers (delay table lvt n3)
 Nin_p n1 in vdd vdd pmos_lvt l=20n nfin=3
@@ -218,6 +218,224 @@ Cw2l4 w2l4 vss {4.474f*cspread}
 Nw2l4r w2l4 n3 vss vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
+* tap-3 and tap-4 banks
+* on the tap-2 node beside its banks: code switch beside the node for bit k (2, 4, 8 fins), a select switch
+* (1, 2, 4 fins) behind it for each bank in front of a grounded cap that makes 2^k units of 0.30 fF; an off
+* select leaves its x-side junction (about 15 %). A selected bank's cap empties through its switches as the
+* node resets; a bank that is not selected is grounded through 1 fin by its select's complement, made by a
+* 1-fin inverter a bank from the select, so that n3 carries no more gates (18 more fins there took 2.7 ps
+* from the line at ss). A code of 0 leaves only the code switches' junctions, the same in line and buffer.
+* The selects come from the decision copies (rx_dcopy) and settle well before the edge reaches the node
+Ns3hi_p s3hb s3h vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns3hi_n s3hb s3h vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns3mi_p s3mb s3m vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns3mi_n s3mb s3m vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns3li_p s3lb s3l vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns3li_n s3lb s3l vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw3c0 n4 w3_0 xw30 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw3h0 xw30 s3h w3h0 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw3h0 w3h0 vss {0.089f*cspread}
+Nw3h0r w3h0 s3hb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw3m0 xw30 s3m w3m0 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw3m0 w3m0 vss {0.089f*cspread}
+Nw3m0r w3m0 s3mb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw3l0 xw30 s3l w3l0 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw3l0 w3l0 vss {0.089f*cspread}
+Nw3l0r w3l0 s3lb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw3c1 n4 w3_1 xw31 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw3h1 xw31 s3h w3h1 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw3h1 w3h1 vss {0.328f*cspread}
+Nw3h1r w3h1 s3hb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw3m1 xw31 s3m w3m1 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw3m1 w3m1 vss {0.328f*cspread}
+Nw3m1r w3m1 s3mb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw3l1 xw31 s3l w3l1 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw3l1 w3l1 vss {0.328f*cspread}
+Nw3l1r w3l1 s3lb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw3c2 n4 w3_2 xw32 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw3h2 xw32 s3h w3h2 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw3h2 w3h2 vss {0.806f*cspread}
+Nw3h2r w3h2 s3hb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw3m2 xw32 s3m w3m2 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw3m2 w3m2 vss {0.806f*cspread}
+Nw3m2r w3m2 s3mb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw3l2 xw32 s3l w3l2 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw3l2 w3l2 vss {0.806f*cspread}
+Nw3l2r w3l2 s3lb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns4hi_p s4hb s4h vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns4hi_n s4hb s4h vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns4mi_p s4mb s4m vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns4mi_n s4mb s4m vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns4li_p s4lb s4l vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ns4li_n s4lb s4l vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw4c0 n4 w4_0 xw40 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw4h0 xw40 s4h w4h0 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw4h0 w4h0 vss {0.089f*cspread}
+Nw4h0r w4h0 s4hb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw4m0 xw40 s4m w4m0 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw4m0 w4m0 vss {0.089f*cspread}
+Nw4m0r w4m0 s4mb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw4l0 xw40 s4l w4l0 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw4l0 w4l0 vss {0.089f*cspread}
+Nw4l0r w4l0 s4lb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw4c1 n4 w4_1 xw41 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw4h1 xw41 s4h w4h1 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw4h1 w4h1 vss {0.328f*cspread}
+Nw4h1r w4h1 s4hb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw4m1 xw41 s4m w4m1 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw4m1 w4m1 vss {0.328f*cspread}
+Nw4m1r w4m1 s4mb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw4l1 xw41 s4l w4l1 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw4l1 w4l1 vss {0.328f*cspread}
+Nw4l1r w4l1 s4lb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw4c2 n4 w4_2 xw42 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw4h2 xw42 s4h w4h2 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw4h2 w4h2 vss {0.806f*cspread}
+Nw4h2r w4h2 s4hb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw4m2 xw42 s4m w4m2 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw4m2 w4m2 vss {0.806f*cspread}
+Nw4m2r w4m2 s4mb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nw4l2 xw42 s4l w4l2 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw4l2 w4l2 vss {0.806f*cspread}
+Nw4l2r w4l2 s4lb vss vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cw_s3hb s3hb vss {cwire}
+Cw_s3mb s3mb vss {cwire}
+Cw_s3lb s3lb vss {cwire}
+Cw_xw30 xw30 vss {cwire}
+Cw_w3h0 w3h0 vss {cwire}
+Cw_w3m0 w3m0 vss {cwire}
+Cw_w3l0 w3l0 vss {cwire}
+Cw_xw31 xw31 vss {cwire}
+Cw_w3h1 w3h1 vss {cwire}
+Cw_w3m1 w3m1 vss {cwire}
+Cw_w3l1 w3l1 vss {cwire}
+Cw_xw32 xw32 vss {cwire}
+Cw_w3h2 w3h2 vss {cwire}
+Cw_w3m2 w3m2 vss {cwire}
+Cw_w3l2 w3l2 vss {cwire}
+Cw_s4hb s4hb vss {cwire}
+Cw_s4mb s4mb vss {cwire}
+Cw_s4lb s4lb vss {cwire}
+Cw_xw40 xw40 vss {cwire}
+Cw_w4h0 w4h0 vss {cwire}
+Cw_w4m0 w4m0 vss {cwire}
+Cw_w4l0 w4l0 vss {cwire}
+Cw_xw41 xw41 vss {cwire}
+Cw_w4h1 w4h1 vss {cwire}
+Cw_w4m1 w4m1 vss {cwire}
+Cw_w4l1 w4l1 vss {cwire}
+Cw_xw42 xw42 vss {cwire}
+Cw_w4h2 w4h2 vss {cwire}
+Cw_w4m2 w4m2 vss {cwire}
+Cw_w4l2 w4l2 vss {cwire}
 * restore
 * 16 fins: fo5 into the tap-1 driver
 Nr2_p n5 n4 vdd vdd pmos_lvt l=20n nfin=16

@@ -44,7 +44,7 @@ transient.
 | smallest detector edge separation | 1.25 ps | | the same runs |
 | model against transistors, smallest margin per detector | 44.5 % apart at worst (0.56 ps rms a symbol) | <= 20 %: out of reach after three attempts | the same runs |
 | smallest sub-eye at 1e-12, two taps | 4.1 ss, 18.6 tt, 23.9 ff mV | >= 15: not met at ss | model bench, 0.54 to 0.71 mV rms noise and 0.30 ps rms jitter assumed |
-| the same with DFE taps 3 and 4 (the register mode is built, the banks are not) | 30.0 ss, 41.6 tt, 45.3 ff mV | | model bench |
+| the same with DFE taps 3 and 4 (mode bit, banks and decision copies built; the model takes ideal taps, its inputs hold no tables of them yet) | 30.0 ss, 41.6 tt, 45.3 ff mV | | model bench |
 | narrowest eye width at 1e-12 | 0.08 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
 | logic bench: cases, failed checks (all cases; on the tt and ff inputs; nominal tt and ff) | 10, 13; 10; 0 | >= 6, 0: not met | `bench/logic.py`, eight pins around the model at tt, ss and ff |
 | outputs unknown after reset | 0 | 0 | `bench/reset.py`, Icarus |

@@ -8,6 +8,7 @@ demux a retimed decision d. rx_dmx is the flip-flop of the 2:8 demux tree behind
 |---|---|---|
 | rx_pd | a b up dn q qb d vdd vss | arbiter with equaliser and metastability filter, select latch, tap-2 select drivers, retimed output; no clock |
 | rx_dmx | d ck q vdd vss | positive-edge flip-flop of the demux tree |
+| rx_dcopy | ck mode d_h d_m d_l t_h t_m t_l c_h c_m c_l s3h s3m s3l p3h p3m p3l s4h s4m s4l p4h p4m p4l vdd vss | copies of the decisions 3 and 4 UI back for one phase's tap-3 and tap-4 selects |
 
 a is the P edge (from rx_tbuf), b the N edge (from rx_tline); each is the tap-1 node of its cell, with no
 buffer between. up is high after a won (q = 1, the pad above the threshold), dn after b won, and
@@ -43,6 +44,37 @@ they do with the launch pulse (115 ps wide at tt, 131 ps at ss, 108 ps at ff).
 
 The input load is about 33 fins of gate on each of a and b (the arbiter input 24 + 3 + 2, the filter
 precharge 4), about 2 fF on the tap-1 node.
+
+## rx_dcopy (174 devices)
+
+Taps 3 and 4 of even symbol n need odd n-3 and even n-4 at the head of their banks (design review C5,
+C11). The hold latches of rx_pd keep a decision only until the next one of the same detector: odd n-1
+is written 35 ps or more after even launch n at ff, while odd n-3 is written up to about 200 ps after
+its own launch (250 ps before even launch n) at ss. So the copies are taken on each phase's own launch,
+after n-3 is written and before n-1 overwrites it, and held for a whole 2-UI cycle:
+
+- tap 3: the even copy takes the odd detector's q (the latch holds odd n-3) on even launch n; the odd
+  copy takes the even detector's q (even n-3 of odd n) on odd launch n.
+- tap 4: the even copy takes the odd phase's tap-3 copy on even launch n. That copy was taken from the
+  even latch on odd launch n-1, when the latch held even n-4 (even n-2 is written after it), and it
+  holds from then until odd launch n+1; so even n-4 comes from the own latch taken on the other phase's
+  launch, passed on at the own launch, and the flop sees no decision's timing at all. The odd tap-4
+  copy is the even tap-3 copy taken on odd launch n alike.
+
+Each copy is a static master-slave flop of clocked inverters (1-fin lvt, the slave 2 fins, each stage
+held by a 1-fin clocked inverter behind a 1-fin inverter, so no node floats between launches or at
+DC). Its clock is the launch through two inverters (2/2 fins from the launch net, then 4/4 into twelve
+flops' clock devices): the master closes about two inverter delays after the launch rises, the "little
+delay" of the review, which moves the capture toward the late decisions at ss and stays well ahead of
+the early overwrite at ff (select deck below). Each copy drives two 2-input NORs with the mode
+complement (4-fin pmos stacks, 2-fin nmos): s = mode and not the copy for the three lines' selects, p =
+mode and the copy for the three buffers', each into three cells' select switches (7 fins and a 1-fin
+inverter a cell) and the route. With mode low every select is low: no bank of taps 3 and 4 is
+connected. The flops keep running, so the select timing is the same in both modes.
+
+The copies load the detectors' q (two 1-fin gates on the master's input), not the grants, so the
+arbiter's resolve time and the tap-1 loop do not see them; the detector bench carries that load on q.
+rx.sp wires the even copy to the odd detectors' q and the odd copy's c outputs, and the other way.
 
 ## rx_dmx (12 devices)
 

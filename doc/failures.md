@@ -378,3 +378,26 @@ buffers and detector replaced the first ones.
   stack, so d changed up to 194 ps after its launch against 168 before. The bench's ck3 at tt moved from
   260 to 282 ps after the launch, which leaves the odd stream 30 ps of setup and the even one 16 ps of
   hold (signoff/pending, demux_clock_rule).
+
+## DFE taps 3 and 4
+
+- The first tap-3 and tap-4 banks emptied their caps through 1-fin devices gated by n3, as tap 2 does:
+  18 more fins of gate on n3 a cell took the line at ss from 145.4 to 148.1 ps at its heaviest codes
+  (reset deck, tap bench) and about 2.7 ps at trim 16. Each bank is now grounded while it is not
+  selected by its select's complement, from a 1-fin inverter a bank in the cell (a selected bank's cap
+  empties through its switches as the node resets): 146.3 ps at those codes. Code switches of 1 fin a
+  unit instead of 2 gave back another 0.5 ps but took the tap's reach at ss from 29.3 to 16.3 mV (the
+  switch of bit 2 carries three banks' 3.6 fF), so they stay at 2 fins a unit.
+- The tap bench's reset deck stopped at ss: a buffer at coarse 63 with taps 1 and 2 at 31 and every
+  bank selected gave no edge at its output. Its tap-1 node peaked at 0.34 V of 0.665 V in the version
+  before taps 3 and 4 too (the same deck on the earlier cells, nodes written out): its 1.86 ps reset
+  figure was of a runt that crossed half vdd by about 8 mV, because the cell's 157 ps delay outlasts
+  the converter's 123 ps pulse and the reset wave catches the edge before the tap-1 node; the 0.3 fF of
+  the new code switches' junctions (28 fins on the tap-2 node) takes the peak below half vdd. The reset deck now runs one cell a
+  deck and leaves line_reset_ps out when a cell makes no edge; a line and a buffer at their longest
+  trim and coarse with taps 3 and 4 full and selected and tap 2 at code 8 (the model's tap 2 asks for
+  about 5 at ss) reset within 0.5 ps (line_reset34_ps).
+- The first select deck (twelve victim cells, sparse solver, gear, ten cycles) had not finished after 16
+  CPU minutes at tt; with KLU, eight cycles and the third line and buffer of each phase as their gates
+  only it runs in a few minutes. With trap it stopped at 298 ps with a time step too small at a bench
+  source's 2 ps ramp; the deck takes the detector bench's gear, rshunt and tolerance and 5 ps ramps.

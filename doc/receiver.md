@@ -4,7 +4,8 @@ The receiver converts the pad voltage into a time difference and decides on edge
 the rising edge of CK6, odd on its falling edge) has one converter (rx_dvtc), three threshold lines
 (rx_tline, the N path) with their matched buffers (rx_tbuf, the P path), and three phase detectors
 (rx_pd) for the H, M and L thresholds. Each detector's retimed decision enters a demux stream of nine
-rx_dmx flops that brings it to four 1.5 GHz word bits. The monitor line of each phase is added with the
+rx_dmx flops that brings it to four 1.5 GHz word bits. One rx_dcopy a phase copies the decisions 3 and
+4 UI back for the selects of DFE taps 3 and 4. The monitor line of each phase is added with the
 training logic. spice/rx.sp holds the level.
 
 ## Ports of the receiver
@@ -19,6 +20,8 @@ training logic. spice/rx.sp holds the level.
 | w2_0 .. w2_4, w1_0 .. w1_4 | tap-2 and tap-1 weights, 5 bits, 0 gives no tap, shared by the twelve cells |
 | w0X .. w3X | demux word bits of stream X; in time order a word is w3, w1, w2, w0 (w0 the newest) |
 | vdd, vddq, vss | core supply, pad-side supply, ground |
+| w3_0 .. w3_2, w4_0 .. w4_2 | tap-3 and tap-4 weights, 3 bits, 0 gives no tap, shared by the twelve cells (after the supplies: added last) |
+| taps34 | mode bit of taps 3 and 4: low holds every tap-3 and tap-4 select low (the specification's two-tap receiver) |
 
 Code buses are binary, least significant bit first.
 
@@ -28,9 +31,10 @@ Code buses are binary, least significant bit first.
 |---|---|---|
 | rx_term | pad vref vddq vss | 100 ohm to vddq and 100 ohm to vss at the pad; vref from a 1:1 divider, decoupled 1:3 to vddq and vss so that it follows a quarter of the vddq bounce, as the pad does |
 | rx_dvtc | vin vref en outp outn vdd vss | en rising launches a rising edge on outp and outn; en falling resets both low. dT = T(outp) - T(outn) falls as vin rises (Converter and termination) |
-| rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | N path: trim, tap-2, and tap-1 on the output node, which is the detector's input; rising in gives rising out (Threshold lines and buffers) |
-| rx_tbuf | in out c_0..c_5 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | P path: the coarse threshold and the other halves of the tap pairs |
+| rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l w3_0..w3_2 w4_0..w4_2 s3h s3m s3l s4h s4m s4l vdd vss | N path: trim; tap-2, tap-3 and tap-4 on the tap-2 node; tap-1 on the output node, which is the detector's input; rising in gives rising out (Threshold lines and buffers) |
+| rx_tbuf | in out c_0..c_5 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l w3_0..w3_2 w4_0..w4_2 s3h s3m s3l s4h s4m s4l vdd vss | P path: the coarse threshold and the other halves of the tap pairs |
 | rx_pd | a b up dn q qb d vdd vss | a from rx_tbuf (P), b from rx_tline (N); arbiter, select latch, tap-2 select drivers, retimed output (Phase detector and retiming) |
+| rx_dcopy | ck mode d_h d_m d_l t_h t_m t_l c_h c_m c_l s3h s3m s3l p3h p3m p3l s4h s4m s4l p4h p4m p4l vdd vss | on its phase's launch, copies the other phase's hold latches (n-3) and the other phase's tap-3 copies (n-4); line selects s, buffer selects p, all low with mode low (Phase detector and retiming) |
 | rx_ckrx | wckp wckn ck ckb vdd vss | forwarded-clock receiver to CMOS rails |
 | rx_ckbuf | ck ckb ck3 ck15 en_e en_o ck3o ck3ob ck15o ck15ob vdd vss | launch pulses and demux clocks |
 | rx_dmx | d ck q vdd vss | positive-edge flip-flop of the demux tree |

@@ -8,8 +8,8 @@ decides which edge arrived first.
 
 | block | ports | function |
 |---|---|---|
-| rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | N path, six inverters: input stage, threshold node (trim, and the buffer's coarse at code 32 as a fixed load), restore, tap-2 node, restore, tap-1 node, which is the output and the detector's input; rising in gives rising out; no coarse |
-| rx_tbuf | in out c_0..c_5 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | P path, the same chain: coarse (6 bits) on its threshold node with the line's trim at code 16 as a fixed load, and the other halves of the tap pairs |
+| rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l w3_0..w3_2 w4_0..w4_2 s3h s3m s3l s4h s4m s4l vdd vss | N path, six inverters: input stage, threshold node (trim, and the buffer's coarse at code 32 as a fixed load), restore, tap-2 node (tap-2, tap-3 and tap-4 banks), restore, tap-1 node, which is the output and the detector's input; rising in gives rising out; no coarse |
+| rx_tbuf | in out c_0..c_5 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l w3_0..w3_2 w4_0..w4_2 s3h s3m s3l s4h s4m s4l vdd vss | P path, the same chain: coarse (6 bits) on its threshold node with the line's trim at code 16 as a fixed load, and the other halves of the tap pairs (taps 1 to 4) |
 
 ## Line and buffer
 
@@ -64,17 +64,45 @@ at codes 16/32 and track at every corner. Tap-2, trim and tap-1 are on the line 
 | coarse c (buffer) | 6, offset binary | 32 | a higher code lengthens the buffer and raises the threshold |
 | trim t (line) | 5, offset binary | 16 | a higher code lengthens the line and lowers the threshold |
 | tap-2 w2, tap-1 w1 | 5, binary | 0 | weight of the three banks of each tap |
-| s2x, s1x | one a bank | | high connects the bank |
+| tap-4 w4, tap-3 w3 | 3, binary | 0 | weight of the three banks of each tap; 0 leaves no tap |
+| s4x, s3x, s2x, s1x | one a bank | | high connects the bank |
 
 The line's tap-1 selects take dn of the other phase's detectors and its tap-2 selects qb of its own
-phase; the buffer's take up and q. A previous symbol above a threshold shortens the line against the
+phase; the buffer's take up and q. The tap-3 and tap-4 selects come from the decision copies of the
+own phase (rx_dcopy, in Phase detector and retiming): the line's s3x and s4x are high for a copied
+decision below the threshold, the buffer's for one above, and all are low while the mode bit taps34
+is low. A previous symbol above a threshold shortens the line against the
 buffer and raises every threshold, and the mean of line and buffer delay does not move with the
-decisions (R3). A line has 125 devices and a buffer 127 (63 and 64 before the changes of design review C1 and C4).
+decisions (R3). A line has 167 devices and a buffer 169 (125 and 127 before taps 3 and 4, 63 and 64 before the changes
+of design review C1 and C4).
+
+### Taps 3 and 4
+
+DFE taps 3 and 4 (design review C5) act on the decisions 3 and 4 UI back. Each is a pair of banks as
+tap 2 is, one on the line and one on the buffer, on the tap-2 node beside the tap-2 banks (the
+architecture lists them ahead of the tap-2 banks; in this chain the only node ahead of the tap-2 node
+outside the threshold node is the falling restore node n3, where a grounded cap behind an nmos switch
+carries little, so they share the tap-2 node, whose edge comes later than any earlier node's and gives
+the copies more time). Each tap has a 3-bit code: a code switch beside the node for bit k (2, 4 and 8
+slvt fins, gate w3_k or w4_k, shared by the three banks), behind it a select switch a bank (1, 2 and 4
+fins, gates s3h s3m s3l or s4h s4m s4l) in front of a grounded cap that makes 2^k units of 0.30 fF (0.089,
+0.328 and 0.806 fF drawn, the rest the wire's 0.15 fF and the switch's junctions), and a 1-fin device
+gated by n3 that empties the cap while the node resets, as on tap 2. The unit is sized from the tap-2
+bank's measured worth (about 4.5 mV at the pad a 0.35 fF unit at tt, through the transfer) for about
+20 mV at code 7 at the weakest corner against 3 h3 x level spacing, which the model's inputs put at
+15.5 mV at ss, 13.8 at tt and 12.6 at ff (h3 = 5.2, 4.6 and 4.2 mV at the sampling phase); 3 h4 is 11.1
+mV at ss. An off select leaves its x-side junction, 14 to 16 % of its bit, below the 20 % of L1 (a
+0.25 fF unit would leave about 21 %). A code of 0 leaves only the code switches' junctions, the same in
+line and buffer. With its code up and its selects low a tap adds the select switches' junctions and the
+x node's wire behind each on code switch, the same in line and buffer: the line's delay grows by 0.7 to
+1.3 ps a tap at code 7 (tap3_code_shift_ps) and no threshold moves. The codes are one a pin, so every
+line and buffer of a pin carries the same shift and no line's timing against another follows them
+(L4); a selected bank moves its path by at most half the tap's swing (1.7 ps at ss at code 7).
 
 ## Benches
 
-`bench/tap.py` measures nominal devices at one corner; `--parts sweeps,fractions,transfer,loop` chooses
-parts (the loop needs the sweeps). It first runs the converter (rx_term and rx_dvtc) at the corner's
+`bench/tap.py` measures nominal devices at one corner; `--parts sweeps,fractions,transfer,taps34,loop`
+chooses parts (the loop needs the sweeps). It first runs the converter (rx_term and rx_dvtc) at the corner's
 launch width (115 ps tt, 131 ps ss, 108 ps ff), which gives its gain near vref and the width of its
 output pulses (103, 123 and 101 ps); every line and buffer input of the bench is then a bench pulse of
 that width through 50 ohm and two inverters like the converter's output stage (4 and 8 fins), with the
@@ -93,7 +121,10 @@ code 31 to 0.05 ps. Transient steps are 1 ps at most.
   16, 17, 31 and coarse codes 0, 31, 32, 33, 63 give steps in ps and the carry steps; `track_ps` is
   buffer less line at 32/16. `line_reset_ps`: a line at trim 31 and a buffer at coarse 63, both with
   both taps at code 31 and every bank selected (the heaviest nodes to empty), the edges after a reset
-  less the first from rest, the worst of both as a magnitude (row line_reset, at most 0.5 ps).
+  less the first from rest, the worst of both as a magnitude (row line_reset, at most 0.5 ps); each
+  cell runs in a deck of its own, and a cell with no edge at its output leaves the figure out (the row
+  then fails for want of it) with a note. `line_reset34_ps`: the same with taps 3 and 4 at code 7 and
+  selected and tap 2 at code 8.
 - fractions: node capacitance at 1 GHz (ac, KLU) of cells with the input high, as while an edge passes,
   so that every reset device is off, and the banked node held at 0 V by the probe, with one bit on and
   off; the bit's capacitance is what it switches (on less off) plus what its node-side device keeps
@@ -111,6 +142,17 @@ code 31 to 0.05 ps. Transient steps are 1 ps at most.
   gives `coarse_lsb_mv`, `coarse_high_mv` (code 63 less 32), `coarse_down_mv` (32 less 0), the same for
   the trim, and `tap1_range_mv` (the smallest previous-high threshold less the largest previous-low
   one). `gain_ps_per_v` is printed for reference and converts nothing.
+- taps34 (C5): line and buffer decks with all three banks of tap 3 (then tap 4) selected and none over
+  the codes 0 to 7 give the full swing by code (`tap3_range_ps`, `tap3_monotonic`, `tap3_zero_code_ps`,
+  the steps, mean shift, sign and symmetry, as for taps 1 and 2; `tap34_monotonic`, `tap34_zero_code_ps`
+  the worse of the two taps, the latter as a magnitude) and the line's delay at code 7 with its selects
+  low less at code 0 (`tap34_code_shift_ps`); then five transfer decks as the transfer part's, one
+  converter a pad offset (-100, -50, 0, +50, +100 mV), each output carrying a tap-3 pair, a tap-4 pair
+  (code 7, the line's banks in and the buffer's out for a previous low, and the other way) and a pair at
+  the middle codes: `tap3_range_mv` and `tap4_range_mv` are the smallest previous-high threshold less
+  the largest previous-low one at the pad (rows tap3_reach and tap4_reach, at least 15.5 mV, 3 h3 x
+  level spacing at ss in the model's inputs). The fractions part includes the banks of taps 3 and 4
+  (`frac_tap3_code`, `frac_tap3_select` and tap 4's), so bank_switching holds them.
 - loop (R1, L4, C1, C8, C10): one rx_pd (its ports read from the netlist) decides with N 0.1 ps ahead,
   so its own dn drives the s1h selects of the victim lines at w1 = 31, and a period later decides P
   first by 10 ps, which releases them. Its latch starts at up, so the first decision is a change. Its
