@@ -896,10 +896,11 @@ def analyse(ctx, levels, preamble, probes, time, waves, centre0):
     return figures
 
 
-def agreement(ctx, params, levels, preamble, code_set, figures, receiver=None):
+def agreement(ctx, params, levels, preamble, code_set, figures, folds=None):
     """The model on the lane's own sequence, neighbours and codes: each detector's smallest time margin
     over the compared symbols against the transistors' (the edge separation at the detector). With
-    RECEIVER, each line carries its own terms from the sequence run."""
+    FOLDS, a list of (terms, symbols), each line carries on those symbols its own terms fitted on the
+    other fold."""
     neighbours = coupled_neighbours(len(levels))
     # each phase samples where its launches in the lane fell, the converter's mean sampling instant after
     first_phase = "e" if figures["even_symbol_parity"] == 0 else "o"
@@ -911,80 +912,49 @@ def agreement(ctx, params, levels, preamble, code_set, figures, receiver=None):
         own = 0 if phase == first_phase else 1
         pad_v[own::2] = pin.pad_samples(params, levels, neighbours, phase_s=instant)[own::2]
         out[f"model_phase_{phase}_ps"] = instant * 1e12
-    result = pin.decide(params, pad_v, code_set, first_phase=first_phase, lines=LINES, receiver=receiver)
-    compared = slice(preamble, preamble + COMPARED)
-    smallest = pin.smallest_margins(result, compared)
+    compared = np.arange(preamble, preamble + COMPARED)
+    skews = {line: np.full(len(levels), np.nan) for line in LINES}
+    decided = np.full(len(levels), -1)
+    own = {}
+    for terms, symbols in folds or [(None, compared)]:
+        result = pin.decide(params, pad_v, code_set, first_phase=first_phase, lines=LINES, receiver=terms)
+        for line in LINES:
+            skews[line][symbols] = result["lines"][line]["skew_s"][symbols]
+            own[line] = result["lines"][line]["symbols"]
+        decided[symbols] = result["levels"][symbols]
     transistors = json.loads((ctx["dir"] / "pd_margins.json").read_text())
+    smallest = {}
     for line in LINES:
+        mine = np.intersect1d(own[line], compared)
+        if np.any(np.isnan(skews[line][mine])):
+            raise lane.LaneError(f"the model left a compared symbol of line {line} without a margin")
+        smallest[line] = float(np.min(np.abs(skews[line][mine])))
         model = smallest[line] * 1e12
         out[f"model_margin_{line}_ps"] = model
         errors.append(100 * abs(model - figures[f"pd_margin_{line}_ps"]) / figures[f"pd_margin_{line}_ps"])
         for index, gap in transistors[line].items():
-            differences.append(abs(result["lines"][line]["skew_s"][int(index)]) * 1e12 - gap)
-    out["model_symbol_errors"] = int(np.count_nonzero(result["levels"][compared] != levels[compared]))
-    out["model_margin_min_ps"] = min(smallest[line] for line in LINES) * 1e12
+            differences.append(abs(skews[line][int(index)]) * 1e12 - gap)
+    out["model_symbol_errors"] = int(np.count_nonzero(decided[compared] != levels[compared]))
+    out["model_margin_min_ps"] = min(smallest.values()) * 1e12
     out["margin_rms_difference_ps"] = float(np.sqrt(np.mean(np.square(differences))))
     out["margin_error_pct"] = max(errors)
     return out
 
 
-# ---------------------------------------------------------------- receiver sequence run
+# ---------------------------------------------------------------- each line's own terms from the lane
 
-# the receiver at the lane's seed, clock phase and trained codes, its pad driven from the bench with a
-# sequence of its own shaped by the victim's measured pulse response (the pad run), so that each line
-# sees the channel's edges; it gives each line's own response to the symbols around a conversion
-SEQUENCE_SEED = 300
-SEQUENCE_SYMBOLS = 72
-SEQUENCE_WARM = 8
-SEQUENCE_POINTS = 12
-
-
-def sequence_wave(params, centre0):
-    """Sent levels and the pad (less Vref) of the sequence run as time and voltage points: at each of
-    SEQUENCE_POINTS offsets a symbol, the mid level, the level's settled error and the cursors there."""
-    levels = np.random.default_rng(SEQUENCE_SEED).integers(0, 4, SEQUENCE_SYMBOLS)
-    pulse = params["pulse"]
-    times, volts = [], []
-    for offset in (np.arange(SEQUENCE_POINTS) / SEQUENCE_POINTS - 0.5) * lane.UI:
-        cursors = pin.cursors_at(pulse, offset)
-        samples = pulse["mid_v"] + pin._isi(cursors, pulse["first"], levels) + pulse["level_error_v"][levels]
-        times.append(centre0 + np.arange(levels.size) * lane.UI + offset)
-        volts.append(samples)
-    order = np.argsort(np.ravel(times))
-    return levels, np.ravel(times)[order], np.ravel(volts)[order]
+# Each line's own response to the symbols around a conversion (pin.RECEIVER_TERMS) is fitted to the
+# lane's own arrival differences, in two folds: the terms fitted on the second half of the compared
+# symbols are applied to the first half and those fitted on the first half (and the preamble after
+# TERMS_WARM) to the second, so that no compared symbol's margin comes from a fit that saw it, and no
+# separate receiver run is needed (the plan's CPU shares).
+TERMS_WARM = 8
 
 
-def sequence_deck(ctx, times, volts, code_set, clock_delay, first_ck3):
-    vdd = ctx["vdd"]
-    stop = times[-1] + D_CHANGE[ctx["corner"]] + 0.3e-9
-    # a 50 ohm source at vddq/2 + 2v puts about v on the terminated pad (as in the timing run)
-    points = [(0.0, volts[0])] + list(zip(times, volts))
-    wave = "PWL(" + " ".join(f"{t:.5e} {vdd / 2 + 2 * v:.5g}" for t, v in points) + ")"
-    lines = deck_head(ctx, "receiver sequence at the lane's seed and codes")
-    lines.insert(6, f".include {ROOT / 'bench' / 'channel_clock.sp'}")
-    lines += rx_lines("pad", "wckp", "wckn", "ck3", "ck15", code_set, word_load=True)
-    lines += rx_supply_lines(vdd)
-    lines += lane.source_lines("pad", "pad", wave, stop=stop)
-    lines += clock_lines(clock_delay, vdd, stop)
-    lines += demux_clock_lines(first_ck3, vdd, stop)
-    probes = ["v(pad)", "v(xrx.vref)", "v(xrx.en_e)", "v(xrx.en_o)"]
-    probes += [f"v(xrx.p{line})" for line in LINES] + [f"v(xrx.n{line})" for line in LINES]
-    lines += [".control", f"save {' '.join(probes)}", TRAN.format(stop=stop),
-              f"wrdata sequence.dat {' '.join(probes)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", probes
-
-
-def run_sequence(ctx, params, code_set, clock_delay, first_ck3, centre0):
-    """Each line's own terms (pin.RECEIVER_TERMS) fitted to the arrival differences of the sequence run,
-    less the line's static transfer, its code tables and the tap tables at the receiver's decisions."""
-    levels, times, volts = sequence_wave(params, centre0)
-    text, probes = sequence_deck(ctx, times, volts, code_set, clock_delay, first_ck3)
-    spice.run(text, ctx["dir"] / "sequence", "sequence")
-    time, waves = spice.read_wrdata(ctx["dir"] / "sequence" / "sequence.dat", len(probes))
-    return sequence_terms(ctx, params, code_set, levels, probes, time, waves, centre0)
-
-
-def sequence_terms(ctx, params, code_set, levels, probes, time, waves, centre0):
+def lane_skews(ctx, params, levels, probes, time, waves, centre0):
+    """The pad less Vref over the converter's aperture at each conversion, each line's arrival difference
+    t(N) - t(P) at its detector (nan where the line has no conversion of the symbol) and the level that
+    the receiver's detectors decided, symbol by symbol, from TERMS_WARM on."""
     half = ctx["vdd"] / 2
     difference = column(probes, waves, "v(pad)") - column(probes, waves, "v(xrx.vref)")
     aperture = params["converter"]["aperture_s"]
@@ -994,36 +964,70 @@ def sequence_terms(ctx, params, code_set, levels, probes, time, waves, centre0):
     pad_v = np.full(count, np.nan)
     skews = {line: np.full(count, np.nan) for line in LINES}
     for phase in "eo":
-        launches, symbol = launch_symbols(ctx, probes, time, waves, centre0, phase, count, SEQUENCE_WARM)
+        launches, symbol = launch_symbols(ctx, probes, time, waves, centre0, phase, count, TERMS_WARM)
         for line in (f"h{phase}", f"m{phase}", f"l{phase}"):
             p_edges = lane.crossings(time, column(probes, waves, f"v(xrx.p{line})"), half, rising=True)
             n_edges = lane.crossings(time, column(probes, waves, f"v(xrx.n{line})"), half, rising=True)
             for launch, index in zip(launches, symbol):
-                if SEQUENCE_WARM <= index < count and launch + 1.5 * PERIOD < time[-1]:
+                if TERMS_WARM <= index < count and launch + 1.5 * PERIOD < time[-1]:
                     skews[line][index] = converted_edge(n_edges, launch) - converted_edge(p_edges, launch)
                     pad_v[index] = float(np.mean(np.interp(launch + after + window, time, difference)))
-    measured = np.arange(SEQUENCE_WARM, count - 1)
+    measured = np.arange(TERMS_WARM, count - 1)
     if np.any(np.isnan(pad_v[measured])):
-        raise lane.LaneError("the sequence run left a symbol without a conversion")
+        raise lane.LaneError("the lane left a symbol without a conversion")
     decided = np.zeros(count, dtype=int)
     for index in measured:
         phase = "e" if not np.isnan(skews["me"][index]) else "o"
         decided[index] = sum(int(skews[t + phase][index] > params["lines"][t + phase]["flip_s"]) for t in "hml")
-    fitted = measured[2:]
-    receiver, figures = {}, {}
-    sent_errors = int(np.count_nonzero(decided[measured] != levels[measured]))
+    return pad_v, skews, decided
+
+
+def fit_terms(params, code_set, pad_v, skews, decided, symbols):
+    """Each line's own terms fitted on SYMBOLS (its own phase's among them): the arrival difference less
+    the static transfer, the code tables and the tap tables at the receiver's decisions. Returns the
+    terms and, per line, the rms before and after the fit."""
+    terms, before, after = {}, {}, {}
     for line in LINES:
-        own = fitted[~np.isnan(skews[line][fitted])]
+        mine = symbols[~np.isnan(skews[line][symbols])]
         static = np.array([pin.arrival(params["lines"][line], pad_v[k]) + pin.code_shift(params, code_set, line)
-                           + pin.tap_shift(params, code_set, decided[k - 1], decided[k - 2]) for k in own])
-        left = skews[line][own] - static
-        receiver[line], rms = pin.fit_receiver(pad_v, decided, left, own)
-        figures[f"sequence_static_rms_{line}_ps"] = float(np.sqrt(np.mean(left ** 2))) * 1e12
-        figures[f"sequence_fit_rms_{line}_ps"] = rms * 1e12
-    figures["sequence_symbols"] = int(measured.size)
-    figures["sequence_level_misses"] = sent_errors
-    (ctx["dir"] / "receiver.json").write_text(json.dumps(receiver, indent=1))
-    return receiver, figures
+                           + pin.tap_shift(params, code_set, decided[k - 1], decided[k - 2]) for k in mine])
+        left = skews[line][mine] - static
+        terms[line], after[line] = pin.fit_receiver(pad_v, decided, left, mine)
+        before[line] = float(np.sqrt(np.mean(left ** 2)))
+    return terms, before, after
+
+
+def fold_symbols(preamble, count):
+    """(fitted, applied) symbol indices of the two folds: each half of the compared symbols takes the
+    terms fitted on the other half (the first half's fit also on the preamble from TERMS_WARM on, less
+    the two symbols that the terms look back over); the last symbol has no next one and is not fitted."""
+    split = preamble + COMPARED // 2
+    if preamble < TERMS_WARM + 2 or count < preamble + COMPARED + 1:
+        raise lane.LaneError("the lane's sequence is too short for the two folds of the line terms")
+    first, second = np.arange(preamble, split), np.arange(split, preamble + COMPARED)
+    return [(np.arange(split, count - 1), first), (np.arange(TERMS_WARM + 2, split), second)]
+
+
+def lane_folds(ctx, params, levels, preamble, code_set, probes, time, waves, centre0):
+    """The two folds of each line's own terms, as agreement takes them, and their figures: each line's
+    rms before and after the fit (the larger of the two folds) and the receiver's misses."""
+    pad_v, skews, decided = lane_skews(ctx, params, levels, probes, time, waves, centre0)
+    folds, before, after = [], [], []
+    for fitted, applied in fold_symbols(preamble, len(levels)):
+        terms, rms_static, rms_fit = fit_terms(params, code_set, pad_v, skews, decided, fitted)
+        folds.append((terms, applied))
+        before.append(rms_static)
+        after.append(rms_fit)
+    figures = {}
+    for line in LINES:
+        figures[f"terms_static_rms_{line}_ps"] = max(b[line] for b in before) * 1e12
+        figures[f"terms_fit_rms_{line}_ps"] = max(a[line] for a in after) * 1e12
+    compared = slice(preamble, preamble + COMPARED)
+    figures["terms_level_misses"] = int(np.count_nonzero(decided[compared] != levels[compared]))
+    (ctx["dir"] / "receiver.json").write_text(json.dumps(
+        [{"applied_from": int(applied[0]), "applied_to": int(applied[-1]), "terms": terms}
+         for terms, applied in folds], indent=1))
+    return folds, figures
 
 
 def eye_plot(ctx, time, pad, vref, centre0, path):
@@ -1129,20 +1133,17 @@ def main(argv=None):
     centre0 = symbol_centre(ctx, pad_info)
     first_ck3 = saved["clock_delay"] + saved["launch_phase"] + CK3_AFTER_LAUNCH[ctx["corner"]]
     text, probes = lane_deck(ctx, levels, saved["codes"], saved["clock_delay"], first_ck3, saved["pad"]["align"])
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        sequence = pool.submit(run_logged, "sequence", run_sequence, ctx, params, saved["codes"],
-                               saved["clock_delay"], first_ck3, centre0)
-        start = progress("lane")
-        spice.run(text, ctx["dir"] / "lane", "lane", nice=0)
-        progress("lane", *start)
-        receiver, sequence_figures = sequence.result()
+    start = progress("lane")
+    spice.run(text, ctx["dir"] / "lane", "lane", nice=0)
+    progress("lane", *start)
     time, waves = spice.read_wrdata(ctx["dir"] / "lane" / "lane.dat", len(probes))
     figures = analyse(ctx, levels, preamble, probes, time, waves, centre0)
-    figures.update(sequence_figures)
     static = agreement(ctx, params, levels, preamble, saved["codes"], figures)
     figures["margin_error_static_pct"] = static["margin_error_pct"]
     figures["margin_rms_difference_static_ps"] = static["margin_rms_difference_ps"]
-    figures.update(agreement(ctx, params, levels, preamble, saved["codes"], figures, receiver))
+    folds, terms_figures = lane_folds(ctx, params, levels, preamble, saved["codes"], probes, time, waves, centre0)
+    figures.update(terms_figures)
+    figures.update(agreement(ctx, params, levels, preamble, saved["codes"], figures, folds))
     print_figures(figures)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")

@@ -88,17 +88,22 @@ detector's smallest time margin over the compared symbols (`model_margin_*_ps`) 
 transistors', the rms of the symbol-by-symbol difference (`margin_rms_difference_ps`), and the largest
 relative difference of the per-detector smallest margins (`margin_error_pct`, the agreement row).
 
-Each line also carries its own response to the symbols around a conversion, from a receiver sequence
-run made beside the lane's transient: the receiver at the lane's seed, clock phase and trained codes,
-its pad driven through 50 ohm by a sequence of its own (72 seeded symbols, seed 300) shaped by the
-victim's pulse response from the pad run. For each line the arrival difference less its static
-transfer, its code tables and the tap tables at the receiver's own decisions is fitted on five terms
-(a constant, the decided levels one and two symbols back, the next symbol's pad and the pad of the
-line's own previous conversion; `RECEIVER_TERMS` in the model's pin). The bench prints the rms before
-and after the fit for each line (`sequence_static_rms_*_ps`, `sequence_fit_rms_*_ps`) and the
-agreement without the terms (`margin_error_static_pct`, `margin_rms_difference_static_ps`) beside the
-row's figure, which has them. The sequence run took 7.4 CPU minutes on its own core beside the
-14-minute transient (lane bench run of the version before the levelling legs).
+Each line also carries its own response to the symbols around a conversion: five terms (a constant,
+the decided levels one and two symbols back, the next symbol's pad and the pad of the line's own
+previous conversion; `RECEIVER_TERMS` in the model's pin) fitted to the arrival difference less its
+static transfer, its code tables and the tap tables at the receiver's own decisions. They are fitted
+on the lane's own run, in two folds: the terms fitted on the second half of the compared symbols are
+applied to the first half, and those fitted on the first half (with the preamble from symbol 8 on) to
+the second, so that no compared symbol's margin comes from a fit that saw it. The bench prints the rms
+before and after the fit for each line, the larger of the two folds (`terms_static_rms_*_ps`,
+`terms_fit_rms_*_ps`), and the agreement without the terms (`margin_error_static_pct`,
+`margin_rms_difference_static_ps`) beside the row's figure, which has them.
+
+Until this version the terms came from a receiver sequence run beside the lane's transient (72 seeded
+symbols of its own on a bench pad), which cost about 15 CPU minutes at tt on the rebuilt cells (sign-off
+run of the version before). On that run's own lane waveforms at tt (schematic) the sequence run's terms
+gave 44.5 % and 0.56 ps rms a symbol, the two folds on the lane's own symbols 41.9 % and 0.52 ps, and no
+terms 31.8 % and 0.59 ps (figures computed from the sign-off run's lane waveforms, no simulation).
 
 ## Numerics and CPU
 

@@ -148,7 +148,11 @@ w2 9) the lane's smallest margins are 1.28 to 2.40 ps and the same terms, from a
 symbols, give 66 %, the model putting he at 0.43 ps against the lane's 1.28 ps, with 0.59 ps rms a
 symbol (97 % without the terms; sign-off run of that version). On the rebuilt lines and detectors
 (codes w1 26 and w2 8) the lane's smallest margins are 1.25 to 2.60 ps and the same terms give 44.5 %,
-0.56 ps rms a symbol (sign-off run of this version).
+0.56 ps rms a symbol (sign-off run of this version). The sequence run cost about 15 CPU minutes beside the lane's
+transient, so the terms are now fitted on the lane's own symbols in two folds, each half of the compared
+symbols taking the terms fitted on the other half (Lane bench, Agreement with the model): on the same
+lane waveforms they give 41.9 % and 0.52 ps rms a symbol, with 0.21 to 0.25 ps rms left by each line's
+fit (computed from that sign-off run's lane waveforms at tt, schematic, without a new simulation).
 
 The row is out of reach for a model of this kind at the present margins. The detectors' smallest
 margins in the lane are 1.28 to 2.40 ps, so 20 % asks for 0.26 to 0.48 ps at each detector's one
@@ -158,5 +162,5 @@ the lane leave 0.24 to 0.46 ps. The model's pad also differs from the lane's by 
 ps at the converter, and the lane's integration holds the P less N difference to about 0.1 ps. Each
 of these is as large as the allowance on its own. The row becomes reachable when the margins grow
 (at 2.5 ps a 0.5 ps error is 20 %), which is the sub-eye's matter (taps 3 and 4, design review L6)
-rather than the model's. The row stays in signoff/pending after three attempts, with 44.5 % as its
+rather than the model's. The row stays in signoff/pending after three attempts, with 41.9 % as its
 best figure.
