@@ -19,6 +19,8 @@ LOW_MIN = 40e-12
 STOP = EN_DELAY + PERIOD + 90e-12
 STEP = 0.2e-12
 SWEEP_MV = list(range(-120, 121, 10))
+# the model takes the gain over SPAN_MV at 0 V: the points that its interpolation can reach
+MODEL_SWEEP_MV = [-20, -10, 0, 10, 20]
 APERTURE_MV = 30
 APERTURE_EDGE = 15e-12
 # step centres against the launch source's edge (en crosses half supply about 30 ps after it): 5 ps apart
@@ -116,7 +118,7 @@ def edge_measures(tag, half, falls=False):
     return lines
 
 
-def transfer_deck(ctx):
+def transfer_deck(ctx, sweep_mv=SWEEP_MV):
     half = ctx["vdd"] / 2
     lines = [common(ctx), f"vdut vdut 0 {ctx['vdd']}"]
     measures = [f".meas tran launch when v(en_g1000)={half} rise={CYCLE}",
@@ -127,7 +129,7 @@ def transfer_deck(ctx):
         on = SWITCH_ON * vdd if way == "rise" else (1 - SWITCH_ON) * vdd
         measures += [f".meas tran start_{stage} when v(xdvtc_g1000.{trigger})={on:.4f} {way}={CYCLE}",
                      f".meas tran end_{stage} when v(xdvtc_g1000.{node})={half} {node_way}={CYCLE}"]
-    for mv in SWEEP_MV:
+    for mv in sweep_mv:
         tag = f"g{mv + 1000}"
         supply = "vdut" if mv == 0 else "vdd"
         lines.append(f"vsig_{tag} sig_{tag} 0 {source_for(ctx, mv / 1000):.6f}")
@@ -293,17 +295,22 @@ def noise_figures(ctx, folder, figures, gain):
     return noise, noise_tran, sigmas_t
 
 
-TRANSFER_TAGS = [f"g{mv + 1000}" for mv in SWEEP_MV]
+def transfer_tags(sweep_mv=SWEEP_MV):
+    return [f"g{mv + 1000}" for mv in sweep_mv]
+
+
+TRANSFER_TAGS = transfer_tags()
 WINDOWS = [f"{edge}_{stage}" for stage in STAGES for edge in ("start", "end")]
 
 
-def run_transfer(ctx, extra=()):
+def run_transfer(ctx, extra=(), sweep_mv=SWEEP_MV):
     """The transfer deck: its figures, and dv (V) and dT (ps) at each point of SWEEP_MV."""
-    required = list(extra) + WINDOWS + [f"{kind}_{t}" for t in TRANSFER_TAGS for kind in ("tp", "tn", "vp", "vr")]
-    figures, _ = spice.run(transfer_deck(ctx), ctx["dir"], "dvtc_transfer", required=required)
-    dv = [dvtcmeasure.figure(figures, f"vp_{t}") - dvtcmeasure.figure(figures, f"vr_{t}") for t in TRANSFER_TAGS]
+    tags = transfer_tags(sweep_mv)
+    required = list(extra) + WINDOWS + [f"{kind}_{t}" for t in tags for kind in ("tp", "tn", "vp", "vr")]
+    figures, _ = spice.run(transfer_deck(ctx, sweep_mv), ctx["dir"], "dvtc_transfer", required=required)
+    dv = [dvtcmeasure.figure(figures, f"vp_{t}") - dvtcmeasure.figure(figures, f"vr_{t}") for t in tags]
     dt = [(dvtcmeasure.figure(figures, f"tp_{t}") - dvtcmeasure.figure(figures, f"tn_{t}")) * 1e12
-          for t in TRANSFER_TAGS]
+          for t in tags]
     return figures, dv, dt
 
 
@@ -322,7 +329,7 @@ def run_aperture(ctx):
 def model_inputs(ctx):
     """The converter's small-signal gain at 0 V, aperture with its centroid, and pad-referred noise
     (.noise) for the model, from the transfer, aperture and noise decks of this bench."""
-    figures, dv, dt = run_transfer(ctx)
+    figures, dv, dt = run_transfer(ctx, sweep_mv=MODEL_SWEEP_MV)
     gain = dvtcmeasure.gain_over(dv, dt, 0.0, SPAN_MV / 1000)
     times, dt_a = run_aperture(ctx)
     width, _, _ = dvtcmeasure.aperture(times, dt_a)

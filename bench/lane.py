@@ -30,6 +30,7 @@ LINES = ["he", "me", "le", "ho", "mo", "lo"]
 PERIOD = 2 * lane.UI
 COMPARED = 127
 CLOSED_CORNERS = ["tt"]
+# block runs side by side (--jobs): five under the sign-off, whose CI machine has 8 cores
 WORKERS = 5
 
 # trapezoidal integration puts the ladder's far-end edges within 0.2 ps of a 0.1 ps run where Gear at
@@ -39,7 +40,7 @@ TRAN = "tran 0.5p {stop:.4e} 0 1.5p uic"
 
 # receiver timing run: pad settings held two CK6 periods each, read in the second
 TIMING_MV = [-111.0, -74.0, -37.0, 0.0, 37.0, 74.0, 111.0]
-TIMING_START = 1.0e-9
+TIMING_START = 0.5e-9
 TIMING_HOLD = 2 * PERIOD
 TIMING_GUARD = 60e-12
 
@@ -600,14 +601,14 @@ def load_tap_bench():
     return module
 
 
-def run_steps(ctx):
+def run_steps(ctx, jobs=2):
     """Coarse, trim and full-swing tap steps of a line and its buffer at this corner, in ps (block runs,
     nominal devices)."""
     tap = load_tap_bench()
     context = dict(ctx)
     context["dir"] = ctx["dir"] / "steps"
     context["dir"].mkdir(parents=True, exist_ok=True)
-    return tap.lane_steps(context)
+    return tap.lane_steps(context, jobs)
 
 
 # ---------------------------------------------------------------- the model's inputs
@@ -1049,15 +1050,16 @@ def eye_plot(ctx, time, pad, vref, centre0, path):
     plt.close(fig)
 
 
-def block_runs(ctx, levels, lane_bench):
-    """Every block run of the model's inputs, and for the lane the clock phase, side by side."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+def block_runs(ctx, levels, lane_bench, workers=WORKERS):
+    """Every block run of the model's inputs, and for the lane the clock phase, WORKERS side by side
+    (the steps run's own two decks at a time count as one, so with fewer than three it takes one)."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {
             "pad": pool.submit(run_logged, "pad", run_pad, ctx, levels[:PAD_SYMBOLS]),
             "timing": pool.submit(run_logged, "timing", run_timing, ctx),
             "converter": pool.submit(run_logged, "converter", run_converter, ctx),
             "flip": pool.submit(run_logged, "flip", run_flips, ctx),
-            "steps": pool.submit(run_logged, "steps", run_steps, ctx),
+            "steps": pool.submit(run_logged, "steps", run_steps, ctx, 2 if workers >= 3 else 1),
         }
         if lane_bench:
             jobs["clock"] = pool.submit(run_logged, "clock", run_clock, ctx)
@@ -1089,7 +1091,10 @@ def main(argv=None):
     parser.add_argument("--plot", default=None)
     parser.add_argument("--params-out", default=None, help="also write the model's inputs here")
     parser.add_argument("--reuse", default=None, help="codes.json of an earlier run at this corner")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="block runs side by side (cores)")
     args, _ = parser.parse_known_args(argv)
+    if args.jobs < 1:
+        raise lane.LaneError("--jobs must be at least 1")
     ctx = spice.bench_context(args.bench, CELLS, argv)
     lane_bench = args.bench == "lane"
     if lane_bench and ctx["corner"] not in CLOSED_CORNERS:
@@ -1102,7 +1107,7 @@ def main(argv=None):
         params = modelparams.validate(saved["params"])
         print(f"# codes and model inputs reused from {args.reuse}")
     else:
-        results = block_runs(ctx, levels, lane_bench)
+        results = block_runs(ctx, levels, lane_bench, args.jobs)
         params, data = model_params(ctx, results, levels)
         modelparams.save(params, ctx["dir"] / "params.json")
         if args.params_out:

@@ -162,3 +162,35 @@ def test_sample_sigma_of_a_known_set():
 def test_garbled_noise_inputs_raise(call):
     with pytest.raises(dvtcmeasure.MeasureError):
         call()
+
+
+def load_bench():
+    import importlib.util
+    from pathlib import Path
+
+    spec = importlib.util.spec_from_file_location("dvtc_bench", Path(__file__).resolve().parent.parent / "bench" / "dvtc.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_model_transfer_points_give_the_full_sweeps_gain():
+    # the model's gain over SPAN_MV at 0 V reads only points inside its five-point deck, even when each
+    # pad lands up to 1 mV off its aim, so it equals the full sweep's on any transfer
+    bench = load_bench()
+    assert set(bench.MODEL_SWEEP_MV) <= set(bench.SWEEP_MV)
+    rng = np.random.default_rng(1)
+    full = np.array(bench.SWEEP_MV) / 1000 + rng.uniform(-1e-3, 1e-3, len(bench.SWEEP_MV))
+    dt = 2.0 - 95.0 * full - 800.0 * full ** 2 + rng.normal(0.0, 0.01, full.size)
+    keep = np.isin(bench.SWEEP_MV, bench.MODEL_SWEEP_MV)
+    span = bench.SPAN_MV / 1000
+    assert dvtcmeasure.gain_over(full[keep], dt[keep], 0.0, span) == pytest.approx(
+        dvtcmeasure.gain_over(full, dt, 0.0, span), rel=1e-12)
+
+
+def test_model_transfer_deck_holds_its_points_only():
+    bench = load_bench()
+    ctx = {"header": "h.spice", "netlist": "n.spice", "vdd": 0.7, "params": {"rspread": 1.0}}
+    deck = bench.transfer_deck(ctx, bench.MODEL_SWEEP_MV)
+    assert sorted(set(__import__("re").findall(r"Xdvtc_(g\d+)", deck))) == sorted(bench.transfer_tags(bench.MODEL_SWEEP_MV))
+    assert "xdvtc_g1000." in deck

@@ -20,14 +20,28 @@ the logic on the model at its corner and replays the logic's codes on transistor
 | level errors | pad run | each level's settled pad less the straight line through the middle level and the main cursor |
 | crosstalk cursors | crosstalk run: the victim as a bench driver model, the lane's seven neighbours at each end | the two coupled neighbours' cursors -2 to 6, fitted jointly with the victim; the neighbours switch with the victim's own transmit edges |
 | supply term | crosstalk run | half the transmit VDDQ bounce and the receive end's share at the pad, peak to peak |
-| converter gain, aperture, noise | the converter bench's transfer, aperture and .noise decks | gain at 0 V, aperture width and its centroid after the launch, pad-referred noise |
-| line transfers and flip points | receiver timing run at the seed (pad held at seven levels), detector flip run | arrival difference t(N) - t(P) at each detector against the pad; each detector's flip point |
+| converter gain, aperture, noise | the converter bench's transfer deck at the five pad offsets from -20 to +20 mV that the gain over 20 mV reaches, its aperture and .noise decks | gain at 0 V, aperture width and its centroid after the launch, pad-referred noise |
+| line transfers and flip points | receiver timing run at the seed (pad held at seven levels, two CK6 periods each, after 0.5 ns from rest), detector flip run | arrival difference t(N) - t(P) at each detector against the pad; each detector's flip point |
 | code tables | the tap bench's cells at the corner, every code on an edge after a reset | each trim and coarse code's delay against its middle code, each tap code's full swing (the banks are not binary, so every code is measured) |
 
 No monitor line is built yet (signoff/pending, monitor_lines), so each phase's M line stands in for its
 monitor. The lines, buffers and detectors have no noise run yet (receiver_noise), so the model adds their
 budget shares (25, 15 and 15 fs in power at the detector) at the corner's converter gain to the
 converter's own .noise figure.
+
+Run one at a time at tt, the block runs cost about 11.6 CPU minutes (this version, schematic, alone on
+a machine shared with other runs): the receiver timing run 226 s, the tap cells' code tables 148 s, the
+pad run 146 s, the converter decks 137 s, the crosstalk run 21 s and the detector flip run 18 s. The
+converter's transfer deck ran all 25 points of the converter bench (-120 to +120 mV) where the model's
+gain reads the five within 20 mV of 0 V, and the timing run started its first level 1 ns from rest where
+the launches are periodic within 0.5 ps from 0.4 ns on; the five points take the converter decks to
+73 s and the shorter start takes the timing run from 2441 to 2108 time points (all at its 1.5 ps
+largest step). Against the sign-off run of the version before, the model bench at ss with both cuts
+(run alone) prints every figure within 0.75 %: sub-eye 4.18 against 4.15 mV, the noise term 0.6 %
+lower because the five-point deck gives a converter gain 0.6 % higher (121.3 against 120.6 ps/V; 93.15
+against 93.05 at tt), the same converters at the same 0.2 ps step in a smaller deck, and the tap covers
+within 0.03 %. The timing run at tt gives each line's arrival difference within 0.06 ps of the longer
+start's at the same pad.
 
 ## Equations
 
