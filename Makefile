@@ -1,6 +1,8 @@
 # initap: make lane (the typical lane with its plots), make test (tests, then the sign-off)
 PYTHON ?= python3
 CORNER ?= tt
+# block runs side by side in make lane and make model-inputs (the sign-off's 8-core machine takes five)
+JOBS ?= 5
 
 .PHONY: all deps lane model-inputs trim wire2x crossed test pytest signoff pending tables channel clean
 
@@ -11,12 +13,12 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 lane: deps
-	$(PYTHON) bench/lane.py --corner $(CORNER)
+	$(PYTHON) bench/lane.py --corner $(CORNER) --jobs $(JOBS)
 
 # the model's inputs at each corner from the block runs, for the logic bench (tests/cases)
 model-inputs: deps
 	for corner in tt ss ff; do \
-	  $(PYTHON) bench/lane.py --bench model --corner $$corner --params-out tests/cases/model_$$corner.json || exit 1; \
+	  $(PYTHON) bench/lane.py --bench model --corner $$corner --jobs $(JOBS) --params-out tests/cases/model_$$corner.json || exit 1; \
 	done
 
 # the seeded trim bench at the pad, outside the sign-off until its cost fits (signoff/pending, trim_residual)

@@ -119,3 +119,12 @@ iterations than the old setting.
 
 Every block run of every bench runs ngspice at nice 5 and the lane's transient at the normal priority,
 so that the sign-off's longest run keeps its core while the shorter benches share the rest.
+
+The transient takes its 1.5 ps largest step almost everywhere (9738 time points over 14.6 ns in the
+sign-off run of the version before), so its CPU follows the simulated time. That time is all used: the
+preamble's 16 symbols carry the clock receiver's start-up and the taps' history, and a run cut 0.2 ns
+short already leaves a compared symbol without its demux word. A looser Newton tolerance (reltol 2e-3)
+took 1.5 % of the CPU off a 24-symbol run of the lane deck on that run's codes and moved every detector
+edge by at most 0.03 ps and each supply's charge by at most 0.05 % (runs outside the project, schematic);
+it is not taken, as its gain is within the machine's scatter. `--jobs N` caps the block runs side by side
+(five by default, as the sign-off's 8-core machine takes them).
