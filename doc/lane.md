@@ -103,7 +103,12 @@ Until this version the terms came from a receiver sequence run beside the lane's
 symbols of its own on a bench pad), which cost about 15 CPU minutes at tt on the rebuilt cells (sign-off
 run of the version before). On that run's own lane waveforms at tt (schematic) the sequence run's terms
 gave 44.5 % and 0.56 ps rms a symbol, the two folds on the lane's own symbols 41.9 % and 0.52 ps, and no
-terms 31.8 % and 0.59 ps (figures computed from the sign-off run's lane waveforms, no simulation).
+terms 31.8 % and 0.59 ps (figures computed from the sign-off run's lane waveforms, no simulation). The
+lane bench run of this version at tt (schematic, `--jobs 2`, outside the sign-off) gives 42.0 % and 0.52
+ps with the folds and 32.0 % without the terms; its codes, clock phase and every lane figure (no error
+in 127 symbols, each detector's margins to the last digit, 0.556 pJ/bit) are those of the sign-off run,
+and it took 44.4 CPU minutes (40.0 minutes on two cores, of which 30.6 the transient on one) against
+that run's 54.8.
 
 ## Numerics and CPU
 

@@ -166,7 +166,10 @@ symbol (97 % without the terms; sign-off run of that version). On the rebuilt li
 transient, so the terms are now fitted on the lane's own symbols in two folds, each half of the compared
 symbols taking the terms fitted on the other half (Lane bench, Agreement with the model): on the same
 lane waveforms they give 41.9 % and 0.52 ps rms a symbol, with 0.21 to 0.25 ps rms left by each line's
-fit (computed from that sign-off run's lane waveforms at tt, schematic, without a new simulation).
+fit (computed from that sign-off run's lane waveforms at tt, schematic, without a new simulation). A
+lane bench run of this version at tt (schematic, outside the sign-off) trains the same codes, carries
+the 127 symbols with no error at the same detector margins and gives 42.0 % (he: model 1.42 ps, lane
+1.25 ps; mo: model 1.33 ps, lane 2.29 ps) and 0.52 ps rms, 32.0 % without the terms.
 
 The row is out of reach for a model of this kind at the present margins. The detectors' smallest
 margins in the lane are 1.28 to 2.40 ps, so 20 % asks for 0.26 to 0.48 ps at each detector's one
@@ -177,4 +180,4 @@ ps at the converter, and the lane's integration holds the P less N difference to
 of these is as large as the allowance on its own. The row becomes reachable when the margins grow
 (at 2.5 ps a 0.5 ps error is 20 %), which is the sub-eye's matter (taps 3 and 4, design review L6)
 rather than the model's. The row stays in signoff/pending after three attempts, with 41.9 % as its
-best figure.
+best figure (42.0 % in the lane bench run of this version).
