@@ -88,17 +88,27 @@ detector's smallest time margin over the compared symbols (`model_margin_*_ps`) 
 transistors', the rms of the symbol-by-symbol difference (`margin_rms_difference_ps`), and the largest
 relative difference of the per-detector smallest margins (`margin_error_pct`, the agreement row).
 
-Each line also carries its own response to the symbols around a conversion, from a receiver sequence
-run made beside the lane's transient: the receiver at the lane's seed, clock phase and trained codes,
-its pad driven through 50 ohm by a sequence of its own (72 seeded symbols, seed 300) shaped by the
-victim's pulse response from the pad run. For each line the arrival difference less its static
-transfer, its code tables and the tap tables at the receiver's own decisions is fitted on five terms
-(a constant, the decided levels one and two symbols back, the next symbol's pad and the pad of the
-line's own previous conversion; `RECEIVER_TERMS` in the model's pin). The bench prints the rms before
-and after the fit for each line (`sequence_static_rms_*_ps`, `sequence_fit_rms_*_ps`) and the
-agreement without the terms (`margin_error_static_pct`, `margin_rms_difference_static_ps`) beside the
-row's figure, which has them. The sequence run took 7.4 CPU minutes on its own core beside the
-14-minute transient (lane bench run of the version before the levelling legs).
+Each line also carries its own response to the symbols around a conversion: five terms (a constant,
+the decided levels one and two symbols back, the next symbol's pad and the pad of the line's own
+previous conversion; `RECEIVER_TERMS` in the model's pin) fitted to the arrival difference less its
+static transfer, its code tables and the tap tables at the receiver's own decisions. They are fitted
+on the lane's own run, in two folds: the terms fitted on the second half of the compared symbols are
+applied to the first half, and those fitted on the first half (with the preamble from symbol 8 on) to
+the second, so that no compared symbol's margin comes from a fit that saw it. The bench prints the rms
+before and after the fit for each line, the larger of the two folds (`terms_static_rms_*_ps`,
+`terms_fit_rms_*_ps`), and the agreement without the terms (`margin_error_static_pct`,
+`margin_rms_difference_static_ps`) beside the row's figure, which has them.
+
+Until this version the terms came from a receiver sequence run beside the lane's transient (72 seeded
+symbols of its own on a bench pad), which cost about 15 CPU minutes at tt on the rebuilt cells (sign-off
+run of the version before). On that run's own lane waveforms at tt (schematic) the sequence run's terms
+gave 44.5 % and 0.56 ps rms a symbol, the two folds on the lane's own symbols 41.9 % and 0.52 ps, and no
+terms 31.8 % and 0.59 ps (figures computed from the sign-off run's lane waveforms, no simulation). The
+lane bench run of this version at tt (schematic, `--jobs 2`, outside the sign-off) gives 42.0 % and 0.52
+ps with the folds and 32.0 % without the terms; its codes, clock phase and every lane figure (no error
+in 127 symbols, each detector's margins to the last digit, 0.556 pJ/bit) are those of the sign-off run,
+and it took 44.4 CPU minutes (40.0 minutes on two cores, of which 30.6 the transient on one) against
+that run's 54.8.
 
 ## Numerics and CPU
 
@@ -114,3 +124,12 @@ iterations than the old setting.
 
 Every block run of every bench runs ngspice at nice 5 and the lane's transient at the normal priority,
 so that the sign-off's longest run keeps its core while the shorter benches share the rest.
+
+The transient takes its 1.5 ps largest step almost everywhere (9738 time points over 14.6 ns in the
+sign-off run of the version before), so its CPU follows the simulated time. That time is all used: the
+preamble's 16 symbols carry the clock receiver's start-up and the taps' history, and a run cut 0.2 ns
+short already leaves a compared symbol without its demux word. A looser Newton tolerance (reltol 2e-3)
+took 1.5 % of the CPU off a 24-symbol run of the lane deck on that run's codes and moved every detector
+edge by at most 0.03 ps and each supply's charge by at most 0.05 % (runs outside the project, schematic);
+it is not taken, as its gain is within the machine's scatter. `--jobs N` caps the block runs side by side
+(five by default, as the sign-off's 8-core machine takes them).

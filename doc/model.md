@@ -20,14 +20,28 @@ the logic on the model at its corner and replays the logic's codes on transistor
 | level errors | pad run | each level's settled pad less the straight line through the middle level and the main cursor |
 | crosstalk cursors | crosstalk run: the victim as a bench driver model, the lane's seven neighbours at each end | the two coupled neighbours' cursors -2 to 6, fitted jointly with the victim; the neighbours switch with the victim's own transmit edges |
 | supply term | crosstalk run | half the transmit VDDQ bounce and the receive end's share at the pad, peak to peak |
-| converter gain, aperture, noise | the converter bench's transfer, aperture and .noise decks | gain at 0 V, aperture width and its centroid after the launch, pad-referred noise |
-| line transfers and flip points | receiver timing run at the seed (pad held at seven levels), detector flip run | arrival difference t(N) - t(P) at each detector against the pad; each detector's flip point |
+| converter gain, aperture, noise | the converter bench's transfer deck at the five pad offsets from -20 to +20 mV that the gain over 20 mV reaches, its aperture and .noise decks | gain at 0 V, aperture width and its centroid after the launch, pad-referred noise |
+| line transfers and flip points | receiver timing run at the seed (pad held at seven levels, two CK6 periods each, after 0.5 ns from rest), detector flip run | arrival difference t(N) - t(P) at each detector against the pad; each detector's flip point |
 | code tables | the tap bench's cells at the corner, every code on an edge after a reset | each trim and coarse code's delay against its middle code, each tap code's full swing (the banks are not binary, so every code is measured) |
 
 No monitor line is built yet (signoff/pending, monitor_lines), so each phase's M line stands in for its
 monitor. The lines, buffers and detectors have no noise run yet (receiver_noise), so the model adds their
 budget shares (25, 15 and 15 fs in power at the detector) at the corner's converter gain to the
 converter's own .noise figure.
+
+Run one at a time at tt, the block runs cost about 11.6 CPU minutes (this version, schematic, alone on
+a machine shared with other runs): the receiver timing run 226 s, the tap cells' code tables 148 s, the
+pad run 146 s, the converter decks 137 s, the crosstalk run 21 s and the detector flip run 18 s. The
+converter's transfer deck ran all 25 points of the converter bench (-120 to +120 mV) where the model's
+gain reads the five within 20 mV of 0 V, and the timing run started its first level 1 ns from rest where
+the launches are periodic within 0.5 ps from 0.4 ns on; the five points take the converter decks to
+73 s and the shorter start takes the timing run from 2441 to 2108 time points (all at its 1.5 ps
+largest step). Against the sign-off run of the version before, the model bench at ss with both cuts
+(run alone) prints every figure within 0.75 %: sub-eye 4.18 against 4.15 mV, the noise term 0.6 %
+lower because the five-point deck gives a converter gain 0.6 % higher (121.3 against 120.6 ps/V; 93.15
+against 93.05 at tt), the same converters at the same 0.2 ps step in a smaller deck, and the tap covers
+within 0.03 %. The timing run at tt gives each line's arrival difference within 0.06 ps of the longer
+start's at the same pad.
 
 ## Equations
 
@@ -148,7 +162,14 @@ w2 9) the lane's smallest margins are 1.28 to 2.40 ps and the same terms, from a
 symbols, give 66 %, the model putting he at 0.43 ps against the lane's 1.28 ps, with 0.59 ps rms a
 symbol (97 % without the terms; sign-off run of that version). On the rebuilt lines and detectors
 (codes w1 26 and w2 8) the lane's smallest margins are 1.25 to 2.60 ps and the same terms give 44.5 %,
-0.56 ps rms a symbol (sign-off run of this version).
+0.56 ps rms a symbol (sign-off run of this version). The sequence run cost about 15 CPU minutes beside the lane's
+transient, so the terms are now fitted on the lane's own symbols in two folds, each half of the compared
+symbols taking the terms fitted on the other half (Lane bench, Agreement with the model): on the same
+lane waveforms they give 41.9 % and 0.52 ps rms a symbol, with 0.21 to 0.25 ps rms left by each line's
+fit (computed from that sign-off run's lane waveforms at tt, schematic, without a new simulation). A
+lane bench run of this version at tt (schematic, outside the sign-off) trains the same codes, carries
+the 127 symbols with no error at the same detector margins and gives 42.0 % (he: model 1.42 ps, lane
+1.25 ps; mo: model 1.33 ps, lane 2.29 ps) and 0.52 ps rms, 32.0 % without the terms.
 
 The row is out of reach for a model of this kind at the present margins. The detectors' smallest
 margins in the lane are 1.28 to 2.40 ps, so 20 % asks for 0.26 to 0.48 ps at each detector's one
@@ -158,5 +179,5 @@ the lane leave 0.24 to 0.46 ps. The model's pad also differs from the lane's by 
 ps at the converter, and the lane's integration holds the P less N difference to about 0.1 ps. Each
 of these is as large as the allowance on its own. The row becomes reachable when the margins grow
 (at 2.5 ps a 0.5 ps error is 20 %), which is the sub-eye's matter (taps 3 and 4, design review L6)
-rather than the model's. The row stays in signoff/pending after three attempts, with 44.5 % as its
-best figure.
+rather than the model's. The row stays in signoff/pending after three attempts, with 41.9 % as its
+best figure (42.0 % in the lane bench run of this version).
