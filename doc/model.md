@@ -40,8 +40,11 @@ largest step). Against the sign-off run of the version before, the model bench a
 (run alone) prints every figure within 0.75 %: sub-eye 4.18 against 4.15 mV, the noise term 0.6 %
 lower because the five-point deck gives a converter gain 0.6 % higher (121.3 against 120.6 ps/V; 93.15
 against 93.05 at tt), the same converters at the same 0.2 ps step in a smaller deck, and the tap covers
-within 0.03 %. The timing run at tt gives each line's arrival difference within 0.06 ps of the longer
-start's at the same pad.
+within 0.03 %; at tt (the lane bench run of this version) every figure is within 0.5 %. At ff (run
+alone) every figure is within 0.3 % but the tap covers, 2.9 % lower (tap-1 cover 1.68 against 1.74):
+the line gain is the slope of one 37 mV segment of the timing run, and at the same pad its points moved
+by up to 0.12 ps either way (0.06 ps at tt), about the scatter that the 1.5 ps step leaves on P less N
+(Lane bench, Numerics and CPU).
 
 ## Equations
 
