@@ -98,10 +98,13 @@ def detector(context, tag, starts_a, starts_b, width):
     return text
 
 
-def deck(context, title, body, stop_ps, control=""):
+def deck(context, title, body, stop_ps, control="", step="0.1p"):
+    """STEP is the transient's step and, as ngspice takes it, its largest: 0.1 ps where the arbiter's
+    inputs are 0.1 ps apart, 0.5 ps for the latency deck (its figures within 0.02 ps of a 0.1 ps run at
+    ss, a quarter of the CPU)."""
     return (f"* pd bench {title} {context['corner']}\n.include {context['header']}\n.include {context['netlist']}\n"
             ".param mism=0\nvss vss 0 0\nvdd vdd vss {vdd}\n" + body
-            + f".tran 0.1p {stop_ps:.1f}p\n.option maxstep=0.5p method=gear rshunt=1e12 reltol=3e-4\n" + control + ".end\n")
+            + f".tran {step} {stop_ps:.1f}p\n.option maxstep=0.5p method=gear rshunt=1e12 reltol=3e-4\n" + control + ".end\n")
 
 
 def tap_bench():
@@ -151,7 +154,7 @@ def latency(context):
     vectors = ["v(en)", "v(a_l)", "v(b_l)", "v(up_l)", "v(dn_l)", "v(q_l)", "v(d_l)"]
     stop = launches[-1] + ARRIVAL + w + 200
     control = f".control\nrun\nwrdata latency.txt {' '.join(vectors)}\n.endc\n"
-    spice.run(deck(context, "latency", body, stop, control), context["dir"], "latency")
+    spice.run(deck(context, "latency", body, stop, control, step="0.5p"), context["dir"], "latency")
     t, columns = spice.read_wrdata(context["dir"] / "latency.txt", len(vectors))
     times, columns = pdmeasure.distinct_times([x * 1e12 for x in t], *columns)
     wave = dict(zip(vectors, columns))

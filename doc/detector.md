@@ -100,7 +100,9 @@ cells (their tap-1 select buffers) and q, qb the s2h inputs of four cells (their
 read from the line's netlist, each with 1 fF of route; d carries two demux flops. The select latch
 starts at the decision opposite the first one. The decks run with `method=gear rshunt=1e12 reltol=3e-4`
 (the lane's options and a tighter tolerance: at the default tolerance ngspice stopped with a time step
-too small at source breakpoints 0.1 ps apart).
+too small at source breakpoints 0.1 ps apart). The arbiter deck steps 0.1 ps; the latency deck 0.5 ps,
+which gave every figure within 0.02 ps of a 0.1 ps run at ss for a quarter of its CPU (236 to 63 s; run
+of the CI-budget work, schematic).
 
 - Arbiter deck: a ahead of b by 0.1 ps and by 0.01 ps; `pd_resolve_ps` from b (the later input) at
   50 % to up at 50 %; `pd_tau_ps` = (t(0.01 ps) - t(0.1 ps)) / ln 10. A dn still high after the
