@@ -15,14 +15,19 @@ read from the cells' netlists, so that each net carries three cells as in the re
 Decisions: each phase's decisions alternate in value every cycle, so that a copy taken a cycle early or
 late is wrong, and alternate in size between the earliest and the latest:
 - latest: 0.1 ps (one tap-2 bank at code 1 on one deciding line against none on the other), the deciding
-  lines at trim 31 with every tap-1 bank in (their longest), the pad at +120 mV (the N edges latest);
+  lines at trim 31 with their three tap-1 banks at code 24 (the longest lines that still make an edge at
+  ss: at code 31 with taps 3 and 4 full they outlast the converter's pulse), the pad at +120 mV;
 - earliest: the trim's range (about 20 ps), the earlier line at trim 0 and the later at trim 31, no
   tap-1 bank, the pad at -120 mV (the N edges earliest).
 A copy is stressed when a latest decision (the one to be copied) is followed by an earliest one (the one
 that overwrites the hold latch); the size pattern gives such pairs in both directions of the decision.
 The deciding lines, with taps 3 and 4 at code 7 on the copies' selects, give the line's earliest edge at
 the tap-2 node (where the banks of taps 3 and 4 sit) in the earliest cycles and its latest in the latest;
-the buffer victim is at coarse 0 where the pad is high (its earliest edge) and 63 where it is low.
+the buffer victim is at coarse 0 where the pad is high (its earliest edge) and 48 where it is low (about
+the H threshold's code at ss; at 63 the buffer outlasts the converter's pulse at ss, see line_reset).
+The deciding lines' and the buffer's codes change while their nodes are low: 115 ps after the phase's
+clock edge at the source at ss (launch and converter take about 120 ps there) and 12 ps at tt and ff
+(the next edge starts about 25 ps after the clock at ff); the deck tells ss by its supply, 0.665 V.
 
 Printed (ps): select_setup_ps, the smallest time from a select of taps 3 and 4 reaching 90 % of its swing
 to the edge of that cycle reaching its bank (the victim's tap-2 node at 30 % of vdd); select_hold_ps,
@@ -48,7 +53,12 @@ MEASURED = range(4, 7)          # cycles whose copies and edges are measured (co
 PAD_MV = 120.0
 EDGE_START = 0.3                # the edge reaches a bank as its node passes 30 % of vdd
 COPY_READ = 140.0               # a copy is read this long after its phase's clock edge at the source
-SWITCH_AFTER = 30.0             # decider codes change this long after the phase's clock edge at the source
+# the deciding lines' and the buffer victim's codes change while their threshold and tap-2 nodes are low,
+# which at ss (launch and converter about 120 ps after the clock at the source, the line's input low for
+# about 54 ps from 72 ps after the clock) is 105 to 140 ps after the clock, and at tt and ff (the next
+# edge about 25 ps after the clock at ff) includes 12 ps; the deck takes the slow corner from its supply
+SWITCH_SS = 115.0
+SWITCH_OTHER = 12.0
 PAD_AFTER = 60.0                # the pad changes between the two phases' apertures
 # sizes: L latest (0.1 ps), E earliest (about 10 ps); value = cycle % 2
 SIZES = "LELEELEL"
@@ -73,12 +83,14 @@ def device(name, drain, gate, source, model, fins):
             f"adej={{{fins}*1.458e-15}} psej={{{fins}*1.08e-7}} pdej={{{fins}*1.08e-7}}\n")
 
 
-def pwl(name, net, levels, phase, after, ramp=5.0):
-    """A source stepping to levels[k] (0/1 of vdd) AFTER ps past the phase's clock edge of cycle k."""
+def pwl(name, net, levels, phase, ramp=4.0):
+    """A source stepping to levels[k] (0/1 of vdd) the deck's parameter switch past the phase's clock edge
+    of cycle k."""
     points = [f"0 {{vdd*{levels[0]}}}"]
     for k in range(1, len(levels)):
-        at = clock_time(phase, k) + after
-        points += [f"{at:.2f}p {{vdd*{levels[k - 1]}}}", f"{at + ramp:.2f}p {{vdd*{levels[k]}}}"]
+        at = clock_time(phase, k)
+        points += [f"{{{at:.2f}e-12+switch}} {{vdd*{levels[k - 1]}}}",
+                   f"{{{at + ramp:.2f}e-12+switch}} {{vdd*{levels[k]}}}"]
     return f"v{name} {net} vss pwl({' '.join(points)})\n"
 
 
@@ -137,6 +149,7 @@ def deck():
         out.append(device(f"{name}2n", name, f"{name}_m", "vss", "nmos_lvt", 8).rstrip())
     # ck rises two inverters after T0, ckb a UI later
     out.append("xckbuf ck ckb vss vss en_e en_o ck3o ck3ob ck15o ck15ob vdd vss rx_ckbuf")
+    out.append(f".param switch={{vdd < 0.68 ? {SWITCH_SS}e-12 : {SWITCH_OTHER}e-12}}")
     out.append("vmode taps34 vss {vdd}")
     out.append("* taps 3 and 4 at their full code on every victim")
     for tap in (3, 4):
@@ -172,28 +185,28 @@ def deck():
         early = [1 - x for x in late]
         text += f"\n* phase {phase}: converter, two deciding lines (the line victims), a buffer victim\n"
         text += f"xdvtc{phase} pad vref en_{phase} tp{phase} tn{phase} vdd vss rx_dvtc\n"
-        text += pwl(f"late_{phase}", f"late_{phase}", late, phase, SWITCH_AFTER)
-        text += pwl(f"early_{phase}", f"early_{phase}", early, phase, SWITCH_AFTER)
+        text += pwl(f"late_{phase}", f"late_{phase}", late, phase)
+        text += pwl(f"early_{phase}", f"early_{phase}", early, phase)
         # value 1: the detector decides up (a first), so the line on b carries the extra bank
         on_b = [value(k) for k in range(CYCLES)]
         on_a = [1 - value(k) for k in range(CYCLES)]
         for side, on in (("a", on_a), ("b", on_b)):
-            # latest: both lines at trim 31 with every tap-1 bank in, the later one with one tap-2 bank at
+            # latest: both lines at trim 31 with tap 1 at 24, the later one with one tap-2 bank at
             # code 1 (0.1 ps); earliest: the earlier line at trim 0 with no tap-1 bank, the later at trim 31
             trim = [1 if size == "L" else x for size, x in zip(SIZES, on)]
             bank = [x if size == "L" else 0 for size, x in zip(SIZES, on)]
-            text += pwl(f"trim_{side}{phase}", f"trim_{side}{phase}", trim, phase, SWITCH_AFTER)
-            text += pwl(f"s2h_{side}{phase}", f"s2h_{side}{phase}", bank, phase, SWITCH_AFTER)
+            text += pwl(f"trim_{side}{phase}", f"trim_{side}{phase}", trim, phase)
+            text += pwl(f"s2h_{side}{phase}", f"s2h_{side}{phase}", bank, phase)
             w2 = ["vdd"] + ["vss"] * 4
-            w1 = [f"late_{phase}"] * 5
+            w1 = ["vss"] * 3 + [f"late_{phase}"] * 2
             text += (f"xd{side}{phase} tn{phase} {side}{phase} "
                      + line_ports([f"trim_{side}{phase}"] * 5, w2, w1, (f"s2h_{side}{phase}", "vss", "vss"),
                                   ("vdd",) * 3, w3, w4, s3, s4)
                      + " vdd vss rx_tline\n")
-        # the buffer victim: coarse 0 where the pad is high (its earliest edge), 63 where it is low
+        # the buffer victim: coarse 0 where the pad is high (its earliest edge), 48 where it is low
         zero5 = ["vss"] * 5
         text += (f"xvb{phase} tp{phase} out_vb{phase} "
-                 + line_ports([f"early_{phase}"] * 6, zero5, zero5, (f"q{phase}", "vss", "vss"),
+                 + line_ports(["vss"] * 4 + [f"early_{phase}"] * 2, zero5, zero5, (f"q{phase}", "vss", "vss"),
                               (f"up{other}", "vss", "vss"), w3, w4,
                               (f"p3h{phase}", f"p3m{phase}", f"p3l{phase}"),
                               (f"p4h{phase}", f"p4m{phase}", f"p4l{phase}"))
@@ -211,7 +224,8 @@ def deck():
         for sel in ("s3h", "p3h", "s4h", "p4h"):
             text += f"cw_{sel}{phase} {sel}{phase} vss 1f\n"
     # start states, so that no latch sits at its metastable operating point
-    text += "\n* start states\n.ic"
+    text += "\n* start states: the termination's midpoint (its 2 pF take nanoseconds to charge from 0 V) and the latches\n"
+    text += ".ic v(vref)={vdd/2} v(pad)={vdd/2}\n.ic"
     for phase in PHASES:
         text += f" v(up{phase})=0 v(dn{phase})={{vdd}}"
     text += "\n"
@@ -223,7 +237,9 @@ def deck():
     text += measures()
     # the detector bench's method and tolerance: with trap, and with KLU, ngspice stopped with a time step
     # too small as the first 0.1 ps decision resolved
-    text += f"\n.tran 0.2p {stop:.1f}p 0 1p\n.option method=gear rshunt=1e12 reltol=3e-4\n.end\n"
+    # uic, as the lane: at ff the operating point of the latches and flops is not found (gmin and
+    # source stepping fail); the start states above set them and the first cycles are not measured
+    text += f"\n.tran 0.2p {stop:.1f}p 0 1p uic\n.option method=gear rshunt=1e12 reltol=3e-4\n.end\n"
     return text
 
 
@@ -258,11 +274,13 @@ def measures():
                     # every victim every cycle: the cycles alternate between the earliest and the latest
                     # edges, so the smallest margins over the cycles are those of the extremes
                     for victim in victims:
-                        # the node rises once a cycle: cycle k's edge is its (k + 1)-th rise (a window after
-                        # the clock would catch the last cycle's latest edge, which ends after it)
+                        # the node rises once a cycle: cycle k's edge is its (k + 1)-th rise after the start's
+                        # settling from uic (a window after the clock would catch the last cycle's latest edge,
+                        # which ends after it)
                         text += (f".meas tran first_{name}_{victim} when v({victim}.n4)={{{EDGE_START}*vdd}} "
-                                 f"rise={k + 1}\n"
-                                 f".meas tran last_{name}_{victim} when v({victim}.n4)={{0.9*vdd}} rise={k + 1}\n"
+                                 f"rise={k + 1} td={T0 - 20:.0f}p\n"
+                                 f".meas tran last_{name}_{victim} when v({victim}.n4)={{0.9*vdd}} rise={k + 1} "
+                                 f"td={T0 - 20:.0f}p\n"
                                  f".meas tran su_{name}_{victim} param='(first_{name}_{victim} - sel_{name})*1e12'\n"
                                  f".meas tran ho_{name}_{victim} param='(chg_{name} - last_{name}_{victim})*1e12'\n")
                         setups.append(f"su_{name}_{victim}")

@@ -223,9 +223,13 @@ version. Figures are schematic runs of the named bench.
        bench has not run on these cells (trim_residual); the logic bench's ss case misses 3 checks
    * - C5
      - two taps leave the ss sub-eye at 4.2 mV; only taps 3 and 4 recover it
-     - tap bench rows for taps 3 and 4, the model in both modes, the lane with them on
-     - open: the register block has the mode bit; the banks, their selects and the model's second mode
-       are not built (signoff/pending, taps34)
+     - tap bench rows for taps 3 and 4 (tap3_reach, tap4_reach, tap34_monotonic, tap34_zero), the model
+       in both modes, the lane with them on
+     - partly met: the banks of taps 3 and 4 on the tap-2 node of every line and buffer reach 21.5, 27.3
+       and 23.4 mV at tt, ss and ff at code 7 through the receiver's transfer (3 h3 x spacing 15.5 mV at
+       ss), monotonic, code 0 under 0.001 ps, an off bit 16 % at most; the register's mode bit holds
+       every select low. Open: the model's second mode, LMS on w3 and w4, the lane with them on
+       (signoff/pending, taps34)
    * - C6
      - the model's ISI stops at h6 and the agreement figure is one-sided
      - a known-answer test of the ISI term; the lane's agreement per threshold

@@ -117,23 +117,59 @@ tolerance: at the default tolerance ngspice stopped with a time step too small a
 
 Measurement arithmetic: initap/pdmeasure.py, tests/test_pd.py.
 
+The detector bench's q and qb also carry the load of one rx_dcopy's input on q (its master's 2-fin
+clocked inverter), read from that cell's netlist; the grants carry no copy.
+
+### Select deck (taps 3 and 4)
+
+`bench/select.sp` is a plain ngspice deck that signoff runs at each corner as the bench select
+(`signoff sim signoff/initap.toml select --corner C --schematic`); `python3 bench/select_gen.py` writes
+it from its schedule and the cells' netlists (tests/test_select.py checks that the committed deck is the
+written one and the schedule's arithmetic). Both phases are there as in the receiver: rx_ckbuf makes
+the launches from a 6 GHz clock; each phase's converter (the pad through 50 ohm into rx_term) feeds two
+lines that decide its H detector and a buffer; the detectors' q feed the other phase's rx_dcopy as in
+rx.sp, whose selects drive the banks of taps 3 and 4 (code 7) of those lines and buffer. The phase's
+other cells are the gates they hang on each net (converter outputs, grants, q, qb, selects), read from
+the netlists, so every net carries three cells. Eight launches a phase; each phase's decisions
+alternate in value every cycle (a copy a cycle off is wrong) and in size between:
+
+- the latest: 0.1 ps (one tap-2 bank at code 1 on one line), both lines at trim 31 with their three
+  tap-1 banks at code 24, the pad +120 mV (the N edges latest; at tap-1 code 31 with taps 3 and 4 full
+  the line outlasts the converter's pulse at ss and makes no edge, as the buffer of line_reset does);
+- the earliest: the trim's range (the earlier line at trim 0, the later at 31), no tap-1 bank, the pad
+  -120 mV.
+
+The size pattern puts a latest decision (the one to copy) before an earliest one (the one that
+overwrites the latch) for either value, so the capture is stressed at both of its ends. The buffer is at
+coarse 0 where the pad is high (its earliest edge) and at 48 where it is low (about H's code at ss). The
+deciding lines' and the buffer's codes change 12 ps after the phase's clock edge at the source, while
+their nodes are low at every corner. For cycles 4 to 6 of each
+phase the deck measures each select of taps 3 and 4 (line and buffer, H) at 90 % of its swing, its next
+change at 10 %, each victim's tap-2 node at 30 % and 90 % of vdd on that cycle's edge, the copy flops'
+clock (ckp at 50 %) and the copied q's settling and overwriting (50 %), and the copies' values:
+`select_setup_ps` (select settled to the edge at 30 %), `select_hold_ps` (edge at 90 % to the select's
+next change), `capture_setup_ps`, `capture_hold_ps` and `copy_error` (the copies' summed distance from
+the decisions 3 and 4 UI back, in vdd). The deck runs with gear, rshunt 1e12 and reltol 3e-4, 1 ps at
+most a step.
+
 ## Figures
 
 Schematic (transistor) runs of `python3 bench/pd.py --corner C`, nominal devices, this version's
 detector with the lines before their last change of coarse and trim units (their trim at 16 and tap-1
-node do not depend on them). Times after the launch are from en at 50 %; the edges reach the detector
+node do not depend on them); in brackets at ss, the runs with the lines of taps 3 and 4 and the copy's
+load on q (run folder /tmp/taps34/pd_ss of the taps34 helper). Times after the launch are from en at 50 %; the edges reach the detector
 `input_arrival_ps` after it.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| pd_resolve_ps (0.1 ps, later input to grant, four cells' select buffers) | 24.56 | 34.45 | 19.13 | <= 35 at ss |
-| pd_tau_ps (0.1 and 0.01 ps) | 2.74 | 3.98 | 2.12 | <= 4 at ss |
-| d_latency_cycles (every cycle, rounded periods) | 1 | 1 | 1 | one value |
-| d_change_min_ps / d_change_max_ps (launch to d) | 113.5 / 156.2 | 145.4 / 205.9 | 90.5 / 126.4 | |
+| pd_resolve_ps (0.1 ps, later input to grant, four cells' select buffers) | 24.56 | 34.45 (34.34 with taps 3 and 4, arbiter deck) | 19.13 | <= 35 at ss |
+| pd_tau_ps (0.1 and 0.01 ps) | 2.74 | 3.98 (3.98) | 2.12 | <= 4 at ss |
+| d_latency_cycles (every cycle, rounded periods) | 1 | 1 (1 with taps 3 and 4) | 1 | one value |
+| d_change_min_ps / d_change_max_ps (launch to d) | 113.5 / 156.2 | 145.4 / 205.9 (148.5 / 207.6 with taps 3 and 4) | 90.5 / 126.4 | |
 | d_change_spread_ps | 42.8 | 60.5 | 35.8 | |
 | d_after_input_ps (mean, later input to d) | 35.1 | 41.0 | 27.8 | |
 | d_window_start_ps / end (d stable, after the launch) | 156.2 / 280.2 | 205.9 / 312.1 | 126.4 / 257.2 | |
-| input_arrival_ps | 98.9 | 131.3 | 80.1 | |
+| input_arrival_ps | 98.9 | 131.3 (134.4) | 80.1 | |
 | held_grant_low_max_v (the losing grant as the next edges cross vdd/4) | 0.001 | 0.008 | 0.001 | <= 0.3 vdd |
 | CPU, `/usr/bin/time` user | 275 s | about 290 s | 265 s | |
 

@@ -397,7 +397,27 @@ buffers and detector replaced the first ones.
   deck and leaves line_reset_ps out when a cell makes no edge; a line and a buffer at their longest
   trim and coarse with taps 3 and 4 full and selected and tap 2 at code 8 (the model's tap 2 asks for
   about 5 at ss) reset within 0.5 ps (line_reset34_ps).
-- The first select deck (twelve victim cells, sparse solver, gear, ten cycles) had not finished after 16
-  CPU minutes at tt; with KLU, eight cycles and the third line and buffer of each phase as their gates
-  only it runs in a few minutes. With trap it stopped at 298 ps with a time step too small at a bench
-  source's 2 ps ramp; the deck takes the detector bench's gear, rshunt and tolerance and 5 ps ramps.
+- The first select deck (twelve victim cells and four deciding lines, ten cycles) had not finished after
+  16 CPU minutes at tt. The deciding lines became the line victims, one buffer a phase the buffer victim,
+  the rest of each phase's cells their gates on each net, and eight cycles: about 9 CPU minutes at tt.
+  With trap, and with gear under KLU, ngspice stopped at 296 ps with a time step too small as the odd
+  detector's first 0.1 ps decision resolved; gear with the sparse solver, rshunt 1e12 and reltol 3e-4
+  (the detector bench's) runs through. At ff no operating point was found (gmin and source stepping
+  failed): the deck starts from uic with the latches, the flops and the termination's midpoint set, as
+  the lane does.
+- The first copies, 1-fin flops into 4/2-fin select drivers, settled their selects about 105 ps after
+  the clock at tt (the flop's clock to output 38 ps), so the copies read 75 ps after the clock were
+  still moving (copy_error 3.9). A 2-fin master, a 4-fin slave and 6/3-fin drivers took 15 ps off; the
+  copies are read 140 ps after the clock.
+- The deck's earliest decisions first came from three tap-2 banks at code 31 on one deciding line: that
+  line's tap-2 node then carried about 45 fF and did not reach 90 % of vdd in some cycles, which shifted
+  the count of its edges; and a window from the clock caught the buffer's latest edge of the cycle
+  before, which ends after the next clock. The earliest decisions come from the trim's range, and each
+  cycle's edge is the node's rise of that cycle's count.
+- At ss the select deck's odd detector stopped alternating and no select moved: its deciding lines at
+  trim 31 with every tap-1 bank in at code 31 and taps 3 and 4 full, and the buffer victim at coarse 63,
+  outlast the converter's pulse (122.5 ps, the odd launch 4 ps narrower) and make no edge, as the
+  buffer of the reset deck does. The deck's latest lines take tap 1 at code 24 and its latest buffer
+  coarse 48 (about H's code at ss). At ff the deciding lines' codes, changed 30 ps after the clock edge
+  at the source, moved during the next edge (at ff it starts about 25 ps after the clock); they change
+  at 12 ps, after the reset at ss and before the edge at ff.

@@ -246,38 +246,56 @@ ends the logic bench's ss training by its time-out.
 
 ## Figures
 
-Schematic (transistor) figures of bench/tap.py, nominal devices, one run a corner of this version
-(`python3 bench/tap.py --corner C`; the sign-off run's figures are in the README). The millivolt
-figures are thresholds at the pad through the receiver's transfer (transfer part).
+Schematic (transistor) figures of bench/tap.py, nominal devices, one run a corner of this version with
+taps 3 and 4 (`python3 bench/tap.py --corner C --jobs 2`, run folders /tmp/taps34/tap_C of the taps34
+helper; the sign-off run's figures in the README are of the version before). The millivolt figures are
+thresholds at the pad through the receiver's transfer (transfer and taps34 parts).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | input_pulse_ps, the converter's output pulse | 102.7 | 122.5 | 100.8 | |
-| tap1_range_ps (w1 = 31), tap1_monotonic | 9.38, 1 | 14.43, 1 | 6.23, 1 | >= 8 at ss, monotonic |
-| tap1_range_mv through the transfer | 89.4 | 116.4 | 94.0 | >= 61 |
-| tap1_lsb_ps, smallest step | 0.303, 0.060 | 0.465, 0.104 | 0.201, 0.040 | |
-| tap2_range_ps (codes 0, 1, 2, 15, 16, 31) | 14.46 | 23.04 | 9.85 | |
-| coarse_lsb_mv, coarse_high_mv, coarse_down_mv | 4.32, 136.4, 135.6 | 5.65, 168.9, 186.8 | 4.45, 139.4, 140.8 | <= 6, >= 96, >= 96 |
-| trim_lsb_mv, trim_high_mv, trim_down_mv | 4.35, 63.9, 70.9 | 5.74, 83.2, 94.7 | 4.59, 69.4, 72.9 | <= 6, >= 60, >= 60 |
-| coarse and trim carry steps (31 to 32, 15 to 16), ps | 0.466, 0.476 | 0.728, 0.739 | 0.337, 0.343 | |
-| line_delay_ps at 16/32, w = 0; track_ps | 74.3; 0.11 | 105.7; 0.11 | 56.0; 0.14 | about 65 at tt |
-| line_reset_ps, heaviest codes (sign: after a reset less from rest) | 0.01 (-) | 1.86 (-) | 0.00 (+) | <= 0.5 |
+| tap1_range_ps (w1 = 31), tap1_monotonic | 9.39, 1 | 14.44, 1 | 6.24, 1 | >= 8 at ss, monotonic |
+| tap1_range_mv through the transfer | 89.5 | 116.4 | 94.1 | >= 61 |
+| tap1_lsb_ps, smallest step | 0.303, 0.062 | 0.466, 0.106 | 0.201, 0.041 | |
+| tap2_range_ps (codes 0, 1, 2, 15, 16, 31) | 14.52 | 23.10 | 9.86 | |
+| tap3_range_mv, tap4_range_mv (code 7) through the transfer | 21.5, 21.5 | 27.3, 27.3 | 23.4, 23.4 | >= 15.5 (3 h3 x spacing, ss) |
+| tap3_range_ps (code 7), tap34_monotonic, smallest step | 2.02, 1, 0.246 | 3.21, 1, 0.387 | 1.39, 1, 0.167 | monotonic |
+| tap34_zero_code_ps (code 0, magnitude) | 0.0000 | 0.0002 | 0.0000 | <= 0.05 |
+| tap34_code_shift_ps (line at code 7, selects low, less code 0) | 0.92 | 1.29 | 0.70 | |
+| tap34_mean_shift_ps, tap34_sign_ok | 0.003, 1 | 0.002, 1 | 0.005, 1 | 0, 1 |
+| coarse_lsb_mv, coarse_high_mv, coarse_down_mv | 4.32, 136.6, 135.7 | 5.65, 169.0, 187.0 | 4.45, 139.5, 141.0 | <= 6, >= 96, >= 96 |
+| trim_lsb_mv, trim_high_mv, trim_down_mv | 4.35, 63.9, 70.9 | 5.75, 83.3, 94.8 | 4.59, 69.4, 72.8 | <= 6, >= 60, >= 60 |
+| coarse and trim carry steps (31 to 32, 15 to 16), ps | 0.467, 0.487 | 0.730, 0.748 | 0.320, 0.330 | |
+| line_delay_ps at 16/32, w = 0; track_ps | 75.0; 0.11 | 106.7; 0.11 | 56.5; 0.14 | about 65 at tt |
+| line_reset_ps, heaviest codes (sign: after a reset less from rest) | 0.01 (-) | none: the buffer at coarse 63 makes no edge (line 0.42, -) | 0.01 (+) | <= 0.5 |
+| line_reset34_ps, taps 3 and 4 full and selected, tap 2 at 8 | 0.01 | 0.50 (-) | 0.00 | |
 | frac_trim, frac_coarse | 0.116, 0.120 | 0.109, 0.114 | 0.125, 0.129 | <= 0.2 |
 | frac_tap1_code, frac_tap1_select | 0.066, 0.122 | 0.066, 0.139 | 0.067, 0.126 | <= 0.2 |
 | frac_tap2_code, frac_tap2_select | 0.073, 0.136 | 0.070, 0.148 | 0.075, 0.145 | <= 0.2 |
+| frac_tap3_code, frac_tap3_select (tap 4 the same) | 0.078, 0.153 | 0.077, 0.146 | 0.079, 0.159 | <= 0.2 |
 | select_load_ff (one s1h port of one cell: its select buffer) | 0.63 | 0.53 | 0.77 | |
-| mean_shift_ps, sign_ok, symmetry_ps | 0.003, 1, -0.008 | 0.004, 1, -0.022 | 0.005, 1, -0.019 | 0, 1, 0 |
+| mean_shift_ps, sign_ok, symmetry_ps | 0.003, 1, 0.007 | 0.004, 1, -0.022 | 0.005, 1, -0.010 | 0, 1, 0 |
 | gain_ps_per_v (reference only) | 97.5 | 109.9 | 61.4 | |
-| loop_setup_margin_ps (on the offsets' grid) | 20.7 | 6.2 | 36.1 | >= 0, aim 10 at ss |
-| loop_hold_margin_ps | 120.4 | 121.4 | 121.5 | >= 0 |
-| loop_grant_ps (N at the detector to dn at 50 %) | 24.7 | 33.0 | 19.3 | |
-| bench CPU (/usr/bin/time, user) | 534 s | 592 s | 535 s | |
+| loop_setup_margin_ps (on the offsets' grid) | 20.8 | 6.3 | 37.9 | >= 0, aim 10 at ss |
+| loop_hold_margin_ps | 120.3 | 120.9 | 121.3 | >= 0 |
+| loop_grant_ps (N at the detector to dn at 50 %) | 24.6 | 33.0 | 19.4 | |
+| bench CPU (/usr/bin/time, user), the version before | 534 s | 592 s | 535 s | |
+
+Against the version before (its loop 20.7, 6.2 and 36.1 ps of setup and 120.4, 121.4 and 121.5 ps of
+hold at tt, ss and ff, its line 74.3, 105.7 and 56.0 ps) taps 3 and 4 at code 0 leave the loop where it
+was (within the offsets' grid) and lengthen the line by 0.5 to 1.0 ps, the junctions of their code
+switches on the tap-2 node. The taps34 part adds nine decks to the bench, about two minutes a corner.
 
 Before the changes for the slow corner (sign-off run of the earlier version): loop setup -21.3 ps and no
 hold window at ss, 4.9 and 16.4 ps at tt; an off tap select left 22 % at ss; an edge after a reset
 came 3 ps early at ss with the bench's 51.7 ps of low time, and 23 ps early with the converter's. With
 the coarse unit at 0.365 fF the reset figure was 0.44 ps at ss; the 0.40 fF unit that the logic bench's
-coarse reach asks for takes the buffer at coarse 63 to 1.86 ps (signoff/pending, line_reset).
+coarse reach asks for took the buffer at coarse 63 to 1.86 ps, but that figure was of a runt: the
+buffer at coarse 63 with taps 1 and 2 at 31 and every bank selected takes about 157 ps at ss, longer
+than the converter's 123 ps pulse, so the reset reaches its tap-1 node with the edge and the node peaks
+at 0.34 V of 0.665 V (its edge crossed half vdd by 8 mV). With the junctions of the tap-3 and tap-4 code
+switches it peaks under half vdd, and the bench now prints no figure there (signoff/pending,
+line_reset).
 
 The loop deck's waveforms at ss (setup, victim at its nominal time, the sign-off run's deck rerun with
 the nodes written out), in ps from the decider's N edge at its detector: dn crosses half vdd at +33.0,
@@ -296,15 +314,17 @@ switches alone; that is inside the reset figure.
 
 ## Open points
 
-- DFE taps 3 and 4 (design review C5, C11): the register block carries the mode bit and the 3-bit
-  codes; the banks, on the tap-2 node, and the copies of the decisions 3 and 4 UI back that select them
-  are not built (signoff/pending, taps34).
+- DFE taps 3 and 4 (design review C5, C11): banks, copies, select deck and rows are built; the
+  model's second mode, LMS on w3 and w4 and the lane with them on are not (signoff/pending, taps34). The
+  loop deck runs with taps 3 and 4 at code 0: a victim whose taps 3 and 4 are not selected against a
+  decider whose are (half of each tap's swing, up to 1.6 ps a tap at ss at code 7) is not in its margin.
 - Each line's coarse is centred on Vref, not on its own threshold, so offset calibration still trims H
   and L at Vref (design review C9; signoff/pending, coarse_centring and offset_cal_m_mon).
 - The trim bench has not run on these cells; the figures of its section are of the earlier cells.
-- The N line takes 73 ps at tt (82 before) against about 65 ps.
+- The N line takes 75.0 ps at tt (74.3 before taps 3 and 4, 82 before that) against about 65 ps.
 - The tap bench costs about 9 CPU minutes a corner (2 before): the cells have twice the devices and
   the transfer part runs five converters.
-- An edge after a reset at ss, buffer at coarse 63: 1.86 ps against 0.5 (signoff/pending, line_reset).
+- At ss the buffer at coarse 63 with taps 1 and 2 at 31 and every bank selected makes no edge (a runt
+  of 0.34 V before taps 3 and 4), so line_reset has no figure there (signoff/pending, line_reset).
 - The trim reaches about 70 mV at ff, bounded by its 6 mV step at ss (5.7 mV now); ten checks of the
   logic bench on the tt and ff inputs end with a trim at its end (signoff/pending, logic_tt_ff).
