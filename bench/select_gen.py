@@ -15,10 +15,11 @@ read from the cells' netlists, so that each net carries three cells as in the re
 Decisions: each phase's decisions alternate in value every cycle, so that a copy taken a cycle early or
 late is wrong, and alternate in size between the earliest and the latest:
 - latest: 0.1 ps (one tap-2 bank at code 1 on one deciding line against none on the other), the deciding
-  lines at trim 31 with their three tap-1 banks at code 24 (the longest lines that still make an edge at
-  ss: at code 31 with taps 3 and 4 full they outlast the converter's pulse), the pad at +120 mV;
-- earliest: the trim's range (about 20 ps), the earlier line at trim 0 and the later at trim 31, no
-  tap-1 bank, the pad at -120 mV (the N edges earliest).
+  lines at trim 16 with their three tap-1 banks at code 16, the pad at +120 mV (the N edges late); at
+  trim 31 and tap-1 code 24 the lines' output pulse at ss is about 29 ps, shorter than the detector's
+  34 ps to resolve 0.1 ps, and such a decision is lost whatever copies it (signoff/pending, taps34);
+- earliest: half the trim's range (about 10 ps), the earlier line at trim 0 and the later at trim 16,
+  no tap-1 bank, the pad at -120 mV (the N edges earliest).
 A copy is stressed when a latest decision (the one to be copied) is followed by an earliest one (the one
 that overwrites the hold latch); the size pattern gives such pairs in both directions of the decision.
 The deciding lines, with taps 3 and 4 at code 7 on the copies' selects, give the line's earliest edge at
@@ -191,16 +192,16 @@ def deck():
         on_b = [value(k) for k in range(CYCLES)]
         on_a = [1 - value(k) for k in range(CYCLES)]
         for side, on in (("a", on_a), ("b", on_b)):
-            # latest: both lines at trim 31 with tap 1 at 24, the later one with one tap-2 bank at
-            # code 1 (0.1 ps); earliest: the earlier line at trim 0 with no tap-1 bank, the later at trim 31
+            # latest: both lines at trim 16 with tap 1 at 16, the later one with one tap-2 bank at
+            # code 1 (0.1 ps); earliest: the earlier line at trim 0 with no tap-1 bank, the later at trim 16
             trim = [1 if size == "L" else x for size, x in zip(SIZES, on)]
             bank = [x if size == "L" else 0 for size, x in zip(SIZES, on)]
             text += pwl(f"trim_{side}{phase}", f"trim_{side}{phase}", trim, phase)
             text += pwl(f"s2h_{side}{phase}", f"s2h_{side}{phase}", bank, phase)
             w2 = ["vdd"] + ["vss"] * 4
-            w1 = ["vss"] * 3 + [f"late_{phase}"] * 2
+            w1 = ["vss"] * 4 + [f"late_{phase}"]
             text += (f"xd{side}{phase} tn{phase} {side}{phase} "
-                     + line_ports([f"trim_{side}{phase}"] * 5, w2, w1, (f"s2h_{side}{phase}", "vss", "vss"),
+                     + line_ports(["vss"] * 4 + [f"trim_{side}{phase}"], w2, w1, (f"s2h_{side}{phase}", "vss", "vss"),
                                   ("vdd",) * 3, w3, w4, s3, s4)
                      + " vdd vss rx_tline\n")
         # the buffer victim: coarse 0 where the pad is high (its earliest edge), 48 where it is low

@@ -11,7 +11,7 @@
 * s3x, s4x: line selects, mode and not the copy (a decision below the threshold connects the line's bank);
 * p3x, p4x: buffer selects, mode and the copy. mode low holds every select low: no bank of taps 3 and 4 is
 * connected and the receiver is the specification's two-tap one.
-* clock: 2/2 fins from the launch, 6/6 into six flops' clock devices (40 fins of gate)
+* clock: 3/3 fins from the launch, 6/6 into six flops' clock devices (40 fins of gate)
 Nckb_p ckb ck vdd vdd pmos_lvt l=20n nfin=3
 + asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}

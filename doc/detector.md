@@ -61,16 +61,17 @@ after n-3 is written and before n-1 overwrites it, and held for a whole 2-UI cyc
   launch, passed on at the own launch, and the flop sees no decision's timing at all. The odd tap-4
   copy is the even tap-3 copy taken on odd launch n alike.
 
-Each copy is a static master-slave flop of clocked inverters (1-fin lvt, the slave 2 fins, each stage
-held by a 1-fin clocked inverter behind a 1-fin inverter, so no node floats between launches or at
-DC). Its clock is the launch through two inverters (2/2 fins from the launch net, then 4/4 into twelve
-flops' clock devices): the master closes about two inverter delays after the launch rises, the "little
-delay" of the review, which moves the capture toward the late decisions at ss and stays well ahead of
-the early overwrite at ff (select deck below). Each copy drives two 2-input NORs with the mode
-complement (4-fin pmos stacks, 2-fin nmos): s = mode and not the copy for the three lines' selects, p =
-mode and the copy for the three buffers', each into three cells' select switches (7 fins and a 1-fin
-inverter a cell) and the route. With mode low every select is low: no bank of taps 3 and 4 is
-connected. The flops keep running, so the select timing is the same in both modes.
+Each copy is a static master-slave flop of clocked lvt inverters: a 2-fin master, a 4-fin slave, each
+stage held by a 1-fin clocked inverter behind an inverter (1 fin on the master, 2 on the slave), so no
+node floats between launches or at DC. Its clock is the launch through two inverters (3/3 fins from
+the launch net, then 6/6 into six flops' clock devices): the master closes about two inverter delays
+after the launch rises, the "little delay" of the review, which moves the capture toward the late
+decisions and stays ahead of the early overwrite at ff (select deck below). Each copy drives two
+2-input NORs with the mode complement (6-fin pmos stacks, 3-fin nmos): s = mode and not the copy for
+the three lines' selects, p = mode and the copy for the three buffers', each into three cells' select
+switches (7 fins and a 1-fin inverter a cell) and the route. With mode low every select is low: no bank
+of taps 3 and 4 is connected. The flops keep running, so the select timing is the same in both modes.
+With 1-fin flops and 4/2-fin drivers the selects settled about 15 ps later (design failures).
 
 The copies load the detectors' q (two 1-fin gates on the master's input), not the grants, so the
 arbiter's resolve time and the tap-1 loop do not see them; the detector bench carries that load on q.
@@ -133,11 +134,14 @@ other cells are the gates they hang on each net (converter outputs, grants, q, q
 the netlists, so every net carries three cells. Eight launches a phase; each phase's decisions
 alternate in value every cycle (a copy a cycle off is wrong) and in size between:
 
-- the latest: 0.1 ps (one tap-2 bank at code 1 on one line), both lines at trim 31 with their three
-  tap-1 banks at code 24, the pad +120 mV (the N edges latest; at tap-1 code 31 with taps 3 and 4 full
-  the line outlasts the converter's pulse at ss and makes no edge, as the buffer of line_reset does);
-- the earliest: the trim's range (the earlier line at trim 0, the later at 31), no tap-1 bank, the pad
-  -120 mV.
+- the latest: 0.1 ps (one tap-2 bank at code 1 on one line), both lines at trim 16 with their three
+  tap-1 banks at code 16, the pad +120 mV (the N edges late). Longer lines give the detector an input
+  pulse shorter than its resolve time at ss: at trim 31 and tap-1 code 24 the lines' output pulse is
+  about 29 ps against 34 ps to resolve 0.1 ps, and the detector's latch took up and dn high together
+  and kept the previous decision (the deck's waveforms at ss), so such a decision is lost before any
+  copy (signoff/pending, taps34);
+- the earliest: half the trim's range (the earlier line at trim 0, the later at 16), no tap-1 bank, the
+  pad -120 mV.
 
 The size pattern puts a latest decision (the one to copy) before an earliest one (the one that
 overwrites the latch) for either value, so the capture is stressed at both of its ends. The buffer is at

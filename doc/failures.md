@@ -421,3 +421,9 @@ buffers and detector replaced the first ones.
   coarse 48 (about H's code at ss). At ff the deciding lines' codes, changed 30 ps after the clock edge
   at the source, moved during the next edge (at ff it starts about 25 ps after the clock); they change
   at 12 ps, after the reset at ss and before the edge at ff.
+- With the deck's code changes in the low time at ss its odd and even detectors still missed 0.1 ps
+  decisions: the deciding lines at trim 31 with tap 1 at code 24 (about 130 ps at ss) shrink the
+  converter's 103 to 126 ps pulse to about 29 ps at the detector, shorter than its 34 ps to resolve
+  0.1 ps; the latch then had up and dn high together for 18 ps and kept the previous decision. Not a
+  fault of the copies, which copy whatever the latch holds; the deck's latest lines are at trim 16 and
+  tap-1 code 16, and the loss is pending (signoff/pending, taps34).

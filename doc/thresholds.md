@@ -73,7 +73,7 @@ own phase (rx_dcopy, in Phase detector and retiming): the line's s3x and s4x are
 decision below the threshold, the buffer's for one above, and all are low while the mode bit taps34
 is low. A previous symbol above a threshold shortens the line against the
 buffer and raises every threshold, and the mean of line and buffer delay does not move with the
-decisions (R3). A line has 167 devices and a buffer 169 (125 and 127 before taps 3 and 4, 63 and 64 before the changes
+decisions (R3). A line has 179 devices and a buffer 181 (125 and 127 before taps 3 and 4, 63 and 64 before the changes
 of design review C1 and C4).
 
 ### Taps 3 and 4
@@ -81,13 +81,13 @@ of design review C1 and C4).
 DFE taps 3 and 4 (design review C5) act on the decisions 3 and 4 UI back. Each is a pair of banks as
 tap 2 is, one on the line and one on the buffer, on the tap-2 node beside the tap-2 banks (the
 architecture lists them ahead of the tap-2 banks; in this chain the only node ahead of the tap-2 node
-outside the threshold node is the falling restore node n3, where a grounded cap behind an nmos switch
-carries little, so they share the tap-2 node, whose edge comes later than any earlier node's and gives
-the copies more time). Each tap has a 3-bit code: a code switch beside the node for bit k (2, 4 and 8
+outside the first stages and the threshold node is the falling restore node n3, where a grounded cap
+behind an nmos switch carries little, so they share the tap-2 node, whose edge comes later than any
+earlier node's and gives the copies more time). Each tap has a 3-bit code: a code switch beside the node for bit k (2, 4 and 8
 slvt fins, gate w3_k or w4_k, shared by the three banks), behind it a select switch a bank (1, 2 and 4
 fins, gates s3h s3m s3l or s4h s4m s4l) in front of a grounded cap that makes 2^k units of 0.30 fF (0.089,
 0.328 and 0.806 fF drawn, the rest the wire's 0.15 fF and the switch's junctions), and a 1-fin device
-gated by n3 that empties the cap while the node resets, as on tap 2. The unit is sized from the tap-2
+gated by the select's complement that grounds the cap while its bank is not selected. The unit is sized from the tap-2
 bank's measured worth (about 4.5 mV at the pad a 0.35 fF unit at tt, through the transfer) for about
 20 mV at code 7 at the weakest corner against 3 h3 x level spacing, which the model's inputs put at
 15.5 mV at ss, 13.8 at tt and 12.6 at ff (h3 = 5.2, 4.6 and 4.2 mV at the sampling phase); 3 h4 is 11.1
@@ -97,7 +97,11 @@ line and buffer. With its code up and its selects low a tap adds the select swit
 x node's wire behind each on code switch, the same in line and buffer: the line's delay grows by 0.7 to
 1.3 ps a tap at code 7 (tap3_code_shift_ps) and no threshold moves. The codes are one a pin, so every
 line and buffer of a pin carries the same shift and no line's timing against another follows them
-(L4); a selected bank moves its path by at most half the tap's swing (1.7 ps at ss at code 7).
+(L4); a selected bank moves its path by at most half the tap's swing (1.6 ps at ss at code 7). A bank
+that is not selected is grounded through 1 fin by its select's complement (a 1-fin inverter a bank in
+the cell); a selected one empties through its switches as the node resets, so n3 carries no more
+gates than before (design failures). The selects, their copies and the select deck that times them
+against the earliest and latest edges at this node are in Phase detector and retiming.
 
 ## Benches
 
