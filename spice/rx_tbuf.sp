@@ -75,18 +75,6 @@ Cco5 co5 vss {10.698f*cspread}
 Nco5r co5 rr vss vss nmos_lvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-* trim of the line at code 16
-* the line's bit 4 tied on, its other bits' junctions as one tied-off switch, so line and buffer track over corners
-Ntm4 n2 vdd tm4 vss nmos_slvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Ctm4 tm4 vss {5.594f*cspread}
-Ntm4r tm4 rr vss vss nmos_lvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Ntmoff n2 vss tmoff vss nmos_slvt l=20n nfin=15
-+ asej={15*1.458e-15} adej={15*1.458e-15} psej={15*1.08e-7} pdej={15*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
 * restore
 * 16 fins: fo5 into the tap-2 driver, restores the slow threshold-node edge (delay table lvt n4 fo4)
 Nr1_p n3 n2 vdd vdd pmos_lvt l=20n nfin=16

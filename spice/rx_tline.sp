@@ -1,5 +1,6 @@
 .subckt rx_tline in out t_0 t_1 t_2 t_3 t_4 w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + s2h s2m s2l s1h s1m s1l vdd vss
++ params: lift=0
 * input stage
 * 3 fins a polarity: the converter output drives three lines and three buffers (delay table lvt n3)
 Nin_p n1 in vdd vdd pmos_lvt l=20n nfin=3
@@ -68,17 +69,20 @@ Ctr4 tr4 vss {5.594f*cspread}
 Ntr4r tr4 rr vss vss nmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-* coarse of the buffer at code 32
-* the buffer's bit 5 tied on, its other bits' junctions as one tied-off switch, so line and buffer track over corners
-Ncm5 n2 vdd cm5 vss nmos_slvt l=20n nfin=32
-+ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
+* coarse mirror and lift
+* the buffer at coarse 32 less this line at trim 16: a tied-on switch and cap of 15.2 coarse units, so that M
+* sits at Vref with the codes at their middles; lift (coarse units, set by the role in rx) takes that much
+* off, so that H's coarse middle sits at its own threshold, or adds it for L (lift < 0); a fin a unit, as the bank
+Ncm n2 vdd cm vss nmos_slvt l=20n nfin={max(16-lift,1)}
++ asej={max(16-lift,1)*1.458e-15} adej={max(16-lift,1)*1.458e-15} psej={max(16-lift,1)*1.08e-7} pdej={max(16-lift,1)*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ccm5 cm5 vss {10.698f*cspread}
-Ncm5r cm5 rr vss vss nmos_lvt l=20n nfin=16
+Ccm cm vss {max(5.93-0.40*lift-0.061*max(16-lift,1),0)*1f*cspread}
+Ncmr cm rr vss vss nmos_lvt l=20n nfin={max(floor((16-lift)/2),1)}
++ asej={max(floor((16-lift)/2),1)*1.458e-15} adej={max(floor((16-lift)/2),1)*1.458e-15} psej={max(floor((16-lift)/2),1)*1.08e-7} pdej={max(floor((16-lift)/2),1)*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* the buffer's off coarse bits less this line's off trim bits
+Ncmoff n2 vss cmoff vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Ncmoff n2 vss cmoff vss nmos_slvt l=20n nfin=31
-+ asej={31*1.458e-15} adej={31*1.458e-15} psej={31*1.08e-7} pdej={31*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * restore
 * 16 fins: fo5 into the tap-2 driver, restores the slow threshold-node edge (delay table lvt n4 fo4)
