@@ -152,7 +152,8 @@ def delay_measures(tag, cycles):
 def deck(context, body, measures, stop_ps, step=STEP):
     return (f"* tap bench {context['corner']}\n.include {context['header']}\n.include {context['netlist']}\n"
             ".param mism=0\nvss vss 0 0\nvdd vdd vss {vdd}\n" + body + measures
-            + f".tran {step} {stop_ps:.1f}p\n.option maxstep={step}\n.end\n")
+            # a tera-ohm from every node: the operating point of a lone buffer found NaN without it
+            + f".tran {step} {stop_ps:.1f}p\n.option maxstep={step} rshunt=1e12\n.end\n")
 
 
 def run_cycles(context, name, instances, cycles, keep_first=False, step=STEP):
@@ -382,8 +383,9 @@ def fractions(context):
     lets = "".join(f"let c_{t} = abs(imag({v}#branch))/(2*pi*{AC_HZ})\nprint c_{t}\n" for t, v in probes.items())
     text = (f"* tap bench fractions {context['corner']}\n.include {context['header']}\n.include {context['netlist']}\n"
             ".param mism=0\nvss vss 0 0\nvdd vdd vss {vdd}\n" + body
-            # KLU: the operating point of fifty cells held against their pull-ups took 7 CPU minutes without it
-            + f".option klu\n.control\nop\nac lin 1 {AC_HZ} {AC_HZ}\n" + lets + ".endc\n.end\n")
+            # KLU: the operating point of fifty cells held against their pull-ups took 7 CPU minutes without it;
+            # the shunt: without it the buffers without a trim mirror stalled it past 7 minutes
+            + f".option klu rshunt=1e12\n.control\nop\nac lin 1 {AC_HZ} {AC_HZ}\n" + lets + ".endc\n.end\n")
     figures, _ = spice.run(text, context["dir"], "fractions", required=[f"c_{t}" for t in probes])
     c = {t: figures[f"c_{t}"] * 1e15 for t in probes}
     found, notes = {}, []
@@ -496,7 +498,7 @@ def transfer_deck(context, k, mv):
     text = (f"* tap bench transfer {context['corner']} {mv:+.0f} mV\n.include {context['header']}\n"
             f".include {context['netlist']}\n{extra}.param mism=0\nvss vss 0 0\nvdd vdd vss {{vdd}}\n"
             + body + measures + f".tran {STEP} {TRANSFER_LAUNCH + (len(TAP1_STATES) + 2) * PERIOD:.1f}p\n"
-            f".option maxstep={STEP}\n.end\n")
+            f".option maxstep={STEP} rshunt=1e12\n.end\n")
     required = [f"t_{name}{side}_{tag}_{j}" for name in pairs for side in "np" for j in range(len(TAP1_STATES) + 1)]
     figures, _ = spice.run(text, context["dir"], f"transfer{k}", required=required)
     # threshold time of each pair at each measured cycle (the first, from rest, dropped): N less P
