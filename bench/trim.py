@@ -1,20 +1,23 @@
 #!/usr/bin/env python3
-"""Residual threshold offset after trim at the pad, over a fixed list of mismatch seeds.
+"""Residual threshold offset after trim at the pad, over receiver copies with independent mismatch.
 
-For each seed: the receiver with its trims at their middles and its coarse codes near where each line
-will work (the lane's timing run) and its six detectors (the lane's flip run); offset calibration as the
-logic does it (TX high impedance, pad at Vref, taps at zero); H, M and L each placed by coarse code at
-the midpoint of its own two level codes, as the logic places them; then one receiver run at those codes
-with the pad held about each intended threshold, which finds the pad voltage where each decision flips.
-The residual is that voltage less the intended one."""
+One deck holds COPIES copies of the receiver's threshold path (termination, the two converters, six
+line and buffer pairs, six detectors), each drawing its own mismatch from the deck's seed, so that the
+copies are the bench's seeds. For each copy: the transfer of every line at its middle codes (the first
+run) and its detector's flip point (the flip run); offset calibration of M as the logic does it (TX high
+impedance, pad at Vref, taps at zero), H and L left at trim 16; each line placed by coarse code at the
+midpoint of its own two level codes; then one run of all copies at those codes with the pad held about
+each intended threshold, which finds the pad voltage where each decision flips. The residual is that
+voltage less the intended one. A nominal copy (no mismatch) gives each role's own threshold and coarse
+reach, against which the untrimmed offsets and the reach rows are taken."""
 
 import argparse
 import importlib.util
 import json
 import math
+import re
 import resource
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,17 +26,40 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from initap import codes, dvtcmeasure, lane, spice  # noqa: E402
+from initap import codes, dvtcmeasure, lane, spice, tapmeasure  # noqa: E402
 from initap.model import params as modelparams, pin  # noqa: E402
 
-SEEDS = (21, 22, 23, 24, 25)
+SEED = 21
+COPIES = 5
 LINES = ("he", "me", "le", "ho", "mo", "lo")
-WORKERS = 2
+ROLES = {"h": (2, 3), "m": (1, 2), "l": (0, 1)}    # the level means each role's walk visits
+WORKERS = 3
+CELLS = ["rx_term", "rx_dvtc", "rx_tline", "rx_tbuf", "rx_pd"]
 
+UI = lane.UI
+PERIOD = 2 * UI
+# each converter of a copy has a pad and termination of its own, whose level steps 30 ps before that
+# converter's launch and holds for a period: a pad shared by both phases leaves too little room between
+# the odd converter's window and the even one's at ss; each pad is read 40 ps after its launch
+LAUNCH0 = 100e-12
+STEP_BEFORE = 30e-12
+READ_AFTER = 40e-12
+WARM = 2                    # periods at the first level before the first one read
+FIRST_MV = tuple(float(v) for v in range(-200, 201, 50))
+# check run: the pad held this far either side of each intended threshold
+CHECK_MV = (-6.0, 6.0)
+TRAN = "tran 0.5p {stop:.4e} 0 1.5p uic"
+OPTIONS = ".option method=trap rshunt=1e12 klu"
+EN_EDGE = 18e-12
+# detector flip run: the lane bench's leads and read-out, one lead a period
+FLIP_PS = np.arange(-1.5, 1.501, 0.25)
+FLIP_START = 0.5e-9
+FLIP_WIDTH = 75e-12
+FLIP_READ = 100e-12
+SELECT_LOAD = {"up": "3.4f", "dn": "3.4f", "q": "7.2f", "qb": "7.2f"}
 # offset calibration: one batch is 8 words of 8 symbols of a phase (initap_offset_cal, BATCH_WORDS)
 CAL_SAMPLES = 64
-# check run: the pad held at each intended threshold and this far either side
-CHECK_MV = (-8.0, 0.0, 8.0)
+SIGMAS = 4.0
 
 
 class TrimError(ValueError):
@@ -60,8 +86,9 @@ def load_bench(name):
 # ---------------------------------------------------------------- arithmetic
 
 def pad_at(pad_mv, skew_ps, target_ps):
-    """Pad voltage (mV) at which a line's arrival difference reaches TARGET_PS, linear between the
-    measured points and straight past the ends by the end steps. The difference must rise with the pad."""
+    """Pad voltage (mV) at which a line's arrival difference reaches TARGET_PS: the cubic through the four
+    nearest points inside the measured range (linear with fewer points), straight past the ends by the
+    end steps. The difference must rise with the pad."""
     pad = np.asarray(pad_mv, dtype=float)
     skew = np.asarray(skew_ps, dtype=float)
     if pad.size < 2 or pad.shape != skew.shape or not (np.all(np.isfinite(pad)) and np.all(np.isfinite(skew))):
@@ -76,6 +103,8 @@ def pad_at(pad_mv, skew_ps, target_ps):
         return float(pad[0] + (target_ps - skew[0]) * (pad[1] - pad[0]) / (skew[1] - skew[0]))
     if target_ps > skew[-1]:
         return float(pad[-1] + (target_ps - skew[-1]) * (pad[-1] - pad[-2]) / (skew[-1] - skew[-2]))
+    if pad.size >= 4:
+        return float(tapmeasure.crossing_mv(pad.tolist(), skew.tolist(), target_ps))
     return float(np.interp(target_ps, skew, pad))
 
 
@@ -124,20 +153,36 @@ def middle_of(lower, upper):
     return half + (total & 1 & half)
 
 
-def place(thresholds_mv, lower_mv, upper_mv):
-    """A line's coarse code at the midpoint of its own codes for the two level means around it, each the
-    code whose threshold lies nearest the level (where the level's spread of pad values leaves the walk)."""
+def level_code(thresholds_mv, level_mv):
+    """The coarse code whose threshold lies nearest LEVEL_MV (where the level's spread of pad values
+    leaves a walk), and whether the level lies past an end of the range by more than a step (a walk
+    that ends there keeps wanting past the end: a code out of range)."""
     thresholds = np.asarray(thresholds_mv, dtype=float)
-    if thresholds.size != codes.COARSE_MAX + 1:
-        raise TrimError("one threshold a coarse code is needed")
-    found = []
-    for level in (lower_mv, upper_mv):
-        code = int(np.argmin(np.abs(thresholds - level)))
-        if code in (0, codes.COARSE_MAX) and abs(thresholds[code] - level) > abs(thresholds[1] - thresholds[0]):
-            raise TrimError(f"a level at {level:.1f} mV lies outside the coarse range "
-                            f"({thresholds[0]:.1f} to {thresholds[-1]:.1f} mV)")
-        found.append(code)
-    return middle_of(*sorted(found))
+    if thresholds.size != codes.COARSE_MAX + 1 or not np.all(np.isfinite(thresholds)):
+        raise TrimError("one finite threshold a coarse code is needed")
+    code = int(np.argmin(np.abs(thresholds - level_mv)))
+    outside = (code in (0, codes.COARSE_MAX)
+               and abs(thresholds[code] - level_mv) > abs(thresholds[1] - thresholds[0]))
+    return code, bool(outside)
+
+
+def place(thresholds_mv, lower_mv, upper_mv):
+    """A line's coarse code at the midpoint of its own codes for the two level means around it, and
+    how many of those two codes lie out of range."""
+    found = [level_code(thresholds_mv, level) for level in (lower_mv, upper_mv)]
+    return middle_of(*sorted(code for code, _ in found)), sum(outside for _, outside in found)
+
+
+def reach_margins(low_mv, high_mv, lower_mean_mv, upper_mean_mv, sigma_mv, sigmas=SIGMAS):
+    """Margins (mV) of a coarse range LOW_MV to HIGH_MV at the pad over the level means a walk visits,
+    each moved by SIGMAS sigma of untrimmed offset away from the range's middle: below and above. A
+    negative margin is a mean plus offset that the coarse does not reach."""
+    values = (low_mv, high_mv, lower_mean_mv, upper_mean_mv, sigma_mv)
+    if not all(math.isfinite(v) for v in values) or sigma_mv < 0 or not low_mv < high_mv:
+        raise TrimError("a reach needs finite ends, low below high, and a sigma of zero or more")
+    if not lower_mean_mv <= upper_mean_mv:
+        raise TrimError("the lower level mean lies above the upper one")
+    return lower_mean_mv - sigmas * sigma_mv - low_mv, high_mv - (upper_mean_mv + sigmas * sigma_mv)
 
 
 def targets(params):
@@ -154,38 +199,22 @@ def targets(params):
             "main_mv": main * 1e3}
 
 
-def first_codes(tables, aims, gain_ps_per_mv):
-    """Codes of the first run: trims at their middle, coarse codes where the nominal gain and the coarse
-    table put each intended threshold, so that each line's transfer is measured near where it will work
-    and the tables bridge only a few codes."""
-    code_set = {"w1": 0, "w2": 0}
-    for line in LINES:
-        code = pin.code_for(tables["coarse_table_ps"], gain_ps_per_mv * aims[line[0]])
-        code_set["t" + line] = codes.TRIM_MID
-        code_set["c" + line] = int(np.clip(round(code), 0, codes.COARSE_MAX))
-    return code_set
-
-
-def plan(timing, flips, tables, aims, sigma_mv, first):
-    """Codes for one seed from its transfers at the FIRST codes: each line's trim from the offset walk at
-    coarse 32, then its coarse code from its own two level codes. Also each line's untrimmed offset (at
-    trim 16 and coarse 32) and the threshold predicted at the codes chosen."""
-    code_set = {"w1": 0, "w2": 0}
-    offsets, predicted, flags = {}, {}, []
-    for line in LINES:
-        transfer, flip = timing[line], flips[line]
-        at = (first["t" + line], first["c" + line])
-        offsets[line] = threshold_mv(transfer, flip, tables, codes.TRIM_MID, codes.COARSE_MID, at)
-        by_trim = [threshold_mv(transfer, flip, tables, t, codes.COARSE_MID, at) for t in range(codes.TRIM_MAX + 1)]
+def plan(line, transfer, flip, tables, aims, sigma_mv):
+    """Codes for one line from its transfer at the middle codes: M's trim from the offset walk at coarse
+    32 (H and L keep trim 16: their walks take up their offset, design review C9), then its coarse code
+    from its own two level codes. Also the line's coarse range at that trim, the threshold predicted at
+    the codes chosen, whether the trim stopped at an end, and the count of level codes out of range."""
+    trims = tables["trim_tables_ps"][line[0]]
+    steps = {"trim_table_ps": trims, "coarse_table_ps": tables["coarse_table_ps"]}
+    trim, flagged = codes.TRIM_MID, False
+    if line[0] == "m":
+        by_trim = [threshold_mv(transfer, flip, steps, t, codes.COARSE_MID) for t in range(codes.TRIM_MAX + 1)]
         trim, flagged = offset_walk(by_trim, sigma_mv)
-        if flagged:
-            flags.append(line)
-        by_coarse = [threshold_mv(transfer, flip, tables, trim, c, at) for c in range(codes.COARSE_MAX + 1)]
-        low = {"h": 2, "m": 1, "l": 0}[line[0]]
-        coarse = place(by_coarse, *aims["means"][low:low + 2])
-        code_set["t" + line], code_set["c" + line] = trim, coarse
-        predicted[line] = threshold_mv(transfer, flip, tables, trim, coarse, at)
-    return code_set, offsets, predicted, flags
+    by_coarse = [threshold_mv(transfer, flip, steps, trim, c) for c in range(codes.COARSE_MAX + 1)]
+    low, high = ROLES[line[0]]
+    coarse, outside = place(by_coarse, aims["means"][low], aims["means"][high])
+    return {"t": trim, "c": coarse, "flag": flagged, "outside": outside, "range_mv": [by_coarse[0], by_coarse[-1]],
+            "predicted_mv": by_coarse[coarse]}
 
 
 def check_levels(aims):
@@ -233,164 +262,409 @@ def residuals(found, aims):
     return out, max(abs(value) for value in out.values())
 
 
-# ---------------------------------------------------------------- runs
-
-def code_tables(ctx, tap_bench):
-    """Trim and coarse code tables (ps against the middle code) of the tap bench's static runs."""
-    context = dict(ctx, dir=ctx["dir"] / "steps")
-    context["dir"].mkdir(parents=True, exist_ok=True)
-    values = {}
-    pulse = tap_bench.converter_run(context)["pulse_ps"]
-    for job in tap_bench.code_table_jobs(pulse):
-        values.update(tap_bench.run_cycles(context, *job))
-    return tap_bench.code_tables(values)
+def sigma(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise TrimError("a sigma needs two or more finite values")
+    return float(np.std(values, ddof=1))
 
 
-def refine(context, lane_bench, result, aims):
-    """A second check run with each line at the coarse code nearest its aim (one step of a walk on the
-    line's own decisions, taken from the first check), and the residuals found there."""
-    code_set = dict(result["codes"])
+# ---------------------------------------------------------------- the cells as the receiver wires them
+
+def role_lifts(text):
+    """Each line's lift (coarse units) from the receiver's instance lines: xlhe ... rx_tline lift=15."""
+    joined = re.sub(r"\n\+", " ", text)
+    lifts = {}
     for line in LINES:
-        code_set["c" + line] = int(result["near"][line][0])
-    check = lane_bench.run_timing(context, code_set, check_levels(aims), name="check2")
-    found = found_thresholds(check, result["flips_ps"], aims)
-    each, worst = residuals(found, aims)
-    return {"codes": code_set, "found_mv": found, "residual_mv": each, "worst_mv": worst, "check": check}
+        match = re.search(rf"^xl{line}\s[^\n]*\brx_tline\b([^\n]*)$", joined, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise TrimError(f"rx has no line instance xl{line}")
+        value = re.search(r"\blift\s*=\s*([-+]?\d+)", match.group(1))
+        lifts[line] = int(value.group(1)) if value else 0
+    for role in "hml":
+        if lifts[role + "e"] != lifts[role + "o"]:
+            raise TrimError(f"the even and odd {role.upper()} lines have different lifts")
+    return lifts
 
 
-def run_seed(ctx, lane_bench, seed, tables, aims, sigma_mv, gain_ps_per_mv, second=False, reuse=None):
-    context = dict(ctx, seed=seed, dir=ctx["dir"] / f"seed{seed}")
-    context["dir"].mkdir(parents=True, exist_ok=True)
-    lane_bench.progress(f"seed {seed}")
-    steps = tables.result()
-    if reuse is not None:
-        result = read_json(Path(reuse) / f"seed{seed}" / "trim.json")
-        if "near" not in result:
-            result["near"] = {line: nearest_code(result["check"][line], result["flips_ps"][line], steps,
-                                                 result["codes"]["t" + line], result["codes"]["c" + line],
-                                                 aims[line[0]]) for line in LINES}
-        result["refined"] = refine(context, lane_bench, result, aims)
-        (context["dir"] / "trim.json").write_text(json.dumps(result, indent=1))
-        return result
-    first = first_codes(steps, aims, gain_ps_per_mv)
-    timing = lane_bench.run_timing(context, first)
-    flips = lane_bench.run_flips(context)
-    code_set, offsets, predicted, flags = plan(timing, flips, steps, aims, sigma_mv, first)
-    check = lane_bench.run_timing(context, code_set, check_levels(aims), name="check")
-    found = found_thresholds(check, flips, aims)
-    each, worst = residuals(found, aims)
-    near = {line: nearest_code(check[line], flips[line], steps, code_set["t" + line], code_set["c" + line],
-                               aims[line[0]]) for line in LINES}
-    result = {"seed": seed, "first_codes": first, "codes": code_set, "offsets_mv": offsets, "flags": flags,
-              "predicted_mv": predicted, "found_mv": found, "residual_mv": each, "worst_mv": worst, "near": near,
-              "flips_ps": flips, "timing": timing, "check": check}
-    if second:
-        result["refined"] = refine(context, lane_bench, result, aims)
-    (context["dir"] / "trim.json").write_text(json.dumps(result, indent=1))
-    sys.stdout.write(f"# seed {seed}: done, worst {worst:.2f} mV\n")
-    sys.stdout.flush()
+def subckt_ports(text, name):
+    """Ports of subcircuit NAME, from its .subckt line and continuations, without its parameters."""
+    match = re.search(rf"^\.subckt\s+{name}\s+((?:[^\n]*)(?:\n\+[^\n]*)*)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise TrimError(f"no subcircuit {name} in the cells")
+    words = match.group(1).replace("\n+", " ").split()
+    ports = []
+    for word in words:
+        if word.lower().startswith("params:") or "=" in word:
+            break
+        ports.append(word)
+    return ports
+
+
+def cell_line(text, kind, tag, net_in, net_out, code, lift=0):
+    """A line (trim CODE) or buffer (coarse CODE) as the receiver wires it, taps at 0 (every tap code
+    and select port low, whatever taps the cell carries)."""
+    subckt, field, width = ("rx_tline", "t", 5) if kind == "line" else ("rx_tbuf", "c", 6)
+    bits = codes.bits(code, width)
+    nets = []
+    for port in subckt_ports(text, subckt):
+        name = port.lower()
+        if name == "in":
+            nets.append(net_in)
+        elif name == "out":
+            nets.append(net_out)
+        elif name == "vdd":
+            nets.append("vdd")
+        elif re.fullmatch(rf"{field}_\d", name):
+            nets.append("vdd" if bits[int(name[2:])] else "0")
+        else:
+            nets.append("0")
+    extra = f" lift={lift}" if kind == "line" and lift else ""
+    return f"X{tag} {' '.join(nets)} {subckt}{extra}"
+
+
+def detector_line(text, tag, p_net, n_net):
+    """A detector on a line pair: a takes the buffer (P), b the line (N); its outputs carry the selects
+    and route they drive in the receiver."""
+    known = {"a": p_net, "b": n_net, "up": f"up_{tag}", "dn": f"dn_{tag}", "q": f"q_{tag}", "qb": f"qb_{tag}",
+             "d": f"d_{tag}", "vdd": "vdd", "vss": "0", "rck": "0"}
+    ports = subckt_ports(text, "rx_pd")
+    if any(p.lower() not in known for p in ports):
+        raise TrimError(f"rx_pd has ports this bench does not know: {ports}")
+    lines = [f"Xpd{tag} {' '.join(known[p.lower()] for p in ports)} rx_pd"]
+    lines += [f"Cld_{port}_{tag} {port}_{tag} 0 {SELECT_LOAD[port]}" for port in ("up", "dn", "q", "qb")]
+    return lines
+
+
+def device(name, drain, gate, source, model, fins):
+    return (f"N{name} {drain} {gate} {source} {source} {model} l=20n nfin={fins} asej={{{fins}*1.458e-15}} "
+            f"adej={{{fins}*1.458e-15}} psej={{{fins}*1.08e-7}} pdej={{{fins}*1.08e-7}}")
+
+
+def launch_lines(tag, src):
+    """A converter's launch from a bench pulse through 50 ohm and two inverters (2 and 6 fins)."""
+    lines = [f"Ren_{tag} {src} enr_{tag} 50"]
+    for stage, a, y, fins in ((1, f"enr_{tag}", f"enm_{tag}", 2), (2, f"enm_{tag}", f"en_{tag}", 6)):
+        lines.append(device(f"en{stage}p_{tag}", y, a, "vdd", "pmos_rvt", fins))
+        lines.append(device(f"en{stage}n_{tag}", y, a, "0", "nmos_rvt", fins))
+    return lines
+
+
+def head(ctx, title, seed, mism):
+    """ngspice keeps the first .option seed it reads, so the deck's own comes before the corner header."""
+    return [f"* {title}", f".option seed={seed}", f".include {ctx['header']}", f".include {ctx['netlist']}",
+            f".param mism={mism}", OPTIONS]
+
+
+def pad_source(ctx, pad_mv, launch):
+    """The bench source behind 50 ohm that holds a pad at PAD_MV from the termination's midpoint, one
+    level a period after WARM periods at the first, stepping STEP_BEFORE ahead of each LAUNCH."""
+    r = 100 * ctx["params"]["rspread"]
+    volts = [ctx["vdd"] / 2 + mv / 1e3 * (1 + 50 / (r / 2)) for mv in pad_mv]
+    return lane.pwl([volts[0]] * WARM + volts, PERIOD, launch - STEP_BEFORE, edge=10e-12)
+
+
+def slice_deck(ctx, text, copies, code_sets, lifts, pad_mv, seed, mism):
+    """COPIES receiver copies: every copy's six detectors first (the flip run instances them alike, so
+    they draw the same mismatch), then each copy's termination, converters and line pairs. CODE_SETS
+    holds one code set a copy."""
+    vdd = ctx["vdd"]
+    width = LAUNCH_WIDTH[ctx["process"]]
+    lines = head(ctx, "receiver copies at the pad", seed, mism)
+    for k in range(copies):
+        for line in LINES:
+            lines += detector_line(text, f"{line}_{k}", f"p{line}_{k}", f"n{line}_{k}")
+    lines.append("Vdd vdd 0 {vdd}")
+    for phase, delay in (("e", LAUNCH0), ("o", LAUNCH0 + UI)):
+        lines.append(f"Vpad_{phase} src_pad_{phase} 0 {pad_source(ctx, pad_mv, delay)}")
+        lines.append(f"Ven_{phase} src_en_{phase} 0 PULSE(0 {vdd} {delay - EN_EDGE / 2:.4e} {EN_EDGE:.3e} "
+                     f"{EN_EDGE:.3e} {width - EN_EDGE:.4e} {PERIOD:.5e})")
+    probes = []
+    for k in range(copies):
+        code_set = code_sets[k]
+        for phase in "eo":
+            tag = f"{phase}_{k}"
+            lines += [f"Rpad_{tag} src_pad_{phase} pad_{tag} 50", f"Xterm_{tag} pad_{tag} vref_{tag} vdd 0 rx_term"]
+            lines += launch_lines(tag, f"src_en_{phase}")
+            lines.append(f"Xdvtc_{tag} pad_{tag} vref_{tag} en_{tag} tp_{tag} tn_{tag} vdd 0 rx_dvtc")
+        for line in LINES:
+            phase = line[1]
+            lines.append(cell_line(text, "line", f"l{line}_{k}", f"tn_{phase}_{k}", f"n{line}_{k}",
+                                   code_set["t" + line], lifts[line]))
+            lines.append(cell_line(text, "buf", f"b{line}_{k}", f"tp_{phase}_{k}", f"p{line}_{k}",
+                                   code_set["c" + line]))
+            probes += [f"v(p{line}_{k})", f"v(n{line}_{k})"]
+        probes += [f"v(pad_{p}_{k})" for p in "eo"] + [f"v(vref_{p}_{k})" for p in "eo"]
+    # vref sits behind 2.5 kohm and 2 pF: it starts at its value rather than charging for 5 ns, and the
+    # supply with it, or the start puts the divide of its caps on vref
+    lines.append(f".ic v(vdd)={vdd} " + " ".join(f"v(vref_{p}_{k})={vdd / 2} v(pad_{p}_{k})={vdd / 2}"
+                                                 for k in range(copies) for p in "eo"))
+    stop = LAUNCH0 + (WARM + len(pad_mv) + 1.5) * PERIOD + UI
+    lines += [".control", f"save {' '.join(probes)}", TRAN.format(stop=stop),
+              f"wrdata slice.dat {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes, stop
+
+
+def converted_edge(edges, launch):
+    """The edge that a launch's conversion puts on a detector input, looked for from half a period to
+    one and a half periods after the launch (the previous conversion's edge can follow a launch)."""
+    later = edges[(edges > launch + PERIOD / 2) & (edges < launch + 1.5 * PERIOD)]
+    if later.size == 0:
+        raise TrimError("an edge is missing after a launch")
+    return later[0]
+
+
+def run_slices(ctx, text, name, copies, code_sets, lifts, pad_mv, seed=SEED, mism=1):
+    """Each copy's line pairs' arrival difference t(N) - t(P) at the detector against the pad (mV, ps)."""
+    deck, probes, _ = slice_deck(ctx, text, copies, code_sets, lifts, pad_mv, seed, mism)
+    spice.run(deck, ctx["dir"] / name, "slice")
+    time, waves = spice.read_wrdata(ctx["dir"] / name / "slice.dat", len(probes))
+    half = ctx["vdd"] / 2
+    result = []
+    for k in range(copies):
+        pads = {p: waves[probes.index(f"v(pad_{p}_{k})")] - waves[probes.index(f"v(vref_{p}_{k})")] for p in "eo"}
+        found = {}
+        for line in LINES:
+            pad = pads[line[1]]
+            p_edges = lane.crossings(time, waves[probes.index(f"v(p{line}_{k})")], half, rising=True)
+            n_edges = lane.crossings(time, waves[probes.index(f"v(n{line}_{k})")], half, rising=True)
+            mv, ps = [], []
+            for step in range(len(pad_mv)):
+                launch = LAUNCH0 + (WARM + step) * PERIOD + (UI if line[1] == "o" else 0.0)
+                ps.append((converted_edge(n_edges, launch) - converted_edge(p_edges, launch)) * 1e12)
+                mv.append(float(np.interp(launch + READ_AFTER, time, pad)) * 1e3)
+            found[line] = {"mv": mv, "ps": ps}
+        result.append(found)
     return result
 
 
-def guarded(failed, job, *args):
-    """Run JOB unless another seed has failed; a failure stops the seeds that start after it."""
-    if failed.is_set():
-        raise TrimError("stopped: another seed failed")
-    try:
-        return job(*args)
-    except Exception:
-        failed.set()
-        raise
+def flip_chain(tag, edges, out, vdd):
+    """A bench edge source through 50 ohm and two inverters, as a line's output stage delivers it."""
+    points = [(0.0, 0.0)]
+    for rise, fall in edges:
+        points += [(rise - lane.EDGE / 2, 0.0), (rise + lane.EDGE / 2, vdd),
+                   (fall - lane.EDGE / 2, vdd), (fall + lane.EDGE / 2, 0.0)]
+    wave = "PWL(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
+    lines = [f"V{tag} src_{tag} 0 {wave}", f"R{tag} src_{tag} in_{tag} 50"]
+    for stage, node_in, node_out, fins in ((1, f"in_{tag}", f"mid_{tag}", 2), (2, f"mid_{tag}", out, 4)):
+        for polarity, rail in (("p", "vdd"), ("n", "0")):
+            lines.append(device(f"ch{stage}{polarity}_{tag}", node_out, node_in, rail, f"{polarity}mos_lvt", fins))
+    return lines
+
+
+def run_flips(ctx, text, name, copies, seed=SEED, mism=1):
+    """Each detector's flip point (ps): the lead of P over N at which its decision turns from dn to up,
+    read from the latched grants FLIP_READ after the later edge. The detectors come first, in the order
+    of the copies deck, so that they draw the same mismatch."""
+    vdd = ctx["vdd"]
+    lines = head(ctx, "detector flip points of the receiver copies", seed, mism)
+    tags = [f"{line}_{k}" for k in range(copies) for line in LINES]
+    for tag in tags:
+        lines += detector_line(text, tag, f"a_{tag}", f"b_{tag}")
+    lines.append("Vdd vdd 0 {vdd}")
+    starts = FLIP_START + np.arange(len(FLIP_PS)) * PERIOD
+    probes = []
+    for tag in tags:
+        lines += flip_chain(f"a{tag}", [(s, s + FLIP_WIDTH) for s in starts], f"a_{tag}", vdd)
+        lines += flip_chain(f"b{tag}", [(s + dt * 1e-12, s + FLIP_WIDTH) for s, dt in zip(starts, FLIP_PS)],
+                            f"b_{tag}", vdd)
+        probes += [f"v(a_{tag})", f"v(b_{tag})", f"v(up_{tag})", f"v(dn_{tag})"]
+    stop = FLIP_START + len(FLIP_PS) * PERIOD
+    lines += [".control", f"save {' '.join(probes)}", f"tran 0.5p {stop:.4e} 0 1p",
+              f"wrdata flip.dat {' '.join(probes)}", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", ctx["dir"] / name, "flip")
+    time, waves = spice.read_wrdata(ctx["dir"] / name / "flip.dat", len(probes))
+    half = vdd / 2
+    flips = [{} for _ in range(copies)]
+    for index, tag in enumerate(tags):
+        a, b, up, dn = waves[4 * index:4 * index + 4]
+        a_rise = lane.crossings(time, a, half, rising=True)
+        b_rise = lane.crossings(time, b, half, rising=True)
+        leads, decided = [], []
+        for cycle in range(len(FLIP_PS)):
+            left = FLIP_START + cycle * PERIOD - PERIOD / 4
+            ta = a_rise[(a_rise > left) & (a_rise < left + PERIOD / 2)]
+            tb = b_rise[(b_rise > left) & (b_rise < left + PERIOD / 2)]
+            if ta.size == 0 or tb.size == 0:
+                raise TrimError(f"detector {tag}: an input edge is missing")
+            at = min(np.searchsorted(time, max(ta[0], tb[0]) + FLIP_READ), len(time) - 1)
+            if max(up[at], dn[at]) < 0.7 * vdd or min(up[at], dn[at]) > 0.3 * vdd:
+                raise TrimError(f"detector {tag} made no decision at a lead of {FLIP_PS[cycle]:.2f} ps")
+            decided.append(int(up[at] > dn[at]))
+            leads.append((tb[0] - ta[0]) * 1e12)
+        line, k = tag.split("_")
+        flips[int(k)][line] = codes.flip_point(leads, decided)
+    return flips
+
+
+def code_tables(ctx, tap_bench, lifts, jobs):
+    """Trim tables of each role's line (its lift changes the threshold node's load) and the buffer's
+    coarse table, ps against the middle code, from single cells with nominal devices."""
+    context = dict(ctx, dir=ctx["dir"] / "steps")
+    context["dir"].mkdir(parents=True, exist_ok=True)
+    pulse = tap_bench.converter_run(context)["pulse_ps"]
+    trim_job, coarse_job = tap_bench.code_table_jobs(pulse)
+    runs = [coarse_job]
+    for role in "hml":
+        name, instances, cycles = trim_job
+        lift = lifts[role + "e"]
+        tagged = [(tag, body.replace(" rx_tline\n", f" rx_tline lift={lift}\n") if lift else body)
+                  for tag, body in instances]
+        runs.append((f"{name}_{role}", tagged, cycles))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        values = list(pool.map(lambda job: tap_bench.run_cycles(context, *job), runs))
+    coarse = values[0]["coarse"]
+    tables = {"coarse_table_ps": [c - coarse[codes.COARSE_MID] for c in coarse], "trim_tables_ps": {}}
+    for role, found in zip("hml", values[1:]):
+        trim = found["trim"]
+        tables["trim_tables_ps"][role] = [t - trim[codes.TRIM_MID] for t in trim]
+    tables["coarse_lsb_ps"] = (coarse[-1] - coarse[0]) / codes.COARSE_MAX
+    tables["trim_lsb_ps"] = {r: (t[-1] - t[0]) / codes.TRIM_MAX for r, t in tables["trim_tables_ps"].items()}
+    return tables
+
+
+LAUNCH_WIDTH = {"tt": 115e-12, "ss": 131e-12, "ff": 108e-12}
+
+
+# ---------------------------------------------------------------- the bench
+
+def middle_codes():
+    code_set = {}
+    for line in LINES:
+        code_set["t" + line], code_set["c" + line] = codes.TRIM_MID, codes.COARSE_MID
+    return code_set
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="residual threshold offset after trim over fixed seeds")
+    parser = argparse.ArgumentParser(description="residual threshold offset after trim over receiver copies")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--seeds", default=",".join(str(s) for s in SEEDS),
-                        help="comma-separated mismatch seeds (the sign-off runs the fixed list)")
-    parser.add_argument("--jobs", type=int, default=WORKERS)
+    parser.add_argument("--copies", type=int, default=COPIES, help="receiver copies (seeds) in the deck")
+    parser.add_argument("--seed", type=int, default=SEED, help="the deck's mismatch seed")
+    parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--model", default=None, help="model inputs (default tests/cases/model_CORNER.json)")
     parser.add_argument("--refine", action="store_true",
-                        help="a second check run at the coarse codes nearest the aims (one more run a seed)")
-    parser.add_argument("--reuse", default=None,
-                        help="folder of an earlier run at this corner: its seeds' runs are reused and only "
-                             "the second check runs")
+                        help="a second check run at the coarse codes nearest the aims (one more run)")
     args, _ = parser.parse_known_args(argv)
-    try:
-        seeds = [int(s) for s in args.seeds.split(",")]
-    except ValueError:
-        raise TrimError(f"seeds must be integers separated by commas, not {args.seeds!r}") from None
-    if not seeds or len(set(seeds)) != len(seeds):
-        raise TrimError("the seed list is empty or repeats a seed")
     if not 1 <= args.jobs <= WORKERS:
         raise TrimError(f"--jobs must be 1 to {WORKERS}")
-    lane_bench = load_bench("lane")
+    if not 2 <= args.copies <= 12:
+        raise TrimError("--copies must be 2 to 12")
     tap_bench = load_bench("tap")
-    ctx = spice.bench_context("trim", [cell for cell in lane_bench.CELLS if cell.startswith("rx_")], argv)
+    ctx = spice.bench_context("trim", CELLS, argv)
+    text = Path(ctx["netlist"]).read_text()
+    lifts = role_lifts((ROOT / "spice" / "rx.sp").read_text())
     model_path = Path(args.model) if args.model else ROOT / "tests" / "cases" / f"model_{ctx['corner']}.json"
     params = modelparams.load(model_path)
     if params["corner"] != ctx["corner"]:
         raise TrimError(f"{model_path} holds the {params['corner']} corner, not {ctx['corner']}")
     aims = targets(params)
-    sigma_mv = params["noise_v"] * 1e3
+    noise_mv = params["noise_v"] * 1e3
+    copies = args.copies
     print(f"# model inputs: {model_path} (pulse at {params['corner']}); level means "
-          + " ".join(f"{m:.2f}" for m in aims["means"]) + " mV; noise " + f"{sigma_mv:.3f} mV")
-    # a seed that fails ends the bench: the seeds not yet started are dropped
-    pool = ThreadPoolExecutor(max_workers=args.jobs)
-    try:
-        if args.reuse:
-            saved = read_json(Path(args.reuse) / "trim.json")
-            tables = pool.submit(lambda: saved["tables"])
-        else:
-            tables = pool.submit(code_tables, ctx, tap_bench)
-        gain = params["converter"]["gain_s_per_v"] * 1e9
-        failed = threading.Event()
-        jobs = [pool.submit(guarded, failed, run_seed, ctx, lane_bench, seed, tables, aims, sigma_mv, gain,
-                            args.refine or bool(args.reuse), args.reuse) for seed in seeds]
-        results = [job.result() for job in jobs]
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
-    steps = tables.result()
-    figures = {"residual_mv": max(r["worst_mv"] for r in results)}
-    for r in results:
-        figures[f"residual_mv_seed{r['seed']}"] = r["worst_mv"]
-    offsets = np.array([r["offsets_mv"][line] for r in results for line in LINES])
-    figures["offset_sigma_mv"] = float(np.std(offsets, ddof=1)) if offsets.size > 1 else float("nan")
-    figures["offset_mean_mv"] = float(np.mean(offsets))
-    # the H and L offsets reach coarse 32 through some 17 codes of the nominal table, M's through one
-    direct = np.array([r["offsets_mv"][line] for r in results for line in ("me", "mo")])
-    figures["offset_sigma_m_mv"] = float(np.std(direct, ddof=1)) if direct.size > 1 else float("nan")
+          + " ".join(f"{m:.2f}" for m in aims["means"]) + f" mV; noise {noise_mv:.3f} mV; lifts "
+          + " ".join(f"{r.upper()} {lifts[r + 'e']}" for r in "hml") + f"; seed {args.seed}, {copies} copies")
+    sys.stdout.flush()
+    middle = middle_codes()
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        first = pool.submit(run_slices, ctx, text, "first", copies, [middle] * copies, lifts, FIRST_MV, args.seed)
+        flips = pool.submit(run_flips, ctx, text, "flip", copies, args.seed)
+        nominal = pool.submit(run_slices, ctx, text, "nominal", 1, [middle], lifts, FIRST_MV, args.seed, 0)
+        nominal_flips = pool.submit(run_flips, ctx, text, "nominal_flip", 1, args.seed, 0)
+        tables = pool.submit(code_tables, ctx, tap_bench, lifts, 1)
+        first, flips, nominal, nominal_flips = first.result(), flips.result(), nominal.result()[0], nominal_flips.result()[0]
+        tables = tables.result()
 
-    figures["offset_max_mv"] = float(np.max(np.abs(offsets)))
-    figures["trim_flags"] = sum(len(r["flags"]) for r in results)
-    # estimate, not a measurement: each line at the coarse code nearest its aim, bridged from the check
-    figures["residual_near_mv"] = max(abs(r["near"][line][1]) for r in results for line in LINES)
-    if all("refined" in r for r in results):
+    # each role's own threshold and coarse reach with nominal devices, and each line's untrimmed offset
+    steps_of = {r: {"trim_table_ps": tables["trim_tables_ps"][r], "coarse_table_ps": tables["coarse_table_ps"]}
+                for r in "hml"}
+    centre, reach = {}, {}
+    for line in LINES:
+        steps = steps_of[line[0]]
+        centre[line] = threshold_mv(nominal[line], nominal_flips[line], steps, codes.TRIM_MID, codes.COARSE_MID)
+        reach[line] = [threshold_mv(nominal[line], nominal_flips[line], steps, codes.TRIM_MID, c)
+                       for c in (0, codes.COARSE_MAX)]
+    offsets = [{line: threshold_mv(first[k][line], flips[k][line], steps_of[line[0]], codes.TRIM_MID,
+                                   codes.COARSE_MID) - centre[line] for line in LINES} for k in range(copies)]
+    everything = [offsets[k][line] for k in range(copies) for line in LINES]
+    offset_sigma = sigma(everything)
+
+    plans = [{line: plan(line, first[k][line], flips[k][line], tables, aims, noise_mv) for line in LINES}
+             for k in range(copies)]
+    code_sets = [{f"{f}{line}": plans[k][line][f] for line in LINES for f in "tc"} for k in range(copies)]
+    check = run_slices(ctx, text, "check", copies, code_sets, lifts, check_levels(aims), args.seed)
+    results = []
+    for k in range(copies):
+        found = found_thresholds(check[k], flips[k], aims)
+        each, worst = residuals(found, aims)
+        near = {line: nearest_code(check[k][line], flips[k][line], steps_of[line[0]], code_sets[k]["t" + line],
+                                   code_sets[k]["c" + line], aims[line[0]]) for line in LINES}
+        results.append({"found_mv": found, "residual_mv": each, "worst_mv": worst, "near": near})
+    if args.refine:
+        refined_sets = [dict(code_sets[k], **{"c" + line: int(results[k]["near"][line][0]) for line in LINES})
+                        for k in range(copies)]
+        second = run_slices(ctx, text, "check2", copies, refined_sets, lifts, check_levels(aims), args.seed)
+        for k in range(copies):
+            each, worst = residuals(found_thresholds(second[k], flips[k], aims), aims)
+            results[k]["refined"] = {"codes": refined_sets[k], "residual_mv": each, "worst_mv": worst}
+
+    figures = {"residual_mv": max(r["worst_mv"] for r in results)}
+    for k, r in enumerate(results):
+        figures[f"residual_mv_copy{k}"] = r["worst_mv"]
+    if args.refine:
         figures["residual_refined_mv"] = max(r["refined"]["worst_mv"] for r in results)
-        for r in results:
-            figures[f"residual_refined_mv_seed{r['seed']}"] = r["refined"]["worst_mv"]
-    # how far the check run's threshold lies from the one the middle-code run and the tables predict
-    figures["plan_error_mv"] = max(abs(r["found_mv"][line] - r["predicted_mv"][line]) for r in results for line in LINES)
+    figures["offset_sigma_mv"] = offset_sigma
+    figures["offset_mean_mv"] = float(np.mean(everything))
+    figures["offset_max_mv"] = float(np.max(np.abs(everything)))
+    for role in "hml":
+        figures[f"offset_sigma_{role}_mv"] = sigma([offsets[k][role + p] for k in range(copies) for p in "eo"])
+    figures["trim_flags"] = sum(plans[k][line]["flag"] for k in range(copies) for line in LINES)
+    figures["codes_out_of_range"] = sum(plans[k][line]["outside"] for k in range(copies) for line in LINES)
+    # the reach rows: each role's nominal coarse range against the level means its walk visits, each
+    # moved 4 sigma of the untrimmed offset outward; and at each copy its own range against its means
+    margins = []
+    for line in LINES:
+        low, high = ROLES[line[0]]
+        margins += list(reach_margins(reach[line][0], reach[line][1], aims["means"][low], aims["means"][high],
+                                      offset_sigma))
+    figures["reach_margin_mv"] = min(margins)
+    seed_margins = []
+    for k in range(copies):
+        for line in LINES:
+            low, high = ROLES[line[0]]
+            seed_margins += list(reach_margins(*plans[k][line]["range_mv"], aims["means"][low],
+                                               aims["means"][high], 0.0))
+    figures["seed_reach_margin_mv"] = min(seed_margins)
+    figures["plan_error_mv"] = max(abs(results[k]["found_mv"][line] - plans[k][line]["predicted_mv"])
+                                   for k in range(copies) for line in LINES)
+    figures["residual_near_mv"] = max(abs(r["near"][line][1]) for r in results for line in LINES)
+    for role in "hml":
+        figures[f"centre_{role}_mv"] = 0.5 * (centre[role + "e"] + centre[role + "o"])
+        figures[f"reach_high_{role}_mv"] = min(reach[role + "e"][1], reach[role + "o"][1])
+        figures[f"reach_low_{role}_mv"] = max(reach[role + "e"][0], reach[role + "o"][0])
     figures["target_h_mv"], figures["target_m_mv"], figures["target_l_mv"] = aims["h"], aims["m"], aims["l"]
     figures["main_cursor_mv"] = aims["main_mv"]
-    figures["trim_lsb_ps"], figures["coarse_lsb_ps"] = steps["trim_lsb_ps"], steps["coarse_lsb_ps"]
-    figures["seed_count"] = len(seeds)
-    print("# seeds: " + " ".join(str(s) for s in seeds))
-    for r in results:
-        print(f"# seed {r['seed']}: " + " ".join(
-            f"{line} off {r['offsets_mv'][line]:+.1f} t{r['codes']['t' + line]} c{r['codes']['c' + line]} "
-            f"pred {r['predicted_mv'][line] - (r['found_mv'][line] - r['residual_mv'][line]):+.2f} "
-            f"res {r['residual_mv'][line]:+.2f};" for line in LINES))
-        if "refined" in r:
-            print(f"# seed {r['seed']} second check: " + " ".join(
-                f"{line} c{r['refined']['codes']['c' + line]} near {r['near'][line][1]:+.2f} "
-                f"res {r['refined']['residual_mv'][line]:+.2f};" for line in LINES))
+    figures["coarse_lsb_ps"] = tables["coarse_lsb_ps"]
+    figures["copies"] = copies
+
+    for k in range(copies):
+        print(f"# copy {k}: " + " ".join(
+            f"{line} off {offsets[k][line]:+.1f} flip {flips[k][line]:+.2f} t{code_sets[k]['t' + line]} "
+            f"c{code_sets[k]['c' + line]} range {plans[k][line]['range_mv'][0]:.0f}..{plans[k][line]['range_mv'][1]:.0f} "
+            f"res {results[k]['residual_mv'][line]:+.2f};" for line in LINES))
+        if args.refine:
+            print(f"# copy {k} second check: " + " ".join(
+                f"{line} c{results[k]['refined']['codes']['c' + line]} res {results[k]['refined']['residual_mv'][line]:+.2f};"
+                for line in LINES))
+    print("# nominal: " + " ".join(f"{line} centre {centre[line]:+.1f} reach {reach[line][0]:.1f}..{reach[line][1]:.1f};"
+                                   for line in LINES))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
-    (ctx["dir"] / "trim.json").write_text(json.dumps({"seeds": seeds, "figures": figures, "tables": steps,
-                                                      "aims": aims}, indent=1))
+    (ctx["dir"] / "trim.json").write_text(json.dumps(
+        {"seed": args.seed, "copies": copies, "lifts": lifts, "figures": figures, "tables": tables, "aims": aims,
+         "offsets_mv": offsets, "flips_ps": flips, "codes": code_sets, "first": first, "check": check,
+         "nominal": nominal, "nominal_flips_ps": nominal_flips, "results": results}, indent=1))
     return 0
 
 
@@ -398,6 +672,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (TrimError, spice.SimError, lane.LaneError, codes.CodeError, modelparams.ParamsError,
-            dvtcmeasure.MeasureError) as error:
+            dvtcmeasure.MeasureError, tapmeasure.MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

@@ -97,3 +97,66 @@ def test_nearest_code_bridges_from_the_check():
     check = {"mv": pad.tolist(), "ps": (FLIP + GAIN * (pad - 82.0)).tolist()}
     code, error = trim.nearest_code(check, FLIP, tables, 16, 40, 75.0)
     assert code == 38 and error == pytest.approx(-1.0)
+
+
+def test_place_counts_levels_out_of_range():
+    # a line 4 mV a code from -130 mV at code 0: the levels at -40 and +30 take codes 22 and 40
+    thresholds = [-130.0 + 4.0 * code for code in range(64)]
+    assert trim.place(thresholds, -40.0, 30.0) == (middle := trim.middle_of(22, 40), 0) and middle == 31
+    # a level beyond code 63's threshold by more than a step is a code out of range; one within a step is not
+    assert trim.place(thresholds, 61.0, 130.0) == (trim.middle_of(48, 63), 1)
+    assert trim.place(thresholds, 61.0, 124.0)[1] == 0
+    assert trim.place(thresholds, -150.0, 130.0)[1] == 2
+    with pytest.raises(trim.TrimError):
+        trim.place(thresholds[:-1], -40.0, 30.0)
+
+
+def test_reach_margins_take_sigma_outward():
+    low, high = trim.reach_margins(-60.0, 190.0, 40.0, 110.0, 16.0)
+    assert low == pytest.approx(40.0 - 64.0 + 60.0)
+    assert high == pytest.approx(190.0 - 110.0 - 64.0)
+    assert trim.reach_margins(-60.0, 190.0, 40.0, 110.0, 25.0)[1] < 0
+    for bad in ((190.0, -60.0, 40.0, 110.0, 16.0), (-60.0, 190.0, 110.0, 40.0, 16.0),
+                (-60.0, 190.0, 40.0, 110.0, -1.0), (-60.0, float("nan"), 40.0, 110.0, 16.0)):
+        with pytest.raises(trim.TrimError):
+            trim.reach_margins(*bad)
+
+
+RX = """xlhe tne nhe the_0 the_1
++ qbhe qbme qble dnho dnmo dnlo vdd vss rx_tline lift=15
+xlme tne nme tme_0
++ qbhe qbme qble dnho dnmo dnlo vdd vss rx_tline
+xlle tne nle tle_0
++ qbhe qbme qble dnho dnmo dnlo vdd vss rx_tline lift=-16
+xlho tno nho tho_0
++ vdd vss rx_tline
++ lift=15
+xlmo tno nmo tmo_0 vdd vss rx_tline
+xllo tno nlo tlo_0 vdd vss rx_tline lift=-16
+"""
+
+
+def test_role_lifts_read_from_the_receiver():
+    assert trim.role_lifts(RX) == {"he": 15, "me": 0, "le": -16, "ho": 15, "mo": 0, "lo": -16}
+    with pytest.raises(trim.TrimError):
+        trim.role_lifts(RX.replace("lift=-16\n", "\n", 1))
+    with pytest.raises(trim.TrimError):
+        trim.role_lifts(RX.replace("xlmo", "xlmx"))
+
+
+CELLS = """.subckt rx_tline in out t_0 t_1 t_2 t_3 t_4 w2_0 s1h
++ w3_0 vdd vss
++ params: lift=0
+.ends
+.subckt rx_tbuf in out c_0 c_1 c_2 c_3 c_4 c_5 w1_0 vdd vss
+.ends
+"""
+
+
+def test_cells_are_wired_from_their_ports():
+    line = trim.cell_line(CELLS, "line", "lhe", "tn", "nhe", 17, 15)
+    assert line == "Xlhe tn nhe vdd 0 0 0 vdd 0 0 0 vdd 0 rx_tline lift=15"
+    buf = trim.cell_line(CELLS, "buf", "bme", "tp", "pme", 32)
+    assert buf == "Xbme tp pme 0 0 0 0 0 vdd 0 vdd 0 rx_tbuf"
+    with pytest.raises(trim.TrimError):
+        trim.subckt_ports(CELLS, "rx_pd")
