@@ -436,7 +436,7 @@ module initap_pin #(
         initap_level_walk #(
             .SAMPLES(SCAN_SAMPLES),
             .SETTLE_WORDS(SETTLE_WORDS),
-            .START_CODE(SCAN_START_CODE + LOWER * SCAN_SPACING),
+            .START_CODE(SCAN_START_CODE + SCAN_SPACING),
             .SPACING(SCAN_SPACING),
             .FIRST_LEVEL(LOWER),
             .LAST_LEVEL(LOWER + 1),
@@ -460,7 +460,7 @@ module initap_pin #(
         initap_level_walk #(
             .SAMPLES(SCAN_SAMPLES),
             .SETTLE_WORDS(SETTLE_WORDS),
-            .START_CODE(SCAN_START_CODE + LOWER * SCAN_SPACING),
+            .START_CODE(SCAN_START_CODE + SCAN_SPACING),
             .SPACING(SCAN_SPACING),
             .FIRST_LEVEL(LOWER),
             .LAST_LEVEL(LOWER + 1),
