@@ -271,22 +271,6 @@ def sigma(values):
 
 # ---------------------------------------------------------------- the cells as the receiver wires them
 
-def role_lifts(text):
-    """Each line's lift (coarse units) from the receiver's instance lines: xlhe ... rx_tline lift=15."""
-    joined = re.sub(r"\n\+", " ", text)
-    lifts = {}
-    for line in LINES:
-        match = re.search(rf"^xl{line}\s[^\n]*\brx_tline\b([^\n]*)$", joined, re.MULTILINE | re.IGNORECASE)
-        if not match:
-            raise TrimError(f"rx has no line instance xl{line}")
-        value = re.search(r"\blift\s*=\s*([-+]?\d+)", match.group(1))
-        lifts[line] = int(value.group(1)) if value else 0
-    for role in "hml":
-        if lifts[role + "e"] != lifts[role + "o"]:
-            raise TrimError(f"the even and odd {role.upper()} lines have different lifts")
-    return lifts
-
-
 def subckt_ports(text, name):
     """Ports of subcircuit NAME, from its .subckt line and continuations, without its parameters."""
     match = re.search(rf"^\.subckt\s+{name}\s+((?:[^\n]*)(?:\n\+[^\n]*)*)", text, re.MULTILINE | re.IGNORECASE)
@@ -552,7 +536,7 @@ def main(argv=None):
     tap_bench = load_bench("tap")
     ctx = spice.bench_context("trim", CELLS, argv)
     text = Path(ctx["netlist"]).read_text()
-    lifts = role_lifts((ROOT / "spice" / "rx.sp").read_text())
+    lifts = codes.line_lifts((ROOT / "spice" / "rx.sp").read_text())
     model_path = Path(args.model) if args.model else ROOT / "tests" / "cases" / f"model_{ctx['corner']}.json"
     params = modelparams.load(model_path)
     if params["corner"] != ctx["corner"]:

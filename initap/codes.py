@@ -2,10 +2,15 @@
 
 Conventions: the 5-bit trim sits on the N line (16 is its middle, a higher code lengthens the line and
 lowers the threshold); the 6-bit coarse sits on the P buffer (32 is its middle, a higher code lengthens
-the buffer and raises the threshold). A tap code of 0 gives no tap; the tap's full swing (previous
-symbol from the lowest to the highest level, all three decisions flipped) is code x the full-swing LSB.
-The training logic finds the codes on the model.
+the buffer and raises the threshold). Each line's coarse range is centred on its own threshold: the
+line carries a lift (coarse units, set by role on its instance in rx: H 15, M 0, L -16), so that at
+trim 16 and coarse 32 H and L sit near their own thresholds and M at Vref, and each coarse code
+table, taken against code 32, holds for every role. A tap code of 0 gives no tap; the tap's full swing
+(previous symbol from the lowest to the highest level, all three decisions flipped) is code x the
+full-swing LSB. The training logic finds the codes on the model.
 """
+
+import re
 
 import numpy as np
 
@@ -86,3 +91,23 @@ def fit_cursors(levels, samples, before=1, after=4):
     after), the mid level and the rms residual."""
     mid, (values,), _, residual = fit_sources(samples, [levels], [(-before, after)])
     return values, mid, float(np.sqrt(np.mean(residual ** 2)))
+
+
+LINE_NAMES = ("he", "me", "le", "ho", "mo", "lo")
+
+
+def line_lifts(rx_text):
+    """Each line's lift in coarse units from the receiver's instance lines (xlhe ... rx_tline lift=15;
+    none given is 0). The even and odd lines of a role must agree."""
+    joined = re.sub(r"\n\+", " ", rx_text)
+    lifts = {}
+    for line in LINE_NAMES:
+        match = re.search(rf"^xl{line}\s[^\n]*\brx_tline\b([^\n]*)$", joined, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise CodeError(f"rx has no line instance xl{line}")
+        value = re.search(r"\blift\s*=\s*([-+]?\d+)", match.group(1))
+        lifts[line] = int(value.group(1)) if value else 0
+    for role in "hml":
+        if lifts[role + "e"] != lifts[role + "o"]:
+            raise CodeError(f"the even and odd {role.upper()} lines have different lifts")
+    return lifts

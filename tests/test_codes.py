@@ -42,3 +42,25 @@ def test_fit_cursors_known():
 def test_fit_cursors_needs_symbols():
     with pytest.raises(codes.CodeError):
         codes.fit_cursors([0, 1, 2], [0.1, 0.2, 0.3])
+
+
+RX = """xlhe tne nhe the_0 the_1
++ qbhe qbme qble dnho dnmo dnlo vdd vss rx_tline lift=15
+xlme tne nme tme_0
++ qbhe qbme qble dnho dnmo dnlo vdd vss rx_tline
+xlle tne nle tle_0
++ qbhe qbme qble dnho dnmo dnlo vdd vss rx_tline lift=-16
+xlho tno nho tho_0
++ vdd vss rx_tline
++ lift=15
+xlmo tno nmo tmo_0 vdd vss rx_tline
+xllo tno nlo tlo_0 vdd vss rx_tline lift=-16
+"""
+
+
+def test_role_lifts_read_from_the_receiver():
+    assert codes.line_lifts(RX) == {"he": 15, "me": 0, "le": -16, "ho": 15, "mo": 0, "lo": -16}
+    with pytest.raises(codes.CodeError):
+        codes.line_lifts(RX.replace("lift=-16\n", "\n", 1))
+    with pytest.raises(codes.CodeError):
+        codes.line_lifts(RX.replace("xlmo", "xlmx"))

@@ -122,28 +122,6 @@ def test_reach_margins_take_sigma_outward():
             trim.reach_margins(*bad)
 
 
-RX = """xlhe tne nhe the_0 the_1
-+ qbhe qbme qble dnho dnmo dnlo vdd vss rx_tline lift=15
-xlme tne nme tme_0
-+ qbhe qbme qble dnho dnmo dnlo vdd vss rx_tline
-xlle tne nle tle_0
-+ qbhe qbme qble dnho dnmo dnlo vdd vss rx_tline lift=-16
-xlho tno nho tho_0
-+ vdd vss rx_tline
-+ lift=15
-xlmo tno nmo tmo_0 vdd vss rx_tline
-xllo tno nlo tlo_0 vdd vss rx_tline lift=-16
-"""
-
-
-def test_role_lifts_read_from_the_receiver():
-    assert trim.role_lifts(RX) == {"he": 15, "me": 0, "le": -16, "ho": 15, "mo": 0, "lo": -16}
-    with pytest.raises(trim.TrimError):
-        trim.role_lifts(RX.replace("lift=-16\n", "\n", 1))
-    with pytest.raises(trim.TrimError):
-        trim.role_lifts(RX.replace("xlmo", "xlmx"))
-
-
 CELLS = """.subckt rx_tline in out t_0 t_1 t_2 t_3 t_4 w2_0 s1h
 + w3_0 vdd vss
 + params: lift=0
