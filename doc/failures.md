@@ -378,3 +378,25 @@ buffers and detector replaced the first ones.
   stack, so d changed up to 194 ps after its launch against 168 before. The bench's ck3 at tt moved from
   260 to 282 ps after the launch, which leaves the odd stream 30 ps of setup and the even one 16 ps of
   hold (signoff/pending, demux_clock_rule).
+
+## Centred coarse ranges and the trim bench on receiver copies
+
+- With its trim mirror taken out, a lone buffer in the tap bench's code-table deck found no operating
+  point (NaN from the bench source's 50 ohm on; the deck had no shunt), and the capacitance deck's
+  operating point ran past 7 CPU minutes where it had taken under one. The tap bench's transient,
+  transfer and capacitance decks now carry `rshunt=1e12`, as the lane's do (the capacitance deck then
+  took 60 s); the same decks with the earlier buffer passed without it.
+- A 6-fin input nmos (3 before) in an experiment of single cells at tt cut that device's share of the
+  line's offset from 0.40 to 0.16 ps for 10 mV, but n1 then falls before the reset inverter has let
+  the threshold node go, and the reset inverter's nmos rose from 0.08 to 0.34 ps: 0.98 ps in all against
+  1.02. Not kept.
+- The first deck of receiver copies started from `uic` with an ideal supply: its capacitors then put
+  the divide of the reference's 0.5 and 1.5 pF on vref (0.52 V at tt), which relaxes over 5 ns, and the
+  odd phase's centres read 10 to 22 mV below the even phase's with nominal devices. The deck now sets
+  the supply's own initial value beside vref's.
+- The pad then stepped 30 ps before each even launch, so its next step fell 53 ps after the odd
+  launch, inside the odd converter's window: every odd H line read 34 to 41 mV above its aim in the check
+  run (tt). The pad now steps 10 ps before the even launch (the odd window ends 73 ps after its launch),
+  and is read 40 ps after each launch, once the step has settled through the pad's 200 fF; read at the
+  launch itself it was 13 mV short of a 50 mV step, and even and odd centres differed by 10 mV. Even and
+  odd centres now agree within 0.7 mV with nominal devices.

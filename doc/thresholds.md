@@ -8,8 +8,8 @@ decides which edge arrived first.
 
 | block | ports | function |
 |---|---|---|
-| rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | N path, six inverters: input stage, threshold node (trim, and the buffer's coarse at code 32 as a fixed load), restore, tap-2 node, restore, tap-1 node, which is the output and the detector's input; rising in gives rising out; no coarse |
-| rx_tbuf | in out c_0..c_5 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | P path, the same chain: coarse (6 bits) on its threshold node with the line's trim at code 16 as a fixed load, and the other halves of the tap pairs |
+| rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss; parameter lift | N path, six inverters: input stage, threshold node (trim, and the coarse mirror: the buffer at coarse 32 less this line at trim 16, less lift units), restore, tap-2 node, restore, tap-1 node, which is the output and the detector's input; rising in gives rising out; no coarse |
+| rx_tbuf | in out c_0..c_5 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l vdd vss | P path, the same chain: coarse (6 bits) on its threshold node, no fixed bank load, and the other halves of the tap pairs |
 
 ## Line and buffer
 
@@ -54,13 +54,48 @@ fF a fin to the cap side, which makes the tap-1 unit about 0.41 fF and keeps an 
 its bit. The detector's grant now drives the 12-fin inputs of four cells' buffers instead of four
 banks' 31 fins of select.
 
-The buffer carries the coarse on its threshold node and the line the trim on its own; each path carries
-the other's bank at its middle code as a fixed load (the on bit as a switch tied on with its cap and its
-reset device, the off bits as one tied-off switch of their fins), so that line and buffer are one netlist
-at codes 16/32 and track at every corner. Tap-2, trim and tap-1 are on the line as in the architecture.
+The buffer carries the coarse on its threshold node and the line the trim on its own. The line also
+carries a coarse mirror, the buffer's bank at code 32 less its own at code 16: a switch tied on of 16
+fins with its cap and reset device (15.2 coarse units with its junctions and wire) and a tied-off
+switch of 16 fins for the buffer's off bits beyond the line's, so that at codes 16/32 both nodes hold 32
+on fins, 31 off fins and the same capacitance, and M sits at Vref and tracks at every corner. The
+buffer carries no bank of the line's (until this version each path carried the other's whole bank at
+its middle code, 16 trim units on the buffer and 32 coarse units on the line).
+
+The parameter lift (coarse units, 0 by default) takes that many units off the mirror, a fin a unit
+with the cap scaled alike, so that a line's threshold at codes 16/32 sits lift coarse steps above
+Vref; a negative lift adds them. The receiver sets it by role (design review C4, C9): H lines 15 (the
+mirror is then a 1-fin switch and its junction, 0.5 units, so about 14.7 units: +63 mV at tt), M 0, L
+-16 (-69 mV at tt). Each line's coarse middle then sits near its own threshold, and the coarse's 63
+steps reach about the same distance either side of it, where before H and L worked near codes 49 and
+16 with the far end of their range unused. A higher lift empties the threshold node, so the H line is
+the lightest and L as heavy as every line was before. Tap-2, trim and tap-1 are on the line as in the
+architecture.
+
+The lighter nodes cut the untrimmed offset: with every device's threshold moved 10 mV in turn, nominal
+otherwise (an experiment of single cells at tt, not a bench), the root sum of the delay shifts of a
+line at M fell from 1.26 to 1.02 ps and of a buffer from 1.25 to 1.01 ps. The threshold node's pmos
+(0.83 to 0.64 ps) and the restore inverter's nmos (0.77 to 0.59 ps) lead, as both scale with the
+node's capacitance over a unit's; the input nmos follows (0.40 ps). A 6-fin input nmos took it to
+0.16 ps but made the reset inverter's nmos 0.34 ps (n1 then falls before the reset device lets go),
+for 0.98 ps in all, and was not kept. The line at M takes 64.9 ps at tt in that experiment, 74.3 before.
+
+What the centring costs, by arithmetic on the netlists: it saves. A phase's three lines and three
+buffers carried 354 fins of mirrors (79 a line, 39 a buffer) and 48.9 fF of explicit mirror caps; they
+now carry 122 fins (H 18, M 40, L 64, buffers none) and 15.3 fF (H 0, M 4.95, L 10.38 fF): 232 fins
+and 33.6 fF less a phase. Those caps charge to vdd on every conversion, so the pin draws about
+2 x 6e9 x 33.6 fF x (0.7 V)^2 = 0.20 mW less (arithmetic, not a run; the junctions of the 232 fins come
+on top). The lines' delays at trim 16 with nominal devices, tt (the trim bench's code-table cells):
+H 57.2, M 64.7, L 72.9 ps, the buffer 65.0 ps at coarse 32; the mean of line and buffer, which sets
+when a line's tap-1 node moves at its own threshold, is 3.9 ps earlier for H and 3.9 ps later for L
+than for M. Before, H worked near coarse 49 and L near 16, their means 3.7 ps later and 3.5 ps earlier
+than M's (74.3 ps line, 0.43 ps a coarse code), so the earliest role's tap-1 node at its threshold, H
+now and L before, moves about 0.4 ps earlier than before; the tap bench's loop deck takes the M role's
+cells (lift 0) and does not show it.
 
 | code | bits | zero | direction |
 |---|---|---|---|
+| lift (line parameter, by role) | | 0 (M) | each unit raises the line's threshold at every code by one coarse step |
 | coarse c (buffer) | 6, offset binary | 32 | a higher code lengthens the buffer and raises the threshold |
 | trim t (line) | 5, offset binary | 16 | a higher code lengthens the line and lowers the threshold |
 | tap-2 w2, tap-1 w1 | 5, binary | 0 | weight of the three banks of each tap |
@@ -69,7 +104,7 @@ at codes 16/32 and track at every corner. Tap-2, trim and tap-1 are on the line 
 The line's tap-1 selects take dn of the other phase's detectors and its tap-2 selects qb of its own
 phase; the buffer's take up and q. A previous symbol above a threshold shortens the line against the
 buffer and raises every threshold, and the mean of line and buffer delay does not move with the
-decisions (R3). A line has 125 devices and a buffer 127 (63 and 64 before the changes of design review C1 and C4).
+decisions (R3). A line has 125 devices and a buffer 124 (127 with the trim mirror; 63 and 64 before the changes of design review C1 and C4).
 
 ## Benches
 
@@ -128,108 +163,139 @@ code 31 to 0.05 ps. Transient steps are 1 ps at most.
 
 ### Trim bench
 
-The figures of this section are runs of the cells before the changes for the slow corner (output
-inverters, no reset devices, the earlier select and latch); the bench has not run on the present cells.
+`bench/trim.py` gives the trim row (`trim.residual_mv`, at most 8 mV) at one corner over receiver copies
+with independent mismatch. One deck holds five copies (`--copies`) of the receiver's threshold path as
+rx wires it: the termination, the even and odd converters, six lines and buffers with their roles'
+lifts (read from rx's instance lines) and six detectors, the taps at code 0 (their code and select
+ports low, whatever taps the cells carry). Every device draws its own threshold (delvtrand, sigma
+sigvt) from the deck's seed (21, `--seed`), so each copy is a seed of its own; the clock receiver, its
+buffers and the demux are left out, since they set no threshold. The launches are bench pulses of the
+corner's width (115, 131, 108 ps) through two inverters, the odd a UI after the even. Each converter of
+a copy has a pad and termination of its own, held at each level for a period from 30 ps before its
+launch and read 40 ps after it: at ss a pad shared by both phases leaves no room between the odd
+converter's window and the even one's (Design failures, Centred coarse ranges). A
+second deck holds every copy's six detectors first in the same order, so that they draw the same
+mismatch, and finds each one's flip point over leads of -1.5 to 1.5 ps (the lane bench's flip run).
+One copy without mismatch gives each role's own threshold and coarse reach; the trim tables of each
+role's line (its lift changes the node's load) and the buffer's coarse table come from single cells as
+in the tap bench.
 
-`bench/trim.py` gives the trim row (`trim.residual_mv`, at most 8 mV) at one corner over the fixed
-seeds 21 to 25 (delvtrand with sigma sigvt; each deck names its seed before the corner header and sets
-`mism=1`). It reuses the lane bench's receiver timing run and detector flip run with the seed in place
-of the lane's, and the tap bench's two static code-table runs (trim and coarse, nominal devices). The
-intended thresholds are the midpoints of neighbouring level means at the pad, each mean being the mid
-level, the main cursor as the converter samples it (over its aperture, at the symbol centre) times the
-level less 1.5, and the level's settled error, from the model's inputs of that corner
-(`tests/cases/model_CORNER.json`): at tt 75.0, 3.8 and -70.5 mV. For each seed, two receiver runs in
-transistors (three with `--refine`), at most two ngspice runs at a time:
+The intended thresholds are the midpoints of neighbouring level means at the pad, each mean being the
+mid level, the main cursor as the converter samples it (over its aperture, at the symbol centre) times
+the level less 1.5, and the level's settled error, from the model's inputs of that corner
+(`tests/cases/model_CORNER.json`). Then, as the logic is to do it (design review C9):
 
-1. first run: trims at 16, each line's coarse where the converter's nominal gain and the coarse table
-   put its intended threshold (48, 33, 17 at tt), taps at 0, the pad held at the lane's seven voltages
-   from -111 to +111 mV; with the flip run, each line's transfer near where it will work.
-2. offset calibration as the logic does it (Training and data logic, Offset calibration): pad at Vref, coarse
-   at 32, the trim stepped one code a 64-symbol batch from 16 toward half ones, stopping where the count
-   crosses half and keeping the code nearer half; the counts are the expected ones with the model's
-   pad-referred noise (0.56 mV at tt), so with a step of about 5 mV the walk mostly keeps the code
-   past the crossing, as the logic would.
-3. placement as the logic does it (the same page, Threshold placement and Refined placement): each line's coarse
-   code for each of its two level means is the code whose threshold lies nearest the mean, and the line
-   goes to their midpoint, ties to the even code. Codes are predicted from the first run's transfer and
-   the tables, which bridge the trim's steps and a few coarse codes.
-4. check run: the receiver at those codes, the pad held at each intended threshold and 8 mV either side
-   (nine voltages, one run); each line's threshold is where its arrival difference, interpolated over
-   the three points about its own threshold, meets its detector's flip point.
-5. with `--refine`: each line moved to the coarse code nearest its aim within three codes, bridged from
-   the check run by the table's local steps (`residual_near_mv`, an estimate), and a second check run
-   there (`residual_refined_mv`); `--reuse FOLDER` takes the seeds' first runs and checks from an
-   earlier run and runs only the second checks.
+1. first run: every line at trim 16 and coarse 32, the pad at -200 to +200 mV in steps of 50; with the
+   flip run, each line's transfer about its own centre and across its coarse range.
+2. offset calibration of M alone (Training and data logic, Offset calibration): pad at Vref, coarse at
+   32, the trim stepped one code a 64-symbol batch from 16 toward half ones, keeping the code nearer
+   half; the counts are the expected ones with the model's pad-referred noise. H and L keep trim 16:
+   their walks take up their offsets.
+3. placement (the same page, Level scan and Threshold placement): each line's coarse code for each of
+   its two level means is the code whose threshold lies nearest the mean, and the line goes to their
+   midpoint, ties to the even code. A level beyond code 0 or 63 by more than a step is a code out of
+   range (`codes_out_of_range`). Codes are predicted from the first run's transfer and the tables.
+4. check run: the copies at those codes, the pad held 6 mV either side of each intended threshold; each
+   line's threshold is where its arrival difference, interpolated between its own two points, meets
+   its detector's flip point. With `--refine`, a second check at the coarse code nearest each aim.
 
-The residual of a line is its found threshold less the intended one; a seed's figure is the worst of
-its six lines, and `residual_mv` the worst seed. The bench also prints each seed's figure, the sigma of
-the untrimmed offsets (trim 16, coarse 32) over the seeds and lines (`offset_sigma_mv`; the H and L
-offsets reach coarse 32 through the table, `offset_sigma_m_mv` is the M lines' alone), how far the
-check run's threshold lies from the predicted one (`plan_error_mv`), the count of trims left at an end
-(`trim_flags`) and its CPU. `tests/test_trim.py` checks the residual arithmetic on a known answer.
+The residual of a line is its found threshold less the intended one; a copy's figure is the worst of
+its six lines, and `residual_mv` the worst copy. A line's untrimmed offset is its threshold at codes
+16/32 less its role's without mismatch (`offset_sigma_mv` over the copies' 30 lines, and by role).
+`reach_margin_mv` is the smallest margin of any role's coarse range without mismatch (code 0 to 63 at
+trim 16) over the level means its walk visits, each moved 4 sigma of untrimmed offset outward (design
+review C4, C9); `seed_reach_margin_mv` the same for each copy's own range and means, without sigma.
 
-The bench runs with `make trim` (CORNER=tt by default) and is not yet part of the sign-off: five seeds
-cost about 16 core-minutes a corner run alone, more than the CI's budget holds beside the lane and the
-model (signoff/pending, trim_residual). Figures (schematic, transistors; a `signoff sim` run at tt of
-the version before the converter's larger resets, runs/trim_tt):
+Figures (schematic, transistors, seed 21, five copies; runs of this version's cells: tt and ff with the
+bench's shared pad, whose even and odd centres agree within 0.7 mV there, /tmp/trim/tt and /tmp/trim/ff;
+ss with a pad a phase, /tmp/trim/ss2; `python3 bench/trim.py --corner C --jobs J --dir D`):
 
-| figure | tt | target |
-|---|---|---|
-| `residual_mv`, codes planned from the first run (sign-off run) | 11.5 (seed 23, ho) | <= 8 |
-| per seed 21, 22, 23, 24, 25 | 5.3, 8.4, 11.5, 8.5, 3.7 | |
-| `plan_error_mv`: check run less prediction, worst line | 8.4 | |
-| `residual_near_mv`: each line at the coarse code nearest its aim, bridged from the check run (estimate) | 2.1 | |
-| `residual_refined_mv`: second check run at those codes (`--refine`, here `--reuse` of the sign-off run's seeds into runs/trim_tt_refine) | 2.8 (seed 22, me) | <= 8 |
-| per seed 21 to 25, second check | 1.4, 2.8, 2.1, 2.1, 1.6 | |
-| `offset_sigma_mv` over 30 lines (mean, largest) | 29.1 (-7.5, 66.3) | trim reach 4 sigma |
-| `offset_sigma_m_mv` (M lines alone) | 31.4 | |
-| `trim_flags` | 0 | 0 |
-| intended H, M, L; main cursor | 75.0, 3.8, -70.5; 73.1 mV | |
-| CPU: sign-off run (two receiver runs a seed); second checks | 28.0; 12.8 core-minutes | about 15 |
+| figure | tt | ss | ff | target |
+|---|---|---|---|---|
+| `residual_mv`, codes planned from the first run (copy, line) | 6.93 (4, le) | 8.35 (1, lo) | 7.43 (4, he) | <= 8 |
+| per copy 0 to 4 | 4.15, 4.66, 3.48, 3.29, 6.93 | 4.57, 8.35, 4.45, 8.16, 8.20 | 5.77, 4.74, 4.63, 6.74, 7.43 | |
+| `plan_error_mv`: check run less prediction, worst line | 3.70 | 5.86 | 3.41 | |
+| `residual_near_mv`: each line at the coarse code nearest its aim, bridged from the check run (estimate) | 2.14 | 3.20 | 2.75 | |
+| `codes_out_of_range`; `trim_flags` | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
+| `offset_sigma_mv` over 30 lines (mean, largest) | 23.9 (+4.4, 53.7) | 30.4 (+13.5, 86.7) | 24.7 (+4.2, 55.3) | |
+| the same by role, H, M, L (10 lines each) | 18.1, 32.9, 19.8 | 23.9, 41.9, 24.5 | 18.6, 34.5, 19.8 | |
+| each role's centre without mismatch (codes 16/32), H, M, L | 80.2, 4.5, -76.6 | 101.2, 3.5, -97.0 | 83.0, 4.4, -83.6 | |
+| intended H, M, L; main cursor | 74.8, 3.8, -70.2; 72.9 | 67.2, 4.3, -60.8; 64.4 | 80.0, 4.7, -74.2; 77.7 | |
+| coarse reach without mismatch, code 0 to 63: H | -57.4 to 242.4 | -74.7 to 266.4 | -61.4 to 246.8 | |
+| M | -124.3 to 134.4 | -170.8 to 171.0 | -130.1 to 138.8 | |
+| L | -235.2 to 60.3 | -334.6 to 76.3 | -224.7 to 61.3 | |
+| `reach_margin_mv`: level means +-4 sigma inside the reach (the end that binds) | -3.5 (M low, L high) | -17.9 (L high; H low -10.9) | -4.4 (M) | >= 0 |
+| `seed_reach_margin_mv`: each copy's own means inside its own range | 59.5 | 52.7 | 58.4 | >= 0 |
+| CPU (core-minutes) | 27.6 | 25.0 | 28.7 | 5 (C12) |
 
-The residual at the codes planned from the first run misses because the plan bridges the trim's walk
-(up to 13 codes at these seeds) with the cell bench's trim table, and in the receiver every trim and
-coarse code moves the threshold 0 to 21 % more than the tables say, always the same way: ho at seed
-23 walked 11 trim codes and landed 8.2 mV above its prediction, mo at seed 24 walked 13 and landed 8.4
-mV above. The logic walks each line on its own decisions and does not carry that error; one step of
-such a walk, taken from the check run and checked in a second receiver run, leaves 2.8 mV at worst,
-of which the coarse step (4.1 mV at the sized gain) and the midpoint's rounding take most. The
-untrimmed offsets have a sigma of about 29 mV, twice the 15 mV that the trim's +-60 mV reach was sized
-for (four sigma); no trim reached an end at these seeds, and the largest offset, 66 mV, is past the
-60 mV asked of the trim but inside its reach at tt (-79 and +72 mV at the sized gain).
+The untrimmed offset is mostly not the lines': at tt the mean of a phase's three offsets in a copy has
+a sigma of 20.4 mV, and each line's departure from that mean 16.6 mV (as the sigma of one line's own
+part), so about 18 mV is common to the three lines of a phase, the converter's, and 16.6 mV each line's
+own with its buffer and detector (the detectors' flip points have a sigma of 0.37 ps, about 3.8 mV).
+The experiment of single cells above gives 1.02 and 1.01 ps for line and buffer, about 14.7 mV for a
+pair at the converter's 97.5 ps/V, which agrees. The lines' share fell with the lighter nodes; the
+converter's is outside these cells (signoff/pending, coarse_centring).
 
-At ss (run of this version, runs/trim_ss) the bench stops before its first seed's placement: the top
-level's mean, 98.5 mV, lies beyond the coarse reach of 93.9 mV at the pad, the same shortfall that
-ends the logic bench's ss training by its time-out.
+Every copy's level codes lie inside its range at every corner, and no M trim reaches an end; M at
+copy 1 walks to trim 31 at ss for its +86.7 mV offset. The residual at ss misses by 0.35 mV: the coarse
+step there is 5.6 mV, and the plan bridges up to 16 coarse codes with the cell table (`plan_error_mv`
+5.9). The reach rule misses by a few millivolts at tt and ff on M, whose range of about +-130 mV must
+hold 36 mV plus 4 sigma (96 to 99 mV) either side, and at ss on H's lower and L's upper end: the lifts
+are fixed capacitance, so their millivolts grow with the slow corner's steps (H's centre 101 mV against
+its 67 mV threshold at ss) while the levels there shrink. Lifts of about +-12 units would trade tt and
+ff margin for ss, and a coarse unit 3 to 4 % larger (5.8 mV a step at ss) would cover M; neither was
+run (signoff/pending, coarse_centring).
+
+Before the centring (the earlier bench, the lane's whole receiver a seed, seeds 21 to 25, this
+version's cells before the change, /tmp/trim/base_tt, tt): `residual_mv` 4.1 mV, untrimmed offsets
+20.9 mV rms about a mean of +14.2 mV (against Vref, largest 53.1), no trim at an end, 52.5 core-minutes.
+
+The bench runs with `make trim` (CORNER=tt by default) and is not part of the sign-off: a corner costs
+about 27 to 29 core-minutes against the 5 of its share (design review C12). Five copies in one deck
+take as long as five decks of one: every copy's edges fall at slightly different times and each sets
+the deck's shared time step (two copies took 5 CPU minutes for the first run, five took 20). The
+earlier bench, five decks of the lane's whole receiver a seed, took 52.5 core-minutes at tt on these
+cells (signoff/pending, trim_residual). `tests/test_trim.py` checks the residual, placement, reach and
+wiring arithmetic on known answers.
 
 ## Figures
 
-Schematic (transistor) figures of bench/tap.py, nominal devices, one run a corner of this version
-(`python3 bench/tap.py --corner C`; the sign-off run's figures are in the README). The millivolt
-figures are thresholds at the pad through the receiver's transfer (transfer part).
+Schematic (transistor) figures of bench/tap.py, nominal devices, M role's cells (lift 0), one run a
+corner of this version (`python3 bench/tap.py --corner C --jobs 1 --dir /tmp/trim/tap_C`; the sign-off
+run's figures are in the README). The millivolt figures are thresholds at the pad through the
+receiver's transfer (transfer part).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | input_pulse_ps, the converter's output pulse | 102.7 | 122.5 | 100.8 | |
-| tap1_range_ps (w1 = 31), tap1_monotonic | 9.38, 1 | 14.43, 1 | 6.23, 1 | >= 8 at ss, monotonic |
-| tap1_range_mv through the transfer | 89.4 | 116.4 | 94.0 | >= 61 |
-| tap1_lsb_ps, smallest step | 0.303, 0.060 | 0.465, 0.104 | 0.201, 0.040 | |
-| tap2_range_ps (codes 0, 1, 2, 15, 16, 31) | 14.46 | 23.04 | 9.85 | |
-| coarse_lsb_mv, coarse_high_mv, coarse_down_mv | 4.32, 136.4, 135.6 | 5.65, 168.9, 186.8 | 4.45, 139.4, 140.8 | <= 6, >= 96, >= 96 |
-| trim_lsb_mv, trim_high_mv, trim_down_mv | 4.35, 63.9, 70.9 | 5.74, 83.2, 94.7 | 4.59, 69.4, 72.9 | <= 6, >= 60, >= 60 |
-| coarse and trim carry steps (31 to 32, 15 to 16), ps | 0.466, 0.476 | 0.728, 0.739 | 0.337, 0.343 | |
-| line_delay_ps at 16/32, w = 0; track_ps | 74.3; 0.11 | 105.7; 0.11 | 56.0; 0.14 | about 65 at tt |
-| line_reset_ps, heaviest codes (sign: after a reset less from rest) | 0.01 (-) | 1.86 (-) | 0.00 (+) | <= 0.5 |
+| tap1_range_ps (w1 = 31), tap1_monotonic | 9.32, 1 | 13.46, 1 | 6.22, 1 | >= 8 at ss, monotonic |
+| tap1_range_mv through the transfer | 89.0 | 111.3 | 93.8 | >= 61 |
+| tap1_lsb_ps, smallest step | 0.301, 0.061 | 0.434, 0.104 | 0.201, 0.040 | |
+| tap2_range_ps (codes 0, 1, 2, 15, 16, 31) | 14.41 | 22.92 | 9.81 | |
+| coarse_lsb_mv, coarse_high_mv, coarse_down_mv | 4.31, 138.7, 133.1 | 5.61, 171.0, 182.4 | 4.46, 141.6, 139.3 | <= 6, >= 96, >= 96 |
+| trim_lsb_mv, trim_high_mv, trim_down_mv | 4.37, 64.6, 70.8 | 5.78, 84.4, 94.7 | 4.62, 70.1, 73.0 | <= 6, >= 60, >= 60 |
+| line_delay_ps at 16/32, w = 0; track_ps | 64.7, 0.23 | 90.8, 0.33 | 49.5, 0.21 | about 65 at tt |
+| line_reset_ps, heaviest codes | 0.02 | 0.52 | 0.00 | <= 0.5 |
 | frac_trim, frac_coarse | 0.116, 0.120 | 0.109, 0.114 | 0.125, 0.129 | <= 0.2 |
 | frac_tap1_code, frac_tap1_select | 0.066, 0.122 | 0.066, 0.139 | 0.067, 0.126 | <= 0.2 |
 | frac_tap2_code, frac_tap2_select | 0.073, 0.136 | 0.070, 0.148 | 0.075, 0.145 | <= 0.2 |
 | select_load_ff (one s1h port of one cell: its select buffer) | 0.63 | 0.53 | 0.77 | |
-| mean_shift_ps, sign_ok, symmetry_ps | 0.003, 1, -0.008 | 0.004, 1, -0.022 | 0.005, 1, -0.019 | 0, 1, 0 |
+| mean_shift_ps, sign_ok, symmetry_ps | 0.005, 1, -0.020 | 0.005, 1, -0.021 | 0.006, 1, -0.016 | 0, 1, 0 |
 | gain_ps_per_v (reference only) | 97.5 | 109.9 | 61.4 | |
-| loop_setup_margin_ps (on the offsets' grid) | 20.7 | 6.2 | 36.1 | >= 0, aim 10 at ss |
-| loop_hold_margin_ps | 120.4 | 121.4 | 121.5 | >= 0 |
-| loop_grant_ps (N at the detector to dn at 50 %) | 24.7 | 33.0 | 19.3 | |
-| bench CPU (/usr/bin/time, user) | 534 s | 592 s | 535 s | |
+| threshold_mid_mv (coarse 32, trim 16, M role) | 2.0 | 2.0 | 2.9 | |
+| loop_setup_margin_ps (on the offsets' grid) | 20.8 | 5.9 | 38.3 | >= 0, aim 10 at ss |
+| loop_hold_margin_ps | 120.3 | 120.7 | 121.3 | >= 0 |
+| loop_grant_ps (N at the detector to dn at 50 %) | 24.4 | 33.6 | 19.5 | |
+
+Against the version before the centring (the same bench, previous run of this page): line_delay_ps
+74.3, 105.7, 56.0; line_reset_ps 0.01, 1.86 (the buffer at coarse 63), 0.00, now 0.02, 0.52 (the line
+at trim 31; its buffer 0.41), 0.00; loop_setup_margin_ps 20.7, 6.2, 36.1, now 20.8, 5.9, 38.3;
+loop_hold_margin_ps 120.4, 121.4, 121.5, now 120.3, 120.7, 121.3 (each interpolated on the same grid);
+coarse_lsb_mv 4.32, 5.65, 4.45. At ss the loop's setup is 0.3 ps and its hold 0.7 ps less than before,
+and the line's reset misses by 0.02 ps where the buffer missed by 1.36. An experiment of the tap bench's
+reset deck with each role's line at ss (trim 31, both taps at 31, every bank selected; /tmp/trim/reset_ss)
+gives -0.73 ps for H, -0.52 for M and -0.43 for L: the lighter the node, the earlier the edge after a
+reset, which the M cell alone in the tap bench does not show (signoff/pending, line_reset).
 
 Before the changes for the slow corner (sign-off run of the earlier version): loop setup -21.3 ps and no
 hold window at ss, 4.9 and 16.4 ps at tt; an off tap select left 22 % at ss; an edge after a reset
@@ -257,12 +323,16 @@ switches alone; that is inside the reset figure.
 - DFE taps 3 and 4 (design review C5, C11): the register block carries the mode bit and the 3-bit
   codes; the banks, on the tap-2 node, and the copies of the decisions 3 and 4 UI back that select them
   are not built (signoff/pending, taps34).
-- Each line's coarse is centred on Vref, not on its own threshold, so offset calibration still trims H
-  and L at Vref (design review C9; signoff/pending, coarse_centring and offset_cal_m_mon).
-- The trim bench has not run on these cells; the figures of its section are of the earlier cells.
-- The N line takes 73 ps at tt (82 before) against about 65 ps.
+- The coarse ranges are centred on each line's threshold, and every copy's level codes lie inside them
+  at ss, tt and ff, but the nominal ranges miss the level means plus 4 sigma of untrimmed offset by a
+  few millivolts (trim bench, `reach_margin_mv`; signoff/pending, coarse_centring): about 18 mV of the
+  offset's 24 mV at tt is the converter's, common to a phase's three lines.
+- Offset calibration of M and the monitor alone is the logic's (signoff/pending, offset_cal_m_mon); the
+  trim bench models it. The line walks start at code 25 (Training and data logic, Level scan).
+- The model's inputs (tests/cases/model_*.json) are of the cells before the centring until they are
+  taken again (make model-inputs); the model keeps one trim table for every role (the roles' trim LSBs
+  differ by 2 %: 0.447, 0.455 and 0.454 ps at tt).
+- The trim bench costs about 28 core-minutes a corner against its share of 5 (signoff/pending,
+  trim_residual).
 - The tap bench costs about 9 CPU minutes a corner (2 before): the cells have twice the devices and
-  the transfer part runs five converters.
-- An edge after a reset at ss, buffer at coarse 63: 1.86 ps against 0.5 (signoff/pending, line_reset).
-- The trim reaches about 70 mV at ff, bounded by its 6 mV step at ss (5.7 mV now); ten checks of the
-  logic bench on the tt and ff inputs end with a trim at its end (signoff/pending, logic_tt_ff).
+  the transfer part runs five converters. It measures the M role's cells (lift 0).
