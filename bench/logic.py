@@ -3,9 +3,9 @@
 
 Cases: nominal training on the tt, ss and ff inputs; all sixteen word offsets over two runs of eight
 pins; a first post-cursor beyond the tap range (flag_tap); an offset beyond the trim range (flag_trim);
-a stuck monitor (flag_timeout); reset in the middle of training; the H lines 40 mV high at ff. Every
-case runs with taps 3 and 4 off, their reset state, and checks that every pin drives w3 = w4 = 0.
-Prints one line a case, then
+a stuck monitor (flag_timeout); reset in the middle of training; the H lines 40 mV high at ff, which
+their level walks absorb with the trim at its middle. Every case runs with taps 3 and 4 off, their
+reset state, and checks that every pin drives w3 = w4 = 0. Prints one line a case, then
 failures = N (failed checks over all cases), failures_tt_ff = N (the same over the cases on the tt
 and ff inputs) and cases = N. A missing tool or input, a failed build or a
 case that could not run ends it non-zero. Inputs whose lines are null (a corner where the receiver's timing
@@ -157,7 +157,7 @@ def cases(run, inputs):
         (spec_of(run, "offsets_high", inputs["tt"], 25, 2, latency=[value + PINS for value in offsets_low]),
          "offsets"),
         (spec_of(run, "tap_range", inputs["tt"], 26, 2, h1_scale={"0": 2.2, "5": 2.8}), "flags"),
-        (spec_of(run, "trim_range", inputs["tt"], 27, 2, line_offset_v={"1:me": 0.15, "6:lo": -0.15}), "flags"),
+        (spec_of(run, "trim_range", inputs["tt"], 27, 2, line_offset_v={"1:me": 0.15, "6:mo": -0.15}), "flags"),
         (spec_of(run, "stuck_monitor", inputs["tt"], 28, 2, stuck_monitor=[3]), "flags"),
         (spec_of(run, "reset_mid", inputs["tt"], 29, 2, reset_at=600), "nominal"),
         (spec_of(run, "h_offset_ff", inputs["ff"], 30, 2,

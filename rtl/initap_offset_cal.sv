@@ -6,12 +6,10 @@ module initap_offset_cal #(
     input  logic            rst_n,
     input  logic            start,
     input  logic            active,
-    input  logic [15:0]     raw_h,
     input  logic [15:0]     raw_m,
-    input  logic [15:0]     raw_l,
     input  logic [15:0]     raw_mon,
-    output logic [3:0][4:0] trim_even,
-    output logic [3:0][4:0] trim_odd,
+    output logic [1:0][4:0] trim_even,
+    output logic [1:0][4:0] trim_odd,
     output logic            done,
     output logic            flag_trim
 );
@@ -26,38 +24,38 @@ module initap_offset_cal #(
     localparam logic [1:0] DOWN = 2'd2;
 
     logic [TIMER-1:0]            timer;
-    logic [7:0][4:0]             trim;
-    logic [7:0][1:0]             direction;
-    logic [7:0][WIDTH-1:0]       count;
-    logic [7:0][WIDTH-1:0]       last_count;
-    logic [7:0]                  line_done;
-    logic [7:0][15:0]            decisions;
-    logic [7:0][WIDTH-1:0]       total;
+    logic [3:0][4:0]             trim;
+    logic [3:0][1:0]             direction;
+    logic [3:0][WIDTH-1:0]       count;
+    logic [3:0][WIDTH-1:0]       last_count;
+    logic [3:0]                  line_done;
+    logic [3:0][15:0]            decisions;
+    logic [3:0][WIDTH-1:0]       total;
 
     function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] ones);
         return (ones > HALF) ? ones - HALF : HALF - ones;
     endfunction
 
-    // lines 0..3 even H M L mon, 4..7 odd
-    assign decisions = {raw_mon, raw_l, raw_m, raw_h, raw_mon, raw_l, raw_m, raw_h};
+    // lines 0, 1 even M and monitor, 2, 3 odd
+    assign decisions = {raw_mon, raw_m, raw_mon, raw_m};
 
-    for (genvar n = 0; n < 8; n++) begin : line
+    for (genvar n = 0; n < 4; n++) begin : line
         logic [7:0] picked;
         for (genvar i = 0; i < 8; i++) begin : symbol
-            assign picked[i] = decisions[n][2 * i + n / 4];
+            assign picked[i] = decisions[n][2 * i + n / 2];
         end
         assign total[n] = count[n] + WIDTH'($countones(picked));
     end
 
-    assign trim_even = trim[3:0];
-    assign trim_odd  = trim[7:4];
+    assign trim_even = trim[1:0];
+    assign trim_odd  = trim[3:2];
     assign done      = &line_done;
 
     // a higher trim lowers the threshold: too many ones step it down
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             timer      <= '0;
-            trim       <= {8{5'd16}};
+            trim       <= {4{5'd16}};
             direction  <= '0;
             count      <= '0;
             last_count <= '0;
@@ -65,7 +63,7 @@ module initap_offset_cal #(
             flag_trim  <= 1'b0;
         end else if (start) begin
             timer      <= '0;
-            trim       <= {8{5'd16}};
+            trim       <= {4{5'd16}};
             direction  <= '0;
             count      <= '0;
             last_count <= '0;
@@ -80,7 +78,7 @@ module initap_offset_cal #(
             end else begin
                 timer <= '0;
                 count <= '0;
-                for (int n = 0; n < 8; n++) begin
+                for (int n = 0; n < 4; n++) begin
                     if (!line_done[n]) begin
                         if (total[n] == HALF) begin
                             line_done[n] <= 1'b1;

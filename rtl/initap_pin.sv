@@ -73,6 +73,7 @@ module initap_pin #(
     localparam logic [3:0] CHECK = 4'd7;
     localparam logic [3:0] DONE = 4'd8;
     localparam logic [5:0] MIDDLE = 6'd32;
+    localparam logic [4:0] TRIM_MIDDLE = 5'd16;
 
     logic        rst_word_n;
     logic        rst_half_n;
@@ -94,6 +95,8 @@ module initap_pin #(
     logic        align_found;
     logic        cal_done;
     logic        cal_flag;
+    logic [1:0][4:0] cal_trim_even;
+    logic [1:0][4:0] cal_trim_odd;
     logic [1:0]  order;
     logic        reload;
     logic        reseed;
@@ -287,7 +290,7 @@ module initap_pin #(
         end
     end
 
-    // offset calibration
+    // offset calibration of m and the monitor; h and l keep the middle trim
     initap_offset_cal #(
         .BATCH_WORDS(CAL_BATCH_WORDS),
         .SETTLE_WORDS(SETTLE_WORDS)
@@ -296,15 +299,16 @@ module initap_pin #(
         .rst_n(rst_word_n),
         .start(state == OFFSET && first),
         .active(state == OFFSET),
-        .raw_h(raw_h),
         .raw_m(raw_m),
-        .raw_l(raw_l),
         .raw_mon(raw_mon),
-        .trim_even(trim_even),
-        .trim_odd(trim_odd),
+        .trim_even(cal_trim_even),
+        .trim_odd(cal_trim_odd),
         .done(cal_done),
         .flag_trim(cal_flag)
     );
+
+    assign trim_even = {cal_trim_even[1], TRIM_MIDDLE, cal_trim_even[0], TRIM_MIDDLE};
+    assign trim_odd  = {cal_trim_odd[1], TRIM_MIDDLE, cal_trim_odd[0], TRIM_MIDDLE};
 
     // word alignment
     initap_word_align word_align (

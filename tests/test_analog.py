@@ -123,6 +123,7 @@ def test_cases_move_the_expected_codes():
     assert shifted["tme"] - plain["tme"] == pytest.approx(0.1 * SLOPE / 0.5e-12)
     assert plain["che"] == pytest.approx(32 + 0.074 * SLOPE / 0.4e-12)
     assert plain["cme"] == pytest.approx(32)
+    assert plain["the"] == plain["tle"] == analog.TRIM_MID != shifted["tme"]
     with pytest.raises(ParamsError):
         analog.Byte(params, latency=[0] * 8)
 

@@ -186,7 +186,7 @@ endmodule
 """
 
 
-def test_taps_3_and_4_mode(tmp_path):
+def test_taps_3_and_4_mode_and_offset_calibration(tmp_path):
     bench = tmp_path / "tb_dfe.sv"
     bench.write_text(DFE_BENCH)
     image = tmp_path / "dfe.vvp"
@@ -210,9 +210,11 @@ def test_taps_3_and_4_mode(tmp_path):
     # pin 2 in offset calibration has taps 3 and 4 off; the others keep them
     assert taps("offset") == ["5/3"] * 2 + ["0/0"] + ["5/3"] * 5
     assert int(lines["status2"][0], 16) >> 8 & 15 == 1
-    # with every decision 0 every trim walks up from the middle
+    # with every decision 0 the m and monitor trims walk up; h and l stay at the middle
+    h, m, l, monitor = trims("calibrated")
+    assert h == l == (16, 16)
+    assert m[0] == m[1] == monitor[0] == monitor[1] > 16
     assert trims("offset") == [(16, 16)] * 4
-    assert len(set(trims("calibrated"))) == 1 and trims("calibrated")[0][0] > 16
     assert taps("off") == ["0/0"] * 8
 
 

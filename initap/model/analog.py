@@ -31,6 +31,7 @@ PINS = 8
 SYMBOLS = 8
 THRESHOLDS = ("h", "m", "l", "mon")
 PHASES = ("e", "o")
+CALIBRATED = ("me", "mone", "mo", "mono")   # lines that offset calibration trims
 OFFSET_V = 15e-3            # line offset, pad-referred rms
 CURSOR_SPREAD = 0.03        # channel spread, each cursor
 LATENCY = (10, 41)          # drawn symbol latency, low and high
@@ -231,10 +232,10 @@ class Byte:
     # what the model says is right
 
     def expected(self, index, trim=None):
-        """Pin INDEX's codes as the model places them: trims where the detector at the pad's rest (taps
-        off, coarse at its middle) flips; for the given trims (the expected ones if None) H, M and L
-        coarse at the level midpoints and the monitor at level 3; w1 and w2 worth the first two
-        post-cursors; as real numbers."""
+        """Pin INDEX's codes as the model places them: M and monitor trims where the detector at the
+        pad's rest (taps off, coarse at its middle) flips, H and L trims at their middle; for the given
+        trims (the expected ones if None) H, M and L coarse at the level midpoints and the monitor at
+        level 3; w1 and w2 worth the first two post-cursors; as real numbers."""
         own = self.params[index]
         steps = own["steps"]
         mid = own["pulse"]["mid_v"]
@@ -243,7 +244,8 @@ class Byte:
         codes = {}
         for name in LINES:
             line = own["lines"][name]
-            codes["t" + name] = pin.code_for(steps["trim_table_s"], line["flip_s"] - float(pin.arrival(line, 0.0)))
+            rest = pin.code_for(steps["trim_table_s"], line["flip_s"] - float(pin.arrival(line, 0.0)))
+            codes["t" + name] = rest if name in CALIBRATED else float(TRIM_MID)
         trim = trim or {key: value for key, value in codes.items()}
         targets = {"h": mid + main + (error[2] + error[3]) / 2, "m": mid + (error[1] + error[2]) / 2,
                    "l": mid - main + (error[0] + error[1]) / 2, "mon": mid + 1.5 * main + error[3]}

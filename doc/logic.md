@@ -16,7 +16,7 @@ it is synthesisable SystemVerilog in `rtl/`, one module a file.
 | initap_aligner | rotation of the received words by word_offset symbols |
 | initap_word_align | marker frames and the rotation and latency found from them |
 | initap_prbs_gen | PRBS-7, -15 or -31, 32 bits a word; one transmits, one is the reference |
-| initap_offset_cal | the eight trims of a pin |
+| initap_offset_cal | the four trims of a pin's M and monitor lines |
 | initap_level_walk | the level codes of one line in one phase: the monitor's four, or two of H, M or L |
 | initap_lms | sign-sign LMS on w1, w2 and both monitors' level codes, the taps averaged at the end |
 | initap_checker | bit errors of the received words against the reference |
@@ -78,7 +78,7 @@ it went.
 | state | code | transmitter | what it does | ends when | time-out (words) |
 |---|---|---|---|---|---|
 | IDLE | 0 | mission | after reset, before any training | train_start | none |
-| OFFSET | 1 | high impedance | offset calibration of the eight trims; taps 0, coarse codes 32 | every trim done | 640 |
+| OFFSET | 1 | high impedance | offset calibration of the M and monitor trims, H and L trims at 16; taps 0, coarse codes 32 | every M and monitor trim done | 640 |
 | ALIGN | 2 | level 0 and markers | word alignment on M decisions | two frames agree | 256 |
 | SCAN | 3 | PRBS | level scan of each phase's monitor, and of H, M and L on their own two levels | every walk has its level codes | 1536 |
 | PLACE | 4 | PRBS | H, M and L coarse codes placed, the monitor at level 3 | second word | 4 |
@@ -93,7 +93,7 @@ words, so no training lasts longer; on the model's inputs a training takes 3200 
 ### Offset calibration (OFFSET)
 
 The transmitter is in high impedance, so the pad rests at Vref; every tap is 0 (w1, w2, and w3 and w4
-whatever their mode) and every coarse code is 32. The eight trims (H, M, L and monitor of each phase)
+whatever their mode) and every coarse code is 32. The four trims of M and the monitor of each phase
 start at 16 and walk in parallel, one step a batch of CAL_BATCH_WORDS words (8 decisions a word for
 each line). A line with more ones than half its batch steps its trim down (a higher trim lowers the
 threshold), one with fewer steps it up. A line is done when its batch is exactly half ones or when its
@@ -102,9 +102,13 @@ A trim that wants below 0 or above 31 stays at its end, is done, and sets flag_t
 A monitor stuck at 0 runs its trim to 31 here, so it sets flag_trim before it ends in SCAN's time-out
 (flag_timeout): both flags are true of it.
 
-The trims of H, L and the monitors only bring each line near its middle, since the walks below set
-their coarse codes with the trim in place; the M trim is what this state leaves for M's coarse walk
-to start from.
+H and L keep their trims at 16, the middle, through calibration. Each H or L line's coarse code sits
+near its own threshold, a level step above or below Vref, so a trim found at Vref cannot zero it
+(design review record, row C9); the level walks below place H and L by their own coarse codes, which
+absorb each line's offset. An H or L line whose offset takes a level mean beyond its coarse reach
+ends in SCAN's time-out (flag_timeout), never in flag_trim. The monitors' trims only bring each
+monitor near its middle, since the walks below set its coarse codes with the trim in place; the M
+trim is what this state leaves for M's coarse walk to start from.
 
 ### Word alignment (ALIGN)
 
@@ -233,7 +237,7 @@ Each pin module, and initap_byte, takes these parameters; the defaults are shown
 | tx_hiz | out | 1 | clk_word | transmitter high impedance |
 | rx_h, rx_m, rx_l, rx_mon | in | [7:0] | clk_half | decisions of 8 symbols, even bits from the even phase |
 | mon_en | out | 1 | clk_word | monitor detectors clocked; 1 during training |
-| trim_even, trim_odd | out | [3:0][4:0] | clk_word | trims, index 0 H, 1 M, 2 L, 3 monitor |
+| trim_even, trim_odd | out | [3:0][4:0] | clk_word | trims, index 0 H, 1 M, 2 L, 3 monitor; H and L at 16 |
 | coarse_even, coarse_odd | out | [3:0][5:0] | clk_word | coarse codes, same index |
 | tap1, tap2 | out | [4:0] | clk_word | w1, w2 |
 | tap3, tap4 | out | [2:0] | clk_word | w3, w4: reg_w3, reg_w4 while taps34 is 1 outside OFFSET (a word after a write), else 0 |
@@ -317,52 +321,59 @@ warning; one waiver in initap_regs, for the write bits CONTROL and DFE leave una
 initap_byte with Yosys (`read_slang`, `proc` on the whole hierarchy, `check -assert`) and synthesises
 initap_pin and initap_regs (`synth`), asserting that no latch is inferred (the byte's full synthesis
 belongs to the flow), compares 48 words of each PRBS generator in Icarus, from its seed, with the
-project's PRBS model, runs a short Icarus bench of the byte that writes the DFE register and reads
-taps 3 and 4 at every pin's ports and in TAPS, before, during and after a pin's OFFSET, and runs the
-reset bench, also on a copy of the sources with one reset removed (it must count those 40 bits) and
-on a copy that does not compile (it must fail).
+project's PRBS model, runs a short Icarus bench of the byte that writes the DFE register and reads taps
+3 and 4 at every pin's ports and in TAPS, before, during and after a pin's OFFSET, and the trims of
+that pin through OFFSET with every decision 0 (M and monitor walk up, H and L stay at 16), and runs the
+reset bench, also on a copy of the sources with one reset removed (it must count those 40 bits) and on
+a copy that does not compile (it must fail).
 
 `bench/reset.py` is the sign-off's reset test: Icarus, both clocks running, inputs at 0, reset held
 8 words and released between clock edges, every output bit of initap_byte read 8 words later; it
 prints `unknown_outputs = N`. In this version's runs of `python3 bench/reset.py` and
 `python3 -m pytest -q tests/test_rtl.py`, N was 0 and every test passed.
 
-`bench/logic.py` trains the byte in Verilator under cocotb with each pin's loop closed around the
-model of its analog side, on the model's inputs from block runs at tt, ss and ff (seed 11). Inputs
-without line transfers (a corner whose receiver timing run failed) would take the tt transfers scaled
-by the ratio of the converter gains, flip points as at tt, and the bench says so; every corner has its
-own transfers in this version. Each pin draws its cursors (3 %) and
-line offsets (15 mV rms) from the case's seed. A nominal pin must end done without a flag, with the
-checker locked and no bit error over 2048 PRBS words after done, its trims within 1 code, H, M and L
-coarse within 2 codes of the level midpoints, the monitor within 2 codes of level 3 and the taps
-within 3 codes of the model's own; every pin's register codes must equal its port codes, and every
-pin must drive w3 = w4 = 0, since the bench leaves taps 3 and 4 at their reset value, off. The model
-takes w3 and w4 but its inputs hold no tables for taps 3 and 4 yet, so they would add nothing.
+`bench/logic.py` trains the byte in Verilator under cocotb with each pin's loop closed around the model
+of its analog side, on the model's inputs from block runs at tt, ss and ff (seed 11). Inputs without
+line transfers (a corner whose receiver timing run failed) would take the tt transfers scaled by the
+ratio of the converter gains, flip points as at tt, and the bench says so; every corner has its own
+transfers in this version. Each pin draws its cursors (3 %) and line offsets (15 mV rms) from the
+case's seed. A nominal pin must end done without a flag, with the checker locked and no bit error over
+2048 PRBS words after done, its M and monitor trims within 1 code and its H and L trims at 16, H, M and
+L coarse within 2 codes of the level midpoints, the monitor within 2 codes of level 3 and the taps
+within 3 codes of the model's own; every pin's register codes must equal its port codes, and every pin
+must drive w3 = w4 = 0, since the bench leaves taps 3 and 4 at their reset value, off. The model takes
+w3 and w4 but its inputs hold no tables for taps 3 and 4 yet, so they would add nothing.
 
 | case | inputs | PRBS | what | checks | result | longest training, words |
 |---|---|---|---|---|---|---|
-| nominal_tt | tt | 31 | eight drawn pins | 72 | pass | 3345 |
-| nominal_ss | ss | 15 | eight drawn pins | 72 | 31 misses | 3753 |
-| nominal_ff | ff | 7 | eight drawn pins | 72 | pass | 3193 |
-| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 40 | pass | 3641 |
-| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 40 | pass | 3913 |
-| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 32 | pass | 3553 |
-| trim_range | tt | 31 | +-150 mV on two lines: flag_trim | 32 | pass | 3769 |
-| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 32 | pass | 3657 |
-| reset_mid | tt | 31 | reset 600 words into training, then again | 72 | pass | 3473 |
-| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | pass | 3761 |
+| nominal_tt | tt | 31 | eight drawn pins | 72 | 24 misses | 3841 |
+| nominal_ss | ss | 15 | eight drawn pins | 72 | 47 misses | 1729 |
+| nominal_ff | ff | 7 | eight drawn pins | 72 | 5 misses | 3233 |
+| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 40 | 10 misses | 3369 |
+| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 40 | 14 misses | 3705 |
+| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 32 | 12 misses | 3889 |
+| trim_range | tt | 31 | +-150 mV on two M lines: flag_trim | 32 | 10 misses | 3993 |
+| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 32 | 10 misses | 3889 |
+| reset_mid | tt | 31 | reset 600 words into training, then again | 72 | 35 misses | 3857 |
+| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | 22 misses | 3897 |
 
-In this version's run `failures = 31`, all in nominal_ss, `failures_tt_ff = 0` and `cases = 10`, about
-3.3 CPU minutes with the Verilator build. At ss the receiver's lines turn a picosecond of converter
-output into about 1.5 at the detector, so the monitor's and H's coarse codes reach only about 88 mV
-above Vref; the top level's mean needs code 65.5 of 63, the level walk never turns and training ends by
-its time-out (signoff/pending, logic_bench). The earlier pass at ss was on the tt transfers scaled to
-the ss converter gain. The project row logic_tt_ff holds the other cases at 0 meanwhile. The planted
-test bug that inverts the sign of the w2 update (the tests/faults patch of that name) gives 177 misses,
-140 of them on the tt and ff inputs.
+In this version's run `failures = 189`, `failures_tt_ff = 142` and `cases = 10`, about 3.7 CPU minutes
+with the Verilator build. Every pin that missed ended in a time-out, SCAN's or REFINE's, with a walk
+held at the end of its coarse range: the even L line at code 0 in 45 of those pin runs, the odd H line
+at 63 in 25, the even H line in 10 and a monitor in 7. The model's inputs of this version come from
+lines whose coarse range is centred at Vref, not on their own threshold (design review record, row C4),
+and at seed 11 the even L line rests 34 mV above Vref at tt and 36 at ff with its trim at 16, so its
+coarse reaches down to -101.5 mV against level 0 at -107.3 mV at tt (-110.9 against -114.1 at ff)
+before any drawn offset; the odd H line rests 17 mV below Vref and reaches 116.1 mV against level 3 at
+111.4. This calibration needs the model's inputs from lines whose coarse range is centred on their own
+threshold (`make model-inputs` on those cells). At ss the receiver's lines turn a picosecond of
+converter output into about 1.5 at the detector, so the monitor's and H's coarse codes reach only about
+88 mV above Vref, and the top level's mean needs code 65.5 of 63 (signoff/pending, logic_bench). The
+planted test bug that inverts the sign of the w2 update (the tests/faults patch of that name) has not
+been run on this version.
 `python3 bench/logic.py --train tests/cases/model_tt.json --latency 23 --out CODES` trains one pin on
 exactly the tt inputs on PRBS-31; the lane bench runs it on its own inputs at tt and replays the codes
-it gives: w1 21, w2 9, trims he 19 me 14 le 23 mone 15 ho 13 mo 17 lo 13 mono 17, coarse he 52 me 32
-le 15 mone 60 ho 49 mo 33 lo 16 mono 58. No timing flow has been run on the logic.
+it gives. On this version's tt inputs it ends with flag_timeout (the even L line's walk at coarse 0)
+and writes no codes. No timing flow has been run on the logic.
 
 ![training trace, pin 0, model, typical inputs](plots/training_trace.png)
