@@ -805,10 +805,16 @@ def main(argv=None):
             found, lines = sweeps(context, jobs_allowed)
             figures.update(found)
             notes += lines
+        failures = []
         if "fractions" in parts:
-            found, lines = fractions(context)
-            figures.update(found)
-            notes += lines
+            # a bit that cannot be measured leaves the fraction rows without a figure, and they fail;
+            # the rows of the other parts stand on their own decks
+            try:
+                found, lines = fractions(context)
+                figures.update(found)
+                notes += lines
+            except tapmeasure.MeasureError as error:
+                failures.append(f"fractions: no figure: {error}")
         figures["gain_ps_per_v"] = converter["gain"]
         notes.append("# converter: pad less vref (mV), dT (ps): " + " ".join(
             f"{p:.1f}:{t:.2f}" for p, t in zip(converter["pads"], converter["dts"])))
@@ -826,7 +832,7 @@ def main(argv=None):
                 found, lines = loop(context, jobs_allowed)
                 figures.update(found)
                 notes += lines
-            except tapmeasure.MeasureError as error:
+            except (tapmeasure.MeasureError, spice.SimError) as error:
                 # the other figures stand
                 figures.update(context.get("loop_partial", {}))
                 failure = error
@@ -835,6 +841,8 @@ def main(argv=None):
             print(f"{key} = {value:.4g}")
         for line_text in notes:
             print(line_text)
+        for line_text in failures:
+            print(f"# {line_text}")
         if failure:
             # the loop rows then have no figure and fail; the block rows above stand on their own decks
             print(f"# loop: no margin measured: {failure}")
