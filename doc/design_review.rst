@@ -217,8 +217,10 @@ version. Figures are schematic runs of the named bench.
        logic bench's ss case
      - partly met: the reset devices brought an edge after a reset within 0.44 ps of one from rest at
        ss (3 ps before with the bench's longer low time, 23 ps with the converter's); with the coarse
-       unit grown to 0.40 fF for the logic bench's reach a buffer at coarse 63 is 1.86 ps off at ss,
-       under 0.01 ps at tt and ff (signoff/pending, line_reset); coarse and trim steps and reaches
+       unit grown to 0.40 fF for the logic bench's reach a buffer at coarse 63 was 1.86 ps off at ss,
+       a figure that turned out to be of a runt (its tap-1 node peaking at 0.34 V: the cell's 157 ps
+       outlast the converter's pulse), and with taps 3 and 4 it makes no edge at all, so the row has no
+       figure at ss; under 0.01 ps at tt and ff (signoff/pending, line_reset); coarse and trim steps and reaches
        through the transfer met at every corner (coarse 5.6 mV a step at ss, trim 5.7). Open: the trim
        bench has not run on these cells (trim_residual); the logic bench's ss case misses 3 checks
    * - C5

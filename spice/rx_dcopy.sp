@@ -11,18 +11,18 @@
 * s3x, s4x: line selects, mode and not the copy (a decision below the threshold connects the line's bank);
 * p3x, p4x: buffer selects, mode and the copy. mode low holds every select low: no bank of taps 3 and 4 is
 * connected and the receiver is the specification's two-tap one.
-* clock: 3/3 fins from the launch, 6/6 into six flops' clock devices (40 fins of gate)
-Nckb_p ckb ck vdd vdd pmos_lvt l=20n nfin=3
-+ asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nckb_n ckb ck vss vss nmos_lvt l=20n nfin=3
-+ asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nckp_p ckp ckb vdd vdd pmos_lvt l=20n nfin=6
+* clock: 6/6 fins from the launch, 12/12 into six flops' clock devices (at ss the launch is low for only about 36 ps)
+Nckb_p ckb ck vdd vdd pmos_lvt l=20n nfin=6
 + asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nckp_n ckp ckb vss vss nmos_lvt l=20n nfin=6
+Nckb_n ckb ck vss vss nmos_lvt l=20n nfin=6
 + asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckp_p ckp ckb vdd vdd pmos_lvt l=20n nfin=12
++ asej={12*1.458e-15} adej={12*1.458e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckp_n ckp ckb vss vss nmos_lvt l=20n nfin=12
++ asej={12*1.458e-15} adej={12*1.458e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * mode complement, static
 Nmodeb_p modeb mode vdd vdd pmos_lvt l=20n nfin=1
@@ -32,17 +32,17 @@ Nmodeb_n modeb mode vss vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * tap-3 copy of the H decision
-Nf3hm_pd f3hm_ps d_h vdd vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf3hm_pd f3hm_ps d_h vdd vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf3hm_pc f3h_m ckp f3hm_ps vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf3hm_pc f3h_m ckp f3hm_ps vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf3hm_nc f3h_m ckb f3hm_ns vss nmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf3hm_nc f3h_m ckb f3hm_ns vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf3hm_nd f3hm_ns d_h vss vss nmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf3hm_nd f3hm_ns d_h vss vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nf3hmi_p f3h_mb f3h_m vdd vdd pmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
@@ -117,17 +117,17 @@ Nf3hb_nb p3h modeb vss vss nmos_lvt l=20n nfin=3
 + asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * tap-3 copy of the M decision
-Nf3mm_pd f3mm_ps d_m vdd vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf3mm_pd f3mm_ps d_m vdd vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf3mm_pc f3m_m ckp f3mm_ps vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf3mm_pc f3m_m ckp f3mm_ps vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf3mm_nc f3m_m ckb f3mm_ns vss nmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf3mm_nc f3m_m ckb f3mm_ns vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf3mm_nd f3mm_ns d_m vss vss nmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf3mm_nd f3mm_ns d_m vss vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nf3mmi_p f3m_mb f3m_m vdd vdd pmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
@@ -202,17 +202,17 @@ Nf3mb_nb p3m modeb vss vss nmos_lvt l=20n nfin=3
 + asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * tap-3 copy of the L decision
-Nf3lm_pd f3lm_ps d_l vdd vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf3lm_pd f3lm_ps d_l vdd vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf3lm_pc f3l_m ckp f3lm_ps vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf3lm_pc f3l_m ckp f3lm_ps vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf3lm_nc f3l_m ckb f3lm_ns vss nmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf3lm_nc f3l_m ckb f3lm_ns vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf3lm_nd f3lm_ns d_l vss vss nmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf3lm_nd f3lm_ns d_l vss vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nf3lmi_p f3l_mb f3l_m vdd vdd pmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
@@ -287,17 +287,17 @@ Nf3lb_nb p3l modeb vss vss nmos_lvt l=20n nfin=3
 + asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * tap-4 copy of the H decision
-Nf4hm_pd f4hm_ps t_h vdd vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf4hm_pd f4hm_ps t_h vdd vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf4hm_pc f4h_m ckp f4hm_ps vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf4hm_pc f4h_m ckp f4hm_ps vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf4hm_nc f4h_m ckb f4hm_ns vss nmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf4hm_nc f4h_m ckb f4hm_ns vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf4hm_nd f4hm_ns t_h vss vss nmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf4hm_nd f4hm_ns t_h vss vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nf4hmi_p f4h_mb f4h_m vdd vdd pmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
@@ -372,17 +372,17 @@ Nf4hb_nb p4h modeb vss vss nmos_lvt l=20n nfin=3
 + asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * tap-4 copy of the M decision
-Nf4mm_pd f4mm_ps t_m vdd vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf4mm_pd f4mm_ps t_m vdd vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf4mm_pc f4m_m ckp f4mm_ps vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf4mm_pc f4m_m ckp f4mm_ps vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf4mm_nc f4m_m ckb f4mm_ns vss nmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf4mm_nc f4m_m ckb f4mm_ns vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf4mm_nd f4mm_ns t_m vss vss nmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf4mm_nd f4mm_ns t_m vss vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nf4mmi_p f4m_mb f4m_m vdd vdd pmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
@@ -457,17 +457,17 @@ Nf4mb_nb p4m modeb vss vss nmos_lvt l=20n nfin=3
 + asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * tap-4 copy of the L decision
-Nf4lm_pd f4lm_ps t_l vdd vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf4lm_pd f4lm_ps t_l vdd vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf4lm_pc f4l_m ckp f4lm_ps vdd pmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf4lm_pc f4l_m ckp f4lm_ps vdd pmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf4lm_nc f4l_m ckb f4lm_ns vss nmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf4lm_nc f4l_m ckb f4lm_ns vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nf4lm_nd f4lm_ns t_l vss vss nmos_lvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nf4lm_nd f4lm_ns t_l vss vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nf4lmi_p f4l_mb f4l_m vdd vdd pmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}

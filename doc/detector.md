@@ -61,19 +61,21 @@ after n-3 is written and before n-1 overwrites it, and held for a whole 2-UI cyc
   launch, passed on at the own launch, and the flop sees no decision's timing at all. The odd tap-4
   copy is the even tap-3 copy taken on odd launch n alike.
 
-Each copy is a static master-slave flop of clocked lvt inverters: a 2-fin master, a 4-fin slave, each
+Each copy is a static master-slave flop of clocked lvt inverters: a 4-fin master, a 4-fin slave, each
 stage held by a 1-fin clocked inverter behind an inverter (1 fin on the master, 2 on the slave), so no
-node floats between launches or at DC. Its clock is the launch through two inverters (3/3 fins from
-the launch net, then 6/6 into six flops' clock devices): the master closes about two inverter delays
-after the launch rises, the "little delay" of the review, which moves the capture toward the late
+node floats between launches or at DC. Its clock is the launch through two inverters (6/6 fins from
+the launch net, then 12/12 into six flops' clock devices). The master is open only while the launch is
+low, about 36 ps at ss, so master and clock are sized to flip the master node inside that window (a
+2-fin master behind 3/3 and 6/6 clock inverters never flipped at ss). The master closes about two
+inverter delays after the launch rises, the "little delay" of the review, which moves the capture toward the late
 decisions and stays ahead of the early overwrite at ff (select deck below). Each copy drives two
 2-input NORs with the mode complement (6-fin pmos stacks, 3-fin nmos): s = mode and not the copy for
 the three lines' selects, p = mode and the copy for the three buffers', each into three cells' select
 switches (7 fins and a 1-fin inverter a cell) and the route. With mode low every select is low: no bank
 of taps 3 and 4 is connected. The flops keep running, so the select timing is the same in both modes.
-With 1-fin flops and 4/2-fin drivers the selects settled about 15 ps later (design failures).
+With 1-fin flops and 4/2-fin drivers the selects settled about 15 ps later at tt (design failures).
 
-The copies load the detectors' q (two 1-fin gates on the master's input), not the grants, so the
+The copies load the detectors' q (two 4-fin gates on the master's input), not the grants, so the
 arbiter's resolve time and the tap-1 loop do not see them; the detector bench carries that load on q.
 rx.sp wires the even copy to the odd detectors' q and the odd copy's c outputs, and the other way.
 
@@ -118,7 +120,7 @@ tolerance: at the default tolerance ngspice stopped with a time step too small a
 
 Measurement arithmetic: initap/pdmeasure.py, tests/test_pd.py.
 
-The detector bench's q and qb also carry the load of one rx_dcopy's input on q (its master's 2-fin
+The detector bench's q and qb also carry the load of one rx_dcopy's input on q (its master's 4-fin
 clocked inverter), read from that cell's netlist; the grants carry no copy.
 
 ### Select deck (taps 3 and 4)
@@ -161,7 +163,7 @@ most a step.
 Schematic (transistor) runs of `python3 bench/pd.py --corner C`, nominal devices, this version's
 detector with the lines before their last change of coarse and trim units (their trim at 16 and tap-1
 node do not depend on them); in brackets at ss, the runs with the lines of taps 3 and 4 and the copy's
-load on q (run folder /tmp/taps34/pd_ss of the taps34 helper). Times after the launch are from en at 50 %; the edges reach the detector
+load on q (run folder /tmp/taps34/pd_ss of the taps34 helper, with the copy's earlier 2-fin master on q). Times after the launch are from en at 50 %; the edges reach the detector
 `input_arrival_ps` after it.
 
 | figure | tt | ss | ff | limit |

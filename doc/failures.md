@@ -427,3 +427,8 @@ buffers and detector replaced the first ones.
   0.1 ps; the latch then had up and dn high together for 18 ps and kept the previous decision. Not a
   fault of the copies, which copy whatever the latch holds; the deck's latest lines are at trim 16 and
   tap-1 code 16, and the loss is pending (signoff/pending, taps34).
+- With the latest lines shortened the ss deck's decisions alternated, but every copy stayed at 0: the
+  copy flop's master is open only while its launch is low, about 36 ps at ss (131 ps of a 166.7 ps
+  period), and its 2-fin master behind 3/3 and 6/6 clock inverters raised its node to 0.32 V in that
+  window before the keeper took it back (flop deck at ss). A 6-fin master loaded the clock so that it
+  no longer fell below 0.4 V; a 4-fin master behind 6/6 and 12/12 clock inverters flips in the window.
