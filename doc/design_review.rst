@@ -257,8 +257,13 @@ version. Figures are schematic runs of the named bench.
        ss, 120 at tt, 122 at ff in the loop deck (no hold window at ss before)
    * - C11
      - no simple copy of the hold latches serves taps 3 and 4 at ss and ff
-     - a select deck with the earliest and latest decisions at ss, tt and ff
-     - open: taps 3 and 4 are not built (signoff/pending, taps34)
+     - the select deck (bench/select.sp, rows select_setup, select_hold, select_capture_setup,
+       select_capture_hold, select_copies) with the earliest and latest decisions at ss, tt and ff
+     - partly met: the copies (rx_dcopy) are taken on each phase's own launch from the other phase's
+       latch (n-3) and the other phase's tap-3 copy (n-4); at tt and ff every copy is right, the selects
+       settle 43 and 30 ps before the earliest edge at their banks, and the capture holds 55 and 23 ps
+       ahead of the earliest overwriting decision. Open: at ss the copy flop does not capture inside
+       the launch's 36 ps low time (signoff/pending); the crossed corners are not run
    * - C12
      - CI cannot carry three lanes and the trim seeds inside 150 core-minutes
      - the README's record of a clean clone's CI

@@ -158,6 +158,33 @@ next change), `capture_setup_ps`, `capture_hold_ps` and `copy_error` (the copies
 the decisions 3 and 4 UI back, in vdd). The deck runs with gear, rshunt 1e12 and reltol 3e-4, 1 ps at
 most a step.
 
+Figures (`signoff sim signoff/initap.toml select --corner C --schematic`, schematic, nominal devices,
+this version's cells; run folders /tmp/taps34/sel_C of the taps34 helper), ps:
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| select_setup_ps (select at 90 % to the edge at 30 % at the tap-2 node) | 42.7 | none | 30.0 | >= 0 |
+| select_hold_ps (edge at 90 % to the select's next change) | 69.9 | none | 99.8 | >= 0 |
+| capture_setup_ps (copied q at 50 % to the copy's clock) | 60.1 | none | 104.0 | >= 0 |
+| capture_hold_ps (copy's clock to the overwriting q at 50 %) | 54.5 | none | 22.8 | >= 0 |
+| copy_error (summed over 24 copies, in vdd) | 0.020 | none | 0.055 | <= 0.2 |
+| copy clock (ckp at 50 %) after the clock edge at the source | 54 | | 45 | |
+| selects at 90 % after the clock edge at the source | 88 to 109 | | 74 to 90 | |
+| CPU of the deck | about 9 min | about 11 min | about 8 min | |
+
+At tt and ff every copy holds the decision 3 or 4 UI back, the selects settle 30 ps (ff) and 43 ps
+(tt) before the earliest edge reaches its bank, and the smallest margin of the capture is its hold at
+ff: the earliest overwriting decision comes 23 ps after the copy's clock, where the design review's
+estimate (C11) gave about 11 ps. The earliest line edge sets the setup at both corners (the line at trim
+0, the pad low); the select of the buffer, driven by the same flop, settles within 5 ps of the line's.
+
+At ss the deck runs but the copies do not follow the decisions: the flop's master is open only while its
+launch is low, about 36 ps at ss, and behind the receiver's own launch buffer (rx_ckbuf, whose edges are
+slower than a bench source's) the master node does not flip in that window, though it does on a bench
+clock of the same low time. The fix is a capture that does not live on the launch's low time (a master
+opened by the other phase's launch and closed by the own one, or a short pulse from the own launch's
+rising edge); not done in this round (signoff/pending, select rows at ss).
+
 ## Figures
 
 Schematic (transistor) runs of `python3 bench/pd.py --corner C`, nominal devices, this version's

@@ -431,4 +431,7 @@ buffers and detector replaced the first ones.
   copy flop's master is open only while its launch is low, about 36 ps at ss (131 ps of a 166.7 ps
   period), and its 2-fin master behind 3/3 and 6/6 clock inverters raised its node to 0.32 V in that
   window before the keeper took it back (flop deck at ss). A 6-fin master loaded the clock so that it
-  no longer fell below 0.4 V; a 4-fin master behind 6/6 and 12/12 clock inverters flips in the window.
+  no longer fell below 0.4 V; a 4-fin master behind 6/6 and 12/12 clock inverters flips in the window
+  on a bench clock, but not behind rx_ckbuf's launch in the select deck, where the copies still stay at
+  their first value at ss. Open (signoff/pending, select_setup): the capture should not depend on the
+  launch's low time.
