@@ -45,7 +45,8 @@ R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane
        (``trim_range``, flag_trim)
      - met in the tap bench at every corner (coarse 4.6 to 5.0 mV, trim 5.4 to 5.8 mV a step, sign-off
        run); the logic flags an offset past the trim's reach (logic bench); the seeded trim bench at the
-       pad (``make trim``) gives 11.5 mV at tt against 8 and is not in the sign-off yet
+       pad (``make trim``, five receiver copies) gives 6.9, 8.4 and 7.4 mV at tt, ss and ff against 8 on
+       the lines centred on their own thresholds (schematic) and is not in the sign-off yet
        (signoff/pending, trim_residual)
    * - R5
      - codes trained on a model that lacks the lane's mismatch
@@ -216,11 +217,14 @@ version. Figures are schematic runs of the named bench.
        receiver's transfer (transfer part); the seeded trim bench over its seeds at every corner; the
        logic bench's ss case
      - partly met: the reset devices brought an edge after a reset within 0.44 ps of one from rest at
-       ss (3 ps before with the bench's longer low time, 23 ps with the converter's); with the coarse
-       unit grown to 0.40 fF for the logic bench's reach a buffer at coarse 63 is 1.86 ps off at ss,
-       under 0.01 ps at tt and ff (signoff/pending, line_reset); coarse and trim steps and reaches
-       through the transfer met at every corner (coarse 5.6 mV a step at ss, trim 5.7). Open: the trim
-       bench has not run on these cells (trim_residual); the logic bench's ss case misses 3 checks
+       ss (3 ps before with the bench's longer low time, 23 ps with the converter's); with the trim
+       mirror off the buffer the worst is now the line at trim 31, 0.52 ps at ss (1.86 for the buffer
+       before), 0.02 and 0.00 at tt and ff (signoff/pending, line_reset); coarse and trim steps and
+       reaches through the transfer met at every corner (coarse 5.6 mV a step at ss, trim 5.8). Each
+       line's coarse is centred on its own threshold (a lift by role); the trim bench finds no code out
+       of range over five copies at ss, tt and ff, but the ranges miss the level means plus 4 sigma of
+       untrimmed offset by 3.5 to 17.9 mV (signoff/pending, coarse_centring); the logic bench's ss case
+       misses 3 checks
    * - C5
      - two taps leave the ss sub-eye at 4.2 mV; only taps 3 and 4 recover it
      - tap bench rows for taps 3 and 4, the model in both modes, the lane with them on
@@ -242,8 +246,10 @@ version. Figures are schematic runs of the named bench.
    * - C9
      - offset calibration cannot zero H and L once their coarse sits on their own threshold
      - logic bench case with an H offset of +40 mV at ff; the trim bench over its seeds
-     - see the logic page for the calibration of M and the monitor alone; the trim bench has not run on
-       these cells (signoff/pending, trim_residual)
+     - partly met: the coarse ranges are centred on each line's threshold, and the trim bench, which
+       calibrates M alone and places H and L by their walks at trim 16, finds no code out of range at
+       ss, tt and ff (residual 6.9, 8.4, 7.4 mV); the logic's calibration of M and the monitor alone is
+       not built (signoff/pending, offset_cal_m_mon, trim_residual)
    * - C10
      - with C1 and a narrower pulse the tap-1 hold fails
      - tap bench ``loop_hold_margin_ps`` at ss, tt and ff; the lane's hold margin

@@ -65,8 +65,9 @@ its middle code, 16 trim units on the buffer and 32 coarse units on the line).
 The parameter lift (coarse units, 0 by default) takes that many units off the mirror, a fin a unit
 with the cap scaled alike, so that a line's threshold at codes 16/32 sits lift coarse steps above
 Vref; a negative lift adds them. The receiver sets it by role (design review C4, C9): H lines 15 (the
-mirror is then a 1-fin switch and its junction, 0.5 units, so about 14.7 units: +63 mV at tt), M 0, L
--16 (-69 mV at tt). Each line's coarse middle then sits near its own threshold, and the coarse's 63
+mirror is then a 1-fin switch and its junction, 0.5 units, so about 14.7 units), M 0, L -16. With
+nominal devices H then sits at +80, +101 and +83 mV, M at +4.5, +3.5 and +4.4 mV and L at -77, -97 and
+-84 mV at tt, ss and ff (trim bench, schematic). Each line's coarse middle then sits near its own threshold, and the coarse's 63
 steps reach about the same distance either side of it, where before H and L worked near codes 49 and
 16 with the far end of their range unused. A higher lift empties the threshold node, so the H line is
 the lightest and L as heavy as every line was before. Tap-2, trim and tap-1 are on the line as in the
@@ -87,10 +88,10 @@ and 33.6 fF less a phase. Those caps charge to vdd on every conversion, so the p
 2 x 6e9 x 33.6 fF x (0.7 V)^2 = 0.20 mW less (arithmetic, not a run; the junctions of the 232 fins come
 on top). The lines' delays at trim 16 with nominal devices, tt (the trim bench's code-table cells):
 H 57.2, M 64.7, L 72.9 ps, the buffer 65.0 ps at coarse 32; the mean of line and buffer, which sets
-when a line's tap-1 node moves at its own threshold, is 3.9 ps earlier for H and 3.9 ps later for L
+when a line's tap-1 node moves at its own threshold, is 3.8 ps earlier for H and 4.1 ps later for L
 than for M. Before, H worked near coarse 49 and L near 16, their means 3.7 ps later and 3.5 ps earlier
 than M's (74.3 ps line, 0.43 ps a coarse code), so the earliest role's tap-1 node at its threshold, H
-now and L before, moves about 0.4 ps earlier than before; the tap bench's loop deck takes the M role's
+now and L before, moves about 0.3 ps earlier against M's than before; the tap bench's loop deck takes the M role's
 cells (lift 0) and does not show it.
 
 | code | bits | zero | direction |
@@ -218,7 +219,7 @@ ss with a pad a phase, /tmp/trim/ss2; `python3 bench/trim.py --corner C --jobs J
 | `residual_near_mv`: each line at the coarse code nearest its aim, bridged from the check run (estimate) | 2.14 | 3.20 | 2.75 | |
 | `codes_out_of_range`; `trim_flags` | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
 | `offset_sigma_mv` over 30 lines (mean, largest) | 23.9 (+4.4, 53.7) | 30.4 (+13.5, 86.7) | 24.7 (+4.2, 55.3) | |
-| the same by role, H, M, L (10 lines each) | 18.1, 32.9, 19.8 | 23.9, 41.9, 24.5 | 18.6, 34.5, 19.8 | |
+| the same by role, H, M, L (10 lines each, the same draws at every corner) | 18.1, 32.9, 19.8 | 23.9, 41.9, 24.5 | 18.6, 34.5, 19.8 | |
 | each role's centre without mismatch (codes 16/32), H, M, L | 80.2, 4.5, -76.6 | 101.2, 3.5, -97.0 | 83.0, 4.4, -83.6 | |
 | intended H, M, L; main cursor | 74.8, 3.8, -70.2; 72.9 | 67.2, 4.3, -60.8; 64.4 | 80.0, 4.7, -74.2; 77.7 | |
 | coarse reach without mismatch, code 0 to 63: H | -57.4 to 242.4 | -74.7 to 266.4 | -61.4 to 246.8 | |
@@ -251,9 +252,9 @@ version's cells before the change, /tmp/trim/base_tt, tt): `residual_mv` 4.1 mV,
 20.9 mV rms about a mean of +14.2 mV (against Vref, largest 53.1), no trim at an end, 52.5 core-minutes.
 
 The bench runs with `make trim` (CORNER=tt by default) and is not part of the sign-off: a corner costs
-about 27 to 29 core-minutes against the 5 of its share (design review C12). Five copies in one deck
-take as long as five decks of one: every copy's edges fall at slightly different times and each sets
-the deck's shared time step (two copies took 5 CPU minutes for the first run, five took 20). The
+about 25 to 29 core-minutes against the 5 of its share (design review C12). A copy costs more the
+more copies share a deck: every copy's edges fall at slightly different times and each sets the deck's
+shared time step (the first run took 5 CPU minutes with two copies and 20 with five). The
 earlier bench, five decks of the lane's whole receiver a seed, took 52.5 core-minutes at tt on these
 cells (signoff/pending, trim_residual). `tests/test_trim.py` checks the residual, placement, reach and
 wiring arithmetic on known answers.
