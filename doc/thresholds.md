@@ -229,13 +229,17 @@ ss with a pad a phase, /tmp/trim/ss2; `python3 bench/trim.py --corner C --jobs J
 | `seed_reach_margin_mv`: each copy's own means inside its own range | 59.5 | 52.7 | 58.4 | >= 0 |
 | CPU (core-minutes) | 27.6 | 25.0 | 28.7 | 5 (C12) |
 
-The untrimmed offset is mostly not the lines': at tt the mean of a phase's three offsets in a copy has
-a sigma of 20.4 mV, and each line's departure from that mean 16.6 mV (as the sigma of one line's own
-part), so about 18 mV is common to the three lines of a phase, the converter's, and 16.6 mV each line's
-own with its buffer and detector (the detectors' flip points have a sigma of 0.37 ps, about 3.8 mV).
-The experiment of single cells above gives 1.02 and 1.01 ps for line and buffer, about 14.7 mV for a
-pair at the converter's 97.5 ps/V, which agrees. The lines' share fell with the lighter nodes; the
-converter's is outside these cells (signoff/pending, coarse_centring).
+Where the untrimmed offset comes from, at tt: in the trim bench the mean of a phase's three offsets in
+a copy has a sigma of 20.4 mV over ten phases, and each line's departure from that mean gives 16.6 mV
+for a line's own part, which leaves about 18 mV common to the three lines of a phase. An experiment with
+mismatch on one block at a time (five copies of a converter with three lines and three buffers at codes
+16/32, lift 0, the pad at -30 and +30 mV; /tmp/trim/exp/decomp, not a bench) gives 9.3 mV for the
+converter alone (five values, common to the three lines), 10.1 mV for the lines alone and 12.4 mV for
+the buffers alone (fifteen each); the detectors' flip points add 0.37 ps, about 3.8 mV, and together
+about 19 mV. The lines' and buffers' part, 16.0 mV a pair, agrees with the single-cell experiment above
+(1.02 and 1.01 ps a cell, 14.7 mV a pair at the converter's 97.5 ps/V) and with the 16.6 mV of the
+trim bench; the converter's is known only to within its few samples, 9 to 18 mV. The lines' share fell
+with the lighter nodes; the converter's is outside these cells (signoff/pending, coarse_centring).
 
 Every copy's level codes lie inside its range at every corner, and no M trim reaches an end; M at
 copy 1 walks to trim 31 at ss for its +86.7 mV offset. The residual at ss misses by 0.35 mV: the coarse
@@ -325,9 +329,9 @@ switches alone; that is inside the reset figure.
   codes; the banks, on the tap-2 node, and the copies of the decisions 3 and 4 UI back that select them
   are not built (signoff/pending, taps34).
 - The coarse ranges are centred on each line's threshold, and every copy's level codes lie inside them
-  at ss, tt and ff, but the nominal ranges miss the level means plus 4 sigma of untrimmed offset by a
-  few millivolts (trim bench, `reach_margin_mv`; signoff/pending, coarse_centring): about 18 mV of the
-  offset's 24 mV at tt is the converter's, common to a phase's three lines.
+  at ss, tt and ff, but the nominal ranges miss the level means plus 4 sigma of untrimmed offset by 3.5
+  to 17.9 mV (trim bench, `reach_margin_mv`; signoff/pending, coarse_centring): of the offset's 24 mV at
+  tt, 9 to 18 mV is the converter's, common to a phase's three lines, and 16 mV each line pair's.
 - Offset calibration of M and the monitor alone is the logic's (signoff/pending, offset_cal_m_mon); the
   trim bench models it. The line walks start at code 25 (Training and data logic, Level scan).
 - The model's inputs (tests/cases/model_*.json) are of the cells before the centring until they are
