@@ -260,10 +260,11 @@ version. Figures are schematic runs of the named bench.
      - the select deck (bench/select.sp, rows select_setup, select_hold, select_capture_setup,
        select_capture_hold, select_copies) with the earliest and latest decisions at ss, tt and ff
      - partly met: the copies (rx_dcopy) are taken on each phase's own launch from the other phase's
-       latch (n-3) and the other phase's tap-3 copy (n-4); at tt and ff every copy is right, the selects
-       settle 43 and 30 ps before the earliest edge at their banks, and the capture holds 55 and 23 ps
-       ahead of the earliest overwriting decision. Open: at ss the copy flop does not capture inside
-       the launch's 36 ps low time (signoff/pending); the crossed corners are not run
+       latch (n-3) and the other phase's tap-3 copy (n-4), each a little delayed (four inverters); at tt
+       and ff every copy is right, the selects settle 21 and 12 ps before the earliest edge at their
+       banks, and the capture holds 32 and 5 ps ahead of the earliest overwriting decision. Open: at ss
+       one copy of 24 is wrong (the stressed one after a 0.1 ps decision) and the rows have no figure
+       (signoff/pending, select_setup); the crossed corners are not run
    * - C12
      - CI cannot carry three lanes and the trim seeds inside 150 core-minutes
      - the README's record of a clean clone's CI

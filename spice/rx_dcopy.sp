@@ -11,11 +11,36 @@
 * s3x, s4x: line selects, mode and not the copy (a decision below the threshold connects the line's bank);
 * p3x, p4x: buffer selects, mode and the copy. mode low holds every select low: no bank of taps 3 and 4 is
 * connected and the receiver is the specification's two-tap one.
-* clock: 6/6 fins from the launch, 12/12 into six flops' clock devices (at ss the launch is low for only about 36 ps)
-Nckb_p ckb ck vdd vdd pmos_lvt l=20n nfin=6
+* clock: the launch through four inverters of delay (2/2, 2/2, 2/2, 3/3 fins: the latest decision n-3 is written about
+* 30 ps after the launch at ss), then 6/6 and 12/12 into six flops' clock devices (at ss the launch is low for only about 36 ps)
+Nckd1_p ckd1 ck vdd vdd pmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckd1_n ckd1 ck vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckd2_p ckd2 ckd1 vdd vdd pmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckd2_n ckd2 ckd1 vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckd3_p ckd3 ckd2 vdd vdd pmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckd3_n ckd3 ckd2 vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckd4_p ckd4 ckd3 vdd vdd pmos_lvt l=20n nfin=3
++ asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckd4_n ckd4 ckd3 vss vss nmos_lvt l=20n nfin=3
++ asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nckb_p ckb ckd4 vdd vdd pmos_lvt l=20n nfin=6
 + asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nckb_n ckb ck vss vss nmos_lvt l=20n nfin=6
+Nckb_n ckb ckd4 vss vss nmos_lvt l=20n nfin=6
 + asej={6*1.458e-15} adej={6*1.458e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nckp_p ckp ckb vdd vdd pmos_lvt l=20n nfin=12
@@ -541,6 +566,10 @@ Nf4lb_na p4l f4l_qb vss vss nmos_lvt l=20n nfin=3
 Nf4lb_nb p4l modeb vss vss nmos_lvt l=20n nfin=3
 + asej={3*1.458e-15} adej={3*1.458e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
+Cw_ckd1 ckd1 vss {cwire}
+Cw_ckd2 ckd2 vss {cwire}
+Cw_ckd3 ckd3 vss {cwire}
+Cw_ckd4 ckd4 vss {cwire}
 Cw_ckb ckb vss {cwire}
 Cw_ckp ckp vss {cwire}
 Cw_modeb modeb vss {cwire}

@@ -63,12 +63,14 @@ after n-3 is written and before n-1 overwrites it, and held for a whole 2-UI cyc
 
 Each copy is a static master-slave flop of clocked lvt inverters: a 4-fin master, a 4-fin slave, each
 stage held by a 1-fin clocked inverter behind an inverter (1 fin on the master, 2 on the slave), so no
-node floats between launches or at DC. Its clock is the launch through two inverters (6/6 fins from
-the launch net, then 12/12 into six flops' clock devices). The master is open only while the launch is
-low, about 36 ps at ss, so master and clock are sized to flip the master node inside that window (a
-2-fin master behind 3/3 and 6/6 clock inverters never flipped at ss). The master closes about two
-inverter delays after the launch rises, the "little delay" of the review, which moves the capture toward the late
-decisions and stays ahead of the early overwrite at ff (select deck below). Each copy drives two
+node floats between launches or at DC. Its clock is the launch through four small inverters of delay
+(2/2, 2/2, 2/2 and 3/3 fins) and then 6/6 and 12/12 into six flops' clock devices. The master is open
+only while the launch is low, about 36 ps at ss, so master and clock are sized to flip the master node
+inside that window (a 2-fin master behind 3/3 and 6/6 clock inverters never flipped at ss). The delay
+is the review's "little delay": in the select deck the latest decision n-3 at ss reaches the latch's q
+about 30 ps after the own launch (its lines, the converter and the detector take about 280 ps from its
+launch), while the earliest n-1 comes 90 ps or more after it at ss and only about 40 ps after it at ff,
+and the inverters' delay grows from ff to ss as that window does (select deck below). Each copy drives two
 2-input NORs with the mode complement (6-fin pmos stacks, 3-fin nmos): s = mode and not the copy for
 the three lines' selects, p = mode and the copy for the three buffers', each into three cells' select
 switches (7 fins and a 1-fin inverter a cell) and the route. With mode low every select is low: no bank
@@ -163,27 +165,24 @@ this version's cells; run folders /tmp/taps34/sel_C of the taps34 helper), ps:
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| select_setup_ps (select at 90 % to the edge at 30 % at the tap-2 node) | 42.7 | none | 30.0 | >= 0 |
-| select_hold_ps (edge at 90 % to the select's next change) | 69.9 | none | 99.8 | >= 0 |
-| capture_setup_ps (copied q at 50 % to the copy's clock) | 60.1 | none | 104.0 | >= 0 |
-| capture_hold_ps (copy's clock to the overwriting q at 50 %) | 54.5 | none | 22.8 | >= 0 |
-| copy_error (summed over 24 copies, in vdd) | 0.020 | none | 0.055 | <= 0.2 |
-| copy clock (ckp at 50 %) after the clock edge at the source | 54 | | 45 | |
-| selects at 90 % after the clock edge at the source | 88 to 109 | | 74 to 90 | |
+| select_setup_ps (select at 90 % to the edge at 30 % at the tap-2 node) | 20.7 | none | 12.4 | >= 0 |
+| select_hold_ps (edge at 90 % to the select's next change) | 92.1 | none | 117.2 | >= 0 |
+| capture_setup_ps (copied q at 50 % to the copy's clock) | 82.0 | (20.4 to 92.6) | 121.5 | >= 0 |
+| capture_hold_ps (copy's clock to the overwriting q at 50 %) | 32.5 | (74.1 to 146.1) | 5.4 | >= 0 |
+| copy_error (summed over 24 copies, in vdd) | 0.071 | one copy of 24 wrong | 0.011 | <= 0.2 |
 | CPU of the deck | about 9 min | about 11 min | about 8 min | |
 
-At tt and ff every copy holds the decision 3 or 4 UI back, the selects settle 30 ps (ff) and 43 ps
-(tt) before the earliest edge reaches its bank, and the smallest margin of the capture is its hold at
-ff: the earliest overwriting decision comes 23 ps after the copy's clock, where the design review's
-estimate (C11) gave about 11 ps. The earliest line edge sets the setup at both corners (the line at trim
-0, the pad low); the select of the buffer, driven by the same flop, settles within 5 ps of the line's.
-
-At ss the deck runs but the copies do not follow the decisions: the flop's master is open only while its
-launch is low, about 36 ps at ss, and behind the receiver's own launch buffer (rx_ckbuf, whose edges are
-slower than a bench source's) the master node does not flip in that window, though it does on a bench
-clock of the same low time. The fix is a capture that does not live on the launch's low time (a master
-opened by the other phase's launch and closed by the own one, or a short pulse from the own launch's
-rising edge); not done in this round (signoff/pending, select rows at ss).
+With two inverters fewer in the copy's clock (the version before, same deck) tt gave 42.7, 69.9, 60.1,
+54.5 ps and ff 30.0, 99.8, 104.0, 22.8 ps, and at ss every copy stayed at its first value. At tt and ff
+every copy holds the decision 3 or 4 UI back; the selects settle 21 ps (tt) and 12 ps (ff) before the
+earliest edge reaches its bank (the line at trim 0 with the pad low), and the smallest margin of the
+capture is its hold at ff, 5.4 ps: the clock's delay that the slow corner asks for is taken from the
+fast corner's hold. At ss eleven of the twelve copies of each tap are right, but the odd copy of the
+even phase's latest decision (0.1 ps, lines at trim 16 and tap-1 code 16, followed by an earliest one)
+is wrong although the latch's q settled 20 ps before the copy's clock, and the deck's last cycle has no
+select change to measure, so the rows have no figure at ss (signoff/pending, select_setup). Whether the
+detector wrote that 0.1 ps decision at all (its input pulse at ss is short; see the latest lines above)
+or the copy missed it is not yet read from the waveforms.
 
 ## Figures
 

@@ -432,6 +432,10 @@ buffers and detector replaced the first ones.
   period), and its 2-fin master behind 3/3 and 6/6 clock inverters raised its node to 0.32 V in that
   window before the keeper took it back (flop deck at ss). A 6-fin master loaded the clock so that it
   no longer fell below 0.4 V; a 4-fin master behind 6/6 and 12/12 clock inverters flips in the window
-  on a bench clock, but not behind rx_ckbuf's launch in the select deck, where the copies still stay at
-  their first value at ss. Open (signoff/pending, select_setup): the capture should not depend on the
-  launch's low time.
+  on a bench clock. In the select deck at ss the copies still missed: the latest decisions (0.1 ps, the
+  long lines) reach the latch's q about 280 ps after their launch, 30 ps after the own launch of the
+  copy, and the flop closed about 8 ps before (capture setup -8 ps with no clock delay, +6.7 ps with two
+  inverters of delay, where the copy was still wrong). The clock takes four inverters of delay (2/2,
+  2/2, 2/2, 3/3 fins), which move the capture later at ss than at ff: eleven copies of twelve a tap are
+  right at ss, the stressed odd one is still wrong (its q settled 20 ps before the clock), and the
+  capture's hold at ff fell from 22.8 to 5.4 ps. Open (signoff/pending, select_setup).
