@@ -45,7 +45,7 @@ they do with the launch pulse (115 ps wide at tt, 131 ps at ss, 108 ps at ff).
 The input load is about 33 fins of gate on each of a and b (the arbiter input 24 + 3 + 2, the filter
 precharge 4), about 2 fF on the tap-1 node.
 
-## rx_dcopy (174 devices)
+## rx_dcopy (182 devices)
 
 Taps 3 and 4 of even symbol n need odd n-3 and even n-4 at the head of their banks (design review C5,
 C11). The hold latches of rx_pd keep a decision only until the next one of the same detector: odd n-1
