@@ -466,3 +466,16 @@ buffers and detector replaced the first ones.
   and is read 40 ps after each launch, once the step has settled through the pad's 200 fF; read at the
   launch itself it was 13 mV short of a 50 mV step, and even and odd centres differed by 10 mV. Even and
   odd centres now agree within 0.7 mV with nominal devices.
+
+## Logic bench on the centred lines' inputs
+
+- With M and the monitor calibrated at Vref and H and L placed by their walks (design review record,
+  row C9), the logic bench gave 10 failed checks on the tt and ff inputs, 2 of them on nominal_ff. None
+  is a fault of the logic; the RTL is unchanged. Three pins end with flag_trim: at the lane's seed the
+  even M line rests 25.5 mV above Vref at tt (26.1 at ff), so a drawn offset of 42 mV on it (or on the
+  monitor that stands in for it) passes the trim's 59.1 mV of upward reach (61.3 at ff). Open
+  (signoff/pending, logic_nominal): the even phase's mismatch uses 43 % of the upward reach.
+- h_offset_ff pin 0 ends in SCAN's time-out with or without its H offset: its even monitor's levels 0
+  to 3 span 66.2 coarse codes against 63, and the walk holds at 63 as a stuck monitor's does. The
+  monitor is not built in transistors yet; its coarse must span about 1.5 main cursors each side of
+  Vref with margin at ff. Open (signoff/pending, logic_tt_ff).

@@ -348,34 +348,42 @@ w3 and w4 but its inputs hold no tables for taps 3 and 4 yet, so they would add 
 
 | case | inputs | PRBS | what | checks | result | longest training, words |
 |---|---|---|---|---|---|---|
-| nominal_tt | tt | 31 | eight drawn pins | 72 | 24 misses | 3841 |
-| nominal_ss | ss | 15 | eight drawn pins | 72 | 47 misses | 1729 |
-| nominal_ff | ff | 7 | eight drawn pins | 72 | 5 misses | 3233 |
-| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 40 | 10 misses | 3369 |
-| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 40 | 14 misses | 3705 |
-| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 32 | 12 misses | 3889 |
-| trim_range | tt | 31 | +-150 mV on two M lines: flag_trim | 32 | 10 misses | 3993 |
-| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 32 | 10 misses | 3889 |
-| reset_mid | tt | 31 | reset 600 words into training, then again | 72 | 35 misses | 3857 |
-| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | 22 misses | 3897 |
+| nominal_tt | tt | 31 | eight drawn pins | 72 | pass | 3889 |
+| nominal_ss | ss | 15 | eight drawn pins | 72 | 5 misses | 3697 |
+| nominal_ff | ff | 7 | eight drawn pins | 72 | 2 misses | 3753 |
+| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 40 | 1 miss | 3865 |
+| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 40 | 1 miss | 3945 |
+| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 32 | pass | 3929 |
+| trim_range | tt | 31 | +-150 mV on two M lines: flag_trim | 32 | pass | 3849 |
+| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 32 | pass | 3993 |
+| reset_mid | tt | 31 | reset 600 words into training, then again | 72 | pass | 3897 |
+| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | 6 misses | 4001 |
 
-In this version's run `failures = 189`, `failures_tt_ff = 142` and `cases = 10`, about 3.7 CPU minutes
-with the Verilator build. Every pin that missed ended in a time-out, SCAN's or REFINE's, with a walk
-held at the end of its coarse range: the even L line at code 0 in 45 of those pin runs, the odd H line
-at 63 in 25, the even H line in 10 and a monitor in 7. The model's inputs of this version come from
-lines whose coarse range is centred at Vref, not on their own threshold (design review record, row C4),
-and at seed 11 the even L line rests 34 mV above Vref at tt and 36 at ff with its trim at 16, so its
-coarse reaches down to -101.5 mV against level 0 at -107.3 mV at tt (-110.9 against -114.1 at ff)
-before any drawn offset; the odd H line rests 17 mV below Vref and reaches 116.1 mV against level 3 at
-111.4. This calibration needs the model's inputs from lines whose coarse range is centred on their own
-threshold (`make model-inputs` on those cells). At ss the receiver's lines turn a picosecond of
-converter output into about 1.5 at the detector, so the monitor's and H's coarse codes reach only about
-88 mV above Vref, and the top level's mean needs code 65.5 of 63 (signoff/pending, logic_bench). The
-planted test bug that inverts the sign of the w2 update (the tests/faults patch of that name) has not
-been run on this version.
+In this version's run (model inputs of the centred lines, M and monitor calibrated, walks from code 25)
+`failures = 15`, `failures_tt_ff = 10`, `failures_nominal_tt_ff = 2` and `cases = 10`, about 3 CPU
+minutes with the Verilator build. No miss on the tt and ff inputs is a fault of the logic:
+
+- nominal_ff pin 1, offsets_low pin 6, offsets_high pin 4 end with flag_trim, an even M or monitor
+  trim at 31 where the model places it at 32.1 to 32.5. At the lane's seed the inputs put the even
+  M line (and the monitor, which stands in for it) 25.5 mV above Vref at tt and 26.1 at ff with its
+  trim at 16 (odd: -8.2 and -8.5), and each case draws its byte's largest offset, 42.0 to 42.3 mV, on
+  such a line: 67.5 mV against the 59.1 mV that trims 16 to 31 lower it at tt (68.4 against 61.3 at
+  ff). Calibration steps one code a batch from 16 to 31 and flags at the end, as specified.
+- h_offset_ff pin 0 ends in SCAN's time-out: its even monitor's walk holds at coarse 63 for level 3,
+  which the model puts at 64.9 (this pin draws the byte's largest main cursor, 83.2 mV). That
+  monitor's levels 0 to 3 span 66.2 codes against the coarse's 63, so no trim would fit them. PLACE
+  never ran, so the lines keep their upper level codes and the taps stay at 0 (5 of the 6 misses). The
+  same case without the H offset (seed 30, ff, one extra run) ends the same way. The monitor's level 3
+  lies at 63.0 to 63.3 on three other pins of that byte.
+- h_offset_ff pin 5's even L coarse is 34 against 36.2, with or without the H offset. The model's level
+  codes are 24.3 and 46.5: the midpoint of the codes is 0.9 code below the code of the voltages'
+  midpoint on that line's curved transfer, and the walks found 23 and 46.
+
+The H lines 40 mV high train to within 2 codes on every other pin. At ss five pins make 1 to 8 bit
+errors after training (signoff/pending, logic_bench). The planted test bug that inverts the sign of the
+w2 update (the tests/faults patch of that name) has not been run on this version.
 `python3 bench/logic.py --train tests/cases/model_tt.json --latency 23 --out CODES` trains one pin on
 exactly the tt inputs on PRBS-31; the lane bench runs it on its own inputs at tt and replays the codes
-it gives. On this version's tt inputs it ends with flag_timeout (the even L line's walk at coarse 0)
-and writes no codes. No timing flow has been run on the logic.
+it gives. It has not been run on this version's inputs. No timing flow has been run on the logic.
 
 ![training trace, pin 0, model, typical inputs](plots/training_trace.png)
