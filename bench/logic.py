@@ -7,7 +7,8 @@ a stuck monitor (flag_timeout); reset in the middle of training; the H lines 40 
 their level walks absorb with the trim at its middle. Every case runs with taps 3 and 4 off, their
 reset state, and checks that every pin drives w3 = w4 = 0. Prints one line a case, then
 failures = N (failed checks over all cases), failures_tt_ff = N (the same over the cases on the tt
-and ff inputs), failures_nominal_tt_ff = N (the nominal cases on the tt and ff inputs) and cases = N.
+and ff inputs), failures_nominal_tt_ff = N (the nominal cases on the tt and ff inputs),
+failures_nominal_tt = N (the nominal case on the tt inputs) and cases = N.
 A missing tool or input, a failed build or a
 case that could not run ends it non-zero. Inputs whose lines are null (a corner where the receiver's timing
 run failed) take the tt line transfers scaled by the converter gain ratio, flip points as at tt; the
@@ -336,7 +337,7 @@ def bench(args):
     work = [(spec, kind) for spec, kind in cases(run, inputs) if not args.only or spec["name"] in args.only]
     with ThreadPoolExecutor(JOBS) as pool:
         outcomes = list(pool.map(launch, [spec for spec, _ in work]))
-    failures, failures_tt_ff, failures_nominal, ran, broken = 0, 0, 0, 0, []
+    failures, failures_tt_ff, failures_nominal, failures_typical, ran, broken = 0, 0, 0, 0, 0, []
     for (spec, kind), (name, result, error) in zip(work, outcomes):
         if error:
             broken.append(error)
@@ -349,6 +350,8 @@ def bench(args):
             failures_tt_ff += len(misses)
         if name in NOMINAL_TT_FF:
             failures_nominal += len(misses)
+        if name == "nominal_tt":
+            failures_typical += len(misses)
         longest = max((pin["done_word"] or 0) for pin in result["pins"])
         verdict = "pass" if not misses else f"{len(misses)} miss{'es' if len(misses) > 1 else ''}"
         print(f"case {name}: {verdict} of {checks} checks, trained in {longest} words")
@@ -362,6 +365,7 @@ def bench(args):
     print(f"failures = {failures}")
     print(f"failures_tt_ff = {failures_tt_ff}")
     print(f"failures_nominal_tt_ff = {failures_nominal}")
+    print(f"failures_nominal_tt = {failures_typical}")
     print(f"cases = {ran}")
     print(f"cpu_minutes = {cpu / 60:.2f}")
     if broken:

@@ -220,8 +220,9 @@ version. Figures are schematic runs of the named bench.
        ss (3 ps before with the bench's longer low time, 23 ps with the converter's); with the coarse
        unit grown to 0.40 fF a buffer at coarse 63 was 1.86 ps off at ss, a figure of a runt (its tap-1
        node peaking at 0.34 V as the converter's 8-fin output driver started the reset late); with a
-       16-fin driver the heaviest codes give LRSS ps at ss, LRTT and LRFF at tt and ff (sign-off run;
-       signoff/pending, line_reset while over 0.5); coarse and trim steps and reaches through the transfer
+       16-fin driver the heaviest codes of the M role's cells give 0.45 ps at ss (tap bench of this
+       version; the H role's line, not measured with it, gave 0.73 before: signoff/pending,
+       line_reset_roles); coarse and trim steps and reaches through the transfer
        met at every corner. Each line's coarse is centred on its own threshold (a lift by role); the trim
        bench finds no code out of range over five copies at ss, tt and ff, but the ranges miss the level
        means plus 4 sigma of untrimmed offset by 3.5 to 17.9 mV (signoff/pending, coarse_centring); the

@@ -348,19 +348,20 @@ w3 and w4 but its inputs hold no tables for taps 3 and 4 yet, so they would add 
 
 | case | inputs | PRBS | what | checks | result | longest training, words |
 |---|---|---|---|---|---|---|
-| nominal_tt | tt | 31 | eight drawn pins | 72 | pass | 3889 |
-| nominal_ss | ss | 15 | eight drawn pins | 72 | 5 misses | 3697 |
-| nominal_ff | ff | 7 | eight drawn pins | 72 | 2 misses | 3753 |
+| nominal_tt | tt | 31 | eight drawn pins | 72 | pass | 3833 |
+| nominal_ss | ss | 15 | eight drawn pins | 72 | 6 misses | 3777 |
+| nominal_ff | ff | 7 | eight drawn pins | 72 | 2 misses | 3745 |
 | offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 40 | 1 miss | 3865 |
 | offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 40 | 1 miss | 3945 |
 | tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 32 | pass | 3929 |
-| trim_range | tt | 31 | +-150 mV on two M lines: flag_trim | 32 | pass | 3849 |
+| trim_range | tt | 31 | +-150 mV on two M lines: flag_trim | 32 | pass | 3817 |
 | stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 32 | pass | 3993 |
 | reset_mid | tt | 31 | reset 600 words into training, then again | 72 | pass | 3897 |
-| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | 6 misses | 4001 |
+| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | 5 misses | 4009 |
 
-In this version's run (model inputs of the centred lines, M and monitor calibrated, walks from code 25)
-`failures = 15`, `failures_tt_ff = 10`, `failures_nominal_tt_ff = 2` and `cases = 10`, about 3 CPU
+In this version's run (its model inputs from `make model-inputs`, M and monitor calibrated, walks from
+code 25) `failures = 15`, `failures_tt_ff = 9`, `failures_nominal_tt_ff = 2`, `failures_nominal_tt = 0`
+and `cases = 10`, about 4 CPU
 minutes with the Verilator build. No miss on the tt and ff inputs is a fault of the logic:
 
 - nominal_ff pin 1, offsets_low pin 6, offsets_high pin 4 end with flag_trim, an even M or monitor
@@ -372,16 +373,18 @@ minutes with the Verilator build. No miss on the tt and ff inputs is a fault of 
 - h_offset_ff pin 0 ends in SCAN's time-out: its even monitor's walk holds at coarse 63 for level 3,
   which the model puts at 64.9 (this pin draws the byte's largest main cursor, 83.2 mV). That
   monitor's levels 0 to 3 span 66.2 codes against the coarse's 63, so no trim would fit them. PLACE
-  never ran, so the lines keep their upper level codes and the taps stay at 0 (5 of the 6 misses). The
+  never ran, so the lines keep their upper level codes and the taps stay at 0 (its 5 misses). The
   same case without the H offset (seed 30, ff, one extra run) ends the same way. The monitor's level 3
   lies at 63.0 to 63.3 on three other pins of that byte.
-- h_offset_ff pin 5's even L coarse is 34 against 36.2, with or without the H offset. The model's level
-  codes are 24.3 and 46.5: the midpoint of the codes is 0.9 code below the code of the voltages'
-  midpoint on that line's curved transfer, and the walks found 23 and 46.
+- On the inputs taken before the decision copies' last sizes, h_offset_ff pin 5's even L coarse was
+  also 34 against 36.2: the midpoint of its level codes lies 0.9 code below the code of the voltages'
+  midpoint on that line's curved transfer. On this version's inputs it is within 2 codes.
 
-The H lines 40 mV high train to within 2 codes on every other pin. At ss five pins make 1 to 8 bit
+The H lines 40 mV high train to within 2 codes on every other pin. At ss six pins make 1 to 17 bit
 errors after training (signoff/pending, logic_bench). The planted test bug that inverts the sign of the
-w2 update (the tests/faults patch of that name) has not been run on this version.
+w2 update (the tests/faults patch of that name) was run on a copy of this version: the nominal tt case
+then misses 24 of its 72 checks (41 over the nominal tt and ff cases, 183 in all). With logic_nominal
+pending, the sign-off catches it on the row logic_nominal_tt (the nominal tt case alone, held at 0).
 `python3 bench/logic.py --train tests/cases/model_tt.json --latency 23 --out CODES` trains one pin on
 exactly the tt inputs on PRBS-31; the lane bench runs it on its own inputs at tt and replays the codes
 it gives. It has not been run on this version's inputs. No timing flow has been run on the logic.
