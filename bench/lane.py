@@ -55,12 +55,13 @@ FLIP_WIDTH = 75e-12
 # The converter samples the pad about 30 ps after its launch at tt (the middle of its aperture, dvtc
 # bench: 18 to 42 ps after en), so the launch is placed that much ahead of a symbol's centre.
 SAMPLE_AFTER_LAUNCH = {"tt": 30e-12, "ss": 40e-12, "ff": 24e-12}
-# In the lane at tt each decision's d changes 155 to 194 ps after its launch (a decision for up waits
-# for dn's clear) and holds until the next one, 322 ps: the odd stream's ck3 edge sits 30 ps after the
-# latest change and the even stream's, 82 ps later, 16 ps before the earliest next one (flop setup 20,
-# hold 6). The earlier detector's d changed 143 to 168 ps after the launch, with ck3 at 260 ps.
+# In the lane at tt each decision's d changes 138 to 198 ps after its launch on the even phase and 108
+# to 183 on the odd (the H lines are the shortest since the coarse ranges were centred, and a decision
+# for up waits for dn's clear); with ck3 at 267 ps every ck3o and ck3ob edge lies about 29 ps after the
+# latest change of any d and 14 ps before the next one, for a flop setup of 20 and hold of 6 ps (the
+# sign-off run with ck3 at 282 ps, its edges shifted in its waveforms; at 282 ps the even stream lost 24 symbols).
 D_CHANGE = {"tt": 200e-12, "ss": 230e-12, "ff": 160e-12}
-CK3_AFTER_LAUNCH = {"tt": 282e-12, "ss": 260e-12, "ff": 260e-12}
+CK3_AFTER_LAUNCH = {"tt": 267e-12, "ss": 260e-12, "ff": 260e-12}
 CK15_AFTER_CK3 = 230e-12
 # a grant carries three cells' tap-1 select buffers and the route, q and qb three cells' tap-2 selects
 SELECT_LOAD = {"up": "3.4f", "dn": "3.4f", "q": "7.2f", "qb": "7.2f"}

@@ -228,7 +228,13 @@ def main(argv=None):
             if "latency" in parts:
                 jobs.append(pool.submit(latency, context))
             for job in jobs:
-                found, lines = job.result()
+                try:
+                    found, lines = job.result()
+                except pdmeasure.MeasureError as error:
+                    # the latency rows are then left without a figure and fail; the arbiter's stand on
+                    # their own deck
+                    notes.append(f"# latency: no figure: {error}")
+                    continue
                 figures.update(found)
                 notes += lines
         for key, value in figures.items():

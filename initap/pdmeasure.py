@@ -92,7 +92,9 @@ def latency(launches, changes, decisions, start, period):
         rows.append((cycle, delay, level, math.floor(delay / period + 0.5)))
     cycles = {row[3] for row in rows}
     if len(cycles) != 1:
-        raise MeasureError(f"latency varies: {sorted(cycles)} periods")
+        delays = [row[1] for row in rows]
+        raise MeasureError(f"latency varies: {sorted(cycles)} periods (d changes {min(delays):.4g} to "
+                           f"{max(delays):.4g} after its launch, a period being {period:.4g})")
     return rows, cycles.pop()
 
 

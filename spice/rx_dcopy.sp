@@ -4,8 +4,8 @@
 * ck: this phase's launch. d_x: the other phase's hold latch (its detector's q), which holds that phase's
 * decision n-3 when this phase's launch n rises and is overwritten by n-1 later (35 ps or more at ff).
 * t_x: the other phase's tap-3 copies, which hold this phase's n-4 from the other launch before.
-* Each is taken by a static master-slave flop on the launch delayed by two inverters ("a little delayed":
-* the master closes two inverter delays after the launch rises), so that the copy is not overwritten
+* Each is taken by a static master-slave flop on the launch delayed by four inverters ("a little delayed":
+* the master closes four inverter delays after the launch rises), so that the copy is not overwritten
 * by the next decision and holds for a whole 2-UI cycle, outside the 1-UI loop.
 * c_x: the tap-3 copies (decision high: high) for the other phase's tap-4 flops.
 * s3x, s4x: line selects, mode and not the copy (a decision below the threshold connects the line's bank);

@@ -21,81 +21,82 @@ in ngspice.
 
 ## Results
 
-The lane runs at tt only so far. The threshold lines and detectors were rebuilt for the slow corner:
-the tap-1 loop now closes at ss, tt and ff in the tap bench, and the lane at tt runs on the rebuilt
-cells. On the codes that the training logic found on the model, it carries
-one period of PRBS-7 through the channel with no symbol error, compared at the receiver's 1.5 GHz demux
-words. Lane figures are from schematic (transistor) runs, the channel's from the project's own ladder
-model, and the sub-eye and budget from the link model (estimates at 1e-12, with the noise and jitter
-they state). A short run proves no low error rate: the lane compares 127 symbols (254 bits), with
-nominal devices in every block but the named mismatch seed 11, and ngspice's devices are silent in
-transient.
+The lane runs at tt only so far. The threshold lines and detectors are built for the slow corner: the
+tap-1 loop closes at ss, tt and ff in the tap bench, DFE taps 3 and 4 are built in transistors (banks on
+every line and buffer, copies of the decisions 3 and 4 UI back) and run off in the lane, each line's
+coarse range is centred on its own threshold, and offset calibration trims M and the monitor alone.
+Lane figures are from schematic (transistor) runs, the channel's from the project's own ladder model,
+and the sub-eye and budget from the link model (estimates at 1e-12, with the noise and jitter they
+state). A short run proves no low error rate: the lane compares 127 symbols (254 bits), with nominal
+devices in every block but the named mismatch seed 11, and ngspice's devices are silent in transient.
+
+The figures below are those of the sign-off run of commit 530a996 (a clean clone's `.ci/run`). In that
+run the lane at tt lost 24 symbols of 127 at the demux, although every detector decided right: the
+centred lines and the converter's stronger output driver bring d 15 to 30 ps earlier, and the even
+stream's demux flops, clocked 282 ps after the launch, sampled as the next d changed. The next commit
+moves ck3 at tt to 267 ps, where every demux edge lies about 29 ps after the latest change of any d and
+14 ps before the next in that run's waveforms; its lane result is the CI record of that commit, not a
+figure here.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt, schematic |
-| symbol errors, bit errors | 0, 0 | 0 | the same runs |
-| codes found by the logic on the model at tt | w1 26, w2 8; H coarse 50 / 48, L coarse 14 / 17 | | the same runs (training in Verilator) |
-| latency, symbol centre at the pad to the ck15o edge that outputs it | 6.06 UI | one, printed | the same runs |
-| energy, every IP supply over the compared symbols | 0.56 pJ/bit (TX 0.15, RX 0.40) | <= 0.9 (stretch 0.6) | the same runs |
-| transmit / receive VDDQ bounce, eight pins, levelled drivers | 4.5 / 12.8 mV p-p | 20 mV target | the same runs |
-| supply term at the pad | 5.1 mV | 4 mV budgeted: not met | the same runs |
-| tap-1 loop setup / hold margin in the lane (latched grants) | 34.1 / 81.2 ps | > 0 | the same runs |
-| smallest detector edge separation | 1.25 ps | | the same runs |
-| model against transistors, smallest margin per detector | 44.5 % apart at worst (0.56 ps rms a symbol) | <= 20 %: out of reach after three attempts | the same runs |
-| smallest sub-eye at 1e-12, two taps | 4.1 ss, 18.6 tt, 23.9 ff mV | >= 15: not met at ss | model bench, 0.54 to 0.71 mV rms noise and 0.30 ps rms jitter assumed |
-| the same with DFE taps 3 and 4 (mode bit, banks and decision copies built; the model takes ideal taps, its inputs hold no tables of them yet) | 30.0 ss, 41.6 tt, 45.3 ff mV | | model bench |
-| narrowest eye width at 1e-12 | 0.08 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
-| logic bench: cases, failed checks (all cases; on the tt and ff inputs; nominal tt and ff) | 10, 13; 10; 0 | >= 6, 0: not met | `bench/logic.py`, eight pins around the model at tt, ss and ff |
+| symbol errors, bit errors (ck3 at 282 ps) | 24, 48: every detector right, lost at the demux | 0: not met | the same run |
+| codes found by the logic on the model at tt | w1 26, w2 9; H coarse 32 / 39, M 32 / 32, L coarse 31 / 39 (centred) | | the same run (training in Verilator) |
+| latency, symbol centre at the pad to the ck15o edge that outputs it | 6.05 UI | one, printed | the same run |
+| energy, every IP supply over the compared symbols | 0.55 pJ/bit (TX 0.15, RX 0.40) | <= 0.9 (stretch 0.6) | the same run |
+| transmit / receive VDDQ bounce, eight pins, levelled drivers | 4.5 / 12.8 mV p-p | 20 mV target | the same run |
+| supply term at the pad | 5.1 mV | 4 mV budgeted: not met | the same run |
+| tap-1 loop setup / hold margin in the lane (latched grants) | 32.5 / 69.2 ps | > 0 | the same run |
+| smallest detector edge separation | 1.70 ps | | the same run |
+| model against transistors, smallest margin per detector | 42.4 % apart at worst (0.57 ps rms a symbol) | <= 20 %: out of reach after three attempts | the same run |
+| smallest sub-eye at 1e-12, two taps | 3.7 ss, 18.6 tt, 24.1 ff mV | >= 15: not met at ss | model bench, 0.51 to 0.68 mV rms noise and 0.30 ps rms jitter assumed |
+| the same with DFE taps 3 and 4 (the model takes ideal taps; its inputs hold no tables of them yet) | 29.7 ss, 41.6 tt, 45.5 ff mV | | model bench |
+| narrowest eye width at 1e-12 | 0.07 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
+| logic bench: cases, failed checks (all; tt and ff inputs; nominal tt and ff; nominal tt) | 10, 15; 9; 2; 0 | 0: not met but the last | `bench/logic.py`, eight pins around the model at each corner's inputs |
 | outputs unknown after reset | 0 | 0 | `bench/reset.py`, Icarus |
-| converter gain, smallest local over +-120 mV | 118.8 ss, 92.8 tt, 57.9 ff ps/V | >= 60 (ss locked) | dvtc bench, sign-off run |
-| converter gain ratio / symmetry | 1.27 / 1.11 ss, 1.27 / 1.05 tt, 1.38 / 1.00 ff | <= 1.3 (not met at ff), 0.87 to 1.15 | the same |
-| converter noise at the pad, .noise / seeded transient | 0.496 / 0.45 ss, 0.40 / 0.35 tt, 0.44 / 0.35 ff mV | <= 0.5 | the same |
-| converter aperture, input capacitance | 34.6 ps, 16.4 fF ss; 24.4 ps, 19.4 fF tt; 18.5 ps, 23.8 fF ff | <= 25 ps, <= 20 fF | the same |
-| converter shift for a 35 mV supply step | 1.38 ps tt | <= 0.5: not met | dvtc_supply bench, sign-off run |
-| tap-1 full swing, monotonic | 14.4 ps ss, 9.4 ps tt, 6.2 ps ff (116, 89, 94 mV through the receiver's transfer) | >= 8 ps at ss, >= 61 mV | tap bench, sign-off run |
-| coarse / trim step at the pad, through the receiver's transfer | 5.6 / 5.7 ss, 4.3 / 4.3 tt, 4.4 / 4.6 ff mV | <= 6 | the same |
-| coarse / trim reach about the middle code, up / down | 169 / 187, 83 / 95 ss; 136 / 136, 64 / 71 tt; 139 / 141, 69 / 73 ff mV | >= 96, >= 60 | the same |
-| largest share of an off bank bit | 0.15 ss, 0.14 tt, 0.14 ff | <= 0.2 | the same |
-| an edge after a reset less one from rest, heaviest codes | 1.86 ss, 0.01 tt, 0.00 ff ps | <= 0.5: not met at ss | the same |
-| tap-1 loop setup / hold margin, loop deck (corner's pulses, worst launch skew) | 6.2 / 121 ss, 20.7 / 120 tt, 36.1 / 122 ff ps | >= 0, aim 10 at ss | the same |
-| detector resolving 0.1 ps at ss, latency | 34.4 ps at four cells' select load, one CK6 period at every corner | <= 35 | pd bench, the same |
-| level mismatch ratio | 0.989 ss, 0.976 tt, 0.967 ff | >= 0.90 | tx bench, sign-off run |
-| driver's VDDQ current over the four levels, spread | 0.52 ss, 0.17 tt, 0.51 ff mA (4.0 mA at tt without the levelling legs) | | tx bench |
-| channel loss at 6 GHz, fit to 18 GHz, pulse error | 7.26 dB, 0.26 dB, 0.13 % | 7.0 to 7.5, 0.5, 5 | `bench/channel.py`, model |
+| converter gain, smallest local over +-120 mV | 124.1 ss, 97.0 tt, 60.7 ff ps/V | >= 60 (ss locked) | dvtc bench |
+| converter gain ratio | 1.27 ss, 1.23 tt, 1.35 ff | <= 1.3: not met at ff | the same |
+| converter noise at the pad, .noise | 0.48 ss, 0.39 tt, 0.42 ff mV | <= 0.5 | the same |
+| converter aperture, input capacitance, energy | 35.8 ps, 16.4 fF, 159 fJ ss; 25.2 ps, 19.4 fF, 166 fJ tt; 19.0 ps, 23.8 fF, 184 fJ ff | <= 25 ps, <= 20 fF | the same |
+| converter shift for a 35 mV supply step | 1.50 ps tt | <= 0.5: not met | dvtc_supply bench |
+| tap-1 full swing, monotonic | 13.1 ps ss, 9.3 ps tt, 6.2 ps ff (108, 85, 89 mV through the receiver's transfer) | >= 8 ps at ss, >= 61 mV | tap bench |
+| tap-3 and tap-4 full swing at code 7, through the receiver's transfer | 25.9 ss, 20.0 tt, 22.1 ff mV | >= 15.5 | the same |
+| coarse / trim step at the pad, through the receiver's transfer | 5.5 / 5.7 ss, 4.1 / 4.2 tt, 4.2 / 4.4 ff mV | <= 6 | the same |
+| coarse / trim reach about the middle code, up / down | 164 / 182, 84 / 92 ss; 130 / 130, 63 / 67 tt; 131 / 136, 68 / 68 ff mV | >= 96, >= 60 | the same |
+| largest share of an off bank bit | 0.15 ss, 0.15 tt, 0.16 ff | <= 0.2 | the same |
+| an edge after a reset less one from rest, heaviest codes (M role's cells) | 0.45 ss, 0.06 tt, 0.02 ff ps | <= 0.5 | the same |
+| tap-1 loop setup / hold margin, loop deck (corner's pulses, worst launch skew) | 9.1 / 120 ss, 20.6 / 120 tt, 39.7 / 121 ff ps | >= 0, aim 10 at ss | the same |
+| taps 3 and 4 select deck: select setup, capture hold | none at ss (a copy is wrong), 9.4 / 21.1 tt, 4.5 / -2.4 ff ps | >= 0: not met at ss and ff | select deck |
+| detector resolving 0.1 ps, latency | 34.3 ss, 24.5 tt ps, one CK6 period at ss and tt; at ff the latency reads 0 or 1 (d 82 to 117 ps after the launch) | <= 35 at ss, one | pd bench |
+| level mismatch ratio | 0.989 ss, 0.976 tt, 0.967 ff | >= 0.90 | tx bench |
+| channel loss at 6 GHz | 7.26 dB | 7.0 to 7.5 | `bench/channel.py`, model |
 
 The model bench's budget of the smallest sub-eye at the receiver's sampling phase (mV, model estimates
-at 1e-12 of the version before this one's rebuilt lines, whose sub-eye figures above are within 0.1 mV
-of them; in brackets with DFE taps 3 and 4, whose banks are not built):
+at 1e-12, the same run; in brackets with DFE taps 3 and 4 as ideal taps):
 
 | term | ss | tt | ff |
 |---|---|---|---|
-| main cursor | 64.4 | 72.9 | 77.7 |
+| main cursor | 64.2 | 72.8 | 77.7 |
 | level errors | -1.9 | -2.8 | -3.1 |
-| residual ISI | -42.8 (-16.3) | -37.6 (-14.0) | -35.1 (-12.9) |
-| random noise and jitter | -7.1 (-7.6) | -6.7 (-7.2) | -8.8 (-9.4) |
-| crosstalk, two neighbours | -5.7 (-5.9) | -4.6 (-4.7) | -3.6 (-3.8) |
+| residual ISI | -43.2 (-16.6) | -37.8 (-14.2) | -35.2 (-13.0) |
+| random noise and jitter | -6.8 (-7.3) | -6.4 (-6.8) | -8.3 (-8.9) |
+| crosstalk, two neighbours | -5.9 (-6.0) | -4.7 (-4.9) | -3.8 (-3.9) |
 | supply term | -2.7 | -2.6 | -3.2 |
-| smallest sub-eye (limit 15) | 4.2 (30.1) | 18.6 (41.6) | 23.9 (45.2) |
+| smallest sub-eye (limit 15) | 3.7 (29.7) | 18.6 (41.6) | 24.1 (45.5) |
 
 With the specified two taps the sub-eye meets 15 mV at tt and ff and misses it at ss, where residual
-ISI takes most of the main cursor through the converter's 34 ps aperture; DFE taps 3 and 4 are a mode of
-the register block whose banks are not built yet (design review C5). The levelling legs took the supply
-term at tt from 7.2 to 2.6 mV.
+ISI takes most of the main cursor through the converter's 36 ps aperture; taps 3 and 4 are built in
+transistors and reach at least 20 mV at the pad at every corner, but the logic does not train them yet
+and the model's inputs hold no tables of them (signoff/pending, taps34).
 
-The rebuilt lines and detector close the tap-1 loop at every corner and meet the block rows of the
-lines, but the logic bench now misses ten checks on its tt and ff inputs (trims at their end) and the
-reset of the heaviest buffer at ss misses 0.5 ps; both wait for calibration of M and the monitor alone
-with coarse ranges centred on each line's threshold (signoff/pending).
-
-The sign-off's own run gives the figures of record; the lane's, the blocks' and the model's figures
-above are those of the sign-off run of this version. What is not met or not built is listed, with its
-reason, in `signoff/pending`. A clean clone's `.ci/run` (empty HOME) of this version took 46.9 minutes
-on 8 cores and 254 core-minutes of CPU (`/usr/bin/time -v`) and ended SIGNOFF OPEN, with both planted
-faults caught. That is far over the 30-minute and 150 core-minute aims (signoff/pending, ci_budget): the
-rebuilt cells have twice the devices of the earlier ones, so the lane at tt took 55 core-minutes, each of
-the model bench's seven runs (four points, three under the tap-1 fault) about 17, the tap bench about 9
-and the detector bench about 4.5 a corner.
+What is not met or not built is listed, with its reason, in `signoff/pending`. The clean clone's
+`.ci/run` (empty HOME) of commit 530a996 took 51.8 minutes on 8 cores and 237 core-minutes of CPU
+(`/usr/bin/time -v`) and ended SIGNOFF FAIL on the lane's 24 symbols and on the detector bench at ff,
+with both planted faults caught; the next commit moves the lane's ck3, lets the detector bench print
+its arbiter's figures when its latency cannot be read, and lists that latency. That is far over the
+30-minute and 150 core-minute aims (signoff/pending, ci_budget): the lane at tt took 48 core-minutes,
+its transient alone 33 minutes on one core.
 
 ![receiver pad, lane at tt](doc/plots/eye_tt.png)
 
@@ -108,7 +109,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, the 
     make test     # the tests, then the sign-off, then the pending list
 
 Each installs the Python packages of requirements.txt first. `make lane` prints a line as each of its
-runs starts and ends (about 15 minutes on one core at tt, most of it the lane's transient). `make test`
+runs starts and ends (about 45 minutes at tt, most of it the lane's transient on one core). `make test`
 is what CI runs. The project needs the
 sign-off command `signoff`, which judges every row of the specification from the benches' printed
 figures. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
