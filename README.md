@@ -31,17 +31,17 @@ state). A short run proves no low error rate: the lane compares 127 symbols (254
 devices in every block but the named mismatch seed 11, and ngspice's devices are silent in transient.
 
 The figures below are those of the sign-off run of commit 530a996 (a clean clone's `.ci/run`). In that
-run the lane at tt lost 24 symbols of 127 at the demux, although every detector decided right: the
-centred lines and the converter's stronger output driver bring d 15 to 30 ps earlier, and the even
-stream's demux flops, clocked 282 ps after the launch, sampled as the next d changed. The next commit
-moves ck3 at tt to 267 ps, where every demux edge lies about 29 ps after the latest change of any d and
-14 ps before the next in that run's waveforms; its lane result is the CI record of that commit, not a
-figure here.
+run the lane at tt lost 24 symbols of 127 at the demux words. The centred lines and the converter's
+stronger output driver bring d 15 to 30 ps earlier, and the even stream's demux flops, clocked 282 ps
+after the launch, sampled as the next d changed. The next commit
+moved ck3 at tt to 267 ps, where every demux edge lies about 29 ps after the latest change of any d and
+14 ps before the next in that run's waveforms, and its sign-off run lost the same 24 symbols: the demux's
+phase is not their cause, which is not yet found (signoff/pending, prbs_tt).
 
 | figure | value | limit | run |
 |---|---|---|---|
 | PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt, schematic |
-| symbol errors, bit errors (ck3 at 282 ps) | 24, 48: every detector right, lost at the demux | 0: not met | the same run |
+| symbol errors, bit errors | 24, 48 (the same with ck3 at 267 ps, commit 1e1d914) | 0: not met | the same run |
 | codes found by the logic on the model at tt | w1 26, w2 9; H coarse 32 / 39, M 32 / 32, L coarse 31 / 39 (centred) | | the same run (training in Verilator) |
 | latency, symbol centre at the pad to the ck15o edge that outputs it | 6.05 UI | one, printed | the same run |
 | energy, every IP supply over the compared symbols | 0.55 pJ/bit (TX 0.15, RX 0.40) | <= 0.9 (stretch 0.6) | the same run |
