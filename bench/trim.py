@@ -12,6 +12,7 @@ voltage less the intended one. A nominal copy (no mismatch) gives each role's ow
 reach, against which the untrimmed offsets and the reach rows are taken."""
 
 import argparse
+import functools
 import importlib.util
 import json
 import math
@@ -76,6 +77,7 @@ def read_json(path):
         raise TrimError(f"{path} is not JSON: {error}") from None
 
 
+@functools.lru_cache(maxsize=None)
 def load_bench(name):
     spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "bench" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
@@ -423,17 +425,8 @@ def run_slices(ctx, text, name, copies, code_sets, lifts, pad_mv, seed=SEED, mis
 
 
 def flip_chain(tag, edges, out, vdd):
-    """A bench edge source through 50 ohm and two inverters, as a line's output stage delivers it."""
-    points = [(0.0, 0.0)]
-    for rise, fall in edges:
-        points += [(rise - lane.EDGE / 2, 0.0), (rise + lane.EDGE / 2, vdd),
-                   (fall - lane.EDGE / 2, vdd), (fall + lane.EDGE / 2, 0.0)]
-    wave = "PWL(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
-    lines = [f"V{tag} src_{tag} 0 {wave}", f"R{tag} src_{tag} in_{tag} 50"]
-    for stage, node_in, node_out, fins in ((1, f"in_{tag}", f"mid_{tag}", 2), (2, f"mid_{tag}", out, 4)):
-        for polarity, rail in (("p", "vdd"), ("n", "0")):
-            lines.append(device(f"ch{stage}{polarity}_{tag}", node_out, node_in, rail, f"{polarity}mos_lvt", fins))
-    return lines
+    """The lane bench's detector-input chain (a bench edge source through 50 ohm and two inverters)."""
+    return load_bench("lane").chain(tag, edges, out, vdd)
 
 
 def run_flips(ctx, text, name, copies, seed=SEED, mism=1):
