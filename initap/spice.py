@@ -294,3 +294,68 @@ def port_load(netlist_text, subckt, port, tag, net, cells):
                      f"asej={{{total}*1.458e-15}} adej={{{total}*1.458e-15}} psej={{{total}*1.08e-7}} "
                      f"pdej={{{total}*1.08e-7}}\n")
     return "".join(lines)
+
+
+SUPPLIES = ("vdd", "vddq", "vss", "0")
+
+
+def subckts(netlist_text):
+    """{name: (ports, body lines)} of every subcircuit of a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", joined,
+                             re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        ports = [p for p in match.group(2).split() if "=" not in p and p.lower() != "params:"]
+        body = [line for line in match.group(3).splitlines() if line.strip() and not line.startswith("*")]
+        found[match.group(1).lower()] = (ports, body)
+    return found
+
+
+def driven_ports(cells, name, seen=()):
+    """Ports of subcircuit NAME that a device's drain or source or a sub-instance's driven port
+    connects to: the ports that the cell drives (or passes a charge through), supplies left out."""
+    if name not in cells:
+        raise SimError(f"no subcircuit {name} in the netlist")
+    if name in seen:
+        raise SimError(f"subcircuit {name} instantiates itself")
+    ports, body = cells[name]
+    driven = set()
+    for line in body:
+        words = [w for w in line.split() if "=" not in w]
+        kind = words[0][0].upper()
+        if kind in "NM" and len(words) >= 5:
+            driven.update((words[1], words[3]))
+        elif kind == "X":
+            sub = words[-1].lower()
+            sub_ports = cells.get(sub, (None,))[0]
+            if sub_ports is None:
+                raise SimError(f"{name}: instance {words[0]} of unknown subcircuit {sub}")
+            nets = words[1:-1]
+            if len(nets) != len(sub_ports):
+                raise SimError(f"{name}: instance {words[0]} has {len(nets)} nets for {len(sub_ports)} ports of {sub}")
+            inner = driven_ports(cells, sub, seen + (name,))
+            driven.update(net for net, port in zip(nets, sub_ports) if port in inner)
+    return {p for p in ports if p in driven and p.lower() not in SUPPLIES}
+
+
+def shared_drivers(netlist_text, top):
+    """{net: [instances]} of the nets of subcircuit TOP that two or more of its instances drive (see
+    driven_ports): a name given twice, which ngspice joins without a word."""
+    cells = subckts(netlist_text)
+    if top not in cells:
+        raise SimError(f"no subcircuit {top} in the netlist")
+    drivers = {}
+    for line in cells[top][1]:
+        words = [w for w in line.split() if "=" not in w]
+        if words[0][0].upper() != "X":
+            continue
+        sub = words[-1].lower()
+        if sub not in cells:
+            raise SimError(f"{top}: instance {words[0]} of unknown subcircuit {sub}")
+        if len(words) - 2 != len(cells[sub][0]):
+            raise SimError(f"{top}: instance {words[0]} has {len(words) - 2} nets for {len(cells[sub][0])} ports of {sub}")
+        inner = driven_ports(cells, sub)
+        for net, port in zip(words[1:-1], cells[sub][0]):
+            if port in inner and net.lower() not in SUPPLIES:
+                drivers.setdefault(net, []).append(words[0])
+    return {net: names for net, names in drivers.items() if len(names) > 1}

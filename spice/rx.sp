@@ -86,54 +86,54 @@ xf1ahe dhe ck3o q1ahe vdd vss rx_dmx
 xf1bhe dhe ck3ob q1bhe vdd vss rx_dmx
 xf1rhe q1bhe ck3o q1rhe vdd vss rx_dmx
 xf2ahe q1ahe ck15o w0he vdd vss rx_dmx
-xf2bhe q1ahe ck15ob p1he vdd vss rx_dmx
-xf2brhe p1he ck15o w1he vdd vss rx_dmx
+xf2bhe q1ahe ck15ob r1he vdd vss rx_dmx
+xf2brhe r1he ck15o w1he vdd vss rx_dmx
 xf2che q1rhe ck15o w2he vdd vss rx_dmx
-xf2dhe q1rhe ck15ob p3he vdd vss rx_dmx
-xf2drhe p3he ck15o w3he vdd vss rx_dmx
+xf2dhe q1rhe ck15ob r3he vdd vss rx_dmx
+xf2drhe r3he ck15o w3he vdd vss rx_dmx
 xf1ame dme ck3o q1ame vdd vss rx_dmx
 xf1bme dme ck3ob q1bme vdd vss rx_dmx
 xf1rme q1bme ck3o q1rme vdd vss rx_dmx
 xf2ame q1ame ck15o w0me vdd vss rx_dmx
-xf2bme q1ame ck15ob p1me vdd vss rx_dmx
-xf2brme p1me ck15o w1me vdd vss rx_dmx
+xf2bme q1ame ck15ob r1me vdd vss rx_dmx
+xf2brme r1me ck15o w1me vdd vss rx_dmx
 xf2cme q1rme ck15o w2me vdd vss rx_dmx
-xf2dme q1rme ck15ob p3me vdd vss rx_dmx
-xf2drme p3me ck15o w3me vdd vss rx_dmx
+xf2dme q1rme ck15ob r3me vdd vss rx_dmx
+xf2drme r3me ck15o w3me vdd vss rx_dmx
 xf1ale dle ck3o q1ale vdd vss rx_dmx
 xf1ble dle ck3ob q1ble vdd vss rx_dmx
 xf1rle q1ble ck3o q1rle vdd vss rx_dmx
 xf2ale q1ale ck15o w0le vdd vss rx_dmx
-xf2ble q1ale ck15ob p1le vdd vss rx_dmx
-xf2brle p1le ck15o w1le vdd vss rx_dmx
+xf2ble q1ale ck15ob r1le vdd vss rx_dmx
+xf2brle r1le ck15o w1le vdd vss rx_dmx
 xf2cle q1rle ck15o w2le vdd vss rx_dmx
-xf2dle q1rle ck15ob p3le vdd vss rx_dmx
-xf2drle p3le ck15o w3le vdd vss rx_dmx
+xf2dle q1rle ck15ob r3le vdd vss rx_dmx
+xf2drle r3le ck15o w3le vdd vss rx_dmx
 xf1aho dho ck3o q1aho vdd vss rx_dmx
 xf1bho dho ck3ob q1bho vdd vss rx_dmx
 xf1rho q1bho ck3o q1rho vdd vss rx_dmx
 xf2aho q1aho ck15o w0ho vdd vss rx_dmx
-xf2bho q1aho ck15ob p1ho vdd vss rx_dmx
-xf2brho p1ho ck15o w1ho vdd vss rx_dmx
+xf2bho q1aho ck15ob r1ho vdd vss rx_dmx
+xf2brho r1ho ck15o w1ho vdd vss rx_dmx
 xf2cho q1rho ck15o w2ho vdd vss rx_dmx
-xf2dho q1rho ck15ob p3ho vdd vss rx_dmx
-xf2drho p3ho ck15o w3ho vdd vss rx_dmx
+xf2dho q1rho ck15ob r3ho vdd vss rx_dmx
+xf2drho r3ho ck15o w3ho vdd vss rx_dmx
 xf1amo dmo ck3o q1amo vdd vss rx_dmx
 xf1bmo dmo ck3ob q1bmo vdd vss rx_dmx
 xf1rmo q1bmo ck3o q1rmo vdd vss rx_dmx
 xf2amo q1amo ck15o w0mo vdd vss rx_dmx
-xf2bmo q1amo ck15ob p1mo vdd vss rx_dmx
-xf2brmo p1mo ck15o w1mo vdd vss rx_dmx
+xf2bmo q1amo ck15ob r1mo vdd vss rx_dmx
+xf2brmo r1mo ck15o w1mo vdd vss rx_dmx
 xf2cmo q1rmo ck15o w2mo vdd vss rx_dmx
-xf2dmo q1rmo ck15ob p3mo vdd vss rx_dmx
-xf2drmo p3mo ck15o w3mo vdd vss rx_dmx
+xf2dmo q1rmo ck15ob r3mo vdd vss rx_dmx
+xf2drmo r3mo ck15o w3mo vdd vss rx_dmx
 xf1alo dlo ck3o q1alo vdd vss rx_dmx
 xf1blo dlo ck3ob q1blo vdd vss rx_dmx
 xf1rlo q1blo ck3o q1rlo vdd vss rx_dmx
 xf2alo q1alo ck15o w0lo vdd vss rx_dmx
-xf2blo q1alo ck15ob p1lo vdd vss rx_dmx
-xf2brlo p1lo ck15o w1lo vdd vss rx_dmx
+xf2blo q1alo ck15ob r1lo vdd vss rx_dmx
+xf2brlo r1lo ck15o w1lo vdd vss rx_dmx
 xf2clo q1rlo ck15o w2lo vdd vss rx_dmx
-xf2dlo q1rlo ck15ob p3lo vdd vss rx_dmx
-xf2drlo p3lo ck15o w3lo vdd vss rx_dmx
+xf2dlo q1rlo ck15ob r3lo vdd vss rx_dmx
+xf2drlo r3lo ck15o w3lo vdd vss rx_dmx
 .ends rx

@@ -131,3 +131,39 @@ def test_device_fins_read_from_a_cell():
         spice.device_fins(text, "inv", "mid")
     with pytest.raises(spice.SimError):
         spice.device_fins(text, "buf", "up")
+
+
+RX_CELLS = ["rx_term", "rx_dvtc", "rx_tline", "rx_tbuf", "rx_pd", "rx_dcopy", "rx_dmx", "rx_ckrx", "rx_ckbuf", "rx"]
+TX_CELLS = ["tx_mux2", "tx_mux2hr", "tx_predrv", "tx_sst", "tx_level", "tx_ckbuf", "tx"]
+
+
+@pytest.mark.parametrize("top, cells", [("rx", RX_CELLS), ("tx", TX_CELLS)])
+def test_no_net_of_the_pin_has_two_drivers(top, cells):
+    text = "".join((spice.ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
+    assert spice.shared_drivers(text, top) == {}
+
+
+INVERTERS = """
+.subckt inv a y vdd vss
+Np y a vdd vdd pmos_rvt l=20n nfin=1
+Nn y a vss vss nmos_rvt l=20n nfin=1
+.ends
+.subckt top a b y vdd vss
+xi1 a y vdd vss inv
+xi2 b y vdd vss inv
+xi3 y z vdd vss inv
+.ends
+"""
+
+
+def test_a_net_named_twice_as_an_output_is_found():
+    assert spice.shared_drivers(INVERTERS, "top") == {"y": ["xi1", "xi2"]}
+
+
+def test_shared_drivers_refuse_an_unknown_cell_or_a_short_instance():
+    with pytest.raises(spice.SimError, match="unknown subcircuit"):
+        spice.shared_drivers(INVERTERS.replace("xi3 y z vdd vss inv", "xi3 y z vdd vss nand"), "top")
+    with pytest.raises(spice.SimError, match="nets for"):
+        spice.shared_drivers(INVERTERS.replace("xi3 y z vdd vss inv", "xi3 y vdd vss inv"), "top")
+    with pytest.raises(spice.SimError, match="no subcircuit"):
+        spice.shared_drivers(INVERTERS, "nokit")
