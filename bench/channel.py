@@ -245,6 +245,7 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    spice.print_cpu()
     return 0
 
 

@@ -402,6 +402,7 @@ def main(argv):
     print(f"noise_mv = {noise:.3f}")
     print(f"noise_tran_mv = {noise_tran:.3f}")
     print(f"noise_agreement_pct = {100 * abs(noise_tran - noise) / noise:.1f}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

@@ -73,6 +73,7 @@ def main(argv):
     print(f"# corner {ctx['corner']}, schematic, run folder {ctx['dir']}")
     print(f"shift_settled_ps = {dvtcmeasure.worst_shift(settled)[1]:.3f}")
     print(f"shift_ps = {dvtcmeasure.worst_shift(worst)[1]:.3f}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

@@ -244,6 +244,7 @@ def main(argv=None):
     except (spice.SimError, pdmeasure.MeasureError, ValueError) as error:
         print(f"pd: {error}", file=sys.stderr)
         return 1
+    spice.print_cpu()
     return 0
 
 

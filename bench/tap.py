@@ -849,6 +849,7 @@ def main(argv=None):
     except (spice.SimError, tapmeasure.MeasureError, KeyError) as error:
         print(f"tap: {error}", file=sys.stderr)
         return 1
+    spice.print_cpu()
     return 0
 
 

@@ -258,6 +258,7 @@ def main(argv=None):
     print(f"* tx bench at {context['corner']}, schematic (transistors), run folder {context['dir']}")
     for key, value in fig.items():
         print(f"{key} = {value:.6g}")
+    spice.print_cpu()
     return 0
 
 

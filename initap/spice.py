@@ -359,3 +359,15 @@ def shared_drivers(netlist_text, top):
             if port in inner and net.lower() not in SUPPLIES:
                 drivers.setdefault(net, []).append(words[0])
     return {net: names for net, names in drivers.items() if len(names) > 1}
+
+
+def print_cpu():
+    """The bench's CPU so far, its own and its runs' (ngspice and other children), as a printed figure:
+    what the sign-off's CI record adds up bench by bench."""
+    import resource
+
+    used = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        used += usage.ru_utime + usage.ru_stime
+    print(f"cpu_minutes = {used / 60:.2f}")
