@@ -65,9 +65,11 @@ def latency(launches, changes, decisions, start, period):
     of the one before, so that every cycle changes d once; CHANGES: d's crossings (time, level after);
     START: a time after cycle 0's decision is in d and before cycle 1's can be. The k-th change after
     START carries cycle k. Returns rows (cycle, launch to change, carried level, launch to change in
-    whole CK6 periods, rounded) and the
-    one latency in periods; raises when a change carries the wrong level, when the changes and cycles
-    disagree in number, or when the latency varies."""
+    whole CK6 periods, rounded) and the one latency in periods: the whole periods from a launch to the
+    middle of the window in which d holds that launch's decision in every cycle (from the latest change
+    to the earliest change one period on), where a flop that takes d once a period samples it. Raises
+    when a change carries the wrong level, when the changes and cycles disagree in number, or when the
+    changes spread over a period or more, so that no instant holds every cycle's decision."""
     launches = _numbers(launches, "launches", 2)
     decisions = [int(d) for d in decisions]
     if len(decisions) != len(launches):
@@ -90,12 +92,12 @@ def latency(launches, changes, decisions, start, period):
             raise MeasureError(f"cycle {cycle}: d changed to {level}, the decision is {decisions[cycle]}")
         delay = time - launches[cycle]
         rows.append((cycle, delay, level, math.floor(delay / period + 0.5)))
-    cycles = {row[3] for row in rows}
-    if len(cycles) != 1:
-        delays = [row[1] for row in rows]
-        raise MeasureError(f"latency varies: {sorted(cycles)} periods (d changes {min(delays):.4g} to "
-                           f"{max(delays):.4g} after its launch, a period being {period:.4g})")
-    return rows, cycles.pop()
+    delays = [row[1] for row in rows]
+    if max(delays) - min(delays) >= period:
+        raise MeasureError(f"latency varies: d changes {min(delays):.4g} to {max(delays):.4g} after its "
+                           f"launch, a period ({period:.4g}) or more apart")
+    middle = 0.5 * (max(delays) + min(delays) + period)
+    return rows, math.floor(middle / period)
 
 
 def window(delays, period):

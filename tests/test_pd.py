@@ -82,6 +82,16 @@ def test_latency_that_varies_fails():
         pdmeasure.latency(launches, changes, decisions, launches[1] + 120.0, PERIOD)
 
 
+def test_latency_from_the_middle_of_the_window_not_each_change():
+    # d changes on both sides of half a period after its launch (the detector at ff): every cycle's
+    # decision is held from 116.8 to 248.5 ps after its launch, whose middle is in period 1
+    decisions = [1, 0, 1, 0, 1]
+    launches, changes = cycles([81.8, 116.8, 90.0, 100.0], decisions)
+    rows, periods = pdmeasure.latency(launches, changes, decisions, launches[1] + 60.0, PERIOD)
+    assert periods == 1
+    assert [row[3] for row in rows] == [0, 1, 1, 1]
+
+
 def test_latency_catches_a_wrong_or_missing_decision():
     decisions = [1, 0, 1, 0]
     launches, changes = cycles([150.0, 150.0, 150.0], decisions)

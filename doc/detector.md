@@ -117,10 +117,14 @@ of the CI-budget work, schematic).
   The signs alternate, so every cycle must change d once; cycle 0 sets the state. The k-th change of d
   after cycle 1's edges arrive carries cycle k: the bench prints for each cycle the time from the
   launch (en at 50 %) to d's change, the level it carries and the launch-to-change time in whole CK6
-  periods (rounded), and `d_latency_cycles`, which fails the run when it differs between cycles, when
-  a change carries the wrong level, or when the changes and cycles differ in number. `d_window_*` is
-  where d is stable relative to its launch: from the latest change to the earliest change plus one
-  period. `held_grant_low_max_v` is the grant that did not carry the last decision as the next edges
+  periods (rounded). `d_window_*` is where d is stable relative to its launch: from the latest change
+  to the earliest change plus one period. `d_latency_cycles` is the whole CK6 periods from a launch to
+  the middle of that window, where a flop that takes d once a period samples it; the run fails when
+  the changes spread over a period or more (no instant holds every cycle's decision), when a change
+  carries the wrong level, or when the changes and cycles differ in number. Until this version each
+  change was rounded to its nearest period and the rounded values had to agree, which at ff, where d
+  changes 81.8 to 116.8 ps after its launch (sign-off run of commit 530a996), split across half a
+  period although d was stable from 116.8 to 248.5 ps after every launch. `held_grant_low_max_v` is the grant that did not carry the last decision as the next edges
   cross a quarter of vdd, which must stay under 0.3 vdd; the other grant must be the higher.
 
 Measurement arithmetic: initap/pdmeasure.py, tests/test_pd.py.
@@ -199,7 +203,7 @@ load on q (run folder /tmp/taps34/pd_ss of the taps34 helper, with the copy's ea
 |---|---|---|---|---|
 | pd_resolve_ps (0.1 ps, later input to grant, four cells' select buffers) | 24.56 | 34.45 (34.34 with taps 3 and 4, arbiter deck) | 19.13 | <= 35 at ss |
 | pd_tau_ps (0.1 and 0.01 ps) | 2.74 | 3.98 (3.98) | 2.12 | <= 4 at ss |
-| d_latency_cycles (every cycle, rounded periods) | 1 | 1 (1 with taps 3 and 4) | 1 | one value |
+| d_latency_cycles (periods to the middle of d's stable window) | 1 | 1 (1 with taps 3 and 4) | 1 | one value |
 | d_change_min_ps / d_change_max_ps (launch to d) | 113.5 / 156.2 | 145.4 / 205.9 (148.5 / 207.6 with taps 3 and 4) | 90.5 / 126.4 | |
 | d_change_spread_ps | 42.8 | 60.5 | 35.8 | |
 | d_after_input_ps (mean, later input to d) | 35.1 | 41.0 | 27.8 | |
