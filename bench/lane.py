@@ -58,9 +58,8 @@ SAMPLE_AFTER_LAUNCH = {"tt": 30e-12, "ss": 40e-12, "ff": 24e-12}
 # In the lane at tt each decision's d changes 138 to 198 ps after its launch on the even phase and 108
 # to 183 on the odd (the H lines are the shortest since the coarse ranges were centred, and a decision
 # for up waits for dn's clear); with ck3 at 267 ps every ck3o and ck3ob edge lies about 29 ps after the
-# latest change of any d and 14 ps before the next one, for a flop setup of 20 and hold of 6 ps (the
-# sign-off run with ck3 at 282 ps, its edges shifted in its waveforms); at 282 and at 267 ps the lane lost
-# the same 24 symbols, whose cause is not the demux's phase (signoff/pending, prbs_tt).
+# latest change of any d and 14 ps before the next one, for a flop setup of 20 and hold of 6 ps (lane
+# run at tt of the commit that renamed the demux's retiming nodes, its edges shifted in its waveforms).
 D_CHANGE = {"tt": 200e-12, "ss": 230e-12, "ff": 160e-12}
 CK3_AFTER_LAUNCH = {"tt": 267e-12, "ss": 260e-12, "ff": 260e-12}
 CK15_AFTER_CK3 = 230e-12

@@ -483,3 +483,17 @@ buffers and detector replaced the first ones.
   to 3 span 66.2 coarse codes against 63, and the walk holds at 63 as a stuck monitor's does. The
   monitor is not built in transistors yet; its coarse must span about 1.5 main cursors each side of
   Vref with margin at ff. Open (signoff/pending, logic_tt_ff).
+
+## Receiver netlist: one name for two nets
+
+- With the banks of taps 3 and 4 the receiver took p3he to p3lo as the buffers' tap-3 selects, driven by
+  the decision copies; the 2:8 demux already used the same names for the node between its ck15ob stage
+  and the retiming flop of word bit 3. ngspice joins nodes of one name without a word, so the copies
+  (mode low: selects held low) fought the demux flops, and every w3 output sat between 0 and 0.33 V and
+  never crossed half vdd. The lane at tt lost 24 of 127 symbols (48 bits, all of them word bit 3, on
+  both streams and all three thresholds) in the sign-off runs of commits 530a996 and 1e1d914, while
+  every detector decided right (terms_level_misses 0) and d was right 250 ps after each launch
+  (analysis of the 1e1d914 run's waveforms). The demux's nodes are now r1 and r3 by stream, and a
+  netlist check (initap/spice.py shared_drivers, tests/test_spice.py) fails any net of the pin that two
+  cells drive; it finds the six nets in the earlier rx.sp. The lane at tt then carried 127 symbols with
+  no error (lane run of that commit, schematic, seed 11).
