@@ -70,11 +70,12 @@ xblo tpo plo clo_0 clo_1 clo_2 clo_3 clo_4 clo_5
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qho qmo qlo uphe upme uple w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3ho p3mo p3lo p4ho p4mo p4lo vdd vss rx_tbuf
 
-* taps 3 and 4: copies of the decisions 3 and 4 UI back, taken on each phase's own launch (rx_dcopy);
-* the even copies take the odd hold latches (n-3) and the odd tap-3 copies (even n-4), and the other way
-xcpe en_e taps34 qho qmo qlo c3ho c3mo c3lo c3he c3me c3le
+* taps 3 and 4: copies of the decisions 3 and 4 UI back (rx_dcopy), each clocked by the other phase's launch
+* through the cell's delay line; the even copies take the odd hold latches (n-3) and the odd tap-3 copies
+* (even n-4), and the other way
+xcpe en_o taps34 qho qmo qlo c3ho c3mo c3lo c3he c3me c3le
 + s3he s3me s3le p3he p3me p3le s4he s4me s4le p4he p4me p4le vdd vss rx_dcopy
-xcpo en_o taps34 qhe qme qle c3he c3me c3le c3ho c3mo c3lo
+xcpo en_e taps34 qhe qme qle c3he c3me c3le c3ho c3mo c3lo
 + s3ho s3mo s3lo p3ho p3mo p3lo s4ho s4mo s4lo p4ho p4mo p4lo vdd vss rx_dcopy
 
 * forwarded clock, launch pulses and demux clocks
