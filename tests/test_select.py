@@ -1,59 +1,87 @@
-"""The select deck of taps 3 and 4: its schedule's arithmetic and that the committed deck is the one the
-generator writes."""
+"""The select deck of taps 3 and 4 (bench/select.sp, hand-kept): its instances fit the cells' ports and
+drive no net twice, it prints every figure that the select rows read, its measures use only names it
+defines, and its copy cells are clocked and fed as in the receiver."""
 
-import importlib.util
+import re
+import tomllib
 from pathlib import Path
 
-BENCH = Path(__file__).resolve().parent.parent / "bench"
+from initap import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "bench" / "select.sp"
+CELLS = ["rx_ckbuf", "rx_term", "rx_dvtc", "rx_tline", "rx_tbuf", "rx_pd", "rx_dcopy"]
 
 
-def generator():
-    spec = importlib.util.spec_from_file_location("select_gen", BENCH / "select_gen.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def deck_lines():
+    """The deck's lines with continuations joined, comments dropped."""
+    lines = []
+    for line in DECK.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    return lines
 
 
-def symbol(gen, phase, k):
-    """Symbol index of a phase's cycle k: even 2k, odd 2k + 1, in launch order."""
-    return 2 * k + (1 if phase == "o" else 0)
+def instances():
+    return [line for line in deck_lines() if line[0] in "xX"]
 
 
-def test_launch_order_is_the_symbol_order():
-    gen = generator()
-    times = sorted((gen.clock_time(p, k), symbol(gen, p, k)) for p in gen.PHASES for k in range(gen.CYCLES))
-    assert [s for _, s in times] == list(range(2 * gen.CYCLES))
-    assert abs(times[1][0] - times[0][0] - gen.UI) < 1e-9
+def test_deck_is_a_plain_deck_with_a_title():
+    text = DECK.read_text()
+    assert text.startswith("* "), "the deck's first line is its title"
+    assert "generated" not in text.splitlines()[0]
+    assert not (ROOT / "bench" / "select_gen.py").exists(), "the deck is kept by hand"
+    assert re.search(r"^\.tran ", text, re.M) and re.search(r"^\.end\s*$", text, re.M)
 
 
-def test_copies_are_the_decisions_three_and_four_back():
-    """The cycles the deck expects in each copy are the symbols n - 3 (other phase) and n - 4 (own)."""
-    gen = generator()
-    for phase in gen.PHASES:
-        other = gen.OTHER[phase]
-        for k in gen.MEASURED:
-            n = symbol(gen, phase, k)
-            k3 = k - 2 if phase == "e" else k - 1
-            k4 = k - 2
-            assert symbol(gen, other, k3) == n - 3
-            assert symbol(gen, phase, k4) == n - 4
-            assert k3 >= 0 and k4 >= 0
+def test_instances_fit_the_cells_and_no_net_has_two_drivers():
+    cells = "".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in CELLS)
+    names = {words.split()[-1].lower() for words in instances()}
+    assert names == set(CELLS), f"the deck's cells {sorted(names)} are not the bench's {CELLS}"
+    top = ".subckt select_deck\n" + "\n".join(instances()) + "\n.ends select_deck\n"
+    # raises on an unknown cell or a wrong count of nets
+    assert spice.shared_drivers(cells + top, "select_deck") == {}
 
 
-def test_every_copy_changes_and_stressed_pairs_cover_both_decisions():
-    """Values alternate, so each select moves every cycle and a copy a cycle off is wrong; among the
-    measured copies some copied decision is a latest one followed by an earliest one, for both values."""
-    gen = generator()
-    assert all(gen.value(k) != gen.value(k + 1) for k in range(gen.CYCLES - 1))
-    stressed = set()
-    for phase in gen.PHASES:
-        for k in gen.MEASURED:
-            k3 = k - 2 if phase == "e" else k - 1
-            if gen.SIZES[k3] == "L" and gen.SIZES[k3 + 1] == "E":
-                stressed.add(gen.value(k3))
-    assert stressed == {0, 1}
+def test_rows_figures_are_printed():
+    config = tomllib.loads((ROOT / "signoff" / "initap.toml").read_text())
+    figures = [row["figure"].split(".", 1)[1] for row in config["spec"] if row["figure"].startswith("select.")]
+    assert sorted(figures) == ["capture_hold_ps", "capture_setup_ps", "copy_error", "select_hold_ps",
+                               "select_setup_ps"]
+    defined = {line.split()[2] for line in deck_lines() if line.lower().startswith(".meas")}
+    assert set(figures) <= defined
 
 
-def test_committed_deck_is_generated():
-    gen = generator()
-    assert (BENCH / "select.sp").read_text() == gen.deck()
+def test_measures_use_only_defined_names():
+    defined = set()
+    for line in deck_lines():
+        if not line.lower().startswith(".meas"):
+            continue
+        words = line.split()
+        if "param=" in line:
+            expression = line.split("param=", 1)[1].strip("'")
+            used = set(re.findall(r"(?<![0-9.])[a-z_][a-z0-9_]*", expression)) - {"min", "max", "abs", "vdd"}
+            assert used <= defined, f"{words[2]} uses {sorted(used - defined)} before they are measured"
+        defined.add(words[2])
+    assert len(defined) > 100
+
+
+def test_copies_clocked_and_fed_as_in_the_receiver():
+    """Each phase's copy cell takes the other phase's launch, the other phase's q and the other cell's
+    tap-3 copies, as xcpe and xcpo do in rx.sp (the deck ties H, M and L to the H detector's q)."""
+    receiver = {}
+    text = (ROOT / "spice" / "rx.sp").read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("xcpe", "xcpo"):
+            receiver[words[0]] = words[1:]
+    deck = {line.split()[0]: line.split()[1:] for line in instances() if line.split()[0] in ("xcpe", "xcpo")}
+    assert set(receiver) == set(deck) == {"xcpe", "xcpo"}
+    for name in ("xcpe", "xcpo"):
+        ours, theirs = deck[name], receiver[name]
+        assert ours[0] == theirs[0], f"{name}: clocked by {ours[0]} in the deck, {theirs[0]} in rx.sp"
+        # the receiver's qho qmo qlo are the deck's qo three times
+        assert ours[2:5] == [net[0] + net[2:] for net in theirs[2:5]], name
+        assert ours[1] == theirs[1] and ours[5:] == theirs[5:], name
