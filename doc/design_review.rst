@@ -265,12 +265,13 @@ version. Figures are schematic runs of the named bench.
      - no simple copy of the hold latches serves taps 3 and 4 at ss and ff
      - the select deck (bench/select.sp, rows select_setup, select_hold, select_capture_setup,
        select_capture_hold, select_copies) with the earliest and latest decisions at ss, tt and ff
-     - partly met: the copies (rx_dcopy) are taken on each phase's own launch from the other phase's
-       latch (n-3) and the other phase's tap-3 copy (n-4), each a little delayed (four inverters); at tt
-       and ff every copy is right, the selects settle 21 and 12 ps before the earliest edge at their
-       banks, and the capture holds 32 and 5 ps ahead of the earliest overwriting decision. Open: at ss
-       one copy of 24 is wrong (the stressed one after a 0.1 ps decision) and the rows have no figure
-       (signoff/pending, select_setup); the crossed corners are not run
+     - met at ss, tt and ff: the copies (rx_dcopy) take the other phase's latch (n-3) and the other
+       cell's tap-3 copy (n-4) on the fall of the other phase's launch through an 18-inverter delay
+       line that tracks the decision's timing (103 ps at ff, 178 at ss); every copy is right, the
+       selects settle 15.2, 57.4 and 81.2 ps before the earliest edge at their banks at ss, tt and ff
+       and hold 43.0, 30.1 and 30.8 ps past the latest, and the capture keeps 15.4, 28.2 and 39.3 ps of
+       setup and 36.7, 52.2 and 59.0 ps of hold (select deck, schematic, nominal devices). Not run: the
+       crossed corners and mismatch
    * - C12
      - CI cannot carry three lanes and the trim seeds inside 150 core-minutes
      - the README's record of a clean clone's CI

@@ -67,7 +67,7 @@ phase is not their cause, which is not yet found (signoff/pending, prbs_tt).
 | largest share of an off bank bit | 0.15 ss, 0.15 tt, 0.16 ff | <= 0.2 | the same |
 | an edge after a reset less one from rest, heaviest codes (M role's cells) | 0.45 ss, 0.06 tt, 0.02 ff ps | <= 0.5 | the same |
 | tap-1 loop setup / hold margin, loop deck (corner's pulses, worst launch skew) | 9.1 / 120 ss, 20.6 / 120 tt, 39.7 / 121 ff ps | >= 0, aim 10 at ss | the same |
-| taps 3 and 4 select deck: select setup, capture hold | none at ss (a copy is wrong), 9.4 / 21.1 tt, 4.5 / -2.4 ff ps | >= 0: not met at ss and ff | select deck |
+| taps 3 and 4 select deck: select setup / hold, capture setup / hold | 15.2 / 43.0, 15.4 / 36.7 ss; 57.4 / 30.1, 28.2 / 52.2 tt; 81.2 / 30.8, 39.3 / 59.0 ff ps | >= 0 | select deck |
 | detector resolving 0.1 ps, latency | 34.3 ss, 24.5 tt ps, one CK6 period at ss and tt; at ff the latency reads 0 or 1 (d 82 to 117 ps after the launch) | <= 35 at ss, one | pd bench |
 | level mismatch ratio | 0.989 ss, 0.976 tt, 0.967 ff | >= 0.90 | tx bench |
 | channel loss at 6 GHz | 7.26 dB | 7.0 to 7.5 | `bench/channel.py`, model |

@@ -45,41 +45,47 @@ they do with the launch pulse (115 ps wide at tt, 131 ps at ss, 108 ps at ff).
 The input load is about 33 fins of gate on each of a and b (the arbiter input 24 + 3 + 2, the filter
 precharge 4), about 2 fF on the tap-1 node.
 
-## rx_dcopy (182 devices)
+## rx_dcopy (246 devices)
 
 Taps 3 and 4 of even symbol n need odd n-3 and even n-4 at the head of their banks (design review C5,
-C11). The hold latches of rx_pd keep a decision only until the next one of the same detector: odd n-1
-is written 35 ps or more after even launch n at ff, while odd n-3 is written up to about 200 ps after
-its own launch (250 ps before even launch n) at ss. So the copies are taken on each phase's own launch,
-after n-3 is written and before n-1 overwrites it, and held for a whole 2-UI cycle:
+C11). The hold latches of rx_pd keep a decision only until the next one of the same detector, and the
+time from a launch to the decision in the latch moves with the corner. In the select deck of commit
+530a996 (rerun in /tmp/select/diag_ss and diag_ff of the select helper, schematic) the copied q of a
+decision is settled (90 % of its swing) at most about 295 ps after that decision's launch at ss and 171
+ps at ff, and the next decision of the same detector starts to move it (10 % of its swing) at least
+about 346 ps after it at ss and 271 ps at ff: a window of 52 ps at ss and 100 ps at ff whose centre
+moves by about 100 ps between the corners. A clock a few inverters after either phase's launch cannot
+sit inside it at both corners (with four inverters after the own launch the capture had -2.4 ps of hold
+at ff while a copy at ss was still wrong; design failures). So the copies are clocked by a delay line
+about as long as the path that writes the decision, and track it over the corners:
 
-- tap 3: the even copy takes the odd detector's q (the latch holds odd n-3) on even launch n; the odd
-  copy takes the even detector's q (even n-3 of odd n) on odd launch n.
-- tap 4: the even copy takes the odd phase's tap-3 copy on even launch n. That copy was taken from the
-  even latch on odd launch n-1, when the latch held even n-4 (even n-2 is written after it), and it
-  holds from then until odd launch n+1; so even n-4 comes from the own latch taken on the other phase's
-  launch, passed on at the own launch, and the flop sees no decision's timing at all. The odd tap-4
-  copy is the even tap-3 copy taken on odd launch n alike.
+- tap 3: the even cell takes the odd detectors' q (odd n-3) on the fall of the odd launch n-3 through the
+  cell's delay line, 103 ps at ff and 178 ps at ss, which puts the capture 59 ps after the even launch n
+  at ss and 38 ps before it at ff; the odd cell takes the even q alike.
+- tap 4: the even cell takes, on the same clock, the odd cell's tap-3 copy, which holds even n-4 from the
+  odd cell's capture 1 UI earlier until 1 UI later; so the tap-4 flops see no decision's timing at all.
+  The odd tap-4 copy is the even tap-3 copy taken alike.
 
-Each copy is a static master-slave flop of clocked lvt inverters: a 4-fin master, a 4-fin slave, each
-stage held by a 1-fin clocked inverter behind an inverter (1 fin on the master, 2 on the slave), so no
-node floats between launches or at DC. Its clock is the launch through four small inverters of delay
-(2/2, 2/2, 2/2 and 3/3 fins) and then 6/6 and 12/12 into six flops' clock devices. The master is open
-only while the launch is low, about 36 ps at ss, so master and clock are sized to flip the master node
-inside that window (a 2-fin master behind 3/3 and 6/6 clock inverters never flipped at ss). The delay
-is the review's "little delay": in the select deck the latest decision n-3 at ss reaches the latch's q
-about 30 ps after the own launch (its lines, the converter and the detector take about 280 ps from its
-launch), while the earliest n-1 comes 90 ps or more after it at ss and only about 40 ps after it at ff,
-and the inverters' delay grows from ff to ss as that window does (select deck below). Each copy drives two
-2-input NORs with the mode complement (6-fin pmos stacks, 3-fin nmos): s = mode and not the copy for
-the three lines' selects, p = mode and the copy for the three buffers', each into three cells' select
-switches (7 fins and a 1-fin inverter a cell) and the route. With mode low every select is low: no bank
-of taps 3 and 4 is connected. The flops keep running, so the select timing is the same in both modes.
-With 1-fin flops and 4/2-fin drivers the selects settled about 15 ps later at tt (design failures).
+The delay line is 18 inverters of 1/1 fins (2/2 on the launch, its load as before), whose delay goes from
+ff to ss about as the decision's does (delay table lvt fo1: 4.9 to 8.5 ps); its edges of about 8 ps pass
+the launch's 36 ps low time at ss. A nand of inverters 16 and 18 makes the slave's window, from the
+launch's fall at inverter 16 (the capture) to the end of its low time at inverter 18, 51 ps at ss and 66 at ff;
+the master is open while the launch is high, so no stage must flip inside the 36 ps low time. Then 6/6
+and 12/12 clock inverters into the six flops' clock devices. Each copy is a static master-slave flop of
+clocked lvt inverters (4-fin master and slave, each held by a 1-fin clocked inverter). The slave's node
+carries only its 3/3 inverter, its keeper and one nand input; a 3/3 inverter takes the tap-3 copy out to
+the other cell (c_x). Each select is a nand of mode and the copy (p) or its complement (s) into an
+inverter with a single 6-fin pmos (4-fin nmos) that drives three cells' select switches and the route:
+s = mode and not the copy for the three lines, p = mode and the copy for the three buffers. With mode
+low every select is low: no bank of taps 3 and 4 is connected. The flops keep running, so the select
+timing is the same in both modes. With the slave's node driving the selects' nors, the export and the
+route, the selects settled 65 ps after the clock at ss and a high copy took 108 ps to reach 90 %
+(design failures).
 
 The copies load the detectors' q (two 4-fin gates on the master's input), not the grants, so the
 arbiter's resolve time and the tap-1 loop do not see them; the detector bench carries that load on q.
-rx.sp wires the even copy to the odd detectors' q and the odd copy's c outputs, and the other way.
+rx.sp wires the even copy cell to the odd launch, the odd detectors' q and the odd cell's c outputs, and
+the other way.
 
 ## rx_dmx (12 devices)
 
@@ -130,62 +136,85 @@ clocked inverter), read from that cell's netlist; the grants carry no copy.
 
 ### Select deck (taps 3 and 4)
 
-`bench/select.sp` is a plain ngspice deck that signoff runs at each corner as the bench select
-(`signoff sim signoff/initap.toml select --corner C --schematic`); `python3 bench/select_gen.py` writes
-it from its schedule and the cells' netlists (tests/test_select.py checks that the committed deck is the
-written one and the schedule's arithmetic). Both phases are there as in the receiver: rx_ckbuf makes
-the launches from a 6 GHz clock; each phase's converter (the pad through 50 ohm into rx_term) feeds two
-lines that decide its H detector and a buffer; the detectors' q feed the other phase's rx_dcopy as in
-rx.sp, whose selects drive the banks of taps 3 and 4 (code 7) of those lines and buffer. The phase's
-other cells are the gates they hang on each net (converter outputs, grants, q, qb, selects), read from
-the netlists, so every net carries three cells. Eight launches a phase; each phase's decisions
-alternate in value every cycle (a copy a cycle off is wrong) and in size between:
+`bench/select.sp` is a hand-kept plain ngspice deck that signoff runs at each corner as the bench select
+(`signoff sim signoff/initap.toml select --corner C --schematic`); tests/test_select.py checks that its
+instances fit the cells' ports and drive no net twice, that it prints every figure the select rows read,
+that its measures use only names measured before, and that its copy cells are clocked and fed as xcpe and
+xcpo in rx.sp. Both phases are there as in the receiver: rx_ckbuf makes the launches from a 6 GHz clock
+(a bench pulse with 15 ps edges through two inverters); each phase's converter (the pad through 50 ohm
+into rx_term) feeds two lines that decide its H detector and a buffer; each rx_dcopy takes the other
+phase's launch, the other phase's detector q (on its H, M and L inputs, so that every select moves at
+once) and the other cell's tap-3 copies, and its selects drive the banks of taps 3 and 4 (code 7) of
+those lines and buffer. The rest of each phase's cells are their gates on each net (the third line, two
+more buffers, the lines' and buffers' select inputs on the grants, q and qb), summed by device type as
+MOS capacitors; the buffer's output carries a detector input's 33 fins and d two demux flops' d pins.
+The deciding lines' and the buffer's codes come from bench sources with 10 ps ramps through 100 ohm.
+Eight launches a phase; each phase's decisions alternate in value every cycle (a copy a cycle off is
+wrong) and in size between:
 
 - the latest: 0.1 ps (one tap-2 bank at code 1 on one line), both lines at trim 16 with their three
-  tap-1 banks at code 16, the pad +120 mV (the N edges late). Longer lines give the detector an input
-  pulse shorter than its resolve time at ss: at trim 31 and tap-1 code 24 the lines' output pulse is
-  about 29 ps against 34 ps to resolve 0.1 ps, and the detector's latch took up and dn high together
-  and kept the previous decision (the deck's waveforms at ss), so such a decision is lost before any
-  copy (signoff/pending, taps34);
+  tap-1 banks at code 16, the pad +120 mV (the N edges late), the buffer at coarse 0. Longer lines give
+  the detector an input pulse shorter than its resolve time at ss: at trim 31 and tap-1 code 24 the
+  lines' output pulse is about 29 ps against 34 ps to resolve 0.1 ps, and the detector's latch took up
+  and dn high together and kept the previous decision, so such a decision is lost before any copy
+  (signoff/pending, taps34);
 - the earliest: half the trim's range (the earlier line at trim 0, the later at 16), no tap-1 bank, the
-  pad -120 mV.
+  pad -120 mV, the buffer at coarse 48 (its latest edge, about H's code at ss).
 
 The size pattern puts a latest decision (the one to copy) before an earliest one (the one that
-overwrites the latch) for either value, so the capture is stressed at both of its ends. The buffer is at
-coarse 0 where the pad is high (its earliest edge) and at 48 where it is low (about H's code at ss). The
-deciding lines' and the buffer's codes change 12 ps after the phase's clock edge at the source, while
-their nodes are low at every corner. For cycles 4 to 6 of each
-phase the deck measures each select of taps 3 and 4 (line and buffer, H) at 90 % of its swing, its next
-change at 10 %, each victim's tap-2 node at 30 % and 90 % of vdd on that cycle's edge, the copy flops'
-clock (ckp at 50 %) and the copied q's settling and overwriting (50 %), and the copies' values:
-`select_setup_ps` (select settled to the edge at 30 %), `select_hold_ps` (edge at 90 % to the select's
-next change), `capture_setup_ps`, `capture_hold_ps` and `copy_error` (the copies' summed distance from
-the decisions 3 and 4 UI back, in vdd). The deck runs with gear, rshunt 1e12 and reltol 3e-4, 1 ps at
-most a step.
+overwrites the latch) for either value among the measured cycles, so the capture is stressed at both of
+its ends. Three timings of the bench follow the corner, told by the supply: the codes change inside the
+converter's low output, while the deciding lines reset (86, 61 and 35 ps after the phase's clock edge at
+the source at ss, tt and ff, inside the 74 to 114, 34 to 88 and 10 to 70 ps of the deck before, reruns diag_ss, diag_tt and diag_ff);
+the pad changes between the odd converter's aperture and the next even one's (52, 32 and 12 ps later
+than a change 60 ps after the odd clock edge); and the window in which a cycle's edges at the tap-2
+nodes are taken opens after the previous cycle's latest edge. With the pad's change at 60 ps and the
+codes' at 115 ps at every corner (the deck before), at ss the odd converter took the next even symbol's
+level and the odd deciding lines' codes changed as the converter's output rose, and the odd detector
+decided two of its four 0.1 ps decisions against the deck's intent (design failures). With this deck
+each converter's output rises at one time for every latest and one for every earliest symbol (ss: 91.7
+to 92.1 and 73.6 to 73.9 ps after the launch on both phases; ff: 51.4 to 51.8 and 42.8 to 43.0 ps; runs
+r3_ss and r3_ff of the select helper, this version's deck and cells).
+
+For cycles 4 to 6 of each phase the deck measures each select of taps 3 and 4 (line and buffer, H) at
+90 % of its swing and its leaving (10 % of its swing) in the next cycle, each victim's tap-2 node at 30 %
+and 90 % of vdd on that cycle's edge, the copy flops' clock (ckp at 50 %), the copied signals' settling
+and leaving (90 and 10 % of their swing: the other detector's q for tap 3, the other cell's tap-3 copy
+for tap 4), and the copies as the cycle's edge reaches the line victim's bank (the tap-3 copy going to
+the other cell and the tap-4 copy's complement; the selects themselves take a kick of up to 24 mV at ff
+from that edge through their switches): `select_setup_ps` (select settled to the earliest edge at 30 %),
+`select_hold_ps` (latest edge at 90 % to the select leaving), `capture_setup_ps`, `capture_hold_ps`
+and `copy_error` (the 12 copies' summed distance from the decisions 3 and 4 UI back, in vdd). The deck
+runs with gear, rshunt 1e12 and reltol 3e-4, 1 ps at most a step, from uic with the latches, the flops
+and the termination's midpoint set.
 
 Figures (`signoff sim signoff/initap.toml select --corner C --schematic`, schematic, nominal devices,
-this version's cells; run folders /tmp/taps34/sel_C of the taps34 helper), ps:
+this version's cells; run folders /tmp/select/ss, tt and ff of the select helper), ps:
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| select_setup_ps (select at 90 % to the edge at 30 % at the tap-2 node) | 20.7 | none | 12.4 | >= 0 |
-| select_hold_ps (edge at 90 % to the select's next change) | 92.1 | none | 117.2 | >= 0 |
-| capture_setup_ps (copied q at 50 % to the copy's clock) | 82.0 | (20.4 to 92.6) | 121.5 | >= 0 |
-| capture_hold_ps (copy's clock to the overwriting q at 50 %) | 32.5 | (74.1 to 146.1) | 5.4 | >= 0 |
-| copy_error (summed over 24 copies, in vdd) | 0.071 | one copy of 24 wrong | 0.011 | <= 0.2 |
-| CPU of the deck | about 9 min | about 11 min | about 8 min | |
+| select_setup_ps (select at 90 % to the earliest edge at 30 % at the tap-2 node) | 57.4 | 15.2 | 81.2 | >= 0 |
+| select_hold_ps (latest edge at 90 % to the select leaving its value) | 30.1 | 43.0 | 30.8 | >= 0 |
+| capture_setup_ps (copied signal settled to the copy's clock) | 28.2 | 15.4 | 39.3 | >= 0 |
+| capture_hold_ps (copy's clock to the copied signal leaving) | 52.2 | 36.7 | 59.0 | >= 0 |
+| copy_error (summed over 12 copies, in vdd) | 0.0018 | 0.0078 | 0.0003 | <= 0.2 |
+| CPU of the deck (`/usr/bin/time`, user) | 288 s | 324 s | 330 s | |
 
-With two inverters fewer in the copy's clock (the version before, same deck) tt gave 42.7, 69.9, 60.1,
-54.5 ps and ff 30.0, 99.8, 104.0, 22.8 ps, and at ss every copy stayed at its first value. At tt and ff
-every copy holds the decision 3 or 4 UI back; the selects settle 21 ps (tt) and 12 ps (ff) before the
-earliest edge reaches its bank (the line at trim 0 with the pad low), and the smallest margin of the
-capture is its hold at ff, 5.4 ps: the clock's delay that the slow corner asks for is taken from the
-fast corner's hold. At ss eleven of the twelve copies of each tap are right, but the odd copy of the
-even phase's latest decision (0.1 ps, lines at trim 16 and tap-1 code 16, followed by an earliest one)
-is wrong although the latch's q settled 20 ps before the copy's clock, and the deck's last cycle has no
-select change to measure, so the rows have no figure at ss (signoff/pending, select_setup). Whether the
-detector wrote that 0.1 ps decision at all (its input pulse at ss is short; see the latest lines above)
-or the copy missed it is not yet read from the waveforms.
+Every copy holds the decision 3 or 4 UI back at every corner. The smallest capture setup is at the
+stressed copy that failed before: the odd copy of the even phase's cycle-5 decision (0.1 ps, up, whose q
+rises slowly, followed by an earliest one); the copies of dn decisions, whose q falls in about 23 ps,
+keep 60 ps or more at ss. The smallest capture hold is the even copy of an earliest odd decision followed
+by another earliest one. The tap-4 flops keep 37.7 ps of setup and 96 ps of hold or more. The smallest
+select setup is the line select of tap 3 at ss against the line at trim 0 with the pad low, and the
+smallest hold the buffer select of tap 4 against the buffer at coarse 48 with the pad low. With mode low
+(the copy cell alone on the tt launches and a toggling q, run folder /tmp/select/mode) every select stays
+under 1.4 mV.
+
+With the four-inverter clock after the own launch (the version before, sign-off run of commit 530a996,
+the deck's earlier readings: q at 50 %, a select's leaving at 90 % of its swing) tt gave 9.4, 101.8,
+92.1 and 21.1 ps, ff 4.5, 123.9, 128.6 and -2.4 ps, and at ss one copy was wrong; with two inverters
+fewer tt gave 42.7, 69.9, 60.1, 54.5 ps and ff 30.0, 99.8, 104.0, 22.8 ps, and at ss every copy stayed
+at its first value (design failures).
 
 ## Figures
 

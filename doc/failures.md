@@ -447,7 +447,42 @@ buffers and detector replaced the first ones.
   inverters of delay, where the copy was still wrong). The clock takes four inverters of delay (2/2,
   2/2, 2/2, 3/3 fins), which move the capture later at ss than at ff: eleven copies of twelve a tap are
   right at ss, the stressed odd one is still wrong (its q settled 20 ps before the clock), and the
-  capture's hold at ff fell from 22.8 to 5.4 ps. Open (signoff/pending, select_setup).
+  capture's hold at ff fell from 22.8 to 5.4 ps (-2.4 ps in the sign-off run of commit 530a996). Repaired
+  as the next notes say.
+- The ss copy that the four-inverter clock left wrong, read from the select deck's waveforms (the deck and
+  cells of commit 530a996, rerun in /tmp/select/diag_ss of the select helper, schematic): the even
+  detector did write the 0.1 ps decision (its filter 28 ps after the later input, 214 ps after its
+  launch), but for an up decision its latch sets up first and clears dn only as up rises, through its
+  4-fin stack against the holding pmos, so q crossed half vdd 52 ps after the filter and took about 50 ps
+  from 10 to 90 % (q crosses half vdd 23 ps after the filter for a dn decision). q was at half vdd 36 ps
+  before the copy's clock but at 90 % only 5 ps before it, and the copy's master was open only while its
+  launch was low, about 20 ps below 10 % of the clock, while q rose from 0.63 to 0.92 of vdd: the master
+  node fell only to 0.18 V and stood at 0.26 V as the master closed, and the copy rose slowly (0.78 of
+  vdd when read, 0.66 V about 105 ps after the clock). In the same rerun the odd detector decided two of
+  its four 0.1 ps decisions against the deck's intent: the deck changed the odd deciding lines' codes 115
+  ps after the odd clock edge as the odd converter's output rose 114 ps after it, and the odd converter's
+  aperture at ss lay across the pad's change to the next even symbol, whose level it took. Across
+  corners the copied q is settled at most about 295 ps after its decision's launch at ss and 171 at ff and
+  moved by the next decision from about 346 and 271 ps: the window moves about 100 ps from ff to ss,
+  which no clock a few inverters after either launch can follow. Fix: the copy flops are clocked by the
+  fall of the other phase's launch through a delay line of 18 inverters (103 ps at ff, 178 at ss, about
+  the decision's own ratio), the master open while the launch is high and the slave in a window of the
+  launch's low time and two inverters more; the deck now changes the codes inside the converter's low
+  output and the pad between the two converters' apertures at each corner (the corner's timing told by
+  the supply).
+- With that clock (select deck at ss, run /tmp/select/r1_ss of the select helper, schematic) the ss
+  selects settled 65 ps after it, 7 ps after the earliest edge reached the line's bank (select setup
+  -7.3 ps), and a high copy reached 90 % only 108 ps after the clock: the slave's node carried the
+  export to the other cell, the route, a nor and an inverter, and each nor drove three cells' switches
+  through a 6-fin pmos stack. The slave's node now carries its inverter, its keeper and one nand input,
+  the export has its own inverter, and each select is a nand of mode into an inverter with one 6-fin
+  pmos: select setup 2.5 ps at ss with the capture where it was (capture setup 29.0, hold 23.4 ps; run
+  r2_ss), then 15.2 ps with two inverters fewer in the delay line and 2-fin pull-ups in the window's
+  nand (capture 15.4 and 36.7 ps; runs r3_ss and ss).
+- Read at the select nets as the edge reaches the bank (run r2_ff), the copies took a kick of up to 24
+  mV at ff from the bank switches' gate capacitance (copy_error 0.335 against 0.2 with every copy
+  right); the deck reads the tap-3 copy at its export and the tap-4 copy's complement, static outputs
+  away from the banks.
 
 ## Centred coarse ranges and the trim bench on receiver copies
 

@@ -34,7 +34,7 @@ Code buses are binary, least significant bit first.
 | rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l w3_0..w3_2 w4_0..w4_2 s3h s3m s3l s4h s4m s4l vdd vss | N path: trim; tap-2, tap-3 and tap-4 on the tap-2 node; tap-1 on the output node, which is the detector's input; rising in gives rising out (Threshold lines and buffers) |
 | rx_tbuf | in out c_0..c_5 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l w3_0..w3_2 w4_0..w4_2 s3h s3m s3l s4h s4m s4l vdd vss | P path: the coarse threshold and the other halves of the tap pairs |
 | rx_pd | a b up dn q qb d vdd vss | a from rx_tbuf (P), b from rx_tline (N); arbiter, select latch, tap-2 select drivers, retimed output (Phase detector and retiming) |
-| rx_dcopy | ck mode d_h d_m d_l t_h t_m t_l c_h c_m c_l s3h s3m s3l p3h p3m p3l s4h s4m s4l p4h p4m p4l vdd vss | on its phase's launch, copies the other phase's hold latches (n-3) and the other phase's tap-3 copies (n-4); line selects s, buffer selects p, all low with mode low (Phase detector and retiming) |
+| rx_dcopy | ck mode d_h d_m d_l t_h t_m t_l c_h c_m c_l s3h s3m s3l p3h p3m p3l s4h s4m s4l p4h p4m p4l vdd vss | on the other phase's launch through its delay line (the decision's own timing over the corners), copies the other phase's hold latches (n-3) and the other phase's tap-3 copies (n-4); line selects s, buffer selects p, all low with mode low (Phase detector and retiming) |
 | rx_ckrx | wckp wckn ck ckb vdd vss | forwarded-clock receiver to CMOS rails |
 | rx_ckbuf | ck ckb ck3 ck15 en_e en_o ck3o ck3ob ck15o ck15ob vdd vss | launch pulses and demux clocks |
 | rx_dmx | d ck q vdd vss | positive-edge flip-flop of the demux tree |
