@@ -17,29 +17,34 @@ use `signoff sim` with `--at`, which sets a temperature, a supply or a parameter
 | ff devices with slow passives | ff, rspread = cspread = 1.15 | `--corner ff --at rspread=1.15 --at cspread=1.15` |
 
 Each block bench (tx, dvtc, dvtc_supply, tap, pd) ran once at each crossing, schematic, outside CI.
-The converter and transmitter figures are of this version (runs/cross2/SET_BENCH); the tap and
-detector figures are of the version before the converter's larger resets and the levelling legs
-(runs/cross/SET_BENCH), whose line, buffer and detector cells are the present ones (the tap bench's
-millivolt figures use the converter's gain of that version). The rows that miss there, against the same
+The converter, transmitter and detector figures are of the version that renamed the demux's retiming
+nodes (its converter and transmitter are those of the sign-off run of commit 530a996: the 16-fin output
+driver, the larger resets and the levelling legs; runs `signoff sim signoff/initap.toml tx dvtc
+dvtc_supply` and `... pd` with the crossing's settings, folders /tmp/lead/crossed of that session, not
+kept). The tap figures are of the version before the converter's larger resets and the levelling legs
+(runs/cross/SET_BENCH): the lines and buffers have since been centred and carry the banks of taps 3 and
+4, and the tap bench has not run at the crossings on them. The rows that miss there, against the same
 bench at the locked corner:
 
 | crossing | bench | row, figure at the crossing (locked corner) |
 |---|---|---|
-| slow and cold | dvtc | no figure from the transfer deck: the operating point fails (timestep too small at the launch input, every node NaN); single devices of each type converge there, and a 1 Tohm shunt on every node let the earlier converter through but not the present one |
-| slow and cold | dvtc_supply | 2.65 ps (ss 1.39) |
-| slow and cold | tap | coarse_reach_high 89.6 mV (min 96), trim_reach_high 52.6 mV (min 60), loop_setup -12.0 ps (ss -21.3) |
-| fast and hot at low supply | dvtc | dvtc_gain 57.6 ps/V (ff 57.7), dvtc_linearity 1.337 (ff 1.387), dvtc_noise 0.62 mV (ff 0.44), noise check 22.9 % (max 20) |
-| fast and hot at low supply | dvtc_supply | 0.78 ps (max 0.5) |
-| fast and hot at low supply | tap | bank_switching 0.284 (ff 0.175), coarse_step 6.02 mV (max 6), trim_step 7.00 mV (max 6) |
-| ss with fast passives | dvtc, dvtc_supply | dvtc_noise 0.57 mV (ss 0.50), dvtc_supply 1.22 ps |
-| ss with fast passives | tap | bank_switching 0.227 (ss 0.220), trim_step 6.20 mV (max 6), loop_setup -16.9 ps (ss -21.3) |
-| ff with slow passives | dvtc, dvtc_supply | dvtc_linearity 1.366 (ff 1.387), dvtc_supply 1.13 ps |
+| slow and cold | dvtc | met: gain 160.6 ps/V, ratio 1.262, noise 0.292 mV (the operating point that failed before is found since the larger resets) |
+| slow and cold | dvtc_supply | 2.85 ps (max 0.5; tt 1.50) |
+| slow and cold | pd | no figure: the arbiter deck finds no operating point (singular matrix at the lines' off bank switches' inner nodes, gmin and source stepping fail, `rshunt=1e12` in) |
+| slow and cold | tap (earlier cells) | coarse_reach_high 89.6 mV (min 96), trim_reach_high 52.6 mV (min 60), loop_setup -12.0 ps (ss -21.3) |
+| fast and hot at low supply | dvtc | dvtc_gain 61.0 ps/V (met; ff 60.7), dvtc_linearity 1.366 (ff 1.35), dvtc_noise 0.588 mV (ff 0.42), noise check 21.5 % (max 20) |
+| fast and hot at low supply | dvtc_supply | 0.85 ps (max 0.5) |
+| fast and hot at low supply | tap (earlier cells) | bank_switching 0.284 (ff 0.175), coarse_step 6.02 mV (max 6), trim_step 7.00 mV (max 6) |
+| ss with fast passives | dvtc, dvtc_supply | dvtc_noise 0.545 mV (ss 0.48), dvtc_supply 1.33 ps; gain 99.0 ps/V (ss 124.1) |
+| ss with fast passives | tap (earlier cells) | bank_switching 0.227 (ss 0.220), trim_step 6.20 mV (max 6), loop_setup -16.9 ps (ss -21.3) |
+| ff with slow passives | dvtc, dvtc_supply | dvtc_linearity 1.323 (ff 1.35), dvtc_supply 1.24 ps; gain 76.2 ps/V (ff 60.7) |
 
-tx and pd met every row at every crossing (RLM 0.972 to 0.980, transmit VDDQ bounce in the bench 9.5
-to 14.2 mV). At slow and cold the converter's gain is 169 ps/V against 107 at ss (version before), so
-the threshold banks' reach at the pad falls by a third. At fast and hot the converter's noise rises by
-about 40 % over ff; the cause is not analysed yet. Every miss is listed in signoff/pending
-(crossed_corners).
+tx met every row at every crossing (RLM 0.972 to 0.980); pd met its rows at the three crossings where
+it ran (resolve 23.8 ps fast and hot at low supply, 34.3 ps ss with fast passives, 19.1 ps ff with slow
+passives; latency one period). At slow and cold the converter's gain is 161 ps/V against 124 at ss,
+so the threshold banks' reach at the pad falls by about a quarter. At fast and hot the converter's
+noise rises by about 40 % over ff; the cause is not analysed yet. Every miss is listed in
+signoff/pending (crossed_corners).
 
 ## Every wire load doubled
 
