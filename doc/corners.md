@@ -20,7 +20,7 @@ Each block bench (tx, dvtc, dvtc_supply, tap, pd) ran once at each crossing, sch
 The converter, transmitter and detector figures are of the version that renamed the demux's retiming
 nodes (its converter and transmitter are those of the sign-off run of commit 530a996: the 16-fin output
 driver, the larger resets and the levelling legs; runs `signoff sim signoff/initap.toml tx dvtc
-dvtc_supply` and `... pd` with the crossing's settings, folders /tmp/lead/crossed of that session, not
+dvtc_supply` and `... pd` with the crossing's settings, outside CI; their folders are not
 kept). The tap figures are of the version before the converter's larger resets and the levelling legs
 (runs/cross/SET_BENCH): the lines and buffers have since been centred and carry the banks of taps 3 and
 4, and the tap bench has not run at the crossings on them. The rows that miss there, against the same
