@@ -3,7 +3,7 @@
 Conventions: the 5-bit trim sits on the N line (16 is its middle, a higher code lengthens the line and
 lowers the threshold); the 6-bit coarse sits on the P buffer (32 is its middle, a higher code lengthens
 the buffer and raises the threshold). Each line's coarse range is centred on its own threshold: the
-line carries a lift (coarse units, set by role on its instance in rx: H 15, M 0, L -16), so that at
+line carries a lift (coarse units, set by role on its instance in rx: H 13, M 0, L -13), so that at
 trim 16 and coarse 32 H and L sit near their own thresholds and M at Vref, and each coarse code
 table, taken against code 32, holds for every role. A tap code of 0 gives no tap; the tap's full swing
 (previous symbol from the lowest to the highest level, all three decisions flipped) is code x the
@@ -97,7 +97,7 @@ LINE_NAMES = ("he", "me", "le", "ho", "mo", "lo")
 
 
 def line_lifts(rx_text):
-    """Each line's lift in coarse units from the receiver's instance lines (xlhe ... rx_tline lift=15;
+    """Each line's lift in coarse units from the receiver's instance lines (xlhe ... rx_tline lift=13;
     none given is 0). The even and odd lines of a role must agree."""
     joined = re.sub(r"\n\+", " ", rx_text)
     lifts = {}

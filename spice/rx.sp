@@ -33,13 +33,13 @@ xdvtco pad vref en_o tpo tno vdd vss rx_dvtc
 * even lines: tap-2 from the even hold latches, tap-1 from the odd grants
 xlhe tne nhe the_0 the_1 the_2 the_3 the_4
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
-+ qbhe qbme qble dnho dnmo dnlo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3he s3me s3le s4he s4me s4le vdd vss rx_tline lift=15
++ qbhe qbme qble dnho dnmo dnlo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3he s3me s3le s4he s4me s4le vdd vss rx_tline lift=13
 xlme tne nme tme_0 tme_1 tme_2 tme_3 tme_4
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qbhe qbme qble dnho dnmo dnlo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3he s3me s3le s4he s4me s4le vdd vss rx_tline
 xlle tne nle tle_0 tle_1 tle_2 tle_3 tle_4
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
-+ qbhe qbme qble dnho dnmo dnlo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3he s3me s3le s4he s4me s4le vdd vss rx_tline lift=-16
++ qbhe qbme qble dnho dnmo dnlo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3he s3me s3le s4he s4me s4le vdd vss rx_tline lift=-13
 xbhe tpe phe che_0 che_1 che_2 che_3 che_4 che_5
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qhe qme qle upho upmo uplo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3he p3me p3le p4he p4me p4le vdd vss rx_tbuf
@@ -53,13 +53,13 @@ xble tpe ple cle_0 cle_1 cle_2 cle_3 cle_4 cle_5
 * odd lines: tap-2 from the odd hold latches, tap-1 from the even grants
 xlho tno nho tho_0 tho_1 tho_2 tho_3 tho_4
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
-+ qbho qbmo qblo dnhe dnme dnle w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3ho s3mo s3lo s4ho s4mo s4lo vdd vss rx_tline lift=15
++ qbho qbmo qblo dnhe dnme dnle w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3ho s3mo s3lo s4ho s4mo s4lo vdd vss rx_tline lift=13
 xlmo tno nmo tmo_0 tmo_1 tmo_2 tmo_3 tmo_4
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qbho qbmo qblo dnhe dnme dnle w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3ho s3mo s3lo s4ho s4mo s4lo vdd vss rx_tline
 xllo tno nlo tlo_0 tlo_1 tlo_2 tlo_3 tlo_4
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
-+ qbho qbmo qblo dnhe dnme dnle w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3ho s3mo s3lo s4ho s4mo s4lo vdd vss rx_tline lift=-16
++ qbho qbmo qblo dnhe dnme dnle w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3ho s3mo s3lo s4ho s4mo s4lo vdd vss rx_tline lift=-13
 xbho tpo pho cho_0 cho_1 cho_2 cho_3 cho_4 cho_5
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qho qmo qlo uphe upme uple w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3ho p3mo p3lo p4ho p4mo p4lo vdd vss rx_tbuf

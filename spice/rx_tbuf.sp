@@ -22,7 +22,7 @@ Nrst n2 rr vss vss nmos_lvt l=20n nfin=64
 + asej={64*1.458e-15} adej={64*1.458e-15} psej={64*1.08e-7} pdej={64*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * threshold node
-* pmos 13 fins: about 1.0 ps/fF on n2, so a 0.40 fF coarse unit is a 0.40 ps step and a 0.42 fF trim unit a 0.42 ps step at tt;
+* pmos 13 fins: about 1.0 ps/fF on n2, so a 0.428 fF coarse unit is a 0.43 ps step and a 0.42 fF trim unit a 0.42 ps step at tt;
 * nmos 8 fins: the node's own pull-down, the reset device above does the rest
 Nthr_p n2 n1 vdd vdd pmos_lvt l=20n nfin=13
 + asej={13*1.458e-15} adej={13*1.458e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
@@ -31,47 +31,48 @@ Nthr_n n2 n1 vss vss nmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * coarse
-* slvt switch beside the node, 2^k fins for bit k; its cap makes the switched net 2^k units of 0.40 fF with wire and junctions, so an off bit leaves its node-side junction only (about 12 %);
+* slvt switch beside the node, 2^k fins for bit k; its cap makes the switched net 2^k units of 0.428 fF with wire and junctions, so an off bit leaves its node-side junction only (about 11 %);
+* the unit: 63 steps reach each role's level means +-4 sigma of untrimmed offset at tt and ff (trim bench) with at most 6 mV a step at ss
 * each cap is emptied by the reset, 2^k/2 fins
 Nco0 n2 c_0 co0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco0 co0 vss {0.189f*cspread}
+Cco0 co0 vss {0.217f*cspread}
 Nco0r co0 rr vss vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nco1 n2 c_1 co1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco1 co1 vss {0.528f*cspread}
+Cco1 co1 vss {0.584f*cspread}
 Nco1r co1 rr vss vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nco2 n2 c_2 co2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco2 co2 vss {1.206f*cspread}
+Cco2 co2 vss {1.318f*cspread}
 Nco2r co2 rr vss vss nmos_lvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nco3 n2 c_3 co3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco3 co3 vss {2.562f*cspread}
+Cco3 co3 vss {2.786f*cspread}
 Nco3r co3 rr vss vss nmos_lvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nco4 n2 c_4 co4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco4 co4 vss {5.274f*cspread}
+Cco4 co4 vss {5.722f*cspread}
 Nco4r co4 rr vss vss nmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nco5 n2 c_5 co5 vss nmos_slvt l=20n nfin=32
 + asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco5 co5 vss {10.698f*cspread}
+Cco5 co5 vss {11.594f*cspread}
 Nco5r co5 rr vss vss nmos_lvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}

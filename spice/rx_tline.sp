@@ -23,7 +23,7 @@ Nrst n2 rr vss vss nmos_lvt l=20n nfin=64
 + asej={64*1.458e-15} adej={64*1.458e-15} psej={64*1.08e-7} pdej={64*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * threshold node
-* pmos 13 fins: about 1.0 ps/fF on n2, so a 0.40 fF coarse unit is a 0.40 ps step and a 0.42 fF trim unit a 0.42 ps step at tt;
+* pmos 13 fins: about 1.0 ps/fF on n2, so a 0.428 fF coarse unit is a 0.43 ps step and a 0.42 fF trim unit a 0.42 ps step at tt;
 * nmos 8 fins: the node's own pull-down, the reset device above does the rest
 Nthr_p n2 n1 vdd vdd pmos_lvt l=20n nfin=13
 + asej={13*1.458e-15} adej={13*1.458e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
@@ -70,13 +70,13 @@ Ntr4r tr4 rr vss vss nmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * coarse mirror and lift
-* the buffer at coarse 32 less this line at trim 16: a tied-on switch and cap of 15.2 coarse units, so that M
+* the buffer at coarse 32 less this line at trim 16: a tied-on switch and cap of 16.3 coarse units of 0.428 fF, so that M
 * sits at Vref with the codes at their middles; lift (coarse units, set by the role in rx) takes that much
 * off, so that H's coarse middle sits at its own threshold, or adds it for L (lift < 0); a fin a unit, as the bank
 Ncm n2 vdd cm vss nmos_slvt l=20n nfin={max(16-lift,1)}
 + asej={max(16-lift,1)*1.458e-15} adej={max(16-lift,1)*1.458e-15} psej={max(16-lift,1)*1.08e-7} pdej={max(16-lift,1)*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ccm cm vss {max(5.93-0.40*lift-0.061*max(16-lift,1),0)*1f*cspread}
+Ccm cm vss {max(6.826-0.428*lift-0.061*max(16-lift,1),0)*1f*cspread}
 Ncmr cm rr vss vss nmos_lvt l=20n nfin={max(floor((16-lift)/2),1)}
 + asej={max(floor((16-lift)/2),1)*1.458e-15} adej={max(floor((16-lift)/2),1)*1.458e-15} psej={max(floor((16-lift)/2),1)*1.08e-7} pdej={max(floor((16-lift)/2),1)*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -676,7 +676,7 @@ Cw_tr1 tr1 vss {cwire}
 Cw_tr2 tr2 vss {cwire}
 Cw_tr3 tr3 vss {cwire}
 Cw_tr4 tr4 vss {cwire}
-Cw_cm5 cm5 vss {cwire}
+Cw_cm cm vss {cwire}
 Cw_cmoff cmoff vss {cwire}
 Cw_n3 n3 vss {cwire}
 Cw_n4 n4 vss {cwire}
