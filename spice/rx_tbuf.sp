@@ -32,7 +32,7 @@ Nthr_n n2 n1 vss vss nmos_lvt l=20n nfin=8
 + delvtrand={mism*agauss(0,sigvt,1)}
 * coarse
 * slvt switch beside the node, 2^k fins for bit k; its cap makes the switched net 2^k units of 0.428 fF with wire and junctions, so an off bit leaves its node-side junction only (about 11 %);
-* the unit: 63 steps reach each role's level means +-4 sigma of untrimmed offset at tt and ff (trim bench) with at most 6 mV a step at ss
+* the unit: 63 steps reach each role's level means +-4 sigma of untrimmed offset (trim bench) with at most 6 mV a step at ss
 * each cap is emptied by the reset, 2^k/2 fins
 Nco0 n2 c_0 co0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}

@@ -483,3 +483,24 @@ buffers and detector replaced the first ones.
   to 3 span 66.2 coarse codes against 63, and the walk holds at 63 as a stuck monitor's does. The
   monitor is not built in transistors yet; its coarse must span about 1.5 main cursors each side of
   Vref with margin at ff. Open (signoff/pending, logic_tt_ff).
+
+## Coarse reach, second attempt
+
+- The first centring's coarse ranges (lifts 15, 0, -16; a 0.40 fF coarse unit) missed the level means
+  plus and minus 4 sigma of untrimmed offset by 3.5, 17.9 and 4.4 mV at tt, ss and ff (trim bench,
+  branch trim's runs). Cause: M's range of about +-130 mV at tt and ff had nothing to spare over 36 mV
+  plus 4 sigma, and a lift is fixed capacitance, so its millivolts grow at ss while the levels shrink
+  (H's centre at 101 mV against its 67 mV threshold). Fix: a 0.428 fF unit (5.85 mV a step at ss
+  against 6) and lifts of +-13; the trim bench now finds 28.6, 42.0 and 25.9 mV of margin
+  (Threshold lines and buffers, Coarse reach).
+- The line's coarse mirror carried no wire: its wire cap sat on a net cm5 that nothing else touched, left
+  from the mirror's bit-5 net when the centring made the mirror one tied-on switch and cap on net cm.
+  Every line was 0.15 fF (about 0.37 coarse units) lighter than the mirror's sizing counts, and M sat
+  about 1.5 mV high. Fix: the wire on cm; M's centre at tt is +3.0 mV (+4.5 before).
+- The same seed gave an untrimmed offset of 20.6 mV rms at ss on the cells with the banks of taps 3 and
+  4 against 30.4 before them (16.5 and 16.3 at tt and ff on this version against 23.9 and 24.7). Cause:
+  each device added to the cells moves the draws of every device after it, so the seed's 30 lines are a
+  new sample, and a sigma of 30 lines that share ten converters moves by a third between samples. The
+  reach was sized on the first runs' larger sigma; with it the new ranges would still miss by up to 7.5
+  mV at ff (arithmetic on this version's transfers). Open: the offset's converter part (Threshold lines
+  and buffers, Open points).

@@ -31,8 +31,8 @@ Every bank bit is a slvt nmos beside its node in front of a grounded capacitor (
 the cap is discharged through the switch while the node is low, so it carries no charge from one cycle
 to the next and joins the edge from 0 V, and a bit that is off leaves only its switch's node-side
 junction and overlap on the node. Each switched net carries its wire ({cwire}, 0.15 fF) and the switch's
-far junction, so an explicit cap tops each bit up to 2^k units: 0.42 fF a trim unit, 0.40 fF a coarse
-unit, 0.35 fF a tap-2 unit and about 0.41 fF a tap-1 unit, with a 1-fin switch a unit. The tap banks
+far junction, so an explicit cap tops each bit up to 2^k units: 0.42 fF a trim unit, 0.428 fF a coarse
+unit (0.40 until the second reach attempt, Coarse reach below), 0.35 fF a tap-2 unit and about 0.41 fF a tap-1 unit, with a 1-fin switch a unit. The tap banks
 share one code switch a bit (2 fins a unit, gate w_k) beside the node; behind it the three banks'
 select switches (1 fin a unit, gates s_h, s_m, s_l) each connect their own grounded cap. A code of 0
 leaves only the code switches' junctions, the same in line and buffer, so a weight of 0 gives no tap.
@@ -56,7 +56,7 @@ banks' 31 fins of select.
 
 The buffer carries the coarse on its threshold node and the line the trim on its own. The line also
 carries a coarse mirror, the buffer's bank at code 32 less its own at code 16: a switch tied on of 16
-fins with its cap and reset device (15.2 coarse units with its junctions and wire) and a tied-off
+fins with its cap and reset device (16.3 coarse units with its junctions and wire) and a tied-off
 switch of 16 fins for the buffer's off bits beyond the line's, so that at codes 16/32 both nodes hold 32
 on fins, 31 off fins and the same capacitance, and M sits at Vref and tracks at every corner. The
 buffer carries no bank of the line's (until this version each path carried the other's whole bank at
@@ -64,35 +64,29 @@ its middle code, 16 trim units on the buffer and 32 coarse units on the line).
 
 The parameter lift (coarse units, 0 by default) takes that many units off the mirror, a fin a unit
 with the cap scaled alike, so that a line's threshold at codes 16/32 sits lift coarse steps above
-Vref; a negative lift adds them. The receiver sets it by role (design review C4, C9): H lines 15 (the
-mirror is then a 1-fin switch and its junction, 0.5 units, so about 14.7 units), M 0, L -16. With
-nominal devices H then sits at +80, +101 and +83 mV, M at +4.5, +3.5 and +4.4 mV and L at -77, -97 and
--84 mV at tt, ss and ff (trim bench, schematic). Each line's coarse middle then sits near its own threshold, and the coarse's 63
-steps reach about the same distance either side of it, where before H and L worked near codes 49 and
-16 with the far end of their range unused. A higher lift empties the threshold node, so the H line is
-the lightest and L as heavy as every line was before. Tap-2, trim and tap-1 are on the line as in the
-architecture.
-
-The lighter nodes cut the untrimmed offset: with every device's threshold moved 10 mV in turn, nominal
-otherwise (an experiment of single cells at tt, not a bench), the root sum of the delay shifts of a
-line at M fell from 1.26 to 1.02 ps and of a buffer from 1.25 to 1.01 ps. The threshold node's pmos
-(0.83 to 0.64 ps) and the restore inverter's nmos (0.77 to 0.59 ps) lead, as both scale with the
-node's capacitance over a unit's; the input nmos follows (0.40 ps). A 6-fin input nmos took it to
-0.16 ps but made the reset inverter's nmos 0.34 ps (n1 then falls before the reset device lets go),
-for 0.98 ps in all, and was not kept. The line at M takes 64.9 ps at tt in that experiment, 74.3 before.
+Vref; a negative lift adds them. The receiver sets it by role (design review C4, C9): H lines 13 (a
+3-fin mirror with 1.08 fF), M 0, L -13 (29 fins with 10.62 fF); 15 and -16 until the second reach
+attempt (Coarse reach, below). With nominal devices H then sits at +70.4 and +72.1 mV, M at +3.0 and
++2.5 mV and L at -64.3 and -70.1 mV at tt and ff (trim bench, schematic, /tmp/reach/tt1 and ff1;
+ss in Coarse reach). Each line's coarse middle then sits near its own threshold, and the coarse's 63
+steps reach about the same distance either side of it, where before the centring H and L worked near
+codes 49 and 16 with the far end of their range unused. A higher lift empties the threshold node, so
+the H line is the lightest and L nearly as heavy as every line was before the centring. Tap-2, trim
+and tap-1 are on the line as in the architecture.
 
 What the centring costs, by arithmetic on the netlists: it saves. A phase's three lines and three
-buffers carried 354 fins of mirrors (79 a line, 39 a buffer) and 48.9 fF of explicit mirror caps; they
-now carry 122 fins (H 18, M 40, L 64, buffers none) and 15.3 fF (H 0, M 4.95, L 10.38 fF): 232 fins
-and 33.6 fF less a phase. Those caps charge to vdd on every conversion, so the pin draws about
-2 x 6e9 x 33.6 fF x (0.7 V)^2 = 0.20 mW less (arithmetic, not a run; the junctions of the 232 fins come
-on top). The lines' delays at trim 16 with nominal devices, tt (the trim bench's code-table cells):
-H 57.2, M 64.7, L 72.9 ps, the buffer 65.0 ps at coarse 32; the mean of line and buffer, which sets
-when a line's tap-1 node moves at its own threshold, is 3.8 ps earlier for H and 4.1 ps later for L
-than for M. Before, H worked near coarse 49 and L near 16, their means 3.7 ps later and 3.5 ps earlier
-than M's (74.3 ps line, 0.43 ps a coarse code), so the earliest role's tap-1 node at its threshold, H
-now and L before, moves about 0.3 ps earlier against M's than before; the tap bench's loop deck takes the M role's
-cells (lift 0) and does not show it.
+buffers carried 354 fins of mirrors (79 a line, 39 a buffer) and 48.9 fF of explicit mirror caps before
+it; they now carry 119 fins (H 20, M 40, L 59, buffers none) and 17.5 fF (H 1.08, M 5.85, L 10.62 fF):
+235 fins and 31.4 fF less a phase. Those caps charge to vdd on every conversion, so the pin draws about
+2 x 6e9 x 31.4 fF x (0.7 V)^2 = 0.18 mW less (arithmetic, not a run; the junctions of the 235 fins come
+on top). The 0.428 fF coarse unit adds 1.76 fF to a buffer's six bits, half of it on at code 32. The
+lines' delays at trim 16 with nominal devices, tt (the trim bench's code-table cells, /tmp/reach/tt1):
+H 55.8, M 62.8, L 69.7 ps, the buffer 62.9 ps at coarse 32; the mean of line and buffer, which sets
+when a line's tap-1 node moves at its own threshold, is 3.5 ps earlier for H and 3.5 ps later for L
+than for M. Before the centring, H worked near coarse 49 and L near 16, their means 3.7 ps later and
+3.5 ps earlier than M's (74.3 ps line, 0.43 ps a coarse code), so the earliest role's tap-1 node at
+its threshold, H now and L before, moves about the same against M's as before; the tap bench's loop
+deck takes the M role's cells (lift 0) and does not show it.
 
 | code | bits | zero | direction |
 |---|---|---|---|
@@ -254,29 +248,38 @@ its six lines, and `residual_mv` the worst copy. A line's untrimmed offset is it
 trim 16) over the level means its walk visits, each moved 4 sigma of untrimmed offset outward (design
 review C4, C9); `seed_reach_margin_mv` the same for each copy's own range and means, without sigma.
 
-Figures (schematic, transistors, seed 21, five copies; runs of this version's cells: tt and ff with the
-bench's shared pad, whose even and odd centres agree within 0.7 mV there, /tmp/trim/tt and /tmp/trim/ff;
-ss with a pad a phase, /tmp/trim/ss2; `python3 bench/trim.py --corner C --jobs J --dir D`):
+Figures (schematic, transistors, seed 21, five copies, the committed model inputs
+tests/cases/model_C.json; `python3 bench/trim.py --corner C --jobs J --dir D`): this version's cells
+(coarse unit 0.428 fF, lifts 13, 0, -13): /tmp/reach/tt1, ss1 and ff1; "ss before" is the same bench
+on the cells before this change (main at commit 1ca288c: lifts 15, 0, -16, a 0.40 fF unit, the
+mirror's wire off its net), /tmp/reach/ss0:
 
-| figure | tt | ss | ff | target |
-|---|---|---|---|---|
-| `residual_mv`, codes planned from the first run (copy, line) | 6.93 (4, le) | 8.35 (1, lo) | 7.43 (4, he) | <= 8 |
-| per copy 0 to 4 | 4.15, 4.66, 3.48, 3.29, 6.93 | 4.57, 8.35, 4.45, 8.16, 8.20 | 5.77, 4.74, 4.63, 6.74, 7.43 | |
-| `plan_error_mv`: check run less prediction, worst line | 3.70 | 5.86 | 3.41 | |
-| `residual_near_mv`: each line at the coarse code nearest its aim, bridged from the check run (estimate) | 2.14 | 3.20 | 2.75 | |
-| `codes_out_of_range`; `trim_flags` | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
-| `offset_sigma_mv` over 30 lines (mean, largest) | 23.9 (+4.4, 53.7) | 30.4 (+13.5, 86.7) | 24.7 (+4.2, 55.3) | |
-| the same by role, H, M, L (10 lines each, the same draws at every corner) | 18.1, 32.9, 19.8 | 23.9, 41.9, 24.5 | 18.6, 34.5, 19.8 | |
-| each role's centre without mismatch (codes 16/32), H, M, L | 80.2, 4.5, -76.6 | 101.2, 3.5, -97.0 | 83.0, 4.4, -83.6 | |
-| intended H, M, L; main cursor | 74.8, 3.8, -70.2; 72.9 | 67.2, 4.3, -60.8; 64.4 | 80.0, 4.7, -74.2; 77.7 | |
-| coarse reach without mismatch, code 0 to 63: H | -57.4 to 242.4 | -74.7 to 266.4 | -61.4 to 246.8 | |
-| M | -124.3 to 134.4 | -170.8 to 171.0 | -130.1 to 138.8 | |
-| L | -235.2 to 60.3 | -334.6 to 76.3 | -224.7 to 61.3 | |
-| `reach_margin_mv`: level means +-4 sigma inside the reach (the end that binds) | -3.5 (M low, L high) | -17.9 (L high; H low -10.9) | -4.4 (M) | >= 0 |
-| `seed_reach_margin_mv`: each copy's own means inside its own range | 59.5 | 52.7 | 58.4 | >= 0 |
-| CPU (core-minutes) | 27.6 | 25.0 | 28.7 | 5 (C12) |
+| figure | tt | ss | ff | ss before | target |
+|---|---|---|---|---|---|
+| `residual_mv`, codes planned from the first run (copy, line) | 5.97 (3, le) | 7.42 (2, le) | 6.33 (3, lo) | 5.31 (0, ho) | <= 8 |
+| per copy 0 to 4 | 5.83, 4.16, 5.18, 5.97, 4.76 | 5.54, 3.86, 7.42, 4.07, 4.81 | 6.12, 4.84, 5.20, 6.33, 6.01 | 5.31, 3.57, 3.12, 5.16, 3.29 | |
+| `plan_error_mv`: check run less prediction, worst line | 4.09 | 3.73 | 4.09 | 3.33 | |
+| `residual_near_mv`: each line at the coarse code nearest its aim, bridged from the check run (estimate) | 2.36 | 3.02 | 2.66 | 2.82 | |
+| `codes_out_of_range`; `trim_flags` | 0; 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
+| coarse codes placed, lowest to highest; M trims | 19 to 40; 13 to 22 | 22 to 44; 14 to 23 | 20 to 40; 13 to 21 | 20 to 48; 15 to 24 | 0 to 63 |
+| `offset_sigma_mv` over 30 lines (mean, largest) | 16.5 (+5.1, 43.8) | 20.5 (+6.5, 58.6) | 16.3 (+4.5, 43.3) | 20.6 (+6.3, 58.7) | |
+| the same by role, H, M, L (10 lines each, the same draws at every corner) | 14.0, 11.4, 23.5 | 17.5, 15.2, 28.6 | 13.5, 11.3, 23.4 | 17.3, 15.0, 28.9 | |
+| each role's centre without mismatch (codes 16/32), H, M, L | 70.4, 3.0, -64.3 | 90.5, 2.1, -83.3 | 72.1, 2.5, -70.1 | 98.1, 3.7, -96.1 | |
+| intended H, M, L; main cursor | 74.7, 3.8, -70.1; 72.8 | 67.0, 4.3, -60.7; 64.2 | 79.9, 4.7, -74.2; 77.7 | the same as ss | |
+| coarse reach without mismatch, code 0 to 63: H | -68.7 to 224.5 | -91.3 to 255.5 | -73.0 to 225.3 | -74.6 to 254.5 | |
+| M | -129.4 to 134.4 | -188.2 to 171.8 | -135.0 to 133.9 | -170.5 to 164.1 | |
+| L | -224.8 to 74.6 | -326.6 to 96.8 | -213.7 to 74.6 | -333.6 to 75.0 | |
+| `reach_margin_mv`: level means +-4 sigma inside the reach (the end that binds) | 28.6 (M high) | 42.0 (L high) | 25.9 (M high) | 20.0 (L high) | >= 0 |
+| `seed_reach_margin_mv`: each copy's own means inside its own range | 35.9 | 80.7 | 35.2 | 56.2 | >= 0 |
+| CPU (core-minutes) | 35.1 | 34.1 | 37.7 | 36.3 | 5 (C12) |
 
-Where the untrimmed offset comes from, at tt: in the trim bench the mean of a phase's three offsets in
+The first centring's runs of the same bench (branch trim, on the cells before the banks of taps 3 and
+4 and the converter's 16-fin output driver; /tmp/trim/tt, ss2 and ff), at tt, ss and ff:
+`residual_mv` 6.93, 8.35 and 7.43 mV; `offset_sigma_mv` 23.9, 30.4 and 24.7 (M alone 32.9, 41.9 and
+34.5); `reach_margin_mv` -3.5 (M low, L high), -17.9 (L high; H low -10.9) and -4.4 (M);
+`plan_error_mv` 3.70, 5.86 and 3.41; 27.6, 25.0 and 28.7 core-minutes.
+
+Where the untrimmed offset comes from, at tt: in the first centring's trim bench run the mean of a phase's three offsets in
 a copy has a sigma of 20.4 mV over ten phases, and each line's departure from that mean gives 16.6 mV
 for a line's own part, which leaves about 18 mV common to the three lines of a phase. An experiment with
 mismatch on one block at a time (five copies of a converter with three lines and three buffers at codes
@@ -286,24 +289,65 @@ the buffers alone (fifteen each); the detectors' flip points add 0.37 ps, about 
 about 19 mV. The lines' and buffers' part, 16.0 mV a pair, agrees with the single-cell experiment above
 (1.02 and 1.01 ps a cell, 14.7 mV a pair at the converter's 97.5 ps/V) and with the 16.6 mV of the
 trim bench; the converter's is known only to within its few samples, 9 to 18 mV. The lines' share fell
-with the lighter nodes; the converter's is outside these cells (signoff/pending, coarse_centring).
+with the lighter nodes; the converter's is outside these cells (Open points).
 
-Every copy's level codes lie inside its range at every corner, and no M trim reaches an end; M at
-copy 1 walks to trim 31 at ss for its +86.7 mV offset. The residual at ss misses by 0.35 mV: the coarse
-step there is 5.6 mV, and the plan bridges up to 16 coarse codes with the cell table (`plan_error_mv`
-5.9). The reach rule misses by a few millivolts at tt and ff on M, whose range of about +-130 mV must
-hold 36 mV plus 4 sigma (96 to 99 mV) either side, and at ss on H's lower and L's upper end: the lifts
-are fixed capacitance, so their millivolts grow with the slow corner's steps (H's centre 101 mV against
-its 67 mV threshold at ss) while the levels there shrink. Lifts of about +-12 units would trade tt and
-ff margin for ss, and a coarse unit 3 to 4 % larger (5.8 mV a step at ss) would cover M; neither was
-run (signoff/pending, coarse_centring).
+### Coarse reach
+
+The rule (design review C4, C9): each role's coarse range without mismatch, code 0 to 63 at trim 16,
+reaches the level means its walk visits, each moved 4 sigma of the trim bench's untrimmed offset
+outward. The first centring (lifts 15, 0, -16, a 0.40 fF unit) missed it by 3.5, 17.9 and 4.4 mV at
+tt, ss and ff in its own runs (above): M's range of about +-130 mV at tt and ff held 36 mV plus 4
+sigma (96 to 99 mV) either side with nothing to spare, and at ss H's lower and L's upper end missed,
+because a lift is fixed capacitance whose millivolts grow with the slow corner's steps (H's centre at
+101 mV against its 67 mV threshold) while the levels shrink.
+
+This version widens every range and moves the lifts in (Design failures, Coarse reach, second
+attempt):
+
+- coarse unit 0.428 fF, 7 % larger: each bit's cap is 2^k x 0.428 fF less the 0.15 fF wire and
+  0.061 fF a fin of junctions (0.217 to 11.594 fF), and the line's mirror follows it (32 units less 16
+  trim units of 0.42 fF, 16.3 units at lift 0);
+- lifts 13 and -13 for H and L;
+- the mirror's wire on the mirror's net: it sat on a net cm5 of its own, so every line was 0.15 fF
+  lighter than its mirror's sizing counts and M sat about 1.5 mV high (M's centre at tt now +3.0 mV
+  against +4.5).
+
+The sizes come from arithmetic on the first runs' nominal transfers (each role's thresholds at codes 0
+and 63 recomputed through its own transfer with the coarse table scaled and the lift moved, the sigma
+raised 1 % for the heavier node; a script of the run folder, not a bench): M needs 3 to 4 % more range at
+tt and ff, and the converter's 16-fin output driver had since cut the ranges by about 2 % (M at ss
+spans 334.6 mV on the cells before this change, /tmp/reach/ss0, against 341.8, /tmp/trim/ss2); the
+step at ss, 5.5 mV before, must stay at most 6 mV, and 7 % gives 5.85 mV (tap bench, below). Lifts of
++-13 balance H's lower end at ss against L's lower end at ff in that arithmetic (+-12 left L 2 mV short
+at ff, +-14 H 2 mV short at ss, both with the first runs' sigma). The tables of `make tables` give no
+figure here: the step is set by the reach through the receiver's own transfer.
+
+With this version the rule holds at every corner: `reach_margin_mv` 28.6 at tt, 42.0 at
+ss and 25.9 mV at ff (trim bench, schematic, /tmp/reach/tt1, ss1, ff1), no code out of range, no trim
+at an end, and `residual_mv` at most 8 mV at every corner (5.97, 7.42 and 6.33 mV; at ss 5.31 before, the larger
+step costing H and L up to a step of placement, 5.85 mV). The ss
+centres with nominal devices: H +90.5, M +2.1 and L -83.3 mV.
+
+The margins are wide because this seed's untrimmed offset is smaller than in the first runs: 16.5, 20.5
+and 16.3 mV rms against 23.9, 30.4 and 24.7. The bench's seed is the same, but every device that the
+banks of taps 3 and 4 added to the cells moves the draws of the devices after it, so the 30 lines are a
+new sample of the same spread; on the cells before this change the same run gave 20.6 mV at ss (ss
+before, above), so this change of the cells is not the cause. A sigma over 30 lines that share ten converters
+moved by a third here from one sample to the next. Taken with the first runs' sigma instead (23.9 at tt, 24.7 at ff; arithmetic on
+this version's nominal transfers, not a bench figure), the ranges would miss by 0.9 mV at tt and 7.5 mV
+at ff, both at M's upper end, and by 0.2 mV at L's lower end at ff, and hold at ss with 2.5 mV at L's
+upper end (30.4): the range that a larger sample's
+sigma asks for is not in hand, and more range at M is bounded by the 6 mV step at ss (at most about 2 %
+more). The rest has to come from the offset itself, whose converter part, common to a phase's lines, is
+outside these cells (Open points).
 
 Before the centring (the earlier bench, the lane's whole receiver a seed, seeds 21 to 25, this
 version's cells before the change, /tmp/trim/base_tt, tt): `residual_mv` 4.1 mV, untrimmed offsets
 20.9 mV rms about a mean of +14.2 mV (against Vref, largest 53.1), no trim at an end, 52.5 core-minutes.
 
 The bench runs with `make trim` (CORNER=tt by default) and is not part of the sign-off: a corner costs
-about 25 to 29 core-minutes against the 5 of its share (design review C12). A copy costs more the
+about 35 to 38 core-minutes on this version's cells (25 to 29 on the cells before the banks of taps 3
+and 4) against the 5 of its share (design review C12). A copy costs more the
 more copies share a deck: every copy's edges fall at slightly different times and each sets the deck's
 shared time step (the first run took 5 CPU minutes with two copies and 20 with five). The
 earlier bench, five decks of the lane's whole receiver a seed, took 52.5 core-minutes at tt on these
@@ -347,6 +391,36 @@ receiver's transfer (transfer and taps34 parts).
 | loop_hold_margin_ps | 120.3 | 120.9 | 121.3 | >= 0 |
 | loop_grant_ps (N at the detector to dn at 50 %) | 24.6 | 33.0 | 19.4 | |
 | bench CPU (/usr/bin/time, user), the version before | 534 s | 592 s | 535 s | |
+
+This version's cells (coarse unit 0.428 fF; the tap bench takes the M role's cells, whose lift is 0),
+tap bench runs /tmp/reach/tap_tt, tap_ss_a and tap_ff (`python3 bench/tap.py --corner C --jobs 1 --dir
+D`, schematic), against the sign-off run of commit 530a996 on the cells before it (README):
+
+| figure | tt | ss | ff | before: tt, ss, ff | limit |
+|---|---|---|---|---|---|
+| coarse_lsb_mv | 4.37 | 5.85 | 4.46 | 4.1, 5.5, 4.2 | <= 6 |
+| coarse_high_mv, coarse_down_mv | 137.4, 138.2 | 173.1, 195.4 | 137.8, 143.4 | 130/130, 164/182, 131/136 | >= 96 |
+| trim_lsb_mv; trim_high_mv, trim_down_mv | 4.21; 63.2, 67.3 | 5.70; 84.2, 92.3 | 4.41; 68.1, 68.5 | 4.2, 5.7, 4.4 | <= 6; >= 60 |
+| line_reset_ps (line at trim 31, buffer at coarse 63) | 0.05 | 0.43 (line; buffer 0.29) | 0.02 | 0.06, 0.45, 0.02 | <= 0.5 |
+| line_reset34_ps | 0.06 | 0.59 | 0.03 | | |
+| loop_setup_margin_ps, loop_hold_margin_ps | 20.5, 120.4 | 8.5, 120.2 | 33.9, 121.0 | 20.6/120, 9.1/120, 39.7/121 | >= 0, aim 10 at ss |
+| tap1_range_ps, monotonic; tap1_range_mv | 9.32, 1; 85.2 | 13.23, 1; 108.4 | 6.22, 1; 89.2 | 9.3, 13.1, 6.2; 85, 108, 89 | >= 8 at ss; >= 61 |
+| tap3_range_mv = tap4_range_mv; tap34_monotonic; tap34_zero_code_ps | 20.1; 1; 0.0000 | 26.0; 1; 0.0002 | 22.1; 1; 0.0000 | 20.0, 25.9, 22.1 | >= 15.5; 1; <= 0.05 |
+| frac_max (bank_switching) | 0.153 | 0.148 | 0.159 | 0.15, 0.15, 0.16 | <= 0.2 |
+| line_delay_ps, buffer_delay_ps at 16/32; track_ps | 62.8, 62.9; 0.07 | 88.6, 88.7; 0.10 | 47.8, 47.9; 0.08 | | |
+| bench CPU (core-minutes, jobs 1) | 15.1 | 16.1 | 17.6 | | |
+
+Every row stays met. The loop's setup at ss reads 0.6 ps less (8.5 against 9.1, aim 10): the deciding
+buffer at coarse 63 carries 63 x 0.028 = 1.76 fF more (2.0 fF with the corner's spread), which delays
+its decision, while the victims at trim 0 carry only the mirror's 0.9 fF more. At ff it reads 33.9
+against 39.7, an interpolation between the grid's 20 and 45 ps, where the error is -0.015 and -0.168
+ps (the grid reads a margin between its points low; the errors of the run before are not at hand); at
+tt 20.5 against 20.6. The reset of the heaviest codes at ss is
+0.43 ps (0.45 before): the mirror's wire and the larger unit did not lengthen it. An experiment of the
+same reset deck with each role's line at ss (trim 31, taps 1 and 2 at 31, every bank selected; lifts
+13, 0, -13; /tmp/reach/reset_ss, a script of the run folder around the tap bench's reset deck) gives
+-0.66 ps for H, -0.43 for M and -0.31 for L: H's line, the lightest, misses 0.5 (signoff/pending,
+line_reset_roles).
 
 Against the version before (its loop 20.7, 6.2 and 36.1 ps of setup and 120.4, 121.4 and 121.5 ps of
 hold at tt, ss and ff, its line 74.3, 105.7 and 56.0 ps) taps 3 and 4 at code 0 leave the loop where it
@@ -396,17 +470,22 @@ switches alone; that is inside the reset figure.
   model's second mode, LMS on w3 and w4 and the lane with them on are not (signoff/pending, taps34). The
   loop deck runs with taps 3 and 4 at code 0: a victim whose taps 3 and 4 are not selected against a
   decider whose are (half of each tap's swing, up to 1.6 ps a tap at ss at code 7) is not in its margin.
-- The coarse ranges are centred on each line's threshold, and every copy's level codes lie inside them
-  at ss, tt and ff, but the nominal ranges miss the level means plus 4 sigma of untrimmed offset by 3.5
-  to 17.9 mV (trim bench, `reach_margin_mv`; signoff/pending, coarse_centring): of the offset's 24 mV at
-  tt, 9 to 18 mV is the converter's, common to a phase's three lines, and 16 mV each line pair's.
+- The coarse ranges reach the level means plus and minus 4 sigma of untrimmed offset at ss, tt and ff
+  on the trim bench's seed (Coarse reach), whose present draws give 16 to 21 mV rms; with the
+  first runs' 24 to 30 mV they would miss by up to 7.5 mV at ff on M, and the 6 mV step at ss leaves
+  about 2 % more range: of the offset's 24 mV at tt in those runs, 9 to 18 mV is the converter's,
+  common to a phase's three lines, and 16 mV each line pair's.
+- The H role's line misses line_reset at ss (0.66 ps in an experiment of the tap bench's reset deck;
+  signoff/pending, line_reset_roles); the tap bench measures the M role's cells.
 - Offset calibration of M and the monitor alone is the logic's (signoff/pending, offset_cal_m_mon); the
   trim bench models it. The line walks start at code 25 (Training and data logic, Level scan).
 - The model's inputs (tests/cases/model_*.json) are of the cells before the centring until they are
   taken again (make model-inputs); the model keeps one trim table for every role (the roles' trim LSBs
   differ by 2 %: 0.447, 0.455 and 0.454 ps at tt).
-- The trim bench costs about 28 core-minutes a corner against its share of 5 (signoff/pending,
+- The trim bench costs about 36 core-minutes a corner against its share of 5 (signoff/pending,
   trim_residual).
 - The tap bench costs about 9 CPU minutes a corner (2 before): the cells have twice the devices and
   the transfer part runs five converters. It measures the M role's cells (lift 0).
 - The trim reaches about 70 mV at ff, bounded by its 6 mV step at ss (5.7 mV now).
+- The model's inputs (tests/cases/model_*.json) hold the coarse table of the 0.40 fF unit until they
+  are taken again on this version's cells (make model-inputs): its step is 6 to 7 % larger.
