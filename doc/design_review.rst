@@ -224,10 +224,14 @@ version. Figures are schematic runs of the named bench.
        16-fin driver the heaviest codes of the M role's cells give 0.45 ps at ss (tap bench of this
        version; the H role's line, not measured with it, gave 0.73 before: signoff/pending,
        line_reset_roles); coarse and trim steps and reaches through the transfer
-       met at every corner. Each line's coarse is centred on its own threshold (a lift by role); the trim
-       bench finds no code out of range over five copies at ss, tt and ff, but the ranges miss the level
-       means plus 4 sigma of untrimmed offset by 3.5 to 17.9 mV (signoff/pending, coarse_centring); the
-       logic bench's ss case misses checks
+       met at every corner. Each line's coarse is centred on its own threshold (lifts of +13, 0 and -13
+       by role, a 0.428 fF coarse unit: 5.85 mV a step at ss); the trim bench finds no code out of range
+       over five copies at ss, tt and ff, and the ranges reach the level means plus and minus 4 sigma of
+       untrimmed offset with 28.6, 42.0 and 25.9 mV to spare at tt, ss and ff (trim bench, branch reach,
+       schematic), on a sigma of 16.3 to 20.5 mV that one seed's lines give (24 to 30 mV on the earlier
+       cells' draw, with which ff would miss by 7.5 mV: signoff/pending, coarse_reach_sigma); the H
+       line's reset at ss is 0.66 ps (signoff/pending, line_reset_roles); the logic bench's ss case
+       misses checks
    * - C5
      - two taps leave the ss sub-eye at 4.2 mV; only taps 3 and 4 recover it
      - tap bench rows for taps 3 and 4 (tap3_reach, tap4_reach, tap34_monotonic, tap34_zero), the model
@@ -255,8 +259,10 @@ version. Figures are schematic runs of the named bench.
      - logic bench case with an H offset of +40 mV at ff; the trim bench over its seeds
      - partly met: the coarse ranges are centred on each line's threshold, and the trim bench, which
        calibrates M alone and places H and L by their walks at trim 16, finds no code out of range at
-       ss, tt and ff (residual 6.9, 8.4, 7.4 mV); the logic's calibration of M and the monitor alone is
-       not built (signoff/pending, offset_cal_m_mon, trim_residual)
+       ss, tt and ff (residual 7.42 at ss, 5.97 at tt, 6.33 at ff mV, against 8; trim bench, branch
+       reach, schematic); the logic calibrates M and the monitor alone and places H and L by their walks
+       (signoff/pending, offset_cal_m_mon); the trim bench stays outside the sign-off for its cost
+       (signoff/pending, trim_residual)
    * - C10
      - with C1 and a narrower pulse the tap-1 hold fails
      - tap bench ``loop_hold_margin_ps`` at ss, tt and ff; the lane's hold margin
