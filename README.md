@@ -30,30 +30,28 @@ and the sub-eye and budget from the link model (estimates at 1e-12, with the noi
 state). A short run proves no low error rate: the lane compares 127 symbols (254 bits), with nominal
 devices in every block but the named mismatch seed 11, and ngspice's devices are silent in transient.
 
-The figures below are those of the sign-off run of commit 530a996 (a clean clone's `.ci/run`). In that
-run the lane at tt lost 24 symbols of 127 at the demux words. The centred lines and the converter's
-stronger output driver bring d 15 to 30 ps earlier, and the even stream's demux flops, clocked 282 ps
-after the launch, sampled as the next d changed. The next commit
-moved ck3 at tt to 267 ps, where every demux edge lies about 29 ps after the latest change of any d and
-14 ps before the next in that run's waveforms, and its sign-off run lost the same 24 symbols: the demux's
-phase is not their cause, which is not yet found (signoff/pending, prbs_tt).
+The figures below are those of the sign-off run of commit 390173c (a clean clone's `.ci/run`). The lane
+at tt carries 127 symbols with no error again: the 24 symbols that the two runs before lost were word
+bit 3 of every demux stream, whose retiming node shared its name with a tap-3 select that the decision
+copies hold low (doc: Design failures, Receiver netlist), and a netlist check now fails any net of the
+pin that two cells drive.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt, schematic |
-| symbol errors, bit errors | 24, 48 (the same with ck3 at 267 ps, commit 1e1d914) | 0: not met | the same run |
-| codes found by the logic on the model at tt | w1 26, w2 9; H coarse 32 / 39, M 32 / 32, L coarse 31 / 39 (centred) | | the same run (training in Verilator) |
-| latency, symbol centre at the pad to the ck15o edge that outputs it | 6.05 UI | one, printed | the same run |
-| energy, every IP supply over the compared symbols | 0.55 pJ/bit (TX 0.15, RX 0.40) | <= 0.9 (stretch 0.6) | the same run |
+| symbol errors, bit errors | 0, 0 | 0 | the same run |
+| codes found by the logic on the model at tt | w1 26, w2 9; H coarse 34 / 40, M 34 / 32, L coarse 30 / 36 (centred) | | the same run (training in Verilator) |
+| latency, symbol centre at the pad to the ck15o edge that outputs it | 5.86 UI | one, printed | the same run |
+| energy, every IP supply over the compared symbols | 0.557 pJ/bit (TX 0.154, RX 0.403) | <= 0.9 (stretch 0.6) | the same run |
 | transmit / receive VDDQ bounce, eight pins, levelled drivers | 4.5 / 12.8 mV p-p | 20 mV target | the same run |
 | supply term at the pad | 5.1 mV | 4 mV budgeted: not met | the same run |
-| tap-1 loop setup / hold margin in the lane (latched grants) | 32.5 / 69.2 ps | > 0 | the same run |
-| smallest detector edge separation | 1.70 ps | | the same run |
-| model against transistors, smallest margin per detector | 42.4 % apart at worst (0.57 ps rms a symbol) | <= 20 %: out of reach after three attempts | the same run |
+| tap-1 loop setup / hold margin in the lane (latched grants) | 32.5 / 69.8 ps | > 0 | the same run |
+| smallest detector edge separation | 1.77 ps | | the same run |
+| model against transistors, smallest margin per detector | 48.1 % apart at worst (0.58 ps rms a symbol) | <= 20 %: out of reach after three attempts | the same run |
 | smallest sub-eye at 1e-12, two taps | 3.7 ss, 18.6 tt, 24.1 ff mV | >= 15: not met at ss | model bench, 0.51 to 0.68 mV rms noise and 0.30 ps rms jitter assumed |
 | the same with DFE taps 3 and 4 (the model takes ideal taps; its inputs hold no tables of them yet) | 29.7 ss, 41.6 tt, 45.5 ff mV | | model bench |
 | narrowest eye width at 1e-12 | 0.07 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
-| logic bench: cases, failed checks (all; tt and ff inputs; nominal tt and ff; nominal tt) | 10, 15; 9; 2; 0 | 0: not met but the last | `bench/logic.py`, eight pins around the model at each corner's inputs |
+| logic bench: cases, failed checks (all; tt and ff inputs; nominal tt and ff; nominal tt) | 10, 8; 3; 1; 0 | 0: not met but the last | `bench/logic.py`, eight pins around the model at each corner's inputs |
 | outputs unknown after reset | 0 | 0 | `bench/reset.py`, Icarus |
 | converter gain, smallest local over +-120 mV | 124.1 ss, 97.0 tt, 60.7 ff ps/V | >= 60 (ss locked) | dvtc bench |
 | converter gain ratio | 1.27 ss, 1.23 tt, 1.35 ff | <= 1.3: not met at ff | the same |
@@ -61,14 +59,14 @@ phase is not their cause, which is not yet found (signoff/pending, prbs_tt).
 | converter aperture, input capacitance, energy | 35.8 ps, 16.4 fF, 159 fJ ss; 25.2 ps, 19.4 fF, 166 fJ tt; 19.0 ps, 23.8 fF, 184 fJ ff | <= 25 ps, <= 20 fF | the same |
 | converter shift for a 35 mV supply step | 1.50 ps tt | <= 0.5: not met | dvtc_supply bench |
 | tap-1 full swing, monotonic | 13.1 ps ss, 9.3 ps tt, 6.2 ps ff (108, 85, 89 mV through the receiver's transfer) | >= 8 ps at ss, >= 61 mV | tap bench |
-| tap-3 and tap-4 full swing at code 7, through the receiver's transfer | 25.9 ss, 20.0 tt, 22.1 ff mV | >= 15.5 | the same |
-| coarse / trim step at the pad, through the receiver's transfer | 5.5 / 5.7 ss, 4.1 / 4.2 tt, 4.2 / 4.4 ff mV | <= 6 | the same |
-| coarse / trim reach about the middle code, up / down | 164 / 182, 84 / 92 ss; 130 / 130, 63 / 67 tt; 131 / 136, 68 / 68 ff mV | >= 96, >= 60 | the same |
+| tap-3 and tap-4 full swing at code 7, through the receiver's transfer | 26.0 ss, 20.1 tt, 22.1 ff mV | >= 15.5 | the same |
+| coarse / trim step at the pad, through the receiver's transfer | 5.85 / 5.70 ss, 4.37 / 4.21 tt, 4.46 / 4.41 ff mV | <= 6 | the same |
+| coarse / trim reach about the middle code, up / down | 173 / 195, 84 / 92 ss; 137 / 138, 63 / 67 tt; 138 / 143, 68 / 69 ff mV | >= 96, >= 60 | the same |
 | largest share of an off bank bit | 0.15 ss, 0.15 tt, 0.16 ff | <= 0.2 | the same |
-| an edge after a reset less one from rest, heaviest codes (M role's cells) | 0.45 ss, 0.06 tt, 0.02 ff ps | <= 0.5 | the same |
-| tap-1 loop setup / hold margin, loop deck (corner's pulses, worst launch skew) | 9.1 / 120 ss, 20.6 / 120 tt, 39.7 / 121 ff ps | >= 0, aim 10 at ss | the same |
-| taps 3 and 4 select deck: select setup / hold, capture setup / hold | 15.2 / 43.0, 15.4 / 36.7 ss; 57.4 / 30.1, 28.2 / 52.2 tt; 81.2 / 30.8, 39.3 / 59.0 ff ps | >= 0 | select deck |
-| detector resolving 0.1 ps, latency | 34.3 ss, 24.5 tt ps, one CK6 period at ss and tt; at ff the latency reads 0 or 1 (d 82 to 117 ps after the launch) | <= 35 at ss, one | pd bench |
+| an edge after a reset less one from rest, heaviest codes (M role's cells) | 0.43 ss, 0.05 tt, 0.02 ff ps | <= 0.5 | the same |
+| tap-1 loop setup / hold margin, loop deck (corner's pulses, worst launch skew) | 8.5 / 120 ss, 20.5 / 120 tt, 33.9 / 121 ff ps | >= 0, aim 10 at ss | the same |
+| taps 3 and 4 select deck: select setup / hold, capture setup / hold | 16.5 / 41.0, 14.0 / 38.1 ss; 58.2 / 29.0, 27.3 / 53.0 tt; 81.7 / 30.1, 38.7 / 59.6 ff ps | >= 0 | select deck |
+| detector resolving 0.1 ps, latency (periods to the middle of d's stable window) | 34.3 ss, 24.5 tt, 19.1 ff ps; one CK6 period at every corner | <= 35 at ss, one | pd bench |
 | level mismatch ratio | 0.989 ss, 0.976 tt, 0.967 ff | >= 0.90 | tx bench |
 | channel loss at 6 GHz | 7.26 dB | 7.0 to 7.5 | `bench/channel.py`, model |
 
@@ -91,12 +89,12 @@ transistors and reach at least 20 mV at the pad at every corner, but the logic d
 and the model's inputs hold no tables of them (signoff/pending, taps34).
 
 What is not met or not built is listed, with its reason, in `signoff/pending`. The clean clone's
-`.ci/run` (empty HOME) of commit 530a996 took 51.8 minutes on 8 cores and 237 core-minutes of CPU
-(`/usr/bin/time -v`) and ended SIGNOFF FAIL on the lane's 24 symbols and on the detector bench at ff,
-with both planted faults caught; the next commit moves the lane's ck3, lets the detector bench print
-its arbiter's figures when its latency cannot be read, and lists that latency. That is far over the
-30-minute and 150 core-minute aims (signoff/pending, ci_budget): the lane at tt took 48 core-minutes,
-its transient alone 33 minutes on one core.
+`.ci/run` (empty HOME) of commit 390173c took 56.0 minutes on 8 cores and 237.8 core-minutes of CPU
+(`/usr/bin/time -v`) and ended SIGNOFF OPEN (every failed row on the pending list), with both planted
+faults caught. That is far over the 30-minute and 150 core-minute aims (signoff/pending, ci_budget):
+the lane at tt took 51.5 core-minutes, its transient alone about 33 minutes on one core, the model
+bench 57 over its four runs and the tap bench 50 over three corners; each bench prints its CPU as
+`cpu_minutes`.
 
 ![receiver pad, lane at tt](doc/plots/eye_tt.png)
 
