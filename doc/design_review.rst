@@ -201,9 +201,10 @@ version. Figures are schematic runs of the named bench.
      - the tap-1 loop is about 23 ps longer than a UI at ss
      - tap bench loop deck (``loop_setup_margin_ps``) at ss, tt and ff
      - met: the detector takes the tap-1 node itself and each tap-1 select's charge injection is
-       cancelled in the cell; setup 9.1 ps at ss (aim 10), 20.6 at tt, 39.7 at ff on the offsets' grid
-       (tap bench of the sign-off run of commit 530a996, with the converter's 16-fin output driver; 6.2
-       at ss with the 8-fin driver, -21.3 before the rebuild)
+       cancelled in the cell; setup 8.5 ps at ss (aim 10), 20.5 at tt, 33.9 at ff on the offsets' grid
+       (tap bench of the sign-off run of commit 390173c, on the widened coarse reach, whose buffer at
+       coarse 63 carries 1.76 fF more; 9.1 at ss before it, 6.2 with the converter's 8-fin output driver,
+       -21.3 before the rebuild)
    * - C2
      - the converter's aperture at ss is the sum of its two pad stages
      - dvtc bench ``aperture_ps`` at ss, tt and ff
@@ -266,11 +267,10 @@ version. Figures are schematic runs of the named bench.
    * - C10
      - with C1 and a narrower pulse the tap-1 hold fails
      - tap bench ``loop_hold_margin_ps`` at ss, tt and ff; the lane's hold margin
-     - met: the grants are a latch's outputs and hold until the next opposite decision; hold 120.3 ps
-       at ss, 120.3 at tt, 121.4 at ff in the loop deck (sign-off run of commit 530a996; no hold window
+     - met: the grants are a latch's outputs and hold until the next opposite decision; hold 120.2 ps
+       at ss, 120.4 at tt, 121.0 at ff in the loop deck (sign-off run of commit 390173c; no hold window
        at ss before); in the lane at tt the grants change at least 32.5 ps before an edge reaches the
-       other phase's tap-1 node and 69.2 ps after it (lane run of the commit that renamed the demux's
-       retiming nodes)
+       other phase's tap-1 node and 69.8 ps after it (the same run)
    * - C11
      - no simple copy of the hold latches serves taps 3 and 4 at ss and ff
      - the select deck (bench/select.sp, rows select_setup, select_hold, select_capture_setup,
