@@ -93,11 +93,12 @@ def latency(launches, changes, decisions, start, period):
         delay = time - launches[cycle]
         rows.append((cycle, delay, level, math.floor(delay / period + 0.5)))
     delays = [row[1] for row in rows]
-    if max(delays) - min(delays) >= period:
+    try:
+        stable_from, stable_to, _ = window(delays, period)
+    except MeasureError:
         raise MeasureError(f"latency varies: d changes {min(delays):.4g} to {max(delays):.4g} after its "
-                           f"launch, a period ({period:.4g}) or more apart")
-    middle = 0.5 * (max(delays) + min(delays) + period)
-    return rows, math.floor(middle / period)
+                           f"launch, a period ({period:.4g}) or more apart") from None
+    return rows, math.floor(0.5 * (stable_from + stable_to) / period)
 
 
 def window(delays, period):

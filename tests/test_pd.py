@@ -65,13 +65,20 @@ def cycles(delays, decisions):
     return launches, changes
 
 
-def test_latency_of_one_period():
+@pytest.mark.parametrize("delays, start, rounded", [
+    ([150.0, 140.0, 160.0, 145.0], 120.0, [1, 1, 1, 1]),
+    # d changes on both sides of half a period after its launch (the detector at ff): every cycle's
+    # decision is held from 116.8 to 248.5 ps after its launch, whose middle is in period 1
+    ([81.8, 116.8, 90.0, 100.0], 60.0, [0, 1, 1, 1]),
+])
+def test_latency_of_one_period(delays, start, rounded):
     decisions = [1, 0, 1, 0, 1]
-    launches, changes = cycles([150.0, 140.0, 160.0, 145.0], decisions)
-    rows, periods = pdmeasure.latency(launches, changes, decisions, launches[1] + 120.0, PERIOD)
+    launches, changes = cycles(delays, decisions)
+    rows, periods = pdmeasure.latency(launches, changes, decisions, launches[1] + start, PERIOD)
     assert periods == 1
     assert [row[0] for row in rows] == [1, 2, 3, 4]
-    assert [round(row[1], 6) for row in rows] == [150.0, 140.0, 160.0, 145.0]
+    assert [round(row[1], 6) for row in rows] == delays
+    assert [row[3] for row in rows] == rounded
 
 
 def test_latency_that_varies_fails():
@@ -80,16 +87,6 @@ def test_latency_that_varies_fails():
     launches, changes = cycles([180.0, 350.0, 180.0], decisions)
     with pytest.raises(MeasureError, match="varies"):
         pdmeasure.latency(launches, changes, decisions, launches[1] + 120.0, PERIOD)
-
-
-def test_latency_from_the_middle_of_the_window_not_each_change():
-    # d changes on both sides of half a period after its launch (the detector at ff): every cycle's
-    # decision is held from 116.8 to 248.5 ps after its launch, whose middle is in period 1
-    decisions = [1, 0, 1, 0, 1]
-    launches, changes = cycles([81.8, 116.8, 90.0, 100.0], decisions)
-    rows, periods = pdmeasure.latency(launches, changes, decisions, launches[1] + 60.0, PERIOD)
-    assert periods == 1
-    assert [row[3] for row in rows] == [0, 1, 1, 1]
 
 
 def test_latency_catches_a_wrong_or_missing_decision():

@@ -71,12 +71,8 @@ def test_measures_use_only_defined_names():
 def test_copies_clocked_and_fed_as_in_the_receiver():
     """Each phase's copy cell takes the other phase's launch, the other phase's q and the other cell's
     tap-3 copies, as xcpe and xcpo do in rx.sp (the deck ties H, M and L to the H detector's q)."""
-    receiver = {}
-    text = (ROOT / "spice" / "rx.sp").read_text().replace("\n+", " ")
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] in ("xcpe", "xcpo"):
-            receiver[words[0]] = words[1:]
+    _, body = spice.subckts((ROOT / "spice" / "rx.sp").read_text())["rx"]
+    receiver = {line.split()[0]: line.split()[1:] for line in body if line.split()[0] in ("xcpe", "xcpo")}
     deck = {line.split()[0]: line.split()[1:] for line in instances() if line.split()[0] in ("xcpe", "xcpo")}
     assert set(receiver) == set(deck) == {"xcpe", "xcpo"}
     for name in ("xcpe", "xcpo"):
