@@ -141,8 +141,9 @@ measuring, so a stuck monitor ends in the state's time-out, never in a level cod
 In the same words each phase's H, M and L lines walk their own coarse codes the same way on their
 own decisions: H on levels 2 and 3, M on levels 1 and 2, L on levels 0 and 1, each first start at
 SCAN_START_CODE + SCAN_SPACING, since each line's coarse range is centred on its own threshold (Threshold
-lines and buffers, lift) and its lower level lies about half a level spacing below code 32 (codes 22
-to 24 with nominal devices at tt and ff, trim bench, schematic). Each line maps codes to pad voltage through its own transfer and
+lines and buffers, lift) and its lower level lies about half a level spacing below code 32 (codes 21
+to 25 with nominal devices at tt and ff, and H 22, M 27, L 30 at ss, on the widened coarse reach;
+trim bench of branch reach, schematic). Each line maps codes to pad voltage through its own transfer and
 offset, so each is placed from its own codes, not from the monitor's.
 The state ends when all ten walks of the pin have their codes.
 
