@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -112,10 +113,21 @@ def cells_netlist(cells, path):
 
 
 def write_spiceinit(folder):
+    """The folder's .spiceinit, written whole under a temporary name and renamed into place, and only
+    when it differs: decks that run side by side in one folder read it while another starts, and a file
+    truncated for rewriting leaves ngspice without the BSIM-CMG model."""
     if not OSDI.exists():
         raise SimError(f"missing BSIM-CMG model {OSDI}")
     text = f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n"
-    (Path(folder) / ".spiceinit").write_text(text)
+    path = Path(folder) / ".spiceinit"
+    try:
+        if path.read_text() == text:
+            return
+    except FileNotFoundError:
+        pass
+    temporary = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 def check_log(text, deck="deck"):

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from initap import spice
@@ -167,3 +169,41 @@ def test_shared_drivers_refuse_an_unknown_cell_or_a_short_instance():
         spice.shared_drivers(INVERTERS.replace("xi3 y z vdd vss inv", "xi3 y vdd vss inv"), "top")
     with pytest.raises(spice.SimError, match="no subcircuit"):
         spice.shared_drivers(INVERTERS, "nokit")
+
+
+def test_spiceinit_is_never_seen_partial(tmp_path):
+    """Decks started side by side in one folder each write the folder's .spiceinit while the others'
+    ngspice reads it: a reader must only ever find a whole file (the old form, truncate and rewrite,
+    let a reader find it empty, and a deck then ran without the BSIM-CMG model)."""
+    import threading
+
+    path = tmp_path / ".spiceinit"
+    path.write_text("an older .spiceinit\n")
+    spice.write_spiceinit(tmp_path)
+    whole = path.read_text()
+    assert "osdi" in whole
+    seen = set()
+    stop = threading.Event()
+
+    def writer():
+        while not stop.is_set():
+            spice.write_spiceinit(tmp_path)
+
+    def rewriter():
+        # forces the replace path: another content appears atomically, as a changed OSDI path would
+        for _ in range(300):
+            temporary = tmp_path / ".other"
+            temporary.write_text("an older .spiceinit\n")
+            os.replace(temporary, path)
+            spice.write_spiceinit(tmp_path)
+
+    threads = [threading.Thread(target=writer) for _ in range(2)] + [threading.Thread(target=rewriter)]
+    for thread in threads:
+        thread.start()
+    for _ in range(20000):
+        seen.add(path.read_text())
+    stop.set()
+    for thread in threads:
+        thread.join()
+    assert seen <= {whole, "an older .spiceinit\n"}
+    assert not list(tmp_path.glob(".spiceinit.*"))
