@@ -1,4 +1,5 @@
 import os
+import threading
 
 import pytest
 
@@ -175,8 +176,6 @@ def test_spiceinit_is_never_seen_partial(tmp_path):
     """Decks started side by side in one folder each write the folder's .spiceinit while the others'
     ngspice reads it: a reader must only ever find a whole file (the old form, truncate and rewrite,
     let a reader find it empty, and a deck then ran without the BSIM-CMG model)."""
-    import threading
-
     path = tmp_path / ".spiceinit"
     path.write_text("an older .spiceinit\n")
     spice.write_spiceinit(tmp_path)

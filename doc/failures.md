@@ -558,12 +558,12 @@ buffers and detector replaced the first ones.
 
 - The clean-clone CI of commit 816e259 ended with loop_hold at ss without a figure (the tap bench printed
   loop_setup and the block rows, not loop_hold nor loop_grant), while the same bench at ss gave 120.2 ps
-  on this machine in every run (tap bench alone, and again with the libm's FMA paths turned off, both
-  identical to the last digit).
+  on this machine in both runs (tap bench alone, and again with GLIBC_TUNABLES set to turn off glibc's
+  FMA paths, not checked to have taken effect; identical to the last digit).
 - Cause: every ngspice run rewrote its folder's .spiceinit (truncate, then write), and the tap bench runs
   its two hold decks side by side in one folder, so one deck's ngspice could read the file empty while the
   other's was being written, and then run without the BSIM-CMG model. Under CI's load the window between
-  truncation and write is wider. A reader beside two such writers found the file partial in 178,923 of
+  truncation and write is likely wider (not measured). A reader beside two such writers found the file partial in 178,923 of
   200,000 reads (a Python loop, outside the project).
 - Fix: the file is written once under a temporary name and renamed into place, and not at all when it
   already holds the same text (`initap/spice.write_spiceinit`); a test reads it beside writers and a
