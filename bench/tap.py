@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from initap import spice, tapmeasure  # noqa: E402
+from initap import codes, spice, tapmeasure  # noqa: E402
 
 PERIOD = 166.7
 EDGE = 18.0
@@ -31,7 +31,6 @@ LAUNCH_WIDTH = {"tt": 115.0, "ss": 131.0, "ff": 108.0}
 LAUNCH_SKEW = {"tt": 2.05, "ss": 3.45, "ff": 1.54}
 SETTLE_PS = 0.1
 RESOLVE_DT = 0.1
-CALIBRATIONS = 4
 N_SHARE = 0.5           # share of the converter's dT carried by its N edge (complementary converter)
 GAIN_PADS_MV = (-60.0, 0.0, 60.0)
 SOURCE_OHMS = 50
@@ -125,14 +124,17 @@ def selects(tag, name, levels, change, start):
 def cell(kind, tag, pulse, code=None, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0), start=LAUNCH, shift=None,
          **taps34):
     """A line (code = trim, 5 bits) or a buffer (code = coarse, 6 bits) behind a bench source whose
-    pulse is PULSE ps wide; TAPS34 may give w3, w4 (3 bits) and s3, s4 (three selects each)."""
+    pulse is PULSE ps wide; TAPS34 may give w3, w4 (3 bits) and s3, s4 (three selects each), and a line's
+    lift."""
     return (chain(tag, start, f"in_{tag}", pulse, shift)
             + cell_body(kind, tag, f"in_{tag}", code, w2, w1, s2, s1, start, CHANGE, **taps34))
 
 
-def cell_body(kind, tag, net_in, code, w2, w1, s2, s1, start, change, w3=0, w4=0, s3=(0, 0, 0), s4=(0, 0, 0)):
+def cell_body(kind, tag, net_in, code, w2, w1, s2, s1, start, change, w3=0, w4=0, s3=(0, 0, 0), s4=(0, 0, 0),
+              lift=0):
     """A line or buffer on NET_IN with its code and select sources (stepping at START + a period a cycle
-    + CHANGE[node]) and the detector's input as load. Taps 3 and 4 sit on the tap-2 node."""
+    + CHANGE[node]) and the detector's input as load. Taps 3 and 4 sit on the tap-2 node. LIFT is the
+    line's role (coarse units)."""
     width, mid, subckt = (5, 16, "rx_tline") if kind == "line" else (6, 32, "rx_tbuf")
     code = mid if code is None else code
     nets, text = bus(tag, "code", code, width, change["n2"], start)
@@ -152,7 +154,10 @@ def cell_body(kind, tag, net_in, code, w2, w1, s2, s1, start, change, w3=0, w4=0
         found, part = selects(tag, name, levels, change["n4"], start)
         nets += found
         text += part
-    text += f"X{tag} {net_in} out_{tag} {' '.join(nets)} vdd vss {subckt}\n"
+    if lift and kind != "line":
+        raise spice.SimError("only a line takes a lift")
+    role = f" lift={lift}" if lift else ""
+    text += f"X{tag} {net_in} out_{tag} {' '.join(nets)} vdd vss {subckt}{role}\n"
     return text + f"cout_{tag} out_{tag} vss {OUT_LOAD}\n"
 
 
@@ -669,118 +674,216 @@ def select_loads(context, node, port, cells):
         f"cwire_{node} {node} vss {SELECT_WIRE}\n"
 
 
-def loop_deck(context, name, mode, offsets, correction=0.0):
-    """One detector decides at 0.1 ps, N first, so its dn connects the s1h bank of three victim lines,
-    and a period later decides P first by 10 ps, which releases them.
+# the tap-1 loop on the codes that training can set (design review D1, D2): every tap at its full code,
+# taps 3 and 4 on (code 7) or off (the two-tap mode), the decider's coarse at its reach end
+TAP_FULL = {"w1": 31, "w2": 31, "w3": 7, "w4": 7}
+LOOP_CASES = [(mode, taps34) for mode in ("setup", "hold") for taps34 in ("on", "off")]
+# the decider's balance: its P start moved about the equal half-vdd arrivals until the decision flips
+BALANCE_SPAN = 3.0
+BALANCE_HALVINGS = 8
+# victims' offsets from their own threshold time (setup: earlier, hold: later), ps: the first run puts three
+# victims of one role at both ends and the middle, each later run three inside the bracket, down to 2 ps
+LOOP_BRACKET = {"setup": (-20.0, 40.0), "hold": (10.0, 170.0)}
+LOOP_BRACKET_PS = 2.0
 
-    setup: deciding buffer at coarse 63, victims at trim 0; hold: coarse 0 and trim 31. The decider's
-    inputs sit at its threshold: the buffer's excess delay split between the edges by N_SHARE. Victims
-    start UI later at their own threshold (trim shift split alike), moved by each offset and by the
-    launch skew against them. Every input pulse is the converter output's at the corner."""
-    static = context["static"]
+
+def loop_codes(mode, taps34, lifts):
+    """Codes of the decider and the victims, each at its worst for MODE. Setup: the decider as late as its
+    codes make it (the heaviest role's line at trim 31, the buffer at coarse 63 with every bank selected),
+    the victim as early (the lightest role's line at trim 0, its taps 2 to 4 out); hold the other way. The
+    victims' tap-1 bank follows the decider's dn; their buffer, which sets their threshold time, sits at
+    coarse 32 with the opposite taps."""
+    weights = dict(TAP_FULL) if taps34 == "on" else dict(TAP_FULL, w3=0, w4=0)
+    slow = mode == "setup"
+
+    def taps(selected, tap1=None):
+        level = (1, 1, 1) if selected else (0, 0, 0)
+        found = dict(weights, s2=level, s3=level, s4=level, s1=level)
+        if tap1 is not None:
+            found["s1"] = tap1
+        return found
+
+    heavy, light = min(lifts.values()), max(lifts.values())
+    role = {v: k for k, v in lifts.items()}
+    decider_lift, victim_lift = (heavy, light) if slow else (light, heavy)
+    return {
+        "decider": {"trim": 31 if slow else 0, "coarse": 63 if slow else 0, "lift": decider_lift,
+                    "line": taps(not slow), "buf": taps(slow), "role": role[decider_lift]},
+        "victim": {"trim": 0 if slow else 31, "lift": victim_lift, "role": role[victim_lift],
+                   "line": taps(not slow, tap1=("dn_dec", 0, 0)), "buf": taps(slow, tap1=(0, 0, 0))},
+    }
+
+
+def loop_decider(context, codes_of, excess, correction):
+    """The decider from rest, its N edge at its threshold by the buffer's excess (split by N_SHARE) and its
+    P start moved by CORRECTION; a period later P leads by 10 ps, the opposite decision that releases a
+    latched grant. Its grants and tap-2 outputs carry four cells' selects each."""
     pulse = context["pulse_ps"]
-    coarse, trim = (63, 0) if mode == "setup" else (0, 31)
-    skew = LAUNCH_SKEW[context["process"]] * (-1 if mode == "setup" else 1)
     t0 = LAUNCH + PERIOD
-    excess = static[f"buf{coarse}"] - static["line"] - RESOLVE_DT
     start_n = t0 + N_SHARE * excess
     start_p = t0 - (1 - N_SHARE) * excess + correction
-    # the decider starts from rest with its latch at up (the previous decision), so that its dn is a
-    # change; the victims run one cycle ahead, so that their measured edge follows a reset
-    body = (cell("line", "decn", pulse, start=start_n, shift=10.0)
-            + cell("buf", "decp", pulse, code=coarse, start=start_p, shift=0.0))
+    d = codes_of["decider"]
+    body = (cell("line", "decn", pulse, code=d["trim"], start=start_n, shift=10.0, lift=d["lift"], **d["line"])
+            + cell("buf", "decp", pulse, code=d["coarse"], start=start_p, shift=0.0, **d["buf"]))
     body += pd(context, "dec", "out_decp", "out_decn", "up_dec", "dn_dec", "q_dec", "qb_dec")
     body += f".ic v(up_dec)={context['vdd']} v(dn_dec)=0\n"
-    # four cells on each output: three victims carry dn's, a gate load the fourth
-    body += select_loads(context, "up_dec", "s1h", 4) + select_loads(context, "dn_dec", "s1h", 1)
-    body += select_loads(context, "q_dec", "s2h", 4) + select_loads(context, "qb_dec", "s2h", 4)
-    victim_excess = static["buf32"] - static["victim"][(trim, 1)]
-    measures = ""
+    body += select_loads(context, "up_dec", "s1h", 4) + select_loads(context, "q_dec", "s2h", 4)
+    body += select_loads(context, "qb_dec", "s2h", 4)
+    measures = (f".meas tran arrive_n when v(out_decn)={{vdd/2}} td={t0:.1f}p rise=1\n"
+                f".meas tran arrive_p when v(out_decp)={{vdd/2}} td={t0:.1f}p rise=1\n")
+    return body, measures, start_n, start_p
+
+
+def loop_calibrate(context, name, codes_of):
+    """The decider's and the victim pair's delays at their codes, source to the detector input's half-vdd
+    crossing: the decider from rest with both starts equal, the victim's line (bank connected long
+    before) and buffer on their second cycle."""
+    t0 = LAUNCH + PERIOD
+    body, measures, start_n, start_p = loop_decider(context, codes_of, 0.0, 0.0)
+    body += select_loads(context, "dn_dec", "s1h", 4)
+    v = codes_of["victim"]
+    body += cell("line", "cvl", context["pulse_ps"], code=v["trim"], start=t0, lift=v["lift"],
+                 **dict(v["line"], s1=(1, 0, 0)))
+    body += cell("buf", "cvb", context["pulse_ps"], code=32, start=t0, **v["buf"])
+    measures += "".join(f".meas tran arrive_{tag} when v(out_{tag})={{vdd/2}} rise=2\n" for tag in ("cvl", "cvb"))
+    figures, _ = spice.run(deck(context, body, measures, t0 + 2 * PERIOD), context["dir"], name,
+                           required=["arrive_n", "arrive_p", "arrive_cvl", "arrive_cvb"])
+    return {"line": figures["arrive_n"] * 1e12 - start_n, "buf": figures["arrive_p"] * 1e12 - start_p,
+            "victim_line": figures["arrive_cvl"] * 1e12 - t0 - PERIOD,
+            "victim_buf": figures["arrive_cvb"] * 1e12 - t0 - PERIOD}
+
+
+def loop_decision(context, name, codes_of, excess, correction, mean):
+    """The decider's first decision (1: dn, N first) and its P less N arrival at half vdd (ps), read half a
+    period after its edges (MEAN ps from their sources), half a period before the next ones."""
+    t0 = LAUNCH + PERIOD
+    body, measures, _, _ = loop_decider(context, codes_of, excess, correction)
+    body += select_loads(context, "dn_dec", "s1h", 4)
+    read = t0 + mean + 0.5 * PERIOD
+    measures += (f".meas tran up_end find v(up_dec) at={read:.1f}p\n"
+                 f".meas tran dn_end find v(dn_dec) at={read:.1f}p\n")
+    figures, _ = spice.run(deck(context, body, measures, read + 1.0), context["dir"], name,
+                           required=["arrive_n", "arrive_p", "up_end", "dn_end"])
+    return int(figures["dn_end"] > figures["up_end"]), (figures["arrive_p"] - figures["arrive_n"]) * 1e12
+
+
+def loop_balance(context, name, codes_of, excess, mean):
+    """The P start correction at which the decision flips from up (P earlier) to dn, by bisection, and the
+    P less N arrival at half vdd there: the balance point's offset from equal half-vdd crossings."""
+    low, high = -BALANCE_SPAN, BALANCE_SPAN
+    arrival = None
+    for count in range(BALANCE_HALVINGS):
+        middle = 0.5 * (low + high)
+        decided, arrival = loop_decision(context, f"{name}_bal{count}", codes_of, excess, middle, mean)
+        if decided:
+            high = middle
+        else:
+            low = middle
+    if high >= BALANCE_SPAN - 1e-9 or low <= -BALANCE_SPAN + 1e-9:
+        raise tapmeasure.MeasureError(f"loop {name}: the balance lies outside +-{BALANCE_SPAN} ps of equal arrivals")
+    return 0.5 * (low + high), arrival
+
+
+def loop_victims(context, name, codes_of, excess, correction, victim, offsets, mode):
+    """The decider 0.1 ps from its balance, N first, so that its dn connects a bank of three victim lines
+    of one role, each placed at its own threshold time a UI later, moved by its offset and by the launch
+    skew against it; each victim's second edge (after a reset), source to its detector input, in ps."""
+    t0 = LAUNCH + PERIOD
+    body, measures, _, _ = loop_decider(context, codes_of, excess, correction + RESOLVE_DT)
+    body += select_loads(context, "dn_dec", "s1h", 1)
+    v = codes_of["victim"]
+    skew = LAUNCH_SKEW[context["process"]] * (-1 if mode == "setup" else 1)
+    sign = -1 if mode == "setup" else 1
+    starts = []
     for k, offset in enumerate(offsets):
-        tag = f"vic{k}"
-        start = t0 + UI + N_SHARE * victim_excess + offset + skew
-        body += cell("line", tag, pulse, code=trim, w1=31, s1=("dn_dec", 0, 0), start=start - PERIOD)
-        measures += delay_measures(tag, 2)
+        start = t0 + UI + N_SHARE * (victim["victim_buf"] - victim["victim_line"]) + sign * offset + skew
+        starts.append(start)
+        body += cell("line", f"vic{k}", context["pulse_ps"], code=v["trim"], start=start - PERIOD, lift=v["lift"],
+                     **v["line"])
+        measures += f".meas tran arrive_vic{k} when v(out_vic{k})={{vdd/2}} rise=2\n"
     measures += (f".meas tran grant trig v(out_decn) val={{vdd/2}} td={t0:.1f}p rise=1 "
                  f"targ v(dn_dec) val={{vdd/2}} td={t0:.1f}p rise=1\n")
-    measures += (f".meas tran arrive_n when v(out_decn)={{vdd/2}} td={t0:.1f}p rise=1\n"
-                 f".meas tran arrive_p when v(out_decp)={{vdd/2}} td={t0:.1f}p rise=1\n")
-    if not offsets:
-        figures, _ = spice.run(deck(context, body, measures, t0 + 2 * static["line"]), context["dir"], name,
-                               required=["arrive_n", "arrive_p"])
-        return (figures["arrive_p"] - figures["arrive_n"]) * 1e12
-    required = ["grant"] + [f"d_vic{k}_1" for k in range(len(offsets))]
-    stop = t0 + UI + max(offsets, default=0) + 2 * static["line"] + 40
-    text = deck(context, body, measures, stop)
-    figures, _ = spice.run(text, context["dir"], name, required=required)
-    return [figures[f"d_vic{k}_1"] * 1e12 for k in range(len(offsets))], figures["grant"] * 1e12
+    stop = max(starts) + victim["victim_line"] + 40
+    required = ["grant"] + [f"arrive_vic{k}" for k in range(len(offsets))]
+    figures, _ = spice.run(deck(context, body, measures, stop), context["dir"], name, required=required)
+    return [figures[f"arrive_vic{k}"] * 1e12 - s for k, s in enumerate(starts)], figures["grant"] * 1e12
 
 
-def settled_errors(context, delays, units, key):
-    """Victim delays less that of the safest victim (select long settled), which must sit nearer the static
-    delay of the victim with its bank connected than a quarter of the way to that with the bank out (the
-    line keeps a little of the previous edge, so the static cycle, which follows another code, differs)."""
-    safest = min(zip(units, delays))[1]
-    static = context["static"]["victim"][key]
-    out = context["static"]["victim"][(key[0], 0)]
-    if abs(safest - static) > 0.25 * abs(static - out):
-        raise tapmeasure.MeasureError(f"loop: safest victim {safest:.2f} ps against {static:.2f} ps static")
-    context.setdefault("loop_reference", {})[key] = safest - static
-    return [d - safest for d in delays]
+def loop_case(context, mode, taps34, lifts):
+    """One case's margin: calibration, the decider's balance, then victims whose select error (delay less
+    that of the victim at the bracket's safe end) is bracketed where it crosses SETTLE_PS, three offsets a
+    run, until the bracket is LOOP_BRACKET_PS or narrower; the margin is interpolated inside it."""
+    name = f"{mode}_{taps34}"
+    codes_of = loop_codes(mode, taps34, lifts)
+    static = loop_calibrate(context, f"{name}_cal", codes_of)
+    excess = static["buf"] - static["line"]
+    balance, arrival = loop_balance(context, name, codes_of, excess, 0.5 * (static["buf"] + static["line"]))
+    safe, unsafe = LOOP_BRACKET[mode]
+    offsets = [safe, 0.5 * (safe + unsafe), unsafe]
+    delays, grant = loop_victims(context, f"{name}_run0", codes_of, excess, balance, static, offsets, mode)
+    reference = delays[0]
+    if abs(reference - static["victim_line"]) > 0.3:
+        raise tapmeasure.MeasureError(f"loop {name}: the safest victim {reference:.2f} ps against "
+                                      f"{static['victim_line']:.2f} ps static")
+    points = dict(zip(offsets, [d - reference for d in delays]))
+    run = 1
+    while True:
+        ordered = sorted(points.items())
+        if abs(ordered[-1][1]) <= SETTLE_PS:
+            raise tapmeasure.MeasureError(f"loop {name}: every victim settled; widen the bracket")
+        low = max(o for o, e in ordered if abs(e) <= SETTLE_PS)
+        high = min(o for o, e in ordered if o > low)
+        if high - low <= LOOP_BRACKET_PS:
+            break
+        inside = [low + (high - low) * k / 4 for k in (1, 2, 3)]
+        found, _ = loop_victims(context, f"{name}_run{run}", codes_of, excess, balance, static, inside, mode)
+        points.update(zip(inside, [d - reference for d in found]))
+        run += 1
+    margin = tapmeasure.margin([low, high], [points[low], points[high]], SETTLE_PS)
+    return {"margin": margin, "balance": balance, "arrival": arrival, "grant": grant, "points": points,
+            "decider": codes_of["decider"]["role"], "victim": codes_of["victim"]["role"],
+            "reference_less_static": reference - static["victim_line"],
+            "delays": (static["line"], static["buf"])}
 
 
 def loop(context, jobs_allowed):
-    # setup: offsets move the victim earlier (unsafe); hold: later, up to the decider's next decision,
-    # which is what releases a latched grant
-    setup_offsets = [-20.0, 0.0, 5.0, 10.0, 20.0, 45.0]
-    hold_offsets = [0.0, 60.0, 120.0, 150.0]
-    # the detector's inputs load the decider's outputs unlike the static decks: a short run without
-    # victims measures the P less N arrival there, and the buffer's start is corrected to 0.1 ps
-    # (the detector's kickback moves the arrivals with the winner, so the correction is repeated, at most
-    # CALIBRATIONS times, until N leads by 0.05 to 0.2 ps)
-    correction = {"setup": 0.0, "hold": 0.0}
-    settled = set()
-    for count in range(CALIBRATIONS):
-        modes = [m for m in ("setup", "hold") if m not in settled]
-        if not modes:
-            break
-        with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
-            found = {m: pool.submit(loop_deck, context, f"{m}_cal{count}", m, [], correction[m]) for m in modes}
-            for m in modes:
-                lead = found[m].result()
-                if 0.05 <= lead <= 0.2:
-                    settled.add(m)
-                else:
-                    correction[m] += RESOLVE_DT - lead
-    if len(settled) < 2:
-        raise tapmeasure.MeasureError(f"loop: the decider's lead did not reach 0.1 ps in {CALIBRATIONS} runs")
+    """Setup and hold margins, each the worst of its cases; a case that cannot be measured leaves its row
+    without a figure (so it fails) and says why, while the other row stands."""
+    lifts = codes.line_lifts((Path(__file__).resolve().parent.parent / "spice" / "rx.sp").read_text())
+
+    def attempt(case):
+        try:
+            return loop_case(context, *case, lifts)
+        except (tapmeasure.MeasureError, spice.SimError) as error:
+            return error
+
     with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
-        parts = [pool.submit(loop_deck, context, f"setup{k}", "setup", [-o for o in setup_offsets[k::2]],
-                             correction["setup"]) for k in (0, 1)]
-        results = [p.result() for p in parts]
-    units = setup_offsets[0::2] + setup_offsets[1::2]
-    errors = settled_errors(context, results[0][0] + results[1][0], units, (0, 1))
-    setup = tapmeasure.margin(units, errors, SETTLE_PS)
-    grant = results[0][1]
-    context["loop_partial"] = {"loop_setup_margin_ps": setup}
-    start = max(0.0, -setup + 4.0)
-    hold_offsets = [start + o for o in hold_offsets]
-    with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
-        parts = [pool.submit(loop_deck, context, f"hold{k}", "hold", hold_offsets[k::2], correction["hold"])
-                 for k in (0, 1)]
-        hold_results = [p.result() for p in parts]
-    hold_units = hold_offsets[0::2] + hold_offsets[1::2]
-    hold_errors = settled_errors(context, hold_results[0][0] + hold_results[1][0], hold_units, (31, 1))
-    hold = tapmeasure.margin(hold_units, hold_errors, SETTLE_PS)
-    notes = ["# loop setup (offset earlier ps: error ps) " + " ".join(f"{u:.0f}:{e:.3f}" for u, e in sorted(zip(units, errors))),
-             "# loop hold (offset later ps: error ps) " + " ".join(
-                 f"{u:.0f}:{e:.3f}" for u, e in sorted(zip(hold_offsets[0::2] + hold_offsets[1::2], hold_errors))),
-             f"# decider: N at the detector to dn at 50 % {grant:.1f} ps; P less N at the detector corrected by "
-             f"{correction['setup']:.2f} (setup) and {correction['hold']:.2f} ps (hold) to {RESOLVE_DT} ps; "
-             f"converter dT split {N_SHARE} on the N edge; input pulses {context['pulse_ps']:.1f} ps wide; launch "
-             f"skew {LAUNCH_SKEW[context['process']]} ps against the victims; safest victim less static (ps): "
-             + " ".join(f"{v:.2f}" for v in context["loop_reference"].values())]
-    return {"loop_setup_margin_ps": setup, "loop_hold_margin_ps": hold, "loop_grant_ps": grant}, notes
+        found = dict(zip(LOOP_CASES, pool.map(attempt, LOOP_CASES)))
+    figures, notes = {}, []
+    for (mode, taps34), result in found.items():
+        if isinstance(result, Exception):
+            notes.append(f"# loop {mode}, taps 3 and 4 {taps34}: no margin measured: {result}")
+            continue
+        figures[f"loop_{mode}_taps34_{taps34}_ps"] = result["margin"]
+        figures[f"loop_{mode}_taps34_{taps34}_balance_ps"] = result["arrival"]
+        notes.append(
+            f"# loop {mode}, taps 3 and 4 {taps34}: decider {result['decider'].upper()} line and buffer "
+            f"{result['delays'][0]:.1f} and {result['delays'][1]:.1f} ps (source to detector input), balance at "
+            f"P less N {result['arrival']:+.2f} ps at half vdd (P start moved {result['balance']:+.3f} ps), dn "
+            f"{result['grant']:.1f} ps after N at the detector; victim {result['victim'].upper()} (safest less "
+            f"static {result['reference_less_static']:+.2f} ps); offset {'earlier' if mode == 'setup' else 'later'} "
+            "ps: error ps " + " ".join(f"{o:.1f}:{e:.3f}" for o, e in sorted(result["points"].items())))
+    for mode in ("setup", "hold"):
+        keys = [f"loop_{mode}_taps34_{t}_ps" for t in ("on", "off")]
+        if all(key in figures for key in keys):
+            figures[f"loop_{mode}_margin_ps"] = min(figures[key] for key in keys)
+    grants = [r["grant"] for (mode, _), r in found.items() if mode == "setup" and not isinstance(r, Exception)]
+    if grants:
+        figures["loop_grant_ps"] = max(grants)
+    notes.append(f"# loop: decider 0.1 ps from its balance; converter dT split {N_SHARE} on the N edge; input pulses "
+                 f"{context['pulse_ps']:.1f} ps wide; launch skew {LAUNCH_SKEW[context['process']]} ps against "
+                 f"the victims; a victim's error is its delay less the safest victim's, crossing {SETTLE_PS} ps")
+    return figures, notes
 
 
 def main(argv=None):
@@ -794,8 +897,6 @@ def main(argv=None):
         allowed = ("sweeps", "fractions", "transfer", "taps34", "loop")
         if not parts or any(p not in allowed for p in parts):
             raise spice.SimError(f"unknown part in '{known.parts}' ({', '.join(allowed)})")
-        if "loop" in parts and "sweeps" not in parts:
-            raise spice.SimError("the loop part needs the sweeps part's static delays")
         context = spice.bench_context("tap", ["rx_tline", "rx_tbuf", "rx_pd"], argv)
         figures, notes = {}, []
         converter = converter_run(context)
@@ -826,16 +927,10 @@ def main(argv=None):
             found, lines = taps34(context, jobs_allowed)
             figures.update(found)
             notes += lines
-        failure = None
         if "loop" in parts:
-            try:
-                found, lines = loop(context, jobs_allowed)
-                figures.update(found)
-                notes += lines
-            except (tapmeasure.MeasureError, spice.SimError) as error:
-                # the other figures stand
-                figures.update(context.get("loop_partial", {}))
-                failure = error
+            found, lines = loop(context, jobs_allowed)
+            figures.update(found)
+            notes += lines
         print(f"# corner {context['corner']}, schematic, nominal devices, run folder {context['dir']}")
         for key, value in figures.items():
             print(f"{key} = {value:.4g}")
@@ -843,9 +938,6 @@ def main(argv=None):
             print(line_text)
         for line_text in failures:
             print(f"# {line_text}")
-        if failure:
-            # the loop rows then have no figure and fail; the block rows above stand on their own decks
-            print(f"# loop: no margin measured: {failure}")
     except (spice.SimError, tapmeasure.MeasureError, KeyError) as error:
         print(f"tap: {error}", file=sys.stderr)
         return 1
