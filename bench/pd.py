@@ -26,10 +26,10 @@ OUT_STAGE = tuple(spice.device_fins((SPICE / "rx_dvtc.sp").read_text(), "rx_dvtc
                   for name in ("trip_p_p", "drive_p_p"))
 LINE_TEXT = (SPICE / "rx_tline.sp").read_text()
 OTHER_CELLS = 3                     # the other two lines of a phase and the monitor's on the output
-# the line's trim 16, tap-2 code 0, tap-1 code 15 with its first bank selected, taps 3 and 4 at code 0
-# with their selects low
-LINE_PORTS = ("vss vss vss vss vdd  vss vss vss vss vss  vdd vdd vdd vdd vss  vss vss vss vdd vss vss"
-              "  vss vss vss vss vss vss  vss vss vss vss vss vss")
+# the line's trim 16 and coarse 32 (its half of the coarse bank), tap-2 code 0, tap-1 code 15 with its
+# first bank selected, taps 3 and 4 at code 0 with their selects low
+LINE_PORTS = ("vss vss vss vss vdd  vss vss vss vss vdd  vss vss vss vss vss  vdd vdd vdd vdd vss"
+              "  vss vss vss vdd vss vss  vss vss vss vss vss vss  vss vss vss vss vss vss")
 GRANT_LIMIT = 0.3       # of vdd: the grant that does not carry the decision, as the next edges arrive
 # cycle 0 sets the state; the rest alternate in sign and mix 0.1 ps and 10 ps decisions
 CYCLE_DT = [10.0, -0.1, 10.0, -10.0, 0.1, -0.1, 10.0, -0.1, 0.1, -10.0]

@@ -94,14 +94,14 @@ rtrim_ae trim_ae_s trim_ae 100
 rtrim_be trim_be_s trim_be 100
 rbank_ae bank_ae_s bank_ae 100
 rbank_be bank_be_s bank_be 100
-* deciding lines (line victims): trim 0 or 16, tap 2 at code 1 with only bank h selectable, tap 1 at 0 or 16
+* deciding lines (line victims): trim 0 or 16 (coarse 32), tap 2 at code 1 with only bank h selectable, tap 1 at 0 or 16
 * with its three banks selected, taps 3 and 4 at 7 on this phase's copies
-xdae tne ae vss vss vss vss trim_ae vdd vss vss vss vss vss vss vss vss late_e bank_ae vss vss
+xdae tne ae vss vss vss vss trim_ae vss vss vss vss vdd vdd vss vss vss vss vss vss vss vss late_e bank_ae vss vss
 + vdd vdd vdd w3 w3 w3 w4 w4 w4 s3he s3me s3le s4he s4me s4le vdd vss rx_tline
-xdbe tne be vss vss vss vss trim_be vdd vss vss vss vss vss vss vss vss late_e bank_be vss vss
+xdbe tne be vss vss vss vss trim_be vss vss vss vss vdd vdd vss vss vss vss vss vss vss vss late_e bank_be vss vss
 + vdd vdd vdd w3 w3 w3 w4 w4 w4 s3he s3me s3le s4he s4me s4le vdd vss rx_tline
-* buffer victim: coarse 0 or 48, taps 1 and 2 at 0 on the receiver's selects, taps 3 and 4 at 7
-xvbe tpe vbe vss vss vss vss early_e early_e vss vss vss vss vss vss vss vss vss vss
+* buffer victim: coarse 0 or 48 (trim 16), taps 1 and 2 at 0 on the receiver's selects, taps 3 and 4 at 7
+xvbe tpe vbe vss vss vss vss early_e early_e vss vss vss vdd vss vss vss vss vss vss vss vss vss vss
 + qe vss vss upo vss vss w3 w3 w3 w4 w4 w4 p3he p3me p3le p4he p4me p4le vdd vss rx_tbuf
 * its next stage, a detector's input (33 fins of gate)
 Nlvbe_p vdd vbe vdd vdd pmos_slvt l=20n nfin=9
@@ -186,14 +186,14 @@ rtrim_ao trim_ao_s trim_ao 100
 rtrim_bo trim_bo_s trim_bo 100
 rbank_ao bank_ao_s bank_ao 100
 rbank_bo bank_bo_s bank_bo 100
-* deciding lines (line victims): trim 0 or 16, tap 2 at code 1 with only bank h selectable, tap 1 at 0 or 16
+* deciding lines (line victims): trim 0 or 16 (coarse 32), tap 2 at code 1 with only bank h selectable, tap 1 at 0 or 16
 * with its three banks selected, taps 3 and 4 at 7 on this phase's copies
-xdao tno ao vss vss vss vss trim_ao vdd vss vss vss vss vss vss vss vss late_o bank_ao vss vss
+xdao tno ao vss vss vss vss trim_ao vss vss vss vss vdd vdd vss vss vss vss vss vss vss vss late_o bank_ao vss vss
 + vdd vdd vdd w3 w3 w3 w4 w4 w4 s3ho s3mo s3lo s4ho s4mo s4lo vdd vss rx_tline
-xdbo tno bo vss vss vss vss trim_bo vdd vss vss vss vss vss vss vss vss late_o bank_bo vss vss
+xdbo tno bo vss vss vss vss trim_bo vss vss vss vss vdd vdd vss vss vss vss vss vss vss vss late_o bank_bo vss vss
 + vdd vdd vdd w3 w3 w3 w4 w4 w4 s3ho s3mo s3lo s4ho s4mo s4lo vdd vss rx_tline
-* buffer victim: coarse 0 or 48, taps 1 and 2 at 0 on the receiver's selects, taps 3 and 4 at 7
-xvbo tpo vbo vss vss vss vss early_o early_o vss vss vss vss vss vss vss vss vss vss
+* buffer victim: coarse 0 or 48 (trim 16), taps 1 and 2 at 0 on the receiver's selects, taps 3 and 4 at 7
+xvbo tpo vbo vss vss vss vss early_o early_o vss vss vss vdd vss vss vss vss vss vss vss vss vss vss
 + qo vss vss upe vss vss w3 w3 w3 w4 w4 w4 p3ho p3mo p3lo p4ho p4mo p4lo vdd vss rx_tbuf
 * its next stage, a detector's input (33 fins of gate)
 Nlvbo_p vdd vbo vdd vdd pmos_slvt l=20n nfin=9

@@ -131,13 +131,20 @@ def cell(kind, tag, pulse, code=None, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0), st
 
 
 def cell_body(kind, tag, net_in, code, w2, w1, s2, s1, start, change, w3=0, w4=0, s3=(0, 0, 0), s4=(0, 0, 0),
-              lift=0):
+              lift=0, other=None):
     """A line or buffer on NET_IN with its code and select sources (stepping at START + a period a cycle
-    + CHANGE[node]) and the detector's input as load. Taps 3 and 4 sit on the tap-2 node. LIFT is the
-    line's role (coarse units)."""
+    + CHANGE[node]) and the detector's input as load. CODE is the cell's own threshold code (a line's
+    trim, a buffer's coarse) and OTHER the pair's other one, whose upper bits the cell carries too (a
+    line's coarse, a buffer's trim; the middle code unless given). Taps 3 and 4 sit on the tap-2 node.
+    LIFT is the pair's role (coarse units)."""
     width, mid, subckt = (5, 16, "rx_tline") if kind == "line" else (6, 32, "rx_tbuf")
+    other_width, other_mid = (6, 32) if kind == "line" else (5, 16)
     code = mid if code is None else code
+    other = other_mid if other is None else other
     nets, text = bus(tag, "code", code, width, change["n2"], start)
+    found, part = bus(tag, "other", other, other_width, change["n2"], start)
+    nets += found[1:]
+    text += part
     for name, value, node in (("wtwo", w2, "n4"), ("wone", w1, "out")):
         found, part = bus(tag, name, value, 5, change[node], start)
         nets += found
@@ -154,8 +161,6 @@ def cell_body(kind, tag, net_in, code, w2, w1, s2, s1, start, change, w3=0, w4=0
         found, part = selects(tag, name, levels, change["n4"], start)
         nets += found
         text += part
-    if lift and kind != "line":
-        raise spice.SimError("only a line takes a lift")
     role = f" lift={lift}" if lift else ""
     text += f"X{tag} {net_in} out_{tag} {' '.join(nets)} vdd vss {subckt}{role}\n"
     return text + f"cout_{tag} out_{tag} vss {OUT_LOAD}\n"
@@ -204,17 +209,16 @@ def tap_deck(tap, kind, pulse, codes=CODES):
 
 TRIM_STEPS = [16, 0, 15, 17, 31]
 COARSE_STEPS = [32, 0, 31, 33, 63]
-# each victim reference follows a cycle at the same trim code: the line keeps a little of the previous
-# edge, more at ss, so a code change from one cycle to the next would move the reference
-VICTIM_TRIMS = [0, 0, 31, 31, 31]
-VICTIM_SELECTS = [1, 0, 0, 1, 0]
 
 
 def statics_deck(pulse):
-    instances = [("trim", cell("line", "trim", pulse, code=TRIM_STEPS[:1] + TRIM_STEPS)),
-                 ("coarse", cell("buf", "coarse", pulse, code=COARSE_STEPS[:1] + COARSE_STEPS)),
-                 ("vic", cell("line", "vic", pulse, code=VICTIM_TRIMS[:1] + VICTIM_TRIMS,
-                              w1=31, s1=(VICTIM_SELECTS[:1] + VICTIM_SELECTS, 0, 0))),
+    """Trim and coarse steps as the pair sees them: a code steps in both cells, the line's and the
+    buffer's halves of its bank."""
+    trims, coarses = TRIM_STEPS[:1] + TRIM_STEPS, COARSE_STEPS[:1] + COARSE_STEPS
+    instances = [("trim", cell("line", "trim", pulse, code=trims)),
+                 ("trimb", cell("buf", "trimb", pulse, other=trims)),
+                 ("coarse", cell("buf", "coarse", pulse, code=coarses)),
+                 ("coarsel", cell("line", "coarsel", pulse, other=coarses)),
                  ("check", cell("line", "check", pulse, w1=31, s1=(1, 1, 1)))]
     return ("statics", instances, len(TRIM_STEPS) + 1)
 
@@ -232,8 +236,9 @@ def reset_decks(pulse):
     full = {"w3": 7, "w4": 7, "s3": (1, 1, 1), "s4": (1, 1, 1)}
     cells = {"rline": ("line", 31, 31, {}), "rbuf": ("buf", 63, 31, {}),
              "rline34": ("line", 31, RESET_W2, full), "rbuf34": ("buf", 63, RESET_W2, full)}
-    return [(f"reset_{tag}", [(tag, cell(kind, tag, pulse, code=code, w2=w2, w1=31, s2=(1, 1, 1), s1=(1, 1, 1),
-                                         **extra))], RESET_CYCLES, True)
+    # the pair's other code at the end that loads this cell's half of its bank
+    return [(f"reset_{tag}", [(tag, cell(kind, tag, pulse, code=code, other=0, w2=w2, w1=31, s2=(1, 1, 1),
+                                         s1=(1, 1, 1), **extra))], RESET_CYCLES, True)
             for tag, (kind, code, w2, extra) in cells.items()]
 
 
@@ -290,8 +295,12 @@ def sweeps(context, jobs_allowed):
     figures["sign_ok"] = int(figures["tap1_sign_ok"] and figures["tap2_sign_ok"])
     figures["symmetry_ps"] = tapmeasure.worst([figures["tap1_symmetry_ps"], figures["tap2_symmetry_ps"]])
 
-    trim = dict(zip(TRIM_STEPS, values["trim"]))
-    coarse = dict(zip(COARSE_STEPS, values["coarse"]))
+    # threshold times: line less buffer for a trim code, buffer less line for a coarse code
+    trim = {c: line - buf for c, line, buf in zip(TRIM_STEPS, values["trim"], values["trimb"])}
+    coarse = {c: buf - line for c, buf, line in zip(COARSE_STEPS, values["coarse"], values["coarsel"])}
+    mean = {f"trim{c}": 0.5 * (line + buf) for c, line, buf in zip(TRIM_STEPS, values["trim"], values["trimb"])}
+    mean.update({f"coarse{c}": 0.5 * (buf + line) for c, buf, line in zip(COARSE_STEPS, values["coarse"],
+                                                                         values["coarsel"])})
     figures.update({
         "coarse_lsb_ps": (coarse[63] - coarse[0]) / 63,
         "coarse_low_ps": coarse[0] - coarse[32],
@@ -301,9 +310,12 @@ def sweeps(context, jobs_allowed):
         "trim_low_ps": trim[0] - trim[16],
         "trim_high_ps": trim[31] - trim[16],
         "trim_max_step_ps": max(trim[16] - trim[15], trim[17] - trim[16]),
-        "line_delay_ps": trim[16],
-        "buffer_delay_ps": coarse[32],
-        "track_ps": coarse[32] - trim[16],
+        "line_delay_ps": values["trim"][0],
+        "buffer_delay_ps": values["coarse"][0],
+        "track_ps": values["coarse"][0] - values["trim"][0],
+        # how far the pair's mean delay, which sets when a detector decides at its threshold, moves over
+        # the trim and coarse codes (design review D1)
+        "code_mean_shift_ps": max(mean.values()) - min(mean.values()),
     })
     # an edge after a reset less one from rest, the worst of line and buffer, as a magnitude (the sign
     # is in the note: an edge that comes early after a reset is a node that did not empty)
@@ -324,7 +336,6 @@ def sweeps(context, jobs_allowed):
     check = values["check"][-1] - values["line1on"][31]
     if abs(check) > 0.05:
         raise spice.SimError(f"stepped tap-1 code 31 differs from a fixed code by {check:.3f} ps")
-    victim = {(t, s): d for t, s, d in zip(VICTIM_TRIMS, VICTIM_SELECTS, values["vic"])}
     for label, tags, worst in (("reset", ("rline", "rbuf"), reset),
                                (f"reset with taps 3 and 4 full and selected, tap 2 at {RESET_W2}", ("rline34", "rbuf34"),
                                 reset34)):
@@ -335,19 +346,25 @@ def sweeps(context, jobs_allowed):
     if missing:
         notes.append("# reset: no edge at the output of " + ", ".join(missing)
                      + " (its pulse collapses before the tap-1 node: the converter's pulse is shorter than the cell's delay)")
-    context["static"] = {"line": trim[16], "buf0": coarse[0], "buf32": coarse[32], "buf63": coarse[63],
-                         "victim": victim}
+    notes.append("# pair mean delay by code (ps): " + " ".join(f"{k}:{v:.2f}" for k, v in mean.items()))
     return figures, notes
 
 
 def code_table_jobs(pulse):
-    return [("steps_trim", [("trim", cell("line", "trim", pulse, code=[16] + list(range(32))))], 33),
-            ("steps_coarse", [("coarse", cell("buf", "coarse", pulse, code=[32] + list(range(64))))], 65)]
+    """A line and a buffer stepping the trim through every code, and another pair the coarse: each code
+    sits in both cells of its pair (the line's and the buffer's halves of its bank)."""
+    trims, coarses = [16] + list(range(32)), [32] + list(range(64))
+    return [("steps_trim", [("trim", cell("line", "trim", pulse, code=trims)),
+                            ("trimb", cell("buf", "trimb", pulse, other=trims))], 33),
+            ("steps_coarse", [("coarse", cell("buf", "coarse", pulse, code=coarses)),
+                              ("coarsel", cell("line", "coarsel", pulse, other=coarses))], 65)]
 
 
 def code_tables(values):
-    """Each trim and coarse code's delay against the middle code, from the two static runs' delays."""
-    trim, coarse = values["trim"], values["coarse"]
+    """Each trim and coarse code's threshold time against the middle code, from the two pairs' delays:
+    line less buffer for the trim (a higher code lowers the threshold), buffer less line for the coarse."""
+    trim = [line - buf for line, buf in zip(values["trim"], values["trimb"])]
+    coarse = [buf - line for buf, line in zip(values["coarse"], values["coarsel"])]
     return {"trim_table_ps": [t - trim[16] for t in trim], "coarse_table_ps": [c - coarse[32] for c in coarse],
             "trim_lsb_ps": (trim[31] - trim[0]) / 31, "coarse_lsb_ps": (coarse[63] - coarse[0]) / 63}
 
@@ -380,9 +397,10 @@ def node_probe(tag, node):
 
 def fixed_cell(kind, tag, code, w2, w1, s2, s1, w3=0, w4=0, s3=(0, 0, 0), s4=(0, 0, 0)):
     """A cell with fixed codes and selects and its input high, as while an edge passes, so that the reset
-    devices are off; the probe's source holds the banked node at 0 V against its pull-up."""
-    width, subckt = (5, "rx_tline") if kind == "line" else (6, "rx_tbuf")
-    nets = ["vdd" if b else "vss" for b in bits(code, width) + bits(w2, 5) + bits(w1, 5)]
+    devices are off; the probe's source holds the banked node at 0 V against its pull-up. The pair's other
+    code sits at its middle."""
+    width, subckt, other = (5, "rx_tline", bits(32, 6)) if kind == "line" else (6, "rx_tbuf", bits(16, 5))
+    nets = ["vdd" if b else "vss" for b in bits(code, width) + other[1:] + bits(w2, 5) + bits(w1, 5)]
     nets += [s if isinstance(s, str) else ("vdd" if s else "vss") for s in s2 + s1]
     nets += ["vdd" if b else "vss" for b in bits(w3, TAP34_BITS) + bits(w4, TAP34_BITS)]
     nets += [s if isinstance(s, str) else ("vdd" if s else "vss") for s in s3 + s4]
@@ -541,8 +559,10 @@ def transfer_deck(context, k, mv, group="main"):
     n, p = f"outn_{tag}", f"outp_{tag}"
     states = TAP1_STATES[:1] + TAP1_STATES
     pairs = {
-        "coarse": (("line", None, {}), ("buf", TRANSFER_COARSE[:1] + TRANSFER_COARSE, {})),
-        "trim": (("line", TRANSFER_TRIM[:1] + TRANSFER_TRIM, {}), ("buf", None, {})),
+        "coarse": (("line", None, {"other": TRANSFER_COARSE[:1] + TRANSFER_COARSE}),
+                   ("buf", TRANSFER_COARSE[:1] + TRANSFER_COARSE, {})),
+        "trim": (("line", TRANSFER_TRIM[:1] + TRANSFER_TRIM, {}),
+                 ("buf", None, {"other": TRANSFER_TRIM[:1] + TRANSFER_TRIM})),
         "tap1": (("line", None, {"w1": 31, "s1": (states, states, states)}),
                  ("buf", None, {"w1": 31, "s1": tuple([1 - x for x in states] for _ in range(3))})),
     }
@@ -559,7 +579,7 @@ def transfer_deck(context, k, mv, group="main"):
             cell_tag = f"{name}{side}_{tag}"
             body += cell_body(kind, cell_tag, net, code, 0, opts.get("w1", 0), (0, 0, 0), opts.get("s1", (0, 0, 0)),
                               TRANSFER_LAUNCH, change, **{key: value for key, value in opts.items()
-                                                          if key in ("w3", "w4", "s3", "s4")})
+                                                          if key in ("w3", "w4", "s3", "s4", "other")})
             measures += "".join(f".meas tran t_{cell_tag}_{j} when v(out_{cell_tag})={{vdd/2}} rise={j + 1}\n"
                                 for j in range(len(TAP1_STATES) + 1))
     netlist = converter_netlist(context)
@@ -679,11 +699,11 @@ def select_loads(context, node, port, cells):
 TAP_FULL = {"w1": 31, "w2": 31, "w3": 7, "w4": 7}
 LOOP_CASES = [(mode, taps34) for mode in ("setup", "hold") for taps34 in ("on", "off")]
 # the decider's balance: its P start moved about the equal half-vdd arrivals until the decision flips
-BALANCE_SPAN = 3.0
-BALANCE_HALVINGS = 8
+BALANCE_SPAN = 2.5
+BALANCE_HALVINGS = 7
 # victims' offsets from their own threshold time (setup: earlier, hold: later), ps: the first run puts three
 # victims of one role at both ends and the middle, each later run three inside the bracket, down to 2 ps
-LOOP_BRACKET = {"setup": (-20.0, 40.0), "hold": (10.0, 170.0)}
+LOOP_BRACKET = {"setup": (-20.0, 40.0), "hold": (10.0, 190.0)}
 LOOP_BRACKET_PS = 2.0
 
 
@@ -723,8 +743,10 @@ def loop_decider(context, codes_of, excess, correction):
     start_n = t0 + N_SHARE * excess
     start_p = t0 - (1 - N_SHARE) * excess + correction
     d = codes_of["decider"]
-    body = (cell("line", "decn", pulse, code=d["trim"], start=start_n, shift=10.0, lift=d["lift"], **d["line"])
-            + cell("buf", "decp", pulse, code=d["coarse"], start=start_p, shift=0.0, **d["buf"]))
+    body = (cell("line", "decn", pulse, code=d["trim"], other=d["coarse"], start=start_n, shift=10.0, lift=d["lift"],
+                 **d["line"])
+            + cell("buf", "decp", pulse, code=d["coarse"], other=d["trim"], start=start_p, shift=0.0, lift=d["lift"],
+                   **d["buf"]))
     body += pd(context, "dec", "out_decp", "out_decn", "up_dec", "dn_dec", "q_dec", "qb_dec")
     body += f".ic v(up_dec)={context['vdd']} v(dn_dec)=0\n"
     body += select_loads(context, "up_dec", "s1h", 4) + select_loads(context, "q_dec", "s2h", 4)
@@ -744,7 +766,7 @@ def loop_calibrate(context, name, codes_of):
     v = codes_of["victim"]
     body += cell("line", "cvl", context["pulse_ps"], code=v["trim"], start=t0, lift=v["lift"],
                  **dict(v["line"], s1=(1, 0, 0)))
-    body += cell("buf", "cvb", context["pulse_ps"], code=32, start=t0, **v["buf"])
+    body += cell("buf", "cvb", context["pulse_ps"], code=32, other=v["trim"], start=t0, lift=v["lift"], **v["buf"])
     measures += "".join(f".meas tran arrive_{tag} when v(out_{tag})={{vdd/2}} rise=2\n" for tag in ("cvl", "cvb"))
     figures, _ = spice.run(deck(context, body, measures, t0 + 2 * PERIOD), context["dir"], name,
                            required=["arrive_n", "arrive_p", "arrive_cvl", "arrive_cvb"])
@@ -829,10 +851,12 @@ def loop_case(context, mode, taps34, lifts):
     run = 1
     while True:
         ordered = sorted(points.items())
-        if abs(ordered[-1][1]) <= SETTLE_PS:
+        failed = [o for o, e in ordered if abs(e) > SETTLE_PS]
+        if not failed:
             raise tapmeasure.MeasureError(f"loop {name}: every victim settled; widen the bracket")
-        low = max(o for o, e in ordered if abs(e) <= SETTLE_PS)
-        high = min(o for o, e in ordered if o > low)
+        # the first offset whose error passes the tolerance, and the settled one just before it
+        high = failed[0]
+        low = max(o for o, e in ordered if o < high)
         if high - low <= LOOP_BRACKET_PS:
             break
         inside = [low + (high - low) * k / 4 for k in (1, 2, 3)]

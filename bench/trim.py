@@ -287,11 +287,12 @@ def subckt_ports(text, name):
     return ports
 
 
-def cell_line(text, kind, tag, net_in, net_out, code, lift=0):
-    """A line (trim CODE) or buffer (coarse CODE) as the receiver wires it, taps at 0 (every tap code
-    and select port low, whatever taps the cell carries)."""
-    subckt, field, width = ("rx_tline", "t", 5) if kind == "line" else ("rx_tbuf", "c", 6)
-    bits = codes.bits(code, width)
+def cell_line(text, kind, tag, net_in, net_out, code, other, lift=0):
+    """A line (trim CODE, coarse OTHER) or buffer (coarse CODE, trim OTHER) as the receiver wires it, taps
+    at 0 (every tap code and select port low, whatever taps the cell carries)."""
+    subckt = "rx_tline" if kind == "line" else "rx_tbuf"
+    trim, coarse = (code, other) if kind == "line" else (other, code)
+    bits = {"t": codes.bits(trim, 5), "c": codes.bits(coarse, 6)}
     nets = []
     for port in subckt_ports(text, subckt):
         name = port.lower()
@@ -301,11 +302,11 @@ def cell_line(text, kind, tag, net_in, net_out, code, lift=0):
             nets.append(net_out)
         elif name == "vdd":
             nets.append("vdd")
-        elif re.fullmatch(rf"{field}_\d", name):
-            nets.append("vdd" if bits[int(name[2:])] else "0")
+        elif re.fullmatch(r"[tc]_\d", name):
+            nets.append("vdd" if bits[name[0]][int(name[2:])] else "0")
         else:
             nets.append("0")
-    extra = f" lift={lift}" if kind == "line" and lift else ""
+    extra = f" lift={lift}" if lift else ""
     return f"X{tag} {' '.join(nets)} {subckt}{extra}"
 
 
@@ -376,9 +377,9 @@ def slice_deck(ctx, text, copies, code_sets, lifts, pad_mv, seed, mism):
         for line in LINES:
             phase = line[1]
             lines.append(cell_line(text, "line", f"l{line}_{k}", f"tn_{phase}_{k}", f"n{line}_{k}",
-                                   code_set["t" + line], lifts[line]))
+                                   code_set["t" + line], code_set["c" + line], lifts[line]))
             lines.append(cell_line(text, "buf", f"b{line}_{k}", f"tp_{phase}_{k}", f"p{line}_{k}",
-                                   code_set["c" + line]))
+                                   code_set["c" + line], code_set["t" + line], lifts[line]))
             probes += [f"v(p{line}_{k})", f"v(n{line}_{k})"]
         probes += [f"v(pad_{p}_{k})" for p in "eo"] + [f"v(vref_{p}_{k})" for p in "eo"]
     # vref sits behind 2.5 kohm and 2 pF: it starts at its value rather than charging for 5 ns, and the
@@ -475,8 +476,8 @@ def run_flips(ctx, text, name, copies, seed=SEED, mism=1):
 
 
 def code_tables(ctx, tap_bench, lifts, jobs):
-    """Trim tables of each role's line (its lift changes the threshold node's load) and the buffer's
-    coarse table, ps against the middle code, from single cells with nominal devices."""
+    """Trim tables of each role's pair (its lift changes both threshold nodes' loads) and the coarse table,
+    ps of threshold time against the middle code, from single pairs with nominal devices."""
     context = dict(ctx, dir=ctx["dir"] / "steps")
     context["dir"].mkdir(parents=True, exist_ok=True)
     pulse = tap_bench.converter_run(context)["pulse_ps"]
@@ -485,18 +486,18 @@ def code_tables(ctx, tap_bench, lifts, jobs):
     for role in "hml":
         name, instances, cycles = trim_job
         lift = lifts[role + "e"]
-        tagged = [(tag, body.replace(" rx_tline\n", f" rx_tline lift={lift}\n") if lift else body)
+        tagged = [(tag, re.sub(r" (rx_tline|rx_tbuf)\n", rf" \1 lift={lift}\n", body) if lift else body)
                   for tag, body in instances]
         runs.append((f"{name}_{role}", tagged, cycles))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         values = list(pool.map(lambda job: tap_bench.run_cycles(context, *job), runs))
-    coarse = values[0]["coarse"]
-    tables = {"coarse_table_ps": [c - coarse[codes.COARSE_MID] for c in coarse], "trim_tables_ps": {}}
+    coarse = tap_bench.code_tables(dict(values[0], trim=values[1]["trim"], trimb=values[1]["trimb"]))
+    tables = {"coarse_table_ps": coarse["coarse_table_ps"], "trim_tables_ps": {},
+              "coarse_lsb_ps": coarse["coarse_lsb_ps"], "trim_lsb_ps": {}}
     for role, found in zip("hml", values[1:]):
-        trim = found["trim"]
-        tables["trim_tables_ps"][role] = [t - trim[codes.TRIM_MID] for t in trim]
-    tables["coarse_lsb_ps"] = (coarse[-1] - coarse[0]) / codes.COARSE_MAX
-    tables["trim_lsb_ps"] = {r: (t[-1] - t[0]) / codes.TRIM_MAX for r, t in tables["trim_tables_ps"].items()}
+        each = tap_bench.code_tables(dict(found, coarse=values[0]["coarse"], coarsel=values[0]["coarsel"]))
+        tables["trim_tables_ps"][role] = each["trim_table_ps"]
+        tables["trim_lsb_ps"][role] = each["trim_lsb_ps"]
     return tables
 
 

@@ -98,15 +98,20 @@ LINE_NAMES = ("he", "me", "le", "ho", "mo", "lo")
 
 def line_lifts(rx_text):
     """Each line's lift in coarse units from the receiver's instance lines (xlhe ... rx_tline lift=13;
-    none given is 0). The even and odd lines of a role must agree."""
+    none given is 0), which its buffer (xbhe) must carry too. The even and odd lines of a role must agree."""
     joined = re.sub(r"\n\+", " ", rx_text)
     lifts = {}
     for line in LINE_NAMES:
-        match = re.search(rf"^xl{line}\s[^\n]*\brx_tline\b([^\n]*)$", joined, re.MULTILINE | re.IGNORECASE)
-        if not match:
-            raise CodeError(f"rx has no line instance xl{line}")
-        value = re.search(r"\blift\s*=\s*([-+]?\d+)", match.group(1))
-        lifts[line] = int(value.group(1)) if value else 0
+        found = []
+        for prefix, subckt in (("xl", "rx_tline"), ("xb", "rx_tbuf")):
+            match = re.search(rf"^{prefix}{line}\s[^\n]*\b{subckt}\b([^\n]*)$", joined, re.MULTILINE | re.IGNORECASE)
+            if not match:
+                raise CodeError(f"rx has no {subckt} instance {prefix}{line}")
+            value = re.search(r"\blift\s*=\s*([-+]?\d+)", match.group(1))
+            found.append(int(value.group(1)) if value else 0)
+        if found[0] != found[1]:
+            raise CodeError(f"line {line} and its buffer have different lifts (the lift is split between them)")
+        lifts[line] = found[0]
     for role in "hml":
         if lifts[role + "e"] != lifts[role + "o"]:
             raise CodeError(f"the even and odd {role.upper()} lines have different lifts")

@@ -29,46 +29,47 @@ xterm pad vref vddq vss rx_term
 xdvtce pad vref en_e tpe tne vdd vss rx_dvtc
 xdvtco pad vref en_o tpo tno vdd vss rx_dvtc
 
-* H lines lifted and L lines lowered (coarse units), so that each role's coarse middle sits at its own threshold
+* H lines and buffers lifted and L lowered (coarse units, split between the two), so that each role's coarse middle sits
+* at its own threshold while the mean of its line and buffer stays where M's is
 * even lines: tap-2 from the even hold latches, tap-1 from the odd grants
-xlhe tne nhe the_0 the_1 the_2 the_3 the_4
+xlhe tne nhe the_0 the_1 the_2 the_3 the_4 che_1 che_2 che_3 che_4 che_5
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qbhe qbme qble dnho dnmo dnlo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3he s3me s3le s4he s4me s4le vdd vss rx_tline lift=13
-xlme tne nme tme_0 tme_1 tme_2 tme_3 tme_4
+xlme tne nme tme_0 tme_1 tme_2 tme_3 tme_4 cme_1 cme_2 cme_3 cme_4 cme_5
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qbhe qbme qble dnho dnmo dnlo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3he s3me s3le s4he s4me s4le vdd vss rx_tline
-xlle tne nle tle_0 tle_1 tle_2 tle_3 tle_4
+xlle tne nle tle_0 tle_1 tle_2 tle_3 tle_4 cle_1 cle_2 cle_3 cle_4 cle_5
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qbhe qbme qble dnho dnmo dnlo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3he s3me s3le s4he s4me s4le vdd vss rx_tline lift=-13
-xbhe tpe phe che_0 che_1 che_2 che_3 che_4 che_5
+xbhe tpe phe che_0 che_1 che_2 che_3 che_4 che_5 the_1 the_2 the_3 the_4
++ w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
++ qhe qme qle upho upmo uplo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3he p3me p3le p4he p4me p4le vdd vss rx_tbuf lift=13
+xbme tpe pme cme_0 cme_1 cme_2 cme_3 cme_4 cme_5 tme_1 tme_2 tme_3 tme_4
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qhe qme qle upho upmo uplo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3he p3me p3le p4he p4me p4le vdd vss rx_tbuf
-xbme tpe pme cme_0 cme_1 cme_2 cme_3 cme_4 cme_5
+xble tpe ple cle_0 cle_1 cle_2 cle_3 cle_4 cle_5 tle_1 tle_2 tle_3 tle_4
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
-+ qhe qme qle upho upmo uplo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3he p3me p3le p4he p4me p4le vdd vss rx_tbuf
-xble tpe ple cle_0 cle_1 cle_2 cle_3 cle_4 cle_5
-+ w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
-+ qhe qme qle upho upmo uplo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3he p3me p3le p4he p4me p4le vdd vss rx_tbuf
++ qhe qme qle upho upmo uplo w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3he p3me p3le p4he p4me p4le vdd vss rx_tbuf lift=-13
 
 * odd lines: tap-2 from the odd hold latches, tap-1 from the even grants
-xlho tno nho tho_0 tho_1 tho_2 tho_3 tho_4
+xlho tno nho tho_0 tho_1 tho_2 tho_3 tho_4 cho_1 cho_2 cho_3 cho_4 cho_5
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qbho qbmo qblo dnhe dnme dnle w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3ho s3mo s3lo s4ho s4mo s4lo vdd vss rx_tline lift=13
-xlmo tno nmo tmo_0 tmo_1 tmo_2 tmo_3 tmo_4
+xlmo tno nmo tmo_0 tmo_1 tmo_2 tmo_3 tmo_4 cmo_1 cmo_2 cmo_3 cmo_4 cmo_5
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qbho qbmo qblo dnhe dnme dnle w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3ho s3mo s3lo s4ho s4mo s4lo vdd vss rx_tline
-xllo tno nlo tlo_0 tlo_1 tlo_2 tlo_3 tlo_4
+xllo tno nlo tlo_0 tlo_1 tlo_2 tlo_3 tlo_4 clo_1 clo_2 clo_3 clo_4 clo_5
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qbho qbmo qblo dnhe dnme dnle w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3ho s3mo s3lo s4ho s4mo s4lo vdd vss rx_tline lift=-13
-xbho tpo pho cho_0 cho_1 cho_2 cho_3 cho_4 cho_5
+xbho tpo pho cho_0 cho_1 cho_2 cho_3 cho_4 cho_5 tho_1 tho_2 tho_3 tho_4
++ w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
++ qho qmo qlo uphe upme uple w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3ho p3mo p3lo p4ho p4mo p4lo vdd vss rx_tbuf lift=13
+xbmo tpo pmo cmo_0 cmo_1 cmo_2 cmo_3 cmo_4 cmo_5 tmo_1 tmo_2 tmo_3 tmo_4
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + qho qmo qlo uphe upme uple w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3ho p3mo p3lo p4ho p4mo p4lo vdd vss rx_tbuf
-xbmo tpo pmo cmo_0 cmo_1 cmo_2 cmo_3 cmo_4 cmo_5
+xblo tpo plo clo_0 clo_1 clo_2 clo_3 clo_4 clo_5 tlo_1 tlo_2 tlo_3 tlo_4
 + w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
-+ qho qmo qlo uphe upme uple w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3ho p3mo p3lo p4ho p4mo p4lo vdd vss rx_tbuf
-xblo tpo plo clo_0 clo_1 clo_2 clo_3 clo_4 clo_5
-+ w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
-+ qho qmo qlo uphe upme uple w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3ho p3mo p3lo p4ho p4mo p4lo vdd vss rx_tbuf
++ qho qmo qlo uphe upme uple w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 p3ho p3mo p3lo p4ho p4mo p4lo vdd vss rx_tbuf lift=-13
 
 * taps 3 and 4: copies of the decisions 3 and 4 UI back (rx_dcopy), each clocked by the other phase's launch
 * through the cell's delay line; the even copies take the odd hold latches (n-3) and the odd tap-3 copies

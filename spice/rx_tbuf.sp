@@ -1,5 +1,7 @@
-.subckt rx_tbuf in out c_0 c_1 c_2 c_3 c_4 c_5 w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
+.subckt rx_tbuf in out c_0 c_1 c_2 c_3 c_4 c_5 t_1 t_2 t_3 t_4
++ w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + s2h s2m s2l s1h s1m s1l w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3h s3m s3l s4h s4m s4l vdd vss
++ params: lift=0
 * input stage
 * 3 fins a polarity: the converter output drives three lines and three buffers (delay table lvt n3)
 Nin_p n1 in vdd vdd pmos_lvt l=20n nfin=3
@@ -31,9 +33,11 @@ Nthr_n n2 n1 vss vss nmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * coarse
-* slvt switch beside the node, 2^k fins for bit k; its cap makes the switched net 2^k units of 0.428 fF with wire and junctions, so an off bit leaves its node-side junction only (about 11 %);
-* the unit: 63 steps reach each role's level means +-4 sigma of untrimmed offset (trim bench) with at most 6 mV a step at ss
-* each cap is emptied by the reset, 2^k/2 fins
+* slvt switch beside the node in front of a grounded cap, 1 fin and 0.428 fF of switched net (cap, wire and
+* junctions) a unit, so an off bit leaves its node-side junction only (about 11 %); each cap is emptied by the
+* reset, a fin for two. The unit: 63 steps reach each role's level means +-4 sigma of untrimmed offset (trim
+* bench) with at most 6 mV a step at ss. Bit 0 is a whole unit here; bits 1 to 5 are split with the line about
+* the middle code, 2^(k-1) units on the buffer while the bit is set and as many on the line while it is clear
 Nco0 n2 c_0 co0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -41,40 +45,103 @@ Cco0 co0 vss {0.217f*cspread}
 Nco0r co0 rr vss vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nco1 n2 c_1 co1 vss nmos_slvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nco1 n2 c_1 co1 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco1 co1 vss {0.584f*cspread}
+Cco1 co1 vss {0.217f*cspread}
 Nco1r co1 rr vss vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nco2 n2 c_2 co2 vss nmos_slvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cco2 co2 vss {1.318f*cspread}
-Nco2r co2 rr vss vss nmos_lvt l=20n nfin=2
+Nco2 n2 c_2 co2 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nco3 n2 c_3 co3 vss nmos_slvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
+Cco2 co2 vss {0.584f*cspread}
+Nco2r co2 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco3 co3 vss {2.786f*cspread}
-Nco3r co3 rr vss vss nmos_lvt l=20n nfin=4
+Nco3 n2 c_3 co3 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nco4 n2 c_4 co4 vss nmos_slvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
+Cco3 co3 vss {1.318f*cspread}
+Nco3r co3 rr vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco4 co4 vss {5.722f*cspread}
-Nco4r co4 rr vss vss nmos_lvt l=20n nfin=8
+Nco4 n2 c_4 co4 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nco5 n2 c_5 co5 vss nmos_slvt l=20n nfin=32
-+ asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
+Cco4 co4 vss {2.786f*cspread}
+Nco4r co4 rr vss vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco5 co5 vss {11.594f*cspread}
-Nco5r co5 rr vss vss nmos_lvt l=20n nfin=16
+Nco5 n2 c_5 co5 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cco5 co5 vss {5.722f*cspread}
+Nco5r co5 rr vss vss nmos_lvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* trim, the buffer's half
+* bits 1 to 4 of the line's trim, 2^(k-1) units of 0.42 fF while the bit is clear; 1-fin inverters, static
+Ntb1_p tb1 t_1 vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ntb1_n tb1 t_1 vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ntb2_p tb2 t_2 vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ntb2_n tb2 t_2 vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ntb3_p tb3 t_3 vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ntb3_n tb3 t_3 vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ntb4_p tb4 t_4 vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ntb4_n tb4 t_4 vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ntr1 n2 tb1 tr1 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ctr1 tr1 vss {0.209f*cspread}
+Ntr1r tr1 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ntr2 n2 tb2 tr2 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ctr2 tr2 vss {0.568f*cspread}
+Ntr2r tr2 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ntr3 n2 tb3 tr3 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ctr3 tr3 vss {1.286f*cspread}
+Ntr3r tr3 rr vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ntr4 n2 tb4 tr4 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ctr4 tr4 vss {2.722f*cspread}
+Ntr4r tr4 rr vss vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* lift
+* a tied-on unit of 6.5 + lift/2 coarse units against the line's 6.5 - lift/2; a fin a unit
+Nlf n2 vdd lf vss nmos_slvt l=20n nfin={max(floor(7+lift/2),1)}
++ asej={max(floor(7+lift/2),1)*1.458e-15} adej={max(floor(7+lift/2),1)*1.458e-15} psej={max(floor(7+lift/2),1)*1.08e-7} pdej={max(floor(7+lift/2),1)*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Clf lf vss {max(0.428*(6.5+lift/2)-0.15-0.061*max(floor(7+lift/2),1),0)*1f*cspread}
+Nlfr lf rr vss vss nmos_lvt l=20n nfin={max(floor((7+lift/2)/2),1)}
++ asej={max(floor((7+lift/2)/2),1)*1.458e-15} adej={max(floor((7+lift/2)/2),1)*1.458e-15} psej={max(floor((7+lift/2)/2),1)*1.08e-7} pdej={max(floor((7+lift/2)/2),1)*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * restore
 * 16 fins: fo5 into the tap-2 driver, restores the slow threshold-node edge (delay table lvt n4 fo4)
@@ -669,6 +736,15 @@ Cw_co2 co2 vss {cwire}
 Cw_co3 co3 vss {cwire}
 Cw_co4 co4 vss {cwire}
 Cw_co5 co5 vss {cwire}
+Cw_tb1 tb1 vss {cwire}
+Cw_tr1 tr1 vss {cwire}
+Cw_tb2 tb2 vss {cwire}
+Cw_tr2 tr2 vss {cwire}
+Cw_tb3 tb3 vss {cwire}
+Cw_tr3 tr3 vss {cwire}
+Cw_tb4 tb4 vss {cwire}
+Cw_tr4 tr4 vss {cwire}
+Cw_lf lf vss {cwire}
 Cw_tm4 tm4 vss {cwire}
 Cw_tmoff tmoff vss {cwire}
 Cw_n3 n3 vss {cwire}

@@ -1,4 +1,4 @@
-.subckt rx_tline in out t_0 t_1 t_2 t_3 t_4 w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
+.subckt rx_tline in out t_0 t_1 t_2 t_3 t_4 c_1 c_2 c_3 c_4 c_5 w2_0 w2_1 w2_2 w2_3 w2_4 w1_0 w1_1 w1_2 w1_3 w1_4
 + s2h s2m s2l s1h s1m s1l w3_0 w3_1 w3_2 w4_0 w4_1 w4_2 s3h s3m s3l s4h s4m s4l vdd vss
 + params: lift=0
 * input stage
@@ -32,8 +32,12 @@ Nthr_n n2 n1 vss vss nmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * trim
-* slvt switch beside the node, 2^k fins for bit k; its cap makes the switched net 2^k units of 0.42 fF with wire and junctions, so an off bit leaves its node-side junction only (about 11 %);
-* each cap is emptied by the reset, 2^k/2 fins
+* slvt switch beside the node in front of a grounded cap, 1 fin and 0.42 fF of switched net (cap, wire and
+* junctions) a unit, so an off bit leaves its node-side junction only (about 11 %); each cap is emptied by the
+* reset, a fin for two. Bit 0 is a whole unit here; bits 1 to 4 are split with the buffer about the middle
+* code, 2^(k-1) units on the line while the bit is set and as many on the buffer while it is clear, so that a
+* code moves the threshold by 2^k units and the mean of line and buffer not at all (the tap-1 loop's timing
+* then follows no threshold code)
 Ntr0 n2 t_0 tr0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -41,48 +45,110 @@ Ctr0 tr0 vss {0.209f*cspread}
 Ntr0r tr0 rr vss vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ntr1 n2 t_1 tr1 vss nmos_slvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Ntr1 n2 t_1 tr1 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ctr1 tr1 vss {0.568f*cspread}
+Ctr1 tr1 vss {0.209f*cspread}
 Ntr1r tr1 rr vss vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ntr2 n2 t_2 tr2 vss nmos_slvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Ctr2 tr2 vss {1.286f*cspread}
-Ntr2r tr2 rr vss vss nmos_lvt l=20n nfin=2
+Ntr2 n2 t_2 tr2 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ntr3 n2 t_3 tr3 vss nmos_slvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
+Ctr2 tr2 vss {0.568f*cspread}
+Ntr2r tr2 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ctr3 tr3 vss {2.722f*cspread}
-Ntr3r tr3 rr vss vss nmos_lvt l=20n nfin=4
+Ntr3 n2 t_3 tr3 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ntr4 n2 t_4 tr4 vss nmos_slvt l=20n nfin=16
-+ asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
+Ctr3 tr3 vss {1.286f*cspread}
+Ntr3r tr3 rr vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ctr4 tr4 vss {5.594f*cspread}
-Ntr4r tr4 rr vss vss nmos_lvt l=20n nfin=8
+Ntr4 n2 t_4 tr4 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-* coarse mirror and lift
-* the buffer at coarse 32 less this line at trim 16: a tied-on switch and cap of 16.3 coarse units of 0.428 fF, so that M
-* sits at Vref with the codes at their middles; lift (coarse units, set by the role in rx) takes that much
-* off, so that H's coarse middle sits at its own threshold, or adds it for L (lift < 0); a fin a unit, as the bank
-Ncm n2 vdd cm vss nmos_slvt l=20n nfin={max(16-lift,1)}
-+ asej={max(16-lift,1)*1.458e-15} adej={max(16-lift,1)*1.458e-15} psej={max(16-lift,1)*1.08e-7} pdej={max(16-lift,1)*1.08e-7}
+Ctr4 tr4 vss {2.722f*cspread}
+Ntr4r tr4 rr vss vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Ccm cm vss {max(6.826-0.428*lift-0.061*max(16-lift,1),0)*1f*cspread}
-Ncmr cm rr vss vss nmos_lvt l=20n nfin={max(floor((16-lift)/2),1)}
-+ asej={max(floor((16-lift)/2),1)*1.458e-15} adej={max(floor((16-lift)/2),1)*1.458e-15} psej={max(floor((16-lift)/2),1)*1.08e-7} pdej={max(floor((16-lift)/2),1)*1.08e-7}
+* coarse, the line's half
+* bits 1 to 5 of the buffer's coarse, 2^(k-1) units of 0.428 fF while the bit is clear; 1-fin inverters, static
+Ncb1_p cb1 c_1 vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-* the buffer's off coarse bits less this line's off trim bits
-Ncmoff n2 vss cmoff vss nmos_slvt l=20n nfin=16
+Ncb1_n cb1 c_1 vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ncb2_p cb2 c_2 vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ncb2_n cb2 c_2 vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ncb3_p cb3 c_3 vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ncb3_n cb3 c_3 vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ncb4_p cb4 c_4 vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ncb4_n cb4 c_4 vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ncb5_p cb5 c_5 vdd vdd pmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Ncb5_n cb5 c_5 vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nco1 n2 cb1 co1 vss nmos_slvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cco1 co1 vss {0.217f*cspread}
+Nco1r co1 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nco2 n2 cb2 co2 vss nmos_slvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cco2 co2 vss {0.584f*cspread}
+Nco2r co2 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nco3 n2 cb3 co3 vss nmos_slvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cco3 co3 vss {1.318f*cspread}
+Nco3r co3 rr vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nco4 n2 cb4 co4 vss nmos_slvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cco4 co4 vss {2.786f*cspread}
+Nco4r co4 rr vss vss nmos_lvt l=20n nfin=4
++ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Nco5 n2 cb5 co5 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Cco5 co5 vss {5.722f*cspread}
+Nco5r co5 rr vss vss nmos_lvt l=20n nfin=8
++ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+* lift
+* a tied-on unit of 6.5 - lift/2 coarse units against the buffer's 6.5 + lift/2, so the role's threshold sits
+* lift coarse steps above Vref at the middle codes and the pair's mean stays where M's is; a fin a unit
+Nlf n2 vdd lf vss nmos_slvt l=20n nfin={max(floor(7-lift/2),1)}
++ asej={max(floor(7-lift/2),1)*1.458e-15} adej={max(floor(7-lift/2),1)*1.458e-15} psej={max(floor(7-lift/2),1)*1.08e-7} pdej={max(floor(7-lift/2),1)*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
+Clf lf vss {max(0.428*(6.5-lift/2)-0.15-0.061*max(floor(7-lift/2),1),0)*1f*cspread}
+Nlfr lf rr vss vss nmos_lvt l=20n nfin={max(floor((7-lift/2)/2),1)}
++ asej={max(floor((7-lift/2)/2),1)*1.458e-15} adej={max(floor((7-lift/2)/2),1)*1.458e-15} psej={max(floor((7-lift/2)/2),1)*1.08e-7} pdej={max(floor((7-lift/2)/2),1)*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * restore
 * 16 fins: fo5 into the tap-2 driver, restores the slow threshold-node edge (delay table lvt n4 fo4)
@@ -676,8 +742,17 @@ Cw_tr1 tr1 vss {cwire}
 Cw_tr2 tr2 vss {cwire}
 Cw_tr3 tr3 vss {cwire}
 Cw_tr4 tr4 vss {cwire}
-Cw_cm cm vss {cwire}
-Cw_cmoff cmoff vss {cwire}
+Cw_cb1 cb1 vss {cwire}
+Cw_co1 co1 vss {cwire}
+Cw_cb2 cb2 vss {cwire}
+Cw_co2 co2 vss {cwire}
+Cw_cb3 cb3 vss {cwire}
+Cw_co3 co3 vss {cwire}
+Cw_cb4 cb4 vss {cwire}
+Cw_co4 co4 vss {cwire}
+Cw_cb5 cb5 vss {cwire}
+Cw_co5 co5 vss {cwire}
+Cw_lf lf vss {cwire}
 Cw_n3 n3 vss {cwire}
 Cw_n4 n4 vss {cwire}
 Cw_xw20 xw20 vss {cwire}

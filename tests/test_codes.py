@@ -55,6 +55,13 @@ xlho tno nho tho_0
 + lift=15
 xlmo tno nmo tmo_0 vdd vss rx_tline
 xllo tno nlo tlo_0 vdd vss rx_tline lift=-16
+xbhe tpe phe che_0 vdd vss rx_tbuf lift=15
+xbme tpe pme cme_0 vdd vss rx_tbuf
+xble tpe ple cle_0
++ vdd vss rx_tbuf lift=-16
+xbho tpo pho cho_0 vdd vss rx_tbuf lift=15
+xbmo tpo pmo cmo_0 vdd vss rx_tbuf
+xblo tpo plo clo_0 vdd vss rx_tbuf lift=-16
 """
 
 
@@ -64,3 +71,8 @@ def test_role_lifts_read_from_the_receiver():
         codes.line_lifts(RX.replace("lift=-16\n", "\n", 1))
     with pytest.raises(codes.CodeError):
         codes.line_lifts(RX.replace("xlmo", "xlmx"))
+    # a buffer without its line's lift, or missing
+    with pytest.raises(codes.CodeError):
+        codes.line_lifts(RX.replace("rx_tbuf lift=15\nxbme", "rx_tbuf\nxbme"))
+    with pytest.raises(codes.CodeError):
+        codes.line_lifts(RX.replace("xblo", "xblx"))

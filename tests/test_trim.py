@@ -122,19 +122,21 @@ def test_reach_margins_take_sigma_outward():
             trim.reach_margins(*bad)
 
 
-CELLS = """.subckt rx_tline in out t_0 t_1 t_2 t_3 t_4 w2_0 s1h
+CELLS = """.subckt rx_tline in out t_0 t_1 t_2 t_3 t_4 c_1 c_2 c_3 c_4 c_5 w2_0 s1h
 + w3_0 vdd vss
 + params: lift=0
 .ends
-.subckt rx_tbuf in out c_0 c_1 c_2 c_3 c_4 c_5 w1_0 vdd vss
+.subckt rx_tbuf in out c_0 c_1 c_2 c_3 c_4 c_5 t_1 t_2 t_3 t_4 w1_0 vdd vss
++ params: lift=0
 .ends
 """
 
 
 def test_cells_are_wired_from_their_ports():
-    line = trim.cell_line(CELLS, "line", "lhe", "tn", "nhe", 17, 15)
-    assert line == "Xlhe tn nhe vdd 0 0 0 vdd 0 0 0 vdd 0 rx_tline lift=15"
-    buf = trim.cell_line(CELLS, "buf", "bme", "tp", "pme", 32)
-    assert buf == "Xbme tp pme 0 0 0 0 0 vdd 0 vdd 0 rx_tbuf"
+    # each cell takes its own code and the upper bits of the pair's other one
+    line = trim.cell_line(CELLS, "line", "lhe", "tn", "nhe", 17, 34, 15)
+    assert line == "Xlhe tn nhe vdd 0 0 0 vdd vdd 0 0 0 vdd 0 0 0 vdd 0 rx_tline lift=15"
+    buf = trim.cell_line(CELLS, "buf", "bme", "tp", "pme", 32, 18)
+    assert buf == "Xbme tp pme 0 0 0 0 0 vdd vdd 0 0 vdd 0 vdd 0 rx_tbuf"
     with pytest.raises(trim.TrimError):
         trim.subckt_ports(CELLS, "rx_pd")
