@@ -26,10 +26,10 @@ OUT_STAGE = tuple(spice.device_fins((SPICE / "rx_dvtc.sp").read_text(), "rx_dvtc
                   for name in ("trip_p_p", "drive_p_p"))
 LINE_TEXT = (SPICE / "rx_tline.sp").read_text()
 OTHER_CELLS = 3                     # the other two lines of a phase and the monitor's on the output
-# the line's trim 16 and coarse 32 (its half of the coarse bank), tap-2 code 0, tap-1 code 15 with its
-# first bank selected, taps 3 and 4 at code 0 with their selects low
-LINE_PORTS = ("vss vss vss vss vdd  vss vss vss vss vdd  vss vss vss vss vss  vdd vdd vdd vdd vss"
-              "  vss vss vss vdd vss vss  vss vss vss vss vss vss  vss vss vss vss vss vss")
+# the line at its heaviest codes (design review D4): trim 31 and coarse 0 (its halves of both banks on),
+# tap-2 code 0, tap-1 code 31 with its three banks selected, taps 3 and 4 at code 7 and selected
+LINE_PORTS = ("vdd vdd vdd vdd vdd  vss vss vss vss vss  vss vss vss vss vss  vdd vdd vdd vdd vdd"
+              "  vss vss vss vdd vdd vdd  vdd vdd vdd vdd vdd vdd  vdd vdd vdd vdd vdd vdd")
 GRANT_LIMIT = 0.3       # of vdd: the grant that does not carry the decision, as the next edges arrive
 # cycle 0 sets the state; the rest alternate in sign and mix 0.1 ps and 10 ps decisions
 CYCLE_DT = [10.0, -0.1, 10.0, -10.0, 0.1, -0.1, 10.0, -0.1, 0.1, -10.0]
@@ -43,8 +43,7 @@ def device(name, drain, gate, source, bulk, model, fins):
 def chain(tag, starts, width, out):
     """Bench source, a high pulse from each start (ps), through 50 ohm and two inverters of the
     converter's output stage's sizes, the inputs of the three other cells on that output, and a
-    threshold line (trim 16, tap-1 code 15 with one bank selected), whose tap-1 node is the detector's
-    input."""
+    threshold line at its heaviest codes (LINE_PORTS), whose tap-1 node is the detector's input."""
     points = ["0 0"]
     for start in starts:
         points += [f"{start:.4f}p 0", f"{start + EDGE:.4f}p {{vdd}}", f"{start + width:.4f}p {{vdd}}",

@@ -8,12 +8,12 @@
 *
 * Eight launches a phase, k = 0 to 7 (sizes L E L E E L E L). Each phase's decisions alternate in value
 * (k odd: a first, up; k even: b first, dn), so a copy a cycle off is wrong, and in size:
-*   L, the latest: 0.1 ps, one tap-2 bank at code 1 on the line that loses; both lines at trim 16 with
-*      tap 1 at code 16; the pad +120 mV (the N edges late); the buffer at coarse 0 (its earliest edge);
-*   E, the earliest: about 10 ps, the losing line at trim 16 and the winning one at 0, tap 1 at code 0;
-*      the pad -120 mV; the buffer at coarse 48 (its latest edge, about H's code at ss).
-* Longer lines (trim 31, tap 1 at 24) give the detector at ss an input pulse shorter than its 34 ps to
-* resolve 0.1 ps, and that decision is lost before any copy (signoff/pending, taps34).
+*   L, the latest: 0.1 ps, one tap-2 bank at code 1 on the line that loses; both lines at their heaviest
+*      codes (trim 31 and coarse 0, which puts the line's halves of both banks on, tap 1 at code 31 with its
+*      three banks selected, taps 3 and 4 at 7); the pad +120 mV (the N edges late); the buffer at coarse 0
+*      and trim 31 (its halves off, its earliest edge);
+*   E, the earliest: about 10 ps, the losing line at trim 31 and the winning one at 0, coarse 62, tap 1 at
+*      code 0; the pad -120 mV; the buffer at coarse 63 and trim 0 (its latest edge).
 * A latest decision followed by an earliest one stresses a copy's capture at both ends; cycles 4 to 6 of
 * each phase are measured, and the pairs (2, 3) even and (5, 6) odd are such pairs for either value.
 *
@@ -79,8 +79,9 @@ xterm pad vref vdd vss rx_term
 
 * ---- even phase
 xdvtce pad vref en_e tpe tne vdd vss rx_dvtc
-* codes by cycle k = 0 to 7, 10 ps ramps through 100 ohm: late (tap 1 at 16, L) 1 0 1 0 0 1 0 1; early (buffer
-* coarse 48, E) its complement; trim 16 on line a 1 0 1 0 1 1 1 1, on line b 1 1 1 1 0 1 0 1 (else 0);
+* codes by cycle k = 0 to 7, 10 ps ramps through 100 ohm: late (tap 1 at 31, the buffer's trim at 31, L)
+* 1 0 1 0 0 1 0 1; early (coarse 63 on the buffer and 62 on the lines, E) its complement; trim 31 on line a
+* 1 0 1 0 1 1 1 1, on line b 1 1 1 1 0 1 0 1 (else 0);
 * the tap-2 bank at code 1 on line a 1 0 1 0 0 0 0 0, on line b 0 0 0 0 0 1 0 1
 vlate_e late_e_s vss pwl(0 {vdd} {e1} {vdd} {e1+rmp} 0 {e2} 0 {e2+rmp} {vdd} {e3} {vdd} {e3+rmp} 0 {e5} 0 {e5+rmp} {vdd} {e6} {vdd} {e6+rmp} 0 {e7} 0 {e7+rmp} {vdd})
 vearly_e early_e_s vss pwl(0 0 {e1} 0 {e1+rmp} {vdd} {e2} {vdd} {e2+rmp} 0 {e3} 0 {e3+rmp} {vdd} {e5} {vdd} {e5+rmp} 0 {e6} 0 {e6+rmp} {vdd} {e7} {vdd} {e7+rmp} 0)
@@ -94,14 +95,18 @@ rtrim_ae trim_ae_s trim_ae 100
 rtrim_be trim_be_s trim_be 100
 rbank_ae bank_ae_s bank_ae 100
 rbank_be bank_be_s bank_be 100
-* deciding lines (line victims): trim 0 or 16 (coarse 32), tap 2 at code 1 with only bank h selectable, tap 1 at 0 or 16
+* deciding lines (line victims): trim 0 or 31, coarse 62 or 0, tap 2 at code 1 with only bank h selectable, tap 1 at 0
+* or 31
 * with its three banks selected, taps 3 and 4 at 7 on this phase's copies
-xdae tne ae vss vss vss vss trim_ae vss vss vss vss vdd vdd vss vss vss vss vss vss vss vss late_e bank_ae vss vss
+xdae tne ae trim_ae trim_ae trim_ae trim_ae trim_ae
++ early_e early_e early_e early_e early_e vdd vss vss vss vss late_e late_e late_e late_e late_e bank_ae vss vss
 + vdd vdd vdd w3 w3 w3 w4 w4 w4 s3he s3me s3le s4he s4me s4le vdd vss rx_tline
-xdbe tne be vss vss vss vss trim_be vss vss vss vss vdd vdd vss vss vss vss vss vss vss vss late_e bank_be vss vss
+xdbe tne be trim_be trim_be trim_be trim_be trim_be
++ early_e early_e early_e early_e early_e vdd vss vss vss vss late_e late_e late_e late_e late_e bank_be vss vss
 + vdd vdd vdd w3 w3 w3 w4 w4 w4 s3he s3me s3le s4he s4me s4le vdd vss rx_tline
-* buffer victim: coarse 0 or 48 (trim 16), taps 1 and 2 at 0 on the receiver's selects, taps 3 and 4 at 7
-xvbe tpe vbe vss vss vss vss early_e early_e vss vss vss vdd vss vss vss vss vss vss vss vss vss vss
+* buffer victim: coarse 63 or 0, trim 0 or 31, taps 1 and 2 at 0 on the receiver's selects, taps 3 and 4 at 7
+xvbe tpe vbe early_e early_e early_e early_e early_e early_e late_e late_e late_e late_e
++ vss vss vss vss vss vss vss vss vss vss
 + qe vss vss upo vss vss w3 w3 w3 w4 w4 w4 p3he p3me p3le p4he p4me p4le vdd vss rx_tbuf
 * its next stage, a detector's input (33 fins of gate)
 Nlvbe_p vdd vbe vdd vdd pmos_slvt l=20n nfin=9
@@ -171,8 +176,9 @@ Nlp4le_s vss p4le vss vss nmos_slvt l=20n nfin=14
 
 * ---- odd phase
 xdvtco pad vref en_o tpo tno vdd vss rx_dvtc
-* codes by cycle k = 0 to 7, 10 ps ramps through 100 ohm: late (tap 1 at 16, L) 1 0 1 0 0 1 0 1; early (buffer
-* coarse 48, E) its complement; trim 16 on line a 1 0 1 0 1 1 1 1, on line b 1 1 1 1 0 1 0 1 (else 0);
+* codes by cycle k = 0 to 7, 10 ps ramps through 100 ohm: late (tap 1 at 31, the buffer's trim at 31, L)
+* 1 0 1 0 0 1 0 1; early (coarse 63 on the buffer and 62 on the lines, E) its complement; trim 31 on line a
+* 1 0 1 0 1 1 1 1, on line b 1 1 1 1 0 1 0 1 (else 0);
 * the tap-2 bank at code 1 on line a 1 0 1 0 0 0 0 0, on line b 0 0 0 0 0 1 0 1
 vlate_o late_o_s vss pwl(0 {vdd} {o1} {vdd} {o1+rmp} 0 {o2} 0 {o2+rmp} {vdd} {o3} {vdd} {o3+rmp} 0 {o5} 0 {o5+rmp} {vdd} {o6} {vdd} {o6+rmp} 0 {o7} 0 {o7+rmp} {vdd})
 vearly_o early_o_s vss pwl(0 0 {o1} 0 {o1+rmp} {vdd} {o2} {vdd} {o2+rmp} 0 {o3} 0 {o3+rmp} {vdd} {o5} {vdd} {o5+rmp} 0 {o6} 0 {o6+rmp} {vdd} {o7} {vdd} {o7+rmp} 0)
@@ -186,14 +192,18 @@ rtrim_ao trim_ao_s trim_ao 100
 rtrim_bo trim_bo_s trim_bo 100
 rbank_ao bank_ao_s bank_ao 100
 rbank_bo bank_bo_s bank_bo 100
-* deciding lines (line victims): trim 0 or 16 (coarse 32), tap 2 at code 1 with only bank h selectable, tap 1 at 0 or 16
+* deciding lines (line victims): trim 0 or 31, coarse 62 or 0, tap 2 at code 1 with only bank h selectable, tap 1 at 0
+* or 31
 * with its three banks selected, taps 3 and 4 at 7 on this phase's copies
-xdao tno ao vss vss vss vss trim_ao vss vss vss vss vdd vdd vss vss vss vss vss vss vss vss late_o bank_ao vss vss
+xdao tno ao trim_ao trim_ao trim_ao trim_ao trim_ao
++ early_o early_o early_o early_o early_o vdd vss vss vss vss late_o late_o late_o late_o late_o bank_ao vss vss
 + vdd vdd vdd w3 w3 w3 w4 w4 w4 s3ho s3mo s3lo s4ho s4mo s4lo vdd vss rx_tline
-xdbo tno bo vss vss vss vss trim_bo vss vss vss vss vdd vdd vss vss vss vss vss vss vss vss late_o bank_bo vss vss
+xdbo tno bo trim_bo trim_bo trim_bo trim_bo trim_bo
++ early_o early_o early_o early_o early_o vdd vss vss vss vss late_o late_o late_o late_o late_o bank_bo vss vss
 + vdd vdd vdd w3 w3 w3 w4 w4 w4 s3ho s3mo s3lo s4ho s4mo s4lo vdd vss rx_tline
-* buffer victim: coarse 0 or 48 (trim 16), taps 1 and 2 at 0 on the receiver's selects, taps 3 and 4 at 7
-xvbo tpo vbo vss vss vss vss early_o early_o vss vss vss vdd vss vss vss vss vss vss vss vss vss vss
+* buffer victim: coarse 63 or 0, trim 0 or 31, taps 1 and 2 at 0 on the receiver's selects, taps 3 and 4 at 7
+xvbo tpo vbo early_o early_o early_o early_o early_o early_o late_o late_o late_o late_o
++ vss vss vss vss vss vss vss vss vss vss
 + qo vss vss upe vss vss w3 w3 w3 w4 w4 w4 p3ho p3mo p3lo p4ho p4mo p4lo vdd vss rx_tbuf
 * its next stage, a detector's input (33 fins of gate)
 Nlvbo_p vdd vbo vdd vdd pmos_slvt l=20n nfin=9

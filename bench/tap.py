@@ -703,7 +703,7 @@ BALANCE_SPAN = 2.5
 BALANCE_HALVINGS = 7
 # victims' offsets from their own threshold time (setup: earlier, hold: later), ps: the first run puts three
 # victims of one role at both ends and the middle, each later run three inside the bracket, down to 2 ps
-LOOP_BRACKET = {"setup": (-20.0, 40.0), "hold": (10.0, 190.0)}
+LOOP_BRACKET = {"setup": (-20.0, 76.0), "hold": (10.0, 190.0)}
 LOOP_BRACKET_PS = 2.0
 
 

@@ -569,3 +569,25 @@ buffers and detector replaced the first ones.
   already holds the same text (`initap/spice.write_spiceinit`); a test reads it beside writers and a
   rewriter and finds only whole files. The cause is inferred: the CI record shows which figure was missing,
   not the deck's log.
+
+## The tap-1 loop on the codes that training can set
+
+- The loop deck's decider carried none of the taps and sat at the middle trim, and its victims were M
+  lines at the middle coarse (design review D1). With every tap at its full code, taps 3 and 4 on and
+  off, the decider's line and buffer at trim 31 and coarse 63 on the heaviest role (L) and the victims
+  on the lightest (H) at trim 0, setup was -15.2 ps at ss (loop deck, schematic, /tmp/loopwork/new_ss,
+  commit ae87c9d; hold 132.6 ps with taps 3 and 4 off, and with them on the victim L line at trim 31
+  made no edge to measure). Cause: each threshold code sat on one cell of the pair, so it moved the
+  pair's mean delay, which is when a detector decides at its own threshold: the coarse on the buffer
+  moved it 11.5 ps at ss from code 32 to 63, the trim on the line 5.6 ps from 16 to 0, and the lifts on
+  the line 4.75 ps from M to H or L. The taps cancel here, because they are symmetric pairs (R3) and
+  decider and victim carry the same codes.
+- Fix: every threshold code and the lift split between line and buffer about the middle code (Threshold
+  lines and buffers, Line and buffer), so that the pair's mean follows only bit 0's half unit (0.46 ps at
+  ss). The same deck at the same codes then gives 16.4 ps of setup and 166.6 ps of hold at ss (tap bench,
+  /tmp/split/tap_ss), against 16.9 ps for decider and victim both at the middle codes on the cells before
+  the split (/tmp/loopwork/exp/mid_ss), the margin that the split can recover at most. The heaviest node
+  now carries 47 units instead of 63, so the slowest cell at its heaviest codes is 8 ps faster at ss.
+- The balance point: with the slow side of every tap on the decider's buffer its input edge is slower
+  than the line's, and the arbiter balances with P 1.95 ps behind N at half vdd at ss (about 1.0 ps at
+  tt); the deck finds it by bisection on the decision (design review D2).

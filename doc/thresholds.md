@@ -8,8 +8,8 @@ decides which edge arrived first.
 
 | block | ports | function |
 |---|---|---|
-| rx_tline | in out t_0..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l w3_0..w3_2 w4_0..w4_2 s3h s3m s3l s4h s4m s4l vdd vss; parameter lift | N path, six inverters: input stage, threshold node (trim, and the coarse mirror: the buffer at coarse 32 less this line at trim 16, less lift units), restore, tap-2 node (tap-2, tap-3 and tap-4 banks), restore, tap-1 node, which is the output and the detector's input; rising in gives rising out; no coarse |
-| rx_tbuf | in out c_0..c_5 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l w3_0..w3_2 w4_0..w4_2 s3h s3m s3l s4h s4m s4l vdd vss | P path, the same chain: coarse (6 bits) on its threshold node, no fixed bank load, and the other halves of the tap pairs (taps 1 to 4) |
+| rx_tline | in out t_0..t_4 c_1..c_5 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l w3_0..w3_2 w4_0..w4_2 s3h s3m s3l s4h s4m s4l vdd vss; parameter lift | N path, six inverters: input stage, threshold node (the trim, the line's half of the coarse, the role's lift unit), restore, tap-2 node (tap-2, tap-3 and tap-4 banks), restore, tap-1 node, which is the output and the detector's input; rising in gives rising out |
+| rx_tbuf | in out c_0..c_5 t_1..t_4 w2_0..w2_4 w1_0..w1_4 s2h s2m s2l s1h s1m s1l w3_0..w3_2 w4_0..w4_2 s3h s3m s3l s4h s4m s4l vdd vss; parameter lift | P path, the same chain: the coarse, the buffer's half of the trim and the role's lift unit on its threshold node, and the other halves of the tap pairs (taps 1 to 4) |
 
 ## Line and buffer
 
@@ -54,45 +54,34 @@ fF a fin to the cap side, which makes the tap-1 unit about 0.41 fF and keeps an 
 its bit. The detector's grant now drives the 12-fin inputs of four cells' buffers instead of four
 banks' 31 fins of select.
 
-The buffer carries the coarse on its threshold node and the line the trim on its own. The line also
-carries a coarse mirror, the buffer's bank at code 32 less its own at code 16: a switch tied on of 16
-fins with its cap and reset device (16.3 coarse units with its junctions and wire) and a tied-off
-switch of 16 fins for the buffer's off bits beyond the line's, so that at codes 16/32 both nodes hold 32
-on fins, 31 off fins and the same capacitance, and M sits at Vref and tracks at every corner. The
-buffer carries no bank of the line's (until this version each path carried the other's whole bank at
-its middle code, 16 trim units on the buffer and 32 coarse units on the line).
+Each threshold code is split between the line and its buffer as a tap is (R3), so that a code moves the
+pair's difference and never its mean. Bit 0 of the trim is a whole unit on the line and bit 0 of the
+coarse a whole unit on the buffer; every higher bit k puts 2^(k-1) units on the cell that owns the code
+while the bit is set, and as many on the other cell while it is clear (the line's half of the coarse
+and the buffer's half of the trim are switched by 1-fin inverters from the code). A code then moves the
+threshold time by one unit a step, as before, while the pair's mean delay, which sets when a detector
+decides at its own threshold, moves only by bit 0's half unit: 0.46 ps at ss over every trim and coarse
+code (`code_mean_shift_ps`, tap bench). Before the split the coarse sat on the buffer alone and the trim
+on the line alone, so a decider at coarse 63 decided 11.5 ps later at ss than one at 32 and a victim at
+trim 0 came 5.6 ps earlier; with the roles' lifts on the line alone as well, the tap-1 loop at the
+codes of design review D1 missed setup by 15.2 ps at ss (Design failures). Each half-bit is the full
+bit one place lower (bit k's half is bit k-1's switch, cap and reset), so the units and the switched
+fractions are those of the banks before.
 
-The parameter lift (coarse units, 0 by default) takes that many units off the mirror, a fin a unit
-with the cap scaled alike, so that a line's threshold at codes 16/32 sits lift coarse steps above
-Vref; a negative lift adds them. The receiver sets it by role (design review C4, C9): H lines 13 (a
-3-fin mirror with 1.08 fF), M 0, L -13 (29 fins with 10.62 fF); 15 and -16 until the second reach
-attempt (Coarse reach, below). With nominal devices H then sits at +70.4 and +72.1 mV, M at +3.0 and
-+2.5 mV and L at -64.3 and -70.1 mV at tt and ff (trim bench, schematic, /tmp/reach/tt1 and ff1;
-ss in Coarse reach). Each line's coarse middle then sits near its own threshold, and the coarse's 63
-steps reach about the same distance either side of it, where before the centring H and L worked near
-codes 49 and 16 with the far end of their range unused. A higher lift empties the threshold node, so
-the H line is the lightest and L nearly as heavy as every line was before the centring. Tap-2, trim
-and tap-1 are on the line as in the architecture.
-
-What the centring costs, by arithmetic on the netlists: it saves. A phase's three lines and three
-buffers carried 354 fins of mirrors (79 a line, 39 a buffer) and 48.9 fF of explicit mirror caps before
-it; they now carry 119 fins (H 20, M 40, L 59, buffers none) and 17.5 fF (H 1.08, M 5.85, L 10.62 fF):
-235 fins and 31.4 fF less a phase. Those caps charge to vdd on every conversion, so the pin draws about
-2 x 6e9 x 31.4 fF x (0.7 V)^2 = 0.18 mW less (arithmetic, not a run; the junctions of the 235 fins come
-on top). The 0.428 fF coarse unit adds 1.76 fF to a buffer's six bits, half of it on at code 32. The
-lines' delays at trim 16 with nominal devices, tt (the trim bench's code-table cells, /tmp/reach/tt1):
-H 55.8, M 62.8, L 69.7 ps, the buffer 62.9 ps at coarse 32; the mean of line and buffer, which sets
-when a line's tap-1 node moves at its own threshold, is 3.5 ps earlier for H and 3.5 ps later for L
-than for M. Before the centring, H worked near coarse 49 and L near 16, their means 3.7 ps later and
-3.5 ps earlier than M's (74.3 ps line, 0.43 ps a coarse code), so the earliest role's tap-1 node at
-its threshold, H now and L before, moves about the same against M's as before; the tap bench's loop
-deck takes the M role's cells (lift 0) and does not show it.
+The role's lift (coarse units: H 13, M 0, L -13, set on both instances in rx) is split alike: a tied-on
+switch and cap of 6.5 - lift/2 units on the line and 6.5 + lift/2 on the buffer (a fin a unit, at least
+one), so that H's threshold sits 13 coarse steps above M's at the middle codes while its pair's mean is
+M's. At the middle codes (16, 32) each node carries 47 switch fins and about 12.6 fF of switched load,
+the same in line and buffer, so M sits at Vref with nominal devices, and it takes no mirror of the other
+cell's bank as before. The line's delay at the middle codes is 85.9 ps at ss (88.6 before the split),
+and the heaviest node (trim 31 and coarse 0 on a line, coarse 63 and trim 0 on a buffer) carries 47
+units (about 20 fF), where the buffer at coarse 63 carried 63 (27 fF).
 
 | code | bits | zero | direction |
 |---|---|---|---|
-| lift (line parameter, by role) | | 0 (M) | each unit raises the line's threshold at every code by one coarse step |
-| coarse c (buffer) | 6, offset binary | 32 | a higher code lengthens the buffer and raises the threshold |
-| trim t (line) | 5, offset binary | 16 | a higher code lengthens the line and lowers the threshold |
+| lift (line and buffer parameter, by role) | | 0 (M) | each unit raises the pair's threshold at every code by one coarse step |
+| coarse c (buffer, upper bits split with the line) | 6, offset binary | 32 | a higher code lengthens the buffer, shortens the line and raises the threshold |
+| trim t (line, upper bits split with the buffer) | 5, offset binary | 16 | a higher code lengthens the line, shortens the buffer and lowers the threshold |
 | tap-2 w2, tap-1 w1 | 5, binary | 0 | weight of the three banks of each tap |
 | tap-4 w4, tap-3 w3 | 3, binary | 0 | weight of the three banks of each tap; 0 leaves no tap |
 | s4x, s3x, s2x, s1x | one a bank | | high connects the bank |
@@ -103,8 +92,8 @@ own phase (rx_dcopy, in Phase detector and retiming): the line's s3x and s4x are
 decision below the threshold, the buffer's for one above, and all are low while the mode bit taps34
 is low. A previous symbol above a threshold shortens the line against the
 buffer and raises every threshold, and the mean of line and buffer delay does not move with the
-decisions (R3). A line has 179 devices and a buffer 178 (125 and 124 before taps 3 and 4, 63 and 64
-before the changes of design review C1 and C4).
+decisions (R3). A line has DEVCOUNT_LINE devices and a buffer DEVCOUNT_BUF (179 and 178 before the split of the codes,
+125 and 124 before taps 3 and 4, 63 and 64 before the changes of design review C1 and C4).
 
 ### Taps 3 and 4
 
