@@ -21,7 +21,7 @@ model-inputs: deps
 	  $(PYTHON) bench/lane.py --bench model --corner $$corner --jobs $(JOBS) --params-out tests/cases/model_$$corner.json || exit 1; \
 	done
 
-# the seeded trim bench at the pad, outside the sign-off until its cost fits (signoff/pending, trim_residual)
+# the seeded trim bench at the pad alone at CORNER (seeds 21 and 22); the sign-off runs it at tt, ss and ff
 trim: deps
 	$(PYTHON) bench/trim.py --corner $(CORNER)
 

@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
 """Residual threshold offset after trim at the pad, over receiver copies with independent mismatch.
 
-One deck holds COPIES copies of the receiver's threshold path (termination, the two converters, six
-line and buffer pairs, six detectors), each drawing its own mismatch from the deck's seed, so that the
-copies are the bench's seeds. For each copy: the transfer of every line at its middle codes (the first
-run) and its detector's flip point (the flip run); offset calibration of M as the logic does it (TX high
-impedance, pad at Vref, taps at zero), H and L left at trim 16; each line placed by coarse code at the
-midpoint of its own two level codes; then one run of all copies at those codes with the pad held about
-each intended threshold, which finds the pad voltage where each decision flips. The residual is that
-voltage less the intended one. A nominal copy (no mismatch) gives each role's own threshold and coarse
-reach, against which the untrimmed offsets and the reach rows are taken."""
+Each copy of the receiver's threshold path (termination, the two converters, six line and buffer pairs,
+six detectors) runs in decks of its own, drawing its mismatch from its own named seed (SEEDS): a copy in
+a deck with others would share their time step. For each copy: the transfer of every line at its middle
+codes with the pad at the four level means (the first run) and its detectors' flip points (the flip
+run); offset calibration of M as the logic does it (TX high impedance, pad at Vref, taps at zero), H and
+L left at trim 16; each line placed by coarse code at the midpoint of its own two level codes; then a
+run at those codes with the pad held at each intended threshold (the check run), whose arrival
+difference, carried to the detector's flip point along the slope of the line's first run there, gives
+the pad voltage where the decision flips. The residual is that voltage less the intended one. One
+phase of a copy without mismatch gives each role's own threshold and coarse reach, against which the
+untrimmed offsets and the reach are taken; M's trim table and the coarse table come from single cells
+at every fourth (trim) and eighth (coarse) code, straight between them."""
 
 import argparse
 import functools
@@ -30,8 +33,8 @@ sys.path.insert(0, str(ROOT))
 from initap import codes, dvtcmeasure, lane, spice, tapmeasure  # noqa: E402
 from initap.model import params as modelparams, pin  # noqa: E402
 
-SEED = 21
-COPIES = 5
+# one copy a seed, each in decks of its own
+SEEDS = (21, 22)
 LINES = ("he", "me", "le", "ho", "mo", "lo")
 ROLES = {"h": (2, 3), "m": (1, 2), "l": (0, 1)}    # the level means each role's walk visits
 WORKERS = 3
@@ -42,25 +45,37 @@ PERIOD = 2 * UI
 # each converter of a copy has a pad and termination of its own, whose level steps 30 ps before that
 # converter's launch and holds for a period: a pad shared by both phases leaves too little room between
 # the odd converter's window and the even one's at ss; each pad is read 40 ps after its launch
-LAUNCH0 = 100e-12
+LAUNCH0 = 50e-12
 STEP_BEFORE = 30e-12
 READ_AFTER = 40e-12
-WARM = 2                    # periods at the first level before the first one read
-FIRST_MV = tuple(float(v) for v in range(-200, 201, 50))
-# check run: the pad held this far either side of each intended threshold
-CHECK_MV = (-6.0, 6.0)
+# one period at the first level before the first one read: the first conversion from rest arrives
+# 0.23 ps off the second at ss (0.005 at tt), the second within 0.01 ps of the third; a deck stops where
+# converted_edge stops looking after the last launch (edges come 0.8 to 1.3 periods after their launch)
+WARM = 1
+TAIL = 1.5
+# the nominal phase holds the pad at the four level means, as the copies' first runs do, so that its
+# centres are interpolated as their thresholds are (the transfer's bow moves a centre by up to 3.6 mV
+# between grids of 50 and 100 mV), and at these two more, for the ends of each role's coarse reach
+REACH_MV = (-200.0, 200.0)
 TRAN = "tran 0.5p {stop:.4e} 0 1.5p uic"
 OPTIONS = ".option method=trap rshunt=1e12 klu"
 EN_EDGE = 18e-12
 # detector flip run: the lane bench's leads and read-out, one lead a period
 FLIP_PS = np.arange(-1.5, 1.501, 0.25)
-FLIP_START = 0.5e-9
+FLIP_START = 0.25e-9
 FLIP_WIDTH = 75e-12
 FLIP_READ = 100e-12
 SELECT_LOAD = {"up": "3.4f", "dn": "3.4f", "q": "7.2f", "qb": "7.2f"}
 # offset calibration: one batch is 8 words of 8 symbols of a phase (initap_offset_cal, BATCH_WORDS)
 CAL_SAMPLES = 64
 SIGMAS = 4.0
+# the pad as read lies up to 3.6 mV off the level asked (ff: the termination's own level is not vdd/2);
+# a check point further off its threshold than this is a fault of the bench
+CHECK_OFF_MV = 10.0
+# code tables from single cells at these codes, straight between them: against every code's own run at
+# tt, within 0.04 ps (coarse) and 0.036 ps (trim)
+TABLE_TRIMS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+TABLE_COARSES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
 
 class TrimError(ValueError):
@@ -203,11 +218,10 @@ def targets(params):
 
 def plan(line, transfer, flip, tables, aims, sigma_mv):
     """Codes for one line from its transfer at the middle codes: M's trim from the offset walk at coarse
-    32 (H and L keep trim 16: their walks take up their offset, design review C9), then its coarse code
-    from its own two level codes. Also the line's coarse range at that trim, the threshold predicted at
+    32 (H and L keep trim 16, where M's table shifts nothing: their walks take up their offset, design
+    review C9), then its coarse code from its own two level codes. Also the line's coarse range at that trim, the threshold predicted at
     the codes chosen, whether the trim stopped at an end, and the count of level codes out of range."""
-    trims = tables["trim_tables_ps"][line[0]]
-    steps = {"trim_table_ps": trims, "coarse_table_ps": tables["coarse_table_ps"]}
+    steps = {"trim_table_ps": tables["trim_table_ps"], "coarse_table_ps": tables["coarse_table_ps"]}
     trim, flagged = codes.TRIM_MID, False
     if line[0] == "m":
         by_trim = [threshold_mv(transfer, flip, steps, t, codes.COARSE_MID) for t in range(codes.TRIM_MAX + 1)]
@@ -220,25 +234,62 @@ def plan(line, transfer, flip, tables, aims, sigma_mv):
 
 
 def check_levels(aims):
-    """Pad voltages (mV) of the check run: each intended threshold and CHECK_MV about it."""
-    return sorted(aims[t] + d for t in "hml" for d in CHECK_MV)
+    """Pad voltages (mV) of the check run: the three intended thresholds, rising."""
+    return sorted(aims[t] for t in "hml")
 
 
-def found_thresholds(check, flips, aims):
-    """Pad voltage (mV) where each line's decision flips in the check run, from the points held about
-    its own intended threshold."""
+def transfer_gain(transfer, pad_mv):
+    """Slope (ps/mV) of a line's arrival difference against the pad at PAD_MV: the derivative of the
+    cubic through the four points nearest it (the straight line through two or three)."""
+    pad = np.asarray(transfer["mv"], dtype=float)
+    skew = np.asarray(transfer["ps"], dtype=float)
+    if pad.size < 2 or pad.shape != skew.shape or not (np.all(np.isfinite(pad)) and np.all(np.isfinite(skew))):
+        raise TrimError("a gain needs two or more finite pad and arrival points of one length")
+    near = np.sort(np.argsort(np.abs(pad - pad_mv))[:4])
+    degree = 3 if near.size == 4 else 1
+    gain = float(np.polyval(np.polyder(np.polyfit(pad[near], skew[near], degree)), pad_mv))
+    if not gain > 0:
+        raise TrimError("the arrival difference does not rise with the pad")
+    return gain
+
+
+def line_through(pad_mv, skew_ps, gain, half_mv=50.0):
+    """A transfer of two points: the line of slope GAIN (ps/mV) through one measured point."""
+    if not (math.isfinite(pad_mv) and math.isfinite(skew_ps) and gain > 0):
+        raise TrimError("a check point needs a finite pad and arrival difference and a positive gain")
+    return {"mv": [pad_mv - half_mv, pad_mv + half_mv], "ps": [skew_ps - gain * half_mv, skew_ps + gain * half_mv]}
+
+
+def check_transfers(check, aims, gains):
+    """Each line's check run as a transfer: its point at its own intended threshold, with the slope of
+    its first run there (GAINS, ps/mV)."""
+    levels = check_levels(aims)
     found = {}
     for line in LINES:
-        if line not in check or line not in flips:
-            raise TrimError(f"line {line} is missing from the check run or the flip run")
+        if line not in check or line not in gains:
+            raise TrimError(f"line {line} is missing from the check run or the gains")
         pad = np.asarray(check[line]["mv"], dtype=float)
         skew = np.asarray(check[line]["ps"], dtype=float)
-        if pad.shape != skew.shape or pad.size < len(CHECK_MV):
-            raise TrimError(f"line {line}: the check run has too few points")
-        if not (np.all(np.isfinite(pad)) and np.all(np.isfinite(skew))):
-            raise TrimError(f"line {line}: a check run point is not finite")
-        near = np.argsort(np.abs(pad - aims[line[0]]))[:len(CHECK_MV)]
-        found[line] = pad_at(pad[near], skew[near], flips[line])
+        if pad.shape != skew.shape:
+            raise TrimError(f"line {line}: the check run's pads and arrival differences differ in length")
+        if pad.size != len(levels):
+            raise TrimError(f"line {line}: the check run holds {pad.size} points, not one a threshold")
+        near = levels.index(aims[line[0]])
+        if abs(pad[near] - aims[line[0]]) > CHECK_OFF_MV:
+            raise TrimError(f"line {line}: the pad read {pad[near]:.1f} mV where {aims[line[0]]:.1f} was asked")
+        found[line] = line_through(float(pad[near]), float(skew[near]), gains[line])
+    return found
+
+
+def found_thresholds(check, flips, aims, gains):
+    """Pad voltage (mV) where each line's decision flips in the check run: its arrival difference at
+    its own intended threshold, carried to its detector's flip point along the slope of its first run."""
+    transfers = check_transfers(check, aims, gains)
+    found = {}
+    for line in LINES:
+        if line not in flips:
+            raise TrimError(f"line {line} is missing from the flip run")
+        found[line] = pad_at(transfers[line]["mv"], transfers[line]["ps"], flips[line])
     return found
 
 
@@ -269,6 +320,49 @@ def sigma(values):
     if values.size < 2 or not np.all(np.isfinite(values)):
         raise TrimError("a sigma needs two or more finite values")
     return float(np.std(values, ddof=1))
+
+
+def nominal_levels(aims):
+    """Pad levels (mV) of the nominal phase: the four level means and REACH_MV, rising."""
+    levels = sorted(list(aims["means"]) + list(REACH_MV))
+    if not all(b - a > 1.0 for a, b in zip(levels, levels[1:])):
+        raise TrimError("the level means and the reach pads must lie apart, rising")
+    return levels
+
+
+def at_means(transfer, levels, aims):
+    """The points of a transfer run over LEVELS that were held at the four level means (the pad as read
+    lies up to 3.6 mV off the level asked, CHECK_OFF_MV)."""
+    if len(transfer["mv"]) != len(levels) or len(transfer["ps"]) != len(levels):
+        raise TrimError("the transfer does not hold one point a level")
+    keep = [list(levels).index(mean) for mean in aims["means"]]
+    return {"mv": [transfer["mv"][i] for i in keep], "ps": [transfer["ps"][i] for i in keep]}
+
+
+def full_table(measured, delays_ps, count, mid):
+    """Every code's delay (ps) against code MID, straight between the MEASURED codes' DELAYS_PS; the
+    measured codes must rise from 0 to COUNT - 1 and hold MID."""
+    measured = np.asarray(measured, dtype=int)
+    delays = np.asarray(delays_ps, dtype=float)
+    if measured.shape != delays.shape or measured.size < 2 or not np.all(np.isfinite(delays)):
+        raise TrimError("one finite delay a measured code is needed")
+    if measured[0] != 0 or measured[-1] != count - 1 or not np.all(np.diff(measured) > 0):
+        raise TrimError(f"the measured codes must rise from 0 to {count - 1}")
+    if mid not in measured:
+        raise TrimError(f"the middle code {mid} is not measured")
+    table = np.interp(np.arange(count), measured, delays)
+    return (table - table[mid]).tolist()
+
+
+def parse_seeds(text):
+    """A comma list of distinct mismatch seeds, 1 to 12 of them."""
+    try:
+        seeds = [int(word) for word in text.split(",")]
+    except ValueError:
+        raise TrimError(f"--seeds takes a comma list of integers, not '{text}'") from None
+    if not 1 <= len(seeds) <= 12 or len(set(seeds)) != len(seeds) or min(seeds) < 1:
+        raise TrimError("--seeds takes 1 to 12 distinct positive seeds")
+    return seeds
 
 
 # ---------------------------------------------------------------- the cells as the receiver wires them
@@ -350,42 +444,44 @@ def pad_source(ctx, pad_mv, launch):
     return lane.pwl([volts[0]] * WARM + volts, PERIOD, launch - STEP_BEFORE, edge=10e-12)
 
 
-def slice_deck(ctx, text, copies, code_sets, lifts, pad_mv, seed, mism):
-    """COPIES receiver copies: every copy's six detectors first (the flip run instances them alike, so
-    they draw the same mismatch), then each copy's termination, converters and line pairs. CODE_SETS
-    holds one code set a copy."""
+def slice_deck(ctx, text, code_sets, lifts, pad_mv, seed, mism, phases="eo"):
+    """Receiver copies, one a code set of CODE_SETS, on the PHASES given: every copy's detectors first
+    (the flip run instances them alike, so they draw the same mismatch), then each copy's termination,
+    converters and line pairs."""
     vdd = ctx["vdd"]
     width = LAUNCH_WIDTH[ctx["process"]]
+    lines_of = [line for line in LINES if line[1] in phases]
     lines = head(ctx, "receiver copies at the pad", seed, mism)
-    for k in range(copies):
-        for line in LINES:
+    for k in range(len(code_sets)):
+        for line in lines_of:
             lines += detector_line(text, f"{line}_{k}", f"p{line}_{k}", f"n{line}_{k}")
     lines.append("Vdd vdd 0 {vdd}")
-    for phase, delay in (("e", LAUNCH0), ("o", LAUNCH0 + UI)):
+    for phase in phases:
+        delay = LAUNCH0 + (UI if phase == "o" else 0.0)
         lines.append(f"Vpad_{phase} src_pad_{phase} 0 {pad_source(ctx, pad_mv, delay)}")
         lines.append(f"Ven_{phase} src_en_{phase} 0 PULSE(0 {vdd} {delay - EN_EDGE / 2:.4e} {EN_EDGE:.3e} "
                      f"{EN_EDGE:.3e} {width - EN_EDGE:.4e} {PERIOD:.5e})")
     probes = []
-    for k in range(copies):
-        code_set = code_sets[k]
-        for phase in "eo":
+    for k, code_set in enumerate(code_sets):
+        for phase in phases:
             tag = f"{phase}_{k}"
             lines += [f"Rpad_{tag} src_pad_{phase} pad_{tag} 50", f"Xterm_{tag} pad_{tag} vref_{tag} vdd 0 rx_term"]
             lines += launch_lines(tag, f"src_en_{phase}")
             lines.append(f"Xdvtc_{tag} pad_{tag} vref_{tag} en_{tag} tp_{tag} tn_{tag} vdd 0 rx_dvtc")
-        for line in LINES:
+        for line in lines_of:
             phase = line[1]
             lines.append(cell_line(text, "line", f"l{line}_{k}", f"tn_{phase}_{k}", f"n{line}_{k}",
                                    code_set["t" + line], lifts[line]))
             lines.append(cell_line(text, "buf", f"b{line}_{k}", f"tp_{phase}_{k}", f"p{line}_{k}",
                                    code_set["c" + line]))
             probes += [f"v(p{line}_{k})", f"v(n{line}_{k})"]
-        probes += [f"v(pad_{p}_{k})" for p in "eo"] + [f"v(vref_{p}_{k})" for p in "eo"]
+        probes += [f"v(pad_{p}_{k})" for p in phases] + [f"v(vref_{p}_{k})" for p in phases]
     # vref sits behind 2.5 kohm and 2 pF: it starts at its value rather than charging for 5 ns, and the
     # supply with it, or the start puts the divide of its caps on vref
     lines.append(f".ic v(vdd)={vdd} " + " ".join(f"v(vref_{p}_{k})={vdd / 2} v(pad_{p}_{k})={vdd / 2}"
-                                                 for k in range(copies) for p in "eo"))
-    stop = LAUNCH0 + (WARM + len(pad_mv) + 1.5) * PERIOD + UI
+                                                 for k in range(len(code_sets)) for p in phases))
+    last = LAUNCH0 + (WARM + len(pad_mv) - 1) * PERIOD + (UI if "o" in phases else 0.0)
+    stop = last + TAIL * PERIOD
     lines += [".control", f"save {' '.join(probes)}", TRAN.format(stop=stop),
               f"wrdata slice.dat {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes, stop
@@ -400,17 +496,19 @@ def converted_edge(edges, launch):
     return later[0]
 
 
-def run_slices(ctx, text, name, copies, code_sets, lifts, pad_mv, seed=SEED, mism=1):
+def run_slices(ctx, text, name, code_sets, lifts, pad_mv, seed, mism=1, phases="eo"):
     """Each copy's line pairs' arrival difference t(N) - t(P) at the detector against the pad (mV, ps)."""
-    deck, probes, _ = slice_deck(ctx, text, copies, code_sets, lifts, pad_mv, seed, mism)
+    deck, probes, _ = slice_deck(ctx, text, code_sets, lifts, pad_mv, seed, mism, phases)
     spice.run(deck, ctx["dir"] / name, "slice")
     time, waves = spice.read_wrdata(ctx["dir"] / name / "slice.dat", len(probes))
     half = ctx["vdd"] / 2
     result = []
-    for k in range(copies):
-        pads = {p: waves[probes.index(f"v(pad_{p}_{k})")] - waves[probes.index(f"v(vref_{p}_{k})")] for p in "eo"}
+    for k in range(len(code_sets)):
+        pads = {p: waves[probes.index(f"v(pad_{p}_{k})")] - waves[probes.index(f"v(vref_{p}_{k})")] for p in phases}
         found = {}
         for line in LINES:
+            if line[1] not in phases:
+                continue
             pad = pads[line[1]]
             p_edges = lane.crossings(time, waves[probes.index(f"v(p{line}_{k})")], half, rising=True)
             n_edges = lane.crossings(time, waves[probes.index(f"v(n{line}_{k})")], half, rising=True)
@@ -429,13 +527,13 @@ def flip_chain(tag, edges, out, vdd):
     return load_bench("lane").chain(tag, edges, out, vdd)
 
 
-def run_flips(ctx, text, name, copies, seed=SEED, mism=1):
+def run_flips(ctx, text, name, copies, seed, mism=1, lines_of=LINES):
     """Each detector's flip point (ps): the lead of P over N at which its decision turns from dn to up,
     read from the latched grants FLIP_READ after the later edge. The detectors come first, in the order
     of the copies deck, so that they draw the same mismatch."""
     vdd = ctx["vdd"]
     lines = head(ctx, "detector flip points of the receiver copies", seed, mism)
-    tags = [f"{line}_{k}" for k in range(copies) for line in LINES]
+    tags = [f"{line}_{k}" for k in range(copies) for line in lines_of]
     for tag in tags:
         lines += detector_line(text, tag, f"a_{tag}", f"b_{tag}")
     lines.append("Vdd vdd 0 {vdd}")
@@ -474,29 +572,27 @@ def run_flips(ctx, text, name, copies, seed=SEED, mism=1):
     return flips
 
 
-def code_tables(ctx, tap_bench, lifts, jobs):
-    """Trim tables of each role's line (its lift changes the threshold node's load) and the buffer's
-    coarse table, ps against the middle code, from single cells with nominal devices."""
+def code_tables(ctx, tap_bench, lifts):
+    """M's trim table (its lift changes the threshold node's load; H and L stay at trim 16) and the
+    buffer's coarse table, ps against the middle code, from single cells with nominal devices at the
+    TABLE codes, straight between them; one deck, the two cells' edges together."""
     context = dict(ctx, dir=ctx["dir"] / "steps")
     context["dir"].mkdir(parents=True, exist_ok=True)
     pulse = tap_bench.converter_run(context)["pulse_ps"]
-    trim_job, coarse_job = tap_bench.code_table_jobs(pulse)
-    runs = [coarse_job]
-    for role in "hml":
-        name, instances, cycles = trim_job
-        lift = lifts[role + "e"]
-        tagged = [(tag, body.replace(" rx_tline\n", f" rx_tline lift={lift}\n") if lift else body)
-                  for tag, body in instances]
-        runs.append((f"{name}_{role}", tagged, cycles))
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        values = list(pool.map(lambda job: tap_bench.run_cycles(context, *job), runs))
-    coarse = values[0]["coarse"]
-    tables = {"coarse_table_ps": [c - coarse[codes.COARSE_MID] for c in coarse], "trim_tables_ps": {}}
-    for role, found in zip("hml", values[1:]):
-        trim = found["trim"]
-        tables["trim_tables_ps"][role] = [t - trim[codes.TRIM_MID] for t in trim]
-    tables["coarse_lsb_ps"] = (coarse[-1] - coarse[0]) / codes.COARSE_MAX
-    tables["trim_lsb_ps"] = {r: (t[-1] - t[0]) / codes.TRIM_MAX for r, t in tables["trim_tables_ps"].items()}
+    if len(TABLE_TRIMS) != len(TABLE_COARSES):
+        raise TrimError("the trim and coarse table codes must be as many")
+    trim = tap_bench.cell("line", "trim", pulse, code=[codes.TRIM_MID, *TABLE_TRIMS])
+    if lifts["me"]:
+        if " rx_tline\n" not in trim:
+            raise TrimError("the table's line has no rx_tline instance to lift")
+        trim = trim.replace(" rx_tline\n", f" rx_tline lift={lifts['me']}\n")
+    coarse = tap_bench.cell("buf", "coarse", pulse, code=[codes.COARSE_MID, *TABLE_COARSES])
+    found = tap_bench.run_cycles(context, "steps", [("trim", trim), ("coarse", coarse)], len(TABLE_TRIMS) + 1)
+    tables = {"trim_table_ps": full_table(TABLE_TRIMS, found["trim"], codes.TRIM_MAX + 1, codes.TRIM_MID),
+              "coarse_table_ps": full_table(TABLE_COARSES, found["coarse"], codes.COARSE_MAX + 1,
+                                            codes.COARSE_MID)}
+    tables["coarse_lsb_ps"] = (tables["coarse_table_ps"][-1] - tables["coarse_table_ps"][0]) / codes.COARSE_MAX
+    tables["trim_lsb_ps"] = (tables["trim_table_ps"][-1] - tables["trim_table_ps"][0]) / codes.TRIM_MAX
     return tables
 
 
@@ -512,20 +608,51 @@ def middle_codes():
     return code_set
 
 
+def simulate(ctx, text, seeds, lifts, aims, noise_mv, tap_bench, jobs):
+    """Every run of the bench, JOBS side by side: each copy's check follows its own first and flip runs
+    and the tables; the nominal phase, needed only for the offsets and the reach, goes last. A failed
+    run ends the bench, and the runs not yet started are dropped."""
+    middle = middle_codes()
+    roles_e = tuple(r + "e" for r in "hml")
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
+        firsts = [pool.submit(run_slices, ctx, text, f"first_s{s}", [middle], lifts, aims["means"], s)
+                  for s in seeds]
+        tables = pool.submit(code_tables, ctx, tap_bench, lifts)
+        flip_runs = [pool.submit(run_flips, ctx, text, f"flip_s{s}", 1, s) for s in seeds]
+        first, flips, plans, code_sets, checks = [], [], [], [], []
+        for k, seed in enumerate(seeds):
+            first.append(firsts[k].result()[0])
+            flips.append(flip_runs[k].result()[0])
+            plan_k = {line: plan(line, first[k][line], flips[k][line], tables.result(), aims, noise_mv)
+                      for line in LINES}
+            plans.append(plan_k)
+            code_sets.append({f"{f}{line}": plan_k[line][f] for line in LINES for f in "tc"})
+            checks.append(pool.submit(run_slices, ctx, text, f"check_s{seed}", [code_sets[k]], lifts,
+                                      check_levels(aims), seed))
+        nominal = pool.submit(run_slices, ctx, text, "nominal", [middle], lifts, nominal_levels(aims),
+                              seeds[0], 0, "e")
+        nominal_flips = pool.submit(run_flips, ctx, text, "nominal_flip", 1, seeds[0], 0, roles_e)
+        check = [c.result()[0] for c in checks]
+        return (first, flips, plans, code_sets, check, nominal.result()[0], nominal_flips.result()[0],
+                tables.result())
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="residual threshold offset after trim over receiver copies")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--copies", type=int, default=COPIES, help="receiver copies (seeds) in the deck")
-    parser.add_argument("--seed", type=int, default=SEED, help="the deck's mismatch seed")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--seeds", default=",".join(str(s) for s in SEEDS),
+                        help="mismatch seeds, one receiver copy each in decks of its own")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs side by side")
     parser.add_argument("--model", default=None, help="model inputs (default tests/cases/model_CORNER.json)")
     parser.add_argument("--refine", action="store_true",
-                        help="a second check run at the coarse codes nearest the aims (one more run)")
+                        help="a second check run at the coarse codes nearest the aims (one more run a copy)")
     args, _ = parser.parse_known_args(argv)
     if not 1 <= args.jobs <= WORKERS:
         raise TrimError(f"--jobs must be 1 to {WORKERS}")
-    if not 2 <= args.copies <= 12:
-        raise TrimError("--copies must be 2 to 12")
+    seeds = parse_seeds(args.seeds)
     tap_bench = load_bench("tap")
     ctx = spice.bench_context("trim", CELLS, argv)
     text = Path(ctx["netlist"]).read_text()
@@ -536,57 +663,55 @@ def main(argv=None):
         raise TrimError(f"{model_path} holds the {params['corner']} corner, not {ctx['corner']}")
     aims = targets(params)
     noise_mv = params["noise_v"] * 1e3
-    copies = args.copies
+    copies = len(seeds)
     print(f"# model inputs: {model_path} (pulse at {params['corner']}); level means "
           + " ".join(f"{m:.2f}" for m in aims["means"]) + f" mV; noise {noise_mv:.3f} mV; lifts "
-          + " ".join(f"{r.upper()} {lifts[r + 'e']}" for r in "hml") + f"; seed {args.seed}, {copies} copies")
+          + " ".join(f"{r.upper()} {lifts[r + 'e']}" for r in "hml") + f"; seeds {','.join(map(str, seeds))}, "
+          + "one copy a seed")
     sys.stdout.flush()
-    middle = middle_codes()
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        first = pool.submit(run_slices, ctx, text, "first", copies, [middle] * copies, lifts, FIRST_MV, args.seed)
-        flips = pool.submit(run_flips, ctx, text, "flip", copies, args.seed)
-        nominal = pool.submit(run_slices, ctx, text, "nominal", 1, [middle], lifts, FIRST_MV, args.seed, 0)
-        nominal_flips = pool.submit(run_flips, ctx, text, "nominal_flip", 1, args.seed, 0)
-        tables = pool.submit(code_tables, ctx, tap_bench, lifts, 1)
-        first, flips, nominal, nominal_flips = first.result(), flips.result(), nominal.result()[0], nominal_flips.result()[0]
-        tables = tables.result()
+    first, flips, plans, code_sets, check, nominal, nominal_flips, tables = simulate(
+        ctx, text, seeds, lifts, aims, noise_mv, tap_bench, args.jobs)
 
-    # each role's own threshold and coarse reach with nominal devices, and each line's untrimmed offset
-    steps_of = {r: {"trim_table_ps": tables["trim_tables_ps"][r], "coarse_table_ps": tables["coarse_table_ps"]}
-                for r in "hml"}
+    # each role's own threshold and coarse reach with nominal devices (its even line; the odd one is
+    # the same circuit), and each line's untrimmed offset
+    steps = {"trim_table_ps": tables["trim_table_ps"], "coarse_table_ps": tables["coarse_table_ps"]}
     centre, reach = {}, {}
     for line in LINES:
-        steps = steps_of[line[0]]
-        centre[line] = threshold_mv(nominal[line], nominal_flips[line], steps, codes.TRIM_MID, codes.COARSE_MID)
-        reach[line] = [threshold_mv(nominal[line], nominal_flips[line], steps, codes.TRIM_MID, c)
+        role = line[0] + "e"
+        centre[line] = threshold_mv(at_means(nominal[role], nominal_levels(aims), aims), nominal_flips[role],
+                                    steps, codes.TRIM_MID, codes.COARSE_MID)
+        reach[line] = [threshold_mv(nominal[role], nominal_flips[role], steps, codes.TRIM_MID, c)
                        for c in (0, codes.COARSE_MAX)]
-    offsets = [{line: threshold_mv(first[k][line], flips[k][line], steps_of[line[0]], codes.TRIM_MID,
+    offsets = [{line: threshold_mv(first[k][line], flips[k][line], steps, codes.TRIM_MID,
                                    codes.COARSE_MID) - centre[line] for line in LINES} for k in range(copies)]
     everything = [offsets[k][line] for k in range(copies) for line in LINES]
     offset_sigma = sigma(everything)
 
-    plans = [{line: plan(line, first[k][line], flips[k][line], tables, aims, noise_mv) for line in LINES}
-             for k in range(copies)]
-    code_sets = [{f"{f}{line}": plans[k][line][f] for line in LINES for f in "tc"} for k in range(copies)]
-    check = run_slices(ctx, text, "check", copies, code_sets, lifts, check_levels(aims), args.seed)
+    # each line's slope at its own intended threshold from its first run, which carries its check point
+    # to its flip point
+    gains = [{line: transfer_gain(first[k][line], aims[line[0]]) for line in LINES} for k in range(copies)]
     results = []
     for k in range(copies):
-        found = found_thresholds(check[k], flips[k], aims)
+        found = found_thresholds(check[k], flips[k], aims, gains[k])
         each, worst = residuals(found, aims)
-        near = {line: nearest_code(check[k][line], flips[k][line], steps_of[line[0]], code_sets[k]["t" + line],
+        transfers = check_transfers(check[k], aims, gains[k])
+        near = {line: nearest_code(transfers[line], flips[k][line], steps, code_sets[k]["t" + line],
                                    code_sets[k]["c" + line], aims[line[0]]) for line in LINES}
         results.append({"found_mv": found, "residual_mv": each, "worst_mv": worst, "near": near})
     if args.refine:
         refined_sets = [dict(code_sets[k], **{"c" + line: int(results[k]["near"][line][0]) for line in LINES})
                         for k in range(copies)]
-        second = run_slices(ctx, text, "check2", copies, refined_sets, lifts, check_levels(aims), args.seed)
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            seconds = [pool.submit(run_slices, ctx, text, f"check2_s{seeds[k]}", [refined_sets[k]], lifts,
+                                   check_levels(aims), seeds[k]) for k in range(copies)]
+            seconds = [f.result()[0] for f in seconds]
         for k in range(copies):
-            each, worst = residuals(found_thresholds(second[k], flips[k], aims), aims)
+            each, worst = residuals(found_thresholds(seconds[k], flips[k], aims, gains[k]), aims)
             results[k]["refined"] = {"codes": refined_sets[k], "residual_mv": each, "worst_mv": worst}
 
     figures = {"residual_mv": max(r["worst_mv"] for r in results)}
-    for k, r in enumerate(results):
-        figures[f"residual_mv_copy{k}"] = r["worst_mv"]
+    for seed, r in zip(seeds, results):
+        figures[f"residual_mv_seed{seed}"] = r["worst_mv"]
     if args.refine:
         figures["residual_refined_mv"] = max(r["refined"]["worst_mv"] for r in results)
     figures["offset_sigma_mv"] = offset_sigma
@@ -596,8 +721,8 @@ def main(argv=None):
         figures[f"offset_sigma_{role}_mv"] = sigma([offsets[k][role + p] for k in range(copies) for p in "eo"])
     figures["trim_flags"] = sum(plans[k][line]["flag"] for k in range(copies) for line in LINES)
     figures["codes_out_of_range"] = sum(plans[k][line]["outside"] for k in range(copies) for line in LINES)
-    # the reach rows: each role's nominal coarse range against the level means its walk visits, each
-    # moved 4 sigma of the untrimmed offset outward; and at each copy its own range against its means
+    # the reach: each role's nominal coarse range against the level means its walk visits, each moved
+    # 4 sigma of the untrimmed offset outward; and at each copy its own range against its means
     margins = []
     for line in LINES:
         low, high = ROLES[line[0]]
@@ -615,31 +740,32 @@ def main(argv=None):
                                    for k in range(copies) for line in LINES)
     figures["residual_near_mv"] = max(abs(r["near"][line][1]) for r in results for line in LINES)
     for role in "hml":
-        figures[f"centre_{role}_mv"] = 0.5 * (centre[role + "e"] + centre[role + "o"])
-        figures[f"reach_high_{role}_mv"] = min(reach[role + "e"][1], reach[role + "o"][1])
-        figures[f"reach_low_{role}_mv"] = max(reach[role + "e"][0], reach[role + "o"][0])
+        figures[f"centre_{role}_mv"] = centre[role + "e"]
+        figures[f"reach_high_{role}_mv"] = reach[role + "e"][1]
+        figures[f"reach_low_{role}_mv"] = reach[role + "e"][0]
     figures["target_h_mv"], figures["target_m_mv"], figures["target_l_mv"] = aims["h"], aims["m"], aims["l"]
     figures["main_cursor_mv"] = aims["main_mv"]
     figures["coarse_lsb_ps"] = tables["coarse_lsb_ps"]
+    figures["trim_lsb_ps"] = tables["trim_lsb_ps"]
     figures["copies"] = copies
 
-    for k in range(copies):
-        print(f"# copy {k}: " + " ".join(
+    for seed, k in zip(seeds, range(copies)):
+        print(f"# seed {seed}: " + " ".join(
             f"{line} off {offsets[k][line]:+.1f} flip {flips[k][line]:+.2f} t{code_sets[k]['t' + line]} "
             f"c{code_sets[k]['c' + line]} range {plans[k][line]['range_mv'][0]:.0f}..{plans[k][line]['range_mv'][1]:.0f} "
             f"res {results[k]['residual_mv'][line]:+.2f};" for line in LINES))
         if args.refine:
-            print(f"# copy {k} second check: " + " ".join(
+            print(f"# seed {seed} second check: " + " ".join(
                 f"{line} c{results[k]['refined']['codes']['c' + line]} res {results[k]['refined']['residual_mv'][line]:+.2f};"
                 for line in LINES))
-    print("# nominal: " + " ".join(f"{line} centre {centre[line]:+.1f} reach {reach[line][0]:.1f}..{reach[line][1]:.1f};"
-                                   for line in LINES))
+    print("# nominal: " + " ".join(f"{r.upper()} centre {centre[r + 'e']:+.1f} reach {reach[r + 'e'][0]:.1f}.."
+                                   f"{reach[r + 'e'][1]:.1f};" for r in "hml"))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     (ctx["dir"] / "trim.json").write_text(json.dumps(
-        {"seed": args.seed, "copies": copies, "lifts": lifts, "figures": figures, "tables": tables, "aims": aims,
+        {"seeds": seeds, "lifts": lifts, "figures": figures, "tables": tables, "aims": aims, "gains": gains,
          "offsets_mv": offsets, "flips_ps": flips, "codes": code_sets, "first": first, "check": check,
          "nominal": nominal, "nominal_flips_ps": nominal_flips, "results": results}, indent=1))
     return 0

@@ -45,9 +45,8 @@ R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane
        (``trim_range``, flag_trim)
      - met in the tap bench at every corner (coarse 4.6 to 5.0 mV, trim 5.4 to 5.8 mV a step, sign-off
        run); the logic flags an offset past the trim's reach (logic bench); the seeded trim bench at the
-       pad (``make trim``, five receiver copies) gives 6.9, 8.4 and 7.4 mV at tt, ss and ff against 8 on
-       the lines centred on their own thresholds (schematic) and is not in the sign-off yet
-       (signoff/pending, trim_residual)
+       pad, in the sign-off (seeds 21 and 22), gives 5.87, 9.13 and 4.95 mV at tt, ss and ff against 8
+       (schematic): not met at ss (signoff/pending, trim_residual)
    * - R5
      - codes trained on a model that lacks the lane's mismatch
      - the model's inputs come from block runs at seed 11 (the receiver's timing run and the detectors'
@@ -178,9 +177,10 @@ stands.
        converter's gain changes across the range; the logic places H, M and L each on its own two
        levels' codes.
      - Tap bench (coarse step 4.6 to 5.0 mV at the pad); the logic bench checks every coarse code
-       against the model's midpoint; the seeded trim bench (``make trim``) measures H, M and L at the
-       pad after calibration and placement. Not met: 11.5 mV at tt against 8 over seeds 21 to 25, and
-       2.8 mV after a second check run (signoff/pending, trim_residual).
+       against the model's midpoint; the seeded trim bench (in the sign-off) measures H, M and L at the
+       pad after calibration and placement. Not met: 9.13 mV at ss against 8 on seed 22's M line, whose
+       10-code trim walk the bench plans with a nominal cell's table (5.87 at tt, 4.95 at ff; schematic;
+       signoff/pending, trim_residual).
 
 Review of the lane at the corners
 ---------------------------------
@@ -260,10 +260,10 @@ version. Figures are schematic runs of the named bench.
      - logic bench case with an H offset of +40 mV at ff; the trim bench over its seeds
      - partly met: the coarse ranges are centred on each line's threshold, and the trim bench, which
        calibrates M alone and places H and L by their walks at trim 16, finds no code out of range at
-       ss, tt and ff (residual 7.42 at ss, 5.97 at tt, 6.33 at ff mV, against 8; trim bench, branch
-       reach, schematic); the logic calibrates M and the monitor alone and places H and L by their walks
-       (signoff/pending, offset_cal_m_mon); the trim bench stays outside the sign-off for its cost
-       (signoff/pending, trim_residual)
+       ss, tt and ff (the sign-off's trim bench, seeds 21 and 22: residual 9.13 at ss, 5.87 at tt, 4.95
+       at ff mV, against 8, schematic); the logic calibrates M and the monitor alone and places H and L
+       by their walks (signoff/pending, offset_cal_m_mon); the residual misses at ss (signoff/pending,
+       trim_residual)
    * - C10
      - with C1 and a narrower pulse the tap-1 hold fails
      - tap bench ``loop_hold_margin_ps`` at ss, tt and ff; the lane's hold margin

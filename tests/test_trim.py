@@ -16,27 +16,32 @@ def load():
 
 trim = load()
 
-# a line of 0.1 ps/mV whose flip point (0.2 ps) it reaches at +2 mV off each intended threshold,
-# the held points as a check run holds them
+# a line of 0.1 ps/mV whose flip point (0.2 ps) it reaches ERRORS mV off each intended threshold, the
+# check run holding the pad at the three intended thresholds
 AIMS = {"h": 75.0, "m": 0.0, "l": -70.0}
 GAIN = 0.1
 FLIP = 0.2
 
 
-def check_run(errors):
+def check_run(errors, gain=GAIN):
     run = {}
     for line in trim.LINES:
-        pad = np.array(sorted(AIMS[t] + d for t in "hml" for d in trim.CHECK_MV))
-        run[line] = {"mv": pad.tolist(), "ps": (FLIP + GAIN * (pad - AIMS[line[0]] - errors[line])).tolist()}
+        pad = np.array(trim.check_levels(AIMS))
+        run[line] = {"mv": pad.tolist(), "ps": (FLIP + gain * (pad - AIMS[line[0]] - errors[line])).tolist()}
     return run
 
 
 ERRORS = {"he": 2.0, "me": -3.5, "le": 1.0, "ho": -0.5, "mo": 0.25, "lo": 6.0}
 FLIPS = {line: FLIP for line in trim.LINES}
+GAINS = {line: GAIN for line in trim.LINES}
+
+
+def test_check_levels_are_the_three_thresholds():
+    assert trim.check_levels(AIMS) == [-70.0, 0.0, 75.0]
 
 
 def test_known_residuals():
-    found = trim.found_thresholds(check_run(ERRORS), FLIPS, AIMS)
+    found = trim.found_thresholds(check_run(ERRORS), FLIPS, AIMS, GAINS)
     each, worst = trim.residuals(found, AIMS)
     for line, error in ERRORS.items():
         assert each[line] == pytest.approx(error, abs=1e-9)
@@ -45,31 +50,57 @@ def test_known_residuals():
 
 def test_sign_and_scale_are_caught():
     # a residual that reads twice the truth, or the intended threshold less the found one, fails here
-    found = trim.found_thresholds(check_run(ERRORS), FLIPS, AIMS)
+    found = trim.found_thresholds(check_run(ERRORS), FLIPS, AIMS, GAINS)
     each, _ = trim.residuals(found, AIMS)
     assert each["me"] == pytest.approx(-3.5) and each["me"] != pytest.approx(-7.0)
     assert each["lo"] > 0
+    # the first run's slope carries the point: a line twice as steep moves half as far
+    found = trim.found_thresholds(check_run(ERRORS, 2 * GAIN), FLIPS, AIMS, {l: 2 * GAIN for l in trim.LINES})
+    assert trim.residuals(found, AIMS)[0]["lo"] == pytest.approx(6.0)
+    found = trim.found_thresholds(check_run(ERRORS, 2 * GAIN), FLIPS, AIMS, GAINS)
+    assert trim.residuals(found, AIMS)[0]["lo"] == pytest.approx(12.0)
 
 
-def test_threshold_past_the_held_points():
+def test_threshold_far_from_the_check_point():
     errors = dict(ERRORS, le=-12.0)
-    found = trim.found_thresholds(check_run(errors), FLIPS, AIMS)
+    found = trim.found_thresholds(check_run(errors), FLIPS, AIMS, GAINS)
     assert trim.residuals(found, AIMS)[0]["le"] == pytest.approx(-12.0)
+
+
+def test_transfer_gain_is_the_local_slope():
+    # skew = 0.1 pad + 2e-4 pad^2 (ps): slope 0.1 + 4e-4 pad, 0.13 ps/mV at +75 mV and 0.072 at -70
+    pad = np.array([-108.0, -32.0, 40.0, 110.0])
+    transfer = {"mv": pad.tolist(), "ps": (0.1 * pad + 2e-4 * pad ** 2).tolist()}
+    assert trim.transfer_gain(transfer, 75.0) == pytest.approx(0.13)
+    assert trim.transfer_gain(transfer, -70.0) == pytest.approx(0.072)
+    assert trim.transfer_gain({"mv": [0.0, 50.0], "ps": [1.0, 6.0]}, 20.0) == pytest.approx(0.1)
+    with pytest.raises(trim.TrimError):
+        trim.transfer_gain({"mv": [0.0, 50.0], "ps": [6.0, 1.0]}, 20.0)
+    with pytest.raises(trim.TrimError):
+        trim.transfer_gain({"mv": [0.0, 50.0], "ps": [1.0, float("nan")]}, 20.0)
 
 
 def test_missing_or_garbled_input_fails():
     run = check_run(ERRORS)
     del run["mo"]
     with pytest.raises(trim.TrimError):
-        trim.found_thresholds(run, FLIPS, AIMS)
+        trim.found_thresholds(run, FLIPS, AIMS, GAINS)
     run = check_run(ERRORS)
-    run["he"]["ps"][4] = float("nan")
+    run["he"]["ps"][2] = float("nan")
     with pytest.raises(trim.TrimError):
-        trim.found_thresholds(run, FLIPS, AIMS)
+        trim.found_thresholds(run, FLIPS, AIMS, GAINS)
     run = check_run(ERRORS)
-    run["le"]["ps"] = run["le"]["ps"][::-1]
+    run["le"]["mv"] = [v + 20.0 for v in run["le"]["mv"]]
     with pytest.raises(trim.TrimError):
-        trim.found_thresholds(run, FLIPS, AIMS)
+        trim.found_thresholds(run, FLIPS, AIMS, GAINS)
+    run = check_run(ERRORS)
+    run["me"] = {"mv": run["me"]["mv"][:2], "ps": run["me"]["ps"][:2]}
+    with pytest.raises(trim.TrimError):
+        trim.found_thresholds(run, FLIPS, AIMS, GAINS)
+    with pytest.raises(trim.TrimError):
+        trim.found_thresholds(check_run(ERRORS), FLIPS, AIMS, dict(GAINS, ho=0.0))
+    with pytest.raises(trim.TrimError):
+        trim.found_thresholds(check_run(ERRORS), {l: FLIP for l in trim.LINES if l != "lo"}, AIMS, GAINS)
     with pytest.raises(trim.TrimError):
         trim.residuals({line: 0.0 for line in trim.LINES if line != "ho"}, AIMS)
 
@@ -91,10 +122,9 @@ def test_middle_of_rounds_ties_to_even():
 
 
 def test_nearest_code_bridges_from_the_check():
-    # a check run 7 mV high at coarse 40; each coarse code moves the threshold 4 mV (0.4 ps at 0.1 ps/mV)
+    # a check point 7 mV high at coarse 40; each coarse code moves the threshold 4 mV (0.4 ps at 0.1 ps/mV)
     tables = {"trim_table_ps": [0.5 * (k - 16) for k in range(32)], "coarse_table_ps": [0.4 * (k - 32) for k in range(64)]}
-    pad = np.array([60.0, 75.0, 90.0])
-    check = {"mv": pad.tolist(), "ps": (FLIP + GAIN * (pad - 82.0)).tolist()}
+    check = trim.line_through(75.0, FLIP + GAIN * (75.0 - 82.0), GAIN)
     code, error = trim.nearest_code(check, FLIP, tables, 16, 40, 75.0)
     assert code == 38 and error == pytest.approx(-1.0)
 
@@ -138,3 +168,72 @@ def test_cells_are_wired_from_their_ports():
     assert buf == "Xbme tp pme 0 0 0 0 0 vdd 0 vdd 0 rx_tbuf"
     with pytest.raises(trim.TrimError):
         trim.subckt_ports(CELLS, "rx_pd")
+
+
+def test_full_table_runs_straight_between_measured_codes():
+    # delays 40, 44, 50, 53, 57 ps at codes 0, 8, 16, 24, 31: code 4 lies halfway from 40 to 44, code 28
+    # four sevenths of the way from 53 to 57, and every entry is taken against code 16 (50 ps)
+    table = trim.full_table((0, 8, 16, 24, 31), (40.0, 44.0, 50.0, 53.0, 57.0), 32, 16)
+    assert len(table) == 32 and table[16] == 0.0
+    assert table[0] == pytest.approx(-10.0)
+    assert table[4] == pytest.approx(-8.0)
+    assert table[20] == pytest.approx(1.5)
+    assert table[28] == pytest.approx(3.0 + 4.0 * 4 / 7)
+    assert table[31] == pytest.approx(7.0)
+
+
+def test_full_table_refuses_bad_codes():
+    for measured, delays, count, mid in (((0, 8, 31), (1.0, 2.0), 32, 8),          # lengths differ
+                                         ((1, 16, 31), (1.0, 2.0, 3.0), 32, 16),   # does not start at 0
+                                         ((0, 16, 30), (1.0, 2.0, 3.0), 32, 16),   # does not end at 31
+                                         ((0, 20, 16, 31), (1.0, 2.0, 3.0, 4.0), 32, 16),  # not rising
+                                         ((0, 8, 31), (1.0, 2.0, 3.0), 32, 16),    # middle code missing
+                                         ((0, 16, 31), (1.0, float("nan"), 3.0), 32, 16)):
+        with pytest.raises(trim.TrimError):
+            trim.full_table(measured, delays, count, mid)
+
+
+def test_seeds_are_named_and_distinct():
+    assert trim.parse_seeds("21,22") == [21, 22]
+    assert trim.parse_seeds(",".join(str(s) for s in trim.SEEDS)) == list(trim.SEEDS)
+    for bad in ("21,x", "21,21", "", "0", ",".join(str(s) for s in range(1, 14))):
+        with pytest.raises(trim.TrimError):
+            trim.parse_seeds(bad)
+
+
+CELLS_PD = CELLS + """.subckt rx_pd a b up dn q qb d vdd vss
+.ends
+"""
+
+
+def test_deck_holds_the_phases_asked_and_stops_after_the_last_launch(tmp_path):
+    ctx = {"vdd": 0.7, "process": "tt", "params": {"rspread": 1.0}, "header": tmp_path / "h.sp",
+           "netlist": tmp_path / "n.sp"}
+    codes_mid = trim.middle_codes()
+    lifts = {line: 0 for line in trim.LINES}
+    deck, probes, stop = trim.slice_deck(ctx, CELLS_PD, [codes_mid], lifts, (-100.0, 0.0, 100.0), 21, 0, "e")
+    assert "Xdvtc_o_0" not in deck and "Xdvtc_e_0" in deck and "v(pho_0)" not in probes
+    assert ".option seed=21" in deck and ".param mism=0" in deck
+    # three levels on the even phase after WARM: the last launch WARM + 2 periods after the first, then
+    # the tail
+    assert stop == pytest.approx(trim.LAUNCH0 + (trim.WARM + 2 + trim.TAIL) * trim.PERIOD)
+    deck, probes, stop = trim.slice_deck(ctx, CELLS_PD, [codes_mid], lifts, (-100.0, 0.0, 100.0), 22, 1)
+    assert "Xdvtc_o_0" in deck and "v(pho_0)" in probes
+    assert stop == pytest.approx(trim.LAUNCH0 + (trim.WARM + 2 + trim.TAIL) * trim.PERIOD + trim.UI)
+    # the detectors come first, as in the flip run, so that both draw the same mismatch
+    assert deck.index("Xpdhe_0") < deck.index("Xterm_e_0")
+
+
+def test_nominal_levels_and_the_points_at_the_means():
+    aims = {"means": [-108.0, -32.0, 40.0, 110.0]}
+    levels = trim.nominal_levels(aims)
+    assert levels == [-200.0, -108.0, -32.0, 40.0, 110.0, 200.0]
+    # the pad as read lies off the level asked; the points are taken by their level
+    transfer = {"mv": [v - 3.5 for v in levels], "ps": [0.1 * v for v in levels]}
+    picked = trim.at_means(transfer, levels, aims)
+    assert picked["mv"] == pytest.approx([v - 3.5 for v in aims["means"]])
+    assert picked["ps"] == pytest.approx([0.1 * v for v in aims["means"]])
+    with pytest.raises(trim.TrimError):
+        trim.at_means({"mv": transfer["mv"][:5], "ps": transfer["ps"][:5]}, levels, aims)
+    with pytest.raises(trim.TrimError):
+        trim.nominal_levels({"means": [-108.0, -32.0, 40.0, 199.5]})

@@ -321,6 +321,22 @@ buffers and detector replaced the first ones.
   figure: a second check run with each line at the coarse code nearest its aim (one step of a walk on
   the line's own decisions) leaves 2.8 mV at worst (`--refine`, second checks at tt); it costs one
   more receiver run a seed.
+- Cut to fit the sign-off, the bench read its first level from rest and stopped its decks 1.3 periods
+  after the last launch; at ss it stopped with "an edge is missing after a launch" (trim bench at ss,
+  schematic). Cause: at ss a conversion's edges arrive up to 1.33 periods after its launch (0.8 to 1.0
+  at tt), and the first conversion from rest arrives 0.23 ps off the second (0.005 at tt). Fix: one
+  period at the first level before the first read, and each deck stops 1.5 periods after its last
+  launch, where the bench stops looking for an edge.
+- The same cut then stopped at ff: the bench took the points of its check and nominal runs by the pad
+  as read, within 3 mV of the level asked, and at ff every pad reads about 3.5 mV low (the
+  termination's own level is not half the supply there). Fix: points are taken by the level asked,
+  and a check point more than 10 mV off its threshold is a fault of the bench.
+- At ss the odd M line of seed 22 (58.4 mV off untrimmed) ends 9.1 mV above its threshold against 8
+  (trim bench in the sign-off, /tmp/trimwork/ss2, schematic). Cause: the bench predicts M's trim walk,
+  10 codes here, and the placement from the first run and a nominal cell's tables, and that plan
+  misses the check by up to 4.0 mV at ss; the coarse code nearest the aim would leave 3.3 mV (an
+  estimate from the check run). Open: a walk on the line's own decisions costs a receiver run a seed
+  (signoff/pending, trim_residual).
 
 ## Lines, buffers and detector for the slow corner
 

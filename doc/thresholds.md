@@ -205,30 +205,31 @@ code 31 to 0.05 ps. Transient steps are 1 ps at most.
 
 ### Trim bench
 
-`bench/trim.py` gives the trim row (`trim.residual_mv`, at most 8 mV) at one corner over receiver copies
-with independent mismatch. One deck holds five copies (`--copies`) of the receiver's threshold path as
-rx wires it: the termination, the even and odd converters, six lines and buffers with their roles'
-lifts (read from rx's instance lines) and six detectors, the taps at code 0 (their code and select
-ports low, whatever taps the cells carry). Every device draws its own threshold (delvtrand, sigma
-sigvt) from the deck's seed (21, `--seed`), so each copy is a seed of its own; the clock receiver, its
-buffers and the demux are left out, since they set no threshold. The launches are bench pulses of the
-corner's width (115, 131, 108 ps) through two inverters, the odd a UI after the even. Each converter of
-a copy has a pad and termination of its own, held at each level for a period from 30 ps before its
-launch and read 40 ps after it: at ss a pad shared by both phases leaves no room between the odd
-converter's window and the even one's (Design failures, Centred coarse ranges). A
-second deck holds every copy's six detectors first in the same order, so that they draw the same
-mismatch, and finds each one's flip point over leads of -1.5 to 1.5 ps (the lane bench's flip run).
-One copy without mismatch gives each role's own threshold and coarse reach; the trim tables of each
-role's line (its lift changes the node's load) and the buffer's coarse table come from single cells as
-in the tap bench.
+`bench/trim.py` gives the trim row (`trim.residual_mv`, at most 8 mV at tt, ss and ff) over receiver
+copies with independent mismatch, and runs in the sign-off (`[[bench]] trim`, cells rx_term, rx_dvtc,
+rx_tline, rx_tbuf and rx_pd); `make trim CORNER=..` runs it alone. A copy is the receiver's threshold
+path as rx wires it: the termination, the even and odd converters, six lines and buffers with their
+roles' lifts (read from rx's instance lines) and six detectors, the taps at code 0 (their code and
+select ports low, whatever taps the cells carry), 2,376 transistors. Every device draws its own
+threshold (delvtrand, sigma sigvt) from its deck's seed. The bench's copies are its named seeds, **21
+and 22** (`SEEDS`; `--seeds` for other runs), one copy a seed, each in decks of its own: a copy in a
+deck with others would share their time step. The clock receiver, its buffers and the demux are left
+out, since they set no threshold. The launches are bench pulses of the corner's width (115, 131, 108
+ps) through two inverters, the odd a UI after the even. Each converter of a copy has a pad and
+termination of its own, held at each level for a period from 30 ps before its launch and read 40 ps
+after it: at ss a pad shared by both phases leaves no room between the odd converter's window and the
+even one's (Design failures, Centred coarse ranges). Every deck holds its first level one period
+before the first read and stops 1.5 periods after its last launch (Design failures, Trim bench).
 
 The intended thresholds are the midpoints of neighbouring level means at the pad, each mean being the
 mid level, the main cursor as the converter samples it (over its aperture, at the symbol centre) times
 the level less 1.5, and the level's settled error, from the model's inputs of that corner
-(`tests/cases/model_CORNER.json`). Then, as the logic is to do it (design review C9):
+(`tests/cases/model_CORNER.json`). Then, for each seed, as the logic is to do it (design review C9):
 
-1. first run: every line at trim 16 and coarse 32, the pad at -200 to +200 mV in steps of 50; with the
-   flip run, each line's transfer about its own centre and across its coarse range.
+1. first run: every line at trim 16 and coarse 32, the pad at the four level means, where the walks
+   look; the flip run: the copy's six detectors, instanced first and in the same order as in its
+   other decks so that they draw the same mismatch, over leads of -1.5 to 1.5 ps in steps of 0.25 ps
+   (the lane bench's flip run).
 2. offset calibration of M alone (Training and data logic, Offset calibration): pad at Vref, coarse at
    32, the trim stepped one code a 64-symbol batch from 16 toward half ones, keeping the code nearer
    half; the counts are the expected ones with the model's pad-referred noise. H and L keep trim 16:
@@ -237,22 +238,110 @@ the level less 1.5, and the level's settled error, from the model's inputs of th
    its two level means is the code whose threshold lies nearest the mean, and the line goes to their
    midpoint, ties to the even code. A level beyond code 0 or 63 by more than a step is a code out of
    range (`codes_out_of_range`). Codes are predicted from the first run's transfer and the tables.
-4. check run: the copies at those codes, the pad held 6 mV either side of each intended threshold; each
-   line's threshold is where its arrival difference, interpolated between its own two points, meets
-   its detector's flip point. With `--refine`, a second check at the coarse code nearest each aim.
+4. check run: the copy at those codes, the pad held at each of the three intended thresholds. Each
+   line's threshold is its arrival difference at its own intended threshold carried to its detector's
+   flip point along the slope of its first run there (the derivative of the cubic through its four
+   points). With `--refine`, a second check at the coarse code nearest each aim.
 
-The residual of a line is its found threshold less the intended one; a copy's figure is the worst of
-its six lines, and `residual_mv` the worst copy. A line's untrimmed offset is its threshold at codes
-16/32 less its role's without mismatch (`offset_sigma_mv` over the copies' 30 lines, and by role).
-`reach_margin_mv` is the smallest margin of any role's coarse range without mismatch (code 0 to 63 at
-trim 16) over the level means its walk visits, each moved 4 sigma of untrimmed offset outward (design
-review C4, C9); `seed_reach_margin_mv` the same for each copy's own range and means, without sigma.
+Shared by the seeds: the code tables, from a converter run (the pulse width) and one deck of a line
+with M's lift stepping trim 0, 4, 8, ..., 28, 31 beside a buffer stepping coarse 0, 8, 16, ..., 56, 63,
+straight between the codes (H and L stay at trim 16, where a trim table shifts nothing); and one phase
+of a copy without mismatch (the even one: the odd is the same circuit) with its detectors' flip run,
+the pad at the four level means and at -200 and +200 mV. Each role's threshold at codes 16/32 comes from
+its four points at the means, interpolated as the copies' are, and its coarse reach (codes 0 and 63)
+from all six.
 
-Figures (schematic, transistors, seed 21, five copies, the committed model inputs
-tests/cases/model_C.json; `python3 bench/trim.py --corner C --jobs J --dir D`): this version's cells
-(coarse unit 0.428 fF, lifts 13, 0, -13): /tmp/reach/tt1, ss1 and ff1; "ss before" is the same bench
-on the cells before this change (main at commit 1ca288c: lifts 15, 0, -16, a 0.40 fF unit, the
-mirror's wire off its net), /tmp/reach/ss0:
+The residual of a line is its found threshold less the intended one; a seed's figure is the worst of
+its six lines, and `residual_mv` the worst seed. A line's untrimmed offset is its threshold at codes
+16/32 less its role's without mismatch; `offset_sigma_mv` is their sigma over the 12 lines of the two
+seeds (and by role, 4 lines each). `reach_margin_mv` is the smallest margin of any role's coarse range
+without mismatch (code 0 to 63 at trim 16) over the level means its walk visits, each moved 4 sigma of
+untrimmed offset outward (design review C4, C9); `seed_reach_margin_mv` the same for each seed's own
+range and means without sigma, its ends carried straight past the outer means, which reads them short.
+
+What a corner costs, and what was cut. The bench before this change (below) took 35 to 38
+core-minutes a corner. One copy's first run alone, as that bench ran it (nine pads, two periods of
+warm-up), took 2.83 CPU minutes at tt, against 20 for five copies in one deck; ngspice's own count
+(`rusage all`) gives 1,938 time points over its 2.27 ns, nearly all set by the 1.5 ps largest step,
+3.4 Newton iterations a point and 92 % of the time in loading the BSIM-CMG devices: a run costs its
+devices times its simulated time. A 3 ps largest step moved arrival differences by up to 0.28 ps (about
+2.5 mV) and was not taken; a reltol of 2e-3 saved nothing (experiments, not benches: /tmp/trimwork/m_first,
+v_a, v_b and v_c). The cuts:
+
+- one copy a deck, two copies (seeds 21 and 22) instead of five;
+- first run: the pad at the four level means instead of nine pads from -200 to +200 mV; one period
+  of warm-up instead of two (the first conversion from rest arrives 0.23 ps off the second at ss, the
+  second within 0.01 ps of the third), and the deck ends 1.5 periods after its last launch;
+- check run: the pad at the three intended thresholds instead of 6 mV either side of each. Against
+  the two-point check, over the 24 lines of seeds 21 and 22 at tt and ss, the found thresholds agree
+  within 0.26 mV (the first run's slope is 0 to 5 % below the pair's; earlier runs of this change with
+  both checks' points, /tmp/trimwork/tt_twopoint_w0 and an ss run since overwritten);
+- code tables: nine codes of each in one deck (0.46 CPU minutes at tt) instead of every code of a
+  trim table for each role and the coarse (2.85); straight between the nine codes, they match every
+  code's own run at tt within 0.04 ps (coarse) and 0.036 ps (trim), and the nine agree with those
+  runs to 0.001 ps (/tmp/trimwork/m_tables and tabtest_tt);
+- the copy without mismatch: one phase at six pads instead of both phases at nine.
+
+CPU by run at ss (user seconds of each ngspice under `/usr/bin/time`; the two seeds' runs each), on a
+machine with about five of its eight cores busy (/tmp/trimwork/ss2) and on one with eight to ten runs
+on its eight cores (/tmp/trimwork/ss, the same decks and figures):
+
+| run | CPU s, ss2 | CPU s, ss |
+|---|---|---|
+| first run (seeds 21, 22) | 60.7, 60.0 | 82.5, 82.7 |
+| check run | 55.6, 51.8 | 73.0, 66.1 |
+| flip run | 13.4, 10.5 | 19.1, 16.1 |
+| copy without mismatch, one phase; its flip run | 34.8; 5.9 | 43.2; 7.3 |
+| converter run; code tables | 8.1; 18.0 | 10.4; 28.4 |
+| `cpu_minutes` | 5.32 | 7.16 |
+
+A corner costs 5.3 to 5.4 core-minutes on the quieter machine (ss2, and the sign-off's own run at tt)
+and 6.8 to 7.5 on the busy one (tt, ss, ff): about the 5 of its share (design review C12) and within
+10. Each seed takes two runs of its 2,376 transistors, about 2 core-minutes; the shared runs about 1.1.
+Wall time is 2.2 to 2.8 minutes with three runs side by side (`--jobs`, at most 3).
+
+Figures (schematic, transistors, seeds 21 and 22, the committed model inputs tests/cases/model_C.json;
+`python3 bench/trim.py --corner C --dir D`): tt /tmp/trimwork/tt and the sign-off's run
+(/tmp/trimwork/signoff_tt, the same figures), ss /tmp/trimwork/ss2 (ss the same figures), ff
+/tmp/trimwork/ff:
+
+| figure | tt | ss | ff | target |
+|---|---|---|---|---|
+| `residual_mv` (seed, line) | 5.87 (21, lo) | 9.13 (22, mo) | 4.95 (21, lo) | <= 8 |
+| per seed, 21 and 22 | 5.87, 4.85 | 5.89, 9.13 | 4.95, 3.59 | |
+| `plan_error_mv`: check run less prediction, worst line | 2.24 | 3.99 | 2.82 | |
+| `residual_near_mv`: each line at the coarse code nearest its aim, bridged from the check run (estimate) | 2.54 | 3.31 | 2.68 | |
+| `codes_out_of_range`; `trim_flags` | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
+| coarse codes placed, lowest to highest; M trims | 26 to 34; 14 to 22 | 22 to 40; 14 to 26 | 28 to 36; 14 to 22 | 0 to 63 |
+| `offset_sigma_mv` over 12 lines (mean, largest) | 12.4 (+1.5, 26.9) | 25.1 (+10.6, 58.4) | 13.9 (+0.4, 29.3) | |
+| the same by role, H, M, L (4 lines each, the same draws at every corner) | 6.4, 17.3, 14.6 | 18.4, 35.2, 26.6 | 7.3, 18.2, 17.1 | |
+| each role's centre without mismatch (codes 16/32), H, M, L | 71.8, 3.0, -65.7 | 90.8, 2.4, -83.7 | 73.0, 2.2, -70.5 | |
+| intended H, M, L; main cursor | 74.7, 3.8, -70.1; 72.8 | 67.0, 4.3, -60.7; 64.2 | 79.9, 4.7, -74.2; 77.7 | |
+| coarse reach without mismatch, code 0 to 63: H | -67.3 to 219.8 | -90.5 to 255.0 | -71.0 to 220.1 | |
+| M | -131.5 to 136.4 | -188.9 to 175.7 | -137.4 to 136.5 | |
+| L | -219.1 to 73.5 | -293.9 to 96.7 | -212.3 to 73.4 | |
+| `reach_margin_mv`: level means +-4 sigma inside the reach (the end that binds) | 47.2 (M high) | 23.6 (L high) | 38.4 (M high) | >= 0 |
+| `seed_reach_margin_mv`: each seed's own means inside its own range | 67.2 | 104.6 | 67.8 | >= 0 |
+| detector flip point without mismatch | 0.13 ps | 0.12 ps | 0.14 ps | |
+| `cpu_minutes`, busy machine; quieter | 6.78; 5.39 (sign-off run) | 7.16; 5.32 (ss2) | 7.52 | 5 (C12), at most 10 |
+
+At ss the residual misses 8 mV on seed 22's odd M line, whose untrimmed offset of +58.4 mV walks M's
+trim 10 codes to 26 on the plan; the plan bridges the walk with a nominal cell's trim table and misses
+the check by up to 4.0 mV at ss (Design failures, Trim bench; signoff/pending, trim_residual). Seed 21
+alone stays within 8 mV at every corner (5.87, 5.89 and 4.95 mV). The seeds were named before any run
+of this bench. The runs /tmp/trimwork/tt and ss were made before the check's and the nominal phase's
+points were taken by the level asked (the last fix of Design failures, Trim bench); ss2, ff and the
+sign-off's run are of this version, and its arithmetic on the outputs of tt and ss gives their figures
+to the last digit printed. The sign-off's own run at tt (`signoff sim signoff/initap.toml trim --corner
+tt`) reads the row: met on the schematic, 5.87 mV.
+
+The bench before this change: one deck of five copies of seed 21, nine pads from -200 to +200 mV in the
+first run, 6 mV either side of each intended threshold in the check run, every code of a trim table for
+each role and of the coarse, and a nominal copy of both phases (schematic, the committed model inputs;
+`python3 bench/trim.py --corner C --jobs J --dir D` of that version): this version's cells (coarse unit
+0.428 fF, lifts 13, 0, -13): /tmp/reach/tt1, ss1 and ff1; "ss before" is the same bench on the cells
+before them (main at commit 1ca288c: lifts 15, 0, -16, a 0.40 fF unit, the mirror's wire off its net),
+/tmp/reach/ss0:
 
 | figure | tt | ss | ff | ss before | target |
 |---|---|---|---|---|---|
@@ -345,14 +434,17 @@ Before the centring (the earlier bench, the lane's whole receiver a seed, seeds 
 version's cells before the change, /tmp/trim/base_tt, tt): `residual_mv` 4.1 mV, untrimmed offsets
 20.9 mV rms about a mean of +14.2 mV (against Vref, largest 53.1), no trim at an end, 52.5 core-minutes.
 
-The bench runs with `make trim` (CORNER=tt by default) and is not part of the sign-off: a corner costs
-about 35 to 38 core-minutes on this version's cells (25 to 29 on the cells before the banks of taps 3
-and 4) against the 5 of its share (design review C12). A copy costs more the
-more copies share a deck: every copy's edges fall at slightly different times and each sets the deck's
-shared time step (the first run took 5 CPU minutes with two copies and 20 with five). The
-earlier bench, five decks of the lane's whole receiver a seed, took 52.5 core-minutes at tt on these
-cells (signoff/pending, trim_residual). `tests/test_trim.py` checks the residual, placement, reach and
-wiring arithmetic on known answers.
+The sign-off's trim bench (seeds 21 and 22, 12 lines, above) finds the rule held at every corner
+with 47.2, 23.6 and 38.4 mV to spare at tt, ss and ff, on untrimmed offsets of 12.4, 25.1 and 13.9 mV
+rms (/tmp/trimwork/tt, ss2 and ff, schematic): its 12 lines over four converters pin the sigma down
+less than the five copies' 30 did, and at ss seed 22 alone moves it from the five copies' 20.5 to 25.1
+mV (all six of seed 22's offsets at ss are positive, +13.9 to +58.4 mV: a converter part common to
+its lines). The reach still counts as open (signoff/pending, coarse_reach_sigma).
+
+`make trim` (CORNER=tt by default) runs the bench alone; the sign-off runs it at tt, ss and ff, 5.3 to
+7.5 core-minutes a corner with the machine's load (Trim bench). `tests/test_trim.py` checks the
+residual, slope, table, placement, reach, seed and wiring arithmetic on known answers, and that bad
+input fails.
 
 ## Figures
 
@@ -482,8 +574,9 @@ switches alone; that is inside the reset figure.
 - The model's inputs (tests/cases/model_*.json) are of the cells before the centring until they are
   taken again (make model-inputs); the model keeps one trim table for every role (the roles' trim LSBs
   differ by 2 %: 0.447, 0.455 and 0.454 ps at tt).
-- The trim bench costs about 36 core-minutes a corner against its share of 5 (signoff/pending,
-  trim_residual).
+- The trim bench is in the sign-off at 5.3 to 7.5 core-minutes a corner against its share of 5 (two
+  receiver runs of 2,376 transistors a seed), and its residual misses 8 mV at ss on seed 22's M line,
+  whose trim walk the bench bridges with a nominal cell's table (signoff/pending, trim_residual).
 - The tap bench costs about 9 CPU minutes a corner (2 before): the cells have twice the devices and
   the transfer part runs five converters. It measures the M role's cells (lift 0).
 - The trim reaches about 70 mV at ff, bounded by its 6 mV step at ss (5.7 mV now).
