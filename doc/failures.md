@@ -334,8 +334,9 @@ buffers and detector replaced the first ones.
 - At ss the odd M line of seed 22 (58.4 mV off untrimmed) ends 9.1 mV above its threshold against 8
   (trim bench in the sign-off, /tmp/trimwork/ss2, schematic). Cause: the bench predicts M's trim walk,
   10 codes here, and the placement from the first run and a nominal cell's tables, and that plan
-  misses the check by up to 4.0 mV at ss; the coarse code nearest the aim would leave 3.3 mV (an
-  estimate from the check run). Open: a walk on the line's own decisions costs a receiver run a seed
+  misses the check by up to 4.0 mV at ss; a second check with each line at the coarse code nearest
+  its aim leaves 3.31 mV (`--refine`, /tmp/trimwork/ss_refine), but that is not the logic's rule (the
+  midpoint of its level codes). Open: a walk on the line's own decisions costs a receiver run a seed
   (signoff/pending, trim_residual).
 
 ## Lines, buffers and detector for the slow corner

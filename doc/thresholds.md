@@ -210,7 +210,7 @@ copies with independent mismatch, and runs in the sign-off (`[[bench]] trim`, ce
 rx_tline, rx_tbuf and rx_pd); `make trim CORNER=..` runs it alone. A copy is the receiver's threshold
 path as rx wires it: the termination, the even and odd converters, six lines and buffers with their
 roles' lifts (read from rx's instance lines) and six detectors, the taps at code 0 (their code and
-select ports low, whatever taps the cells carry), 2,376 transistors. Every device draws its own
+select ports low, whatever taps the cells carry), 2,378 transistors. Every device draws its own
 threshold (delvtrand, sigma sigvt) from its deck's seed. The bench's copies are its named seeds, **21
 and 22** (`SEEDS`; `--seeds` for other runs), one copy a seed, each in decks of its own: a copy in a
 deck with others would share their time step. The clock receiver, its buffers and the demux are left
@@ -271,10 +271,11 @@ v_a, v_b and v_c). The cuts:
 - one copy a deck, two copies (seeds 21 and 22) instead of five;
 - first run: the pad at the four level means instead of nine pads from -200 to +200 mV; one period
   of warm-up instead of two (the first conversion from rest arrives 0.23 ps off the second at ss, the
-  second within 0.01 ps of the third), and the deck ends 1.5 periods after its last launch;
+  second within 0.01 ps of the third; /tmp/trimwork/warm_ss, not a bench), and the deck ends 1.5
+  periods after its last launch;
 - check run: the pad at the three intended thresholds instead of 6 mV either side of each. Against
   the two-point check, over the 24 lines of seeds 21 and 22 at tt and ss, the found thresholds agree
-  within 0.26 mV (the first run's slope is 0 to 5 % below the pair's; earlier runs of this change with
+  within 0.26 mV (the first run's slope is within 5 % of the pair's; earlier runs of this change with
   both checks' points, /tmp/trimwork/tt_twopoint_w0 and an ss run since overwritten);
 - code tables: nine codes of each in one deck (0.46 CPU minutes at tt) instead of every code of a
   trim table for each role and the coarse (2.85); straight between the nine codes, they match every
@@ -297,8 +298,9 @@ on its eight cores (/tmp/trimwork/ss, the same decks and figures):
 
 A corner costs 5.3 to 5.4 core-minutes on the quieter machine (ss2, and the sign-off's own run at tt)
 and 6.8 to 7.5 on the busy one (tt, ss, ff): about the 5 of its share (design review C12) and within
-10. Each seed takes two runs of its 2,376 transistors, about 2 core-minutes; the shared runs about 1.1.
-Wall time is 2.2 to 2.8 minutes with three runs side by side (`--jobs`, at most 3).
+10. Each seed takes two runs of its 2,378 transistors and a flip run, about 2.2 core-minutes; the
+shared runs about 1.1. Wall time is 2.1 to 2.8 minutes with three runs side by side (`--jobs`, at
+most 3).
 
 Figures (schematic, transistors, seeds 21 and 22, the committed model inputs tests/cases/model_C.json;
 `python3 bench/trim.py --corner C --dir D`): tt /tmp/trimwork/tt and the sign-off's run
@@ -325,15 +327,19 @@ Figures (schematic, transistors, seeds 21 and 22, the committed model inputs tes
 | detector flip point without mismatch | 0.13 ps | 0.12 ps | 0.14 ps | |
 | `cpu_minutes`, busy machine; quieter | 6.78; 5.39 (sign-off run) | 7.16; 5.32 (ss2) | 7.52 | 5 (C12), at most 10 |
 
-At ss the residual misses 8 mV on seed 22's odd M line, whose untrimmed offset of +58.4 mV walks M's
-trim 10 codes to 26 on the plan; the plan bridges the walk with a nominal cell's trim table and misses
-the check by up to 4.0 mV at ss (Design failures, Trim bench; signoff/pending, trim_residual). Seed 21
-alone stays within 8 mV at every corner (5.87, 5.89 and 4.95 mV). The seeds were named before any run
-of this bench. The runs /tmp/trimwork/tt and ss were made before the check's and the nominal phase's
-points were taken by the level asked (the last fix of Design failures, Trim bench); ss2, ff and the
-sign-off's run are of this version, and its arithmetic on the outputs of tt and ss gives their figures
-to the last digit printed. The sign-off's own run at tt (`signoff sim signoff/initap.toml trim --corner
-tt`) reads the row: met on the schematic, 5.87 mV.
+The detector without mismatch flips at +0.12 to +0.14 ps (P leading N), about 1 mV at the pad, where the
+tap bench's transfer part takes 0 as its flip point; its steps and reaches are differences and move
+little. At ss the residual misses 8 mV on seed 22's odd M line, whose untrimmed offset of +58.4 mV walks
+M's trim 10 codes to 26 on the plan; the plan bridges the walk with a nominal cell's trim table and
+misses the check by up to 4.0 mV at ss (Design failures, Trim bench; signoff/pending, trim_residual); a
+second check at the coarse code nearest each aim (`--refine`, not the logic's placement rule) leaves
+3.31 mV at ss (/tmp/trimwork/ss_refine, 8.3 core-minutes on the busy machine). Seed 21 alone stays
+within 8 mV at every corner (5.87, 5.89 and 4.95 mV). The seeds were named before any run of this bench.
+The runs /tmp/trimwork/tt and ss were made before the check's and the nominal phase's points were taken
+by the level asked (the last fix of Design failures, Trim bench); ss2, ff and the sign-off's run are of
+this version, and its arithmetic on the outputs of tt and ss gives their figures to the last digit
+printed. The sign-off's own run at tt (`signoff sim signoff/initap.toml trim --corner tt`) reads the
+row: met on the schematic, 5.87 mV.
 
 The bench before this change: one deck of five copies of seed 21, nine pads from -200 to +200 mV in the
 first run, 6 mV either side of each intended threshold in the check run, every code of a trim table for
@@ -575,7 +581,7 @@ switches alone; that is inside the reset figure.
   taken again (make model-inputs); the model keeps one trim table for every role (the roles' trim LSBs
   differ by 2 %: 0.447, 0.455 and 0.454 ps at tt).
 - The trim bench is in the sign-off at 5.3 to 7.5 core-minutes a corner against its share of 5 (two
-  receiver runs of 2,376 transistors a seed), and its residual misses 8 mV at ss on seed 22's M line,
+  receiver runs of 2,378 transistors a seed), and its residual misses 8 mV at ss on seed 22's M line,
   whose trim walk the bench bridges with a nominal cell's table (signoff/pending, trim_residual).
 - The tap bench costs about 9 CPU minutes a corner (2 before): the cells have twice the devices and
   the transfer part runs five converters. It measures the M role's cells (lift 0).
