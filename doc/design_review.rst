@@ -286,3 +286,80 @@ version. Figures are schematic runs of the named bench.
      - CI cannot carry three lanes and the trim seeds inside 150 core-minutes
      - the README's record of a clean clone's CI
      - open (signoff/pending, ci_budget)
+
+Review of the rebuilt lines, detectors and decision copies
+----------------------------------------------------------
+
+D1 to D7 were found on the version whose tap bench met the loop at ss, tt and ff with taps 3 and 4 run
+off in the lane; D8 to D12 on the plan's changes for them. Figures are schematic runs of the named
+bench with nominal devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 35 35
+
+   * - Case
+     - Failing case
+     - Test or run
+     - Status
+   * - D1
+     - the loop deck's decider carries none of the lane's taps; setup negative at ss on the lane's codes
+     - the loop bench (``bench/tap.py --parts loop``, rows loop_setup and loop_hold): every tap at its
+       full code, taps 3 and 4 on and off, the decider's pair at trim 31 and coarse 63 on the heaviest
+       role (setup) or trim 0 and coarse 0 on the lightest (hold), the victims at the other end of the
+       roles and the trim, the corner's pulses and worst launch skew; the lane prints its own loop
+       margins
+     - met after the fix: on the cells before it the deck gave -15.2 ps of setup at ss, because each
+       threshold code and the roles' lifts sat on one cell of the pair and moved its mean delay;
+       every threshold code and the lift are now split between line and buffer, and the deck gives
+       LOOPFIG
+   * - D2
+     - the decider's 0.1 ps is set at half-vdd crossings, not at the arbiter's balance
+     - the loop bench finds the decider's balance by bisection on its decision (7 halvings of 5 ps) at
+       each case and places it 0.1 ps from there, printing the offset (``loop_*_balance_ps``)
+     - met: the balance sits at P 1.95 ps behind N at half vdd at ss with the slow side of every tap on
+       the buffer, 1.03 at tt and 0.80 at ff (loop bench runs of this version)
+   * - D3
+     - with taps 3 and 4 selected the line does not reset within 0.5 ps at ss
+     - the tap bench's reset decks (row line_reset), taps 3 and 4 on and off, every role's cells
+     - RESETFIG
+   * - D4
+     - at ss the slowest cell outlasts the converter's pulse and hands its detector a runt
+     - the detector bench (``bench/pd.py``) with its lines at the heaviest codes (trim 31, coarse 0,
+       tap 1 at 31 with its three banks selected, taps 3 and 4 at 7 and selected); the select deck at
+       the heaviest codes; the tap bench's reset decks print each heavy cell's delay
+     - PULSEFIG
+   * - D5
+     - one bench ck3 cannot capture the six detector streams at every corner
+     - the lane's demux setup and hold at ss, tt and ff; the receiver clock bench with the lane's d windows
+     - open: the first demux stage is still on the bench's ck3 (signoff/pending, demux_clock_rule,
+       rxclock_rows)
+   * - D6
+     - the clock receiver takes nanoseconds to start at ss from a parked WCK
+     - a start-up row of the clock bench at ss, tt and ff; the lane's preamble from the parked clock
+     - open (signoff/pending, rxclock_startup)
+   * - D7
+     - CI cannot carry the lane at three corners within the shares of C12
+     - the README's CI record, bench by bench
+     - open (signoff/pending, ci_budget, lane_cpu)
+   * - D8
+     - two free-running first-stage dividers can start in three failing states
+     - the clock bench's restart cases; a logic bench case per start state
+     - open: no divider is built yet (signoff/pending, demux_divider_start)
+   * - D9
+     - a gate-chain delay does not track the detector over the corners
+     - demux setup and hold rows at ss, tt and ff
+     - open (signoff/pending, demux_clock_rule)
+   * - D10
+     - a parked WCK leaves the clock path with no defined state
+     - the start-up row; the lane's first compared symbols at every corner
+     - open (signoff/pending, rxclock_startup)
+   * - D11
+     - the detector's balance shift at heavy codes is not in the model
+     - the model's inputs and the lane's printed flip offsets at ss, tt and ff
+     - open: the loop bench prints each case's balance offset, the model does not take it yet
+       (signoff/pending, model_flip_offsets)
+   * - D12
+     - two segments a corner cost more than one run
+     - the README's CI record
+     - open (signoff/pending, ci_budget)

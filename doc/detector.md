@@ -105,8 +105,11 @@ because its output floats at DC (signoff/pending).
 pulse, as wide as the converter's output pulse in the tap bench's converter run at the corner's launch
 width, through 50 ohm and two inverters of the converter's output stage's sizes (read from its netlist:
 4 and 16 fins), the input devices of the three other cells on that output (two lines and the monitor's,
-read from the line's netlist) and a threshold line (trim 16, tap-1 code 15 with one bank selected),
-whose tap-1 node is the detector's input, as in the receiver. Each grant carries the s1h inputs of four
+read from the line's netlist) and a threshold line at its heaviest codes (trim 31 and coarse 0, which put
+the line's halves of both banks on, tap 1 at code 31 with its three banks selected, taps 3 and 4 at code 7
+and selected; design review D4), whose tap-1 node is the detector's input, as in the receiver. At ss the
+detector resolves 0.1 ps in 34.5 ps there and its d holds one latency (detector bench, schematic,
+/tmp/split/pd_ss, before the resets of taps 3 and 4). Each grant carries the s1h inputs of four
 cells (their tap-1 select buffers) and q, qb the s2h inputs of four cells (their tap-2 select switches),
 read from the line's netlist, each with 1 fF of route; d carries two demux flops. The select latch
 starts at the decision opposite the first one. The decks run with `method=gear rshunt=1e12 reltol=3e-4`
@@ -156,14 +159,11 @@ The deciding lines' and the buffer's codes come from bench sources with 10 ps ra
 Eight launches a phase; each phase's decisions alternate in value every cycle (a copy a cycle off is
 wrong) and in size between:
 
-- the latest: 0.1 ps (one tap-2 bank at code 1 on one line), both lines at trim 16 with their three
-  tap-1 banks at code 16, the pad +120 mV (the N edges late), the buffer at coarse 0. Longer lines give
-  the detector an input pulse shorter than its resolve time at ss: at trim 31 and tap-1 code 24 the
-  lines' output pulse is about 29 ps against 34 ps to resolve 0.1 ps, and the detector's latch took up
-  and dn high together and kept the previous decision, so such a decision is lost before any copy
-  (signoff/pending, taps34);
-- the earliest: half the trim's range (the earlier line at trim 0, the later at 16), no tap-1 bank, the
-  pad -120 mV, the buffer at coarse 48 (its latest edge, about H's code at ss).
+- the latest: 0.1 ps (one tap-2 bank at code 1 on one line), both lines at their heaviest codes (trim 31
+  and coarse 0, tap 1 at code 31 with its three banks selected, taps 3 and 4 at 7; design review D4),
+  the pad +120 mV (the N edges late), the buffer at coarse 0 and trim 31 (its halves of both banks off);
+- the earliest: about 10 ps (the earlier line at trim 0, the later at 31), coarse 62 on the lines, no
+  tap-1 bank, the pad -120 mV, the buffer at coarse 63 and trim 0 (its latest edge).
 
 The size pattern puts a latest decision (the one to copy) before an earliest one (the one that
 overwrites the latch) for either value among the measured cycles, so the capture is stressed at both of

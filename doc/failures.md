@@ -608,3 +608,19 @@ buffers and detector replaced the first ones.
 - The balance point: with the slow side of every tap on the decider's buffer its input edge is slower
   than the line's, and the arbiter balances with P 1.95 ps behind N at half vdd at ss (about 1.0 ps at
   tt); the deck finds it by bisection on the decision (design review D2).
+
+## Decision copies at the heaviest codes
+
+- The select deck at the heaviest codes (design review D4: the latest decisions' lines at trim 31 and
+  coarse 0, tap 1 at 31 with its three banks selected, taps 3 and 4 at 7) meets every select row at tt
+  and ff, but at ss the latest decision now settles about 20 ps later than at the middle codes, and the
+  odd phase's tap-3 copy of cycle 6 is taken 6.1 ps before it settles: that copy is wrong, and the
+  deck's later select measures find nothing (select deck through `signoff sim`, schematic,
+  /tmp/split/select_ss; capture setup 12.5 ps at tt and 28.9 at ff, /tmp/split/select_tt and
+  select_ff). At the middle codes the capture kept 14.0 ps at ss.
+- Attempt: 0.5 fF on the copy clock's delay line ahead of the capture's inverter, for about 9 ps more at
+  ss. The slower edge swallowed the launch's 36 ps low pulse on its way down the line, the slave window
+  never opened, and no copy changed at all (/tmp/split/select_ss2). Reverted. The select window at ss
+  is about 30 ps from the latest decision's settling to the earliest edge at the banks at the middle
+  codes, and the heaviest codes take 20 ps of it; a copy clock that tracks the decision at its codes, or
+  lighter tap-1 banks at ss, is the repair (signoff/pending, the select rows).

@@ -177,20 +177,30 @@ code 31 to 0.05 ps. Transient steps are 1 ps at most.
   the largest previous-low one at the pad (rows tap3_reach and tap4_reach, at least 15.5 mV, 3 h3 x
   level spacing at ss in the model's inputs). The fractions part includes the banks of taps 3 and 4
   (`frac_tap3_code`, `frac_tap3_select` and tap 4's), so bank_switching holds them.
-- loop (R1, L4, C1, C8, C10): one rx_pd (its ports read from the netlist) decides with N 0.1 ps ahead,
-  so its own dn drives the s1h selects of the victim lines at w1 = 31, and a period later decides P
-  first by 10 ps, which releases them. Its latch starts at up, so the first decision is a change. Its
-  grants carry four cells' select buffers (three victims and gate loads for the rest), q and qb four
-  cells' tap-2 selects. Setup: deciding buffer at coarse 63, victims at trim 0; hold: coarse 0, trim 31.
-  The decider's inputs sit at its threshold with the buffer's excess delay split evenly between the
-  converter's edges, and short runs without victims correct the buffer's start until the lead at the
-  detector is 0.05 to 0.2 ps; the victims start one interval later at their own threshold (the trim
-  shift split alike), moved by each offset and by the worst even/odd launch skew of the clock bench's
-  seeds (2.05, 3.45 and 1.54 ps at tt, ss and ff) toward failing. A victim's delay less that of the
-  safest one is its error; `loop_setup_margin_ps` and `loop_hold_margin_ps` are the offsets where the
-  error reaches 0.1 ps, interpolated on the offsets' grid (-20, 0, 5, 10, 20 and 45 ps for setup; 0,
-  60, 120 and 150 ps for hold), so a margin between grid points reads low. The grant holds until the
-  decider's next opposite decision, so the hold margin is about a UI less the settling of the release.
+- loop (R1, L4, C1, C8, C10; design review D1, D2), the sign-off's loop bench (`--parts loop`): one
+  rx_pd (its ports read from the netlist) decides with N first, so its own dn drives the s1h selects of
+  three victim lines, and a period later decides P first by 10 ps, which releases them. Its latch starts
+  at up, so the first decision is a change. Its grants carry four cells' select buffers (the victims and
+  gate loads for the rest), q and qb four cells' tap-2 selects. Decider and victims carry the codes at
+  their worst over what training can set, in four cases: setup and hold, each with taps 3 and 4 on (code
+  7) and off (code 0, the two-tap mode). Every tap is at its full code (w1 = w2 = 31, w3 = w4 = 7), its
+  slow side selected on the decider's buffer for setup (the line's for hold) and its fast side on the
+  victims' lines for setup (slow for hold). For setup the decider is the heaviest role's pair (L) at trim
+  31 and coarse 63 and the victims the lightest role's lines (H) at trim 0; for hold the decider is H at
+  trim 0 and coarse 0 and the victims L at trim 31. A first run gives each cell's delay from its source
+  to the detector input at those codes; the decider's two edges are then placed so that they cross half
+  vdd together, and its balance point is found by bisection on its decision (seven halvings of +-2.5
+  ps); the decider runs 0.1 ps from it, N first, and `loop_*_balance_ps` prints where the balance lies
+  (P less N at half vdd). Each victim starts a UI after the decider at its own threshold time (its
+  line's and its buffer's delay split evenly, the buffer at coarse 32 with the opposite taps), moved by
+  its offset and by the worst even/odd launch skew of the clock bench's seeds (2.05, 3.45 and 1.54 ps at
+  tt, ss and ff) toward failing. A victim's delay less that of the victim at the safe end of the bracket
+  (-20 ps for setup, +10 ps for hold) is its error; three victims a run at offsets inside the bracket
+  narrow it until the first offset whose error passes 0.1 ps and the last settled one are at most 2 ps
+  apart, and the margin is interpolated between them. `loop_setup_margin_ps` and `loop_hold_margin_ps`
+  are the worst of their two cases. The grant holds until the decider's next opposite decision, so the
+  hold margin is about a UI less the settling of the release. The loop bench costs about 10 CPU minutes
+  a corner (four cases, 9 to 11 runs each).
 
 ### Trim bench
 
@@ -443,6 +453,29 @@ input fails.
 
 ## Figures
 
+Tap and loop bench runs of the split codes (`python3 bench/tap.py --corner C --jobs 2`, schematic,
+nominal devices, M role's cells for every part but the loop; run folders /tmp/split/tap_ss, tap_tt and
+tap_ff, the loop at ff rerun with the wider setup bracket in /tmp/split/loop_ff), before the resets of
+the tap-3 and tap-4 caps (D3). The sign-off run's figures are in the README.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| loop_setup_margin_ps (taps 3 and 4 on / off) | 36.5 / 36.3 | 16.4 / 16.8 | 47.4 / 48.3 | >= 0, aim 10 at ss |
+| loop_hold_margin_ps (on / off) | 150.0 / 149.7 | 167.2 / 166.6 | 141.0 / 140.7 | >= 0 |
+| balance, P less N at half vdd (setup) | +1.03 | +1.95 | +0.80 | |
+| code_mean_shift_ps (pair's mean over trim and coarse codes) | 0.33 | 0.46 | 0.19 | |
+| coarse_lsb_mv; coarse_high_mv, coarse_down_mv | 4.42; 138.9, 139.7 | 5.88; 174.2, 196.5 | 4.52; 140.9, 143.7 | <= 6; >= 96 |
+| trim_lsb_mv; trim_high_mv, trim_down_mv | 4.23; 63.8, 67.3 | 5.67; 84.4, 91.4 | 4.46; 69.6, 68.7 | <= 6; >= 60 |
+| line_delay_ps, buffer_delay_ps at 16/32 | 61.2, 61.1 | 85.9, 85.8 | 46.8, 46.7 | |
+| tap1_range_ps (ss); tap3_range_mv at ss | | 12.94; 25.8 | | >= 8; >= 15.5 |
+| line_reset_ps; line_reset34_ps (M role) | 0.05; 0.06 | 0.49; 0.62 | 0.02; 0.02 | <= 0.5 |
+| frac_max | | 0.148 | | <= 0.2 |
+
+The taps 3 and 4 part at ss: tap-3 and tap-4 reach 25.8 mV, monotonic, code 0 under 0.001 ps. The
+loop at ff needs the setup bracket to 76 ps: the first run's 40 ps bracket settled every victim.
+
+## Figures of earlier versions
+
 Schematic (transistor) figures of bench/tap.py, nominal devices, M role's cells (lift 0); the table
 below is of the taps-3-and-4 helper's runs on the cells before the centring and the converter's
 16-fin output driver (`python3 bench/tap.py --corner C --jobs 2`), and the sign-off run's figures of
@@ -553,10 +586,9 @@ switches alone; that is inside the reset figure.
 
 ## Open points
 
-- DFE taps 3 and 4 (design review C5, C11): banks, copies, select deck and rows are built; the
-  model's second mode, LMS on w3 and w4 and the lane with them on are not (signoff/pending, taps34). The
-  loop deck runs with taps 3 and 4 at code 0: a victim whose taps 3 and 4 are not selected against a
-  decider whose are (half of each tap's swing, up to 1.6 ps a tap at ss at code 7) is not in its margin.
+- DFE taps 3 and 4 (design review C5, C11): banks, copies, select deck and rows are built, and the loop
+  bench runs with them on and off; the model's second mode, LMS on w3 and w4 and the lane with them on
+  are not (signoff/pending, taps34).
 - The coarse ranges reach the level means plus and minus 4 sigma of untrimmed offset at ss, tt and ff
   on the trim bench's seed (Coarse reach), whose present draws give 16 to 21 mV rms; with the
   first runs' 24 to 30 mV they would miss by up to 7.5 mV at ff on M, and the 6 mV step at ss leaves
