@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tap bench: tap-1 and tap-2 swings, coarse and trim steps, switched fractions, converter gain, tap-1 loop."""
+"""Tap bench: tap-1 and tap-2 swings, coarse and trim steps, resets, switched fractions, converter gain, tap-1 loop."""
 
 import argparse
 import re
@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from initap import spice, tapmeasure  # noqa: E402
+from initap import codes, spice, tapmeasure  # noqa: E402
 
 PERIOD = 166.7
 EDGE = 18.0
@@ -125,14 +125,19 @@ def selects(tag, name, levels, change, start):
 def cell(kind, tag, pulse, code=None, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0), start=LAUNCH, shift=None,
          **taps34):
     """A line (code = trim, 5 bits) or a buffer (code = coarse, 6 bits) behind a bench source whose
-    pulse is PULSE ps wide; TAPS34 may give w3, w4 (3 bits) and s3, s4 (three selects each)."""
+    pulse is PULSE ps wide; TAPS34 may give w3, w4 (3 bits) and s3, s4 (three selects each), and a
+    line's lift."""
     return (chain(tag, start, f"in_{tag}", pulse, shift)
             + cell_body(kind, tag, f"in_{tag}", code, w2, w1, s2, s1, start, CHANGE, **taps34))
 
 
-def cell_body(kind, tag, net_in, code, w2, w1, s2, s1, start, change, w3=0, w4=0, s3=(0, 0, 0), s4=(0, 0, 0)):
+def cell_body(kind, tag, net_in, code, w2, w1, s2, s1, start, change, w3=0, w4=0, s3=(0, 0, 0), s4=(0, 0, 0),
+              lift=0):
     """A line or buffer on NET_IN with its code and select sources (stepping at START + a period a cycle
-    + CHANGE[node]) and the detector's input as load. Taps 3 and 4 sit on the tap-2 node."""
+    + CHANGE[node]) and the detector's input as load. Taps 3 and 4 sit on the tap-2 node; LIFT is a
+    line's, in coarse units (the buffer has none)."""
+    if lift and kind != "line":
+        raise spice.SimError("only a line takes a lift")
     width, mid, subckt = (5, 16, "rx_tline") if kind == "line" else (6, 32, "rx_tbuf")
     code = mid if code is None else code
     nets, text = bus(tag, "code", code, width, change["n2"], start)
@@ -152,7 +157,7 @@ def cell_body(kind, tag, net_in, code, w2, w1, s2, s1, start, change, w3=0, w4=0
         found, part = selects(tag, name, levels, change["n4"], start)
         nets += found
         text += part
-    text += f"X{tag} {net_in} out_{tag} {' '.join(nets)} vdd vss {subckt}\n"
+    text += f"X{tag} {net_in} out_{tag} {' '.join(nets)} vdd vss {subckt}{f' lift={lift}' if lift else ''}\n"
     return text + f"cout_{tag} out_{tag} vss {OUT_LOAD}\n"
 
 
@@ -215,21 +220,40 @@ def statics_deck(pulse):
 
 
 RESET_CYCLES = 4
-RESET_W2 = 8
+# taps 3 and 4 on: tap 2 at code 8, near the 5 or so that the model asks at ss, not at its full code: what
+# is left at the next edge is mostly on the tap-1 node, whose low time between edges grows with the cell's
+# delay, so a slower cell reads less (the M line at ss: 0.59 ps at code 8, 0.43 at 31)
+RESET_W2_34 = 8
+ROLES = {"h": "he", "m": "me", "l": "le"}
+
+
+def role_lifts():
+    """Each role's lift in coarse units, from the receiver's line instances."""
+    lifts = codes.line_lifts((Path(__file__).resolve().parent.parent / "spice" / "rx.sp").read_text())
+    return {role: lifts[line] for role, line in ROLES.items()}
+
+
+def reset_cells():
+    """Tag: (kind, code, tap-2 code, lift, taps 3 and 4) of every cell whose reset is measured: each role's
+    line (its lift from the receiver) and the buffer, at their longest trim or coarse, taps 1 and 2 at
+    their full code and every bank selected, with taps 3 and 4 off (code 0, not selected) and on (code 7,
+    every bank selected, tap 2 at RESET_W2_34)."""
+    full = {"w3": 2 ** TAP34_BITS - 1, "w4": 2 ** TAP34_BITS - 1, "s3": (1, 1, 1), "s4": (1, 1, 1)}
+    kinds = {f"rline{role}": ("line", 31, lift) for role, lift in role_lifts().items()}
+    kinds["rbuf"] = ("buf", 63, 0)
+    cells = {}
+    for suffix, w2, extra in (("", 31, {}), ("34", RESET_W2_34, full)):
+        for tag, (kind, code, lift) in kinds.items():
+            cells[tag + suffix] = (kind, code, w2, lift, extra)
+    return cells
 
 
 def reset_decks(pulse):
-    """Line and buffer at their longest codes with every bank of both taps selected, the heaviest nodes to
-    empty between edges: the first edge from rest, the others after a reset of the corner's width. One
-    deck a cell, so that a cell whose edge does not come through leaves the others' figures.
-    rline34, rbuf34: taps 3 and 4 at their full code and selected as well, tap 2 at code RESET_W2 (the
-    model's tap 2 asks for about 5 at ss)."""
-    full = {"w3": 7, "w4": 7, "s3": (1, 1, 1), "s4": (1, 1, 1)}
-    cells = {"rline": ("line", 31, 31, {}), "rbuf": ("buf", 63, 31, {}),
-             "rline34": ("line", 31, RESET_W2, full), "rbuf34": ("buf", 63, RESET_W2, full)}
+    """The cells of reset_cells, one deck a cell, so that a cell whose edge does not come through leaves
+    the others' figures: the first edge from rest, the others after a reset of the corner's width."""
     return [(f"reset_{tag}", [(tag, cell(kind, tag, pulse, code=code, w2=w2, w1=31, s2=(1, 1, 1), s1=(1, 1, 1),
-                                         **extra))], RESET_CYCLES, True)
-            for tag, (kind, code, w2, extra) in cells.items()]
+                                         lift=lift, **extra))], RESET_CYCLES, True)
+            for tag, (kind, code, w2, lift, extra) in reset_cells().items()]
 
 
 def reset_run(context, name, instances, cycles, keep_first):
@@ -238,6 +262,38 @@ def reset_run(context, name, instances, cycles, keep_first):
         return run_cycles(context, name, instances, cycles, keep_first)
     except spice.SimError:
         return {tag: None for tag, _ in instances}
+
+
+def reset_figures(values):
+    """line_reset_ps: an edge after a reset less one from rest, the worst over every reset cell, as a
+    magnitude; each cell's figure in a note (the sign there: an edge that comes early after a reset is a
+    node that did not empty). A cell with no edge at its output leaves the figure out, so the row fails
+    for want of it, and its note says so."""
+    notes, worst = [], {}
+    for tag, (kind, code, w2, lift, extra) in reset_cells().items():
+        delays = values[tag]
+        what = (f"{kind} at {'trim' if kind == 'line' else 'coarse'} {code}"
+                + (f", lift {lift}" if kind == "line" else "") + f", tap 1 at 31, tap 2 at {w2}, taps 3 and 4 "
+                + (f"at {extra['w3']} and selected" if extra else "off"))
+        if delays is None:
+            notes.append(f"# reset {tag} ({what}): no edge at its output, no figure")
+            continue
+        worst[tag] = tapmeasure.worst([d - delays[0] for d in delays[1:]])
+        notes.append(f"# reset {tag} ({what}): {worst[tag]:+.3f} ps; delays by cycle (ps): "
+                     + " ".join(f"{d:.2f}" for d in delays))
+    figures = {}
+    if len(worst) == len(reset_cells()):
+        figures["line_reset_ps"] = abs(tapmeasure.worst(list(worst.values())))
+    return figures, notes
+
+
+def resets(context, jobs_allowed):
+    """The reset decks alone (part reset)."""
+    values = {}
+    with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
+        for future in [pool.submit(reset_run, context, *job) for job in reset_decks(context["pulse_ps"])]:
+            values.update(future.result())
+    return reset_figures(values)
 
 
 def tap_swings(values, taps):
@@ -300,36 +356,13 @@ def sweeps(context, jobs_allowed):
         "buffer_delay_ps": coarse[32],
         "track_ps": coarse[32] - trim[16],
     })
-    # an edge after a reset less one from rest, the worst of line and buffer, as a magnitude (the sign
-    # is in the note: an edge that comes early after a reset is a node that did not empty)
-    # a cell with no edge at its output (its pulse collapsed on the way) leaves the figure out, so the
-    # row fails for want of it, and says so in the notes
-    missing = [tag for tag in ("rline", "rbuf", "rline34", "rbuf34") if values[tag] is None]
-
-    def reset_of(tags):
-        if any(values[tag] is None for tag in tags):
-            return None
-        return tapmeasure.worst([tapmeasure.worst([d - values[tag][0] for d in values[tag][1:]]) for tag in tags])
-
-    reset, reset34 = reset_of(("rline", "rbuf")), reset_of(("rline34", "rbuf34"))
-    if reset is not None:
-        figures["line_reset_ps"] = abs(reset)
-    if reset34 is not None:
-        figures["line_reset34_ps"] = abs(reset34)
+    found, lines = reset_figures(values)
+    figures.update(found)
+    notes += lines
     check = values["check"][-1] - values["line1on"][31]
     if abs(check) > 0.05:
         raise spice.SimError(f"stepped tap-1 code 31 differs from a fixed code by {check:.3f} ps")
     victim = {(t, s): d for t, s, d in zip(VICTIM_TRIMS, VICTIM_SELECTS, values["vic"])}
-    for label, tags, worst in (("reset", ("rline", "rbuf"), reset),
-                               (f"reset with taps 3 and 4 full and selected, tap 2 at {RESET_W2}", ("rline34", "rbuf34"),
-                                reset34)):
-        text = "; ".join(" ".join(f"{d:.2f}" for d in values[tag]) if values[tag] is not None else f"{tag}: no edge"
-                         for tag in tags)
-        head = f"worst edge after a reset less the first from rest {worst:+.3f} ps" if worst is not None else "no figure"
-        notes.append(f"# {label}: {head}; line and buffer delays by cycle (ps): {text}")
-    if missing:
-        notes.append("# reset: no edge at the output of " + ", ".join(missing)
-                     + " (its pulse collapses before the tap-1 node: the converter's pulse is shorter than the cell's delay)")
     context["static"] = {"line": trim[16], "buf0": coarse[0], "buf32": coarse[32], "buf63": coarse[63],
                          "victim": victim}
     return figures, notes
@@ -791,7 +824,8 @@ def main(argv=None):
     jobs_allowed = max(1, min(2, known.jobs))
     parts = known.parts.split(",")
     try:
-        allowed = ("sweeps", "fractions", "transfer", "taps34", "loop")
+        # reset: the reset decks alone, which the sweeps part runs too
+        allowed = ("sweeps", "reset", "fractions", "transfer", "taps34", "loop")
         if not parts or any(p not in allowed for p in parts):
             raise spice.SimError(f"unknown part in '{known.parts}' ({', '.join(allowed)})")
         if "loop" in parts and "sweeps" not in parts:
@@ -803,6 +837,10 @@ def main(argv=None):
         figures["input_pulse_ps"] = converter["pulse_ps"]
         if "sweeps" in parts:
             found, lines = sweeps(context, jobs_allowed)
+            figures.update(found)
+            notes += lines
+        elif "reset" in parts:
+            found, lines = resets(context, jobs_allowed)
             figures.update(found)
             notes += lines
         failures = []

@@ -224,10 +224,13 @@ Nw2l4r w2l4 n3 vss vss nmos_slvt l=20n nfin=4
 + delvtrand={mism*agauss(0,sigvt,1)}
 * tap-3 and tap-4 banks
 * on the tap-2 node beside its banks: code switch beside the node for bit k (2, 4, 8 fins), a select switch
-* (1, 2, 4 fins) behind it for each bank in front of a grounded cap that makes 2^k units of 0.30 fF; an off
-* select leaves its x-side junction (about 15 %). A selected bank's cap empties through its switches as the
-* node resets; a bank that is not selected is grounded through 1 fin by its select's complement, made by a
-* 1-fin inverter a bank from the select, so that n3 carries no more gates (18 more fins there took 2.7 ps
+* (1, 2, 4 fins) behind it for each bank in front of a grounded cap that makes 2^k units of 0.30 fF with the
+* drains on its net; an off select leaves its x-side junction (about 15 %). Each cap is emptied by the reset
+* through 2^k/2 fins (at least 1) gated by rr, as the trim caps, 24 fins on rr: a selected bank then pulls
+* the node down from the start of the reset rather than once n2 and n3 have turned (the H line at ss with
+* taps 3 and 4 at 7 and tap 2 at 8 reads 0.78 ps after a reset, 0.96 with its caps emptied through the
+* switches alone). A bank that is not selected is grounded through 1 fin by its select's complement, made by
+* a 1-fin inverter a bank from the select, so that n3 carries no more gates (18 more fins there took 2.7 ps
 * from the line at ss). A code of 0 leaves only the code switches' junctions, the same in line and buffer.
 * The selects come from the decision copies (rx_dcopy) and settle well before the edge reaches the node
 Ns3hi_p s3hb s3h vdd vdd pmos_lvt l=20n nfin=1
@@ -254,21 +257,30 @@ Nw3c0 n4 w3_0 xw30 vss nmos_slvt l=20n nfin=2
 Nw3h0 xw30 s3h w3h0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw3h0 w3h0 vss {0.089f*cspread}
+Cw3h0 w3h0 vss {0.029f*cspread}
+Nw3h0e w3h0 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw3h0r w3h0 s3hb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw3m0 xw30 s3m w3m0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw3m0 w3m0 vss {0.089f*cspread}
+Cw3m0 w3m0 vss {0.029f*cspread}
+Nw3m0e w3m0 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw3m0r w3m0 s3mb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw3l0 xw30 s3l w3l0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw3l0 w3l0 vss {0.089f*cspread}
+Cw3l0 w3l0 vss {0.029f*cspread}
+Nw3l0e w3l0 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw3l0r w3l0 s3lb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -278,21 +290,30 @@ Nw3c1 n4 w3_1 xw31 vss nmos_slvt l=20n nfin=4
 Nw3h1 xw31 s3h w3h1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw3h1 w3h1 vss {0.328f*cspread}
+Cw3h1 w3h1 vss {0.268f*cspread}
+Nw3h1e w3h1 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw3h1r w3h1 s3hb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw3m1 xw31 s3m w3m1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw3m1 w3m1 vss {0.328f*cspread}
+Cw3m1 w3m1 vss {0.268f*cspread}
+Nw3m1e w3m1 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw3m1r w3m1 s3mb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw3l1 xw31 s3l w3l1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw3l1 w3l1 vss {0.328f*cspread}
+Cw3l1 w3l1 vss {0.268f*cspread}
+Nw3l1e w3l1 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw3l1r w3l1 s3lb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -302,21 +323,30 @@ Nw3c2 n4 w3_2 xw32 vss nmos_slvt l=20n nfin=8
 Nw3h2 xw32 s3h w3h2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw3h2 w3h2 vss {0.806f*cspread}
+Cw3h2 w3h2 vss {0.686f*cspread}
+Nw3h2e w3h2 rr vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw3h2r w3h2 s3hb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw3m2 xw32 s3m w3m2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw3m2 w3m2 vss {0.806f*cspread}
+Cw3m2 w3m2 vss {0.686f*cspread}
+Nw3m2e w3m2 rr vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw3m2r w3m2 s3mb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw3l2 xw32 s3l w3l2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw3l2 w3l2 vss {0.806f*cspread}
+Cw3l2 w3l2 vss {0.686f*cspread}
+Nw3l2e w3l2 rr vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw3l2r w3l2 s3lb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -344,21 +374,30 @@ Nw4c0 n4 w4_0 xw40 vss nmos_slvt l=20n nfin=2
 Nw4h0 xw40 s4h w4h0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw4h0 w4h0 vss {0.089f*cspread}
+Cw4h0 w4h0 vss {0.029f*cspread}
+Nw4h0e w4h0 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw4h0r w4h0 s4hb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw4m0 xw40 s4m w4m0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw4m0 w4m0 vss {0.089f*cspread}
+Cw4m0 w4m0 vss {0.029f*cspread}
+Nw4m0e w4m0 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw4m0r w4m0 s4mb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw4l0 xw40 s4l w4l0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw4l0 w4l0 vss {0.089f*cspread}
+Cw4l0 w4l0 vss {0.029f*cspread}
+Nw4l0e w4l0 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw4l0r w4l0 s4lb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -368,21 +407,30 @@ Nw4c1 n4 w4_1 xw41 vss nmos_slvt l=20n nfin=4
 Nw4h1 xw41 s4h w4h1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw4h1 w4h1 vss {0.328f*cspread}
+Cw4h1 w4h1 vss {0.268f*cspread}
+Nw4h1e w4h1 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw4h1r w4h1 s4hb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw4m1 xw41 s4m w4m1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw4m1 w4m1 vss {0.328f*cspread}
+Cw4m1 w4m1 vss {0.268f*cspread}
+Nw4m1e w4m1 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw4m1r w4m1 s4mb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw4l1 xw41 s4l w4l1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw4l1 w4l1 vss {0.328f*cspread}
+Cw4l1 w4l1 vss {0.268f*cspread}
+Nw4l1e w4l1 rr vss vss nmos_lvt l=20n nfin=1
++ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw4l1r w4l1 s4lb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -392,21 +440,30 @@ Nw4c2 n4 w4_2 xw42 vss nmos_slvt l=20n nfin=8
 Nw4h2 xw42 s4h w4h2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw4h2 w4h2 vss {0.806f*cspread}
+Cw4h2 w4h2 vss {0.686f*cspread}
+Nw4h2e w4h2 rr vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw4h2r w4h2 s4hb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw4m2 xw42 s4m w4m2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw4m2 w4m2 vss {0.806f*cspread}
+Cw4m2 w4m2 vss {0.686f*cspread}
+Nw4m2e w4m2 rr vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw4m2r w4m2 s4mb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw4l2 xw42 s4l w4l2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cw4l2 w4l2 vss {0.806f*cspread}
+Cw4l2 w4l2 vss {0.686f*cspread}
+Nw4l2e w4l2 rr vss vss nmos_lvt l=20n nfin=2
++ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
++ delvtrand={mism*agauss(0,sigvt,1)}
 Nw4l2r w4l2 s4lb vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}

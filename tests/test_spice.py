@@ -1,4 +1,5 @@
 import os
+import re
 import threading
 
 import pytest
@@ -206,3 +207,12 @@ def test_spiceinit_is_never_seen_partial(tmp_path):
         thread.join()
     assert seen <= {whole, "an older .spiceinit\n"}
     assert not list(tmp_path.glob(".spiceinit.*"))
+
+
+@pytest.mark.parametrize("cell", ["rx_tline", "rx_tbuf"])
+def test_every_trim_coarse_and_tap34_cap_has_its_own_reset_device(cell):
+    text = (spice.ROOT / "spice" / f"{cell}.sp").read_text()
+    caps = re.findall(r"^C(?:tr|co|w[34][hml])\d\s+(\S+)\s+vss\s", text, re.MULTILINE)
+    assert len(caps) == (5 if cell == "rx_tline" else 6) + 18
+    for net in caps:
+        assert re.search(rf"^N\w+\s+{net}\s+rr\s+vss\s+vss\s+nmos_lvt\s", text, re.MULTILINE), net

@@ -1,8 +1,23 @@
+import importlib.util
 import math
+import re
+from pathlib import Path
 
 import pytest
 
-from initap import tapmeasure
+from initap import codes, tapmeasure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("tap_bench", ROOT / "bench" / "tap.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+tap = load_bench()
 
 
 def test_threshold_time_is_line_less_buffer():
@@ -207,3 +222,44 @@ def test_crossing_refuses_no_bracket_a_falling_transfer_or_garbled_input():
         tapmeasure.crossing_mv([-100, 0, "x"], [-10, 0, 10], 0)
     with pytest.raises(tapmeasure.MeasureError):
         tapmeasure.crossing_mv([0, 0, 100], [-10, 0, 10], 0)
+
+
+def test_reset_cells_take_every_role_and_the_buffer_with_taps_3_and_4_off_and_on():
+    lifts = codes.line_lifts((ROOT / "spice" / "rx.sp").read_text())
+    cells = tap.reset_cells()
+    assert set(cells) == {f"{name}{state}" for name in ("rlineh", "rlinem", "rlinel", "rbuf") for state in ("", "34")}
+    for role, line in (("h", "he"), ("m", "me"), ("l", "le")):
+        for state in ("", "34"):
+            kind, code, w2, lift, extra = cells[f"rline{role}{state}"]
+            assert (kind, code, lift) == ("line", 31, lifts[line])
+    assert {cells[f"rbuf{state}"][:4] for state in ("", "34")} == {("buf", 63, 31, 0), ("buf", 63, tap.RESET_W2_34, 0)}
+    for tag, (kind, code, w2, lift, extra) in cells.items():
+        if tag.endswith("34"):
+            assert extra == {"w3": 7, "w4": 7, "s3": (1, 1, 1), "s4": (1, 1, 1)} and w2 == tap.RESET_W2_34
+        else:
+            assert extra == {} and w2 == 31
+
+
+def test_reset_decks_run_one_cell_a_deck_with_its_lift():
+    decks = tap.reset_decks(120.0)
+    assert len(decks) == len(tap.reset_cells())
+    lifts = {tag: cell[3] for tag, cell in tap.reset_cells().items()}
+    for name, instances, cycles, keep_first in decks:
+        assert len(instances) == 1 and keep_first
+        tag, text = instances[0]
+        assert name == f"reset_{tag}"
+        instance = re.search(rf"^X{tag}\s.*$", text, re.MULTILINE).group(0)
+        assert instance.endswith(f"rx_tline lift={lifts[tag]}" if lifts[tag] else ("rx_tline" if "line" in tag else "rx_tbuf"))
+
+
+def test_reset_figure_is_the_worst_cell_and_a_cell_without_edge_leaves_it_out():
+    values = {tag: [100.0, 99.8, 99.8, 99.8] for tag in tap.reset_cells()}
+    values["rlineh34"] = [110.0, 109.3, 109.3, 109.3]
+    figures, notes = tap.reset_figures(values)
+    assert figures["line_reset_ps"] == pytest.approx(0.7)
+    assert len(notes) == len(values) and any(n.startswith("# reset rlineh34 ") and "-0.700 ps" in n for n in notes)
+    values["rbuf"] = None
+    figures, notes = tap.reset_figures(values)
+    assert "line_reset_ps" not in figures
+    assert any(n.startswith("# reset rbuf ") and "no edge" in n for n in notes)
+    assert any(n.startswith("# reset rlineh34 ") and "-0.700 ps" in n for n in notes)

@@ -569,3 +569,27 @@ buffers and detector replaced the first ones.
   already holds the same text (`initap/spice.write_spiceinit`); a test reads it beside writers and a
   rewriter and finds only whole files. The cause is inferred: the CI record shows which figure was missing,
   not the deck's log.
+
+## Resets of the tap-3 and tap-4 caps, and the reset over roles
+
+- With taps 3 and 4 at code 7 and selected and tap 2 at 8 the M line read 0.59 ps after a reset at ss
+  against one from rest, and the H line, the lightest, 0.96 (tap bench reset decks over each role's
+  line and the buffer, schematic, /tmp/resetwork/before_ss). Cause, as the bench first had it: a
+  selected bank's caps emptied only through their switches, once n2 and n3 had turned and the tap-2
+  node fell, late in the 42 ps that a line's input is low at ss. Fix: a reset device on each cap, 1, 1
+  and 2 fins gated by rr as the trim's, its drain taken off the drawn cap so that the unit stays 0.30 fF:
+  0.78 ps for H and 0.55 for M (/tmp/resetwork/ss). The caps themselves held only about 2 mV where the
+  tap-2 node's next edge starts (H line, nodes written out on the cells before, /tmp/resetwork/sw_ss_before);
+  what the devices do is pull the node down through the selected switches from the start of the reset.
+- The row still misses at ss, and the cause is elsewhere: what is left at the next edge sits mostly on
+  the tap-1 node and its selected banks, about 20 mV on the bank caps and 10 mV on the node as the H
+  line's next tap-1 edge starts (taps 3 and 4 off, tap 2 at 0), and the tap-1 node is low for less time
+  the faster the cell (its reset starts about 47 ps after the input falls, its next edge a cell's delay
+  after the input rises). The H line at trim 31 with tap 1 at 0 reads 0.10 ps, at 31 1.10 ps (tap 2 at
+  0, on the cells before, /tmp/resetwork/scan_ss_before). The reset decks take the heaviest codes,
+  which are the slowest cells and read least: at trim 0, tap 2 at 0 and tap 1 at 31 the H line reads
+  3.28 ps at ss, M 2.04, L 1.28 and the buffer at coarse 0 3.50 (0.22 and 0.23 ps at tt, 0.05 at ff;
+  experiments around the reset deck, /tmp/resetwork/scan_ss_after, scan_tt_after, scan_ff_after). The
+  24 fins more on rr start each reset later, so every cell with taps 3 and 4 off reads 0.05 to 0.06 ps
+  more at ss (H 0.71 against 0.66). Open: the tap-1 node's reset (signoff/pending,
+  initap:spec:line_reset).

@@ -25,7 +25,8 @@ between conversions, and a reset through n1 and the node's own pull-down left th
 to 10 ps of the last edge, so that each edge depended on the one before (design review C4). The reset
 devices are off while an edge rises; as they let go they slow the node a little, which the steps and
 reaches below include. The tap-2 caps are emptied alike through 1 to 4 fins gated by n3, which is high
-while n4 resets.
+while n4 resets; the tap-3 and tap-4 caps, on the same node, through 1, 1 and 2 fins gated by the
+reset inverter's output itself (Taps 3 and 4).
 
 Every bank bit is a slvt nmos beside its node in front of a grounded capacitor (L1). On a rising node
 the cap is discharged through the switch while the node is low, so it carries no charge from one cycle
@@ -103,8 +104,9 @@ own phase (rx_dcopy, in Phase detector and retiming): the line's s3x and s4x are
 decision below the threshold, the buffer's for one above, and all are low while the mode bit taps34
 is low. A previous symbol above a threshold shortens the line against the
 buffer and raises every threshold, and the mean of line and buffer delay does not move with the
-decisions (R3). A line has 179 devices and a buffer 178 (125 and 124 before taps 3 and 4, 63 and 64
-before the changes of design review C1 and C4).
+decisions (R3). A line has 197 devices and a buffer 196 (179 and 178 before the reset devices of the
+tap-3 and tap-4 caps, 125 and 124 before taps 3 and 4, 63 and 64 before the changes of design review C1
+and C4).
 
 ### Taps 3 and 4
 
@@ -115,9 +117,13 @@ outside the first stages and the threshold node is the falling restore node n3, 
 behind an nmos switch carries little, so they share the tap-2 node, whose edge comes later than any
 earlier node's and gives the copies more time). Each tap has a 3-bit code: a code switch beside the node for bit k (2, 4 and 8
 slvt fins, gate w3_k or w4_k, shared by the three banks), behind it a select switch a bank (1, 2 and 4
-fins, gates s3h s3m s3l or s4h s4m s4l) in front of a grounded cap that makes 2^k units of 0.30 fF (0.089,
-0.328 and 0.806 fF drawn, the rest the wire's 0.15 fF and the switch's junctions), and a 1-fin device
-gated by the select's complement that grounds the cap while its bank is not selected. The unit is sized from the tap-2
+fins, gates s3h s3m s3l or s4h s4m s4l) in front of a grounded cap that makes 2^k units of 0.30 fF (0.029,
+0.268 and 0.686 fF drawn, the rest the wire's 0.15 fF and the drains on the net), a reset device of 1,
+1 and 2 fins (2^k/2, at least 1, as the trim's) gated by rr, the reset inverter's output, that empties
+the cap while the cell's input is low, and a 1-fin device gated by the select's complement that grounds
+the cap while its bank is not selected. The reset devices' drains, about 0.06 fF a fin (ac at 1 GHz, tt
+and ss, a lone 1-fin drain at 0 V with its gate low), were taken off the drawn caps (0.089, 0.328 and
+0.806 fF before), so the unit stays 0.30 fF. The unit is sized from the tap-2
 bank's measured worth (about 4.5 mV at the pad a 0.35 fF unit at tt, through the transfer) for about
 20 mV at code 7 at the weakest corner against 3 h3 x level spacing, which the model's inputs put at
 15.5 mV at ss, 13.8 at tt and 12.6 at ff (h3 = 5.2, 4.6 and 4.2 mV at the sampling phase); 3 h4 is 11.1
@@ -129,14 +135,21 @@ x node's wire behind each on code switch, the same in line and buffer: the line'
 line and buffer of a pin carries the same shift and no line's timing against another follows them
 (L4); a selected bank moves its path by at most half the tap's swing (1.6 ps at ss at code 7). A bank
 that is not selected is grounded through 1 fin by its select's complement (a 1-fin inverter a bank in
-the cell); a selected one empties through its switches as the node resets, so n3 carries no more
-gates than before (design failures). The selects, their copies and the select deck that times them
+the cell), so n3 carries no more gates than before (design failures). Until this version a selected
+bank's caps emptied only through its switches, once n2 and n3 had turned and the node fell, late in
+the 42 ps that a line's input is low at ss; through the reset devices a selected bank pulls the node
+down from the start of the reset, and the H line with taps 3 and 4 at 7 and tap 2 at 8 reads 0.78 ps
+after a reset at ss where it read 0.96 (Resets over roles and tap states, below). They put 24 fins
+of gate more on rr (81 to 96 before), whose slower rise starts each reset later: with taps 3 and 4 off
+every cell reads 0.05 to 0.06 ps more at ss, and with them on the M line reads 0.04 ps less and the L
+line and the buffer 0.03 and 0.04 ps more. The selects, their copies and the select deck that times them
 against the earliest and latest edges at this node are in Phase detector and retiming.
 
 ## Benches
 
 `bench/tap.py` measures nominal devices at one corner; `--parts sweeps,fractions,transfer,taps34,loop`
-chooses parts (the loop needs the sweeps). It first runs the converter (rx_term and rx_dvtc) at the corner's
+chooses parts (the loop needs the sweeps; `reset` runs the reset decks alone, which the sweeps part
+runs too, and is not in the default). It first runs the converter (rx_term and rx_dvtc) at the corner's
 launch width (115 ps tt, 131 ps ss, 108 ps ff), which gives its gain near vref and the width of its
 output pulses (103, 123 and 101 ps); every line and buffer input of the bench is then a bench pulse of
 that width through 50 ohm and two inverters of the converter's output stage's sizes (read from its
@@ -154,12 +167,20 @@ code 31 to 0.05 ps. Transient steps are 1 ps at most.
   and the smallest step; the mean of line and buffer delay between the two states (`mean_shift_ps`),
   the sign and the symmetry about the code-0 threshold (`sign_ok`, `symmetry_ps`); trim codes 0, 15,
   16, 17, 31 and coarse codes 0, 31, 32, 33, 63 give steps in ps and the carry steps; `track_ps` is
-  buffer less line at 32/16. `line_reset_ps`: a line at trim 31 and a buffer at coarse 63, both with
-  both taps at code 31 and every bank selected (the heaviest nodes to empty), the edges after a reset
-  less the first from rest, the worst of both as a magnitude (row line_reset, at most 0.5 ps); each
-  cell runs in a deck of its own, and a cell with no edge at its output leaves the figure out (the row
-  then fails for want of it) with a note. `line_reset34_ps`: the same with taps 3 and 4 at code 7 and
-  selected and tap 2 at code 8.
+  buffer less line at 32/16. `line_reset_ps`: the edges after a reset less the first from rest, the
+  worst over eight cells as a magnitude (row line_reset, at most 0.5 ps): each role's line at trim 31
+  with its lift, read from the receiver's line instances (H 13, M 0, L -13), and the buffer at coarse
+  63, tap 1 at code 31 and every bank of taps 1 and 2 selected, once with taps 3 and 4 off (code 0,
+  not selected) and tap 2 at 31, once with taps 3 and 4 at code 7 and every bank selected and tap 2
+  at 8. Tap 2 is at 8 there, near the 5 or so that the model asks at ss, rather than at its full
+  code, because the full code reads less: what is left at the next edge sits mostly on the tap-1 node,
+  whose low time between edges grows with the cell's delay (the M line at ss: 0.59 ps at code 8, 0.43
+  at 31, on the cells before the tap-3 and tap-4 reset devices; /tmp/resetwork/before_ss and
+  ss_before). Each cell runs in a deck of its own
+  and its figure is printed in a note (`# reset rlineh34 ...`, sign kept: negative is an edge that
+  comes early after a reset); a cell with no edge at its output leaves `line_reset_ps` out (the row
+  then fails for want of it) and its note says so. `line_reset34_ps`, the M cells with taps 3 and 4
+  on, is gone into it.
 - fractions: node capacitance at 1 GHz (ac, KLU) of cells with the input high, as while an edge passes,
   so that every reset device is off, and the banked node held at 0 V by the probe, with one bit on and
   off; the bit's capacitance is what it switches (on less off) plus what its node-side device keeps
@@ -356,7 +377,8 @@ wiring arithmetic on known answers.
 
 ## Figures
 
-Schematic (transistor) figures of bench/tap.py, nominal devices, M role's cells (lift 0); the table
+Schematic (transistor) figures of bench/tap.py, nominal devices, M role's cells (lift 0; the reset
+decks take every role's since this version, Resets over roles and tap states, below); the table
 below is of the taps-3-and-4 helper's runs on the cells before the centring and the converter's
 16-fin output driver (`python3 bench/tap.py --corner C --jobs 2`), and the sign-off run's figures of
 this version are in the README. The millivolt figures are thresholds at the pad through the
@@ -464,6 +486,49 @@ approaches, 120 ps later. A tap-1 bank selected for two cycles running puts the 
 (about 0.3 ps) from one freshly selected at ss, because a selected bank's cap empties through its
 switches alone; that is inside the reset figure.
 
+### Resets over roles and tap states
+
+The reset decks of the tap bench over each role's line and the buffer, taps 3 and 4 off (tap 2 at 31)
+and on (code 7, every bank selected, tap 2 at 8), trim 31 or coarse 63 and tap 1 at 31 with every bank
+selected; an edge after a reset less the first from rest, in ps (negative: early after a reset).
+Schematic, nominal devices, `python3 bench/tap.py --corner C --dir D --parts reset`, this version's
+cells in /tmp/resetwork/ss, tt and ff (at ss also the default parts, /tmp/resetwork/ss), the cells
+before the tap-3 and tap-4 reset devices with the same bench in /tmp/resetwork/before_ss, before_tt and
+before_ff:
+
+| cell | ss | tt | ff | ss before | tt before | ff before |
+|---|---|---|---|---|---|---|
+| H line (lift 13), taps 3 and 4 off | -0.710 | -0.072 | -0.027 | -0.661 | -0.069 | -0.027 |
+| M line (lift 0), off | -0.477 | -0.056 | -0.024 | -0.428 | -0.053 | -0.022 |
+| L line (lift -13), off | -0.367 | -0.043 | -0.020 | -0.313 | -0.042 | -0.020 |
+| buffer, off | -0.348 | -0.042 | -0.021 | -0.290 | -0.041 | -0.019 |
+| H line, taps 3 and 4 on | -0.779 | -0.072 | -0.026 | -0.958 | -0.087 | -0.030 |
+| M line, on | -0.546 | -0.056 | -0.023 | -0.590 | -0.063 | -0.026 |
+| L line, on | -0.432 | -0.044 | -0.021 | -0.402 | -0.048 | -0.021 |
+| buffer, on | -0.411 | -0.042 | -0.020 | -0.374 | -0.047 | -0.022 |
+| line_reset_ps (limit 0.5) | 0.779 | 0.072 | 0.027 | 0.958 | 0.087 | 0.030 |
+
+line_reset misses at ss (signoff/pending, initap:spec:line_reset). The other rows of the default parts
+at ss stay where they were (before, then now, /tmp/resetwork/before_ss_full and /tmp/resetwork/ss):
+frac_max 0.148 and 0.148, the tap-3 and tap-4 selects' off fraction 0.146 and 0.147; tap3_range_mv and
+tap4_range_mv 26.0 and 25.8; coarse_lsb_mv 5.85 and 5.79, trim_lsb_mv 5.70 and 5.64; line_delay_ps
+88.60 and 88.84, track_ps 0.10 and 0.14; tap34_code_shift_ps 1.28 and 1.28; loop_setup_margin_ps 8.5
+and 9.0, loop_hold_margin_ps 120.2 and 120.1 (on the offsets' grid).
+
+What is left after a reset sits mostly on the tap-1 node and its selected banks. With the nodes written
+out (H line at ss, taps 3 and 4 off, tap 2 at 0, cells before the reset devices,
+/tmp/resetwork/sw_ss_before), the line's input is low for 42 ps; the threshold node, its caps and the
+tap-2 caps are within 10 mV of 0 V when their node's next edge starts (the tap-3 and tap-4 caps within
+2 mV, taps 3 and 4 on and tap 2 at 8), but the tap-1 node
+falls 47 ps after the input and its next edge starts a cell's delay after the input rises, and its bank
+caps are still at about 20 mV and the node at 10 mV then. The faster the cell, the shorter that low
+time: the H line reads most, a full tap-2 code less than code 8 (hence tap 2 at 8 in the decks), and
+tap 1 at 0 leaves 0.10 ps where tap 1 at 31 leaves 1.10 (H at trim 31, tap 2 at 0). The decks take the
+heaviest codes, which are not the worst: an experiment around the reset deck (one cell a deck, this
+version's cells; /tmp/resetwork/scan_ss_after, scan_tt_after, scan_ff_after) with trim 0, tap 2 at 0
+and tap 1 at 31 gives -3.28 ps for H, -2.04 for M and -1.28 for L at ss, and -3.50 for the buffer at
+coarse 0 (H -0.22 and buffer -0.23 at tt, -0.05 at ff).
+
 ## Open points
 
 - DFE taps 3 and 4 (design review C5, C11): banks, copies, select deck and rows are built; the
@@ -475,8 +540,9 @@ switches alone; that is inside the reset figure.
   first runs' 24 to 30 mV they would miss by up to 7.5 mV at ff on M, and the 6 mV step at ss leaves
   about 2 % more range: of the offset's 24 mV at tt in those runs, 9 to 18 mV is the converter's,
   common to a phase's three lines, and 16 mV each line pair's.
-- The H role's line misses line_reset at ss (0.66 ps in an experiment of the tap bench's reset deck;
-  signoff/pending, line_reset_roles); the tap bench measures the M role's cells.
+- line_reset misses at ss: 0.78 ps for the H line with taps 3 and 4 on, 0.71 with them off, 0.55 for
+  M (signoff/pending, initap:spec:line_reset); at the fastest codes, which the decks do not take, 3.3
+  to 3.5 ps. The repair is in the tap-1 node's reset, which also bears on the tap-1 loop.
 - Offset calibration of M and the monitor alone is the logic's (signoff/pending, offset_cal_m_mon); the
   trim bench models it. The line walks start at code 25 (Training and data logic, Level scan).
 - The model's inputs (tests/cases/model_*.json) are of the cells before the centring until they are
