@@ -222,17 +222,19 @@ version. Figures are schematic runs of the named bench.
        ss (3 ps before with the bench's longer low time, 23 ps with the converter's); with the coarse
        unit grown to 0.40 fF a buffer at coarse 63 was 1.86 ps off at ss, a figure of a runt (its tap-1
        node peaking at 0.34 V as the converter's 8-fin output driver started the reset late); with a
-       16-fin driver the heaviest codes of the M role's cells give 0.45 ps at ss (tap bench of this
-       version; the H role's line, not measured with it, gave 0.73 before: signoff/pending,
-       line_reset_roles); coarse and trim steps and reaches through the transfer
+       16-fin driver the heaviest codes of the M role's cells give 0.45 ps at ss (tap bench of that
+       version; the H role's line, not measured with it, gave 0.73 before); coarse and trim steps and
+       reaches through the transfer
        met at every corner. Each line's coarse is centred on its own threshold (lifts of +13, 0 and -13
        by role, a 0.428 fF coarse unit: 5.85 mV a step at ss); the trim bench finds no code out of range
        over five copies at ss, tt and ff, and the ranges reach the level means plus and minus 4 sigma of
        untrimmed offset with 28.6, 42.0 and 25.9 mV to spare at tt, ss and ff (trim bench, branch reach,
        schematic), on a sigma of 16.3 to 20.5 mV that one seed's lines give (24 to 30 mV on the earlier
-       cells' draw, with which ff would miss by 7.5 mV: signoff/pending, coarse_reach_sigma); the H
-       line's reset at ss is 0.66 ps (signoff/pending, line_reset_roles); the logic bench's ss case
-       misses checks
+       cells' draw, with which ff would miss by 7.5 mV: signoff/pending, coarse_reach_sigma); the tap
+       bench's reset decks now take every role's line and the buffer with taps 3 and 4 off and on, and
+       line_reset reads 0.78 ps at ss (the H line, taps 3 and 4 on, with the tap-3 and tap-4 caps' reset
+       devices of design review D3; 0.96 without), 0.07 at tt and 0.03 at ff, what is left sitting on the tap-1 node
+       (signoff/pending, initap:spec:line_reset); the logic bench's ss case misses checks
    * - C5
      - two taps leave the ss sub-eye at 4.2 mV; only taps 3 and 4 recover it
      - tap bench rows for taps 3 and 4 (tap3_reach, tap4_reach, tap34_monotonic, tap34_zero), the model
