@@ -518,7 +518,8 @@ this version's cells (/tmp/resetwork/tt_full and ff_full; the table above for th
 another run): frac_max 0.152 and 0.156; tap3_range_mv and tap4_range_mv 20.2 and 22.2; coarse_lsb_mv
 4.35 and 4.43, trim_lsb_mv 4.18 and 4.38; coarse and trim reaches 136.8/137.1 and 62.8/66.9 mV at tt,
 136.9/142.0 and 67.8/68.0 at ff; line_delay_ps 63.0 and 48.2; loop_setup_margin_ps 20.5 and 36.8,
-loop_hold_margin_ps 120.4 and 121.0. Every row but line_reset at ss is met at the three corners.
+loop_hold_margin_ps 120.4 and 121.0. Every row of the tap bench but line_reset at ss is met at the
+three corners.
 
 What is left after a reset sits mostly on the tap-1 node and its selected banks. With the nodes written
 out (H line at ss, taps 3 and 4 off, tap 2 at 0, cells before the reset devices,
