@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tap bench: tap-1 and tap-2 swings, coarse and trim steps, switched fractions, converter gain, tap-1 loop."""
+"""Tap bench: tap-1 and tap-2 swings, coarse and trim steps, resets, switched fractions, converter gain, tap-1 loop."""
 
 import argparse
 import re
@@ -224,22 +224,43 @@ def statics_deck(pulse):
 
 
 RESET_CYCLES = 4
-RESET_W2 = 8
+# taps 3 and 4 on: tap 2 at code 8, near the 5 or so that the model asks at ss, not at its full code: what
+# is left at the next edge is mostly on the tap-1 node, whose low time between edges grows with the cell's
+# delay, so a slower cell reads less (the M line at ss: 0.59 ps at code 8, 0.43 at 31)
+RESET_W2_34 = 8
+ROLES = {"h": "he", "m": "me", "l": "le"}
+
+
+def role_lifts():
+    """Each role's lift in coarse units, from the receiver's line instances."""
+    lifts = codes.line_lifts((Path(__file__).resolve().parent.parent / "spice" / "rx.sp").read_text())
+    return {role: lifts[line] for role, line in ROLES.items()}
+
+
+def reset_cells():
+    """Tag: (kind, code, tap-2 code, lift, taps 3 and 4) of every cell whose reset is measured: each role's
+    line and buffer (the role's lift from the receiver), at their longest trim or coarse, taps 1 and 2 at
+    their full code and every bank selected, with taps 3 and 4 off (code 0, not selected) and on (code 7,
+    every bank selected, tap 2 at RESET_W2_34)."""
+    full = {"w3": 2 ** TAP34_BITS - 1, "w4": 2 ** TAP34_BITS - 1, "s3": (1, 1, 1), "s4": (1, 1, 1)}
+    kinds = {}
+    for role, lift in role_lifts().items():
+        kinds[f"rline{role}"] = ("line", 31, lift)
+        kinds[f"rbuf{role}"] = ("buf", 63, lift)
+    cells = {}
+    for suffix, w2, extra in (("", 31, {}), ("34", RESET_W2_34, full)):
+        for tag, (kind, code, lift) in kinds.items():
+            cells[tag + suffix] = (kind, code, w2, lift, extra)
+    return cells
 
 
 def reset_decks(pulse):
-    """Line and buffer at their longest codes with every bank of both taps selected, the heaviest nodes to
-    empty between edges: the first edge from rest, the others after a reset of the corner's width. One
-    deck a cell, so that a cell whose edge does not come through leaves the others' figures.
-    rline34, rbuf34: taps 3 and 4 at their full code and selected as well, tap 2 at code RESET_W2 (the
-    model's tap 2 asks for about 5 at ss)."""
-    full = {"w3": 7, "w4": 7, "s3": (1, 1, 1), "s4": (1, 1, 1)}
-    cells = {"rline": ("line", 31, 31, {}), "rbuf": ("buf", 63, 31, {}),
-             "rline34": ("line", 31, RESET_W2, full), "rbuf34": ("buf", 63, RESET_W2, full)}
-    # the pair's other code at the end that loads this cell's half of its bank
+    """The cells of reset_cells, one deck a cell, so that a cell whose edge does not come through leaves
+    the others' figures: the first edge from rest, the others after a reset of the corner's width. The
+    pair's other code sits at the end that puts this cell's half of its bank on."""
     return [(f"reset_{tag}", [(tag, cell(kind, tag, pulse, code=code, other=0, w2=w2, w1=31, s2=(1, 1, 1),
-                                         s1=(1, 1, 1), **extra))], RESET_CYCLES, True)
-            for tag, (kind, code, w2, extra) in cells.items()]
+                                         s1=(1, 1, 1), lift=lift, **extra))], RESET_CYCLES, True)
+            for tag, (kind, code, w2, lift, extra) in reset_cells().items()]
 
 
 def reset_run(context, name, instances, cycles, keep_first):
@@ -248,6 +269,38 @@ def reset_run(context, name, instances, cycles, keep_first):
         return run_cycles(context, name, instances, cycles, keep_first)
     except spice.SimError:
         return {tag: None for tag, _ in instances}
+
+
+def reset_figures(values):
+    """line_reset_ps: an edge after a reset less one from rest, the worst over every reset cell, as a
+    magnitude; each cell's figure in a note (the sign there: an edge that comes early after a reset is a
+    node that did not empty). A cell with no edge at its output leaves the figure out, so the row fails
+    for want of it, and its note says so."""
+    notes, worst = [], {}
+    for tag, (kind, code, w2, lift, extra) in reset_cells().items():
+        delays = values[tag]
+        what = (f"{kind} at {'trim' if kind == 'line' else 'coarse'} {code} ({'coarse' if kind == 'line' else 'trim'} 0)"
+                + f", lift {lift}, tap 1 at 31, tap 2 at {w2}, taps 3 and 4 "
+                + (f"at {extra['w3']} and selected" if extra else "off"))
+        if delays is None:
+            notes.append(f"# reset {tag} ({what}): no edge at its output, no figure")
+            continue
+        worst[tag] = tapmeasure.worst([d - delays[0] for d in delays[1:]])
+        notes.append(f"# reset {tag} ({what}): {worst[tag]:+.3f} ps; delays by cycle (ps): "
+                     + " ".join(f"{d:.2f}" for d in delays))
+    figures = {}
+    if len(worst) == len(reset_cells()):
+        figures["line_reset_ps"] = abs(tapmeasure.worst(list(worst.values())))
+    return figures, notes
+
+
+def resets(context, jobs_allowed):
+    """The reset decks alone (part reset)."""
+    values = {}
+    with ThreadPoolExecutor(max_workers=jobs_allowed) as pool:
+        for future in [pool.submit(reset_run, context, *job) for job in reset_decks(context["pulse_ps"])]:
+            values.update(future.result())
+    return reset_figures(values)
 
 
 def tap_swings(values, taps):
@@ -317,35 +370,12 @@ def sweeps(context, jobs_allowed):
         # the trim and coarse codes (design review D1)
         "code_mean_shift_ps": max(mean.values()) - min(mean.values()),
     })
-    # an edge after a reset less one from rest, the worst of line and buffer, as a magnitude (the sign
-    # is in the note: an edge that comes early after a reset is a node that did not empty)
-    # a cell with no edge at its output (its pulse collapsed on the way) leaves the figure out, so the
-    # row fails for want of it, and says so in the notes
-    missing = [tag for tag in ("rline", "rbuf", "rline34", "rbuf34") if values[tag] is None]
-
-    def reset_of(tags):
-        if any(values[tag] is None for tag in tags):
-            return None
-        return tapmeasure.worst([tapmeasure.worst([d - values[tag][0] for d in values[tag][1:]]) for tag in tags])
-
-    reset, reset34 = reset_of(("rline", "rbuf")), reset_of(("rline34", "rbuf34"))
-    if reset is not None:
-        figures["line_reset_ps"] = abs(reset)
-    if reset34 is not None:
-        figures["line_reset34_ps"] = abs(reset34)
+    found, lines = reset_figures(values)
+    figures.update(found)
+    notes += lines
     check = values["check"][-1] - values["line1on"][31]
     if abs(check) > 0.05:
         raise spice.SimError(f"stepped tap-1 code 31 differs from a fixed code by {check:.3f} ps")
-    for label, tags, worst in (("reset", ("rline", "rbuf"), reset),
-                               (f"reset with taps 3 and 4 full and selected, tap 2 at {RESET_W2}", ("rline34", "rbuf34"),
-                                reset34)):
-        text = "; ".join(" ".join(f"{d:.2f}" for d in values[tag]) if values[tag] is not None else f"{tag}: no edge"
-                         for tag in tags)
-        head = f"worst edge after a reset less the first from rest {worst:+.3f} ps" if worst is not None else "no figure"
-        notes.append(f"# {label}: {head}; line and buffer delays by cycle (ps): {text}")
-    if missing:
-        notes.append("# reset: no edge at the output of " + ", ".join(missing)
-                     + " (its pulse collapses before the tap-1 node: the converter's pulse is shorter than the cell's delay)")
     notes.append("# pair mean delay by code (ps): " + " ".join(f"{k}:{v:.2f}" for k, v in mean.items()))
     return figures, notes
 
@@ -918,7 +948,8 @@ def main(argv=None):
     jobs_allowed = max(1, min(2, known.jobs))
     parts = known.parts.split(",")
     try:
-        allowed = ("sweeps", "fractions", "transfer", "taps34", "loop")
+        # reset: the reset decks alone, which the sweeps part runs too
+        allowed = ("sweeps", "reset", "fractions", "transfer", "taps34", "loop")
         if not parts or any(p not in allowed for p in parts):
             raise spice.SimError(f"unknown part in '{known.parts}' ({', '.join(allowed)})")
         context = spice.bench_context("tap", ["rx_tline", "rx_tbuf", "rx_pd"], argv)
@@ -928,6 +959,10 @@ def main(argv=None):
         figures["input_pulse_ps"] = converter["pulse_ps"]
         if "sweeps" in parts:
             found, lines = sweeps(context, jobs_allowed)
+            figures.update(found)
+            notes += lines
+        elif "reset" in parts:
+            found, lines = resets(context, jobs_allowed)
             figures.update(found)
             notes += lines
         failures = []

@@ -1,4 +1,5 @@
 import os
+import re
 import threading
 
 import pytest
@@ -206,3 +207,14 @@ def test_spiceinit_is_never_seen_partial(tmp_path):
         thread.join()
     assert seen <= {whole, "an older .spiceinit\n"}
     assert not list(tmp_path.glob(".spiceinit.*"))
+
+
+@pytest.mark.parametrize("cell", ["rx_tline", "rx_tbuf"])
+def test_every_trim_coarse_and_tap34_cap_has_its_own_reset_device(cell):
+    text = (spice.ROOT / "spice" / f"{cell}.sp").read_text()
+    caps = re.findall(r"^C(?:tr|co|w[34][hml])\d\s+(\S+)\s+vss\s", text, re.MULTILINE)
+    # each cell's own code (5 trim or 6 coarse bits), its half of the other code's upper bits (5 or 4),
+    # and the banks of taps 3 and 4
+    assert len(caps) == 10 + 18
+    for net in caps:
+        assert re.search(rf"^N\w+\s+{net}\s+rr\s+vss\s+vss\s+nmos_lvt\s", text, re.MULTILINE), net
