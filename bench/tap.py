@@ -238,29 +238,30 @@ def role_lifts():
 
 
 def reset_cells():
-    """Tag: (kind, code, tap-2 code, lift, taps 3 and 4) of every cell whose reset is measured: each role's
-    line and buffer (the role's lift from the receiver), at their longest trim or coarse, taps 1 and 2 at
-    their full code and every bank selected, with taps 3 and 4 off (code 0, not selected) and on (code 7,
-    every bank selected, tap 2 at RESET_W2_34)."""
+    """Tag: (kind, code, other code, tap-2 code, lift, taps 3 and 4) of every cell whose reset is measured,
+    each role's line and buffer (the role's lift from the receiver) with tap 1 at its full code and every
+    bank selected: at the heaviest codes (the longest trim or coarse with the other code putting the
+    cell's half of its bank on), tap 2 at its full code with taps 3 and 4 off, and at RESET_W2_34 with
+    taps 3 and 4 on (code 7, every bank selected); and at the fastest codes (tag f..., the shortest trim or
+    coarse with the cell's half of the other bank off, tap 2 at 0, taps 3 and 4 off), where the tap-1
+    node has least time to empty before the next edge."""
     full = {"w3": 2 ** TAP34_BITS - 1, "w4": 2 ** TAP34_BITS - 1, "s3": (1, 1, 1), "s4": (1, 1, 1)}
-    kinds = {}
-    for role, lift in role_lifts().items():
-        kinds[f"rline{role}"] = ("line", 31, lift)
-        kinds[f"rbuf{role}"] = ("buf", 63, lift)
     cells = {}
-    for suffix, w2, extra in (("", 31, {}), ("34", RESET_W2_34, full)):
-        for tag, (kind, code, lift) in kinds.items():
-            cells[tag + suffix] = (kind, code, w2, lift, extra)
+    for role, lift in role_lifts().items():
+        for kind, heavy, fast in (("line", (31, 0), (0, 63)), ("buf", (63, 0), (0, 31))):
+            tag = f"{'rline' if kind == 'line' else 'rbuf'}{role}"
+            cells[tag] = (kind, *heavy, 31, lift, {})
+            cells[tag + "34"] = (kind, *heavy, RESET_W2_34, lift, full)
+            cells["f" + tag[1:]] = (kind, *fast, 0, lift, {})
     return cells
 
 
 def reset_decks(pulse):
     """The cells of reset_cells, one deck a cell, so that a cell whose edge does not come through leaves
-    the others' figures: the first edge from rest, the others after a reset of the corner's width. The
-    pair's other code sits at the end that puts this cell's half of its bank on."""
-    return [(f"reset_{tag}", [(tag, cell(kind, tag, pulse, code=code, other=0, w2=w2, w1=31, s2=(1, 1, 1),
+    the others' figures: the first edge from rest, the others after a reset of the corner's width."""
+    return [(f"reset_{tag}", [(tag, cell(kind, tag, pulse, code=code, other=other, w2=w2, w1=31, s2=(1, 1, 1),
                                          s1=(1, 1, 1), lift=lift, **extra))], RESET_CYCLES, True)
-            for tag, (kind, code, w2, lift, extra) in reset_cells().items()]
+            for tag, (kind, code, other, w2, lift, extra) in reset_cells().items()]
 
 
 def reset_run(context, name, instances, cycles, keep_first):
@@ -277,10 +278,10 @@ def reset_figures(values):
     node that did not empty). A cell with no edge at its output leaves the figure out, so the row fails
     for want of it, and its note says so."""
     notes, worst = [], {}
-    for tag, (kind, code, w2, lift, extra) in reset_cells().items():
+    for tag, (kind, code, other, w2, lift, extra) in reset_cells().items():
         delays = values[tag]
-        what = (f"{kind} at {'trim' if kind == 'line' else 'coarse'} {code} ({'coarse' if kind == 'line' else 'trim'} 0)"
-                + f", lift {lift}, tap 1 at 31, tap 2 at {w2}, taps 3 and 4 "
+        what = (f"{kind} at {'trim' if kind == 'line' else 'coarse'} {code} ({'coarse' if kind == 'line' else 'trim'} "
+                f"{other}), lift {lift}, tap 1 at 31, tap 2 at {w2}, taps 3 and 4 "
                 + (f"at {extra['w3']} and selected" if extra else "off"))
         if delays is None:
             notes.append(f"# reset {tag} ({what}): no edge at its output, no figure")

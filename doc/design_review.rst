@@ -54,7 +54,8 @@ R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane
        lane prints each detector's margin beside the model's (``model_margin_*_ps``) and
        ``margin_error_pct``
      - in place at tt; each line also carries its own terms from a receiver sequence run at the trained
-       codes; the agreement row stays unmet after three attempts (66 % on this version, signoff/pending)
+       codes; the agreement row stays unmet and pending (66 % on that version; its figure is to change to
+       the inner eye, design review C6, whose attempts count anew; signoff/pending)
    * - R6
      - VDDQ bounce reaches the pad
      - the lane prints each end's bounce and ``pad_supply_term_mv`` with eight pins switching
@@ -314,7 +315,9 @@ bench with nominal devices.
      - met after the fix: on the cells before it the deck gave -15.2 ps of setup at ss, because each
        threshold code and the roles' lifts sat on one cell of the pair and moved its mean delay;
        every threshold code and the lift are now split between line and buffer, and the deck gives
-       LOOPFIG
+       setup 16.4, 36.3 and 47.4 ps and hold 166.6, 149.7 and 140.7 ps at ss, tt and ff, the worse of
+       taps 3 and 4 on and off (loop bench runs /tmp/split/tap_ss, tap_tt and loop_ff, schematic, before
+       the tap-3 and tap-4 resets; the sign-off run's figures are in the README)
    * - D2
      - the decider's 0.1 ps is set at half-vdd crossings, not at the arbiter's balance
      - the loop bench finds the decider's balance by bisection on its decision (7 halvings of 5 ps) at
@@ -324,13 +327,24 @@ bench with nominal devices.
    * - D3
      - with taps 3 and 4 selected the line does not reset within 0.5 ps at ss
      - the tap bench's reset decks (row line_reset), taps 3 and 4 on and off, every role's cells
-     - RESETFIG
+     - open (signoff/pending, initap:spec:line_reset): each tap-3 and tap-4 cap now empties through its
+       own device (0.96 to 0.78 ps at ss at the heaviest codes, cells before the split), and the row is
+       the worst over every role's line and buffer at the heaviest and the fastest codes: 3.60 ps at ss
+       at the fastest, where the tap-1 node does not empty before the next edge, 0.675 ps at the
+       heaviest, 0.24 at tt, 0.055 at ff (tap bench reset decks, /tmp/split/reset2_ss, tt, ff and
+       reset_ss)
    * - D4
      - at ss the slowest cell outlasts the converter's pulse and hands its detector a runt
      - the detector bench (``bench/pd.py``) with its lines at the heaviest codes (trim 31, coarse 0,
        tap 1 at 31 with its three banks selected, taps 3 and 4 at 7 and selected); the select deck at
        the heaviest codes; the tap bench's reset decks print each heavy cell's delay
-     - PULSEFIG
+     - partly met: the split codes put 47 units on the heaviest node instead of 63; at ss the detector
+       resolves 0.1 ps in 34.5 ps with its lines at the heaviest codes and d keeps one latency (detector
+       bench, /tmp/split/pd_ss); the slowest cell (the H buffer at coarse 63 and trim 0, taps 1 and 2
+       at 31) takes 137.9 ps against the 123.7 ps pulse at ss and still crosses half vdd at its output
+       (reset decks, /tmp/split/reset_ss); the select deck at the heaviest codes is met at tt and ff,
+       and at ss a tap-3 copy is taken 6.1 ps before its decision settles (signoff/pending, the select
+       rows)
    * - D5
      - one bench ck3 cannot capture the six detector streams at every corner
      - the lane's demux setup and hold at ss, tt and ff; the receiver clock bench with the lane's d windows

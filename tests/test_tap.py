@@ -227,24 +227,26 @@ def test_crossing_refuses_no_bracket_a_falling_transfer_or_garbled_input():
 def test_reset_cells_take_every_role_and_the_buffer_with_taps_3_and_4_off_and_on():
     lifts = codes.line_lifts((ROOT / "spice" / "rx.sp").read_text())
     cells = tap.reset_cells()
-    assert set(cells) == {f"{kind}{role}{state}" for kind in ("rline", "rbuf") for role in "hml" for state in ("", "34")}
+    assert set(cells) == {f"{kind}{role}{state}" for kind in ("rline", "rbuf") for role in "hml"
+                          for state in ("", "34")} | {f"f{kind}{role}" for kind in ("line", "buf") for role in "hml"}
     for role, line in (("h", "he"), ("m", "me"), ("l", "le")):
         for state in ("", "34"):
-            kind, code, w2, lift, extra = cells[f"rline{role}{state}"]
-            assert (kind, code, lift) == ("line", 31, lifts[line])
-            kind, code, w2, lift, extra = cells[f"rbuf{role}{state}"]
-            assert (kind, code, lift) == ("buf", 63, lifts[line])
-    for tag, (kind, code, w2, lift, extra) in cells.items():
+            assert cells[f"rline{role}{state}"][:3] + cells[f"rline{role}{state}"][4:5] == ("line", 31, 0, lifts[line])
+            assert cells[f"rbuf{role}{state}"][:3] + cells[f"rbuf{role}{state}"][4:5] == ("buf", 63, 0, lifts[line])
+        # the fastest codes: the cell's own code short and its half of the other bank off, tap 2 at 0
+        assert cells[f"fline{role}"][:5] == ("line", 0, 63, 0, lifts[line])
+        assert cells[f"fbuf{role}"][:5] == ("buf", 0, 31, 0, lifts[line])
+    for tag, (kind, code, other, w2, lift, extra) in cells.items():
         if tag.endswith("34"):
             assert extra == {"w3": 7, "w4": 7, "s3": (1, 1, 1), "s4": (1, 1, 1)} and w2 == tap.RESET_W2_34
         else:
-            assert extra == {} and w2 == 31
+            assert extra == {} and w2 == (0 if tag.startswith("f") else 31)
 
 
 def test_reset_decks_run_one_cell_a_deck_with_its_lift():
     decks = tap.reset_decks(120.0)
     assert len(decks) == len(tap.reset_cells())
-    lifts = {tag: cell[3] for tag, cell in tap.reset_cells().items()}
+    lifts = {tag: cell[4] for tag, cell in tap.reset_cells().items()}
     for name, instances, cycles, keep_first in decks:
         assert len(instances) == 1 and keep_first
         tag, text = instances[0]

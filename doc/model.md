@@ -174,7 +174,9 @@ lane bench run of this version at tt (schematic, outside the sign-off) trains th
 the 127 symbols with no error at the same detector margins and gives 42.0 % (he: model 1.42 ps, lane
 1.25 ps; mo: model 1.33 ps, lane 2.29 ps) and 0.52 ps rms, 32.0 % without the terms.
 
-The row is out of reach for a model of this kind at the present margins. The detectors' smallest
+The row is not out of reach: the locked limits do not mark it so, and its figure is to change to each
+threshold's inner eye (design review C6), whose attempts count anew. On the one-sided margins it misses
+for the reasons below. The detectors' smallest
 margins in the lane are 1.28 to 2.40 ps, so 20 % asks for 0.26 to 0.48 ps at each detector's one
 worst symbol. In the sequence run itself, with the same receiver, seed, phase and codes, the five
 terms fitted in-sample leave 0.21 to 0.53 ps rms a line, and on the lane's own pad six terms fitted to
@@ -182,5 +184,5 @@ the lane leave 0.24 to 0.46 ps. The model's pad also differs from the lane's by 
 ps at the converter, and the lane's integration holds the P less N difference to about 0.1 ps. Each
 of these is as large as the allowance on its own. The row becomes reachable when the margins grow
 (at 2.5 ps a 0.5 ps error is 20 %), which is the sub-eye's matter (taps 3 and 4, design review L6)
-rather than the model's. The row stays in signoff/pending after three attempts, with 41.9 % as its
-best figure (42.0 % in the lane bench run of this version).
+rather than the model's. The row stays pending, with 41.9 % as the one-sided figure's best (42.0 % in
+a lane bench run of that version).

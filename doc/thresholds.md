@@ -93,8 +93,9 @@ own phase (rx_dcopy, in Phase detector and retiming): the line's s3x and s4x are
 decision below the threshold, the buffer's for one above, and all are low while the mode bit taps34
 is low. A previous symbol above a threshold shortens the line against the
 buffer and raises every threshold, and the mean of line and buffer delay does not move with the
-decisions (R3). A line has DEVCOUNT_LINE devices and a buffer DEVCOUNT_BUF (179 and 178 before the split of the codes,
-125 and 124 before taps 3 and 4, 63 and 64 before the changes of design review C1 and C4).
+decisions (R3). A line has 216 devices and a buffer 214 (197 and 196 before the split of the codes,
+179 and 178 before the resets of the tap-3 and tap-4 caps, 125 and 124 before taps 3 and 4, 63 and 64
+before the changes of design review C1 and C4).
 
 decisions (R3). A line has 197 devices and a buffer 196 (179 and 178 before the reset devices of the
 tap-3 and tap-4 caps, 125 and 124 before taps 3 and 4, 63 and 64 before the changes of design review C1
@@ -613,6 +614,13 @@ switches alone; that is inside the reset figure.
 
 ### Resets over roles and tap states
 
+On the split codes (this version) the reset decks take each role's line and buffer, at the heaviest
+codes and, since the scan below, at the fastest (trim 0 and coarse 63 on a line, coarse 0 and trim 31 on
+a buffer, tap 1 at 31 with every bank selected, tap 2 at 0). `line_reset_ps` is 3.60 ps at ss, 0.24 at
+tt and 0.055 at ff, all at the fastest codes (the H line and the L buffer; /tmp/split/reset2_ss, tt and
+ff, schematic); at the heaviest codes 0.675 ps at ss (the H line with taps 3 and 4 on,
+/tmp/split/reset_ss). The row misses at ss. The table below is of the cells before the split.
+
 The reset decks of the tap bench over each role's line and the buffer, taps 3 and 4 off (tap 2 at 31)
 and on (code 7, every bank selected, tap 2 at 8), trim 31 or coarse 63 and tap 1 at 31 with every bank
 selected; an edge after a reset less the first from rest, in ps (negative: early after a reset).
@@ -670,9 +678,9 @@ coarse 0 (H -0.22 and buffer -0.23 at tt, -0.05 at ff).
   first runs' 24 to 30 mV they would miss by up to 7.5 mV at ff on M, and the 6 mV step at ss leaves
   about 2 % more range: of the offset's 24 mV at tt in those runs, 9 to 18 mV is the converter's,
   common to a phase's three lines, and 16 mV each line pair's.
-- line_reset misses at ss: 0.78 ps for the H line with taps 3 and 4 on, 0.71 with them off, 0.55 for
-  M (signoff/pending, initap:spec:line_reset); at the fastest codes, which the decks do not take, 3.3
-  to 3.5 ps. The repair is in the tap-1 node's reset, which also bears on the tap-1 loop.
+- line_reset misses at ss: 3.60 ps at the fastest codes, which the decks now take, and 0.675 ps at the
+  heaviest (split codes; signoff/pending, initap:spec:line_reset). The repair is in the tap-1 node's
+  reset, which also bears on the tap-1 loop.
 - Offset calibration of M and the monitor alone is the logic's (signoff/pending, offset_cal_m_mon); the
   trim bench models it. The line walks start at code 25 (Training and data logic, Level scan).
 - The model's inputs (tests/cases/model_*.json) are of the cells before the centring until they are
