@@ -349,41 +349,33 @@ w3 and w4 but its inputs hold no tables for taps 3 and 4 yet, so they would add 
 
 | case | inputs | PRBS | what | checks | result | longest training, words |
 |---|---|---|---|---|---|---|
-| nominal_tt | tt | 31 | eight drawn pins | 72 | pass | 3465 |
-| nominal_ss | ss | 15 | eight drawn pins | 72 | 5 misses | 3657 |
-| nominal_ff | ff | 7 | eight drawn pins | 72 | 1 miss | 3545 |
-| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 40 | 1 miss | 3729 |
-| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 40 | 1 miss | 3777 |
-| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 32 | pass | 3889 |
-| trim_range | tt | 31 | +-150 mV on two M lines: flag_trim | 32 | pass | 3417 |
-| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 32 | pass | 3921 |
-| reset_mid | tt | 31 | reset 600 words into training, then again | 72 | pass | 3737 |
-| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | pass | 4073 |
+| nominal_tt | tt | 31 | eight drawn pins | 72 | pass | 3721 |
+| nominal_ss | ss | 15 | eight drawn pins | 72 | 6 misses | 3801 |
+| nominal_ff | ff | 7 | eight drawn pins | 72 | pass | 3681 |
+| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 40 | pass | 3737 |
+| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 40 | pass | 3945 |
+| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 32 | pass | 3897 |
+| trim_range | tt | 31 | +-150 mV on two M lines: flag_trim | 32 | pass | 3697 |
+| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 32 | pass | 3809 |
+| reset_mid | tt | 31 | reset 600 words into training, then again | 72 | pass | 3825 |
+| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | pass | 3929 |
 
-In this version's run (its model inputs from `make model-inputs` on the widened coarse reach, M and
-monitor calibrated, walks from code 25) `failures = 8`, `failures_tt_ff = 3`, `failures_nominal_tt_ff
-= 1`, `failures_nominal_tt = 0` and `cases = 10`, about 3.5 CPU minutes with the Verilator build (15,
-9, 2 and 0 on the inputs before the widened reach). No miss on the tt and ff inputs is a fault of the
-logic:
+In this version's run (its model inputs from `make model-inputs` on the split threshold codes, M and
+monitor calibrated, walks from code 25; /tmp/split/logic.log, outside the sign-off) `failures = 6`,
+`failures_tt_ff = 0`, `failures_nominal_tt_ff = 0`, `failures_nominal_tt = 0` and `cases = 10`, about
+3.2 CPU minutes with the Verilator build (8, 3, 1 and 0 on the inputs of the widened reach before the
+split, 15, 9, 2 and 0 before that). Every miss is a PRBS error of nominal_ss after training, where the
+model's two-tap sub-eye at ss is 3.7 mV at 1e-12. On the inputs before the split, nominal_ff pin 1,
+offsets_low pin 6 and offsets_high pin 4 ended with flag_trim (an even M or monitor trim at 31: at the
+lane's seed those inputs put the even M line about 26 mV above Vref, and each case drew its byte's
+largest offset, about 42 mV, on such a line); the split cells draw the seed's mismatch anew (their
+devices are new), and no M line lies that far out on their inputs.
 
-- nominal_ff pin 1, offsets_low pin 6, offsets_high pin 4 end with flag_trim, an even M or monitor
-  trim at 31. On the inputs before the widened reach the model placed it at 32.1 to 32.5: at the
-  lane's seed those inputs put the even M line (and the monitor, which stands in for it) 25.5 mV
-  above Vref at tt and 26.1 at ff with its trim at 16 (odd: -8.2 and -8.5), and each case draws its
-  byte's largest offset, 42.0 to 42.3 mV, on such a line: 67.5 mV against the 59.1 mV that trims 16
-  to 31 lower it at tt (68.4 against 61.3 at ff). The same pins flag on the new inputs, whose figures
-  are not re-read. Calibration steps one code a batch from 16 to 31 and flags at the end, as
-  specified.
-- h_offset_ff now trains without a flag on every pin. On the inputs before the widened reach its pin
-  0 ended in SCAN's time-out: its even monitor's levels 0 to 3 spanned 66.2 coarse codes against the
-  coarse's 63, and the walk held at 63 for level 3.
-
-The H lines 40 mV high train to within 2 codes on every pin. At ss five pins make 2 to 6 bit
+The H lines 40 mV high train to within 2 codes on every pin. At ss six pins make 1 to 11 bit
 errors after training (signoff/pending, logic_bench). The planted test bug that inverts the sign of the
 w2 update (the tests/faults patch of that name) was run on a copy of the version before the widened
 reach: the nominal tt case
-then misses 24 of its 72 checks (41 over the nominal tt and ff cases, 183 in all). With logic_nominal
-pending, the sign-off catches it on the row logic_nominal_tt (the nominal tt case alone, held at 0).
+then misses 24 of its 72 checks (41 over the nominal tt and ff cases, 183 in all). The sign-off catches it on the row logic_nominal_tt (the nominal tt case alone, held at 0).
 `python3 bench/logic.py --train tests/cases/model_tt.json --latency 23 --out CODES` trains one pin on
 exactly the tt inputs on PRBS-31; the lane bench runs it on its own inputs at tt and replays the codes
 it gives. It has not been run on this version's inputs. No timing flow has been run on the logic.
