@@ -326,6 +326,15 @@ and 6.8 to 7.5 on the busy one (tt, ss, ff): about the 5 of its share (design re
 shared runs about 1.1. Wall time is 2.1 to 2.8 minutes with three runs side by side (`--jobs`, at
 most 3).
 
+On the split threshold codes (this version, with the model's inputs taken again on them; schematic,
+/tmp/split/trim2_tt, ss and ff): `residual_mv` 5.32 mV at tt, 8.58 at ss (seed 22's odd L line, placed
+at the midpoint of its level codes, coarse 28, 8.58 mV below its aim) and 4.45 at ff; offset sigma
+12.7, 23.3 and 13.4 mV; reach margin 45.6, 33.6 and 38.7 mV; no code out of range and no trim at an
+end; 8.1 to 8.2 core-minutes a corner on a loaded machine. The row misses at ss (signoff/pending,
+trim_residual): placement by coarse codes of 5.9 mV a step leaves up to a step, and the check run that
+steps a placed threshold's trim to its aim (design review C9) is neither in the logic nor in the bench.
+The table below is of the cells before the split.
+
 Figures (schematic, transistors, seeds 21 and 22, the committed model inputs tests/cases/model_C.json;
 `python3 bench/trim.py --corner C --dir D`): tt /tmp/trimwork/tt and the sign-off's run
 (/tmp/trimwork/signoff_tt, the same figures), ss /tmp/trimwork/ss2 (ss the same figures), ff
@@ -687,7 +696,8 @@ coarse 0 (H -0.22 and buffer -0.23 at tt, -0.05 at ff).
   taken again (make model-inputs); the model keeps one trim table for every role (the roles' trim LSBs
   differ by 2 %: 0.447, 0.455 and 0.454 ps at tt).
 - The trim bench is in the sign-off at 5.3 to 7.5 core-minutes a corner against its share of 5 (two
-  receiver runs of 2,378 transistors a seed), and its residual misses 8 mV at ss on seed 22's M line,
+  receiver runs of a seed), and its residual misses 8 mV at ss (8.58 mV on seed 22's L line on the split
+  codes; on the cells before, seed 22's M line,
   whose trim walk the bench bridges with a nominal cell's table (signoff/pending, trim_residual).
 - The tap bench costs about 9 CPU minutes a corner (2 before): the cells have twice the devices and
   the transfer part runs five converters. It measures the M role's cells (lift 0).
