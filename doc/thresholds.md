@@ -692,9 +692,8 @@ coarse 0 (H -0.22 and buffer -0.23 at tt, -0.05 at ff).
   reset, which also bears on the tap-1 loop.
 - Offset calibration of M and the monitor alone is the logic's (signoff/pending, offset_cal_m_mon); the
   trim bench models it. The line walks start at code 25 (Training and data logic, Level scan).
-- The model's inputs (tests/cases/model_*.json) are of the cells before the centring until they are
-  taken again (make model-inputs); the model keeps one trim table for every role (the roles' trim LSBs
-  differ by 2 %: 0.447, 0.455 and 0.454 ps at tt).
+- The model's inputs (tests/cases/model_*.json) are taken on the split codes; the model keeps M's trim
+  table for every role (H and L stay at trim 16).
 - The trim bench is in the sign-off at 5.3 to 7.5 core-minutes a corner against its share of 5 (two
   receiver runs of a seed), and its residual misses 8 mV at ss (8.58 mV on seed 22's L line on the split
   codes; on the cells before, seed 22's M line,
