@@ -26,7 +26,7 @@ trim: deps
 	$(PYTHON) bench/trim.py --corner $(CORNER)
 
 # every block bench and the lane at tt with every estimated wire load doubled (doc: Corners and wire load)
-BLOCK_BENCHES = tx dvtc dvtc_supply tap loop pd
+BLOCK_BENCHES = tx dvtc dvtc_supply tap transfer loop pd
 wire2x: deps
 	signoff sim signoff/initap.toml $(BLOCK_BENCHES) model lane --corner tt --at cwire=3e-16 --out build/wire2x
 

@@ -493,7 +493,7 @@ def fractions(context):
             ".param mism=0\nvss vss 0 0\nvdd vdd vss {vdd}\n" + body
             # KLU: the operating point of fifty cells held against their pull-ups took 7 CPU minutes without it;
             # the shunt: without it the buffers without a trim mirror stalled it past 7 minutes
-            + f".option klu rshunt=1e12\n.control\nop\nac lin 1 {AC_HZ} {AC_HZ}\n" + lets + ".endc\n.end\n")
+            + f".option klu rshunt=1e12\n.control\nac lin 1 {AC_HZ} {AC_HZ}\n" + lets + ".endc\n.end\n")
     figures, _ = spice.run(text, context["dir"], "fractions", required=[f"c_{t}" for t in probes])
     c = {t: figures[f"c_{t}"] * 1e15 for t in probes}
     found, notes = {}, []

@@ -39,33 +39,34 @@ RESULTS_RUN_SENTENCE
 |---|---|---|---|
 | PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt, schematic |
 | symbol errors, bit errors | 0, 0 | 0 | the same run |
-| codes found by the logic on the model at tt | w1 26, w2 9; H coarse 34 / 40, M 34 / 32, L coarse 30 / 36 (centred) | | the same run (training in Verilator) |
-| latency, symbol centre at the pad to the ck15o edge that outputs it | 5.86 UI | one, printed | the same run |
-| energy, every IP supply over the compared symbols | 0.557 pJ/bit (TX 0.154, RX 0.403) | <= 0.9 (stretch 0.6) | the same run |
+| codes found by the logic on the model at tt | w1 26, w2 8; trim / coarse H 16 / 34 and 16 / 36, M 20 / 33 and 9 / 33, L 16 / 20 and 16 / 38 (even and odd) | | the same run (training in Verilator) |
+| latency, symbol centre at the pad to the ck15o edge that outputs it | 5.87 UI | one, printed | the same run |
+| energy, every IP supply over the compared symbols | 0.555 pJ/bit (TX 0.154, RX 0.401) | <= 0.9 (stretch 0.6) | the same run |
 | transmit / receive VDDQ bounce, eight pins, levelled drivers | 4.5 / 12.8 mV p-p | 20 mV target | the same run |
 | supply term at the pad | 5.1 mV | 4 mV budgeted: not met | the same run |
-| tap-1 loop setup / hold margin in the lane (latched grants) | 32.5 / 69.8 ps | > 0 | the same run |
-| smallest detector edge separation | 1.77 ps | | the same run |
-| model against transistors, smallest margin per detector | 48.1 % apart at worst (0.58 ps rms a symbol) | <= 20 %: pending, the figure to change to each threshold's inner eye (attempts count anew) | the same run |
+| tap-1 loop setup / hold margin in the lane (latched grants) | 37.1 / 76.9 ps | > 0 | the same run |
+| smallest detector edge separation | 1.77 ps (he) | | the same run |
+| model against transistors, smallest margin per detector | 10.1 % apart at worst (20.9 % without each line's terms) | <= 20 % at every corner: met at tt, no lane at ss and ff (pending) | the same run |
 | smallest sub-eye at 1e-12, two taps | 3.7 ss, 18.6 tt, 24.1 ff mV | >= 15: not met at ss | model bench, 0.51 to 0.68 mV rms noise and 0.30 ps rms jitter assumed |
 | the same with DFE taps 3 and 4 (the model takes ideal taps; its inputs hold no tables of them yet) | 29.7 ss, 41.6 tt, 45.5 ff mV | | model bench |
 | narrowest eye width at 1e-12 | 0.07 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
-| logic bench: cases, failed checks (all; tt and ff inputs; nominal tt and ff; nominal tt) | 10, 8; 3; 1; 0 | 0: not met but the last | `bench/logic.py`, eight pins around the model at each corner's inputs |
+| logic bench: cases, failed checks (all; tt and ff inputs; nominal tt and ff; nominal tt) | 10, 6; 0; 0; 0 | 0: not met for all (nominal_ss) | `bench/logic.py`, eight pins around the model at each corner's inputs |
 | outputs unknown after reset | 0 | 0 | `bench/reset.py`, Icarus |
 | converter gain, smallest local over +-120 mV | 124.1 ss, 97.0 tt, 60.7 ff ps/V | >= 60 (ss locked) | dvtc bench |
 | converter gain ratio | 1.27 ss, 1.23 tt, 1.35 ff | <= 1.3: not met at ff | the same |
 | converter noise at the pad, .noise | 0.48 ss, 0.39 tt, 0.42 ff mV | <= 0.5 | the same |
 | converter aperture, input capacitance, energy | 35.8 ps, 16.4 fF, 159 fJ ss; 25.2 ps, 19.4 fF, 166 fJ tt; 19.0 ps, 23.8 fF, 184 fJ ff | <= 25 ps, <= 20 fF | the same |
 | converter shift for a 35 mV supply step | 1.50 ps tt | <= 0.5: not met | dvtc_supply bench |
-| tap-1 full swing, monotonic | 13.1 ps ss, 9.3 ps tt, 6.2 ps ff (108, 85, 89 mV through the receiver's transfer) | >= 8 ps at ss, >= 61 mV | tap bench |
-| tap-3 and tap-4 full swing at code 7, through the receiver's transfer | 26.0 ss, 20.1 tt, 22.1 ff mV | >= 15.5 | the same |
-| coarse / trim step at the pad, through the receiver's transfer | 5.85 / 5.70 ss, 4.37 / 4.21 tt, 4.46 / 4.41 ff mV | <= 6 | the same |
-| coarse / trim reach about the middle code, up / down | 173 / 195, 84 / 92 ss; 137 / 138, 63 / 67 tt; 138 / 143, 68 / 69 ff mV | >= 96, >= 60 | the same |
+| tap-1 full swing, monotonic | 12.9 ps ss, 9.3 ps tt, 6.2 ps ff (106, 85, 89 mV through the receiver's transfer) | >= 8 ps at ss, >= 61 mV | tap bench |
+| tap-3 and tap-4 full swing at code 7, through the receiver's transfer | 25.6 ss, 20.1 tt, 22.1 ff mV | >= 15.5 | the same |
+| coarse / trim step at the pad, through the receiver's transfer | 5.84 / 5.62 ss, 4.40 / 4.20 tt, 4.49 / 4.43 ff mV | <= 6 | the same |
+| coarse / trim reach about the middle code, up / down | 173 / 195, 84 / 91 ss; 138 / 139, 63 / 67 tt; 140 / 143, 69 / 68 ff mV | >= 96, >= 60 | the same |
 | largest share of an off bank bit | 0.15 ss, 0.15 tt, 0.16 ff | <= 0.2 | the same |
-| an edge after a reset less one from rest, heaviest codes (M role's cells) | 0.43 ss, 0.05 tt, 0.02 ff ps | <= 0.5 | the same |
-| tap-1 loop setup / hold margin, loop deck (corner's pulses, worst launch skew) | 8.5 / 120 ss, 20.5 / 120 tt, 33.9 / 121 ff ps | >= 0, aim 10 at ss | the same |
-| taps 3 and 4 select deck: select setup / hold, capture setup / hold | 16.5 / 41.0, 14.0 / 38.1 ss; 58.2 / 29.0, 27.3 / 53.0 tt; 81.7 / 30.1, 38.7 / 59.6 ff ps | >= 0 | select deck |
-| detector resolving 0.1 ps, latency (periods to the middle of d's stable window) | 34.3 ss, 24.5 tt, 19.1 ff ps; one CK6 period at every corner | <= 35 at ss, one | pd bench |
+| an edge after a reset less one from rest, every role's line and buffer at the heaviest and the fastest codes | 3.60 ss, 0.24 tt, 0.055 ff ps | <= 0.5: not met at ss | the same |
+| residual threshold offset after trim, worst of three thresholds, seeds 21 and 22 | 8.58 ss, 5.32 tt, 4.45 ff mV | <= 8: not met at ss | trim bench |
+| tap-1 loop setup / hold margin, loop bench (every tap at its full code, trim and coarse at their ends, taps 3 and 4 on and off, the decider 0.1 ps from its balance) | 16.7 / 166.8 ss, 36.5 / 149.7 tt, 47.6 / 140.8 ff ps | >= 0, aim 10 at ss | loop bench |
+| taps 3 and 4 select deck at the heaviest codes: select setup / hold, capture setup / hold | ss: a tap-3 copy taken 6.4 ps before its decision settles (copy error 1.01); 53.5 / 26.8, 12.3 / 48.4 tt; 78.5 / 28.3, 28.5 / 56.7 ff ps | >= 0: not met at ss | select deck |
+| detector resolving 0.1 ps with its lines at the heaviest codes, latency (periods to the middle of d's stable window) | 34.5 ss, 24.7 tt, 19.0 ff ps; one CK6 period at every corner | <= 35 at ss, one | pd bench |
 | level mismatch ratio | 0.989 ss, 0.976 tt, 0.967 ff | >= 0.90 | tx bench |
 | channel loss at 6 GHz | 7.26 dB | 7.0 to 7.5 | `bench/channel.py`, model |
 
@@ -124,7 +125,7 @@ corner.
 |---|---|
 | `spice/` | one block a file; `tx.sp` and `rx.sp` are the levels above |
 | `rtl/` | the training and data logic of a pin and of the byte, SystemVerilog, one module a file |
-| `bench/` | the benches: `lane.py` (also the model bench), `logic.py` (cocotb and Verilator around the model), `reset.py` (Icarus), `tx.py`, `dvtc.py`, `dvtc_supply.py`, `tap.py`, `trim.py`, `pd.py`, `rxclock.py`, `channel.py`; the channel netlists (generated) |
+| `bench/` | the benches: `lane.py` (also the model bench), `logic.py` (cocotb and Verilator around the model), `reset.py` (Icarus), `tx.py`, `dvtc.py`, `dvtc_supply.py`, `tap.py` (the tap bench, and with `--parts loop` the loop bench), `trim.py`, `pd.py`, `rxclock.py`, `channel.py`; the channel netlists (generated) |
 | `initap/` | ngspice runner, PRBS and level map, channel generator, code conventions, measurements, sizing tables |
 | `initap/model/` | the link model: its inputs, the statistical eye, the code-domain pin and the byte's analog side for the logic bench |
 | `tables/` | gm/ID, delay and starved-inverter tables (generated by `python3 -m initap.sizing`) |
