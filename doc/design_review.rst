@@ -24,9 +24,10 @@ R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane
      - tap bench loop deck (``loop_setup_margin_ps``, ``loop_hold_margin_ps``: the deciding detector at
        0.1 ps drives real cells' tap-1 selects through its own driver); the lane prints both margins
        from its own waveforms
-     - met in the tap bench at ss, tt and ff with the corner's pulses and the clock bench's worst
-       even/odd skew (setup 6.2, 20.7 and 36.1 ps on the offsets' grid, hold 121, 120 and 122 ps); the
-       arbiter resolves 0.1 ps in 34.4 ps at ss at the select load of four cells (detector bench)
+     - met in the loop bench at ss, tt and ff with the corner's pulses, the clock bench's worst even/odd
+       skew and every code at its worst (setup 16.7, 36.5 and 47.6 ps, hold 166.8, 149.7 and 140.8 ps;
+       sign-off run of commit ad7fab9); the arbiter resolves 0.1 ps in 34.5 ps at ss at the select load
+       of four cells with its lines at their heaviest codes (detector bench, the same run)
    * - R2
      - a detector reset from a clock phase erases the decision before its users read it
      - the arbiter resets when its inputs fall; the grants are the outputs of a select latch that the
@@ -200,12 +201,11 @@ version. Figures are schematic runs of the named bench.
      - Status
    * - C1
      - the tap-1 loop is about 23 ps longer than a UI at ss
-     - tap bench loop deck (``loop_setup_margin_ps``) at ss, tt and ff
-     - met: the detector takes the tap-1 node itself and each tap-1 select's charge injection is
-       cancelled in the cell; setup 8.5 ps at ss (aim 10), 20.5 at tt, 33.9 at ff on the offsets' grid
-       (tap bench of the sign-off run of commit 390173c, on the widened coarse reach, whose buffer at
-       coarse 63 carries 1.76 fF more; 9.1 at ss before it, 6.2 with the converter's 8-fin output driver,
-       -21.3 before the rebuild)
+     - loop bench (``loop_setup_margin_ps``) at ss, tt and ff, on the codes of D1
+     - met: the detector takes the tap-1 node itself, each tap-1 select's charge injection is cancelled
+       in the cell, and the threshold codes are split between line and buffer (D1); setup 16.7 ps at ss
+       (aim 10), 36.5 at tt, 47.6 at ff with every code at its worst (loop bench of the sign-off run of
+       commit ad7fab9; 8.5 ps at ss on the old deck's middle codes before, -21.3 before the rebuild)
    * - C2
      - the converter's aperture at ss is the sum of its two pad stages
      - dvtc bench ``aperture_ps`` at ss, tt and ff
@@ -232,17 +232,20 @@ version. Figures are schematic runs of the named bench.
        untrimmed offset with 28.6, 42.0 and 25.9 mV to spare at tt, ss and ff (trim bench, branch reach,
        schematic), on a sigma of 16.3 to 20.5 mV that one seed's lines give (24 to 30 mV on the earlier
        cells' draw, with which ff would miss by 7.5 mV: signoff/pending, coarse_reach_sigma); the tap
-       bench's reset decks now take every role's line and the buffer with taps 3 and 4 off and on, and
-       line_reset reads 0.78 ps at ss (the H line, taps 3 and 4 on, with the tap-3 and tap-4 caps' reset
-       devices of design review D3; 0.96 without), 0.07 at tt and 0.03 at ff, what is left sitting on the tap-1 node
-       (signoff/pending, initap:spec:line_reset); the logic bench's ss case misses checks
+       bench's reset decks now take every role's line and buffer at the heaviest and the fastest codes,
+       and line_reset reads 3.60 ps at ss at the fastest codes, 0.24 at tt and 0.055 at ff (tap bench of
+       the sign-off run of commit ad7fab9), what is left sitting on the tap-1 node (signoff/pending,
+       initap:spec:line_reset); on the split threshold codes the trim bench in the sign-off finds no
+       code out of range and reach margins of 45.6, 33.6 and 38.7 mV at tt, ss and ff on an offset sigma
+       of 12.7, 23.3 and 13.4 mV over seeds 21 and 22 (the same run); the logic bench's ss case misses
+       checks
    * - C5
      - two taps leave the ss sub-eye at 4.2 mV; only taps 3 and 4 recover it
      - tap bench rows for taps 3 and 4 (tap3_reach, tap4_reach, tap34_monotonic, tap34_zero), the model
        in both modes, the lane with them on
-     - partly met: the banks of taps 3 and 4 on the tap-2 node of every line and buffer reach 21.5, 27.3
-       and 23.4 mV at tt, ss and ff at code 7 through the receiver's transfer (3 h3 x spacing 15.5 mV at
-       ss), monotonic, code 0 under 0.001 ps, an off bit 16 % at most; the register's mode bit holds
+     - partly met: the banks of taps 3 and 4 on the tap-2 node of every line and buffer reach 20.1, 25.6
+       and 22.1 mV at tt, ss and ff at code 7 through the receiver's transfer (3 h3 x spacing 15.5 mV at
+       ss; transfer bench of the sign-off run of commit ad7fab9), monotonic, code 0 under 0.001 ps, an off bit 16 % at most; the register's mode bit holds
        every select low. Open: the model's second mode, LMS on w3 and w4, the lane with them on
        (signoff/pending, taps34)
    * - C6
@@ -255,7 +258,7 @@ version. Figures are schematic runs of the named bench.
      - open (signoff/pending, pad_supply_term)
    * - C8
      - the loop deck drives its decider with the typical launch pulse and no skew
-     - tap bench loop deck
+     - loop bench
      - met: every input pulse of the bench is the converter output's at the corner's launch width, and
        the victims move by the clock bench's worst even/odd skew toward failing (3.45 ps at ss)
    * - C9
@@ -269,22 +272,23 @@ version. Figures are schematic runs of the named bench.
        trim_residual)
    * - C10
      - with C1 and a narrower pulse the tap-1 hold fails
-     - tap bench ``loop_hold_margin_ps`` at ss, tt and ff; the lane's hold margin
-     - met: the grants are a latch's outputs and hold until the next opposite decision; hold 120.2 ps
-       at ss, 120.4 at tt, 121.0 at ff in the loop deck (sign-off run of commit 390173c; no hold window
-       at ss before); in the lane at tt the grants change at least 32.5 ps before an edge reaches the
-       other phase's tap-1 node and 69.8 ps after it (the same run)
+     - loop bench ``loop_hold_margin_ps`` at ss, tt and ff; the lane's hold margin
+     - met: the grants are a latch's outputs and hold until the next opposite decision; hold 166.8 ps
+       at ss, 149.7 at tt, 140.8 at ff on the codes of D1 (loop bench of the sign-off run of commit
+       ad7fab9; no hold window at ss before the rebuild); in the lane at tt the grants change at least
+       37.1 ps before an edge reaches the other phase's tap-1 node and 76.9 ps after it (the same run)
    * - C11
      - no simple copy of the hold latches serves taps 3 and 4 at ss and ff
      - the select deck (bench/select.sp, rows select_setup, select_hold, select_capture_setup,
        select_capture_hold, select_copies) with the earliest and latest decisions at ss, tt and ff
-     - met at ss, tt and ff: the copies (rx_dcopy) take the other phase's latch (n-3) and the other
-       cell's tap-3 copy (n-4) on the fall of the other phase's launch through an 18-inverter delay
-       line that tracks the decision's timing (103 ps at ff, 178 at ss); every copy is right, the
-       selects settle 15.2, 57.4 and 81.2 ps before the earliest edge at their banks at ss, tt and ff
-       and hold 43.0, 30.1 and 30.8 ps past the latest, and the capture keeps 15.4, 28.2 and 39.3 ps of
-       setup and 36.7, 52.2 and 59.0 ps of hold (select deck, schematic, nominal devices). Not run: the
-       crossed corners and mismatch
+     - met at tt and ff, not at ss, at the heaviest codes (D4): the copies (rx_dcopy) take the other
+       phase's latch (n-3) and the other cell's tap-3 copy (n-4) on the fall of the other phase's launch
+       through an 18-inverter delay line that tracks the decision's timing; with the latest decisions'
+       lines at trim 31, tap 1 full and taps 3 and 4 full the capture keeps 12.3 and 28.5 ps of setup and
+       48.4 and 56.7 ps of hold at tt and ff and the selects settle 53.5 and 78.5 ps before the earliest
+       edge (select deck of the sign-off run of commit ad7fab9, schematic), while at ss a tap-3 copy is
+       taken 6.4 ps before its decision settles (signoff/pending, the select rows; at the middle codes
+       every row was met at ss). Not run: the crossed corners and mismatch
    * - C12
      - CI cannot carry three lanes and the trim seeds inside 150 core-minutes
      - the README's record of a clean clone's CI
@@ -315,9 +319,9 @@ bench with nominal devices.
      - met after the fix: on the cells before it the deck gave -15.2 ps of setup at ss, because each
        threshold code and the roles' lifts sat on one cell of the pair and moved its mean delay;
        every threshold code and the lift are now split between line and buffer, and the deck gives
-       setup 16.4, 36.3 and 47.4 ps and hold 166.6, 149.7 and 140.7 ps at ss, tt and ff, the worse of
-       taps 3 and 4 on and off (loop bench runs /tmp/split/tap_ss, tap_tt and loop_ff, schematic, before
-       the tap-3 and tap-4 resets; the sign-off run's figures are in the README)
+       setup 16.7, 36.5 and 47.6 ps and hold 166.8, 149.7 and 140.8 ps at ss, tt and ff, the worse of
+       taps 3 and 4 on and off (loop bench of the sign-off run of commit ad7fab9, schematic); in the
+       lane at tt 37.1 ps of setup and 76.9 of hold (the same run)
    * - D2
      - the decider's 0.1 ps is set at half-vdd crossings, not at the arbiter's balance
      - the loop bench finds the decider's balance by bisection on its decision (7 halvings of 5 ps) at
@@ -331,8 +335,8 @@ bench with nominal devices.
        own device (0.96 to 0.78 ps at ss at the heaviest codes, cells before the split), and the row is
        the worst over every role's line and buffer at the heaviest and the fastest codes: 3.60 ps at ss
        at the fastest, where the tap-1 node does not empty before the next edge, 0.675 ps at the
-       heaviest, 0.24 at tt, 0.055 at ff (tap bench reset decks, /tmp/split/reset2_ss, tt, ff and
-       reset_ss)
+       heaviest, 0.24 at tt, 0.055 at ff (tap bench reset decks, sign-off run of commit ad7fab9; the
+       heaviest codes' 0.675 ps from /tmp/split/reset_ss)
    * - D4
      - at ss the slowest cell outlasts the converter's pulse and hands its detector a runt
      - the detector bench (``bench/pd.py``) with its lines at the heaviest codes (trim 31, coarse 0,
@@ -343,8 +347,8 @@ bench with nominal devices.
        bench, /tmp/split/pd_ss); the slowest cell (the H buffer at coarse 63 and trim 0, taps 1 and 2
        at 31) takes 137.9 ps against the 123.7 ps pulse at ss and still crosses half vdd at its output
        (reset decks, /tmp/split/reset_ss); the select deck at the heaviest codes is met at tt and ff,
-       and at ss a tap-3 copy is taken 6.1 ps before its decision settles (signoff/pending, the select
-       rows)
+       and at ss a tap-3 copy is taken 6.4 ps before its decision settles (select deck of the sign-off
+       run of commit ad7fab9; signoff/pending, the select rows)
    * - D5
      - one bench ck3 cannot capture the six detector streams at every corner
      - the lane's demux setup and hold at ss, tt and ff; the receiver clock bench with the lane's d windows

@@ -33,7 +33,11 @@ the link model (estimates at 1e-12, with the noise and jitter they state). A sho
 error rate: the lane compares 127 symbols (254 bits), with nominal devices in every block but the named
 mismatch seed 11, and ngspice's devices are silent in transient.
 
-RESULTS_RUN_SENTENCE
+The figures below are those of the sign-off run of commit ad7fab9 (a clean clone's `.ci/run`); commit
+a02f934 then moved the tap bench's transfer, fraction and tap-3/4 parts into a bench of their own and
+its clean-clone run gave the same figures (CI record below). On the split threshold codes the lane at
+tt carries 127 symbols with no error, the tap-1 loop closes at every corner on the codes that training
+can set, and the model's agreement with the lane at tt is 10.1 % (48.1 % before the split).
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -57,12 +61,12 @@ RESULTS_RUN_SENTENCE
 | converter noise at the pad, .noise | 0.48 ss, 0.39 tt, 0.42 ff mV | <= 0.5 | the same |
 | converter aperture, input capacitance, energy | 35.8 ps, 16.4 fF, 159 fJ ss; 25.2 ps, 19.4 fF, 166 fJ tt; 19.0 ps, 23.8 fF, 184 fJ ff | <= 25 ps, <= 20 fF | the same |
 | converter shift for a 35 mV supply step | 1.50 ps tt | <= 0.5: not met | dvtc_supply bench |
-| tap-1 full swing, monotonic | 12.9 ps ss, 9.3 ps tt, 6.2 ps ff (106, 85, 89 mV through the receiver's transfer) | >= 8 ps at ss, >= 61 mV | tap bench |
-| tap-3 and tap-4 full swing at code 7, through the receiver's transfer | 25.6 ss, 20.1 tt, 22.1 ff mV | >= 15.5 | the same |
+| tap-1 full swing, monotonic | 12.9 ps ss, 9.3 ps tt, 6.2 ps ff (106, 85, 89 mV through the receiver's transfer) | >= 8 ps at ss, >= 61 mV | tap bench (ps), transfer bench (mV) |
+| tap-3 and tap-4 full swing at code 7, through the receiver's transfer | 25.6 ss, 20.1 tt, 22.1 ff mV | >= 15.5 | transfer bench |
 | coarse / trim step at the pad, through the receiver's transfer | 5.84 / 5.62 ss, 4.40 / 4.20 tt, 4.49 / 4.43 ff mV | <= 6 | the same |
 | coarse / trim reach about the middle code, up / down | 173 / 195, 84 / 91 ss; 138 / 139, 63 / 67 tt; 140 / 143, 69 / 68 ff mV | >= 96, >= 60 | the same |
 | largest share of an off bank bit | 0.15 ss, 0.15 tt, 0.16 ff | <= 0.2 | the same |
-| an edge after a reset less one from rest, every role's line and buffer at the heaviest and the fastest codes | 3.60 ss, 0.24 tt, 0.055 ff ps | <= 0.5: not met at ss | the same |
+| an edge after a reset less one from rest, every role's line and buffer at the heaviest and the fastest codes | 3.60 ss, 0.24 tt, 0.055 ff ps | <= 0.5: not met at ss | tap bench |
 | residual threshold offset after trim, worst of three thresholds, seeds 21 and 22 | 8.58 ss, 5.32 tt, 4.45 ff mV | <= 8: not met at ss | trim bench |
 | tap-1 loop setup / hold margin, loop bench (every tap at its full code, trim and coarse at their ends, taps 3 and 4 on and off, the decider 0.1 ps from its balance) | 16.7 / 166.8 ss, 36.5 / 149.7 tt, 47.6 / 140.8 ff ps | >= 0, aim 10 at ss | loop bench |
 | taps 3 and 4 select deck at the heaviest codes: select setup / hold, capture setup / hold | ss: a tap-3 copy taken 6.4 ps before its decision settles (copy error 1.01); 53.5 / 26.8, 12.3 / 48.4 tt; 78.5 / 28.3, 28.5 / 56.7 ff ps | >= 0: not met at ss | select deck |

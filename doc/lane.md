@@ -110,6 +110,17 @@ in 127 symbols, each detector's margins to the last digit, 0.556 pJ/bit) are tho
 and it took 44.4 CPU minutes (40.0 minutes on two cores, of which 30.6 the transient on one) against
 that run's 54.8.
 
+On the split threshold codes (every trim, coarse and lift split between line and buffer; Threshold
+lines and buffers) the lane at tt of the sign-off run carries 127 symbols with no error, and the
+agreement figure is 10.1 % with the folds and 20.9 % without the terms (lane bench at tt, schematic,
+seed 11, 127 symbols; sign-off run of commit ad7fab9, a clean clone's `.ci/run`); the smallest detector
+margin is 1.77 ps (he) and the loop keeps 37.1 ps of setup and 76.9 ps of hold in the lane. A lane run
+outside the sign-off on the split cells before the resets of the tap-3 and tap-4 caps gave 40.2 % and
+0.552 pJ/bit (/tmp/split/lane_tt): the mismatch draws of seed 11 changed with the cells' devices, so
+the two runs train different codes. Why the figure fell from 48.1 % is not analysed; the row stays
+pending, since the lane has no figure at ss and ff and its figure is to change to the inner eye
+(design review C6).
+
 ## Numerics and CPU
 
 Every lane deck runs `tran 0.5p STOP 0 1.5p uic` with `.option method=trap rshunt=1e12 klu`. A profile

@@ -141,8 +141,11 @@ against the earliest and latest edges at this node are in Phase detector and ret
 ## Benches
 
 `bench/tap.py` measures nominal devices at one corner; `--parts sweeps,fractions,transfer,taps34,loop`
-chooses parts (the loop needs the sweeps; `reset` runs the reset decks alone, which the sweeps part
-runs too, and is not in the default). It first runs the converter (rx_term and rx_dvtc) at the corner's
+chooses parts (`reset` runs the reset decks alone, which the sweeps part runs too, and is not in the
+default). The sign-off runs it as three benches at each corner: tap (`--parts sweeps`: rows tap1_range,
+tap1_monotonic and line_reset), transfer (`--parts fractions,transfer,taps34`: bank_switching, the
+steps and reaches at the pad, tap1_swing and the rows of taps 3 and 4) and loop (`--parts loop`), so
+that the planted tap-1 fault reruns the sweeps alone and the three run side by side. It first runs the converter (rx_term and rx_dvtc) at the corner's
 launch width (115 ps tt, 131 ps ss, 108 ps ff), which gives its gain near vref and the width of its
 output pulses (103, 123 and 101 ps); every line and buffer input of the bench is then a bench pulse of
 that width through 50 ohm and two inverters of the converter's output stage's sizes (read from its
