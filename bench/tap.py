@@ -862,6 +862,19 @@ def loop_victims(context, name, codes_of, excess, correction, victim, offsets, m
     return [figures[f"arrive_vic{k}"] * 1e12 - s for k, s in enumerate(starts)], figures["grant"] * 1e12
 
 
+def loop_bracket(points, tolerance, name="case"):
+    """The first offset whose error passes TOLERANCE (POINTS: offset from the safe side, ps: error, ps)
+    and the settled offset just before it."""
+    ordered = sorted(points.items())
+    failed = [o for o, e in ordered if abs(e) > tolerance]
+    if not failed:
+        raise tapmeasure.MeasureError(f"loop {name}: every victim settled; widen the bracket")
+    settled = [o for o, e in ordered if o < failed[0]]
+    if not settled:
+        raise tapmeasure.MeasureError(f"loop {name}: the safest victim is not settled")
+    return max(settled), failed[0]
+
+
 def loop_case(context, mode, taps34, lifts):
     """One case's margin: calibration, the decider's balance, then victims whose select error (delay less
     that of the victim at the bracket's safe end) is bracketed where it crosses SETTLE_PS, three offsets a
@@ -881,13 +894,7 @@ def loop_case(context, mode, taps34, lifts):
     points = dict(zip(offsets, [d - reference for d in delays]))
     run = 1
     while True:
-        ordered = sorted(points.items())
-        failed = [o for o, e in ordered if abs(e) > SETTLE_PS]
-        if not failed:
-            raise tapmeasure.MeasureError(f"loop {name}: every victim settled; widen the bracket")
-        # the first offset whose error passes the tolerance, and the settled one just before it
-        high = failed[0]
-        low = max(o for o, e in ordered if o < high)
+        low, high = loop_bracket(points, SETTLE_PS, name)
         if high - low <= LOOP_BRACKET_PS:
             break
         inside = [low + (high - low) * k / 4 for k in (1, 2, 3)]

@@ -267,3 +267,30 @@ def test_reset_figure_is_the_worst_cell_and_a_cell_without_edge_leaves_it_out():
     assert "line_reset_ps" not in figures
     assert any(n.startswith("# reset rbufm ") and "no edge" in n for n in notes)
     assert any(n.startswith("# reset rlineh34 ") and "-0.700 ps" in n for n in notes)
+
+
+def test_loop_bracket_is_the_first_crossing_and_its_settled_neighbour():
+    points = {-20.0: 0.0, 10.0: -0.05, 25.0: -2.2, 17.5: -0.12, 40.0: -2.3}
+    assert tap.loop_bracket(points, 0.1) == (10.0, 17.5)
+    # the order of the points does not matter, nor a later return under the tolerance
+    assert tap.loop_bracket(dict(reversed(list(points.items()))), 0.1) == (10.0, 17.5)
+    assert tap.loop_bracket({**points, 30.0: 0.01}, 0.1) == (10.0, 17.5)
+    with pytest.raises(tapmeasure.MeasureError):
+        tap.loop_bracket({-20.0: 0.0, 40.0: -0.05}, 0.1)
+    with pytest.raises(tapmeasure.MeasureError):
+        tap.loop_bracket({-20.0: 0.3, 40.0: -2.0}, 0.1)
+
+
+def test_loop_codes_put_decider_and_victims_at_opposite_ends():
+    lifts = {"he": 13, "me": 0, "le": -13, "ho": 13, "mo": 0, "lo": -13}
+    setup = tap.loop_codes("setup", "on", lifts)
+    assert (setup["decider"]["trim"], setup["decider"]["coarse"], setup["decider"]["lift"]) == (31, 63, -13)
+    assert (setup["victim"]["trim"], setup["victim"]["lift"]) == (0, 13)
+    assert setup["decider"]["buf"]["s2"] == (1, 1, 1) and setup["decider"]["line"]["s2"] == (0, 0, 0)
+    assert setup["victim"]["line"]["s1"] == ("dn_dec", 0, 0) and setup["victim"]["line"]["s3"] == (0, 0, 0)
+    assert (setup["decider"]["buf"]["w1"], setup["decider"]["buf"]["w2"], setup["decider"]["buf"]["w3"]) == (31, 31, 7)
+    hold = tap.loop_codes("hold", "off", lifts)
+    assert (hold["decider"]["trim"], hold["decider"]["coarse"], hold["decider"]["lift"]) == (0, 0, 13)
+    assert (hold["victim"]["trim"], hold["victim"]["lift"]) == (31, -13)
+    assert hold["decider"]["line"]["s2"] == (1, 1, 1) and hold["victim"]["line"]["s4"] == (1, 1, 1)
+    assert hold["decider"]["buf"]["w3"] == 0 and hold["victim"]["line"]["w4"] == 0
