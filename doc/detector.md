@@ -107,9 +107,9 @@ width, through 50 ohm and two inverters of the converter's output stage's sizes 
 4 and 16 fins), the input devices of the three other cells on that output (two lines and the monitor's,
 read from the line's netlist) and a threshold line at its heaviest codes (trim 31 and coarse 0, which put
 the line's halves of both banks on, tap 1 at code 31 with its three banks selected, taps 3 and 4 at code 7
-and selected; design review D4), whose tap-1 node is the detector's input, as in the receiver. At ss the
-detector resolves 0.1 ps in 34.5 ps there and its d holds one latency (detector bench, schematic,
-/tmp/split/pd_ss, before the resets of taps 3 and 4). Each grant carries the s1h inputs of four
+and selected; design review D4), whose tap-1 node is the detector's input, as in the receiver. There
+the detector resolves 0.1 ps in 34.5, 24.7 and 19.0 ps at ss, tt and ff and d holds one latency at each
+(detector bench of the sign-off run of commit ad7fab9, schematic). Each grant carries the s1h inputs of four
 cells (their tap-1 select buffers) and q, qb the s2h inputs of four cells (their tap-2 select switches),
 read from the line's netlist, each with 1 fF of route; d carries two demux flops. The select latch
 starts at the decision opposite the first one. The decks run with `method=gear rshunt=1e12 reltol=3e-4`
@@ -192,8 +192,18 @@ and `copy_error` (the 12 copies' summed distance from the decisions 3 and 4 UI b
 runs with gear, rshunt 1e12 and reltol 3e-4, 1 ps at most a step, from uic with the latches, the flops
 and the termination's midpoint set.
 
-Figures (`signoff sim signoff/initap.toml select --corner C --schematic`, schematic, nominal devices,
-this version's cells; run folders /tmp/select/ss, tt and ff of the select helper), ps:
+At the heaviest codes (this version; select deck of the sign-off run of commit ad7fab9, schematic,
+nominal devices), ps: select setup 53.5 and 78.5, select hold 26.8 and 28.3, capture setup 12.3 and
+28.5, capture hold 48.4 and 56.7 at tt and ff, copy error 0.0021 and 0.0004; at ss the odd phase's
+tap-3 copy of cycle 6 is taken 6.4 ps before its decision settles (capture setup -6.4 ps), so that copy
+is wrong (copy error 1.01) and the deck's later select measures find nothing: the latest decision at
+the heaviest codes settles about 20 ps later than at the middle codes, which the copy clock's delay
+line does not follow (signoff/pending, the select rows; Design failures, Decision copies at the
+heaviest codes).
+
+Figures at the middle codes (trim 16, tap 1 at 16, the version before the split codes; `signoff sim
+signoff/initap.toml select --corner C --schematic`, schematic, nominal devices; run folders
+/tmp/select/ss, tt and ff of the select helper), ps:
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
