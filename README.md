@@ -93,12 +93,29 @@ transistors and reach at least 20 mV at the pad at every corner, but the logic d
 and the model's inputs hold no tables of them (signoff/pending, taps34).
 
 What is not met or not built is listed, with its reason, in `signoff/pending`. The clean clone's
-`.ci/run` (empty HOME) of commit 390173c took 56.0 minutes on 8 cores and 237.8 core-minutes of CPU
-(`/usr/bin/time -v`) and ended SIGNOFF OPEN (every failed row on the pending list), with both planted
-faults caught. That is far over the 30-minute and 150 core-minute aims (signoff/pending, ci_budget):
-the lane at tt took 51.5 core-minutes, its transient alone about 33 minutes on one core, the model
-bench 57 over its four runs and the tap bench 50 over three corners; each bench prints its CPU as
-`cpu_minutes`.
+`.ci/run` (empty HOME) of commit a02f934 took 54.3 minutes on 8 cores and 300.1 core-minutes of CPU
+(`/usr/bin/time -v`: user 17909 s, system 95 s) and ended SIGNOFF OPEN (every failed row on the pending
+list), with both planted faults caught (spec 49.0 minutes of wall, faults 4.4); that of commit ad7fab9,
+with the tap bench in one piece, took 55.2 minutes and 302.8 core-minutes. That is at the 60-minute and
+300 core-minute ceiling and far over the 30-minute and 150 core-minute aims (signoff/pending,
+ci_budget). Core-minutes by bench, as each prints them (`cpu_minutes`, commit a02f934):
+
+| bench | ss | tt | ff | other |
+|---|---|---|---|---|
+| lane | | 52.1 | | |
+| model | 14.8 | 16.1 | 16.3 | 16.5 (tt, wire loads doubled) |
+| loop | 13.1 | 12.6 | 12.2 | |
+| transfer | 10.9 | 10.4 | 9.8 | |
+| tap | 5.7 | 5.5 | 5.3 | |
+| trim | 7.4 | 7.7 | 8.4 | |
+| dvtc | 4.1 | 4.4 | 4.5 | 4.2 (ss, wire loads doubled) |
+| tx | 2.7 | 2.6 | 2.8 | |
+| pd | 3.5 | 2.6 | 2.9 | |
+| select (deck, prints none; about 5 a corner in its own runs) | | | | |
+| dvtc_supply, channel, logic | | 1.6, 1.8, 3.5 | | |
+
+The lane's transient at tt is the critical path (about 35 minutes on one core), and the machine's load
+inflates every bench's CPU: the same decks cost 20 to 35 % more CPU in CI than alone.
 
 ![receiver pad, lane at tt](doc/plots/eye_tt.png)
 
