@@ -114,8 +114,8 @@ ci_budget). Core-minutes by bench, as each prints them (`cpu_minutes`, commit a0
 | select (deck, prints none; about 5 a corner in its own runs) | | | | |
 | dvtc_supply, channel, logic | | 1.6, 1.8, 3.5 | | |
 
-The lane's transient at tt is the critical path (about 35 minutes on one core), and the machine's load
-inflates every bench's CPU: the same decks cost 20 to 35 % more CPU in CI than alone.
+The lane's transient at tt is the critical path, and the machine's load inflates every bench's CPU (the
+trim bench's decks varied by up to 35 % with the load in the helper's runs).
 
 ![receiver pad, lane at tt](doc/plots/eye_tt.png)
 
