@@ -124,8 +124,8 @@ def selects(tag, name, levels, change, start):
 def cell(kind, tag, pulse, code=None, w2=0, w1=0, s2=(0, 0, 0), s1=(0, 0, 0), start=LAUNCH, shift=None,
          **taps34):
     """A line (code = trim, 5 bits) or a buffer (code = coarse, 6 bits) behind a bench source whose
-    pulse is PULSE ps wide; TAPS34 may give w3, w4 (3 bits) and s3, s4 (three selects each), and a line's
-    lift."""
+    pulse is PULSE ps wide; TAPS34 may give w3, w4 (3 bits) and s3, s4 (three selects each), the pair's
+    other code and its lift."""
     return (chain(tag, start, f"in_{tag}", pulse, shift)
             + cell_body(kind, tag, f"in_{tag}", code, w2, w1, s2, s1, start, CHANGE, **taps34))
 
@@ -754,13 +754,12 @@ def loop_codes(mode, taps34, lifts):
             found["s1"] = tap1
         return found
 
-    heavy, light = min(lifts.values()), max(lifts.values())
-    role = {v: k for k, v in lifts.items()}
-    decider_lift, victim_lift = (heavy, light) if slow else (light, heavy)
+    heavy, light = min(lifts, key=lifts.get), max(lifts, key=lifts.get)
+    decider, victim = (heavy, light) if slow else (light, heavy)
     return {
-        "decider": {"trim": 31 if slow else 0, "coarse": 63 if slow else 0, "lift": decider_lift,
-                    "line": taps(not slow), "buf": taps(slow), "role": role[decider_lift]},
-        "victim": {"trim": 0 if slow else 31, "lift": victim_lift, "role": role[victim_lift],
+        "decider": {"trim": 31 if slow else 0, "coarse": 63 if slow else 0, "lift": lifts[decider],
+                    "line": taps(not slow), "buf": taps(slow), "role": decider},
+        "victim": {"trim": 0 if slow else 31, "lift": lifts[victim], "role": victim,
                    "line": taps(not slow, tap1=("dn_dec", 0, 0)), "buf": taps(slow, tap1=(0, 0, 0))},
     }
 
@@ -837,7 +836,7 @@ def loop_balance(context, name, codes_of, excess, mean):
     return 0.5 * (low + high), arrival
 
 
-def loop_victims(context, name, codes_of, excess, correction, victim, offsets, mode):
+def loop_victims(context, name, codes_of, excess, correction, static, offsets, mode):
     """The decider 0.1 ps from its balance, N first, so that its dn connects a bank of three victim lines
     of one role, each placed at its own threshold time a UI later, moved by its offset and by the launch
     skew against it; each victim's second edge (after a reset), source to its detector input, in ps."""
@@ -849,14 +848,14 @@ def loop_victims(context, name, codes_of, excess, correction, victim, offsets, m
     sign = -1 if mode == "setup" else 1
     starts = []
     for k, offset in enumerate(offsets):
-        start = t0 + UI + N_SHARE * (victim["victim_buf"] - victim["victim_line"]) + sign * offset + skew
+        start = t0 + UI + N_SHARE * (static["victim_buf"] - static["victim_line"]) + sign * offset + skew
         starts.append(start)
         body += cell("line", f"vic{k}", context["pulse_ps"], code=v["trim"], start=start - PERIOD, lift=v["lift"],
                      **v["line"])
         measures += f".meas tran arrive_vic{k} when v(out_vic{k})={{vdd/2}} rise=2\n"
     measures += (f".meas tran grant trig v(out_decn) val={{vdd/2}} td={t0:.1f}p rise=1 "
                  f"targ v(dn_dec) val={{vdd/2}} td={t0:.1f}p rise=1\n")
-    stop = max(starts) + victim["victim_line"] + 40
+    stop = max(starts) + static["victim_line"] + 40
     required = ["grant"] + [f"arrive_vic{k}" for k in range(len(offsets))]
     figures, _ = spice.run(deck(context, body, measures, stop), context["dir"], name, required=required)
     return [figures[f"arrive_vic{k}"] * 1e12 - s for k, s in enumerate(starts)], figures["grant"] * 1e12
@@ -911,7 +910,7 @@ def loop_case(context, mode, taps34, lifts):
 def loop(context, jobs_allowed):
     """Setup and hold margins, each the worst of its cases; a case that cannot be measured leaves its row
     without a figure (so it fails) and says why, while the other row stands."""
-    lifts = codes.line_lifts((Path(__file__).resolve().parent.parent / "spice" / "rx.sp").read_text())
+    lifts = role_lifts()
 
     def attempt(case):
         try:

@@ -282,8 +282,9 @@ def test_loop_bracket_is_the_first_crossing_and_its_settled_neighbour():
 
 
 def test_loop_codes_put_decider_and_victims_at_opposite_ends():
-    lifts = {"he": 13, "me": 0, "le": -13, "ho": 13, "mo": 0, "lo": -13}
+    lifts = {"h": 13, "m": 0, "l": -13}
     setup = tap.loop_codes("setup", "on", lifts)
+    assert (setup["decider"]["role"], setup["victim"]["role"]) == ("l", "h")
     assert (setup["decider"]["trim"], setup["decider"]["coarse"], setup["decider"]["lift"]) == (31, 63, -13)
     assert (setup["victim"]["trim"], setup["victim"]["lift"]) == (0, 13)
     assert setup["decider"]["buf"]["s2"] == (1, 1, 1) and setup["decider"]["line"]["s2"] == (0, 0, 0)
