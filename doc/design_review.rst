@@ -233,9 +233,10 @@ version. Figures are schematic runs of the named bench.
        schematic), on a sigma of 16.3 to 20.5 mV that one seed's lines give (24 to 30 mV on the earlier
        cells' draw, with which ff would miss by 7.5 mV: signoff/pending, coarse_reach_sigma); the tap
        bench's reset decks now take every role's line and buffer at the heaviest and the fastest codes,
-       and line_reset reads 3.60 ps at ss at the fastest codes, 0.24 at tt and 0.055 at ff (tap bench of
-       the sign-off run of commit ad7fab9), what is left sitting on the tap-1 node (signoff/pending,
-       initap:spec:line_reset); on the split threshold codes the trim bench in the sign-off finds no
+       and line_reset read 3.60 ps at ss at the fastest codes (tap bench of the sign-off run of commit
+       ad7fab9), what was left sitting on the tap-1 banks; with each tap-1 cap emptied through its own
+       device while the threshold node is reset (rs1) it reads 0.4285 ps at ss, worst the heaviest codes
+       (tap bench at ss, /tmp/lr/fin; every corner in the sign-off run); on the split threshold codes the trim bench in the sign-off finds no
        code out of range and reach margins of 45.6, 33.6 and 38.7 mV at tt, ss and ff on an offset sigma
        of 12.7, 23.3 and 13.4 mV over seeds 21 and 22 (the same run); the logic bench's ss case misses
        checks
@@ -331,12 +332,14 @@ bench with nominal devices.
    * - D3
      - with taps 3 and 4 selected the line does not reset within 0.5 ps at ss
      - the tap bench's reset decks (row line_reset), taps 3 and 4 on and off, every role's cells
-     - open (signoff/pending, initap:spec:line_reset): each tap-3 and tap-4 cap now empties through its
-       own device (0.96 to 0.78 ps at ss at the heaviest codes, cells before the split), and the row is
-       the worst over every role's line and buffer at the heaviest and the fastest codes: 3.60 ps at ss
-       at the fastest, where the tap-1 node does not empty before the next edge, 0.675 ps at the
-       heaviest, 0.24 at tt, 0.055 at ff (tap bench reset decks, sign-off run of commit ad7fab9; the
-       heaviest codes' 0.675 ps from /tmp/split/reset_ss)
+     - met at ss: each tap-3 and tap-4 cap empties through its own device (0.96 to 0.78 ps at ss at the
+       heaviest codes, cells before the split), and the row is the worst over every role's line and
+       buffer at the heaviest and the fastest codes; the fastest read 3.60 ps at ss, the tap-1 banks not
+       emptying before the next edge (sign-off run of commit ad7fab9), and with each tap-1 cap emptied
+       through its own device while the threshold node is reset the row reads 0.4285 ps at ss, worst the
+       L line at trim 31 with taps 3 and 4 on, the fastest 0.158 ps (tap bench at ss, /tmp/lr/fin,
+       schematic; loop setup and hold at ss 16.97 and 133.8 ps, /tmp/lr/ssF); tt and ff in the sign-off
+       run
    * - D4
      - at ss the slowest cell outlasts the converter's pulse and hands its detector a runt
      - the detector bench (``bench/pd.py``) with its lines at the heaviest codes (trim 31, coarse 0,

@@ -648,3 +648,41 @@ buffers and detector replaced the first ones.
   24 fins more on rr start each reset later, so every cell with taps 3 and 4 off reads 0.05 to 0.06 ps
   more at ss (H 0.71 against 0.66). Open: the tap-1 node's reset (signoff/pending,
   initap:spec:line_reset).
+
+## The tap-1 node's own reset
+
+Every figure here is from the schematic at ss, nominal devices, `python3 bench/tap.py --corner ss
+--parts reset` and `--parts loop` with the run folders named; the loop margins are those of the loop
+bench (decider 0.1 ps from its balance, taps 3 and 4 on and off).
+
+- Nodes written out on the fastest line at ss (H at trim 0, tap 1 at 31 with every bank selected,
+  /tmp/lr/base_ss): each selected tap-1 cap rises only to about 0.48 V behind its nmos switches, and on
+  the reset it empties back through the select and code switches in series, about 0.4 fin a unit, with a
+  time constant of about 22 ps; the caps held 100 mV and the node 54 mV when the next edge started, an
+  edge 3.60 ps early. A pull-down on the node alone would not reach the caps behind the switches.
+- Attempt: each tap-1 cap emptied straight to ground by its own device (1, 1, 2, 4 and 8 fins for bits 0
+  to 4), gated by rs1, a copy of n5 from an 8/8-fin inverter on n4, with the bank's ground while
+  deselected moved to rs1: line_reset 0.387 ps, but loop setup -0.78 ps and hold 148.9 ps (/tmp/lr/ss).
+  Keeping the deselected bank's ground as well: 0.387 ps, setup -0.97, hold 168.1 (/tmp/lr/ssA). Cause:
+  rs1 from n4 falls only as the tap-1 node starts to rise (0.55 V 70 ps after the victim's input rises,
+  0.10 V at 80 ps, the node at 0.13 V), so a select that arrives late meets caps that rs1 still holds, and
+  the victim's error grows with the select's lateness from 0.03 ps at 8 ps before the balance to 0.39 ps
+  16 ps after it, against 0.02 and 0.09 ps on the cells before.
+- Attempt: rs1 from n2 (8/8 fins), so that it falls as the threshold node rises, some 25 ps before the
+  tap-1 node: line_reset 0.408 ps, setup 17.98 ps, but hold with taps 3 and 4 on 63.4 ps (/tmp/lr/ssC).
+  At ss the heaviest cells' edges outlast the 123.7 ps input pulse, so rs1 rises at the threshold node's
+  reset while the tap-1 node is still rising, and a deselect near that moment moves the edge.
+- Attempt: rs1 = NOR(n2, n4), high only once the tap-2 node has fallen and until the threshold node
+  rises: with 12/12-fin pmos in series and 6/6-fin nmos, line_reset 0.492 ps and setup -4.6 ps, rs1
+  falling too slowly through 6 fins (/tmp/lr/ssD); with the n2 nmos at 16 fins and the n4 nmos at 4,
+  setup 16.89 ps and hold 167.3 ps but line_reset 0.569 ps (/tmp/lr/ssE); with 8/8 and 8/2 fins 0.51 ps
+  (/tmp/lr/ssG, loop not run). The NOR starts each reset later, and its gates on n2 slow the heaviest
+  cells, whose figure follows their delay at ss (their tap-1 node resets during the next edge).
+- Kept: rs1 from n2 through a 4/8-fin inverter, a fast fall and a slower rise, the deselected bank's
+  ground kept and the rs1 devices' drains taken off the drawn caps (0.063 fF a fin, from an ac run of a
+  10-fin device at 0.2 V): line_reset 0.4285 ps at ss (worst the L line at trim 31 with taps 3 and 4 on;
+  the fastest codes 0.158 ps), setup 16.97 ps, hold 133.8 ps (/tmp/lr/ssF, /tmp/lr/fin). The hold error
+  with taps 3 and 4 on reaches 1.3 ps for a deselect 135 to 140 ps late, the window the NOR would remove
+  at the cost of the reset row; every cell is about 1 ps slower at ss (the H line at the fastest codes
+  76.3 to 77.3 ps, the L line at the heaviest with taps 3 and 4 on 131.9 to 132.8 ps), and the tap-1
+  range at ss grows from 12.85 to 15.52 ps now that the selected caps start each edge empty.

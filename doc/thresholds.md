@@ -620,18 +620,22 @@ at about +48. The victim's tap-1 node crosses half vdd at +58.0, 12 ps after the
 At ss the setup error is 0.05 ps with the victim 5 ps earlier than nominal and about 0.2 ps at 10 ps: the
 cancelled injection leaves a sharp edge, and what is left of the lead is the select buffers and the
 bank's own charging. The hold error stays under 0.01 ps until the decider's next opposite decision
-approaches, 120 ps later. A tap-1 bank selected for two cycles running puts the threshold 2.7 mV
-(about 0.3 ps) from one freshly selected at ss, because a selected bank's cap empties through its
-switches alone; that is inside the reset figure.
+approaches, 120 ps later. On the cells before the tap-1 bank reset, a tap-1 bank selected for two
+cycles running put the threshold 2.7 mV (about 0.3 ps) from one freshly selected at ss, because a
+selected bank's cap emptied through its switches alone; each cap now empties through rs1 every cycle
+(Tap-1 bank reset, below), and the reset decks, whose banks are selected every cycle, compare such edges
+with the first from rest.
 
 ### Resets over roles and tap states
 
-On the split codes (this version) the reset decks take each role's line and buffer, at the heaviest
-codes and, since the scan below, at the fastest (trim 0 and coarse 63 on a line, coarse 0 and trim 31 on
-a buffer, tap 1 at 31 with every bank selected, tap 2 at 0). `line_reset_ps` is 3.60 ps at ss, 0.24 at
-tt and 0.055 at ff, all at the fastest codes (the H line and the L buffer; /tmp/split/reset2_ss, tt and
-ff, schematic); at the heaviest codes 0.675 ps at ss (the H line with taps 3 and 4 on,
-/tmp/split/reset_ss). The row misses at ss. The table below is of the cells before the split.
+On the split codes the reset decks take each role's line and buffer, at the heaviest codes and,
+since the scan below, at the fastest (trim 0 and coarse 63 on a line, coarse 0 and trim 31 on a buffer,
+tap 1 at 31 with every bank selected, tap 2 at 0). Before the tap-1 bank reset `line_reset_ps` was
+3.60 ps at ss, 0.24 at tt and 0.055 at ff, all at the fastest codes (the H line and the L buffer;
+/tmp/split/reset2_ss, tt and ff, schematic), and 0.675 ps at ss at the heaviest (the H line with taps 3
+and 4 on). With it (this version) the row is met at ss: 0.4285 ps, worst the L line at trim 31 with taps
+3 and 4 on, the fastest codes 0.158 ps (/tmp/lr/fin/sweeps, schematic); the sign-off run gives every
+corner. The table below is of the cells before the split.
 
 The reset decks of the tap bench over each role's line and the buffer, taps 3 and 4 off (tap 2 at 31)
 and on (code 7, every bank selected, tap 2 at 8), trim 31 or coarse 63 and tap 1 at 31 with every bank
@@ -680,6 +684,38 @@ version's cells; /tmp/resetwork/scan_ss_after, scan_tt_after, scan_ff_after) wit
 and tap 1 at 31 gives -3.28 ps for H, -2.04 for M and -1.28 for L at ss, and -3.50 for the buffer at
 coarse 0 (H -0.22 and buffer -0.23 at tt, -0.05 at ff).
 
+### Tap-1 bank reset
+
+Each selected tap-1 cap charges to about 0.48 V behind its nmos switches and, on the cells before,
+emptied only back through its select and code switches, with a time constant of about 22 ps at ss: at
+the fastest codes the caps kept 100 mV and the node 54 mV into the next edge, which came 3.60 ps early.
+Every tap-1 cap now has a device of its own to ground (1 fin for bits 0 and 1, half a fin a unit above,
+48 fins a cell), gated by rs1, an inverter of 4/8 fins on the threshold node: rs1 is high from the
+threshold node's reset until it rises at the next edge, selected bank or not, and the deselected bank's
+ground stays. Its drains are taken off the drawn caps, so that the unit stays about 0.41 fF.
+
+rs1 comes from n2 because from n4, a copy of n5, it was still falling as the tap-1 node rose, and a
+select arriving late then met caps that it held: loop setup at ss fell to -1 ps. From n2 the heaviest
+cells, whose edges at ss outlast the input pulse, have rs1 on while their tap-1 node still rises, and a
+deselect 135 to 140 ps late moves their edge by up to 1.3 ps (hold with taps 3 and 4 on 133.8 ps, first
+crossing of 0.1 ps). A NOR of n2 and n4 removes that window but starts each reset later and loads n2,
+and line_reset at ss went to 0.49 to 0.57 ps. The attempts with their figures are in the design failures
+(The tap-1 node's own reset).
+
+At ss, schematic (tap bench, loop part and sweeps, transfer parts of this version: /tmp/lr/ssF and
+/tmp/lr/fin; the cells before: the sign-off run of commit ad7fab9, the loop rerun in /tmp/lr/oldloop and
+the reset decks in /tmp/lr/base_ss):
+
+| figure | before | with rs1 |
+|---|---|---|
+| line_reset_ps (limit 0.5) | 3.60 | 0.4285 |
+| loop_setup_margin_ps, loop_hold_margin_ps | 16.7, 166.8 | 16.97, 133.8 |
+| tap1_range_ps (at least 8) | 12.85 | 15.52 |
+| tap1_range_mv | 106 | 120.1 |
+| H line at the fastest codes, L line at the heaviest with taps 3 and 4 on (reset decks, ps) | 76.28, 131.88 | 77.27, 132.76 |
+| coarse_lsb_mv, trim_lsb_mv | 5.84, 5.62 | 5.82, 5.61 |
+| frac_max | 0.148 | 0.148 |
+
 ## Open points
 
 - DFE taps 3 and 4 (design review C5, C11): banks, copies, select deck and rows are built, and the loop
@@ -690,9 +726,9 @@ coarse 0 (H -0.22 and buffer -0.23 at tt, -0.05 at ff).
   first runs' 24 to 30 mV they would miss by up to 7.5 mV at ff on M, and the 6 mV step at ss leaves
   about 2 % more range: of the offset's 24 mV at tt in those runs, 9 to 18 mV is the converter's,
   common to a phase's three lines, and 16 mV each line pair's.
-- line_reset misses at ss: 3.60 ps at the fastest codes, which the decks now take, and 0.675 ps at the
-  heaviest (split codes; signoff/pending, initap:spec:line_reset). The repair is in the tap-1 node's
-  reset, which also bears on the tap-1 loop.
+- The heaviest cells at ss outlast the 123.7 ps input pulse, so their tap-1 node resets during the next
+  edge: line_reset at ss is set by them (0.4285 ps against 0.5), and every gate added on the threshold
+  node moves it (Tap-1 bank reset). The repair is cells inside the pulse (design review D4).
 - Offset calibration of M and the monitor alone is the logic's (signoff/pending, offset_cal_m_mon); the
   trim bench models it. The line walks start at code 25 (Training and data logic, Level scan).
 - The model's inputs (tests/cases/model_*.json) are taken on the split codes; the model keeps M's trim
