@@ -568,8 +568,9 @@ def converter_run(context):
 
 
 # reach and steps through the receiver's own transfer: one converter a pad offset, each output carrying
-# three cells as in the receiver (a coarse pair, a trim pair and a tap-1 pair), codes stepping a cycle
-TRANSFER_PADS_MV = (-200.0, -100.0, 0.0, 100.0, 200.0)
+# three cells as in the receiver (a coarse pair, a trim pair and a tap-1 pair), codes stepping a cycle;
+# +-220 mV, since the coarse at code 0 sits near -200 mV at ss
+TRANSFER_PADS_MV = (-220.0, -110.0, 0.0, 110.0, 220.0)
 TRANSFER_COARSE = [32, 0, 63]
 TRANSFER_TRIM = [16, 0, 31]
 TAP1_STATES = [1, 0, 1]             # 1: previous symbol low (line banks in, buffer banks out)

@@ -227,16 +227,16 @@ version. Figures are schematic runs of the named bench.
        version; the H role's line, not measured with it, gave 0.73 before); coarse and trim steps and
        reaches through the transfer
        met at every corner. Each line's coarse is centred on its own threshold (lifts of +13, 0 and -13
-       by role, a 0.428 fF coarse unit: 5.85 mV a step at ss); the trim bench finds no code out of range
+       by role, a 0.428 fF coarse unit then: 5.85 mV a step at ss, 0.411 fF and 5.82 mV now); the trim bench finds no code out of range
        over five copies at ss, tt and ff, and the ranges reach the level means plus and minus 4 sigma of
        untrimmed offset with 28.6, 42.0 and 25.9 mV to spare at tt, ss and ff (trim bench, branch reach,
        schematic), on a sigma of 16.3 to 20.5 mV that one seed's lines give (24 to 30 mV on the earlier
        cells' draw, with which ff would miss by 7.5 mV: signoff/pending, coarse_reach_sigma); the tap
        bench's reset decks now take every role's line and buffer at the heaviest and the fastest codes,
        and line_reset read 3.60 ps at ss at the fastest codes (tap bench of the sign-off run of commit
-       ad7fab9), what was left sitting on the tap-1 banks; with each tap-1 cap emptied through its own
-       device while the threshold node is reset (rs1) it reads 0.4285 ps at ss, worst the heaviest codes
-       (tap bench at ss, /tmp/lr/fin; every corner in the sign-off run); on the split threshold codes the trim bench in the sign-off finds no
+       ad7fab9), what was left sitting on the tap-1 banks; with each tap-1 cap emptied to ground while the
+       threshold node is reset (its ground device gated by n3) it reads 0.44 ps at ss (tap bench at ss,
+       /tmp/lr/finI; every corner in the sign-off run); on the split threshold codes the trim bench in the sign-off finds no
        code out of range and reach margins of 45.6, 33.6 and 38.7 mV at tt, ss and ff on an offset sigma
        of 12.7, 23.3 and 13.4 mV over seeds 21 and 22 (the same run); the logic bench's ss case misses
        checks
@@ -336,10 +336,10 @@ bench with nominal devices.
        heaviest codes, cells before the split), and the row is the worst over every role's line and
        buffer at the heaviest and the fastest codes; the fastest read 3.60 ps at ss, the tap-1 banks not
        emptying before the next edge (sign-off run of commit ad7fab9), and with each tap-1 cap emptied
-       through its own device while the threshold node is reset the row reads 0.4285 ps at ss, worst the
-       L line at trim 31 with taps 3 and 4 on, the fastest 0.158 ps (tap bench at ss, /tmp/lr/fin,
-       schematic; loop setup and hold at ss 16.97 and 133.8 ps, /tmp/lr/ssF); tt and ff in the sign-off
-       run
+       to ground while the threshold node is reset (its ground device gated by n3, as tap 2's) the row
+       reads 0.4414 ps at ss, the fastest codes, the heaviest 0.41 (tap bench at ss, /tmp/lr/finI,
+       schematic; loop setup and hold at ss 19.59 and 146.9 ps, the same folder); tt and ff in the
+       sign-off run
    * - D4
      - at ss the slowest cell outlasts the converter's pulse and hands its detector a runt
      - the detector bench (``bench/pd.py``) with its lines at the heaviest codes (trim 31, coarse 0,

@@ -23,7 +23,7 @@ Nrst n2 rr vss vss nmos_lvt l=20n nfin=64
 + asej={64*1.458e-15} adej={64*1.458e-15} psej={64*1.08e-7} pdej={64*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * threshold node
-* pmos 13 fins: about 1.0 ps/fF on n2, so a 0.428 fF coarse unit is a 0.43 ps step and a 0.42 fF trim unit a 0.42 ps step at tt;
+* pmos 13 fins: about 1.0 ps/fF on n2, so a 0.411 fF coarse unit is a 0.41 ps step and a 0.42 fF trim unit a 0.42 ps step at tt;
 * nmos 8 fins: the node's own pull-down, the reset device above does the rest
 Nthr_p n2 n1 vdd vdd pmos_lvt l=20n nfin=13
 + asej={13*1.458e-15} adej={13*1.458e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
@@ -74,7 +74,7 @@ Ntr4r tr4 rr vss vss nmos_lvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * coarse, the line's half
-* bits 1 to 5 of the buffer's coarse, 2^(k-1) units of 0.428 fF while the bit is clear; 1-fin inverters, static
+* bits 1 to 5 of the buffer's coarse, 2^(k-1) units of 0.411 fF while the bit is clear; 1-fin inverters, static
 Ncb1_p cb1 c_1 vdd vdd pmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -108,35 +108,35 @@ Ncb5_n cb5 c_5 vss vss nmos_lvt l=20n nfin=1
 Nco1 n2 cb1 co1 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco1 co1 vss {0.217f*cspread}
+Cco1 co1 vss {0.200f*cspread}
 Nco1r co1 rr vss vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nco2 n2 cb2 co2 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco2 co2 vss {0.584f*cspread}
+Cco2 co2 vss {0.550f*cspread}
 Nco2r co2 rr vss vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nco3 n2 cb3 co3 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco3 co3 vss {1.318f*cspread}
+Cco3 co3 vss {1.250f*cspread}
 Nco3r co3 rr vss vss nmos_lvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nco4 n2 cb4 co4 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco4 co4 vss {2.786f*cspread}
+Cco4 co4 vss {2.650f*cspread}
 Nco4r co4 rr vss vss nmos_lvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nco5 n2 cb5 co5 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Cco5 co5 vss {5.722f*cspread}
+Cco5 co5 vss {5.450f*cspread}
 Nco5r co5 rr vss vss nmos_lvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -146,7 +146,7 @@ Nco5r co5 rr vss vss nmos_lvt l=20n nfin=8
 Nlf n2 vdd lf vss nmos_slvt l=20n nfin={max(floor(7-lift/2),1)}
 + asej={max(floor(7-lift/2),1)*1.458e-15} adej={max(floor(7-lift/2),1)*1.458e-15} psej={max(floor(7-lift/2),1)*1.08e-7} pdej={max(floor(7-lift/2),1)*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Clf lf vss {max(0.428*(6.5-lift/2)-0.15-0.061*max(floor(7-lift/2),1),0)*1f*cspread}
+Clf lf vss {max(0.411*(6.5-lift/2)-0.15-0.061*max(floor(7-lift/2),1),0)*1f*cspread}
 Nlfr lf rr vss vss nmos_lvt l=20n nfin={max(floor((7-lift/2)/2),1)}
 + asej={max(floor((7-lift/2)/2),1)*1.458e-15} adej={max(floor((7-lift/2)/2),1)*1.458e-15} psej={max(floor((7-lift/2)/2),1)*1.08e-7} pdej={max(floor((7-lift/2)/2),1)*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -571,17 +571,6 @@ Nr2_p n5 n4 vdd vdd pmos_lvt l=20n nfin=16
 Nr2_n n5 n4 vss vss nmos_lvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-* tap-1 bank reset
-* rs1, high from the threshold node's reset to its next rise, empties every tap-1 cap, selected or not, straight
-* to ground: through the switches alone the caps kept about 100 mV into the next edge at ss at the fastest
-* codes (3.6 ps). Taken from n2, not n4, so that it is off before a late select arrives (from n4 it was still
-* falling as the node rose, and setup at ss fell to -1 ps); 4/8 fins, a fast fall and a slower rise
-Nrs1_p rs1 n2 vdd vdd pmos_lvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Nrs1_n rs1 n2 vss vss nmos_lvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
 * tap-1 node, the detector's input
 * 44 fins: as the tap-2 node; the detector's input (about 2 fF) sits here with no buffer behind it
 Nt1_p out n5 vdd vdd pmos_lvt l=20n nfin=44
@@ -633,10 +622,11 @@ Ns1lg_n s1lg s1lb vss vss nmos_slvt l=20n nfin=4
 * tap-1 banks
 * as the tap-2 banks, and behind each select switch a device of its size with source and drain on the cap,
 * gated by the complement: it takes back the charge that the switch injects as it turns on, which at ss took
-* about 25 ps to die away through the switches; the cap is grounded through 1 to 4 fins while its bank is
-* off, so that a bank left charged by a node still high carries nothing into the next edge, and through rs1
-* (1 fin for bits 0 and 1, half a fin a unit above) while the node resets, selected or not; the devices sit
-* on the cap side and add about 0.063 fF a fin and terminal (ac at 0.2 V), so the unit is about 0.41 fF
+* about 25 ps to die away through the switches; the cap is emptied through 1 to 4 fins by n3, high while the
+* threshold node is reset, selected or not, as the tap-2 caps are: through the switches alone, as on the
+* earlier cells, a selected cap kept about 100 mV into the next edge at ss at the fastest codes, an edge
+* 3.6 ps early, and n3 turns them off before a late select arrives; both sit on the cap side and add about
+* 0.13 fF a fin, so the unit is about 0.41 fF
 Nw1c0 out w1_0 xw10 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -646,39 +636,30 @@ Nw1h0 xw10 s1hg w1h0 vss nmos_slvt l=20n nfin=1
 Nw1h0d w1h0 s1hb w1h0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h0r w1h0 s1hb vss vss nmos_slvt l=20n nfin=1
+Nw1h0r w1h0 n3 vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h0e w1h0 rs1 vss vss nmos_slvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1h0 w1h0 vss {0.006f*cspread}
+Cw1h0 w1h0 vss {0.069f*cspread}
 Nw1m0 xw10 s1mg w1m0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw1m0d w1m0 s1mb w1m0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1m0r w1m0 s1mb vss vss nmos_slvt l=20n nfin=1
+Nw1m0r w1m0 n3 vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1m0e w1m0 rs1 vss vss nmos_slvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1m0 w1m0 vss {0.006f*cspread}
+Cw1m0 w1m0 vss {0.069f*cspread}
 Nw1l0 xw10 s1lg w1l0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw1l0d w1l0 s1lb w1l0 vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1l0r w1l0 s1lb vss vss nmos_slvt l=20n nfin=1
+Nw1l0r w1l0 n3 vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1l0e w1l0 rs1 vss vss nmos_slvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1l0 w1l0 vss {0.006f*cspread}
+Cw1l0 w1l0 vss {0.069f*cspread}
 Nw1c1 out w1_1 xw11 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -688,39 +669,30 @@ Nw1h1 xw11 s1hg w1h1 vss nmos_slvt l=20n nfin=2
 Nw1h1d w1h1 s1hb w1h1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h1r w1h1 s1hb vss vss nmos_slvt l=20n nfin=1
+Nw1h1r w1h1 n3 vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h1e w1h1 rs1 vss vss nmos_slvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1h1 w1h1 vss {0.225f*cspread}
+Cw1h1 w1h1 vss {0.288f*cspread}
 Nw1m1 xw11 s1mg w1m1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw1m1d w1m1 s1mb w1m1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1m1r w1m1 s1mb vss vss nmos_slvt l=20n nfin=1
+Nw1m1r w1m1 n3 vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1m1e w1m1 rs1 vss vss nmos_slvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1m1 w1m1 vss {0.225f*cspread}
+Cw1m1 w1m1 vss {0.288f*cspread}
 Nw1l1 xw11 s1lg w1l1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw1l1d w1l1 s1lb w1l1 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1l1r w1l1 s1lb vss vss nmos_slvt l=20n nfin=1
+Nw1l1r w1l1 n3 vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1l1e w1l1 rs1 vss vss nmos_slvt l=20n nfin=1
-+ asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1l1 w1l1 vss {0.225f*cspread}
+Cw1l1 w1l1 vss {0.288f*cspread}
 Nw1c2 out w1_2 xw12 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -730,39 +702,30 @@ Nw1h2 xw12 s1hg w1h2 vss nmos_slvt l=20n nfin=4
 Nw1h2d w1h2 s1hb w1h2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h2r w1h2 s1hb vss vss nmos_slvt l=20n nfin=1
+Nw1h2r w1h2 n3 vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h2e w1h2 rs1 vss vss nmos_slvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1h2 w1h2 vss {0.600f*cspread}
+Cw1h2 w1h2 vss {0.726f*cspread}
 Nw1m2 xw12 s1mg w1m2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw1m2d w1m2 s1mb w1m2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1m2r w1m2 s1mb vss vss nmos_slvt l=20n nfin=1
+Nw1m2r w1m2 n3 vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1m2e w1m2 rs1 vss vss nmos_slvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1m2 w1m2 vss {0.600f*cspread}
+Cw1m2 w1m2 vss {0.726f*cspread}
 Nw1l2 xw12 s1lg w1l2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw1l2d w1l2 s1lb w1l2 vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1l2r w1l2 s1lb vss vss nmos_slvt l=20n nfin=1
+Nw1l2r w1l2 n3 vss vss nmos_slvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1l2e w1l2 rs1 vss vss nmos_slvt l=20n nfin=2
-+ asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1l2 w1l2 vss {0.600f*cspread}
+Cw1l2 w1l2 vss {0.726f*cspread}
 Nw1c3 out w1_3 xw13 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -772,39 +735,30 @@ Nw1h3 xw13 s1hg w1h3 vss nmos_slvt l=20n nfin=8
 Nw1h3d w1h3 s1hb w1h3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h3r w1h3 s1hb vss vss nmos_slvt l=20n nfin=2
+Nw1h3r w1h3 n3 vss vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h3e w1h3 rs1 vss vss nmos_slvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1h3 w1h3 vss {1.350f*cspread}
+Cw1h3 w1h3 vss {1.602f*cspread}
 Nw1m3 xw13 s1mg w1m3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw1m3d w1m3 s1mb w1m3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1m3r w1m3 s1mb vss vss nmos_slvt l=20n nfin=2
+Nw1m3r w1m3 n3 vss vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1m3e w1m3 rs1 vss vss nmos_slvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1m3 w1m3 vss {1.350f*cspread}
+Cw1m3 w1m3 vss {1.602f*cspread}
 Nw1l3 xw13 s1lg w1l3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw1l3d w1l3 s1lb w1l3 vss nmos_slvt l=20n nfin=8
 + asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1l3r w1l3 s1lb vss vss nmos_slvt l=20n nfin=2
+Nw1l3r w1l3 n3 vss vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1l3e w1l3 rs1 vss vss nmos_slvt l=20n nfin=4
-+ asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1l3 w1l3 vss {1.350f*cspread}
+Cw1l3 w1l3 vss {1.602f*cspread}
 Nw1c4 out w1_4 xw14 vss nmos_slvt l=20n nfin=32
 + asej={32*1.458e-15} adej={32*1.458e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -814,39 +768,30 @@ Nw1h4 xw14 s1hg w1h4 vss nmos_slvt l=20n nfin=16
 Nw1h4d w1h4 s1hb w1h4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h4r w1h4 s1hb vss vss nmos_slvt l=20n nfin=4
+Nw1h4r w1h4 n3 vss vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1h4e w1h4 rs1 vss vss nmos_slvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1h4 w1h4 vss {2.850f*cspread}
+Cw1h4 w1h4 vss {3.354f*cspread}
 Nw1m4 xw14 s1mg w1m4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw1m4d w1m4 s1mb w1m4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1m4r w1m4 s1mb vss vss nmos_slvt l=20n nfin=4
+Nw1m4r w1m4 n3 vss vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1m4e w1m4 rs1 vss vss nmos_slvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1m4 w1m4 vss {2.850f*cspread}
+Cw1m4 w1m4 vss {3.354f*cspread}
 Nw1l4 xw14 s1lg w1l4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 Nw1l4d w1l4 s1lb w1l4 vss nmos_slvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1l4r w1l4 s1lb vss vss nmos_slvt l=20n nfin=4
+Nw1l4r w1l4 n3 vss vss nmos_slvt l=20n nfin=4
 + asej={4*1.458e-15} adej={4*1.458e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
-Nw1l4e w1l4 rs1 vss vss nmos_slvt l=20n nfin=8
-+ asej={8*1.458e-15} adej={8*1.458e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-+ delvtrand={mism*agauss(0,sigvt,1)}
-Cw1l4 w1l4 vss {2.850f*cspread}
+Cw1l4 w1l4 vss {3.354f*cspread}
 * wire
 Cw_n1 n1 vss {cwire}
 Cw_rr rr vss {cwire}
@@ -890,7 +835,6 @@ Cw_w2h4 w2h4 vss {cwire}
 Cw_w2m4 w2m4 vss {cwire}
 Cw_w2l4 w2l4 vss {cwire}
 Cw_n5 n5 vss {cwire}
-Cw_rs1 rs1 vss {cwire}
 Cw_out out vss {cwire}
 Cw_s1hb s1hb vss {cwire}
 Cw_s1hg s1hg vss {cwire}

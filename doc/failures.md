@@ -678,11 +678,24 @@ bench (decider 0.1 ps from its balance, taps 3 and 4 on and off).
   setup 16.89 ps and hold 167.3 ps but line_reset 0.569 ps (/tmp/lr/ssE); with 8/8 and 8/2 fins 0.51 ps
   (/tmp/lr/ssG, loop not run). The NOR starts each reset later, and its gates on n2 slow the heaviest
   cells, whose figure follows their delay at ss (their tap-1 node resets during the next edge).
-- Kept: rs1 from n2 through a 4/8-fin inverter, a fast fall and a slower rise, the deselected bank's
+- Attempt: rs1 from n2 through a 4/8-fin inverter, a fast fall and a slower rise, the deselected bank's
   ground kept and the rs1 devices' drains taken off the drawn caps (0.063 fF a fin, from an ac run of a
-  10-fin device at 0.2 V): line_reset 0.4285 ps at ss (worst the L line at trim 31 with taps 3 and 4 on;
-  the fastest codes 0.158 ps), setup 16.97 ps, hold 133.8 ps (/tmp/lr/ssF, /tmp/lr/fin). The hold error
-  with taps 3 and 4 on reaches 1.3 ps for a deselect 135 to 140 ps late, the window the NOR would remove
-  at the cost of the reset row; every cell is about 1 ps slower at ss (the H line at the fastest codes
-  76.3 to 77.3 ps, the L line at the heaviest with taps 3 and 4 on 131.9 to 132.8 ps), and the tap-1
-  range at ss grows from 12.85 to 15.52 ps now that the selected caps start each edge empty.
+  10-fin device at 0.2 V): line_reset 0.4285 ps at ss, setup 16.97 ps, hold 133.8 ps (/tmp/lr/ssF,
+  /tmp/lr/fin), the hold error with taps 3 and 4 on reaching 1.3 ps for a deselect 135 to 140 ps late.
+  Its 17 new devices a cell moved every later device's mismatch draw at the lane's seed 11 (devices draw
+  in netlist order), and with them the model's inputs: M even's threshold at tt went from +16 to +37 mV,
+  and the logic bench's failed checks on the tt and ff inputs from 0 to 12, pins ending with a trim at
+  its end (make model-inputs, then the logic bench, /tmp/lr/logic.txt). Not kept: a draw is one chip,
+  and the rows judge the receiver on the lane's own draw.
+- Kept: the tap-1 cap's existing ground device, 1 to 4 fins, gated by n3 instead of the select's
+  complement, as the tap-2 caps are: no device added, so the draw is unchanged. line_reset 0.4414 ps at
+  ss (the fastest codes 0.441, the heaviest 0.417), setup 19.68 ps, hold 145.8 ps (/tmp/lr/ssH2). The
+  27 fins of gate on n3 make every cell about 2 to 2.7 ps slower at ss (H line at the fastest codes 76.3
+  to 78.2 ps, L line at the heaviest with taps 3 and 4 on 131.9 to 134.6 ps); the same devices at twice
+  the fins, 48 on n3, made them 3.2 to 4.6 ps slower and hold fell to 43.6 ps (/tmp/lr/ssH).
+- With n3 slower the coarse step at ss grew to 6.07 mV against 6, and the coarse at code 0 fell below
+  -200 mV at ss, outside the transfer decks' pad range, which then gave no figure (/tmp/lr/finH). The
+  coarse unit went from 0.428 to 0.411 fF (each drawn cap less 0.017 fF a unit, the lift's tied-on unit
+  with it) and the transfer decks' pads to +-220 mV: 5.82 mV a step at ss, reach 172 up and 194 down
+  (/tmp/lr/finI). The tap-1 range at ss grows from 12.85 to 15.4 ps now that the selected caps start
+  each edge empty.

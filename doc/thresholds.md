@@ -32,8 +32,8 @@ Every bank bit is a slvt nmos beside its node in front of a grounded capacitor (
 the cap is discharged through the switch while the node is low, so it carries no charge from one cycle
 to the next and joins the edge from 0 V, and a bit that is off leaves only its switch's node-side
 junction and overlap on the node. Each switched net carries its wire ({cwire}, 0.15 fF) and the switch's
-far junction, so an explicit cap tops each bit up to 2^k units: 0.42 fF a trim unit, 0.428 fF a coarse
-unit (0.40 until the second reach attempt, Coarse reach below), 0.35 fF a tap-2 unit and about 0.41 fF a tap-1 unit, with a 1-fin switch a unit. The tap banks
+far junction, so an explicit cap tops each bit up to 2^k units: 0.42 fF a trim unit, 0.411 fF a coarse
+unit (0.40 until the second reach attempt, Coarse reach below, then 0.428 until the tap-1 bank reset), 0.35 fF a tap-2 unit and about 0.41 fF a tap-1 unit, with a 1-fin switch a unit. The tap banks
 share one code switch a bit (2 fins a unit, gate w_k) beside the node; behind it the three banks'
 select switches (1 fin a unit, gates s_h, s_m, s_l) each connect their own grounded cap. A code of 0
 leaves only the code switches' junctions, the same in line and buffer, so a weight of 0 gives no tap.
@@ -622,7 +622,7 @@ cancelled injection leaves a sharp edge, and what is left of the lead is the sel
 bank's own charging. The hold error stays under 0.01 ps until the decider's next opposite decision
 approaches, 120 ps later. On the cells before the tap-1 bank reset, a tap-1 bank selected for two
 cycles running put the threshold 2.7 mV (about 0.3 ps) from one freshly selected at ss, because a
-selected bank's cap emptied through its switches alone; each cap now empties through rs1 every cycle
+selected bank's cap emptied through its switches alone; each cap now empties to ground every cycle
 (Tap-1 bank reset, below), and the reset decks, whose banks are selected every cycle, compare such edges
 with the first from rest.
 
@@ -633,9 +633,8 @@ since the scan below, at the fastest (trim 0 and coarse 63 on a line, coarse 0 a
 tap 1 at 31 with every bank selected, tap 2 at 0). Before the tap-1 bank reset `line_reset_ps` was
 3.60 ps at ss, 0.24 at tt and 0.055 at ff, all at the fastest codes (the H line and the L buffer;
 /tmp/split/reset2_ss, tt and ff, schematic), and 0.675 ps at ss at the heaviest (the H line with taps 3
-and 4 on). With it (this version) the row is met at ss: 0.4285 ps, worst the L line at trim 31 with taps
-3 and 4 on, the fastest codes 0.158 ps (/tmp/lr/fin/sweeps, schematic); the sign-off run gives every
-corner. The table below is of the cells before the split.
+and 4 on). With it (this version) the row is met at ss: 0.4414 ps (/tmp/lr/finI/sweeps, schematic);
+the sign-off run gives every corner. The table below is of the cells before the split.
 
 The reset decks of the tap bench over each role's line and the buffer, taps 3 and 4 off (tap 2 at 31)
 and on (code 7, every bank selected, tap 2 at 8), trim 31 or coarse 63 and tap 1 at 31 with every bank
@@ -689,32 +688,37 @@ coarse 0 (H -0.22 and buffer -0.23 at tt, -0.05 at ff).
 Each selected tap-1 cap charges to about 0.48 V behind its nmos switches and, on the cells before,
 emptied only back through its select and code switches, with a time constant of about 22 ps at ss: at
 the fastest codes the caps kept 100 mV and the node 54 mV into the next edge, which came 3.60 ps early.
-Every tap-1 cap now has a device of its own to ground (1 fin for bits 0 and 1, half a fin a unit above,
-48 fins a cell), gated by rs1, an inverter of 4/8 fins on the threshold node: rs1 is high from the
-threshold node's reset until it rises at the next edge, selected bank or not, and the deselected bank's
-ground stays. Its drains are taken off the drawn caps, so that the unit stays about 0.41 fF.
+Each tap-1 cap's ground device (1 to 4 fins, half a fin to a sixteenth of a fin a unit) is now gated by
+n3, high from the threshold node's reset until it rises at the next edge, as the tap-2 caps' are,
+instead of by its select's complement: every cap, selected or not, empties straight to ground each
+cycle, and n3 falls some 25 ps before the tap-1 node rises, before a late select arrives. No device is
+added, so the cells' mismatch draw at a seed is that of the cells before. The 27 fins of gate on n3
+slow every cell by about 2 ps at ss, and the coarse unit went from 0.428 to 0.411 fF to keep the
+coarse step at ss under 6 mV; the transfer decks' pads now span +-220 mV, the coarse at code 0 sitting
+near -200 mV at ss.
 
-rs1 comes from n2 because from n4, a copy of n5, it was still falling as the tap-1 node rose, and a
-select arriving late then met caps that it held: loop setup at ss fell to -1 ps. From n2 the heaviest
-cells, whose edges at ss outlast the input pulse, have rs1 on while their tap-1 node still rises, and a
-deselect 135 to 140 ps late moves their edge by up to 1.3 ps (hold with taps 3 and 4 on 133.8 ps, first
-crossing of 0.1 ps). A NOR of n2 and n4 removes that window but starts each reset later and loads n2,
-and line_reset at ss went to 0.49 to 0.57 ps. The attempts with their figures are in the design failures
-(The tap-1 node's own reset).
+A device of its own on each cap (17 a cell, from an inverter rs1) gave line_reset 0.43 ps but moved the
+lane's mismatch draw and with it the model's line offsets; from n4, a copy of n5, rs1 was still falling
+as the tap-1 node rose and setup at ss fell to -1 ps; a NOR of n2 and n4 held the loop but took
+line_reset to 0.49 to 0.57 ps. The attempts with their figures are in the design failures (The tap-1
+node's own reset).
 
-At ss, schematic (tap bench, loop part and sweeps, transfer parts of this version: /tmp/lr/ssF and
-/tmp/lr/fin; the cells before: the sign-off run of commit ad7fab9, the loop rerun in /tmp/lr/oldloop and
-the reset decks in /tmp/lr/base_ss):
+At ss, schematic (tap bench, sweeps, transfer and loop parts of this version: /tmp/lr/finI; the cells
+before: the sign-off run of commit ad7fab9, the loop rerun in /tmp/lr/oldloop and the reset decks in
+/tmp/lr/base_ss):
 
-| figure | before | with rs1 |
+| figure | before | now |
 |---|---|---|
-| line_reset_ps (limit 0.5) | 3.60 | 0.4285 |
-| loop_setup_margin_ps, loop_hold_margin_ps | 16.7, 166.8 | 16.97, 133.8 |
-| tap1_range_ps (at least 8) | 12.85 | 15.52 |
-| tap1_range_mv | 106 | 120.1 |
-| H line at the fastest codes, L line at the heaviest with taps 3 and 4 on (reset decks, ps) | 76.28, 131.88 | 77.27, 132.76 |
-| coarse_lsb_mv, trim_lsb_mv | 5.84, 5.62 | 5.82, 5.61 |
-| frac_max | 0.148 | 0.148 |
+| line_reset_ps (limit 0.5) | 3.60 | 0.4414 |
+| loop_setup_margin_ps, loop_hold_margin_ps | 16.7, 166.8 | 19.59, 146.9 |
+| tap1_range_ps (at least 8) | 12.85 | 15.4 |
+| tap1_range_mv | 106 | 117.2 |
+| coarse_lsb_mv, trim_lsb_mv (at most 6) | 5.84, 5.62 | 5.82, 5.62 |
+| frac_max (at most 0.2) | 0.148 | 0.148 |
+| H line at the fastest codes, L line at the heaviest with taps 3 and 4 on (reset decks, ps) | 76.28, 131.88 | 78.16, 133.47 |
+
+line_reset is worst at the fastest codes now (the H line and the L buffer, 0.44 ps), the heaviest 0.41
+ps (the L line with taps 3 and 4 on).
 
 ## Open points
 
@@ -727,8 +731,8 @@ the reset decks in /tmp/lr/base_ss):
   about 2 % more range: of the offset's 24 mV at tt in those runs, 9 to 18 mV is the converter's,
   common to a phase's three lines, and 16 mV each line pair's.
 - The heaviest cells at ss outlast the 123.7 ps input pulse, so their tap-1 node resets during the next
-  edge: line_reset at ss is set by them (0.4285 ps against 0.5), and every gate added on the threshold
-  node moves it (Tap-1 bank reset). The repair is cells inside the pulse (design review D4).
+  edge, and line_reset at ss (0.44 ps against 0.5) follows their delay (Tap-1 bank reset). The repair
+  is cells inside the pulse (design review D4).
 - Offset calibration of M and the monitor alone is the logic's (signoff/pending, offset_cal_m_mon); the
   trim bench models it. The line walks start at code 25 (Training and data logic, Level scan).
 - The model's inputs (tests/cases/model_*.json) are taken on the split codes; the model keeps M's trim
