@@ -46,8 +46,9 @@ R1 to R9 are the first review of the plan, L1 to L7 the review of the first lane
        (``trim_range``, flag_trim)
      - met in the tap bench at every corner (coarse 4.6 to 5.0 mV, trim 5.4 to 5.8 mV a step, sign-off
        run); the logic flags an offset past the trim's reach (logic bench); the seeded trim bench at the
-       pad, in the sign-off (seeds 21 and 22), gives 5.87, 9.13 and 4.95 mV at tt, ss and ff against 8
-       (schematic): not met at ss (signoff/pending, trim_residual)
+       pad, in the sign-off (seeds 21 and 22), gave 5.87, 9.13 and 4.95 mV at tt, ss and ff against 8
+       (schematic) and on this version's cells 5.19, 6.81 and 3.98 mV: met (sign-off run of commit
+       06d2267)
    * - R5
      - codes trained on a model that lacks the lane's mismatch
      - the model's inputs come from block runs at seed 11 (the receiver's timing run and the detectors'
@@ -180,9 +181,9 @@ stands.
        levels' codes.
      - Tap bench (coarse step 4.6 to 5.0 mV at the pad); the logic bench checks every coarse code
        against the model's midpoint; the seeded trim bench (in the sign-off) measures H, M and L at the
-       pad after calibration and placement. Not met: 9.13 mV at ss against 8 on seed 22's M line, whose
-       10-code trim walk the bench plans with a nominal cell's table (5.87 at tt, 4.95 at ff; schematic;
-       signoff/pending, trim_residual).
+       pad after calibration and placement. Not met on earlier cells (9.13 mV at ss against 8 on seed
+       22's M line); met on this version's: 6.81 mV at ss, 5.19 at tt, 3.98 at ff (schematic, sign-off
+       run of commit 06d2267).
 
 Review of the lane at the corners
 ---------------------------------
@@ -269,8 +270,9 @@ version. Figures are schematic runs of the named bench.
        calibrates M alone and places H and L by their walks at trim 16, finds no code out of range at
        ss, tt and ff (the sign-off's trim bench, seeds 21 and 22: residual 9.13 at ss, 5.87 at tt, 4.95
        at ff mV, against 8, schematic); the logic calibrates M and the monitor alone and places H and L
-       by their walks (signoff/pending, offset_cal_m_mon); the residual misses at ss (signoff/pending,
-       trim_residual)
+       by their walks (signoff/pending, offset_cal_m_mon); on this version's cells the residual is 6.81
+       mV at ss, 5.19 at tt and 3.98 at ff, met (sign-off run of commit 06d2267), while the check run
+       that steps each placed threshold's trim to its aim is still not in the logic
    * - C10
      - with C1 and a narrower pulse the tap-1 hold fails
      - loop bench ``loop_hold_margin_ps`` at ss, tt and ff; the lane's hold margin

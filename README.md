@@ -21,7 +21,8 @@ in ngspice.
 
 ## Results
 
-The lane runs at tt only so far. The threshold lines and detectors are built for the slow corner.
+The lane runs at tt only so far. The threshold lines and detectors are built for the slow corner, and
+every tap-1 cap of a line or buffer empties to ground each cycle while its threshold node is reset.
 Every threshold code is split between a line and its buffer as the taps are, so that no code moves the
 time at which a detector decides at its own threshold, and the tap-1 loop closes at ss, tt and ff on the
 codes that training can set (every tap at its full code, the trim and coarse at their ends, taps 3 and 4
@@ -33,24 +34,24 @@ the link model (estimates at 1e-12, with the noise and jitter they state). A sho
 error rate: the lane compares 127 symbols (254 bits), with nominal devices in every block but the named
 mismatch seed 11, and ngspice's devices are silent in transient.
 
-The figures below are those of the sign-off run of commit ad7fab9 (a clean clone's `.ci/run`); commit
-a02f934 then moved the tap bench's transfer, fraction and tap-3/4 parts into a bench of their own and
-its clean-clone run gave the same figures (CI record below). On the split threshold codes the lane at
-tt carries 127 symbols with no error, the tap-1 loop closes at every corner on the codes that training
-can set, and the model's agreement with the lane at tt is 10.1 % (48.1 % before the split).
+The figures below are those of the sign-off run of commit 06d2267 (a clean clone's `.ci/run`, CI
+record below). The lane at tt carries 127 symbols with no error, the tap-1 loop closes at every corner
+on the codes that training can set, every line resets within 0.5 ps at every corner, and the model's
+agreement with the lane at tt is 36.6 % (10.1 % on the cells before the tap-1 bank reset; the figure
+compares one-sided margins and is to change, design review C6).
 
 | figure | value | limit | run |
 |---|---|---|---|
 | PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt, schematic |
 | symbol errors, bit errors | 0, 0 | 0 | the same run |
-| codes found by the logic on the model at tt | w1 26, w2 8; trim / coarse H 16 / 34 and 16 / 36, M 20 / 33 and 9 / 33, L 16 / 20 and 16 / 38 (even and odd) | | the same run (training in Verilator) |
+| codes found by the logic on the model at tt | w1 26, w2 9; trim / coarse H 16 / 34 and 16 / 36, M 20 / 33 and 9 / 32, L 16 / 20 and 16 / 38 (even and odd) | | the same run (training in Verilator) |
 | latency, symbol centre at the pad to the ck15o edge that outputs it | 5.87 UI | one, printed | the same run |
-| energy, every IP supply over the compared symbols | 0.555 pJ/bit (TX 0.154, RX 0.401) | <= 0.9 (stretch 0.6) | the same run |
+| energy, every IP supply over the compared symbols | 0.558 pJ/bit (TX 0.154, RX 0.404) | <= 0.9 (stretch 0.6) | the same run |
 | transmit / receive VDDQ bounce, eight pins, levelled drivers | 4.5 / 12.8 mV p-p | 20 mV target | the same run |
 | supply term at the pad | 5.1 mV | 4 mV budgeted: not met | the same run |
-| tap-1 loop setup / hold margin in the lane (latched grants) | 37.1 / 76.9 ps | > 0 | the same run |
-| smallest detector edge separation | 1.77 ps (he) | | the same run |
-| model against transistors, smallest margin per detector | 10.1 % apart at worst (20.9 % without each line's terms) | <= 20 % at every corner: met at tt, no lane at ss and ff (pending) | the same run |
+| tap-1 loop setup / hold margin in the lane (latched grants) | 37.0 / 76.8 ps | > 0 | the same run |
+| smallest detector edge separation | 2.01 ps (he) | | the same run |
+| model against transistors, smallest margin per detector | 36.6 % apart at worst (27.6 % without each line's terms) | <= 20 % at every corner: not met at tt, no lane at ss and ff (pending) | the same run |
 | smallest sub-eye at 1e-12, two taps | 3.7 ss, 18.6 tt, 24.1 ff mV | >= 15: not met at ss | model bench, 0.51 to 0.68 mV rms noise and 0.30 ps rms jitter assumed |
 | the same with DFE taps 3 and 4 (the model takes ideal taps; its inputs hold no tables of them yet) | 29.7 ss, 41.6 tt, 45.5 ff mV | | model bench |
 | narrowest eye width at 1e-12 | 0.07 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
@@ -61,15 +62,15 @@ can set, and the model's agreement with the lane at tt is 10.1 % (48.1 % before 
 | converter noise at the pad, .noise | 0.48 ss, 0.39 tt, 0.42 ff mV | <= 0.5 | the same |
 | converter aperture, input capacitance, energy | 35.8 ps, 16.4 fF, 159 fJ ss; 25.2 ps, 19.4 fF, 166 fJ tt; 19.0 ps, 23.8 fF, 184 fJ ff | <= 25 ps, <= 20 fF | the same |
 | converter shift for a 35 mV supply step | 1.50 ps tt | <= 0.5: not met | dvtc_supply bench |
-| tap-1 full swing, monotonic | 12.9 ps ss, 9.3 ps tt, 6.2 ps ff (106, 85, 89 mV through the receiver's transfer) | >= 8 ps at ss, >= 61 mV | tap bench (ps), transfer bench (mV) |
-| tap-3 and tap-4 full swing at code 7, through the receiver's transfer | 25.6 ss, 20.1 tt, 22.1 ff mV | >= 15.5 | transfer bench |
-| coarse / trim step at the pad, through the receiver's transfer | 5.84 / 5.62 ss, 4.40 / 4.20 tt, 4.49 / 4.43 ff mV | <= 6 | the same |
-| coarse / trim reach about the middle code, up / down | 173 / 195, 84 / 91 ss; 138 / 139, 63 / 67 tt; 140 / 143, 69 / 68 ff mV | >= 96, >= 60 | the same |
+| tap-1 full swing, monotonic | 15.4 ps ss, 9.7 ps tt, 6.4 ps ff (117, 85, 89 mV through the receiver's transfer) | >= 8 ps at ss, >= 61 mV | tap bench (ps), transfer bench (mV) |
+| tap-3 and tap-4 full swing at code 7, through the receiver's transfer | 25.9 ss, 20.5 tt, 23.0 ff mV | >= 15.5 | transfer bench |
+| coarse / trim step at the pad, through the receiver's transfer | 5.82 / 5.62 ss, 4.31 / 4.17 tt, 4.43 / 4.39 ff mV | <= 6 | the same |
+| coarse / trim reach about the middle code, up / down | 172 / 194, 84 / 91 ss; 135 / 136, 63 / 67 tt; 138 / 142, 68 / 68 ff mV | >= 96, >= 60 | the same |
 | largest share of an off bank bit | 0.15 ss, 0.15 tt, 0.16 ff | <= 0.2 | the same |
-| an edge after a reset less one from rest, every role's line and buffer at the heaviest and the fastest codes | 3.60 ss, 0.24 tt, 0.055 ff ps | <= 0.5: not met at ss | tap bench |
-| residual threshold offset after trim, worst of three thresholds, seeds 21 and 22 | 8.58 ss, 5.32 tt, 4.45 ff mV | <= 8: not met at ss | trim bench |
-| tap-1 loop setup / hold margin, loop bench (every tap at its full code, trim and coarse at their ends, taps 3 and 4 on and off, the decider 0.1 ps from its balance) | 16.7 / 166.8 ss, 36.5 / 149.7 tt, 47.6 / 140.8 ff ps | >= 0, aim 10 at ss | loop bench |
-| taps 3 and 4 select deck at the heaviest codes: select setup / hold, capture setup / hold | ss: a tap-3 copy taken 6.4 ps before its decision settles (copy error 1.01); 53.5 / 26.8, 12.3 / 48.4 tt; 78.5 / 28.3, 28.5 / 56.7 ff ps | >= 0: not met at ss | select deck |
+| an edge after a reset less one from rest, every role's line and buffer at the heaviest and the fastest codes | 0.44 ss, 0.030 tt, 0.017 ff ps | <= 0.5 | tap bench |
+| residual threshold offset after trim, worst of three thresholds, seeds 21 and 22 | 6.81 ss, 5.19 tt, 3.98 ff mV | <= 8 | trim bench |
+| tap-1 loop setup / hold margin, loop bench (every tap at its full code, trim and coarse at their ends, taps 3 and 4 on and off, the decider 0.1 ps from its balance) | 19.6 / 146.9 ss, 38.8 / 134.8 tt, 49.2 / 129.0 ff ps | >= 0, aim 10 at ss | loop bench |
+| taps 3 and 4 select deck at the heaviest codes: select setup / hold, capture setup / hold | ss: no figure (cycle 6's measures find nothing; on the cells before, a tap-3 copy taken 6.4 ps before its decision settled); 55.0 / 25.4, 10.7 / 49.9 tt; 79.6 / 26.9, 27.0 / 58.0 ff ps | >= 0: not met at ss | select deck |
 | detector resolving 0.1 ps with its lines at the heaviest codes, latency (periods to the middle of d's stable window) | 34.5 ss, 24.7 tt, 19.0 ff ps; one CK6 period at every corner | <= 35 at ss, one | pd bench |
 | level mismatch ratio | 0.989 ss, 0.976 tt, 0.967 ff | >= 0.90 | tx bench |
 | channel loss at 6 GHz | 7.26 dB | 7.0 to 7.5 | `bench/channel.py`, model |
@@ -93,26 +94,26 @@ transistors and reach at least 20 mV at the pad at every corner, but the logic d
 and the model's inputs hold no tables of them (signoff/pending, taps34).
 
 What is not met or not built is listed, with its reason, in `signoff/pending`. The clean clone's
-`.ci/run` (empty HOME) of commit a02f934 took 54.3 minutes on 8 cores and 300.1 core-minutes of CPU
-(`/usr/bin/time -v`: user 17909 s, system 95 s) and ended SIGNOFF OPEN (every failed row on the pending
-list), with both planted faults caught (spec 49.0 minutes of wall, faults 4.4); that of commit ad7fab9,
-with the tap bench in one piece, took 55.2 minutes and 302.8 core-minutes. That is at the 60-minute and
-300 core-minute ceiling and far over the 30-minute and 150 core-minute aims (signoff/pending,
-ci_budget). Core-minutes by bench, as each prints them (`cpu_minutes`, commit a02f934):
+`.ci/run` (empty HOME) of commit 06d2267 took 53.1 minutes on 8 cores and 322.6 core-minutes of CPU
+(`/usr/bin/time -v`: user 19244 s, system 109 s) and ended SIGNOFF OPEN (every failed row on the pending
+list), with both planted faults caught (spec 49.6 minutes of wall, faults 2.7). That is over the
+300 core-minute ceiling (commit a02f934: 54.3 minutes and 300.1 core-minutes) and far over the 30-minute
+and 150 core-minute aims (signoff/pending, ci_budget). Core-minutes by bench, as each prints them
+(`cpu_minutes`, commit 06d2267):
 
 | bench | ss | tt | ff | other |
 |---|---|---|---|---|
-| lane | | 52.1 | | |
-| model | 14.8 | 16.1 | 16.3 | 16.5 (tt, wire loads doubled) |
-| loop | 13.1 | 12.6 | 12.2 | |
-| transfer | 10.9 | 10.4 | 9.8 | |
-| tap | 5.7 | 5.5 | 5.3 | |
-| trim | 7.4 | 7.7 | 8.4 | |
-| dvtc | 4.1 | 4.4 | 4.5 | 4.2 (ss, wire loads doubled) |
-| tx | 2.7 | 2.6 | 2.8 | |
-| pd | 3.5 | 2.6 | 2.9 | |
+| lane | | 53.3 | | |
+| model | 17.0 | 18.4 | 19.0 | 18.4 (tt, wire loads doubled) |
+| loop | 13.9 | 14.3 | 13.1 | |
+| transfer | 11.0 | 12.2 | 12.2 | |
+| tap | 6.3 | 7.1 | 6.7 | |
+| trim | 8.2 | 8.7 | 8.7 | |
+| dvtc | 4.4 | 4.8 | 4.7 | 4.4 (ss, wire loads doubled) |
+| tx | 3.1 | 3.2 | 3.2 | |
+| pd | 2.7 | 3.3 | 2.8 | |
 | select (deck, prints none; about 5 a corner in its own runs) | | | | |
-| dvtc_supply, channel, logic | | 1.6, 1.8, 3.5 | | |
+| dvtc_supply, channel, logic | | 1.8, 1.9, 3.1 | | |
 
 The lane's transient at tt is the critical path, and the machine's load inflates every bench's CPU (the
 trim bench's decks varied by up to 35 % with the load in the helper's runs).

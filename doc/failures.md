@@ -337,7 +337,7 @@ buffers and detector replaced the first ones.
   misses the check by up to 4.0 mV at ss; a second check with each line at the coarse code nearest
   its aim leaves 3.31 mV (`--refine`, /tmp/trimwork/ss_refine), but that is not the logic's rule (the
   midpoint of its level codes). Open: a walk on the line's own decisions costs a receiver run a seed
-  (signoff/pending, trim_residual).
+  (the trim_residual row, met on later cells: The tap-1 node's own reset).
 
 ## Lines, buffers and detector for the slow corner
 

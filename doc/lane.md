@@ -110,6 +110,15 @@ in 127 symbols, each detector's margins to the last digit, 0.556 pJ/bit) are tho
 and it took 44.4 CPU minutes (40.0 minutes on two cores, of which 30.6 the transient on one) against
 that run's 54.8.
 
+With the tap-1 bank reset (every tap-1 cap emptied to ground each cycle; Threshold lines and buffers,
+Tap-1 bank reset) the lane at tt of the sign-off run of commit 06d2267 carries 127 symbols with no
+error at 0.558 pJ/bit; its smallest detector margin is 2.01 ps (he), the loop keeps 37.0 ps of setup and
+76.8 ps of hold, the logic trains w1 26 and w2 9, and the agreement figure is 36.6 % with the folds and
+27.6 % without the terms, the model's smallest margin being 1.59 ps on mo against the lane's 2.01 on he
+(schematic, seed 11, 127 symbols). The figure compares one-sided margins, which a line's fixed offset
+moves by up to half its eye; why it moved from 10.1 % is not analysed, and it is to change to each
+threshold's inner eye (design review C6).
+
 On the split threshold codes (every trim, coarse and lift split between line and buffer; Threshold
 lines and buffers) the lane at tt of the sign-off run carries 127 symbols with no error, and the
 agreement figure is 10.1 % with the folds and 20.9 % without the terms (lane bench at tt, schematic,

@@ -333,9 +333,11 @@ On the split threshold codes (this version, with the model's inputs taken again 
 /tmp/split/trim2_tt, ss and ff): `residual_mv` 5.32 mV at tt, 8.58 at ss (seed 22's odd L line, placed
 at the midpoint of its level codes, coarse 28, 8.58 mV below its aim) and 4.45 at ff; offset sigma
 12.7, 23.3 and 13.4 mV; reach margin 45.6, 33.6 and 38.7 mV; no code out of range and no trim at an
-end; 8.1 to 8.2 core-minutes a corner on a loaded machine. The row misses at ss (signoff/pending,
-trim_residual): placement by coarse codes of 5.9 mV a step leaves up to a step, and the check run that
-steps a placed threshold's trim to its aim (design review C9) is neither in the logic nor in the bench.
+end; 8.1 to 8.2 core-minutes a corner on a loaded machine. The row missed at ss: placement by coarse
+codes of 5.9 mV a step leaves up to a step, and the check run that steps a placed threshold's trim to
+its aim (design review C9) is neither in the logic nor in the bench. With the tap-1 bank reset and the
+0.411 fF coarse unit it is met: 6.81 mV at ss (seed 22), 5.19 at tt and 3.98 at ff (sign-off run of
+commit 06d2267, schematic).
 The table below is of the cells before the split.
 
 Figures (schematic, transistors, seeds 21 and 22, the committed model inputs tests/cases/model_C.json;
@@ -367,7 +369,7 @@ The detector without mismatch flips at +0.12 to +0.14 ps (P leading N), about 1 
 tap bench's transfer part takes 0 as its flip point; its steps and reaches are differences and move
 little. At ss the residual misses 8 mV on seed 22's odd M line, whose untrimmed offset of +58.4 mV walks
 M's trim 10 codes to 26 on the plan; the plan bridges the walk with a nominal cell's trim table and
-misses the check by up to 4.0 mV at ss (Design failures, Trim bench; signoff/pending, trim_residual); a
+misses the check by up to 4.0 mV at ss (Design failures, Trim bench; on these cells); a
 second check at the coarse code nearest each aim (`--refine`, not the logic's placement rule) leaves
 3.31 mV at ss (/tmp/trimwork/ss_refine, 8.3 core-minutes on the busy machine). Seed 21 alone stays
 within 8 mV at every corner (5.87, 5.89 and 4.95 mV). The seeds were named before any run of this bench.
@@ -738,9 +740,9 @@ ps (the L line with taps 3 and 4 on).
 - The model's inputs (tests/cases/model_*.json) are taken on the split codes; the model keeps M's trim
   table for every role (H and L stay at trim 16).
 - The trim bench is in the sign-off at 5.3 to 7.5 core-minutes a corner against its share of 5 (two
-  receiver runs of a seed), and its residual misses 8 mV at ss (8.58 mV on seed 22's L line on the split
-  codes; on the cells before, seed 22's M line,
-  whose trim walk the bench bridges with a nominal cell's table (signoff/pending, trim_residual).
+  receiver runs of a seed); its residual met 8 mV at ss only with the tap-1 bank reset and the 0.411 fF
+  coarse unit (6.81 mV; 8.58 mV on seed 22's L line on the split codes, and on the cells before, seed
+  22's M line, whose trim walk the bench bridges with a nominal cell's table).
 - The tap bench costs about 9 CPU minutes a corner (2 before): the cells have twice the devices and
   the transfer part runs five converters. It measures the M role's cells (lift 0).
 - The trim reaches about 70 mV at ff, bounded by its 6 mV step at ss (5.7 mV now).
