@@ -144,7 +144,8 @@ Nlfr lf rr vss vss nmos_lvt l=20n nfin={max(floor((7+lift/2)/2),1)}
 + asej={max(floor((7+lift/2)/2),1)*1.458e-15} adej={max(floor((7+lift/2)/2),1)*1.458e-15} psej={max(floor((7+lift/2)/2),1)*1.08e-7} pdej={max(floor((7+lift/2)/2),1)*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * restore
-* 16 fins: fo5 into the tap-2 driver, restores the slow threshold-node edge (delay table lvt n4 fo4)
+* 16 fins: into the tap-2 driver (88 fins of gate) and both tap banks' resets (54), about fo4.5; restores the
+* slow threshold-node edge (delay table lvt n4 fo4)
 Nr1_p n3 n2 vdd vdd pmos_lvt l=20n nfin=16
 + asej={16*1.458e-15} adej={16*1.458e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -615,11 +616,9 @@ Ns1lg_n s1lg s1lb vss vss nmos_slvt l=20n nfin=4
 * tap-1 banks
 * as the tap-2 banks, and behind each select switch a device of its size with source and drain on the cap,
 * gated by the complement: it takes back the charge that the switch injects as it turns on, which at ss took
-* about 25 ps to die away through the switches; the cap is emptied through 1 to 4 fins by n3, high while the
-* threshold node is reset, selected or not, as the tap-2 caps are: through the switches alone, as on the
-* earlier cells, a selected cap kept about 100 mV into the next edge at ss at the fastest codes, an edge
-* 3.6 ps early, and n3 turns them off before a late select arrives; both sit on the cap side and add about
-* 0.13 fF a fin, so the unit is about 0.41 fF
+* about 25 ps to die away through the switches; n3, high while the threshold node resets, empties each cap
+* through 1 to 4 fins, selected or not, as on the tap-2 banks, and is low before a late select arrives;
+* both sit on the cap side and add about 0.13 fF a fin, so the unit is about 0.41 fF
 Nw1c0 out w1_0 xw10 vss nmos_slvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
