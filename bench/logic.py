@@ -42,7 +42,7 @@ TOP = "initap_tb"
 MODULE = "test_byte"
 PINS = 8
 JOBS = 2
-LIMIT_WORDS = 12000          # past the sum of every state's time-out
+LIMIT_WORDS = 48000          # past eight pins' time-outs served in turn, 8 x 5764 words
 AFTER_WORDS = 2048           # PRBS words checked after done
 WORD_PIPELINE = 8            # word_offset = latency + 8 mod 16: transmit register, bench, deserialiser
 TRIM_CODES = 1

@@ -1,21 +1,14 @@
-module initap_aligner (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic [3:0]  rotation,
-    input  logic [15:0] raw_h,
-    input  logic [15:0] raw_m,
-    input  logic [15:0] raw_l,
-    input  logic [15:0] raw_mon,
-    output logic [15:0] prev_m,
-    output logic [15:0] aligned_h,
-    output logic [15:0] aligned_m,
-    output logic [15:0] aligned_l,
-    output logic [15:0] aligned_mon
+module initap_aligner #(
+    parameter int LINES = 3
+) (
+    input  logic                   clk,
+    input  logic                   rst_n,
+    input  logic [3:0]             rotation,
+    input  logic [LINES-1:0][15:0] raw,
+    output logic [LINES-1:0][15:0] aligned
 );
 
-    logic [15:0] prev_h;
-    logic [15:0] prev_l;
-    logic [15:0] prev_mon;
+    logic [LINES-1:0][15:0] prev;
 
     // sixteen symbols from position rotation of the older word onward
     function automatic logic [15:0] pick(input logic [15:0] newer, input logic [15:0] older, input logic [3:0] shift);
@@ -24,23 +17,13 @@ module initap_aligner (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            prev_h      <= '0;
-            prev_m      <= '0;
-            prev_l      <= '0;
-            prev_mon    <= '0;
-            aligned_h   <= '0;
-            aligned_m   <= '0;
-            aligned_l   <= '0;
-            aligned_mon <= '0;
+            prev    <= '0;
+            aligned <= '0;
         end else begin
-            prev_h      <= raw_h;
-            prev_m      <= raw_m;
-            prev_l      <= raw_l;
-            prev_mon    <= raw_mon;
-            aligned_h   <= pick(raw_h, prev_h, rotation);
-            aligned_m   <= pick(raw_m, prev_m, rotation);
-            aligned_l   <= pick(raw_l, prev_l, rotation);
-            aligned_mon <= pick(raw_mon, prev_mon, rotation);
+            for (int n = 0; n < LINES; n++) begin
+                prev[n]    <= raw[n];
+                aligned[n] <= pick(raw[n], prev[n], rotation);
+            end
         end
     end
 

@@ -47,63 +47,76 @@ module initap_byte #(
     output logic [31:0]          reg_rdata
 );
 
-    logic                 rst_word_n;
-    logic [7:0]           train_start;
-    logic [1:0]           prbs_order;
-    logic                 prbs_en;
-    logic                 mission;
-    logic                 taps34;
-    logic [2:0]           reg_w3;
-    logic [2:0]           reg_w4;
-    logic [7:0]           done;
-    logic [7:0]           busy;
-    logic [7:0]           flag_trim;
-    logic [7:0]           flag_tap;
-    logic [7:0]           flag_timeout;
-    logic [7:0]           checker_lock;
-    logic [7:0][3:0]      state;
-    logic [7:0][3:0]      word_offset;
-    logic [7:0][4:0]      word_latency;
-    logic [7:0][3:0]      timeout_state;
-    logic [7:0][31:0]     error_count;
-    logic [7:0][3:0][5:0] level_even;
-    logic [7:0][3:0][5:0] level_odd;
+    logic                      rst_word_n;
+    logic                      rst_half_n;
+    logic                      rst_regs_n;
+    logic [7:0]                train_start;
+    logic [1:0]                prbs_order;
+    logic                      prbs_en;
+    logic                      mission;
+    logic                      taps34;
+    logic [2:0]                reg_w3;
+    logic [2:0]                reg_w4;
+    logic [7:0]                done;
+    logic [7:0]                busy;
+    logic [7:0]                flag_trim;
+    logic [7:0]                flag_tap;
+    logic [7:0]                flag_timeout;
+    logic [7:0]                checker_lock;
+    logic [7:0][3:0]           state;
+    logic [7:0]                first;
+    logic [7:0][3:0]           word_offset;
+    logic [7:0][4:0]           word_latency;
+    logic [7:0][3:0]           timeout_state;
+    logic [7:0][31:0]          error_count;
+    logic [7:0][3:0][5:0]      level_even;
+    logic [7:0][3:0][5:0]      level_odd;
+    logic [7:0][15:0]          raw_m;
+    logic [7:0][15:0]          aligned_h;
+    logic [7:0][15:0]          aligned_m;
+    logic [7:0][15:0]          aligned_l;
+    logic [7:0][31:0]          reference_bits;
+    logic [7:0]                reference_running;
+    logic [7:0]                send_marker;
+    logic [15:0]               marker;
+    logic [7:0]                offset_we;
+    logic [3:0]                offset_code;
+    logic [7:0]                latency_we;
+    logic [4:0]                latency_code;
+    logic [7:0]                trim_we;
+    logic [3:0][4:0]           trim_code;
+    logic [7:0][7:0]           walk_we;
+    logic [7:0][5:0]           walk_code;
+    logic [7:0]                level_clear;
+    logic [7:0][7:0]           level_we;
+    logic [5:0]                level_code;
+    logic [7:0]                lms_we;
+    logic [1:0][5:0]           lms_mon;
+    logic [4:0]                lms_w1;
+    logic [4:0]                lms_w2;
+    logic [7:0][3:0][4:0]      trim_cal;
+    logic [7:0][1:0][5:0]      level_top;
 
+    // one reset synchroniser a clock; each pin and the engine take a second stage
     initap_reset_sync sync_word (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
+    initap_reset_sync sync_half (.clk(clk_half), .rst_n(rst_n), .rst_sync_n(rst_half_n));
 
+    // per pin: its codes, PRBS generators and checker, and serial stages
     for (genvar p = 0; p < 8; p++) begin : pin
         initap_pin #(
-            .SETTLE_WORDS(SETTLE_WORDS),
-            .CAL_BATCH_WORDS(CAL_BATCH_WORDS),
-            .SCAN_SAMPLES(SCAN_SAMPLES),
-            .SCAN_START_CODE(SCAN_START_CODE),
-            .SCAN_SPACING(SCAN_SPACING),
-            .LMS_WINDOW(LMS_WINDOW),
-            .LMS_FINE_WINDOW(LMS_FINE_WINDOW),
-            .LMS_UPDATES(LMS_UPDATES),
-            .LMS_FINE(LMS_FINE),
-            .LMS_PUSH(LMS_PUSH),
-            .LMS_AVERAGE(LMS_AVERAGE),
-            .CHECK_WORDS(CHECK_WORDS),
-            .LOCK_WORDS(LOCK_WORDS),
-            .TIMEOUT_OFFSET(TIMEOUT_OFFSET),
-            .TIMEOUT_ALIGN(TIMEOUT_ALIGN),
-            .TIMEOUT_SCAN(TIMEOUT_SCAN),
-            .TIMEOUT_PLACE(TIMEOUT_PLACE),
-            .TIMEOUT_LMS(TIMEOUT_LMS),
-            .TIMEOUT_REFINE(TIMEOUT_REFINE),
-            .TIMEOUT_CHECK(TIMEOUT_CHECK)
+            .LOCK_WORDS(LOCK_WORDS)
         ) slice (
             .clk_word(clk_word),
             .clk_half(clk_half),
             .rst_n(rst_n),
+            .rst_word_sync_n(rst_word_n),
+            .rst_half_sync_n(rst_half_n),
             .tx_msb(tx_msb[p]),
             .tx_lsb(tx_lsb[p]),
             .tx_hiz(tx_hiz[p]),
             .rx_h(rx_h[p]),
             .rx_m(rx_m[p]),
             .rx_l(rx_l[p]),
-            .rx_mon(rx_mon[p]),
             .mon_en(mon_en[p]),
             .trim_even(trim_even[p]),
             .trim_odd(trim_odd[p]),
@@ -122,25 +135,123 @@ module initap_byte #(
             .reg_w3(reg_w3),
             .reg_w4(reg_w4),
             .rx_word(rx_word[p]),
-            .done(done[p]),
-            .busy(busy[p]),
-            .flag_trim(flag_trim[p]),
-            .flag_tap(flag_tap[p]),
-            .flag_timeout(flag_timeout[p]),
-            .state(state[p]),
             .error_count(error_count[p]),
             .checker_lock(checker_lock[p]),
             .word_offset(word_offset[p]),
             .word_latency(word_latency[p]),
-            .timeout_state(timeout_state[p]),
             .level_even(level_even[p]),
-            .level_odd(level_odd[p])
+            .level_odd(level_odd[p]),
+            .state(state[p]),
+            .first(first[p]),
+            .send_marker(send_marker[p]),
+            .marker(marker),
+            .offset_we(offset_we[p]),
+            .latency_we(latency_we[p]),
+            .offset_code(offset_code),
+            .latency_code(latency_code),
+            .trim_we(trim_we[p]),
+            .trim_code(trim_code),
+            .walk_we(walk_we[p]),
+            .walk_code(walk_code),
+            .level_clear(level_clear[p]),
+            .level_we(level_we[p]),
+            .level_code(level_code),
+            .lms_we(lms_we[p]),
+            .lms_mon(lms_mon),
+            .lms_w1(lms_w1),
+            .lms_w2(lms_w2),
+            .raw_m(raw_m[p]),
+            .aligned_h(aligned_h[p]),
+            .aligned_m(aligned_m[p]),
+            .aligned_l(aligned_l[p]),
+            .reference_bits(reference_bits[p]),
+            .reference_running(reference_running[p]),
+            .trim_cal(trim_cal[p]),
+            .level_top(level_top[p])
         );
+    end
+
+    // one training engine for the byte
+    initap_engine #(
+        .SETTLE_WORDS(SETTLE_WORDS),
+        .CAL_BATCH_WORDS(CAL_BATCH_WORDS),
+        .SCAN_SAMPLES(SCAN_SAMPLES),
+        .SCAN_START_CODE(SCAN_START_CODE),
+        .SCAN_SPACING(SCAN_SPACING),
+        .LMS_WINDOW(LMS_WINDOW),
+        .LMS_FINE_WINDOW(LMS_FINE_WINDOW),
+        .LMS_UPDATES(LMS_UPDATES),
+        .LMS_FINE(LMS_FINE),
+        .LMS_PUSH(LMS_PUSH),
+        .LMS_AVERAGE(LMS_AVERAGE),
+        .CHECK_WORDS(CHECK_WORDS),
+        .TIMEOUT_OFFSET(TIMEOUT_OFFSET),
+        .TIMEOUT_ALIGN(TIMEOUT_ALIGN),
+        .TIMEOUT_SCAN(TIMEOUT_SCAN),
+        .TIMEOUT_PLACE(TIMEOUT_PLACE),
+        .TIMEOUT_LMS(TIMEOUT_LMS),
+        .TIMEOUT_REFINE(TIMEOUT_REFINE),
+        .TIMEOUT_CHECK(TIMEOUT_CHECK)
+    ) engine (
+        .clk_word(clk_word),
+        .clk_half(clk_half),
+        .rst_n(rst_n),
+        .rst_word_sync_n(rst_word_n),
+        .rst_half_sync_n(rst_half_n),
+        .train_start(train_start),
+        .rx_mon(rx_mon),
+        .raw_m(raw_m),
+        .aligned_h(aligned_h),
+        .aligned_m(aligned_m),
+        .aligned_l(aligned_l),
+        .reference_bits(reference_bits),
+        .reference_running(reference_running),
+        .word_offset(word_offset),
+        .word_latency(word_latency),
+        .checker_lock(checker_lock),
+        .trim_cal(trim_cal),
+        .level_top(level_top),
+        .coarse_even(coarse_even),
+        .coarse_odd(coarse_odd),
+        .level_even(level_even),
+        .level_odd(level_odd),
+        .tap1(tap1),
+        .tap2(tap2),
+        .state(state),
+        .first(first),
+        .busy(busy),
+        .done(done),
+        .flag_trim(flag_trim),
+        .flag_tap(flag_tap),
+        .flag_timeout(flag_timeout),
+        .timeout_state(timeout_state),
+        .send_marker(send_marker),
+        .marker(marker),
+        .offset_we(offset_we),
+        .offset_code(offset_code),
+        .latency_we(latency_we),
+        .latency_code(latency_code),
+        .trim_we(trim_we),
+        .trim_code(trim_code),
+        .walk_we(walk_we),
+        .walk_code(walk_code),
+        .level_clear(level_clear),
+        .level_we(level_we),
+        .level_code(level_code),
+        .lms_we(lms_we),
+        .lms_mon(lms_mon),
+        .lms_w1(lms_w1),
+        .lms_w2(lms_w2)
+    );
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) rst_regs_n <= 1'b0;
+        else rst_regs_n <= rst_word_n;
     end
 
     initap_regs regs (
         .clk(clk_word),
-        .rst_n(rst_word_n),
+        .rst_n(rst_regs_n),
         .reg_addr(reg_addr),
         .reg_wdata(reg_wdata),
         .reg_write(reg_write),

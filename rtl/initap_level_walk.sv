@@ -2,140 +2,349 @@ module initap_level_walk #(
     parameter int SAMPLES      = 64,
     parameter int SETTLE_WORDS = 6,
     parameter int START_CODE   = 10,
-    parameter int SPACING      = 15,
-    parameter int FIRST_LEVEL  = 0,
-    parameter int LAST_LEVEL   = 3,
-    parameter bit PHASE        = 1'b0
+    parameter int SPACING      = 15
 ) (
-    input  logic                               clk,
-    input  logic                               rst_n,
-    input  logic                               start,
-    input  logic                               again,
-    input  logic                               enable,
-    input  logic                               parity,
-    input  logic [15:0]                        decisions,
-    input  logic [15:0]                        usable,
-    input  logic [15:0]                        ref_msb,
-    input  logic [15:0]                        ref_lsb,
-    output logic [5:0]                         code,
-    output logic [LAST_LEVEL:FIRST_LEVEL][5:0] levels,
-    output logic                               done
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 start,
+    input  logic                 again,
+    input  logic                 place,
+    input  logic                 active,
+    input  logic [2:0]           pin,
+    input  logic [7:0]           holding,
+    input  logic                 enable,
+    input  logic                 parity,
+    input  logic [15:0]          h,
+    input  logic [15:0]          m,
+    input  logic [15:0]          l,
+    input  logic [15:0]          mon,
+    input  logic [31:0]          ref_bits,
+    input  logic [7:0][5:0]      codes,
+    input  logic [1:0][5:0]      top,
+    output logic [7:0]           code_we,
+    output logic [7:0][5:0]      code_value,
+    output logic                 level_clear,
+    output logic [7:0]           level_we,
+    output logic [5:0]           level_value,
+    output logic                 done,
+    output logic                 slot_free
 );
 
-    localparam int WIDTH = $clog2(SAMPLES + 17) + 1;
+    // walk c is line c % 4 (H, M, L, monitor) in phase c / 4, coarse code c of the pin (even H M L
+    // monitor, then odd); each walks its own levels
+    localparam int WALKS = 8;
+    localparam int WIDTH = $clog2(SAMPLES + 16);
     localparam logic [WIDTH-1:0] ENOUGH = WIDTH'(SAMPLES);
     localparam int TIMER = $clog2(SETTLE_WORDS + 1);
     localparam logic [TIMER-1:0] SETTLED = TIMER'(SETTLE_WORDS);
     localparam logic [1:0] UP = 2'd1;
     localparam logic [1:0] DOWN = 2'd2;
+    localparam logic [5:0] LINE_START = 6'(START_CODE + SPACING);
+    localparam logic [5:0] MONITOR_START = 6'(START_CODE);
 
-    logic [1:0]       level;
-    logic [TIMER-1:0] timer;
-    logic [1:0]       direction;
-    logic [WIDTH-1:0] seen;
-    logic [WIDTH-1:0] ones;
-    logic [WIDTH-1:0] last_distance;
-    logic [15:0]      match;
-    logic [WIDTH-1:0] seen_total;
-    logic [WIDTH-1:0] ones_total;
-    logic [WIDTH-1:0] twice_ones;
-    logic [WIDTH-1:0] now_distance;
-    logic             more;
-    logic             fewer;
-    logic [5:0]       kept;
-    logic [6:0]       next_start;
-    logic             reuse;
-    logic [5:0]       first_code;
-    logic [5:0]       next_code;
+    logic [WALKS-1:0][1:0]       level;
+    logic [WALKS-1:0][TIMER-1:0] timer;
+    logic [WALKS-1:0][1:0]       direction;
+    logic [WALKS-1:0][WIDTH-1:0] seen;
+    logic [WALKS-1:0][WIDTH-1:0] ones;
+    logic [WALKS-1:0][WIDTH-1:0] last_distance;
+    logic [WALKS-1:0]            walk_done;
+    logic [WALKS-1:0]            full;
+    logic [WALKS-1:0][WIDTH-1:0] seen_total;
+    logic [WALKS-1:0][WIDTH-1:0] ones_total;
+    logic                        refining;
+    logic [1:0]                  right_tail;
+    logic [15:0]                 ref_msb;
+    logic [15:0]                 ref_lsb;
+    logic [15:0]                 right;
+    logic [16:0]                 right_history;
+    logic [15:0]                 usable;
 
-    // this phase's symbols of the level under scan
+    // two slots of H, M and L lower and upper level codes, each kept from a pin's SCAN to its REFINE
+    logic [1:0]                       slot_valid;
+    logic [1:0][2:0]                  slot_pin;
+    logic [WALKS-1:0][5:0]            lower0;
+    logic [WALKS-1:0][5:0]            upper0;
+    logic [WALKS-1:0][5:0]            lower1;
+    logic [WALKS-1:0][5:0]            upper1;
+    logic [WALKS-1:0][5:0]            lower;
+    logic [WALKS-1:0][5:0]            upper;
+    logic [WALKS-1:0][5:0]            own_lower;
+    logic                             slot;
+    logic [1:0]                       slot_open;
+    logic                             new_slot;
+    logic                             own_slot;
+
+    // the one decision in hand, its walk's counts taken a word before
+    logic                        held;
+    logic [2:0]                  held_walk;
+    logic [WIDTH-1:0]            held_seen;
+    logic [WIDTH-1:0]            held_ones;
+    logic [WIDTH-1:0]            held_last;
+    logic [1:0]                  held_direction;
+    logic [1:0]                  held_level;
+    logic [5:0]                  held_code;
+    logic [5:0]                  held_upper;
+    logic                        ready;
+    logic [2:0]                  next_walk;
+
+    logic [WIDTH:0]              twice;
+    logic                        more;
+    logic                        fewer;
+    logic [WIDTH:0]              now_distance;
+    logic                        reversal;
+    logic                        settled;
+    logic                        at_end;
+    logic [5:0]                  kept;
+    logic [6:0]                  next_start;
+    logic [5:0]                  next_code;
+    logic                        held_phase;
+    logic [1:0]                  held_line;
+    logic                        held_top;
+
+    // levels of each line's walk: H 2 and 3, M 1 and 2, L 0 and 1, the monitor 0 to 3
+    function automatic logic [1:0] first_of(input logic [1:0] line);
+        return (line == 2'd0) ? 2'd2 : ((line == 2'd1) ? 2'd1 : 2'd0);
+    endfunction
+
+    function automatic logic [1:0] last_of(input logic [1:0] line);
+        return (line == 2'd0 || line == 2'd3) ? 2'd3 : ((line == 2'd1) ? 2'd2 : 2'd1);
+    endfunction
+
+    // midpoint to nearest, ties to even
+    function automatic logic [5:0] middle_of(input logic [5:0] low, input logic [5:0] high);
+        logic [6:0] sum;
+        logic [5:0] half;
+        sum  = 7'(low) + 7'(high);
+        half = sum[6:1];
+        return half + 6'(sum[0] & half[0]);
+    endfunction
+
     always_comb begin
         for (int i = 0; i < 16; i++) begin
-            match[i] = (((i % 2) == 1) ^ parity ^ PHASE) == 1'b0 && {ref_msb[i], ref_lsb[i]} == level
-                       && usable[i];
+            ref_msb[i] = ref_bits[2 * i];
+            ref_lsb[i] = ref_bits[2 * i] ^ ref_bits[2 * i + 1];
         end
     end
 
-    assign seen_total   = seen + WIDTH'($countones(match));
-    assign ones_total   = ones + WIDTH'($countones(match & decisions));
-    assign twice_ones   = ones_total << 1;
-    assign more         = twice_ones > seen_total;
-    assign fewer        = twice_ones < seen_total;
-    assign now_distance = more ? twice_ones - seen_total : seen_total - twice_ones;
-
-    // on a reversal keep the code nearer half
+    // in REFINE only symbols whose two previous symbols were decided right, so the taps were right
     always_comb begin
-        kept = code;
-        if ((more && direction == DOWN) || (fewer && direction == UP)) begin
-            if (last_distance < now_distance) kept = (direction == UP) ? code - 6'd1 : code + 6'd1;
+        for (int i = 0; i < 16; i++) begin
+            right[i] = ({1'b0, h[i]} + {1'b0, m[i]} + {1'b0, l[i]}) == {ref_msb[i], ref_lsb[i]};
         end
     end
 
-    assign next_start = 7'(kept) + 7'(SPACING);
+    assign right_history = {right[14:0], right_tail};
+    assign usable        = refining ? right_history[16:1] & right_history[15:0] : 16'hffff;
 
-    // a walk again starts each level at its last code
+    // each walk's symbols of its level and phase, counted in parallel
+    for (genvar c = 0; c < WALKS; c++) begin : walk
+        localparam int LINE = c % 4;
+        localparam bit PHASE = c >= 4;
+        logic [15:0] match;
+        logic [15:0] high;
+        logic [15:0] decisions;
+
+        assign decisions = (LINE == 0) ? h : ((LINE == 1) ? m : ((LINE == 2) ? l : mon));
+
+        always_comb begin
+            for (int i = 0; i < 16; i++) begin
+                match[i] = (((i % 2) == 1) ^ parity ^ PHASE) == 1'b0 && {ref_msb[i], ref_lsb[i]} == level[c]
+                           && usable[i];
+            end
+        end
+
+        assign high          = match & decisions;
+        assign seen_total[c] = seen[c] + WIDTH'($countones(match));
+        assign ones_total[c] = ones[c] + WIDTH'($countones(high));
+    end
+
+    // the next full walk to decide, one a word in turn
     always_comb begin
-        first_code = levels[FIRST_LEVEL];
-        next_code  = (next_start > 7'd63) ? 6'd63 : next_start[5:0];
-        for (int k = FIRST_LEVEL; k < LAST_LEVEL; k++) begin
-            if (reuse && level == 2'(k)) next_code = levels[k + 1];
+        ready     = 1'b0;
+        next_walk = '0;
+        for (int c = WALKS - 1; c >= 0; c--) begin
+            if (full[c] && !(held && held_walk == 3'(c))) begin
+                ready     = 1'b1;
+                next_walk = 3'(c);
+            end
         end
     end
 
-    // a higher coarse code raises the threshold: too many ones step it up
+    // the decision: more ones than half steps the code up (a higher coarse code raises the threshold)
+    assign held_phase   = held_walk[2];
+    assign held_line    = held_walk[1:0];
+    assign held_top     = held_level == last_of(held_line);
+    assign twice        = {held_ones, 1'b0};
+    assign more         = twice > {1'b0, held_seen};
+    assign fewer        = twice < {1'b0, held_seen};
+    assign now_distance = more ? twice - {1'b0, held_seen} : {1'b0, held_seen} - twice;
+    assign reversal     = (more && held_direction == DOWN) || (fewer && held_direction == UP);
+    assign settled      = (!more && !fewer) || reversal;
+    assign at_end       = (more && held_code == 6'd63) || (fewer && held_code == 6'd0);
+    assign next_start   = 7'(kept) + 7'(SPACING);
+
+    // on a reversal keep the code nearer half; a walk again starts its upper level at its last code
+    always_comb begin
+        kept = held_code;
+        if (reversal && {1'b0, held_last} < now_distance) kept = (held_direction == UP) ? held_code - 6'd1 : held_code + 6'd1;
+        next_code = refining ? held_upper : ((next_start > 7'd63) ? 6'd63 : next_start[5:0]);
+    end
+
+    // a free slot for SCAN, or the slot that the pin to REFINE holds
+    always_comb begin
+        for (int s = 0; s < 2; s++) slot_open[s] = !slot_valid[s] || !holding[slot_pin[s]];
+        new_slot = !slot_open[0];
+        own_slot = slot_valid[1] && slot_pin[1] == pin;
+    end
+
+    assign slot_free = |slot_open;
+    assign done      = &walk_done;
+    assign lower     = slot ? lower1 : lower0;
+    assign upper     = slot ? upper1 : upper0;
+    assign own_lower = own_slot ? lower1 : lower0;
+
+    // codes to the served pin: the starts, each decision, the placements
+    always_comb begin
+        code_we     = '0;
+        code_value  = codes;
+        level_clear = 1'b0;
+        level_we    = '0;
+        level_value = kept;
+        if (start) begin
+            level_clear = !again;
+            for (int c = 0; c < WALKS; c++) begin
+                code_we[c]    = (c % 4 != 3) || !again;
+                code_value[c] = (c % 4 == 3) ? MONITOR_START : (again ? own_lower[c] : LINE_START);
+            end
+        end else if (active && (place || (refining && done))) begin
+            for (int c = 0; c < WALKS; c++) begin
+                code_we[c]    = (c % 4 != 3) || place;
+                code_value[c] = (c % 4 == 3) ? top[c / 4] : middle_of(lower[c], upper[c]);
+            end
+        end else if (active && held && !(at_end && !settled)) begin
+            code_we[held_walk] = 1'b1;
+            if (settled) code_value[held_walk] = held_top ? kept : next_code;
+            else code_value[held_walk] = more ? held_code + 6'd1 : held_code - 6'd1;
+            level_we[{held_phase, held_level}] = settled && held_line == 2'd3;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            level         <= 2'(FIRST_LEVEL);
-            timer         <= '0;
-            direction     <= '0;
-            seen          <= '0;
-            ones          <= '0;
-            last_distance <= '0;
-            code          <= 6'(START_CODE);
-            levels        <= '0;
-            reuse         <= 1'b0;
-            done          <= 1'b0;
-        end else if (start) begin
-            level         <= 2'(FIRST_LEVEL);
-            timer         <= '0;
-            direction     <= '0;
-            seen          <= '0;
-            ones          <= '0;
-            last_distance <= '0;
-            code          <= again ? first_code : 6'(START_CODE);
-            reuse         <= again;
-            done          <= 1'b0;
-            if (!again) levels <= '0;
-        end else if (enable && !done) begin
-            if (timer != SETTLED) begin
-                timer <= timer + 1'b1;
-            end else if (seen_total < ENOUGH) begin
-                seen <= seen_total;
-                ones <= ones_total;
-            end else begin
-                seen <= '0;
-                ones <= '0;
-                if (!more && !fewer || (more && direction == DOWN) || (fewer && direction == UP)) begin
-                    for (int k = FIRST_LEVEL; k <= LAST_LEVEL; k++) begin
-                        if (level == 2'(k)) levels[k] <= kept;
-                    end
-                    direction     <= '0;
-                    timer         <= '0;
-                    if (level == 2'(LAST_LEVEL)) begin
-                        code <= kept;
-                        done <= 1'b1;
-                    end else begin
-                        level <= level + 2'd1;
-                        code  <= next_code;
-                    end
-                end else if ((more && code == 6'd63) || (fewer && code == 6'd0)) begin
-                    direction <= '0;
-                end else begin
-                    code          <= more ? code + 6'd1 : code - 6'd1;
-                    direction     <= more ? UP : DOWN;
-                    last_distance <= now_distance;
-                    timer         <= '0;
+            level          <= '0;
+            timer          <= '0;
+            direction      <= '0;
+            seen           <= '0;
+            ones           <= '0;
+            last_distance  <= '0;
+            walk_done      <= '0;
+            full           <= '0;
+            refining       <= 1'b0;
+            right_tail     <= '0;
+            slot_valid     <= '0;
+            slot_pin       <= '0;
+            lower0         <= '0;
+            upper0         <= '0;
+            lower1         <= '0;
+            upper1         <= '0;
+            slot           <= 1'b0;
+            held           <= 1'b0;
+            held_walk      <= '0;
+            held_seen      <= '0;
+            held_ones      <= '0;
+            held_last      <= '0;
+            held_direction <= '0;
+            held_level     <= '0;
+            held_code      <= '0;
+            held_upper     <= '0;
+        end else begin
+            right_tail <= right[15:14];
+            for (int s = 0; s < 2; s++) if (slot_valid[s] && !holding[slot_pin[s]]) slot_valid[s] <= 1'b0;
+
+            if (start) begin
+                refining <= again;
+                held     <= 1'b0;
+                for (int c = 0; c < WALKS; c++) begin
+                    level[c]         <= first_of(2'(c % 4));
+                    timer[c]         <= TIMER'(1);
+                    direction[c]     <= '0;
+                    seen[c]          <= '0;
+                    ones[c]          <= '0;
+                    last_distance[c] <= '0;
+                    full[c]          <= 1'b0;
+                    walk_done[c]     <= again && (c % 4 == 3);
                 end
+                if (again) begin
+                    slot <= own_slot;
+                end else begin
+                    slot                 <= new_slot;
+                    slot_valid[new_slot] <= 1'b1;
+                    slot_pin[new_slot]   <= pin;
+                    if (new_slot) begin
+                        lower1 <= '0;
+                        upper1 <= '0;
+                    end else begin
+                        lower0 <= '0;
+                        upper0 <= '0;
+                    end
+                end
+            end else if (active) begin
+                // counting, each walk on its own level and phase
+                for (int c = 0; c < WALKS; c++) begin
+                    if (enable && !walk_done[c] && !full[c]) begin
+                        if (timer[c] != SETTLED) begin
+                            timer[c] <= timer[c] + 1'b1;
+                        end else begin
+                            seen[c] <= seen_total[c];
+                            ones[c] <= ones_total[c];
+                            if (seen_total[c] >= ENOUGH) full[c] <= 1'b1;
+                        end
+                    end
+                end
+
+                // the decision in hand
+                if (held) begin
+                    full[held_walk] <= 1'b0;
+                    seen[held_walk] <= '0;
+                    ones[held_walk] <= '0;
+                    if (settled) begin
+                        direction[held_walk] <= '0;
+                        timer[held_walk]     <= TIMER'(1);
+                        if (held_line != 2'd3) begin
+                            if (held_level == first_of(held_line)) begin
+                                if (slot) lower1[held_walk] <= kept;
+                                else lower0[held_walk] <= kept;
+                            end else begin
+                                if (slot) upper1[held_walk] <= kept;
+                                else upper0[held_walk] <= kept;
+                            end
+                        end
+                        if (held_top) walk_done[held_walk] <= 1'b1;
+                        else level[held_walk] <= held_level + 2'd1;
+                    end else if (at_end) begin
+                        direction[held_walk] <= '0;
+                    end else begin
+                        direction[held_walk]     <= more ? UP : DOWN;
+                        last_distance[held_walk] <= now_distance[WIDTH-1:0];
+                        timer[held_walk]         <= TIMER'(1);
+                    end
+                end
+
+                // the next one taken in hand
+                held <= ready;
+                if (ready) begin
+                    held_walk      <= next_walk;
+                    held_seen      <= seen[next_walk];
+                    held_ones      <= ones[next_walk];
+                    held_last      <= last_distance[next_walk];
+                    held_direction <= direction[next_walk];
+                    held_level     <= level[next_walk];
+                    held_code      <= codes[next_walk];
+                    held_upper     <= upper[next_walk];
+                end
+            end else begin
+                held <= 1'b0;
             end
         end
     end

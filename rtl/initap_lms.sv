@@ -18,15 +18,17 @@ module initap_lms #(
     input  logic [15:0]     mon,
     input  logic [3:0][5:0] levels_even,
     input  logic [3:0][5:0] levels_odd,
-    output logic [4:0]      w1,
-    output logic [4:0]      w2,
-    output logic [5:0]      mon_even,
-    output logic [5:0]      mon_odd,
+    input  logic [4:0]      w1,
+    input  logic [4:0]      w2,
+    output logic            code_we,
+    output logic [4:0]      w1_code,
+    output logic [4:0]      w2_code,
+    output logic [1:0][5:0] mon_code,
     output logic            done,
     output logic            flag_tap
 );
 
-    localparam int WIDTH = $clog2(FINE_WINDOW + 17) + 1;
+    localparam int WIDTH = $clog2(FINE_WINDOW + 16);
     localparam logic [WIDTH-1:0] COARSE = WIDTH'(WINDOW);
     localparam logic [WIDTH-1:0] FINE = WIDTH'(FINE_WINDOW);
     localparam int TIMER = $clog2(SETTLE_WORDS + 1);
@@ -44,15 +46,21 @@ module initap_lms #(
     logic [15:0]      first_back;
     logic [15:0]      second_back;
     logic [1:0]       target;
+    logic [1:0]       next_target;
     logic [3:0][15:0] decided;
     logic [15:0]      chosen;
     logic [15:0]      even_mask;
     logic [3:0][5:0]  codes_even;
     logic [3:0][5:0]  codes_odd;
+    logic [3:0][5:0]  stepped_even;
+    logic [3:0][5:0]  stepped_odd;
     logic [TIMER-1:0] timer;
     logic [COUNT-1:0] updates;
+    logic [COUNT-1:0] next_updates;
     logic [RUN-1:0]   push1;
     logic [RUN-1:0]   push2;
+    logic             full;
+    logic             finishing;
     logic [WIDTH-1:0] seen;
     logic [WIDTH-1:0] agree1;
     logic [WIDTH-1:0] agree2;
@@ -73,16 +81,13 @@ module initap_lms #(
     logic [1:0]       vote_odd;
     logic             kept;
     logic             fine;
+    logic             next_fine;
     logic [WIDTH-1:0] enough;
     logic             top_seen;
     logic [SHIFT+5:0] sum_w1;
     logic [SHIFT+5:0] sum_w2;
     logic [SHIFT+5:0] sum_even;
     logic [SHIFT+5:0] sum_odd;
-    logic [SHIFT+5:0] sum_w1_total;
-    logic [SHIFT+5:0] sum_w2_total;
-    logic [SHIFT+5:0] sum_even_total;
-    logic [SHIFT+5:0] sum_odd_total;
 
     // vote: 1 up, 2 down, 0 hold
     function automatic logic [1:0] vote(input logic [WIDTH-1:0] agreed, input logic [WIDTH-1:0] total);
@@ -125,7 +130,13 @@ module initap_lms #(
     endfunction
 
     // level 3 first; in the fine updates levels 3, 2, 1, 0 in turn
-    assign target = fine ? 2'd3 - updates[1:0] : 2'd3;
+    assign fine         = updates >= FIRST_FINE;
+    assign kept         = updates >= FIRST_KEPT;
+    assign next_updates = updates + 1'b1;
+    assign next_fine    = next_updates >= FIRST_FINE;
+    assign target       = fine ? 2'd3 - updates[1:0] : 2'd3;
+    assign next_target  = next_fine ? 2'd3 - next_updates[1:0] : 2'd3;
+    assign enough       = fine ? FINE : COARSE;
 
     // M of the symbols one and two back; symbols decided at the target level
     assign m_history   = {m[14:0], tail};
@@ -134,8 +145,6 @@ module initap_lms #(
     assign decided     = {h & m & l, ~h & m & l, ~h & ~m & l, ~h & ~m & ~l};
     assign chosen      = decided[target];
     assign even_mask   = parity ? 16'haaaa : 16'h5555;
-    assign mon_even    = codes_even[target];
-    assign mon_odd     = codes_odd[target];
 
     assign seen_total      = seen + WIDTH'($countones(chosen));
     assign agree1_total    = agree1 + WIDTH'($countones(chosen & ~(mon ^ first_back)));
@@ -145,19 +154,46 @@ module initap_lms #(
     assign seen_odd_total  = seen_odd + WIDTH'($countones(chosen & ~even_mask));
     assign ones_odd_total  = ones_odd + WIDTH'($countones(chosen & ~even_mask & mon));
 
-    assign vote1     = vote(agree1_total, seen_total);
-    assign vote2     = vote(agree2_total, seen_total);
-    assign vote_even = vote(ones_even_total, seen_even_total);
-    assign vote_odd  = vote(ones_odd_total, seen_odd_total);
+    // votes on the window's counts, taken the word after it filled
+    assign vote1     = vote(agree1, seen);
+    assign vote2     = vote(agree2, seen);
+    assign vote_even = vote(ones_even, seen_even);
+    assign vote_odd  = vote(ones_odd, seen_odd);
 
-    // fine windows longer; codes in force over the last AVERAGE, the monitor's over its level 3 windows
-    assign fine           = updates >= FIRST_FINE;
-    assign kept           = updates >= FIRST_KEPT;
-    assign enough         = fine ? FINE : COARSE;
-    assign sum_w1_total   = sum_w1 + (SHIFT+6)'(w1);
-    assign sum_w2_total   = sum_w2 + (SHIFT+6)'(w2);
-    assign sum_even_total = sum_even + (SHIFT+6)'(codes_even[3]);
-    assign sum_odd_total  = sum_odd + (SHIFT+6)'(codes_odd[3]);
+    always_comb begin
+        stepped_even         = codes_even;
+        stepped_odd          = codes_odd;
+        stepped_even[target] = step_code(codes_even[target], vote_even);
+        stepped_odd[target]  = step_code(codes_odd[target], vote_odd);
+    end
+
+    // to the served pin: the start, each update, then the means
+    always_comb begin
+        code_we     = 1'b0;
+        w1_code     = w1;
+        w2_code     = w2;
+        mon_code[0] = codes_even[target];
+        mon_code[1] = codes_odd[target];
+        if (start) begin
+            code_we     = 1'b1;
+            w1_code     = '0;
+            w2_code     = '0;
+            mon_code[0] = levels_even[3];
+            mon_code[1] = levels_odd[3];
+        end else if (active && !done && finishing) begin
+            code_we     = 1'b1;
+            w1_code     = 5'(mean_of(sum_w1, SHIFT));
+            w2_code     = 5'(mean_of(sum_w2, SHIFT));
+            mon_code[0] = mean_of(sum_even, SHIFT - 2);
+            mon_code[1] = mean_of(sum_odd, SHIFT - 2);
+        end else if (active && !done && full && updates != LAST) begin
+            code_we     = 1'b1;
+            w1_code     = step_tap(w1, vote1);
+            w2_code     = step_tap(w2, vote2);
+            mon_code[0] = stepped_even[next_target];
+            mon_code[1] = stepped_odd[next_target];
+        end
+    end
 
     assign flag_tap = done && (top_seen || push1 == RUN_FULL || push2 == RUN_FULL);
 
@@ -169,6 +205,8 @@ module initap_lms #(
             updates    <= '0;
             push1      <= '0;
             push2      <= '0;
+            full       <= 1'b0;
+            finishing  <= 1'b0;
             seen       <= '0;
             agree1     <= '0;
             agree2     <= '0;
@@ -176,8 +214,6 @@ module initap_lms #(
             ones_even  <= '0;
             seen_odd   <= '0;
             ones_odd   <= '0;
-            w1         <= '0;
-            w2         <= '0;
             codes_even <= {4{6'd32}};
             codes_odd  <= {4{6'd32}};
             sum_w1     <= '0;
@@ -193,6 +229,8 @@ module initap_lms #(
                 updates    <= '0;
                 push1      <= '0;
                 push2      <= '0;
+                full       <= 1'b0;
+                finishing  <= 1'b0;
                 seen       <= '0;
                 agree1     <= '0;
                 agree2     <= '0;
@@ -200,8 +238,6 @@ module initap_lms #(
                 ones_even  <= '0;
                 seen_odd   <= '0;
                 ones_odd   <= '0;
-                w1         <= '0;
-                w2         <= '0;
                 codes_even <= levels_even;
                 codes_odd  <= levels_odd;
                 sum_w1     <= '0;
@@ -211,9 +247,39 @@ module initap_lms #(
                 top_seen   <= 1'b0;
                 done       <= 1'b0;
             end else if (active && !done) begin
-                if (timer != SETTLED) begin
+                if (finishing) begin
+                    codes_even[3] <= mean_of(sum_even, SHIFT - 2);
+                    codes_odd[3]  <= mean_of(sum_odd, SHIFT - 2);
+                    finishing     <= 1'b0;
+                    done          <= 1'b1;
+                end else if (full) begin
+                    full       <= 1'b0;
+                    seen       <= '0;
+                    agree1     <= '0;
+                    agree2     <= '0;
+                    seen_even  <= '0;
+                    ones_even  <= '0;
+                    seen_odd   <= '0;
+                    ones_odd   <= '0;
+                    timer      <= TIMER'(1);
+                    push1      <= pushed(push1, w1, vote1);
+                    push2      <= pushed(push2, w2, vote2);
+                    codes_even <= stepped_even;
+                    codes_odd  <= stepped_odd;
+                    updates    <= next_updates;
+                    if (fine && (w1 == 5'd31 || w2 == 5'd31)) top_seen <= 1'b1;
+                    if (kept) begin
+                        sum_w1 <= sum_w1 + (SHIFT+6)'(w1);
+                        sum_w2 <= sum_w2 + (SHIFT+6)'(w2);
+                        if (target == 2'd3) begin
+                            sum_even <= sum_even + (SHIFT+6)'(codes_even[3]);
+                            sum_odd  <= sum_odd + (SHIFT+6)'(codes_odd[3]);
+                        end
+                    end
+                    if (updates == LAST) finishing <= 1'b1;
+                end else if (timer != SETTLED) begin
                     timer <= timer + 1'b1;
-                end else if (seen_total < enough) begin
+                end else begin
                     seen      <= seen_total;
                     agree1    <= agree1_total;
                     agree2    <= agree2_total;
@@ -221,38 +287,7 @@ module initap_lms #(
                     ones_even <= ones_even_total;
                     seen_odd  <= seen_odd_total;
                     ones_odd  <= ones_odd_total;
-                end else begin
-                    seen               <= '0;
-                    agree1             <= '0;
-                    agree2             <= '0;
-                    seen_even          <= '0;
-                    ones_even          <= '0;
-                    seen_odd           <= '0;
-                    ones_odd           <= '0;
-                    timer              <= '0;
-                    w1                 <= step_tap(w1, vote1);
-                    w2                 <= step_tap(w2, vote2);
-                    push1              <= pushed(push1, w1, vote1);
-                    push2              <= pushed(push2, w2, vote2);
-                    codes_even[target] <= step_code(codes_even[target], vote_even);
-                    codes_odd[target]  <= step_code(codes_odd[target], vote_odd);
-                    updates            <= updates + 1'b1;
-                    if (fine && (w1 == 5'd31 || w2 == 5'd31)) top_seen <= 1'b1;
-                    if (kept) begin
-                        sum_w1 <= sum_w1_total;
-                        sum_w2 <= sum_w2_total;
-                        if (target == 2'd3) begin
-                            sum_even <= sum_even_total;
-                            sum_odd  <= sum_odd_total;
-                        end
-                    end
-                    if (updates == LAST) begin
-                        w1            <= 5'(mean_of(sum_w1_total, SHIFT));
-                        w2            <= 5'(mean_of(sum_w2_total, SHIFT));
-                        codes_even[3] <= mean_of(sum_even, SHIFT - 2);
-                        codes_odd[3]  <= mean_of(sum_odd, SHIFT - 2);
-                        done          <= 1'b1;
-                    end
+                    if (seen_total >= enough) full <= 1'b1;
                 end
             end
         end

@@ -8,8 +8,9 @@ module initap_offset_cal #(
     input  logic            active,
     input  logic [15:0]     raw_m,
     input  logic [15:0]     raw_mon,
-    output logic [1:0][4:0] trim_even,
-    output logic [1:0][4:0] trim_odd,
+    input  logic [3:0][4:0] trim,
+    output logic            trim_we,
+    output logic [3:0][4:0] trim_code,
     output logic            done,
     output logic            flag_trim
 );
@@ -20,17 +21,23 @@ module initap_offset_cal #(
     localparam int TIMER = $clog2(SETTLE_WORDS + BATCH_WORDS + 1);
     localparam logic [TIMER-1:0] LAST_WORD = TIMER'(SETTLE_WORDS + BATCH_WORDS - 1);
     localparam logic [TIMER-1:0] FIRST_BATCH = TIMER'(SETTLE_WORDS);
+    localparam logic [4:0] TRIM_MIDDLE = 5'd16;
     localparam logic [1:0] UP = 2'd1;
     localparam logic [1:0] DOWN = 2'd2;
 
-    logic [TIMER-1:0]            timer;
-    logic [3:0][4:0]             trim;
-    logic [3:0][1:0]             direction;
-    logic [3:0][WIDTH-1:0]       count;
-    logic [3:0][WIDTH-1:0]       last_count;
-    logic [3:0]                  line_done;
-    logic [3:0][15:0]            decisions;
-    logic [3:0][WIDTH-1:0]       total;
+    logic [TIMER-1:0]      timer;
+    logic                  full;
+    logic [3:0][1:0]       direction;
+    logic [3:0][WIDTH-1:0] count;
+    logic [3:0][WIDTH-1:0] last_count;
+    logic [3:0]            line_done;
+    logic [3:0][15:0]      decisions;
+    logic [3:0][WIDTH-1:0] total;
+    logic [3:0][4:0]       next_trim;
+    logic [3:0][1:0]       next_direction;
+    logic [3:0][WIDTH-1:0] next_last;
+    logic [3:0]            next_done;
+    logic                  railed;
 
     function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] ones);
         return (ones > HALF) ? ones - HALF : HALF - ones;
@@ -47,15 +54,43 @@ module initap_offset_cal #(
         assign total[n] = count[n] + WIDTH'($countones(picked));
     end
 
-    assign trim_even = trim[1:0];
-    assign trim_odd  = trim[3:2];
-    assign done      = &line_done;
+    // a batch's step, decided the word after its count is in: a higher trim lowers the threshold
+    always_comb begin
+        next_trim      = trim;
+        next_direction = direction;
+        next_last      = last_count;
+        next_done      = line_done;
+        railed         = 1'b0;
+        for (int n = 0; n < 4; n++) begin
+            if (!line_done[n]) begin
+                if (count[n] == HALF) begin
+                    next_done[n] = 1'b1;
+                end else if ((count[n] < HALF && direction[n] == DOWN) || (count[n] > HALF && direction[n] == UP)) begin
+                    next_done[n] = 1'b1;
+                    if (distance(last_count[n]) < distance(count[n])) begin
+                        next_trim[n] = (direction[n] == UP) ? trim[n] - 5'd1 : trim[n] + 5'd1;
+                    end
+                end else if ((count[n] < HALF && trim[n] == 5'd31) || (count[n] > HALF && trim[n] == 5'd0)) begin
+                    next_done[n] = 1'b1;
+                    railed       = 1'b1;
+                end else begin
+                    next_trim[n]      = (count[n] < HALF) ? trim[n] + 5'd1 : trim[n] - 5'd1;
+                    next_direction[n] = (count[n] < HALF) ? UP : DOWN;
+                    next_last[n]      = count[n];
+                end
+            end
+        end
+    end
 
-    // a higher trim lowers the threshold: too many ones step it down
+    assign done      = &line_done;
+    assign trim_we   = start || (active && full && !done);
+    assign trim_code = start ? {4{TRIM_MIDDLE}} : next_trim;
+
+    // batches of BATCH_WORDS words, each after SETTLE_WORDS words at its trims
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             timer      <= '0;
-            trim       <= {4{5'd16}};
+            full       <= 1'b0;
             direction  <= '0;
             count      <= '0;
             last_count <= '0;
@@ -63,13 +98,21 @@ module initap_offset_cal #(
             flag_trim  <= 1'b0;
         end else if (start) begin
             timer      <= '0;
-            trim       <= {4{5'd16}};
+            full       <= 1'b0;
             direction  <= '0;
             count      <= '0;
             last_count <= '0;
             line_done  <= '0;
             flag_trim  <= 1'b0;
         end else if (active && !done) begin
+            if (full) begin
+                full       <= 1'b0;
+                count      <= '0;
+                direction  <= next_direction;
+                last_count <= next_last;
+                line_done  <= next_done;
+                if (railed) flag_trim <= 1'b1;
+            end
             if (timer < FIRST_BATCH) begin
                 timer <= timer + 1'b1;
             end else if (timer != LAST_WORD) begin
@@ -77,28 +120,8 @@ module initap_offset_cal #(
                 count <= total;
             end else begin
                 timer <= '0;
-                count <= '0;
-                for (int n = 0; n < 4; n++) begin
-                    if (!line_done[n]) begin
-                        if (total[n] == HALF) begin
-                            line_done[n] <= 1'b1;
-                        end else if ((total[n] < HALF && direction[n] == DOWN) ||
-                                     (total[n] > HALF && direction[n] == UP)) begin
-                            line_done[n] <= 1'b1;
-                            if (distance(last_count[n]) < distance(total[n])) begin
-                                trim[n] <= (direction[n] == UP) ? trim[n] - 5'd1 : trim[n] + 5'd1;
-                            end
-                        end else if ((total[n] < HALF && trim[n] == 5'd31) ||
-                                     (total[n] > HALF && trim[n] == 5'd0)) begin
-                            line_done[n] <= 1'b1;
-                            flag_trim    <= 1'b1;
-                        end else begin
-                            trim[n]       <= (total[n] < HALF) ? trim[n] + 5'd1 : trim[n] - 5'd1;
-                            direction[n]  <= (total[n] < HALF) ? UP : DOWN;
-                            last_count[n] <= total[n];
-                        end
-                    end
-                end
+                count <= total;
+                full  <= 1'b1;
             end
         end
     end

@@ -11,24 +11,31 @@ module initap_prbs_gen (
 
     logic [30:0] state;
     logic [30:0] from;
-    logic [30:0] next_state;
-    logic [31:0] next_bits;
-    logic [62:0] next7;
-    logic [62:0] next15;
-    logic [62:0] next31;
+    logic [31:0] next7;
+    logic [31:0] next15;
+    logic [31:0] next31;
+
+    // the last 32 bits, newest at bit 31, held with SEED as their state at reset
+    function automatic logic [31:0] holding(input logic [30:0] now);
+        logic [31:0] word;
+        word = '0;
+        for (int j = 0; j < 31; j++) word[31 - j] = now[j];
+        return word;
+    endfunction
 
     // 32 bits of x[n] = x[n-a] ^ x[n-b]; state bit j holds x[-1-j]
-    function automatic logic [62:0] advance(input logic [30:0] now, input int tap_first, input int tap_second);
+    function automatic logic [31:0] advance(input logic [30:0] now, input int tap_first, input int tap_second);
         logic [62:0] history;
-        logic [62:0] result;
         history = '0;
         for (int j = 0; j < 31; j++) history[30 - j] = (j < tap_first) ? now[j] : 1'b0;
         for (int n = 0; n < 32; n++) history[31 + n] = history[31 + n - tap_first] ^ history[31 + n - tap_second];
-        result = '0;
-        for (int j = 0; j < 31; j++) result[32 + j] = (j < tap_first) ? history[62 - j] : 1'b0;
-        result[31:0] = history[62:31];
-        return result;
+        return history[62:31];
     endfunction
+
+    // the state is the newest 31 of the bits last given
+    always_comb begin
+        for (int j = 0; j < 31; j++) state[j] = bits[31 - j];
+    end
 
     assign from = load ? SEED : state;
 
@@ -37,16 +44,9 @@ module initap_prbs_gen (
     assign next31 = advance(from, 31, 28);
 
     // order 3 runs as PRBS-31
-    assign {next_state, next_bits} = (order == 2'd0) ? next7 : ((order == 2'd1) ? next15 : next31);
-
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state <= SEED;
-            bits  <= '0;
-        end else begin
-            state <= next_state;
-            bits  <= next_bits;
-        end
+        if (!rst_n) bits <= holding(SEED);
+        else bits <= (order == 2'd0) ? next7 : ((order == 2'd1) ? next15 : next31);
     end
 
 endmodule

@@ -1,20 +1,16 @@
-module initap_rx_deserial (
-    input  logic        clk_half,
-    input  logic        rst_half_n,
-    input  logic        clk_word,
-    input  logic        rst_word_n,
-    input  logic [7:0]  rx_h,
-    input  logic [7:0]  rx_m,
-    input  logic [7:0]  rx_l,
-    input  logic [7:0]  rx_mon,
-    output logic [15:0] raw_h,
-    output logic [15:0] raw_m,
-    output logic [15:0] raw_l,
-    output logic [15:0] raw_mon
+module initap_rx_deserial #(
+    parameter int LINES = 3
+) (
+    input  logic                    clk_half,
+    input  logic                    rst_half_n,
+    input  logic                    clk_word,
+    input  logic                    rst_word_n,
+    input  logic [LINES-1:0][7:0]   rx,
+    output logic [LINES-1:0][15:0]  raw
 );
 
-    logic [31:0] newer;
-    logic [31:0] older;
+    logic [LINES-1:0][7:0] newer;
+    logic [LINES-1:0][7:0] older;
 
     // two half-words in time order
     always_ff @(posedge clk_half or negedge rst_half_n) begin
@@ -22,7 +18,7 @@ module initap_rx_deserial (
             newer <= '0;
             older <= '0;
         end else begin
-            newer <= {rx_mon, rx_l, rx_m, rx_h};
+            newer <= rx;
             older <= newer;
         end
     end
@@ -30,15 +26,9 @@ module initap_rx_deserial (
     // taken on the word edge, both launched on the mid-word edge
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
-            raw_h   <= '0;
-            raw_m   <= '0;
-            raw_l   <= '0;
-            raw_mon <= '0;
+            raw <= '0;
         end else begin
-            raw_h   <= {newer[7:0], older[7:0]};
-            raw_m   <= {newer[15:8], older[15:8]};
-            raw_l   <= {newer[23:16], older[23:16]};
-            raw_mon <= {newer[31:24], older[31:24]};
+            for (int n = 0; n < LINES; n++) raw[n] <= {newer[n], older[n]};
         end
     end
 

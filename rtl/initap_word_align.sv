@@ -4,12 +4,15 @@ module initap_word_align (
     input  logic        start,
     input  logic        active,
     input  logic [15:0] raw_m,
-    input  logic [15:0] prev_m,
     input  logic [15:0] aligned_m,
+    input  logic [3:0]  rotation,
+    input  logic [4:0]  latency,
     output logic        send_marker,
     output logic [15:0] marker,
-    output logic [3:0]  rotation,
-    output logic [4:0]  latency,
+    output logic        rotation_we,
+    output logic [3:0]  rotation_code,
+    output logic        latency_we,
+    output logic [4:0]  latency_code,
     output logic        found
 );
 
@@ -28,6 +31,8 @@ module initap_word_align (
     logic       next_long;
     logic       sent_long;
     logic       expect_long;
+    logic       marker_back;
+    logic       quiet;
 
     function automatic logic [3:0] lowest_one(input logic [15:0] word);
         logic [3:0] index;
@@ -37,11 +42,25 @@ module initap_word_align (
     endfunction
 
     // marker frames, short and long alternating
-    assign send_marker = active && listen && (frame_word == 4'd0);
+    assign send_marker = active && !start && listen && (frame_word == 4'd0);
     assign marker      = next_long ? LONG : SHORT;
 
     // first ones after a word of zeros on M
-    assign arrival = listen && !seen && (verify == 2'd0) && (prev_m == 16'd0) && (raw_m != 16'd0);
+    assign arrival = active && !start && !found && listen && !seen && (verify == 2'd0) && quiet
+                     && (raw_m != 16'd0);
+
+    // the served pin's rotation is written at an arrival, its latency when the marker is checked
+    assign marker_back   = aligned_m == (expect_long ? LONG : SHORT);
+    assign rotation_we   = arrival;
+    assign rotation_code = lowest_one(raw_m);
+    assign latency_we    = active && !start && !found && (verify == 2'd1) && marker_back;
+    assign latency_code  = candidate;
+
+    // the served pin's previous word on M was all zeros
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) quiet <= 1'b0;
+        else quiet <= raw_m == 16'd0;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -56,8 +75,6 @@ module initap_word_align (
             expect_long   <= 1'b0;
             last_rotation <= '0;
             candidate     <= '0;
-            rotation      <= '0;
-            latency       <= '0;
             found         <= 1'b0;
         end else if (start) begin
             frame_word <= '0;
@@ -82,22 +99,20 @@ module initap_word_align (
             end
 
             if (arrival) begin
-                rotation  <= lowest_one(raw_m);
                 candidate   <= since + 5'd2;
                 expect_long <= sent_long;
                 verify      <= 2'd2;
-                seen      <= 1'b1;
+                seen        <= 1'b1;
             end else if (verify != 2'd0) begin
                 verify <= verify - 2'd1;
             end
 
             // two frames in a row with the same rotation and latency
             if (verify == 2'd1) begin
-                if (aligned_m == (expect_long ? LONG : SHORT)) begin
+                if (marker_back) begin
                     found         <= agreed && (rotation == last_rotation) && (candidate == latency);
                     agreed        <= 1'b1;
                     last_rotation <= rotation;
-                    latency       <= candidate;
                 end else begin
                     agreed <= 1'b0;
                 end

@@ -29,7 +29,7 @@ def run(command, cwd=None, timeout=900):
 
 
 def test_sources_present():
-    assert {"initap_pin", "initap_byte"} <= set(MODULES)
+    assert {"initap_pin", "initap_engine", "initap_byte"} <= set(MODULES)
     for path in SOURCES:
         declared = re.findall(r"^\s*module\s+(\w+)", path.read_text(), re.MULTILINE)
         assert declared == [path.stem], f"{path.name} must hold the one module {path.stem}"
@@ -61,7 +61,7 @@ def test_byte_elaborates_without_latches(tmp_path):
                             f"check -assert; select -assert-none {LATCHES}")
 
 
-@pytest.mark.parametrize("top", ["initap_pin", "initap_regs"])
+@pytest.mark.parametrize("top", ["initap_pin", "initap_engine", "initap_regs"])
 def test_synthesis_has_no_latches(tmp_path, top):
     sources = " ".join(str(path) for path in SOURCES)
     log = yosys(tmp_path, top, f"read_slang {sources} --top {top}; synth -top {top}; check -assert; "
@@ -239,7 +239,7 @@ def test_reset_bench_sees_a_flop_without_reset(tmp_path):
     shutil.copytree(RTL, fault)
     pin = fault / "initap_pin.sv"
     text = pin.read_text()
-    line = "            tap1          <= '0;\n"
+    line = "            tap1         <= '0;\n"
     assert line in text
     pin.write_text(text.replace(line, "", 1))
     assert unknown_outputs(reset_bench("--dir", tmp_path / "run", "--rtl", fault)) == 8 * 5

@@ -21,6 +21,7 @@ BIT_FLAGS = np.unpackbits(np.arange(256, dtype=np.uint8)[:, None], axis=1, bitor
 FIELDS = (("trim_even", 4, 5), ("trim_odd", 4, 5), ("coarse_even", 4, 6), ("coarse_odd", 4, 6), ("tap1", 1, 5),
           ("tap2", 1, 5), ("tap3", 1, 3), ("tap4", 1, 3))
 POLL_WORDS = 8
+READ_WORDS = 9                             # a pin's status: STATUS, ERRORS and seven code words
 
 
 def decode_codes(value):
@@ -104,20 +105,28 @@ class Loop:
             self.cycles += 1
 
 
-async def train(dut, registers, mask, control, limit):
+async def train(dut, registers, mask, control, limit, after=None):
     """Start training on the pins of MASK and wait, up to LIMIT words, for each to be done; the word
-    (from the start) at which each was first seen done."""
+    (from the start) at which each was first seen done. With AFTER, each pin is also read AFTER words
+    after it was seen done (pins served in turn end at different words), and those reads are returned."""
     await registers.write(Registers.CONTROL, control | mask)
-    finished = {}
+    finished, read = {}, {}
     words = 1
-    while words < limit and len(finished) < bin(mask).count("1"):
+    wanted = bin(mask).count("1")
+    while words < limit and (len(finished) < wanted or (after is not None and len(read) < wanted)):
         await ClockCycles(dut.clk_word, POLL_WORDS - 1)
         done = await registers.read(Registers.SUMMARY) & 0xFF
         words += POLL_WORDS
         for index in range(PINS):
             if mask >> index & 1 and done >> index & 1 and index not in finished:
                 finished[index] = words
-    return finished
+        if after is not None:
+            for index in sorted(finished):
+                if index not in read and words >= finished[index] + after:
+                    entry = await registers.status(index)
+                    words += READ_WORDS
+                    read[index] = (entry, dut.analog_out.value.to_unsigned() >> 8 * TX_BYTES)
+    return (finished, read) if after is not None else finished
 
 
 @cocotb.test()
@@ -154,17 +163,23 @@ async def case(dut):
         dut.rst_n.value = 1
         await ClockCycles(dut.clk_word, 4)
         started = loop.cycles
-    finished = await train(dut, registers, mask, control, spec["limit_words"])
+    finished, read = await train(dut, registers, mask, control, spec["limit_words"], spec["after_words"])
     ended = loop.cycles
-    await ClockCycles(dut.clk_word, spec["after_words"])
+    # a pin not seen done by the limit is read AFTER words later, with the pins not trained
+    if any(index not in read for index in spec["pins"]):
+        await ClockCycles(dut.clk_word, spec["after_words"])
 
-    trim, coarse, w1, w2, w3, w4 = decode_codes(loop.codes)
     pins = []
     for index in range(PINS):
-        entry = await registers.status(index)
+        if index in read:
+            entry, packed = read[index]
+        else:
+            entry, packed = await registers.status(index), loop.codes
+        trim, coarse, w1, w2, w3, w4 = decode_codes(packed)
         codes = analog.pin_codes(trim, coarse, w1, w2, index, w3, w4)
         found_trims = {key: value for key, value in codes.items() if key.startswith("t")}
         entry.update(pin=index, trained=index in spec["pins"], done_word=finished.get(index),
+                     read_word=None if index not in read else finished[index] + spec["after_words"],
                      latency=int(byte.latency[index]), codes=codes, model=byte.expected(index, found_trims),
                      ports={"trim_even": trim[index, 0].tolist(), "trim_odd": trim[index, 1].tolist(),
                             "coarse_even": coarse[index, 0].tolist(), "coarse_odd": coarse[index, 1].tolist(),
