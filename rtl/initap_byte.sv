@@ -71,6 +71,7 @@ module initap_byte #(
     logic [7:0][31:0]          error_count;
     logic [7:0][3:0][5:0]      level_even;
     logic [7:0][3:0][5:0]      level_odd;
+    logic [7:0][15:0]          halves_m;
     logic [7:0][15:0]          raw_m;
     logic [7:0][15:0]          aligned_h;
     logic [7:0][15:0]          aligned_m;
@@ -160,6 +161,7 @@ module initap_byte #(
             .lms_mon(lms_mon),
             .lms_w1(lms_w1),
             .lms_w2(lms_w2),
+            .halves_m(halves_m[p]),
             .raw_m(raw_m[p]),
             .aligned_h(aligned_h[p]),
             .aligned_m(aligned_m[p]),
@@ -200,6 +202,7 @@ module initap_byte #(
         .rst_half_sync_n(rst_half_n),
         .train_start(train_start),
         .rx_mon(rx_mon),
+        .halves_m(halves_m),
         .raw_m(raw_m),
         .aligned_h(aligned_h),
         .aligned_m(aligned_m),

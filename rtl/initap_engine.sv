@@ -26,6 +26,7 @@ module initap_engine #(
     input  logic                      rst_half_sync_n,
     input  logic [7:0]                train_start,
     input  logic [7:0][7:0]           rx_mon,
+    input  logic [7:0][15:0]          halves_m,
     input  logic [7:0][15:0]          raw_m,
     input  logic [7:0][15:0]          aligned_h,
     input  logic [7:0][15:0]          aligned_m,
@@ -107,8 +108,6 @@ module initap_engine #(
     logic [2:0]      lms_pin;
     logic [15:0]     cal_mon;
     logic [15:0]     walk_mon;
-    logic [15:0]     lms_mon_raw;
-    logic [15:0]     walk_mon_raw;
     logic [15:0]     lms_mon_word;
 
     // second stage of the byte's reset tree
@@ -174,57 +173,36 @@ module initap_engine #(
     end
 
     // the monitor of each unit's pin, deserialised and aligned here, not in every pin
-    initap_rx_deserial #(
-        .LINES(1)
+    initap_monitor #(
+        .ALIGN(1'b0)
     ) cal_monitor (
         .clk_half(clk_half),
         .rst_half_n(rst_half_n),
         .clk_word(clk_word),
         .rst_word_n(rst_word_n),
         .rx(rx_mon[cal_pin]),
-        .raw(cal_mon)
+        .rotation(4'd0),
+        .word(cal_mon)
     );
 
-    initap_rx_deserial #(
-        .LINES(1)
-    ) walk_monitor (
+    initap_monitor walk_monitor (
         .clk_half(clk_half),
         .rst_half_n(rst_half_n),
         .clk_word(clk_word),
         .rst_word_n(rst_word_n),
         .rx(rx_mon[walk_pin]),
-        .raw(walk_mon_raw)
-    );
-
-    initap_aligner #(
-        .LINES(1)
-    ) walk_monitor_align (
-        .clk(clk_word),
-        .rst_n(rst_word_n),
         .rotation(walk_offset),
-        .raw(walk_mon_raw),
-        .aligned(walk_mon)
+        .word(walk_mon)
     );
 
-    initap_rx_deserial #(
-        .LINES(1)
-    ) lms_monitor (
+    initap_monitor lms_monitor (
         .clk_half(clk_half),
         .rst_half_n(rst_half_n),
         .clk_word(clk_word),
         .rst_word_n(rst_word_n),
         .rx(rx_mon[lms_pin]),
-        .raw(lms_mon_raw)
-    );
-
-    initap_aligner #(
-        .LINES(1)
-    ) lms_monitor_align (
-        .clk(clk_word),
-        .rst_n(rst_word_n),
         .rotation(lms_offset),
-        .raw(lms_mon_raw),
-        .aligned(lms_mon_word)
+        .word(lms_mon_word)
     );
 
     // offset calibration of M and the monitor
@@ -251,6 +229,7 @@ module initap_engine #(
         .rst_n(rst_word_n),
         .start(starting[ALIGNER]),
         .active(serving[ALIGNER]),
+        .halves_m(halves_m[align_pin]),
         .raw_m(raw_m[align_pin]),
         .aligned_m(aligned_m[align_pin]),
         .rotation(word_offset[align_pin]),

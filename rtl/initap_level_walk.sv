@@ -33,6 +33,7 @@ module initap_level_walk #(
     // walk c is line c % 4 (H, M, L, monitor) in phase c / 4, coarse code c of the pin (even H M L
     // monitor, then odd); each walks its own levels
     localparam int WALKS = 8;
+    localparam int LINES = 6;
     localparam int WIDTH = $clog2(SAMPLES + 16);
     localparam logic [WIDTH-1:0] ENOUGH = WIDTH'(SAMPLES);
     localparam int TIMER = $clog2(SETTLE_WORDS + 1);
@@ -63,13 +64,13 @@ module initap_level_walk #(
     // two slots of H, M and L lower and upper level codes, each kept from a pin's SCAN to its REFINE
     logic [1:0]                       slot_valid;
     logic [1:0][2:0]                  slot_pin;
-    logic [WALKS-1:0][5:0]            lower0;
-    logic [WALKS-1:0][5:0]            upper0;
-    logic [WALKS-1:0][5:0]            lower1;
-    logic [WALKS-1:0][5:0]            upper1;
-    logic [WALKS-1:0][5:0]            lower;
-    logic [WALKS-1:0][5:0]            upper;
-    logic [WALKS-1:0][5:0]            own_lower;
+    logic [LINES-1:0][5:0]            lower0;
+    logic [LINES-1:0][5:0]            upper0;
+    logic [LINES-1:0][5:0]            lower1;
+    logic [LINES-1:0][5:0]            upper1;
+    logic [LINES-1:0][5:0]            lower;
+    logic [LINES-1:0][5:0]            upper;
+    logic [LINES-1:0][5:0]            own_lower;
     logic                             slot;
     logic [1:0]                       slot_open;
     logic                             new_slot;
@@ -109,6 +110,11 @@ module initap_level_walk #(
 
     function automatic logic [1:0] last_of(input logic [1:0] line);
         return (line == 2'd0 || line == 2'd3) ? 2'd3 : ((line == 2'd1) ? 2'd2 : 2'd1);
+    endfunction
+
+    // a line walk's place in a slot: even H, M, L, then odd
+    function automatic logic [2:0] entry_of(input logic [2:0] walk);
+        return walk[2] ? walk - 3'd1 : walk;
     endfunction
 
     // midpoint to nearest, ties to even
@@ -215,12 +221,12 @@ module initap_level_walk #(
             level_clear = !again;
             for (int c = 0; c < WALKS; c++) begin
                 code_we[c]    = (c % 4 != 3) || !again;
-                code_value[c] = (c % 4 == 3) ? MONITOR_START : (again ? own_lower[c] : LINE_START);
+                code_value[c] = (c % 4 == 3) ? MONITOR_START : (again ? own_lower[entry_of(3'(c))] : LINE_START);
             end
         end else if (active && (place || (refining && done))) begin
             for (int c = 0; c < WALKS; c++) begin
                 code_we[c]    = (c % 4 != 3) || place;
-                code_value[c] = (c % 4 == 3) ? top[c / 4] : middle_of(lower[c], upper[c]);
+                code_value[c] = (c % 4 == 3) ? top[c / 4] : middle_of(lower[entry_of(3'(c))], upper[entry_of(3'(c))]);
             end
         end else if (active && held && !(at_end && !settled)) begin
             code_we[held_walk] = 1'b1;
@@ -313,11 +319,11 @@ module initap_level_walk #(
                         timer[held_walk]     <= TIMER'(1);
                         if (held_line != 2'd3) begin
                             if (held_level == first_of(held_line)) begin
-                                if (slot) lower1[held_walk] <= kept;
-                                else lower0[held_walk] <= kept;
+                                if (slot) lower1[entry_of(held_walk)] <= kept;
+                                else lower0[entry_of(held_walk)] <= kept;
                             end else begin
-                                if (slot) upper1[held_walk] <= kept;
-                                else upper0[held_walk] <= kept;
+                                if (slot) upper1[entry_of(held_walk)] <= kept;
+                                else upper0[entry_of(held_walk)] <= kept;
                             end
                         end
                         if (held_top) walk_done[held_walk] <= 1'b1;
@@ -341,7 +347,7 @@ module initap_level_walk #(
                     held_direction <= direction[next_walk];
                     held_level     <= level[next_walk];
                     held_code      <= codes[next_walk];
-                    held_upper     <= upper[next_walk];
+                    held_upper     <= upper[entry_of(next_walk)];
                 end
             end else begin
                 held <= 1'b0;

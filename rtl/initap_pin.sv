@@ -55,6 +55,7 @@ module initap_pin #(
     input  logic [1:0][5:0]      lms_mon,
     input  logic [4:0]           lms_w1,
     input  logic [4:0]           lms_w2,
+    output logic [15:0]          halves_m,
     output logic [15:0]          raw_m,
     output logic [15:0]          aligned_h,
     output logic [15:0]          aligned_m,
@@ -79,7 +80,7 @@ module initap_pin #(
     logic            word_toggle;
     logic [15:0]     tx_msb_word;
     logic [15:0]     tx_lsb_word;
-    logic [2:0][15:0] raw;
+    logic [2:0][15:0] halves;
     logic [2:0][15:0] aligned;
     logic [1:0]      order;
     logic            reload;
@@ -172,16 +173,14 @@ module initap_pin #(
         end
     end
 
-    // receive path: H, M and L; the engine deserialises the monitor of the pins it serves
+    // receive path: M, H and L; the engine deserialises the monitor of the pins it serves
     initap_rx_deserial #(
         .LINES(3)
     ) rx_deserial (
         .clk_half(clk_half),
         .rst_half_n(rst_half_n),
-        .clk_word(clk_word),
-        .rst_word_n(rst_word_n),
-        .rx({rx_l, rx_m, rx_h}),
-        .raw(raw)
+        .rx({rx_l, rx_h, rx_m}),
+        .halves(halves)
     );
 
     initap_aligner #(
@@ -190,13 +189,14 @@ module initap_pin #(
         .clk(clk_word),
         .rst_n(rst_word_n),
         .rotation(word_offset),
-        .raw(raw),
+        .halves(halves),
+        .raw_first(raw_m),
         .aligned(aligned)
     );
 
-    assign raw_m     = raw[1];
-    assign aligned_h = aligned[0];
-    assign aligned_m = aligned[1];
+    assign halves_m  = halves[0];
+    assign aligned_m = aligned[0];
+    assign aligned_h = aligned[1];
     assign aligned_l = aligned[2];
 
     // decode: MSB from M, LSB from H above M and from L below it

@@ -3,6 +3,7 @@ module initap_word_align (
     input  logic        rst_n,
     input  logic        start,
     input  logic        active,
+    input  logic [15:0] halves_m,
     input  logic [15:0] raw_m,
     input  logic [15:0] aligned_m,
     input  logic [3:0]  rotation,
@@ -32,7 +33,6 @@ module initap_word_align (
     logic       sent_long;
     logic       expect_long;
     logic       marker_back;
-    logic       quiet;
 
     function automatic logic [3:0] lowest_one(input logic [15:0] word);
         logic [3:0] index;
@@ -45,22 +45,16 @@ module initap_word_align (
     assign send_marker = active && !start && listen && (frame_word == 4'd0);
     assign marker      = next_long ? LONG : SHORT;
 
-    // first ones after a word of zeros on M
-    assign arrival = active && !start && !found && listen && !seen && (verify == 2'd0) && quiet
-                     && (raw_m != 16'd0);
+    // first ones after a word of zeros on M, seen in the word the pin's aligner is about to take
+    assign arrival = active && !start && !found && listen && !seen && (verify == 2'd0) && (raw_m == 16'd0)
+                     && (halves_m != 16'd0);
 
     // the served pin's rotation is written at an arrival, its latency when the marker is checked
     assign marker_back   = aligned_m == (expect_long ? LONG : SHORT);
     assign rotation_we   = arrival;
-    assign rotation_code = lowest_one(raw_m);
+    assign rotation_code = lowest_one(halves_m);
     assign latency_we    = active && !start && !found && (verify == 2'd1) && marker_back;
     assign latency_code  = candidate;
-
-    // the served pin's previous word on M was all zeros
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) quiet <= 1'b0;
-        else quiet <= raw_m == 16'd0;
-    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
