@@ -71,7 +71,6 @@ module initap_byte #(
     logic [7:0][31:0]          error_count;
     logic [7:0][3:0][5:0]      level_even;
     logic [7:0][3:0][5:0]      level_odd;
-    logic [7:0][15:0]          halves_m;
     logic [7:0][15:0]          raw_m;
     logic [7:0][15:0]          aligned_h;
     logic [7:0][15:0]          aligned_m;
@@ -161,7 +160,6 @@ module initap_byte #(
             .lms_mon(lms_mon),
             .lms_w1(lms_w1),
             .lms_w2(lms_w2),
-            .halves_m(halves_m[p]),
             .raw_m(raw_m[p]),
             .aligned_h(aligned_h[p]),
             .aligned_m(aligned_m[p]),
@@ -202,7 +200,6 @@ module initap_byte #(
         .rst_half_sync_n(rst_half_n),
         .train_start(train_start),
         .rx_mon(rx_mon),
-        .halves_m(halves_m),
         .raw_m(raw_m),
         .aligned_h(aligned_h),
         .aligned_m(aligned_m),
@@ -210,7 +207,6 @@ module initap_byte #(
         .reference_bits(reference_bits),
         .reference_running(reference_running),
         .word_offset(word_offset),
-        .word_latency(word_latency),
         .checker_lock(checker_lock),
         .trim_cal(trim_cal),
         .level_top(level_top),
@@ -247,7 +243,7 @@ module initap_byte #(
         .lms_w2(lms_w2)
     );
 
-    always_ff @(posedge clk_word or negedge rst_n) begin
+    (* keep *) always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) rst_regs_n <= 1'b0;
         else rst_regs_n <= rst_word_n;
     end

@@ -20,9 +20,15 @@ module initap_checker #(
     logic [5:0]     errors;
     logic           compared;
     logic [RUN-1:0] run;
-    logic [32:0]    sum;
+    logic [8:0]     low;
+    logic [23:0]    high_up;
+    logic [1:0]     carry_up;
+    logic [31:0]    counted;
 
-    assign sum = {1'b0, error_count} + 33'(errors);
+    // the count's low byte takes the word's errors; its upper 24 bits step to a value kept one ahead,
+    // which steps itself a byte a word (a word adds at most 32, so the next carry is 8 words away)
+    assign low     = {1'b0, error_count[7:0]} + 9'(errors);
+    assign counted = !low[8] ? {error_count[31:8], low[7:0]} : ((&error_count[31:8]) ? '1 : {high_up, low[7:0]});
 
     // count in the word after the compare
     always_ff @(posedge clk or negedge rst_n) begin
@@ -31,8 +37,16 @@ module initap_checker #(
             compared    <= 1'b0;
             run         <= '0;
             error_count <= '0;
+            high_up     <= 24'd1;
+            carry_up    <= '0;
             lock        <= 1'b0;
         end else begin
+            carry_up <= '0;
+            if (carry_up[0]) begin
+                high_up[15:8] <= high_up[15:8] + 8'd1;
+                carry_up[1]   <= &high_up[15:8];
+            end
+            if (carry_up[1]) high_up[23:16] <= high_up[23:16] + 8'd1;
             errors   <= 6'($countones(received ^ expected));
             compared <= enable;
             if (!enable || !compared) begin
@@ -45,11 +59,17 @@ module initap_checker #(
                     lock        <= 1'b1;
                     run         <= '0;
                     error_count <= '0;
+                    high_up     <= 24'd1;
+                    carry_up    <= '0;
                 end else begin
                     run <= run + 1'b1;
                 end
             end else begin
-                error_count <= sum[32] ? '1 : sum[31:0];
+                error_count <= counted;
+                if (low[8] && !(&error_count[31:8])) begin
+                    high_up[7:0] <= high_up[7:0] + 8'd1;
+                    carry_up[0]  <= &high_up[7:0];
+                end
                 if (errors <= 6'(LOSS_BITS)) begin
                     run <= '0;
                 end else if (run == LOSS_RUN) begin

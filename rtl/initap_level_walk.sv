@@ -54,6 +54,8 @@ module initap_level_walk #(
     logic [WALKS-1:0][WIDTH-1:0] seen_total;
     logic [WALKS-1:0][WIDTH-1:0] ones_total;
     logic                        refining;
+    logic                        placed;
+    logic [15:0]                 even_symbols;
     logic [1:0]                  right_tail;
     logic [15:0]                 ref_msb;
     logic [15:0]                 ref_lsb;
@@ -76,28 +78,48 @@ module initap_level_walk #(
     logic                             new_slot;
     logic                             own_slot;
 
-    // the one decision in hand, its walk's counts taken a word before
+    // a full walk is taken in hand, its counts compared and its next codes formed the word after,
+    // and the decision written the word after that; one walk enters each word
+    logic                        taken;
+    logic [2:0]                  taken_walk;
+    logic [WALKS-1:0]            taken_hot;
+    logic [WIDTH-1:0]            taken_seen;
+    logic [WIDTH-1:0]            taken_ones;
+    logic [WIDTH-1:0]            taken_last;
+    logic [1:0]                  taken_direction;
+    logic [1:0]                  taken_level;
+    logic [5:0]                  taken_code;
+    logic [5:0]                  taken_upper;
+    logic [WALKS-1:0]            in_hand;
+    logic [WALKS-1:0]            waiting;
+    logic [WALKS-1:0]            next_hot;
     logic                        held;
     logic [2:0]                  held_walk;
-    logic [WIDTH-1:0]            held_seen;
-    logic [WIDTH-1:0]            held_ones;
-    logic [WIDTH-1:0]            held_last;
+    logic [WALKS-1:0]            held_hot;
+    logic                        more;
+    logic                        fewer;
+    logic                        farther;
+    logic [WIDTH-1:0]            held_distance;
     logic [1:0]                  held_direction;
     logic [1:0]                  held_level;
     logic [5:0]                  held_code;
+    logic [5:0]                  held_up;
+    logic [5:0]                  held_down;
+    logic [5:0]                  held_start;
+    logic [5:0]                  held_start_up;
+    logic [5:0]                  held_start_down;
     logic [5:0]                  held_upper;
     logic                        ready;
     logic [2:0]                  next_walk;
 
     logic [WIDTH:0]              twice;
-    logic                        more;
-    logic                        fewer;
-    logic [WIDTH:0]              now_distance;
+    logic [WIDTH:0]              taken_distance;
+
     logic                        reversal;
     logic                        settled;
     logic                        at_end;
+    logic                        back;
     logic [5:0]                  kept;
-    logic [6:0]                  next_start;
     logic [5:0]                  next_code;
     logic                        held_phase;
     logic [1:0]                  held_line;
@@ -115,6 +137,13 @@ module initap_level_walk #(
     // a line walk's place in a slot: even H, M, L, then odd
     function automatic logic [2:0] entry_of(input logic [2:0] walk);
         return walk[2] ? walk - 3'd1 : walk;
+    endfunction
+
+    // the start of a walk's next level, SPACING above a code
+    function automatic logic [5:0] start_above(input logic [5:0] code);
+        logic [6:0] sum;
+        sum = 7'(code) + 7'(SPACING);
+        return (sum > 7'd63) ? 6'd63 : sum[5:0];
     endfunction
 
     // midpoint to nearest, ties to even
@@ -155,8 +184,7 @@ module initap_level_walk #(
 
         always_comb begin
             for (int i = 0; i < 16; i++) begin
-                match[i] = (((i % 2) == 1) ^ parity ^ PHASE) == 1'b0 && {ref_msb[i], ref_lsb[i]} == level[c]
-                           && usable[i];
+                match[i] = (even_symbols[i] ^ PHASE) && {ref_msb[i], ref_lsb[i]} == level[c] && usable[i];
             end
         end
 
@@ -165,37 +193,34 @@ module initap_level_walk #(
         assign ones_total[c] = ones[c] + WIDTH'($countones(high));
     end
 
-    // the next full walk to decide, one a word in turn
+    // the next full walk to decide, lowest first, one a word in turn
+    assign in_hand  = (taken ? taken_hot : '0) | (held ? held_hot : '0);
+    assign waiting  = full & ~in_hand;
+    assign ready    = |waiting;
+    assign next_hot = waiting & (~waiting + 1'b1);
+
     always_comb begin
-        ready     = 1'b0;
         next_walk = '0;
-        for (int c = WALKS - 1; c >= 0; c--) begin
-            if (full[c] && !(held && held_walk == 3'(c))) begin
-                ready     = 1'b1;
-                next_walk = 3'(c);
-            end
-        end
+        for (int c = 0; c < WALKS; c++) if (next_hot[c]) next_walk = 3'(c);
     end
+
+    // the walk in hand: its counts against half
+    assign twice          = {taken_ones, 1'b0};
+    assign taken_distance = (twice > {1'b0, taken_seen}) ? twice - {1'b0, taken_seen} : {1'b0, taken_seen} - twice;
 
     // the decision: more ones than half steps the code up (a higher coarse code raises the threshold)
-    assign held_phase   = held_walk[2];
-    assign held_line    = held_walk[1:0];
-    assign held_top     = held_level == last_of(held_line);
-    assign twice        = {held_ones, 1'b0};
-    assign more         = twice > {1'b0, held_seen};
-    assign fewer        = twice < {1'b0, held_seen};
-    assign now_distance = more ? twice - {1'b0, held_seen} : {1'b0, held_seen} - twice;
-    assign reversal     = (more && held_direction == DOWN) || (fewer && held_direction == UP);
-    assign settled      = (!more && !fewer) || reversal;
-    assign at_end       = (more && held_code == 6'd63) || (fewer && held_code == 6'd0);
-    assign next_start   = 7'(kept) + 7'(SPACING);
+    assign held_phase = held_walk[2];
+    assign held_line  = held_walk[1:0];
+    assign held_top   = held_level == last_of(held_line);
+    assign reversal   = (more && held_direction == DOWN) || (fewer && held_direction == UP);
+    assign settled    = (!more && !fewer) || reversal;
+    assign at_end     = (more && held_code == 6'd63) || (fewer && held_code == 6'd0);
 
     // on a reversal keep the code nearer half; a walk again starts its upper level at its last code
-    always_comb begin
-        kept = held_code;
-        if (reversal && {1'b0, held_last} < now_distance) kept = (held_direction == UP) ? held_code - 6'd1 : held_code + 6'd1;
-        next_code = refining ? held_upper : ((next_start > 7'd63) ? 6'd63 : next_start[5:0]);
-    end
+    assign back      = reversal && farther;
+    assign kept      = back ? ((held_direction == UP) ? held_down : held_up) : held_code;
+    assign next_code = refining ? held_upper
+                     : (back ? ((held_direction == UP) ? held_start_down : held_start_up) : held_start);
 
     // a free slot for SCAN, or the slot that the pin to REFINE holds
     always_comb begin
@@ -204,8 +229,9 @@ module initap_level_walk #(
         own_slot = slot_valid[1] && slot_pin[1] == pin;
     end
 
+    // SCAN ends when every walk has its codes, REFINE once the lines are placed
     assign slot_free = |slot_open;
-    assign done      = &walk_done;
+    assign done      = &walk_done && (!refining || placed);
     assign lower     = slot ? lower1 : lower0;
     assign upper     = slot ? upper1 : upper0;
     assign own_lower = own_slot ? lower1 : lower0;
@@ -223,7 +249,7 @@ module initap_level_walk #(
                 code_we[c]    = (c % 4 != 3) || !again;
                 code_value[c] = (c % 4 == 3) ? MONITOR_START : (again ? own_lower[entry_of(3'(c))] : LINE_START);
             end
-        end else if (active && (place || (refining && done))) begin
+        end else if (active && (place || (refining && &walk_done && !placed))) begin
             for (int c = 0; c < WALKS; c++) begin
                 code_we[c]    = (c % 4 != 3) || place;
                 code_value[c] = (c % 4 == 3) ? top[c / 4] : middle_of(lower[entry_of(3'(c))], upper[entry_of(3'(c))]);
@@ -247,6 +273,8 @@ module initap_level_walk #(
             walk_done      <= '0;
             full           <= '0;
             refining       <= 1'b0;
+            placed         <= 1'b0;
+            even_symbols   <= '0;
             right_tail     <= '0;
             slot_valid     <= '0;
             slot_pin       <= '0;
@@ -255,25 +283,45 @@ module initap_level_walk #(
             lower1         <= '0;
             upper1         <= '0;
             slot           <= 1'b0;
-            held           <= 1'b0;
-            held_walk      <= '0;
-            held_seen      <= '0;
-            held_ones      <= '0;
-            held_last      <= '0;
-            held_direction <= '0;
-            held_level     <= '0;
-            held_code      <= '0;
-            held_upper     <= '0;
+            taken           <= 1'b0;
+            taken_walk      <= '0;
+            taken_hot       <= '0;
+            taken_seen      <= '0;
+            taken_ones      <= '0;
+            taken_last      <= '0;
+            taken_direction <= '0;
+            taken_level     <= '0;
+            taken_code      <= '0;
+            taken_upper     <= '0;
+            held            <= 1'b0;
+            held_walk       <= '0;
+            held_hot        <= '0;
+            more            <= 1'b0;
+            fewer           <= 1'b0;
+            farther         <= 1'b0;
+            held_distance   <= '0;
+            held_direction  <= '0;
+            held_level      <= '0;
+            held_code       <= '0;
+            held_up         <= '0;
+            held_down       <= '0;
+            held_start      <= '0;
+            held_start_up   <= '0;
+            held_start_down <= '0;
+            held_upper      <= '0;
         end else begin
-            right_tail <= right[15:14];
+            right_tail   <= right[15:14];
+            even_symbols <= parity ? 16'haaaa : 16'h5555;
             for (int s = 0; s < 2; s++) if (slot_valid[s] && !holding[slot_pin[s]]) slot_valid[s] <= 1'b0;
 
             if (start) begin
                 refining <= again;
+                placed   <= 1'b0;
+                taken    <= 1'b0;
                 held     <= 1'b0;
                 for (int c = 0; c < WALKS; c++) begin
                     level[c]         <= first_of(2'(c % 4));
-                    timer[c]         <= TIMER'(1);
+                    timer[c]         <= '0;
                     direction[c]     <= '0;
                     seen[c]          <= '0;
                     ones[c]          <= '0;
@@ -296,6 +344,8 @@ module initap_level_walk #(
                     end
                 end
             end else if (active) begin
+                if (refining && &walk_done) placed <= 1'b1;
+
                 // counting, each walk on its own level and phase
                 for (int c = 0; c < WALKS; c++) begin
                     if (enable && !walk_done[c] && !full[c]) begin
@@ -316,7 +366,7 @@ module initap_level_walk #(
                     ones[held_walk] <= '0;
                     if (settled) begin
                         direction[held_walk] <= '0;
-                        timer[held_walk]     <= TIMER'(1);
+                        timer[held_walk]     <= '0;
                         if (held_line != 2'd3) begin
                             if (held_level == first_of(held_line)) begin
                                 if (slot) lower1[entry_of(held_walk)] <= kept;
@@ -332,25 +382,45 @@ module initap_level_walk #(
                         direction[held_walk] <= '0;
                     end else begin
                         direction[held_walk]     <= more ? UP : DOWN;
-                        last_distance[held_walk] <= now_distance[WIDTH-1:0];
-                        timer[held_walk]         <= TIMER'(1);
+                        last_distance[held_walk] <= held_distance;
+                        timer[held_walk]         <= '0;
                     end
                 end
 
-                // the next one taken in hand
-                held <= ready;
+                // the next one taken in hand, and the one in hand compared
+                taken <= ready;
                 if (ready) begin
-                    held_walk      <= next_walk;
-                    held_seen      <= seen[next_walk];
-                    held_ones      <= ones[next_walk];
-                    held_last      <= last_distance[next_walk];
-                    held_direction <= direction[next_walk];
-                    held_level     <= level[next_walk];
-                    held_code      <= codes[next_walk];
-                    held_upper     <= upper[entry_of(next_walk)];
+                    taken_walk      <= next_walk;
+                    taken_hot       <= next_hot;
+                    taken_seen      <= seen[next_walk];
+                    taken_ones      <= ones[next_walk];
+                    taken_last      <= last_distance[next_walk];
+                    taken_direction <= direction[next_walk];
+                    taken_level     <= level[next_walk];
+                    taken_code      <= codes[next_walk];
+                    taken_upper     <= upper[entry_of(next_walk)];
+                end
+                held <= taken;
+                if (taken) begin
+                    held_walk       <= taken_walk;
+                    held_hot        <= taken_hot;
+                    more            <= twice > {1'b0, taken_seen};
+                    fewer           <= twice < {1'b0, taken_seen};
+                    farther         <= {1'b0, taken_last} < taken_distance;
+                    held_distance   <= taken_distance[WIDTH-1:0];
+                    held_direction  <= taken_direction;
+                    held_level      <= taken_level;
+                    held_code       <= taken_code;
+                    held_up         <= taken_code + 6'd1;
+                    held_down       <= taken_code - 6'd1;
+                    held_start      <= start_above(taken_code);
+                    held_start_up   <= start_above(taken_code + 6'd1);
+                    held_start_down <= start_above(taken_code - 6'd1);
+                    held_upper      <= taken_upper;
                 end
             end else begin
-                held <= 1'b0;
+                taken <= 1'b0;
+                held  <= 1'b0;
             end
         end
     end

@@ -47,6 +47,8 @@ module initap_lms #(
     logic [15:0]      second_back;
     logic [1:0]       target;
     logic [1:0]       next_target;
+    logic             next_kept;
+    logic [3:0]       target_hot;
     logic [3:0][15:0] decided;
     logic [15:0]      chosen;
     logic [15:0]      even_mask;
@@ -60,6 +62,7 @@ module initap_lms #(
     logic [RUN-1:0]   push1;
     logic [RUN-1:0]   push2;
     logic             full;
+    logic             full_now;
     logic             finishing;
     logic [WIDTH-1:0] seen;
     logic [WIDTH-1:0] agree1;
@@ -82,7 +85,6 @@ module initap_lms #(
     logic             kept;
     logic             fine;
     logic             next_fine;
-    logic [WIDTH-1:0] enough;
     logic             top_seen;
     logic [SHIFT+5:0] sum_w1;
     logic [SHIFT+5:0] sum_w2;
@@ -129,24 +131,22 @@ module initap_lms #(
         return '0;
     endfunction
 
-    // level 3 first; in the fine updates levels 3, 2, 1, 0 in turn
-    assign fine         = updates >= FIRST_FINE;
-    assign kept         = updates >= FIRST_KEPT;
+    // level 3 first; in the fine updates levels 3, 2, 1, 0 in turn, each update's kept in registers
     assign next_updates = updates + 1'b1;
     assign next_fine    = next_updates >= FIRST_FINE;
-    assign target       = fine ? 2'd3 - updates[1:0] : 2'd3;
+    assign next_kept    = next_updates >= FIRST_KEPT;
     assign next_target  = next_fine ? 2'd3 - next_updates[1:0] : 2'd3;
-    assign enough       = fine ? FINE : COARSE;
 
-    // M of the symbols one and two back; symbols decided at the target level
+    // M of the symbols one and two back; symbols decided at the target level, selected one-hot
     assign m_history   = {m[14:0], tail};
     assign first_back  = m_history[16:1];
     assign second_back = m_history[15:0];
     assign decided     = {h & m & l, ~h & m & l, ~h & ~m & l, ~h & ~m & ~l};
-    assign chosen      = decided[target];
-    assign even_mask   = parity ? 16'haaaa : 16'h5555;
+    assign chosen      = (decided[3] & {16{target_hot[3]}}) | (decided[2] & {16{target_hot[2]}})
+                       | (decided[1] & {16{target_hot[1]}}) | (decided[0] & {16{target_hot[0]}});
 
     assign seen_total      = seen + WIDTH'($countones(chosen));
+    assign full_now        = seen_total >= (fine ? FINE : COARSE);
     assign agree1_total    = agree1 + WIDTH'($countones(chosen & ~(mon ^ first_back)));
     assign agree2_total    = agree2 + WIDTH'($countones(chosen & ~(mon ^ second_back)));
     assign seen_even_total = seen_even + WIDTH'($countones(chosen & even_mask));
@@ -201,6 +201,11 @@ module initap_lms #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tail       <= '0;
+            even_mask  <= '0;
+            target     <= 2'd3;
+            target_hot <= 4'b1000;
+            fine       <= 1'b0;
+            kept       <= 1'b0;
             timer      <= '0;
             updates    <= '0;
             push1      <= '0;
@@ -223,8 +228,13 @@ module initap_lms #(
             top_seen   <= 1'b0;
             done       <= 1'b0;
         end else begin
-            tail <= m[15:14];
+            tail      <= m[15:14];
+            even_mask <= parity ? 16'haaaa : 16'h5555;
             if (start) begin
+                target     <= 2'd3;
+                target_hot <= 4'b1000;
+                fine       <= FIRST_FINE == '0;
+                kept       <= FIRST_KEPT == '0;
                 timer      <= '0;
                 updates    <= '0;
                 push1      <= '0;
@@ -261,7 +271,11 @@ module initap_lms #(
                     ones_even  <= '0;
                     seen_odd   <= '0;
                     ones_odd   <= '0;
-                    timer      <= TIMER'(1);
+                    timer      <= '0;
+                    target     <= next_target;
+                    target_hot <= 4'b0001 << next_target;
+                    fine       <= next_fine;
+                    kept       <= next_kept;
                     push1      <= pushed(push1, w1, vote1);
                     push2      <= pushed(push2, w2, vote2);
                     codes_even <= stepped_even;
@@ -287,7 +301,7 @@ module initap_lms #(
                     ones_even <= ones_even_total;
                     seen_odd  <= seen_odd_total;
                     ones_odd  <= ones_odd_total;
-                    if (seen_total >= enough) full <= 1'b1;
+                    if (full_now) full <= 1'b1;
                 end
             end
         end

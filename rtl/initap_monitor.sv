@@ -1,18 +1,26 @@
 module initap_monitor #(
     parameter bit ALIGN = 1'b1
 ) (
-    input  logic        clk_half,
-    input  logic        rst_half_n,
-    input  logic        clk_word,
-    input  logic        rst_word_n,
-    input  logic [7:0]  rx,
-    input  logic [3:0]  rotation,
-    output logic [15:0] word
+    input  logic           clk_half,
+    input  logic           rst_half_n,
+    input  logic           clk_word,
+    input  logic           rst_word_n,
+    input  logic [2:0]     pin,
+    input  logic [7:0][7:0] rx_mon,
+    input  logic [3:0]     rotation,
+    output logic [15:0]    word
 );
 
+    logic [2:0]  pin_half;
     logic [15:0] halves;
     logic [15:0] raw;
     logic [15:0] aligned;
+
+    // the served pin, taken into the half-word clock so the monitor select is a local path
+    always_ff @(posedge clk_half or negedge rst_half_n) begin
+        if (!rst_half_n) pin_half <= '0;
+        else pin_half <= pin;
+    end
 
     // the monitor of the pin a unit serves: its words as they came, or rotated as the pin's own
     initap_rx_deserial #(
@@ -20,7 +28,7 @@ module initap_monitor #(
     ) deserial (
         .clk_half(clk_half),
         .rst_half_n(rst_half_n),
-        .rx(rx),
+        .rx(rx_mon[pin_half]),
         .halves(halves)
     );
 

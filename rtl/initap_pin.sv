@@ -55,7 +55,6 @@ module initap_pin #(
     input  logic [1:0][5:0]      lms_mon,
     input  logic [4:0]           lms_w1,
     input  logic [4:0]           lms_w2,
-    output logic [15:0]          halves_m,
     output logic [15:0]          raw_m,
     output logic [15:0]          aligned_h,
     output logic [15:0]          aligned_m,
@@ -99,13 +98,13 @@ module initap_pin #(
     logic            taps34_on;
     logic [3:0][4:0] trim;
 
-    // second stage of the byte's reset tree, one a domain
-    always_ff @(posedge clk_word or negedge rst_n) begin
+    // second stage of the byte's reset tree, one a domain, kept apart in synthesis
+    (* keep *) always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) rst_word_n <= 1'b0;
         else rst_word_n <= rst_word_sync_n;
     end
 
-    always_ff @(posedge clk_half or negedge rst_n) begin
+    (* keep *) always_ff @(posedge clk_half or negedge rst_n) begin
         if (!rst_n) rst_half_n <= 1'b0;
         else rst_half_n <= rst_half_sync_n;
     end
@@ -194,7 +193,6 @@ module initap_pin #(
         .aligned(aligned)
     );
 
-    assign halves_m  = halves[0];
     assign aligned_m = aligned[0];
     assign aligned_h = aligned[1];
     assign aligned_l = aligned[2];

@@ -29,6 +29,7 @@ module initap_sequencer #(
     output logic [7:0][3:0] timeout_state,
     output logic [3:0]      serving,
     output logic [3:0][2:0] served,
+    output logic [3:0][7:0] served_hot,
     output logic [3:0]      starting,
     output logic [3:0]      live,
     output logic            walk_again,
@@ -64,6 +65,12 @@ module initap_sequencer #(
 
     logic [UNITS-1:0]            active;
     logic [UNITS-1:0][2:0]       pin;
+    logic [UNITS-1:0][7:0]       hot;
+    logic [3:0][7:0]             hot_data;
+    logic [UNITS-1:0]            fresh;
+    logic [UNITS-1:0][3:0]       entry;
+    logic [UNITS-1:0]            leaving;
+    logic [UNITS-1:0]            locked_now;
     logic [UNITS-1:0]            start;
     logic [UNITS-1:0][WORDS-1:0] words;
     logic [UNITS-1:0]            near;
@@ -101,6 +108,10 @@ module initap_sequencer #(
         endcase
     endfunction
 
+    function automatic logic serves(input logic [7:0] hot_pins, input logic [2:0] p);
+        return hot_pins[p];
+    endfunction
+
     function automatic logic [2:0] lowest(input logic [7:0] pins);
         logic [2:0] index;
         index = 3'd0;
@@ -119,24 +130,41 @@ module initap_sequencer #(
             waiting[CHECK_UNIT][p] = state[p] == CHECK && !train_start[p];
         end
         waiting[WALK_UNIT] = (|refine_waiting) ? refine_waiting : scan_waiting;
+        entry[CAL_UNIT]   = OFFSET;
+        entry[ALIGN_UNIT] = ALIGN;
+        entry[WALK_UNIT]  = (|refine_waiting) ? REFINE : SCAN;
+        entry[LMS_UNIT]   = LMS;
+        entry[CHECK_UNIT] = CHECK;
+        // each unit's pin's own signals, taken through its one-hot select
         for (int u = 0; u < UNITS; u++) begin
-            pick[u]  = lowest(waiting[u]);
-            at[u]    = state[pin[u]];
+            pick[u]       = lowest(waiting[u]);
+            leaving[u]    = 1'b0;
+            locked_now[u] = 1'b0;
+            for (int p = 0; p < 8; p++) begin
+                if (serves(hot[u], 3'(p))) begin
+                    leaving[u]    = leaving[u] | train_start[p];
+                    locked_now[u] = locked_now[u] | checker_lock[p];
+                end
+            end
             limit[u] = limit_of(at[u]);
         end
     end
 
     assign finished[CAL_UNIT]   = cal_done;
     assign finished[ALIGN_UNIT] = align_found;
-    assign finished[WALK_UNIT]  = (at[WALK_UNIT] == PLACE) ? !first[pin[WALK_UNIT]] : walk_done;
+    assign finished[WALK_UNIT]  = (at[WALK_UNIT] == PLACE) ? !fresh[WALK_UNIT] : walk_done;
     assign finished[LMS_UNIT]   = lms_done;
-    assign finished[CHECK_UNIT] = checker_lock[pin[CHECK_UNIT]] && (checked == CHECKED'(CHECK_WORDS - 1));
+    assign finished[CHECK_UNIT] = locked_now[CHECK_UNIT] && (checked == CHECKED'(CHECK_WORDS - 1));
 
-    // each unit serves one pin at a time; a time-out ends that pin's training at once
+    // each unit serves one pin at a time, and keeps that pin's state; a time-out ends the pin's
+    // training at once
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             active  <= '0;
             pin     <= '0;
+            hot     <= '0;
+            at      <= '0;
+            fresh   <= '0;
             start   <= '0;
             words   <= '0;
             near    <= '0;
@@ -144,10 +172,13 @@ module initap_sequencer #(
         end else begin
             for (int u = 0; u < UNITS; u++) begin
                 start[u] <= 1'b0;
+                fresh[u] <= 1'b0;
                 if (!active[u]) begin
                     if (|waiting[u]) begin
                         active[u] <= 1'b1;
                         pin[u]    <= pick[u];
+                        hot[u]    <= 8'd1 << pick[u];
+                        at[u]     <= entry[u];
                         start[u]  <= 1'b1;
                         words[u]  <= '0;
                         near[u]   <= 1'b0;
@@ -155,10 +186,12 @@ module initap_sequencer #(
                 end else begin
                     words[u] <= words[u] + 1'b1;
                     near[u]  <= (words[u] == limit[u] - WORDS'(2));
-                    if (train_start[pin[u]]) begin
+                    if (leaving[u]) begin
                         active[u] <= 1'b0;
                     end else if (!start[u] && finished[u]) begin
                         if (u == WALK_UNIT && at[u] == SCAN) begin
+                            at[u]    <= PLACE;
+                            fresh[u] <= 1'b1;
                             words[u] <= '0;
                             near[u]  <= 1'b0;
                         end else begin
@@ -170,7 +203,7 @@ module initap_sequencer #(
                 end
             end
             if (!active[CHECK_UNIT]) checked <= '0;
-            else if (checker_lock[pin[CHECK_UNIT]]) checked <= checked + 1'b1;
+            else if (locked_now[CHECK_UNIT]) checked <= checked + 1'b1;
         end
     end
 
@@ -195,7 +228,7 @@ module initap_sequencer #(
                 end else begin
                     first[p] <= 1'b0;
                     for (int u = 0; u < UNITS; u++) begin
-                        if (active[u] && pin[u] == 3'(p) && !start[u]) begin
+                        if (active[u] && serves(hot[u], 3'(p)) && !start[u]) begin
                             if (finished[u]) begin
                                 state[p] <= next_of(state[p]);
                                 first[p] <= 1'b1;
@@ -221,13 +254,25 @@ module initap_sequencer #(
         end
         for (int u = 0; u < 4; u++) begin
             serving[u]  = active[u];
-            served[u]   = pin[u];
+            served[u]     = pin[u];
+            served_hot[u] = hot_data[u];
             starting[u] = start[u];
-            live[u]     = active[u] && !train_start[pin[u]] && !(near[u] && !start[u] && !finished[u]);
+            live[u]     = active[u] && !leaving[u] && !(near[u] && !start[u] && !finished[u]);
         end
     end
 
     assign walk_again = at[WALK_UNIT] == REFINE;
-    assign walk_place = active[WALK_UNIT] && at[WALK_UNIT] == PLACE && first[pin[WALK_UNIT]];
+    assign walk_place = active[WALK_UNIT] && at[WALK_UNIT] == PLACE && fresh[WALK_UNIT];
+
+    // a copy of the one-hot selects for the engine's pin multiplexers, kept apart from the one here
+    (* keep *) always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hot_data <= '0;
+        end else begin
+            for (int u = 0; u < 4; u++) begin
+                if (!active[u] && |waiting[u]) hot_data[u] <= 8'd1 << pick[u];
+            end
+        end
+    end
 
 endmodule

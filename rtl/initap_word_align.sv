@@ -3,11 +3,7 @@ module initap_word_align (
     input  logic        rst_n,
     input  logic        start,
     input  logic        active,
-    input  logic [15:0] halves_m,
     input  logic [15:0] raw_m,
-    input  logic [15:0] aligned_m,
-    input  logic [3:0]  rotation,
-    input  logic [4:0]  latency,
     output logic        send_marker,
     output logic [15:0] marker,
     output logic        rotation_we,
@@ -25,14 +21,17 @@ module initap_word_align (
     logic       seen;
     logic       agreed;
     logic [4:0] since;
-    logic [1:0] verify;
+    logic       verify;
+    logic [3:0] rotation;
     logic [3:0] last_rotation;
+    logic [4:0] latency;
     logic [4:0] candidate;
     logic       arrival;
     logic       next_long;
     logic       sent_long;
     logic       expect_long;
     logic       marker_back;
+    logic [15:0] prev_m;
 
     function automatic logic [3:0] lowest_one(input logic [15:0] word);
         logic [3:0] index;
@@ -45,16 +44,27 @@ module initap_word_align (
     assign send_marker = active && !start && listen && (frame_word == 4'd0);
     assign marker      = next_long ? LONG : SHORT;
 
-    // first ones after a word of zeros on M, seen in the word the pin's aligner is about to take
-    assign arrival = active && !start && !found && listen && !seen && (verify == 2'd0) && (raw_m == 16'd0)
-                     && (halves_m != 16'd0);
+    // sixteen symbols from position rotation of the older word onward
+    function automatic logic [15:0] pick(input logic [15:0] newer, input logic [15:0] older, input logic [3:0] shift);
+        return 16'({newer, older} >> shift);
+    endfunction
 
-    // the served pin's rotation is written at an arrival, its latency when the marker is checked
-    assign marker_back   = aligned_m == (expect_long ? LONG : SHORT);
-    assign rotation_we   = arrival;
-    assign rotation_code = lowest_one(halves_m);
-    assign latency_we    = active && !start && !found && (verify == 2'd1) && marker_back;
+    // first ones after a word of zeros on M
+    assign arrival = active && !start && !found && listen && !seen && !verify && (prev_m == 16'd0)
+                     && (raw_m != 16'd0);
+
+    // the rotation found at an arrival and the latency when the marker is checked, each kept here and
+    // written to the served pin
+    assign marker_back   = pick(raw_m, prev_m, rotation) == (expect_long ? LONG : SHORT);
+    assign rotation_we   = active && !start && verify;
+    assign rotation_code = rotation;
+    assign latency_we    = active && !start && !found && verify && marker_back;
     assign latency_code  = candidate;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) prev_m <= '0;
+        else prev_m <= raw_m;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -63,11 +73,13 @@ module initap_word_align (
             seen          <= 1'b0;
             agreed        <= 1'b0;
             since         <= '0;
-            verify        <= '0;
+            verify        <= 1'b0;
             next_long     <= 1'b0;
             sent_long     <= 1'b0;
             expect_long   <= 1'b0;
+            rotation      <= '0;
             last_rotation <= '0;
+            latency       <= '0;
             candidate     <= '0;
             found         <= 1'b0;
         end else if (start) begin
@@ -76,7 +88,7 @@ module initap_word_align (
             seen       <= 1'b0;
             agreed     <= 1'b0;
             since      <= '0;
-            verify     <= '0;
+            verify     <= 1'b0;
             next_long  <= 1'b0;
             found      <= 1'b0;
         end else if (active && !found) begin
@@ -93,20 +105,22 @@ module initap_word_align (
             end
 
             if (arrival) begin
-                candidate   <= since + 5'd2;
+                rotation    <= lowest_one(raw_m);
+                candidate   <= since + 5'd1;
                 expect_long <= sent_long;
-                verify      <= 2'd2;
+                verify      <= 1'b1;
                 seen        <= 1'b1;
-            end else if (verify != 2'd0) begin
-                verify <= verify - 2'd1;
+            end else begin
+                verify <= 1'b0;
             end
 
             // two frames in a row with the same rotation and latency
-            if (verify == 2'd1) begin
+            if (verify) begin
                 if (marker_back) begin
                     found         <= agreed && (rotation == last_rotation) && (candidate == latency);
                     agreed        <= 1'b1;
                     last_rotation <= rotation;
+                    latency       <= candidate;
                 end else begin
                     agreed <= 1'b0;
                 end

@@ -119,6 +119,54 @@ def test_prbs_generators_match_polynomials(tmp_path):
         assert np.array_equal(got, want), f"PRBS-{order} differs from bit {int(np.argmax(got != want))}"
 
 
+CHECKER_BENCH = """
+`timescale 1ps/1ps
+module tb_checker;
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic enable = 1'b0;
+    logic [31:0] received = '0;
+    logic [31:0] expected = '0;
+    logic [31:0] error_count;
+    logic lock;
+    integer word;
+    integer errors;
+    initap_checker counter (.clk(clk), .rst_n(rst_n), .enable(enable), .received(received),
+                            .expected(expected), .error_count(error_count), .lock(lock));
+    always #500 clk = ~clk;
+    initial begin
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        enable = 1'b1;
+        for (word = 0; word < WORDS; word++) begin
+            @(negedge clk);
+            errors = (word < 32 || word >= WORDS - 8) ? 0 : ((word % 2) ? 32 : (word % 9));
+            expected = $random;
+            received = expected ^ ((errors == 32) ? 32'hffff_ffff : ((32'd1 << errors) - 32'd1));
+            if (word == 31) $display("locked %0d", lock);
+            if (errors != 0) $display("errors %0d", errors);
+        end
+        @(negedge clk);
+        $display("count %0d lock %0d", error_count, lock);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_checker_counts_every_error(tmp_path):
+    # alternating heavy words keep the lock and carry the count past 2^8 and 2^16 many times
+    words = 9000
+    simulated = icarus(tmp_path, "tb_checker", CHECKER_BENCH.replace("WORDS", str(words)), [RTL / "initap_checker.sv"])
+    out = simulated.stdout
+    assert "locked 1" in out, out[-2000:]
+    injected = sum(int(value) for value in re.findall(r"^errors (\d+)$", out, re.MULTILINE))
+    final = re.findall(r"^count (\d+) lock (\d+)$", out, re.MULTILINE)
+    assert final and final[0][1] == "1", out[-2000:]
+    assert injected > 2 ** 17
+    assert int(final[0][0]) == injected
+
+
 DFE_BENCH = """
 `timescale 1ps/1ps
 module tb_dfe;
