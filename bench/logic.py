@@ -42,7 +42,8 @@ TOP = "initap_tb"
 MODULE = "test_byte"
 PINS = 8
 JOBS = 2
-LIMIT_WORDS = 48000          # past eight pins' time-outs served in turn, 8 x 5764 words
+TIMEOUT_WORDS = 8 * 6532     # eight pins served in turn, each within the sum of its states' time-outs
+LIMIT_WORDS = 54000          # past TIMEOUT_WORDS and the engine's hand-overs between its units
 AFTER_WORDS = 2048           # PRBS words checked after done
 WORD_PIPELINE = 8            # word_offset = latency + 8 mod 16: transmit register, bench, deserialiser
 TRIM_CODES = 1
@@ -354,7 +355,8 @@ def bench(args):
             failures_typical += len(misses)
         longest = max((pin["done_word"] or 0) for pin in result["pins"])
         verdict = "pass" if not misses else f"{len(misses)} miss{'es' if len(misses) > 1 else ''}"
-        print(f"case {name}: {verdict} of {checks} checks, trained in {longest} words")
+        print(f"case {name}: {verdict} of {checks} checks, trained in {longest} words "
+              f"(the time-outs bound it at {TIMEOUT_WORDS})")
         for miss in misses:
             print(f"    miss: {miss}")
         if name == "nominal_tt":

@@ -17,7 +17,7 @@ module initap_byte #(
     parameter int TIMEOUT_SCAN    = 1536,
     parameter int TIMEOUT_PLACE   = 4,
     parameter int TIMEOUT_LMS     = 2048,
-    parameter int TIMEOUT_REFINE  = 768,
+    parameter int TIMEOUT_REFINE  = 1536,
     parameter int TIMEOUT_CHECK   = 512
 ) (
     input  logic                 clk_word,
