@@ -130,7 +130,6 @@ module initap_engine #(
     logic [15:0]     lms_h;
     logic [15:0]     lms_m;
     logic [15:0]     lms_l;
-    logic [15:0]     lms_monitor_word;
     logic            lms_parity;
     logic            lms_done;
     logic            lms_flag;
@@ -212,6 +211,9 @@ module initap_engine #(
         lms_levels_odd  = '0;
         lms_tap1        = '0;
         lms_tap2        = '0;
+        lms_h           = '0;
+        lms_m           = '0;
+        lms_l           = '0;
         for (int p = 0; p < 8; p++) begin
             if (walk_hot[p]) begin
                 walk_offset = walk_offset | word_offset[p];
@@ -224,6 +226,9 @@ module initap_engine #(
                 lms_levels_odd  = lms_levels_odd | level_odd[p];
                 lms_tap1        = lms_tap1 | tap1[p];
                 lms_tap2        = lms_tap2 | tap2[p];
+                lms_h           = lms_h | aligned_h[p];
+                lms_m           = lms_m | aligned_m[p];
+                lms_l           = lms_l | aligned_l[p];
             end
             if (align_hot[p]) align_m = align_m | raw_m[p];
             if (cal_hot[p]) cal_trims = cal_trims | trim_cal[p];
@@ -272,6 +277,7 @@ module initap_engine #(
     );
 
     // the words of each unit's pin, taken a word after the pin's own aligner as the units count them
+    // (the LMS takes its own, with the symbols at its target level)
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
             cal_m         <= '0;
@@ -283,10 +289,6 @@ module initap_engine #(
             walk_ref      <= '0;
             walk_enable   <= 1'b0;
             walk_parity   <= 1'b0;
-            lms_h         <= '0;
-            lms_m         <= '0;
-            lms_l         <= '0;
-            lms_monitor_word <= '0;
             lms_parity    <= 1'b0;
         end else begin
             cal_m         <= '0;
@@ -295,9 +297,6 @@ module initap_engine #(
             walk_l        <= '0;
             walk_ref      <= '0;
             walk_enable   <= 1'b0;
-            lms_h         <= '0;
-            lms_m         <= '0;
-            lms_l         <= '0;
             for (int p = 0; p < 8; p++) begin
                 if (cal_hot[p]) cal_m <= raw_m[p];
                 if (walk_hot[p]) begin
@@ -307,16 +306,10 @@ module initap_engine #(
                     walk_ref    <= reference_bits[p];
                     walk_enable <= reference_running[p];
                 end
-                if (lms_hot[p]) begin
-                    lms_h <= aligned_h[p];
-                    lms_m <= aligned_m[p];
-                    lms_l <= aligned_l[p];
-                end
             end
             cal_mon_word     <= cal_mon;
             walk_mon_word    <= walk_mon;
             walk_parity      <= walk_offset[0];
-            lms_monitor_word <= lms_mon_word;
             lms_parity       <= lms_offset[0];
         end
     end
@@ -406,7 +399,7 @@ module initap_engine #(
         .h(lms_h),
         .m(lms_m),
         .l(lms_l),
-        .mon(lms_monitor_word),
+        .mon(lms_mon_word),
         .levels_even(lms_levels_even),
         .levels_odd(lms_levels_odd),
         .w1(lms_tap1),

@@ -51,6 +51,8 @@ module initap_lms #(
     logic [3:0]       target_hot;
     logic [3:0][15:0] decided;
     logic [15:0]      chosen;
+    logic [15:0]      m_word;
+    logic [15:0]      mon_word;
     logic [15:0]      even_mask;
     logic [3:0][5:0]  codes_even;
     logic [3:0][5:0]  codes_odd;
@@ -137,22 +139,21 @@ module initap_lms #(
     assign next_kept    = next_updates >= FIRST_KEPT;
     assign next_target  = next_fine ? 2'd3 - next_updates[1:0] : 2'd3;
 
-    // M of the symbols one and two back; symbols decided at the target level, selected one-hot
-    assign m_history   = {m[14:0], tail};
+    // symbols decided at the target level, selected one-hot and taken with M and the monitor into
+    // registers a word before they are counted; M of the symbols one and two back
+    assign decided     = {h & m & l, ~h & m & l, ~h & ~m & l, ~h & ~m & ~l};
+    assign m_history   = {m_word[14:0], tail};
     assign first_back  = m_history[16:1];
     assign second_back = m_history[15:0];
-    assign decided     = {h & m & l, ~h & m & l, ~h & ~m & l, ~h & ~m & ~l};
-    assign chosen      = (decided[3] & {16{target_hot[3]}}) | (decided[2] & {16{target_hot[2]}})
-                       | (decided[1] & {16{target_hot[1]}}) | (decided[0] & {16{target_hot[0]}});
 
     assign seen_total      = seen + WIDTH'($countones(chosen));
     assign full_now        = seen_total >= (fine ? FINE : COARSE);
-    assign agree1_total    = agree1 + WIDTH'($countones(chosen & ~(mon ^ first_back)));
-    assign agree2_total    = agree2 + WIDTH'($countones(chosen & ~(mon ^ second_back)));
+    assign agree1_total    = agree1 + WIDTH'($countones(chosen & ~(mon_word ^ first_back)));
+    assign agree2_total    = agree2 + WIDTH'($countones(chosen & ~(mon_word ^ second_back)));
     assign seen_even_total = seen_even + WIDTH'($countones(chosen & even_mask));
-    assign ones_even_total = ones_even + WIDTH'($countones(chosen & even_mask & mon));
+    assign ones_even_total = ones_even + WIDTH'($countones(chosen & even_mask & mon_word));
     assign seen_odd_total  = seen_odd + WIDTH'($countones(chosen & ~even_mask));
-    assign ones_odd_total  = ones_odd + WIDTH'($countones(chosen & ~even_mask & mon));
+    assign ones_odd_total  = ones_odd + WIDTH'($countones(chosen & ~even_mask & mon_word));
 
     // votes on the window's counts, taken the word after it filled
     assign vote1     = vote(agree1, seen);
@@ -201,6 +202,9 @@ module initap_lms #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tail       <= '0;
+            chosen     <= '0;
+            m_word     <= '0;
+            mon_word   <= '0;
             even_mask  <= '0;
             target     <= 2'd3;
             target_hot <= 4'b1000;
@@ -228,7 +232,11 @@ module initap_lms #(
             top_seen   <= 1'b0;
             done       <= 1'b0;
         end else begin
-            tail      <= m[15:14];
+            tail      <= m_word[15:14];
+            chosen    <= (decided[3] & {16{target_hot[3]}}) | (decided[2] & {16{target_hot[2]}})
+                       | (decided[1] & {16{target_hot[1]}}) | (decided[0] & {16{target_hot[0]}});
+            m_word    <= m;
+            mon_word  <= mon;
             even_mask <= parity ? 16'haaaa : 16'h5555;
             if (start) begin
                 target     <= 2'd3;
