@@ -5,7 +5,10 @@ Cases: nominal training on the tt, ss and ff inputs; all sixteen word offsets ov
 pins; a first post-cursor beyond the tap range (flag_tap); an offset beyond the trim range (flag_trim);
 a stuck monitor (flag_timeout); reset in the middle of training; the H lines 40 mV high at ff, which
 their level walks absorb with the trim at its middle. Every case runs with taps 3 and 4 off, their
-reset state, and checks that every pin drives w3 = w4 = 0. Prints one line a case, then
+reset state, and checks that every pin drives w3 = w4 = 0. The byte's one training engine serves its
+pins in turn, so they end at different words: each pin is read (status, errors, codes) 2048 words
+after it is first seen done, and a case ends when every trained pin is read. Prints one line a case,
+with its training time and the bound that eight pins' time-outs set, then
 failures = N (failed checks over all cases), failures_tt_ff = N (the same over the cases on the tt
 and ff inputs), failures_nominal_tt_ff = N (the nominal cases on the tt and ff inputs),
 failures_nominal_tt = N (the nominal case on the tt inputs) and cases = N.
@@ -260,8 +263,11 @@ def plot_trace(result, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    trace = result["trace"]
-    words = [0.0] + [max(entry[0], 0.0) for entry in trace[1:]] + [result["words"]]
+    # up to the traced pin's own read, its done and the words checked after it
+    traced = result["pins"][result["trace_pin"]]
+    end = traced.get("read_word") or result["words"]
+    trace = [entry for entry in result["trace"] if entry[0] <= end]
+    words = [0.0] + [max(entry[0], 0.0) for entry in trace[1:]] + [end]
     steps = [entry[1] for entry in trace] + [trace[-1][1]]
     fig, (left, right) = plt.subplots(1, 2, figsize=(6, 3.5), dpi=100, sharex=True)
     for name in LINES:

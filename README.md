@@ -145,7 +145,7 @@ corner.
 | path | contents |
 |---|---|
 | `spice/` | one block a file; `tx.sp` and `rx.sp` are the levels above |
-| `rtl/` | the training and data logic of a pin and of the byte, SystemVerilog, one module a file |
+| `rtl/` | the byte's logic: one training engine, eight pins' codes, PRBS, checkers and serial stages, and the register block; SystemVerilog, one module a file |
 | `bench/` | the benches: `lane.py` (also the model bench), `logic.py` (cocotb and Verilator around the model), `reset.py` (Icarus), `tx.py`, `dvtc.py`, `dvtc_supply.py`, `tap.py` (the tap bench, and with `--parts loop` the loop bench), `trim.py`, `pd.py`, `rxclock.py`, `channel.py`; the channel netlists (generated) |
 | `initap/` | ngspice runner, PRBS and level map, channel generator, code conventions, measurements, sizing tables |
 | `initap/model/` | the link model: its inputs, the statistical eye, the code-domain pin and the byte's analog side for the logic bench |

@@ -648,3 +648,42 @@ buffers and detector replaced the first ones.
   24 fins more on rr start each reset later, so every cell with taps 3 and 4 off reads 0.05 to 0.06 ps
   more at ss (H 0.71 against 0.66). Open: the tap-1 node's reset (signoff/pending,
   initap:spec:line_reset).
+
+## One training engine for the byte
+
+- Icarus 13 refused the level walk's packed array parameters (the first and last level of each
+  line) and any select with a variable before the last index (`codes[phase][line]`,
+  `trim_odd[pin][3]`, `hot[unit][pin]`); the reset bench and the DFE test could not compile. The
+  tables became functions, the walk's buses are flat (walk c writes coarse code c), and every
+  variable index is the last select, through a named vector where needed.
+- Verilator flagged the register block's reset: it took the word synchroniser's output as its
+  asynchronous reset while the pins' second stages took it as data. The register block has a second
+  stage of its own.
+- Synthesis merged the eight pins' second reset stages, the engine's and the register block's, all
+  alike, into one flop driving 4,102 loads; an estimate before placement missed recovery by 5.3 ns
+  on it. Each stage's process is marked `keep`, and the tree is 19 flops.
+- In the first placed estimate (slow corner, design repair only) writes from the units to the pins
+  missed by up to 411 ps: each unit's 3-bit pin index was decoded, buffered to hundreds of loads and
+  taken through 8:1 multiplexers in front of the walk's decisions, the word aligner's marker check
+  read the pin's rotation and latency through them, and the LMS decoded its target from its update
+  count in front of every count. Fix: the units' inputs and their writes to the pins are registered
+  in the engine (a code lands a word after the decision; each settle timer starts at the decision, so
+  counting still begins six words after the code reaches the pin), the pin selects are one-hot with a
+  kept copy for the data multiplexers, the sequencer keeps the served pin's state, the aligner checks
+  markers on its own copy of the previous word, and the LMS keeps a one-hot target. The estimate
+  went to -35 ps worst and -0.42 ns in all.
+- The monitor of each unit's pin crossed from the word clock's pin index into the half-word
+  deserialiser through the 8:1 multiplexer in half a word (-693 ps). Each monitor path takes the
+  index into the half-word clock first.
+- With the units' inputs registered, a nominal_ss pin's REFINE ended by its time-out (768 words)
+  while its odd L line was still walking: SCAN had left that line's level 0 six codes below its tap-on
+  point (with the taps at 0 level 0 lies in a flat between the clusters of its previous symbols), and
+  with the line that far off few symbols are usable, about 110 words a step. Other pins took 295 to
+  689 words. REFINE's time-out is now 1536 words of service.
+- ABC mapped the checker's 24-bit increment of its upper count bits as a ripple of OR gates, since
+  its wire-less delay model met the period (-357 ps once placed). The upper bits now step to a value
+  kept one ahead, which itself steps a byte a word; the next carry is at least 8 words away. A
+  known-answer test counts every error over 9,000 words.
+- The walk's decision from its selected counts (a compare, a second compare and a code step, then
+  the clamp at 63) missed by 393 ps in one word; it now takes three: select, compare and form the
+  next codes, write.

@@ -1,27 +1,134 @@
 # Training and data logic
 
-The logic of one pin (initap_pin) carries the pin's mission data and trains its receiver: it
-serialises 16-symbol words into two half-words for the transmitter, deserialises and aligns the
-receiver's decisions, generates and checks PRBS, and runs the training sequence that sets the trims,
-coarse codes and DFE taps of the receiver. initap_byte holds eight pins and a register block. All of
-it is synthesisable SystemVerilog in `rtl/`, one module a file.
+The byte's logic carries each pin's mission data and trains its receiver. initap_byte holds eight
+pins (initap_pin), one training engine (initap_engine) and a register block. A pin keeps only what is
+its own: its codes (trims, coarse codes, taps and the monitor's level codes), its transmit and
+reference PRBS generators, its checker and its serial stages (16:8 transmit, 8:16 receive, word
+rotation). The engine keeps every pin's training state and holds one of each training unit, offset
+calibration, word alignment, level walk, LMS and the check count, each serving one pin at a time.
+All of it is synthesisable SystemVerilog in `rtl/`, one module a file.
 
 | module | function |
 |---|---|
-| initap_byte | eight initap_pin, the register block and the word-domain reset synchroniser of the block |
-| initap_pin | one pin: the modules below and the codes, flags and transmit selection |
-| initap_sequencer | training states, one time-out a state, flag_timeout |
+| initap_byte | eight initap_pin, the engine, the register block, one reset synchroniser a clock |
+| initap_pin | one pin: its codes, PRBS generators, checker, serial stages and transmit selection |
+| initap_engine | the byte's training engine: the sequencer, the units, their pin selects and their writes to the pins |
+| initap_sequencer | every pin's training state, flags and time-out state; which pin each unit serves, one time-out a state |
+| initap_offset_cal | the four trims of the served pin's M and monitor lines |
+| initap_word_align | marker frames for the served pin and the rotation and latency found from them |
+| initap_level_walk | the eight level walks of the served pin (each phase's monitor, H, M and L), PLACE and REFINE's placement |
+| initap_lms | sign-sign LMS on the served pin's w1, w2 and both monitors' level codes, the taps averaged at the end |
+| initap_monitor | the monitor decisions of a unit's pin, deserialised and (for the walk and LMS) rotated |
 | initap_tx_serial | 16:8, word to two half-words at clk_half |
-| initap_rx_deserial | 8:16, two half-words of H, M, L and monitor decisions to a word |
-| initap_aligner | rotation of the received words by word_offset symbols |
-| initap_word_align | marker frames and the rotation and latency found from them |
+| initap_rx_deserial | 8:16, the last two half-words of a pin's decisions for the word edge |
+| initap_aligner | the word as it came and the one before it, rotated by word_offset symbols |
 | initap_prbs_gen | PRBS-7, -15 or -31, 32 bits a word; one transmits, one is the reference |
-| initap_offset_cal | the four trims of a pin's M and monitor lines |
-| initap_level_walk | the level codes of one line in one phase: the monitor's four, or two of H, M or L |
-| initap_lms | sign-sign LMS on w1, w2 and both monitors' level codes, the taps averaged at the end |
 | initap_checker | bit errors of the received words against the reference |
 | initap_regs | the register block of the byte |
 | initap_reset_sync | asynchronous assertion, synchronous release |
+
+## One training engine
+
+### Units and turns
+
+Each training state has its unit in the engine: OFFSET the offset calibration, ALIGN the word
+alignment, SCAN, PLACE and REFINE the level walk, LMS the LMS and CHECK the check count (inside the
+sequencer). A unit serves one pin at a time. A pin that enters a state waits there until that state's
+unit is free; a free unit takes, the word after, the lowest-numbered pin waiting for it, and the
+level walk takes a pin to REFINE before one to SCAN. While it waits, the pin's transmitter does what
+the state says (high impedance in OFFSET, level 0 without markers in ALIGN, PRBS from SCAN to CHECK),
+its codes stay as they are and its checker runs as the state allows; the unit reads and writes the
+pin only while it serves it. PLACE takes the level walk two words right after SCAN, on the same
+pin. The level walk keeps the H, M and L level codes that SCAN finds until REFINE walks again from
+them, in two slots; it takes a pin to SCAN only with a slot free, and a slot frees when its pin
+leaves REFINE (or training ends or restarts). With two slots the walk always has the next pin
+scanned before the LMS is free for it.
+
+The units overlap as a pipeline: while the LMS trains one pin, the level walk refines the pin before
+it and scans the pin after it, and the calibration and alignment of later pins are long done. A
+pin's own service, its states' words summed, is 3,330 to 4,230 words on the nominal, offsets and
+h_offset_ff cases (3,730 on average), about as long as the per-pin logic took; the LMS, 1,830 to
+1,890 words a pin, is the engine's longest unit, so the pins of a byte end about 1,900 words
+apart and the byte trains in about 8 LMS services and the first pin's calibration, alignment and
+scan (logic bench: 13,100 to 17,300 words, against 3,700 to 3,950 for eight pins each with its own
+units).
+
+### Time-outs
+
+Each state's time-out counts the words its unit serves the pin, not the words the pin waits, so
+serving the pins in turn needs no scaling of them: a unit still ends a stuck state after the same
+words of work. A pin's training is bounded by the sum of its states' time-outs, 6532 words, and the
+byte's by eight pins served in turn, 8 x 6532 = 52,256 words and the units' hand-overs (a word or two
+a state). REFINE's time-out is 1536 words of service, twice the per-pin logic's 768: in one build of
+the engine a nominal_ss pin's REFINE was still walking at 768 words (its odd L line had left SCAN six
+codes below its tap-on level-0 point and climbs at about 110 words a step when few symbols are usable).
+
+### Counting and deciding
+
+Each unit counts the served pin's words from registers: the pin's aligned H, M and L words and its
+reference word go through a one-hot select into the unit's own registers a word after the pin's
+aligner, and each unit deserialises and rotates the served pin's monitor itself (initap_monitor), so
+a pin carries no monitor stage. A count adds one word's matching symbols to registered sums; a
+decision is taken the word after from the registered sums, never from the sum still being formed.
+The level walk counts its eight walks in parallel and decides them one at a time: a full walk is
+taken into a selection register, its counts are compared and its next codes formed a word later, and
+the decision is written the word after that. Every write from a unit to a pin's codes is registered
+in the engine and lands a word after the unit decides; the unit's settle timer starts when it
+decides, so every count still starts SETTLE_WORDS words after the codes reach the pin's ports, as in
+the per-pin logic, and each walk step and LMS update is one word longer.
+
+### Timing structure
+
+Every arithmetic path starts and ends at a register: the per-word counts of registered words, the
+decisions of registered counts (the level walk's compare and its code steps in separate words), the
+registered writes, and each state's time-out, whose compare against its limit is registered a word
+ahead (a 12-bit count of service words). Each unit's pin is held as a one-hot select, with a kept
+copy for the engine's pin multiplexers, and the sequencer keeps the served pin's state, so no pin
+index is decoded in a data path. The LMS forms the symbols at its target level (a one-hot target)
+before its input registers. The checker's 32-bit count adds a word's errors (at most 32) to its low
+byte; its upper 24 bits step to a value kept one ahead, which itself steps a byte a word and is ready
+long before the next carry (8 words at least). The receive path takes the two half-words on the word
+edge into the aligner directly, the half-period path the deserialiser's word register had before.
+
+### Reset
+
+rst_n asserts every flop at once. One two-flop synchroniser a clock in initap_byte releases it; each
+pin, the engine and the register block take a second stage of their own (word and half-word clock),
+which synthesis keeps apart (`keep`), so the release fans out through a registered tree, the two
+synchronisers and 19 second-stage flops, rather than one chain of buffers.
+
+### Registers and cells
+
+Counted with `yosys -p "read_slang rtl/*.sv --top initap_byte; synth -top initap_byte; stat"`
+(Yosys 0.69, generic cells, no liberty; the flow's synthesis of the per-pin logic gave 102,454 cells
+and 11,168 registers):
+
+| | cells | registers |
+|---|---|---|
+| per-pin logic (eight initap_pin with their own units) | 93,179 | 10,479 |
+| one engine: the byte | 38,303 | 5,642 |
+| a pin (initap_pin) | 2,327 | 494 |
+| the engine (initap_engine) | 16,015 | 1,634 |
+| the register block | 4,335 | 51 |
+
+A pin's 494 registers are its codes (126: four trims, eight coarse codes, two taps, eight level
+codes), its two PRBS generators (64) and their control (10), its checker (71), its transmit stages
+(67), its receive stages (144: two half-words, the word as it came and the aligned word, of H, M and
+L), word_offset and word_latency (9) and its reset stages. Eight pins alone are 3,952 registers, so
+the aim of 2,500 for the byte is not reached with these per-pin parts; of the engine's 1,634, the
+level walk holds 515 (eight walks' counts and state, two slots of line level codes, its decision
+stages), the registered writes 273, the sequencer 238, the LMS 216, the three monitor paths 153, the
+units' input registers about 130, the offset calibration 74 and the word alignment 51.
+
+A pre-placement estimate of the byte at ASAP7's slow corner, outside the project's flow (Yosys and
+ABC on the RVT SS libraries, OpenROAD global placement at 40 % utilisation, estimated wires,
+repair_design only, ideal clocks of 1333.333 and 666.667 ps, no derate; /tmp/engine-sta), gives a
+worst setup slack of -35 ps and a total of -0.42 ns over 22 endpoints, all in the level walk's
+per-word counts and the fanout of its one-hot select. The first placed estimate of the engine gave
+-411 ps and -251 ns (a pin-index decode and 8:1 multiplexers in front of every write to a pin, the
+word aligner's reads of pin registers, the LMS's target decode), and before it the per-pin reset
+stages had been merged by synthesis into one flop of 4,102 loads. The flow's own figures are the
+flow bench's.
 
 ## Clocks, reset and data layout
 
@@ -29,8 +136,12 @@ clk_word (750 MHz) carries a word of 16 symbols, clk_half (1.5 GHz) a half-word 
 rising edge coincides with every second clk_half rising edge; on that edge the transmitter gets
 symbols 0 to 7 of a word, on the next clk_half edge symbols 8 to 15. The half-clock domain finds
 which edge is which from a clk_word toggle flop, so the two clocks need no fixed phase at reset. rst_n
-resets every flop at once and is released through a two-flop synchroniser in each domain; every
-output is 0 or 1 from the start of reset.
+resets every flop at once and is released through the byte's synchroniser of each domain and a second
+stage in each pin, the engine and the register block; every output is 0 or 1 from the start of reset.
+On the receive side each pin keeps the last two half-words of its H, M and L decisions at clk_half,
+and on the word edge its aligner takes them as the word as it came and rotates the word before into
+it; the per-pin logic had a word register between the two, so for the same channel word_latency now
+reads one word less and word_offset is the same.
 
 Symbol i of a word is bit i of the plane outputs and inputs (bit 0 first in time); in the receiver,
 even bits come from the even phase. Level k = 2 MSB + LSB, 0 being the lowest pad level. Words at the
@@ -68,9 +179,11 @@ with prbs_en and a train_start together sends no PRBS word before offset calibra
 ## Training sequence
 
 A one-cycle train_start starts training at OFFSET from any state, and a reset in the middle of
-training leaves the pin in IDLE. Each state after a code change waits SETTLE_WORDS words before it
-counts decisions, so that the decisions it counts were made at the new code. Every state ends by its
-own time-out if it does not finish: the sequencer then goes to DONE at once with flag_timeout = 1,
+training leaves the pin in IDLE. train_start also sets the pin's trims to 16, its coarse codes to 32
+and its taps to 0 at once, and takes it from whichever unit was serving it. A pin waits in each state
+until the engine's unit for that state takes it (One training engine, Units and turns). Each state
+after a code change waits SETTLE_WORDS words before it counts decisions, so that the decisions it
+counts were made at the new code. Every state ends by its own time-out if it does not finish: the sequencer then goes to DONE at once with flag_timeout = 1,
 timeout_state = the state that timed out, and every code frozen as it was; later states do not run.
 Training always ends in DONE (done = 1) with the codes frozen, mon_en = 0 and the flags showing how
 it went.
@@ -83,12 +196,16 @@ it went.
 | SCAN | 3 | PRBS | level scan of each phase's monitor, and of H, M and L on their own two levels | every walk has its level codes | 1536 |
 | PLACE | 4 | PRBS | H, M and L coarse codes placed, the monitor at level 3 | second word | 4 |
 | LMS | 5 | PRBS | sign-sign LMS on w1, w2 and the monitor codes, the taps averaged | LMS_UPDATES updates | 2048 |
-| REFINE | 6 | PRBS | H, M and L walked again with the taps on, then placed | every line walk has its codes | 768 |
+| REFINE | 6 | PRBS | H, M and L walked again with the taps on, then placed | every line walk has its codes | 1536 |
 | CHECK | 7 | PRBS | the checker locks and counts errors | CHECK_WORDS words counted while locked | 512 |
 | DONE | 8 | mission | training over, codes frozen | train_start | none |
 
-busy is 1 in states 1 to 7 and done is 1 in state 8; mon_en equals busy. The time-outs sum to 5764
-words, so no training lasts longer; on the model's inputs a training takes 3200 to 3600 words.
+busy is 1 in states 1 to 7, waiting included, and done is 1 in state 8; mon_en equals busy. The
+time-outs count words of service and sum to 6532 words, which bounds a pin's own service; the byte,
+its pins served in turn, trains within 8 x 6532 words and the units' hand-overs (One training engine,
+Time-outs). On the model's inputs a pin's service takes 3,330 to 4,230 words (OFFSET 72 to 240, ALIGN
+39 to 41, SCAN 626 to 1,356, PLACE 2, LMS 1,830 to 1,892, REFINE 295 to 689 and CHECK 263 to 265 on
+the pins that end each state; logic bench, every case) and the byte 13,100 to 17,300.
 
 ### Offset calibration (OFFSET)
 
@@ -116,16 +233,17 @@ The transmitter drives level 0 for one frame of 16 words, then sends frames of 1
 word is a marker of levels 3 and 0 only; short and long markers alternate. The short marker is eight
 symbols of level 3 then eight of level 0, the long one sixteen of level 3. On M decisions alone, the
 first ones after a received word of zeros give the rotation (the position of the first one, 0 to 15)
-and the latency (words from the marker's transmit register to the aligned word). Two words later the
-aligned M word must read the marker last sent: eight ones then eight zeros, or sixteen ones. Two
-frames in a row with the same rotation and latency end the state; word_offset and word_latency keep
-them, and from then on the receive reference generator starts one latency after the transmit
-generator, so its word matches the aligned received word.
+and the latency (words from the marker's transmit register to the aligned word). A word later the
+unit rotates the pin's next M word into the one with the first ones, as the pin's aligner will, and
+that word must read the marker last sent: eight ones then eight zeros, or sixteen ones. Two frames in
+a row with the same rotation and latency end the state; the unit writes them to the pin's
+word_offset and word_latency, and from then on the receive reference generator starts one latency
+after the transmit generator, so its word matches the aligned received word.
 
-A latency of up to 17 words is found, which with this logic's own pipeline is an analog latency of up
-to about 215 symbols. A latency of 18 to 33 words brings back the other kind of marker, fails the
-check and ends in the time-out; longer latencies would alias to a shorter one, far beyond the pin's
-(about 6 symbols in the lane bench).
+A latency of up to 16 words is found, which with this logic's own pipeline is an analog latency of up
+to about 215 symbols, as before the receive path lost its word register. A latency of 17 to 32 words
+brings back the other kind of marker, fails the check and ends in the time-out; longer latencies would
+alias to a shorter one, far beyond the pin's (about 6 symbols in the lane bench).
 
 ### Level scan (SCAN)
 
@@ -145,7 +263,7 @@ lines and buffers, lift) and its lower level lies about half a level spacing bel
 to 25 with nominal devices at tt and ff, and H 22, M 27, L 30 at ss, on the widened coarse reach;
 trim bench of branch reach, schematic). Each line maps codes to pad voltage through its own transfer and
 offset, so each is placed from its own codes, not from the monitor's.
-The state ends when all ten walks of the pin have their codes.
+The state ends when all eight walks of the pin (each phase's monitor, H, M and L) have their codes.
 
 ### Threshold placement (PLACE)
 
@@ -206,11 +324,12 @@ The checker compares the decoded aligned word with the reference word, 32 bits a
 after LOCK_WORDS words in a row with at most 4 bit errors each, clears error_count at lock and from
 then adds each word's errors, saturating at 2^32 - 1. It loses lock after 8 words in a row with more
 than 8 errors, and whenever it is not enabled (outside CHECK, and in DONE while prbs_en is 0).
-CHECK ends after CHECK_WORDS words counted while locked.
+CHECK ends after CHECK_WORDS words counted while locked by the engine's check count, which serves one
+pin at a time; a pin waiting in CHECK is already locked and counting.
 
 ## Parameters
 
-Each pin module, and initap_byte, takes these parameters; the defaults are shown.
+initap_byte and the engine take these parameters (a pin takes LOCK_WORDS); the defaults are shown.
 
 | parameter | default | meaning |
 |---|---|---|
@@ -227,19 +346,25 @@ Each pin module, and initap_byte, takes these parameters; the defaults are shown
 | LMS_PUSH | 8 | updates at 0 wanting lower that set flag_tap |
 | CHECK_WORDS | 256 | words counted while locked in CHECK |
 | LOCK_WORDS | 8 | good words in a row to lock the checker |
-| TIMEOUT_OFFSET, _ALIGN, _SCAN, _PLACE, _LMS, _REFINE, _CHECK | 640, 256, 1536, 4, 2048, 768, 512 | words a state may last |
+| TIMEOUT_OFFSET, _ALIGN, _SCAN, _PLACE, _LMS, _REFINE, _CHECK | 640, 256, 1536, 4, 2048, 1536, 512 | words of service a state may last |
 
-## initap_pin ports
+## A pin's signals
 
-| port | dir | width | domain | meaning |
+Each pin's signals as the byte's arrays and the register map carry them. done, busy, the flags, state
+and timeout_state are the engine's (its sequencer keeps them for every pin), rx_mon goes to the
+engine's monitor paths, and the rest are initap_pin's. initap_pin's other ports face the engine: the
+pin's state and the first word of each state, the marker to send, each unit's registered writes of
+codes with a write enable a field, and the words and codes of the pin that the units read.
+
+| signal | dir | width | domain | meaning |
 |---|---|---|---|---|
 | clk_word | in | 1 | | word clock, 750 MHz |
 | clk_half | in | 1 | | half-word clock, 1.5 GHz |
 | rst_n | in | 1 | | reset, active low, asynchronous assertion |
 | tx_msb, tx_lsb | out | [7:0] | clk_half | level planes of 8 symbols, bit i the i-th symbol in time |
 | tx_hiz | out | 1 | clk_word | transmitter high impedance |
-| rx_h, rx_m, rx_l, rx_mon | in | [7:0] | clk_half | decisions of 8 symbols, even bits from the even phase |
-| mon_en | out | 1 | clk_word | monitor detectors clocked; 1 during training |
+| rx_h, rx_m, rx_l, rx_mon | in | [7:0] | clk_half | decisions of 8 symbols, even bits from the even phase; rx_mon to the engine |
+| mon_en | out | 1 | clk_word | monitor detectors clocked; 1 during training, waits for a unit included |
 | trim_even, trim_odd | out | [3:0][4:0] | clk_word | trims, index 0 H, 1 M, 2 L, 3 monitor; H and L at 16 |
 | coarse_even, coarse_odd | out | [3:0][5:0] | clk_word | coarse codes, same index |
 | tap1, tap2 | out | [4:0] | clk_word | w1, w2 |
@@ -257,11 +382,11 @@ Each pin module, and initap_byte, takes these parameters; the defaults are shown
 | flag_trim | out | 1 | clk_word | a trim wanted past 0 or 31 in OFFSET |
 | flag_tap | out | 1 | clk_word | w1 or w2 at 31 in the fine LMS updates, or held at 0 wanting lower |
 | flag_timeout | out | 1 | clk_word | a state ended by its time-out |
-| state | out | [3:0] | clk_word | sequencer state, codes in the state table |
+| state | out | [3:0] | clk_word | training state, codes in the state table, also while the pin waits for its unit |
 | error_count | out | [31:0] | clk_word | bit errors since the checker locked, saturating |
 | checker_lock | out | 1 | clk_word | the checker is in step with the received words |
 | word_offset | out | [3:0] | clk_word | rotation found by word alignment, symbols |
-| word_latency | out | [4:0] | clk_word | latency found by word alignment, words |
+| word_latency | out | [4:0] | clk_word | latency found by word alignment, words (one less than the per-pin logic for the same channel) |
 | timeout_state | out | [3:0] | clk_word | the state that timed out, 0 if none |
 | level_even, level_odd | out | [3:0][5:0] | clk_word | monitor codes of levels 0 to 3 found by the scan |
 
@@ -270,12 +395,12 @@ edges. The flags and timeout_state clear at train_start.
 
 ## initap_byte ports
 
-Index p is the pin (0 to 7); each array carries the pin ports of the same name.
+Index p is the pin (0 to 7); each array carries the pin's signal of the same name.
 
 | port | dir | width | domain | meaning |
 |---|---|---|---|---|
 | clk_word, clk_half, rst_n | in | 1 | | shared by all pins |
-| tx_msb, tx_lsb | out | [7:0][7:0] | clk_half | [p] as in initap_pin |
+| tx_msb, tx_lsb | out | [7:0][7:0] | clk_half | [p] as in A pin's signals |
 | tx_hiz | out | [7:0] | clk_word | [p] |
 | rx_h, rx_m, rx_l, rx_mon | in | [7:0][7:0] | clk_half | [p] |
 | mon_en | out | [7:0] | clk_word | [p] |
@@ -322,18 +447,20 @@ every pin. data_word stays a port of the byte.
 `tests/test_rtl.py` lints every module with `verilator --lint-only -Wall` (each module as top, no
 warning; one waiver in initap_regs, for the write bits CONTROL and DFE leave unassigned), elaborates
 initap_byte with Yosys (`read_slang`, `proc` on the whole hierarchy, `check -assert`) and synthesises
-initap_pin and initap_regs (`synth`), asserting that no latch is inferred (the byte's full synthesis
-belongs to the flow), compares 48 words of each PRBS generator in Icarus, from its seed, with the
-project's PRBS model, runs a short Icarus bench of the byte that writes the DFE register and reads taps
-3 and 4 at every pin's ports and in TAPS, before, during and after a pin's OFFSET, and the trims of
-that pin through OFFSET with every decision 0 (M and monitor walk up, H and L stay at 16), and runs the
-reset bench, also on a copy of the sources with one reset removed (it must count those 40 bits) and on
-a copy that does not compile (it must fail).
+initap_pin, initap_engine and initap_regs (`synth`), asserting that no latch is inferred (the byte's
+full synthesis belongs to the flow), compares 48 words of each PRBS generator in Icarus, from its seed,
+with the project's PRBS model, counts a checker's errors in Icarus over 9,000 words whose errors
+alternate between 32 and 0 to 8 (the count passes 2^17, so its upper bytes carry many times, and
+must equal every error sent), runs a short Icarus bench of the byte that writes the DFE register and
+reads taps 3 and 4 at every pin's ports and in TAPS, before, during and after a pin's OFFSET, and the
+trims of that pin through OFFSET with every decision 0 (M and monitor walk up, H and L stay at 16),
+and runs the reset bench, also on a copy of the sources with one reset removed (a pin's w1: it must
+count those 40 bits) and on a copy that does not compile (it must fail).
 
 `bench/reset.py` is the sign-off's reset test: Icarus, both clocks running, inputs at 0, reset held
 8 words and released between clock edges, every output bit of initap_byte read 8 words later; it
 prints `unknown_outputs = N`. In this version's runs of `python3 bench/reset.py` and
-`python3 -m pytest -q tests/test_rtl.py`, N was 0 and every test passed.
+`python3 -m pytest -q tests/test_rtl.py tests/test_prbs.py`, N was 0 and all 37 tests passed.
 
 `bench/logic.py` trains the byte in Verilator under cocotb with each pin's loop closed around the model
 of its analog side, on the model's inputs from block runs at tt, ss and ff (seed 11). Inputs without
@@ -345,39 +472,53 @@ case's seed. A nominal pin must end done without a flag, with the checker locked
 L coarse within 2 codes of the level midpoints, the monitor within 2 codes of level 3 and the taps
 within 3 codes of the model's own; every pin's register codes must equal its port codes, and every pin
 must drive w3 = w4 = 0, since the bench leaves taps 3 and 4 at their reset value, off. The model takes
-w3 and w4 but its inputs hold no tables for taps 3 and 4 yet, so they would add nothing.
+w3 and w4 but its inputs hold no tables for taps 3 and 4 yet, so they would add nothing. As the
+engine's pins end about 1,900 words apart, the bench reads each pin, its status, error count and
+codes, 2048 words after it first sees that pin done (so each pin's errors are counted from its
+checker's lock in CHECK to 2048 words after done, the window the per-pin logic's last pin had), and
+a case ends when every trained pin is read; it waits up to 54,000 words (LIMIT_WORDS), past the
+bound of eight pins' time-outs, and prints each case's training time, the word its last pin was
+first seen done, with that bound.
 
-| case | inputs | PRBS | what | checks | result | longest training, words |
+| case | inputs | PRBS | what | checks | result | training, words (per-pin logic) |
 |---|---|---|---|---|---|---|
-| nominal_tt | tt | 31 | eight drawn pins | 72 | pass | 3721 |
-| nominal_ss | ss | 15 | eight drawn pins | 72 | 6 misses | 3801 |
-| nominal_ff | ff | 7 | eight drawn pins | 72 | pass | 3681 |
-| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 40 | pass | 3737 |
-| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 40 | pass | 3945 |
-| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 32 | pass | 3897 |
-| trim_range | tt | 31 | +-150 mV on two M lines: flag_trim | 32 | pass | 3697 |
-| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 32 | pass | 3809 |
-| reset_mid | tt | 31 | reset 600 words into training, then again | 72 | pass | 3825 |
-| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | pass | 3929 |
+| nominal_tt | tt | 31 | eight drawn pins | 72 | pass | 16983 (3721) |
+| nominal_ss | ss | 15 | eight drawn pins | 72 | 6 misses | 17055 (3801) |
+| nominal_ff | ff | 7 | eight drawn pins | 72 | pass | 16455 (3681) |
+| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 40 | pass | 17071 (3737) |
+| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 40 | pass | 16911 (3945) |
+| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 32 | pass | 17271 (3897) |
+| trim_range | tt | 31 | +-150 mV on two M lines: flag_trim | 32 | pass | 13111 (3697) |
+| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 32 | pass | 17191 (3809) |
+| reset_mid | tt | 31 | reset 600 words into training, then again | 72 | pass | 16639 (3825) |
+| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | pass | 17039 (3929) |
 
-In this version's run (its model inputs from `make model-inputs` on the split threshold codes, M and
-monitor calibrated, walks from code 25; /tmp/split/logic.log, outside the sign-off) `failures = 6`,
-`failures_tt_ff = 0`, `failures_nominal_tt_ff = 0`, `failures_nominal_tt = 0` and `cases = 10`, about
-3.2 CPU minutes with the Verilator build (8, 3, 1 and 0 on the inputs of the widened reach before the
-split, 15, 9, 2 and 0 before that). Every miss is a PRBS error of nominal_ss after training, where the
-model's two-tap sub-eye at ss is 3.7 mV at 1e-12. On the inputs before the split, nominal_ff pin 1,
-offsets_low pin 6 and offsets_high pin 4 ended with flag_trim (an even M or monitor trim at 31: at the
-lane's seed those inputs put the even M line about 26 mV above Vref, and each case drew its byte's
-largest offset, about 42 mV, on such a line); the split cells draw the seed's mismatch anew (their
-devices are new), and no M line lies that far out on their inputs.
+In this version's run (/tmp/engine-cost/new.log, outside the sign-off, on the model inputs of the
+split threshold codes) `failures = 6`, `failures_tt_ff = 0`, `failures_nominal_tt_ff = 0`,
+`failures_nominal_tt = 0` and `cases = 10`, as with the per-pin logic: every miss is a PRBS error of
+nominal_ss after training (3, 6, 8, 2, 6 and 1 errors on pins 0, 1, 2, 3, 5 and 6, the same six pins
+as before), where the model's two-tap sub-eye at ss is 3.7 mV at 1e-12. Which ss pins make an error in
+2048 words is a matter of each run's noise and timing: the builds of the engine on the way to this
+one gave 6, 5, 8 (one of them REFINE's time-out, Time-outs) and 7 such misses, and nominal_ss on five
+more seeds (31 to 35, an analysis outside the bench) gave 6, 8, 5, 4 and 5 pins with errors on the
+per-pin logic and 6, 6, 5, 5 and 6 on the engine, 88 and 93 errors in all. The codes agree with the
+model as closely as before: over a nominal case's eight pins the rms of code minus model, a code at a
+time, lies between 0.2 and 1.1 codes on both (mean over the codes 0.44, 0.40 and 0.59 per-pin and
+0.49, 0.41 and 0.56 engine, on nominal_tt, _ss and _ff). tap_range's pin with h1 x 2.8 ends with flag_tap and REFINE's time-out, as it did before; in
+trim_range the pins beyond the trim's reach end their alignment by its time-out, as before.
 
-The H lines 40 mV high train to within 2 codes on every pin. At ss six pins make 1 to 11 bit
-errors after training (signoff/pending, logic_bench). The planted test bug that inverts the sign of the
-w2 update (the tests/faults patch of that name) was run on a copy of the version before the widened
-reach: the nominal tt case
-then misses 24 of its 72 checks (41 over the nominal tt and ff cases, 183 in all). The sign-off catches it on the row logic_nominal_tt (the nominal tt case alone, held at 0).
+The bench cost 5.08 CPU minutes with the Verilator build in a run beside a machine load of 16 to 18
+on 8 cores, where the per-pin logic's bench took 3.26 run just before it (1.56 times); at a load of
+about 8 the two took 3.54 to 3.78 and 2.70. It simulates about 3 times the words (the byte trains
+for about 17,000 words and its last pin's 2048 checked words follow), half of a case's CPU is the
+model's step, which evaluates all eight pins at once whatever they do, and the smaller design builds
+faster. The planted test bug that inverts the sign of the w2 update (the tests/faults patch of that
+name, its hunk on the engine's LMS) makes the nominal tt case miss 24 of its 72 checks, as it did on
+the per-pin logic; the sign-off catches it on the row logic_nominal_tt.
 `python3 bench/logic.py --train tests/cases/model_tt.json --latency 23 --out CODES` trains one pin on
-exactly the tt inputs on PRBS-31; the lane bench runs it on its own inputs at tt and replays the codes
-it gives. It has not been run on this version's inputs. No timing flow has been run on the logic.
+exactly the tt inputs on PRBS-31 (3,513 words in this version's run, no flag); the lane bench runs it
+on its own inputs at tt and replays the codes it gives. The lane bench has not been run on this
+version. No timing flow of the project has been run on the logic yet (the flow bench is being built
+beside it); the estimate above is outside the project.
 
 ![training trace, pin 0, model, typical inputs](plots/training_trace.png)
