@@ -5,7 +5,10 @@ Cases: nominal training on the tt, ss and ff inputs; all sixteen word offsets ov
 pins; a first post-cursor beyond the tap range (flag_tap); an offset beyond the trim range (flag_trim);
 a stuck monitor (flag_timeout); reset in the middle of training; the H lines 40 mV high at ff, which
 their level walks absorb with the trim at its middle. Every case runs with taps 3 and 4 off, their
-reset state, and checks that every pin drives w3 = w4 = 0. Prints one line a case, then
+reset state, and checks that every pin drives w3 = w4 = 0. The byte's one training engine serves its
+pins in turn, so they end at different words: each pin is read (status, errors, codes) 2048 words
+after it is first seen done, and a case ends when every trained pin is read. Prints one line a case,
+with its training time and the bound that eight pins' time-outs set, then
 failures = N (failed checks over all cases), failures_tt_ff = N (the same over the cases on the tt
 and ff inputs), failures_nominal_tt_ff = N (the nominal cases on the tt and ff inputs),
 failures_nominal_tt = N (the nominal case on the tt inputs) and cases = N.
@@ -42,7 +45,8 @@ TOP = "initap_tb"
 MODULE = "test_byte"
 PINS = 8
 JOBS = 2
-LIMIT_WORDS = 12000          # past the sum of every state's time-out
+TIMEOUT_WORDS = 8 * 6532     # eight pins served in turn, each within the sum of its states' time-outs
+LIMIT_WORDS = 54000          # past TIMEOUT_WORDS and the engine's hand-overs between its units
 AFTER_WORDS = 2048           # PRBS words checked after done
 WORD_PIPELINE = 8            # word_offset = latency + 8 mod 16: transmit register, bench, deserialiser
 TRIM_CODES = 1
@@ -259,8 +263,11 @@ def plot_trace(result, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    trace = result["trace"]
-    words = [0.0] + [max(entry[0], 0.0) for entry in trace[1:]] + [result["words"]]
+    # up to the traced pin's own read, its done and the words checked after it
+    traced = result["pins"][result["trace_pin"]]
+    end = traced.get("read_word") or result["words"]
+    trace = [entry for entry in result["trace"] if entry[0] <= end]
+    words = [0.0] + [max(entry[0], 0.0) for entry in trace[1:]] + [end]
     steps = [entry[1] for entry in trace] + [trace[-1][1]]
     fig, (left, right) = plt.subplots(1, 2, figsize=(6, 3.5), dpi=100, sharex=True)
     for name in LINES:
@@ -354,7 +361,8 @@ def bench(args):
             failures_typical += len(misses)
         longest = max((pin["done_word"] or 0) for pin in result["pins"])
         verdict = "pass" if not misses else f"{len(misses)} miss{'es' if len(misses) > 1 else ''}"
-        print(f"case {name}: {verdict} of {checks} checks, trained in {longest} words")
+        print(f"case {name}: {verdict} of {checks} checks, trained in {longest} words "
+              f"(the time-outs bound it at {TIMEOUT_WORDS})")
         for miss in misses:
             print(f"    miss: {miss}")
         if name == "nominal_tt":

@@ -18,15 +18,17 @@ module initap_lms #(
     input  logic [15:0]     mon,
     input  logic [3:0][5:0] levels_even,
     input  logic [3:0][5:0] levels_odd,
-    output logic [4:0]      w1,
-    output logic [4:0]      w2,
-    output logic [5:0]      mon_even,
-    output logic [5:0]      mon_odd,
+    input  logic [4:0]      w1,
+    input  logic [4:0]      w2,
+    output logic            code_we,
+    output logic [4:0]      w1_code,
+    output logic [4:0]      w2_code,
+    output logic [1:0][5:0] mon_code,
     output logic            done,
     output logic            flag_tap
 );
 
-    localparam int WIDTH = $clog2(FINE_WINDOW + 17) + 1;
+    localparam int WIDTH = $clog2(FINE_WINDOW + 16);
     localparam logic [WIDTH-1:0] COARSE = WIDTH'(WINDOW);
     localparam logic [WIDTH-1:0] FINE = WIDTH'(FINE_WINDOW);
     localparam int TIMER = $clog2(SETTLE_WORDS + 1);
@@ -44,15 +46,26 @@ module initap_lms #(
     logic [15:0]      first_back;
     logic [15:0]      second_back;
     logic [1:0]       target;
+    logic [1:0]       next_target;
+    logic             next_kept;
+    logic [3:0]       target_hot;
     logic [3:0][15:0] decided;
     logic [15:0]      chosen;
+    logic [15:0]      m_word;
+    logic [15:0]      mon_word;
     logic [15:0]      even_mask;
     logic [3:0][5:0]  codes_even;
     logic [3:0][5:0]  codes_odd;
+    logic [3:0][5:0]  stepped_even;
+    logic [3:0][5:0]  stepped_odd;
     logic [TIMER-1:0] timer;
     logic [COUNT-1:0] updates;
+    logic [COUNT-1:0] next_updates;
     logic [RUN-1:0]   push1;
     logic [RUN-1:0]   push2;
+    logic             full;
+    logic             full_now;
+    logic             finishing;
     logic [WIDTH-1:0] seen;
     logic [WIDTH-1:0] agree1;
     logic [WIDTH-1:0] agree2;
@@ -73,16 +86,12 @@ module initap_lms #(
     logic [1:0]       vote_odd;
     logic             kept;
     logic             fine;
-    logic [WIDTH-1:0] enough;
+    logic             next_fine;
     logic             top_seen;
     logic [SHIFT+5:0] sum_w1;
     logic [SHIFT+5:0] sum_w2;
     logic [SHIFT+5:0] sum_even;
     logic [SHIFT+5:0] sum_odd;
-    logic [SHIFT+5:0] sum_w1_total;
-    logic [SHIFT+5:0] sum_w2_total;
-    logic [SHIFT+5:0] sum_even_total;
-    logic [SHIFT+5:0] sum_odd_total;
 
     // vote: 1 up, 2 down, 0 hold
     function automatic logic [1:0] vote(input logic [WIDTH-1:0] agreed, input logic [WIDTH-1:0] total);
@@ -124,40 +133,68 @@ module initap_lms #(
         return '0;
     endfunction
 
-    // level 3 first; in the fine updates levels 3, 2, 1, 0 in turn
-    assign target = fine ? 2'd3 - updates[1:0] : 2'd3;
+    // level 3 first; in the fine updates levels 3, 2, 1, 0 in turn, each update's kept in registers
+    assign next_updates = updates + 1'b1;
+    assign next_fine    = next_updates >= FIRST_FINE;
+    assign next_kept    = next_updates >= FIRST_KEPT;
+    assign next_target  = next_fine ? 2'd3 - next_updates[1:0] : 2'd3;
 
-    // M of the symbols one and two back; symbols decided at the target level
-    assign m_history   = {m[14:0], tail};
+    // symbols decided at the target level, selected one-hot and taken with M and the monitor into
+    // registers a word before they are counted; M of the symbols one and two back
+    assign decided     = {h & m & l, ~h & m & l, ~h & ~m & l, ~h & ~m & ~l};
+    assign m_history   = {m_word[14:0], tail};
     assign first_back  = m_history[16:1];
     assign second_back = m_history[15:0];
-    assign decided     = {h & m & l, ~h & m & l, ~h & ~m & l, ~h & ~m & ~l};
-    assign chosen      = decided[target];
-    assign even_mask   = parity ? 16'haaaa : 16'h5555;
-    assign mon_even    = codes_even[target];
-    assign mon_odd     = codes_odd[target];
 
     assign seen_total      = seen + WIDTH'($countones(chosen));
-    assign agree1_total    = agree1 + WIDTH'($countones(chosen & ~(mon ^ first_back)));
-    assign agree2_total    = agree2 + WIDTH'($countones(chosen & ~(mon ^ second_back)));
+    assign full_now        = seen_total >= (fine ? FINE : COARSE);
+    assign agree1_total    = agree1 + WIDTH'($countones(chosen & ~(mon_word ^ first_back)));
+    assign agree2_total    = agree2 + WIDTH'($countones(chosen & ~(mon_word ^ second_back)));
     assign seen_even_total = seen_even + WIDTH'($countones(chosen & even_mask));
-    assign ones_even_total = ones_even + WIDTH'($countones(chosen & even_mask & mon));
+    assign ones_even_total = ones_even + WIDTH'($countones(chosen & even_mask & mon_word));
     assign seen_odd_total  = seen_odd + WIDTH'($countones(chosen & ~even_mask));
-    assign ones_odd_total  = ones_odd + WIDTH'($countones(chosen & ~even_mask & mon));
+    assign ones_odd_total  = ones_odd + WIDTH'($countones(chosen & ~even_mask & mon_word));
 
-    assign vote1     = vote(agree1_total, seen_total);
-    assign vote2     = vote(agree2_total, seen_total);
-    assign vote_even = vote(ones_even_total, seen_even_total);
-    assign vote_odd  = vote(ones_odd_total, seen_odd_total);
+    // votes on the window's counts, taken the word after it filled
+    assign vote1     = vote(agree1, seen);
+    assign vote2     = vote(agree2, seen);
+    assign vote_even = vote(ones_even, seen_even);
+    assign vote_odd  = vote(ones_odd, seen_odd);
 
-    // fine windows longer; codes in force over the last AVERAGE, the monitor's over its level 3 windows
-    assign fine           = updates >= FIRST_FINE;
-    assign kept           = updates >= FIRST_KEPT;
-    assign enough         = fine ? FINE : COARSE;
-    assign sum_w1_total   = sum_w1 + (SHIFT+6)'(w1);
-    assign sum_w2_total   = sum_w2 + (SHIFT+6)'(w2);
-    assign sum_even_total = sum_even + (SHIFT+6)'(codes_even[3]);
-    assign sum_odd_total  = sum_odd + (SHIFT+6)'(codes_odd[3]);
+    always_comb begin
+        stepped_even         = codes_even;
+        stepped_odd          = codes_odd;
+        stepped_even[target] = step_code(codes_even[target], vote_even);
+        stepped_odd[target]  = step_code(codes_odd[target], vote_odd);
+    end
+
+    // to the served pin: the start, each update, then the means
+    always_comb begin
+        code_we     = 1'b0;
+        w1_code     = w1;
+        w2_code     = w2;
+        mon_code[0] = codes_even[target];
+        mon_code[1] = codes_odd[target];
+        if (start) begin
+            code_we     = 1'b1;
+            w1_code     = '0;
+            w2_code     = '0;
+            mon_code[0] = levels_even[3];
+            mon_code[1] = levels_odd[3];
+        end else if (active && !done && finishing) begin
+            code_we     = 1'b1;
+            w1_code     = 5'(mean_of(sum_w1, SHIFT));
+            w2_code     = 5'(mean_of(sum_w2, SHIFT));
+            mon_code[0] = mean_of(sum_even, SHIFT - 2);
+            mon_code[1] = mean_of(sum_odd, SHIFT - 2);
+        end else if (active && !done && full && updates != LAST) begin
+            code_we     = 1'b1;
+            w1_code     = step_tap(w1, vote1);
+            w2_code     = step_tap(w2, vote2);
+            mon_code[0] = stepped_even[next_target];
+            mon_code[1] = stepped_odd[next_target];
+        end
+    end
 
     assign flag_tap = done && (top_seen || push1 == RUN_FULL || push2 == RUN_FULL);
 
@@ -165,10 +202,20 @@ module initap_lms #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tail       <= '0;
+            chosen     <= '0;
+            m_word     <= '0;
+            mon_word   <= '0;
+            even_mask  <= '0;
+            target     <= 2'd3;
+            target_hot <= 4'b1000;
+            fine       <= 1'b0;
+            kept       <= 1'b0;
             timer      <= '0;
             updates    <= '0;
             push1      <= '0;
             push2      <= '0;
+            full       <= 1'b0;
+            finishing  <= 1'b0;
             seen       <= '0;
             agree1     <= '0;
             agree2     <= '0;
@@ -176,8 +223,6 @@ module initap_lms #(
             ones_even  <= '0;
             seen_odd   <= '0;
             ones_odd   <= '0;
-            w1         <= '0;
-            w2         <= '0;
             codes_even <= {4{6'd32}};
             codes_odd  <= {4{6'd32}};
             sum_w1     <= '0;
@@ -187,12 +232,23 @@ module initap_lms #(
             top_seen   <= 1'b0;
             done       <= 1'b0;
         end else begin
-            tail <= m[15:14];
+            tail      <= m_word[15:14];
+            chosen    <= (decided[3] & {16{target_hot[3]}}) | (decided[2] & {16{target_hot[2]}})
+                       | (decided[1] & {16{target_hot[1]}}) | (decided[0] & {16{target_hot[0]}});
+            m_word    <= m;
+            mon_word  <= mon;
+            even_mask <= parity ? 16'haaaa : 16'h5555;
             if (start) begin
+                target     <= 2'd3;
+                target_hot <= 4'b1000;
+                fine       <= FIRST_FINE == '0;
+                kept       <= FIRST_KEPT == '0;
                 timer      <= '0;
                 updates    <= '0;
                 push1      <= '0;
                 push2      <= '0;
+                full       <= 1'b0;
+                finishing  <= 1'b0;
                 seen       <= '0;
                 agree1     <= '0;
                 agree2     <= '0;
@@ -200,8 +256,6 @@ module initap_lms #(
                 ones_even  <= '0;
                 seen_odd   <= '0;
                 ones_odd   <= '0;
-                w1         <= '0;
-                w2         <= '0;
                 codes_even <= levels_even;
                 codes_odd  <= levels_odd;
                 sum_w1     <= '0;
@@ -211,9 +265,43 @@ module initap_lms #(
                 top_seen   <= 1'b0;
                 done       <= 1'b0;
             end else if (active && !done) begin
-                if (timer != SETTLED) begin
+                if (finishing) begin
+                    codes_even[3] <= mean_of(sum_even, SHIFT - 2);
+                    codes_odd[3]  <= mean_of(sum_odd, SHIFT - 2);
+                    finishing     <= 1'b0;
+                    done          <= 1'b1;
+                end else if (full) begin
+                    full       <= 1'b0;
+                    seen       <= '0;
+                    agree1     <= '0;
+                    agree2     <= '0;
+                    seen_even  <= '0;
+                    ones_even  <= '0;
+                    seen_odd   <= '0;
+                    ones_odd   <= '0;
+                    timer      <= '0;
+                    target     <= next_target;
+                    target_hot <= 4'b0001 << next_target;
+                    fine       <= next_fine;
+                    kept       <= next_kept;
+                    push1      <= pushed(push1, w1, vote1);
+                    push2      <= pushed(push2, w2, vote2);
+                    codes_even <= stepped_even;
+                    codes_odd  <= stepped_odd;
+                    updates    <= next_updates;
+                    if (fine && (w1 == 5'd31 || w2 == 5'd31)) top_seen <= 1'b1;
+                    if (kept) begin
+                        sum_w1 <= sum_w1 + (SHIFT+6)'(w1);
+                        sum_w2 <= sum_w2 + (SHIFT+6)'(w2);
+                        if (target == 2'd3) begin
+                            sum_even <= sum_even + (SHIFT+6)'(codes_even[3]);
+                            sum_odd  <= sum_odd + (SHIFT+6)'(codes_odd[3]);
+                        end
+                    end
+                    if (updates == LAST) finishing <= 1'b1;
+                end else if (timer != SETTLED) begin
                     timer <= timer + 1'b1;
-                end else if (seen_total < enough) begin
+                end else begin
                     seen      <= seen_total;
                     agree1    <= agree1_total;
                     agree2    <= agree2_total;
@@ -221,38 +309,7 @@ module initap_lms #(
                     ones_even <= ones_even_total;
                     seen_odd  <= seen_odd_total;
                     ones_odd  <= ones_odd_total;
-                end else begin
-                    seen               <= '0;
-                    agree1             <= '0;
-                    agree2             <= '0;
-                    seen_even          <= '0;
-                    ones_even          <= '0;
-                    seen_odd           <= '0;
-                    ones_odd           <= '0;
-                    timer              <= '0;
-                    w1                 <= step_tap(w1, vote1);
-                    w2                 <= step_tap(w2, vote2);
-                    push1              <= pushed(push1, w1, vote1);
-                    push2              <= pushed(push2, w2, vote2);
-                    codes_even[target] <= step_code(codes_even[target], vote_even);
-                    codes_odd[target]  <= step_code(codes_odd[target], vote_odd);
-                    updates            <= updates + 1'b1;
-                    if (fine && (w1 == 5'd31 || w2 == 5'd31)) top_seen <= 1'b1;
-                    if (kept) begin
-                        sum_w1 <= sum_w1_total;
-                        sum_w2 <= sum_w2_total;
-                        if (target == 2'd3) begin
-                            sum_even <= sum_even_total;
-                            sum_odd  <= sum_odd_total;
-                        end
-                    end
-                    if (updates == LAST) begin
-                        w1            <= 5'(mean_of(sum_w1_total, SHIFT));
-                        w2            <= 5'(mean_of(sum_w2_total, SHIFT));
-                        codes_even[3] <= mean_of(sum_even, SHIFT - 2);
-                        codes_odd[3]  <= mean_of(sum_odd, SHIFT - 2);
-                        done          <= 1'b1;
-                    end
+                    if (full_now) full <= 1'b1;
                 end
             end
         end

@@ -4,12 +4,12 @@ module initap_word_align (
     input  logic        start,
     input  logic        active,
     input  logic [15:0] raw_m,
-    input  logic [15:0] prev_m,
-    input  logic [15:0] aligned_m,
     output logic        send_marker,
     output logic [15:0] marker,
-    output logic [3:0]  rotation,
-    output logic [4:0]  latency,
+    output logic        rotation_we,
+    output logic [3:0]  rotation_code,
+    output logic        latency_we,
+    output logic [4:0]  latency_code,
     output logic        found
 );
 
@@ -21,13 +21,17 @@ module initap_word_align (
     logic       seen;
     logic       agreed;
     logic [4:0] since;
-    logic [1:0] verify;
+    logic       verify;
+    logic [3:0] rotation;
     logic [3:0] last_rotation;
+    logic [4:0] latency;
     logic [4:0] candidate;
     logic       arrival;
     logic       next_long;
     logic       sent_long;
     logic       expect_long;
+    logic       marker_back;
+    logic [15:0] prev_m;
 
     function automatic logic [3:0] lowest_one(input logic [15:0] word);
         logic [3:0] index;
@@ -37,11 +41,30 @@ module initap_word_align (
     endfunction
 
     // marker frames, short and long alternating
-    assign send_marker = active && listen && (frame_word == 4'd0);
+    assign send_marker = active && !start && listen && (frame_word == 4'd0);
     assign marker      = next_long ? LONG : SHORT;
 
+    // sixteen symbols from position rotation of the older word onward
+    function automatic logic [15:0] pick(input logic [15:0] newer, input logic [15:0] older, input logic [3:0] shift);
+        return 16'({newer, older} >> shift);
+    endfunction
+
     // first ones after a word of zeros on M
-    assign arrival = listen && !seen && (verify == 2'd0) && (prev_m == 16'd0) && (raw_m != 16'd0);
+    assign arrival = active && !start && !found && listen && !seen && !verify && (prev_m == 16'd0)
+                     && (raw_m != 16'd0);
+
+    // the rotation found at an arrival and the latency when the marker is checked, each kept here and
+    // written to the served pin
+    assign marker_back   = pick(raw_m, prev_m, rotation) == (expect_long ? LONG : SHORT);
+    assign rotation_we   = active && !start && verify;
+    assign rotation_code = rotation;
+    assign latency_we    = active && !start && !found && verify && marker_back;
+    assign latency_code  = candidate;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) prev_m <= '0;
+        else prev_m <= raw_m;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -50,14 +73,14 @@ module initap_word_align (
             seen          <= 1'b0;
             agreed        <= 1'b0;
             since         <= '0;
-            verify        <= '0;
+            verify        <= 1'b0;
             next_long     <= 1'b0;
             sent_long     <= 1'b0;
             expect_long   <= 1'b0;
-            last_rotation <= '0;
-            candidate     <= '0;
             rotation      <= '0;
+            last_rotation <= '0;
             latency       <= '0;
+            candidate     <= '0;
             found         <= 1'b0;
         end else if (start) begin
             frame_word <= '0;
@@ -65,7 +88,7 @@ module initap_word_align (
             seen       <= 1'b0;
             agreed     <= 1'b0;
             since      <= '0;
-            verify     <= '0;
+            verify     <= 1'b0;
             next_long  <= 1'b0;
             found      <= 1'b0;
         end else if (active && !found) begin
@@ -82,18 +105,18 @@ module initap_word_align (
             end
 
             if (arrival) begin
-                rotation  <= lowest_one(raw_m);
-                candidate   <= since + 5'd2;
+                rotation    <= lowest_one(raw_m);
+                candidate   <= since + 5'd1;
                 expect_long <= sent_long;
-                verify      <= 2'd2;
-                seen      <= 1'b1;
-            end else if (verify != 2'd0) begin
-                verify <= verify - 2'd1;
+                verify      <= 1'b1;
+                seen        <= 1'b1;
+            end else begin
+                verify <= 1'b0;
             end
 
             // two frames in a row with the same rotation and latency
-            if (verify == 2'd1) begin
-                if (aligned_m == (expect_long ? LONG : SHORT)) begin
+            if (verify) begin
+                if (marker_back) begin
                     found         <= agreed && (rotation == last_rotation) && (candidate == latency);
                     agreed        <= 1'b1;
                     last_rotation <= rotation;
