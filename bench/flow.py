@@ -102,7 +102,7 @@ class Run:
     def remaining(self):
         left = self.deadline - time.monotonic()
         if left <= 0:
-            raise FlowError(f"the flow ran past its {TIMEOUT_MIN} minutes")
+            raise FlowError("the flow ran past its time-out")
         return left
 
     def call(self, args, log, timeout, env=None):
@@ -168,24 +168,27 @@ def worst_slack(report, unit_ns):
 
 
 def derate_pct(sdc):
-    """The smallest early or late derate on cell and net delays in the SDC that the timer wrote."""
+    """The smallest early or late derate on cell and net delays in the SDC that the timer wrote, in %."""
     text = sdc.read_text(errors="replace")
     found = {}
     for options, value in DERATE.findall(text):
         words = options.split()
         side = "early" if "-early" in words else "late" if "-late" in words else None
         kinds = [kind for kind in ("cell_delay", "net_delay") if f"-{kind}" in words] or ["cell_delay", "net_delay"]
-        if side is None or any(word.startswith("-cell_check") for word in words):
+        paths = [path for path in ("data", "clock") if f"-{path}" in words] or ["data", "clock"]
+        if side is None or "-cell_check" in words:
             continue
         for kind in kinds:
-            margin = (1 - float(value)) if side == "early" else (float(value) - 1)
-            key = (side, kind)
-            found[key] = min(found.get(key, margin), margin)
-    needed = [(side, kind) for side in ("early", "late") for kind in ("cell_delay", "net_delay")]
-    missing = [f"{side} {kind}" for side, kind in needed if (side, kind) not in found]
-    if missing:
-        raise FlowError(f"no {', '.join(missing)} derate in {sdc}")
-    return 100 * min(found[key] for key in needed)
+            for path in paths:
+                margin = (1 - float(value)) if side == "early" else (float(value) - 1)
+                key = (side, kind, path)
+                found[key] = min(found.get(key, margin), margin)
+    if "create_clock" not in text:
+        raise FlowError(f"{sdc} is not the timer's constraints: it creates no clock")
+    needed = [(side, kind, path) for side in ("early", "late") for kind in ("cell_delay", "net_delay")
+              for path in ("data", "clock")]
+    # a side, kind or path with no derate is timed at 0 %
+    return 100 * min(found.get(key, 0.0) for key in needed)
 
 
 def synthesis_counts(run):
@@ -266,6 +269,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR, else /tmp/flow-TOP-PID)")
     parser.add_argument("--cores", type=int, default=CORES)
     parser.add_argument("--platform", default=PLATFORM)
+    parser.add_argument("--minutes", type=float, default=TIMEOUT_MIN, help="time-out of the whole run")
     parser.add_argument("--image", default=None, help="write a PNG of the routed run in --dir and stop")
     args, _ = parser.parse_known_args(argv)
     try:
@@ -292,7 +296,7 @@ def main(argv=None):
             shutil.rmtree(folder / "orfs")
         run = Run(folder, args.top, sources, args.cores, home)
         started = time.monotonic()
-        run.deadline = started + TIMEOUT_MIN * 60
+        run.deadline = started + args.minutes * 60
         routed = run.flow()
         text = run.time_routed(routed)
         result = figures(run, text)
