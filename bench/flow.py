@@ -48,6 +48,20 @@ class FlowError(RuntimeError):
     """The flow or its timing could not run or could not be read."""
 
 
+CHILDREN = set()
+
+
+def stop(signum, frame):
+    """Signal from outside (a time-out of the caller): end the flow's process groups, then this bench."""
+    for pid in list(CHILDREN):
+        try:
+            os.killpg(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    print(f"flow: stopped by signal {signum}", file=sys.stderr)
+    sys.exit(1)
+
+
 def tool(name):
     path = shutil.which(name)
     if not path:
@@ -110,6 +124,7 @@ class Run:
         with open(log, "w") as stream:
             process = subprocess.Popen(args, stdout=stream, stderr=subprocess.STDOUT, env=env or self.env,
                                        cwd=self.folder, start_new_session=True)
+            CHILDREN.add(process.pid)
             try:
                 return process.wait(timeout=timeout)
             except subprocess.TimeoutExpired:
@@ -117,6 +132,8 @@ class Run:
                 process.wait()
                 raise FlowError(f"{Path(args[0]).name} timed out after {timeout / 60:.1f} minutes; see {log}") \
                     from None
+            finally:
+                CHILDREN.discard(process.pid)
 
     def variable(self, name):
         done = subprocess.run(self.make_args(f"print-{name}"), capture_output=True, text=True,
@@ -213,13 +230,17 @@ def synthesis_counts(run):
 
 
 def route_violations(run):
+    """The detailed router's last count of violations, and no fewer than its report lists."""
     log = run.dirs("logs") / "5_2_route.log"
-    if not log.is_file():
-        raise FlowError(f"no detailed routing log at {log}")
+    report = run.dirs("reports") / "5_route_drc.rpt"
+    for path in (log, report):
+        if not path.is_file():
+            raise FlowError(f"no {path.name} of the detailed router at {path}")
     counts = VIOLATIONS.findall(log.read_text(errors="replace"))
     if not counts:
         raise FlowError(f"the detailed router's log {log} gives no count of violations")
-    return int(counts[-1])
+    listed = len(re.findall(r"^\s*violation type", report.read_text(errors="replace"), re.MULTILINE))
+    return max(int(counts[-1]), listed)
 
 
 def figures(run, text):
@@ -272,6 +293,8 @@ def main(argv=None):
     parser.add_argument("--minutes", type=float, default=TIMEOUT_MIN, help="time-out of the whole run")
     parser.add_argument("--image", default=None, help="write a PNG of the routed run in --dir and stop")
     args, _ = parser.parse_known_args(argv)
+    for signum in (signal.SIGTERM, signal.SIGINT, signal.SIGHUP):
+        signal.signal(signum, stop)
     try:
         if not 1 <= args.cores <= CORES:
             raise FlowError(f"--cores must be 1 to {CORES}: the machine is shared")
