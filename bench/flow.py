@@ -274,13 +274,19 @@ def image(run, png):
     routed = run.dirs("results") / "5_route.odb"
     if not routed.is_file():
         raise FlowError(f"no routed result in {routed}; run the flow into that folder first")
+    full = run.folder / "layout_full.png"
     env = dict(run.env)
-    env.update({"FLOW_ODB": str(routed), "FLOW_PNG": str(Path(png).resolve()), "QT_QPA_PLATFORM": "offscreen"})
+    env.update({"FLOW_ODB": str(routed), "FLOW_PNG": str(full), "QT_QPA_PLATFORM": "offscreen"})
     log = run.folder / "image.log"
+    if full.exists():
+        full.unlink()
     code = run.call([tool("openroad"), "-no_init", "-exit", str(IMAGE)], log, 600, env)
-    if code != 0 or not Path(png).is_file():
+    if code != 0 or not full.is_file():
         raise FlowError(f"the picture was not written (exit {code}); see {log}")
-    print(f"# routed layout picture: {png}")
+    from PIL import Image
+    # 64 colours keep the page's picture small
+    Image.open(full).convert("RGB").quantize(colors=64).save(png, optimize=True)
+    print(f"# routed layout picture: {png} ({Path(png).stat().st_size // 1024} kB)")
 
 
 def main(argv=None):
