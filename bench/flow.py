@@ -10,7 +10,8 @@ timed), derate_pct (the smallest early or late derate on cells and nets as timed
 after synthesis, and the run's wall and CPU minutes. A missing tool, file or report line, a failed step
 or a time-out ends it non-zero.
 
-    python3 bench/flow.py [--top initap_byte] [--rtl rtl] [--dir /tmp/flow-NAME] [--cores 3]
+    python3 bench/flow.py [--top initap_byte] [--rtl rtl ...] [--dir /tmp/flow-NAME] [--cores 3] [--minutes 40]
+    python3 bench/flow.py --top initap_flowdev --rtl rtl --rtl tests/cases/flow   (the development top)
     python3 bench/flow.py --image doc/plots/logic_layout.png --dir /tmp/flow-NAME   (picture of a routed run)
 """
 
@@ -34,7 +35,7 @@ IMAGE = BENCH / "flow_image.tcl"
 PLATFORM = "asap7"
 VARIANT = "base"
 CORES = 3                    # the machine is shared with ngspice runs
-TIMEOUT_MIN = 60
+TIMEOUT_MIN = 40             # within the sign-off's 45 minutes, so that this bench says why
 TIMING_TIMEOUT_S = 900
 WORD_CLOCK = "clk_word"
 HALF_CLOCK = "clk_half"
@@ -284,15 +285,16 @@ def image(run, png):
     if code != 0 or not full.is_file():
         raise FlowError(f"the picture was not written (exit {code}); see {log}")
     from PIL import Image
-    # 64 colours keep the page's picture small
-    Image.open(full).convert("RGB").quantize(colors=64).save(png, optimize=True)
+    # 32 colours keep the page's picture small
+    Image.open(full).convert("RGB").quantize(colors=32).save(png, optimize=True)
     print(f"# routed layout picture: {png} ({Path(png).stat().st_size // 1024} kB)")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="flow bench: the stock OpenROAD flow on ASAP7 (no corners)")
     parser.add_argument("--top", default="initap_byte")
-    parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the SystemVerilog sources")
+    parser.add_argument("--rtl", action="append", default=None,
+                        help="folder of SystemVerilog sources (repeatable; default rtl/)")
     parser.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR, else /tmp/flow-TOP-PID)")
     parser.add_argument("--cores", type=int, default=CORES)
     parser.add_argument("--platform", default=PLATFORM)
@@ -309,14 +311,14 @@ def main(argv=None):
             tool(name)
         folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or f"/tmp/flow-{args.top}-{os.getpid()}")
         folder = folder.resolve()
-        rtl = Path(args.rtl).resolve()
-        sources = sorted(rtl.glob("*.sv"))
+        rtl = [Path(where).resolve() for where in (args.rtl or [ROOT / "rtl"])]
+        sources = [path for where in rtl for path in sorted(where.glob("*.sv"))]
         if args.image:
             run = Run(folder, args.top, sources, args.cores, home)
             image(run, args.image)
             return 0
         if not any(path.stem == args.top for path in sources):
-            raise FlowError(f"no {args.top}.sv in {rtl}")
+            raise FlowError(f"no {args.top}.sv in {' '.join(str(where) for where in rtl)}")
         for path in (CONFIG, SDC, TIMING):
             if not path.is_file():
                 raise FlowError(f"missing {path}")
@@ -336,7 +338,7 @@ def main(argv=None):
     except (FlowError, OSError, subprocess.SubprocessError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    print(f"# {args.top} from {rtl}, run folder {folder}")
+    print(f"# {args.top} from {' '.join(str(where) for where in rtl)}, run folder {folder}")
     for key, value in result.items():
         print(f"{key} = {value}")
     return 0
