@@ -378,6 +378,127 @@ reach: the nominal tt case
 then misses 24 of its 72 checks (41 over the nominal tt and ff cases, 183 in all). The sign-off catches it on the row logic_nominal_tt (the nominal tt case alone, held at 0).
 `python3 bench/logic.py --train tests/cases/model_tt.json --latency 23 --out CODES` trains one pin on
 exactly the tt inputs on PRBS-31; the lane bench runs it on its own inputs at tt and replays the codes
-it gives. It has not been run on this version's inputs. No timing flow has been run on the logic.
+it gives. It has not been run on this version's inputs. The layout flow is in the next section.
 
 ![training trace, pin 0, model, typical inputs](plots/training_trace.png)
+
+## Layout flow
+
+`bench/flow.py` takes the logic through the kit's stock OpenROAD flow (OpenROAD-flow-scripts under
+`$FLOW_HOME`, platform asap7) to the detailed-routed result and times that result itself. The
+sign-off runs it as the command bench `flow` (no corners, 45 minutes; the bench stops itself at 40
+with the reason). Its files: `bench/flow.mk` (the flow's design configuration), `bench/flow.sdc` (the
+constraints), `bench/flow_post_cts.tcl`, `bench/flow_timing.tcl` and `bench/flow_image.tcl`. It runs
+`make route` with `WORK_HOME` in its run folder (`$SIGNOFF_DIR`, else `/tmp/flow-TOP-PID`), then the
+timing session, and prints `key = value` lines.
+
+### What it sets, and why
+
+- **Synthesis at the slow corner.** `CORNER = WC`, because the platform's default is the fast one; the
+  SystemVerilog is read by read_slang (`SYNTH_HDL_FRONTEND = slang`). ABC has one delay target, so it
+  gets the word period: nearly all of the logic is in the word domain.
+- **Both corners in the flow.** `CORNERS = slow fast`, with `SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)`
+  (0.63 V, 100 C) and `FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)` (0.77 V, 25 C). Placement, the tree
+  and the repairs after global routing see both corners.
+- **Related clocks.** clk_word is 1333.333 ps and clk_half 666.667 ps. Each is created on its own
+  port, both rise at 0, and there is no clock group or false path between them. So every crossing
+  between the word and half-rate domains is timed as a path between related clocks: the 16:8
+  serialiser's word inputs, and the deserialiser's half-words taken on the word edge. The SDC is in
+  the Liberty's units, ps and fF.
+- **Derate.** `set_timing_derate -early 0.95` and `-late 1.05`, on cells and nets, data and clock.
+- **Port budgets.** 40 % of the port's clock period is outside the block, either way (`-max`), and
+  `-min` is 0. The half-rate ports (rx_h, rx_m, rx_l, rx_mon, tx_msb, tx_lsb) are on clk_half and
+  every other port on clk_word. The budgets count from the mean clock arrival at the registers
+  (`at_mean_arrival` of the sign-off's sdc.tcl). Inputs are driven by BUFx2 and outputs load 2 fF.
+- **The reset.** rst_n reaches only the synchronisers' clears. Its path is bounded to half a clk_half
+  period (`set_max_delay -ignore_clock_latency`) and has no hold check (`set_false_path -hold`),
+  since its release is synchronised again in each domain. The synchronised resets' recovery and
+  removal at every register are timed against their own clocks.
+- **Repair after the tree.** `SKIP_CTS_REPAIR_TIMING = 1`. `POST_CTS_TCL` reads the SDC again with
+  `::clock_tree_built` set, so that the budgets count from the built tree, then runs repair_timing
+  (setup margin 10 ps, hold margin 20 ps) and detailed placement.
+- **Floorplan.** 40 % core utilisation, placement density 0.55, 2 um core margin.
+- **Threads.** `NUM_CORES = 3` and `OMP_NUM_THREADS = 3`, because the machine is shared with ngspice
+  runs.
+- **Timing of the routed result.** `5_route.odb` with OpenRCX parasitics from the platform's rules.
+  ASAP7 has one RC set, so the same SPEF is read at both corners. The committed SDC is read again
+  and the clocks are propagated. report_worst_slack takes no corner, so each corner gets its own
+  report_checks run: `-corner slow|fast -path_delay max|min`, five paths per group. The worst slack
+  of each report is taken; setup includes recovery and the reset's bound, and hold includes removal.
+
+The figures: `setup_slack_ns` and `hold_slack_ns`, each the worst of both corners, and
+`setup_slack_slow_ns` and so on, one for each corner. `route_violations` is the detailed router's last
+count, and never less than its report lists. `core_period_ns` and `fast_period_ns` are clk_word's and
+clk_half's periods as the timer holds them, unrounded. `derate_pct` is the smallest early or late
+derate on cells or nets, data or clock, in the SDC as the timer writes it back; one that is missing
+counts as 0 %. `registers` and `cells` come from Yosys's statistics after synthesis. `wall_minutes`
+and `cpu_minutes` cover the whole run, children included.
+
+A missing `$FLOW_HOME`, a platform other than asap7, or a missing tool or file ends the bench
+non-zero with the reason. So do a failed step, a report without a path or a count, and a time-out,
+which also kills the flow's process group. `tests/test_flow.py` checks the bench's readers against
+known answers.
+
+### Liberty releases
+
+The platform's fast RVT list names `asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz`, but that file is a
+link to `..._250407.lib.gz`, a release dated 4 April 2025. The slow SIMPLE library is the release of
+30 November 2020, and no other release of the fast RVT SIMPLE library is installed, so the bench
+uses both as installed. The newer release adds an arc without a `when` condition (non-unate) on each
+input of XOR2, XNOR2 (x1, x2, xp5) and HAxp5 (A and B to SN). The older release lacks it. Each read of
+the fast library gives 28 warnings (STA-1111), one for each such arc: 14 arcs, each reported twice. The
+fast corner keeps the conditioned, unate arcs, which both releases have, and drops the extra one.
+
+### make lvs
+
+The project's tool notes record that the flow's `make lvs` fails as installed. This bench stops at
+the routed result and runs neither `make finish` nor `make lvs`, and nothing in the sign-off depends
+on them.
+
+### Runs and figures
+
+| run | top | cells, registers | setup slow, fast (ns) | hold slow, fast (ns) | route violations | wall, CPU (min) |
+|---|---|---|---|---|---|---|
+| /tmp/flow-dev2, this version | initap_flowdev | 1,075, 243 | 0.1166, 0.2533 | 0.0429, 0.0203 | 0 | 5.78, 10.76 |
+| /tmp/flow-sim, `signoff sim`, the top before the merge | initap_flowdev | 1,109, 270 | 0.1452, 0.2562 | 0.0415, 0.0202 | 0 | 6.5, 11.76 |
+| /tmp/flow-dev8/run1, eight of the top before the merge | initap_flowdev8 | 8,225, 2,132 | -0.2423, 0.2096 | 0.0322, 0.0145 | 0 | 28.17, 70.35 |
+
+Every run timed core_period_ns = 1.333333, fast_period_ns = 0.666667 and derate_pct = 5. The
+development top in `tests/cases/flow` holds one pin's serial stages, its PRBS generator and its
+checker from `rtl/`, under the byte's clock and port names:
+
+    python3 bench/flow.py --top initap_flowdev --rtl rtl --rtl tests/cases/flow --dir /tmp/flow-dev2
+
+In `signoff sim signoff/initap.toml flow --out /tmp/flow-sim`, run on a working copy whose command
+named that top, all six flow rows were met. The eight-copy top misses setup at the slow corner on the
+checker's 32-bit error count: the flow's adder mapping (extract_fa and the platform's adder map) makes
+it a ripple of 24 half adders, about 1.5 ns from clock to D.
+
+The byte itself is the one training engine of branch engine, commit cfbe822, merged here. It
+synthesises to 41,176 cells and 4,804 registers, every flop a DFFASRHQNx1 (synthesis took about 2 minutes).
+In its run (/tmp/flow-byte1) the floorplan's setup repair worked at the slow corner with no wires
+yet. After 20 iterations it stood 0.79 ns short, on the level walk's counts
+(`engine.level_walk.full`, `.ones`). It ended 0.54 ns short (WNS -541 ps), with all 5,230 of its
+violating endpoints still failing and "Unable to repair all setup violations" (RSZ-0062). The run
+was stopped in the floorplan's last report. No routed figure of the byte exists yet, and the six flow
+rows stay in signoff/pending.
+
+Cost: the development top takes about 11 CPU minutes a run, within the aim of about 12. The
+eight-copy top (8,225 cells) took 70 CPU minutes on 3 threads. Pin access ran twice in it, once in
+global routing (2.8 minutes of wall, 8.5 CPU minutes) and once in the detailed router (2.4 minutes,
+7.1 CPU minutes). Detailed routing took 18.1 minutes of wall and 51 CPU minutes, its first iteration
+19 of them. ASAP7's detailed routing costs about 2 CPU minutes for each thousand cells in that first
+iteration. So about 12 core-minutes a run holds only for a block of a few thousand cells, and the
+byte at 41,176 cells is five times the eight-copy top.
+
+The layout fault `tests/faults/flow_half_period.patch` creates clk_half with the word period, a copy
+slip from the clk_word line. It was applied to a copy of this version and run on the development top
+(/tmp/flow-fault-run): fast_period_ns read 1.333333, and every other flow figure was met (setup
+0.1542 ns, hold 0.0222 ns, no route violation). So the flow_fast_period row catches it. Its [[fault]]
+entry waits for that row to be met on the byte.
+
+The routed development top (/tmp/flow-dev2), drawn by
+`python3 bench/flow.py --top initap_flowdev --image doc/plots/flow_layout_dev.png --dir /tmp/flow-dev2`
+(OpenROAD's image export, power grid hidden):
+
+![routed development top, ASAP7, 25 um square](plots/flow_layout_dev.png)
