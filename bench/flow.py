@@ -4,15 +4,15 @@
 Synthesis at the slow corner, placement, clock tree, repair at both corners and routing with the
 settings of bench/flow.mk and the constraints of bench/flow.sdc; then bench/flow_timing.tcl times the
 routed result with OpenRCX parasitics at the slow and fast corners, one report_checks a corner and a
-side. Prints setup_slack_ns and hold_slack_ns (worst of both corners, and each corner's), route_violations
-(the detailed router's last count), core_period_ns and fast_period_ns (clk_word's and clk_half's period as
-timed), derate_pct (the smallest early or late derate on cells and nets as timed), registers and cells
-after synthesis, and the run's wall and CPU minutes. A missing tool, file or report line, a failed step
-or a time-out ends it non-zero.
+side. Prints setup_slack_ns and hold_slack_ns (worst of both corners, and each corner's),
+route_violations (the detailed router's last count, no fewer than its report lists), core_period_ns
+and fast_period_ns (clk_word's and clk_half's period as timed), derate_pct (the smallest early or late
+derate on cells and nets as timed), registers and cells after synthesis, and the run's wall and CPU
+minutes. A missing tool, file or report line, a failed step or a time-out ends it non-zero.
 
     python3 bench/flow.py [--top initap_byte] [--rtl rtl ...] [--dir /tmp/flow-NAME] [--cores 3] [--minutes 40]
     python3 bench/flow.py --top initap_flowdev --rtl rtl --rtl tests/cases/flow   (the development top)
-    python3 bench/flow.py --image doc/plots/logic_layout.png --dir /tmp/flow-NAME   (picture of a routed run)
+    python3 bench/flow.py --image doc/plots/flow_layout_dev.png --dir /tmp/flow-NAME   (picture of a routed run)
 """
 
 import argparse
