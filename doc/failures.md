@@ -648,3 +648,19 @@ buffers and detector replaced the first ones.
   24 fins more on rr start each reset later, so every cell with taps 3 and 4 off reads 0.05 to 0.06 ps
   more at ss (H 0.71 against 0.66). Open: the tap-1 node's reset (signoff/pending,
   initap:spec:line_reset).
+
+## Layout flow
+
+- The stock flow read no clock period for ABC from `bench/flow.sdc`: it takes the first `-period`
+  word it finds, and there that word is a Tcl variable. `bench/flow.mk` now sets
+  `ABC_CLOCK_PERIOD_IN_PS` to the word period.
+- `save_image` in a script given to `openroad -gui` ran before the window existed and wrote nothing
+  (GUI-0078). `bench/flow_image.tcl` now draws inside `gui::show`, as the flow's own picture step does.
+- Eight copies of the development top (8,225 cells) missed setup by 0.242 ns at the slow corner on
+  the checker's 32-bit error count. The flow's adder mapping makes that count a ripple of 24 half
+  adders, and with the wires of a 64 um block it no longer fits a word period; the single top
+  (25 um) meets it by 0.117 ns. This is not repaired in the flow: the byte's engine is to register its
+  long counts (issue 17).
+- The floorplan's setup repair on the byte of commit cfbe822 ended 0.54 ns short at the slow corner,
+  on the level walk's counts, with no wires yet. That run was stopped, and the repair is the engine
+  branch's.
