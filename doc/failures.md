@@ -651,8 +651,9 @@ buffers and detector replaced the first ones.
 
 ## Layout flow
 
-- The stock flow read no clock period for ABC from `bench/flow.sdc`: it takes the first `-period`
-  word it finds, and there that word is a Tcl variable. `bench/flow.mk` now sets
+- The stock flow takes ABC's clock period from the first word after `-period` in the SDC. In
+  `bench/flow.sdc` that word is the Tcl variable `$word_period`: the flow's own sed, run on the file,
+  gives that name, not a number. This was found before any run. `bench/flow.mk` sets
   `ABC_CLOCK_PERIOD_IN_PS` to the word period.
 - `save_image` in a script given to `openroad -gui` ran before the window existed and wrote nothing
   (GUI-0078). `bench/flow_image.tcl` now draws inside `gui::show`, as the flow's own picture step does.
