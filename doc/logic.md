@@ -480,8 +480,13 @@ In its run (/tmp/flow-byte1) the floorplan's setup repair worked at the slow cor
 yet. After 20 iterations it stood 0.79 ns short, on the level walk's counts
 (`engine.level_walk.full`, `.ones`). It ended 0.54 ns short (WNS -541 ps), with all 5,230 of its
 violating endpoints still failing and "Unable to repair all setup violations" (RSZ-0062). The run
-was stopped in the floorplan's last report. No routed figure of the byte exists yet, and the six flow
-rows stay in signoff/pending.
+was stopped in the floorplan's last report. In `signoff sim signoff/initap.toml flow --out
+/tmp/flow-sim-byte`, on the same byte, the bench stopped at its 40-minute time-out during global
+routing ("make timed out after 40.0 minutes", exit 1). That took 40.0 minutes of wall and 49.5 CPU
+minutes, and all six rows were "not measured". Before that, the repair after the tree had met hold
+with its 20 ps margin, but setup stayed 0.535 ns short at the slow corner on 948 endpoints, the worst
+at `engine.level_walk.full`. No routed figure of the byte exists yet, and the six flow rows stay in
+signoff/pending.
 
 Cost: the development top takes about 11 CPU minutes a run, within the aim of about 12. The
 eight-copy top (8,225 cells) took 70 CPU minutes on 3 threads. Pin access ran twice in it, once in
