@@ -738,3 +738,20 @@ bench (decider 0.1 ps from its balance, taps 3 and 4 on and off).
 - The walk's decision from its selected counts (a compare, a second compare and a code step, then
   the clamp at 63) missed by 393 ps in one word; it now takes three: select, compare and form the
   next codes, write.
+
+## Layout flow
+
+- The stock flow takes ABC's clock period from the first word after `-period` in the SDC. In
+  `bench/flow.sdc` that word is the Tcl variable `$word_period`: the flow's own sed, run on the file,
+  gives that name, not a number. This was found before any run. `bench/flow.mk` sets
+  `ABC_CLOCK_PERIOD_IN_PS` to the word period.
+- `save_image` in a script given to `openroad -gui` ran before the window existed and wrote nothing
+  (GUI-0078). `bench/flow_image.tcl` now draws inside `gui::show`, as the flow's own picture step does.
+- Eight copies of the development top (8,225 cells) missed setup by 0.242 ns at the slow corner on
+  the checker's 32-bit error count. The flow's adder mapping makes that count a ripple of 24 half
+  adders, and with the wires of a 64 um block it no longer fits a word period; the single top
+  (25 um) meets it by 0.117 ns. This is not repaired in the flow: the byte's engine is to register its
+  long counts (issue 17).
+- The floorplan's setup repair on the byte of commit cfbe822 ended 0.54 ns short at the slow corner,
+  on the level walk's counts, with no wires yet. That run was stopped, and the repair is the engine
+  branch's.
