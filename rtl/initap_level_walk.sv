@@ -36,8 +36,9 @@ module initap_level_walk #(
     localparam int LINES = 6;
     localparam int WIDTH = $clog2(SAMPLES + 16);
     localparam logic [WIDTH-1:0] ENOUGH = WIDTH'(SAMPLES);
-    localparam int TIMER = $clog2(SETTLE_WORDS + 1);
-    localparam logic [TIMER-1:0] SETTLED = TIMER'(SETTLE_WORDS);
+    localparam int TIMER = $clog2(SETTLE_WORDS + 2);
+    localparam logic [TIMER-1:0] SETTLED = TIMER'(SETTLE_WORDS + 1);
+    localparam int PART = $clog2(17);
     localparam logic [1:0] UP = 2'd1;
     localparam logic [1:0] DOWN = 2'd2;
     localparam logic [5:0] LINE_START = 6'(START_CODE + SPACING);
@@ -53,6 +54,9 @@ module initap_level_walk #(
     logic [WALKS-1:0]            full;
     logic [WALKS-1:0][WIDTH-1:0] seen_total;
     logic [WALKS-1:0][WIDTH-1:0] ones_total;
+    logic [WALKS-1:0][PART-1:0]  seen_word;
+    logic [WALKS-1:0][PART-1:0]  ones_word;
+    logic                        counted;
     logic                        refining;
     logic                        placed;
     logic [15:0]                 even_symbols;
@@ -172,7 +176,8 @@ module initap_level_walk #(
     assign right_history = {right[14:0], right_tail};
     assign usable        = refining ? right_history[16:1] & right_history[15:0] : 16'hffff;
 
-    // each walk's symbols of its level and phase, counted in parallel
+    // each walk's symbols of its level and phase, counted in parallel into registers and added a
+    // word later; the settle count is a word longer, so that the same words are counted
     for (genvar c = 0; c < WALKS; c++) begin : walk
         localparam int LINE = c % 4;
         localparam bit PHASE = c >= 4;
@@ -189,8 +194,18 @@ module initap_level_walk #(
         end
 
         assign high          = match & decisions;
-        assign seen_total[c] = seen[c] + WIDTH'($countones(match));
-        assign ones_total[c] = ones[c] + WIDTH'($countones(high));
+        assign seen_total[c] = seen[c] + WIDTH'(seen_word[c]);
+        assign ones_total[c] = ones[c] + WIDTH'(ones_word[c]);
+
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                seen_word[c] <= '0;
+                ones_word[c] <= '0;
+            end else begin
+                seen_word[c] <= PART'($countones(match));
+                ones_word[c] <= PART'($countones(high));
+            end
+        end
     end
 
     // the next full walk to decide, lowest first, one a word in turn
@@ -276,6 +291,7 @@ module initap_level_walk #(
             placed         <= 1'b0;
             even_symbols   <= '0;
             right_tail     <= '0;
+            counted        <= 1'b0;
             slot_valid     <= '0;
             slot_pin       <= '0;
             lower0         <= '0;
@@ -312,6 +328,7 @@ module initap_level_walk #(
         end else begin
             right_tail   <= right[15:14];
             even_symbols <= parity ? 16'haaaa : 16'h5555;
+            counted      <= enable;
             for (int s = 0; s < 2; s++) if (slot_valid[s] && !holding[slot_pin[s]]) slot_valid[s] <= 1'b0;
 
             if (start) begin
@@ -348,7 +365,7 @@ module initap_level_walk #(
 
                 // counting, each walk on its own level and phase
                 for (int c = 0; c < WALKS; c++) begin
-                    if (enable && !walk_done[c] && !full[c]) begin
+                    if (counted && !walk_done[c] && !full[c]) begin
                         if (timer[c] != SETTLED) begin
                             timer[c] <= timer[c] + 1'b1;
                         end else begin
