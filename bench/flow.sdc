@@ -43,7 +43,8 @@ set_output_delay {*}$at_word -max [expr {0.4 * $word_period}] $word_outputs
 set_output_delay {*}$at_word -min 0 $word_outputs
 
 # the asynchronous reset reaches only the synchronisers' clears: bounded to half a clk_half
-# period, and no hold check, since its release is resynchronised in each domain
-set_input_delay {*}$at_word 0 $reset_port
+# period from the port, not from the tree's mean arrival, and no hold check, since its release is
+# resynchronised in each domain
+set_input_delay -clock clk_word 0 $reset_port
 set_max_delay -ignore_clock_latency -from $reset_port [expr {0.5 * $half_period}]
 set_false_path -hold -from $reset_port
