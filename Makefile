@@ -4,7 +4,7 @@ CORNER ?= tt
 # block runs side by side in make lane and make model-inputs (the sign-off's 8-core machine takes five)
 JOBS ?= 5
 
-.PHONY: all deps lane model-inputs trim wire2x crossed test pytest signoff pending tables channel clean
+.PHONY: all deps lane model-inputs trim flow wire2x crossed test pytest signoff pending tables channel clean
 
 all: lane
 
@@ -24,6 +24,11 @@ model-inputs: deps
 # the seeded trim bench at the pad alone at CORNER (seeds 21 and 22); the sign-off runs it at tt, ss and ff
 trim: deps
 	$(PYTHON) bench/trim.py --corner $(CORNER)
+
+# the byte's logic through the kit's stock OpenROAD flow to the routed result and its timing at the
+# slow and fast corners; about two hours on three threads, so it runs outside the sign-off
+flow: deps
+	$(PYTHON) bench/flow.py --dir build/flow --minutes 170
 
 # every block bench and the lane at tt with every estimated wire load doubled (doc: Corners and wire load)
 BLOCK_BENCHES = tx dvtc dvtc_supply tap transfer loop pd

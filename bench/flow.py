@@ -10,7 +10,7 @@ and fast_period_ns (clk_word's and clk_half's period as timed), derate_pct (the 
 derate on cells and nets as timed), registers and cells after synthesis, and the run's wall and CPU
 minutes. A missing tool, file or report line, a failed step or a time-out ends it non-zero.
 
-    python3 bench/flow.py [--top initap_byte] [--rtl rtl ...] [--dir /tmp/flow-NAME] [--cores 3] [--minutes 40]
+    python3 bench/flow.py [--top initap_byte] [--rtl rtl ...] [--dir /tmp/flow-NAME] [--cores 3] [--minutes 170]
     python3 bench/flow.py --top initap_flowdev --rtl rtl --rtl tests/cases/flow   (the development top)
     python3 bench/flow.py --image doc/plots/flow_layout_dev.png --dir /tmp/flow-NAME   (picture of a routed run)
 """
@@ -35,7 +35,7 @@ IMAGE = BENCH / "flow_image.tcl"
 PLATFORM = "asap7"
 VARIANT = "base"
 CORES = 3                    # the machine is shared with ngspice runs
-TIMEOUT_MIN = 40             # within the sign-off's 45 minutes, so that this bench says why
+TIMEOUT_MIN = 170            # the byte takes about two hours on three threads
 TIMING_TIMEOUT_S = 900
 WORD_CLOCK = "clk_word"
 HALF_CLOCK = "clk_half"

@@ -755,3 +755,15 @@ bench (decider 0.1 ps from its balance, taps 3 and 4 on and off).
 - The floorplan's setup repair on the byte of commit cfbe822 ended 0.54 ns short at the slow corner,
   on the level walk's counts, with no wires yet. That run was stopped, and the repair is the engine
   branch's.
+- On the byte of the engine's timing structure (commit 6bfcb18, /tmp/s28/flow-byte), the repair
+  after the tree left setup 195 ps short at the slow corner, from the engine's registered served
+  words through a walk's symbol match and its 16-symbol count into `seen` and `ones`, the sums and
+  their compare in the same word. Fix: each walk's count of a word goes into a register and is
+  added the word after, with the settle count a word longer so that the same words are counted
+  (commit f00dcb2; logic bench unchanged in kind, 5 failed checks).
+- With that fixed (/tmp/s28/flow-byte2), the repair after the tree left every second-stage reset
+  flop 149 ps short at the slow corner on the reset's bound. The SDC gave rst_n its input delay from
+  the tree's mean arrival (about 400 ps on the byte) while `set_max_delay -ignore_clock_latency`
+  drops the capture clock's latency, so the 333 ps bound was spent before the port. The reset is
+  asynchronous and its bound is the port-to-clear delay: its input delay now counts from the port
+  (commit 1324c68). The development top, with a tree of about 100 ps, had met it.

@@ -70,7 +70,10 @@ reference word go through a one-hot select into the unit's own registers a word 
 aligner, and each unit deserialises and rotates the served pin's monitor itself (initap_monitor), so
 a pin carries no monitor stage. A count adds one word's matching symbols to registered sums; a
 decision is taken the word after from the registered sums, never from the sum still being formed.
-The level walk counts its eight walks in parallel and decides them one at a time: a full walk is
+The level walk counts each walk's matching symbols of a word into a register and adds them to its
+sums the word after, and its settle count is a word longer (SETTLE_WORDS + 1), so that it counts
+the same words as before. The level walk counts its eight walks in parallel and decides them one at
+a time: a full walk is
 taken into a selection register, its counts are compared and its next codes formed a word later, and
 the decision is written the word after that. Every write from a unit to a pin's codes is registered
 in the engine and lands a word after the unit decides; the unit's settle timer starts when it
