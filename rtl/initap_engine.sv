@@ -10,6 +10,7 @@ module initap_engine #(
     parameter int LMS_FINE        = 48,
     parameter int LMS_PUSH        = 8,
     parameter int LMS_AVERAGE     = 32,
+    parameter int LMS_MON_AVERAGE = 32,
     parameter int CHECK_WORDS     = 256,
     parameter int TIMEOUT_OFFSET  = 640,
     parameter int TIMEOUT_ALIGN   = 256,
@@ -389,7 +390,8 @@ module initap_engine #(
         .FINE_UPDATES(LMS_FINE),
         .SETTLE_WORDS(SETTLE_WORDS),
         .PUSH(LMS_PUSH),
-        .AVERAGE(LMS_AVERAGE)
+        .AVERAGE(LMS_AVERAGE),
+        .MON_AVERAGE(LMS_MON_AVERAGE)
     ) lms (
         .clk(clk_word),
         .rst_n(rst_word_n),

@@ -5,7 +5,8 @@ module initap_lms #(
     parameter int FINE_UPDATES = 48,
     parameter int SETTLE_WORDS = 6,
     parameter int PUSH         = 8,
-    parameter int AVERAGE      = 32
+    parameter int AVERAGE      = 32,
+    parameter int MON_AVERAGE  = 32
 ) (
     input  logic            clk,
     input  logic            rst_n,
@@ -38,7 +39,10 @@ module initap_lms #(
     localparam int RUN = $clog2(PUSH + 1);
     localparam logic [RUN-1:0] RUN_FULL = RUN'(PUSH);
     localparam int SHIFT = $clog2(AVERAGE);
+    localparam int MON_SHIFT = $clog2(MON_AVERAGE);
+    localparam int SUM = ((SHIFT > MON_SHIFT) ? SHIFT : MON_SHIFT) + 6;
     localparam logic [COUNT-1:0] FIRST_KEPT = COUNT'(UPDATES - AVERAGE);
+    localparam logic [COUNT-1:0] FIRST_MON = COUNT'(UPDATES - FINE_UPDATES - MON_AVERAGE + FINE_UPDATES / 4);
     localparam logic [COUNT-1:0] FIRST_FINE = COUNT'(UPDATES - FINE_UPDATES);
 
     logic [1:0]       tail;
@@ -48,6 +52,7 @@ module initap_lms #(
     logic [1:0]       target;
     logic [1:0]       next_target;
     logic             next_kept;
+    logic             next_mon_kept;
     logic [3:0]       target_hot;
     logic [3:0][15:0] decided;
     logic [15:0]      chosen;
@@ -85,13 +90,14 @@ module initap_lms #(
     logic [1:0]       vote_even;
     logic [1:0]       vote_odd;
     logic             kept;
+    logic             mon_kept;
     logic             fine;
     logic             next_fine;
     logic             top_seen;
-    logic [SHIFT+5:0] sum_w1;
-    logic [SHIFT+5:0] sum_w2;
-    logic [SHIFT+5:0] sum_even;
-    logic [SHIFT+5:0] sum_odd;
+    logic [SUM-1:0]   sum_w1;
+    logic [SUM-1:0]   sum_w2;
+    logic [SUM-1:0]   sum_even;
+    logic [SUM-1:0]   sum_odd;
 
     // vote: 1 up, 2 down, 0 hold
     function automatic logic [1:0] vote(input logic [WIDTH-1:0] agreed, input logic [WIDTH-1:0] total);
@@ -115,13 +121,13 @@ module initap_lms #(
     endfunction
 
     // sum over 2^shift codes to the nearest code, ties to even
-    function automatic logic [5:0] mean_of(input logic [SHIFT+5:0] sum, input int shift);
-        logic [SHIFT+5:0] whole;
-        logic [SHIFT+5:0] rest;
-        logic [SHIFT+5:0] half;
+    function automatic logic [5:0] mean_of(input logic [SUM-1:0] sum, input int shift);
+        logic [SUM-1:0] whole;
+        logic [SUM-1:0] rest;
+        logic [SUM-1:0] half;
         whole = sum >> shift;
         rest  = sum - (whole << shift);
-        half  = (SHIFT+6)'(1) << (shift - 1);
+        half  = SUM'(1) << (shift - 1);
         if (rest > half || (rest == half && whole[0])) whole = whole + 1'b1;
         return whole[5:0];
     endfunction
@@ -133,10 +139,12 @@ module initap_lms #(
         return '0;
     endfunction
 
-    // level 3 first; in the fine updates levels 3, 2, 1, 0 in turn, each update's kept in registers
-    assign next_updates = updates + 1'b1;
-    assign next_fine    = next_updates >= FIRST_FINE;
-    assign next_kept    = next_updates >= FIRST_KEPT;
+    // level 3 first; in the fine updates levels 3, 2, 1, 0 in turn, each update's kept in registers;
+    // the taps' means over the last AVERAGE updates, the monitor's over its last MON_AVERAGE level 3 windows
+    assign next_updates  = updates + 1'b1;
+    assign next_fine     = next_updates >= FIRST_FINE;
+    assign next_kept     = next_updates >= FIRST_KEPT;
+    assign next_mon_kept = next_updates >= FIRST_MON;
     assign next_target  = next_fine ? 2'd3 - next_updates[1:0] : 2'd3;
 
     // symbols decided at the target level, selected one-hot and taken with M and the monitor into
@@ -185,8 +193,8 @@ module initap_lms #(
             code_we     = 1'b1;
             w1_code     = 5'(mean_of(sum_w1, SHIFT));
             w2_code     = 5'(mean_of(sum_w2, SHIFT));
-            mon_code[0] = mean_of(sum_even, SHIFT - 2);
-            mon_code[1] = mean_of(sum_odd, SHIFT - 2);
+            mon_code[0] = mean_of(sum_even, MON_SHIFT);
+            mon_code[1] = mean_of(sum_odd, MON_SHIFT);
         end else if (active && !done && full && updates != LAST) begin
             code_we     = 1'b1;
             w1_code     = step_tap(w1, vote1);
@@ -210,6 +218,7 @@ module initap_lms #(
             target_hot <= 4'b1000;
             fine       <= 1'b0;
             kept       <= 1'b0;
+            mon_kept   <= 1'b0;
             timer      <= '0;
             updates    <= '0;
             push1      <= '0;
@@ -243,6 +252,7 @@ module initap_lms #(
                 target_hot <= 4'b1000;
                 fine       <= FIRST_FINE == '0;
                 kept       <= FIRST_KEPT == '0;
+                mon_kept   <= FIRST_MON == '0;
                 timer      <= '0;
                 updates    <= '0;
                 push1      <= '0;
@@ -266,8 +276,8 @@ module initap_lms #(
                 done       <= 1'b0;
             end else if (active && !done) begin
                 if (finishing) begin
-                    codes_even[3] <= mean_of(sum_even, SHIFT - 2);
-                    codes_odd[3]  <= mean_of(sum_odd, SHIFT - 2);
+                    codes_even[3] <= mean_of(sum_even, MON_SHIFT);
+                    codes_odd[3]  <= mean_of(sum_odd, MON_SHIFT);
                     finishing     <= 1'b0;
                     done          <= 1'b1;
                 end else if (full) begin
@@ -284,6 +294,7 @@ module initap_lms #(
                     target_hot <= 4'b0001 << next_target;
                     fine       <= next_fine;
                     kept       <= next_kept;
+                    mon_kept   <= next_mon_kept;
                     push1      <= pushed(push1, w1, vote1);
                     push2      <= pushed(push2, w2, vote2);
                     codes_even <= stepped_even;
@@ -291,12 +302,12 @@ module initap_lms #(
                     updates    <= next_updates;
                     if (fine && (w1 == 5'd31 || w2 == 5'd31)) top_seen <= 1'b1;
                     if (kept) begin
-                        sum_w1 <= sum_w1 + (SHIFT+6)'(w1);
-                        sum_w2 <= sum_w2 + (SHIFT+6)'(w2);
-                        if (target == 2'd3) begin
-                            sum_even <= sum_even + (SHIFT+6)'(codes_even[3]);
-                            sum_odd  <= sum_odd + (SHIFT+6)'(codes_odd[3]);
-                        end
+                        sum_w1 <= sum_w1 + SUM'(w1);
+                        sum_w2 <= sum_w2 + SUM'(w2);
+                    end
+                    if (mon_kept && target == 2'd3) begin
+                        sum_even <= sum_even + SUM'(codes_even[3]);
+                        sum_odd  <= sum_odd + SUM'(codes_odd[3]);
                     end
                     if (updates == LAST) finishing <= 1'b1;
                 end else if (timer != SETTLED) begin

@@ -738,6 +738,26 @@ bench (decider 0.1 ps from its balance, taps 3 and 4 on and off).
 - The walk's decision from its selected counts (a compare, a second compare and a code step, then
   the clamp at 63) missed by 393 ps in one word; it now takes three: select, compare and form the
   next codes, write.
+- On the model inputs of the tap-1 bank reset the logic bench missed two checks on the tt and ff
+  inputs that the per-pin logic had met (run /tmp/logicfix-base): nominal_ff pin 5's even monitor
+  ended at 58 against the model's 60.1, and offsets_low pin 2 made one bit error after done. Neither
+  is a difference of timing: the engine counts the same words as the per-pin logic, the same number
+  of words after each code reaches the pin, with the same even and odd masks. Both are margins of the
+  algorithm the two logics share, and on more seeds both logics passed every nominal and offsets case
+  on those inputs (/tmp/logicfix-seeds-old, /tmp/logicfix-seeds-new).
+- The monitor: with pin 5's trained codes, half of its level 3 even symbols lie above code 58.98 on
+  PRBS-7 and 60.15 on PRBS-31 (/tmp/logicfix-median), so on the short pattern the level's median,
+  where a sign-sign code dithers, lies a code below its mean, the level the model places. The final
+  code was the mean of only 8 level 3 windows (the level 3 ones among the last 32 updates), 59, 58, 59,
+  58 and so on, 58.5, which went to 58. The per-pin logic sits as low: its nominal_ff monitors were 1.09 and
+  0.64 codes under the model on average, pin 4 at 1.9 (/tmp/logicfix-oldrun), and on six more seeds
+  both logics' even monitors sat 0.82 under (nominal_ff, seeds 40 to 45). Fix: each monitor goes to
+  the mean of its last 32 level 3 windows (LMS_MON_AVERAGE; the 12 of the fine updates and the 20
+  coarse ones before), with no update added. A walk on pin 5's measured fractions misses by over 2
+  codes 7 % of the time with 8 windows and 0.4 % with 32 (/tmp/logicfix-chain). nominal_ff's monitors
+  then lie 0.32 and 0.49 code under the model on average, at most 1.5 (/tmp/logicfix-lms), and on the
+  six seeds, with the half-code levels below, their rms spread went from 0.43 and 0.46 code to 0.29
+  and 0.32, their worst from 1.8 to 1.5 codes (/tmp/logicfix-seeds-fix).
 
 ## Layout flow
 

@@ -290,9 +290,12 @@ thresholds (about 7 % on the model's tt inputs), so taps learnt at level 3 alone
 high; over the four levels in turn they come within about 2 % of the thresholds' own worth.
 
 After LMS_UPDATES updates w1 and w2 go to the mean of the codes in force over the last LMS_AVERAGE
-windows, and each monitor to the mean of its level 3 code over its level 3 windows among them, each
-rounded to the nearest code, ties to even; the state ends. It sets flag_tap if w1 or w2 was 31 in
-any of the last LMS_FINE updates, or if either is 0 and the last LMS_PUSH updates all wanted it
+windows, and each monitor to the mean of its level 3 code over its last LMS_MON_AVERAGE level 3
+windows (the 12 of the fine updates and the 20 coarse updates before them), each rounded to the
+nearest code, ties to even; the state ends. A sign-sign code dithers about its level's median, where
+half of the level's symbols lie above it, and the monitor's mean takes enough windows to leave little
+of that dither (Design failures, One training engine for the byte). It sets flag_tap if w1 or w2 was
+31 in any of the last LMS_FINE updates, or if either is 0 and the last LMS_PUSH updates all wanted it
 lower.
 
 ### Refined placement (REFINE)
@@ -343,6 +346,7 @@ initap_byte and the engine take these parameters (a pin takes LOCK_WORDS); the d
 | LMS_UPDATES | 112 | LMS updates |
 | LMS_FINE | 48 | fine updates at the end, over the four levels in turn |
 | LMS_AVERAGE | 32 | last updates whose codes are averaged (a power of two, a multiple of 4, at most LMS_FINE) |
+| LMS_MON_AVERAGE | 32 | last level 3 windows whose monitor codes are averaged (a power of two, at least LMS_FINE / 4, at most LMS_UPDATES - 3 LMS_FINE / 4) |
 | LMS_PUSH | 8 | updates at 0 wanting lower that set flag_tap |
 | CHECK_WORDS | 256 | words counted while locked in CHECK |
 | LOCK_WORDS | 8 | good words in a row to lock the checker |
