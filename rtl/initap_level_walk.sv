@@ -63,16 +63,19 @@ module initap_level_walk #(
     logic [16:0]                 right_history;
     logic [15:0]                 usable;
 
-    // two slots of H, M and L lower and upper level codes, each kept from a pin's SCAN to its REFINE
+    // two slots of H, M and L lower and upper levels in half codes, each kept from a pin's SCAN to its
+    // REFINE
     logic [1:0]                       slot_valid;
     logic [1:0][2:0]                  slot_pin;
-    logic [LINES-1:0][5:0]            lower0;
-    logic [LINES-1:0][5:0]            upper0;
-    logic [LINES-1:0][5:0]            lower1;
-    logic [LINES-1:0][5:0]            upper1;
-    logic [LINES-1:0][5:0]            lower;
-    logic [LINES-1:0][5:0]            upper;
-    logic [LINES-1:0][5:0]            own_lower;
+    logic [LINES-1:0][6:0]            lower0;
+    logic [LINES-1:0][6:0]            upper0;
+    logic [LINES-1:0][6:0]            lower1;
+    logic [LINES-1:0][6:0]            upper1;
+    logic [LINES-1:0][6:0]            lower;
+    logic [LINES-1:0][6:0]            upper;
+    logic [LINES-1:0][6:0]            own_lower;
+    logic [LINES-1:0][5:0]            own_start;
+    logic [LINES-1:0][5:0]            upper_start;
     logic                             slot;
     logic [1:0]                       slot_open;
     logic                             new_slot;
@@ -100,6 +103,7 @@ module initap_level_walk #(
     logic                        fewer;
     logic                        farther;
     logic [WIDTH-1:0]            held_distance;
+    logic [WIDTH-1:0]            held_last;
     logic [1:0]                  held_direction;
     logic [1:0]                  held_level;
     logic [5:0]                  held_code;
@@ -124,6 +128,11 @@ module initap_level_walk #(
     logic                        held_phase;
     logic [1:0]                  held_line;
     logic                        held_top;
+    logic [WIDTH+1:0]            last_thrice;
+    logic [WIDTH+1:0]            distance_thrice;
+    logic                        near_back;
+    logic                        near_here;
+    logic [6:0]                  found;
 
     // levels of each line's walk: H 2 and 3, M 1 and 2, L 0 and 1, the monitor 0 to 3
     function automatic logic [1:0] first_of(input logic [1:0] line);
@@ -146,13 +155,13 @@ module initap_level_walk #(
         return (sum > 7'd63) ? 6'd63 : sum[5:0];
     endfunction
 
-    // midpoint to nearest, ties to even
-    function automatic logic [5:0] middle_of(input logic [5:0] low, input logic [5:0] high);
-        logic [6:0] sum;
-        logic [5:0] half;
-        sum  = 7'(low) + 7'(high);
-        half = sum[6:1];
-        return half + 6'(sum[0] & half[0]);
+    // midpoint of two half codes to the nearest code, ties to even
+    function automatic logic [5:0] middle_of(input logic [6:0] low, input logic [6:0] high);
+        logic [7:0] sum;
+        logic [5:0] whole;
+        sum   = 8'(low) + 8'(high);
+        whole = sum[7:2];
+        return whole + 6'(sum[1] && (sum[0] || whole[0]));
     endfunction
 
     always_comb begin
@@ -219,6 +228,15 @@ module initap_level_walk #(
     // on a reversal keep the code nearer half; a walk again starts its upper level at its last code
     assign back      = reversal && farther;
     assign kept      = back ? ((held_direction == UP) ? held_down : held_up) : held_code;
+
+    // the level found to half a code: between the two codes of a reversal, unless one count is over
+    // three times nearer half than the other
+    assign last_thrice     = (WIDTH+2)'(held_last) + (WIDTH+2)'({held_last, 1'b0});
+    assign distance_thrice = (WIDTH+2)'(held_distance) + (WIDTH+2)'({held_distance, 1'b0});
+    assign near_back       = last_thrice < (WIDTH+2)'(held_distance);
+    assign near_here       = (WIDTH+2)'(held_last) > distance_thrice;
+    assign found           = (!reversal || near_back || near_here) ? {kept, 1'b0}
+                           : ((held_direction == UP) ? {held_code, 1'b0} - 7'd1 : {held_code, 1'b0} + 7'd1);
     assign next_code = refining ? held_upper
                      : (back ? ((held_direction == UP) ? held_start_down : held_start_up) : held_start);
 
@@ -236,6 +254,12 @@ module initap_level_walk #(
     assign upper     = slot ? upper1 : upper0;
     assign own_lower = own_slot ? lower1 : lower0;
 
+    // a walk again starts each level at the whole code at or below its half code
+    for (genvar n = 0; n < LINES; n++) begin : start_code
+        assign own_start[n]   = own_lower[n][6:1];
+        assign upper_start[n] = upper[n][6:1];
+    end
+
     // codes to the served pin: the starts, each decision, the placements
     always_comb begin
         code_we     = '0;
@@ -247,7 +271,7 @@ module initap_level_walk #(
             level_clear = !again;
             for (int c = 0; c < WALKS; c++) begin
                 code_we[c]    = (c % 4 != 3) || !again;
-                code_value[c] = (c % 4 == 3) ? MONITOR_START : (again ? own_lower[entry_of(3'(c))] : LINE_START);
+                code_value[c] = (c % 4 == 3) ? MONITOR_START : (again ? own_start[entry_of(3'(c))] : LINE_START);
             end
         end else if (active && (place || (refining && &walk_done && !placed))) begin
             for (int c = 0; c < WALKS; c++) begin
@@ -300,6 +324,7 @@ module initap_level_walk #(
             fewer           <= 1'b0;
             farther         <= 1'b0;
             held_distance   <= '0;
+            held_last       <= '0;
             held_direction  <= '0;
             held_level      <= '0;
             held_code       <= '0;
@@ -369,11 +394,11 @@ module initap_level_walk #(
                         timer[held_walk]     <= '0;
                         if (held_line != 2'd3) begin
                             if (held_level == first_of(held_line)) begin
-                                if (slot) lower1[entry_of(held_walk)] <= kept;
-                                else lower0[entry_of(held_walk)] <= kept;
+                                if (slot) lower1[entry_of(held_walk)] <= found;
+                                else lower0[entry_of(held_walk)] <= found;
                             end else begin
-                                if (slot) upper1[entry_of(held_walk)] <= kept;
-                                else upper0[entry_of(held_walk)] <= kept;
+                                if (slot) upper1[entry_of(held_walk)] <= found;
+                                else upper0[entry_of(held_walk)] <= found;
                             end
                         end
                         if (held_top) walk_done[held_walk] <= 1'b1;
@@ -398,7 +423,7 @@ module initap_level_walk #(
                     taken_direction <= direction[next_walk];
                     taken_level     <= level[next_walk];
                     taken_code      <= codes[next_walk];
-                    taken_upper     <= upper[entry_of(next_walk)];
+                    taken_upper     <= upper_start[entry_of(next_walk)];
                 end
                 held <= taken;
                 if (taken) begin
@@ -408,6 +433,7 @@ module initap_level_walk #(
                     fewer           <= twice < {1'b0, taken_seen};
                     farther         <= {1'b0, taken_last} < taken_distance;
                     held_distance   <= taken_distance[WIDTH-1:0];
+                    held_last       <= taken_last;
                     held_direction  <= taken_direction;
                     held_level      <= taken_level;
                     held_code       <= taken_code;

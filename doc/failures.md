@@ -758,6 +758,17 @@ bench (decider 0.1 ps from its balance, taps 3 and 4 on and off).
   then lie 0.32 and 0.49 code under the model on average, at most 1.5 (/tmp/logicfix-lms), and on the
   six seeds, with the half-code levels below, their rms spread went from 0.43 and 0.46 code to 0.29
   and 0.32, their worst from 1.8 to 1.5 codes (/tmp/logicfix-seeds-fix).
+- The bit error: a level 2 symbol of the odd phase decided as level 1 (/tmp/logicfix-probe-new),
+  with M odd at 34 against the model's 32.6. REFINE had left M odd's level 1 at 26 and its level 2 at
+  41, where half of the level's usable symbols lay above 25.4 and 40.4 with the other lines where
+  they were (/tmp/logicfix-median), and their midpoint 33.5 went to 34. A walk kept the nearer whole
+  code of each level, so each level carried up to half a code and the midpoint's tie another half; on
+  the tt inputs the engine's M odd codes also spread more than the per-pin logic's (0.68 against 0.41
+  code rms over 51 pins, 0.51 against 0.40 over 48 on the six seeds), which no difference of timing
+  explains. Fix: a line keeps each level to half a code, between the two codes of its reversal unless
+  one count is over three times nearer half, and goes to the midpoint of the two; pin 2's M odd ends
+  at 33. M odd's spread is then 0.40 and 0.37 code rms, every H, M and L line's within 0.48 on the tt
+  inputs (/tmp/logicfix-walk, /tmp/logicfix-seeds-fix).
 
 ## Layout flow
 

@@ -106,19 +106,22 @@ and 11,168 registers):
 | | cells | registers |
 |---|---|---|
 | per-pin logic (eight initap_pin with their own units) | 93,179 | 10,479 |
-| one engine: the byte | 38,303 | 5,642 |
+| one engine: the byte | 38,433 | 5,678 |
 | a pin (initap_pin) | 2,327 | 494 |
-| the engine (initap_engine) | 16,015 | 1,634 |
+| the engine (initap_engine) | 16,249 | 1,670 |
 | the register block | 4,335 | 51 |
+
+(This version's counts, /tmp/logicfix-yosys; before the half-code levels and the monitor's longer
+mean the byte had 38,303 cells and 5,642 registers and the engine 16,015 and 1,634.)
 
 A pin's 494 registers are its codes (126: four trims, eight coarse codes, two taps, eight level
 codes), its two PRBS generators (64) and their control (10), its checker (71), its transmit stages
 (67), its receive stages (144: two half-words, the word as it came and the aligned word, of H, M and
 L), word_offset and word_latency (9) and its reset stages. Eight pins alone are 3,952 registers, so
-the aim of 2,500 for the byte is not reached with these per-pin parts; of the engine's 1,634, the
-level walk holds 515 (eight walks' counts and state, two slots of line level codes, its decision
-stages), the registered writes 273, the sequencer 238, the LMS 216, the three monitor paths 153, the
-units' input registers about 130, the offset calibration 74 and the word alignment 51.
+the aim of 2,500 for the byte is not reached with these per-pin parts; of the engine's 1,670, the
+level walk holds 546 (eight walks' counts and state, two slots of line levels in half codes, its
+decision stages), the registered writes 273, the sequencer 238, the LMS 221, the three monitor paths
+153, the units' input registers about 130, the offset calibration 74 and the word alignment 51.
 
 A pre-placement estimate of the byte at ASAP7's slow corner, outside the project's flow (Yosys and
 ABC on the RVT SS libraries, OpenROAD global placement at 40 % utilisation, estimated wires,
@@ -127,8 +130,10 @@ worst setup slack of -35 ps and a total of -0.42 ns over 22 endpoints, all in th
 per-word counts and the fanout of its one-hot select. The first placed estimate of the engine gave
 -411 ps and -251 ns (a pin-index decode and 8:1 multiplexers in front of every write to a pin, the
 word aligner's reads of pin registers, the LMS's target decode), and before it the per-pin reset
-stages had been merged by synthesis into one flop of 4,102 loads. The flow's own figures are the
-flow bench's.
+stages had been merged by synthesis into one flop of 4,102 loads. That estimate predates the
+half-code levels, whose choice (a 9-bit add and compare from the decision stage's registers into the
+slot registers, beside the code write) has not been estimated. The flow's own figures are the flow
+bench's.
 
 ## Clocks, reset and data layout
 
@@ -262,14 +267,19 @@ SCAN_START_CODE + SCAN_SPACING, since each line's coarse range is centred on its
 lines and buffers, lift) and its lower level lies about half a level spacing below code 32 (codes 21
 to 25 with nominal devices at tt and ff, and H 22, M 27, L 30 at ss, on the widened coarse reach;
 trim bench of branch reach, schematic). Each line maps codes to pad voltage through its own transfer and
-offset, so each is placed from its own codes, not from the monitor's.
+offset, so each is placed from its own codes, not from the monitor's. A line keeps each of its
+levels to half a code: when its walk reverses, the level lies between the two codes, at the half
+between them unless one code's count is more than three times nearer half than the other's (a
+linear reading of the two counts puts the level within a quarter code of that code), and then at that
+code; an exact half puts it at its code. The monitor's level codes are whole codes, the nearer ones.
 The state ends when all eight walks of the pin (each phase's monitor, H, M and L) have their codes.
 
 ### Threshold placement (PLACE)
 
-For each phase and line, the coarse code goes to the midpoint of the line's own two level codes,
-rounded to the nearest code with ties to the even code (no bias); the monitor goes to its level 3
-code. The taps are still 0 here, so these codes only start the LMS; REFINE places the lines again.
+For each phase and line, the coarse code goes to the midpoint of the line's own two levels (each to
+half a code), rounded to the nearest code with ties to the even code (no bias); the monitor goes to
+its level 3 code. The taps are still 0 here, so these codes only start the LMS; REFINE places the
+lines again.
 
 ### Sign-sign LMS (LMS)
 
@@ -300,14 +310,14 @@ lower.
 
 ### Refined placement (REFINE)
 
-With the taps on, each phase's H, M and L walk their two levels again, each level starting at the code
-the scan found for it. A walking line decides half of its level's symbols wrong, and the DFE feeds
+With the taps on, each phase's H, M and L walk their two levels again, each level starting at the
+whole code at or below the level the scan found for it. A walking line decides half of its level's symbols wrong, and the DFE feeds
 those decisions back into the next two symbols' thresholds, so a step counts only symbols whose two
 previous symbols were decided at their reference levels. With taps 3 and 4 on the filter stays at two
 symbols: four would keep about 0.15 of the symbols against 0.39, and in a trial on the model REFINE
 ended in its time-out on 15 of the 16 pins of nominal_tt and nominal_ff, while a symbol 3 or 4 back
-decided wrong moves a threshold by only w3's or w4's worth. When all six walks have their codes, each
-line goes to the midpoint of its two, as in PLACE, and the state ends. The monitors and taps stay as
+decided wrong moves a threshold by only w3's or w4's worth. When all six walks have their levels,
+each line goes to the midpoint of its two, as in PLACE, and the state ends. The monitors and taps stay as
 the LMS left them.
 
 ### Taps 3 and 4
@@ -486,31 +496,38 @@ first seen done, with that bound.
 
 | case | inputs | PRBS | what | checks | result | training, words (per-pin logic) |
 |---|---|---|---|---|---|---|
-| nominal_tt | tt | 31 | eight drawn pins | 72 | pass | 16983 (3721) |
-| nominal_ss | ss | 15 | eight drawn pins | 72 | 6 misses | 17055 (3801) |
-| nominal_ff | ff | 7 | eight drawn pins | 72 | pass | 16455 (3681) |
-| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 40 | pass | 17071 (3737) |
-| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 40 | pass | 16911 (3945) |
-| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 32 | pass | 17271 (3897) |
-| trim_range | tt | 31 | +-150 mV on two M lines: flag_trim | 32 | pass | 13111 (3697) |
-| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 32 | pass | 17191 (3809) |
-| reset_mid | tt | 31 | reset 600 words into training, then again | 72 | pass | 16639 (3825) |
-| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | pass | 17039 (3929) |
+| nominal_tt | tt | 31 | eight drawn pins | 72 | pass | 16927 (3657) |
+| nominal_ss | ss | 15 | eight drawn pins | 72 | 5 misses | 17023 (3809) |
+| nominal_ff | ff | 7 | eight drawn pins | 72 | pass | 16487 (3657) |
+| offsets_low | tt | 31 | latencies 12 to 19 symbols: word_offset | 40 | pass | 16975 (3921) |
+| offsets_high | tt | 31 | latencies 20 to 27 symbols: word_offset | 40 | pass | 17248 (3985) |
+| tap_range | tt | 31 | h1 x 2.2 and x 2.8 on two pins: flag_tap | 32 | pass | 17239 (3945) |
+| trim_range | tt | 31 | +-150 mV on two M lines: flag_trim | 32 | pass | 13311 (3697) |
+| stuck_monitor | tt | 31 | one monitor stuck at 0: flag_timeout | 32 | pass | 17095 (3881) |
+| reset_mid | tt | 31 | reset 600 words into training, then again | 72 | pass | 16799 (3825) |
+| h_offset_ff | ff | 31 | both H lines of every pin 40 mV high | 72 | pass | 17063 (3833) |
 
-In this version's run (/tmp/engine-cost/new.log, outside the sign-off, on the model inputs of the
-split threshold codes) `failures = 6`, `failures_tt_ff = 0`, `failures_nominal_tt_ff = 0`,
-`failures_nominal_tt = 0` and `cases = 10`, as with the per-pin logic: every miss is a PRBS error of
-nominal_ss after training (3, 6, 8, 2, 6 and 1 errors on pins 0, 1, 2, 3, 5 and 6, the same six pins
-as before), where the model's two-tap sub-eye at ss is 3.7 mV at 1e-12. Which ss pins make an error in
-2048 words is a matter of each run's noise and timing: the builds of the engine on the way to this
-one gave 6, 5, 8 (one of them REFINE's time-out, Time-outs) and 7 such misses, and nominal_ss on five
-more seeds (31 to 35, an analysis outside the bench) gave 6, 8, 5, 4 and 5 pins with errors on the
-per-pin logic and 6, 6, 5, 5 and 6 on the engine, 88 and 93 errors in all. The codes agree with the
-model as closely as before: over a nominal case's eight pins the rms of code minus model, a code at a
-time, lies between 0.2 and 1.1 codes on both (mean over the codes 0.44, 0.40 and 0.59 per-pin and
-0.49, 0.41 and 0.56 engine, on nominal_tt, _ss and _ff). tap_range's pin with h1 x 2.8 ends with flag_tap and REFINE's time-out, as it did before; in
-trim_range the pins beyond the trim's reach end their alignment by its time-out, as before.
+In this version's run (/tmp/logicfix-final, outside the sign-off, on the model inputs of the tap-1
+bank reset) `failures = 5`, `failures_tt_ff = 0`, `failures_nominal_tt_ff = 0`,
+`failures_nominal_tt = 0` and `cases = 10`: every miss is a PRBS error of nominal_ss after training
+(7, 3, 1, 1 and 1 errors on pins 0, 1, 3, 5 and 6), where the model's two-tap sub-eye at ss is 3.7 mV
+at 1e-12. The per-pin logic of commit 2aa3096 on the same inputs and bench missed 6 checks, all
+nominal_ss (/tmp/logicfix-oldrun); the engine before this version's half-code levels and longer
+monitor mean missed two more on the tt and ff inputs (Design failures, One training engine for the
+byte). Which ss pins make an error in 2048 words is a matter of each run's noise and timing: the
+builds of the engine on the way to the split threshold codes' run gave 6, 5, 8 (one of them REFINE's
+time-out, Time-outs) and 7 such misses, and nominal_ss on five more seeds (31 to 35, an analysis
+outside the bench, on those inputs) gave 6, 8, 5, 4 and 5 pins with errors on the per-pin logic and
+6, 6, 5, 5 and 6 on the engine, 88 and 93 errors in all. The codes agree with the model as closely as
+the per-pin logic's: over a nominal case's eight pins the rms of code minus model, a code at a time
+(the H and L trims, fixed at 16, left out), has a mean over the codes of 0.45, 0.37 and 0.50 on
+nominal_tt, _ss and _ff and lies between 0.16 and 0.95 codes, against 0.47, 0.40 and 0.59 and up to
+1.20 on the per-pin logic. On 21 more cases on the tt and ff inputs (nominal_tt and nominal_ff on
+seeds 40 to 45, offsets_low, offsets_high and h_offset_ff on 46 to 48; /tmp/logicfix-seeds-fix) every
+check passed. tap_range's pin with h1 x 2.8 ends with flag_tap and REFINE's time-out, as it did
+before; in trim_range the pins beyond the trim's reach end their alignment by its time-out, as before.
 
+This version's run cost 3.77 CPU minutes with the build on a machine shared with a long layout run.
 The bench cost 5.08 CPU minutes with the Verilator build in a run beside a machine load of 16 to 18
 on 8 cores, where the per-pin logic's bench took 3.26 run just before it (1.56 times); at a load of
 about 8 the two took 3.54 to 3.78 and 2.70. It simulates about 3 times the words (the byte trains
