@@ -109,20 +109,21 @@ and 11,168 registers):
 | | cells | registers |
 |---|---|---|
 | per-pin logic (eight initap_pin with their own units) | 93,179 | 10,479 |
-| one engine: the byte | 38,433 | 5,678 |
+| one engine: the byte | 38,919 | 5,759 |
 | a pin (initap_pin) | 2,327 | 494 |
-| the engine (initap_engine) | 16,249 | 1,670 |
+| the engine (initap_engine) | 16,340 | 1,751 |
 | the register block | 4,335 | 51 |
 
-(This version's counts, /tmp/logicfix-yosys; before the half-code levels and the monitor's longer
-mean the byte had 38,303 cells and 5,642 registers and the engine 16,015 and 1,634.)
+(This version's counts, /tmp/s28/yc_*.log; before the level walk's per-word count registers, the
+half-code levels and the monitor's longer mean the byte had 38,303 cells and 5,642 registers and the
+engine 16,015 and 1,634.)
 
 A pin's 494 registers are its codes (126: four trims, eight coarse codes, two taps, eight level
 codes), its two PRBS generators (64) and their control (10), its checker (71), its transmit stages
 (67), its receive stages (144: two half-words, the word as it came and the aligned word, of H, M and
 L), word_offset and word_latency (9) and its reset stages. Eight pins alone are 3,952 registers, so
-the aim of 2,500 for the byte is not reached with these per-pin parts; of the engine's 1,670, the
-level walk holds 546 (eight walks' counts and state, two slots of line levels in half codes, its
+the aim of 2,500 for the byte is not reached with these per-pin parts; of the engine's 1,751, the
+level walk holds 627 (eight walks' counts, their per-word counts and state, two slots of line levels in half codes, its
 decision stages), the registered writes 273, the sequencer 238, the LMS 221, the three monitor paths
 153, the units' input registers about 130, the offset calibration 74 and the word alignment 51.
 
