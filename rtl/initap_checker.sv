@@ -17,6 +17,9 @@ module initap_checker #(
     localparam logic [RUN-1:0] LOCK_RUN = RUN'(LOCK_WORDS - 1);
     localparam logic [RUN-1:0] LOSS_RUN = RUN'(LOSS_WORDS - 1);
 
+    logic [31:0]    difference;
+    logic [4:0]     errors_low;
+    logic [4:0]     errors_high;
     logic [5:0]     errors;
     logic           compared;
     logic [RUN-1:0] run;
@@ -27,13 +30,17 @@ module initap_checker #(
 
     // the count's low byte takes the word's errors; its upper 24 bits step to a value kept one ahead,
     // which steps itself a byte a word (a word adds at most 32, so the next carry is 8 words away)
+    // each half-word's errors counted in the word after the compare, then summed
+    assign difference = received ^ expected;
+    assign errors  = {1'b0, errors_low} + {1'b0, errors_high};
     assign low     = {1'b0, error_count[7:0]} + 9'(errors);
     assign counted = !low[8] ? {error_count[31:8], low[7:0]} : ((&error_count[31:8]) ? '1 : {high_up, low[7:0]});
 
     // count in the word after the compare
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            errors      <= '0;
+            errors_low  <= '0;
+            errors_high <= '0;
             compared    <= 1'b0;
             run         <= '0;
             error_count <= '0;
@@ -47,7 +54,8 @@ module initap_checker #(
                 carry_up[1]   <= &high_up[15:8];
             end
             if (carry_up[1]) high_up[23:16] <= high_up[23:16] + 8'd1;
-            errors   <= 6'($countones(received ^ expected));
+            errors_low  <= 5'($countones(difference[15:0]));
+            errors_high <= 5'($countones(difference[31:16]));
             compared <= enable;
             if (!enable || !compared) begin
                 lock <= 1'b0;

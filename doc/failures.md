@@ -798,3 +798,10 @@ bench (decider 0.1 ps from its balance, taps 3 and 4 on and off).
   drops the capture clock's latency, so the 333 ps bound was spent before the port. The reset is
   asynchronous and its bound is the port-to-clear delay: its input delay now counts from the port
   (commit 1324c68). The development top, with a tree of about 100 ps, had met it.
+- After global routing of that byte (/tmp/s28/flow-byte4) the repair left 19 ps of setup missing at
+  the slow corner on a pin's checker, the compare of its received and expected words and the 32-bit
+  population count into `errors`, in one word. Fix: the two half-words' errors are counted into
+  registers of their own and summed in the word after, as `errors` was used, so the count and the
+  lock keep their timing (logic bench unchanged). Icarus 13 counted `$countones` of a part-select of
+  an XOR into an element of a packed array wrongly (20 errors on equal words); the count is taken
+  from a named difference vector into two plain registers.
