@@ -34,28 +34,31 @@ the link model (estimates at 1e-12, with the noise and jitter they state). A sho
 error rate: the lane compares 127 symbols (254 bits), with nominal devices in every block but the named
 mismatch seed 11, and ngspice's devices are silent in transient.
 
-The figures below are those of the sign-off run of commit 06d2267 (a clean clone's `.ci/run`, CI
-record below). The lane at tt carries 127 symbols with no error, the tap-1 loop closes at every corner
-on the codes that training can set, every line resets within 0.5 ps at every corner, and the model's
-agreement with the lane at tt is 36.6 % (10.1 % on the cells before the tap-1 bank reset; the figure
-compares one-sided margins and is to change, design review C6).
+The block figures below are those of the sign-off run of commit 06d2267 (a clean clone's `.ci/run`,
+CI record below), whose cells this version keeps; the lane's are from `signoff sim signoff/initap.toml
+lane --corner tt` on this version, whose logic is one training engine for the byte (run
+/tmp/s28/lane_tt). The lane at tt carries 127 symbols with no error on the codes that the engine finds
+on the model, the tap-1 loop closes at every corner on the codes that training can set, every line
+resets within 0.5 ps at every corner, and the model's agreement with the lane at tt is 11.6 % (36.6 %
+on the per-pin logic's codes, which differed by one code in w2, L even and M odd; the figure compares
+one-sided margins and is to change, design review C6).
 
 | figure | value | limit | run |
 |---|---|---|---|
 | PRBS-7 symbols compared at the demux words, tt, seed 11, seven neighbours switching | 127 | >= 127 | lane bench at tt, schematic |
 | symbol errors, bit errors | 0, 0 | 0 | the same run |
-| codes found by the logic on the model at tt | w1 26, w2 9; trim / coarse H 16 / 34 and 16 / 36, M 20 / 33 and 9 / 32, L 16 / 20 and 16 / 38 (even and odd) | | the same run (training in Verilator) |
+| codes found by the logic on the model at tt | w1 26, w2 8; trim / coarse H 16 / 34 and 16 / 36, M 20 / 33 and 9 / 33, L 16 / 19 and 16 / 38 (even and odd) | | the same run (training in Verilator) |
 | latency, symbol centre at the pad to the ck15o edge that outputs it | 5.87 UI | one, printed | the same run |
-| energy, every IP supply over the compared symbols | 0.558 pJ/bit (TX 0.154, RX 0.404) | <= 0.9 (stretch 0.6) | the same run |
+| energy, every IP supply over the compared symbols | 0.557 pJ/bit (TX 0.154, RX 0.403) | <= 0.9 (stretch 0.6) | the same run |
 | transmit / receive VDDQ bounce, eight pins, levelled drivers | 4.5 / 12.8 mV p-p | 20 mV target | the same run |
 | supply term at the pad | 5.1 mV | 4 mV budgeted: not met | the same run |
-| tap-1 loop setup / hold margin in the lane (latched grants) | 37.0 / 76.8 ps | > 0 | the same run |
-| smallest detector edge separation | 2.01 ps (he) | | the same run |
-| model against transistors, smallest margin per detector | 36.6 % apart at worst (27.6 % without each line's terms) | <= 20 % at every corner: not met at tt, no lane at ss and ff (pending) | the same run |
+| tap-1 loop setup / hold margin in the lane (latched grants) | 37.1 / 76.6 ps | > 0 | the same run |
+| smallest detector edge separation | 1.79 ps (he) | | the same run |
+| model against transistors, smallest margin per detector | 11.6 % apart at worst (21.4 % without each line's terms) | <= 20 % at every corner: met at tt, no lane at ss and ff (pending) | the same run |
 | smallest sub-eye at 1e-12, two taps | 3.7 ss, 18.6 tt, 24.1 ff mV | >= 15: not met at ss | model bench, 0.51 to 0.68 mV rms noise and 0.30 ps rms jitter assumed |
 | the same with DFE taps 3 and 4 (the model takes ideal taps; its inputs hold no tables of them yet) | 29.7 ss, 41.6 tt, 45.5 ff mV | | model bench |
 | narrowest eye width at 1e-12 | 0.07 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
-| logic bench: cases, failed checks (all; tt and ff inputs; nominal tt and ff; nominal tt) | 10, 6; 0; 0; 0 | 0: not met for all (nominal_ss) | `bench/logic.py`, eight pins around the model at each corner's inputs |
+| logic bench: cases, failed checks (all; tt and ff inputs; nominal tt and ff; nominal tt) | 10, 5; 0; 0; 0 | 0: not met for all (nominal_ss) | `bench/logic.py`, eight pins around the model at each corner's inputs |
 | outputs unknown after reset | 0 | 0 | `bench/reset.py`, Icarus |
 | layout flow, routed: setup / hold slack (worst of slow and fast), route violations | byte: not routed (41,176 cells, 4,804 registers; floorplan 0.54 ns short at slow); development top: 0.1166 / 0.0203 ns, 0 | >= 0, >= 0, 0: not met (no routed byte) | `bench/flow.py`, the kit's stock OpenROAD flow on ASAP7 (doc: Training and data logic, Layout flow) |
 | converter gain, smallest local over +-120 mV | 124.1 ss, 97.0 tt, 60.7 ff ps/V | >= 60 (ss locked) | dvtc bench |

@@ -542,7 +542,10 @@ name, its hunk on the engine's LMS) makes the nominal tt case miss 24 of its 72 
 the per-pin logic; the sign-off catches it on the row logic_nominal_tt.
 `python3 bench/logic.py --train tests/cases/model_tt.json --latency 23 --out CODES` trains one pin on
 exactly the tt inputs on PRBS-31; the lane bench runs it on its own inputs at tt and replays the codes
-it gives. The lane bench has not been run on this version. The layout flow is in the next section.
+it gives. On this version's engine it gives w1 26, w2 8 and, even and odd, trim and coarse H 16 / 34
+and 16 / 36, M 20 / 33 and 9 / 33, L 16 / 19 and 16 / 38, and the lane at tt carries 127 symbols on
+them with no error (`signoff sim signoff/initap.toml lane --corner tt`, /tmp/s28/lane_tt, schematic).
+The layout flow is in the next section.
 
 ![training trace, pin 0, model, typical inputs](plots/training_trace.png)
 
