@@ -60,7 +60,7 @@ one-sided margins and is to change, design review C6).
 | narrowest eye width at 1e-12 | 0.07 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
 | logic bench: cases, failed checks (all; tt and ff inputs; nominal tt and ff; nominal tt) | 10, 5; 0; 0; 0 | 0: not met for all (nominal_ss) | `bench/logic.py`, eight pins around the model at each corner's inputs |
 | outputs unknown after reset | 0 | 0 | `bench/reset.py`, Icarus |
-| layout flow, routed: setup / hold slack (worst of slow and fast), route violations | byte: not routed (41,176 cells, 4,804 registers; floorplan 0.54 ns short at slow); development top: 0.1166 / 0.0203 ns, 0 | >= 0, >= 0, 0: not met (no routed byte) | `bench/flow.py`, the kit's stock OpenROAD flow on ASAP7 (doc: Training and data logic, Layout flow) |
+| layout flow, routed: setup / hold slack (worst of slow and fast), route violations | byte (commit ec3f318, 41,634 cells, 5,759 registers): 0.0131 / 0.0171 ns, 0; 106.4 minutes and 279.2 CPU minutes | >= 0, >= 0, 0: met outside the sign-off, pending (too long for CI) | `make flow` (`bench/flow.py`), the kit's stock OpenROAD flow on ASAP7 (doc: Training and data logic, Layout flow) |
 | converter gain, smallest local over +-120 mV | 124.1 ss, 97.0 tt, 60.7 ff ps/V | >= 60 (ss locked) | dvtc bench |
 | converter gain ratio | 1.27 ss, 1.23 tt, 1.35 ff | <= 1.3: not met at ff | the same |
 | converter noise at the pad, .noise | 0.48 ss, 0.39 tt, 0.42 ff mV | <= 0.5 | the same |
@@ -131,6 +131,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, the 
 
     make lane     # the typical lane: block runs, the model, training in Verilator, PRBS-7 through the transistors
     make test     # the tests, then the sign-off, then the pending list
+    make flow     # outside CI: the byte's logic through the stock OpenROAD flow (about 106 minutes, 280 CPU minutes)
 
 Each installs the Python packages of requirements.txt first. `make lane` prints a line as each of its
 runs starts and ends (about 45 minutes at tt, most of it the lane's transient on one core). `make test`

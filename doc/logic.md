@@ -552,9 +552,10 @@ The layout flow is in the next section.
 ## Layout flow
 
 `bench/flow.py` takes the logic through the kit's stock OpenROAD flow (OpenROAD-flow-scripts under
-`$FLOW_HOME`, platform asap7) to the detailed-routed result and times that result itself. The
-sign-off runs it as the command bench `flow` (no corners, 45 minutes; the bench stops itself at 40
-with the reason). Its files: `bench/flow.mk` (the flow's design configuration), `bench/flow.sdc` (the
+`$FLOW_HOME`, platform asap7) to the detailed-routed result and times that result itself. On the
+byte it takes about two hours on three threads, which is more than CI's whole ceiling, so it runs as
+`make flow` (run folder build/flow, a 170-minute time-out) and not in the sign-off; the six flow rows
+stay in signoff/pending with the figures of its last run (Cost, below). Its files: `bench/flow.mk` (the flow's design configuration), `bench/flow.sdc` (the
 constraints), `bench/flow_post_cts.tcl`, `bench/flow_timing.tcl` and `bench/flow_image.tcl`. It runs
 `make route` with `WORK_HOME` in its run folder (`$SIGNOFF_DIR`, else `/tmp/flow-TOP-PID`), then the
 timing session, and prints `key = value` lines.
@@ -641,36 +642,46 @@ named that top, all six flow rows were met. The eight-copy top misses setup at t
 checker's 32-bit error count: the flow's adder mapping (extract_fa and the platform's adder map) makes
 it a ripple of 24 half adders, about 1.5 ns from clock to D.
 
-The byte itself is the one training engine of branch engine, commit cfbe822, merged here. It
-synthesises to 41,176 cells and 4,804 registers, every flop a DFFASRHQNx1 (synthesis took about 2 minutes).
-In its run (/tmp/flow-byte1) the floorplan's setup repair worked at the slow corner with no wires
-yet. After 20 iterations it stood 0.79 ns short, on the level walk's counts
-(`engine.level_walk.full`, `.ones`). It ended 0.54 ns short (WNS -541 ps), with all 5,230 of its
-violating endpoints still failing and "Unable to repair all setup violations" (RSZ-0062). The run
-was stopped in the floorplan's last report. In `signoff sim signoff/initap.toml flow --out
-/tmp/flow-sim-byte`, on the same byte, the bench stopped at its 40-minute time-out during global
-routing ("make timed out after 40.0 minutes", exit 1). That took 40.0 minutes of wall and 49.5 CPU
-minutes, and all six rows were "not measured". Before that, the repair after the tree had met hold
-with its 20 ps margin, but setup stayed 0.535 ns short at the slow corner on 948 endpoints, the worst
-at `engine.level_walk.full`. No routed figure of the byte exists yet, and the six flow rows stay in
-signoff/pending.
+The byte, on this version's engine, was run with `python3 bench/flow.py --dir /tmp/s28/flow-byte4
+--cores 3 --minutes 170` on commit ec3f318, before the checker's half-word count. It met all six
+figures:
 
-Cost: the development top takes about 11 CPU minutes a run, within the aim of about 12. The
-eight-copy top (8,225 cells) took 70 CPU minutes on 3 threads. Pin access ran twice in it, once in
-global routing (2.8 minutes of wall, 8.5 CPU minutes) and once in the detailed router (2.4 minutes,
-7.1 CPU minutes). Detailed routing took 18.1 minutes of wall and 51 CPU minutes, its first iteration
-19 of them. ASAP7's detailed routing costs about 2 CPU minutes for each thousand cells in that first
-iteration. So about 12 core-minutes a run holds only for a block of a few thousand cells, and the
-byte at 41,176 cells is five times the eight-copy top.
+| run | top | cells, registers | setup slow, fast (ns) | hold slow, fast (ns) | route violations | wall, CPU (min) |
+|---|---|---|---|---|---|---|
+| /tmp/s28/flow-byte4, commit ec3f318 | initap_byte | 41,634, 5,759 | 0.0131, 0.2456 | 0.041, 0.0171 | 0 | 106.38, 279.24 |
+
+It timed core_period_ns = 1.333333, fast_period_ns = 0.666667 and derate_pct = 5. The repair after
+the tree added 3,924 hold buffers (4.7 % of the area), most on the word and half-rate crossings of the
+serial stages and the aligner, and left setup met with its margin; after global routing a pin's
+checker count was 19 ps short with the margin, and the routed timing met it by 13 ps. The runs that led
+there are in the design failures (Layout flow): the level walk's count path (195 ps short), the
+reset's bound (149 ps short) and the checker's count. The checker's half-word count (commit cdef963)
+came after this run.
+
+Cost: the byte's run took 106.4 minutes of wall and 279.2 CPU minutes on three threads. Synthesis took
+1.8 minutes, the floorplan and placement 10.6, the tree and its repair 3.4, global routing and its
+repair 12.0 (30 CPU minutes), and detailed routing 76.9 minutes and 225 CPU minutes, with a peak of
+14.5 GB (13,216 violations after its first iteration, 1,441 after the second, none at the end). The
+development top takes about 11 CPU minutes a run and eight of it 70, so on this machine the stock
+flow on ASAP7 costs about 7 to 9 CPU minutes for each thousand cells. The CI share of about 12
+core-minutes a run therefore holds a design of about 1,500 cells, less than two pins' serial stages,
+PRBS generator and checker, and the byte's run alone is close to CI's whole ceiling of 300
+core-minutes. So the flow runs as `make flow` and not in the sign-off, and its six rows and the flow's
+cost stay in signoff/pending with this run's figures.
 
 The layout fault `tests/faults/flow_half_period.patch` creates clk_half with the word period, a copy
 slip from the clk_word line. It was applied to a copy of this version and run on the development top
 (/tmp/flow-fault-run): fast_period_ns read 1.333333, and every other flow figure was met (setup
 0.1542 ns, hold 0.0222 ns, no route violation). So the flow_fast_period row catches it. Its [[fault]]
-entry waits for that row to be met on the byte.
+entry would rerun the byte's flow, so it waits for the flow in the sign-off.
 
 The routed development top (/tmp/flow-dev2), drawn by
 `python3 bench/flow.py --top initap_flowdev --image doc/plots/flow_layout_dev.png --dir /tmp/flow-dev2`
 (OpenROAD's image export, power grid hidden):
 
 ![routed development top, ASAP7, 25 um square](plots/flow_layout_dev.png)
+
+The routed byte (/tmp/s28/flow-byte4), drawn by
+`python3 bench/flow.py --image doc/plots/flow_layout.png --dir /tmp/s28/flow-byte4`:
+
+![routed byte, one training engine and eight pins' logic, ASAP7](plots/flow_layout.png)
