@@ -164,7 +164,7 @@ def offset_walk(thresholds_mv, sigma_mv, samples=CAL_SAMPLES, start=codes.TRIM_M
 
 
 def middle_of(lower, upper):
-    """Midpoint of two codes, to the nearest code with ties to the even one (initap_level_walk, middle_of)."""
+    """Midpoint of two whole codes, to the nearest code with ties to the even one (the level walk now uses half codes: signoff/pending, trim_bench_half_codes)."""
     total = lower + upper
     half = total >> 1
     return half + (total & 1 & half)

@@ -28,11 +28,12 @@ module initap_checker #(
     logic [1:0]     carry_up;
     logic [31:0]    counted;
 
-    // the count's low byte takes the word's errors; its upper 24 bits step to a value kept one ahead,
-    // which steps itself a byte a word (a word adds at most 32, so the next carry is 8 words away)
     // each half-word's errors counted in the word after the compare, then summed
     assign difference = received ^ expected;
-    assign errors  = {1'b0, errors_low} + {1'b0, errors_high};
+    assign errors     = {1'b0, errors_low} + {1'b0, errors_high};
+
+    // the count's low byte takes the word's errors; its upper 24 bits step to a value kept one ahead,
+    // which steps itself a byte a word (a word adds at most 32, so the next carry is 8 words away)
     assign low     = {1'b0, error_count[7:0]} + 9'(errors);
     assign counted = !low[8] ? {error_count[31:8], low[7:0]} : ((&error_count[31:8]) ? '1 : {high_up, low[7:0]});
 
