@@ -388,3 +388,19 @@ bench with nominal devices.
      - two segments a corner cost more than one run
      - the README's CI record
      - open (signoff/pending, ci_budget)
+
+Found outside the reviews
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 37 37
+
+   * - Case
+     - Finding
+     - Test or run
+     - Status
+   * - T1
+     - frozen codes drift: at 105 °C H and L move outward about a third of a level
+     - receiver at seed 1 on codes trained at tt, outside CI
+     - documented: train again after temperature or supply moves

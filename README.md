@@ -39,9 +39,11 @@ CI record below), whose cells this version keeps; the lane's are from `signoff s
 lane --corner tt` on this version, whose logic is one training engine for the byte (run
 /tmp/s28/lane_tt). The lane at tt carries 127 symbols with no error on the codes that the engine finds
 on the model, the tap-1 loop closes at every corner on the codes that training can set, every line
-resets within 0.5 ps at every corner, and the model's agreement with the lane at tt is 11.6 % (36.6 %
-on the per-pin logic's codes, which differed by one code in w2, L even and M odd; the figure compares
-one-sided margins and is to change, design review C6).
+resets within 0.5 ps at every corner, and the model's agreement with the lane at tt is 11.6 % on the
+lane's seed 11 (36.6 % on the per-pin logic's codes, which differed by one code in w2, L even and M odd)
+and 46.6 % on seed 1 (lo: model 2.89 ps, lane 1.97 ps; lane bench at tt with its seed set to 1, outside
+the sign-off, schematic, 127 symbols with no error), so at tt the 20 % row holds on seed 11 and fails on
+seed 1; the figure compares one-sided margins and is to change (design review C6).
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -54,7 +56,7 @@ one-sided margins and is to change, design review C6).
 | supply term at the pad | 5.1 mV | 4 mV budgeted: not met | the same run |
 | tap-1 loop setup / hold margin in the lane (latched grants) | 37.1 / 76.6 ps | > 0 | the same run |
 | smallest detector edge separation | 1.79 ps (he) | | the same run |
-| model against transistors, smallest margin per detector | 11.6 % apart at worst (21.4 % without each line's terms) | <= 20 % at every corner: met at tt, no lane at ss and ff (pending) | the same run |
+| model against transistors, smallest margin per detector | 11.6 % apart at worst (21.4 % without each line's terms) | <= 20 % at every corner: met at tt on seed 11, failing at tt on seed 1 (46.6 %, lane bench at tt with seed 1); no lane at ss and ff (pending) | the same run |
 | smallest sub-eye at 1e-12, two taps | 3.7 ss, 18.6 tt, 24.1 ff mV | >= 15: not met at ss | model bench, 0.51 to 0.68 mV rms noise and 0.30 ps rms jitter assumed |
 | the same with DFE taps 3 and 4 (the model takes ideal taps; its inputs hold no tables of them yet) | 29.7 ss, 41.6 tt, 45.5 ff mV | | model bench |
 | narrowest eye width at 1e-12 | 0.07 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |

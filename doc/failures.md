@@ -805,3 +805,17 @@ bench (decider 0.1 ps from its balance, taps 3 and 4 on and off).
   lock keep their timing (logic bench unchanged). Icarus 13 counted `$countones` of a part-select of
   an XOR into an element of a packed array wrongly (20 errors on equal words); the count is taken
   from a named difference vector into two plain registers.
+
+## Trained codes over temperature and supply
+
+- Codes that the logic trained at tt (0.7 V, 25 °C) on the pin model of seed 1 (mism 1) were held, taps
+  at 0, while that seed's receiver ran at other conditions; each detector's threshold was read as the
+  pad voltage, stepped in 5 mV through a 50 ohm source into the receiver's termination, at which its P
+  and N edges arrive together (schematic, outside the sign-off). Against 25 °C, at 105 °C L moved -24.0
+  and -26.7 mV (even, odd) and H more than +14 and +23 mV, past the read's end; at 0 °C and at 0.665 V H
+  and L moved 6.8 to 9.9 mV inward; at 0.735 V L moved -7.8 and -9.3 mV, H odd +8.9 mV and H even past
+  the read's end; M stayed within 4.8 mV throughout. Cause: a code fixes a threshold in time, and the
+  converter's gain in ps/V falls as the receiver warms, so H and L move outward at the pad, by about a
+  third of a level spacing from 25 to 105 °C; training runs once on train_start and nothing tracks the
+  codes in DONE. Fix: the training sequence says that a pin is trained again after its temperature or
+  supply has moved (Training and data logic, Training sequence); no tracking is built.

@@ -195,7 +195,9 @@ after a code change waits SETTLE_WORDS words before it counts decisions, so that
 counts were made at the new code. Every state ends by its own time-out if it does not finish: the sequencer then goes to DONE at once with flag_timeout = 1,
 timeout_state = the state that timed out, and every code frozen as it was; later states do not run.
 Training always ends in DONE (done = 1) with the codes frozen, mon_en = 0 and the flags showing how
-it went.
+it went. The frozen codes hold for the temperature and supply at which the pin trained. Nothing tracks
+them, and the H and L thresholds move outward at the pad as the receiver warms, since the converter's
+gain falls. A pin is trained again (train_start) after its temperature or supply has moved.
 
 | state | code | transmitter | what it does | ends when | time-out (words) |
 |---|---|---|---|---|---|
