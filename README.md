@@ -100,27 +100,28 @@ transistors and reach at least 20 mV at the pad at every corner, but the logic d
 and the model's inputs hold no tables of them (signoff/pending, taps34).
 
 What is not met or not built is listed, with its reason, in `signoff/pending`. The clean clone's
-`.ci/run` (empty HOME) of commit 743dccc, the one training engine with the flow outside the sign-off,
-took 43.9 minutes on 8 cores and 258.2 core-minutes of CPU (`/usr/bin/time -v`: user 15415 s, system
-78 s) and ended SIGNOFF OPEN, with both planted faults caught (spec 40.6 minutes of wall, faults 2.5).
-That is within the ceiling of 60 minutes and 300 core-minutes (commit 06d2267: 53.1 minutes and 322.6,
-over it) and over the 30-minute and 150 core-minute aims (signoff/pending, ci_budget).
-The byte's flow (`make flow`) is not in these figures: 106.4 minutes and 279.2 CPU minutes of its own. Core-minutes by bench, as each prints them
-(`cpu_minutes`, commit 06d2267):
+`.ci/run` (empty HOME) of commit fb7d7c6, the one training engine with the flow outside the sign-off,
+took 39.2 minutes on 8 cores and 229.8 core-minutes of CPU (`/usr/bin/time -v`: user 13709 s, system
+79 s) and ended SIGNOFF OPEN, 37 of 55 spec items passed, with both planted faults caught (spec 36.4
+minutes of wall, faults 1.8). That is within the ceiling of 60 minutes and 300 core-minutes (commit
+743dccc: 43.9 minutes and 258.2; commit 06d2267: 53.1 minutes and 322.6, over it) and over the
+30-minute and 150 core-minute aims (signoff/pending, ci_budget). The byte's flow (`make flow`) is not
+in these figures: 106.4 minutes and 279.2 CPU minutes of its own. Core-minutes by bench, as each
+prints them (`cpu_minutes`, commit fb7d7c6):
 
 | bench | ss | tt | ff | other |
 |---|---|---|---|---|
-| lane | | 53.3 | | |
-| model | 17.0 | 18.4 | 19.0 | 18.4 (tt, wire loads doubled) |
-| loop | 13.9 | 14.3 | 13.1 | |
-| transfer | 11.0 | 12.2 | 12.2 | |
-| tap | 6.3 | 7.1 | 6.7 | |
-| trim | 8.2 | 8.7 | 8.7 | |
-| dvtc | 4.4 | 4.8 | 4.7 | 4.4 (ss, wire loads doubled) |
-| tx | 3.1 | 3.2 | 3.2 | |
-| pd | 2.7 | 3.3 | 2.8 | |
+| lane | | 40.5 | | |
+| model | 11.8 | 13.2 | 12.9 | 12.4 (tt, wire loads doubled) |
+| loop | 8.8 | 9.7 | 8.7 | |
+| transfer | 7.7 | 7.9 | 8.0 | |
+| tap | 4.9 | 4.2 | 4.0 | |
+| trim | 6.7 | 6.7 | 7.6 | |
+| dvtc | 3.5 | 3.8 | 3.9 | 3.8 (ss, wire loads doubled) |
+| tx | 2.6 | 2.3 | 2.4 | |
+| pd | 1.8 | 2.2 | 1.5 | |
 | select (deck, prints none; about 5 a corner in its own runs) | | | | |
-| dvtc_supply, channel, logic | | 1.8, 1.9, 3.1 | | |
+| dvtc_supply, channel, logic | | 1.3, 1.1, 2.7 | | |
 
 The lane's transient at tt is the critical path, and the machine's load inflates every bench's CPU (the
 trim bench's decks varied by up to 35 % with the load in the helper's runs).
