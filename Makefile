@@ -35,12 +35,19 @@ BLOCK_BENCHES = tx dvtc dvtc_supply tap transfer loop pd
 wire2x: deps
 	signoff sim signoff/initap.toml $(BLOCK_BENCHES) model lane --corner tt --at cwire=3e-16 --out build/wire2x
 
-# each block bench once at the crossings that the ranges allow and the locked corners do not cover
+# each block bench once at the crossings that the ranges allow and the locked corners do not cover,
+# and the clock bench with the same settings; signoff sim refuses --at cspread for the select deck,
+# whose own text does not use it, so that deck runs at the crossings of the devices alone
+CROSSED_BENCHES = $(BLOCK_BENCHES) trim
 crossed: deps
-	signoff sim signoff/initap.toml $(BLOCK_BENCHES) --corner ss --at temp=0 --out build/crossed/slow_cold
-	signoff sim signoff/initap.toml $(BLOCK_BENCHES) --corner ff --at temp=105 --at vdd=0.665 --out build/crossed/fast_hot_low
-	signoff sim signoff/initap.toml $(BLOCK_BENCHES) --corner ss --at rspread=0.85 --at cspread=0.85 --out build/crossed/ss_passives_low
-	signoff sim signoff/initap.toml $(BLOCK_BENCHES) --corner ff --at rspread=1.15 --at cspread=1.15 --out build/crossed/ff_passives_high
+	signoff sim signoff/initap.toml $(CROSSED_BENCHES) select -j 1 --corner ss --at temp=0 --out build/crossed/slow_cold
+	signoff sim signoff/initap.toml $(CROSSED_BENCHES) select -j 1 --corner ff --at temp=105 --at vdd=0.665 --out build/crossed/fast_hot_low
+	signoff sim signoff/initap.toml $(CROSSED_BENCHES) -j 1 --corner ss --at rspread=0.85 --at cspread=0.85 --out build/crossed/ss_passives_low
+	signoff sim signoff/initap.toml $(CROSSED_BENCHES) -j 1 --corner ff --at rspread=1.15 --at cspread=1.15 --out build/crossed/ff_passives_high
+	$(PYTHON) bench/rxclock.py --corner ss --at temp=0 --dir build/crossed/slow_cold/rxclock
+	$(PYTHON) bench/rxclock.py --corner ff --at temp=105 --at vdd=0.665 --dir build/crossed/fast_hot_low/rxclock
+	$(PYTHON) bench/rxclock.py --corner ss --at rspread=0.85 --at cspread=0.85 --dir build/crossed/ss_passives_low/rxclock
+	$(PYTHON) bench/rxclock.py --corner ff --at rspread=1.15 --at cspread=1.15 --dir build/crossed/ff_passives_high/rxclock
 
 # the sign-off's verdict decides; the pending list is printed either way
 test: pytest

@@ -100,10 +100,12 @@ def detector(context, tag, starts_a, starts_b, width):
 def deck(context, title, body, stop_ps, control="", step="0.1p"):
     """STEP is the transient's step and, as ngspice takes it, its largest: 0.1 ps where the arbiter's
     inputs are 0.1 ps apart, 0.5 ps for the latency deck (its figures within 0.02 ps of a 0.1 ps run at
-    ss, a quarter of the CPU)."""
+    ss, a quarter of the CPU). rshunt puts 1 Gohm from every node to ground: with 1 Tohm the arbiter deck
+    had no operating point at ss and 0 °C (the lines' off tap-bank devices leave their inner nodes to
+    leakage), and a 1 fF node's time constant on it is 1 us against a run of under 1 ns."""
     return (f"* pd bench {title} {context['corner']}\n.include {context['header']}\n.include {context['netlist']}\n"
             ".param mism=0\nvss vss 0 0\nvdd vdd vss {vdd}\n" + body
-            + f".tran {step} {stop_ps:.1f}p\n.option maxstep=0.5p method=gear rshunt=1e12 reltol=3e-4\n" + control + ".end\n")
+            + f".tran {step} {stop_ps:.1f}p\n.option maxstep=0.5p method=gear rshunt=1e9 reltol=3e-4\n" + control + ".end\n")
 
 
 def tap_bench():

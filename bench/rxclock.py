@@ -322,7 +322,7 @@ def flop_deck(context, vdd):
             wave = " ".join(f"{p[0]:.4e} {p[1] * vdd:.4f}" for p in points)
             text += f"Vd_{name} sd_{name} 0 pwl({wave})\nRd_{name} sd_{name} d_{name} 50\n"
             text += f"X{name} d_{name} fck q_{name} vdd 0 rx_dmx\n"
-            # the clocked-CMOS slave leaves q floating at the operating point (ck low): start it at the first value
+            # the slave holds q while ck is low, either way at the operating point: start it at the first value
             text += f".ic v(q_{name})={first * vdd:.4f}\n"
             text += load_inverter(f"l_{name}", f"q_{name}")
             names.append(name)

@@ -404,3 +404,7 @@ Found outside the reviews
      - frozen codes drift: at 105 °C H and L move outward about a third of a level
      - receiver at seed 1 on codes trained at tt, outside CI
      - documented: train again after temperature or supply moves
+   * - T2
+     - the dynamic demux flop leaves a parked clock's latch to leakage; no operating point at ss and 0 °C, nor at tt
+     - tests/test_rxclock.py (parked clock at ss and 0 °C); the clock bench at every corner and crossing, outside CI
+     - repaired: static flop, the test passes; the crossings' other misses are pending (crossed_corners)

@@ -59,16 +59,23 @@ def corner(name):
 
 
 def header_text(name, overrides=None):
-    """The same lines that signoff's $SIGNOFF_HEADER holds, for runs outside signoff."""
+    """The same lines that signoff's $SIGNOFF_HEADER holds, for runs outside signoff; OVERRIDES set temp,
+    vdd or a parameter of the corner, as signoff's --at does."""
     entry = corner(name)
+    overrides = dict(overrides or {})
+    temp = overrides.pop("temp", entry["temp"])
+    vdd = overrides.pop("vdd", entry["vdd"])
     params = dict(entry.get("params", {}))
-    params.update(overrides or {})
+    unknown = sorted(set(overrides) - set(params))
+    if unknown:
+        raise SimError(f"unknown setting {', '.join(unknown)} for corner '{name}' (known: temp, vdd, {', '.join(params)})")
+    params.update(overrides)
     lines = [
         f"* {name}",
         f".include {MODEL_FILES[entry['process']]}",
         ".option seed=1",
-        f".temp {entry['temp']}",
-        f".param vdd={entry['vdd']}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
     ]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
@@ -245,12 +252,15 @@ def bench_context(bench, cells, argv=None):
         parser = argparse.ArgumentParser(description=f"{bench} bench outside signoff")
         parser.add_argument("--corner", default="tt")
         parser.add_argument("--dir", default=None)
+        parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                            help="set temp, vdd or a parameter over the corner's own (a crossed corner)")
         args, _ = parser.parse_known_args(argv)
         entry = corner(args.corner)
+        settings = at_settings(args.at)
         folder = Path(args.dir).resolve() if args.dir else ROOT / "runs" / bench / args.corner
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(header_text(args.corner))
+        header.write_text(header_text(args.corner, settings))
         netlist = cells_netlist(cells, folder / "cells.spice")
         found = {"corner": args.corner, "header": header, "netlist": netlist, "dir": folder}
     else:
@@ -261,8 +271,25 @@ def bench_context(bench, cells, argv=None):
     found["vdd"] = header_value(found["header"], "vdd")
     found["params"] = params
     found["process"] = entry["process"]
-    found["temp"] = entry["temp"]
+    match = re.search(rf"^\.temp\s+({NUMBER})", Path(found["header"]).read_text(), re.MULTILINE)
+    if not match:
+        raise SimError(f"no .temp in {found['header']}")
+    found["temp"] = float(match.group(1))
     return found
+
+
+def at_settings(items):
+    """NAME=VALUE strings (--at) into a dict of floats; a malformed one is an error."""
+    settings = {}
+    for item in items:
+        name, sep, value = item.partition("=")
+        try:
+            if not (sep and name):
+                raise ValueError
+            settings[name.strip()] = float(value)
+        except ValueError:
+            raise SimError(f"--at wants NAME=VALUE with a number, not '{item}'") from None
+    return settings
 
 
 def gate_devices(netlist_text, subckt, net):

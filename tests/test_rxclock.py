@@ -128,3 +128,41 @@ def test_sample_before_start_raises():
     with pytest.raises(SimError):
         rxclock.sample([1.0, 2.0], [0, 1], [0.5])
     assert list(rxclock.sample([1.0, 2.0], [0, 1], [0.5, 1.5], unknown=-1)) == [-1, 0]
+
+
+@pytest.mark.parametrize("ck", [0, 1])
+@pytest.mark.parametrize("d", [0, 1])
+def test_demux_flop_holds_a_parked_clock_slow_and_cold(tmp_path, ck, d):
+    """Issue 2, slow and cold (ss devices at 0 C, 0.665 V): with the clock parked, the flop's stored
+    nodes sit at a rail. The clocked-CMOS flop without keepers left the closed latch's node to leakage
+    there, and ngspice found no operating point for the clock bench."""
+    from initap import spice
+    header = spice.header_text("ss").replace(f".temp {spice.corner('ss')['temp']}", ".temp 0")
+    assert ".temp 0\n" in header
+    (tmp_path / "header.spice").write_text(header)
+    spice.cells_netlist(["rx_dmx"], tmp_path / "cells.spice")
+    deck = f"""dmx parked
+.include {tmp_path / 'header.spice'}
+.param mism=0
+.include {tmp_path / 'cells.spice'}
+Vdd vdd 0 {{vdd}}
+Vck ck 0 {{{ck}*vdd}}
+Vd d 0 {{{d}*vdd}}
+Xf d ck q vdd 0 rx_dmx
+Xl q ck ql vdd 0 rx_dmx
+.control
+op
+echo "m = $&v(xf.m)"
+echo "q = $&v(q)"
+echo "vdd = $&v(vdd)"
+.endc
+.end
+"""
+    figures, log = spice.run(deck, tmp_path, "parked", required=["m", "q", "vdd"])
+    assert "stepping failed" not in log
+    for node in ("m", "q"):
+        share = figures[node] / figures["vdd"]
+        assert share < 0.05 or share > 0.95, (node, share)
+    if ck == 0:
+        # the master is open: m is the inverse of d
+        assert (figures["m"] > figures["vdd"] / 2) == (d == 0)

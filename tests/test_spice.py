@@ -218,3 +218,20 @@ def test_every_trim_coarse_and_tap34_cap_has_its_own_reset_device(cell):
     assert len(caps) == 10 + 18
     for net in caps:
         assert re.search(rf"^N\w+\s+{net}\s+rr\s+vss\s+vss\s+nmos_lvt\s", text, re.MULTILINE), net
+
+
+def test_header_takes_a_crossed_corner():
+    text = spice.header_text("ff", {"temp": 105, "vdd": 0.665, "cspread": 1.15})
+    assert ".temp 105\n" in text and ".param vdd=0.665\n" in text and ".param cspread=1.15\n" in text
+    assert "7nm_FF.pm" in text
+
+
+@pytest.mark.parametrize("items", [["temp"], ["=1"], ["vdd=high"]])
+def test_malformed_at_is_an_error(items):
+    with pytest.raises(spice.SimError):
+        spice.at_settings(items)
+
+
+def test_unknown_setting_is_an_error():
+    with pytest.raises(spice.SimError):
+        spice.header_text("tt", {"nokit": 1.0})

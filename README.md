@@ -146,8 +146,8 @@ everything that failed is on the pending list, `signoff/pending`, which CI print
 
 Longer runs outside CI are make targets whose results are recorded in the docs: `make model-inputs`
 (the model's inputs at each corner for the logic bench), `make wire2x` (every block bench, the model
-and the lane with every wire load doubled) and `make crossed` (each block bench at the crossings of the
-corners' ranges). `make trim` runs the seeded trim bench alone at CORNER; the sign-off runs it at every
+and the lane with every wire load doubled) and `make crossed` (each block bench and the clock bench at
+the crossings of the corners' ranges; doc: Corners and wire load). `make trim` runs the seeded trim bench alone at CORNER; the sign-off runs it at every
 corner.
 
 ## Layout

@@ -16,35 +16,62 @@ use `signoff sim` with `--at`, which sets a temperature, a supply or a parameter
 | ss devices with fast passives | ss, rspread = cspread = 0.85 | `--corner ss --at rspread=0.85 --at cspread=0.85` |
 | ff devices with slow passives | ff, rspread = cspread = 1.15 | `--corner ff --at rspread=1.15 --at cspread=1.15` |
 
-Each block bench (tx, dvtc, dvtc_supply, tap, pd) ran once at each crossing, schematic, outside CI.
-The converter, transmitter and detector figures are of the version that renamed the demux's retiming
-nodes (its converter and transmitter are those of the sign-off run of commit 530a996: the 16-fin output
-driver, the larger resets and the levelling legs; runs `signoff sim signoff/initap.toml tx dvtc
-dvtc_supply` and `... pd` with the crossing's settings, outside CI; their folders are not
-kept). The tap figures are of the version before the converter's larger resets and the levelling legs
-(runs/cross/SET_BENCH): the lines and buffers have since been centred and carry the banks of taps 3 and
-4, and the tap bench has not run at the crossings on them. The rows that miss there, against the same
-bench at the locked corner:
+Each block bench of the sign-off (tx, dvtc, dvtc_supply, tap, transfer, loop, trim, pd, select) ran
+once at each crossing on this version, schematic, outside CI (`signoff sim signoff/initap.toml BENCH
+-j 1 --corner C --at ... --out build/crossed/CROSSING`, the settings of the table above; folders not
+kept), and the clock bench with each crossing's header (Receiver clock path and demux, At the crossed
+corners). Every figure here is of this version. The detector bench, whose deck loads d with two demux
+flops, ran again on the static flop: its arbiter deck then found no operating point at slow and cold
+with 1 Tohm from every node to ground, and runs with 1 Gohm (Design failures: Demux flop at a parked
+clock, slow and cold). `signoff sim` refuses `--at cspread` for the select deck, whose own text
+does not use it, so the select deck ran at the two crossings of the devices alone.
 
-| crossing | bench | row, figure at the crossing (locked corner) |
-|---|---|---|
-| slow and cold | dvtc | met: gain 160.6 ps/V, ratio 1.262, noise 0.292 mV (the operating point that failed before is found since the larger resets) |
-| slow and cold | dvtc_supply | 2.85 ps (max 0.5; tt 1.50) |
-| slow and cold | pd | no figure: the arbiter deck finds no operating point (singular matrix at the lines' off bank switches' inner nodes, gmin and source stepping fail, `rshunt=1e12` in) |
-| slow and cold | tap (earlier cells) | coarse_reach_high 89.6 mV (min 96), trim_reach_high 52.6 mV (min 60), loop_setup -12.0 ps (ss -21.3) |
-| fast and hot at low supply | dvtc | dvtc_gain 61.0 ps/V (met; ff 60.7), dvtc_linearity 1.366 (ff 1.35), dvtc_noise 0.588 mV (ff 0.42), noise check 21.5 % (max 20) |
-| fast and hot at low supply | dvtc_supply | 0.85 ps (max 0.5) |
-| fast and hot at low supply | tap (earlier cells) | bank_switching 0.284 (ff 0.175), coarse_step 6.02 mV (max 6), trim_step 7.00 mV (max 6) |
-| ss with fast passives | dvtc, dvtc_supply | dvtc_noise 0.545 mV (ss 0.48), dvtc_supply 1.33 ps; gain 99.0 ps/V (ss 124.1) |
-| ss with fast passives | tap (earlier cells) | bank_switching 0.227 (ss 0.220), trim_step 6.20 mV (max 6), loop_setup -16.9 ps (ss -21.3) |
-| ff with slow passives | dvtc, dvtc_supply | dvtc_linearity 1.323 (ff 1.35), dvtc_supply 1.24 ps; gain 76.2 ps/V (ff 60.7) |
+Misses at the crossings, against the same row at the locked corner (sign-off run of commit fb7d7c6):
 
-tx met every row at every crossing (RLM 0.972 to 0.980); pd met its rows at the three crossings where
-it ran (resolve 23.8 ps fast and hot at low supply, 34.3 ps ss with fast passives, 19.1 ps ff with slow
-passives; latency one period). At slow and cold the converter's gain is 161 ps/V against 124 at ss,
-so the threshold banks' reach at the pad falls by about a quarter. At fast and hot the converter's
-noise rises by about 40 % over ff; the cause is not analysed yet. Every miss is listed in
-signoff/pending (crossed_corners).
+| crossing | row | figure at the crossing | locked corner |
+|---|---|---|---|
+| slow and cold | dvtc_supply | 2.85 ps (max 0.5) | pending at every corner, 1.50 ps at tt |
+| slow and cold | trim_reach_high / trim_reach_low | 48.9 / 51.9 mV (min 60) | met at ss |
+| slow and cold | tap3_reach / tap4_reach | 14.6 / 14.6 mV (min 15.5) | met at ss |
+| slow and cold | select rows | no figure: copy_error 2.00 (two copies wrong), 44 measures find nothing | pending at ss: copy_error 1.01 |
+| slow and cold | rxclock skew_eo_worst (clock bench) | -3.98 ps over six seeds (max 2) | -3.45 ps at ss, pending |
+| fast and hot at low supply | dvtc_linearity | 1.366 (max 1.3) | 1.35 at ff, pending |
+| fast and hot at low supply | dvtc_noise / dvtc_noise_check | 0.588 mV / 21.5 % (max 0.5 / 20) | met at ff |
+| fast and hot at low supply | dvtc_supply | 0.853 ps | pending |
+| fast and hot at low supply | select rows | no figure: copy_error 5.00 | met at ff |
+| ss with fast passives | dvtc_noise | 0.545 mV (max 0.5) | met at ss |
+| ss with fast passives | dvtc_supply | 1.33 ps | pending |
+| ff with slow passives | dvtc_linearity | 1.323 | 1.35 at ff, pending |
+| ff with slow passives | dvtc_supply | 1.24 ps | pending |
+
+Every other row of these benches is met at every crossing: the transmitter (RLM 0.972 to 0.980), the
+tap-1 loop (setup 21.1 to 49.2 ps, hold 129.9 to 147.3 ps, taps 3 and 4 on and off), line_reset (0.46
+ps at most), the steps (coarse 5.43, trim 5.51 mV at most), bank_switching (0.196 at most), the trim
+residual (7.92 mV at most) and the detector (resolve 18.98 to 34.56 ps, latency one period, on the static flop). The
+tap-1 range in ps (a row of the slow corner) reads 7.03 ps at ff with slow passives; its swing at the
+pad, the row at every corner, is 78.1 mV there (min 61).
+
+Causes, as far as read:
+
+- **Slow and cold, reaches.** The converter's gain rises to 187 ps/V through the receiver's transfer
+  (124 ps/V at ss hot; dvtc bench: 160.6 ps/V smallest, 194 mean), and each bank's reach is fixed in
+  ps, so every reach at the pad falls by about a third. The trim bench at that crossing finds the
+  untrimmed offset smaller as well (11.5 mV rms against 25.1 at ss), every code in range and 25.3 mV
+  of reach to spare over 4 sigma of it, with a residual of 5.37 mV: the 60 mV rows miss there while
+  the trim does its work. Taps 3 and 4 fall 6 % short of 3 h3 x level spacing. A repair is a
+  converter whose gain rises less at cold, or larger banks, which the slow corner's heaviest codes
+  (design review E6) cannot take now.
+- **Select deck.** It keys its launch width and edge timing on vdd (ss below 0.68 V), so at fast and
+  hot at low supply it runs ff devices on ss timing and its figures are not a finding; at slow and cold
+  two copies are wrong where one is at ss (design review E7).
+- **Converter noise.** At fast and hot at low supply and at ss with fast passives the converter's
+  noise passes 0.5 mV: its gain falls (61 and 99 ps/V) while the noise in time does not fall with
+  it; not analysed further.
+- **Demux flop.** The clock bench found no operating point at slow and cold, nor at tt on this
+  version, on the dynamic flop; rx_dmx is now static and the bench runs at every corner and crossing
+  (Design failures: Demux flop at a parked clock, slow and cold; a test keeps the case).
+
+Every miss is listed in signoff/pending (crossed_corners).
 
 ## Every wire load doubled
 

@@ -819,3 +819,29 @@ bench (decider 0.1 ps from its balance, taps 3 and 4 on and off).
   third of a level spacing from 25 to 105 °C; training runs once on train_start and nothing tracks the
   codes in DONE. Fix: the training sequence says that a pin is trained again after its temperature or
   supply has moved (Training and data logic, Training sequence); no tracking is built.
+
+## Demux flop at a parked clock, slow and cold
+
+- The clock bench (`bench/rxclock.py`) found no operating point at ss devices and 0 °C, nor at tt on
+  this version (ngspice: "Transient op failed, timestep too small", trouble at xckrx.gate2_p and
+  xckrx.out2_n); with the 54 demux flops taken out, the same deck at ss and 0 °C ran. rx_dmx was a
+  clocked-CMOS flop with no keeper: with the clock parked, the closed latch's node (m with ck high, q
+  with ck low) is held by leakage alone, which at ss and 0 °C is small enough that gmin and source
+  stepping fail (m read 0.385 V of 0.665 V in a failed operating point of one flop). The chip parks
+  WCK too, so the demux's state there was undefined as well as unsimulable.
+- Fix: each latch is held by its own inverter and a 1-fin clocked inverter that is off while the
+  latch is open, as in rx_dcopy's flops. A first cut put the keeper's clock devices beside the node:
+  on turning on they shared their inner node's charge with q, which fell from 0.675 to 0.547 V after
+  the clock's fall at ss and 0 °C and failed the flop sweep's captured-value check. With the clock
+  devices at the rails the node keeps its level. The keepers' load slowed clock-to-q from 27.6 / 36.2
+  ps (rise / fall) to 48.4 / 52.4 ps at ss, 105 °C (one flop from a 15 ps clock edge, schematic);
+  the slave's devices at 2 fins and ckp's inverter at 2 fins bring it to 38.1 / 42.3 ps. The clock
+  pin's 2 fins are unchanged.
+- A test runs one flop's operating point at ss and 0 °C with the clock parked high and low and both
+  data values, and asks that m and q sit at a rail (tests/test_rxclock.py); it fails on the old cell.
+- On the static flop the detector bench's arbiter deck, which loads d with two demux flops, found no
+  operating point at ss and 0 °C (singular matrix at the internal nodes of the lines' off tap-bank
+  devices), where it had found one on the dynamic flop: that operating point is marginal, not the
+  flop's. The deck's shunt from every node to ground is 1 Gohm instead of 1 Tohm; its figures at ss
+  are the same to the printed digit and at tt within 0.01 ps, and it runs at ss and 0 °C (resolve
+  31.19 ps).

@@ -6,7 +6,7 @@
 |---|---|---|
 | rx_ckrx | wckp wckn ck ckb vdd vss | forwarded 6 GHz clock to CMOS rails: two stages of ac-coupled, self-biased inverters per leg, then two inverter stages with weak cross-coupling between the legs |
 | rx_ckbuf | ck ckb ck3 ck15 en_e en_o ck3o ck3ob ck15o ck15ob vdd vss | launch pulses en_e (from ck) and en_o (from ckb); true and complement of the bench's 3 and 1.5 GHz clocks |
-| rx_dmx | d ck q vdd vss | static master-slave flip-flop with transmission gates, taking d on the rising edge of ck |
+| rx_dmx | d ck q vdd vss | static clocked-CMOS master-slave flip-flop, taking d on the rising edge of ck; each latch held by its own inverter and a clocked inverter while closed |
 
 ### Forwarded clock input
 
@@ -58,7 +58,10 @@ phase for all corners are on the phase-detector page (Demux clock rule).
 
 ## Figures
 
-Schematic (transistor) runs of `python3 bench/rxclock.py --corner C`, run folders runs/rxclock/C.
+Schematic (transistor) runs of `python3 bench/rxclock.py --corner C` on the static demux flop
+(Design failures: Demux flop at a parked clock, slow and cold), run folders outside the project, not
+kept. On the flop before it, the clock deck of this bench found no operating point at tt (and at ss
+and 0 °C); the figures of that flop at ss were 28 / 8 ps of setup / hold and 8.1 / 6.0 ps of slack.
 The clock path and the tree carry mismatch at the deck's seed (1); the worst of seeds 1 to 6 is given
 for the clock path (clock path alone, tree clock pins as their first stages); the flop sweep is
 nominal. Clock figures are taken from 3 ns on: the coupling capacitors of rx_ckrx settle from the
@@ -68,29 +71,52 @@ start over about 1.5 ns.
 |---|---|---|---|---|
 | duty_error_ps (ck / ckb), seed 1 | 0.59 / -1.30 | 0.05 / -1.69 | 0.92 / -1.05 | <= 2 |
 | duty_error_worst_ps, 6 seeds | -1.33 | -1.85 | -0.96 | <= 2 |
-| skew_eo_ps, seed 1 | 0.96 | 1.34 | 0.94 | <= 2 |
+| skew_eo_ps, seed 1 | 0.96 | 1.33 | 0.94 | <= 2 |
 | skew_eo_worst_ps, 6 seeds | -2.05 | -3.45 | -1.54 | <= 2 |
 | en_width_ps (e / o) | 115.1 / 113.5 | 130.9 / 129.3 | 108.1 / 106.3 | about 115 at tt |
 | ckrx_delay_ps (wck crossing to ck) | 42.2 | 52.3 | 32.8 | |
 | ckrx_rj_ps (estimate) / bound | 0.107 / 0.239 | 0.138 / 0.325 | 0.093 / 0.213 | <= 0.15 |
 | ck3_skew_ps / ck15_skew_ps (true to complement) | 1.48 / 0.01 | 2.50 / 0.29 | 0.90 / -0.10 | |
-| dmx_setup_ps / dmx_hold_ps | 26 / -4 | 38 / -8 | 18 / -2 | |
-| clk_to_q_ps | 48.6 | 69.7 | 37.3 | |
-| dmx_setup_slack_ps / dmx_hold_slack_ps | 17.5 / 16.2 | 11.1 / 9.0 | 23.3 / 22.6 | >= 15 |
-| ck3_phase_ps (after ck rising) | 46.6 | 72.6 | 34.1 | |
-| ck3_phase_wck_ps (after wck rising) | 88.8 | 124.9 | 67.0 | |
-| ck15_phase_ck3_ps | 227.4 | 255.5 | 211.7 | |
-| CPU, `/usr/bin/time -v` user | 409 s | 491 s | 558 s | |
+| dmx_setup_ps / dmx_hold_ps | 24 / 0 | 32 / -4 | 20 / 0 | |
+| clk_to_q_ps | 31.6 | 42.4 | 25.3 | |
+| dmx_setup_slack_ps / dmx_hold_slack_ps | 16.5 / 15.2 | 12.1 / 10.0 | 21.3 / 20.6 | >= 15 |
+| ck3_phase_ps (after ck rising) | 43.6 | 67.6 | 34.1 | |
+| ck3_phase_wck_ps (after wck rising) | 85.8 | 119.9 | 67.0 | |
+| ck15_phase_ck3_ps | 207.4 | 223.2 | 199.7 | |
 | dmx_errors (bits compared) | 0 (52) | 0 (52) | 0 (52) | 0 |
+
+The CPU of these runs was not measured (they ran beside other benches).
+
+### At the crossed corners
+
+The same bench at the crossings of Corners and wire load (ss devices at 0 °C; ff devices at 105 °C and
+0.665 V; ss with resistors and capacitors at 0.85; ff with them at 1.15), on the static flop, with each
+crossing's header handed to the bench as signoff does (outside the sign-off; folders not kept). The
+data windows are those of the crossing's process (`DATA_AFTER_EN`), not measured at the crossing.
+
+| figure | slow, cold | fast, hot, low supply | ss, fast passives | ff, slow passives | limit |
+|---|---|---|---|---|---|
+| duty_error_worst_ps, 6 seeds | -1.46 | -1.45 | -1.89 | -0.91 | <= 2 |
+| skew_eo_worst_ps, 6 seeds | -3.98 | -1.55 | -2.80 | -1.67 | <= 2 |
+| en_width_ps (e) | 125.7 | 113.7 | 128.7 | 108.2 | about 115 at tt |
+| ckrx_rj_ps (estimate) | 0.118 | 0.129 | 0.152 | 0.085 | <= 0.15 |
+| dmx_setup_ps / dmx_hold_ps | 30 / 0 | 24 / 0 | 32 / -4 | 20 / 0 | |
+| clk_to_q_ps | 39.7 | 30.0 | 42.4 | 25.3 | |
+| dmx_setup_slack_ps / dmx_hold_slack_ps | 11.2 / 9.0 | 19.4 / 18.6 | 12.0 / 9.9 | 21.6 / 20.6 | >= 15 |
+| dmx_errors (bits compared) | 0 (52) | 0 (52) | 0 (52) | 0 (52) | 0 |
+
+On the flop before, the clock deck found no operating point at slow and cold. The even/odd skew at slow
+and cold (-3.98 ps over six seeds) is the widest seen; no skew trim is built (signoff/pending,
+rxclock_skew_seeds).
 
 The tree runs both shown streams (even H, odd H) on a PRBS-7 stream each for 6 words of 1.5 GHz;
 the other four streams load the clocks with the first stage of each of their flops.
 
-The demux rows come from the runs of 2026-12-21 with d's changes taken from the phase-detector bench
-(each stream's d changes 19 to 28 ps apart over a corner's decisions); the clock rows equal the earlier
-runs. For the lane, no single ck3 phase keeps 15 ps of slack at every corner: the best, ck3 rising
-59 ps after ck rising, leaves -2.4 ps (ss setup and ff hold), by the printed slacks (arithmetic, not a
-run); ss alone leaves 11.1 / 9.0 ps at its own phase. ck15 rising 230 ps after ck3 rising serves all
+The demux rows take d's changes from the phase-detector bench (each stream's d changes 19 to 28 ps
+apart over a corner's decisions). For the lane, no single ck3 phase keeps 15 ps of slack at every
+corner: the best, ck3 rising 59 ps after ck rising, left -2.4 ps (ss setup and ff hold) by the printed
+slacks of the flop before (arithmetic, not a run); ss alone leaves 12.1 / 10.0 ps at its own phase on
+the static flop. ck15 rising 230 ps after ck3 rising serves all
 three corners (its window is about +-140 ps).
 
 `ckrx_rj_ps` is a small-signal estimate: the integrated output noise (1 MHz to 100 GHz, .noise at the
@@ -108,7 +134,7 @@ flop takes the wrong value, its clock-to-q grows by more than 10 %, or q glitche
   -3.5 ps at ss over six seeds): a trim of the launch pulses (a switched load on en_e and en_o) would
   hold it.
 - The launch pulse widens to about 130 ps at ss, leaving the converters about 36 ps of reset.
-- The demux slack at ss (11.1 / 9.0 ps) and one ck3 phase for every corner are not met: even and odd
+- The demux slack at ss (12.1 / 10.0 ps; 11.2 / 9.0 ps slow and cold) and one ck3 phase for every corner are not met: even and odd
   streams share ck3o and ck3ob edges 83.3 ps apart while d spreads by up to 28 ps and drifts by about
   30 ps against ck between ss and ff. A ck3 in quadrature for the odd trees would leave about 40 ps
   (phase-detector page, Demux clock rule).
