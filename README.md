@@ -35,13 +35,12 @@ error rate: the lane compares 127 symbols (254 bits), with nominal devices in ev
 mismatch seed 11, and ngspice's devices are silent in transient.
 
 The block figures below are those of the sign-off run of commit 06d2267 (a clean clone's `.ci/run`,
-CI record below), whose cells this version keeps; the lane's are from `signoff sim signoff/initap.toml
-lane --corner tt` on this version, whose logic is one training engine for the byte (run
-/tmp/s28/lane_tt). The lane at tt carries 127 symbols with no error on the codes that the engine finds
+CI record below), whose cells this version keeps; the lane's are from the sign-off run of commit 905c0be (the
+static demux flop; CI record below), whose logic is one training engine for the byte. The lane at tt carries 127 symbols with no error on the codes that the engine finds
 on the model, the tap-1 loop closes at every corner on the codes that training can set, every line
-resets within 0.5 ps at every corner, and the model's agreement with the lane at tt is 11.6 % on the
-lane's seed 11 (36.6 % on the per-pin logic's codes, which differed by one code in w2, L even and M odd)
-and 46.6 % on seed 1 (lo: model 2.89 ps, lane 1.97 ps; lane bench at tt with its seed set to 1, outside
+resets within 0.5 ps at every corner, and the model's agreement with the lane at tt is 16.7 % on the
+lane's seed 11 (11.6 % on the dynamic demux flop in the sign-off run of commit fb7d7c6; 36.6 % on the
+per-pin logic's codes, which differed by one code in w2, L even and M odd) and 46.6 % on seed 1 (lo: model 2.89 ps, lane 1.97 ps; lane bench at tt with its seed set to 1, outside
 the sign-off, schematic, 127 symbols with no error), so at tt the 20 % row holds on seed 11 and fails on
 seed 1; the figure compares one-sided margins and is to change (design review C6).
 
@@ -51,12 +50,12 @@ seed 1; the figure compares one-sided margins and is to change (design review C6
 | symbol errors, bit errors | 0, 0 | 0 | the same run |
 | codes found by the logic on the model at tt | w1 26, w2 8; trim / coarse H 16 / 34 and 16 / 36, M 20 / 33 and 9 / 33, L 16 / 19 and 16 / 38 (even and odd) | | the same run (training in Verilator) |
 | latency, symbol centre at the pad to the ck15o edge that outputs it | 5.87 UI | one, printed | the same run |
-| energy, every IP supply over the compared symbols | 0.557 pJ/bit (TX 0.154, RX 0.403) | <= 0.9 (stretch 0.6) | the same run |
+| energy, every IP supply over the compared symbols | 0.559 pJ/bit (TX 0.154, RX 0.405) | <= 0.9 (stretch 0.6) | the same run |
 | transmit / receive VDDQ bounce, eight pins, levelled drivers | 4.5 / 12.8 mV p-p | 20 mV target | the same run |
 | supply term at the pad | 5.1 mV | 4 mV budgeted: not met | the same run |
-| tap-1 loop setup / hold margin in the lane (latched grants) | 37.1 / 76.6 ps | > 0 | the same run |
-| smallest detector edge separation | 1.79 ps (he) | | the same run |
-| model against transistors, smallest margin per detector | 11.6 % apart at worst (21.4 % without each line's terms) | <= 20 % at every corner: met at tt on seed 11, failing at tt on seed 1 (46.6 %, lane bench at tt with seed 1); no lane at ss and ff (pending) | the same run |
+| tap-1 loop setup / hold margin in the lane (latched grants) | 37.2 / 76.5 ps | > 0 | the same run |
+| smallest detector edge separation | 1.90 ps (he) | | the same run |
+| model against transistors, smallest margin per detector | 16.7 % apart at worst (30.9 % without each line's terms) | <= 20 % at every corner: met at tt on seed 11, failing at tt on seed 1 (46.6 %, lane bench at tt with seed 1); no lane at ss and ff (pending) | the same run |
 | smallest sub-eye at 1e-12, two taps | 3.7 ss, 18.6 tt, 24.1 ff mV | >= 15: not met at ss | model bench, 0.51 to 0.68 mV rms noise and 0.30 ps rms jitter assumed |
 | the same with DFE taps 3 and 4 (the model takes ideal taps; its inputs hold no tables of them yet) | 29.7 ss, 41.6 tt, 45.5 ff mV | | model bench |
 | narrowest eye width at 1e-12 | 0.07 ss, 0.23 tt, 0.27 ff UI | stretch 0.25 | model bench |
@@ -100,28 +99,31 @@ transistors and reach at least 20 mV at the pad at every corner, but the logic d
 and the model's inputs hold no tables of them (signoff/pending, taps34).
 
 What is not met or not built is listed, with its reason, in `signoff/pending`. The clean clone's
-`.ci/run` (empty HOME) of commit fb7d7c6, the one training engine with the flow outside the sign-off,
-took 39.2 minutes on 8 cores and 229.8 core-minutes of CPU (`/usr/bin/time -v`: user 13709 s, system
-79 s) and ended SIGNOFF OPEN, 37 of 55 spec items passed, with both planted faults caught (spec 36.4
-minutes of wall, faults 1.8). That is within the ceiling of 60 minutes and 300 core-minutes (commit
-743dccc: 43.9 minutes and 258.2; commit 06d2267: 53.1 minutes and 322.6, over it) and over the
-30-minute and 150 core-minute aims (signoff/pending, ci_budget). The byte's flow (`make flow`) is not
-in these figures: 106.4 minutes and 279.2 CPU minutes of its own. Core-minutes by bench, as each
-prints them (`cpu_minutes`, commit fb7d7c6):
+`.ci/run` (empty HOME) of commit 905c0be, the static demux flop, took 56.1 minutes on 8 cores and 332.8
+core-minutes of CPU (`/usr/bin/time -v`: user 19869 s, system 100 s) and ended SIGNOFF OPEN, 37 of 55
+spec items passed, with both planted faults caught (spec 52.7 minutes of wall, faults 2.4). That is
+within the 75 minutes of wall and over the ceiling of 300 core-minutes and the 30-minute and 150
+core-minute aims (signoff/pending, ci_budget; commit fb7d7c6: 39.2 minutes and 229.8; commit 743dccc:
+43.9 and 258.2; commit 06d2267: 53.1 and 322.6). Benches that the change does not touch cost about 1.3
+to 1.5 times their figures of commit fb7d7c6 in this run (tx, dvtc, model), and the tx bench at tt run
+alone afterwards on the idle machine took 2.01 core-minutes against 3.13 in this run and 2.3 in that of
+fb7d7c6: most of the rise is the run's load, not measured apart from the static flop's share. The
+byte's flow (`make flow`) is not in these figures: 106.4 minutes and 279.2 CPU minutes of its own.
+Core-minutes by bench, as each prints them (`cpu_minutes`, commit 905c0be):
 
 | bench | ss | tt | ff | other |
 |---|---|---|---|---|
-| lane | | 40.5 | | |
-| model | 11.8 | 13.2 | 12.9 | 12.4 (tt, wire loads doubled) |
-| loop | 8.8 | 9.7 | 8.7 | |
-| transfer | 7.7 | 7.9 | 8.0 | |
-| tap | 4.9 | 4.2 | 4.0 | |
-| trim | 6.7 | 6.7 | 7.6 | |
-| dvtc | 3.5 | 3.8 | 3.9 | 3.8 (ss, wire loads doubled) |
-| tx | 2.6 | 2.3 | 2.4 | |
-| pd | 1.8 | 2.2 | 1.5 | |
+| lane | | 57.8 | | |
+| model | 17.1 | 18.3 | 18.9 | 18.1 (tt, wire loads doubled) |
+| loop | 14.1 | 14.6 | 13.4 | |
+| transfer | 10.8 | 11.8 | 12.2 | |
+| tap | 6.3 | 7.1 | 6.6 | |
+| trim | 9.0 | 9.7 | 8.6 | |
+| dvtc | 4.8 | 5.2 | 5.1 | 4.7 (ss, wire loads doubled) |
+| tx | 2.9 | 3.1 | 3.1 | |
+| pd | 3.0 | 3.4 | 2.9 | |
 | select (deck, prints none; about 5 a corner in its own runs) | | | | |
-| dvtc_supply, channel, logic | | 1.3, 1.1, 2.7 | | |
+| dvtc_supply, channel, logic | | 2.1, 1.9, 4.1 | | |
 
 The lane's transient at tt is the critical path, and the machine's load inflates every bench's CPU (the
 trim bench's decks varied by up to 35 % with the load in the helper's runs).
