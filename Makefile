@@ -39,15 +39,19 @@ wire2x: deps
 # and the clock bench with the same settings; signoff sim refuses --at cspread for the select deck,
 # whose own text does not use it, so that deck runs at the crossings of the devices alone
 CROSSED_BENCHES = $(BLOCK_BENCHES) trim
+SLOW_COLD = --corner ss --at temp=0
+FAST_HOT_LOW = --corner ff --at temp=105 --at vdd=0.665
+SS_PASSIVES_LOW = --corner ss --at rspread=0.85 --at cspread=0.85
+FF_PASSIVES_HIGH = --corner ff --at rspread=1.15 --at cspread=1.15
 crossed: deps
-	signoff sim signoff/initap.toml $(CROSSED_BENCHES) select -j 1 --corner ss --at temp=0 --out build/crossed/slow_cold
-	signoff sim signoff/initap.toml $(CROSSED_BENCHES) select -j 1 --corner ff --at temp=105 --at vdd=0.665 --out build/crossed/fast_hot_low
-	signoff sim signoff/initap.toml $(CROSSED_BENCHES) -j 1 --corner ss --at rspread=0.85 --at cspread=0.85 --out build/crossed/ss_passives_low
-	signoff sim signoff/initap.toml $(CROSSED_BENCHES) -j 1 --corner ff --at rspread=1.15 --at cspread=1.15 --out build/crossed/ff_passives_high
-	$(PYTHON) bench/rxclock.py --corner ss --at temp=0 --dir build/crossed/slow_cold/rxclock
-	$(PYTHON) bench/rxclock.py --corner ff --at temp=105 --at vdd=0.665 --dir build/crossed/fast_hot_low/rxclock
-	$(PYTHON) bench/rxclock.py --corner ss --at rspread=0.85 --at cspread=0.85 --dir build/crossed/ss_passives_low/rxclock
-	$(PYTHON) bench/rxclock.py --corner ff --at rspread=1.15 --at cspread=1.15 --dir build/crossed/ff_passives_high/rxclock
+	signoff sim signoff/initap.toml $(CROSSED_BENCHES) select -j 1 $(SLOW_COLD) --out build/crossed/slow_cold
+	signoff sim signoff/initap.toml $(CROSSED_BENCHES) select -j 1 $(FAST_HOT_LOW) --out build/crossed/fast_hot_low
+	signoff sim signoff/initap.toml $(CROSSED_BENCHES) -j 1 $(SS_PASSIVES_LOW) --out build/crossed/ss_passives_low
+	signoff sim signoff/initap.toml $(CROSSED_BENCHES) -j 1 $(FF_PASSIVES_HIGH) --out build/crossed/ff_passives_high
+	$(PYTHON) bench/rxclock.py $(SLOW_COLD) --dir build/crossed/slow_cold/rxclock
+	$(PYTHON) bench/rxclock.py $(FAST_HOT_LOW) --dir build/crossed/fast_hot_low/rxclock
+	$(PYTHON) bench/rxclock.py $(SS_PASSIVES_LOW) --dir build/crossed/ss_passives_low/rxclock
+	$(PYTHON) bench/rxclock.py $(FF_PASSIVES_HIGH) --dir build/crossed/ff_passives_high/rxclock
 
 # the sign-off's verdict decides; the pending list is printed either way
 test: pytest

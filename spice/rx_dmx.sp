@@ -1,6 +1,7 @@
 .subckt rx_dmx d ck q vdd vss
 * local clocks: 2-fin clock pin as before, 12 to 24 pins a tree clock
-* (delay table rvt tt n1 fo4 13.5 ps); ckp 2 fins for the six clock gates it drives
+* (delay table rvt tt n1 fo4 13.5 ps); ckp 2 fins: it drives 5 fins of clock gates, and the
+* slave's pull-down and the master's close wait on it
 Nckn_p ckn ck vdd vdd pmos_rvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
@@ -49,8 +50,8 @@ Nmk_nc mkn ckp vss vss nmos_lvt l=20n nfin=1
 + asej={1*1.458e-15} adej={1*1.458e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}
 * slave, clocked inverter open while ck is high, drives q: one next d pin, its own
-* inverter, its keeper and wire; 2 fins keep clock-to-q within about 6 ps of the
-* dynamic flop's at ss
+* inverter, its keeper and wire; 2 fins keep the slower clock-to-q within about 6 ps
+* of the dynamic flop's at ss (42.3 against 36.2 ps, falling)
 Ns_pd sp m vdd vdd pmos_lvt l=20n nfin=2
 + asej={2*1.458e-15} adej={2*1.458e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 + delvtrand={mism*agauss(0,sigvt,1)}

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 import rxclock  # noqa: E402
+from initap import spice  # noqa: E402
 from initap.spice import SimError  # noqa: E402
 
 PERIOD = 1 / 6e9
@@ -136,10 +137,7 @@ def test_demux_flop_holds_a_parked_clock_slow_and_cold(tmp_path, ck, d):
     """Issue 2, slow and cold (ss devices at 0 C, 0.665 V): with the clock parked, the flop's stored
     nodes sit at a rail. The clocked-CMOS flop without keepers left the closed latch's node to leakage
     there, and ngspice found no operating point for the clock bench."""
-    from initap import spice
-    header = spice.header_text("ss").replace(f".temp {spice.corner('ss')['temp']}", ".temp 0")
-    assert ".temp 0\n" in header
-    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "header.spice").write_text(spice.header_text("ss", {"temp": 0}))
     spice.cells_netlist(["rx_dmx"], tmp_path / "cells.spice")
     deck = f"""dmx parked
 .include {tmp_path / 'header.spice'}
