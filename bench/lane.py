@@ -51,15 +51,14 @@ FLIP_START = 0.5e-9
 # detector gets the rest of the period to reset, as it does in the receiver
 FLIP_WIDTH = 75e-12
 
-# timing of the receive path (doc: Phase detector, Retiming; Receiver clock path, Clock phase rule).
+# timing of the receive path (doc: Phase detector, Retiming; Lane bench, The lane deck).
 # The converter samples the pad about 30 ps after its launch at tt (the middle of its aperture, dvtc
 # bench: 18 to 42 ps after en), so the launch is placed that much ahead of a symbol's centre.
 SAMPLE_AFTER_LAUNCH = {"tt": 30e-12, "ss": 40e-12, "ff": 24e-12}
 # In the lane at tt each decision's d changes 138 to 198 ps after its launch on the even phase and 108
 # to 183 on the odd (the H lines are the shortest since the coarse ranges were centred, and a decision
-# for up waits for dn's clear); with ck3 at 267 ps every ck3o and ck3ob edge lies about 29 ps after the
-# latest change of any d and 14 ps before the next one, for a flop setup of 20 and hold of 6 ps (lane
-# run at tt of the commit that renamed the demux's retiming nodes, its edges shifted in its waveforms).
+# for up waits for dn's clear; lane run at tt of the commit that renamed the demux's retiming nodes).
+# ck3 at tt is 267 ps after an even launch: at 260 ps the odd demux flops miss (doc: The lane deck).
 D_CHANGE = {"tt": 200e-12, "ss": 230e-12, "ff": 160e-12}
 CK3_AFTER_LAUNCH = {"tt": 267e-12, "ss": 260e-12, "ff": 260e-12}
 CK15_AFTER_CK3 = 230e-12

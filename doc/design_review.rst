@@ -408,3 +408,7 @@ Found outside the reviews
      - the dynamic demux flop leaves a parked clock's latch to leakage; no operating point at ss and 0 °C, nor at tt
      - tests/test_rxclock.py (parked clock at ss and 0 °C); the clock bench at every corner and crossing, outside CI
      - repaired: static flop, the test passes; the crossings' other misses are pending (crossed_corners)
+   * - T3
+     - the documents gave the lane's ck3 at 260 ps after an even launch; there the odd demux flops miss at tt
+     - lane bench at tt, seed 1, ck3 at 260 and 267 ps, outside CI
+     - documented: 267 ps at tt

@@ -50,8 +50,18 @@ converter samples the pad about 30 ps after its launch at tt (the middle of its 
 after en in the converter's bench), so the launch comes that much ahead of the centre. The first lane
 placed the launch itself on the centre; the repaired converter then sampled 24 ps late, and a fit of
 the detectors' arrival differences against the pad showed it (0.9 ps of residual with the pad read
-30 ps after the launch, 2.2 ps with it read at the launch). ck3 rises 260 ps after an even launch (the
-demux clock rule) and ck15 230 ps after ck3.
+30 ps after the launch, 2.2 ps with it read at the launch).
+
+ck3 rises 267 ps after an even launch at tt and ck15 230 ps after ck3 (`CK3_AFTER_LAUNCH` and
+`CK15_AFTER_CK3` in the bench); the bench holds 260 ps for ss and ff, where the lane does not run yet
+(signoff/pending, prbs). The lane places ck3 by this figure after the even launch of its clock run, not
+by the receiver clock page's rule. At tt an earlier ck3 fails: with ck3 at 260 ps the lane on mismatch
+seed 1 loses 47 of 127 symbols (82 bit errors, all on the odd H, M and L streams), whose demux flops
+are then left too little setup: the odd streams' d changes 23.2 ps before the ck3o edge that takes it
+at the least, against 30.2 ps at 267 ps, where the same case carries the 127 symbols with no error
+(lane bench at tt, schematic, on the codes that the logic trains on that seed's model, w1 25 and w2 8;
+runs outside the sign-off on commit 107b173 with the bench's seed set to 1 and its ck3 at tt to 260
+and 267 ps, folders not kept; the setup read from their waveforms).
 
 ## Comparison
 

@@ -37,7 +37,7 @@ All four outputs change together, one clock-to-q after ck15o rises. In time orde
 w3, w1, w2, w0 (w0 the newest symbol); which symbol starts a word is set by the bench's ck15 phase and
 is found by the logic's word alignment. ck3o drives 12 flop clock pins, ck3ob 6, ck15o 24, ck15ob 12.
 
-## Clock phase rule (the lane bench uses it)
+## Clock phase rule
 
 The even and odd decision streams change 83.3 ps apart, so every ck3o and ck3ob edge must fall in the
 window from an even change to the next odd change (or the one after it; both windows are alike):
@@ -48,6 +48,9 @@ window from an even change to the next odd change (or the one after it; both win
 - ck15 rises at its pin `ck15_phase_ck3_ps` after a rising edge of ck3. Its window is wide (about
   +-140 ps at tt), so one value serves every corner.
 - ck3 and ck15 are the bench's sources through 50 ohm with 15 ps edges, as in this bench.
+
+The lane bench does not use this rule: it places ck3 by its own figure after the even launch of
+its clock run (Lane bench, The lane deck).
 
 The rule takes each decision stream's changes from the phase-detector bench: d rises (a 10 ps
 decision) `d_change_min_ps` and falls (a 0.1 ps decision) `d_change_max_ps` after its own launch pulse
