@@ -58,7 +58,7 @@ SAMPLE_AFTER_LAUNCH = {"tt": 30e-12, "ss": 40e-12, "ff": 24e-12}
 # In the lane at tt each decision's d changes 138 to 198 ps after its launch on the even phase and 108
 # to 183 on the odd (the H lines are the shortest since the coarse ranges were centred, and a decision
 # for up waits for dn's clear; lane run at tt of the commit that renamed the demux's retiming nodes).
-# ck3 at tt is 267 ps after an even launch: at 260 ps the odd demux flops miss (doc: The lane deck).
+# ck3 at tt is 267 ps after an even launch: at 260 ps the odd demux flops miss.
 D_CHANGE = {"tt": 200e-12, "ss": 230e-12, "ff": 160e-12}
 CK3_AFTER_LAUNCH = {"tt": 267e-12, "ss": 260e-12, "ff": 260e-12}
 CK15_AFTER_CK3 = 230e-12
